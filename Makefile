@@ -1,0 +1,57 @@
+# tanktune: build, simulate and check.
+#
+#   make                 simulate the loop at typical on the default channel (the main job)
+#   make loop CHANNEL_MHZ=1812.5    the same on another LO channel (1750 to 1840 MHz)
+#   make check           what CI runs: build everything, the project's tests, signoff run
+#   make netlists        every xschem leaf to SPICE under build/netlist/
+#   make rtl             the logic compiled for ngspice's d_cosim (Icarus) under build/rtl/
+#   make bench B=vco [CORNER=tt]    one bench at one corner while designing
+
+SHELL       := /bin/bash
+PYTHON      ?= python3
+XSCHEMRC    := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CONFIG      := signoff/tanktune.toml
+CHANNEL_MHZ ?= 1776
+CORNER      ?= tt
+B           ?= vco
+
+LEAVES      := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS    := $(LEAVES:%=build/netlist/%.spice)
+RTL         := $(wildcard rtl/*.sv)
+
+.PHONY: all loop netlists rtl check bench clean
+.DEFAULT_GOAL := loop
+
+all: loop
+
+netlists: $(NETLISTS)
+
+# xschem wants ~/.xschem; each netlist is one xschem call (known-here "Tools").
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	    --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) $< >/dev/null
+	@grep -q '^\.subckt $*\b' $@ || { echo "netlist of $* has no .subckt"; rm -f $@; exit 1; }
+
+rtl: build/rtl/accum.vvp
+
+build/rtl/accum.vvp: rtl/accum.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $<
+
+# The loop at typical: the corner's whole transistor deck through signoff's simulation of
+# one bench (it supplies the kit's models), the channel passed in the environment.
+loop:
+	@$(PYTHON) bench/channel.py $(CHANNEL_MHZ) >/dev/null
+	@$(MAKE) --no-print-directory netlists rtl
+	CHANNEL_MHZ=$(CHANNEL_MHZ) TANKTUNE_PLOT=doc/img/lock_transient.png \
+	    signoff sim $(CONFIG) loop --corner $(CORNER)
+
+bench: netlists rtl
+	signoff sim $(CONFIG) $(B) --corner $(CORNER)
+
+check: netlists rtl
+	bash tools/check.sh
+
+clean:
+	rm -rf build

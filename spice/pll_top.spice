@@ -1,0 +1,51 @@
+* tanktune pll_top: every analog block of the synthesizer, wired as the architecture's loop.
+* Hand-written above the xschem leaves (build/netlist/*.spice) and spice/vco.spice, which the deck
+* includes first. The logic (rtl/, through ngspice d_cosim) sits outside this subcircuit in the
+* deck and meets it at code*, mod*, fb and sign; the 100 fF mixer loads are the deck's too.
+*
+* Ports
+*   vdd vss          supply
+*   ref              120 MHz reference, CMOS
+*   en preset        bias enable; preset ties vctrl and C1 to vmid (band search, reset)
+*   lo_ip lo_in lo_qp lo_qn    quadrature LO outputs (each into 100 fF outside)
+*   band3..0         oscillator band          icp3..0   pump current trim
+*   rtrim2..0        DTC range trim           trim3..0  SAFF fine delay
+*   code7..0 mod1 mod0   from the accumulator (fb domain)
+*   fb sign vctrl    feedback edge (DTC output), phase sign, control voltage (observation)
+
+.subckt pll_top vdd vss ref en preset lo_ip lo_in lo_qp lo_qn
++ band3 band2 band1 band0 icp3 icp2 icp1 icp0 rtrim2 rtrim1 rtrim0 trim3 trim2 trim1 trim0
++ code7 code6 code5 code4 code3 code2 code1 code0 mod1 mod0 fb sign vctrl
+
+* bias: ib0 -> oscillator, ib1 -> divide-by-2, ib2 -> DTC, ib3 -> pump; vmid for the preset
+xbias  vdd vss en ib_vco ib_div ib_dtc ib_cp vmid bias
+
+* oscillator (core + pi coil) at 3.50-3.68 GHz
+xvco   vdd vss xp xn vctrl band3 band2 band1 band0 ib_vco vco
+
+* CML divide-by-2: I and Q at the LO
+xdiv2  vdd vss xp xn ip in qp qn ib_div div2
+
+* LO buffers: four outputs, the prescaler feed on I, and a dummy on Q so I and Q see equal loads
+xbip   vdd vss ip in lo_ip lobuf
+xbin   vdd vss in ip lo_in lobuf
+xbqp   vdd vss qp qn lo_qp lobuf
+xbqn   vdd vss qn qp lo_qn lobuf
+xbfeed vdd vss ip in ick   lobuf
+xbdum  vdd vss qn qp qdum  lobuf
+
+* 2/3 prescaler and program/swallow counter: /14, /15, /16 of the I clock; div retimed on ick
+xpre   vdd vss ick mc pout presc23
+xcnt   vdd vss ick pout mod1 mod0 mc div pscnt
+
+* DTC on the divider edge: its output is fb, the loop's feedback edge and the logic's clock
+xdtc   vdd vss div fb code7 code6 code5 code4 code3 code2 code1 code0 rtrim2 rtrim1 rtrim0 ib_dtc dtc
+
+* detector, pump and passive third-order filter
+xpfd   vdd vss ref fb up upb dn dnb pfd
+xcp    vdd vss up upb dn dnb cpout icp3 icp2 icp1 icp0 ib_cp cp
+xlpf   vss cpout vctrl preset vmid lpf
+
+* sign of the phase error, clocked by fb, sampling ref [DR-3]
+xsaff  vdd vss fb ref trim3 trim2 trim1 trim0 sign saff
+.ends pll_top

@@ -1,0 +1,43 @@
+#!/usr/bin/env bash
+# make check: the project's own tests, then `signoff run` on every configuration in signoff/.
+# Prints the time each takes, the pending list, and a closing 'N passed, N failed' line.
+set -uo pipefail
+cd "$(dirname "$0")/.."
+passed=0; failed=0
+declare -a misses=()
+
+pass() { passed=$((passed + 1)); echo "PASS $1"; }
+fail() { failed=$((failed + 1)); echo "FAIL $1"; }
+
+# --- own tests (tests/cases/) ---------------------------------------------------------
+# A channel outside 1750-1840 MHz stops `make loop` with a clear error before any simulation.
+for ch in $(cat tests/cases/channels_out_of_range.txt); do
+    out=$(make -s loop CHANNEL_MHZ="$ch" 2>&1); rc=$?
+    if [ $rc -ne 0 ] && grep -q "outside the LO range" <<<"$out" && ! grep -q "ngspice" <<<"$out"; then
+        pass "make loop refuses channel $ch MHz"
+    else
+        fail "make loop refuses channel $ch MHz (rc=$rc)"
+    fi
+done
+
+# --- sign-off, one configuration at a time --------------------------------------------
+mkdir -p build
+for cfg in signoff/*.toml; do
+    case "$cfg" in *.limits.toml) continue ;; esac
+    name=$(basename "$cfg" .toml)
+    t0=$(date +%s)
+    signoff run "$cfg" 2>&1 | tee "build/signoff-$name.log"
+    rc=${PIPESTATUS[0]}
+    t1=$(date +%s)
+    verdict=$(tail -n 1 "build/signoff-$name.log")
+    echo "CI time: $name $((t1 - t0)) s, exit $rc, $verdict"
+    case "$verdict" in
+        "SIGNOFF PASS"*|"SIGNOFF OPEN"*) pass "signoff run $cfg ($verdict)" ;;
+        *) fail "signoff run $cfg ($verdict)" ;;
+    esac
+done
+
+echo "--- signoff/pending: what is not met or not built yet ---"
+cat signoff/pending
+echo "${passed} passed, ${failed} failed"
+[ "$failed" -eq 0 ]

@@ -1,0 +1,99 @@
+# tanktune design flow and block interfaces
+
+How the sources are laid out, how a leaf becomes a netlist, how a bench is written, and the
+electrical contract between blocks. The block list, ports and budgets follow the architecture
+(tanktune architecture, sections "Blocks" and "Budgets").
+
+## Layout of the tree
+
+| folder | holds |
+|---|---|
+| `xschem/CELL.sch` | one leaf cell a file, transistors of the kit only, sizes explained in text beside each device |
+| `spice/` | hand-written SPICE above the leaves: `coil.spice` (pi model), `vco.spice`, `pll_top.spice` |
+| `bench/` | plain ngspice decks (`*.sp`) and the command scripts that drive them (`*.py`); behavioural models used only by benches in `bench/behav/` |
+| `rtl/` | synthesisable SystemVerilog, one module a file |
+| `model/` | the Python loop model and noise budget |
+| `signoff/` | `tanktune.toml` (configuration), `tanktune.limits.toml` (locked copy), `pending` |
+| `doc/` | datasheet, review table, `notes/` (one short note per design failure: cause and fix), `img/` (small PNGs) |
+| `tests/cases/` | test inputs the project writes; `tests/faults/` planted-bug patches |
+| `build/` | everything generated (never committed) |
+
+## Leaf cells (xschem)
+
+A leaf is drawn with kit symbols (`sky130_fd_pr/*.sym`) and connected by net labels
+(`lab_pin.sym`) placed on each device pin, so that no wire geometry is needed. Ports are
+`iopin.sym`/`ipin.sym`/`opin.sym`; **the order in which the port symbols appear in the file is the
+subcircuit's port order**, and it must be the order given below. Bus bits are separate ports,
+most significant first (`band3 band2 band1 band0`). Beside each device (or group) a text object
+(`T {...}`) gives the reason for its size in a few words.
+
+Pin offsets of the kit symbols, relative to the symbol origin (unrotated):
+`nfet_01v8`/`pfet_01v8`: G (-20,0), B (20,0), D (20,-30) and S (20,30) for the nfet, S (20,-30)
+and D (20,30) for the pfet; `res_high_po_*`, `cap_mim_m3_1`: P/c0 (0,-30), M/c1 (0,30), B
+(-20,0) for the resistor.
+
+`make netlists` writes `build/netlist/CELL.spice` with
+
+    xschem -n -s -q -x --rcfile $PDK_ROOT/sky130A/libs.tech/xschem/xschemrc \
+        --tcl 'set top_is_subckt 1; set undo_type memory' -o build/netlist xschem/CELL.sch
+
+(make `~/.xschem` first where HOME lacks it). The result is a `.subckt CELL ...` with the kit's
+device names (`sky130_fd_pr__nfet_01v8` ...), which signoff and the benches include.
+
+## Benches
+
+Benches run under `signoff sim signoff/tanktune.toml BENCH --corner tt` while designing. signoff
+puts the corner's models, `.temp`, `.param vdd=...` and the cells ahead of a deck, so a deck names
+no model file and no cell file: it instantiates cells by name and feeds them from `{vdd}`.
+It prints each figure as `name = number` (with `echo` in `.control`); every `meas` whose value is
+used is checked. Method trap; 50 time steps a cycle for frequency, 200 for jitter.
+
+A command bench (`command = "python3 bench/X.py"`, `cell = [...]`) writes its own decks into
+`$SIGNOFF_DIR`, starting each with `.include $SIGNOFF_HEADER` and `.include $SIGNOFF_NETLIST`,
+runs `ngspice -b` there (single thread, `set ngbehavior=hsa`), prints figures as `name = number`
+on standard output (nothing else there of that form), and exits non-zero when any simulation
+fails or any measure is missing. Parallel runs (the oscillator sweep) use a pool of single-thread
+ngspice processes. Benches share no results and write no cache.
+
+Levels above the leaves (`spice/vco.spice`, `spice/pll_top.spice`) are `.include`d by the deck
+itself with `$ROOT`-relative paths, never listed as cells.
+
+## Electrical contract between blocks
+
+| signal | from → to | level |
+|---|---|---|
+| `vdd`, `vss` | supply | 1.71–1.89 V, 0 V |
+| digital controls (`band*`, `code*`, `rtrim*`, `icp*`, `trim*`, `mod*`, `preset`, `en`) | logic → blocks | CMOS, 0 / vdd, separate ports, MSB first |
+| `ib` | bias → vco_core, div2, dtc, cp | 20 µA DC flowing into the pin from a PMOS mirror in `bias` (pin between 0.3 V and vdd − 0.4 V); each user sinks it in its own diode-connected nfet and mirrors it |
+| `xp`, `xn` | vco → div2 | tank nodes, common mode = V(p) (moves with vctrl, about 1.0–1.6 V), at least 0.25 V peak each side; div2 loads each side with at most 25 fF |
+| `ip in qp qn` | div2 → lobuf (3 inputs on each output: ±, feed/dummy) | CML, as div2 states in its schematic |
+| `out` of lobuf | → mixer 100 fF, or presc23/pscnt (feed) | CMOS, 0 / vdd |
+| `div` | pscnt → dtc `in` | CMOS, ≈120 MHz, rising edge is the timing edge |
+| `fb` | dtc `out` → pfd `fb`, saff `ck`, logic clock | CMOS, rising edge is the timing edge |
+| `ref` | 120 MHz CMOS → pfd `ref`, saff `d` | rising edge is the timing edge |
+| `up upb dn dnb` | pfd → cp | CMOS; up raises vctrl |
+| `out` of cp / `cpout` of lpf | cp → lpf | 0.3–1.5 V |
+| `vctrl` | lpf → vco | 0.3–1.5 V; a higher vctrl gives a higher frequency |
+| `vmid` | bias → lpf | ≈ 0.9 V, for preset |
+
+Sign conventions: `up` high means fb is late (ref leads) and raises vctrl; saff `sign` = 1 means
+ref's edge came before fb's (fb late).
+
+## Port lists (subcircuit order)
+
+    vco_core  vdd vss xp xn p vctrl band3 band2 band1 band0 ib
+    coil      xp xn p
+    vco       vdd vss xp xn vctrl band3 band2 band1 band0 ib        (spice/vco.spice: core + coil)
+    div2      vdd vss ckp ckn ip in qp qn ib
+    lobuf     vdd vss inp inn out
+    presc23   vdd vss ck mc out
+    pscnt     vdd vss ck ckin mod1 mod0 mc div
+    dtc       vdd vss in out code7 code6 code5 code4 code3 code2 code1 code0 rtrim2 rtrim1 rtrim0 ib
+    pfd       vdd vss ref fb up upb dn dnb
+    cp        vdd vss up upb dn dnb out icp3 icp2 icp1 icp0 ib
+    lpf       vss cpout vctrl preset vmid
+    bias      vdd vss en ib0 ib1 ib2 ib3 vmid
+    saff      vdd vss ck d trim3 trim2 trim1 trim0 sign
+
+`cp` carries an `ib` port that the architecture's port list lacks: its buffer amplifier needs a
+bias current. `bias` gives four 20 µA outputs: ib0 → vco_core, ib1 → div2, ib2 → dtc, ib3 → cp.
