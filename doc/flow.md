@@ -68,7 +68,8 @@ itself with `$ROOT`-relative paths, never listed as cells.
 | `xp`, `xn` | vco → div2 | tank nodes, common mode = V(p) (moves with vctrl, about 1.0–1.6 V), at least 0.25 V peak each side; div2 loads each side with at most 25 fF |
 | `ip in qp qn` | div2 → lobuf (3 inputs on each output: ±, feed/dummy) | CML, as div2 states in its schematic |
 | `out` of lobuf | → mixer 100 fF, or presc23/pscnt (feed) | CMOS, 0 / vdd |
-| `div` | pscnt → dtc `in` | CMOS, ≈120 MHz, rising edge is the timing edge |
+| `div` | pscnt → dtc `in` | CMOS, ≈120 MHz, rising edge is the timing edge; high ≥ 2 ns (longer than the DTC's delay at code 255 plus 0.2 ns) |
+| `mod*`, `code*` | logic (fb domain) → pscnt, dtc | change within 1 ns after fb's rising edge (the accumulator takes 0.33 ns); fb follows div by 0.75–1.6 ns (DTC offset plus code), so mod settles ≤ 2.6 ns after div, before pscnt samples it (≈ 4 ns after div at 1.84 GHz); the DTC reads its code only while `in` is low |
 | `fb` | dtc `out` → pfd `fb`, saff `ck`, logic clock | CMOS, rising edge is the timing edge |
 | `ref` | 120 MHz CMOS → pfd `ref`, saff `d` | rising edge is the timing edge |
 | `up upb dn dnb` | pfd → cp | CMOS; up raises vctrl |
