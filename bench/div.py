@@ -1,0 +1,341 @@
+#!/usr/bin/env python3
+"""div bench: CML divide-by-2 (div2), six LO buffers (lobuf) and the prescaler chain.
+
+div2 is driven from an ideal differential sine at the oscillator frequency: common mode at
+both ends of the tank's range (VCM_LIST), VA peak each side. It drives six lobufs as in the
+IP: I+, I-, Q+, Q- each into 100 fF of mixer load, a feed buffer on I into the real presc23 +
+pscnt (dividing by 15) in the 1.84 GHz runs, and a dummy buffer on Q into DUMMY_FF (about the
+chain's input load). In the fmax runs the feed and the dummy each drive a capacitor equal to
+the chain's load measured in the 1.84 GHz runs. Each div2 output carries three lobuf inputs
+plus WIRE_FF of wiring (doubled, as for an undrawn block).
+
+Figures (stdout, "name = number"; all other text goes to stderr):
+  fmax_ghz        highest oscillator frequency at which div2 and every LO buffer toggle at f/2
+                  (at both common-mode ends), limited by twice the prescaler chain's own
+                  limit from presc_chain.fmax_ghz (in LO terms); the smaller of the two
+  div2_fmax_ghz   div2 and buffers alone (worst common mode)
+  chain_fmax_osc_ghz  twice presc_chain.fmax_ghz
+  iq_error_deg    largest departure from 90 deg of the spacing of the four LO outputs'
+                  rising edges (I+, Q+, I-, Q-) at a 1.84 GHz LO, worst common mode
+  div2_iq_error_deg  the same at div2's outputs (differential zero crossings), for diagnosis
+  duty_error_pct  largest departure from 50 % of the four LO outputs' duty cycle, worst CM
+  div2_ma         div2 supply current plus its 20 uA ib, at 1.84 GHz LO, worst CM
+  lobuf_mw        largest power of one LO buffer at 1.84 GHz LO (100 fF load), worst CM
+  feed_ff         input load of the prescaler chain seen by the feed buffer
+  clock_load_ff   capacitance div2 puts on each tank node (wiring excluded), worst CM
+  clock_load_kohm parallel resistance div2 puts on each tank node, worst CM
+Under mismatch (SIGNOFF_SEED set, kit mismatch on) only the 1.84 GHz run is made, one common
+mode, about 20 ns after settling, and only its figures are printed.
+Exit status is non-zero when any simulation fails, a measure is missing, or the chain module
+is missing or raises.
+"""
+import os
+import subprocess
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+F_LO_GHZ = 1.84                 # top LO channel; the oscillator runs at twice this
+VCM_LIST = (1.0, 1.6)           # tank common mode, ends of the range (V)
+VA = 0.25                       # tank swing, V peak each side (the contract's least)
+MIX_FF = 100.0                  # mixer load on each LO output
+WIRE_FF = 10.0                  # wiring on each div2 output (5 fF estimate, doubled)
+DUMMY_FF = 22.0                 # dummy buffer's load in the LO run (about the feed's)
+CKWIRE_FF = 4.0                 # wiring on each clock input (2 fF, doubled); tank side
+SETTLE_NS = 6.0                 # discarded start of each run (buffer coupling settles, tau 1.7 ns)
+MEASURE_NS = 20.0               # measured window of the LO run
+STEPS_OSC = 100                 # time steps per oscillator cycle (edge timing to ~1 ps)
+F_START, F_STEP, F_CEIL = 3.5, 0.5, 9.0    # fmax scan (GHz, oscillator)
+BISECT = 4                      # halvings of the last scan step: 31 MHz resolution
+FMAX_CYCLES = 48                # oscillator cycles checked in each fmax run
+PERIOD_TOL = 0.03               # each output period within 3 % of 2/f
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def say(*a):
+    print("div:", *a, file=sys.stderr)
+
+
+def deck_text(header, netlist, f_ghz, vcm, t_stop, step, feed, data):
+    """feed: 'chain' (presc23 + pscnt on the feed buffer) or a capacitance in fF."""
+    if feed == "chain":
+        feed_load = (
+            "vfm feed feedc 0\n"
+            "xpre vddc 0 feedc mc pout presc23\n"
+            "xcnt vddc 0 feedc pout vss m0hi mc divo pscnt\n"
+            "vddc vddc 0 {vdd}\nvm0 m0hi 0 {vdd}\nvss vss 0 0\ncdivo divo 0 10f\n"
+            f"* the dummy on Q: a capacitor near the chain's measured input load\ncdum dumo 0 {DUMMY_FF}f\n")
+        extra = "i(vfm) i(vcp)"
+    else:
+        feed_load = f"cfeed feed 0 {feed:.3f}f\ncdum dumo 0 {feed:.3f}f\n"
+        extra = ""
+    nodeset = " ".join(f"v(x{b}.{n})=0.9" for b in ("bip", "bin", "bqp", "bqn", "bfd", "bdm")
+                       for n in ("ga", "gb", "a1", "b1"))
+    return f"""* div bench: div2 + six lobufs, {f_ghz:.4f} GHz oscillator, common mode {vcm} V
+.include {header}
+.include {netlist}
+.option num_threads=1 method=trap
+vdd2 vdd2 0 {{vdd}}
+iib vdd2 ib 20u
+* ideal tank: differential sine, {VA} V peak each side around {vcm} V
+vcp ckp 0 sin({vcm} {VA} {f_ghz}e9 0 0 0)
+vcn ckn 0 sin({vcm} {VA} {f_ghz}e9 0 0 180)
+cwp ckp 0 {CKWIRE_FF}f
+cwn ckn 0 {CKWIRE_FF}f
+xdiv vdd2 0 ckp ckn ip in qp qn ib div2
+* symmetry breaker: the ideal circuit can rest at its balanced point
+ikick ip 0 pulse(0 200u 20p 10p 10p 50p 1)
+cw1 ip 0 {WIRE_FF}f
+cw2 in 0 {WIRE_FF}f
+cw3 qp 0 {WIRE_FF}f
+cw4 qn 0 {WIRE_FF}f
+* LO buffers, each with its own supply for its power
+vbip vbip 0 {{vdd}}
+vbin vbin 0 {{vdd}}
+vbqp vbqp 0 {{vdd}}
+vbqn vbqn 0 {{vdd}}
+vbfd vbfd 0 {{vdd}}
+vbdm vbdm 0 {{vdd}}
+xbip vbip 0 ip in lip lobuf
+xbin vbin 0 in ip lin lobuf
+xbqp vbqp 0 qp qn lqp lobuf
+xbqn vbqn 0 qn qp lqn lobuf
+xbfd vbfd 0 ip in feed lobuf
+xbdm vbdm 0 qp qn dumo lobuf
+cmip lip 0 {MIX_FF}f
+cmin lin 0 {MIX_FF}f
+cmqp lqp 0 {MIX_FF}f
+cmqn lqn 0 {MIX_FF}f
+{feed_load}
+* operating point: the buffers start near their trip points (self-biased, high-gain chains);
+* div2's outputs are held 40 mV off their balanced point (metastable, and Newton can stall
+* on it), near their running mean so that the buffers' coupling capacitors start charged;
+* released at t = 0
+.nodeset {nodeset}
+.ic v(ip)={{vdd-0.28}} v(in)={{vdd-0.32}} v(qp)={{vdd-0.28}} v(qn)={{vdd-0.32}}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+tran {step:.4e} {t_stop:.4e} 0 {step:.4e}
+wrdata {data} v(ip) v(in) v(qp) v(qn) v(lip) v(lin) v(lqp) v(lqn) v(feed) v(dumo) i(vdd2) i(vbip) i(vbin) i(vbqp) i(vbqn) i(vbfd) i(vbdm) {extra}
+quit
+.endc
+.end
+"""
+
+
+COLS = ["t", "ip", "in", "qp", "qn", "lip", "lin", "lqp", "lqn", "feed", "dumo",
+        "idiv", "iip", "iin", "iqp", "iqn", "ifd", "idm"]
+
+
+def run(workdir, header, netlist, tag, f_ghz, vcm, t_stop, feed):
+    t_osc = 1e-9 / f_ghz
+    step = t_osc / STEPS_OSC
+    data = f"{tag}.dat"
+    path = os.path.join(workdir, f"{tag}.sp")
+    with open(path, "w") as fh:
+        fh.write(deck_text(header, netlist, f_ghz, vcm, t_stop, step, feed, data))
+    init = os.path.join(workdir, ".spiceinit")
+    if not os.path.exists(init):
+        with open(init, "w") as fh:
+            fh.write("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    log = os.path.join(workdir, f"{tag}.log")
+    dpath = os.path.join(workdir, data)
+    if os.path.exists(dpath):
+        os.remove(dpath)
+    r = subprocess.run(["ngspice", "-b", "-o", log, path], cwd=workdir,
+                       stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
+    if r.returncode != 0:
+        raise BenchError(f"ngspice exited {r.returncode} on {path}")
+    text = open(log, errors="replace").read()
+    for bad in ("Error", "error:", "Timestep too small", "aborted"):
+        if bad in text:
+            raise BenchError(f"'{bad}' in {log}")
+    if not os.path.exists(dpath):
+        raise BenchError(f"no output {dpath}")
+    d = np.loadtxt(dpath, skiprows=1)
+    ncol = len(COLS) + (2 if feed == "chain" else 0)
+    if d.ndim != 2 or d.shape[1] != ncol or d[-1, 0] < 0.999 * t_stop:
+        raise BenchError(f"{dpath} incomplete")
+    out = {k: d[:, i] for i, k in enumerate(COLS)}
+    if feed == "chain":
+        out["ifm"] = d[:, len(COLS)]
+        out["icp"] = d[:, len(COLS) + 1]
+    return out
+
+
+def crossings(t, v, th, rising=True):
+    if rising:
+        i = np.nonzero((v[:-1] < th) & (v[1:] >= th))[0]
+    else:
+        i = np.nonzero((v[:-1] >= th) & (v[1:] < th))[0]
+    return t[i] + (th - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
+
+
+def toggles_at(t, v, th, t0, period):
+    """True when v crosses th upward once every `period` (within PERIOD_TOL) after t0."""
+    r = crossings(t, v, th)
+    r = r[r > t0]
+    if len(r) < 4:
+        return False
+    p = np.diff(r)
+    return bool(np.all(np.abs(p / period - 1) < PERIOD_TOL))
+
+
+def lo_run(workdir, header, netlist, vcm, measure_ns, vdd):
+    f = 2 * F_LO_GHZ
+    t0 = SETTLE_NS * 1e-9
+    t_stop = (SETTLE_NS + measure_ns) * 1e-9
+    d = run(workdir, header, netlist, f"lo_{int(vcm * 1000)}", f, vcm, t_stop, "chain")
+    t = d["t"]
+    T = 2e-9 / f
+    th = vdd / 2
+    res = {}
+    phases = {}
+    duty = {}
+    for k in ("lip", "lqp", "lin", "lqn"):
+        r = crossings(t, d[k], th)
+        fl = crossings(t, d[k], th, rising=False)
+        r = r[r > t0]
+        fl = fl[fl > t0]
+        if len(r) < 6 or len(fl) < 6:
+            raise BenchError(f"{k}: too few edges at {vcm} V ({len(r)} rising)")
+        if not np.all(np.abs(np.diff(r) / T - 1) < PERIOD_TOL):
+            raise BenchError(f"{k}: not dividing by 2 at {vcm} V, periods {np.diff(r) * 1e12} ps")
+        phases[k] = np.degrees(np.angle(np.mean(np.exp(2j * np.pi * r / T)))) % 360
+        hi = [f_ - r_ for r_ in r for f_ in fl[fl > r_][:1]]
+        duty[k] = 100 * np.mean(hi) / T
+    ref = phases["lip"]
+    rel = {k: (v - ref) % 360 for k, v in phases.items()}
+    order = sorted(rel, key=rel.get)
+    ang = [rel[k] for k in order] + [360.0]
+    spacing = np.diff(ang)
+    res["iq_error_deg"] = float(np.max(np.abs(spacing - 90)))
+    # the same at div2's own outputs (differential zero crossings), to split the error
+    dp = []
+    for a, b in (("ip", "in"), ("qp", "qn"), ("in", "ip"), ("qn", "qp")):
+        r = crossings(t, d[a] - d[b], 0.0)
+        r = r[r > t0]
+        dp.append(np.degrees(np.angle(np.mean(np.exp(2j * np.pi * r / T)))) % 360)
+    dsp = np.diff([(x - dp[0]) % 360 for x in dp] + [360.0])
+    res["div2_iq_error_deg"] = float(np.max(np.abs(dsp - 90)))
+    res["duty_error_pct"] = float(max(abs(v - 50) for v in duty.values()))
+    w = t > t0
+    span = t[w][-1] - t[w][0]
+
+    def avg(i):
+        return float(-np.trapezoid(i[w], t[w]) / span)
+    res["div2_ma"] = (avg(d["idiv"]) + 20e-6) * 1e3
+    pw = {k: avg(d[k]) * vdd * 1e3 for k in ("iip", "iin", "iqp", "iqn", "ifd", "idm")}
+    res["lobuf_mw"] = max(pw.values())
+    # feed load: charge the feed buffer moves into the chain, per edge, over vdd
+    nf = len(crossings(t[w], d["feed"][w], th)) * 2
+    res["feed_ff"] = float(np.trapezoid(np.abs(d["ifm"][w]), t[w]) / (nf * vdd) * 1e15) if nf else float("nan")
+    # load on the tank (ckp side): fit the source's current to sin and cos of the drive,
+    # remove the wiring capacitor, which belongs to the tank side
+    wt = 2 * np.pi * f * 1e9 * t[w]
+    A = np.column_stack([np.sin(wt), np.cos(wt), np.ones_like(wt)])
+    a, b, _ = np.linalg.lstsq(A, -d["icp"][w], rcond=None)[0]
+    res["clock_load_ff"] = float(b / (VA * 2 * np.pi * f * 1e9) * 1e15 - CKWIRE_FF)
+    res["clock_load_kohm"] = float(VA / a / 1e3) if a > 0 else float("inf")
+    say(f"LO run {F_LO_GHZ} GHz, vcm {vcm} V: order {order}, phases " +
+        ", ".join(f"{k} {rel[k]:.2f}" for k in order) +
+        "; duty " + ", ".join(f"{k} {v:.2f}" for k, v in duty.items()) +
+        "; power mW " + ", ".join(f"{k} {v:.3f}" for k, v in pw.items()) +
+        f"; div2 {res['div2_ma']:.3f} mA; feed load {res['feed_ff']:.1f} fF"
+        f"; tank load {res['clock_load_ff']:.1f} fF || {res['clock_load_kohm']:.1f} kOhm")
+    if order != ["lip", "lqp", "lin", "lqn"] and order != ["lip", "lqn", "lin", "lqp"]:
+        raise BenchError(f"LO outputs out of order: {order}")
+    return res
+
+
+def divides(workdir, header, netlist, f, vcm, feed_ff, vdd):
+    t_osc = 1e-9 / f
+    t0 = 3e-9
+    t_stop = t0 + FMAX_CYCLES * t_osc
+    d = run(workdir, header, netlist, f"fx_{int(vcm * 1000)}_{int(round(f * 1000))}", f, vcm,
+            t_stop, feed_ff)
+    t = d["t"]
+    T = 2 * t_osc
+    ok = toggles_at(t, d["ip"] - d["in"], 0.0, t0, T) and toggles_at(t, d["qp"] - d["qn"], 0.0, t0, T)
+    for k in ("lip", "lin", "lqp", "lqn", "feed"):
+        ok = ok and toggles_at(t, d[k], vdd / 2, t0, T)
+    say(f"fmax run {f:.4f} GHz at vcm {vcm} V: {'divides' if ok else 'FAILS'}")
+    return ok
+
+
+def div2_fmax(workdir, header, netlist, vcm, feed_ff, vdd):
+    if not divides(workdir, header, netlist, F_START, vcm, feed_ff, vdd):
+        raise BenchError(f"div2 fails at {F_START} GHz, the bottom of the scan, vcm {vcm} V")
+    lo, hi, f = F_START, None, F_START
+    while f + F_STEP <= F_CEIL + 1e-9:
+        f = round(f + F_STEP, 6)
+        if divides(workdir, header, netlist, f, vcm, feed_ff, vdd):
+            lo = f
+        else:
+            hi = f
+            break
+    if hi is None:
+        say(f"div2 divides up to the scan ceiling {F_CEIL} GHz")
+        return lo
+    for _ in range(BISECT):
+        mid = round((lo + hi) / 2, 6)
+        if divides(workdir, header, netlist, mid, vcm, feed_ff, vdd):
+            lo = mid
+        else:
+            hi = mid
+    return lo
+
+
+def main():
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        workdir = os.environ["SIGNOFF_DIR"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as e:
+        say(f"missing environment: {e}")
+        return 2
+    mismatch = bool(os.environ.get("SIGNOFF_SEED", "").strip())
+    try:
+        if mismatch:
+            r = lo_run(workdir, header, netlist, VCM_LIST[0], MEASURE_NS, vdd)
+            print(f"iq_error_deg = {r['iq_error_deg']:.4f}")
+            print(f"div2_iq_error_deg = {r['div2_iq_error_deg']:.4f}")
+            print(f"duty_error_pct = {r['duty_error_pct']:.4f}")
+            return 0
+        import presc_chain   # the prescaler helper's module; missing -> the bench fails
+        lo = [lo_run(workdir, header, netlist, v, MEASURE_NS, vdd) for v in VCM_LIST]
+        feed_ff = max(r["feed_ff"] for r in lo)
+        if not np.isfinite(feed_ff):
+            raise BenchError("no feed load measured")
+        fd = min(div2_fmax(workdir, header, netlist, v, feed_ff, vdd) for v in VCM_LIST)
+        cdir = os.path.join(workdir, "chain")
+        os.makedirs(cdir, exist_ok=True)
+        fc = 2 * float(presc_chain.fmax_ghz(cdir, header, netlist))
+    except Exception as e:       # any failure is a failed bench, never a figure
+        say(f"error: {type(e).__name__}: {e}")
+        return 1
+    print(f"fmax_ghz = {min(fd, fc):.4f}")
+    print(f"div2_fmax_ghz = {fd:.4f}")
+    print(f"chain_fmax_osc_ghz = {fc:.4f}")
+    print(f"iq_error_deg = {max(r['iq_error_deg'] for r in lo):.4f}")
+    print(f"div2_iq_error_deg = {max(r['div2_iq_error_deg'] for r in lo):.4f}")
+    print(f"duty_error_pct = {max(r['duty_error_pct'] for r in lo):.4f}")
+    print(f"div2_ma = {max(r['div2_ma'] for r in lo):.4f}")
+    print(f"lobuf_mw = {max(r['lobuf_mw'] for r in lo):.4f}")
+    print(f"feed_ff = {feed_ff:.2f}")
+    print(f"clock_load_ff = {max(r['clock_load_ff'] for r in lo):.2f}")
+    print(f"clock_load_kohm = {min(r['clock_load_kohm'] for r in lo):.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
