@@ -1,0 +1,202 @@
+#!/usr/bin/env python3
+"""Lock analysis of a synthesizer transient: reference and feedback edges, vctrl.
+
+Shared by the behavioural loop (bench/loop_behav.py) and the transistor loop
+(bench/loop.py).  Input: the rising-edge times of ref and fb (at vdd/2) and
+vctrl samples; output: figures as `name = number` lines and a small PNG.
+
+Pairing: each ref edge k is paired with the fb edges in (t_ref - T/2,
+t_ref + T/2], T the reference period.  Phase error e_k = t_fb - t_ref
+(positive: fb late, up pulses, vctrl rises).
+
+Lock rule (`locked` = 1 when all hold over the last 32 reference cycles of
+the run, nothing removed from e_k):
+  - no cycle slip: every one of those ref edges has exactly one fb edge in
+    its window, and the count of fb edges minus ref edges since the start
+    of the window stays the same through it;
+  - every |e_k| < 30 ps;
+  - the mean phase error drifts less than 2 ps across the window: the
+    least-squares slope of e_k times the window's length (31 T) is < 2 ps;
+  - vctrl stays inside 0.3-1.5 V through the window.
+Figures:
+  locked        1 or 0, by the rule above
+  phase_err_ps  mean of e_k over the window (the settled static error)
+  phase_rms_ps  standard deviation of e_k over the window (about its mean)
+  phase_pp_ps   peak-to-peak of e_k over the window
+  drift_ps      |slope of e_k| times the window's length (31 T)
+  settle_ns     time from the first ref edge to the first ref edge after
+                which every |e_k| < 30 ps to the end of the run; not
+                printed (and the run not locked) when that never happens
+  vctrl_v       mean vctrl over the window
+phase_err_ps, phase_rms_ps, phase_pp_ps and drift_ps are printed only when
+the window has no cycle slip.
+A run too short for the window (fewer than 33 ref edges) or without edges
+is an error: the script exits non-zero and prints no figure.
+
+Command line: lockcheck.py DATA [--vdd 1.8] [--tref-ns 8.3333] [--png F]
+DATA is an ngspice wrdata file with the columns (t, v(ref)), (t, v(fb)),
+(t, v(vctrl)), with or without a single scale.
+"""
+
+import argparse
+import sys
+
+import numpy as np
+
+WINDOW = 32          # reference cycles judged
+ERR_MAX_PS = 30.0    # every |e_k| below this
+DRIFT_MAX_PS = 2.0   # slope of e_k times the window
+VCTRL_MIN, VCTRL_MAX = 0.3, 1.5
+
+
+def rising_edges(t, v, level):
+    """Times where v rises through level, linearly interpolated."""
+    t = np.asarray(t, float)
+    v = np.asarray(v, float) - level
+    i = np.nonzero((v[:-1] < 0) & (v[1:] >= 0))[0]
+    return t[i] - v[i] * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
+
+
+def pair(t_ref, t_fb, tref):
+    """Phase error e_k of each ref edge and the fb count in its window."""
+    e = np.full(len(t_ref), np.nan)
+    count = np.zeros(len(t_ref), int)
+    for k, tr in enumerate(t_ref):
+        inwin = t_fb[(t_fb > tr - tref / 2) & (t_fb <= tr + tref / 2)]
+        count[k] = len(inwin)
+        if len(inwin) == 1:
+            e[k] = inwin[0] - tr
+    return e, count
+
+
+def analyse(t_ref, t_fb, t_v, vctrl, tref):
+    """Return a dict of figures (seconds in, ps/ns out) and the series."""
+    t_v = np.asarray(t_v, float)
+    vctrl = np.asarray(vctrl, float)
+    t_fb = np.asarray(t_fb, float)
+    # only ref edges whose whole pairing window lies inside the data
+    t_ref = np.asarray(t_ref, float)
+    t_ref = t_ref[t_ref + tref / 2 <= t_v[-1]]
+    if len(t_ref) < WINDOW + 1 or len(t_fb) < WINDOW:
+        raise ValueError("too few edges: %d ref, %d fb (need %d)"
+                         % (len(t_ref), len(t_fb), WINDOW + 1))
+    e, count = pair(t_ref, t_fb, tref)
+    win = slice(len(t_ref) - WINDOW, len(t_ref))
+    ew, cw = e[win], count[win]
+    t0w, t1w = t_ref[win][0] - tref / 2, t_ref[win][-1] + tref / 2
+    nfb = np.array([np.sum(t_fb <= tr + tref / 2) - np.sum(t_fb <= t0w)
+                    for tr in t_ref[win]])
+    slip = bool(np.any(cw != 1) or np.any(nfb != np.arange(1, WINDOW + 1)))
+    ewps = ew * 1e12
+    fig = {}
+    if not slip:
+        k = np.arange(WINDOW)
+        slope = np.polyfit(k, ewps, 1)[0]
+        drift = abs(slope) * (WINDOW - 1)
+        fig["phase_err_ps"] = float(np.mean(ewps))
+        fig["phase_rms_ps"] = float(np.std(ewps))
+        fig["phase_pp_ps"] = float(np.ptp(ewps))
+        fig["drift_ps"] = float(drift)
+    vw = vctrl[(t_v >= t0w) & (t_v <= t1w)]
+    if len(vw) == 0:
+        raise ValueError("no vctrl sample in the window")
+    fig["vctrl_v"] = float(np.mean(vw))
+    vin = bool(np.all((vw > VCTRL_MIN) & (vw < VCTRL_MAX)))
+    locked = (not slip and np.all(np.abs(ewps) < ERR_MAX_PS)
+              and fig["drift_ps"] < DRIFT_MAX_PS and vin)
+    fig["locked"] = 1 if locked else 0
+    # settling: first ref edge after which every error stays inside 30 ps
+    bad = ~(np.abs(e * 1e12) < ERR_MAX_PS)        # nan (slip) counts as bad
+    if not bad[-1]:
+        last_bad = np.nonzero(bad)[0]
+        k_settle = last_bad[-1] + 1 if len(last_bad) else 0
+        fig["settle_ns"] = float((t_ref[k_settle] - t_ref[0]) * 1e9)
+    return fig, {"t_ref": t_ref, "e": e, "t_v": t_v, "vctrl": vctrl}
+
+
+def read_wrdata(path):
+    """Columns (t, ref, t, fb, t, vctrl) or (t, ref, fb, vctrl)."""
+    with open(path) as f:
+        first = f.readline().split()
+    ncol = len(first)
+    try:
+        float(first[0])
+        skip = 0
+    except ValueError:           # a header line of vector names
+        skip = 1
+    raw = np.loadtxt(path, skiprows=skip)
+    if raw.ndim != 2 or raw.shape[0] < 3:
+        raise ValueError("%s holds no data" % path)
+    ncol = raw.shape[1]
+    if ncol == 6:
+        return raw[:, 0], raw[:, 1], raw[:, 3], raw[:, 5]
+    if ncol == 4:
+        return raw[:, 0], raw[:, 1], raw[:, 2], raw[:, 3]
+    raise ValueError("%s: %d columns, expected 4 or 6" % (path, ncol))
+
+
+def plot(series, png, title="", other=None, other_label="", label="run"):
+    """Phase error and vctrl against time; `other` overlays a second run."""
+    try:
+        import matplotlib
+        matplotlib.use("Agg")
+        import matplotlib.pyplot as plt
+    except ImportError:
+        print("lockcheck: matplotlib missing, no plot written", file=sys.stderr)
+        return
+    fig, (a1, a2) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.2), dpi=80)
+    runs = [(series, label, "C0", 3)]
+    if other is not None:
+        runs.insert(0, (other, other_label, "C1", 1))
+    for s, lab, col, z in runs:
+        a1.plot(s["t_ref"] * 1e9, s["e"] * 1e12, ".", ms=2.5, color=col,
+                label=lab, zorder=z)
+        a2.plot(s["t_v"] * 1e9, s["vctrl"], lw=0.8, color=col, label=lab,
+                zorder=z)
+    a1.axhspan(-ERR_MAX_PS, ERR_MAX_PS, color="0.9")
+    a1.set_ylabel("t_fb - t_ref (ps)")
+    a2.set_ylabel("vctrl (V)")
+    a2.set_xlabel("time (ns)")
+    if other is not None:
+        a1.legend(fontsize=7, loc="upper right")
+    a1.set_title(title, fontsize=9)
+    for a in (a1, a2):
+        a.grid(True, lw=0.3)
+    fig.tight_layout()
+    fig.savefig(png)
+    plt.close(fig)
+
+
+def report(fig, out=sys.stdout):
+    for name in ("locked", "phase_err_ps", "phase_rms_ps", "phase_pp_ps",
+                 "drift_ps", "settle_ns", "vctrl_v"):
+        if name in fig:
+            print("%s = %.6g" % (name, fig[name]), file=out)
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("data")
+    ap.add_argument("--vdd", type=float, default=1.8)
+    ap.add_argument("--tref-ns", type=float, default=1e3 / 120.0)
+    ap.add_argument("--png")
+    a = ap.parse_args()
+    try:
+        t, vref, vfb, vc = read_wrdata(a.data)
+        tref = a.tref_ns * 1e-9
+        fig, ser = analyse(rising_edges(t, vref, a.vdd / 2),
+                           rising_edges(t, vfb, a.vdd / 2), t, vc, tref)
+    except (OSError, ValueError) as exc:
+        print("lockcheck: %s" % exc, file=sys.stderr)
+        return 1
+    report(fig)
+    if "settle_ns" not in fig:
+        print("lockcheck: phase error never stays inside %g ps" % ERR_MAX_PS,
+              file=sys.stderr)
+    if a.png:
+        plot(ser, a.png)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
