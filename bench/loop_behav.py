@@ -230,22 +230,46 @@ def deck(p, a, mode, td_ref, code_const, datafile, tmax_ps):
     L += [".model acc_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2}"
           " t_rise=50e-12 t_fall=50e-12)",
           ""]
-    if mode == "loop":
+    if mode == "loop" and not a.top:
         L.append(".ic v(vctrl)=%.6f v(cpout)=%.6f" % (p["vpre"], p["vpre"]))
     tstop = a.cal_ns * 1e-9 if mode == "cal" else a.tstop_us * 1e-6
     tmax = tmax_ps * 1e-12
-    L += [".save v(ref) v(fb) v(vctrl)",
+    optran = ["* where Newton fails, the operating point comes from a transient with the sources on",
+              "* (10 us); with every block real the slow DTC filter is then preset (preset_state)",
+              "optran 1 1 1 100n 10u 0"]
+    if mode == "op":
+        # the operating point alone, written as .ic lines for the closed-loop run (--top)
+        return "\n".join(L + [".control", "set num_threads=1"] + optran
+                         + ["op", "wrnodev %s" % datafile, "quit", ".endc", ".end"]) + "\n"
+    uic = ""
+    if mode == "loop" and a.top:
+        # start from the preset state (operating_point, preset_state), taken as a whole
+        # (uic): the transient's own operating point leaves the dynamic detector half set and
+        # the pump draining the filter while it settles. The open-loop run that places the
+        # reference keeps its own operating point: from uic the divider's first edges are
+        # irregular while the tank rebuilds its swing
+        L.append(".include %s" % a.op_ic)
+        uic = " uic"
+    L += [".save v(ref) v(fb) v(vctrl)" + (" i(Vdd)" if a.top else ""),
           ".control",
           "set num_threads=1",
           "set wr_singlescale",
           "set wr_vecnames",
-          "option numdgt=15",
-          "tran %.3e %.6e 0 %.3e" % (tmax, tstop, tmax),
-          "wrdata %s v(ref) v(fb) v(vctrl)" % datafile,
+          "option numdgt=15"] + optran + [
+          "tran %.3e %.6e 0 %.3e%s" % (tmax, tstop, tmax, uic),
+          "wrdata %s v(ref) v(fb) v(vctrl)" % datafile]
+    if mode == "loop" and a.top:
+        # supply current of the whole analog IP over lockcheck's window (the last 32 cycles)
+        L += ["meas tran idd_avg avg i(Vdd) from=%.6e to=%.6e" % (tstop - 32 * T, tstop),
+              "echo SUPPLY_A $&idd_avg"]
+    L += [
           "quit",
           ".endc",
           ".end"]
     return "\n".join(L) + "\n"
+
+
+SUPPLY = {}          # run name -> mean supply current (A) over the lock window (--top only)
 
 
 def run(workdir, name, make_text, tmax_ps, cpu, keep=False):
@@ -288,10 +312,86 @@ def run_once(workdir, name, text, cpu, keep=False):
             r"(^\s*Error|simulation\(s\) aborted|Timestep too small|"
             r"XSPICE time is behind vtime)", logtxt, re.M | re.I):
         raise RuntimeError("%s: simulation failed, see %s.log" % (name, name))
+    m = re.search(r"^SUPPLY_A\s+(\S+)", logtxt, re.M)
+    if m:
+        SUPPLY[name] = -float(m.group(1))
     cols = lockcheck.read_wrdata(data)
     if not keep:
         os.remove(data)          # tens of MB a run: waveforms are not kept
     return cols
+
+
+def operating_point(a, p, td, code, cpu):
+    """Run the closed-loop deck's operating point alone and return the .ic file it wrote."""
+    name = "op"
+    path = os.path.join(a.workdir, name + ".sp")
+    ic = os.path.join(a.workdir, name + ".ic")
+    with open(path, "w") as f:
+        f.write(deck(p, a, "op", td, code, ic, a.tmax_ps))
+    if os.path.exists(ic):
+        os.remove(ic)
+    r0 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(os.path.join(a.workdir, name + ".log"), "w") as lf:
+        rc = subprocess.run(["ngspice", "-b", path], cwd=a.workdir,
+                            stdout=lf, stderr=subprocess.STDOUT).returncode
+    r1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu[name] = (r1.ru_utime - r0.ru_utime) + (r1.ru_stime - r0.ru_stime)
+    logtxt = open(os.path.join(a.workdir, name + ".log")).read()
+    if rc != 0 or not os.path.exists(ic) or re.search(
+            r"(^\s*Error|simulation\(s\) aborted)", logtxt, re.M | re.I):
+        raise RuntimeError("operating point failed, see %s.log" % name)
+    log("loop_behav: op: ngspice exit %d, %.1f s CPU" % (rc, cpu[name]))
+    return preset_state(ic, a.vdd)
+
+
+# The detector's cleared state (spice/pll_top.spice instance xpfd, xschem/pfd.sch): both
+# one-input dynamic flops disarmed with their clocks high, outputs low, reset chain idle.
+PFD_CLEARED = {"xu": 0, "xd": 0, "ku": 0, "kd": 0, "mu": 1, "md": 1, "yu": 1, "yd": 1,
+               "au": 0, "ad": 0, "bu": 1, "bd": 1, "eu": 0, "ed": 0, "fu": 0, "fd": 0,
+               "r0": 0, "r1": 1, "r2": 1, "r3": 0, "r4": 1, "rst": 0}
+PFD_PORTS = {"up": 0, "dn": 0, "upb": 1, "dnb": 1}
+DTC_FILTER = ("ibm1", "ibm2", "ibm3", "ibf")          # the DTC's flicker filter (xschem/dtc.sch)
+LPF_NODES = ("cpout", "xlpf.r1a", "xlpf.r1b", "xlpf.r1c", "xlpf.nc1")
+
+
+def preset_state(ic, vdd):
+    """The loop's starting state: the operating point as ngspice found it, with three parts put
+    where the sequencer and a settled bias leave them (no other node is touched):
+      - the DTC's flicker filter at its DC value, the voltage of its ib pin (no DC current flows
+        in the filter; its time constant, near 100 us, is longer than the operating-point
+        transient, doc/notes/dtc-bias-filter-startup.md);
+      - the detector cleared (its dynamic flops have no DC state; the operating point can leave
+        one side half set, holding the pump on);
+      - the filter preset: vctrl, the pump node, R1 and C1 at vmid, where the preset switch holds
+        them (doc/notes/loop-preset-against-pump.md: the switch itself cannot, while the pump runs).
+    Writes NAME.preset.ic beside NAME.ic and returns its path."""
+    lines = open(ic).read().splitlines()
+    val = {}
+    for ln in lines:
+        m = re.match(r"\.ic v\((\S+)\) = (\S+)", ln)
+        if m:
+            val[m.group(1)] = float(m.group(2))
+    for need in ("xtop.ib_dtc", "xtop.vmid"):
+        if need not in val:
+            raise RuntimeError("operating point lacks %s" % need)
+    want = {"xtop.xdtc." + n: val["xtop.ib_dtc"] for n in DTC_FILTER}
+    want.update({"xtop.xpfd." + n: v * vdd for n, v in PFD_CLEARED.items()})
+    want.update({"xtop." + n: v * vdd for n, v in PFD_PORTS.items()})
+    want.update({"xtop." + n: val["xtop.vmid"] for n in LPF_NODES})
+    want["vctrl"] = val["xtop.vmid"]
+    missing = [n for n in want if n not in val]
+    if missing:
+        raise RuntimeError("operating point lacks the nodes %s (pll_top, pfd, dtc or lpf changed?)"
+                           % missing)
+    out = []
+    for ln in lines:
+        m = re.match(r"\.ic v\((\S+)\) = ", ln)
+        out.append(".ic v(%s) = %.6g" % (m.group(1), want[m.group(1)])
+                   if m and m.group(1) in want else ln)
+    path = ic[:-3] + ".preset.ic"
+    with open(path, "w") as f:
+        f.write("\n".join(out) + "\n")
+    return path
 
 
 def place_reference(a, p, code, cpu):
@@ -405,6 +505,8 @@ def main():
     try:
         td = None
         for rname, code in runs:
+            if a.top and td is None:
+                a.op_ic = operating_point(a, p, T, code, cpu)
             if td is None:
                 td = place_reference(a, p, code, cpu)
             # a comparison run keeps the first run's reference, so both start
@@ -426,6 +528,11 @@ def main():
     print("gain_word = %d" % p["gain"])
     lockcheck.report(figs["loop"])
     print("cpu_s_per_us = %.4g" % (cpu["loop"] / a.tstop_us))
+    if a.top:
+        if "loop" not in SUPPLY:
+            log("loop_behav: the supply-current measure is missing")
+            return 1
+        print("analog_mw = %.4g" % (SUPPLY["loop"] * a.vdd * 1e3))
     if "loop_const" in figs:
         for k, v in figs["loop_const"].items():
             print("const_%s = %.6g" % (k, v))

@@ -3,7 +3,7 @@
 
 Each run is one plain ngspice transient: a 1 mA, 100 ps kick into xp starts the tank, the
 oscillator settles, then the period is measured over many cycles (trap, 50 steps a cycle).
-Runs go to a pool of single-thread ngspice processes (VCO_JOBS, default nproc).
+Runs go to a pool of single-thread ngspice processes (VCO_JOBS, default 4).
 Figures go to stdout as `name = number`; everything else goes to stderr.
 Exit status is non-zero if any run fails, misses a measure or does not oscillate.
 
@@ -21,7 +21,7 @@ HEADER = os.environ.get('SIGNOFF_HEADER')
 NETLIST = os.environ.get('SIGNOFF_NETLIST')
 WORK = os.environ.get('SIGNOFF_DIR', os.path.join(ROOT, 'build/work/vco/run'))
 VDD = float(os.environ.get('SIGNOFF_VDD', '1.8'))
-JOBS = int(os.environ.get('VCO_JOBS', os.cpu_count() or 1))
+JOBS = int(os.environ.get('VCO_JOBS', 4))   # four at once: signoff runs other benches beside it
 
 BANDS = range(16)
 VCTRL = [round(0.3 + 0.12 * i, 2) for i in range(11)]      # 0.30, 0.42 ... 1.38, 1.50

@@ -20,6 +20,11 @@ for ch in $(cat tests/cases/channels_out_of_range.txt); do
     fi
 done
 
+# The accumulator through d_cosim (Icarus) gives the hand-worked codes and moduli.
+out=$(ngspice -b tests/cases/accum_cosim.sp 2>&1)
+errs=$(sed -n 's/^accum_errors = \([0-9.]*\).*/\1/p' <<<"$out" | tail -n 1)
+if [ "$errs" = "0" ]; then pass "accumulator through d_cosim"; else fail "accumulator through d_cosim (errors: ${errs:-none printed})"; fi
+
 # --- sign-off, one configuration at a time --------------------------------------------
 mkdir -p build
 for cfg in signoff/*.toml; do

@@ -1,0 +1,17 @@
+# Bench cost: CI's ngspice is about three times slower than the session's
+
+**Seen.** On this machine `ngspice` is a wrapper: sessions run a faster build, and CI runs the stock
+build (as `FARM_NGSPICE=0` does). The same DTC deck (three reference cycles at a 2 ps step) took
+3.8 s with the session build and 11.8 s with the stock one; loading the kit's models costs the
+same (0.3 s) in both. `signoff sim … saff --corner ss` took 35.8 minutes with the stock build
+against about 5 with the session's, and `dtc --corner ff` 28.5 minutes.
+
+**Cause.** The two builds differ in speed, not in the deck; the kit's model load is not the cost.
+
+**Consequence.** Timings measured in a session understate CI by about three times. The whole
+transistor loop costs 210–250 CPU s per simulated µs at tt with the session build (bench/loop.py
+runs of this session), so its 2 µs run takes near 25 minutes a corner in CI. The benches'
+`minutes` in signoff/tanktune.toml are set from stock-build timings (saff 60, dtc 50, loop 90),
+and CI is timed with the stock build (tools/check.sh prints the time of each configuration).
+The saff and dtc benches do more runs than they need (a bisection of many steps; a full 256-code
+sweep twice at ff) and are the first to trim for the CI-time aim [DR-8].
