@@ -96,6 +96,22 @@ echo RESULT $&t1 $&t2
 T0, N_LO = 10e-9, 16             # LO edges measured after 10 ns (start-up), over 16 periods
 
 
+def run_pair(path):
+    """Run a deck in its folder; the two numbers of its RESULT line, or None when ngspice fails
+    or a measure is missing. The log goes beside the deck."""
+    r = subprocess.run(["ngspice", "-b", path], cwd=os.path.dirname(path),
+                       capture_output=True, text=True)
+    with open(path[:-3] + ".log", "w") as f:
+        f.write(r.stdout + r.stderr)
+    m = re.search(r"^RESULT\s+(\S+)\s+(\S+)", r.stdout, re.M)
+    if r.returncode != 0 or not m:
+        return None
+    try:
+        return float(m.group(1)), float(m.group(2))
+    except ValueError:
+        return None
+
+
 def levels(band, code=128, mod=1):
     """DC levels for the digital ports: band, mid trims, a fixed DTC code and modulus."""
     words = {"band": (band, 4), "icp": (8, 4), "rtrim": (RTRIM, 3), "trim": (8, 4),
@@ -117,18 +133,8 @@ def lo_freq_ghz(band, vc):
                                  vdd=VDD, levels=levels(band), tmax=tmax,
                                  tstop=T0 + (N_LO + 2) / 1.70e9, t0=T0, vhalf=VDD / 2,
                                  n1=N_LO + 1))
-    r = subprocess.run(["ngspice", "-b", path], cwd=os.path.dirname(path),
-                       capture_output=True, text=True)
-    with open(path[:-3] + ".log", "w") as f:
-        f.write(r.stdout + r.stderr)
-    m = re.search(r"^RESULT\s+(\S+)\s+(\S+)", r.stdout, re.M)
-    if r.returncode != 0 or not m:
-        return None
-    try:
-        t1, t2 = float(m.group(1)), float(m.group(2))
-    except ValueError:
-        return None
-    return N_LO / (t2 - t1) / 1e9
+    t = run_pair(path)
+    return None if t is None else N_LO / (t[1] - t[0]) / 1e9
 
 
 def band_preset(f_lo_ghz):
@@ -199,16 +205,8 @@ def dtc_delay_ps(code):
         f.write(DTC_DECK.format(code=code, rtrim=RTRIM, header=HEADER, netlist=NETLIST, vdd=VDD,
                                 levels=bits, thalf=tref / 2 - 40e-12, tref=tref,
                                 tstop=1e-9 + 3 * tref, vhalf=VDD / 2))
-    r = subprocess.run(["ngspice", "-b", path], cwd=d, capture_output=True, text=True)
-    with open(path[:-3] + ".log", "w") as f:
-        f.write(r.stdout + r.stderr)
-    m = re.search(r"^RESULT\s+(\S+)\s+(\S+)", r.stdout, re.M)
-    if r.returncode != 0 or not m:
-        return None
-    try:
-        return (float(m.group(2)) - float(m.group(1))) * 1e12
-    except ValueError:
-        return None
+    t = run_pair(path)
+    return None if t is None else (t[1] - t[0]) * 1e12
 
 
 def dtc_lsb_ps():
