@@ -124,6 +124,16 @@ def header_vdd(header):
     return float(m.group(1)) if m else None
 
 
+def preset_source(a, mode, td_ref):
+    """The preset control. With every block as transistors (--top) the loop starts as the
+    sequencer leaves it: preset high through the operating point, released 0.5 ns before the
+    first reference edge. Otherwise preset stays low and vctrl starts from .ic."""
+    if a.top and mode in ("loop", "op"):
+        t_rel = max(td_ref - 0.5e-9, 1e-9)
+        return ("Vpre  preset 0 PWL(0 {vdd} %.6e {vdd} %.6e 0)" % (t_rel, t_rel + 50e-12))
+    return "Vpre  preset 0 0"
+
+
 def deck(p, a, mode, td_ref, code_const, datafile, tmax_ps):
     """The loop deck; mode 'cal' forces vctrl (loop open), 'loop' closes it."""
     real = set(a.real)
@@ -141,7 +151,7 @@ def deck(p, a, mode, td_ref, code_const, datafile, tmax_ps):
           "",
           "Vdd   vdd 0 {vdd}",
           "Ven   en 0 {vdd}",
-          "Vpre  preset 0 0"]
+          preset_source(a, mode, td_ref)]
     hi, lo = "{vdd}", "0"
     for i, b in zip((3, 2, 1, 0), bits(p["band"], 4)):
         L.append("Vb%d   band%d 0 %s" % (i, i, hi if b else lo))
@@ -196,10 +206,17 @@ def deck(p, a, mode, td_ref, code_const, datafile, tmax_ps):
               "Xlpf  0 cpout vctrl preset vmid %s" % name["lpf"],
               "Xsaff vdd 0 fb ref trim3 trim2 trim1 trim0 sign %s" % name["saff"],
               ""]
-    L += ["* reference: ideal 120 MHz, first rising edge --phase-ps before fb's",
-          "Vref  ref 0 PULSE(0 {vdd} %.6e 20p 20p %.6e %.9e)"
-          % (td_ref, T / 2 - 20e-12, T),
-          "",
+    L += ["* reference: ideal 120 MHz, first rising edge --phase-ps before fb's"]
+    if a.top and mode in ("loop", "op") and a.fb_starts_high:
+        # fb rests high at the operating point: the reference rests high too, so that both
+        # sides of the detector start alike (armed only once their inputs fall)
+        L.append("* starts high like fb, falls half a period before its first rising edge")
+        L.append("Vref  ref 0 PULSE({vdd} 0 %.6e 20p 20p %.6e %.9e)"
+                 % (td_ref - T / 2, T / 2 - 20e-12, T))
+    else:
+        L.append("Vref  ref 0 PULSE(0 {vdd} %.6e 20p 20p %.6e %.9e)"
+                 % (td_ref, T / 2 - 20e-12, T))
+    L += ["",
           "* accumulator (rtl/accum.sv) through d_cosim, clocked by fb;",
           "* rst_n falls at 0.1 ns and rises at 0.3 ns, before the first fb edge",
           "Vrst  rst_n 0 PWL(0 {vdd} 0.1n {vdd} 0.12n 0 0.3n 0 0.32n {vdd})",
@@ -411,6 +428,9 @@ def place_reference(a, p, code, cpu):
     # the first grid point after 20 ps (the reference crosses vdd/2 10 ps
     # after its pulse starts)
     td = (fb[2] - a.phase_ps * 1e-12 - 10e-12 - 20e-12) % T + 20e-12
+    a.fb_starts_high = vfb[0] > a.vdd / 2
+    if a.top and a.fb_starts_high and td < T / 2 + 20e-12:
+        td += T                  # room for the reference's falling edge before its first rise
     early = fb[fb < td]
     if len(early):
         log("loop_behav: %d fb edge(s) before the first reference edge: the "
@@ -505,10 +525,10 @@ def main():
     try:
         td = None
         for rname, code in runs:
-            if a.top and td is None:
-                a.op_ic = operating_point(a, p, T, code, cpu)
             if td is None:
                 td = place_reference(a, p, code, cpu)
+                if a.top:
+                    a.op_ic = operating_point(a, p, td, code, cpu)
             # a comparison run keeps the first run's reference, so both start
             # from the same edge times
             t, vref, vfb, vc = run(
