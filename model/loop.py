@@ -90,6 +90,13 @@ def main():
     print(f"p2_mhz = {fp2 / 1e6:.4g}")
     print(f"p3_mhz = {fp3 / 1e6:.4g}")
     print(f"icp_r1_v = {p['icp'] * p['r1']:.4g}")
+    # a 200 ps reference phase step, as the loop benches apply it: when the error last leaves
+    # 30 ps (lockcheck's bound) and how far it undershoots
+    t, e = closed_loop_step(**p)
+    err = 200.0 * e
+    outside = np.where(abs(err) >= 30.0)[0]
+    print(f"step_settle_ns = {t[outside[-1]] * 1e9 if len(outside) else 0.0:.4g}")
+    print(f"step_undershoot_ps = {err.min():.4g}")
 
 
 if __name__ == "__main__":
