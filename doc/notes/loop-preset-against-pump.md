@@ -13,8 +13,13 @@ than the whole supply. In the IP the same happens during band search, when ref a
 different rates and the pump's average current is far from zero.
 
 **Fix in the bench.** The loop bench starts from a stated preset state (bench/loop_behav.py,
-`preset_state`): the detector cleared and the filter charged to the preset vctrl, the operating
-point otherwise as ngspice finds it, started as a whole. The preset switch is left open.
+`preset_state`): the operating point as ngspice finds it with preset high, then the detector
+cleared and the filter put at vmid, started as a whole; preset is released 0.5 ns before the
+first reference edge, and the reference rests high as fb does. Two other starts were tried at
+typical: with preset open and vctrl charged to the expected lock voltage, the restarted tank's
+irregular first edges threw the phase error to 2–3 ns and the loop took 1.2 µs to settle; with
+preset open and the reference resting low, the mean phase error still drifted 2.8 ps across the
+lock window after 2 µs (lockcheck allows 2 ps).
 
 **Open in the design.** While `preset` is high the pump must be off (detector held in reset or
 pump disabled, which needs a port on pfd or cp) or vmid must be buffered. Listed in
