@@ -56,6 +56,8 @@ V_LO, V_HI = 0.66, 1.14          # two control voltages per band for the band pr
 V_TARGET = 0.9                   # the band whose lock point lies nearest mid-range (vmid)
 RTRIM = 4                        # range trim the loop uses (mid code, 100)
 TMAX_PS = 5.5                    # largest step: 50 a cycle at 3.64 GHz (trap)
+RUN_LIMIT_S = 300                # a preset run (tens of ns) past this has stalled: fail, don't wait
+LOOP_LIMIT_S = 3000              # the closed-loop run (about 25 min with the stock ngspice at tt)
 TSTOP_US = 2.0                   # settling (0.3-1.2 us), its slow tail, lockcheck's 32-cycle window
 
 
@@ -93,14 +95,19 @@ echo RESULT $&t1 $&t2
 .endc
 .end
 """
-T0, N_LO = 10e-9, 16             # LO edges measured after 10 ns (start-up), over 16 periods
+T0, N_LO = 12e-9, 16             # LO edges measured after 12 ns (start-up), over 16 periods
+F_LO_MIN = 1.4e9                 # the run is long enough for LO periods down to this frequency
 
 
 def run_pair(path):
     """Run a deck in its folder; the two numbers of its RESULT line, or None when ngspice fails
     or a measure is missing. The log goes beside the deck."""
-    r = subprocess.run(["ngspice", "-b", path], cwd=os.path.dirname(path),
-                       capture_output=True, text=True)
+    try:
+        r = subprocess.run(["ngspice", "-b", path], cwd=os.path.dirname(path),
+                           capture_output=True, text=True, timeout=RUN_LIMIT_S)
+    except subprocess.TimeoutExpired:
+        log("loop: %s ran past %d s and was stopped" % (os.path.basename(path), RUN_LIMIT_S))
+        return None
     with open(path[:-3] + ".log", "w") as f:
         f.write(r.stdout + r.stderr)
     m = re.search(r"^RESULT\s+(\S+)\s+(\S+)", r.stdout, re.M)
@@ -131,7 +138,7 @@ def lo_freq_ghz(band, vc):
     with open(path, "w") as f:
         f.write(OPEN_DECK.format(band=band, vc=vc, header=HEADER, netlist=NETLIST, root=ROOT,
                                  vdd=VDD, levels=levels(band), tmax=tmax,
-                                 tstop=T0 + (N_LO + 2) / 1.70e9, t0=T0, vhalf=VDD / 2,
+                                 tstop=T0 + (N_LO + 2) / F_LO_MIN, t0=T0, vhalf=VDD / 2,
                                  n1=N_LO + 1))
     t = run_pair(path)
     return None if t is None else N_LO / (t[1] - t[0]) / 1e9
@@ -238,7 +245,7 @@ def main():
            "--channel", repr(CHANNEL_MHZ), "--header", HEADER, "--netlist", NETLIST,
            "--band", str(band), "--vctrl-preset", "%.6f" % vpre,
            "--dtc-fs-ps", "%.6f" % (lsb_ps * 256), "--tmax-ps", "%.3f" % TMAX_PS, "--cal-ns", "50",
-           "--tstop-us", "%.3f" % TSTOP_US,
+           "--tstop-us", "%.3f" % TSTOP_US, "--limit-s", str(LOOP_LIMIT_S),
            "--workdir", os.path.join(WORK, "loop")]
     if PLOT:
         cmd += ["--png", os.path.join(ROOT, PLOT)]

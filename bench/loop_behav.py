@@ -289,14 +289,14 @@ def deck(p, a, mode, td_ref, code_const, datafile, tmax_ps):
 SUPPLY = {}          # run name -> mean supply current (A) over the lock window (--top only)
 
 
-def run(workdir, name, make_text, tmax_ps, cpu, keep=False):
+def run(workdir, name, make_text, tmax_ps, cpu, keep=False, limit_s=None):
     """Run a deck; on a time-step failure or a co-simulation desync (d_cosim
     cannot step back when ngspice rejects a step: "XSPICE time is behind
     vtime"), run it once more with the largest step 3 % shorter.  Two
     failures fail the run."""
     for attempt, tmax in enumerate((tmax_ps, 0.97 * tmax_ps)):
         try:
-            return run_once(workdir, name, make_text(tmax), cpu, keep)
+            return run_once(workdir, name, make_text(tmax), cpu, keep, limit_s)
         except RuntimeError as exc:
             if attempt == 1:
                 raise
@@ -305,7 +305,16 @@ def run(workdir, name, make_text, tmax_ps, cpu, keep=False):
             log("loop_behav: %s; again with a %.3g ps largest step" % (exc, 0.97 * tmax_ps))
 
 
-def run_once(workdir, name, text, cpu, keep=False):
+def ngspice(path, workdir, logfile, limit_s=None):
+    """ngspice -b on a deck; its exit code. A run past limit_s seconds is stopped and fails."""
+    try:
+        return subprocess.run(["ngspice", "-b", path], cwd=workdir, stdout=logfile,
+                              stderr=subprocess.STDOUT, timeout=limit_s).returncode
+    except subprocess.TimeoutExpired:
+        raise TimeoutError("%s ran past %g s and was stopped" % (os.path.basename(path), limit_s))
+
+
+def run_once(workdir, name, text, cpu, keep=False, limit_s=None):
     path = os.path.join(workdir, name + ".sp")
     with open(path, "w") as f:
         f.write(text)
@@ -318,8 +327,7 @@ def run_once(workdir, name, text, cpu, keep=False):
     r0 = resource.getrusage(resource.RUSAGE_CHILDREN)
     w0 = time.time()
     with open(os.path.join(workdir, name + ".log"), "w") as lf:
-        rc = subprocess.run(["ngspice", "-b", path], cwd=workdir,
-                            stdout=lf, stderr=subprocess.STDOUT).returncode
+        rc = ngspice(path, workdir, lf, limit_s)
     r1 = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu[name] = (r1.ru_utime - r0.ru_utime) + (r1.ru_stime - r0.ru_stime)
     log("loop_behav: %s: ngspice exit %d, %.1f s CPU, %.1f s wall"
@@ -349,8 +357,7 @@ def operating_point(a, p, td, code, cpu):
         os.remove(ic)
     r0 = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(os.path.join(a.workdir, name + ".log"), "w") as lf:
-        rc = subprocess.run(["ngspice", "-b", path], cwd=a.workdir,
-                            stdout=lf, stderr=subprocess.STDOUT).returncode
+        rc = ngspice(path, a.workdir, lf, a.limit_s)
     r1 = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu[name] = (r1.ru_utime - r0.ru_utime) + (r1.ru_stime - r0.ru_stime)
     logtxt = open(os.path.join(a.workdir, name + ".log")).read()
@@ -418,7 +425,7 @@ def place_reference(a, p, code, cpu):
     t, vref, vfb, vc = run(
         a.workdir, "cal",
         lambda tm: deck(p, a, "cal", 1.0, code, "cal.dat", tm),
-        a.tmax_ps, cpu, a.keep)
+        a.tmax_ps, cpu, a.keep, a.limit_s)
     fb = lockcheck.rising_edges(t, vfb, a.vdd / 2)
     if len(fb) < 3:
         raise RuntimeError("first-edge run: %d fb edges in %g ns"
@@ -457,6 +464,8 @@ def main():
     ap.add_argument("--tstop-us", type=float, default=2.0)
     ap.add_argument("--tmax-ps", type=float, default=4.0, help="largest time step")
     ap.add_argument("--cal-ns", type=float, default=30.0)
+    ap.add_argument("--limit-s", type=float,
+                    help="stop (and fail) an ngspice run that takes longer than this")
     ap.add_argument("--band", type=int,
                     help="band code instead of the planned table's choice")
     ap.add_argument("--vctrl-preset", type=float,
@@ -534,7 +543,7 @@ def main():
             t, vref, vfb, vc = run(
                 a.workdir, rname,
                 lambda tm: deck(p, a, "loop", td, code, rname + ".dat", tm),
-                a.tmax_ps, cpu, a.keep)
+                a.tmax_ps, cpu, a.keep, a.limit_s)
             fig, ser = lockcheck.analyse(lockcheck.rising_edges(t, vref, a.vdd / 2),
                                          lockcheck.rising_edges(t, vfb, a.vdd / 2),
                                          t, vc, T)
