@@ -28,10 +28,10 @@ vctrl_expected_v (the band preset's estimate of the lock voltage), dtc_lsb_ps. T
 from CHANNEL_MHZ (default 1776 MHz); TANKTUNE_PLOT names a PNG of the lock transient. Exit
 non-zero when any simulation fails or a figure is missing.
 
-Cost: about 210-250 CPU s per simulated us at tt with the session's ngspice build and about three
-times that with the stock build that CI runs (bench/loop.py runs of 2026-12-21, doc/notes/
-loop-bench-cost.md), so a 2 us corner takes near 25 minutes in CI: under the specification's
-30 minutes for the full settling run, over the 15 minutes aimed at.
+Cost at tt: 210-250 CPU s per simulated us with the session's ngspice build, 871 with the stock
+build that CI runs (signoff sim ... loop --corner tt, 2026-12-21; doc/notes/loop-bench-cost.md):
+about 33 minutes for the corner in CI, over the specification's 30 minutes past which the two-run
+form stands in (listed in signoff/pending as loop-two-run-form).
 """
 import concurrent.futures as cf
 import os

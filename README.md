@@ -7,7 +7,8 @@ carries Razavi's constant-gain tuning ("A 1.8 GHz CMOS Voltage-Controlled Oscill
 this process at twice the LO frequency; a CML divide-by-2 makes the quadrature. A first-order
 accumulator sets a 14/15/16 divider each reference cycle, and a constant-slope digital-to-time
 converter on the divider edge cancels its quantisation error before a tri-state detector and
-charge pump. Sign-sign LMS calibration and band search are planned in the logic (see "State").
+charge pump. Sign-sign LMS calibration, band search and lock detection are planned in the logic (see
+"State").
 
 ## Block diagram
 
@@ -22,7 +23,67 @@ charge pump. Sign-sign LMS calibration and band search are planned in the logic 
    search · lock detect                        └──── div (≈120 MHz, retimed on I) ◄─────────┘  mod[1:0]
 ```
 
-RESULTS_TABLE
+## State
+
+This is the first cut of the whole loop. Every analog block is a first-cut transistor leaf of the
+kit; the first-order accumulator (`rtl/accum.sv`) acts in the loop through ngspice's d_cosim,
+clocked by the DTC output as the design review asked [DR-3]; the band, the DTC gain word and the
+initial control voltage are preset by the loop bench from the corner's own transistors, because
+band search and LMS are not built yet. Nothing is drawn. What is not met or not built yet is
+listed, with its reason, in `signoff/pending`, which CI prints; the design failures met on the
+way, each with cause and fix, are in `doc/notes/`. The project's review table is `doc/review.md`,
+the second plan review's cases `doc/design_review.rst`.
+
+## Results
+
+Figures from the CI run, `signoff run signoff/tanktune.toml` as `.ci/run` runs it with the stock
+ngspice, on a clean clone (2026-12-21). The transistor loop's figures come from `signoff sim signoff/tanktune.toml loop
+--corner tt` with the same stock build, the bench that CI and `make` run, from the same commit's
+loop bench (the CI run's own loop was stopped part-way). All on the
+schematic netlists. "met" and "missed" are signoff's words; `signoff/pending` says why each open
+row is open.
+
+| Row | Limit | tt | ss | ff | Status |
+|---|---|---|---|---|---|
+| vco_low: lowest frequency over all bands, 0.3–1.5 V | ≤ 3.50 GHz | 3.376 | 3.332 | 3.418 | met |
+| vco_high: highest frequency over all bands | ≥ 3.68 GHz | 3.748 | 3.778 | 3.729 | met |
+| band_overlap: least overlap of adjacent bands | ≥ 20 % | 71.4 | 66.8 | 73.9 | met |
+| kvco_ratio: highest/lowest gain, 0.42–1.38 V, worst band | ≤ 2.0 | 1.15 | 1.32 | 1.29 | met |
+| div_fmax: ÷2 and prescaler chain divide correctly | ≥ 3.86 GHz | 4.80 | 4.85 | 4.75 | met |
+| iq_error: quadrature error into 100 fF | ≤ 2° | 0.67 | 0.70 | 0.53 | met |
+| iq_error_mismatch: five fixed seeds at tt | ≤ 3° | 2.69–6.81 | | | missed (pending) |
+| lo_duty: duty-cycle error into 100 fF | ≤ 3 % | 0.72 | 0.59 | 0.81 | met |
+| dtc_range: full scale after range trim | ≥ 572 ps | 618.6 | 658.2 | 604.3 | met |
+| ref_spur: detector, pump and filter bench with measured Kvco | ≤ −45 dBc | −92.5 | −90.3 | −92.6 | met |
+| ref_spur_mismatch: five fixed seeds at tt | ≤ −45 dBc | −94.4 to −92.8 | | | met |
+| bias_start: starts on slow and fast supply ramps | 1 | 1 | 1 | 1 | met |
+| sign_resolution: SAFF resolves both signs | ≤ 2.3 ps | 0.30 | 0.35 | 0.29 | met |
+| loop_lock_tt: the transistor loop locks at typical | 1 | 1 | | | met |
+| loop_lock: the same at every corner | 1 | 1 | not brought up | not brought up | open (pending) |
+| jitter, frac_spur, bw_low, bw_high, phase_margin, lock_time, step_agreement | model | | | | not built (pending) |
+| power: whole IP at typical, transistors in lock plus logic | ≤ 32 mW | analog IP alone: 14.98 mW (loop run) | | | bench not built (pending) |
+| logic_bench, logic_reset, flow_drc, setup/hold slow/fast | logic | | | | not built (pending) |
+
+Block figures beside the rows, from the same CI run at tt: oscillator tail 2.64 mA, 4.93 mW,
+Kvco 51.7–71.7 MHz/V (45.2–84.6 over corners), band step 19–22 MHz, vctrl load 13.7 fF; ÷2
+1.67 mA; LO buffer 0.99 mW each; DTC LSB 2.43 ps, INL 6.5 ps peak-to-peak, largest in-band
+Fourier component 0.89 ps, 0.73 mW, code change 0.2 ns after its edge moves the next
+conversion by 0.024 ps [DR-3]; pump 191 µA, Icp·R1 5.95 V (5.66 at ss, 6.25 at ff) [DR-5],
+filter zero 0.40 MHz and poles 7.3 and 25.5 MHz [DR-9]. The loop law of `model/loop.py` with the
+plan's values gives 1.88 MHz and 59.6° [DR-7, DR-9].
+
+The transistor loop at typical (that run, channel 1776 MHz, N = 14.8): band 10 chosen, vctrl
+settles at 0.787 V against 0.760 V estimated by the band preset; the phase error stays inside
+30 ps from 333 ns on, and over the last 32 reference cycles of the 2 µs run its mean is 3.6 ps,
+its spread 0.35 ps rms (1.24 ps peak-to-peak) and its drift 0.30 ps: `locked = 1`. The whole
+analog IP draws 14.98 mW there. The run cost 871 CPU s per simulated µs with the stock ngspice
+(about 33 minutes for the corner). The lock transient is
+`doc/img/lock_transient.png`; the behavioural loop's is `doc/img/lock_behav.png`, the oscillator's
+tuning curves `doc/img/vco_tuning.png`, the DTC's INL `doc/img/dtc_inl.png`.
+
+CI time (DR-8): the sign-off run took 2687 s (45 minutes) on 8 cores with the stock ngspice, with
+the transistor loop stopped by hand part-way; the loop adds about 33 minutes at tt, run beside
+the other benches. This is over the 30-minute aim (doc/notes/loop-bench-cost.md).
 
 ## Set-up and use
 

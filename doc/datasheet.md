@@ -30,7 +30,36 @@ as `.ci/run` runs it (stock ngspice), on the schematic netlists.
 
 ## Results
 
-RESULTS
+The specification's rows, per corner, are in the README's "Results" table, from the CI run and
+the transistor loop's run. Further block figures from the same CI run (bench.figure, tt / ss / ff):
+
+| block | figure | tt | ss | ff |
+|---|---|---|---|---|
+| oscillator | tail current, mA (vco.itail_ma) | 2.64 | 2.50 | 2.71 |
+| | power, mW (vco.power_mw) | 4.93 | 4.46 | 5.32 |
+| | Kvco, MHz/V, least–greatest over bands (vco.kvco_min/max_mhz_v) | 51.7–71.7 | 49.9–84.6 | 45.2–68.3 |
+| | band step, MHz (vco.band_step_min/max_mhz) | 19.0–22.4 | 23.3–28.9 | 15.0–17.8 |
+| | differential amplitude, V peak (vco.amp_v, least) | 0.91 | 0.77 | 0.97 |
+| | vctrl load, fF (vco.vctrl_cap_ff) | 13.7 | 13.5 | 14.0 |
+| ÷2 and buffers | ÷2 current, mA (div.div2_ma) | 1.67 | 1.63 | 1.71 |
+| | LO buffer power each, mW at 1.84 GHz into 100 fF (div.lobuf_mw) | 0.99 | 0.87 | 1.17 |
+| DTC | range trim chosen (dtc.rtrim) | 4 | 1 | 7 |
+| | LSB, ps (dtc.lsb_ps) | 2.43 | 2.58 | 2.37 |
+| | delay at code 0, ps (dtc.offset_ps) | 806 | 898 | 755 |
+| | INL peak-to-peak, ps (dtc.inl_pp_ps) | 6.5 | 10.2 | 4.9 |
+| | largest in-band Fourier component of INL, ps (dtc.inl_fourier_ps) | 0.89 | 0.53 | 0.86 |
+| | next-delay shift from a code change 0.2 ns after the edge, ps (dtc.dr3_shift_ps) | 0.024 | 0.51 | 0.020 |
+| | power, mW (dtc.power_mw) | 0.73 | 0.75 | 0.70 |
+| detector and pump | pump current, µA at code 8 (pfdcp.icp_ua) | 191 | 152 | 240 |
+| | Icp·R1, V (pfdcp.icp_r1_v) | 5.95 | 5.66 | 6.25 |
+| | up/down mismatch over 0.42–1.38 V, % (pfdcp.updn_mismatch_pct) | 0.13 | 0.74 | 0.15 |
+| | static phase offset, ps (pfdcp.static_offset_ps) | −2.3 | −17.6 | 5.1 |
+| | reset pulse, ps (pfdcp.reset_pulse_ps) | 397 | 505 | 327 |
+| | filter zero / poles, MHz (pfdcp.lpf_zero_mhz, lpf_p2_mhz, lpf_p3_mhz) | 0.40 / 7.3 / 25.5 | 0.30 / 5.4 / 18.9 | 0.53 / 9.9 / 34.6 |
+| sign flop | resolution, ps (saff.resolve_ps) | 0.30 | 0.35 | 0.29 |
+
+Whole analog IP in lock at typical (the loop run of the README): 14.98 mW from the supply,
+without the logic.
 
 ## Known limitations of this cut
 

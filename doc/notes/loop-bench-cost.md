@@ -10,7 +10,9 @@ against about 5 with the session's, and `dtc --corner ff` 28.5 minutes.
 
 **Consequence.** Timings measured in a session understate CI by about three times. The whole
 transistor loop costs 210–250 CPU s per simulated µs at tt with the session build (bench/loop.py
-runs of this session), so its 2 µs run takes near 25 minutes a corner in CI. The benches'
+runs of this session) and 871 with the stock build (`signoff sim … loop --corner tt`), so its
+2 µs run takes about 33 minutes a corner in CI, over the specification's 30 minutes past which the
+two-run form stands in (signoff/pending: loop-two-run-form). The benches'
 `minutes` in signoff/tanktune.toml are set from stock-build timings (saff 60, dtc 50, loop 90),
 and CI is timed with the stock build (tools/check.sh prints the time of each configuration).
 The saff and dtc benches do more runs than they need (a bisection of many steps; a full 256-code

@@ -1,0 +1,16 @@
+# Transistor loop at ss and ff: not brought up yet
+
+**Seen.** In the stock-ngspice runs of `signoff sim signoff/tanktune.toml loop --corner tt,ss,ff`
+of this session, the band preset failed at ss in bands 7–15 (the LO edge measure ran out of its
+window: "t2 out of interval") and stalled at ff in bands 0 and 15, whose operating point (ngspice's
+transient fallback) was still running after ten minutes of CPU.
+
+**Cause.** At ss the low bands' LO, about 1.67 GHz, and a slower start-up left fewer than 17 LO
+edges in a window sized for 1.70 GHz after 10 ns. At ff the cause of the stall is not found: the
+whole deck's operating point needs the transient fallback at every corner (Newton, gmin and source
+stepping fail), and in those two bands it crawls.
+
+**Fix so far.** The window now starts at 12 ns and reaches LO periods down to 1.4 GHz; every
+preset run is stopped and failed after 300 s and the closed loop after 3000 s, so a stall costs CI
+minutes, not the bench's 90-minute limit. Bringing the loop up at ss and ff (row loop_lock) is
+open, in signoff/pending, for the corners issue.
