@@ -566,9 +566,13 @@ def main():
         for k, v in figs["loop_const"].items():
             print("const_%s = %.6g" % (k, v))
     if a.png:
-        title = ("behavioural loop, %.3f MHz, band %d%s"
-                 % (p["f_lo"] / 1e6, p["band"],
-                    ", real: " + ",".join(a.real) if a.real else ""))
+        if a.top:
+            title = ("transistor loop (pll_top, every block real), %.3f MHz, band %d"
+                     % (p["f_lo"] / 1e6, p["band"]))
+        else:
+            title = ("behavioural loop, %.3f MHz, band %d%s"
+                     % (p["f_lo"] / 1e6, p["band"],
+                        ", real: " + ",".join(a.real) if a.real else ""))
         other = series.get("loop_const")
         lockcheck.plot(series["loop"], a.png, title, other,
                        "DTC code fixed at %s" % a.compare_code,

@@ -36,11 +36,12 @@ the second plan review's cases `doc/design_review.rst`.
 
 ## Results
 
-Figures from the CI run, `signoff run signoff/tanktune.toml` as `.ci/run` runs it with the stock
-ngspice, on a clean clone (2026-12-21). The transistor loop's figures come from `signoff sim signoff/tanktune.toml loop
---corner tt` with the same stock build, the bench that CI and `make` run, from the same commit's
-loop bench (the CI run's own loop was stopped part-way). All on the
-schematic netlists. "met" and "missed" are signoff's words; `signoff/pending` says why each open
+Figures from a CI-form run: `signoff run signoff/tanktune.toml` as `.ci/run` runs it, with the
+stock ngspice, on a clean clone (2026-12-21). That run's own loop bench was stopped part-way, so
+the transistor loop's figures come from `signoff sim signoff/tanktune.toml loop --corner tt` with
+the same stock build and the loop bench as of commit 2a9318b (later commits only bound its run
+times and widen its band-preset window), the bench that CI and `make` run. All on the schematic
+netlists. "met" and "missed" are signoff's words; `signoff/pending` says why each open
 row is open.
 
 | Row | Limit | tt | ss | ff | Status |
@@ -77,9 +78,12 @@ settles at 0.787 V against 0.760 V estimated by the band preset; the phase error
 30 ps from 333 ns on, and over the last 32 reference cycles of the 2 µs run its mean is 3.6 ps,
 its spread 0.35 ps rms (1.24 ps peak-to-peak) and its drift 0.30 ps: `locked = 1`. The whole
 analog IP draws 14.98 mW there. The run cost 871 CPU s per simulated µs with the stock ngspice
-(about 33 minutes for the corner). The lock transient is
-`doc/img/lock_transient.png`; the behavioural loop's is `doc/img/lock_behav.png`, the oscillator's
-tuning curves `doc/img/vco_tuning.png`, the DTC's INL `doc/img/dtc_inl.png`.
+(about 33 minutes for the corner). The lock transient `doc/img/lock_transient.png` is from
+`make` (the same bench at tt with the session's faster ngspice build and the final commit's
+bench: band 10, `locked = 1`, mean 3.41 ps, 0.34 ps rms, inside 30 ps from 508 ns, 14.98 mW,
+182 CPU s per µs); the behavioural loop's
+is `doc/img/lock_behav.png`, the oscillator's tuning curves `doc/img/vco_tuning.png`, the DTC's
+INL `doc/img/dtc_inl.png`.
 
 CI time (DR-8): the sign-off run took 2687 s (45 minutes) on 8 cores with the stock ngspice, with
 the transistor loop stopped by hand part-way; the loop adds about 33 minutes at tt, run beside
@@ -98,6 +102,7 @@ On a fresh machine two commands do everything:
     make          # the main job: the transistor loop at typical on the default channel (1776 MHz)
     make check    # the tests: the project's own cases, then `signoff run` on each configuration
 
+`make` ends with "the loop locked at tt" when the bench's `locked` is 1 and fails otherwise;
 `make loop CHANNEL_MHZ=1812.5` runs another LO channel (1750 to 1840 MHz; outside that range it
 stops with an error and simulates nothing). `make bench B=vco CORNER=ss` runs one bench at one
 corner. `.ci/run` installs what the project uses and calls `make check`.
