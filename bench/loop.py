@@ -57,7 +57,8 @@ V_TARGET = 0.9                   # the band whose lock point lies nearest mid-ra
 RTRIM = 4                        # range trim the loop uses (mid code, 100)
 TMAX_PS = 5.5                    # largest step: 50 a cycle at 3.64 GHz (trap)
 RUN_LIMIT_S = 300                # a preset run (tens of ns) past this has stalled: fail, don't wait
-LOOP_LIMIT_S = 3000              # the closed-loop run (about 25 min with the stock ngspice at tt)
+LOOP_LIMIT_S = 4500              # wall clock: the closed loop takes about 30 min of CPU with the stock
+                                 # ngspice at tt, longer in wall time beside the other benches
 TSTOP_US = 2.0                   # settling (0.3-1.2 us), its slow tail, lockcheck's 32-cycle window
 
 

@@ -11,7 +11,7 @@ whole deck's operating point needs the transient fallback at every corner (Newto
 stepping fail), and in those two bands it crawls.
 
 **Fix so far.** The window now starts at 12 ns and reaches LO periods down to 1.4 GHz; every
-preset run is stopped and failed after 300 s and the closed loop after 3000 s, so a stall costs CI
+preset run is stopped and failed after 300 s and the closed loop after 4500 s, so a stall costs CI
 minutes, not the bench's 90-minute limit. With the wider window the band preset at ss gets through to
 the closed loop (seen in the last CI-form run of this session, which had not finished when the
 session ended). Bringing the loop up at ss and ff (row loop_lock) is open, in signoff/pending, for
