@@ -57,6 +57,7 @@ V_TARGET = 0.9                   # the band whose lock point lies nearest mid-ra
 RTRIM = 4                        # range trim the loop uses (mid code, 100)
 TMAX_PS = 5.5                    # largest step: 50 a cycle at 3.64 GHz (trap)
 RUN_LIMIT_S = 300                # a preset run (tens of ns) past this has stalled: fail, don't wait
+PREP_LIMIT_S = 600               # the same for the loop's open-loop and operating-point runs
 LOOP_LIMIT_S = 4500              # wall clock: the closed loop takes about 30 min of CPU with the stock
                                  # ngspice at tt, longer in wall time beside the other benches
 TSTOP_US = 2.0                   # settling (0.3-1.2 us), its slow tail, lockcheck's 32-cycle window
@@ -247,6 +248,7 @@ def main():
            "--band", str(band), "--vctrl-preset", "%.6f" % vpre,
            "--dtc-fs-ps", "%.6f" % (lsb_ps * 256), "--tmax-ps", "%.3f" % TMAX_PS, "--cal-ns", "50",
            "--tstop-us", "%.3f" % TSTOP_US, "--limit-s", str(LOOP_LIMIT_S),
+           "--prep-limit-s", str(PREP_LIMIT_S),
            "--workdir", os.path.join(WORK, "loop")]
     if PLOT:
         cmd += ["--png", os.path.join(ROOT, PLOT)]

@@ -357,7 +357,7 @@ def operating_point(a, p, td, code, cpu):
         os.remove(ic)
     r0 = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(os.path.join(a.workdir, name + ".log"), "w") as lf:
-        rc = ngspice(path, a.workdir, lf, a.limit_s)
+        rc = ngspice(path, a.workdir, lf, a.prep_limit_s)
     r1 = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu[name] = (r1.ru_utime - r0.ru_utime) + (r1.ru_stime - r0.ru_stime)
     logtxt = open(os.path.join(a.workdir, name + ".log")).read()
@@ -425,7 +425,7 @@ def place_reference(a, p, code, cpu):
     t, vref, vfb, vc = run(
         a.workdir, "cal",
         lambda tm: deck(p, a, "cal", 1.0, code, "cal.dat", tm),
-        a.tmax_ps, cpu, a.keep, a.limit_s)
+        a.tmax_ps, cpu, a.keep, a.prep_limit_s)
     fb = lockcheck.rising_edges(t, vfb, a.vdd / 2)
     if len(fb) < 3:
         raise RuntimeError("first-edge run: %d fb edges in %g ns"
@@ -465,7 +465,9 @@ def main():
     ap.add_argument("--tmax-ps", type=float, default=4.0, help="largest time step")
     ap.add_argument("--cal-ns", type=float, default=30.0)
     ap.add_argument("--limit-s", type=float,
-                    help="stop (and fail) an ngspice run that takes longer than this")
+                    help="stop (and fail) the closed-loop run when it takes longer than this")
+    ap.add_argument("--prep-limit-s", type=float,
+                    help="the same for the short runs before it (open loop, operating point)")
     ap.add_argument("--band", type=int,
                     help="band code instead of the planned table's choice")
     ap.add_argument("--vctrl-preset", type=float,

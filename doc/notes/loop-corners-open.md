@@ -10,9 +10,11 @@ edges in a window sized for 1.70 GHz after 10 ns. At ff the cause of the stall i
 whole deck's operating point needs the transient fallback at every corner (Newton, gmin and source
 stepping fail), and in those two bands it crawls.
 
-**Fix so far.** The window now starts at 12 ns and reaches LO periods down to 1.4 GHz; every
-preset run is stopped and failed after 300 s and the closed loop after 4500 s, so a stall costs CI
-minutes, not the bench's 90-minute limit. With the wider window the band preset at ss gets through to
-the closed loop (seen in the last CI-form run of this session, which had not finished when the
-session ended). Bringing the loop up at ss and ff (row loop_lock) is open, in signoff/pending, for
-the corners issue.
+**Fix so far.** The window now starts at 12 ns and reaches LO periods down to 1.4 GHz. Every
+preset run is stopped and failed after 300 s, the loop's open-loop and operating-point runs after
+600 s and the closed loop after 4500 s, so a stall costs CI minutes, not the bench's 90-minute
+limit. With the wider window the band preset at ss got through in the last CI-form run of this
+session, and the operating-point run of the closed loop then stalled too (over 7 minutes of CPU
+where tt takes seconds). Bringing the loop up at ss and ff (row loop_lock) is open, in
+signoff/pending, for the corners issue; the whole deck's operating point is the first thing to
+mend there.
