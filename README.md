@@ -95,7 +95,9 @@ Needs the machine's EDA tools on PATH (ngspice 45, xschem, Icarus Verilog, Yosys
 OpenROAD, Magic, Netgen, KLayout), the SKY130 kit under `$PDK_ROOT`, Python 3 with numpy and
 matplotlib, and **`signoff`**, the sign-off command this project is judged by. Only a `signoff run`
 whose last line is **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that every failure is on the
-pending list (`signoff/pending`), which is the case today.
+pending list (`signoff/pending`). This cut aims at SIGNOFF OPEN: in the CI-form run above every
+failure but the stopped loop bench's was on the list, and the loop bench's rows at typical were
+met in its own run.
 
 On a fresh machine two commands do everything:
 
