@@ -36,6 +36,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from search import highest_passing  # noqa: E402
 
 F_LO_GHZ = 1.84                 # top LO channel; the oscillator runs at twice this
 VCM_LIST = (1.0, 1.6)           # tank common mode, ends of the range (V)
@@ -274,24 +275,12 @@ def divides(workdir, header, netlist, f, vcm, feed_ff, vdd):
 def div2_fmax(workdir, header, netlist, vcm, feed_ff, vdd):
     if not divides(workdir, header, netlist, F_START, vcm, feed_ff, vdd):
         raise BenchError(f"div2 fails at {F_START} GHz, the bottom of the scan, vcm {vcm} V")
-    lo, hi, f = F_START, None, F_START
-    while f + F_STEP <= F_CEIL + 1e-9:
-        f = round(f + F_STEP, 6)
-        if divides(workdir, header, netlist, f, vcm, feed_ff, vdd):
-            lo = f
-        else:
-            hi = f
-            break
-    if hi is None:
+    f, at_ceiling = highest_passing(
+        lambda f: divides(workdir, header, netlist, f, vcm, feed_ff, vdd),
+        F_START, F_STEP, F_CEIL, BISECT)
+    if at_ceiling:
         say(f"div2 divides up to the scan ceiling {F_CEIL} GHz")
-        return lo
-    for _ in range(BISECT):
-        mid = round((lo + hi) / 2, 6)
-        if divides(workdir, header, netlist, mid, vcm, feed_ff, vdd):
-            lo = mid
-        else:
-            hi = mid
-    return lo
+    return f
 
 
 def main():

@@ -25,6 +25,9 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from search import highest_passing  # noqa: E402
+
 F_NOM_GHZ = 1.84        # top LO channel: ratios and current are reported here
 F_START_GHZ = 1.6       # the scan starts below the LO range (1.75-1.84 GHz)
 F_STEP_GHZ = 0.2
@@ -199,26 +202,11 @@ def fmax_ghz(workdir, header, netlist):
     os.makedirs(workdir, exist_ok=True)
     if not check_at(workdir, header, netlist, F_START_GHZ)["ok"]:
         raise ChainError(f"the chain fails at {F_START_GHZ} GHz, the bottom of the search")
-    lo = F_START_GHZ
-    hi = None
-    f = F_START_GHZ
-    while f + F_STEP_GHZ <= F_CEIL_GHZ + 1e-9:
-        f = round(f + F_STEP_GHZ, 6)
-        if check_at(workdir, header, netlist, f)["ok"]:
-            lo = f
-        else:
-            hi = f
-            break
-    if hi is None:
+    f, at_ceiling = highest_passing(lambda f: check_at(workdir, header, netlist, f)["ok"],
+                                    F_START_GHZ, F_STEP_GHZ, F_CEIL_GHZ, BISECT_STEPS)
+    if at_ceiling:
         _say(f"passes up to the search ceiling {F_CEIL_GHZ} GHz")
-        return lo
-    for _ in range(BISECT_STEPS):
-        mid = round(0.5 * (lo + hi), 6)
-        if check_at(workdir, header, netlist, mid)["ok"]:
-            lo = mid
-        else:
-            hi = mid
-    return lo
+    return f
 
 
 def main():
