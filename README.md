@@ -79,8 +79,8 @@ settles at 0.787 V against 0.760 V estimated by the band preset; the phase error
 its spread 0.35 ps rms (1.24 ps peak-to-peak) and its drift 0.30 ps: `locked = 1`. The whole
 analog IP draws 14.98 mW there. The run cost 871 CPU s per simulated µs with the stock ngspice
 (about 33 minutes for the corner). The lock transient `doc/img/lock_transient.png` is from
-`make` (the same bench at tt with the session's faster ngspice build and the final commit's
-bench: band 10, `locked = 1`, mean 3.41 ps, 0.34 ps rms, inside 30 ps from 508 ns, 14.98 mW,
+`make` (the same bench at tt with the session's faster ngspice build, as of commit c3c0172:
+band 10, `locked = 1`, mean 3.41 ps, 0.34 ps rms, inside 30 ps from 508 ns, 14.98 mW,
 182 CPU s per µs); the behavioural loop's
 is `doc/img/lock_behav.png`, the oscillator's tuning curves `doc/img/vco_tuning.png`, the DTC's
 INL `doc/img/dtc_inl.png`.
