@@ -85,9 +85,12 @@ band 10, `locked = 1`, mean 3.41 ps, 0.34 ps rms, inside 30 ps from 508 ns, 14.9
 is `doc/img/lock_behav.png`, the oscillator's tuning curves `doc/img/vco_tuning.png`, the DTC's
 INL `doc/img/dtc_inl.png`.
 
-CI time (DR-8): the sign-off run took 2687 s (45 minutes) on 8 cores with the stock ngspice, with
-the transistor loop stopped by hand part-way; the loop adds about 33 minutes at tt, run beside
-the other benches. This is over the 30-minute aim (doc/notes/loop-bench-cost.md).
+CI time (DR-8): a second CI-form run (clean clone of commit aa1ddb7, stock ngspice, empty HOME)
+ended `SIGNOFF OPEN`, `5 passed, 0 failed`, in 45.6 minutes on 8 cores, the sign-off run taking
+2735 s; its transistor loop at tt printed `locked = 1` with the figures of the `make` run below
+(874 CPU s per µs). Its loop operating point at ss, which stalled, was stopped by hand after
+9 minutes; later commits stop such a run after 600 s. This is over the 30-minute aim
+(doc/notes/loop-bench-cost.md).
 
 ## Set-up and use
 
