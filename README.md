@@ -87,7 +87,7 @@ INL `doc/img/dtc_inl.png`.
 
 CI time (DR-8): a second CI-form run (clean clone of commit aa1ddb7, stock ngspice, empty HOME)
 ended `SIGNOFF OPEN`, `5 passed, 0 failed`, in 45.6 minutes on 8 cores, the sign-off run taking
-2735 s; its transistor loop at tt printed `locked = 1` with the figures of the `make` run below
+2735 s; its transistor loop at tt printed `locked = 1` with the figures of the `make` run above
 (874 CPU s per µs). Its loop operating point at ss, which stalled, was stopped by hand after
 9 minutes; later commits stop such a run after 600 s. This is over the 30-minute aim
 (doc/notes/loop-bench-cost.md).
