@@ -4,7 +4,6 @@
 #   make loop CHANNEL_MHZ=1812.5    the same on another LO channel (1750 to 1840 MHz)
 #   make check           what CI runs: build everything, the project's tests, signoff run
 #   make netlists        every xschem leaf to SPICE under build/netlist/
-#   make schematics      regenerate xschem/*.sch from their device tables in tools/schgen/
 #   make rtl             the logic compiled for ngspice's d_cosim (Icarus) under build/rtl/
 #   make bench B=vco [CORNER=tt]    one bench at one corner while designing
 
@@ -20,16 +19,12 @@ LEAVES      := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS    := $(LEAVES:%=build/netlist/%.spice)
 RTL         := $(wildcard rtl/*.sv)
 
-.PHONY: all loop netlists schematics rtl check bench clean
+.PHONY: all loop netlists rtl check bench clean
 .DEFAULT_GOAL := loop
 
 all: loop
 
 netlists: $(NETLISTS)
-
-# The leaves are generated from their device tables (tools/schgen/); edit a table, then this.
-schematics:
-	$(PYTHON) tools/schgen/all.py
 
 # xschem wants ~/.xschem; each netlist is one xschem call (known-here "Tools").
 build/netlist/%.spice: xschem/%.sch
