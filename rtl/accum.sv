@@ -22,20 +22,34 @@
 // n together with the carry c_n that set the length of the same cycle.  The
 // DTC takes the code at its next input edge, div edge n+1, so `code` is
 // registered at fb edge n from acc_{n+1}, the new residue, never the old.
+// `rhalf` is acc[15], the sign of (r - 1/2) of the residue now in use for
+// the next edge: it is valid from fb edge n to fb edge n+1 and belongs to
+// edge n+1 (tt_fb pairs it with that edge's sign, DR-3).
 //
-// Code:  code = 128 + (r - 1/2) * gain / 8, rounded, clamped to 0..255, with
-// r = acc_{n+1} in [0, 1).  gain is in 1/8 code per LO period: the ideal gain
-// is 8 T / LSB = 8 * 563 ps / 2.34 ps ~ 1922 at 1776 MHz (1855-1950 over
-// 1750-1840 MHz).  The 16-to-8-bit truncation is a plain rounding here: its
-// first-order noise shaping and the LMS on gain come in the next issue
-// (architecture, "Logic"; DR-6).
+// Code:  x = 128 + (r - 1/2) * gain / 16, with r = acc_{n+1} in [0, 1) and
+// gain in 1/16 code per LO period: the ideal gain is 16 T / LSB = 16 * 563 ps
+// / 2.34 ps ~ 3850 at 1776 MHz (3710-3900 over 1750-1840 MHz), so the 12-bit
+// word saturates (4095) just where the LO period passes the DTC's full scale
+// of 256 LSB, and one step of the word is 0.026 % of the gain (the LMS step
+// rule, <= 0.05 %, DR-6).  The gain word of the first cut, in 1/8 code, is
+// half of this one for the same gain.
 //
-// Timing: mod and code are flops on clk's rising edge, no logic after them;
-// the co-simulation gives them an explicit output delay (< 2 ns required).
-// Reset: async active-low; acc = 1/2, code = 128 (mid-scale: the code of
-// residue 1/2 at any gain, so the first fb edge after reset already lies on
-// the cancelled grid), mod = 1 (a /15 cycle, valid for either nint).  No
-// output is unknown after reset.
+// First-order noise-shaped truncation [DR-6]: x is formed with 8 bits below
+// the code's LSB; the kept error e (0 <= e < 1 LSB) is added to the next x:
+//     v_n = x_n + e_{n-1},   code_n = floor(v_n),   e_n = v_n - code_n
+// so code_n = x_n + e_{n-1} - e_n: the truncation error reaches the DTC
+// delay as (1 - z^-1) e, first-order high-passed (zero at DC, 2 LSB peak-to-
+// peak at most), where the loop filter removes it, in place of a fixed
+// rounding error that repeats with the residue and falls in band as a spur.
+// e starts at 1/2, so the first codes equal a plain rounding.  When x lies
+// outside 0..255 the code clamps and e keeps only v's fraction, so e stays
+// bounded.
+//
+// Timing: mod, code and rhalf are flops on clk's rising edge, no logic after
+// them; the co-simulation gives them an explicit output delay (< 2 ns
+// required).  Reset: async active-low; acc = 1/2, code = 128 (mid-scale: the
+// code of residue 1/2 at any gain), mod = 1 (a /15 cycle, valid for either
+// nint), e = 1/2.  No output is unknown after reset.
 
 `timescale 1ns/1ps
 
@@ -44,28 +58,28 @@ module accum (
     input  logic        rst_n,    // asynchronous, active low
     input  logic [4:0]  nint,     // integer part of N, 14 or 15
     input  logic [15:0] frac,     // fractional part of N, 1/65536 steps
-    input  logic [11:0] gain,     // DTC gain, 1/8 code per LO period
+    input  logic [11:0] gain,     // DTC gain, 1/16 code per LO period
     output logic [1:0]  mod,      // pscnt swallow count for the next reload
-    output logic [7:0]  code      // DTC code for the next divider edge
+    output logic [7:0]  code,     // DTC code for the next divider edge
+    output logic        rhalf     // 1: the residue behind `code` is >= 1/2
 );
 
     logic [15:0] acc;             // residue r = acc / 2^16
     logic [16:0] sum;             // {carry, new residue}
     logic signed [16:0] rc;       // r - 1/2, in 1/2^16 units, -32768..32767
-    logic signed [29:0] prod;     // (r - 1/2) * gain, 1/2^16 x 1/8 code units
-    logic signed [10:0] dc;       // rounded code offset, |dc| <= 256
-    logic signed [11:0] cv;       // 128 + dc before the clamp
+    logic signed [29:0] prod;     // (r - 1/2) * gain, 1/2^20 code units
+    logic signed [17:0] x;        // (r - 1/2) * gain in 1/256 code, |x| < 2^16
+    logic signed [18:0] v;        // 128 + x + e, 1/256 code
+    logic [7:0]  e;               // kept truncation error, 1/256 code
     logic [7:0]  code_next;
     logic [1:0]  mod_next;
 
     assign sum  = {1'b0, acc} + {1'b0, frac};
     assign rc   = $signed({1'b0, sum[15:0]}) - 17'sd32768;
     assign prod = rc * $signed({1'b0, gain});
-    // divide by 2^16 (residue) and by 8 (gain units): shift by 19, rounding
-    // half up; plain rounding, no noise shaping yet (see header)
-    assign dc   = 11'((prod + 30'sd262144) >>> 19);
-    assign cv   = 12'sd128 + 12'(dc);
-    assign code_next = (cv < 0) ? 8'd0 : (cv > 255) ? 8'd255 : cv[7:0];
+    assign x    = 18'(prod >>> 12);                    // floor to 1/256 code
+    assign v    = 19'sd32768 + 19'(x) + $signed({11'd0, e});
+    assign code_next = (v < 0) ? 8'd0 : (v > 19'sd65535) ? 8'd255 : v[15:8];
     // nint is 14 or 15, so nint - 14 + carry is 0..2
     assign mod_next  = 2'(nint - 5'd14 + {4'd0, sum[16]});
 
@@ -74,11 +88,15 @@ module accum (
             acc  <= 16'h8000;
             mod  <= 2'd1;
             code <= 8'd128;
+            e    <= 8'h80;
         end else begin
             acc  <= sum[15:0];
             mod  <= mod_next;
             code <= code_next;
+            e    <= v[7:0];
         end
     end
+
+    assign rhalf = acc[15];
 
 endmodule

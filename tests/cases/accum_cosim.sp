@@ -1,7 +1,8 @@
 * accum through d_cosim (Icarus): code and mod on five fb edges
-* Channel 1776 MHz: nint 14, frac 52429, gain 1922.  After reset (residue
+* Channel 1776 MHz: nint 14, frac 52429, gain 3844 (1/16 code per LO period).  After reset (residue
 * 1/2, code 128, mod 1) the edges give code 80 32 224 176 128 and mod
-* (nint - 14 + carry) 1 1 0 1 1 (first-order accumulator by hand).
+* (nint - 14 + carry) 1 1 0 1 1 (first-order accumulator by hand; the
+* noise-shaped truncation gives the same codes here, its error starting at 1/2).
 * Needs build/rtl/accum.vvp:  iverilog -g2012 -o build/rtl/accum.vvp rtl/accum.sv
 * Run from the repository root:  ngspice -b tests/cases/accum_cosim.sp
 * Prints accum_errors = number of wrong samples (0 expected), and
@@ -16,11 +17,11 @@ Ahi  dhi chi
 .model chi d_pullup
 Alo  dlo clo
 .model clo d_pulldown
-* inputs: clk rst_n nint[4:0]=01110 frac[15:0]=1100110011001101 gain[11:0]=011110000010
+* inputs: clk rst_n nint[4:0]=01110 frac[15:0]=1100110011001101 gain[11:0]=111100000100
 Aacc [dclk drst dlo dhi dhi dhi dlo
 +     dhi dhi dlo dlo dhi dhi dlo dlo dhi dhi dlo dlo dhi dhi dlo dhi
-+     dlo dhi dhi dhi dhi dlo dlo dlo dlo dlo dhi dlo]
-+    [m1 m0 c7 c6 c5 c4 c3 c2 c1 c0] acc
++     dhi dhi dhi dhi dlo dlo dlo dlo dlo dhi dlo dlo]
++    [m1 m0 c7 c6 c5 c4 c3 c2 c1 c0 rh] acc
 .model acc d_cosim simulation="ivlng" sim_args=["build/rtl/accum.vvp"] delay=0.3e-9
 Aout [m1 m0 c7 c6 c5 c4 c3 c2 c1 c0] [am1 am0 ac7 ac6 ac5 ac4 ac3 ac2 ac1 ac0] cout
 .model cout dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)

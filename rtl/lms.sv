@@ -1,0 +1,122 @@
+// lms -- sign-sign LMS of the DTC: offset tap and gain tap, fb clock domain.
+//
+// tanktune architecture, "Logic"; design review DR-2 (offset tap first),
+// DR-3 (residue paired with its own edge), DR-6 (step <= 0.05 %).
+//
+// Inputs per fb cycle: `sgn`, the sign flop's output for fb edge n (1: ref's
+// edge came before fb's, fb late), and `rh`, sign(r - 1/2) of the residue
+// whose code delayed that same edge n (tt_fb pairs them).
+//
+// Offset tap: sums +1/-1 of sgn over a window of 2^(4+win) cycles; a sum
+// beyond +-1/8 of the window steps `trim` by one against it (trim + 1 makes
+// the flop read 1 less often).  After four reversals of the step direction
+// the offset is taken as converged (`off_done`) and the gain tap starts.
+//
+// Gain tap: sums sgn XNOR rh as +1/-1 over the same window.  A DTC gain too
+// small leaves the edges of large residue (rh = 1) early, so the flop reads
+// 0 there: a negative sum raises the word by 2^step, a positive one lowers
+// it.  One LSB of the 12-bit word is 1/3850 of the nominal gain (0.026 %).
+// The tap holds while `freeze` is 1 (fraction within 0.05 of an integer,
+// second plan review case 1): a frozen tap never raises cal_fail.
+//
+// Saturation: a step that would pass 4095 raises `rtrim` by one (larger DTC
+// LSB) and restarts the word at 3072 (3/4 scale); one below 0 lowers rtrim
+// and restarts at 3072 as well.  With rtrim already at its end (7 upward,
+// 0 downward) the word holds at its limit and `cal_fail` is raised (both
+// saturated); it stays until reset.
+`timescale 1ns/1ps
+
+module lms (
+    input  logic        clk,         // fb, rising edge
+    input  logic        rst_n,       // asynchronous, active low: loads the presets
+    input  logic        sgn,         // sign of fb edge n (1: fb late)
+    input  logic        rh,          // sign(r - 1/2) of the residue of edge n
+    input  logic        off_en,      // offset tap enable
+    input  logic        gain_en,     // gain tap enable (acts after off_done)
+    input  logic        freeze,      // 1: gain tap held (near-integer channel)
+    input  logic [2:0]  win,         // window 2^(4+win) fb cycles
+    input  logic [1:0]  step,        // gain step 2^step word LSBs
+    input  logic [11:0] gain_preset, // word at reset, 1/16 code per LO period
+    input  logic [3:0]  trim_preset,
+    input  logic [2:0]  rtrim_preset,
+    output logic [11:0] gain,        // gain word to accum
+    output logic [3:0]  trim,        // sign flop offset trim
+    output logic [2:0]  rtrim,       // DTC range trim
+    output logic        off_done,    // offset tap converged
+    output logic        cal_fail     // word and rtrim both saturated
+);
+
+    logic [10:0] cnt;                // cycle count in the window
+    logic signed [11:0] s_off;       // sum of +-1 sgn
+    logic signed [11:0] s_gain;      // sum of +-1 (sgn xnor rh)
+    logic [2:0]  rev;                // reversals of the offset step
+    logic        last_up;            // direction of the last offset step
+    logic        last_valid;
+    logic        wend;
+    logic signed [11:0] thr;
+    logic [12:0] up_w, dn_w;         // word after a step up / down (13 bits)
+    logic [11:0] stepv;
+
+    assign wend  = (cnt == 11'((1 << (4 + win)) - 1));
+    assign thr   = 12'((1 << (4 + win)) >> 3);
+    assign stepv = 12'(1) << step;
+    assign up_w  = {1'b0, gain} + {1'b0, stepv};
+    assign dn_w  = {1'b0, gain} - {1'b0, stepv};
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            cnt        <= '0;
+            s_off      <= '0;
+            s_gain     <= '0;
+            rev        <= '0;
+            last_up    <= 1'b0;
+            last_valid <= 1'b0;
+            off_done   <= 1'b0;
+            cal_fail   <= 1'b0;
+            gain       <= gain_preset;
+            trim       <= trim_preset;
+            rtrim      <= rtrim_preset;
+        end else begin
+            cnt <= wend ? '0 : cnt + 11'd1;
+            if (wend) begin
+                s_off  <= '0;
+                s_gain <= '0;
+                // offset tap
+                if (off_en && !off_done) begin
+                    if (s_off > thr && trim != 4'd15) begin
+                        trim <= trim + 4'd1;
+                        if (last_valid && !last_up) rev <= rev + 3'd1;
+                        last_up <= 1'b1; last_valid <= 1'b1;
+                    end else if (s_off < -thr && trim != 4'd0) begin
+                        trim <= trim - 4'd1;
+                        if (last_valid && last_up) rev <= rev + 3'd1;
+                        last_up <= 1'b0; last_valid <= 1'b1;
+                    end else begin
+                        rev <= rev + 3'd1;          // a balanced window counts as settled
+                    end
+                    if (rev >= 3'd4) off_done <= 1'b1;
+                end else if (!off_en) begin
+                    off_done <= 1'b1;               // no offset tap: gain tap may run
+                end
+                // gain tap
+                if (gain_en && off_done && !freeze && !cal_fail && s_gain != 0) begin
+                    if (s_gain < 0) begin           // gain too small
+                        if (up_w > 13'd4095) begin
+                            if (rtrim != 3'd7) begin rtrim <= rtrim + 3'd1; gain <= 12'd3072; end
+                            else begin gain <= 12'd4095; cal_fail <= 1'b1; end
+                        end else gain <= up_w[11:0];
+                    end else begin                  // gain too large
+                        if (dn_w[12]) begin
+                            if (rtrim != 3'd0) begin rtrim <= rtrim - 3'd1; gain <= 12'd3072; end
+                            else begin gain <= 12'd0; cal_fail <= 1'b1; end
+                        end else gain <= dn_w[11:0];
+                    end
+                end
+            end else begin
+                s_off  <= s_off  + (sgn ? 12'sd1 : -12'sd1);
+                s_gain <= s_gain + ((sgn ~^ rh) ? 12'sd1 : -12'sd1);
+            end
+        end
+    end
+
+endmodule
