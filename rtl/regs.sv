@@ -1,0 +1,86 @@
+// regs -- register block, ref clock domain.
+//
+// tanktune architecture, "Logic".  One write port (we, addr, wdata) and one
+// read port (addr -> rdata, combinational).  A write to the channel (0, 1)
+// or the band (2) gives `restart`, which returns the sequencer to preset
+// [DR-4].
+//   addr  bits        field                                   reset
+//   0     4:0         nint, integer part of N (14 or 15)      14
+//   1     15:0        frac, fractional part of N (1/65536)    52429 (1776 MHz)
+//   2     4, 3:0      band override enable, band               0, 8
+//   3     4, 3:0      icp override enable, icp                 0, 8
+//   4     0,1,4:2,6:5 LMS off_en, gain_en, win, step           1, 1, 4, 0
+//   5     11:0        gain preset, 1/16 code per LO period     3850
+//   6     3:0, 6:4    trim preset, rtrim preset                8, 4
+//   7     15:13, 7:0  pump code table: icp of bands 2k+1 and 2k, written as
+//                     {k, 5'd0, icp(2k+1), icp(2k)}                all 8
+//   8 (r) 0 lock, 1 cal_fail, 5:2 band, 6 off_done, 9:7 seq state
+//   9 (r) 11:0 gain word in use
+//   10(r) 3:0 trim, 6:4 rtrim
+`timescale 1ns/1ps
+module regs (
+    input  logic        clk,       // ref
+    input  logic        rst_n,
+    input  logic        we,
+    input  logic [3:0]  addr,
+    input  logic [15:0] wdata,
+    output logic [15:0] rdata,
+    // configuration
+    output logic [4:0]  nint,
+    output logic [15:0] frac,
+    output logic        band_ovr,
+    output logic [3:0]  band_set,
+    output logic        icp_ovr,
+    output logic [3:0]  icp_set,
+    output logic        off_en, gain_en,
+    output logic [2:0]  win,
+    output logic [1:0]  step,
+    output logic [11:0] gain_preset,
+    output logic [3:0]  trim_preset,
+    output logic [2:0]  rtrim_preset,
+    output logic [63:0] icp_tab,   // icp code of band b at [4b+3:4b]
+    output logic        restart,
+    // status
+    input  logic        lock, cal_fail, off_done,
+    input  logic [3:0]  band,
+    input  logic [2:0]  state,
+    input  logic [11:0] gain,
+    input  logic [3:0]  trim,
+    input  logic [2:0]  rtrim
+);
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            nint <= 5'd14; frac <= 16'd52429; band_ovr <= 1'b0; band_set <= 4'd8;
+            icp_ovr <= 1'b0; icp_set <= 4'd8; off_en <= 1'b1; gain_en <= 1'b1;
+            win <= 3'd4; step <= 2'd0; gain_preset <= 12'd3850; trim_preset <= 4'd8;
+            rtrim_preset <= 3'd4; icp_tab <= {16{4'd8}}; restart <= 1'b0;
+        end else begin
+            restart <= we && (addr == 4'd0 || addr == 4'd1 || addr == 4'd2);
+            if (we) case (addr)
+                4'd0: nint <= wdata[4:0];
+                4'd1: frac <= wdata;
+                4'd2: begin band_ovr <= wdata[4]; band_set <= wdata[3:0]; end
+                4'd3: begin icp_ovr <= wdata[4]; icp_set <= wdata[3:0]; end
+                4'd4: begin off_en <= wdata[0]; gain_en <= wdata[1]; win <= wdata[4:2]; step <= wdata[6:5]; end
+                4'd5: gain_preset <= wdata[11:0];
+                4'd6: begin trim_preset <= wdata[3:0]; rtrim_preset <= wdata[6:4]; end
+                4'd7: icp_tab[8*wdata[15:13] +: 8] <= wdata[7:0];
+                default: ;
+            endcase
+        end
+    end
+
+    always_comb case (addr)
+        4'd0:  rdata = {11'd0, nint};
+        4'd1:  rdata = frac;
+        4'd2:  rdata = {11'd0, band_ovr, band_set};
+        4'd3:  rdata = {11'd0, icp_ovr, icp_set};
+        4'd4:  rdata = {9'd0, step, win, gain_en, off_en};
+        4'd5:  rdata = {4'd0, gain_preset};
+        4'd6:  rdata = {9'd0, rtrim_preset, trim_preset};
+        4'd8:  rdata = {6'd0, state, off_done, band, cal_fail, lock};
+        4'd9:  rdata = {4'd0, gain};
+        4'd10: rdata = {9'd0, rtrim, trim};
+        default: rdata = 16'd0;
+    endcase
+endmodule

@@ -1,0 +1,140 @@
+// tt_logic -- tanktune's logic: the ref-domain control (regs, seq,
+// band_search, lockdet) and the fb-domain tt_fb, wired through named
+// synchronisers and a Gray-coded count only.
+//
+// tanktune architecture, "Logic".  Crossings:
+//   fb -> ref  cnt_gray (Gray count, one sync2 a bit), sign, off_done,
+//              cal_fail, gain, trim, rtrim (status, quasi-static, one sync2 a
+//              bit; read as status only)
+//   ref -> fb  tt_fb's reset (asserted asynchronously, released through a
+//              sync2 on fb), its configuration (one sync2 a bit; it changes
+//              only while tt_fb is held in reset or the LMS is off)
+//   analog -> ref  ready (sync2)
+// `pe_ok` (this ref cycle's |ref - fb| < 1 ns) comes from a window
+// comparator that the analog IP does not have yet; tie it to 1 until then.
+`timescale 1ns/1ps
+module tt_logic (
+    input  logic        ref_clk,   // 120 MHz reference
+    input  logic        rst_n,     // asynchronous, active low
+    input  logic        fb,        // DTC output
+    input  logic        sign,      // sign flop
+    input  logic        ready,     // bias and DTC started
+    input  logic        pe_ok,
+    // register port (ref domain)
+    input  logic        we,
+    input  logic [3:0]  addr,
+    input  logic [15:0] wdata,
+    output logic [15:0] rdata,
+    // to the analog IP
+    output logic        en,
+    output logic        preset,
+    output logic [3:0]  band,
+    output logic [3:0]  icp,
+    output logic [3:0]  trim,
+    output logic [2:0]  rtrim,
+    output logic [7:0]  code,
+    output logic [1:0]  mod,
+    // status
+    output logic        lock,
+    output logic        cal_fail
+);
+    // ---- ref domain ----
+    logic [4:0]  nint;   logic [15:0] frac;
+    logic band_ovr, icp_ovr, off_en, gain_en, restart, ready_s, sign_s;
+    logic [3:0]  band_set, icp_set, trim_preset, bs_band;
+    logic [2:0]  win, rtrim_preset, state;
+    logic [1:0]  step;
+    logic [11:0] gain_preset;
+    logic [63:0] icp_tab;
+    logic fb_rst_req, bs_start, use_search, lms_on, ld_en, bs_busy, bs_done;
+    logic [7:0]  gray_s, fbcnt;
+    logic        freeze;
+    // fb-domain signals and their ref-domain copies
+    logic [7:0]  cnt_gray;
+    logic [11:0] gain_fb, gain_s;
+    logic [3:0]  trim_s;
+    logic [2:0]  rtrim_s;
+    logic        off_done_fb, off_done_s, cal_fail_fb;
+
+    regs u_regs (
+        .clk(ref_clk), .rst_n, .we, .addr, .wdata, .rdata,
+        .nint, .frac, .band_ovr, .band_set, .icp_ovr, .icp_set, .off_en, .gain_en,
+        .win, .step, .gain_preset, .trim_preset, .rtrim_preset, .icp_tab, .restart,
+        .lock, .cal_fail, .off_done(off_done_s), .band, .state,
+        .gain(gain_s), .trim(trim_s), .rtrim(rtrim_s)
+    );
+
+    sync2 u_sync_ready (.clk(ref_clk), .rst_n, .d(ready), .q(ready_s));
+    sync2 u_sync_sign  (.clk(ref_clk), .rst_n, .d(sign),  .q(sign_s));
+    sync2 u_sync_offd  (.clk(ref_clk), .rst_n, .d(off_done_fb), .q(off_done_s));
+    sync2 u_sync_calf  (.clk(ref_clk), .rst_n, .d(cal_fail_fb), .q(cal_fail));
+    for (genvar i = 0; i < 8; i++) begin : g_gray
+        sync2 u_sync_gray (.clk(ref_clk), .rst_n, .d(cnt_gray[i]), .q(gray_s[i]));
+    end
+    for (genvar i = 0; i < 12; i++) begin : g_gain
+        sync2 u_sync_gain (.clk(ref_clk), .rst_n, .d(gain_fb[i]), .q(gain_s[i]));
+    end
+    for (genvar i = 0; i < 4; i++) begin : g_trim
+        sync2 u_sync_trim (.clk(ref_clk), .rst_n, .d(trim[i]), .q(trim_s[i]));
+    end
+    for (genvar i = 0; i < 3; i++) begin : g_rtrim
+        sync2 u_sync_rtrim (.clk(ref_clk), .rst_n, .d(rtrim[i]), .q(rtrim_s[i]));
+    end
+    // Gray to binary
+    for (genvar i = 0; i < 8; i++) begin : g_bin
+        assign fbcnt[i] = ^(gray_s >> i);
+    end
+
+    seq u_seq (
+        .clk(ref_clk), .rst_n, .ready(ready_s), .restart, .band_ovr, .bs_done,
+        .en, .preset, .fb_rst_n(fb_rst_req), .bs_start, .use_search, .lms_on, .ld_en, .state
+    );
+
+    band_search u_bs (
+        .clk(ref_clk), .rst_n, .start(bs_start), .fbcnt, .band(bs_band),
+        .busy(bs_busy), .done(bs_done)
+    );
+
+    lockdet u_ld (
+        .clk(ref_clk), .rst_n, .en(ld_en), .fbcnt, .sgn(sign_s), .pe_ok, .lock
+    );
+
+    always_ff @(posedge ref_clk or negedge rst_n)
+        if (!rst_n) begin band <= 4'd8; icp <= 4'd8; freeze <= 1'b0; end
+        else begin
+            band   <= use_search ? bs_band : band_set;
+            icp    <= icp_ovr ? icp_set : icp_tab[4 * band +: 4];
+            // gain tap frozen within 0.05 of an integer (second plan review, case 1)
+            freeze <= (frac < 16'd3277) || (frac > 16'd62259);
+        end
+
+    // ---- ref -> fb ----
+    logic fb_rst_n, fb_rst_m, fb_arst_n;
+    assign fb_arst_n = rst_n & fb_rst_req;
+    // reset synchroniser: asserted at once, released on fb
+    always_ff @(posedge fb or negedge fb_arst_n)
+        if (!fb_arst_n) begin fb_rst_m <= 1'b0; fb_rst_n <= 1'b0; end
+        else            begin fb_rst_m <= 1'b1; fb_rst_n <= fb_rst_m; end
+
+    localparam int NC = 5 + 16 + 12 + 4 + 3 + 1 + 1 + 1 + 3 + 2;   // 48
+    logic [NC-1:0] cfg, cfg_fb;
+    assign cfg = {nint, frac, gain_preset, trim_preset, rtrim_preset,
+                  off_en & lms_on, gain_en & lms_on, freeze, win, step};
+    for (genvar i = 0; i < NC; i++) begin : g_cfg
+        sync2 u_sync_cfg (.clk(fb), .rst_n(fb_arst_n), .d(cfg[i]), .q(cfg_fb[i]));
+    end
+    logic [4:0]  nint_f;  logic [15:0] frac_f;  logic [11:0] gp_f;
+    logic [3:0]  tp_f;    logic [2:0]  rp_f, win_f;  logic [1:0] step_f;
+    logic        offen_f, gainen_f, freeze_f;
+    assign {nint_f, frac_f, gp_f, tp_f, rp_f, offen_f, gainen_f, freeze_f, win_f, step_f} = cfg_fb;
+
+    // ---- fb domain ----
+    tt_fb u_fb (
+        .clk(fb), .rst_n(fb_rst_n), .sign,
+        .nint(nint_f), .frac(frac_f), .gain_preset(gp_f), .trim_preset(tp_f),
+        .rtrim_preset(rp_f), .off_en(offen_f), .gain_en(gainen_f), .freeze(freeze_f),
+        .win(win_f), .step(step_f),
+        .mod, .code, .trim, .rtrim, .gain(gain_fb), .off_done(off_done_fb),
+        .cal_fail(cal_fail_fb), .cnt_gray
+    );
+endmodule
