@@ -12,6 +12,7 @@ module vco_rn import tt_params::*; (
   output real        f_vco      // Hz, twice the LO
 );
   int n_viol = 0;
+  bit out = 1'b0;
   function automatic real curve(int b, real v);
     int i;
     if (v <= VCO_VCTRL_V[0]) return VCO_F_HZ[b][0];
@@ -26,9 +27,11 @@ module vco_rn import tt_params::*; (
     else begin
       if ($isunknown(band)) begin n_viol++; $error("vco_rn: unknown band"); end
       else f_vco = (1.0 + vco_shift) * curve(int'(band), vctrl);
+      // said on each way out of the range, counted at every step outside it
       if (check && (vctrl < 0.3 || vctrl > 1.5)) begin
-        n_viol++; $warning("vco_rn: vctrl %.3f V outside 0.3-1.5 V", vctrl);
-      end
+        if (!out) $warning("vco_rn: vctrl %.3f V outside 0.3-1.5 V", vctrl);
+        out = 1'b1; n_viol++;
+      end else out = 1'b0;
     end
   end
 endmodule
