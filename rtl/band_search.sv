@@ -69,7 +69,13 @@ module band_search #(parameter int SETTLE = 32) (
                        if (abs_a < abs_b) band[0] <= 1'b0;   // tie: the higher code
                        st <= FIN;
                    end
-            FIN:  begin busy <= 1'b0; done <= 1'b1; if (start) begin st <= IDLE; done <= 1'b0; end end
+            FIN:  begin
+                    busy <= 1'b0; done <= 1'b1;
+                    if (start) begin                    // a new search at once
+                        st <= SET; band <= 4'b1000; bit_i <= 2'd3; t <= '0;
+                        busy <= 1'b1; done <= 1'b0; wlen <= 10'd255;
+                    end
+                  end
             default: st <= IDLE;
             endcase
         end

@@ -10,7 +10,8 @@
 // Offset tap: sums +1/-1 of sgn over a window of 2^(4+win) cycles; a sum
 // beyond +-1/8 of the window steps `trim` by one against it (trim + 1 makes
 // the flop read 1 less often).  After four reversals of the step direction
-// the offset is taken as converged (`off_done`) and the gain tap starts.
+// the offset is taken as converged (`off_done`) and the gain tap starts
+// (at once when the offset tap is disabled).
 //
 // Gain tap: sums sgn XNOR rh as +1/-1 over the same window.  A DTC gain too
 // small leaves the edges of large residue (rh = 1) early, so the flop reads
@@ -91,15 +92,13 @@ module lms (
                         trim <= trim - 4'd1;
                         if (last_valid && last_up) rev <= rev + 3'd1;
                         last_up <= 1'b0; last_valid <= 1'b1;
-                    end else begin
+                    end else if (s_off <= thr && s_off >= -thr) begin
                         rev <= rev + 3'd1;          // a balanced window counts as settled
                     end
                     if (rev >= 3'd4) off_done <= 1'b1;
-                end else if (!off_en) begin
-                    off_done <= 1'b1;               // no offset tap: gain tap may run
                 end
                 // gain tap
-                if (gain_en && off_done && !freeze && !cal_fail && s_gain != 0) begin
+                if (gain_en && (off_done || !off_en) && !freeze && !cal_fail && s_gain != 0) begin
                     if (s_gain < 0) begin           // gain too small
                         if (up_w > 13'd4095) begin
                             if (rtrim != 3'd7) begin rtrim <= rtrim + 3'd1; gain <= 12'd3072; end

@@ -51,7 +51,7 @@ module lockdet (
                     if (good != 3'd4) good <= good + 3'd1;
                     if (good == 3'd3 && !lock) begin
                         lock <= 1'b1;
-                        base <= fbcnt - rcnt - 8'd1;   // rcnt advances this edge
+                        base <= fbcnt - rcnt;          // both counts advance each cycle
                     end
                 end else begin
                     good <= '0; lock <= 1'b0;

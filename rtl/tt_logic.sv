@@ -109,19 +109,22 @@ module tt_logic (
         end
 
     // ---- ref -> fb ----
-    logic fb_rst_n, fb_rst_m, fb_arst_n;
+    logic fb_rst_n, fb_arst_n;
+    logic [2:0] fb_rst_m;
     assign fb_arst_n = rst_n & fb_rst_req;
-    // reset synchroniser: asserted at once, released on fb
+    // reset synchroniser: asserted at once, released on the fourth fb edge,
+    // after the configuration's two-flop synchronisers (running on fb from
+    // its first edge) hold the values tt_fb loads as presets
     always_ff @(posedge fb or negedge fb_arst_n)
-        if (!fb_arst_n) begin fb_rst_m <= 1'b0; fb_rst_n <= 1'b0; end
-        else            begin fb_rst_m <= 1'b1; fb_rst_n <= fb_rst_m; end
+        if (!fb_arst_n) begin fb_rst_m <= '0; fb_rst_n <= 1'b0; end
+        else            begin fb_rst_m <= {fb_rst_m[1:0], 1'b1}; fb_rst_n <= fb_rst_m[2]; end
 
     localparam int NC = 5 + 16 + 12 + 4 + 3 + 1 + 1 + 1 + 3 + 2;   // 48
     logic [NC-1:0] cfg, cfg_fb;
     assign cfg = {nint, frac, gain_preset, trim_preset, rtrim_preset,
                   off_en & lms_on, gain_en & lms_on, freeze, win, step};
     for (genvar i = 0; i < NC; i++) begin : g_cfg
-        sync2 u_sync_cfg (.clk(fb), .rst_n(fb_arst_n), .d(cfg[i]), .q(cfg_fb[i]));
+        sync2 u_sync_cfg (.clk(fb), .rst_n, .d(cfg[i]), .q(cfg_fb[i]));
     end
     logic [4:0]  nint_f;  logic [15:0] frac_f;  logic [11:0] gp_f;
     logic [3:0]  tp_f;    logic [2:0]  rp_f, win_f;  logic [1:0] step_f;

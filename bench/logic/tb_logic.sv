@@ -1,0 +1,118 @@
+// tb_logic -- tanktune's logic closed around the real-number analog model.
+//
+// One case a run, set by plusargs (bench/logic.py reads tests/cases/logic/
+// and passes them).  Bounded by simulated ref cycles (+cycles).  Prints one
+// line "RESULT key=value ..." that the Python side checks.
+//   +nint +frac           channel
+//   +gain +rtrim          gain preset (1/16 code per LO period), rtrim preset
+//   +phase_ps             the reference's first edge delay (start phase)
+//   +vco_shift_ppm +hold +hold_mv +dtc_scale_pct   fault inputs of the model
+//   +write_at +nint2 +frac2   channel write at that ref cycle
+//   +slip_at +slip_ppm +slip_len  oscillator shift for slip_len cycles
+//   +reset_at             reset pulse (10 ref cycles) at that ref cycle
+`timescale 1ns/1fs
+module tb_logic;
+    logic ref_clk = 1'b0, rst_n = 1'b0, we = 1'b0;
+    logic [3:0] addr = '0;
+    logic [15:0] wdata = '0, rdata;
+    logic en, preset, lock, cal_fail, fb, sign, ready;
+    logic [3:0] band, icp, trim;
+    logic [2:0] rtrim;
+    logic [7:0] code;
+    logic [1:0] mod;
+    real vctrl, f_vco, vco_shift = 0.0, hold_v = 0.0, dtc_scale = 0.0;
+    logic hold = 1'b0;
+
+    int cycles = 20000, nint = 14, frac = 52429, gain = 3850, rt = 4;
+    int phase_ps = 0, shift_ppm = 0, hold_i = 0, hold_mv = 0, dscale = 0;
+    int write_at = -1, nint2 = 14, frac2 = 0, slip_at = -1, slip_ppm = 20000, slip_len = 40;
+    int reset_at = -1;
+    int cyc = 0, ev_at = -1;
+    longint first_lock = -1, relock = -1, lost_at = -1;
+    int locks_before_event = 0, lock_rises = 0, xs = 0;
+    logic lock_d = 1'b0;
+
+    tt_logic dut (
+        .ref_clk, .rst_n, .fb, .sign, .ready, .pe_ok(1'b1),
+        .we, .addr, .wdata, .rdata,
+        .en, .preset, .band, .icp, .trim, .rtrim, .code, .mod, .lock, .cal_fail
+    );
+
+    pll_analog_rn ana (
+        .ref_clk, .en, .preset, .band, .icp, .trim, .rtrim, .code, .mod,
+        .fb, .sign, .ready, .vctrl, .f_vco,
+        .vco_shift, .vctrl_hold(hold), .vctrl_hold_v(hold_v), .dtc_scale
+    );
+
+    task automatic wr(input logic [3:0] a, input logic [15:0] d);
+        @(negedge ref_clk); we = 1'b1; addr = a; wdata = d;
+        @(negedge ref_clk); we = 1'b0;
+    endtask
+
+    initial begin
+        void'($value$plusargs("cycles=%d", cycles));
+        void'($value$plusargs("nint=%d", nint));
+        void'($value$plusargs("frac=%d", frac));
+        void'($value$plusargs("gain=%d", gain));
+        void'($value$plusargs("rtrim=%d", rt));
+        void'($value$plusargs("phase_ps=%d", phase_ps));
+        void'($value$plusargs("vco_shift_ppm=%d", shift_ppm));
+        void'($value$plusargs("hold=%d", hold_i));
+        void'($value$plusargs("hold_mv=%d", hold_mv));
+        void'($value$plusargs("dtc_scale_pct=%d", dscale));
+        void'($value$plusargs("write_at=%d", write_at));
+        void'($value$plusargs("nint2=%d", nint2));
+        void'($value$plusargs("frac2=%d", frac2));
+        void'($value$plusargs("slip_at=%d", slip_at));
+        void'($value$plusargs("slip_ppm=%d", slip_ppm));
+        void'($value$plusargs("slip_len=%d", slip_len));
+        void'($value$plusargs("reset_at=%d", reset_at));
+        ev_at = (write_at > slip_at) ? write_at : slip_at;
+        if (reset_at > ev_at) ev_at = reset_at;
+        vco_shift = shift_ppm * 1e-6;
+        hold = (hold_i != 0);
+        hold_v = hold_mv * 1e-3;
+        dtc_scale = dscale * 1e-2;
+        #(phase_ps * 1e-3);
+        forever #(4.166667) ref_clk = ~ref_clk;
+    end
+
+    initial begin
+        repeat (4) @(posedge ref_clk);
+        rst_n = 1'b1;
+        wr(4'd5, 16'(gain));
+        wr(4'd6, 16'({rt[2:0], 4'd8}));
+        wr(4'd0, 16'(nint));
+        wr(4'd1, 16'(frac));
+    end
+
+    always @(posedge ref_clk) begin
+        cyc <= cyc + 1;
+        lock_d <= lock;
+        if (rst_n && cyc > 8 && (^{en, preset, band, icp, trim, rtrim, code, mod, lock, cal_fail} === 1'bx))
+            xs <= xs + 1;
+        if (lock && !lock_d) begin
+            lock_rises <= lock_rises + 1;
+            if (first_lock < 0) first_lock <= cyc;
+            else if (relock < 0 && (write_at >= 0 || reset_at >= 0 || slip_at >= 0) &&
+                     cyc > write_at && cyc > reset_at && cyc > slip_at) relock <= cyc;
+        end
+        // the first loss of lock after the case's ev_at (or at all, without one)
+        if (!lock && lock_d && cyc > ev_at && lost_at <= ev_at) lost_at <= cyc;
+        if (cyc == write_at) fork begin wr(4'd0, 16'(nint2)); wr(4'd1, 16'(frac2)); end join_none
+        if (cyc == slip_at) vco_shift <= slip_ppm * 1e-6;
+        if (cyc == slip_at + slip_len) vco_shift <= shift_ppm * 1e-6;
+        if (cyc == reset_at) rst_n <= 1'b0;
+        if (cyc == reset_at + 10) fork begin
+            rst_n = 1'b1;
+            wr(4'd5, 16'(gain)); wr(4'd6, 16'({rt[2:0], 4'd8}));
+            wr(4'd0, 16'(nint)); wr(4'd1, 16'(frac));
+        end join_none
+        if (cyc == cycles) begin
+            $display("RESULT first_lock=%0d relock=%0d lost_at=%0d lock_end=%0d cal_fail=%0d band=%0d icp=%0d gain=%0d trim=%0d rtrim=%0d vctrl_mv=%0d x_outputs=%0d lock_rises=%0d",
+                     first_lock, relock, lost_at, lock, cal_fail, band, icp, dut.u_fb.gain, trim, rtrim,
+                     int'(vctrl * 1000.0), xs, lock_rises);
+            $finish;
+        end
+    end
+endmodule
