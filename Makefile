@@ -19,7 +19,7 @@ LEAVES      := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS    := $(LEAVES:%=build/netlist/%.spice)
 RTL         := $(wildcard rtl/*.sv)
 
-.PHONY: all loop netlists rtl check bench clean
+.PHONY: all loop loop-full netlists rtl check bench clean
 .DEFAULT_GOAL := loop
 
 all: loop
@@ -33,7 +33,12 @@ build/netlist/%.spice: xschem/%.sch
 	    --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) $< >/dev/null
 	@grep -q '^\.subckt $*\b' $@ || { echo "netlist of $* has no .subckt"; rm -f $@; exit 1; }
 
-rtl: build/rtl/accum.vvp
+rtl: build/rtl/accum.vvp build/rtl/tt_fb_cosim.vvp
+
+# the fb-domain logic as the transistor loop runs it through d_cosim (bench/tt_fb_cosim.sv)
+build/rtl/tt_fb_cosim.vvp: bench/tt_fb_cosim.sv rtl/tt_fb.sv rtl/accum.sv rtl/lms.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
 
 build/rtl/accum.vvp: rtl/accum.sv
 	@mkdir -p $(@D)
@@ -46,12 +51,19 @@ loop:
 	@$(MAKE) --no-print-directory netlists rtl
 	@mkdir -p build
 	CHANNEL_MHZ=$(CHANNEL_MHZ) TANKTUNE_PLOT=doc/img/lock_transient.png \
+	    /usr/bin/time -f 'loop bench: wall %e s, CPU %U s user + %S s sys (ngspice children included)' \
 	    signoff sim $(CONFIG) loop --corner $(CORNER) 2>&1 | tee build/loop.log; true
+	@sed -n 's/.*cpu_s_per_us=\([0-9.eE+-]*\).*/\1/p' build/loop.log | head -1 | \
+	    awk '{printf "the full transistor settling run (2 us) takes about %.0f CPU minutes at %s CPU s per us\n", $$1*2/60, $$1}'
 	@# signoff sim also exits non-zero for the rows of the loop bench still open (step_agreement,
 	@# signoff/pending); the main job's verdict is the bench's own figure: locked = 1
 	@grep -q '^loop $(CORNER): .*locked=1,' build/loop.log \
 	    && echo "the loop locked at $(CORNER) on $(CHANNEL_MHZ) MHz (build/loop.log)" \
 	    || { echo "the loop did not lock, or the bench failed (build/loop.log)"; exit 1; }
+
+# The full transistor settling run (every block on transistors, 2 us): today the loop bench is
+# this run (the two-run form of the specification is not built yet, signoff/pending)
+loop-full: loop
 
 bench: netlists rtl
 	signoff sim $(CONFIG) $(B) --corner $(CORNER)

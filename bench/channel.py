@@ -3,7 +3,8 @@
     N    = f_LO / f_ref                      (f_ref = 120 MHz; LO 1750-1840 MHz -> N 14.583-15.333)
     nint = 14 where N < 15, else 15          (the accumulator's carry adds one: /14-15 or /15-16)
     frac = round((N - nint) * 2**16)         (16-bit fraction, 1.83 kHz steps at the LO)
-    gain = round(8 * T_LO / LSB)             (DTC code per LO period, in eighths; LSB = 600 ps / 256)
+    gain = round(16 * T_LO / LSB)            (DTC code per LO period, in 1/16 code as rtl/accum.sv
+                                              takes it; LSB = 600 ps / 256)
 
 Run as a script it prints the words, or stops with an error for a channel outside the range.
 """
@@ -29,7 +30,7 @@ def words(channel_mhz, dtc_lsb=DTC_LSB):
     frac = round((n - nint) * (1 << FRAC_BITS))
     if frac >= (1 << FRAC_BITS):
         nint, frac = nint + 1, 0
-    gain = round(8 * (1.0 / f_lo) / dtc_lsb)
+    gain = round(16 * (1.0 / f_lo) / dtc_lsb)
     return {"f_lo": f_lo, "n": n, "nint": nint, "frac": frac, "gain": gain,
             "f_vco": 2 * f_lo,
             "f_lo_exact": F_REF * (nint + frac / (1 << FRAC_BITS))}

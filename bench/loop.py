@@ -2,7 +2,8 @@
 """loop bench: the corner's whole transistor deck locks from preset codes with a phase error.
 
 Every analog block is its transistor leaf, wired by the hand-written spice/pll_top.spice, and the
-accumulator (rtl/accum.sv) acts through d_cosim, clocked by fb. What the logic does not yet do
+fb-domain logic (rtl/tt_fb.sv, LMS off, through bench/tt_fb_cosim.sv) acts through d_cosim,
+clocked by fb. What the logic does not yet do
 (band search, LMS) is preset here, from this corner's own transistors, in this same run:
 
   1. band and vctrl preset: the IP as built (pll_top, loop open, vctrl forced) runs in every band
@@ -12,7 +13,7 @@ accumulator (rtl/accum.sv) acts through d_cosim, clocked by fb. What the logic d
      The oscillator is measured in place, loaded by its own divider, because the vco bench's
      doubled wire estimate moves its frequency by about 2 % (doc/notes/loop-band-preset-load.md);
   2. DTC gain word: the converter alone runs at codes 0 and 255 at the range trim the loop uses,
-     and the preset gain word is 8 T_LO / LSB with this corner's LSB (what LMS will later trim);
+     and the preset gain word is 16 T_LO / LSB (1/16 code per LO period) with this corner's LSB\n     (what the LMS, off in this bench, would trim);
   3. the closed loop (bench/loop_behav.py --top, the deck writer shared with the behavioural loop)
      from the preset state: ngspice's operating point of the whole deck, with the DTC's slow bias
      filter at its DC value, the detector cleared and the filter at vmid, as the preset leaves it
@@ -50,16 +51,12 @@ WORK = os.environ.get("SIGNOFF_DIR", os.path.join(ROOT, "build", "work", "loop",
 VDD = float(os.environ.get("SIGNOFF_VDD", "1.8"))
 CHANNEL_MHZ = float(os.environ.get("CHANNEL_MHZ", "1776"))
 PLOT = os.environ.get("TANKTUNE_PLOT")
-JOBS = int(os.environ.get("LOOP_JOBS", "4"))
+JOBS = int(os.environ.get("LOOP_JOBS", "2"))
 
 V_LO, V_HI = 0.66, 1.14          # two control voltages per band for the band preset
 V_TARGET = 0.9                   # the band whose lock point lies nearest mid-range (vmid)
 RTRIM = 4                        # range trim the loop uses (mid code, 100)
 TMAX_PS = 5.5                    # largest step: 50 a cycle at 3.64 GHz (trap)
-RUN_LIMIT_S = 300                # a preset run (tens of ns) past this has stalled: fail, don't wait
-PREP_LIMIT_S = 600               # the same for the loop's open-loop and operating-point runs
-LOOP_LIMIT_S = 4500              # wall clock: the closed loop takes about 30 min of CPU with the stock
-                                 # ngspice at tt, longer in wall time beside the other benches
 TSTOP_US = 2.0                   # settling (0.3-1.2 us), its slow tail, lockcheck's 32-cycle window
 
 
@@ -104,12 +101,9 @@ F_LO_MIN = 1.4e9                 # the run is long enough for LO periods down to
 def run_pair(path):
     """Run a deck in its folder; the two numbers of its RESULT line, or None when ngspice fails
     or a measure is missing. The log goes beside the deck."""
-    try:
-        r = subprocess.run(["ngspice", "-b", path], cwd=os.path.dirname(path),
-                           capture_output=True, text=True, timeout=RUN_LIMIT_S)
-    except subprocess.TimeoutExpired:
-        log("loop: %s ran past %d s and was stopped" % (os.path.basename(path), RUN_LIMIT_S))
-        return None
+    # no wall-clock bound [DR-19]: the run ends at its simulated stop time or by ngspice's limits
+    r = subprocess.run(["ngspice", "-b", path], cwd=os.path.dirname(path),
+                       capture_output=True, text=True)
     with open(path[:-3] + ".log", "w") as f:
         f.write(r.stdout + r.stderr)
     m = re.search(r"^RESULT\s+(\S+)\s+(\S+)", r.stdout, re.M)
@@ -247,8 +241,7 @@ def main():
            "--channel", repr(CHANNEL_MHZ), "--header", HEADER, "--netlist", NETLIST,
            "--band", str(band), "--vctrl-preset", "%.6f" % vpre,
            "--dtc-fs-ps", "%.6f" % (lsb_ps * 256), "--tmax-ps", "%.3f" % TMAX_PS, "--cal-ns", "50",
-           "--tstop-us", "%.3f" % TSTOP_US, "--limit-s", str(LOOP_LIMIT_S),
-           "--prep-limit-s", str(PREP_LIMIT_S),
+           "--tstop-us", "%.3f" % TSTOP_US,
            "--workdir", os.path.join(WORK, "loop")]
     if PLOT:
         cmd += ["--png", os.path.join(ROOT, PLOT)]

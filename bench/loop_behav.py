@@ -3,8 +3,8 @@
 
 Writes and runs one ngspice deck: ideal 120 MHz reference; vco -> div2 ->
 six lobufs (I+, I-, Q+, Q- into 100 fF, feed, dummy) -> presc23/pscnt ->
-dtc -> pfd/cp -> lpf -> vco; bias, saff; the accumulator rtl/accum.sv run
-by Icarus through d_cosim, clocked by fb.  The band is preset to the one
+dtc -> pfd/cp -> lpf -> vco; bias, saff; the fb-domain logic rtl/tt_fb.sv
+(LMS off) run by Icarus through d_cosim (bench/tt_fb_cosim.sv), clocked by fb.  The band is preset to the one
 whose centre (f at vctrl = 0.9 V, planned table: code 0 = 3.85 GHz, a
 higher code a lower frequency, 33.3 MHz steps) is nearest the channel,
 vctrl is preset by .ic to the behavioural oscillator's lock voltage, and
@@ -33,7 +33,7 @@ a second failure fails the bench.
                       overlay it in the plot (figures prefixed const_)
 
 Channel: 1750-1840 MHz, N = f/120 MHz = nint + frac/2^16, nint 14 or 15.
-DTC gain word = 8 T_LO / LSB, LSB = --dtc-fs-ps / 256 (600 ps at tt).
+DTC gain word = 16 T_LO / LSB, LSB = --dtc-fs-ps / 256 (600 ps at tt).
 Exit status non-zero when the channel is out of range (nothing is
 simulated), a simulation fails, or an edge or figure is missing.
 """
@@ -60,6 +60,7 @@ CELLS = ["vco", "div2", "lobuf", "presc23", "pscnt", "dtc", "pfd", "cp",
 # 3.85 GHz at code 0 down to 3.35 GHz at code 15, 60 MHz/V about 0.9 V
 FTOP, FSTEP, KVCO = 3.85e9, 0.5e9 / 15, 60e6
 CH_MIN, CH_MAX = channel.LO_MIN_MHZ, channel.LO_MAX_MHZ
+RTRIM = 4            # DTC range trim preset (mid code 100); the LMS, off here, would step it
 
 
 def log(*a):
@@ -82,12 +83,14 @@ def bits(value, width):
 
 
 def rtl_vvp():
-    """Compile rtl/accum.sv for d_cosim when the image is missing or stale."""
-    src = os.path.join(ROOT, "rtl", "accum.sv")
-    out = os.path.join(ROOT, "build", "rtl", "accum.vvp")
-    if not os.path.exists(out) or os.path.getmtime(out) < os.path.getmtime(src):
+    """Compile the fb-domain logic (rtl/tt_fb.sv with accum and lms) and its d_cosim wrapper
+    (bench/tt_fb_cosim.sv) when the image is missing or stale."""
+    srcs = [os.path.join(HERE, "tt_fb_cosim.sv")] + [
+        os.path.join(ROOT, "rtl", f) for f in ("tt_fb.sv", "accum.sv", "lms.sv")]
+    out = os.path.join(ROOT, "build", "rtl", "tt_fb_cosim.vvp")
+    if not os.path.exists(out) or os.path.getmtime(out) < max(map(os.path.getmtime, srcs)):
         os.makedirs(os.path.dirname(out), exist_ok=True)
-        cmd = ["iverilog", "-g2012", "-o", out, src]
+        cmd = ["iverilog", "-g2012", "-o", out] + srcs
         log("loop_behav: " + " ".join(cmd))
         subprocess.run(cmd, check=True)
     return out
@@ -155,8 +158,8 @@ def deck(p, a, mode, td_ref, code_const, datafile, tmax_ps):
     hi, lo = "{vdd}", "0"
     for i, b in zip((3, 2, 1, 0), bits(p["band"], 4)):
         L.append("Vb%d   band%d 0 %s" % (i, i, hi if b else lo))
-    # rtrim mid (100), icp mid (1000), saff trim mid (1000)
-    for i, b in zip((2, 1, 0), (1, 0, 0)):
+    # rtrim preset (RTRIM), icp mid (1000), saff trim mid (1000)
+    for i, b in zip((2, 1, 0), bits(RTRIM, 3)):
         L.append("Vrt%d  rtrim%d 0 %s" % (i, i, hi if b else lo))
     for i, b in zip((3, 2, 1, 0), (1, 0, 0, 0)):
         L.append("Vicp%d icp%d 0 %s" % (i, i, hi if b else lo))
@@ -217,10 +220,10 @@ def deck(p, a, mode, td_ref, code_const, datafile, tmax_ps):
         L.append("Vref  ref 0 PULSE(0 {vdd} %.6e 20p 20p %.6e %.9e)"
                  % (td_ref, T / 2 - 20e-12, T))
     L += ["",
-          "* accumulator (rtl/accum.sv) through d_cosim, clocked by fb;",
-          "* rst_n falls at 0.1 ns and rises at 0.3 ns, before the first fb edge",
+          "* fb-domain logic (rtl/tt_fb.sv, LMS off) through d_cosim (bench/tt_fb_cosim.sv),",
+          "* clocked by fb; rst_n falls at 0.1 ns and rises at 0.3 ns, before the first fb edge",
           "Vrst  rst_n 0 PWL(0 {vdd} 0.1n {vdd} 0.12n 0 0.3n 0 0.32n {vdd})",
-          "Aacb  [fb rst_n] [dfb drst] acc_in",
+          "Aacb  [fb rst_n sign] [dfb drst dsign] acc_in",
           ".model acc_in adc_bridge(in_low={vdd/2} in_high={vdd/2}"
           " rise_delay=1e-12 fall_delay=1e-12)",
           "Adhi  dhi acc_hi",
@@ -228,12 +231,13 @@ def deck(p, a, mode, td_ref, code_const, datafile, tmax_ps):
           "Adlo  dlo acc_lo",
           ".model acc_lo d_pulldown"]
     const = ["dhi" if b else "dlo" for b in
-             bits(p["nint"], 5) + bits(p["frac"], 16) + bits(p["gain"], 12)]
-    L += ["* inputs: clk rst_n nint[4:0]=%d frac[15:0]=%d gain[11:0]=%d"
-          % (p["nint"], p["frac"], p["gain"]),
-          "Aacc  [dfb drst %s]" % " ".join(const),
-          "+     [dmod1 dmod0 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0] acc_rtl",
-          "* outputs 0.3 ns after fb's edge (the flops' clock-to-output)",
+             bits(p["nint"], 5) + bits(p["frac"], 16) + bits(p["gain"], 12) + bits(RTRIM, 3)]
+    L += ["* inputs: clk rst_n sign nint[4:0]=%d frac[15:0]=%d gain_preset[11:0]=%d"
+          " rtrim_preset[2:0]=%d" % (p["nint"], p["frac"], p["gain"], RTRIM),
+          "Aacc  [dfb drst dsign %s]" % " ".join(const),
+          "+     [dmod1 dmod0 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 drt2 drt1 drt0] acc_rtl",
+          "* outputs 0.3 ns after fb's edge (the flops' clock-to-output); with the LMS off the",
+          "* logic's rtrim is its preset, which the sources Vrt* drive (defined before reset)",
           ".model acc_rtl d_cosim simulation=\"ivlng\" sim_args=[\"%s\"]"
           " delay=0.3e-9" % a.vvp,
           "Aaco  [dmod1 dmod0] [mod1 mod0] acc_out"]
@@ -289,14 +293,14 @@ def deck(p, a, mode, td_ref, code_const, datafile, tmax_ps):
 SUPPLY = {}          # run name -> mean supply current (A) over the lock window (--top only)
 
 
-def run(workdir, name, make_text, tmax_ps, cpu, keep=False, limit_s=None):
+def run(workdir, name, make_text, tmax_ps, cpu, keep=False):
     """Run a deck; on a time-step failure or a co-simulation desync (d_cosim
     cannot step back when ngspice rejects a step: "XSPICE time is behind
     vtime"), run it once more with the largest step 3 % shorter.  Two
     failures fail the run."""
     for attempt, tmax in enumerate((tmax_ps, 0.97 * tmax_ps)):
         try:
-            return run_once(workdir, name, make_text(tmax), cpu, keep, limit_s)
+            return run_once(workdir, name, make_text(tmax), cpu, keep)
         except RuntimeError as exc:
             if attempt == 1:
                 raise
@@ -305,16 +309,14 @@ def run(workdir, name, make_text, tmax_ps, cpu, keep=False, limit_s=None):
             log("loop_behav: %s; again with a %.3g ps largest step" % (exc, 0.97 * tmax_ps))
 
 
-def ngspice(path, workdir, logfile, limit_s=None):
-    """ngspice -b on a deck; its exit code. A run past limit_s seconds is stopped and fails."""
-    try:
-        return subprocess.run(["ngspice", "-b", path], cwd=workdir, stdout=logfile,
-                              stderr=subprocess.STDOUT, timeout=limit_s).returncode
-    except subprocess.TimeoutExpired:
-        raise TimeoutError("%s ran past %g s and was stopped" % (os.path.basename(path), limit_s))
+def ngspice(path, workdir, logfile):
+    """ngspice -b on a deck; its exit code. No wall-clock bound [DR-19]: a run ends at its
+    simulated stop time or when ngspice's own limits (time step, iteration counts) stop it."""
+    return subprocess.run(["ngspice", "-b", path], cwd=workdir, stdout=logfile,
+                          stderr=subprocess.STDOUT).returncode
 
 
-def run_once(workdir, name, text, cpu, keep=False, limit_s=None):
+def run_once(workdir, name, text, cpu, keep=False):
     path = os.path.join(workdir, name + ".sp")
     with open(path, "w") as f:
         f.write(text)
@@ -327,7 +329,7 @@ def run_once(workdir, name, text, cpu, keep=False, limit_s=None):
     r0 = resource.getrusage(resource.RUSAGE_CHILDREN)
     w0 = time.time()
     with open(os.path.join(workdir, name + ".log"), "w") as lf:
-        rc = ngspice(path, workdir, lf, limit_s)
+        rc = ngspice(path, workdir, lf)
     r1 = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu[name] = (r1.ru_utime - r0.ru_utime) + (r1.ru_stime - r0.ru_stime)
     log("loop_behav: %s: ngspice exit %d, %.1f s CPU, %.1f s wall"
@@ -357,7 +359,7 @@ def operating_point(a, p, td, code, cpu):
         os.remove(ic)
     r0 = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(os.path.join(a.workdir, name + ".log"), "w") as lf:
-        rc = ngspice(path, a.workdir, lf, a.prep_limit_s)
+        rc = ngspice(path, a.workdir, lf)
     r1 = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu[name] = (r1.ru_utime - r0.ru_utime) + (r1.ru_stime - r0.ru_stime)
     logtxt = open(os.path.join(a.workdir, name + ".log")).read()
@@ -425,7 +427,7 @@ def place_reference(a, p, code, cpu):
     t, vref, vfb, vc = run(
         a.workdir, "cal",
         lambda tm: deck(p, a, "cal", 1.0, code, "cal.dat", tm),
-        a.tmax_ps, cpu, a.keep, a.prep_limit_s)
+        a.tmax_ps, cpu, a.keep)
     fb = lockcheck.rising_edges(t, vfb, a.vdd / 2)
     if len(fb) < 3:
         raise RuntimeError("first-edge run: %d fb edges in %g ns"
@@ -464,10 +466,6 @@ def main():
     ap.add_argument("--tstop-us", type=float, default=2.0)
     ap.add_argument("--tmax-ps", type=float, default=4.0, help="largest time step")
     ap.add_argument("--cal-ns", type=float, default=30.0)
-    ap.add_argument("--limit-s", type=float,
-                    help="stop (and fail) the closed-loop run when it takes longer than this")
-    ap.add_argument("--prep-limit-s", type=float,
-                    help="the same for the short runs before it (open loop, operating point)")
     ap.add_argument("--band", type=int,
                     help="band code instead of the planned table's choice")
     ap.add_argument("--vctrl-preset", type=float,
@@ -524,7 +522,7 @@ def main():
     try:
         a.vvp = rtl_vvp()
     except (OSError, subprocess.CalledProcessError) as exc:
-        log("loop_behav: cannot compile rtl/accum.sv: %s" % exc)
+        log("loop_behav: cannot compile rtl/tt_fb.sv: %s" % exc)
         return 1
     T = 1 / FREF
     cpu = {}
@@ -545,7 +543,7 @@ def main():
             t, vref, vfb, vc = run(
                 a.workdir, rname,
                 lambda tm: deck(p, a, "loop", td, code, rname + ".dat", tm),
-                a.tmax_ps, cpu, a.keep, a.limit_s)
+                a.tmax_ps, cpu, a.keep)
             fig, ser = lockcheck.analyse(lockcheck.rising_edges(t, vref, a.vdd / 2),
                                          lockcheck.rising_edges(t, vfb, a.vdd / 2),
                                          t, vc, T)
