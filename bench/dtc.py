@@ -17,11 +17,15 @@ Runs (all transient, trap, one ngspice at a time, single thread):
               at the chosen rtrim; out edge minus in edge at vdd/2.
               Gives fullscale, lsb, offset, INL, the residue-sweep Fourier
               component of the INL [DR-6], power, and dtc_delay.csv.
-  3. dr3    : a code change 0.2 ns after out's rising edge against the same
-              change 3 ns before the next in edge (in reset, as in the sweep):
-              change of the next conversion's delay [DR-3]; both directions
-              (0 -> 255, 255 -> 0) with in high 4.2 ns, and with in high
-              2 ns once at +0.2 ns and once at +2 ns (the change lands in reset).
+  3. jump   : N_RAND random codes (fixed seed, 0 -> 255 and 255 -> 0 among
+              them); each conversion's delay against the sweep's delay of
+              the same code: dr3_shift_ps, the worst error left by a code
+              jump [DR-3, DR-16].
+Timing as in the loop [DR-16]: in is high for all of the reference cycle but
+the shortest divider low time (8 LO periods at 1.75 GHz, /14: 4.571 ns), and
+each code arrives T_LOGIC = 0.3 ns after the previous conversion's out edge
+(fb-domain clock to code); the bench fails if a change falls less than 0.1 ns
+after that edge. Cost is bounded by count: 12 + 260 (+260) + 44 cycles.
 Figures: inl_pp_ps is the INL peak-to-peak against a least-squares line
 over all codes; inl_fourier_ps is the largest harmonic (1 .. 2047) of the
 delay error over a residue sweep of 4096 points, codes round(128 + (r - 1/2)
@@ -30,7 +34,7 @@ over the visited codes (the LMS trims them); every harmonic is counted as
 in band (a near-integer channel puts them all inside the loop bandwidth);
 inl_fourier_h1_ps is the first harmonic alone. power_mw is the vdd pin over
 the sweep (the 20 uA into ib is the bias block's).
-Stimulus: in is an ideal CMOS square wave at 120 MHz (50 ps edges), codes
+Stimulus: in an ideal CMOS pulse at 120 MHz (50 ps edges), codes
 and rtrim ideal CMOS levels (30 ps edges), ib an ideal 20 uA into the pin,
 out loaded by 50 fF (pfd fb, saff ck and the fb-domain clock buffer).
 """
@@ -47,10 +51,16 @@ F_REF = 120e6
 T_REF = 1.0 / F_REF
 C_LOAD = 50e-15
 IB = 20e-6
-TMAX = 2e-12            # time-step limit: 4200 steps a reference cycle
+TMAX = 5e-12            # time-step limit: 1670 steps a reference cycle; trap refines the edges
 N_WARM = 4              # warm-up cycles before a measured sequence
 T_LO = (1 / 1.75e9, 1 / 1.84e9)   # LO periods at the channel ends (571.4, 543.5 ps)
 TARGET_FS = 600e-12
+# the loop's timing [DR-16]: pscnt holds div high 6 LO periods and low 8-10; the shortest low time
+# is 8 LO periods at 1.75 GHz on /14 (4.571 ns), so in is high for the rest of the reference cycle
+IN_HIGH = T_REF - 8 / 1.75e9
+T_LOGIC = 0.3e-9        # fb-domain clock to code: the code changes this long after out's edge [DR-3]
+SEED = 6                # random code jumps, fixed seed
+N_RAND = 40             # random jumps in the jump run
 
 
 def log(*a):
@@ -146,6 +156,21 @@ def run(path, tstop, n_cycles):
     return d, vals
 
 
+def loop_timing(codes, est):
+    """Code changes as the loop makes them: the code of conversion k arrives T_LOGIC after the out
+    edge of conversion k-1 (est(c) estimates that edge's delay, from the trim run)."""
+    return [(1e-9 + (k - 1) * T_REF + est(codes[k - 1]) + T_LOGIC, codes[k]) for k in range(1, len(codes))]
+
+
+def check_after_edge(chg, d, name):
+    """Every code change must fall at least 0.1 ns after the out edge it follows [DR-3]."""
+    for k, (t, _) in enumerate(chg, start=1):
+        t_out = 1e-9 + (k - 1) * T_REF + d[k - 1]
+        if t - t_out < 0.1e-9:
+            log(f"dtc bench: {name}: code change {(t - t_out) * 1e12:.0f} ps after out edge {k - 1}")
+            sys.exit(1)
+
+
 def units(rtrim):
     return 126 - 8 * rtrim    # mirror units in xschem/dtc.sch: 70 fixed + 32, 16, 8 on when the bit is 0
 
@@ -159,9 +184,10 @@ def main():
     n = N_WARM + len(seq)
     codes = [0] * N_WARM + seq
     chg = [(1e-9 + k * T_REF - 3e-9, codes[k]) for k in range(1, n)]
-    p, ts = deck("trim", chg, codes[0], 4, n)
+    p, ts = deck("trim", chg, codes[0], 4, n, in_high=IN_HIGH)
     d, _ = run(p, ts, n)
     fs4 = np.mean(d[N_WARM + 1::2] - d[N_WARM::2])
+    d0_4 = np.mean(d[N_WARM::2])
     best = min(range(8), key=lambda r: abs(fs4 * units(4) / units(r) - TARGET_FS))
     log(f"dtc bench: full scale {fs4 * 1e12:.1f} ps at rtrim 4 -> rtrim {best}")
 
@@ -169,10 +195,15 @@ def main():
     for attempt in range(2):
         codes = [0] * N_WARM + list(range(256))
         n = len(codes)
-        # the code for cycle k changes 3 ns before its in edge (in reset, in low since 4.2 ns)
-        chg = [(1e-9 + k * T_REF - 3e-9, codes[k]) for k in range(1, n)]
-        p, ts = deck("sweep", chg, codes[0], best, n)
+        # the code for cycle k arrives T_LOGIC after out's edge of cycle k-1 (the loop's timing)
+        scale = units(4) / units(best)
+
+        def est(c, scale=scale):
+            return (d0_4 + c * fs4 / 255) * scale
+        chg = loop_timing(codes, est)
+        p, ts = deck("sweep", chg, codes[0], best, n, in_high=IN_HIGH)
         d, vals = run(p, ts, n)
+        check_after_edge(chg, d, "sweep")
         delay = d[N_WARM:]
         fs = delay[255] - delay[0]
         if 572e-12 <= fs <= 700e-12 or attempt == 1:
@@ -208,33 +239,22 @@ def main():
         for k in range(256):
             f.write(f"{k},{delay[k] * 1e12:.4f},{inl[k] * 1e12:.4f}\n")
 
-    # 3. DR-3: code change 0.2 ns after out's edge vs a code settled a cycle early
-    shifts = []
-    for (ca, cb), in_high, late in (((0, 255), None, 0.2e-9), ((255, 0), None, 0.2e-9),
-                                     ((0, 255), 2e-9, 0.2e-9), ((255, 0), 2e-9, 2.0e-9)):
-        res = []
-        for mode in ("late", "early"):
-            codes = [ca] * (N_WARM + 1) + [cb, ca, ca]
-            n = len(codes)
-            k_a = N_WARM          # conversion with code A, whose out edge the change follows
-            chg = []
-            for k in range(1, n):
-                if k == k_a + 1:
-                    if mode == "late":
-                        t = 1e-9 + k_a * T_REF + delay[ca] + late
-                    else:
-                        t = 1e-9 + (k_a + 1) * T_REF - 3e-9   # in reset, 3 ns before B's edge
-                    chg.append((t, cb))
-                elif codes[k] != codes[k - 1]:
-                    chg.append((1e-9 + k * T_REF - 3e-9, codes[k]))
-            p, ts = deck(f"dr3_{ca}_{cb}_{'h2' if in_high else 'h4'}_{mode}", chg, codes[0], best, n,
-                         in_high=in_high)
-            dd, _ = run(p, ts, n)
-            res.append(dd[k_a + 1])
-        shifts.append(res[0] - res[1])
-        log(f"dtc bench: DR-3 {ca}->{cb} in_high {in_high or T_REF / 2:.2e} change +{late * 1e9:.1f} ns "
-            f"after out: shift {(res[0] - res[1]) * 1e12:+.3f} ps")
-    dr3 = max(abs(s) for s in shifts)
+    # 3. DR-3 and DR-16: random code jumps (fixed seed) at the loop's timing; each conversion's
+    #    delay against the swept (one-code-step) delay of the same code
+    rng = np.random.default_rng(SEED)
+    rand = [int(c) for c in rng.integers(0, 256, N_RAND)]
+    rand[0:2] = [0, 255]                              # the largest jumps are always in
+    rand[2:4] = [255, 0]
+    codes = [128] * N_WARM + rand
+    n = len(codes)
+    p, ts = deck("jump", loop_timing(codes, est), codes[0], best, n, in_high=IN_HIGH)
+    dj, _ = run(p, ts, n)
+    check_after_edge(loop_timing(codes, est), dj, "jump")
+    err = dj[N_WARM:] - delay[np.array(rand)]
+    k_worst = int(np.argmax(np.abs(err)))
+    dr3 = abs(err[k_worst])
+    log(f"dtc bench: {N_RAND} random code jumps: worst error {err[k_worst] * 1e12:+.3f} ps "
+        f"at code {rand[k_worst]} after code {codes[N_WARM + k_worst - 1]}")
 
     out = [
         ("rtrim", best),
