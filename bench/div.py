@@ -2,12 +2,14 @@
 """div bench: CML divide-by-2 (div2), six LO buffers (lobuf) and the prescaler chain.
 
 div2 is driven from an ideal differential sine at the oscillator frequency: common mode at
-both ends of the tank's range (VCM_LIST), VA peak each side. It drives six lobufs as in the
-IP: I+, I-, Q+, Q- each into 100 fF of mixer load, a feed buffer on I into the real presc23 +
-pscnt (dividing by 15) in the 1.84 GHz runs, and a dummy buffer on Q into DUMMY_FF (about the
-chain's input load). In the fmax runs the feed and the dummy each drive a capacitor equal to
-the chain's load measured in the 1.84 GHz runs. Each div2 output carries three lobuf inputs
-plus WIRE_FF of wiring (doubled, as for an undrawn block).
+both ends of the tank's range (VCM_LIST), VA peak each side. The decks are plain ngspice files,
+bench/div_lo.sp (the 1.84 GHz LO run) and bench/div_fmax.sp (the fmax runs); this script sets
+their includes, frequency, common mode, run length and time step in a copy, runs them and reads
+the results. div2 drives six lobufs wired as in spice/pll_top.spice: I+, I-, Q+, Q- each into
+100 fF of mixer load, a feed buffer on I (ip, in) and a dummy on Q (qn, qp) with its output open.
+The feed drives the real presc23 + pscnt (dividing by 15) in the LO runs and a capacitor equal
+to the chain's load measured there in the fmax runs. Each div2 output carries three lobuf inputs
+plus 10 fF of wiring (doubled, as for an undrawn block).
 
 Figures (stdout, "name = number"; all other text goes to stderr):
   fmax_ghz        highest oscillator frequency at which div2 and every LO buffer toggle at f/2
@@ -41,10 +43,7 @@ from search import highest_passing  # noqa: E402
 F_LO_GHZ = 1.84                 # top LO channel; the oscillator runs at twice this
 VCM_LIST = (1.0, 1.6)           # tank common mode, ends of the range (V)
 VA = 0.25                       # tank swing, V peak each side (the contract's least)
-MIX_FF = 100.0                  # mixer load on each LO output
-WIRE_FF = 10.0                  # wiring on each div2 output (5 fF estimate, doubled)
-DUMMY_FF = 22.0                 # dummy buffer's load in the LO run (about the feed's)
-CKWIRE_FF = 4.0                 # wiring on each clock input (2 fF, doubled); tank side
+CKWIRE_FF = 4.0                 # clock wiring in the decks (cwp, cwn): removed from the tank load
 SETTLE_NS = 6.0                 # discarded start of each run (buffer coupling settles, tau 1.7 ns)
 MEASURE_NS = 20.0               # measured window of the LO run
 STEPS_OSC = 100                 # time steps per oscillator cycle (edge timing to ~1 ps)
@@ -63,73 +62,26 @@ def say(*a):
 
 
 def deck_text(header, netlist, f_ghz, vcm, t_stop, step, feed, data):
-    """feed: 'chain' (presc23 + pscnt on the feed buffer) or a capacitance in fF."""
-    if feed == "chain":
-        feed_load = (
-            "vfm feed feedc 0\n"
-            "xpre vddc 0 feedc mc pout presc23\n"
-            "xcnt vddc 0 feedc pout vss m0hi mc divo pscnt\n"
-            "vddc vddc 0 {vdd}\nvm0 m0hi 0 {vdd}\nvss vss 0 0\ncdivo divo 0 10f\n"
-            f"* the dummy on Q: a capacitor near the chain's measured input load\ncdum dumo 0 {DUMMY_FF}f\n")
-        extra = "i(vfm) i(vcp)"
-    else:
-        feed_load = f"cfeed feed 0 {feed:.3f}f\ncdum dumo 0 {feed:.3f}f\n"
-        extra = ""
-    nodeset = " ".join(f"v(x{b}.{n})=0.9" for b in ("bip", "bin", "bqp", "bqn", "bfd", "bdm")
-                       for n in ("ga", "gb", "a1", "b1"))
-    return f"""* div bench: div2 + six lobufs, {f_ghz:.4f} GHz oscillator, common mode {vcm} V
-.include {header}
-.include {netlist}
-.option num_threads=1 method=trap
-vdd2 vdd2 0 {{vdd}}
-iib vdd2 ib 20u
-* ideal tank: differential sine, {VA} V peak each side around {vcm} V
-vcp ckp 0 sin({vcm} {VA} {f_ghz}e9 0 0 0)
-vcn ckn 0 sin({vcm} {VA} {f_ghz}e9 0 0 180)
-cwp ckp 0 {CKWIRE_FF}f
-cwn ckn 0 {CKWIRE_FF}f
-xdiv vdd2 0 ckp ckn ip in qp qn ib div2
-* symmetry breaker: the ideal circuit can rest at its balanced point
-ikick ip 0 pulse(0 200u 20p 10p 10p 50p 1)
-cw1 ip 0 {WIRE_FF}f
-cw2 in 0 {WIRE_FF}f
-cw3 qp 0 {WIRE_FF}f
-cw4 qn 0 {WIRE_FF}f
-* LO buffers, each with its own supply for its power
-vbip vbip 0 {{vdd}}
-vbin vbin 0 {{vdd}}
-vbqp vbqp 0 {{vdd}}
-vbqn vbqn 0 {{vdd}}
-vbfd vbfd 0 {{vdd}}
-vbdm vbdm 0 {{vdd}}
-xbip vbip 0 ip in lip lobuf
-xbin vbin 0 in ip lin lobuf
-xbqp vbqp 0 qp qn lqp lobuf
-xbqn vbqn 0 qn qp lqn lobuf
-xbfd vbfd 0 ip in feed lobuf
-xbdm vbdm 0 qp qn dumo lobuf
-cmip lip 0 {MIX_FF}f
-cmin lin 0 {MIX_FF}f
-cmqp lqp 0 {MIX_FF}f
-cmqn lqn 0 {MIX_FF}f
-{feed_load}
-* operating point: the buffers start near their trip points (self-biased, high-gain chains);
-* div2's outputs are held 40 mV off their balanced point (metastable, and Newton can stall
-* on it), near their running mean so that the buffers' coupling capacitors start charged;
-* released at t = 0
-.nodeset {nodeset}
-.ic v(ip)={{vdd-0.28}} v(in)={{vdd-0.32}} v(qp)={{vdd-0.28}} v(qn)={{vdd-0.32}}
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option numdgt=10
-tran {step:.4e} {t_stop:.4e} 0 {step:.4e}
-wrdata {data} v(ip) v(in) v(qp) v(qn) v(lip) v(lin) v(lqp) v(lqn) v(feed) v(dumo) i(vdd2) i(vbip) i(vbin) i(vbqp) i(vbqn) i(vbfd) i(vbdm) {extra}
-quit
-.endc
-.end
-"""
+    """The plain deck bench/div_lo.sp (feed "chain") or bench/div_fmax.sp (feed a capacitance in fF),
+    with this run's includes, parameters, time step and data file set in the copy."""
+    name = "div_lo.sp" if feed == "chain" else "div_fmax.sp"
+    text = open(os.path.join(os.path.dirname(os.path.abspath(__file__)), name)).read()
+    out = []
+    for line in text.splitlines():
+        if line == ".include header.spice":
+            line = f".include {header}"
+        elif line == ".include cells.spice":
+            line = f".include {netlist}"
+        elif line.startswith(".param f_ghz="):
+            line = f".param f_ghz={f_ghz:.6f} vcm={vcm} va={VA} tstop={t_stop:.4e} tstep={step:.4e}"
+        elif line.startswith(".param cload=") and feed != "chain":
+            line = f".param cload={feed:.3f}f"
+        elif line.startswith("tran "):
+            line = f"tran {step:.4e} {t_stop:.4e} 0 {step:.4e}"
+        elif line.startswith("wrdata div.dat"):
+            line = line.replace("div.dat", data, 1)
+        out.append(line)
+    return "\n".join(out) + "\n"
 
 
 COLS = ["t", "ip", "in", "qp", "qn", "lip", "lin", "lqp", "lqn", "feed", "dumo",
