@@ -79,8 +79,8 @@ def lo_hz(res):
 def analog():
     subprocess.run(["iverilog", "-g2012", "-o", os.path.join(WORK, "accum.vvp"),
                     os.path.join(ROOT, "rtl", "accum.sv")], check=True)
-    f1, tfb3 = lo_hz(deck("open1", band=BAND, vc=V1, rf=1, tref=1, tstop="30n"))
-    f2, _ = lo_hz(deck("open2", band=BAND, vc=V2, rf=1, tref=1, tstop="30n"))
+    f1, tfb3 = lo_hz(deck("open1", band=BAND, vc=V1, rf=1, tref=1, tstop="40n"))
+    f2, _ = lo_hz(deck("open2", band=BAND, vc=V2, rf=1, tref=1, tstop="40n"))
     vc = V1 + (F_LO - f1) * (V2 - V1) / (f2 - f1)
     log("power: band %d: LO %.2f MHz at %.2f V, %.2f MHz at %.2f V: lock at %.4f V"
         % (BAND, f1 / 1e6, V1, f2 / 1e6, V2, vc))

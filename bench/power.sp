@@ -5,9 +5,9 @@
 * spice/coil.spice, spice/vco.spice and spice/pll_top.spice, as signoff does for deck benches.
 * Two uses, set by the .param line below (bench/power.py rewrites only that line):
 *   rf=1     vctrl forced to vc through 1 Ohm (loop open), ref held low: the LO frequency at vc
-*            and the time of fb's third rising edge (the quick lock-voltage measurement);
+*            and the time of fb's second rising edge after 12 ns (the quick lock-voltage measurement);
 *   rf=1e12  the loop closed from vctrl = vc (.ic, released after the operating point) and the
-*            reference's first rising edge at tref (on fb's third edge of the open run): it starts
+*            reference's first rising edge at tref (on fb's second rising edge after 12 ns in the open run): it starts
 *            in lock, and the supply current is averaged over ten reference cycles from the third.
 * Needs accum.vvp in the run folder (iverilog -g2012 -o accum.vvp rtl/accum.sv).
 .param band=10 vc=0.9 rf=1 tref=1 tstop=30n
@@ -83,7 +83,7 @@ let tr3 = -1
 let idd = 1
 meas tran t1 when v(lo_ip)=0.9 rise=1 from=12n
 meas tran t17 when v(lo_ip)=0.9 rise=17 from=12n
-meas tran tfb3 when v(fb)=0.9 rise=3
+meas tran tfb3 when v(fb)=0.9 rise=2 from=12n
 echo RESULT_LO $&t1 $&t17 $&tfb3
 meas tran tr3 when v(ref)=0.9 rise=3
 let tw = tr3 + 83.3333n
