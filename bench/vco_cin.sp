@@ -1,0 +1,23 @@
+* vco bench: small-signal capacitance of the vctrl input (the load the filter's C3 drives)
+* at the operating point, band 8, vctrl 0.9 V; from the imaginary part of the source current
+* at 1 MHz. Runs from the same run folder as vco_ramp.sp (vco_models.spice, vco_cells.spice).
+.include vco_models.spice
+.include vco_cells.spice
+.include spice/coil.spice
+.include spice/vco.spice
+Vdd vdd 0 {vdd}
+Vc vctrl 0 dc 0.9 ac 1
+Vb3 b3 0 {vdd}
+Vb2 b2 0 0
+Vb1 b1 0 0
+Vb0 b0 0 0
+Ib vdd ib 20u
+Xvco vdd 0 xp xn vctrl b3 b2 b1 b0 ib vco
+.ac lin 1 1meg 1meg
+.control
+set num_threads=1
+run
+let cin = -imag(i(Vc)) / (2 * pi * 1e6)
+echo RESULT $&cin
+.endc
+.end
