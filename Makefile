@@ -5,7 +5,9 @@
 #   make check           what CI runs: build everything, the project's tests, signoff run
 #   make netlists        every xschem leaf to SPICE under build/netlist/
 #   make rtl             the logic compiled for ngspice's d_cosim (Icarus) under build/rtl/
+#   make logic           the logic bench (Verilator around the real-number models, Icarus reset test)
 #   make bench B=vco [CORNER=tt]    one bench at one corner while designing
+#   make model CORNER=tt            the model bench at a corner (blocks measured, loop rows; no noise plot yet)
 
 SHELL       := /bin/bash
 PYTHON      ?= python3
@@ -19,7 +21,7 @@ LEAVES      := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS    := $(LEAVES:%=build/netlist/%.spice)
 RTL         := $(wildcard rtl/*.sv)
 
-.PHONY: all loop loop-full netlists rtl check bench clean
+.PHONY: all loop loop-full netlists rtl logic check bench model clean
 .DEFAULT_GOAL := loop
 
 all: loop
@@ -34,6 +36,9 @@ build/netlist/%.spice: xschem/%.sch
 	@grep -q '^\.subckt $*\b' $@ || { echo "netlist of $* has no .subckt"; rm -f $@; exit 1; }
 
 rtl: build/rtl/accum.vvp build/rtl/tt_fb_cosim.vvp
+
+logic:
+	$(PYTHON) bench/logic.py --workdir build/logic
 
 # the fb-domain logic as the transistor loop runs it through d_cosim (bench/tt_fb_cosim.sv)
 build/rtl/tt_fb_cosim.vvp: bench/tt_fb_cosim.sv rtl/tt_fb.sv rtl/accum.sv rtl/lms.sv
@@ -73,3 +78,8 @@ check: netlists rtl
 
 clean:
 	rm -rf build
+
+model: netlists
+	@mkdir -p build
+	/usr/bin/time -f 'model bench: wall %e s, CPU %U s user + %S s sys (ngspice children included)' \
+	    signoff sim $(CONFIG) model --corner $(CORNER) 2>&1 | tee build/model.log
