@@ -34,14 +34,18 @@ RUNDIR = os.environ['SIGNOFF_DIR']
 VDD = float(os.environ['SIGNOFF_VDD'])
 
 T_REF = 1 / 120e6      # reference period
+T_CYC = 4e-9           # bench cycle of the bisection runs: ck high 2 ns as fb (1.7-2.5 ns), then
+                       # 2 ns low in reset; the flop keeps no state across a reset, so a cycle
+                       # shorter than the reference's costs no accuracy (bounded by count [DR-18])
 T1 = 1.0e-9            # first (set-up) ck edge
-T2 = T1 + T_REF        # test ck edge
+T2 = T1 + T_CYC        # test ck edge
 TR = 40e-12            # 0-100 % edge time of d and ck
-TSAMPLE = T2 + 2e-9    # sign read here
+TSAMPLE = T2 + 1.9e-9  # sign read here, before ck falls
 TSTOP = TSAMPLE + 0.1e-9
 TMAX = 1e-12           # largest time step (trap)
 DT0 = 20e-12           # bisection interval [-DT0, +DT0]
-BISECT = 12            # steps: 40 ps / 4096 = 0.01 ps bracket
+BISECT = 9             # steps: 40 ps / 512 = 0.08 ps bracket, against the 2.3 ps row
+DT_SMALL = 0.5e-12     # clock-to-sign is measured this far from the flip point [DR-15]
 CENTRE = 8
 
 
@@ -49,11 +53,11 @@ def log(*a):
     print(*a, file=sys.stderr)
 
 
-def edge_pwl(t_rise, t_fall_list=()):
+def edge_pwl(t_rise, period=T_CYC):
     """PWL text for a clock with rising edges t_rise (list) and a falling edge half a period later."""
     pts = [(0.0, 0.0)]
     for t in t_rise:
-        pts += [(t, 0.0), (t + TR, VDD), (t + T_REF / 2, VDD), (t + T_REF / 2 + TR, 0.0)]
+        pts += [(t, 0.0), (t + TR, VDD), (t + period / 2, VDD), (t + period / 2 + TR, 0.0)]
     return ' '.join('%.6e %.6g' % p for p in pts)
 
 
@@ -61,29 +65,39 @@ def bits(code):
     return ['vdd' if (code >> k) & 1 else '0' for k in (3, 2, 1, 0)]
 
 
-def deck(insts, tstop, power=False):
+def deck(insts, tstop, power=False, cts=False):
     """insts: list of (name, code, dt1, dt2); d edges at T1, T2 (and T3 = T2 + T_REF for power,
     where the ck edge is at T3 - dt2, so that sign falls at T2 and rises again at T3)."""
     out = ['* saff bench run', '.include %s' % HEADER, '.include %s' % NETLIST,
            '.option num_threads=1 method=trap',
            'vsup vdd 0 %g' % VDD]
     n_edges = 3 if power else 2
-    d_rise = [T1 + k * T_REF for k in range(n_edges)]
-    out.append('vd d 0 pwl(%s)' % edge_pwl(d_rise))
+    per = T_REF if power else T_CYC
+    t2 = T1 + per
+    d_rise = [T1 + k * per for k in range(n_edges)]
+    out.append('vd d 0 pwl(%s)' % edge_pwl(d_rise, per))
     for name, code, dt1, dt2 in insts:
-        ck_rise = [T1 + dt1, T2 + dt2] + ([T2 + T_REF - dt2] if power else [])
-        out.append('vck_%s ck_%s 0 pwl(%s)' % (name, name, edge_pwl(ck_rise)))
+        ck_rise = [T1 + dt1, t2 + dt2] + ([t2 + per - dt2] if power else [])
+        out.append('vck_%s ck_%s 0 pwl(%s)' % (name, name, edge_pwl(ck_rise, per)))
         out.append('x_%s vdd 0 ck_%s d %s sign_%s saff' % (name, name, ' '.join(bits(code)), name))
         out.append('cl_%s sign_%s 0 5f' % (name, name))   # a logic flop's input
     out += ['.control', 'set num_threads=1', 'tran 1p %.6e 0 %.3e' % (tstop, TMAX)]
-    if power:
+    if cts:
+        for name, code, dt1, dt2 in insts:
+            edge = 'rise' if dt2 > dt1 else 'fall'
+            out.append('meas tran t_%s when v(sign_%s)=%g %s=1 from=%.6e' % (name, name, VDD / 2, edge, T2))
+            out.append('let c_%s = t_%s - %.6e' % (name, name, T2 + dt2 + TR / 2))
+            out.append('echo "RES %s $&c_%s"' % (name, name))
+            out.append('meas tran v_%s find v(sign_%s) at=%.6e' % (name, name, T2 + dt2 + 1.7e-9))
+            out.append('echo "RES %s_fall $&v_%s"' % (name, name))
+    elif power:
         name, code, dt1, dt2 = insts[0]
         half = VDD / 2
-        out.append('meas tran ipw avg i(vsup) from=%.6e to=%.6e' % (T2 - 0.5e-9, T2 - 0.5e-9 + T_REF))
-        out.append('meas tran tfall when v(sign_%s)=%g fall=1 from=%.6e' % (name, half, T2))
-        out.append('meas tran trise when v(sign_%s)=%g rise=1 from=%.6e' % (name, half, T2 + T_REF))
-        out.append('let dfall = tfall - %.6e' % (T2 + dt2 + TR / 2))
-        out.append('let drise = trise - %.6e' % (T2 + T_REF - dt2 + TR / 2))
+        out.append('meas tran ipw avg i(vsup) from=%.6e to=%.6e' % (t2 - 0.5e-9, t2 - 0.5e-9 + T_REF))
+        out.append('meas tran tfall when v(sign_%s)=%g fall=1 from=%.6e' % (name, half, t2))
+        out.append('meas tran trise when v(sign_%s)=%g rise=1 from=%.6e' % (name, half, t2 + T_REF))
+        out.append('let dfall = tfall - %.6e' % (t2 + dt2 + TR / 2))
+        out.append('let drise = trise - %.6e' % (t2 + T_REF - dt2 + TR / 2))
         out.append('echo "RES power $&ipw"')
         out.append('echo "RES dfall $&dfall"')
         out.append('echo "RES drise $&drise"')
@@ -183,10 +197,19 @@ def main():
         log('saff: sign wrong at +/-resolve in the check run')
         sys.exit(1)
     # power over the period that holds the T2 decision (sign 1 -> 0), and the ck-to-sign delays
-    pw = run(deck([('pw', CENTRE, 10e-12, -10e-12)], T2 + T_REF + 2e-9, power=True), 'power')
+    pw = run(deck([('pw', CENTRE, 10e-12, -10e-12)], T1 + 2 * T_REF + 2e-9, power=True), 'power')
     if not all(k in pw for k in ('power', 'dfall', 'drise')):
         log('saff: power or delay measure missing')
         sys.exit(1)
+    # DR-15: clock-to-sign 0.5 ps either side of the flip point at trim 8, and the level at 1.7 ns
+    # after ck (fb's earliest falling edge, where the fb-domain logic takes sign)
+    flip = 0.5 * (br['one'][0] + br['one'][1])
+    c = run(deck([('sp', CENTRE, -100e-12, flip + DT_SMALL), ('sn', CENTRE, +100e-12, flip - DT_SMALL)],
+                 TSTOP, cts=True), 'cts')
+    if not all(k in c for k in ('sp', 'sn', 'sp_fall', 'sn_fall')):
+        log('saff: clock-to-sign measure missing (sign did not switch within the run)')
+        sys.exit(1)
+    late_ok = int(level(c['sp_fall']) == 1 and level(c['sn_fall']) == 0)
     print('resolve_ps = %.3f' % (resolve * 1e12))
     print('offset_ps = %.3f' % (offset * 1e12))
     print('trim_step_ps = %.3f' % ((at[15] - at[0]) / 15 * 1e12))
@@ -196,6 +219,8 @@ def main():
     print('trim_mono = %d' % mono)
     print('power_uw = %.3f' % (-pw['power'] * VDD * 1e6))
     print('ck_to_sign_ps = %.1f' % (max(pw['dfall'], pw['drise']) * 1e12))
+    print('ck_to_sign_small_ps = %.1f' % (max(c['sp'], c['sn']) * 1e12))
+    print('sign_valid_at_fb_fall = %d' % late_ok)
 
 
 if __name__ == '__main__':
