@@ -12,3 +12,10 @@ the range trim must step), and one deck of 40 random code jumps (fixed seed) wit
 cycles, which replaces the eight DR-3 decks and also tests DR-16's large jumps. The time-step
 limit is 5 ps (trap still refines the ramp and the output edge by its truncation-error control).
 CPU time a corner is printed by the bench on stderr.
+
+**Measured, and still open.** `signoff sim signoff/tanktune.toml dtc --corner tt` at commit
+580de05: 350 s user + 3.5 s system of ngspice (this machine's ngspice), against an aim of 200 s
+(5 CPU-minutes a corner with CI's ngspice, kept 1.5x under). The 260-cycle sweep is most of it.
+ss and ff were not run in this session. Next step: the one-code-step sweep at a shorter bench
+cycle (a one-code step needs little settling; the jump run at the loop's timing then shows any
+difference), or the sweep split over two single-thread runs.
