@@ -16,7 +16,8 @@ prints lock_us = <float>, the time from reset release to lock, or exits non-zero
 Case file: lines "key = value"; keys: channel_mhz, phase_deg, cycles, and the fault inputs
 vco_shift_ppm, hold, hold_mv, dtc_scale_pct, write_at, write_mhz, slip_at, slip_ppm,
 slip_len, reset_at; the checks: expect_lock (1: locked at the end, 0: lock never raised),
-expect_cal_fail (0/1), expect_band (a list of allowed codes), expect_relock (1: lock lost
+expect_cal_fail (0/1), expect_gain_learnt (1: the gain word, preset gain_preset_pct off the
+fitted DTC gain, ends within half that error of it), expect_band (a list of allowed codes), expect_relock (1: lock lost
 after the event and raised again), expect_gain_held (1: gain word equal to its preset),
 vctrl_mv_min, vctrl_mv_max.
 """
@@ -70,7 +71,9 @@ def gain_preset(params, f_mhz):
 def run(exe, case, params, workdir):
     f = float(case['channel_mhz'])
     nint, frac = channel(f)
-    args = [exe, f'+nint={nint}', f'+frac={frac}', f'+gain={gain_preset(params, f)}', '+rtrim=4',
+    g_ideal = gain_preset(params, f)
+    g0 = min(4095, int(round(g_ideal * (1 + float(case.get('gain_preset_pct', 0)) / 100))))
+    args = [exe, f'+nint={nint}', f'+frac={frac}', f'+gain={g0}', '+rtrim=4',
             f'+cycles={int(case.get("cycles", 16000))}',
             f'+phase_ps={int(round(float(case.get("phase_deg", 0)) / 360 / FREF * 1e12))}']
     for k in ('vco_shift_ppm', 'hold', 'hold_mv', 'dtc_scale_pct', 'write_at', 'slip_at', 'slip_ppm',
@@ -85,7 +88,7 @@ def run(exe, case, params, workdir):
     if rc != 0 or not m:
         sys.stderr.write(out[-2000:])
         return None
-    return {k: int(v) for k, v in re.findall(r'(\w+)=(-?\d+)', m.group(1))}, gain_preset(params, f)
+    return {k: int(v) for k, v in re.findall(r'(\w+)=(-?\d+)', m.group(1))}, g0, g_ideal
 
 
 def read_case(path):
@@ -98,8 +101,10 @@ def read_case(path):
     return c
 
 
-def check(name, case, r, g0):
+def check(name, case, r, g0, g_ideal):
     bad = []
+    if case.get('expect_gain_learnt') == '1' and not abs(r['gain'] - g_ideal) * 2 < abs(g0 - g_ideal):
+        bad.append(f'gain word {r["gain"]} not within half its preset error of {g_ideal} (preset {g0})')
     if r['x_outputs']:
         bad.append(f'{r["x_outputs"]} cycles with unknown outputs')
     if 'expect_lock' in case:

@@ -92,8 +92,11 @@ module lms (
                         trim <= trim - 4'd1;
                         if (last_valid && last_up) rev <= rev + 3'd1;
                         last_up <= 1'b0; last_valid <= 1'b1;
-                    end else if (s_off <= thr && s_off >= -thr) begin
-                        rev <= rev + 3'd1;          // a balanced window counts as settled
+                    end else begin
+                        // a balanced window, or one against a trim at its end,
+                        // counts as settled: the gain tap must not wait on a
+                        // trim that cannot move further
+                        rev <= rev + 3'd1;
                     end
                     if (rev >= 3'd4) off_done <= 1'b1;
                 end
