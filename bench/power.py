@@ -91,6 +91,10 @@ def analog():
                tstop="%.4e" % (tref + 13 * T_REF))["RESULT_PWR"]
     if res is None or res[0] <= 0 or res[2] >= 0:
         raise RuntimeError("closed-loop supply measure missing: %s" % res)
+    if abs(res[3] - vc) > 0.15:
+        # not in lock over the window: its power is not the row's figure (doc/notes/power-start-off-lock.md)
+        raise RuntimeError("mean vctrl %.3f V over the window, %.3f V expected: not in lock (%.3f mW)"
+                           % (res[3], vc, -res[2] * VDD * 1e3))
     return -res[2] * VDD * 1e3, vc, res[3]
 
 
