@@ -79,15 +79,15 @@ def lo_hz(res):
 def analog():
     subprocess.run(["iverilog", "-g2012", "-o", os.path.join(WORK, "accum.vvp"),
                     os.path.join(ROOT, "rtl", "accum.sv")], check=True)
-    f1, tfb3 = lo_hz(deck("open1", band=BAND, vc=V1, rf=1, tref=1, tstop="40n"))
-    f2, _ = lo_hz(deck("open2", band=BAND, vc=V2, rf=1, tref=1, tstop="40n"))
+    f1, tfb3 = lo_hz(deck("open1", band=BAND, vc=V1, topen=1, tref=1, tstop="40n"))
+    f2, _ = lo_hz(deck("open2", band=BAND, vc=V2, topen=1, tref=1, tstop="40n"))
     vc = V1 + (F_LO - f1) * (V2 - V1) / (f2 - f1)
     log("power: band %d: LO %.2f MHz at %.2f V, %.2f MHz at %.2f V: lock at %.4f V"
         % (BAND, f1 / 1e6, V1, f2 / 1e6, V2, vc))
     if not 0.3 <= vc <= 1.5:
         raise RuntimeError("lock voltage %.3f V outside 0.3-1.5 V in band %d" % (vc, BAND))
     tref = tfb3 % T_REF
-    res = deck("lock", band=BAND, vc="%.5f" % vc, rf="1e12", tref="%.4e" % tref,
+    res = deck("lock", band=BAND, vc="%.5f" % vc, topen="%.4e" % tref, tref="%.4e" % tref,
                tstop="%.4e" % (tref + 13 * T_REF))["RESULT_PWR"]
     if res is None or res[0] <= 0 or res[2] >= 0:
         raise RuntimeError("closed-loop supply measure missing: %s" % res)

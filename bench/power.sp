@@ -4,13 +4,13 @@
 * The run deck prepends the models (.lib at the corner), .temp, .param vdd, the leaf netlists,
 * spice/coil.spice, spice/vco.spice and spice/pll_top.spice, as signoff does for deck benches.
 * Two uses, set by the .param line below (bench/power.py rewrites only that line):
-*   rf=1     vctrl forced to vc through 1 Ohm (loop open), ref held low: the LO frequency at vc
+*   topen=1  vctrl forced to vc through 1 Ohm (loop open), ref held low: the LO frequency at vc
 *            and the time of fb's second rising edge after 12 ns (the quick lock-voltage measurement);
-*   rf=1e12  the loop closed from vctrl = vc (.ic, released after the operating point) and the
+*   topen=tref  vctrl forced to vc until the reference's first edge, then the loop closed and the
 *            reference's first rising edge at tref (on fb's second rising edge after 12 ns in the open run): it starts
 *            in lock, and the supply current is averaged over ten reference cycles from the third.
 * Needs accum.vvp in the run folder (iverilog -g2012 -o accum.vvp rtl/accum.sv).
-.param band=10 vc=0.9 rf=1 tref=1 tstop=30n
+.param band=10 vc=0.9 topen=1 tref=1 tstop=30n
 .options method=trap
 
 Vdd   vdd 0 {vdd}
@@ -41,10 +41,12 @@ Cip   lo_ip 0 100f
 Cin   lo_in 0 100f
 Cqp   lo_qp 0 100f
 Cqn   lo_qn 0 100f
-* vctrl forced (rf=1) or left to the loop (rf=1e12)
-Rf    vctrl vforce {rf}
+* vctrl forced to vc (1 Ohm) until topen, then left to the loop (1 TOhm): the filter's capacitors
+* are charged to vc through the operating point and the first cycles
+Sf    vctrl vforce sctl 0 swf
+Vsctl sctl 0 PWL(0 1 {topen} 1 {topen+10p} 0)
+.model swf sw vt=0.5 vh=0 ron=1 roff=1e12
 Vf    vforce 0 {vc}
-.ic v(vctrl)={vc}
 
 * reference: 120 MHz CMOS, first rising edge at tref
 Vref  ref 0 PULSE(0 {vdd} {tref} 20p 20p 4.14667n 8.33333n)
