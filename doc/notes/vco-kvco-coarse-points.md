@@ -13,4 +13,7 @@ a cycle) gives every cycle's frequency at that cycle's vctrl; bench/vco.py fits 
 every 20 mV and the gain from least-squares slopes over 80 mV windows at 40 mV steps. The 16
 bands run in one ngspice process (the kit's models load once), the band bits altered between
 runs. The vctrl capacitance run is a deck of its own (bench/vco_cin.sp). Figures keep their
-names. CPU time per corner is in the commit that lands the first corner run.
+names. Runs of `signoff sim signoff/tanktune.toml vco --corner C` at commit 50aa811, this
+machine's ngspice, CPU (user + sys of signoff and its children): tt 75 s, ss 68 s, ff 71 s.
+Local slopes read lower than the old chords at the ends of the range: kvco_min 39.7 (tt),
+42.6 (ss), 31.8 (ff) MHz/V; kvco_ratio 1.43, 1.36, 1.85 (limit 2.0).
