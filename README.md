@@ -7,7 +7,7 @@ carries Razavi's constant-gain tuning ("A 1.8 GHz CMOS Voltage-Controlled Oscill
 this process at twice the LO frequency; a CML divide-by-2 makes the quadrature. A first-order
 accumulator sets a 14/15/16 divider each reference cycle, and a constant-slope digital-to-time
 converter on the divider edge cancels its quantisation error before a tri-state detector and
-charge pump. Sign-sign LMS calibration, band search and lock detection are planned in the logic (see
+charge pump. Sign-sign LMS calibration, band search and lock detection are in the logic (see
 "State").
 
 ## Block diagram
@@ -25,14 +25,17 @@ charge pump. Sign-sign LMS calibration, band search and lock detection are plann
 
 ## State
 
-This is the first cut of the whole loop. Every analog block is a first-cut transistor leaf of the
-kit; the first-order accumulator (`rtl/accum.sv`) acts in the loop through ngspice's d_cosim,
-clocked by the DTC output as the design review asked [DR-3]; the band, the DTC gain word and the
-initial control voltage are preset by the loop bench from the corner's own transistors, because
-band search and LMS are not built yet. Nothing is drawn. What is not met or not built yet is
-listed, with its reason, in `signoff/pending`, which CI prints; the design failures met on the
-way, each with cause and fix, are in `doc/notes/`. The project's review table is `doc/review.md`,
-the second plan review's cases `doc/design_review.rst`.
+The whole loop locks on first-cut transistors at typical; the logic of the architecture is now
+built in `rtl/` (accumulator with noise-shaped truncation, sign-sign LMS, band search, lock
+detection, sequencer, registers, named synchronisers; sign taken on fb's falling edge) and is
+closed around real-number models of every analog block (`model/rn/`, parameters from
+`model/fit.py`) in the logic bench. The model bench (`bench/model.py`) measures the blocks at its
+corner and gives bandwidth and margin; its noise budget, spur and lock-time parts, the loop at ss
+and ff, the two-run form of the loop bench and the power bench's lock are not finished: issue 6
+(logic, model and corners) is partly landed. The band, DTC gain word and vctrl of the transistor
+loop are still preset by the loop bench. Nothing is drawn. What is not met or not built is listed,
+with its reason and figure, in `signoff/pending`, which CI prints; the design failures met on the
+way are in `doc/notes/`; the review table is `doc/review.md`.
 
 ## Results
 
@@ -92,6 +95,36 @@ ended `SIGNOFF OPEN`, `5 passed, 0 failed`, in 45.6 minutes on 8 cores, the sign
 9 minutes; later commits stop such a run after 600 s. This is over the 30-minute aim
 (doc/notes/loop-bench-cost.md).
 
+### Figures of the partly landed issue 6 (2026-12-22)
+
+Each from `signoff sim signoff/tanktune.toml BENCH --corner C` with this machine's ngspice at the
+commit named, on the schematic netlists; model figures are estimates of the model.
+
+| Row or figure | Limit | tt | ss | ff | Run | Status |
+|---|---|---|---|---|---|---|
+| vco_low (GHz) | ≤ 3.50 | 3.374 | 3.331 | 3.416 | vco, 50aa811 (schematic) | met |
+| vco_high (GHz) | ≥ 3.68 | 3.742 | 3.770 | 3.726 | vco, 50aa811 | met |
+| band_overlap (%) | ≥ 20 | 70.1 | 65.1 | 73.6 | vco, 50aa811 | met |
+| kvco_ratio, 80 mV local slopes [DR-10] | ≤ 2.0 | 1.43 | 1.36 | 1.85 | vco, 50aa811 | met |
+| iq_error (°) / lo_duty (%) / div_fmax (GHz) | 2 / 3 / 3.86 | 0.67 / 0.72 / 4.80 | | | div, b9a9d9a (dummy as in pll_top) | met at tt |
+| iq_error_mismatch (°), five seeds | ≤ 3 | 2.10–6.11 | | | div, b9a9d9a | missed (pending) |
+| dtc_range (ps) / code-jump error [DR-16] | ≥ 572 | 618.1 / 0.80 ps | | | dtc, 580de05 | met at tt |
+| bias_start | 1 | 1 | | | bias, 988b7f0 | met at tt |
+| bw_low / bw_high (MHz) | ≥ 1.2 / ≤ 3.0 | 1.369 / 1.947 | not run | not run | model, 116a15e (model) | bench exits non-zero (pending) |
+| phase_margin (°) | ≥ 50 | 60.3 | not run | not run | model, 116a15e (model) | pending |
+| lock_time (µs) | see limits | | 24.8 (1750 MHz, provisional ss parameters) | | `bench/logic.py --lock-time`, 9edd538 (model) | not yet in the model bench (pending) |
+| logic_bench (failures) | 0 | 3 of 11 cases | | | logic, 9edd538 (model) | missed (pending) |
+| logic_reset (unknown outputs) | 0 | 0 | | | logic, 9edd538 | met |
+| power (mW) | ≤ 32 | 14.5 analog + 2.66 logic, off lock | | | power, 1c664eb | not in lock (pending) |
+| jitter, frac_spur, step_agreement | | | | | | not built (pending) |
+| loop_lock | 1 | 1 (previous session) | stalls | stalls | loop | pending |
+
+The behavioural loop with `rtl/tt_fb.sv` (LMS off) through d_cosim and the gain word in 1/16 code
+(3844 at 1776 MHz, band 9) locked: 0.02 ps static error, 1.32 ps rms, settled in 358 ns
+(`python3 bench/loop_behav.py --tstop-us 2`, db83dd2). The transistor loop was not rerun with the
+new accumulator in this session. The real-number models' open-loop self-check
+(`make -C model/rn check`, bf8edeb) gives 0 failures in Icarus and Verilator.
+
 ## Set-up and use
 
 Needs the machine's EDA tools on PATH (ngspice 45, xschem, Icarus Verilog, Yosys, Verilator,
@@ -110,7 +143,8 @@ On a fresh machine two commands do everything:
 `make` ends with "the loop locked at tt" when the bench's `locked` is 1 and fails otherwise;
 `make loop CHANNEL_MHZ=1812.5` runs another LO channel (1750 to 1840 MHz; outside that range it
 stops with an error and simulates nothing). `make bench B=vco CORNER=ss` runs one bench at one
-corner. `.ci/run` installs what the project uses and calls `make check`.
+corner; `make logic` runs the logic bench, `make model CORNER=tt` the model bench at a corner.
+`.ci/run` installs what the project uses and calls `make check`.
 
 ## Layout of the tree
 
