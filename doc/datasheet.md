@@ -3,11 +3,16 @@
 Fractional-N synthesizer IP, SKY130, 1.8 V ± 5 %, −40 to 125 °C. 120 MHz reference in;
 quadrature LO (I+, I−, Q+, Q−) at 1.75–1.84 GHz out, each into 100 fF. State of this issue: every
 analog block is a first-cut transistor leaf; the accumulator acts in the loop; the loop locks at
-typical on transistors. Band search, LMS calibration, lock detection, the model, the noise budget
-and the drawn oscillator core are not built yet (signoff/pending lists each).
+typical on transistors. The logic (band search, LMS calibration, lock detection, sequencer,
+registers) is built and closed around real-number models in the logic bench; the model's noise
+budget, the loop at ss and ff and the drawn oscillator core are not built yet (signoff/pending lists
+each, with its figure).
 
 Every figure below names the run that made it. "CI run" is `signoff run signoff/tanktune.toml`
-as `.ci/run` runs it (stock ngspice), on the schematic netlists.
+as `.ci/run` runs it (stock ngspice), on the schematic netlists, of the first cut (commit aa1ddb7).
+The vco, div, dtc and saff benches were rewritten since (80 mV gain slopes, the dummy buffer as
+wired, codes at the loop's timing with random jumps, count-bounded runs); their figures of the
+later runs are in the README's table of the logic-and-model issue, each with its run.
 
 ## Ports (spice/pll_top.spice, subcircuit `pll_top`)
 
@@ -48,7 +53,7 @@ the transistor loop's run. Further block figures from the same CI run (bench.fig
 | | delay at code 0, ps (dtc.offset_ps) | 806 | 898 | 755 |
 | | INL peak-to-peak, ps (dtc.inl_pp_ps) | 6.5 | 10.2 | 4.9 |
 | | largest in-band Fourier component of INL, ps (dtc.inl_fourier_ps) | 0.89 | 0.53 | 0.86 |
-| | next-delay shift from a code change 0.2 ns after the edge, ps (dtc.dr3_shift_ps) | 0.024 | 0.51 | 0.020 |
+| | next-delay shift from a code change 0.2 ns after the edge, ps (dtc.dr3_shift_ps, the first cut's test; now the worst of 40 random jumps, 0.80 ps at tt, 580de05) | 0.024 | 0.51 | 0.020 |
 | | power, mW (dtc.power_mw) | 0.73 | 0.75 | 0.70 |
 | detector and pump | pump current, µA at code 8 (pfdcp.icp_ua) | 191 | 152 | 240 |
 | | Icp·R1, V (pfdcp.icp_r1_v) | 5.95 | 5.66 | 6.25 |
