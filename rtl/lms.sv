@@ -7,24 +7,47 @@
 // edge came before fb's, fb late), and `rh`, sign(r - 1/2) of the residue
 // whose code delayed that same edge n (tt_fb pairs them).
 //
-// Offset tap: sums +1/-1 of sgn over a window of 2^(4+win) cycles; a sum
-// beyond +-1/8 of the window steps `trim` by one against it (trim + 1 makes
-// the flop read 1 less often).  After four reversals of the step direction
-// the offset is taken as converged (`off_done`) and the gain tap starts
-// (at once when the offset tap is disabled).
+// Offset tap, acquisition: sums +1/-1 of sgn over a window of 2^(4+win)
+// cycles; a sum beyond +-1/8 of the window steps `trim` by one against it
+// (trim + 1 makes the flop read 1 less often).  After four reversals of the
+// step direction, or settled windows, the offset is taken as converged
+// (`off_done`) and the gain tap starts (at once when the offset tap is
+// disabled).
+// Offset tap, tracking (after off_done): the same rule over windows of 16
+// cycles, so the flop's threshold follows the loop's static phase error
+// (pump mismatch, temperature) one trim step (about 1 ps) at a time.  With
+// no dither on the phase error (an integer channel, no noise) the trim then
+// toggles between the two steps around that error every 16 cycles and the
+// flop gives both signs in every 64-cycle window of the lock detector; with
+// the error outside the trim range the trim sits at its end and the flop
+// gives one sign, so "both signs" still means "static error within the
+// trim range" [DR-11].  The gain tap sees the toggling as noise: it comes
+// at 1/32 of the reference rate, uncorrelated with sign(r - 1/2) on a
+// fraction the gain tap learns on (0.05 or more from an integer).
 //
-// Gain tap: sums sgn XNOR rh as +1/-1 over the same window.  A DTC gain too
-// small leaves the edges of large residue (rh = 1) early, so the flop reads
-// 0 there: a negative sum raises the word by 2^step, a positive one lowers
-// it.  One LSB of the 12-bit word is 1/3850 of the nominal gain (0.026 %).
+// Gain tap: sums sgn XNOR rh as +1/-1 over the 2^(4+win) window.  A DTC
+// gain too small leaves the edges of large residue (rh = 1) early, so the
+// flop reads 0 there: a negative sum raises the word, a positive one lowers
+// it.  The step is 2^step LSB (one LSB is 1/3850 of the nominal gain,
+// 0.026 %: the DR-6 rule holds in the steady state, where the direction
+// alternates); after three windows in a row the same way it doubles at each
+// further window, up to 256 x, and it halves at each reversal (gear shift:
+// a walk that overshoots closes in as a binary search).  So a word far off
+// (a first calibration from a host preset, a DTC range short of an LO
+// period) walks to its value or to saturation in 10-15 windows for any
+// distance up to full scale, and settles with the base step.
 // The tap holds while `freeze` is 1 (fraction within 0.05 of an integer,
 // second plan review case 1): a frozen tap never raises cal_fail.
 //
-// Saturation: a step that would pass 4095 raises `rtrim` by one (larger DTC
-// LSB) and restarts the word at 3072 (3/4 scale); one below 0 lowers rtrim
-// and restarts at 3072 as well.  With rtrim already at its end (7 upward,
-// 0 downward) the word holds at its limit and `cal_fail` is raised (both
-// saturated); it stays until reset.
+// Saturation: a step that would pass 4095 raises `rtrim` by one (DTC LSB
+// larger by about 1/13, tanktune dtc) and restarts the word at 3839 (4095 -
+// 1/16 of full scale, just above where the same gain sits at the new trim);
+// one below 0 lowers rtrim and restarts at 3072.  The gear keeps its step
+// across a restart: each step's direction comes from a fresh window, so a
+// restart that lands near the gain closes in by halving, and a range still
+// short saturates again within a few windows.  With rtrim already at its
+// end (7 upward, 0 downward) the word holds at its limit and `cal_fail` is
+// raised (both saturated); it stays until reset.
 `timescale 1ns/1ps
 
 module lms (
@@ -57,10 +80,15 @@ module lms (
     logic signed [11:0] thr;
     logic [12:0] up_w, dn_w;         // word after a step up / down (13 bits)
     logic [11:0] stepv;
+    logic [3:0]  acc_sh;             // step shift of the gain tap's run, 0..8
+    logic [1:0]  run;                // windows in a row the same way, saturating at 3
+    logic        g_last_up;          // direction of the last gain step
+    logic [3:0]  tcnt;               // tracking window, 16 cycles
+    logic signed [5:0] s_trk;        // sum of +-1 sgn over the tracking window
 
     assign wend  = (cnt == 11'((1 << (4 + win)) - 1));
     assign thr   = 12'((1 << (4 + win)) >> 3);
-    assign stepv = 12'(1) << step;
+    assign stepv = 12'(1) << (4'(step) + acc_sh);
     assign up_w  = {1'b0, gain} + {1'b0, stepv};
     assign dn_w  = {1'b0, gain} - {1'b0, stepv};
 
@@ -77,8 +105,22 @@ module lms (
             gain       <= gain_preset;
             trim       <= trim_preset;
             rtrim      <= rtrim_preset;
+            acc_sh     <= '0;
+            run        <= '0;
+            g_last_up  <= 1'b0;
+            tcnt       <= '0;
+            s_trk      <= '0;
         end else begin
             cnt <= wend ? '0 : cnt + 11'd1;
+            // offset tap, tracking after off_done: 16-cycle windows
+            tcnt <= tcnt + 4'd1;
+            if (tcnt == 4'd15) begin
+                s_trk <= '0;
+                if (off_en && off_done) begin
+                    if (s_trk > 6'sd2 && trim != 4'd15)      trim <= trim + 4'd1;
+                    else if (s_trk < -6'sd2 && trim != 4'd0) trim <= trim - 4'd1;
+                end
+            end else s_trk <= s_trk + (sgn ? 6'sd1 : -6'sd1);
             if (wend) begin
                 s_off  <= '0;
                 s_gain <= '0;
@@ -102,9 +144,20 @@ module lms (
                 end
                 // gain tap
                 if (gain_en && (off_done || !off_en) && !freeze && !cal_fail && s_gain != 0) begin
+                    // acceleration: the next step doubles after two windows the same way
+                    // gear shift: the step doubles at each window after three the same
+                    // way and halves at each reversal
+                    if (g_last_up == (s_gain < 0) && run != 2'd0) begin
+                        if (run == 2'd3) begin if (acc_sh != 4'd8) acc_sh <= acc_sh + 4'd1; end
+                        else run <= run + 2'd1;
+                    end else begin
+                        run <= 2'd1;
+                        if (acc_sh != 4'd0) acc_sh <= acc_sh - 4'd1;
+                    end
+                    g_last_up <= (s_gain < 0);
                     if (s_gain < 0) begin           // gain too small
                         if (up_w > 13'd4095) begin
-                            if (rtrim != 3'd7) begin rtrim <= rtrim + 3'd1; gain <= 12'd3072; end
+                            if (rtrim != 3'd7) begin rtrim <= rtrim + 3'd1; gain <= 12'd3839; end
                             else begin gain <= 12'd4095; cal_fail <= 1'b1; end
                         end else gain <= up_w[11:0];
                     end else begin                  // gain too large

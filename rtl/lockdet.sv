@@ -9,8 +9,10 @@
 //   - the sign flop gave both signs in the window (a loop held off by a
 //     railed vctrl keeps one sign though its count may pass [DR-11]).
 // Lock rises after four passing windows in a row; it falls when a later
-// window fails, or when the running difference of ref and fb edges since
-// lock reaches +-2 (a cycle slip), checked every ref cycle [DR-4].
+// window fails, at once in the ref cycle whose error passes 1 ns (a phase
+// excursion or slip is seen within a few cycles, not at the window's end),
+// or when the running difference of ref and fb edges since lock reaches +-2
+// (a cycle slip), checked every ref cycle [DR-4].
 `timescale 1ns/1ps
 module lockdet (
     input  logic       clk,      // ref
@@ -57,7 +59,7 @@ module lockdet (
                     good <= '0; lock <= 1'b0;
                 end
             end
-            if (lock && (slip >= 8'sd2 || slip <= -8'sd2)) begin
+            if (lock && (!pe_ok || slip >= 8'sd2 || slip <= -8'sd2)) begin
                 lock <= 1'b0; good <= '0;
             end
         end

@@ -10,8 +10,23 @@
 //              sync2 on fb), its configuration (one sync2 a bit; it changes
 //              only while tt_fb is held in reset or the LMS is off)
 //   analog -> ref  ready (sync2)
-// `pe_ok` (this ref cycle's |ref - fb| < 1 ns) comes from a window
-// comparator that the analog IP does not have yet; tie it to 1 until then.
+//   pe_ok      fb-side flop (clock fb_d) through a sync2; ref-side flop
+//              (clock ref_d, 1 ns after ref) retimed by ref (7.3 ns later)
+//
+// pe_ok, this ref cycle's ref-fb error within the delay d (1 ns) [DR-11]:
+// two flops and the analog IP's two delay lines (ref_d, fb_d: ref and fb
+// delayed by d, two sky130hd dlygate4sd3_1 in series).
+//   pe_a  clock fb_d,  D ref: 1 when ref rose before fb + d  (fb early < d)
+//   pe_b  clock ref_d, D fb:  1 when fb rose before ref + d  and is still
+//         high there                                         (fb late  < d)
+// pe_ok = pe_a & pe_b: the error e = t_fb - t_ref lies in
+// [-min(d, t_high - d), d], t_high fb's high time (1.7-2.5 ns on the
+// transistors, about 3.5 ns in the model), so a window of +-d where fb is
+// high 2d or longer.  d over corners (Liberty, two dlygate4sd3_1 at 1.3 fF,
+// 23 ps slew): 1.03 ns at tt 25 C 1.80 V, 2.00 ns at ss 100 C 1.60 V,
+// 0.72 ns at ff -40 C 1.95 V; any d in 0.5-2 ns tells a loop in lock
+// (errors of picoseconds) from one off lock or slipping (errors that sweep
+// the whole period).
 `timescale 1ns/1ps
 module tt_logic (
     input  logic        ref_clk,   // 120 MHz reference
@@ -19,7 +34,8 @@ module tt_logic (
     input  logic        fb,        // DTC output
     input  logic        sign,      // sign flop
     input  logic        ready,     // bias and DTC started
-    input  logic        pe_ok,
+    input  logic        ref_d,     // ref delayed 1 ns (lock detector's window)
+    input  logic        fb_d,      // fb delayed 1 ns
     // register port (ref domain)
     input  logic        we,
     input  logic [3:0]  addr,
@@ -94,6 +110,19 @@ module tt_logic (
         .clk(ref_clk), .rst_n, .start(bs_start), .fbcnt, .band(bs_band),
         .busy(bs_busy), .done(bs_done)
     );
+
+    // ---- pe_ok: ref-fb error within 1 ns [DR-11] ----
+    logic pe_a, pe_b, pe_a_s, pe_b_r, pe_b_rr, pe_ok;
+    always_ff @(posedge fb_d or negedge rst_n)
+        if (!rst_n) pe_a <= 1'b0; else pe_a <= ref_clk;
+    always_ff @(posedge ref_d or negedge rst_n)
+        if (!rst_n) pe_b <= 1'b0; else pe_b <= fb;
+    sync2 u_sync_pea (.clk(ref_clk), .rst_n, .d(pe_a), .q(pe_a_s));
+    // pe_b: retimed by ref 7.3 ns after ref_d, then one more flop to line up with pe_a_s
+    always_ff @(posedge ref_clk or negedge rst_n)
+        if (!rst_n) begin pe_b_r <= 1'b0; pe_b_rr <= 1'b0; end
+        else        begin pe_b_r <= pe_b;  pe_b_rr <= pe_b_r; end
+    assign pe_ok = pe_a_s & pe_b_rr;
 
     lockdet u_ld (
         .clk(ref_clk), .rst_n, .en(ld_en), .fbcnt, .sgn(sign_s), .pe_ok, .lock

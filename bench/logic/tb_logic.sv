@@ -15,7 +15,7 @@ module tb_logic;
     logic ref_clk = 1'b0, rst_n = 1'b0, we = 1'b0;
     logic [3:0] addr = '0;
     logic [15:0] wdata = '0, rdata;
-    logic en, preset, lock, cal_fail, fb, sign, ready;
+    logic en, preset, lock, cal_fail, fb, sign, ready, ref_d, fb_d;
     logic [3:0] band, icp, trim;
     logic [2:0] rtrim;
     logic [7:0] code;
@@ -26,21 +26,21 @@ module tb_logic;
     int cycles = 20000, nint = 14, frac = 52429, gain = 3850, rt = 4;
     int phase_ps = 0, shift_ppm = 0, hold_i = 0, hold_mv = 0, dscale = 0;
     int write_at = -1, nint2 = 14, frac2 = 0, slip_at = -1, slip_ppm = 20000, slip_len = 40;
-    int reset_at = -1;
+    int reset_at = -1, trace = 0;
     int cyc = 0, ev_at = -1;
     longint first_lock = -1, relock = -1, lost_at = -1;
     int locks_before_event = 0, lock_rises = 0, xs = 0;
     logic lock_d = 1'b0;
 
     tt_logic dut (
-        .ref_clk, .rst_n, .fb, .sign, .ready, .pe_ok(1'b1),
+        .ref_clk, .rst_n, .fb, .sign, .ready, .ref_d, .fb_d,
         .we, .addr, .wdata, .rdata,
         .en, .preset, .band, .icp, .trim, .rtrim, .code, .mod, .lock, .cal_fail
     );
 
     pll_analog_rn ana (
         .ref_clk, .en, .preset, .band, .icp, .trim, .rtrim, .code, .mod,
-        .fb, .sign, .ready, .vctrl, .f_vco,
+        .fb, .sign, .ref_d, .fb_d, .ready, .vctrl, .f_vco,
         .vco_shift, .vctrl_hold(hold), .vctrl_hold_v(hold_v), .dtc_scale
     );
 
@@ -67,6 +67,7 @@ module tb_logic;
         void'($value$plusargs("slip_ppm=%d", slip_ppm));
         void'($value$plusargs("slip_len=%d", slip_len));
         void'($value$plusargs("reset_at=%d", reset_at));
+        void'($value$plusargs("trace=%d", trace));
         ev_at = (write_at > slip_at) ? write_at : slip_at;
         if (reset_at > ev_at) ev_at = reset_at;
         vco_shift = shift_ppm * 1e-6;
@@ -108,6 +109,9 @@ module tb_logic;
             wr(4'd5, 16'(gain)); wr(4'd6, 16'({rt[2:0], 4'd8}));
             wr(4'd0, 16'(nint)); wr(4'd1, 16'(frac));
         end join_none
+        if (trace > 0 && cyc % trace == 0)
+            $display("TRACE cyc=%0d state=%0d band=%0d icp=%0d gain=%0d trim=%0d rtrim=%0d off_done=%0d lock=%0d vctrl_mv=%0d",
+                     cyc, dut.state, band, icp, dut.u_fb.gain, trim, rtrim, dut.u_fb.off_done, lock, int'(vctrl * 1000.0));
         if (cyc == cycles) begin
             $display("RESULT first_lock=%0d relock=%0d lost_at=%0d lock_end=%0d cal_fail=%0d band=%0d icp=%0d gain=%0d trim=%0d rtrim=%0d vctrl_mv=%0d x_outputs=%0d lock_rises=%0d",
                      first_lock, relock, lost_at, lock, cal_fail, band, icp, dut.u_fb.gain, trim, rtrim,

@@ -12,7 +12,7 @@ module tb_reset;
     logic [7:0] code;
     logic [1:0] mod;
     integer n = 0, i;
-    tt_logic dut (.ref_clk, .rst_n, .fb, .sign(1'b0), .ready(1'b0), .pe_ok(1'b1),
+    tt_logic dut (.ref_clk, .rst_n, .fb, .sign(1'b0), .ready(1'b0), .ref_d(1'b0), .fb_d(1'b0),
                   .we(1'b0), .addr(4'd8), .wdata(16'd0), .rdata,
                   .en, .preset, .band, .icp, .trim, .rtrim, .code, .mod, .lock, .cal_fail);
     always #4.1667 ref_clk = ~ref_clk;

@@ -2,7 +2,7 @@
 CORNER ?= tt
 OUT    ?= ../../build/rn
 SRC     = ../params/tt_params_$(CORNER).sv bias_rn.sv vco_rn.sv divchain_rn.sv dtc_rn.sv \
-          pfdcp_rn.sv lpf_rn.sv saff_rn.sv pll_analog_rn.sv tb_open_rn.sv
+          pfdcp_rn.sv lpf_rn.sv saff_rn.sv pedly_rn.sv pll_analog_rn.sv tb_open_rn.sv
 
 check: check-icarus check-verilator
 

@@ -16,6 +16,8 @@ module pll_analog_rn (
   input  logic [1:0] mod,
   output logic       fb,          // DTC output, the fb-domain clock
   output logic       sign,        // sign flop output (1: ref's edge before fb's)
+  output logic       ref_d,       // ref and fb delayed 1 ns, for the lock detector's error
+  output logic       fb_d,        //   window (tanktune logic, "pe_ok") [DR-11]
   output logic       ready,       // bias and DTC started (the sequencer waits for it)
   output real        vctrl,       // V
   output real        f_vco,       // Hz, oscillator (twice the LO)
@@ -36,4 +38,5 @@ module pll_analog_rn (
   dtc_rn      u_dtc  (.in(div), .code, .rtrim, .dtc_scale, .ready, .out(fb));
   pfdcp_rn    u_cp   (.ref_clk, .fb, .icp, .preset, .bias_ok, .up, .dn, .q);
   saff_rn     u_saff (.ref_clk, .ck(fb), .trim, .sign);
+  pedly_rn    u_pedly(.ref_clk, .fb, .ref_d, .fb_d);
 endmodule

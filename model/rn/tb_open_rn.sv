@@ -10,11 +10,11 @@ module tb_open_rn;
   logic [2:0] rtrim = 3'(DTC_RTRIM_FIT);
   logic [7:0] code = 128;
   logic [1:0] mod = 0;
-  logic fb, sign, ready;
+  logic fb, sign, ready, ref_d, fb_d;
   real vctrl, f_vco, vhold = 0.9;
   int failures = 0;
   pll_analog_rn dut (.ref_clk, .en, .preset, .band, .icp, .trim, .rtrim, .code, .mod,
-    .fb, .sign, .ready, .vctrl, .f_vco, .vco_shift(0.0), .vctrl_hold, .vctrl_hold_v(vhold),
+    .fb, .sign, .ref_d, .fb_d, .ready, .vctrl, .f_vco, .vco_shift(0.0), .vctrl_hold, .vctrl_hold_v(vhold),
     .dtc_scale(0.0));
   always #(0.5e15 / REF_HZ) ref_clk = ~ref_clk;
   localparam int NCYC = 20;   // fb periods counted a case
