@@ -1,17 +1,33 @@
 #!/usr/bin/env python3
-"""power bench: whole-IP supply power at the corner (row power, figure power.ip_mw).
+"""power bench: whole-IP supply power at the corner, in lock (row power, figure power.ip_mw).
 
-Method. Analog: bench/power.sp, the whole IP (spice/pll_top.spice, every block on transistors)
-at channel 1776 MHz in band 10. A quick measurement in this run finds the lock voltage: the IP
-with vctrl forced (loop open) at 0.80 and 1.00 V gives the LO frequency at each, interpolated to
-the channel. The loop then runs closed from that vctrl, the reference's first edge on fb's third
-edge of the open run (started in lock), and the supply current of Vdd is averaged over ten
-reference cycles (83.3 ns) from the third reference edge: analog_mw = vdd * mean current.
-Logic: the logic in rtl/ as it stands at run time (all of rtl/*.sv) synthesised by Yosys
-(bench/power_logic.ys) onto the kit's sky130_fd_sc_hd tt_025C_1v80 Liberty, its power from
-OpenSTA report_power (bench/power_logic.tcl): clocks fb and ref at 120 MHz, input activity 0.1.
-Figures: analog_mw, logic_mw, ip_mw (their sum), vctrl_lock_v, f_lo_lock_mhz. Exit non-zero when
-a simulation fails or a figure is missing. Runs are bounded by simulated time only.
+Analog. bench/power.sp, the whole IP (spice/pll_top.spice, every block on transistors, the
+accumulator rtl/accum.sv through d_cosim), channel 1776 MHz in band 10, one ngspice run that
+finds its own lock state and then runs closed from it (the deck's header gives its phases): the
+filter held at two control voltages gives the LO frequency at each, a third hold at the
+interpolated voltage and one secant step give the lock voltage vl, and the reference is placed on
+fb's edges at vl, lagging them by 15 ps, when the hold is released. analog_mw is vdd times the
+mean supply current of Vdd over the ten reference periods from the reference's second edge.
+
+Lock over that window (the bench fails otherwise; the power of a loop out of lock is not the
+row's figure): each of its eleven reference edges has exactly one fb edge within half a period,
+every phase error |t_fb - t_ref| < 30 ps (the loop bench's bound), the mean vctrl over the window
+within 20 mV of vl, and the LO at vl within 300 ppm of the channel (the lock voltage measured).
+
+Logic. The logic in rtl/ as it stands at run time (all of rtl/*.sv; Yosys picks the top,
+tt_logic) synthesised by Yosys (bench/power_logic.ys) onto the kit's sky130_fd_sc_hd
+tt_025C_1v80 Liberty; its power from OpenSTA report_power (bench/power_logic.tcl) with both
+clocks, fb and ref, at 120 MHz, every input toggling in 0.1 of the cycles and the sign of phase
+error in 0.5, propagated through the netlist. A statistical estimate with ideal clocks (no clock
+tree), not a simulation of the netlist.
+
+By block: pll_top feeds every block from one vdd net, so the deck cannot split the supply
+current by block; not printed.
+
+Figures: ip_mw (analog_mw + logic_mw), analog_mw, logic_mw, vctrl_lock_v, vctrl_window_v,
+lo_hold_ppm (LO at vl against the channel), phase_err_max_ps, phase_err_mean_ps, logic_cells.
+Exit non-zero when a simulation fails, a figure is missing, or the loop is not in lock over the
+window. Runs are bounded by simulated time and ngspice's iteration limits only.
 """
 import glob
 import os
@@ -20,16 +36,21 @@ import shutil
 import subprocess
 import sys
 
+import numpy as np
+
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 HEADER = os.environ.get("SIGNOFF_HEADER")
 NETLIST = os.environ.get("SIGNOFF_NETLIST")
 WORK = os.environ.get("SIGNOFF_DIR", os.path.join(ROOT, "build", "work", "power"))
 VDD = float(os.environ.get("SIGNOFF_VDD", "1.8"))
-F_LO = 1776e6
-BAND = 10
-V1, V2 = 0.80, 1.00
+F_LO = 1776e6                    # channel (N = 14.8)
+BAND = 10                        # its band at tt: lock near 0.75 V
+V1, V2 = 0.6, 0.9                # the two holds that bracket the lock voltage
 T_REF = 1 / 120e6
+ERR_MAX_PS = 30.0                # every phase error in the window under this
+VCTRL_TOL_V = 0.020              # mean vctrl over the window within this of vl
+HOLD_PPM_MAX = 300.0             # LO at vl within this of the channel (20 mV at 25 MHz/V)
 LIB = os.path.join(os.environ.get("PDK_ROOT", ""), "sky130A", "libs.ref", "sky130_fd_sc_hd",
                    "lib", "sky130_fd_sc_hd__tt_025C_1v80.lib")
 
@@ -38,64 +59,93 @@ def log(*a):
     print(*a, file=sys.stderr)
 
 
-def deck(name, **par):
-    """Run bench/power.sp with its .param line set; the RESULT_* lines as lists of floats."""
-    d = os.path.join(WORK, name)
+def header_has_vdd():
+    return bool(re.search(r"^\s*\.param\s+vdd\s*=", open(HEADER).read(), re.M | re.I))
+
+
+def run_deck(d):
+    """Write power.inc (models, leaves, tops, parameters) and run bench/power.sp as it stands."""
     os.makedirs(d, exist_ok=True)
-    shutil.copy(os.path.join(WORK, "accum.vvp"), d)
-    text = open(os.path.join(HERE, "power.sp")).read()
-    line = ".param " + " ".join("%s=%s" % kv for kv in par.items())
-    text = re.sub(r"^\.param band=.*$", line, text, count=1, flags=re.M)
-    inc = [".include %s" % HEADER, ".include %s" % NETLIST] if HEADER else []
-    if not re.search(r"^\.param\s+vdd", open(HEADER).read() if HEADER else "", re.M):
-        inc.append(".param vdd=%g" % VDD)
+    subprocess.run(["iverilog", "-g2012", "-o", os.path.join(d, "accum.vvp"),
+                    os.path.join(ROOT, "rtl", "accum.sv")], check=True)
+    inc = [".include %s" % HEADER, ".include %s" % NETLIST]
     inc += [".include %s/spice/%s.spice" % (ROOT, s) for s in ("coil", "vco", "pll_top")]
-    lines = text.split("\n")
-    path = os.path.join(d, "power.sp")
-    with open(path, "w") as f:
-        f.write("\n".join(lines[:1] + inc + lines[1:]))
+    par = "band=%d v1=%g v2=%g fch=%g" % (BAND, V1, V2, F_LO)
+    if not header_has_vdd():
+        par = "vdd=%g " % VDD + par
+    inc.append(".param " + par)
+    with open(os.path.join(d, "power.inc"), "w") as f:
+        f.write("\n".join(inc) + "\n")
+    with open(os.path.join(d, ".spiceinit"), "w") as f:
+        f.write("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    shutil.copy(os.path.join(HERE, "power.sp"), d)
     r = subprocess.run(["ngspice", "-b", "power.sp"], cwd=d, capture_output=True, text=True)
     with open(os.path.join(d, "power.log"), "w") as f:
         f.write(r.stdout + r.stderr)
     out = {}
-    for key in ("RESULT_LO", "RESULT_PWR"):
+    for key in ("RESULT_OPEN", "RESULT_SECANT", "RESULT_GRID", "RESULT_LOCK"):
         m = re.search(r"^%s\s+(.*)$" % key, r.stdout, re.M)
         try:
             out[key] = [float(x) for x in m.group(1).split()] if m else None
         except ValueError:
             out[key] = None
-    if r.returncode != 0:
-        raise RuntimeError("%s: ngspice exit %d" % (name, r.returncode))
+    if r.returncode != 0 or re.search(r"(simulation\(s\) aborted|Timestep too small)",
+                                      r.stdout + r.stderr, re.I):
+        raise RuntimeError("ngspice exit %d (see %s/power.log)" % (r.returncode, d))
+    missing = [k for k, v in out.items() if v is None]
+    if missing:
+        raise RuntimeError("deck printed no %s (see %s/power.log)" % (", ".join(missing), d))
     return out
 
 
-def lo_hz(res):
-    t = res["RESULT_LO"]
-    if t is None or min(t) <= 0:
-        raise RuntimeError("open-loop LO measure missing: %s" % t)
-    return 16 / (t[1] - t[0]), t[2]
+def rising(t, v, level):
+    v = v - level
+    i = np.nonzero((v[:-1] < 0) & (v[1:] >= 0))[0]
+    return t[i] - v[i] * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
 
 
 def analog():
-    subprocess.run(["iverilog", "-g2012", "-o", os.path.join(WORK, "accum.vvp"),
-                    os.path.join(ROOT, "rtl", "accum.sv")], check=True)
-    f1, tfb3 = lo_hz(deck("open1", band=BAND, vc=V1, topen=1, tref=1, tstop="40n"))
-    f2, _ = lo_hz(deck("open2", band=BAND, vc=V2, topen=1, tref=1, tstop="40n"))
-    vc = V1 + (F_LO - f1) * (V2 - V1) / (f2 - f1)
-    log("power: band %d: LO %.2f MHz at %.2f V, %.2f MHz at %.2f V: lock at %.4f V"
-        % (BAND, f1 / 1e6, V1, f2 / 1e6, V2, vc))
-    if not 0.3 <= vc <= 1.5:
-        raise RuntimeError("lock voltage %.3f V outside 0.3-1.5 V in band %d" % (vc, BAND))
-    tref = tfb3 % T_REF
-    res = deck("lock", band=BAND, vc="%.5f" % vc, topen="%.4e" % tref, tref="%.4e" % tref,
-               tstop="%.4e" % (tref + 13 * T_REF))["RESULT_PWR"]
-    if res is None or res[0] <= 0 or res[2] >= 0:
-        raise RuntimeError("closed-loop supply measure missing: %s" % res)
-    if abs(res[3] - vc) > 0.15:
-        # not in lock over the window: its power is not the row's figure (doc/notes/power-start-off-lock.md)
-        raise RuntimeError("mean vctrl %.3f V over the window, %.3f V expected: not in lock (%.3f mW)"
-                           % (res[3], vc, -res[2] * VDD * 1e3))
-    return -res[2] * VDD * 1e3, vc, res[3]
+    d = os.path.join(WORK, "analog")
+    res = run_deck(d)
+    f1, f2, vc = res["RESULT_OPEN"]
+    fc, vl = res["RESULT_SECANT"]
+    fl, tfb, _ = res["RESULT_GRID"]
+    tr1, tr2, tw, idd, vcw = res["RESULT_LOCK"]
+    log("power: band %d: LO %.3f MHz at %.3f V, %.3f MHz at %.3f V; %.3f MHz at %.4f V; "
+        "%.3f MHz at vl = %.4f V" % (BAND, f1 / 1e6, V1, f2 / 1e6, V2, fc / 1e6, vc, fl / 1e6, vl))
+    if min(f1, f2, fc, fl) <= 0 or idd >= 0 or tr2 <= tr1:
+        raise RuntimeError("a measure of the deck failed: %s" % res)
+    data = np.loadtxt(os.path.join(d, "power.dat"), skiprows=1)
+    os.remove(os.path.join(d, "power.dat"))          # waveforms are not kept
+    t, vref, vfb, vct = data[:, 0], data[:, 1], data[:, 2], data[:, 3]
+    ref = rising(t, vref, VDD / 2)
+    fb = rising(t, vfb, VDD / 2)
+    win = ref[(ref >= tr2 - 1e-12) & (ref <= tw + 1e-12)]
+    errs = []
+    for tr in win:
+        near = fb[np.abs(fb - tr) <= T_REF / 2]
+        if len(near) != 1:
+            raise RuntimeError("reference edge at %.3f ns has %d fb edges within half a period: "
+                               "not in lock" % (tr * 1e9, len(near)))
+        errs.append((near[0] - tr) * 1e12)
+    errs = np.array(errs)
+    log("power: phase errors over the window (ps): %s" % " ".join("%.1f" % e for e in errs))
+    ppm = (fl / F_LO - 1) * 1e6
+    figs = {"analog_mw": -idd * VDD * 1e3, "vctrl_lock_v": vl, "vctrl_window_v": vcw,
+            "lo_hold_ppm": ppm, "phase_err_max_ps": float(np.max(np.abs(errs))),
+            "phase_err_mean_ps": float(np.mean(errs))}
+    why = []
+    if len(win) != 11:
+        why.append("%d reference edges in the window, 11 expected" % len(win))
+    if np.max(np.abs(errs)) >= ERR_MAX_PS:
+        why.append("phase error up to %.1f ps (bound %.0f)" % (np.max(np.abs(errs)), ERR_MAX_PS))
+    if abs(vcw - vl) > VCTRL_TOL_V:
+        why.append("mean vctrl %.4f V against vl %.4f V (bound %.0f mV)" % (vcw, vl, VCTRL_TOL_V * 1e3))
+    if abs(ppm) > HOLD_PPM_MAX:
+        why.append("LO at vl %.0f ppm off the channel (bound %.0f)" % (ppm, HOLD_PPM_MAX))
+    if why:
+        raise RuntimeError("not in lock over the window (%.3f mW): %s" % (figs["analog_mw"], "; ".join(why)))
+    return figs
 
 
 def logic():
@@ -112,14 +162,16 @@ def logic():
     open(os.path.join(d, "yosys.log"), "w").write(r.stdout + r.stderr)
     if r.returncode != 0:
         raise RuntimeError("yosys failed (exit %d)" % r.returncode)
-    top = re.search(r"^module\s+(\w+)", open(os.path.join(d, "logic_syn.v")).read(), re.M).group(1)
+    net = open(os.path.join(d, "logic_syn.v")).read()
+    top = re.search(r"^module\s+(\w+)", net, re.M).group(1)
+    cells = len(re.findall(r"^\s*sky130_fd_sc_hd__\w+\s", net, re.M))
     r = subprocess.run(["sta", "-exit", os.path.join(HERE, "power_logic.tcl")], cwd=d,
                        capture_output=True, text=True, env=dict(os.environ, LOGIC_TOP=top))
     open(os.path.join(d, "sta.log"), "w").write(r.stdout + r.stderr)
     m = re.search(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)", r.stdout, re.M)
-    if r.returncode != 0 or not m:
+    if r.returncode != 0 or not m or cells == 0:
         raise RuntimeError("OpenSTA report_power failed or printed no Total line")
-    return float(m.group(4)) * 1e3, top
+    return float(m.group(4)) * 1e3, top, cells
 
 
 def main():
@@ -128,17 +180,21 @@ def main():
         return 2
     os.makedirs(WORK, exist_ok=True)
     try:
-        a_mw, vc, vcw = analog()
-        l_mw, top = logic()
-    except (RuntimeError, subprocess.CalledProcessError, AttributeError) as err:
+        figs = analog()
+        l_mw, top, cells = logic()
+    except (RuntimeError, OSError, ValueError, IndexError, subprocess.CalledProcessError,
+            AttributeError) as err:
         log("power: %s" % err)
         return 1
-    print("analog_mw = %.4f" % a_mw)
-    print("logic_mw = %.5f" % l_mw)
-    print("ip_mw = %.4f" % (a_mw + l_mw))
-    print("vctrl_lock_v = %.4f" % vc)
-    print("vctrl_window_v = %.4f" % vcw)
-    print("logic_top = %s" % top)
+    print("ip_mw = %.4f" % (figs["analog_mw"] + l_mw))
+    print("analog_mw = %.4f" % figs["analog_mw"])
+    print("logic_mw = %.4f" % l_mw)
+    for k in ("vctrl_lock_v", "vctrl_window_v"):
+        print("%s = %.4f" % (k, figs[k]))
+    for k in ("lo_hold_ppm", "phase_err_max_ps", "phase_err_mean_ps"):
+        print("%s = %.2f" % (k, figs[k]))
+    print("logic_cells = %d" % cells)
+    log("power: logic top %s" % top)
     return 0
 
 

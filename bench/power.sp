@@ -1,16 +1,27 @@
 * power bench deck: supply power of the whole analog IP (spice/pll_top.spice, every block on
-* transistors) with the loop closed through the accumulator (rtl/accum.sv, d_cosim), channel
-* 1776 MHz (N = 14.8: nint 14, frac 52429), over ten reference cycles (120 MHz).
-* The run deck prepends the models (.lib at the corner), .temp, .param vdd, the leaf netlists,
-* spice/coil.spice, spice/vco.spice and spice/pll_top.spice, as signoff does for deck benches.
-* Two uses, set by the .param line below (bench/power.py rewrites only that line):
-*   topen=1  vctrl forced to vc through 1 Ohm (loop open), ref held low: the LO frequency at vc
-*            and the time of fb's second rising edge after 12 ns (the quick lock-voltage measurement);
-*   topen=tref  vctrl forced to vc until the reference's first edge, then the loop closed and the
-*            reference's first rising edge at tref (on fb's second rising edge after 12 ns in the open run): it starts
-*            in lock, and the supply current is averaged over ten reference cycles from the third.
-* Needs accum.vvp in the run folder (iverilog -g2012 -o accum.vvp rtl/accum.sv).
-.param band=10 vc=0.9 topen=1 tref=1 tstop=30n
+* transistors) in lock, with the loop closed through the accumulator (rtl/accum.sv, d_cosim), on
+* channel 1776 MHz (N = 14.8: nint 14, frac 52429), over ten reference cycles (120 MHz).
+*
+* One run in four phases, steered by its .control section (stop, alter, resume):
+*   A  vctrl, the pump node and C1 held at v1 (1 Ohm switches to vhold), no reference: the LO
+*      frequency f1 from 16 LO periods after ta0;
+*   B  the hold stepped to v2: f2 the same way after tb0;
+*   C  the hold stepped to the lock voltage vc, interpolated from (v1, f1) and (v2, f2) to the
+*      channel: the LO frequency there (f_vc, the check of vc) and the last fb edge before tc;
+*   D  the reference placed on that fb grid, its first rising edge lag_ps after an fb edge
+*      (fb first: a detector left with dn set by the open phases is then cleared by that edge,
+*      never left one edge ahead); the hold released 0.5 ns after the reference's first edge,
+*      so the loop runs closed from the lock state; the run ends 11 reference periods later.
+* The supply current of Vdd, averaged over the ten reference periods from the second reference
+* edge, is the analog supply power; bench/power.py reads the edges of ref and fb and vctrl over
+* the same window from power.dat and judges lock there (its header states the rule).
+*
+* Runs as it stands from a folder holding power.inc and accum.vvp (iverilog -g2012 -o accum.vvp
+* rtl/accum.sv). power.inc holds the corner's models (.lib or the signoff header), the leaves'
+* netlists, spice/coil.spice, spice/vco.spice and spice/pll_top.spice, and the line
+*   .param vdd=1.8 band=10 v1=0.6 v2=0.9 fch=1776e6
+* (bench/power.py writes it).
+.include power.inc
 .options method=trap
 
 Vdd   vdd 0 {vdd}
@@ -41,15 +52,26 @@ Cip   lo_ip 0 100f
 Cin   lo_in 0 100f
 Cqp   lo_qp 0 100f
 Cqn   lo_qn 0 100f
-* vctrl forced to vc (1 Ohm) until topen, then left to the loop (1 TOhm): the filter's capacitors
-* are charged to vc through the operating point and the first cycles
-Sf    vctrl vforce sctl 0 swf
-Vsctl sctl 0 PWL(0 1 {topen} 1 {topen+10p} 0)
-.model swf sw vt=0.5 vh=0 ron=1 roff=1e12
-Vf    vforce 0 {vc}
 
-* reference: 120 MHz CMOS, first rising edge at tref
-Vref  ref 0 PULSE(0 {vdd} {tref} 20p 20p 4.14667n 8.33333n)
+* the hold: vctrl, the pump node and C1 tied to vhold through 1 Ohm while hctl is 1, 1 TOhm
+* after; the pump's current while the reference is absent flows into vhold, not into C1
+Vhold vhold 0 {v1}
+Vhctl hctl 0 1
+.model swh sw vt=0.5 vh=0 ron=1 roff=1e12
+Shv   vctrl vhold hctl 0 swh
+Shp   xtop.cpout vhold hctl 0 swh
+Shc   xtop.xlpf.nc1 vhold hctl 0 swh
+* the DTC's bias filter (four 0.42/10 um triode nfets into 14 pF, tens of us) bypassed with the
+* hold: its nodes tied to the ib pin, their DC value, which a transient operating point (10 us)
+* cannot reach; the bypass the architecture asks of the DTC, here on the bench
+* (doc/notes/dtc-bias-filter-startup.md); released with the hold
+Sdf1  xtop.xdtc.ibm1 xtop.ib_dtc hctl 0 swh
+Sdf2  xtop.xdtc.ibm2 xtop.ib_dtc hctl 0 swh
+Sdf3  xtop.xdtc.ibm3 xtop.ib_dtc hctl 0 swh
+Sdf4  xtop.xdtc.ibf xtop.ib_dtc hctl 0 swh
+
+* reference: 120 MHz CMOS, 20 ps edges; off (first edge at 1 s) until phase D places it
+Vref  ref 0 PULSE(0 {vdd} 1 20p 20p 4.14667n 8.33333n)
 
 * accumulator through d_cosim, clocked by fb; reset before the first fb edge
 Vrst  rst_n 0 PWL(0 {vdd} 0.1n {vdd} 0.12n 0 0.3n 0 0.32n {vdd})
@@ -70,28 +92,128 @@ Aaco  [dmod1 dmod0 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0]
 +     [mod1 mod0 code7 code6 code5 code4 code3 code2 code1 code0] acc_out
 .model acc_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50e-12 t_fall=50e-12)
 
+* phase times: the oscillator starts from the operating point by about 10 ns; each hold step
+* settles within 3 ns (source followers drive the varactors); 16 LO periods are 9 ns
+.csparam vdd={vdd}
+.csparam v1={v1}
+.csparam v2={v2}
+.csparam fch={fch}
+.csparam ta0=12n
+.csparam tb0=25n
+.csparam tc0=38n
+.csparam td0=51n
+.csparam lag=15p
+.csparam tref=8.33333n
 * 5.5 ps steps: 50 a cycle of the 3.6 GHz oscillator, as the loop bench
-.tran 5.5p {tstop} 0 5.5p
+.tran 5.5p 400n 0 5.5p
 .save v(ref) v(fb) v(lo_ip) v(vctrl) i(Vdd)
 .control
 set num_threads=1
+* the operating point: where Newton fails, a transient with the sources on (10 us)
 optran 1 1 1 100n 10u 0
-run
 * each measure preset to an impossible value: a failed meas keeps its old one
-let t1 = -1
-let t17 = -1
-let tfb3 = -1
-let tr3 = -1
+let vhalf = vdd / 2
+let a1 = -1
+let a17 = -1
+let b1 = -1
+let b17 = -1
+let c1 = -1
+let c17 = -1
+let e1 = -1
+let e17 = -1
+let tfb = -1
+let tr2 = -1
 let idd = 1
-meas tran t1 when v(lo_ip)=0.9 rise=1 from=12n
-meas tran t17 when v(lo_ip)=0.9 rise=17 from=12n
-meas tran tfb3 when v(fb)=0.9 rise=2 from=12n
-echo RESULT_LO $&t1 $&t17 $&tfb3
-meas tran tr3 when v(ref)=0.9 rise=3
-let tw = tr3 + 83.3333n
-meas tran idd avg i(Vdd) from=$&tr3 to=$&tw
-meas tran vcw avg v(vctrl) from=$&tr3 to=$&tw
-echo RESULT_PWR $&tr3 $&tw $&idd $&vcw
+let vcw = -1
+
+* phase A: hold at v1
+let tstopa = tb0 - 3n
+stop when time > $&tstopa
+run
+meas tran a1 when v(lo_ip)=$&vhalf rise=1 from=$&ta0
+meas tran a17 when v(lo_ip)=$&vhalf rise=17 from=$&ta0
+let f1 = 16 / (a17 - a1)
+
+* phase B: hold at v2
+delete all
+alter vhold = $&v2
+let tstopb = tc0 - 3n
+stop when time > $&tstopb
+resume
+meas tran b1 when v(lo_ip)=$&vhalf rise=1 from=$&tb0
+meas tran b17 when v(lo_ip)=$&vhalf rise=17 from=$&tb0
+let f2 = 16 / (b17 - b1)
+
+* phase C: hold at the interpolated lock voltage
+let vc = v1 + (fch - f1) * (v2 - v1) / (f2 - f1)
+echo RESULT_OPEN $&f1 $&f2 $&vc
+if vc < 0.3 | vc > 1.5
+  echo power.sp: lock voltage $&vc outside 0.3-1.5 V
+  quit 1
+end
+delete all
+alter vhold = $&vc
+let tstopc = td0 - 3n
+stop when time > $&tstopc
+resume
+meas tran c1 when v(lo_ip)=$&vhalf rise=1 from=$&tc0
+meas tran c17 when v(lo_ip)=$&vhalf rise=17 from=$&tc0
+let fc = 16 / (c17 - c1)
+
+* phase E: one secant step from vc and the nearer of v1 and v2 (the tuning curve bends)
+let vn = v1
+let fn = f1
+if abs(v2 - vc) < abs(v1 - vc)
+  let vn = v2
+  let fn = f2
+end
+let vl = vc + (fch - fc) * (vc - vn) / (fc - fn)
+echo RESULT_SECANT $&fc $&vl
+if vl < 0.3 | vl > 1.5
+  echo power.sp: lock voltage $&vl outside 0.3-1.5 V
+  quit 1
+end
+delete all
+alter vhold = $&vl
+let tstope = td0 + 10n
+stop when time > $&tstope
+resume
+meas tran e1 when v(lo_ip)=$&vhalf rise=1 from=$&td0
+meas tran e17 when v(lo_ip)=$&vhalf rise=17 from=$&td0
+let fl = 16 / (e17 - e1)
+* the last fb rising edge before the pause (one falls in every 8.3 ns of phase E's 13 ns)
+let tnow = time[length(time) - 1]
+let tfrom = tnow - tref
+meas tran tfb when v(fb)=$&vhalf rise=1 from=$&tfrom
+echo RESULT_GRID $&fl $&tfb $&tnow
+
+* phase D: the reference on fb's grid, lag after fb's first edge after the pause (0.2 ns of
+* room); the hold released 0.5 ns after the reference's first edge; eleven reference periods on
+* (the pulse crosses vdd/2 10 ps after it starts)
+let tr1 = tfb + tref + lag - 10p
+if tr1 < tnow + 0.2n
+  let tr1 = tr1 + tref
+end
+let pw = tref / 2 - 20p
+alter @vref[pulse] = [ 0 $&vdd $&tr1 20p 20p $&pw $&tref ]
+let trel = tr1 + 0.5n
+delete all
+stop when time > $&trel
+resume
+alter vhctl = 0
+let tend = tr1 + 11 * tref + 0.5n
+delete all
+stop when time > $&tend
+resume
+meas tran tr2 when v(ref)=$&vhalf rise=2
+let tw = tr2 + 10 * tref
+meas tran idd avg i(Vdd) from=$&tr2 to=$&tw
+meas tran vcw avg v(vctrl) from=$&tr2 to=$&tw
+echo RESULT_LOCK $&tr1 $&tr2 $&tw $&idd $&vcw
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+wrdata power.dat v(ref) v(fb) v(vctrl)
 quit
 .endc
 .end
