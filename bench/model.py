@@ -1,37 +1,65 @@
 #!/usr/bin/env python3
-"""model bench: the blocks measured at one corner, the loop law on them, the model's rows.
+"""model bench: the blocks measured at one corner, the models fitted, the model's rows.
 
 Run by signoff (command bench `model`) with SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR,
-SIGNOFF_CORNER, SIGNOFF_VDD and SIGNOFF_TEMP set; it measures the blocks itself in this run
-(benches share no results; no cache), with the plain ngspice decks
-    bench/model_vco.sp   oscillator tuning by one slow vctrl ramp, one run a band, 16 bands [DR-10]
-    bench/model_cp.sp    pump current at every trim code, detector gain and static offset
-    bench/model_lpf.sp   the drawn filter's R1, R3, C1, C2, C3 and the oscillator's vctrl load
-copied into SIGNOFF_DIR with header.spice, cells.spice and spice/ beside them. Two ngspice at
-once, num_threads=1. Python only sets the band and reads the results.
+SIGNOFF_CORNER, SIGNOFF_VDD and SIGNOFF_TEMP set. It measures the blocks itself in this run
+(benches share no results; no cache) with plain ngspice decks, copied into SIGNOFF_DIR with
+header.spice, cells.spice and spice/ beside them; Python only sets a deck's one parameter (band,
+rtrim), runs it and reads its results. Two ngspice at once, num_threads=1.
+    bench/model_vco.sp      oscillator tuning by one slow vctrl ramp in bands 0, 5, 10, 15 [DR-10]
+    bench/model_vcoband.sp  every band's frequency at 0.9 V in one run (band stepped)
+    bench/model_cp.sp       pump current at codes 0, 1, 2, 4, 8, 15 (every code by superposition)
+    bench/model_pd.sp       detector gain and static offset with the pump [DR-14]
+    bench/model_lpf.sp      the drawn filter's R1, R3, C1, C2, C3 and the oscillator's vctrl load
+    bench/model_dtc.sp      the DTC's delay at 19 codes, fed by the bias block [DR-13], at the range
+                            trim the logic chooses (the reset preset 4, one up while 255 LSB fall
+                            short of the longest LO period, rtl/lms.sv) [DR-12]
+    bench/model_start.sp    bias start and the DTC's bias settling from enable
+    bench/model_div.sp      the divider chain's delay and high time
+    bench/model_saff.sp     the sign flop's offset, trim step and clock-to-sign
+
+The oscillator in every band: four bands by the slow ramp; the other twelve from the tank law,
+1/f^2 linear in the tank's capacitance, the bank adding its capacitance at every vctrl: between
+ramped bands a and c, 1/f_b(v)^2 = 1/f_b(0.9)^2 + (1-w) s_a(v) + w s_c(v), s_x(v) the ramped
+band's 1/f^2 less its value at 0.9 V, w from the band-step run's 1/f^2 at 0.9 V, the level at
+0.9 V anchored on the ramped neighbours through the band-step run's differences. Outside the
+ramp's reach (0.36-1.44 V; 0.30-1.50 V kept for the models) the curve goes on at its end slope
+over 80 mV. Checked at tt against all sixteen bands ramped (116a15e's run): bandwidth within
+0.5 %, local gains within 5 %.
 
 blocks.json (tanktune track interfaces, section 3), written to SIGNOFF_DIR, SI units:
     corner, vdd, temp
-    vco.vctrl_v          common vctrl grid, 0.30-1.50 V in 10 mV
-    vco.f_hz[band]       oscillator frequency on that grid, each 10 mV bin the mean of the
-                         cycles whose mid-cycle vctrl falls in it (ramp 12 mV/ns)
-    vco.vctrl_load_f     small-signal vctrl capacitance at 0.9 V, band 8, at the operating point
-    pump.icp_by_code_a   Icp (mean of up and down, out at 0.9 V) for codes 0..15
-    pump.icp_a, icp_code, icp_step   code 8 and the mean relative step a code
-    pump.up_dn_mismatch  |up - down| / Icp at code 8
-    pump.kpd             charge per cycle per second of delay / Icp (detector and pump, code 8)
-    pump.offset_s        fb delay at zero charge
+    vco.vctrl_v, vco.f_hz[16], vco.vctrl_load_f, vco.ramped_bands, vco.f09_step_hz
+    pump.icp_by_code_a, icp_a, icp_code, icp_step, up_dn_mismatch, kpd, offset_s
     lpf.r1, r3, c1, c2, c3
-Blocks not measured by this bench yet (dtc, saff, div, bias, noise) are absent, not zero.
+    dtc.rtrim, lsb_s, offset_s, inl_s[256], fullscale_s, fit_rms_s, codes_meas, delay_meas_s,
+        ready_s (after the bias start, as model/rn/bias_rn.sv counts it: the DTC's ramp current,
+        seen by a replica of its mirror leg, within 1 % of its settled value)
+    bias.start_s (ib0 within 5 % of its settled value from enable)
+    div.delay_s, div.high_s
+    saff.offset_s, trim_step_s, clk_to_sign_s
+and model/fit.py writes tt_params_<corner>.sv from it into SIGNOFF_DIR.
 
-Figures to stdout as `name = number` (model estimates): bw_min_mhz, bw_max_mhz, pm_min_deg over
-every usable band (model/loop.py usable_bands: 0.42-1.38 V reach meets 3.50-3.68 GHz) and every
-20 mV of vctrl in 0.42-1.38 V whose frequency lies in the channel range, each at the pump trim the
-sequencer sets from the band's gain [DR-14]. jitter_ps, frac_spur_dbc and lock_us are not built
-yet: the bench says so and exits non-zero, as a missing figure must.
+Figures to stdout as `name = number`, each an estimate of the model:
+    bw_min_mhz, bw_max_mhz, pm_min_deg: every usable band (model/loop.py usable_bands) and every
+        20 mV of vctrl in 0.42-1.38 V whose frequency lies in the channel range, each at the pump
+        trim the sequencer sets from the band's gain [DR-14]
+    frac_spur_dbc: the worst of SPUR_CHANNELS (model/spur.py: the DTC's INL from this run, the
+        gain the LMS leaves, the shaped truncation, the pump's charge, the loop's transfer)
+    lock_us: the worst of LOCK_CHANNELS x LOCK_PHASES: the measured start-up (bias and DTC ready
+        from enable) + the logic bench's lock-time run from ready (bench/logic.py --lock-time,
+        track logic's: reset release to the lock detector's lock, band search included, with this
+        run's parameters and the start-up times set to 1 ns each; a run that does not lock within
+        its 8000 reference cycles counts its length, and the figure is then a lower bound, said so
+        on stderr: it can only fail the row) + the loop law's settling from a
+        1 ns phase error (the lock detector's bound on every cycle's error when it raises lock,
+        DR-11) until the LO's frequency error stays within 10 ppm (model/loop.py phase_step)
+    jitter_ps and its parts: track noise's block below (model/noise.py)
+A figure that cannot be made fails the bench (exit 1); so does a failed simulation.
 """
 import concurrent.futures as cf
 import json
+import math
 import os
 import re
 import shutil
@@ -43,6 +71,7 @@ import numpy as np
 ROOT = os.getcwd()
 sys.path.insert(0, os.path.join(ROOT, 'model'))
 import loop  # noqa: E402
+import spur  # noqa: E402
 
 HDR = os.environ.get('SIGNOFF_HEADER')
 NET = os.environ.get('SIGNOFF_NETLIST')
@@ -52,6 +81,15 @@ VDD = float(os.environ.get('SIGNOFF_VDD', '1.8'))
 TEMP = float(os.environ.get('SIGNOFF_TEMP', '27'))
 JOBS = 2
 GRID = np.round(np.arange(0.30, 1.5001, 0.01), 3)
+RAMPED = (0, 5, 10, 15)                 # bands ramped in full
+RAMP_T0 = 8e-9                          # the ramp's start (bench/model_vco.sp tset)
+BAND_T0, BAND_DT = 8e-9, 8e-9           # bench/model_vcoband.sp: band k ends at T0 + k DT
+DTC_SEQ = [0, 255, 0, 1, 2, 4, 8, 16, 32, 64, 128, 255, 127, 96, 160, 224, 192, 48, 0]
+T_LO_MAX = 1 / 1.75e9                   # the longest LO period
+SPUR_CHANNELS = (1751.5, 1776.0, 1795.0, 1799.9, 1800.1, 1805.0, 1812.5, 1839.1)   # MHz
+LOCK_CHANNELS = (1750.0, 1795.0, 1840.0)                                          # MHz
+LOCK_PHASES = (0.0, 180.0)                                                         # deg
+LOGIC_CYCLES = 8000                     # the logic bench's lock-time run (bench/logic.py)
 ok = True
 
 
@@ -65,19 +103,35 @@ def fail(msg):
     log('model: FAIL:', msg)
 
 
-def run(deck, name, subst=()):
-    """Copy bench/<deck> to WORK/<name>.sp with the substitutions, run it, return its log."""
+def folder(name):
+    """A run folder of its own under WORK, with the includes beside the deck."""
+    sub = os.path.join(WORK, name)
+    os.makedirs(sub, exist_ok=True)
+    for f in ('header.spice', 'cells.spice'):
+        if not os.path.exists(os.path.join(sub, f)):
+            os.symlink(os.path.join(WORK, f), os.path.join(sub, f))
+    if not os.path.exists(os.path.join(sub, 'spice')):
+        os.symlink(os.path.join(ROOT, 'spice'), os.path.join(sub, 'spice'))
+    return sub
+
+
+def run(deck, name, subst=(), done=None):
+    """Copy bench/<deck> to WORK/<name>/<name>.sp with the substitutions, run it; its log, or None."""
+    sub = folder(name)
     text = open(os.path.join(ROOT, 'bench', deck)).read()
     for a, b in subst:
+        if a not in text:
+            fail('%s: "%s" not in bench/%s' % (name, a, deck))
+            return None
         text = text.replace(a, b)
-    with open(os.path.join(WORK, name + '.sp'), 'w') as fh:
+    with open(os.path.join(sub, name + '.sp'), 'w') as fh:
         fh.write(text)
-    r = subprocess.run(['ngspice', '-b', name + '.sp'], cwd=WORK, capture_output=True, text=True)
+    r = subprocess.run(['ngspice', '-b', name + '.sp'], cwd=sub, capture_output=True, text=True)
     out = r.stdout + r.stderr
-    with open(os.path.join(WORK, name + '.log'), 'w') as fh:
+    with open(os.path.join(sub, name + '.log'), 'w') as fh:
         fh.write(out)
-    if r.returncode != 0 or re.search(r'(?im)^\s*error', out):
-        fail('%s: ngspice failed (see %s.log)' % (name, name))
+    if r.returncode != 0 or re.search(r'(?im)^\s*error', out) or (done and done not in out):
+        fail('%s: ngspice failed (see %s/%s.log)' % (name, name, name))
         return None
     return out
 
@@ -92,29 +146,30 @@ def grab(out, key, n):
         return None
 
 
-def vco_band(band):
+def crossings(t, y, level=0.0, rising=True):
+    """Linearly interpolated crossing times of y through level."""
+    a, b = (y[:-1] < level) & (y[1:] >= level), (y[:-1] >= level) & (y[1:] < level)
+    i = np.nonzero(a if rising else b)[0]
+    return t[i] + (level - y[i]) * (t[i + 1] - t[i]) / (y[i + 1] - y[i])
+
+
+def load(path, skip=0):
+    return np.loadtxt(path, skiprows=skip, ndmin=2)
+
+
+# ---- oscillator ------------------------------------------------------------------------------
+
+def vco_ramp(band):
     name = 'vco_b%02d' % band
-    sub = os.path.join(WORK, name)
-    os.makedirs(sub, exist_ok=True)
-    for f in ('header.spice', 'cells.spice'):
-        if not os.path.exists(os.path.join(sub, f)):
-            os.symlink(os.path.join(WORK, f), os.path.join(sub, f))
-    if not os.path.exists(os.path.join(sub, 'spice')):
-        os.symlink(os.path.join(ROOT, 'spice'), os.path.join(sub, 'spice'))
-    text = open(os.path.join(ROOT, 'bench', 'model_vco.sp')).read().replace('.param band=8', '.param band=%d' % band)
-    with open(os.path.join(sub, 'ramp.sp'), 'w') as fh:
-        fh.write(text)
-    r = subprocess.run(['ngspice', '-b', 'ramp.sp'], cwd=sub, capture_output=True, text=True)
-    out = r.stdout + r.stderr
-    if r.returncode != 0 or 'RAMP_DONE' not in out:
-        return band, None, 'ngspice failed'
-    d = np.loadtxt(os.path.join(sub, 'ramp.txt'))
+    if run('model_vco.sp', name, [('.param band=8', '.param band=%d' % band)], 'RAMP_DONE') is None:
+        return band, None
+    d = load(os.path.join(WORK, name, 'ramp.txt'))
     t, vd, vc = d[:, 0], d[:, 1], d[:, 3]
-    i = np.nonzero((vd[:-1] < 0) & (vd[1:] >= 0))[0]
-    tz = t[i] - vd[i] * (t[i + 1] - t[i]) / (vd[i + 1] - vd[i])    # rising zero crossings
-    tz = tz[tz > 10e-9]                                            # from the ramp's start
+    tz = crossings(t, vd)
+    tz = tz[tz > RAMP_T0]
     if len(tz) < 100:
-        return band, None, 'no oscillation (%d crossings)' % len(tz)
+        fail('vco band %d: no oscillation (%d crossings)' % (band, len(tz)))
+        return band, None
     fc = 1.0 / np.diff(tz)
     vmid = np.interp(0.5 * (tz[1:] + tz[:-1]), t, vc)
     f = np.full(len(GRID), np.nan)
@@ -122,13 +177,219 @@ def vco_band(band):
         sel = np.abs(vmid - g) <= 0.005
         if sel.any():
             f[k] = fc[sel].mean()
-    if np.isnan(f).any():
-        good = ~np.isnan(f)
-        if good.sum() < 0.9 * len(f):
-            return band, None, 'ramp covers too little of 0.30-1.50 V'
-        f = np.interp(GRID, GRID[good], f[good])
-    shutil.rmtree(sub, ignore_errors=True)          # the waveform is not kept
-    return band, f.tolist(), None
+    good = ~np.isnan(f)
+    if good.sum() < 100:
+        fail('vco band %d: the ramp covers too little of 0.36-1.44 V' % band)
+        return band, None
+    v, fg = GRID[good], f[good]
+    inside = (GRID >= v[0]) & (GRID <= v[-1])
+    f = np.interp(GRID, v, fg)
+    lo = (np.interp(v[0] + 0.08, v, fg) - fg[0]) / 0.08       # end slopes over 80 mV
+    hi = (fg[-1] - np.interp(v[-1] - 0.08, v, fg)) / 0.08
+    f = np.where(GRID < v[0], fg[0] + (GRID - v[0]) * lo, f)
+    f = np.where(GRID > v[-1], fg[-1] + (GRID - v[-1]) * hi, f)
+    os.remove(os.path.join(WORK, name, 'ramp.txt'))          # the waveform is not kept
+    return band, f, int(inside.sum())
+
+
+def vco_bands():
+    if run('model_vcoband.sp', 'vco_bands', done='BANDS_DONE') is None:
+        return None
+    d = load(os.path.join(WORK, 'vco_bands', 'bands.txt'))
+    tz = crossings(d[:, 0], d[:, 1])
+    f = []
+    for k in range(16):
+        t1 = BAND_T0 + k * BAND_DT
+        s = tz[(tz >= t1 - 2e-9) & (tz <= t1)]
+        if len(s) < 5:
+            fail('vco band step run: band %d has %d cycles in its window' % (k, len(s)))
+            return None
+        f.append((len(s) - 1) / (s[-1] - s[0]))
+    os.remove(os.path.join(WORK, 'vco_bands', 'bands.txt'))
+    return f
+
+
+def all_bands(ramps, f09):
+    """Every band's curve from the ramped bands and the band-step run (the tank law)."""
+    i09 = int(np.argmin(np.abs(GRID - 0.9)))
+    u = {b: 1.0 / np.asarray(ramps[b]) ** 2 for b in RAMPED}
+    us = 1.0 / np.asarray(f09) ** 2
+    out = []
+    for b in range(16):
+        if b in RAMPED:
+            out.append(list(map(float, ramps[b])))
+            continue
+        a = max(x for x in RAMPED if x < b)
+        c = min(x for x in RAMPED if x > b)
+        w = (us[b] - us[a]) / (us[c] - us[a])
+        level = (1 - w) * (u[a][i09] + us[b] - us[a]) + w * (u[c][i09] + us[b] - us[c])
+        ub = level + (1 - w) * (u[a] - u[a][i09]) + w * (u[c] - u[c][i09])
+        out.append(list(map(float, 1.0 / np.sqrt(ub))))
+    return out
+
+
+# ---- DTC, start-up, divider, sign flop ----------------------------------------------------------
+
+def dtc_run(rtrim):
+    out = run('model_dtc.sp', 'dtc_r%d' % rtrim, [('.param rtrim=4', '.param rtrim=%d' % rtrim)], 'DTC_DONE')
+    if out is None:
+        return None
+    d = []
+    for k in range(1, len(DTC_SEQ) + 1):
+        m = re.search(r'^d%d\s*=\s*([-+0-9.eE]+)' % k, out, re.M)
+        if not m:
+            fail('dtc rtrim %d: measure d%d missing' % (rtrim, k))
+            return None
+        d.append(float(m.group(1)))
+    return np.array(d)
+
+
+def dtc_fit(delays, rtrim):
+    """Offset + bit weights + a cubic of the code, least squares over the measured codes; LSB and
+    offset from the least-squares line over all 256 codes, INL the rest."""
+    def rows(cs):
+        cs = np.asarray(cs)
+        x = cs / 255.0
+        return np.column_stack([np.ones(len(cs))] + [(cs >> b) & 1 for b in range(8)] + [x ** 2, x ** 3])
+    a = rows(DTC_SEQ)
+    coef, *_ = np.linalg.lstsq(a, delays, rcond=None)
+    resid = delays - a @ coef
+    allc = np.arange(256)
+    td = rows(allc) @ coef
+    slope, icpt = np.polyfit(allc, td, 1)
+    return dict(rtrim=rtrim, lsb_s=float(slope), offset_s=float(icpt),
+                inl_s=[float(x) for x in td - (icpt + slope * allc)],
+                fullscale_s=float(td[255] - td[0]), fit_rms_s=float(np.sqrt(np.mean(resid ** 2))),
+                codes_meas=DTC_SEQ, delay_meas_s=[float(x) for x in delays])
+
+
+def dtc_chain():
+    """The range trim as the logic steps it, then the sweep at that trim (bounded: 4 to 7)."""
+    for rtrim in range(4, 8):
+        d = dtc_run(rtrim)
+        if d is None:
+            return None
+        fs = d[DTC_SEQ.index(255)] - d[0]
+        if fs * 256 / 255 >= T_LO_MAX or rtrim == 7:   # word 16 T / LSB within 4095 at 1750 MHz
+            return dtc_fit(d, rtrim)
+        log('model: DTC full scale %.1f ps at rtrim %d is short of 571.4 ps: rtrim %d' % (fs * 1e12, rtrim, rtrim + 1))
+
+
+def start_run():
+    out = run('model_start.sp', 'start', done='START_DONE')
+    dc = grab(out, 'IBF', 2)
+    if out is None or dc is None:
+        fail('start: IBF line missing')
+        return None
+    d = load(os.path.join(WORK, 'start', 'start.txt'))
+    t, irep, ib = d[:, 0], d[:, 1], d[:, 2]
+    t_en = 10e-9
+
+    def settle(y, final, tol):
+        bad = np.nonzero(np.abs(y - final) > tol * abs(final))[0]
+        if len(bad) and bad[-1] + 1 >= len(t):
+            return None
+        return (t[bad[-1] + 1] if len(bad) else t[0]) - t_en
+    sb, sd = settle(ib, dc[1], 0.05), settle(irep, dc[0], 0.01)
+    if sb is None or sd is None:
+        fail('start: bias or DTC not settled within the 1 ms run')
+        return None
+    return dict(start_s=float(sb)), float(sd)
+
+
+def div_run():
+    if run('model_div.sp', 'divchain', done='DIV_DONE') is None:
+        return None
+    d = load(os.path.join(WORK, 'divchain', 'divchain.txt'), skip=1)
+    t, vck, vdiv = d[:, 0], d[:, 1], d[:, 2]
+    r, f = crossings(t, vdiv, VDD / 2), crossings(t, vdiv, VDD / 2, rising=False)
+    tz = crossings(t, vck)
+    if len(r) < 2 or not (f > r[-1]).any():
+        fail('divchain: %d rising edges of div, none falling after the last' % len(r))
+        return None
+    fall = f[f > r[-1]][0]
+    return dict(delay_s=float(r[-1] - tz[tz < r[-1]][-1]), high_s=float(fall - r[-1]))
+
+
+def saff_run():
+    if run('model_saff.sp', 'saff', done='SAFF_DONE') is None:
+        return None
+    d = load(os.path.join(WORK, 'saff', 'saff.txt'))
+    t = d[:, 0]
+    dts = 8e-12 - 1e-12 * np.arange(17)
+    flips, tck = [], None
+    for col in (2, 3):
+        s = np.array([d[np.searchsorted(t, 1e-9 + k * 4e-9 + 1.9e-9), col] for k in range(17)])
+        hi, lo = s > 0.8 * VDD, s < 0.2 * VDD
+        if not (hi | lo).all() or not hi[0] or not lo[-1] or (np.diff(hi.astype(int)) > 0).any():
+            fail('saff: sign %s not one clean 1-to-0 flip over +8..-8 ps' % ('trim4' if col == 2 else 'trim12'))
+            return None
+        k = int(np.argmax(lo))
+        flips.append(0.5 * (dts[k - 1] + dts[k]))
+        if col == 3:
+            tc = 1e-9 + k * 4e-9 + 20e-12
+            ts = crossings(t, d[:, 3], VDD / 2, rising=False)
+            ts = ts[(ts > tc) & (ts < tc + 2e-9)]
+            if not len(ts):
+                fail('saff: no sign edge after the flip cycle')
+                return None
+            tck = float(ts[0] - tc)
+    return dict(offset_s=float(np.mean(flips)), trim_step_s=float((flips[1] - flips[0]) / 8),
+                clk_to_sign_s=tck)
+
+
+# ---- the model's rows ---------------------------------------------------------------------------
+
+def lock_time(blocks, params):
+    """Worst lock time over the stated channels and phases (model estimate, see the header)."""
+    text = open(params).read()
+    for k in ('BIAS_START_S', 'DTC_READY_S'):
+        text, n = re.subn(r'(localparam real %s = )[-+0-9.eE]+;' % k, r'\g<1>1.0e-9;', text)
+        if n != 1:
+            fail('lock: %s not in %s' % (k, params))
+            return None
+    p0 = os.path.join(WORK, 'tt_params_lock.sv')
+    open(p0, 'w').write(text)
+    wd = os.path.join(WORK, 'logic')
+    worst, bound = None, False
+    for ch in LOCK_CHANNELS:
+        for ph in LOCK_PHASES:
+            r = subprocess.run([sys.executable, os.path.join(ROOT, 'bench', 'logic.py'), '--lock-time',
+                                '--params', p0, '--channel-mhz', str(ch), '--phase-deg', str(ph),
+                                '--workdir', wd], capture_output=True, text=True, cwd=ROOT)
+            m = re.search(r'^lock_us = ([-+0-9.eE]+)', r.stdout, re.M)
+            if m and r.returncode == 0:
+                t_logic = float(m.group(1)) * 1e-6
+            elif 'no lock within %d reference cycles' % LOGIC_CYCLES in r.stdout + r.stderr:
+                # the model never locked in the logic bench's bounded run: the run's length is a
+                # lower bound of the lock time, printed as such (it can only fail the row)
+                t_logic = LOGIC_CYCLES / 120e6
+                bound = True
+                log('model: lock %.1f MHz %.0f deg: no lock within the logic run (%d cycles); '
+                    'its length counts, a lower bound' % (ch, ph, LOGIC_CYCLES))
+            else:
+                fail('lock: bench/logic.py --lock-time at %.1f MHz, %.0f deg: %s' % (
+                    ch, ph, (r.stdout + r.stderr).strip().splitlines()[-1:] or 'no output'))
+                return None
+            # settling from the lock detector's 1 ns bound to 10 ppm, on this channel's loop
+            cands = [(abs(loop.lock_point(blocks, b, ch * 1e6) - 0.9), b) for b in loop.usable_bands(blocks)
+                     if loop.lock_point(blocks, b, ch * 1e6) is not None]
+            band = min(cands)[1]
+            lp = loop.loop_from_blocks(blocks, band, ch * 1e6, loop.icp_code_for(blocks, band, ch * 1e6))
+            t = np.arange(0, 40e-6, 2e-9)
+            e = loop.phase_step(lp, t, 1e-9)
+            ferr = np.abs(np.gradient(e, t))                  # fractional frequency error
+            bad = np.nonzero(ferr > 10e-6)[0]
+            if len(bad) and bad[-1] + 1 >= len(t):
+                fail('lock: no 10 ppm settling within 40 us on %.1f MHz' % ch)
+                return None
+            t_ppm = t[bad[-1] + 1] if len(bad) else 0.0
+            t_start = blocks['bias']['start_s'] + blocks['dtc']['ready_s']
+            tot = t_start + t_logic + t_ppm
+            log('model: lock %.1f MHz %.0f deg: start-up %.2f us + logic %.2f us + 10 ppm %.2f us = %.2f us' % (
+                ch, ph, t_start * 1e6, t_logic * 1e6, t_ppm * 1e6, tot * 1e6))
+            worst = tot if worst is None else max(worst, tot)
+    return worst, bound
 
 
 def main():
@@ -140,16 +401,22 @@ def main():
         dst = os.path.join(WORK, dst)
         if not (os.path.exists(dst) and os.path.samefile(src, dst)):
             shutil.copy(src, dst)
-    if not os.path.exists(os.path.join(WORK, 'spice')):
-        os.symlink(os.path.join(ROOT, 'spice'), os.path.join(WORK, 'spice'))
-    blocks = {'corner': CORNER, 'vdd': VDD, 'temp': TEMP}
+    blocks = {'corner': CORNER, 'vdd': VDD, 'temp': TEMP,
+              'source': 'the model bench (bench/model.py) at corner %s' % CORNER}
 
-    with cf.ThreadPoolExecutor(JOBS) as ex:
-        fl = ex.submit(run, 'model_lpf.sp', 'lpf')
+    with cf.ThreadPoolExecutor(JOBS) as ex:           # the longest first
+        fd = ex.submit(dtc_chain)
+        fv = [ex.submit(vco_ramp, b) for b in RAMPED]
+        fb = ex.submit(vco_bands)
+        fpd = ex.submit(run, 'model_pd.sp', 'pd', (), 'PDQ')
+        fdv = ex.submit(div_run)
+        fs = ex.submit(saff_run)
+        fst = ex.submit(start_run)
         fp = ex.submit(run, 'model_cp.sp', 'cp')
-        fv = [ex.submit(vco_band, b) for b in range(16)]
-        out_l, out_p = fl.result(), fp.result()
-        bands = sorted(x.result() for x in fv)
+        fl = ex.submit(run, 'model_lpf.sp', 'lpf')
+        dtc, ramps, f09 = fd.result(), [x.result() for x in fv], fb.result()
+        out_pd, dv, sf, st, out_p, out_l = (fpd.result(), fdv.result(), fs.result(), fst.result(),
+                                            fp.result(), fl.result())
 
     # filter
     dc, ac = grab(out_l, 'LPFDC', 2), grab(out_l, 'LPFAC', 4)
@@ -162,39 +429,67 @@ def main():
 
     # pump and detector
     icp = {}
-    for m in re.finditer(r'^ICP((?:[ \t]+\S+){6})[ \t]*$', out_p or '', re.M):
-        b3, b2, b1, b0, iu, idn = [float(x) for x in m.group(1).split()]
-        code = sum(int(round(v / VDD)) << k for k, v in enumerate((b0, b1, b2, b3)))
-        icp[code] = (abs(iu), abs(idn))
-    q = grab(out_p, 'PDQ', 3)
-    if len(icp) != 16 or q is None:
-        fail('cp: %d of 16 ICP lines, PDQ %s' % (len(icp), 'missing' if q is None else 'read'))
+    for m in re.finditer(r'^ICP[ \t]+(\d+)[ \t]+(\S+)[ \t]+(\S+)[ \t]*$', out_p or '', re.M):
+        icp[int(m.group(1))] = (abs(float(m.group(2))), abs(float(m.group(3))))
+    q = grab(out_pd, 'PDQ', 3)
+    if sorted(icp) != [0, 1, 2, 4, 8, 15] or q is None:
+        fail('cp: codes %s of 0 1 2 4 8 15, PDQ %s' % (sorted(icp), 'missing' if q is None else 'read'))
         return 1
-    by_code = [0.5 * (icp[c][0] + icp[c][1]) for c in range(16)]
+    mean = {c: 0.5 * (u + d) for c, (u, d) in icp.items()}
+    by_code = [mean[0] + sum(((c >> b) & 1) * (mean[1 << b] - mean[0]) for b in range(4)) for c in range(16)]
+    sup_err = by_code[15] / mean[15] - 1
+    if abs(sup_err) > 0.02:
+        fail('cp: code 15 measured %.1f uA, %.1f uA by superposition of the bits' % (mean[15] * 1e6, by_code[15] * 1e6))
     qc = np.array(q) / 2                               # two cycles integrated
     d = np.array([-20e-12, 0.0, 20e-12])
     slope, icpt = np.polyfit(d, qc, 1)                 # fb later: up longer, charge into out
     blocks['pump'] = dict(icp_by_code_a=by_code, icp_a=by_code[8], icp_code=8,
                           icp_step=float(np.mean(np.diff(by_code)) / by_code[8]),
-                          up_dn_mismatch=abs(icp[8][0] - icp[8][1]) / by_code[8],
-                          kpd=float(slope / by_code[8]), offset_s=float(-icpt / slope))
+                          up_dn_mismatch=abs(icp[8][0] - icp[8][1]) / mean[8],
+                          kpd=float(slope / mean[8]), offset_s=float(-icpt / slope))
 
     # oscillator
-    bad = [(b, e) for b, f, e in bands if f is None]
-    for b, e in bad:
-        fail('vco band %d: %s' % (b, e))
-    if bad:
+    if any(r[1] is None for r in ramps) or f09 is None:
         return 1
-    blocks['vco'] = dict(vctrl_v=GRID.tolist(), f_hz=[f for b, f, e in bands], vctrl_load_f=cload)
+    rd = {b: f for b, f, n in ramps}
+    blocks['vco'] = dict(vctrl_v=GRID.tolist(), f_hz=all_bands(rd, f09), vctrl_load_f=cload,
+                         ramped_bands=list(RAMPED), f09_step_hz=[float(x) for x in f09])
+
+    # DTC, start-up, divider, sign flop
+    if dtc is None or st is None or dv is None or sf is None:
+        fail('a block deck gave no result (dtc %s, start %s, div %s, saff %s)' % tuple(
+            'ok' if x is not None else 'missing' for x in (dtc, st, dv, sf)))
+        return 1
+    blocks['bias'], dtc_settle = st
+    dtc['ready_s'] = max(dtc_settle - blocks['bias']['start_s'], 0.0)
+    blocks['dtc'] = dtc
+    blocks['div'] = dv
+    blocks['saff'] = sf
 
     with open(os.path.join(WORK, 'blocks.json'), 'w') as fh:
         json.dump(blocks, fh, indent=1)
+    lpf, pump = blocks['lpf'], blocks['pump']
     log('model: blocks.json written; R1 %.1f k, R3 %.1f k, C1 %.2f p, C2 %.3f p, C3 %.1f f, '
-        'vctrl load %.1f f, Icp(8) %.1f uA, kpd %.3f' % (
-            blocks['lpf']['r1'] / 1e3, blocks['lpf']['r3'] / 1e3, blocks['lpf']['c1'] * 1e12,
-            blocks['lpf']['c2'] * 1e12, blocks['lpf']['c3'] * 1e15, cload * 1e15,
-            by_code[8] * 1e6, blocks['pump']['kpd']))
+        'vctrl load %.1f f, Icp(8) %.1f uA, kpd %.3f, pump offset %.1f ps, mismatch %.2f %%' % (
+            lpf['r1'] / 1e3, lpf['r3'] / 1e3, lpf['c1'] * 1e12, lpf['c2'] * 1e12, lpf['c3'] * 1e15,
+            cload * 1e15, by_code[8] * 1e6, pump['kpd'], pump['offset_s'] * 1e12, pump['up_dn_mismatch'] * 100))
+    log('model: DTC rtrim %d, LSB %.3f ps, full scale %.1f ps, offset %.1f ps, INL %.2f ps p-p, fit rms %.3f ps; '
+        'bias start %.2f us, DTC ready %.1f us; div delay %.0f ps, high %.2f ns; saff offset %.2f ps, '
+        'trim step %.2f ps, clock-to-sign %.0f ps' % (
+            dtc['rtrim'], dtc['lsb_s'] * 1e12, dtc['fullscale_s'] * 1e12, dtc['offset_s'] * 1e12,
+            (max(dtc['inl_s']) - min(dtc['inl_s'])) * 1e12, dtc['fit_rms_s'] * 1e12,
+            blocks['bias']['start_s'] * 1e6, dtc['ready_s'] * 1e6, dv['delay_s'] * 1e12, dv['high_s'] * 1e9,
+            sf['offset_s'] * 1e12, sf['trim_step_s'] * 1e12, sf['clk_to_sign_s'] * 1e12))
 
+    # the real-number models' parameters at this corner, from this run
+    params = os.path.join(WORK, 'tt_params_%s.sv' % CORNER)
+    r = subprocess.run([sys.executable, os.path.join(ROOT, 'model', 'fit.py'),
+                        os.path.join(WORK, 'blocks.json'), '-o', params], capture_output=True, text=True)
+    if r.returncode != 0 or not os.path.exists(params):
+        fail('model/fit.py: %s' % (r.stdout + r.stderr).strip())
+        return 1
+
+    # bandwidth and margin
     rows = loop.sweep(blocks)
     if not rows:
         fail('no band reaches the channel range inside 0.42-1.38 V')
@@ -209,9 +504,32 @@ def main():
     print('bw_min_mhz = %.4f' % (min(r['bw'] for r in rows) / 1e6))
     print('bw_max_mhz = %.4f' % (max(r['bw'] for r in rows) / 1e6))
     print('pm_min_deg = %.2f' % min(r['pm'] for r in rows))
-    for name in ('jitter_ps', 'frac_spur_dbc', 'lock_us'):
-        fail('%s not computed: the noise budget, the spur after LMS trim and the lock-time run '
-             'are not built in this bench yet' % name)
+
+    # fractional spur after LMS trim
+    worst = None
+    for ch in SPUR_CHANNELS:
+        try:
+            lvl, fo, g = spur.spur(blocks, ch * 1e6)
+        except ValueError as e:
+            fail('spur at %.1f MHz: %s' % (ch, e))
+            continue
+        log('model: spur %.1f MHz: %.1f dBc at %.1f kHz offset (gain word %s)' % (ch, lvl, fo / 1e3, g))
+        worst = lvl if worst is None else max(worst, lvl)
+    if worst is None:
+        fail('frac_spur_dbc: no channel gave a figure')
+    else:
+        print('frac_spur_dbc = %.2f' % worst)
+
+    # lock time
+    lk = lock_time(blocks, params)
+    if lk is not None:
+        if lk[1]:
+            log('model: lock_us below is a lower bound: the model did not lock within the logic run')
+        print('lock_us = %.3f' % (lk[0] * 1e6))
+
+    # noise budget and jitter (track noise)
+    if 'noise' not in blocks:
+        fail('jitter_ps not computed: the noise budget (model/noise.py) is not in this bench yet')
     return 0 if ok else 1
 
 
