@@ -11,21 +11,44 @@ Exits non-zero when a build or a run fails or a figure is missing.
 
 Lock-time mode (tanktune interfaces between the helper tracks, section 5):
     python3 bench/logic.py --lock-time --params FILE --channel-mhz F --phase-deg P --workdir DIR
-prints lock_us = <float>, the time from reset release to lock, or exits non-zero.
+prints lock_us = <float> and the two times it is the later of, or exits non-zero:
+    lock_us      from reset release (the bench's 4th reference edge) to the later of
+                 - freq10_us: the end of the last 128-edge window whose mean fb-ref phase moved
+                   more than 10 ppm of its length (10.7 ps) from the window before, i.e. the time
+                   from which the LO stays within 10 ppm of the channel (the specification's row
+                   lock_time), at least 1000 reference cycles before the run's end (8000 cycles);
+                 - flag_us: the lock flag's first rise (the IP reports lock);
+    so it includes the bias and DTC start-up (the models' start times), the band search with the
+    band's gain measurement, the pump trim and the loop's settling.  The gain word starts at the
+    fitted DTC gain (no calibration request): the host's preset.
 
-Case file: lines "key = value"; keys: channel_mhz, phase_deg, cycles, and the fault inputs
-vco_shift_ppm, hold, hold_mv, dtc_scale_pct, write_at, write_mhz, slip_at, slip_ppm,
-slip_len, reset_at; the checks: expect_lock (1: locked at the end, 0: lock never raised),
-expect_cal_fail (0/1), expect_gain_learnt (1: the gain word, preset gain_preset_pct off the
-fitted DTC gain, ends within half that error of it), expect_band (a list of allowed codes), expect_relock (1: lock lost
-after the event and raised again), expect_gain_held (1: gain word equal to its preset),
+The gain preset the bench writes (register 5) is the word at the logic's calibration channel,
+1770 MHz: 16 T_LO(1770 MHz) / LSB from the fitted LSB, times (1 + gain_preset_pct / 100); the
+logic scales it to each channel as T_LO (second plan review, case 1).
+
+Case file: lines "key = value"; keys: channel_mhz (or band_pair = b with gap_frac = g: the LO
+channel whose oscillator target lies the fraction g of the way from band b's frequency at 0.9 V
+to band b + 1's, from the parameter file's curves), phase_deg, cycles, gain_preset_pct, cal_at
+(a calibration request at that cycle), and the fault inputs vco_shift_ppm, vco_kscale_pct, hold,
+hold_mv, dtc_scale_pct, write_at, write_mhz, slip_at, slip_ppm, slip_len, reset_at.  Checks:
+expect_lock (1: locked at the end, 0: lock never raised), expect_cal_fail (0/1),
+expect_gain_learnt (1: the word ends within half its preset's error of the fitted gain at the
+channel), expect_gain_held (1: the word at the end equals the word at the first lock),
+expect_gain_near = n (the word at the end within n LSB of the fitted gain at the channel),
+expect_band (a list of allowed codes), expect_nearer (1: the band is the nearer of b and b + 1
+at 0.9 V; the case must be decidable, the two distances 2 counts of 512 cycles apart or more),
+expect_tie_rule (1: the pair measured last is b, b + 1, and the band is b when its |dev| is
+smaller, else b + 1), expect_icp (1: the pump code is round(135 / gdev) - 8 of the logic's own
+band-gain count, which lies within 1 count of the curves' 512 (F(1.38 V) - F(0.42 V)) / (2 N
+f_ref)), icp_min, expect_relock (1: lock lost after the event and raised again), expect_lost_by,
 vctrl_mv_min, vctrl_mv_max.
 """
 import argparse, glob, os, re, subprocess, sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 FREF = 120e6
-LSB_DEFAULT = None
+F_CAL_MHZ = 1770.0       # the logic's calibration channel, N = 14.75 (rtl/tt_logic.sv N_CAL)
+DN = 135                 # pump-trim target at reset (rtl/regs.sv)
 
 
 def sh(cmd, cwd=None):
@@ -62,22 +85,47 @@ def channel(f_mhz):
     return nint, frac
 
 
-def gain_preset(params, f_mhz):
-    """Gain word, 1/16 code per LO period, from the fitted DTC LSB at rtrim 4."""
-    lsb = param(params, 'DTC_LSB_S')
-    return min(4095, int(round(16 / (f_mhz * 1e6) / lsb)))
+def gain_ideal(params, f_mhz):
+    """Gain word, 1/16 code per LO period, from the fitted DTC LSB at rtrim 4 (real)."""
+    return 16 / (f_mhz * 1e6) / param(params, 'DTC_LSB_S')
+
+
+def curves(params):
+    s = open(params).read()
+    v = [float(x) for x in re.search(r"VCO_VCTRL_V \[NV\] = '\{([^}]*)\}", s).group(1).split(',')]
+    body = s.split('VCO_F_HZ')[1].split('};')[0]
+    rows = [[float(x) for x in r.split(',')] for r in re.findall(r"'\{([0-9eE+.,\s-]+)\}", body)]
+    if len(rows) != 16 or any(len(r) != len(v) for r in rows):
+        sys.exit(f'logic: oscillator curves not read from {params}')
+    return v, rows
+
+
+def f_at(v, row, x):
+    for i in range(len(v) - 1):
+        if v[i] <= x <= v[i + 1]:
+            return row[i] + (row[i + 1] - row[i]) * (x - v[i]) / (v[i + 1] - v[i])
+    sys.exit(f'logic: {x} V outside the curves')
+
+
+def channel_of(case, params):
+    if 'band_pair' in case:
+        v, rows = curves(params)
+        b, g = int(case['band_pair']), float(case['gap_frac'])
+        fb0, fb1 = f_at(v, rows[b], 0.9), f_at(v, rows[b + 1], 0.9)
+        return ((1 - g) * fb0 + g * fb1) / 2e6
+    return float(case['channel_mhz'])
 
 
 def run(exe, case, params, workdir):
-    f = float(case['channel_mhz'])
+    f = channel_of(case, params)
     nint, frac = channel(f)
-    g_ideal = gain_preset(params, f)
-    g0 = min(4095, int(round(g_ideal * (1 + float(case.get('gain_preset_pct', 0)) / 100))))
+    g_ideal = gain_ideal(params, f)
+    g0 = min(4095, int(round(gain_ideal(params, F_CAL_MHZ) * (1 + float(case.get('gain_preset_pct', 0)) / 100))))
     args = [exe, f'+nint={nint}', f'+frac={frac}', f'+gain={g0}', '+rtrim=4',
             f'+cycles={int(case.get("cycles", 16000))}',
             f'+phase_ps={int(round(float(case.get("phase_deg", 0)) / 360 / FREF * 1e12))}']
-    for k in ('vco_shift_ppm', 'hold', 'hold_mv', 'dtc_scale_pct', 'write_at', 'slip_at', 'slip_ppm',
-              'slip_len', 'reset_at'):
+    for k in ('vco_shift_ppm', 'vco_kscale_pct', 'hold', 'hold_mv', 'dtc_scale_pct', 'write_at', 'slip_at',
+              'slip_ppm', 'slip_len', 'reset_at', 'cal_at'):
         if k in case:
             args.append(f'+{k}={int(float(case[k]))}')
     if 'write_mhz' in case:
@@ -88,7 +136,10 @@ def run(exe, case, params, workdir):
     if rc != 0 or not m:
         sys.stderr.write(out[-2000:])
         return None
-    return {k: int(v) for k, v in re.findall(r'(\w+)=(-?\d+)', m.group(1))}, g0, g_ideal
+    r = {k: int(v) for k, v in re.findall(r'(\w+)=(-?\d+)', m.group(1))}
+    # the preset the logic starts the channel with: the bench's word at 1770 MHz scaled as T_LO
+    g0_ch = min(4095, int(round(g0 * F_CAL_MHZ / f)))
+    return r, g0_ch, g_ideal, f
 
 
 def read_case(path):
@@ -101,10 +152,15 @@ def read_case(path):
     return c
 
 
-def check(name, case, r, g0, g_ideal):
+def check(name, case, r, g0, g_ideal, f, params):
     bad = []
     if case.get('expect_gain_learnt') == '1' and not abs(r['gain'] - g_ideal) * 2 < abs(g0 - g_ideal):
-        bad.append(f'gain word {r["gain"]} not within half its preset error of {g_ideal} (preset {g0})')
+        bad.append(f'gain word {r["gain"]} not within half its preset error of {g_ideal:.1f} (preset {g0})')
+    if 'expect_gain_near' in case:
+        # at the channel the run ends on (after a channel write, the written one)
+        g_end = gain_ideal(params, float(case['write_mhz'])) if 'write_mhz' in case else g_ideal
+        if not abs(r['gain'] - g_end) <= float(case['expect_gain_near']):
+            bad.append(f'gain word {r["gain"]} not within {case["expect_gain_near"]} LSB of {g_end:.1f}')
     if r['x_outputs']:
         bad.append(f'{r["x_outputs"]} cycles with unknown outputs')
     if 'expect_lock' in case:
@@ -120,8 +176,38 @@ def check(name, case, r, g0, g_ideal):
             bad.append(f'band {r["band"]} not in {ok}')
     if case.get('expect_relock') == '1' and (r['lost_at'] < 0 or r['relock'] < 0):
         bad.append(f'lock lost at {r["lost_at"]}, relocked at {r["relock"]}')
-    if case.get('expect_gain_held') == '1' and r['gain'] != g0:
-        bad.append(f'gain word {r["gain"]} moved from its preset {g0}')
+    if case.get('expect_gain_held') == '1' and r['gain'] != r['gain_lock']:
+        bad.append(f'gain word {r["gain"]} moved from {r["gain_lock"]} at the first lock')
+    if 'band_pair' in case and (case.get('expect_nearer') == '1' or case.get('expect_tie_rule') == '1'):
+        v, rows = curves(params)
+        b = int(case['band_pair'])
+        n = f * 1e6 / FREF
+        d = [512 * (f_at(v, rows[k], 0.9) / (2 * n * FREF) - 1) for k in (b, b + 1)]
+        if case.get('expect_nearer') == '1':
+            if abs(abs(d[0]) - abs(d[1])) < 2:
+                bad.append(f'case not decidable with these parameters (|dev| {abs(d[0]):.2f}, {abs(d[1]):.2f} counts)')
+            else:
+                want = b if abs(d[0]) < abs(d[1]) else b + 1
+                if r['band'] != want:
+                    bad.append(f'band {r["band"]}, the nearer is {want} (dev {d[0]:.2f}, {d[1]:.2f} counts at 0.9 V)')
+        if case.get('expect_tie_rule') == '1':
+            want = b if abs(r['dev_c']) < abs(r['dev_c1']) else b + 1
+            if r['pair_c'] != b:
+                bad.append(f'pair measured last {r["pair_c"]}, {r["pair_c"] + 1}, not {b}, {b + 1}')
+            elif r['band'] != want:
+                bad.append(f'band {r["band"]} against the tie rule on dev {r["dev_c"]}, {r["dev_c1"]}')
+    if case.get('expect_icp') == '1':
+        v, rows = curves(params)
+        n = f * 1e6 / FREF
+        k = float(case.get('vco_kscale_pct', 100)) / 100
+        gm = 512 * k * (f_at(v, rows[r['band']], 1.38) - f_at(v, rows[r['band']], 0.42)) / (2 * n * FREF)
+        want = 15 if r['gdev'] <= 0 else min(15, max(0, (DN + r['gdev'] // 2) // r['gdev'] - 8))
+        if abs(r['gdev'] - gm) > 1:
+            bad.append(f'band gain count {r["gdev"]} not within 1 of {gm:.2f}')
+        if r['icp'] != want:
+            bad.append(f'pump code {r["icp"]}, not {want} from the gain count {r["gdev"]}')
+    if 'icp_min' in case and r['icp'] < int(case['icp_min']):
+        bad.append(f'pump code {r["icp"]} under {case["icp_min"]}')
     if 'vctrl_mv_min' in case and not (int(case['vctrl_mv_min']) <= r['vctrl_mv'] <= int(case['vctrl_mv_max'])):
         bad.append(f'vctrl {r["vctrl_mv"]} mV outside {case["vctrl_mv_min"]}-{case["vctrl_mv_max"]}')
     if case.get('expect_lost_by'):
@@ -155,11 +241,18 @@ def main():
     params = os.path.abspath(a.params)
     exe = build(params, wd)
     if a.lock_time:
-        res = run(exe, {'channel_mhz': a.channel_mhz, 'phase_deg': a.phase_deg, 'cycles': 8000}, params, wd)
-        if res is None or res[0]['first_lock'] < 0:
-            sys.exit('logic: no lock within 8000 reference cycles')
+        cyc = 8000
+        res = run(exe, {'channel_mhz': a.channel_mhz, 'phase_deg': a.phase_deg, 'cycles': cyc}, params, wd)
+        if res is None or res[0]['first_lock'] < 0 or res[0]['lock_end'] != 1:
+            sys.exit(f'logic: not in lock at the end of {cyc} reference cycles')
+        r = res[0]
+        if r['settle10'] < 0 or r['settle10'] > cyc - 1000:
+            sys.exit(f'logic: frequency not shown within 10 ppm for 1000 cycles before the end (last window off at {r["settle10"]})')
         # reset is released at the bench's 4th reference edge
-        print(f'lock_us = {(res[0]["first_lock"] - 4) / FREF * 1e6:.3f}')
+        f10, flag = (r['settle10'] - 4) / FREF * 1e6, (r['first_lock'] - 4) / FREF * 1e6
+        print(f'freq10_us = {f10:.3f}')
+        print(f'flag_us = {flag:.3f}')
+        print(f'lock_us = {max(f10, flag):.3f}')
         return
     fails, missed = 0, []
     for path in sorted(glob.glob(os.path.join(ROOT, 'tests/cases/logic/*.case'))):
@@ -170,7 +263,7 @@ def main():
             print(f'case {name}: MISS: the run failed')
             n = 1
         else:
-            n = check(name, case, *res)
+            n = check(name, case, *res, params)
         fails += n
         if n:
             missed.append(name)

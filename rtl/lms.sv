@@ -7,15 +7,14 @@
 // edge came before fb's, fb late), and `rh`, sign(r - 1/2) of the residue
 // whose code delayed that same edge n (tt_fb pairs them).
 //
-// Offset tap, acquisition: sums +1/-1 of sgn over a window of 2^(4+win)
-// cycles; a sum beyond +-1/8 of the window steps `trim` by one against it
-// (trim + 1 makes the flop read 1 less often).  After four reversals of the
-// step direction, or settled windows, the offset is taken as converged
-// (`off_done`) and the gain tap starts (at once when the offset tap is
-// disabled).
-// Offset tap, tracking (after off_done): the same rule over windows of 16
-// cycles, so the flop's threshold follows the loop's static phase error
-// (pump mismatch, temperature) one trim step (about 1 ps) at a time.  With
+// Offset tap: sums +1/-1 of sgn over windows of 16 cycles; a sum beyond
+// +-2 steps `trim` by one against it (trim + 1 makes the flop read 1 less
+// often), so the flop's threshold reaches the loop's static phase error
+// (pump mismatch, SAFF skew) within 16 windows from any trim and then
+// follows it (temperature) one trim step (about 1 ps) at a time.  After four
+// reversals of the step direction, or settled windows, the offset is taken
+// as converged (`off_done`) and the gain tap starts (at once when the offset
+// tap is disabled); the offset tap goes on tracking [DR-2].  With
 // no dither on the phase error (an integer channel, no noise) the trim then
 // toggles between the two steps around that error every 16 cycles and the
 // flop gives both signs in every 64-cycle window of the lock detector; with
@@ -71,13 +70,11 @@ module lms (
 );
 
     logic [10:0] cnt;                // cycle count in the window
-    logic signed [11:0] s_off;       // sum of +-1 sgn
     logic signed [11:0] s_gain;      // sum of +-1 (sgn xnor rh)
     logic [2:0]  rev;                // reversals of the offset step
     logic        last_up;            // direction of the last offset step
     logic        last_valid;
     logic        wend;
-    logic signed [11:0] thr;
     logic [12:0] up_w, dn_w;         // word after a step up / down (13 bits)
     logic [11:0] stepv;
     logic [3:0]  acc_sh;             // step shift of the gain tap's run, 0..8
@@ -87,7 +84,6 @@ module lms (
     logic signed [5:0] s_trk;        // sum of +-1 sgn over the tracking window
 
     assign wend  = (cnt == 11'((1 << (4 + win)) - 1));
-    assign thr   = 12'((1 << (4 + win)) >> 3);
     assign stepv = 12'(1) << (4'(step) + acc_sh);
     assign up_w  = {1'b0, gain} + {1'b0, stepv};
     assign dn_w  = {1'b0, gain} - {1'b0, stepv};
@@ -95,7 +91,6 @@ module lms (
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             cnt        <= '0;
-            s_off      <= '0;
             s_gain     <= '0;
             rev        <= '0;
             last_up    <= 1'b0;
@@ -112,29 +107,20 @@ module lms (
             s_trk      <= '0;
         end else begin
             cnt <= wend ? '0 : cnt + 11'd1;
-            // offset tap, tracking after off_done: 16-cycle windows
+            // offset tap: 16-cycle windows, from the start
             tcnt <= tcnt + 4'd1;
             if (tcnt == 4'd15) begin
                 s_trk <= '0;
-                if (off_en && off_done) begin
-                    if (s_trk > 6'sd2 && trim != 4'd15)      trim <= trim + 4'd1;
-                    else if (s_trk < -6'sd2 && trim != 4'd0) trim <= trim - 4'd1;
-                end
-            end else s_trk <= s_trk + (sgn ? 6'sd1 : -6'sd1);
-            if (wend) begin
-                s_off  <= '0;
-                s_gain <= '0;
-                // offset tap
-                if (off_en && !off_done) begin
-                    if (s_off > thr && trim != 4'd15) begin
+                if (off_en) begin
+                    if (s_trk > 6'sd2 && trim != 4'd15) begin
                         trim <= trim + 4'd1;
-                        if (last_valid && !last_up) rev <= rev + 3'd1;
+                        if (!off_done && last_valid && !last_up) rev <= rev + 3'd1;
                         last_up <= 1'b1; last_valid <= 1'b1;
-                    end else if (s_off < -thr && trim != 4'd0) begin
+                    end else if (s_trk < -6'sd2 && trim != 4'd0) begin
                         trim <= trim - 4'd1;
-                        if (last_valid && last_up) rev <= rev + 3'd1;
+                        if (!off_done && last_valid && last_up) rev <= rev + 3'd1;
                         last_up <= 1'b0; last_valid <= 1'b1;
-                    end else begin
+                    end else if (!off_done) begin
                         // a balanced window, or one against a trim at its end,
                         // counts as settled: the gain tap must not wait on a
                         // trim that cannot move further
@@ -142,9 +128,11 @@ module lms (
                     end
                     if (rev >= 3'd4) off_done <= 1'b1;
                 end
+            end else s_trk <= s_trk + (sgn ? 6'sd1 : -6'sd1);
+            if (wend) begin
+                s_gain <= '0;
                 // gain tap
                 if (gain_en && (off_done || !off_en) && !freeze && !cal_fail && s_gain != 0) begin
-                    // acceleration: the next step doubles after two windows the same way
                     // gear shift: the step doubles at each window after three the same
                     // way and halves at each reversal
                     if (g_last_up == (s_gain < 0) && run != 2'd0) begin
@@ -168,7 +156,6 @@ module lms (
                     end
                 end
             end else begin
-                s_off  <= s_off  + (sgn ? 12'sd1 : -12'sd1);
                 s_gain <= s_gain + ((sgn ~^ rh) ? 12'sd1 : -12'sd1);
             end
         end

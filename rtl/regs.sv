@@ -10,13 +10,19 @@
 //   2     4, 3:0      band override enable, band               0, 8
 //   3     4, 3:0      icp override enable, icp                 0, 8
 //   4     0,1,4:2,6:5 LMS off_en, gain_en, win, step           1, 1, 4, 0
-//   5     11:0        gain preset, 1/16 code per LO period     3850
-//   6     3:0, 6:4    trim preset, rtrim preset                8, 4
-//   7     15:13, 7:0  pump code table: icp of bands 2k+1 and 2k, written as
-//                     {k, 5'd0, icp(2k+1), icp(2k)}                all 8
-//   8 (r) 0 lock, 1 cal_fail, 5:2 band, 6 off_done, 9:7 seq state
+//         7 (w)       1: calibrate now (gain tap at the fixed
+//                     calibration channel, then back to the channel)
+//   5     11:0        gain preset at the calibration channel,  3790
+//                     1/16 code per LO period (scaled to each channel; a
+//                     write replaces the learnt word)
+//   6     3:0, 6:4    trim preset, rtrim preset (a write       8, 4
+//                     replaces the learnt trims)
+//   7     7:0         pump-trim target dn: band gain count at  135
+//                     pump code 8, 1/16 count (pump_trim)
+//   8 (r) 0 lock, 1 cal_fail, 5:2 band, 6 off_done, 9:7 seq state, 10 cal_mode
 //   9 (r) 11:0 gain word in use
 //   10(r) 3:0 trim, 6:4 rtrim
+//   11(r) 7:0 band gain count gdev (signed), 11:8 pump code from it
 `timescale 1ns/1ps
 module regs (
     input  logic        clk,       // ref
@@ -38,12 +44,18 @@ module regs (
     output logic [11:0] gain_preset,
     output logic [3:0]  trim_preset,
     output logic [2:0]  rtrim_preset,
-    output logic [63:0] icp_tab,   // icp code of band b at [4b+3:4b]
+    output logic [7:0]  dn,        // pump-trim target
     output logic        restart,
+    output logic        cal_req,   // pulse: calibrate now
+    output logic        gp_wr,     // pulse: gain preset written
+    output logic        tp_wr,     // pulse: trim presets written
     // status
     input  logic        lock, cal_fail, off_done,
     input  logic [3:0]  band,
     input  logic [2:0]  state,
+    input  logic        cal_mode,
+    input  logic signed [7:0] gdev,
+    input  logic [3:0]  icp_meas,
     input  logic [11:0] gain,
     input  logic [3:0]  trim,
     input  logic [2:0]  rtrim
@@ -52,10 +64,14 @@ module regs (
         if (!rst_n) begin
             nint <= 5'd14; frac <= 16'd52429; band_ovr <= 1'b0; band_set <= 4'd8;
             icp_ovr <= 1'b0; icp_set <= 4'd8; off_en <= 1'b1; gain_en <= 1'b1;
-            win <= 3'd4; step <= 2'd0; gain_preset <= 12'd3850; trim_preset <= 4'd8;
-            rtrim_preset <= 3'd4; icp_tab <= {16{4'd8}}; restart <= 1'b0;
+            win <= 3'd4; step <= 2'd0; gain_preset <= 12'd3863; trim_preset <= 4'd8;
+            rtrim_preset <= 3'd4; dn <= 8'd135; restart <= 1'b0; cal_req <= 1'b0;
+            gp_wr <= 1'b0; tp_wr <= 1'b0;
         end else begin
             restart <= we && (addr == 4'd0 || addr == 4'd1 || addr == 4'd2);
+            cal_req <= we && addr == 4'd4 && wdata[7];
+            gp_wr   <= we && addr == 4'd5;
+            tp_wr   <= we && addr == 4'd6;
             if (we) case (addr)
                 4'd0: nint <= wdata[4:0];
                 4'd1: frac <= wdata;
@@ -64,7 +80,7 @@ module regs (
                 4'd4: begin off_en <= wdata[0]; gain_en <= wdata[1]; win <= wdata[4:2]; step <= wdata[6:5]; end
                 4'd5: gain_preset <= wdata[11:0];
                 4'd6: begin trim_preset <= wdata[3:0]; rtrim_preset <= wdata[6:4]; end
-                4'd7: icp_tab[8*wdata[15:13] +: 8] <= wdata[7:0];
+                4'd7: dn <= wdata[7:0];
                 default: ;
             endcase
         end
@@ -78,9 +94,11 @@ module regs (
         4'd4:  rdata = {9'd0, step, win, gain_en, off_en};
         4'd5:  rdata = {4'd0, gain_preset};
         4'd6:  rdata = {9'd0, rtrim_preset, trim_preset};
-        4'd8:  rdata = {6'd0, state, off_done, band, cal_fail, lock};
+        4'd7:  rdata = {8'd0, dn};
+        4'd8:  rdata = {5'd0, cal_mode, state, off_done, band, cal_fail, lock};
         4'd9:  rdata = {4'd0, gain};
         4'd10: rdata = {9'd0, rtrim, trim};
+        4'd11: rdata = {4'd0, icp_meas, gdev};
         default: rdata = 16'd0;
     endcase
 endmodule

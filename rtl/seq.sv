@@ -1,63 +1,86 @@
 // seq -- start-up and calibration sequencer, ref clock domain.
 //
-// tanktune architecture, "Logic"; design review DR-4 and DR-14.
+// tanktune architecture, "Logic"; design review DR-4 and DR-14; second plan
+// review, case 1.
 //   RST    en = 0 (held while rst_n is low)
 //   READY  en = 1, wait for the analog `ready` (bias and DTC started)
-//   PRESET filter at vmid, pump off; tt_fb reset for 8 cycles (presets load)
-//   BAND   band search (or the band override), pump still off
-//   TRIM   icp from the chosen band's gain: the pump code of the band table
-//          (regs), which the host writes from the bands' measured gains
-//          [DR-14]; the override code when set
-//   CLOSE  preset released, 512 cycles of loop settling
-//   LMS    LMS taps enabled, lock detection enabled; stays here
+//   PRESET filter at vmid, pump off, LMS off.  t = 8 (the LMS stopped in fb
+//          and its last step through the synchronisers): `cap`, the word,
+//          trim and range trim in use are captured (tt_logic) with the N they
+//          were running at; t = 10: tt_fb held in reset; t = 12: `sc_start`,
+//          the captured word scaled to the N about to run (gain_scale);
+//          t = 56: tt_fb released, loading the scaled word and the captured
+//          trims as presets
+//   BAND   band search and the band's gain (band_search), pump still off
+//   TRIM   pump code from the band's gain (pump_trim) [DR-14]
+//   CLOSE  preset released and lock detection on (except in calibration):
+//          its four windows of errors within 1 ns (2.1 us) show the loop
+//          settled; 128 cycles (1.1 us) of settling before the LMS starts
+//   LMS    LMS taps on
 // A `restart` (a write to channel or band) returns to PRESET from any state
-// after READY [DR-4].
+// after READY [DR-4].  A `cal_req` does the same with `cal_mode` set: the
+// loop then runs at the fixed calibration channel (tt_logic), the gain tap
+// learns for CAL_LEN cycles in LMS with no lock reported, and the sequencer
+// goes back through PRESET to the channel, whose word is the learnt one
+// scaled to its LO period.
 `timescale 1ns/1ps
-module seq (
+module seq #(parameter int CAL_LEN = 6144) (
     input  logic       clk,        // ref
     input  logic       rst_n,
     input  logic       ready,      // synchronised
     input  logic       restart,    // pulse
-    input  logic       band_ovr,   // 1: skip the search, use band_set
+    input  logic       cal_req,    // pulse
     input  logic       bs_done,
+    input  logic       pt_done,
     output logic       en,
     output logic       preset,
     output logic       fb_rst_n,   // tt_fb's reset (synchronised into fb by the top)
+    output logic       cap,        // pulse: capture the word in use
+    output logic       sc_start,   // pulse: scale it to the next N
     output logic       bs_start,
-    output logic       use_search, // band from the search (else the override)
+    output logic       pt_start,
     output logic       lms_on,
     output logic       ld_en,
+    output logic       cal_mode,
     output logic [2:0] state
 );
     localparam logic [2:0] RST = 3'd0, READY = 3'd1, PRESET = 3'd2, BAND = 3'd3,
                            TRIM = 3'd4, CLOSE = 3'd5, LMS = 3'd6;
-    logic [9:0] t;
+    logic [12:0] t;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state <= RST; t <= '0; en <= 1'b0; preset <= 1'b1; fb_rst_n <= 1'b0;
-            bs_start <= 1'b0; use_search <= 1'b1; lms_on <= 1'b0; ld_en <= 1'b0;
+            cap <= 1'b0; sc_start <= 1'b0; bs_start <= 1'b0; pt_start <= 1'b0;
+            lms_on <= 1'b0; ld_en <= 1'b0; cal_mode <= 1'b0;
         end else begin
-            t <= t + 10'd1;
-            bs_start <= 1'b0;
-            if (restart && state != RST && state != READY) begin
-                state <= PRESET; t <= '0; preset <= 1'b1; fb_rst_n <= 1'b0;
+            t <= t + 13'd1;
+            cap <= 1'b0; sc_start <= 1'b0; bs_start <= 1'b0; pt_start <= 1'b0;
+            if ((restart || cal_req) && state != RST && state != READY) begin
+                state <= PRESET; t <= '0; preset <= 1'b1;
                 lms_on <= 1'b0; ld_en <= 1'b0;
+                if (cal_req) cal_mode <= 1'b1;
             end else case (state)
             RST:    begin en <= 1'b1; state <= READY; t <= '0; end
             READY:  if (ready) begin state <= PRESET; t <= '0; end
             PRESET: begin
-                        if (t == 10'd8) fb_rst_n <= 1'b1;
-                        if (t == 10'd64) begin
-                            state <= BAND; t <= '0;
-                            use_search <= !band_ovr;
-                            bs_start <= !band_ovr;
-                        end
+                        if (t == 13'd8)  cap <= 1'b1;
+                        if (t == 13'd10) fb_rst_n <= 1'b0;
+                        if (t == 13'd12) sc_start <= 1'b1;
+                        if (t == 13'd56) fb_rst_n <= 1'b1;
+                        if (t == 13'd64) begin state <= BAND; t <= '0; bs_start <= 1'b1; end
                     end
-            BAND:   if (t > 10'd2 && (band_ovr || bs_done)) begin state <= TRIM; t <= '0; end
-            TRIM:   if (t == 10'd4) begin state <= CLOSE; t <= '0; preset <= 1'b0; end
-            CLOSE:  if (t == 10'd511) begin state <= LMS; t <= '0; lms_on <= 1'b1; ld_en <= 1'b1; end
-            LMS:    t <= '0;
+            BAND:   if (t > 13'd2 && bs_done) begin state <= TRIM; t <= '0; pt_start <= 1'b1; end
+            TRIM:   if (t > 13'd2 && pt_done) begin
+                        state <= CLOSE; t <= '0; preset <= 1'b0; ld_en <= !cal_mode;
+                    end
+            CLOSE:  if (t == 13'd127) begin
+                        state <= LMS; t <= '0; lms_on <= 1'b1;
+                    end
+            LMS:    if (!cal_mode) t <= '0;
+                    else if (t == 13'(CAL_LEN - 1)) begin  // calibration done: to the channel
+                        state <= PRESET; t <= '0; preset <= 1'b1; lms_on <= 1'b0; cal_mode <= 1'b0;
+                    end
             default: state <= RST;
             endcase
         end

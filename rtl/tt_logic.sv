@@ -1,15 +1,30 @@
 // tt_logic -- tanktune's logic: the ref-domain control (regs, seq,
-// band_search, lockdet) and the fb-domain tt_fb, wired through named
-// synchronisers and a Gray-coded count only.
+// band_search, pump_trim, gain_scale, lockdet) and the fb-domain tt_fb,
+// wired through named synchronisers and a Gray-coded count only.
 //
 // tanktune architecture, "Logic".  Crossings:
 //   fb -> ref  cnt_gray (Gray count, one sync2 a bit), sign, off_done,
-//              cal_fail, gain, trim, rtrim (status, quasi-static, one sync2 a
-//              bit; read as status only)
+//              cal_fail, gain, trim, rtrim (one sync2 a bit: status, and the
+//              word and trims captured by `cap` only after the LMS has been
+//              off for eight ref cycles, when they are still)
 //   ref -> fb  tt_fb's reset (asserted asynchronously, released through a
 //              sync2 on fb), its configuration (one sync2 a bit; it changes
 //              only while tt_fb is held in reset or the LMS is off)
 //   analog -> ref  ready (sync2)
+//
+// The gain word in LO-period units (second plan review, case 1): the word,
+// trim and range trim that tt_fb runs with are captured whenever the
+// sequencer passes PRESET, with the N they ran at (base), and tt_fb's next
+// presets are the base word scaled to the N it is about to run at
+// (gain_scale: word x N_base / N) and the base trims.  N is the channel's,
+// or the fixed calibration channel N_CAL = 14.75 (1770 MHz, fraction 3/4,
+// well away from an integer, inside the LO range) while the sequencer
+// calibrates.  The gain tap learns wherever the fraction is 0.05 or more
+// from an integer and is frozen within 0.05 (frac < 3277 or > 62259), so a
+// near-integer channel runs on the word learnt at the calibration channel
+// (or at the last fractional channel), scaled to its LO period.  A host
+// write of the gain preset (at N_CAL) or of the trim presets replaces the
+// base.
 //   pe_ok      fb-side flop (clock fb_d) through a sync2; ref-side flop
 //              (clock ref_d, 1 ns after ref) retimed by ref (7.3 ns later)
 //
@@ -44,6 +59,7 @@ module tt_logic (
     // to the analog IP
     output logic        en,
     output logic        preset,
+    output logic [1:0]  pre_lvl,   // preset level: 0 vmid, 1 0.42 V, 2 1.38 V [DR-14]
     output logic [3:0]  band,
     output logic [3:0]  icp,
     output logic [3:0]  trim,
@@ -54,29 +70,40 @@ module tt_logic (
     output logic        lock,
     output logic        cal_fail
 );
+    localparam logic [20:0] N_CAL = {5'd14, 16'hC000};   // 14.75, 1770 MHz
+
     // ---- ref domain ----
     logic [4:0]  nint;   logic [15:0] frac;
-    logic band_ovr, icp_ovr, off_en, gain_en, restart, ready_s, sign_s;
-    logic [3:0]  band_set, icp_set, trim_preset, bs_band;
+    logic band_ovr, icp_ovr, off_en, gain_en, restart, cal_req, gp_wr, tp_wr;
+    logic ready_s, sign_s;
+    logic [3:0]  band_set, icp_set, trim_preset, bs_band, icp_meas;
     logic [2:0]  win, rtrim_preset, state;
     logic [1:0]  step;
     logic [11:0] gain_preset;
-    logic [63:0] icp_tab;
-    logic fb_rst_req, bs_start, use_search, lms_on, ld_en, bs_busy, bs_done;
+    logic [7:0]  dn;
+    logic fb_rst_req, bs_start, pt_start, pt_done, cap, sc_start, sc_done;
+    logic lms_on, ld_en, cal_mode, bs_busy, bs_done;
+    logic signed [7:0] gdev, dev_c, dev_c1;
     logic [7:0]  gray_s, fbcnt;
-    logic        freeze;
     // fb-domain signals and their ref-domain copies
     logic [7:0]  cnt_gray;
     logic [11:0] gain_fb, gain_s;
     logic [3:0]  trim_s;
     logic [2:0]  rtrim_s;
     logic        off_done_fb, off_done_s, cal_fail_fb;
+    // the word's base and the N about to run
+    logic [11:0] g_base, g_use;
+    logic [20:0] n_base, n_run, n_next;
+    logic [3:0]  trim_base;
+    logic [2:0]  rtrim_base;
+    logic        fb_live, freeze;
 
     regs u_regs (
         .clk(ref_clk), .rst_n, .we, .addr, .wdata, .rdata,
         .nint, .frac, .band_ovr, .band_set, .icp_ovr, .icp_set, .off_en, .gain_en,
-        .win, .step, .gain_preset, .trim_preset, .rtrim_preset, .icp_tab, .restart,
-        .lock, .cal_fail, .off_done(off_done_s), .band, .state,
+        .win, .step, .gain_preset, .trim_preset, .rtrim_preset, .dn, .restart,
+        .cal_req, .gp_wr, .tp_wr,
+        .lock, .cal_fail, .off_done(off_done_s), .band, .state, .cal_mode, .gdev, .icp_meas,
         .gain(gain_s), .trim(trim_s), .rtrim(rtrim_s)
     );
 
@@ -102,13 +129,39 @@ module tt_logic (
     end
 
     seq u_seq (
-        .clk(ref_clk), .rst_n, .ready(ready_s), .restart, .band_ovr, .bs_done,
-        .en, .preset, .fb_rst_n(fb_rst_req), .bs_start, .use_search, .lms_on, .ld_en, .state
+        .clk(ref_clk), .rst_n, .ready(ready_s), .restart, .cal_req, .bs_done, .pt_done,
+        .en, .preset, .fb_rst_n(fb_rst_req), .cap, .sc_start, .bs_start, .pt_start,
+        .lms_on, .ld_en, .cal_mode, .state
     );
 
     band_search u_bs (
-        .clk(ref_clk), .rst_n, .start(bs_start), .fbcnt, .band(bs_band),
-        .busy(bs_busy), .done(bs_done)
+        .clk(ref_clk), .rst_n, .start(bs_start), .ovr(band_ovr), .ovr_band(band_set), .fbcnt,
+        .band(bs_band), .pre_lvl, .gdev, .dev_c, .dev_c1, .busy(bs_busy), .done(bs_done)
+    );
+
+    pump_trim u_pt (
+        .clk(ref_clk), .rst_n, .start(pt_start), .gdev, .dn, .icp(icp_meas), .done(pt_done)
+    );
+
+    // ---- the word's base, scaled to the next N (second plan review, case 1) ----
+    assign n_next = cal_mode ? N_CAL : {nint, frac};
+    always_ff @(posedge ref_clk or negedge rst_n)
+        if (!rst_n) begin
+            g_base <= 12'd3863; n_base <= N_CAL; trim_base <= 4'd8; rtrim_base <= 3'd4;
+            n_run <= N_CAL; fb_live <= 1'b0;
+        end else begin
+            if (gp_wr)      begin g_base <= gain_preset; n_base <= N_CAL; end
+            else if (cap && fb_live) begin g_base <= gain_s; n_base <= n_run; end
+            if (tp_wr)      begin trim_base <= trim_preset; rtrim_base <= rtrim_preset; end
+            else if (cap && fb_live) begin trim_base <= trim_s; rtrim_base <= rtrim_s; end
+            // tt_fb runs (and its word is the one in use) from its release
+            if (!fb_rst_req) fb_live <= 1'b0;
+            else if (!fb_live) begin fb_live <= 1'b1; n_run <= n_next; end
+        end
+
+    gain_scale u_gs (
+        .clk(ref_clk), .rst_n, .start(sc_start), .word(g_base), .n_base, .n_new(n_next),
+        .scaled(g_use), .done(sc_done)
     );
 
     // ---- pe_ok: ref-fb error within 1 ns [DR-11] ----
@@ -131,10 +184,11 @@ module tt_logic (
     always_ff @(posedge ref_clk or negedge rst_n)
         if (!rst_n) begin band <= 4'd8; icp <= 4'd8; freeze <= 1'b0; end
         else begin
-            band   <= use_search ? bs_band : band_set;
-            icp    <= icp_ovr ? icp_set : icp_tab[4 * band +: 4];
-            // gain tap frozen within 0.05 of an integer (second plan review, case 1)
-            freeze <= (frac < 16'd3277) || (frac > 16'd62259);
+            band   <= bs_band;
+            icp    <= icp_ovr ? icp_set : icp_meas;
+            // gain tap frozen within 0.05 of an integer (second plan review,
+            // case 1); never at the calibration channel
+            freeze <= !cal_mode && ((frac < 16'd3277) || (frac > 16'd62259));
         end
 
     // ---- ref -> fb ----
@@ -150,7 +204,7 @@ module tt_logic (
 
     localparam int NC = 5 + 16 + 12 + 4 + 3 + 1 + 1 + 1 + 3 + 2;   // 48
     logic [NC-1:0] cfg, cfg_fb;
-    assign cfg = {nint, frac, gain_preset, trim_preset, rtrim_preset,
+    assign cfg = {n_next, g_use, trim_base, rtrim_base,
                   off_en & lms_on, gain_en & lms_on, freeze, win, step};
     for (genvar i = 0; i < NC; i++) begin : g_cfg
         sync2 u_sync_cfg (.clk(fb), .rst_n, .d(cfg[i]), .q(cfg_fb[i]));

@@ -8,13 +8,14 @@ module tb_reset;
     logic [15:0] rdata;
     logic en, preset, lock, cal_fail;
     logic [3:0] band, icp, trim;
+    logic [1:0] pre_lvl;
     logic [2:0] rtrim;
     logic [7:0] code;
     logic [1:0] mod;
     integer n = 0, i;
     tt_logic dut (.ref_clk, .rst_n, .fb, .sign(1'b0), .ready(1'b0), .ref_d(1'b0), .fb_d(1'b0),
                   .we(1'b0), .addr(4'd8), .wdata(16'd0), .rdata,
-                  .en, .preset, .band, .icp, .trim, .rtrim, .code, .mod, .lock, .cal_fail);
+                  .en, .preset, .pre_lvl, .band, .icp, .trim, .rtrim, .code, .mod, .lock, .cal_fail);
     always #4.1667 ref_clk = ~ref_clk;
     always #4.03 fb = ~fb;
     initial begin
@@ -30,6 +31,7 @@ module tb_reset;
         for (i = 0; i < 3; i = i + 1) if (rtrim[i] !== 1'b0 && rtrim[i] !== 1'b1) n = n + 1;
         for (i = 0; i < 8; i = i + 1) if (code[i] !== 1'b0 && code[i] !== 1'b1) n = n + 1;
         for (i = 0; i < 2; i = i + 1) if (mod[i] !== 1'b0 && mod[i] !== 1'b1) n = n + 1;
+        for (i = 0; i < 2; i = i + 1) if (pre_lvl[i] !== 1'b0 && pre_lvl[i] !== 1'b1) n = n + 1;
         if (en !== 1'b0 && en !== 1'b1) n = n + 1;
         if (preset !== 1'b0 && preset !== 1'b1) n = n + 1;
         if (lock !== 1'b0 && lock !== 1'b1) n = n + 1;

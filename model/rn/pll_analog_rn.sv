@@ -9,7 +9,8 @@
 module pll_analog_rn (
   input  logic       ref_clk,     // 120 MHz reference, driven by the bench
   input  logic       en,          // bias enable (0 during reset)
-  input  logic       preset,      // filter tied to vmid, pump held off
+  input  logic       preset,      // filter tied to the preset level, pump held off
+  input  logic [1:0] pre_lvl,     // preset level: 0 vmid, 1 0.42 V, 2 1.38 V (band gain) [DR-14]
   input  logic [3:0] band, icp, trim,
   input  logic [2:0] rtrim,
   input  logic [7:0] code,
@@ -23,6 +24,7 @@ module pll_analog_rn (
   output real        f_vco,       // Hz, oscillator (twice the LO)
   // test-only inputs for the logic bench's fault cases (tie to 0 in normal use)
   input  real        vco_shift,   // relative frequency offset of the oscillator (0.005 = +0.5 %)
+  input  real        vco_kscale,  // oscillator gain scaled about 0.9 V (0 means 1.0)
   input  logic       vctrl_hold,  // 1: vctrl held at vctrl_hold_v (a rail), pump ignored
   input  real        vctrl_hold_v,
   input  real        dtc_scale    // multiplies the DTC's LSB (0 means 1.0); <1 makes its range short
@@ -32,8 +34,8 @@ module pll_analog_rn (
   real  q;
   wire  closed = !preset && !vctrl_hold;   // vctrl is the loop's own
   bias_rn     u_bias (.en, .bias_ok, .ready);
-  lpf_rn      u_lpf  (.ref_clk, .q, .preset, .vctrl_hold, .vctrl_hold_v, .vctrl);
-  vco_rn      u_vco  (.vctrl, .band, .vco_shift, .bias_ok, .check(closed), .f_vco);
+  lpf_rn      u_lpf  (.ref_clk, .q, .preset, .pre_lvl, .vctrl_hold, .vctrl_hold_v, .vctrl);
+  vco_rn      u_vco  (.vctrl, .band, .vco_shift, .vco_kscale, .bias_ok, .check(closed), .f_vco);
   divchain_rn u_div  (.f_vco, .mod, .bias_ok, .div);
   dtc_rn      u_dtc  (.in(div), .code, .rtrim, .dtc_scale, .ready, .out(fb));
   pfdcp_rn    u_cp   (.ref_clk, .fb, .icp, .preset, .bias_ok, .up, .dn, .q);

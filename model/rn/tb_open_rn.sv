@@ -13,8 +13,8 @@ module tb_open_rn;
   logic fb, sign, ready, ref_d, fb_d;
   real vctrl, f_vco, vhold = 0.9;
   int failures = 0;
-  pll_analog_rn dut (.ref_clk, .en, .preset, .band, .icp, .trim, .rtrim, .code, .mod,
-    .fb, .sign, .ref_d, .fb_d, .ready, .vctrl, .f_vco, .vco_shift(0.0), .vctrl_hold, .vctrl_hold_v(vhold),
+  pll_analog_rn dut (.ref_clk, .en, .preset, .pre_lvl(2'd0), .band, .icp, .trim, .rtrim, .code, .mod,
+    .fb, .sign, .ref_d, .fb_d, .ready, .vctrl, .f_vco, .vco_shift(0.0), .vco_kscale(0.0), .vctrl_hold, .vctrl_hold_v(vhold),
     .dtc_scale(0.0));
   always #(0.5e15 / REF_HZ) ref_clk = ~ref_clk;
   localparam int NCYC = 20;   // fb periods counted a case

@@ -7,6 +7,7 @@ module vco_rn import tt_params::*; (
   input  real        vctrl,
   input  logic [3:0] band,
   input  real        vco_shift,
+  input  real        vco_kscale,
   input  logic       bias_ok,
   input  logic       check,     // 1: vctrl is the loop's own (not preset, not held)
   output real        f_vco      // Hz, twice the LO
@@ -22,11 +23,13 @@ module vco_rn import tt_params::*; (
     return VCO_F_HZ[b][i] + (VCO_F_HZ[b][i+1] - VCO_F_HZ[b][i])
            * (v - VCO_VCTRL_V[i]) / (VCO_VCTRL_V[i+1] - VCO_VCTRL_V[i]);
   endfunction
-  always @(vctrl or band or vco_shift or bias_ok) begin
+  always @(vctrl or band or vco_shift or vco_kscale or bias_ok) begin
     if (!bias_ok) f_vco = 0.0;
     else begin
       if ($isunknown(band)) begin n_viol++; $error("vco_rn: unknown band"); end
-      else f_vco = (1.0 + vco_shift) * curve(int'(band), vctrl);
+      else if (vco_kscale == 0.0) f_vco = (1.0 + vco_shift) * curve(int'(band), vctrl);
+      else f_vco = (1.0 + vco_shift) * (curve(int'(band), 0.9)
+                   + vco_kscale * (curve(int'(band), vctrl) - curve(int'(band), 0.9)));
       // said on each way out of the range, counted at every step outside it
       if (check && (vctrl < 0.3 || vctrl > 1.5)) begin
         if (!out) $warning("vco_rn: vctrl %.3f V outside 0.3-1.5 V", vctrl);
