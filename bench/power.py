@@ -113,7 +113,8 @@ def analog():
     tr1, tr2, tw, idd, vcw = res["RESULT_LOCK"]
     log("power: band %d: LO %.3f MHz at %.3f V, %.3f MHz at %.3f V; %.3f MHz at %.4f V; "
         "%.3f MHz at vl = %.4f V" % (BAND, f1 / 1e6, V1, f2 / 1e6, V2, fc / 1e6, vc, fl / 1e6, vl))
-    if min(f1, f2, fc, fl) <= 0 or idd >= 0 or tr2 <= tr1:
+    if (not np.all(np.isfinite([f1, f2, vc, fc, vl, fl, tfb, tr1, tr2, idd, vcw]))
+            or min(f1, f2, fc, fl) <= 0 or idd >= 0 or tr2 <= tr1):
         raise RuntimeError("a measure of the deck failed: %s" % res)
     data = np.loadtxt(os.path.join(d, "power.dat"), skiprows=1)
     os.remove(os.path.join(d, "power.dat"))          # waveforms are not kept

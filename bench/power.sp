@@ -132,6 +132,10 @@ stop when time > $&tstopa
 run
 meas tran a1 when v(lo_ip)=$&vhalf rise=1 from=$&ta0
 meas tran a17 when v(lo_ip)=$&vhalf rise=17 from=$&ta0
+if a1 <= 0 | a17 <= a1
+  echo power.sp: phase A: LO edges not found
+  quit 1
+end
 let f1 = 16 / (a17 - a1)
 
 * phase B: hold at v2
@@ -142,6 +146,10 @@ stop when time > $&tstopb
 resume
 meas tran b1 when v(lo_ip)=$&vhalf rise=1 from=$&tb0
 meas tran b17 when v(lo_ip)=$&vhalf rise=17 from=$&tb0
+if b1 <= 0 | b17 <= b1
+  echo power.sp: phase B: LO edges not found
+  quit 1
+end
 let f2 = 16 / (b17 - b1)
 
 * phase C: hold at the interpolated lock voltage
@@ -158,6 +166,10 @@ stop when time > $&tstopc
 resume
 meas tran c1 when v(lo_ip)=$&vhalf rise=1 from=$&tc0
 meas tran c17 when v(lo_ip)=$&vhalf rise=17 from=$&tc0
+if c1 <= 0 | c17 <= c1
+  echo power.sp: phase C: LO edges not found
+  quit 1
+end
 let fc = 16 / (c17 - c1)
 
 * phase E: one secant step from vc and the nearer of v1 and v2 (the tuning curve bends)
@@ -180,11 +192,19 @@ stop when time > $&tstope
 resume
 meas tran e1 when v(lo_ip)=$&vhalf rise=1 from=$&td0
 meas tran e17 when v(lo_ip)=$&vhalf rise=17 from=$&td0
+if e1 <= 0 | e17 <= e1
+  echo power.sp: phase E: LO edges not found
+  quit 1
+end
 let fl = 16 / (e17 - e1)
 * the last fb rising edge before the pause (one falls in every 8.3 ns of phase E's 13 ns)
 let tnow = time[length(time) - 1]
 let tfrom = tnow - tref
 meas tran tfb when v(fb)=$&vhalf rise=1 from=$&tfrom
+if tfb <= 0
+  echo power.sp: phase E: no fb edge in the last reference period
+  quit 1
+end
 echo RESULT_GRID $&fl $&tfb $&tnow
 
 * phase D: the reference on fb's grid, lag after fb's first edge after the pause (0.2 ns of
@@ -206,6 +226,10 @@ delete all
 stop when time > $&tend
 resume
 meas tran tr2 when v(ref)=$&vhalf rise=2
+if tr2 <= tr1
+  echo power.sp: phase D: the reference's second edge not found
+  quit 1
+end
 let tw = tr2 + 10 * tref
 meas tran idd avg i(Vdd) from=$&tr2 to=$&tw
 meas tran vcw avg v(vctrl) from=$&tr2 to=$&tw
