@@ -244,7 +244,7 @@ def main():
         cyc = 8000
         res = run(exe, {'channel_mhz': a.channel_mhz, 'phase_deg': a.phase_deg, 'cycles': cyc}, params, wd)
         if res is None or res[0]['first_lock'] < 0 or res[0]['lock_end'] != 1:
-            sys.exit(f'logic: not in lock at the end of {cyc} reference cycles')
+            sys.exit(f'logic: no lock within {cyc} reference cycles (or lock lost by the end)')
         r = res[0]
         if r['settle10'] < 0 or r['settle10'] > cyc - 1000:
             sys.exit(f'logic: frequency not shown within 10 ppm for 1000 cycles before the end (last window off at {r["settle10"]})')

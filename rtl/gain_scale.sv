@@ -7,7 +7,7 @@
 //     word(N) = word(N_base) * T_LO(N) / T_LO(N_base) = word(N_base) * N_base / N
 // rounded, clamped to 4095 (the LMS steps rtrim from there if the channel
 // learns; a frozen channel keeps it).  N in 1/65536: {nint, frac}, 21 bits.
-// One restoring division of the 33-bit product, 34 cycles after `start`.
+// One restoring division of the 33-bit product, 14 cycles after `start`.
 `timescale 1ns/1ps
 module gain_scale (
     input  logic        clk,       // ref
@@ -19,30 +19,40 @@ module gain_scale (
     output logic [11:0] scaled,
     output logic        done       // level until the next start
 );
-    logic [32:0] num;              // word * n_base + n_new / 2, shifted out MSB first
+    logic [32:0] p;                // word * n_base + n_new / 2
+    logic [12:0] num;              // its low 13 bits, shifted out MSB first
     logic [21:0] rem;
-    logic [32:0] q;
-    logic [5:0]  i;
+    logic [12:0] q;
+    logic [3:0]  i;
     logic        busy;
     logic [21:0] rsh;
 
-    assign rsh = {rem[20:0], num[32]};
+    // The quotient is below 2^13 for any two N of 14-16 (word x 1.15 at most),
+    // so p >> 13 < n_new: the remainder starts from p's top 20 bits and only
+    // 13 quotient bits are formed.  A quotient that would pass 2^13 (an N
+    // outside 14-16 from the host) saturates at once.
+    assign p   = 33'(word * n_base) + 33'(n_new >> 1);
+    assign rsh = {rem[20:0], num[12]};
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             num <= '0; rem <= '0; q <= '0; i <= '0; busy <= 1'b0; scaled <= 12'd0; done <= 1'b0;
         end else if (start) begin
-            num  <= 33'(word * n_base) + 33'(n_new >> 1);
-            rem  <= '0; q <= '0; i <= 6'd33; busy <= 1'b1; done <= 1'b0;
+            if ({1'b0, p[32:13]} >= n_new) begin
+                scaled <= 12'd4095; busy <= 1'b0; done <= 1'b1;
+            end else begin
+                rem <= {2'd0, p[32:13]}; num <= p[12:0]; q <= '0; i <= 4'd13;
+                busy <= 1'b1; done <= 1'b0;
+            end
         end else if (busy) begin
-            if (i != 6'd0) begin
+            if (i != 4'd0) begin
                 num <= num << 1;
-                if (rsh >= {1'b0, n_new}) begin rem <= rsh - {1'b0, n_new}; q <= {q[31:0], 1'b1}; end
-                else                       begin rem <= rsh;                 q <= {q[31:0], 1'b0}; end
-                i <= i - 6'd1;
+                if (rsh >= {1'b0, n_new}) begin rem <= rsh - {1'b0, n_new}; q <= {q[11:0], 1'b1}; end
+                else                       begin rem <= rsh;                 q <= {q[11:0], 1'b0}; end
+                i <= i - 4'd1;
             end else begin
                 busy <= 1'b0; done <= 1'b1;
-                scaled <= (q > 33'd4095) ? 12'd4095 : q[11:0];
+                scaled <= (q > 13'd4095) ? 12'd4095 : q[11:0];
             end
         end
     end

@@ -1,50 +1,77 @@
 # tanktune logic: parts and their rules
 
 The logic of the architecture ("Logic"), in SystemVerilog for sky130hd, one module a file under
-`rtl/`. What is built is marked; what is not is listed below and stands in `signoff/pending`.
+`rtl/`. Figures below come from `signoff sim signoff/tanktune.toml logic --corner tt` on the logic
+branch as landed (its commit message names the run) and from `python3 bench/logic.py --lock-time`.
 
-| module | domain | state | rule |
-|---|---|---|---|
-| `accum` | fb | built | first-order, 16-bit fraction; carry → `mod` for the next reload; (r − ½) × gain → 8-bit DTC code, gain word in 1/16 code per LO period; first-order noise-shaped truncation of the code [DR-6]; `rhalf` = sign(r − ½) of the residue behind the code [DR-3] |
-| `lms` | fb | built | sign-sign over windows of 2^(4+win) fb cycles; offset tap (SAFF trim) first, done after four reversals or settled windows [DR-2]; gain tap on sign × sign(r − ½) of the same edge [DR-3], 12-bit word, step 2^step LSB (one LSB 0.026 %) [DR-6]; `rtrim` step on saturation, `cal_fail` when both saturate; held while `freeze` |
-| `tt_fb` | fb | built | accum + lms + sign taken on fb's falling edge [DR-15] + Gray-coded fb-edge count; port list fixed (interfaces between the helper tracks, section 1) |
-| `band_search` | ref | built | three SAR decisions over 256 ref cycles, the nearer of the remaining pair over 512 each; a count equal to the expected one keeps the larger code (tie rule) [DR-1] |
-| `seq` | ref | built | reset → ready → preset (pump off) → band search → icp from the band's table entry → close loop → LMS and lock detection; a write to channel or band restarts from preset [DR-4] |
-| `lockdet` | ref | built | lock after four 64-cycle windows with count error ≤ 1, `pe_ok` (1 ns) every cycle and both signs [DR-11]; loss at a failed window or a ref − fb difference of ±2 since lock [DR-4] |
-| `regs` | ref | built | write/read port: channel, band and icp overrides, pump table by band, LMS steps and enables, presets, status (lock, cal_fail, band, gain word, trims) |
-| `sync2`, `tt_logic` | both | built | two-flop synchronisers and the Gray count are the only crossings |
+| module | domain | rule |
+|---|---|---|
+| `accum` | fb | first-order, 16-bit fraction; carry → `mod` for the next reload; (r − ½) × gain → 8-bit DTC code, gain word in 1/16 code per LO period; first-order noise-shaped truncation of the code [DR-6]; `rhalf` = sign(r − ½) of the residue behind the code [DR-3] |
+| `lms` | fb | offset tap on 16-cycle windows from the start, `off_done` after four reversals, then tracking [DR-2]; gain tap on sign × sign(r − ½) of the same edge [DR-3] over 2^(4+win) cycles, 12-bit word, base step 2^step LSB (0.026 %) [DR-6] with a gear shift (doubles after three windows one way, halves at a reversal); `rtrim` step on saturation (restart 3839 up, 3072 down), `cal_fail` when both saturate; held while `freeze` |
+| `tt_fb` | fb | accum + lms + sign taken on fb's falling edge [DR-15] + Gray-coded fb-edge count; ports unchanged |
+| `band_search` | ref | four SAR decisions (256, 256, 256, 512 cycles), the neighbour across the target over 512, a pair step when both read one way (at most two), the nearer of the two bands with the tie to the larger code [DR-1; second plan review, case 2]; then the chosen band's counts at preset levels 0.42 and 1.38 V (512 cycles each): `gdev` [DR-14] |
+| `pump_trim` | ref | pump code = round(dn / gdev) − 8, 0..15: Icp · K_VCO / N held at the design's value (dn 135 at reset: code 8 at 62 MHz/V, N = 15) [DR-5, DR-14] |
+| `gain_scale` | ref | word(N) = word(N_base) · N_base / N, the gain word carried to a channel as its LO period (second plan review, case 1) |
+| `seq` | ref | reset → ready → preset (pump off; capture of the word, trims and their N; tt_fb reset and reloaded with the scaled word) → band search and band gain → pump trim → close (lock detection on) → LMS after 128 cycles; a write to channel or band restarts from preset [DR-4]; a calibration request runs the same at N_CAL = 14.75 (1770 MHz) with the gain tap on for 6144 cycles and no lock reported, then the channel |
+| `lockdet` | ref | lock after four 64-cycle windows with count error ≤ 1, `pe_ok` every cycle and both signs [DR-11]; loss at a failed window, at once on a cycle whose error passes the 1 ns window, or at a ref − fb difference of ±2 since lock [DR-4] |
+| `regs` | ref | channel, band and icp overrides, LMS steps and enables, calibration request (register 4 bit 7), gain preset at N_CAL, trim presets, pump-trim target dn; status: lock, cal_fail, band, state, cal_mode, gain word, trims, gdev and the pump code |
+| `sync2`, `tt_logic` | both | two-flop synchronisers, a Gray count and the pe_ok retiming are the only crossings |
 
-## What is built and what is not (issue 6)
+## pe_ok: every cycle's ref–fb error within 1 ns [DR-11]
 
-- The gain tap learns on the channel itself while its fraction is 0.05 or more from an integer,
-  from a preset the host writes as 16 T_LO / LSB; the fixed calibration fraction with the word
-  scaled to the channel's LO period (rule 1 below) is not built.
-- The pump trim comes from a per-band table in `regs` that the host fills from the bands' measured
-  gains; the logic does not measure a band's gain itself [DR-14].
-- `pe_ok` (every cycle's ref–fb error within 1 ns) needs a window comparator that the analog IP
-  does not have; the logic bench ties it to 1, so lock rests on the count and both-signs
-  conditions there.
-- The logic bench (`python3 bench/logic.py`, `make logic`) builds tt_logic with the real-number
-  models (model/rn, typical parameters) in Verilator and runs the cases in tests/cases/logic;
-  cases that fail stay in as listed misses (the bench prints them by name). Its Icarus reset test
-  prints unknown_outputs. `--lock-time` gives lock_us for the model bench.
+Two flops in `tt_logic` and two delay lines in the analog IP (ports `ref_d`, `fb_d`: ref and fb
+delayed by d). `pe_a`, clocked by fb_d, samples ref: 1 when ref rose before fb + d. `pe_b`,
+clocked by ref_d, samples fb: 1 when fb rose before ref + d and is still high. pe_ok = pe_a ·
+pe_b (pe_a through a sync2, pe_b retimed by ref 7.3 ns after ref_d): the error t_fb − t_ref lies
+in [−min(d, t_high − d), d], t_high fb's high time (1.7–2.5 ns on transistors). The delay is two
+sky130hd dlygate4sd3_1 in series; from the kit's Liberty tables (1.3 fF load, 23 ps slew) it is
+1.03 ns at tt 25 °C 1.80 V, 2.00 ns at ss 100 °C 1.60 V and 0.72 ns at ff −40 °C 1.95 V. Any d in
+0.5–2 ns separates a loop in lock (errors of picoseconds) from one off lock or slipping (errors
+that sweep the period). The real-number model `model/rn/pedly_rn.sv` delays both by 1 ns.
 
-## Rules taken from the second review of the plan
+What the transistor top (`spice/pll_top.spice`, track looptr's) needs, not done here: the two
+delay lines (ref and fb each into two dlygate4sd3_1, or an equivalent 1 ns inverter chain), their
+outputs to the logic's `ref_d` and `fb_d` inputs, and the preset level select below.
 
-These two rules answer cases of the second plan review (doc/design_review.rst); the parts they
-bind are not built yet, and each case stands in `signoff/pending` until its part and its test exist.
+## The band's gain and the pump code [DR-14]
 
-1. **Gain calibration away from the integer channel.** The LMS gain tap has no usable gradient
-   while the residue sweeps slower than the loop bandwidth, and none at all on an integer channel.
-   The gain tap therefore calibrates on a fixed calibration fraction well away from an integer
-   (frac near ½), the word is then scaled by the ratio of LO periods to the channel, and the gain
-   tap is frozen while the channel's fraction lies within 0.05 of an integer. `cal_fail` may not be
-   raised by a frozen tap. Test (with the LMS): the logic bench and the model run 1.8001 GHz and
-   1.8 GHz and show the gain word held and no `cal_fail`.
-2. **Band-search windows.** One count in a 64-cycle window is ≈ 56 MHz at the oscillator, nearly
-   two bands, and a tie has no rule; a wrong early decision cannot be undone by the final choice
-   between two neighbours. The search uses 256-cycle windows for its first three decisions and
-   512 for the last two measurements (1792 cycles, ≈ 16.9 µs with settling, inside the 40 µs lock
-   budget), and a count equal to the expected count is decided by the stated rule (towards the
-   higher band). Test (with the band search): target 3.60 GHz between codes 8 and 9 over start-up
-   phases, in the logic bench and the model; vctrl at lock within 0.46–1.34 V.
+The filter's preset takes three levels, `pre_lvl` 0 vmid, 1 0.42 V, 2 1.38 V (taps beside vmid
+in the bias block; in the model `lpf_rn`). After the band is chosen, band_search counts fb edges
+for 512 cycles at each end level: gdev = 512 · 0.96 V · K_VCO / (2 N f_ref), about 8.5 at
+62 MHz/V and N = 15, one count 12 % of it. Since the crossover goes as kpd · Icp · R1 · K_VCO /
+(2N), holding Icp · gdev holds it against the band's gain, the channel and the corner's
+oscillator; kpd and Icp·R1 are the pump's (its leaf). The pump code toggles between 7 and 9 at
+full gain (gdev 9 or 8, the count's quantisation) and reads 15 at 70 % gain (case
+pump_trim_low_gain). The transistor top needs the preset level select (`pre_lvl[1:0]` from the
+logic to the filter's preset switch and two level taps) — a port the analog IP does not have yet.
+
+## The gain word between channels (second plan review, case 1)
+
+The word is 16 T_LO / LSB: the LSB stays when the channel moves, T_LO does not. Each pass
+through PRESET captures the word, trim and range trim in use with the N they ran at and loads
+tt_fb with the word scaled to the N about to run (gain_scale). The gain tap learns wherever the
+fraction is 0.05 or more from an integer and is frozen within 0.05; a near-integer channel runs
+on the word learnt at the calibration channel (1770 MHz, fraction ¾, on request: register 4
+bit 7) or at the last fractional channel, scaled. The host's gain preset is the word at 1770 MHz.
+Case cal_integer: preset 1 % off, calibration, then 1800 MHz: word 3666 against the fitted 3664.4,
+held; case write_while_locked carries the learnt word from 1776 to 1830 MHz as 3606 against 3604.2.
+
+## Lock time
+
+`python3 bench/logic.py --lock-time --params FILE --channel-mhz F --phase-deg P --workdir D`
+prints `lock_us`, from reset release to the later of (a) the LO within 10 ppm for good (mean
+fb–ref phase over 128-edge windows moving by less than 10 ppm of the window) and (b) the lock
+flag; bias and DTC start-up (the models' times), band search with the band's gain, the pump trim
+and the loop's settling are all inside it. With the committed parameter files (provisional, see
+doc/model.md): tt 31.3–38.0 µs, ss 32.9 µs, ff 31.8–38.0 µs over 1750, 1776, 1800 and 1840 MHz at
+0°; 38.0 µs where the band search steps its pair once (1776 MHz at tt, 1800 MHz at ff). The search
+takes 3104 ref cycles (25.9 µs) plus 544 a pair step, of which 1152 are the band's gain [DR-14]:
+the architecture's lock budget (14.3 µs of search, 16.7 µs of margin) is mostly spent.
+
+## Bench
+
+`python3 bench/logic.py` (`make logic`) builds tt_logic with the real-number models (model/rn,
+typical parameters) in Verilator (-j 1) and runs the cases in tests/cases/logic, each bounded by
+reference cycles; a case that fails stays in and is named. Its Icarus reset test prints
+unknown_outputs. `+trace=N` on the binary prints the sequencer, band, pump code, word and trims
+every N cycles.
