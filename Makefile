@@ -49,26 +49,36 @@ build/rtl/accum.vvp: rtl/accum.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
 
-# The loop at typical: the corner's whole transistor deck through signoff's simulation of
-# one bench (it supplies the kit's models), the channel passed in the environment.
+# The loop at typical as CI judges it (bench/loop.py, the specification's two-run form: ten
+# reference cycles on transistors started in lock, and the settling run), through signoff's
+# simulation of one bench (it supplies the kit's models); the channel passed in the environment.
 loop:
 	@$(PYTHON) bench/channel.py $(CHANNEL_MHZ) >/dev/null
 	@$(MAKE) --no-print-directory netlists rtl
 	@mkdir -p build
-	CHANNEL_MHZ=$(CHANNEL_MHZ) TANKTUNE_PLOT=doc/img/lock_transient.png \
+	CHANNEL_MHZ=$(CHANNEL_MHZ) \
 	    /usr/bin/time -f 'loop bench: wall %e s, CPU %U s user + %S s sys (ngspice children included)' \
 	    signoff sim $(CONFIG) loop --corner $(CORNER) 2>&1 | tee build/loop.log; true
-	@sed -n 's/.*cpu_s_per_us=\([0-9.eE+-]*\).*/\1/p' build/loop.log | head -1 | \
-	    awk '{printf "the full transistor settling run (2 us) takes about %.0f CPU minutes at %s CPU s per us\n", $$1*2/60, $$1}'
-	@# signoff sim also exits non-zero for the rows of the loop bench still open (step_agreement,
-	@# signoff/pending); the main job's verdict is the bench's own figure: locked = 1
+	@sed -n 's/.*full_run_cpu_min=\([0-9.eE+-]*\).*/\1/p' build/loop.log | head -1 | \
+	    awk '{printf "the full transistor settling run (make loop-full, 2 us) would take about %.0f CPU minutes at this run'"'"'s rate\n", $$1}'
+	@# signoff sim also exits non-zero for rows of the loop bench still open (signoff/pending);
+	@# the main job's verdict is the bench's own figure: locked = 1
 	@grep -q '^loop $(CORNER): .*locked=1,' build/loop.log \
 	    && echo "the loop locked at $(CORNER) on $(CHANNEL_MHZ) MHz (build/loop.log)" \
 	    || { echo "the loop did not lock, or the bench failed (build/loop.log)"; exit 1; }
 
-# The full transistor settling run (every block on transistors, 2 us): today the loop bench is
-# this run (the two-run form of the specification is not built yet, signoff/pending)
-loop-full: loop
+# The full transistor settling run (every block on transistors, 2 us after release; about an
+# hour a corner with CI's ngspice): bench/loop.py --full, not in CI; its lock transient plot
+loop-full:
+	@$(PYTHON) bench/channel.py $(CHANNEL_MHZ) >/dev/null
+	@$(MAKE) --no-print-directory netlists rtl
+	@mkdir -p build
+	CHANNEL_MHZ=$(CHANNEL_MHZ) LOOP_FULL=1 TANKTUNE_PLOT=doc/img/lock_transient.png \
+	    /usr/bin/time -f 'loop-full: wall %e s, CPU %U s user + %S s sys (ngspice children included)' \
+	    signoff sim $(CONFIG) loop --corner $(CORNER) 2>&1 | tee build/loop-full.log; true
+	@grep -q '^loop $(CORNER): .*locked=1,' build/loop-full.log \
+	    && echo "the full transistor loop locked at $(CORNER) on $(CHANNEL_MHZ) MHz (build/loop-full.log)" \
+	    || { echo "the full transistor loop did not lock, or the run failed (build/loop-full.log)"; exit 1; }
 
 bench: netlists rtl
 	signoff sim $(CONFIG) $(B) --corner $(CORNER)

@@ -1,226 +1,442 @@
 #!/usr/bin/env python3
-"""loop bench: the corner's whole transistor deck locks from preset codes with a phase error.
+"""loop bench: the transistor loop at one corner, in the specification's two-run form.
 
-Every analog block is its transistor leaf, wired by the hand-written spice/pll_top.spice, and the
-fb-domain logic (rtl/tt_fb.sv, LMS off, through bench/tt_fb_cosim.sv) acts through d_cosim,
-clocked by fb. What the logic does not yet do
-(band search, LMS) is preset here, from this corner's own transistors, in this same run:
+The specification (section The check): where the whole transistor settling run takes over 30
+minutes a corner, two runs serve: the settling run with behavioural oscillator and dividers fitted
+at that corner (bench/loop_settle.py, track loopset's), and ten reference cycles on transistors
+alone, started in lock, which show the right count and a correction of the right sign (this
+script, deck bench/loop_tr.sp). Every transistor run below is the whole analog IP
+(spice/pll_top.spice, each leaf as netlisted) with the fb-domain logic (rtl/tt_fb.sv, LMS off)
+through d_cosim; the decks are plain ngspice files under bench/ and this script writes only their
+parameter includes, runs them and reads their results.
 
-  1. band and vctrl preset: the IP as built (pll_top, loop open, vctrl forced) runs in every band
-     at 0.9 V and the two bands nearest the channel once more at a second voltage; the band whose
-     interpolated lock voltage lies nearest 0.9 V is chosen (what the band search's final choice
-     of the nearer band does).
-     The oscillator is measured in place, loaded by its own divider, because the vco bench's
-     doubled wire estimate moves its frequency by about 2 % (doc/notes/loop-band-preset-load.md);
-  2. DTC gain word: the converter alone runs at codes 0 and 255 at the range trim the loop uses,
-     and the preset gain word is 16 T_LO / LSB (1/16 code per LO period) with this corner's LSB\n     (what the LMS, off in this bench, would trim);
-  3. the closed loop (bench/loop_behav.py --top, the deck writer shared with the behavioural loop)
-     from the preset state: ngspice's operating point of the whole deck, with the DTC's slow bias
-     filter at its DC value, the detector cleared and the filter at vmid, as the preset leaves it
-     (loop_behav.preset_state), started as a whole; the reference edges are placed 200 ps ahead
-     of the grid of fb edges of an open-loop run (the third fb edge on). The restart of the tank
-     from that state makes the first edges irregular, so the phase error the loop first sees is
-     larger than 200 ps. It runs 2 us and bench/lockcheck.py judges lock (its header holds the
-     rule).
+  1. Band preset (bench/loop_tr.sp, vctrl held): the LO frequency of the IP as built with vctrl at
+     V_TARGET, band by band as a search bounded by count (at most 8 runs): bands 4 and 11 first,
+     then the two bands around the linear estimate, until two adjacent bands bracket the channel;
+     of those the band whose LO lies nearer the channel is chosen, the band search's last rule
+     (rtl/band_search.sv). The oscillator is measured in place, loaded by its own divider
+     (doc/notes/loop-band-preset-load.md).
+  2. DTC gain preset (bench/loop_dtc.sp): the DTC fed by the bias block as wired [DR-13], delay at
+     codes 0 and 255; range trim chosen as rtl/lms.sv chooses it [DR-12]: from the reset preset
+     (rtl/regs.sv, 4) one step up while the gain word 16 T_LO / LSB would pass 4095, cal_fail
+     (bench fails) past 7. Gain word in 1/16 code per LO period, as rtl/accum.sv takes it.
+  3. Lock voltage and grid (bench/loop_tr.sp, vctrl held to T_HOLD, one run): at a first guess
+     of the lock voltage (K0_LO), the LO frequency early and at T_HOLD; the lock voltage from the
+     secant through the band preset's point; the grid of fb edges at that voltage from this run's
+     edges scaled by the LO's relative change (the reference's placement, a few ps off at most;
+     the closed run's measured first error is what counts). The closed run's LO before release
+     gives the residual error (freq_err_ppm).
+  4. Ten reference cycles (bench/loop_tr.sp, closed): the same deck as the second grid run, its
+     filter held at the lock voltage until T_HOLD, then released; the reference leads fb's grid
+     by OFFSET_PS, so the loop starts in lock with a small phase error (fb late). It shows
+       count_ok  every divider period after release counts the LO cycles that the channel's
+                 divide sequence calls for: 14 + mod, mod from a model of rtl/accum.sv fed with
+                 bench/channel.py's words, aligned by the fb edge count since reset (the deck's
+                 own mod outputs checked against the same model);
+       sign_ok   the correction has the right sign: vctrl and C1 (the pump's net charge) rise
+                 after release and the mean phase error of the last three cycles is smaller than
+                 that of the first three by more than 5 ps and more than three times the drift
+                 that the residual frequency error alone gives over the ten cycles.
+  5. The settling run (bench/loop_settle.py) with this bench's band, lock voltage, range trim and
+     gain word; it prints the lock figures (bench/lockcheck.py's rule) and step_agree_pct.
 
-Figures: locked, phase_err_ps, phase_rms_ps, phase_pp_ps, settle_ns, vctrl_v (lockcheck); band,
-gain_word, cpu_s_per_us, analog_mw (supply power of the whole analog IP over the lock window);
-vctrl_expected_v (the band preset's estimate of the lock voltage), dtc_lsb_ps. The channel comes
-from CHANNEL_MHZ (default 1776 MHz); TANKTUNE_PLOT names a PNG of the lock transient. Exit
-non-zero when any simulation fails or a figure is missing.
+Figures (`name = number`): band, vctrl_lock_v, freq_err_ppm, rtrim, gain_word, dtc_lsb_ps,
+count_ok, sign_ok, err_first_ps, err_last_ps, dvctrl_mv, dnc1_mv, full_run_cpu_min (what the whole
+transistor settling run of --full would take at the closed run's CPU rate), tr_cpu_s (the
+transistor runs' CPU seconds), then the settling run's lines (locked, phase_err_ps, phase_rms_ps, settle_ns,
+vctrl_v, step_agree_pct, settle_cpu_s) with `locked` replaced by: 1 only when the settling run
+locked AND count_ok AND sign_ok. Exit non-zero when any simulation fails or a figure is missing.
 
-Cost at tt: 210-250 CPU s per simulated us with the session's ngspice build, 871 with the stock
-build that CI runs (signoff sim ... loop --corner tt, 2026-12-21; doc/notes/loop-bench-cost.md):
-about 33 minutes for the corner in CI, over the specification's 30 minutes past which the two-run
-form stands in (listed in signoff/pending as loop-two-run-form).
+--full (or LOOP_FULL=1, make loop-full; not in CI): the whole transistor settling run, the same deck
+closed for FULL_US with a 200 ps initial error, judged by bench/lockcheck.py.
+Env: SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD (signoff sets them),
+CHANNEL_MHZ (default 1776), TANKTUNE_PLOT (PNG of the full run's lock transient, --full only).
 """
 import concurrent.futures as cf
 import os
 import re
+import shutil
 import subprocess
 import sys
+
+import numpy as np
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
 import channel  # noqa: E402
+import lockcheck  # noqa: E402
 
 HEADER = os.environ.get("SIGNOFF_HEADER")
 NETLIST = os.environ.get("SIGNOFF_NETLIST")
-WORK = os.environ.get("SIGNOFF_DIR", os.path.join(ROOT, "build", "work", "loop", "tr"))
+WORK = os.path.abspath(os.environ.get("SIGNOFF_DIR", os.path.join(ROOT, "build", "work", "loop")))
 VDD = float(os.environ.get("SIGNOFF_VDD", "1.8"))
 CHANNEL_MHZ = float(os.environ.get("CHANNEL_MHZ", "1776"))
 PLOT = os.environ.get("TANKTUNE_PLOT")
-JOBS = int(os.environ.get("LOOP_JOBS", "2"))
+JOBS = int(os.environ.get("LOOP_JOBS", "2"))   # ngspice processes at a time (at most 2)
 
-V_LO, V_HI = 0.66, 1.14          # two control voltages per band for the band preset
-V_TARGET = 0.9                   # the band whose lock point lies nearest mid-range (vmid)
-RTRIM = 4                        # range trim the loop uses (mid code, 100)
-TMAX_PS = 5.5                    # largest step: 50 a cycle at 3.64 GHz (trap)
-TSTOP_US = 2.0                   # settling (0.3-1.2 us), its slow tail, lockcheck's 32-cycle window
+T_REF = 1 / channel.F_REF
+V_TARGET = 0.9                    # vctrl during band search (vmid, the preset)
+K0_LO = 30e6                      # first guess of the LO gain, Hz/V (about half the vco's Kvco)
+RTRIM_RESET = 4                   # rtl/regs.sv: rtrim preset at reset
+GAIN_MAX = 4095                   # 12-bit gain word
+T_LO_START = 6e-9                 # the LO is counted from here (the kicked tank runs by 4 ns)
+N_LO = 16                         # LO periods counted in a band-preset run
+F_LO_MIN = 1.4e9                  # band-preset runs are long enough for LOs down to this
+BAND_RUNS = 8                     # the band search's bound, in runs
+T_HOLD = 40e-9                    # filter held at the lock voltage until here (amplitude settled)
+OFFSET_PS = 60.0                  # fb late against the reference at release (linear range)
+N_CYC = 10                        # reference cycles after release
+FULL_US = 2.0                     # --full: the whole transistor settling run
+FULL_OFFSET_PS = 200.0
 
 
 def log(*a):
-    print(*a, file=sys.stderr)
+    print(*a, file=sys.stderr, flush=True)
 
 
-OPEN_DECK = """* loop bench: the oscillator as loaded in the IP, band {band}, vctrl {vc} V (loop open)
-.include {header}
-.include {netlist}
-.include {root}/spice/coil.spice
-.include {root}/spice/vco.spice
-.include {root}/spice/pll_top.spice
-.option method=trap
-Vdd vdd 0 {vdd}
-Ven en 0 {vdd}
-Vpre preset 0 0
-Vref ref 0 0
-Vc vctrl 0 {vc}
-{levels}
-Xtop vdd 0 ref en preset lo_ip lo_in lo_qp lo_qn
-+ band3 band2 band1 band0 icp3 icp2 icp1 icp0 rtrim2 rtrim1 rtrim0 trim3 trim2 trim1 trim0
-+ code7 code6 code5 code4 code3 code2 code1 code0 mod1 mod0 fb sign vctrl pll_top
-Cip lo_ip 0 100f
-Cin lo_in 0 100f
-Cqp lo_qp 0 100f
-Cqn lo_qn 0 100f
-.tran {tmax} {tstop} 0 {tmax}
-.control
-set num_threads=1
-run
-meas tran t1 when v(lo_ip)={vhalf} rise=1 from={t0}
-meas tran t2 when v(lo_ip)={vhalf} rise={n1} from={t0}
-echo RESULT $&t1 $&t2
-.endc
-.end
-"""
-T0, N_LO = 12e-9, 16             # LO edges measured after 12 ns (start-up), over 16 periods
-F_LO_MIN = 1.4e9                 # the run is long enough for LO periods down to this frequency
+CPU = {"tr": 0.0}
 
 
-def run_pair(path):
-    """Run a deck in its folder; the two numbers of its RESULT line, or None when ngspice fails
-    or a measure is missing. The log goes beside the deck."""
-    # no wall-clock bound [DR-19]: the run ends at its simulated stop time or by ngspice's limits
-    r = subprocess.run(["ngspice", "-b", path], cwd=os.path.dirname(path),
-                       capture_output=True, text=True)
-    with open(path[:-3] + ".log", "w") as f:
-        f.write(r.stdout + r.stderr)
-    m = re.search(r"^RESULT\s+(\S+)\s+(\S+)", r.stdout, re.M)
-    if r.returncode != 0 or not m:
-        return None
-    try:
-        return float(m.group(1)), float(m.group(2))
-    except ValueError:
-        return None
+def bits(prefix, value, width):
+    return " ".join("%s%d=%d" % (prefix, i, (value >> i) & 1) for i in range(width))
 
 
-def levels(band, code=128, mod=1):
-    """DC levels for the digital ports: band, mid trims, a fixed DTC code and modulus."""
-    words = {"band": (band, 4), "icp": (8, 4), "rtrim": (RTRIM, 3), "trim": (8, 4),
-             "code": (code, 8), "mod": (mod, 2)}
-    out = []
-    for name, (value, width) in words.items():
-        for i in range(width):
-            out.append("V%s%d %s%d 0 %s" % (name, i, name, i, "{vdd}" if value >> i & 1 else "0"))
-    return "\n".join(out)
+def ngspice(folder, deck, inc_name, inc_lines, kind="tr"):
+    """Write the deck's include into its own run folder and run the plain deck there; its stdout.
+    No wall-clock bound [DR-19]: a run ends at its stop time or by ngspice's own limits."""
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, inc_name), "w") as f:
+        f.write("* written by bench/loop.py for bench/%s\n" % deck)
+        f.write(".include %s\n.include %s\n" % (HEADER, NETLIST))
+        f.write("\n".join(inc_lines) + "\n")
+    with open(os.path.join(folder, ".spiceinit"), "w") as f:
+        f.write("set ngbehavior=hsa\nset num_threads=1\nset sourcepath=( . %s )\n"
+                % os.path.join(ROOT, "spice"))
+    # the run's own CPU time from its exit status (other runs go on in parallel threads)
+    logf = os.path.join(folder, "run.log")
+    with open(logf, "w") as lf:
+        p = subprocess.Popen(["ngspice", "-b", os.path.join(HERE, deck)], cwd=folder,
+                             stdout=lf, stderr=subprocess.STDOUT)
+        _, status, ru = os.wait4(p.pid, 0)
+    p.returncode = os.waitstatus_to_exitcode(status)
+    cpu = ru.ru_utime + ru.ru_stime
+    CPU[kind] = CPU.get(kind, 0.0) + cpu
+    out = open(logf).read()
+    r = p
+    if r.returncode != 0 or re.search(r"(simulation\(s\) aborted|Timestep too small|"
+                                      r"XSPICE time is behind vtime|^\s*Error: (?!measure))",
+                                      out, re.M | re.I):
+        raise RuntimeError("%s failed in %s (see run.log)" % (deck, folder))
+    log("loop: %s in %s: %.1f CPU s" % (deck, os.path.relpath(folder, WORK), cpu))
+    return out
 
 
-def lo_freq_ghz(band, vc):
-    """LO frequency (GHz) of the IP with vctrl forced, or None when the run fails."""
-    name = "open_b%02d_v%.3f" % (band, vc)
-    path = os.path.join(WORK, "bands", name + ".sp")
-    tmax = 1 / (3.6e9 * 50)
-    with open(path, "w") as f:
-        f.write(OPEN_DECK.format(band=band, vc=vc, header=HEADER, netlist=NETLIST, root=ROOT,
-                                 vdd=VDD, levels=levels(band), tmax=tmax,
-                                 tstop=T0 + (N_LO + 2) / F_LO_MIN, t0=T0, vhalf=VDD / 2,
-                                 n1=N_LO + 1))
-    t = run_pair(path)
-    return None if t is None else N_LO / (t[1] - t[0]) / 1e9
+def result(out, tag):
+    """The numbers of the RESULT line `tag`; a measure that failed (-1) raises."""
+    m = re.search(r"^%s\s+(.*)$" % tag, out, re.M)
+    if not m:
+        raise RuntimeError("no %s line" % tag)
+    vals = [float(x) for x in m.group(1).split()]
+    if any(v < 0 for v in vals):
+        raise RuntimeError("%s: a measure failed (%s)" % (tag, m.group(1)))
+    return vals
 
 
-def band_preset(f_lo_ghz):
-    """(band, vctrl): the band whose lock voltage, interpolated between V_LO and V_HI in the IP
-    as built at this corner, lies nearest V_TARGET."""
-    os.makedirs(os.path.join(WORK, "bands"), exist_ok=True)
-    with open(os.path.join(WORK, "bands", ".spiceinit"), "w") as f:
-        f.write("set ngbehavior=hsa\nset num_threads=1\n")
-    with cf.ThreadPoolExecutor(max_workers=JOBS) as ex:
-        first = {b: ex.submit(lo_freq_ghz, b, V_TARGET) for b in range(16)}
-        f_mid = {b: fut.result() for b, fut in first.items()}
-    bad = [b for b, f in f_mid.items() if f is None]
-    if bad:
-        raise RuntimeError("open-loop runs failed in bands %s" % bad)
-    near = sorted(range(16), key=lambda b: abs(f_mid[b] - f_lo_ghz))[:2]
-    best = None
-    for b in near:
-        v2 = V_HI if f_mid[b] < f_lo_ghz else V_LO
-        f2 = lo_freq_ghz(b, v2)
-        if f2 is None:
-            raise RuntimeError("open-loop run failed in band %d at %.2f V" % (b, v2))
-        k = (f2 - f_mid[b]) / (v2 - V_TARGET)
-        if k <= 0:
-            raise RuntimeError("band %d: LO gain %.4g GHz/V is not positive" % (b, k))
-        v = V_TARGET + (f_lo_ghz - f_mid[b]) / k
-        log("loop: band %2d  LO %.5f GHz at %.2f V, %.5f GHz at %.2f V: lock at %.3f V"
-            % (b, f_mid[b], V_TARGET, f2, v2, v))
-        if best is None or abs(v - V_TARGET) < abs(best[1] - V_TARGET):
-            best = (b, v)
-    return best
+# ---------------------------------------------------------------------------------------------
+# transistor runs of bench/loop_tr.sp
+
+def vvp():
+    """The fb-domain logic for d_cosim (make rtl builds it)."""
+    path = os.path.join(ROOT, "build", "rtl", "tt_fb_cosim.vvp")
+    if not os.path.exists(path):
+        raise RuntimeError("build/rtl/tt_fb_cosim.vvp is missing (make rtl)")
+    return path
 
 
-DTC_DECK = """* loop bench: DTC delay at code {code}, range trim {rtrim}
-.include {header}
-.include {netlist}
-.option method=trap
-Vdd vdd 0 {vdd}
-Ib vdd ib 20u
-Vin in 0 PULSE(0 {vdd} 1n 40p 40p {thalf} {tref})
-{levels}
-Xd vdd 0 in out code7 code6 code5 code4 code3 code2 code1 code0 rtrim2 rtrim1 rtrim0 ib dtc
-* fb's load in the IP: detector, sign flop and wiring
-Cl out 0 10f
-.tran 2p {tstop} 0 2p
-.control
-set num_threads=1
-run
-meas tran tin when v(in)={vhalf} rise=3
-meas tran tout when v(out)={vhalf} rise=3
-echo RESULT $&tin $&tout
-.endc
-.end
-"""
+def tr_run(folder, w, band, vc, trel, tref0, tstop, rtrim=RTRIM_RESET, gain=2048):
+    """One run of bench/loop_tr.sp: its stdout and the folder holding loop_tr.dat."""
+    os.makedirs(folder, exist_ok=True)
+    shutil.copy(vvp(), folder)
+    inc = [".param " + bits("b", band, 4), ".param " + bits("r", rtrim, 3),
+           ".param " + bits("n", w["nint"], 5), ".param " + bits("f", w["frac"], 16),
+           ".param " + bits("g", gain, 12),
+           ".param vc=%.6f trel=%.6e tref0=%.6e tref=%.9e tstop=%.6e tlo=%.6e"
+           % (vc, trel, tref0, T_REF, tstop, T_LO_START)]
+    return ngspice(folder, "loop_tr.sp", "loop_tr.inc", inc)
 
 
-def dtc_delay_ps(code):
-    """Input-to-output delay of the DTC at a code (third edge), or None when the run fails."""
-    d = os.path.join(WORK, "dtc")
-    os.makedirs(d, exist_ok=True)
-    with open(os.path.join(d, ".spiceinit"), "w") as f:
-        f.write("set ngbehavior=hsa\nset num_threads=1\n")
-    bits = "\n".join("Vc%d code%d 0 %s" % (i, i, "{vdd}" if code >> i & 1 else "0") for i in range(8))
-    bits += "\n" + "\n".join("Vr%d rtrim%d 0 %s" % (i, i, "{vdd}" if RTRIM >> i & 1 else "0")
-                             for i in range(3))
-    path = os.path.join(d, "dtc_%03d.sp" % code)
-    tref = 1 / 120e6
-    with open(path, "w") as f:
-        f.write(DTC_DECK.format(code=code, rtrim=RTRIM, header=HEADER, netlist=NETLIST, vdd=VDD,
-                                levels=bits, thalf=tref / 2 - 40e-12, tref=tref,
-                                tstop=1e-9 + 3 * tref, vhalf=VDD / 2))
-    t = run_pair(path)
-    return None if t is None else (t[1] - t[0]) * 1e12
+def tr_data(folder):
+    """Columns of loop_tr.dat: t, ref, fb, lo_ip, vctrl, div, nc1, mod1, mod0."""
+    path = os.path.join(folder, "loop_tr.dat")
+    raw = np.loadtxt(path, skiprows=1)
+    os.remove(path)               # waveforms are not kept
+    if raw.ndim != 2 or raw.shape[1] != 9:
+        raise RuntimeError("loop_tr.dat in %s: unexpected shape %s" % (folder, raw.shape))
+    return {k: raw[:, i] for i, k in enumerate(
+        ("t", "ref", "fb", "lo", "vctrl", "div", "nc1", "mod1", "mod0"))}
 
 
-def dtc_lsb_ps():
-    """This corner's DTC step at the loop's range trim: (delay(255) - delay(0)) / 255."""
-    d0, d255 = dtc_delay_ps(0), dtc_delay_ps(255)
-    if d0 is None or d255 is None:
-        raise RuntimeError("DTC runs failed (code 0: %s, code 255: %s)" % (d0, d255))
-    return (d255 - d0) / 255
+def lo_freq(folder, w, band, vc, tstop=None):
+    """LO frequency (Hz) of the IP with vctrl held at vc, from 16 periods after T_LO_START."""
+    tstop = tstop or T_LO_START + (N_LO + 2) / F_LO_MIN
+    out = tr_run(folder, w, band, vc, trel=1.0, tref0=1.0, tstop=tstop)
+    t1, t17 = result(out, "RESULT_LO")
+    os.remove(os.path.join(folder, "loop_tr.dat"))
+    return N_LO / (t17 - t1)
+
+
+def band_preset(w):
+    """(band, f at V_TARGET of every band measured): the bracketing pair's nearer band."""
+    f_ch = w["f_lo_exact"]
+    f = {}
+
+    def measure(bands):
+        bands = [b for b in dict.fromkeys(bands) if b not in f and 0 <= b <= 15]
+        with cf.ThreadPoolExecutor(max_workers=JOBS) as ex:
+            futs = {b: ex.submit(lo_freq, os.path.join(WORK, "bands", "b%02d" % b), w, b,
+                                 V_TARGET) for b in bands}
+            for b, fut in futs.items():
+                f[b] = fut.result()
+                log("loop: band %2d: LO %.5f GHz at %.2f V" % (b, f[b] / 1e9, V_TARGET))
+
+    measure([4, 11])
+    while len(f) < BAND_RUNS:
+        # the LO falls with the band code: a pair b, b+1 with f[b] >= f_ch >= f[b+1] brackets it
+        for b in sorted(f):
+            if b + 1 in f and f[b] >= f_ch >= f[b + 1]:
+                return (b if f[b] - f_ch <= f_ch - f[b + 1] else b + 1), f
+        if 0 in f and f[0] < f_ch:
+            return 0, f           # above the top band: the search ends at band 0
+        if 15 in f and f[15] > f_ch:
+            return 15, f
+        bs = sorted(f)
+        fs = np.array([f[b] for b in bs])
+        slope, icpt = np.polyfit(bs, fs, 1) if len(bs) > 1 else (-10e6, fs[0])
+        est = min(max((f_ch - icpt) / slope, 0.0), 15.0)
+        lo, hi = int(np.floor(est)), int(np.ceil(est))
+        if hi == lo:
+            hi = lo + 1 if lo < 15 else lo - 1
+        todo = [b for b in (lo, hi) if b not in f]
+        if not todo:              # both measured but not a bracket: widen by one each side
+            todo = [b for b in (min(lo, hi) - 1, max(lo, hi) + 1) if 0 <= b <= 15 and b not in f]
+        if not todo:
+            break
+        measure(todo[:BAND_RUNS - len(f)])
+    raise RuntimeError("band search: no two adjacent bands bracket %.5f GHz within %d runs (%s)"
+                       % (f_ch / 1e9, BAND_RUNS, {b: round(v / 1e9, 5) for b, v in f.items()}))
+
+
+# ---------------------------------------------------------------------------------------------
+# DTC gain preset (bench/loop_dtc.sp)
+
+def dtc_delay_ps(code, rtrim):
+    folder = os.path.join(WORK, "dtc", "c%03d_r%d" % (code, rtrim))
+    out = ngspice(folder, "loop_dtc.sp", "loop_dtc.inc",
+                  [".param " + bits("c", code, 8), ".param " + bits("r", rtrim, 3),
+                   ".param tref=%.9e" % T_REF])
+    tin, tout = result(out, "RESULT")
+    return (tout - tin) * 1e12
+
+
+def dtc_preset(f_lo):
+    """(rtrim, gain word, LSB ps) as rtl/lms.sv would settle them from the reset preset."""
+    rtrim = RTRIM_RESET
+    while True:
+        with cf.ThreadPoolExecutor(max_workers=JOBS) as ex:
+            d0, d255 = ex.map(lambda c: dtc_delay_ps(c, rtrim), (0, 255))
+        lsb = (d255 - d0) / 255
+        if lsb <= 0:
+            raise RuntimeError("DTC at rtrim %d: no positive step (%.3f ps)" % (rtrim, lsb))
+        gain = round(16 / f_lo / (lsb * 1e-12))
+        log("loop: DTC at rtrim %d: %.1f to %.1f ps, LSB %.4f ps, gain word %d"
+            % (rtrim, d0, d255, lsb, gain))
+        if gain <= GAIN_MAX:
+            return rtrim, gain, lsb
+        if rtrim == 7:
+            raise RuntimeError("cal_fail: the gain word passes %d at rtrim 7" % GAIN_MAX)
+        rtrim += 1
+
+
+# ---------------------------------------------------------------------------------------------
+# the accumulator's divide sequence (a model of rtl/accum.sv's mod, from channel.py's words)
+
+def mod_sequence(nint, frac, n):
+    """mod after each of the first n fb edges (index 0: at reset)."""
+    acc, mods = 0x8000, [1]
+    for _ in range(n):
+        s = acc + frac
+        mods.append(nint - 14 + (s >> 16))
+        acc = s & 0xFFFF
+    return mods
+
+
+def level(v):
+    return (np.asarray(v) > VDD / 2).astype(int)
+
+
+def count_check(d, w, t_from):
+    """Divider periods after t_from against the sequence: (ok, measured, expected)."""
+    t = d["t"]
+    lo = lockcheck.rising_edges(t, d["lo"], VDD / 2)
+    div = lockcheck.rising_edges(t, d["div"], VDD / 2)
+    fb = lockcheck.rising_edges(t, d["fb"], VDD / 2)
+    n_fb = len(fb)
+    mods = mod_sequence(w["nint"], w["frac"], n_fb + 2)
+    # the deck's own mod outputs, sampled half a reference period after each fb edge
+    mod_deck = []
+    for k, tf in enumerate(fb):
+        i = min(np.searchsorted(t, tf + T_REF / 2), len(t) - 1)
+        mod_deck.append(2 * level(d["mod1"][i]) + level(d["mod0"][i]))
+    logic_ok = mod_deck == mods[1:n_fb + 1]
+    # division j runs from div edge j to j+1 and counts 14 + the mod that the logic sets at that
+    # division's own first fb edge (fb = div edge j delayed by the DTC, 0.8-1.5 ns; the logic's
+    # outputs follow it by 0.3 ns, and pscnt takes mod after that, within the division); as
+    # measured at tt, it lines the counts up with rtl/accum.sv's sequence edge for edge
+    meas, want = [], []
+    for j in range(len(div) - 1):
+        if div[j] < t_from:
+            continue
+        k = int(np.sum(fb < div[j])) + 1      # this division's fb edge, counted from reset
+        meas.append(int(np.sum((lo > div[j]) & (lo <= div[j + 1]))))
+        want.append(14 + mods[k])             # pscnt counts the I clock (ick, a buffered lo_ip)
+    return (logic_ok and meas == want and len(meas) >= N_CYC - 1), meas, want, logic_ok
+
+
+# ---------------------------------------------------------------------------------------------
+
+def lo_window(d, t_end, n=N_LO):
+    """LO frequency over the n LO periods before t_end."""
+    lo = lockcheck.rising_edges(d["t"], d["lo"], VDD / 2)
+    lo = lo[lo <= t_end]
+    if len(lo) < n + 1:
+        raise RuntimeError("%d LO edges before %.1f ns" % (len(lo), t_end * 1e9))
+    return n / (lo[-1] - lo[-1 - n])
+
+
+def grid_run(folder, w, band, vc, rtrim, gain):
+    """vctrl held at vc to T_HOLD + a cycle: the LO frequency early (the band preset's window)
+    and at T_HOLD, and the fb edges (the grid)."""
+    tstop = T_HOLD + T_REF
+    tr_run(folder, w, band, vc, trel=1.0, tref0=1.0, tstop=tstop, rtrim=rtrim, gain=gain)
+    d = tr_data(folder)
+    lo = lockcheck.rising_edges(d["t"], d["lo"], VDD / 2)
+    lo = lo[lo >= T_LO_START]
+    f_early = N_LO / (lo[N_LO] - lo[0])
+    return f_early, lo_window(d, T_HOLD), lockcheck.rising_edges(d["t"], d["fb"], VDD / 2)
+
+
+def ten_cycles(w, band, f_band, rtrim, gain):
+    f_ch = w["f_lo_exact"]
+    vc1 = min(max(V_TARGET + (f_ch - f_band) / K0_LO, 0.4), 1.4)
+    f1e, f1, fb = grid_run(os.path.join(WORK, "grid"), w, band, vc1, rtrim, gain)
+    # the tank's slow bias nodes settle for some 40 ns after the start: the band preset's early
+    # window reads the LO high by the ratio that this run shows between its two windows
+    rho = f1 / f1e
+    k = (f1 - f_band * rho) / (vc1 - V_TARGET) if abs(vc1 - V_TARGET) > 0.03 else K0_LO
+    if not K0_LO / 3 < k < K0_LO * 3:
+        log("loop: LO gain %.1f MHz/V from the secant is off the scale; %.0f taken"
+            % (k / 1e6, K0_LO / 1e6))
+        k = K0_LO
+    vc2 = min(max(vc1 + (f_ch - f1) / k, 0.3), 1.5)
+    log("loop: grid run at %.4f V: LO %.6f GHz (%.6f early); gain %.1f MHz/V; lock voltage %.4f V"
+        % (vc1, f1 / 1e9, f1e / 1e9, k / 1e6, vc2))
+    # the grid at vc2: every fb edge since the start moves by the LO's relative change, counted
+    # from the tank's start (about 1 ns)
+    fb = 1e-9 + (fb - 1e-9) * f1 / (f1 + k * (vc2 - vc1))
+    last = fb[fb > T_HOLD - 2.5 * T_REF]
+    if len(last) < 2:
+        raise RuntimeError("grid run: %d fb edges before release" % len(last))
+    phase = np.angle(np.mean(np.exp(2j * np.pi * last / T_REF))) / (2 * np.pi) * T_REF
+    # the first reference edge: half a period before the hold ends at the latest, fb late by
+    # OFFSET_PS; the reference crosses vdd/2 10 ps after its pulse starts
+    t_first = phase % T_REF + T_REF * np.floor((T_HOLD - T_REF / 2 - phase % T_REF) / T_REF)
+    tref0 = t_first - OFFSET_PS * 1e-12 - 10e-12
+    # released half a reference period before the first edge that counts
+    trel = t_first + T_REF / 2
+    tstop = trel + (N_CYC + 0.5) * T_REF
+    folder = os.path.join(WORK, "closed")
+    cpu0 = CPU["tr"]
+    tr_run(folder, w, band, vc2, trel=trel, tref0=tref0, tstop=tstop, rtrim=rtrim, gain=gain)
+    # the whole transistor settling run (make loop-full) at this run's CPU rate
+    full_min = (CPU["tr"] - cpu0) / tstop * (trel + FULL_US * 1e-6) / 60
+    d = tr_data(folder)
+    t = d["t"]
+    ppm = (lo_window(d, trel) / f_ch - 1) * 1e6
+    log("loop: closed run: LO %.1f ppm off the channel at release" % ppm)
+    ref = lockcheck.rising_edges(t, d["ref"], VDD / 2)
+    fbe = lockcheck.rising_edges(t, d["fb"], VDD / 2)
+    ref_w = ref[ref > trel]
+    e, cnt = lockcheck.pair(ref_w, fbe, T_REF)
+    if len(ref_w) < N_CYC or np.any(cnt != 1):
+        raise RuntimeError("closed run: %d reference edges after release, fb counts %s"
+                           % (len(ref_w), list(cnt)))
+    e_ps = e * 1e12
+    log("loop: phase error after release (fb late, ps): " + " ".join("%.1f" % x for x in e_ps))
+    ok_count, meas, want, logic_ok = count_check(d, w, trel - T_REF)
+    log("loop: LO cycles per divider period after release: %s; the sequence: %s; logic mod %s"
+        % (meas, want, "as the model" if logic_ok else "NOT as the model"))
+
+    def at(arr, tt):
+        return float(np.interp(tt, t, arr))
+    dv = (at(d["vctrl"], ref_w[-1]) - vc2) * 1e3
+    dc1 = (at(d["nc1"], ref_w[-1]) - vc2) * 1e3
+    first, last3 = float(np.mean(e_ps[:3])), float(np.mean(e_ps[-3:]))
+    # what the loop must beat: the drift that the residual frequency error alone would give over
+    # the window, and the DTC's cycle-to-cycle error (a few ps, averaged over three cycles)
+    drift_ps = abs(ppm) * 1e-6 * N_CYC * T_REF * 1e12
+    need_ps = max(5.0, 3 * drift_ps)
+    ok_sign = dv > 0 and dc1 > 0 and first - last3 > need_ps
+    return {"vctrl_lock_v": vc2, "freq_err_ppm": ppm, "count_ok": int(ok_count),
+            "sign_ok": int(ok_sign), "err_first_ps": first, "err_last_ps": last3,
+            "dvctrl_mv": dv, "dnc1_mv": dc1, "full_run_cpu_min": full_min}
+
+
+def settling_run(band, vc, rtrim, gain):
+    """bench/loop_settle.py (track loopset's) with this bench's presets: its figures."""
+    script = os.path.join(HERE, "loop_settle.py")
+    if not os.path.exists(script):
+        raise RuntimeError("bench/loop_settle.py (the settling run) is not there")
+    cmd = [sys.executable, script, "--header", HEADER, "--netlist", NETLIST,
+           "--workdir", os.path.join(WORK, "settle"), "--channel-mhz", repr(CHANNEL_MHZ),
+           "--band", str(band), "--vctrl-preset", "%.6f" % vc, "--rtrim", str(rtrim),
+           "--gain-word", str(gain)]
+    log("loop: " + " ".join(cmd))
+    r = subprocess.run(cmd, stdout=subprocess.PIPE, text=True)
+    figs = {}
+    for m in re.finditer(r"^(\w+)\s*=\s*(\S+)\s*$", r.stdout, re.M):
+        figs[m.group(1)] = float(m.group(2))
+    if r.returncode != 0:
+        raise RuntimeError("the settling run failed (exit %d)" % r.returncode)
+    for need in ("locked", "step_agree_pct", "settle_cpu_s"):
+        if need not in figs:
+            raise RuntimeError("the settling run printed no %s" % need)
+    return figs
+
+
+def full_run(w, band, vc, rtrim, gain):
+    """--full: the whole transistor settling run on bench/loop_tr.sp, judged by lockcheck."""
+    _, _, fb = grid_run(os.path.join(WORK, "grid_full"), w, band, vc, rtrim, gain)
+    last = fb[fb > T_HOLD - 2.5 * T_REF]
+    phase = np.angle(np.mean(np.exp(2j * np.pi * last / T_REF))) / (2 * np.pi) * T_REF
+    t_first = phase % T_REF + T_REF * np.floor((T_HOLD - T_REF / 2 - phase % T_REF) / T_REF)
+    trel = t_first + T_REF / 2
+    folder = os.path.join(WORK, "full")
+    tr_run(folder, w, band, vc, trel=trel, tref0=t_first - FULL_OFFSET_PS * 1e-12 - 10e-12,
+           tstop=trel + FULL_US * 1e-6, rtrim=rtrim, gain=gain)
+    d = tr_data(folder)
+    ref = lockcheck.rising_edges(d["t"], d["ref"], VDD / 2)
+    fbe = lockcheck.rising_edges(d["t"], d["fb"], VDD / 2)
+    fig, ser = lockcheck.analyse(ref[ref > trel], fbe, d["t"], d["vctrl"], T_REF)
+    if PLOT:
+        lockcheck.plot(ser, os.path.join(ROOT, PLOT),
+                       "transistor loop (pll_top, every block real), %.3f MHz, band %d"
+                       % (w["f_lo_exact"] / 1e6, band))
+    return fig
 
 
 def main():
+    full = "--full" in sys.argv[1:] or os.environ.get("LOOP_FULL") == "1"
     if not HEADER or not NETLIST:
         log("loop: SIGNOFF_HEADER and SIGNOFF_NETLIST must be set (run under signoff sim)")
         return 2
@@ -230,29 +446,37 @@ def main():
         log("loop: %s" % err)
         return 2
     os.makedirs(WORK, exist_ok=True)
+    figs = {}
     try:
-        band, vpre = band_preset(w["f_lo"] / 1e9)
-        lsb_ps = dtc_lsb_ps()
-    except RuntimeError as err:
+        band, f_mid = band_preset(w)
+        rtrim, gain, lsb = dtc_preset(w["f_lo_exact"])
+        log("loop: band %d (LO %.5f GHz at %.2f V), rtrim %d, gain word %d"
+            % (band, f_mid[band] / 1e9, V_TARGET, rtrim, gain))
+        figs.update(band=band, rtrim=rtrim, gain_word=gain, dtc_lsb_ps=lsb,
+                    band_runs=len(f_mid))
+        if full:
+            tc = ten_cycles(w, band, f_mid[band], rtrim, gain)
+            fig = full_run(w, band, tc["vctrl_lock_v"], rtrim, gain)
+            figs.update(tc)
+            figs.update(fig)
+            figs["tr_cpu_s"] = CPU["tr"]
+        else:
+            tc = ten_cycles(w, band, f_mid[band], rtrim, gain)
+            figs.update(tc)
+            figs["tr_cpu_s"] = CPU["tr"]
+            for k, v in figs.items():
+                print("%s = %.6g" % (k, v), flush=True)
+            figs = {}
+            st = settling_run(band, tc["vctrl_lock_v"], rtrim, gain)
+            st["locked"] = int(st["locked"] == 1 and tc["count_ok"] == 1 and tc["sign_ok"] == 1)
+            figs.update(st)
+    except (RuntimeError, ValueError, OSError) as err:
+        for k, v in figs.items():
+            print("%s = %.6g" % (k, v))
         log("loop: %s" % err)
         return 1
-    log("loop: band %d, vctrl preset %.4f V, DTC LSB %.4f ps" % (band, vpre, lsb_ps))
-    cmd = [sys.executable, os.path.join(HERE, "loop_behav.py"), "--top",
-           "--channel", repr(CHANNEL_MHZ), "--header", HEADER, "--netlist", NETLIST,
-           "--band", str(band), "--vctrl-preset", "%.6f" % vpre,
-           "--dtc-fs-ps", "%.6f" % (lsb_ps * 256), "--tmax-ps", "%.3f" % TMAX_PS, "--cal-ns", "50",
-           "--tstop-us", "%.3f" % TSTOP_US,
-           "--workdir", os.path.join(WORK, "loop")]
-    if PLOT:
-        cmd += ["--png", os.path.join(ROOT, PLOT)]
-    log("loop: " + " ".join(cmd))
-    r = subprocess.run(cmd, stdout=subprocess.PIPE, text=True)
-    sys.stdout.write(r.stdout)
-    if r.returncode != 0 or "locked = " not in r.stdout:
-        log("loop: the closed-loop run failed (exit %d)" % r.returncode)
-        return 1
-    print("vctrl_expected_v = %.4f" % vpre)
-    print("dtc_lsb_ps = %.4f" % lsb_ps)
+    for k, v in figs.items():
+        print("%s = %.6g" % (k, v))
     return 0
 
 
