@@ -264,15 +264,24 @@ def dtc_fit(delays, rtrim):
 
 
 def dtc_chain():
-    """The range trim as the logic steps it, then the sweep at that trim (bounded: 4 to 7)."""
-    for rtrim in range(4, 8):
-        d = dtc_run(rtrim)
-        if d is None:
-            return None
+    """The range trim as the logic steps it on the longest LO period (1750 MHz): from the reset
+    preset 4, up while 255 LSB fall short of 571.4 ps (the gain word 16 T / LSB would pass 4095).
+    The sweep at 4 gives the full scale there; the next trim tried is the first whose full scale,
+    taken as 1/(mirror units, 126 - 8 rtrim, xschem/dtc.sch) less 4 % (the law read 2-3.4 % high
+    at ff), reaches 571.4 ps; then one up at a time while the measured one falls short (4 to 7)."""
+    want = T_LO_MAX * 255 / 256
+    rtrim, d = 4, dtc_run(4)
+    while d is not None:
         fs = d[DTC_SEQ.index(255)] - d[0]
-        if fs * 256 / 255 >= T_LO_MAX or rtrim == 7:   # word 16 T / LSB within 4095 at 1750 MHz
+        if fs >= want or rtrim == 7:
             return dtc_fit(d, rtrim)
-        log('model: DTC full scale %.1f ps at rtrim %d is short of 571.4 ps: rtrim %d' % (fs * 1e12, rtrim, rtrim + 1))
+        nxt = rtrim + 1
+        if rtrim == 4:
+            while nxt < 7 and fs * (126 - 8 * rtrim) / (126 - 8 * nxt) * 0.96 < want:
+                nxt += 1
+        log('model: DTC full scale %.1f ps at rtrim %d is short of 571.4 ps: rtrim %d' % (fs * 1e12, rtrim, nxt))
+        rtrim, d = nxt, dtc_run(nxt)
+    return None
 
 
 def start_run():
@@ -286,15 +295,17 @@ def start_run():
     t_en = 10e-9
 
     def settle(y, final, tol):
+        """Time from enable until y stays within tol of final; the run's length, flagged, when
+        it never does (a lower bound)."""
         bad = np.nonzero(np.abs(y - final) > tol * abs(final))[0]
         if len(bad) and bad[-1] + 1 >= len(t):
-            return None
-        return (t[bad[-1] + 1] if len(bad) else t[0]) - t_en
-    sb, sd = settle(ib, dc[1], 0.05), settle(irep, dc[0], 0.01)
-    if sb is None or sd is None:
-        fail('start: bias or DTC not settled within the 1 ms run')
-        return None
-    return dict(start_s=float(sb)), float(sd)
+            return t[-1] - t_en, True
+        return (t[bad[-1] + 1] if len(bad) else t[0]) - t_en, False
+    (sb, bb), (sd, bd) = settle(ib, dc[1], 0.05), settle(irep, dc[0], 0.01)
+    if bb or bd:
+        log('model: start: %s not settled within the 5 ms run: its length counts, a lower bound' % (
+            'the bias' if bb else "the DTC's ramp current"))
+    return dict(start_s=float(sb)), float(sd), bb or bd
 
 
 def div_run():
@@ -460,8 +471,10 @@ def main():
         fail('a block deck gave no result (dtc %s, start %s, div %s, saff %s)' % tuple(
             'ok' if x is not None else 'missing' for x in (dtc, st, dv, sf)))
         return 1
-    blocks['bias'], dtc_settle = st
+    blocks['bias'], dtc_settle, start_bound = st
     dtc['ready_s'] = max(dtc_settle - blocks['bias']['start_s'], 0.0)
+    if start_bound:
+        dtc['ready_lower_bound'] = True
     blocks['dtc'] = dtc
     blocks['div'] = dv
     blocks['saff'] = sf
@@ -523,8 +536,9 @@ def main():
     # lock time
     lk = lock_time(blocks, params)
     if lk is not None:
-        if lk[1]:
-            log('model: lock_us below is a lower bound: the model did not lock within the logic run')
+        if lk[1] or start_bound:
+            log('model: lock_us below is a lower bound: the model did not lock within the logic run, '
+                'or the start-up did not settle within its 5 ms')
         print('lock_us = %.3f' % (lk[0] * 1e6))
 
     # noise budget and jitter (track noise)

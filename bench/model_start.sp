@@ -9,7 +9,8 @@
 *   then the transient from en low; bench/model.py finds in its written waveform
 *   bias start: ib0 within 5 % of its DC value to stay; DTC ready: the replica's current within
 *   1 % of its DC value to stay.
-* The run is 1 ms long, bounded by simulated time; a start slower than that is reported as missing.
+* The run is 5 ms long, bounded by simulated time (at ss the ramp current reaches 1 % near 4 ms in a
+* run of this deck); a start slower than that counts the run's length, a lower bound (bench/model.py).
 * Run from a signoff run folder (header.spice and cells.spice there).
 .include header.spice
 .include cells.spice
@@ -35,7 +36,7 @@ set num_threads=1
 set ngbehavior=hsa
 op
 echo "IBF $&i(vrep) $&i(vl0)"
-tran 10n 1m 0 2u
+tran 10n 5m 0 10u
 set wr_singlescale
 wrdata start.txt i(vrep) i(vl0)
 echo "START_DONE"

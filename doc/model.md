@@ -36,3 +36,55 @@ the ss and ff curves are those tt curves mapped linearly onto the README's ss an
 DTC LSB from the README's full scale per corner; the INL table zero; the filter as drawn. They
 are replaced by the model bench's blocks.json (`python3 model/fit.py BLOCKS.json -o
 model/params/tt_params_<corner>.sv`) when that bench runs.
+
+## The model bench (`bench/model.py`, command bench `model`)
+
+At its corner the bench measures every block the models need, with plain ngspice decks under
+`bench/` (each runs as it stands from a run folder holding signoff's header.spice and cells.spice;
+Python only writes a deck's one parameter, runs it and reads it), writes `blocks.json` and, through
+`model/fit.py`, `tt_params_<corner>.sv` into its run folder, and prints the model's rows. Benches
+share no results: nothing is cached, and the committed parameter files are not read.
+
+| Deck | Measures | Into |
+|---|---|---|
+| `model_vco.sp` | one slow vctrl ramp (0.36-1.44 V, 12 mV/ns) in bands 0, 5, 10, 15; frequency of each cycle, 10 mV bins [DR-10] | `vco.f_hz` of those bands |
+| `model_vcoband.sp` | every band at vctrl 0.9 V in one run, the band stepped every 8 ns | the other twelve bands by the tank law (below) |
+| `model_lpf.sp` | R1, R3, C1, C2, C3 of the drawn filter; the oscillator's vctrl load | `lpf`, `vco.vctrl_load_f` |
+| `model_cp.sp` | pump current up and down at codes 0, 1, 2, 4, 8, 15 (every code by the bits' superposition, code 15 checked within 2 %) | `pump.icp_by_code_a`, mismatch |
+| `model_pd.sp` | detector and pump: charge per cycle at -20, 0, +20 ps | `pump.kpd`, `pump.offset_s` [DR-14] |
+| `model_dtc.sp` | the DTC fed by the bias block [DR-13], 19 codes at the loop's timing, at the range trim the logic chooses (4, stepped up while 255 LSB fall short of 571.4 ps) [DR-12] | `dtc.lsb_s`, `offset_s`, `inl_s`, `rtrim` |
+| `model_start.sp` | bias and DTC from enable (1 ms, bounded by simulated time): bias output within 5 %, the DTC's ramp current (a replica of its mirror unit on the filtered gate) within 1 % | `bias.start_s`, `dtc.ready_s` |
+| `model_div.sp` | div2, six lobufs, presc23 and pscnt at 3.6 GHz, /15 | `div.delay_s`, `div.high_s` |
+| `model_saff.sp` | two sign flops (trim 4 and 12) on a 1 ps vernier from +8 to -8 ps | `saff.offset_s`, `trim_step_s`, `clk_to_sign_s` |
+
+The oscillator's other twelve bands: 1/f^2 is linear in the tank's capacitance and a band adds its
+bank's capacitance at every vctrl, so between ramped bands a and c,
+1/f_b(v)^2 = 1/f_b(0.9)^2 + (1-w)(1/f_a(v)^2 - 1/f_a(0.9)^2) + w(1/f_c(v)^2 - 1/f_c(0.9)^2), with w and
+the level at 0.9 V from the band-step run's differences to the ramped neighbours. Checked at tt
+against all sixteen bands ramped (the model bench at 116a15e): bandwidth within 0.5 %, local gains
+within 5 %. The step run's absolute levels are 0.4-5 MHz off the ramps' (bank switch nodes and the
+tuning network still settling), which is why only its differences are used.
+
+The DTC's delay per code: offset + the eight bits' weights + a cubic of the code, least squares over
+the 19 measured delays (the binary capacitor DAC's superposition and the ramp's smooth bend); LSB
+and offset are the least-squares line over all 256 codes and INL the rest (the fit's rms residue is
+logged). Trap at 10 ps steps at most: against 5 ps every delay is 0.44-0.52 ps longer, a spread of
+0.08 ps.
+
+Rows, each an estimate of the model:
+- `bw_min_mhz`, `bw_max_mhz`, `pm_min_deg`: `model/loop.py` sweep over every usable band and every
+  20 mV of 0.42-1.38 V in the channel range, at the pump trim the sequencer sets from the band's gain.
+- `frac_spur_dbc`: `model/spur.py` over 1751.5, 1776.0, 1795.0, 1799.9, 1800.1, 1805.0, 1812.5 and
+  1839.1 MHz (four of them within 0.05 of an integer N): fb's timing error edge by edge from the
+  accumulator's arithmetic bit for bit, the DTC's measured delay per code (INL included), the gain
+  word at the least-squares optimum plus or minus (2^step + 1/2) word LSBs (the sign-sign LMS
+  dither at step 0, and the rounding of the word scaled to a frozen channel's LO period), the
+  noise-shaped truncation, the pump's charge with its mismatch around the zero-charge point, and the
+  loop's closed-loop gain; spur = 20 log10(pi f_LO A |H(f)|).
+- `lock_us`: bias start + DTC ready (measured) + the logic bench's lock-time run with this run's
+  parameters (`bench/logic.py --lock-time`, start-up times set to 1 ns; reset release to the lock
+  detector's lock, band search included) + the loop law's settling from a 1 ns phase error (the
+  lock detector's bound) to 10 ppm of frequency error; worst of 1750, 1795 and 1840 MHz at 0 and
+  180 degrees. When the logic run does not lock within its 8000 reference cycles, its length
+  counts and the figure is a lower bound (said on stderr): it can only fail the row.
+- `jitter_ps`: track noise's block (`model/noise.py`); until it is there the bench exits 1.
