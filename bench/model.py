@@ -46,14 +46,13 @@ Figures to stdout as `name = number`, each an estimate of the model:
         trim the sequencer sets from the band's gain [DR-14]
     frac_spur_dbc: the worst of SPUR_CHANNELS (model/spur.py: the DTC's INL from this run, the
         gain the LMS leaves, the shaped truncation, the pump's charge, the loop's transfer)
-    lock_us: the worst of LOCK_CHANNELS x LOCK_PHASES: the measured start-up (bias and DTC ready
-        from enable) + the logic bench's lock-time run from ready (bench/logic.py --lock-time,
-        track logic's: reset release to the lock detector's lock, band search included, with this
-        run's parameters and the start-up times set to 1 ns each; a run that does not lock within
-        its 8000 reference cycles counts its length, and the figure is then a lower bound, said so
-        on stderr: it can only fail the row) + the loop law's settling from a
-        1 ns phase error (the lock detector's bound on every cycle's error when it raises lock,
-        DR-11) until the LO's frequency error stays within 10 ppm (model/loop.py phase_step)
+    lock_us: the worst of LOCK_CHANNELS x LOCK_PHASES: the measured start-up (bias start and DTC
+        ready from enable) + the logic bench's lock-time run (bench/logic.py --lock-time, track
+        logic's: from reset release to the later of the LO staying within 10 ppm and the lock
+        flag, band search included) with this run's parameters and the start-up times set to 1 ns
+        each. A run that does not lock, or does not show 10 ppm, within its 8000 reference cycles
+        counts its length, and a start-up slower than its 5 ms run counts that: the figure is then a
+        lower bound, said so on stderr; it can only fail the row.
     jitter_ps and its parts: track noise's block below (model/noise.py)
 A figure that cannot be made fails the bench (exit 1); so does a failed simulation.
 """
@@ -371,34 +370,22 @@ def lock_time(blocks, params):
             m = re.search(r'^lock_us = ([-+0-9.eE]+)', r.stdout, re.M)
             if m and r.returncode == 0:
                 t_logic = float(m.group(1)) * 1e-6
-            elif 'no lock within %d reference cycles' % LOGIC_CYCLES in r.stdout + r.stderr:
+            elif re.search(r'no lock within %d reference cycles|frequency not shown within 10 ppm'
+                           % LOGIC_CYCLES, r.stdout + r.stderr):
                 # the model never locked in the logic bench's bounded run: the run's length is a
                 # lower bound of the lock time, printed as such (it can only fail the row)
                 t_logic = LOGIC_CYCLES / 120e6
                 bound = True
-                log('model: lock %.1f MHz %.0f deg: no lock within the logic run (%d cycles); '
+                log('model: lock %.1f MHz %.0f deg: no lock (or not within 10 ppm) in the logic run (%d cycles); '
                     'its length counts, a lower bound' % (ch, ph, LOGIC_CYCLES))
             else:
                 fail('lock: bench/logic.py --lock-time at %.1f MHz, %.0f deg: %s' % (
                     ch, ph, (r.stdout + r.stderr).strip().splitlines()[-1:] or 'no output'))
                 return None
-            # settling from the lock detector's 1 ns bound to 10 ppm, on this channel's loop
-            cands = [(abs(loop.lock_point(blocks, b, ch * 1e6) - 0.9), b) for b in loop.usable_bands(blocks)
-                     if loop.lock_point(blocks, b, ch * 1e6) is not None]
-            band = min(cands)[1]
-            lp = loop.loop_from_blocks(blocks, band, ch * 1e6, loop.icp_code_for(blocks, band, ch * 1e6))
-            t = np.arange(0, 40e-6, 2e-9)
-            e = loop.phase_step(lp, t, 1e-9)
-            ferr = np.abs(np.gradient(e, t))                  # fractional frequency error
-            bad = np.nonzero(ferr > 10e-6)[0]
-            if len(bad) and bad[-1] + 1 >= len(t):
-                fail('lock: no 10 ppm settling within 40 us on %.1f MHz' % ch)
-                return None
-            t_ppm = t[bad[-1] + 1] if len(bad) else 0.0
             t_start = blocks['bias']['start_s'] + blocks['dtc']['ready_s']
-            tot = t_start + t_logic + t_ppm
-            log('model: lock %.1f MHz %.0f deg: start-up %.2f us + logic %.2f us + 10 ppm %.2f us = %.2f us' % (
-                ch, ph, t_start * 1e6, t_logic * 1e6, t_ppm * 1e6, tot * 1e6))
+            tot = t_start + t_logic
+            log('model: lock %.1f MHz %.0f deg: start-up %.2f us + logic %.2f us = %.2f us' % (
+                ch, ph, t_start * 1e6, t_logic * 1e6, tot * 1e6))
             worst = tot if worst is None else max(worst, tot)
     return worst, bound
 

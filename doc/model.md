@@ -82,9 +82,9 @@ Rows, each an estimate of the model:
   noise-shaped truncation, the pump's charge with its mismatch around the zero-charge point, and the
   loop's closed-loop gain; spur = 20 log10(pi f_LO A |H(f)|).
 - `lock_us`: bias start + DTC ready (measured) + the logic bench's lock-time run with this run's
-  parameters (`bench/logic.py --lock-time`, start-up times set to 1 ns; reset release to the lock
-  detector's lock, band search included) + the loop law's settling from a 1 ns phase error (the
-  lock detector's bound) to 10 ppm of frequency error; worst of 1750, 1795 and 1840 MHz at 0 and
-  180 degrees. When the logic run does not lock within its 8000 reference cycles, its length
+  parameters (`bench/logic.py --lock-time`, start-up times set to 1 ns; from reset release to the
+  later of the LO staying within 10 ppm and the lock flag, band search included); worst of 1750,
+  1795 and 1840 MHz at 0 and 180 degrees. When the logic run does not lock (or show 10 ppm) within
+  its 8000 reference cycles, or the start-up does not settle within its 5 ms run, that length
   counts and the figure is a lower bound (said on stderr): it can only fail the row.
 - `jitter_ps`: track noise's block (`model/noise.py`); until it is there the bench exits 1.
