@@ -7,7 +7,8 @@
 #   make rtl             the logic compiled for ngspice's d_cosim (Icarus) under build/rtl/
 #   make logic           the logic bench (Verilator around the real-number models, Icarus reset test)
 #   make bench B=vco [CORNER=tt]    one bench at one corner while designing
-#   make model CORNER=tt            the model bench at a corner (blocks measured, loop rows; no noise plot yet)
+#   make model CORNER=tt            the model bench at a corner (blocks measured, loop rows, noise budget;
+#                                   at tt it redraws doc/img/phase_noise.png)
 
 SHELL       := /bin/bash
 PYTHON      ?= python3
@@ -89,7 +90,12 @@ check: netlists rtl
 clean:
 	rm -rf build
 
+# The model bench at a corner; it also draws the LO phase noise by source (model/noise.py):
+# doc/img/phase_noise.png from a tt run, build/phase_noise_<corner>.png from the others.
+NOISE_PNG = $(if $(filter tt,$(CORNER)),$(CURDIR)/doc/img/phase_noise.png,$(CURDIR)/build/phase_noise_$(CORNER).png)
 model: netlists
 	@mkdir -p build
+	TANKTUNE_NOISE_PNG=$(NOISE_PNG) \
+	TANKTUNE_RUN="signoff sim model --corner $(CORNER) at commit $$(git rev-parse --short HEAD)" \
 	/usr/bin/time -f 'model bench: wall %e s, CPU %U s user + %S s sys (ngspice children included)' \
 	    signoff sim $(CONFIG) model --corner $(CORNER) 2>&1 | tee build/model.log
