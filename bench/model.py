@@ -528,9 +528,15 @@ def main():
                 'or the start-up did not settle within its 5 ms')
         print('lock_us = %.3f' % (lk[0] * 1e6))
 
-    # noise budget and jitter (track noise)
-    if 'noise' not in blocks:
-        fail('jitter_ps not computed: the noise budget (model/noise.py) is not in this bench yet')
+    # noise budget (model/noise.py, track noise): jitter_ps, the worst of its stated channels,
+    # and each source's share; a model estimate from decks run here (bench/model_*noise.sp, isf)
+    import noise  # noqa: E402
+    blocks['noise'] = noise.measure(blocks, WORK, ROOT, log)
+    nb = noise.budget(blocks, blocks['noise'], WORK, log) if blocks['noise'] else None
+    if nb is None:
+        fail('jitter_ps not computed: a noise measurement failed')
+    for k, v in (nb['figures'].items() if nb else ()):
+        print('%s = %.4f' % (k, v))
     return 0 if ok else 1
 
 
