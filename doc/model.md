@@ -87,4 +87,28 @@ Rows, each an estimate of the model:
   1795 and 1840 MHz at 0 and 180 degrees. When the logic run does not lock (or show 10 ppm) within
   its 8000 reference cycles, or the start-up does not settle within its 5 ms run, that length
   counts and the figure is a lower bound (said on stderr): it can only fail the row.
-- `jitter_ps`: track noise's block (`model/noise.py`); until it is there the bench exits 1.
+- `jitter_ps` and each source's share: `model/noise.py` (section below).
+## Noise budget (`model/noise.py`; a model estimate)
+
+The model bench prints `jitter_ps`, the integrated LO jitter from 10 kHz to 40 MHz, worst of the
+fractional channels 1751.5, 1795.3 and 1839.1 MHz (each in the band whose lock voltage lies
+nearest 0.9 V, at the pump trim the sequencer sets), and each source's share `jit_vco_ps`,
+`jit_cp_ps`, `jit_dtc_ps`, `jit_res_ps`, `jit_ref_ps`, `jit_q_ps`. It is an estimate of the
+model: block noise measured by four plain decks at the bench's corner, turned into phase noise by
+the equations in the header of `model/noise.py` and shaped by the loop law of `model/loop.py` on the
+blocks measured in the same run; not a transistor simulation of the closed loop's noise.
+
+| Source | Deck | Measured | Into the budget |
+|---|---|---|---|
+| oscillator | `bench/model_isf.sp` (twice) | 24 charge kicks of 5 fC across the tank in one transient against an unkicked run, at 1795.3 MHz's band and lock voltage: Γ at 24 phases | Hajimiri: Γ_rms² with the white noise, Γ·sgn(v_d) with the low-frequency (flicker) noise, over 2 q_max² (2π Δf)²; ÷2 to the LO; f² to the other channels; high-passed by the loop |
+| oscillator | `bench/model_vnoise.sp` | `.noise` of the tank's differential short-circuit current with xp, xn, p held at 16 points of the unkicked cycle (1 kHz-100 MHz and at the carrier); the coil alone at the carrier | the cyclostationary weighting of the line above |
+| detector and pump | `bench/model_pnoise.sp` | up and dn on-times at lock (fb later by the pump's measured static offset); `.noise` of the output current with both on | white × duty, flicker × duty², over (k_pd Icp f_ref)² as a time error; low-passed (N² gain) |
+| DTC | `bench/model_dtcnoise.sp` | ramp window, slope and delay at codes 0 and 255; `.noise` of the sink current (ramp node held above the threshold) and of the threshold inverter (held at its switching point) | sink noise averaged over the ramp window of the codes a residue uses, inverter noise and kT/C over the slope; sampled once a cycle; low-passed |
+| filter R1, R3 | (blocks `lpf`) | the drawn values | 4kTR into vctrl through the filter, to the LO through K_VCO/2; high-passed |
+| reference | (architecture) | -150 dBc/Hz floor, -135 dBc/Hz at 10 kHz falling as 1/f | low-passed (N² gain) |
+| quantisation | (DTC LSB from its deck) | the code's first-order shaped truncation, (1 − z⁻¹)e, e uniform in one LSB | low-passed |
+
+Not counted: the tuning network's own noise (node P's network and the varactor bias nodes), the
+divider chain and LO buffers, the detector's edge noise, and the fractional spur's power (judged
+by its own row, frac_spur). The plot `doc/img/phase_noise.png` (phase noise by source at the
+worst channel, titled with its run) is drawn by `make model CORNER=tt`.
