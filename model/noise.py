@@ -39,16 +39,19 @@ Filter resistors R1, R3: 4kTR into vctrl through the drawn filter (pump open), t
     phase as K_VCO/(2 f) per volt, high-passed by the loop.
 Reference: the architecture's input, -150 dBc/Hz floor plus -135 dBc/Hz at 10 kHz falling as
     1/f:   L_ref(f) = 10^-15 + 10^-13.5 (10 kHz / f);   S_t = 2 L_ref / (2 pi f_ref)^2
-Quantisation: the DTC code's first-order noise-shaped truncation (rtl/accum.sv) leaves
-    (1 - z^-1) e LSB, e uniform:   S_t = (LSB^2/12)(2/f_ref)(2 sin(pi f / f_ref))^2
-Loop (model/loop.py): detector-input sources (pump, DTC, reference, quantisation) reach the LO
+Quantisation and fractional spur: the fb timing error that repeats with the residue, as
+    model/spur.py forms it bit for bit (the code's LSB and first-order shaped truncation of
+    rtl/accum.sv, the DTC's INL measured in the same run, the gain error the LMS leaves, the
+    pump's up/down mismatch); each of its tones of peak A at f within 10 kHz - 40 MHz adds
+    (2 pi f_LO A |G/(1+G)|)^2 / 2 to the LO phase variance (the architecture: "plus the
+    fractional spur's power").
+Loop (model/loop.py): detector-input sources (pump, DTC, reference, spur) reach the LO
     through |G/(1+G)|^2 as S_phi = (2 pi f_LO)^2 S_t |G/(1+G)|^2; the oscillator and the filter
     resistors through |1/(1+G)|^2.
 Jitter: sigma = sqrt( integral of S_phi,LO(f) df, 10 kHz .. 40 MHz ) / (2 pi f_LO),
     S_phi = 2 L; jitter_ps is the worst of CHANNELS_HZ, each in the band whose lock voltage is
     nearest 0.9 V at the pump trim the sequencer sets (loop.icp_code_for).
-Not counted: the divider chain's and LO buffers' noise, the detector's edge noise, the
-    fractional spur's power (its own row, frac_spur).
+Not counted: the divider chain's and LO buffers' noise, the detector's edge noise.
 """
 import argparse
 import concurrent.futures as cf
@@ -343,6 +346,42 @@ def filter_to_vctrl(lp, f):
     return np.abs(h1) ** 2, np.abs(h3) ** 2
 
 
+def deterministic(blocks, ch, lp):
+    """Jitter (s) at the LO from the fb timing error that repeats with the residue: the code's
+    LSB quantisation and first-order shaped truncation, the DTC's INL (blocks['dtc'], measured in
+    the same run) and the gain error the LMS leaves, through the pump's mismatch, as
+    model/spur.py forms the sequence (the worse sign of the LMS dither).  Each tone of peak A at f
+    in 10 kHz .. 40 MHz adds (2 pi f_LO A |H(f)|)^2 / 2 to the phase variance.  Also returns the
+    tones as a PSD on the budget's grid (each tone's power spread over its grid bin), for the
+    plot."""
+    import spur
+    if 'dtc' not in blocks:
+        raise ValueError('blocks has no dtc (INL, LSB): the quantisation term cannot be formed')
+    n_ratio = ch / F_REF
+    nint = int(math.floor(n_ratio))
+    frac = int(round((n_ratio - nint) * 65536)) % 65536
+    if frac == 0:
+        return 0.0, None
+    period = 65536 // math.gcd(frac, 65536)
+    n = int(math.ceil(max(period, 1024) / period) * period)
+    t_lo = 1.0 / ch
+    g_opt = spur.ls_gain(blocks['dtc'], t_lo)
+    worst = (-1.0, None)
+    for sgn in (-1, 1):
+        g = min(max(int(round(g_opt + sgn * 1.5)), 0), 4095)   # step 0: dither of one word LSB
+        x, _ = spur.timing_error(blocks['dtc'], nint, frac, t_lo, g, n)
+        y = spur.pump_equivalent(x, blocks['pump']['up_dn_mismatch'])
+        amp = 2 * np.abs(np.fft.rfft(y)[1:]) / n
+        ft = np.arange(1, len(amp) + 1) * F_REF / n
+        inb = (ft >= BAND_HZ[0]) & (ft <= BAND_HZ[1])
+        h2 = loop.closed_loop_noise_transfer(lp, ft[inb])[1]
+        p = (2 * math.pi * ch * amp[inb]) ** 2 * h2 / 2       # rad^2 a tone
+        if p.sum() > worst[0]:
+            worst = (float(p.sum()), (ft[inb], p))
+    var, (ft, p) = worst
+    return math.sqrt(var) / (2 * math.pi * ch), (ft, p)
+
+
 def jitter(f, s_phi, f_lo):
     """rms jitter (s) of a one-sided LO phase PSD over f."""
     return math.sqrt(_trapz(s_phi, f)) / (2 * math.pi * f_lo)
@@ -434,14 +473,21 @@ def shaped(blocks, meas, channels=CHANNELS_HZ, npts=400):
         # reference
         l_ref = REF_FLOOR + REF_10K * (1e4 / f)
         src['ref'] = w_lo * (2 * l_ref / (2 * math.pi * F_REF) ** 2) * lpass
-        # quantisation: first-order shaped truncation of the DTC code
-        s_q = (lsb ** 2 / 12) * (2 / F_REF) * (2 * np.sin(math.pi * f / F_REF)) ** 2
-        src['q'] = w_lo * s_q * lpass
         jit = {k: jitter(f, v, ch) for k, v in src.items()}
+        # quantisation and fractional spur: the deterministic fb error sequence's tones in band
+        jit['q'], src['q'] = deterministic(blocks, ch, lp)
         total = math.sqrt(sum(j ** 2 for j in jit.values()))
+        ldb = {k: (10 * np.log10(v / 2)).tolist() for k, v in src.items() if k != 'q'}
+        spur_psd = np.full_like(f, 1e-30)
+        if src['q'] is not None:                 # each tone's power over its grid bin's width
+            edges = np.sqrt(f[1:] * f[:-1])
+            idx = np.searchsorted(edges, src['q'][0])
+            widths = np.diff(np.concatenate(([f[0]], edges, [f[-1]])))
+            np.add.at(spur_psd, idx, src['q'][1] / widths[idx])
+        ldb['q'] = (10 * np.log10(spur_psd / 2)).tolist()
         out['channels'].append(dict(channel_hz=ch, band=band, vctrl=vc, icp_code=code,
                                     bw_hz=loop.crossover(lp)[0], jit_s=jit, jitter_s=total,
-                                    l_dbc={k: (10 * np.log10(v / 2)).tolist() for k, v in src.items()}))
+                                    l_dbc=ldb))
     worst = max(out['channels'], key=lambda c: c['jitter_s'])
     out['f_hz'] = f.tolist()
     out['worst'] = worst
@@ -460,7 +506,7 @@ def shaped(blocks, meas, channels=CHANNELS_HZ, npts=400):
 
 
 NAMES = {'vco': 'oscillator', 'cp': 'detector and pump', 'dtc': 'DTC', 'res': 'filter R1, R3',
-         'ref': 'reference', 'q': 'quantisation'}
+         'ref': 'reference', 'q': 'quantisation, frac. spur'}
 
 
 def plot(res, path, title):

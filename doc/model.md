@@ -106,9 +106,8 @@ blocks measured in the same run; not a transistor simulation of the closed loop'
 | DTC | `bench/model_dtcnoise.sp` | ramp window, slope and delay at codes 0 and 255; `.noise` of the sink current (ramp node held above the threshold) and of the threshold inverter (held at its switching point) | sink noise averaged over the ramp window of the codes a residue uses, inverter noise and kT/C over the slope; sampled once a cycle; low-passed |
 | filter R1, R3 | (blocks `lpf`) | the drawn values | 4kTR into vctrl through the filter, to the LO through K_VCO/2; high-passed |
 | reference | (architecture) | -150 dBc/Hz floor, -135 dBc/Hz at 10 kHz falling as 1/f | low-passed (N² gain) |
-| quantisation | (DTC LSB from its deck) | the code's first-order shaped truncation, (1 − z⁻¹)e, e uniform in one LSB | low-passed |
+| quantisation and fractional spur | (blocks `dtc`, `pump`) | the fb error sequence that repeats with the residue, as `model/spur.py` forms it: code LSB and shaped truncation bit for bit, the DTC's INL from this run, the gain error the LMS leaves, the pump's mismatch | every tone within 10 kHz-40 MHz, (2π f_LO A |G/(1+G)|)²/2 each ("plus the fractional spur's power") |
 
 Not counted: the tuning network's own noise (node P's network and the varactor bias nodes), the
-divider chain and LO buffers, the detector's edge noise, and the fractional spur's power (judged
-by its own row, frac_spur). The plot `doc/img/phase_noise.png` (phase noise by source at the
+divider chain and LO buffers, and the detector's edge noise. The plot `doc/img/phase_noise.png` (phase noise by source at the
 worst channel, titled with its run) is drawn by `make model CORNER=tt`.
