@@ -28,7 +28,8 @@ logic scales it to each channel as T_LO (second plan review, case 1).
 
 Case file: lines "key = value"; keys: channel_mhz (or band_pair = b with gap_frac = g: the LO
 channel whose oscillator target lies the fraction g of the way from band b's frequency at 0.9 V
-to band b + 1's, from the parameter file's curves), phase_deg, cycles, gain_preset_pct, cal_at
+to band b + 1's, from the parameter file's curves; or band_pair with near = b or b + 1: the target
+placed near that band so that the nearer band is decidable, see channel_of), phase_deg, cycles, gain_preset_pct, cal_at
 (a calibration request at that cycle), and the fault inputs vco_shift_ppm, vco_kscale_pct, hold,
 hold_mv, dtc_scale_pct, write_at, write_mhz, slip_at, slip_ppm, slip_len, reset_at.  Checks:
 expect_lock (1: locked at the end, 0: lock never raised), expect_cal_fail (0/1),
@@ -37,8 +38,8 @@ channel), expect_gain_held (1: the word at the end equals the word at the first 
 expect_gain_near = n (the word at the end within n LSB of the fitted gain at the channel),
 expect_band (a list of allowed codes), expect_nearer (1: the band is the nearer of b and b + 1
 at 0.9 V; the case must be decidable, the two distances 2 counts of 512 cycles apart or more),
-expect_tie_rule (1: the pair measured last is b, b + 1, and the band is b when its |dev| is
-smaller, else b + 1), expect_icp (1: the pump code is round(135 / gdev) - 8 of the logic's own
+expect_tie_rule (1: the band is the one of the pair measured last, c and c + 1, with the
+smaller |dev|, c + 1 on equal |dev|, and one of b, b + 1), expect_icp (1: the pump code is round(135 / gdev) - 8 of the logic's own
 band-gain count, which lies within 1 count of the curves' 512 (F(1.38 V) - F(0.42 V)) / (2 N
 f_ref)), icp_min, expect_relock (1: lock lost after the event and raised again), expect_lost_by,
 vctrl_mv_min, vctrl_mv_max.
@@ -49,6 +50,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 FREF = 120e6
 F_CAL_MHZ = 1770.0       # the logic's calibration channel, N = 14.75 (rtl/tt_logic.sv N_CAL)
 DN = 135                 # pump-trim target at reset (rtl/regs.sv)
+NEAR_MARGIN = 2.5        # counts of 512 between the two bands' distances in a 'near' case
 
 
 def sh(cmd, cwd=None):
@@ -108,10 +110,22 @@ def f_at(v, row, x):
 
 
 def channel_of(case, params):
+    """The case's LO channel in MHz.  band_pair = b with gap_frac = g: the oscillator target the
+    fraction g of the way from band b's frequency at 0.9 V to band b + 1's; with near = b (or
+    b + 1) in place of gap_frac: the target as near that band as makes the nearer band
+    decidable by the 512-cycle counts (the two distances NEAR_MARGIN counts apart; at the band
+    itself when the bands are closer than that)."""
     if 'band_pair' in case:
         v, rows = curves(params)
-        b, g = int(case['band_pair']), float(case['gap_frac'])
+        b = int(case['band_pair'])
         fb0, fb1 = f_at(v, rows[b], 0.9), f_at(v, rows[b + 1], 0.9)
+        if 'near' in case:
+            gap = 512 * (fb0 - fb1) / ((fb0 + fb1) / 2)        # the bands' distance in counts
+            g = max(0.0, (1 - NEAR_MARGIN / gap) / 2)
+            if int(case['near']) == b + 1:
+                g = 1 - g
+        else:
+            g = float(case['gap_frac'])
         return ((1 - g) * fb0 + g * fb1) / 2e6
     return float(case['channel_mhz'])
 
@@ -191,11 +205,15 @@ def check(name, case, r, g0, g_ideal, f, params):
                 if r['band'] != want:
                     bad.append(f'band {r["band"]}, the nearer is {want} (dev {d[0]:.2f}, {d[1]:.2f} counts at 0.9 V)')
         if case.get('expect_tie_rule') == '1':
-            want = b if abs(r['dev_c']) < abs(r['dev_c1']) else b + 1
-            if r['pair_c'] != b:
-                bad.append(f'pair measured last {r["pair_c"]}, {r["pair_c"] + 1}, not {b}, {b + 1}')
-            elif r['band'] != want:
-                bad.append(f'band {r["band"]} against the tie rule on dev {r["dev_c"]}, {r["dev_c1"]}')
+            # the rule on the pair the search measured last (b, b + 1, or a neighbouring pair
+            # when a 512-cycle count of a band within one count of the target read the other
+            # way), and the band one of the two around the target
+            c = r['pair_c']
+            want = c if abs(r['dev_c']) < abs(r['dev_c1']) else c + 1
+            if r['band'] != want:
+                bad.append(f'band {r["band"]} against the tie rule on pair {c}, {c + 1}, dev {r["dev_c"]}, {r["dev_c1"]}')
+            if r['band'] not in (b, b + 1):
+                bad.append(f'band {r["band"]} not one of {b}, {b + 1} around the target')
     if case.get('expect_icp') == '1':
         v, rows = curves(params)
         n = f * 1e6 / FREF
