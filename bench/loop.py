@@ -111,8 +111,9 @@ def ngspice(folder, deck, inc_name, inc_lines, kind="tr"):
         f.write(".include %s\n.include %s\n" % (HEADER, NETLIST))
         f.write("\n".join(inc_lines) + "\n")
     with open(os.path.join(folder, ".spiceinit"), "w") as f:
-        f.write("set ngbehavior=hsa\nset num_threads=1\nset sourcepath=( . %s )\n"
-                % os.path.join(ROOT, "spice"))
+        # read where signoff sets no SPICE_USERINIT_DIR (its own .spiceinit puts the root on
+        # the sourcepath the same way)
+        f.write("set ngbehavior=hsa\nset num_threads=1\nset sourcepath=( . %s )\n" % ROOT)
     # the run's own CPU time from its exit status (other runs go on in parallel threads)
     logf = os.path.join(folder, "run.log")
     with open(logf, "w") as lf:
@@ -401,6 +402,8 @@ def settling_run(band, vc, rtrim, gain):
            "--workdir", os.path.join(WORK, "settle"), "--channel-mhz", repr(CHANNEL_MHZ),
            "--band", str(band), "--vctrl-preset", "%.6f" % vc, "--rtrim", str(rtrim),
            "--gain-word", str(gain)]
+    if PLOT:
+        cmd += ["--png", os.path.join(ROOT, PLOT)]
     log("loop: " + " ".join(cmd))
     r = subprocess.run(cmd, stdout=subprocess.PIPE, text=True)
     figs = {}

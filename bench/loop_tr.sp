@@ -17,11 +17,11 @@
 * 0.04 ps of static phase offset against the pump's 190 uA, and microseconds of droop on a
 * dynamic node of a few fF, against nanosecond clock periods. A current kick starts the tank.
 * Runs as it stands from a folder holding loop_tr.inc and tt_fb_cosim.vvp, with the project's
-* spice/ folder on the sourcepath (bench/loop.py runs it with `ngspice -b` from that folder).
+* root on the sourcepath (signoff's .spiceinit sets it; bench/loop.py writes one for a run by hand).
 .include loop_tr.inc
-.include coil.spice
-.include vco.spice
-.include pll_top.spice
+.include spice/coil.spice
+.include spice/vco.spice
+.include spice/pll_top.spice
 .options method=trap rshunt=1e9
 
 * supply and en at vdd; preset low (the hold switches below stand for it)

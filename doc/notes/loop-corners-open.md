@@ -24,6 +24,7 @@ the load of nine sessions; channel 1776 MHz, N = 14.8; ten cycles after release 
 | corner | band | rtrim | gain word | lock V | LO at release | count | phase error first 3 / last 3 | dvctrl | CPU s |
 |---|---|---|---|---|---|---|---|---|---|
 | tt (offset 40 ps) | 10 | 4 | 3127 | 0.781 | +14.7 ppm | see below | 40.0 / 31.0 ps | +18.6 mV | 238 |
+| tt (signoff sim, 60 ps) | 10 | 4 | 3127 | 0.781 | +15.4 ppm | 15,15,15,14,15,15,15,15,14,15,15 as the sequence | 59.8 / 43.6 ps | +26.0 mV | 207 |
 | ss | 10 | 4 | 1909 | 1.041 | +33.3 ppm | 15,15,15,15,14,15,15,15,15,14,15 as the sequence | 58.3 / 26.1 ps | +48.5 mV | 217 |
 | ff | 12 | 6 | 3856 | 0.926 | -16.7 ppm | 15,15,15,14,15,15,15,15,14,15,15 as the sequence | 57.5 / 37.5 ps | +30.7 mV | 282 |
 
