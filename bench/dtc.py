@@ -11,14 +11,21 @@ The deck is a plain ngspice file, bench/dtc.sp, that runs as it stands from the
 run folder; this script only writes its includes (dtc_models.spice,
 dtc_cells.spice, dtc_run.spice: range trim and cycle count) and its code list
 (dtc_codes.txt), runs it, and reads the table it prints. Runs, one ngspice at a
-time, single thread, bounded by count (about 310 conversions a corner):
+time, single thread, bounded by count (about 320 conversions a corner):
+  0. start  : bench/dtc_start.sp, the bias filter's start-up from the arrival of
+              the 20 uA (ready_ns: ibf within 0.2 mV, 0.1 % of the gain, for
+              good; bypass_off_ns: the start-up bypass opening); 8 us, no clock.
   1. trim   : codes 0, 255, 0, 255 after one warm-up conversion, at rtrim 4; the
               full scale there sets the rtrim that brings it nearest 600 ps (full
               scale goes as 1/I, I as the mirror units on, 126 - 8*rtrim); the
               same four conversions at that rtrim, and one more step of rtrim if
               its full scale is outside 572-700 ps (at most three trim runs).
   2. sweep  : all 256 codes ascending, one a reference cycle (120 MHz), at the
-              chosen rtrim: out edge minus in edge at vdd/2. Gives fullscale,
+              chosen rtrim, between settled references of codes 255 and 0 at
+              its start and end: out edge minus in edge at vdd/2, each brought
+              to the mid-sweep time by the linear drift those references show
+              (the bias filter relaxing from the operating point; the figure
+              drift_fs_ps_per_us is the full scale's drift). Gives fullscale,
               lsb, offset, INL, the residue-sweep Fourier component of the INL
               [DR-6], power, and dtc_delay.csv.
   3. jump   : N_RAND random codes (fixed seed; 0 -> 255 and 255 -> 0 among
@@ -147,6 +154,27 @@ def run(name, codes, rtrim, nwarm):
     return d, float(res["iavg"]), float(res["vib"])
 
 
+def start_up():
+    """bench/dtc_start.sp: the bias filter's start-up from the bias current's arrival."""
+    r = subprocess.run(["ngspice", "-b", os.path.join(ROOT, "bench", "dtc_start.sp")], cwd=WORK,
+                       capture_output=True, text=True)
+    out = r.stdout + "\n" + r.stderr
+    with open(os.path.join(WORK, "dtc_start.log"), "w") as f:
+        f.write(out)
+    res = {k: float(v) for k, v in re.findall(r"^RESULT (\w+) ([-+0-9.eE]+)\s*$", r.stdout, re.M)}
+    if r.returncode != 0 or "simulation(s) aborted" in out or \
+            any(k not in res for k in ("ready_ns", "byp_off_ns", "err_end_mv")):
+        log("dtc bench: start-up run failed or a figure is missing, see dtc_start.log")
+        sys.exit(1)
+    if res["ready_ns"] <= 0 or res["err_end_mv"] >= 0.1 or res["byp_off_ns"] <= 0:
+        log(f"dtc bench: start-up: not ready within the run ({res})")
+        sys.exit(1)
+    SIM_NS[0] += 8000
+    log(f"dtc bench: start-up: ibf within 0.2 mV at {res['ready_ns']:.0f} ns, bypass off at "
+        f"{res['byp_off_ns']:.0f} ns, {res['err_end_mv']:.3f} mV left at 8 us")
+    return res
+
+
 def trim_fs(rtrim):
     d, _, _ = run(f"trim{rtrim}", [0, 0, 255, 0, 255], rtrim, 1)
     return 0.5 * ((d[2] - d[1]) + (d[4] - d[3]))
@@ -165,6 +193,8 @@ def main():
     with open(os.path.join(WORK, "dtc_cells.spice"), "w") as f:
         f.write(f"* written by bench/dtc.py: the netlisted leaves\n.include {NETLIST}\n")
 
+    st = start_up()
+
     # 1. trim: full scale at rtrim 4, then at the rtrim predicted nearest 600 ps (at most 3 runs)
     fs = {4: trim_fs(4)}
     best = nearest(fs[4], 4)
@@ -180,10 +210,26 @@ def main():
             break
         best = nxt
 
-    # 2. sweep all codes at the chosen rtrim, one code step a conversion
-    d, iavg, vib = run("sweep", [0, 0] + list(range(256)), best, 2)
-    delay = d[2:]
+    # 2. sweep all codes at the chosen rtrim, one code step a conversion, between settled 255 and 0
+    #    references at its start and end (each the second of two equal codes): the bias filter
+    #    relaxes from the operating point with a time constant of tens of us, so over the sweep the
+    #    gain drifts linearly; each delay is brought to the mid-sweep time by the drift measured at
+    #    codes 0 and 255, interpolated in code (doc/notes/dtc-bench-drift.md)
+    pre, post = [0, 0, 255, 255, 0, 0], [255, 0, 0]
+    d, iavg, vib = run("sweep", pre + list(range(256)) + post, best, 2)
+    k0 = len(pre)
+    kk = np.arange(len(d))
+    t_ref = k0 + 127.5                                # mid-sweep, in reference cycles
+    r255 = (d[k0 + 256] - d[3]) / (k0 + 256 - 3)      # drift of code 255's delay a cycle
+    r000 = (d[k0 + 258] - d[5]) / (k0 + 258 - 5)      # and of code 0's
+
+    def drift(code, k):
+        """delay change of `code` from mid-sweep to conversion k (linear in time and code)"""
+        return (k - t_ref) * (r000 + (r255 - r000) * np.asarray(code) / 255)
+    delay = d[k0:k0 + 256] - drift(np.arange(256), kk[k0:k0 + 256])
     fs_sw = delay[255] - delay[0]
+    log(f"dtc bench: drift over the sweep: code 0 {r000 * F_REF * 1e12 * 1e-6:+.3f} ps/us, "
+        f"code 255 {r255 * F_REF * 1e12 * 1e-6:+.3f} ps/us")
     c = np.arange(256)
     lsb = fs_sw / 255
     a, b = np.polyfit(c, delay, 1)
@@ -219,7 +265,8 @@ def main():
     rand[0:4] = [0, 255, 255, 0]                      # the largest jumps are always in
     codes = [0, 128] + rand
     dj, _, _ = run("jump", codes, best, 2)
-    err = dj[2:] - delay[np.array(rand)]
+    # the jump run starts from the same operating point: compare at the same time from the start
+    err = dj[2:] - (delay[np.array(rand)] + drift(rand, np.arange(2, len(codes))))
     k_worst = int(np.argmax(np.abs(err)))
     dr3 = abs(err[k_worst])
     log(f"dtc bench: {N_RAND} random code jumps: worst error {err[k_worst] * 1e12:+.3f} ps "
@@ -239,6 +286,9 @@ def main():
         ("dr3_shift_ps", dr3 * 1e12),
         ("power_mw", power * 1e3),
         ("ib_pin_v", vib),
+        ("ready_ns", st["ready_ns"]),
+        ("bypass_off_ns", st["byp_off_ns"]),
+        ("drift_fs_ps_per_us", (r255 - r000) * F_REF * 1e-6 * 1e12),
     ]
     for k, v in out:
         print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")

@@ -1,0 +1,53 @@
+* dtc bench: start-up of the DTC's bias filter from the bias current's arrival (ready_ns)
+* The 20 uA into ib rises from 0 in 10 ns at 10 ns (the bias block enabled and settled; its own
+* start is the bias bench's). The ramp mirror's gate ibf sits behind a ~1 MOhm, 14 pF filter;
+* the start-up bypass ties it to the diode for about 2 us. Ready is the last time ibf is
+* 0.2 mV from its final value (0.1 % of the ramp current, hence of the DTC's gain, at
+* Vov ~0.35 V); the final value is ib's at the end (ibf equals it at DC: no current flows in
+* the filter). in is held low (reset), codes 0, rtrim 4.
+* Runs as it stands from a run folder that holds dtc_models.spice (the corner's models and
+* .param vdd) and dtc_cells.spice (the netlisted leaves), both written by bench/dtc.py.
+* Printed: RESULT ready_ns, byp_off_ns (bypass switch gate through vdd/2), err_end_mv
+* (|ibf - ib| at the end: must be under 0.1 mV, else the run did not reach ready).
+.include dtc_models.spice
+.include dtc_cells.spice
+.param eps=0.2m tstop=8u
+.csparam tstop={tstop}
+.csparam eps={eps}
+.csparam vh={vdd/2}
+Vdd vdd 0 {vdd}
+Vbias vddb 0 {vdd}
+Iib vddb ib pwl(0 0 10n 0 20n 20u)
+Vin in 0 0
+Vc7 code7 0 0
+Vc6 code6 0 0
+Vc5 code5 0 0
+Vc4 code4 0 0
+Vc3 code3 0 0
+Vc2 code2 0 0
+Vc1 code1 0 0
+Vc0 code0 0 0
+Vr2 rtrim2 0 {vdd}
+Vr1 rtrim1 0 0
+Vr0 rtrim0 0 0
+Xdtc vdd 0 in out code7 code6 code5 code4 code3 code2 code1 code0 rtrim2 rtrim1 rtrim0 ib dtc
+Cload out 0 50f
+.control
+set num_threads=1
+set ngbehavior=hsa
+save v(ib) v(xdtc.ibf) v(xdtc.byp)
+tran 1n $&tstop 0 10n
+let vfin = v(ib)[length(v(ib)) - 1]
+let err = abs(v(xdtc.ibf) - vfin)
+let err_end_mv = err[length(err) - 1] * 1e3
+let ready = -1
+let byp = -1
+meas tran ready when err=$&eps cross=last
+meas tran byp when v(xdtc.byp)=$&vh fall=1
+let ready_ns = ready * 1e9
+let byp_off_ns = byp * 1e9
+echo RESULT ready_ns $&ready_ns
+echo RESULT byp_off_ns $&byp_off_ns
+echo RESULT err_end_mv $&err_end_mv
+.endc
+.end

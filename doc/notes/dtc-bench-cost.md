@@ -1,21 +1,24 @@
-# dtc bench: past its 50 minutes at ff in CI
+# dtc bench: its CPU time
 
 **Seen.** Two clean-clone CI-form runs at the review of the first cut (tanktune design review,
-DR-18) had the dtc bench at ff run past signoff's 50 minutes with CI's ngspice.
+DR-18) had the dtc bench at ff run past signoff's 50 minutes with CI's ngspice; the first rewrite
+(580de05: 12 trim, 260 sweep and 44 jump cycles at a 5 ps step limit) took 354 CPU s at tt in this
+session's ngspice against an aim of about 50 (200 s with CI's, 4x slower).
 
-**Cause.** About 336 reference cycles of transistor transient (trim, 256-code sweep, eight
-separate DR-3 decks each with its own operating point and four warm-up cycles) at a forced 2 ps
-time step: 4200 steps a cycle whether the converter moved or not.
+**Cause.** About 1700 time points a conversion (the 5 ps limit over the 8.3 ns cycle), at about
+0.65 ms each: the cell's ~130 BSIM4 devices and 630 equations take four Newton iterations a point.
 
-**Fix.** The cost is bounded by count: 12 trim cycles, 260 sweep cycles (a second sweep only if
-the range trim must step), and one deck of 40 random code jumps (fixed seed) with four warm-up
-cycles, which replaces the eight DR-3 decks and also tests DR-16's large jumps. The time-step
-limit is 5 ps (trap still refines the ramp and the output edge by its truncation-error control).
-CPU time a corner is printed by the bench on stderr.
+**Fix.** One plain deck (bench/dtc.sp) with reltol 1e-4 and a 100 ps limit, so trap's truncation
+control puts the points on the edges (about 450 a conversion: the in edges' gate cascades and the
+ramp's crossing). Measured against a 2 ps, reltol 1e-5 run of the same 44 conversions at tt:
+delay error sd 0.054 ps (offset 0.29 ps, common to all codes), 15 s against 91 s. Tried and not
+taken: reltol 1e-5 (sd 0.009 ps, 1.9x the time), xtrtol 7 (XSPICE forces trtol 1; sd 0.17 ps),
+gear (slower), bypass=1 (sd 1.7 ps), KLU (no gain). Trims bounded to three runs of five
+conversions, then 265 sweep and 42 jump conversions, and an 8 us start-up run (about 1 s).
 
-**Measured, and still open.** `signoff sim signoff/tanktune.toml dtc --corner tt` at commit
-580de05: 350 s user + 3.5 s system of ngspice (this machine's ngspice), against an aim of 200 s
-(5 CPU-minutes a corner with CI's ngspice, kept 1.5x under). The 260-cycle sweep is most of it.
-ss and ff were not run in this session. Next step: the one-code-step sweep at a shorter bench
-cycle (a one-code step needs little settling; the jump run at the loop's timing then shows any
-difference), or the sweep split over two single-thread runs.
+**Measured** (`signoff sim signoff/tanktune.toml dtc --corner C`, this session's ngspice, cell with
+the sink chain's own inverter and the start-up bypass): 125 CPU s at tt, 114 at ss, 133 at ff
+(about 8 to 9 CPU minutes a corner with CI's ngspice). **Still open:** 2.5x over the 50 s aim.
+The floor is about 0.35 s a conversion and the INL needs all 256 codes. The one step left that
+would halve it is fewer sweep codes with the DAC's bit weights fitted, which would judge the INL on
+a model of the cell rather than the cell, and was not done.
