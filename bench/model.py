@@ -33,6 +33,7 @@ blocks.json (tanktune track interfaces, section 3), written to SIGNOFF_DIR, SI u
     pump.icp_by_code_a, icp_a, icp_code, icp_step, up_dn_mismatch, kpd, offset_s
     lpf.r1, r3, c1, c2, c3
     dtc.rtrim, lsb_s, offset_s, inl_s[256], fullscale_s, fit_rms_s, codes_meas, delay_meas_s,
+        rtrim_unit (the LSB's change a trim step up, from the mirror's units, not measured),
         ready_s (after the bias start, as model/rn/bias_rn.sv counts it: the DTC's ramp current,
         seen by a replica of its mirror leg, within 1 % of its settled value)
     bias.start_s (ib0 within 5 % of its settled value from enable)
@@ -256,7 +257,8 @@ def dtc_fit(delays, rtrim):
     allc = np.arange(256)
     td = rows(allc) @ coef
     slope, icpt = np.polyfit(allc, td, 1)
-    return dict(rtrim=rtrim, lsb_s=float(slope), offset_s=float(icpt),
+    # LSB change a range-trim step from that trim: 1/(mirror units, 126 - 8 rtrim, xschem/dtc.sch)
+    return dict(rtrim=rtrim, lsb_s=float(slope), offset_s=float(icpt), rtrim_unit=8.0 / (118 - 8 * rtrim),
                 inl_s=[float(x) for x in td - (icpt + slope * allc)],
                 fullscale_s=float(td[255] - td[0]), fit_rms_s=float(np.sqrt(np.mean(resid ** 2))),
                 codes_meas=DTC_SEQ, delay_meas_s=[float(x) for x in delays])
