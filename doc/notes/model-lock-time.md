@@ -18,6 +18,10 @@ the 40 us row. Every figure is a model estimate; tt and ff are lower bounds.
    binary at 1750 MHz). This is the budget-saff-trim case of the pending list [DR-2]. At ff (pump
    14.6 ps, trim step 0.75 ps) the logic run at c5fab80 did not lock either.
 
+**After the DTC's start-up bypass (f60ede7, track dtc).** At 5e066c9's tree the DTC is ready
+1.3 us after the bias at tt (1.67 us from enable in all), and lock_us reads 68.34 at tt, still a
+lower bound: cause 2 stands (the logic run does not lock in its 8000 cycles).
+
 **Fix (open, other tracks).** The DTC bias filter's start-up bypass (track dtc); the pump's static
 offset brought inside the sign flop's trim reach, or the trim's reach widened (tracks pump, saff).
 The bench counts what it cannot see end as a lower bound and prints it, so the row fails and the
