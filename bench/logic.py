@@ -31,7 +31,8 @@ channel whose oscillator target lies the fraction g of the way from band b's fre
 to band b + 1's, from the parameter file's curves; or band_pair with near = b or b + 1: the target
 placed near that band so that the nearer band is decidable, see channel_of), phase_deg, cycles, gain_preset_pct, cal_at
 (a calibration request at that cycle), and the fault inputs vco_shift_ppm, vco_kscale_pct, hold,
-hold_mv, dtc_scale_pct, write_at, write_mhz, slip_at, slip_ppm, slip_len, reset_at.  Checks:
+hold_mv, dtc_scale_pct, write_at, write_mhz, slip_at, slip_ppm, slip_len, reset_at, drift_at,
+drift_ppm, drift_len (the oscillator drifting by drift_ppm over drift_len cycles, then staying).  Checks:
 expect_lock (1: locked at the end, 0: lock never raised), expect_cal_fail (0/1),
 expect_gain_learnt (1: the word ends within half its preset's error of the fitted gain at the
 channel), expect_gain_held (1: the word at the end equals the word at the first lock),
@@ -139,7 +140,7 @@ def run(exe, case, params, workdir):
             f'+cycles={int(case.get("cycles", 16000))}',
             f'+phase_ps={int(round(float(case.get("phase_deg", 0)) / 360 / FREF * 1e12))}']
     for k in ('vco_shift_ppm', 'vco_kscale_pct', 'hold', 'hold_mv', 'dtc_scale_pct', 'write_at', 'slip_at',
-              'slip_ppm', 'slip_len', 'reset_at', 'cal_at'):
+              'slip_ppm', 'slip_len', 'reset_at', 'cal_at', 'drift_at', 'drift_ppm', 'drift_len'):
         if k in case:
             args.append(f'+{k}={int(float(case[k]))}')
     if 'write_mhz' in case:

@@ -18,13 +18,16 @@
 //          settled; 128 cycles (1.1 us) of settling before the LMS starts
 //   LMS    LMS taps on
 // A `restart` (a write to channel or band) returns to PRESET from any state
-// after READY [DR-4].  A `cal_req` does the same with `cal_mode` set: the
+// after READY [DR-4].  So does a lock lost in LMS and not raised again within
+// RELOCK_WAIT cycles (8.5 us): a slip or a short disturbance relocks in place,
+// a loop whose oscillator has drifted past the control range (temperature,
+// vctrl at a rail) searches its band again [DR-4].  A `cal_req` does the same with `cal_mode` set: the
 // loop then runs at the fixed calibration channel (tt_logic), the gain tap
 // learns for CAL_LEN cycles in LMS with no lock reported, and the sequencer
 // goes back through PRESET to the channel, whose word is the learnt one
 // scaled to its LO period.
 `timescale 1ns/1ps
-module seq #(parameter int CAL_LEN = 6144) (
+module seq #(parameter int CAL_LEN = 6144, parameter int RELOCK_WAIT = 1024) (
     input  logic       clk,        // ref
     input  logic       rst_n,
     input  logic       ready,      // synchronised
@@ -32,6 +35,7 @@ module seq #(parameter int CAL_LEN = 6144) (
     input  logic       cal_req,    // pulse
     input  logic       bs_done,
     input  logic       pt_done,
+    input  logic       lock,
     output logic       en,
     output logic       preset,
     output logic       fb_rst_n,   // tt_fb's reset (synchronised into fb by the top)
@@ -47,18 +51,24 @@ module seq #(parameter int CAL_LEN = 6144) (
     localparam logic [2:0] RST = 3'd0, READY = 3'd1, PRESET = 3'd2, BAND = 3'd3,
                            TRIM = 3'd4, CLOSE = 3'd5, LMS = 3'd6;
     logic [12:0] t;
+    logic        was_locked;      // lock seen since the loop closed
+    logic [10:0] lost_t;          // cycles since lock was lost
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state <= RST; t <= '0; en <= 1'b0; preset <= 1'b1; fb_rst_n <= 1'b0;
             cap <= 1'b0; sc_start <= 1'b0; bs_start <= 1'b0; pt_start <= 1'b0;
-            lms_on <= 1'b0; ld_en <= 1'b0; cal_mode <= 1'b0;
+            lms_on <= 1'b0; ld_en <= 1'b0; cal_mode <= 1'b0; was_locked <= 1'b0; lost_t <= '0;
         end else begin
             t <= t + 13'd1;
             cap <= 1'b0; sc_start <= 1'b0; bs_start <= 1'b0; pt_start <= 1'b0;
-            if ((restart || cal_req) && state != RST && state != READY) begin
+            // loss of lock after lock: wait RELOCK_WAIT cycles, then search again
+            if (state != LMS && state != CLOSE) begin was_locked <= 1'b0; lost_t <= '0; end
+            else if (lock) begin was_locked <= 1'b1; lost_t <= '0; end
+            else if (was_locked) lost_t <= lost_t + 11'd1;
+            if ((restart || cal_req || lost_t == 11'(RELOCK_WAIT)) && state != RST && state != READY) begin
                 state <= PRESET; t <= '0; preset <= 1'b1;
-                lms_on <= 1'b0; ld_en <= 1'b0;
+                lms_on <= 1'b0; ld_en <= 1'b0; was_locked <= 1'b0; lost_t <= '0;
                 if (cal_req) cal_mode <= 1'b1;
             end else case (state)
             RST:    begin en <= 1'b1; state <= READY; t <= '0; end

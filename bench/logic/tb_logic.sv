@@ -11,6 +11,7 @@
 //   +slip_at +slip_ppm +slip_len  oscillator shift for slip_len cycles
 //   +reset_at             reset pulse (10 ref cycles) at that ref cycle
 //   +cal_at               calibration request (register 4, bit 7) at that ref cycle
+//   +drift_at +drift_ppm +drift_len  oscillator drifting by drift_ppm over drift_len cycles
 //   +vco_kscale_pct       the oscillator's gain scaled about 0.9 V (fault input)
 //   +trace=N              a TRACE line every N ref cycles
 `timescale 1ns/1fs
@@ -30,6 +31,7 @@ module tb_logic;
     int cycles = 20000, nint = 14, frac = 52429, gain = 3850, rt = 4;
     int phase_ps = 0, shift_ppm = 0, hold_i = 0, hold_mv = 0, dscale = 0;
     int write_at = -1, nint2 = 14, frac2 = 0, slip_at = -1, slip_ppm = 20000, slip_len = 40;
+    int drift_at = -1, drift_ppm = 0, drift_len = 1;
     int reset_at = -1, trace = 0, cal_at = -1, kscale_pct = 0;
     int gain_lock = -1;
     int cyc = 0, ev_at = -1;
@@ -95,9 +97,13 @@ module tb_logic;
         void'($value$plusargs("reset_at=%d", reset_at));
         void'($value$plusargs("trace=%d", trace));
         void'($value$plusargs("cal_at=%d", cal_at));
+        void'($value$plusargs("drift_at=%d", drift_at));
+        void'($value$plusargs("drift_ppm=%d", drift_ppm));
+        void'($value$plusargs("drift_len=%d", drift_len));
         void'($value$plusargs("vco_kscale_pct=%d", kscale_pct));
         vco_kscale = kscale_pct * 1e-2;
         ev_at = (write_at > slip_at) ? write_at : slip_at;
+        if (drift_at > ev_at) ev_at = drift_at;
         if (reset_at > ev_at) ev_at = reset_at;
         vco_shift = shift_ppm * 1e-6;
         hold = (hold_i != 0);
@@ -124,14 +130,17 @@ module tb_logic;
         if (lock && !lock_d) begin
             lock_rises <= lock_rises + 1;
             if (first_lock < 0) begin first_lock <= cyc; gain_lock <= int'(dut.u_fb.gain); end
-            else if (relock < 0 && (write_at >= 0 || reset_at >= 0 || slip_at >= 0) &&
-                     cyc > write_at && cyc > reset_at && cyc > slip_at) relock <= cyc;
+            else if (relock < 0 && (write_at >= 0 || reset_at >= 0 || slip_at >= 0 || drift_at >= 0) &&
+                     cyc > write_at && cyc > reset_at && cyc > slip_at && cyc > drift_at) relock <= cyc;
         end
         // the first loss of lock after the case's ev_at (or at all, without one)
         if (!lock && lock_d && cyc > ev_at && lost_at <= ev_at) lost_at <= cyc;
         // calibration request: addr 4 with bit 7, the LMS fields at their defaults
         if (cyc == cal_at) fork wr(4'd4, 16'h0093); join_none
         if (cyc == write_at) fork begin wr(4'd0, 16'(nint2)); wr(4'd1, 16'(frac2)); end join_none
+        // slow drift: the oscillator moves by drift_ppm over drift_len cycles from drift_at, and stays
+        if (drift_at >= 0 && cyc >= drift_at && cyc <= drift_at + drift_len)
+            vco_shift <= (shift_ppm + drift_ppm * real'(cyc - drift_at) / real'(drift_len)) * 1e-6;
         if (cyc == slip_at) vco_shift <= slip_ppm * 1e-6;
         if (cyc == slip_at + slip_len) vco_shift <= shift_ppm * 1e-6;
         if (cyc == reset_at) rst_n <= 1'b0;
