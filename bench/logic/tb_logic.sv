@@ -5,7 +5,9 @@
 // line "RESULT key=value ..." that the Python side checks.
 //   +nint +frac           channel
 //   +gain +rtrim          gain preset (1/16 code per LO period), rtrim preset
-//   +phase_ps             the reference's first edge delay (start phase)
+//   +phase_ps             start phase: the analog IP's enable reaches it phase_ps after the
+//                         logic raises it, so the oscillator and divider start at that phase
+//                         of the reference (the reference itself starts at time 0)
 //   +vco_shift_ppm +hold +hold_mv +dtc_scale_pct   fault inputs of the model
 //   +write_at +nint2 +frac2   channel write at that ref cycle
 //   +slip_at +slip_ppm +slip_len  oscillator shift for slip_len cycles
@@ -27,6 +29,9 @@ module tb_logic;
     logic [1:0] mod;
     real vctrl, f_vco, vco_shift = 0.0, hold_v = 0.0, dtc_scale = 0.0, vco_kscale = 0.0;
     logic hold = 1'b0;
+    logic en_a = 1'b0;              // en as the analog IP sees it, phase_ps later
+    always @(posedge en) en_a <= #(phase_ps * 1e-3) 1'b1;
+    always @(negedge en) en_a <= #(phase_ps * 1e-3) 1'b0;
 
     int cycles = 20000, nint = 14, frac = 52429, gain = 3850, rt = 4;
     int phase_ps = 0, shift_ppm = 0, hold_i = 0, hold_mv = 0, dscale = 0;
@@ -67,7 +72,7 @@ module tb_logic;
     );
 
     pll_analog_rn ana (
-        .ref_clk, .en, .preset, .pre_lvl, .band, .icp, .trim, .rtrim, .code, .mod,
+        .ref_clk, .en(en_a), .preset, .pre_lvl, .band, .icp, .trim, .rtrim, .code, .mod,
         .fb, .sign, .ref_d, .fb_d, .ready, .vctrl, .f_vco,
         .vco_shift, .vco_kscale, .vctrl_hold(hold), .vctrl_hold_v(hold_v), .dtc_scale
     );
@@ -109,7 +114,6 @@ module tb_logic;
         hold = (hold_i != 0);
         hold_v = hold_mv * 1e-3;
         dtc_scale = dscale * 1e-2;
-        #(phase_ps * 1e-3);
         forever #(4.166667) ref_clk = ~ref_clk;
     end
 

@@ -64,7 +64,10 @@ fb–ref phase over 128-edge windows moving by less than 10 ppm of the window) a
 flag; bias and DTC start-up (the models' times), band search with the band's gain, the pump trim
 and the loop's settling are all inside it. With the committed parameter files (provisional, see
 doc/model.md): tt 31.3–38.0 µs, ss 32.9 µs, ff 31.8–38.0 µs over 1750, 1776, 1800 and 1840 MHz at
-0°; 38.0 µs where the band search steps its pair once (1776 MHz at tt, 1800 MHz at ff). The search
+0°; 38.0 µs where the band search steps its pair once (1776 MHz at tt, 1800 MHz at ff). Over eight
+start phases (0–315°) at tt: 1776 MHz 31.3–38.0 µs, 1800 MHz 31.3–33.5 µs (the start phase moves
+the analog IP's enable against the reference, so it sets the count phases of the search and the
+phase error at the loop's close). The search
 takes 3104 ref cycles (25.9 µs) plus 544 a pair step, of which 1152 are the band's gain [DR-14]:
 the architecture's lock budget (14.3 µs of search, 16.7 µs of margin) is mostly spent.
 
