@@ -20,7 +20,9 @@ prints lock_us = <float> and the two times it is the later of, or exits non-zero
                  - flag_us: the lock flag's first rise (the IP reports lock);
     so it includes the bias and DTC start-up (the models' start times), the band search with the
     band's gain measurement, the pump trim and the loop's settling.  The gain word starts at the
-    fitted DTC gain (no calibration request): the host's preset.
+    fitted DTC gain (no calibration request): the host's preset.  The start phase P delays the
+    analog IP's enable by P/360 of a reference period, so the oscillator and divider start at
+    that phase of the reference.
 
 The gain preset the bench writes (register 5) is the word at the logic's calibration channel,
 1770 MHz: 16 T_LO(1770 MHz) / LSB from the fitted LSB, times (1 + gain_preset_pct / 100); the
