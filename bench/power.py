@@ -47,6 +47,10 @@ VDD = float(os.environ.get("SIGNOFF_VDD", "1.8"))
 F_LO = 1776e6                    # channel (N = 14.8)
 BAND = 10                        # its band at tt: lock near 0.75 V
 V1, V2 = 0.6, 0.9                # the two holds that bracket the lock voltage
+GAIN0 = 3707                     # gain word until the run measures the DTC: 16 T_LO / 2.43 ps
+# internal nodes the deck holds or bypasses (pll_top, lpf, dtc): the deck's switches would float
+# on a renamed node and hold nothing, so their presence is checked first
+NODES = {"pll_top": ("cpout", "ib_dtc", "div"), "lpf": ("nc1",), "dtc": ("ibm1", "ibm2", "ibm3", "ibf")}
 T_REF = 1 / 120e6
 ERR_MAX_PS = 30.0                # every phase error in the window under this
 VCTRL_TOL_V = 0.020              # mean vctrl over the window within this of vl
@@ -70,7 +74,7 @@ def run_deck(d):
                     os.path.join(ROOT, "rtl", "accum.sv")], check=True)
     inc = [".include %s" % HEADER, ".include %s" % NETLIST]
     inc += [".include %s/spice/%s.spice" % (ROOT, s) for s in ("coil", "vco", "pll_top")]
-    par = "band=%d v1=%g v2=%g fch=%g" % (BAND, V1, V2, F_LO)
+    par = "band=%d v1=%g v2=%g fch=%g gain0=%d" % (BAND, V1, V2, F_LO, GAIN0)
     if not header_has_vdd():
         par = "vdd=%g " % VDD + par
     inc.append(".param " + par)
@@ -83,7 +87,7 @@ def run_deck(d):
     with open(os.path.join(d, "power.log"), "w") as f:
         f.write(r.stdout + r.stderr)
     out = {}
-    for key in ("RESULT_OPEN", "RESULT_SECANT", "RESULT_GRID", "RESULT_LOCK"):
+    for key in ("RESULT_OPEN", "RESULT_DTC", "RESULT_SECANT", "RESULT_GRID", "RESULT_LOCK"):
         m = re.search(r"^%s\s+(.*)$" % key, r.stdout, re.M)
         try:
             out[key] = [float(x) for x in m.group(1).split()] if m else None
@@ -98,6 +102,18 @@ def run_deck(d):
     return out
 
 
+def check_nodes():
+    """Each node the deck reaches inside pll_top, lpf and dtc is still there."""
+    text = open(NETLIST).read() + open(os.path.join(ROOT, "spice", "pll_top.spice")).read()
+    for cell, nodes in NODES.items():
+        m = re.search(r"^\.subckt\s+%s\s(.*?)^\.ends" % cell, text, re.M | re.S | re.I)
+        if not m:
+            raise RuntimeError("subcircuit %s not found" % cell)
+        for n in nodes:
+            if not re.search(r"(?<![\w.])%s(?![\w.])" % re.escape(n), m.group(1)):
+                raise RuntimeError("node %s not found in %s: the deck's hold or bypass would float" % (n, cell))
+
+
 def rising(t, v, level):
     v = v - level
     i = np.nonzero((v[:-1] < 0) & (v[1:] >= 0))[0]
@@ -106,14 +122,17 @@ def rising(t, v, level):
 
 def analog():
     d = os.path.join(WORK, "analog")
+    check_nodes()
     res = run_deck(d)
     f1, f2, vc = res["RESULT_OPEN"]
+    lsb, gain, nd = res["RESULT_DTC"]
     fc, vl = res["RESULT_SECANT"]
     fl, tfb, _ = res["RESULT_GRID"]
     tr1, tr2, tw, idd, vcw = res["RESULT_LOCK"]
+    log("power: DTC step %.3f ps from %d divider edges: gain word %d" % (lsb * 1e12, nd, gain))
     log("power: band %d: LO %.3f MHz at %.3f V, %.3f MHz at %.3f V; %.3f MHz at %.4f V; "
         "%.3f MHz at vl = %.4f V" % (BAND, f1 / 1e6, V1, f2 / 1e6, V2, fc / 1e6, vc, fl / 1e6, vl))
-    if (not np.all(np.isfinite([f1, f2, vc, fc, vl, fl, tfb, tr1, tr2, idd, vcw]))
+    if (not np.all(np.isfinite([f1, f2, vc, lsb, gain, fc, vl, fl, tfb, tr1, tr2, idd, vcw]))
             or min(f1, f2, fc, fl) <= 0 or idd >= 0 or tr2 <= tr1):
         raise RuntimeError("a measure of the deck failed: %s" % res)
     data = np.loadtxt(os.path.join(d, "power.dat"), skiprows=1)
@@ -134,7 +153,8 @@ def analog():
     ppm = (fl / F_LO - 1) * 1e6
     figs = {"analog_mw": -idd * VDD * 1e3, "vctrl_lock_v": vl, "vctrl_window_v": vcw,
             "lo_hold_ppm": ppm, "phase_err_max_ps": float(np.max(np.abs(errs))),
-            "phase_err_mean_ps": float(np.mean(errs))}
+            "phase_err_mean_ps": float(np.mean(errs)), "dtc_lsb_ps": lsb * 1e12,
+            "gain_word": gain}
     why = []
     if len(win) != 11:
         why.append("%d reference edges in the window, 11 expected" % len(win))
@@ -194,6 +214,8 @@ def main():
         print("%s = %.4f" % (k, figs[k]))
     for k in ("lo_hold_ppm", "phase_err_max_ps", "phase_err_mean_ps"):
         print("%s = %.2f" % (k, figs[k]))
+    print("dtc_lsb_ps = %.4f" % figs["dtc_lsb_ps"])
+    print("gain_word = %d" % figs["gain_word"])
     print("logic_cells = %d" % cells)
     log("power: logic top %s" % top)
     return 0

@@ -2,13 +2,17 @@
 * transistors) in lock, with the loop closed through the accumulator (rtl/accum.sv, d_cosim), on
 * channel 1776 MHz (N = 14.8: nint 14, frac 52429), over ten reference cycles (120 MHz).
 *
-* One run in four phases, steered by its .control section (stop, alter, resume):
+* One run in five phases, steered by its .control section (stop, alter, resume):
 *   A  vctrl, the pump node and C1 held at v1 (1 Ohm switches to vhold), no reference: the LO
 *      frequency f1 from 16 LO periods after ta0;
 *   B  the hold stepped to v2: f2 the same way after tb0;
-*   C  the hold stepped to the lock voltage vc, interpolated from (v1, f1) and (v2, f2) to the
-*      channel: the LO frequency there (f_vc, the check of vc) and the last fb edge before tc;
-*   D  the reference placed on that fb grid, its first rising edge lag_ps after an fb edge
+*   C  the hold stepped to vc, interpolated from (v1, f1) and (v2, f2) to the channel: the LO
+*      frequency fc there; at its end the DTC's step on the IP as wired (its delay from div to fb
+*      against the code it held, over the divider edges so far) sets the accumulator's gain word,
+*      16 T_LO / LSB (the LMS, not in this run, would trim it) [DR-13];
+*   D  one secant step from vc to the lock voltage vl: the LO frequency there (the check of vl)
+*      and the last fb edge before the pause, with the measured gain word in use;
+*   E  the reference placed on that fb grid, its first rising edge lag_ps after an fb edge
 *      (fb first: a detector left with dn set by the open phases is then cleared by that edge,
 *      never left one edge ahead); the hold released 0.5 ns after the reference's first edge,
 *      so the loop runs closed from the lock state; the run ends 11 reference periods later.
@@ -19,8 +23,9 @@
 * Runs as it stands from a folder holding power.inc and accum.vvp (iverilog -g2012 -o accum.vvp
 * rtl/accum.sv). power.inc holds the corner's models (.lib or the signoff header), the leaves'
 * netlists, spice/coil.spice, spice/vco.spice and spice/pll_top.spice, and the line
-*   .param vdd=1.8 band=10 v1=0.6 v2=0.9 fch=1776e6
-* (bench/power.py writes it).
+*   .param vdd=1.8 band=10 v1=0.6 v2=0.9 fch=1776e6 gain0=3707
+* (bench/power.py writes it; gain0, the gain word of phases A-C, is 16 T_LO / 2.43 ps, the dtc
+* bench's step at tt).
 .include power.inc
 .options method=trap
 
@@ -70,7 +75,7 @@ Sdf2  xtop.xdtc.ibm2 xtop.ib_dtc hctl 0 swh
 Sdf3  xtop.xdtc.ibm3 xtop.ib_dtc hctl 0 swh
 Sdf4  xtop.xdtc.ibf xtop.ib_dtc hctl 0 swh
 
-* reference: 120 MHz CMOS, 20 ps edges; off (first edge at 1 s) until phase D places it
+* reference: 120 MHz CMOS, 20 ps edges; off (first edge at 1 s) until phase E places it
 Vref  ref 0 PULSE(0 {vdd} 1 20p 20p 4.14667n 8.33333n)
 
 * accumulator through d_cosim, clocked by fb; reset before the first fb edge
@@ -81,11 +86,26 @@ Adhi  dhi acc_hi
 .model acc_hi d_pullup
 Adlo  dlo acc_lo
 .model acc_lo d_pulldown
-* inputs: clk rst_n nint[4:0]=14 frac[15:0]=52429 gain[11:0]=3707 (16 T_LO / LSB, LSB 2.43 ps:
-* the dtc bench's figure at tt; the code sequence, not its exact gain, sets the DTC's power)
+* the gain word (1/16 code per LO period, rtl/accum.sv) from twelve level sources, so that the
+* run can set it from the DTC step it measures on the IP as wired (phase C); it starts at gain0
+Vg11  g11 0 {vdd*(floor(gain0/2048)-2*floor(gain0/4096))}
+Vg10  g10 0 {vdd*(floor(gain0/1024)-2*floor(gain0/2048))}
+Vg9   g9 0 {vdd*(floor(gain0/512)-2*floor(gain0/1024))}
+Vg8   g8 0 {vdd*(floor(gain0/256)-2*floor(gain0/512))}
+Vg7   g7 0 {vdd*(floor(gain0/128)-2*floor(gain0/256))}
+Vg6   g6 0 {vdd*(floor(gain0/64)-2*floor(gain0/128))}
+Vg5   g5 0 {vdd*(floor(gain0/32)-2*floor(gain0/64))}
+Vg4   g4 0 {vdd*(floor(gain0/16)-2*floor(gain0/32))}
+Vg3   g3 0 {vdd*(floor(gain0/8)-2*floor(gain0/16))}
+Vg2   g2 0 {vdd*(floor(gain0/4)-2*floor(gain0/8))}
+Vg1   g1 0 {vdd*(floor(gain0/2)-2*floor(gain0/4))}
+Vg0   g0 0 {vdd*(gain0-2*floor(gain0/2))}
+Agb   [g11 g10 g9 g8 g7 g6 g5 g4 g3 g2 g1 g0]
++     [dg11 dg10 dg9 dg8 dg7 dg6 dg5 dg4 dg3 dg2 dg1 dg0] acc_in
+* inputs: clk rst_n nint[4:0]=14 frac[15:0]=52429 gain[11:0]
 Aacc  [dfb drst dlo dhi dhi dhi dlo
 +      dhi dhi dlo dlo dhi dhi dlo dlo dhi dhi dlo dlo dhi dhi dlo dhi
-+      dhi dhi dhi dlo dlo dhi dhi dhi dhi dlo dhi dhi]
++      dg11 dg10 dg9 dg8 dg7 dg6 dg5 dg4 dg3 dg2 dg1 dg0]
 +     [dmod1 dmod0 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 drh] acc_rtl
 .model acc_rtl d_cosim simulation="ivlng" sim_args=["accum.vvp"] delay=0.3e-9
 Aaco  [dmod1 dmod0 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0]
@@ -106,7 +126,8 @@ Aaco  [dmod1 dmod0 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0]
 .csparam tref=8.33333n
 * 5.5 ps steps: 50 a cycle of the 3.6 GHz oscillator, as the loop bench
 .tran 5.5p 400n 0 5.5p
-.save v(ref) v(fb) v(lo_ip) v(vctrl) i(Vdd)
+.save v(ref) v(fb) v(lo_ip) v(vctrl) i(Vdd) v(xtop.div)
++     v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 .control
 set num_threads=1
 * the operating point: where Newton fails, a transient with the sources on (10 us)
@@ -171,8 +192,94 @@ if c1 <= 0 | c17 <= c1
   quit 1
 end
 let fc = 16 / (c17 - c1)
+let tnow0 = time[length(time) - 1]
 
-* phase E: one secant step from vc and the nearer of v1 and v2 (the tuning curve bends)
+* the DTC's step on the IP as wired: its delay (div to fb, rising edges) against the code it
+* held at each div edge from 10 ns (the divider running) to the end of phase C, least squares;
+* the gain word is then 16 T_LO / LSB at the channel, set before phase D
+let nd = 0
+let dly = vector(8)
+let cod = vector(8)
+let k = 1
+let tlast = tnow0 - 2n
+while k <= 8
+  let tdv = -1
+  let tfk = -1
+  meas tran tdv when v(xtop.div)=$&vhalf rise=$&k from=10n
+  if tdv < 0 | tdv > tlast
+    break
+  end
+  meas tran tfk when v(fb)=$&vhalf rise=1 from=$&tdv
+  let tcs = tdv - 0.1n
+  let code = 0
+  foreach bit 7 6 5 4 3 2 1 0
+    let cb = -1
+    meas tran cb find v(code$bit) at=$&tcs
+    let code = 2 * code + (cb gt vhalf)
+  end
+  let dly[nd] = tfk - tdv
+  let cod[nd] = code
+  let nd = nd + 1
+  let k = k + 1
+end
+if nd < 3
+  echo power.sp: phase C: $&nd divider edges for the DTC step, 3 needed
+  quit 1
+end
+let dd = dly[0,nd-1]
+let cc = cod[0,nd-1]
+let cm = mean(cc)
+let dm = mean(dd)
+let sxx = -1
+let lsb = -1
+let gain = -1
+let sxx = mean((cc - cm) * (cc - cm)) * nd
+if sxx < 100
+  echo power.sp: phase C: the codes held span too little for the DTC step
+  quit 1
+end
+let lsb = mean((cc - cm) * (dd - dm)) * nd / sxx
+if lsb <= 0
+  echo power.sp: phase C: DTC step $&lsb not positive
+  quit 1
+end
+let gain = floor(16 / fch / lsb + 0.5)
+if gain < 1
+  echo power.sp: phase C: gain word $&gain
+  quit 1
+end
+if gain > 4095
+  let gain = 4095
+end
+echo RESULT_DTC $&lsb $&gain $&nd
+echo RESULT_DTC_CODES $&cc
+echo RESULT_DTC_DELAYS $&dd
+let gb = vdd * (floor(gain / 2048) - 2 * floor(gain / 4096))
+alter vg11 = $&gb
+let gb = vdd * (floor(gain / 1024) - 2 * floor(gain / 2048))
+alter vg10 = $&gb
+let gb = vdd * (floor(gain / 512) - 2 * floor(gain / 1024))
+alter vg9 = $&gb
+let gb = vdd * (floor(gain / 256) - 2 * floor(gain / 512))
+alter vg8 = $&gb
+let gb = vdd * (floor(gain / 128) - 2 * floor(gain / 256))
+alter vg7 = $&gb
+let gb = vdd * (floor(gain / 64) - 2 * floor(gain / 128))
+alter vg6 = $&gb
+let gb = vdd * (floor(gain / 32) - 2 * floor(gain / 64))
+alter vg5 = $&gb
+let gb = vdd * (floor(gain / 16) - 2 * floor(gain / 32))
+alter vg4 = $&gb
+let gb = vdd * (floor(gain / 8) - 2 * floor(gain / 16))
+alter vg3 = $&gb
+let gb = vdd * (floor(gain / 4) - 2 * floor(gain / 8))
+alter vg2 = $&gb
+let gb = vdd * (floor(gain / 2) - 2 * floor(gain / 4))
+alter vg1 = $&gb
+let gb = vdd * (gain - 2 * floor(gain / 2))
+alter vg0 = $&gb
+
+* phase D: one secant step from vc and the nearer of v1 and v2 (the tuning curve bends)
 let vn = v1
 let fn = f1
 if abs(v2 - vc) < abs(v1 - vc)
@@ -193,21 +300,21 @@ resume
 meas tran e1 when v(lo_ip)=$&vhalf rise=1 from=$&td0
 meas tran e17 when v(lo_ip)=$&vhalf rise=17 from=$&td0
 if e1 <= 0 | e17 <= e1
-  echo power.sp: phase E: LO edges not found
+  echo power.sp: phase D: LO edges not found
   quit 1
 end
 let fl = 16 / (e17 - e1)
-* the last fb rising edge before the pause (one falls in every 8.3 ns of phase E's 13 ns)
+* the last fb rising edge before the pause (one falls in every 8.3 ns of phase D's 13 ns)
 let tnow = time[length(time) - 1]
 let tfrom = tnow - tref
 meas tran tfb when v(fb)=$&vhalf rise=1 from=$&tfrom
 if tfb <= 0
-  echo power.sp: phase E: no fb edge in the last reference period
+  echo power.sp: phase D: no fb edge in the last reference period
   quit 1
 end
 echo RESULT_GRID $&fl $&tfb $&tnow
 
-* phase D: the reference on fb's grid, lag after fb's first edge after the pause (0.2 ns of
+* phase E: the reference on fb's grid, lag after fb's first edge after the pause (0.2 ns of
 * room); the hold released 0.5 ns after the reference's first edge; eleven reference periods on
 * (the pulse crosses vdd/2 10 ps after it starts)
 let tr1 = tfb + tref + lag - 10p
@@ -227,7 +334,7 @@ stop when time > $&tend
 resume
 meas tran tr2 when v(ref)=$&vhalf rise=2
 if tr2 <= tr1
-  echo power.sp: phase D: the reference's second edge not found
+  echo power.sp: phase E: the reference's second edge not found
   quit 1
 end
 let tw = tr2 + 10 * tref
