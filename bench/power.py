@@ -5,9 +5,14 @@ Analog. bench/power.sp, the whole IP (spice/pll_top.spice, every block on transi
 accumulator rtl/accum.sv through d_cosim), channel 1776 MHz in band 10, one ngspice run that
 finds its own lock state and then runs closed from it (the deck's header gives its phases): the
 filter held at two control voltages gives the LO frequency at each, a third hold at the
-interpolated voltage and one secant step give the lock voltage vl, and the reference is placed on
-fb's edges at vl, lagging them by 15 ps, when the hold is released. analog_mw is vdd times the
-mean supply current of Vdd over the ten reference periods from the reference's second edge.
+interpolated voltage and one secant step give the lock voltage vl; the DTC's step, measured on
+the IP as wired in the same run (delay against code over the divider edges of the open phases),
+sets the accumulator's gain word (what the LMS, not in this run, trims); and the reference is
+placed on fb's edges at vl, lagging them by 15 ps, when the hold is released. While held, the
+DTC's slow bias filter is tied to its ib pin (the start-up bypass the DTC lacks). analog_mw is
+vdd times the mean supply current of Vdd over the ten reference periods from the reference's
+second edge. Not in it: the reference source and the logic's drive of the analog inputs (ideal
+sources and bridges).
 
 Lock over that window (the bench fails otherwise; the power of a loop out of lock is not the
 row's figure): each of its eleven reference edges has exactly one fb edge within half a period,
@@ -22,10 +27,11 @@ error in 0.5, propagated through the netlist. A statistical estimate with ideal 
 tree), not a simulation of the netlist.
 
 By block: pll_top feeds every block from one vdd net, so the deck cannot split the supply
-current by block; not printed.
+current by block; not printed (a 0 V source on each block's supply in pll_top would give it).
 
 Figures: ip_mw (analog_mw + logic_mw), analog_mw, logic_mw, vctrl_lock_v, vctrl_window_v,
-lo_hold_ppm (LO at vl against the channel), phase_err_max_ps, phase_err_mean_ps, logic_cells.
+lo_hold_ppm (LO at vl against the channel), phase_err_max_ps, phase_err_mean_ps, dtc_lsb_ps,
+gain_word, logic_cells.
 Exit non-zero when a simulation fails, a figure is missing, or the loop is not in lock over the
 window. Runs are bounded by simulated time and ngspice's iteration limits only.
 """

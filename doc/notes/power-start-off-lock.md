@@ -53,3 +53,9 @@ Result: `signoff sim signoff/tanktune.toml power --corner tt` (session ngspice, 
 this change): lock voltage 0.7807 V (LO 1775.85 MHz there, -84 ppm), mean vctrl 0.7755 V over the
 window, phase errors -13.4 to +2.5 ps (mean -6.1 ps); analog 14.975 mW, logic 2.659 mW, ip_mw
 17.635 mW (limit 32, stretch 20); 139 s user CPU for the whole bench.
+
+Since 4ff4cdf the deck also measures the DTC's step on the IP as wired in the same run (delay from
+div to fb against the code held, four divider edges of the open phases, least squares) and sets
+the accumulator's gain word from it before the secant phase, so a change of the DTC's current or
+capacitors does not leave the sawtooth uncancelled: 2.4235 ps, word 3717 at tt (was a fixed 3707
+from the dtc bench's 2.43 ps); phase errors -13.5 to +1.9 ps over the window.
