@@ -1,6 +1,6 @@
 # Model: bandwidth under 1.2 MHz at tt and ff
 
-**Seen.** `signoff sim signoff/tanktune.toml model` (session ngspice, f74e650/c5fab80): bw_min
+**Seen.** `signoff sim signoff/tanktune.toml model` (session ngspice, c5fab80 and 5e066c9: the same figures): bw_min
 1.1767 MHz at tt, 1.1820 at ss, 1.1168 at ff against the 1.2 MHz row; bw_max 1.96 / 1.93 / 2.11 MHz,
 margin 60.2 / 57.0 / 56.7 deg (model estimates). The first cut's bench (116a15e) read 1.369 MHz at tt.
 

@@ -1,14 +1,17 @@
-# Model: fractional spur -36 dBc at ss
+# Model: fractional spur -37 dBc at ss
 
-**Seen.** `signoff sim signoff/tanktune.toml model --corner ss` (f74e650): frac_spur_dbc -36.31 at
-1799.9 MHz (100.7 kHz offset, in band), against -42 dBc; tt -44.16, ff -45.50 (model estimates).
-The DTC fit at ss leaves 0.72 ps rms (0.06-0.13 ps at ff and tt), residues of -1.6 to +1.3 ps that
-no bit-weight superposition explains, and an INL of 18 ps peak to peak (6.3 at tt).
+**Seen.** `signoff sim signoff/tanktune.toml model --corner ss`: frac_spur_dbc -36.31 (c5fab80) and
+-36.98 (5e066c9) at 1799.9 and 1800.1 MHz (100.7 kHz offset, inside the loop's bandwidth), against
+-42 dBc; tt -44.63, ff -45.92 at 5e066c9 (model estimates, model/spur.py).
 
-**Cause.** The delays of bench/model_dtc.sp depend on the code before them at ss: the code changes
-2.5 ns after the input edge and the DTC reads it while its input is low (4.57 ns), which at ss is
-short of the settling it needs (design review DR-16; doc/notes/dtc-code-settling.md). The fitted
-table then carries the settling error as INL, and the spur follows.
+**Cause.** The DTC's delay against its code bends at ss: the 19 measured delays of
+bench/model_dtc.sp stand off their least-squares line by +5.1 ps at code 0, -7.7 ps at 64 and +5.7 ps
+at 255 (tt: +1.3, -2.0, +1.8), most of it in the first 16 codes, whose step is about 2.3 ps against
+2.83 ps on average: the ramp's start. The fitted table (bits' weights and a cubic) carries an INL of
+17 ps peak to peak at ss (4.5 at tt); its first harmonic over a residue sweep survives the LMS's
+gain and offset and falls in band on the near-integer channels. The fit also leaves 0.65 ps rms at
+ss (0.13 at tt) that bit superposition does not explain: the code before each conversion, at the
+loop's timing, is a suspect (design review DR-16; doc/notes/dtc-code-settling.md).
 
-**Fix (open).** DR-16's repair in the DTC or the counter's short pulse (track dtc); the bench keeps
-the loop's timing and is rerun.
+**Fix (open, track dtc).** The ramp's start made linear at ss (the in-band INL component <= 0.5 ps
+of DR-6 holds at every corner), and DR-16's settling; the model bench is then rerun.

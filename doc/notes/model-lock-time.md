@@ -1,28 +1,29 @@
-# Model: lock time far over 40 us at every corner
+# Model: lock time over 40 us at tt and ff
 
-**Seen.** `signoff sim signoff/tanktune.toml model` (session ngspice): lock_us 472.9 at tt
-(f74e650), 3619.2 at ss (f74e650 but for the trim prediction) and 177.9 at ff (c5fab80), against
-the 40 us row. Every figure is a model estimate; tt and ff are lower bounds.
+**Seen.** `signoff sim signoff/tanktune.toml model` (session ngspice), model estimates:
+- before the DTC's start-up bypass (c5fab80): lock_us 471.3 at tt (a lower bound), 3620.9 at ss,
+  177.9 at ff (a lower bound, f74e650);
+- at 5e066c9 (the bypass of f60ede7 in): tt 68.34 (a lower bound), ss 37.33 (met), ff 67.97 (a
+  lower bound), against the 40 us row.
 
 **Causes.**
-1. The DTC's ramp current needs 404 us (tt), 3585 us (ss) and 110 us (ff) after the bias starts to
-   come within 1 % of its settled value (bench/model_start.sp: a replica of the mirror unit on the
-   filtered gate `ibf`). It is the bias filter of doc/notes/dtc-bias-filter-startup.md: no start-up
-   bypass yet (track dtc). The bias itself starts in 0.33-0.54 us.
-2. At tt the logic never raises lock within the logic bench's 8000 reference cycles: the sign
-   flop's offset trim runs to 15 and stays there. The measured pump offset (bench/model_pd.sp: fb
-   13.8 ps late at zero charge) is beyond the trim's reach (flop offset 0.5 ps + 7 steps of
-   1.25 ps = 9.25 ps, bench/model_saff.sp), so the flop reads one sign only and the lock detector,
-   which needs both signs in every window [DR-11], never fires. With the pump offset set to 8 ps in
-   the same parameters the model locks in 3721 cycles (31 us; scratch run of bench/logic.py's
-   binary at 1750 MHz). This is the budget-saff-trim case of the pending list [DR-2]. At ff (pump
-   14.6 ps, trim step 0.75 ps) the logic run at c5fab80 did not lock either.
+1. (Repaired by track dtc, f60ede7.) The DTC's ramp current needed 404 us (tt), 3585 us (ss) and
+   110 us (ff) after the bias started to come within 1 % of its settled value (bench/model_start.sp:
+   a replica of the mirror unit on the filtered gate `ibf`): the bias filter of
+   doc/notes/dtc-bias-filter-startup.md. With the self-timed bypass: 1.3 / 1.4 / 1.0 us; the bias
+   starts in 0.34-0.43 us.
+2. (Open.) At tt and ff the logic never raises lock within the logic bench's 8000 reference cycles:
+   the sign flop's offset trim runs to 15 and stays there. The measured pump offset
+   (bench/model_pd.sp: fb 13.8 ps late at zero charge at tt, 14.6 at ff) is beyond the trim's reach
+   (flop offset 0.5 ps + 7 steps: 9.25 ps at tt with 1.25 ps steps, 5.75 ps at ff with 0.75 ps;
+   bench/model_saff.sp), so the flop reads one sign only and the lock detector, which needs both
+   signs in every window [DR-11], never fires. At ss the offset is 11.7 ps against 0.0 + 7 x
+   1.88 = 13.2 ps, and the model locks (37.33 us). With the pump offset alone set to 8 ps in the
+   tt fit, the lock-time run at 1750 MHz locks in 3721 cycles (31 us) and the logic bench misses one
+   case instead of eleven (scratch runs of bench/logic.py on the fit of model/blocks/tt.json).
+   This is the budget-saff-trim case of the pending list [DR-2].
 
-**After the DTC's start-up bypass (f60ede7, track dtc).** At 5e066c9's tree the DTC is ready
-1.3 us after the bias at tt (1.67 us from enable in all), and lock_us reads 68.34 at tt, still a
-lower bound: cause 2 stands (the logic run does not lock in its 8000 cycles).
-
-**Fix (open, other tracks).** The DTC bias filter's start-up bypass (track dtc); the pump's static
-offset brought inside the sign flop's trim reach, or the trim's reach widened (tracks pump, saff).
-The bench counts what it cannot see end as a lower bound and prints it, so the row fails and the
-other rows of the bench keep their values.
+**Fix (open, other tracks).** The pump's static offset brought inside the sign flop's trim reach at
+every corner, or the trim's reach widened to cover it (tracks pump and saff). The bench counts what
+it cannot see end as a lower bound and prints it, so the row fails and the bench's other rows keep
+their values.
