@@ -24,10 +24,14 @@
 // at 1/32 of the reference rate, uncorrelated with sign(r - 1/2) on a
 // fraction the gain tap learns on (0.05 or more from an integer).
 //
-// Gain tap: sums sgn XNOR rh as +1/-1 over the 2^(4+win) window.  A DTC
-// gain too small leaves the edges of large residue (rh = 1) early, so the
-// flop reads 0 there: a negative sum raises the word, a positive one lowers
-// it.  The step is 2^step LSB (one LSB is 1/3850 of the nominal gain,
+// Gain tap: sums sgn XNOR rh as +1/-1 over the 2^(4+win) window, taking the
+// first K = 1/4 window samples with rh = 1 and the first K with rh = 0 (no
+// decision unless both halves fill), so the sum is the difference of the
+// sign's means over the two halves and holds at zero when the flop gives
+// one sign (a static error beyond the trim's reach gives no gradient, and
+// the word holds instead of walking on the halves' imbalance).  A DTC gain
+// too small leaves the edges of large residue (rh = 1) early, so the flop
+// reads 0 there: a negative sum raises the word, a positive one lowers it.  The step is 2^step LSB (one LSB is 1/3850 of the nominal gain,
 // 0.026 %: the DR-6 rule holds in the steady state, where the direction
 // alternates); after three windows in a row the same way it doubles at each
 // further window, up to 256 x, and it halves at each reversal (gear shift:
@@ -70,7 +74,9 @@ module lms (
 );
 
     logic [10:0] cnt;                // cycle count in the window
-    logic signed [11:0] s_gain;      // sum of +-1 (sgn xnor rh)
+    logic signed [11:0] s_gain;      // sum of +-1 (sgn xnor rh), K samples of each rh
+    logic [9:0]  k1, k0;             // samples taken with rh = 1 / rh = 0 in the window
+    logic [9:0]  kq;                 // K, a quarter of the window
     logic [2:0]  rev;                // reversals of the offset step
     logic        last_up;            // direction of the last offset step
     logic        last_valid;
@@ -84,6 +90,7 @@ module lms (
     logic signed [5:0] s_trk;        // sum of +-1 sgn over the tracking window
 
     assign wend  = (cnt == 11'((1 << (4 + win)) - 1));
+    assign kq    = 10'((1 << (4 + win)) >> 2);
     assign stepv = 12'(1) << (4'(step) + acc_sh);
     assign up_w  = {1'b0, gain} + {1'b0, stepv};
     assign dn_w  = {1'b0, gain} - {1'b0, stepv};
@@ -92,6 +99,8 @@ module lms (
         if (!rst_n) begin
             cnt        <= '0;
             s_gain     <= '0;
+            k1         <= '0;
+            k0         <= '0;
             rev        <= '0;
             last_up    <= 1'b0;
             last_valid <= 1'b0;
@@ -130,9 +139,10 @@ module lms (
                 end
             end else s_trk <= s_trk + (sgn ? 6'sd1 : -6'sd1);
             if (wend) begin
-                s_gain <= '0;
+                s_gain <= '0; k1 <= '0; k0 <= '0;
                 // gain tap
-                if (gain_en && (off_done || !off_en) && !freeze && !cal_fail && s_gain != 0) begin
+                if (gain_en && (off_done || !off_en) && !freeze && !cal_fail && s_gain != 0
+                    && k1 == kq && k0 == kq) begin
                     // gear shift: the step doubles at each window after three the same
                     // way and halves at each reversal
                     if (g_last_up == (s_gain < 0) && run != 2'd0) begin
@@ -156,7 +166,15 @@ module lms (
                     end
                 end
             end else begin
-                s_gain <= s_gain + ((sgn ~^ rh) ? 12'sd1 : -12'sd1);
+                // the first K samples of each residue half only: the sum is then
+                // sum(sgn | rh = 1) - sum(sgn | rh = 0) over equal counts, free of the
+                // sign's mean (an offset the trim cannot reach) times the halves'
+                // imbalance (a fraction that puts 40 % of residues above 1/2)
+                if (rh && k1 != kq) begin
+                    k1 <= k1 + 10'd1; s_gain <= s_gain + (sgn ? 12'sd1 : -12'sd1);
+                end else if (!rh && k0 != kq) begin
+                    k0 <= k0 + 10'd1; s_gain <= s_gain + (sgn ? -12'sd1 : 12'sd1);
+                end
             end
         end
     end
