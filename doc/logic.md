@@ -7,7 +7,7 @@ branch as landed (its commit message names the run) and from `python3 bench/logi
 | module | domain | rule |
 |---|---|---|
 | `accum` | fb | first-order, 16-bit fraction; carry → `mod` for the next reload; (r − ½) × gain → 8-bit DTC code, gain word in 1/16 code per LO period; first-order noise-shaped truncation of the code [DR-6]; `rhalf` = sign(r − ½) of the residue behind the code [DR-3] |
-| `lms` | fb | offset tap on 16-cycle windows from the start, `off_done` after four reversals, then tracking [DR-2]; gain tap on sign × sign(r − ½) of the same edge [DR-3] over 2^(4+win) cycles, 12-bit word, base step 2^step LSB (0.026 %) [DR-6] with a gear shift (doubles after three windows one way, halves at a reversal); `rtrim` step on saturation (restart 3839 up, 3072 down), `cal_fail` when both saturate; held while `freeze` |
+| `lms` | fb | offset tap on 16-cycle windows from the start, `off_done` after four reversals, then tracking [DR-2]; gain tap on sign × sign(r − ½) of the same edge [DR-3] over 2^(4+win) cycles, on equal counts of each residue half (no step when the flop gives one sign), 12-bit word, base step 2^step LSB (0.026 %) [DR-6] with a gear shift (doubles after three windows one way, halves at a reversal); `rtrim` step on saturation (restart 3839 up, 3072 down), `cal_fail` when both saturate; held while `freeze` |
 | `tt_fb` | fb | accum + lms + sign taken on fb's falling edge [DR-15] + Gray-coded fb-edge count; ports unchanged |
 | `band_search` | ref | four SAR decisions (256, 256, 256, 512 cycles), the neighbour across the target over 512, a pair step when both read one way (at most two), the nearer of the two bands with the tie to the larger code [DR-1; second plan review, case 2]; then the chosen band's counts at preset levels 0.42 and 1.38 V (512 cycles each): `gdev` [DR-14] |
 | `pump_trim` | ref | pump code = round(dn / gdev) − 8, 0..15: Icp · K_VCO / N held at the design's value (dn 135 at reset: code 8 at 62 MHz/V, N = 15) [DR-5, DR-14] |
