@@ -93,6 +93,7 @@ Rows, each an estimate of the model:
   its 8000 reference cycles, or the start-up does not settle within its 5 ms run, that length
   counts and the figure is a lower bound (said on stderr): it can only fail the row.
 - `jitter_ps` and each source's share: `model/noise.py` (section below).
+
 ## Noise budget (`model/noise.py`; a model estimate)
 
 The model bench prints `jitter_ps`, the integrated LO jitter from 10 kHz to 40 MHz, worst of the
