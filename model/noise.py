@@ -478,16 +478,12 @@ def shaped(blocks, meas, channels=CHANNELS_HZ, npts=400):
         jit['q'], src['q'] = deterministic(blocks, ch, lp)
         total = math.sqrt(sum(j ** 2 for j in jit.values()))
         ldb = {k: (10 * np.log10(v / 2)).tolist() for k, v in src.items() if k != 'q'}
-        spur_psd = np.full_like(f, 1e-30)
-        if src['q'] is not None:                 # each tone's power over its grid bin's width
-            edges = np.sqrt(f[1:] * f[:-1])
-            idx = np.searchsorted(edges, src['q'][0])
-            widths = np.diff(np.concatenate(([f[0]], edges, [f[-1]])))
-            np.add.at(spur_psd, idx, src['q'][1] / widths[idx])
-        ldb['q'] = (10 * np.log10(spur_psd / 2)).tolist()
+        # the tones of the deterministic error: offset (Hz) and level (dBc, one sideband)
+        tones = ([], []) if src['q'] is None else (src['q'][0].tolist(),
+                                                   (10 * np.log10(np.maximum(src['q'][1], 1e-30) / 2)).tolist())
         out['channels'].append(dict(channel_hz=ch, band=band, vctrl=vc, icp_code=code,
                                     bw_hz=loop.crossover(lp)[0], jit_s=jit, jitter_s=total,
-                                    l_dbc=ldb))
+                                    l_dbc=ldb, tones=tones))
     worst = max(out['channels'], key=lambda c: c['jitter_s'])
     out['f_hz'] = f.tolist()
     out['worst'] = worst
@@ -510,24 +506,33 @@ NAMES = {'vco': 'oscillator', 'cp': 'detector and pump', 'dtc': 'DTC', 'res': 'f
 
 
 def plot(res, path, title):
-    """Phase noise by source at the worst channel, single sideband at the LO, after the loop."""
+    """Phase noise by source at the worst channel, single sideband at the LO, after the loop;
+    the deterministic error's tones as marks (dBc)."""
     import matplotlib
     matplotlib.use('Agg')
     import matplotlib.pyplot as plt
     w = res['worst']
     f = np.asarray(res['f_hz'])
     fig, ax = plt.subplots(figsize=(6.4, 4.2), dpi=75)
-    tot = 0
+    tot, top = 0, -70.0
     for k, name in NAMES.items():
+        if k == 'q':
+            ft, lt = np.asarray(w['tones'][0]), np.asarray(w['tones'][1])
+            big = np.argsort(lt)[-12:]                     # the twelve largest tones
+            ax.semilogx(ft[big], lt[big], 'x', ms=5, color='tab:brown',
+                        label='%s %.2f ps (largest tones, dBc)' % (name, w['jit_s'][k] * 1e12))
+            top = max(top, float(lt.max()) + 5) if len(lt) else top
+            continue
         l = np.asarray(w['l_dbc'][k])
         tot = tot + 10 ** (l / 10)
         ax.semilogx(f, l, label='%s %.2f ps' % (name, w['jit_s'][k] * 1e12))
-    ax.semilogx(f, 10 * np.log10(tot), 'k', lw=2, label='total %.2f ps' % (w['jitter_s'] * 1e12))
+    ax.semilogx(f, 10 * np.log10(tot), 'k', lw=2,
+                label='noise sum; jitter with tones %.2f ps' % (w['jitter_s'] * 1e12))
     ax.set_xlabel('offset from the LO (Hz)')
-    ax.set_ylabel('L (dBc/Hz)')
-    ax.set_ylim(-170, -70)
+    ax.set_ylabel('L (dBc/Hz); tones in dBc')
+    ax.set_ylim(-170, top)
     ax.grid(True, which='both', alpha=0.3)
-    ax.legend(fontsize=7, loc='upper right')
+    ax.legend(fontsize=7, loc='lower left')
     ax.set_title(title, fontsize=8)
     fig.tight_layout()
     fig.savefig(path)
