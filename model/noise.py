@@ -185,6 +185,7 @@ def _spectrum(out, key, ncols=2):
 def measure(blocks, work, root, log=print):
     """Run the four noise decks at the corner of blocks; return a JSON-able dict of what they
     measured, or None when a deck failed or a figure is missing (the message goes to log)."""
+    cpu0 = os.times()
     bv = channel_band(blocks, ISF_CHANNEL_HZ)
     if bv is None:
         log('noise: no band reaches %.1f MHz within 0.42-1.38 V' % (ISF_CHANNEL_HZ / 1e6))
@@ -288,6 +289,9 @@ def measure(blocks, work, root, log=print):
                lsb=(c255[1] - c0[1]) / 255.0, v_th=dv[0, 0], inv_gain=abs(dv[0, 1]),
                f_hz=dn[:, 0].tolist(), s_i=(dn[:, 1] ** 2).tolist(),
                f_inv_hz=dinv[:, 0].tolist(), s_vinv=(dinv[:, 1] ** 2).tolist())
+    cpu1 = os.times()
+    log('noise: five ngspice runs (isf twice, vnoise, pnoise, dtcnoise): %.1f CPU-s' % (
+        cpu1.children_user + cpu1.children_system - cpu0.children_user - cpu0.children_system))
     return dict(osc=osc, pump=pump, dtc=dtc)
 
 

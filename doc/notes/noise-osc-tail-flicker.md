@@ -1,11 +1,13 @@
 # noise: the oscillator's phase noise is set by the tail mirror's flicker
 
-Seen (model bench's noise decks at tt, `signoff sim signoff/tanktune.toml model --corner tt`,
-commit 35822b8): the oscillator in band 5 at 0.78 V (3.596 GHz) gives L = -103.0 dBc/Hz at 1 MHz,
-against -116.5 dBc/Hz from its white sources alone (device thermal noise and the coil's loss, with
-Γ_rms 0.74); the flicker part stays above the white one up to about 10 MHz. The jitter row holds
-all the same (the oscillator's share 0.40 ps at tt against its 1.0 ps budget, the loop's 1.8 MHz
-high-pass removing most of it), but the oscillator is 13 dB off what its tank allows.
+Seen (model bench's noise decks, `make model CORNER=...`, commit 925f09e): the oscillator in
+band 5 at 0.78 V (3.596 GHz) gives L = -103.1 dBc/Hz at 1 MHz at tt, against -116.5 dBc/Hz from
+its white sources alone (device thermal noise and the coil's loss, with Γ_rms 0.74); the flicker
+part stays above the white one up to about 10 MHz. At ss it is -95.1 dBc/Hz and the oscillator's
+share of the jitter 1.02 ps, just over its 1.0 ps budget line (ff: -111.9 dBc/Hz, 0.15 ps). The
+jitter row holds all the same (1.38 ps at ss, the worst corner, against 2.5 and the 2.0 stretch:
+the loop's 1.8-1.9 MHz high-pass removes most of it), but the oscillator is 13 dB off what its
+tank allows at tt.
 
 Cause: with xp and xn held at a peak of the cycle (1.81 V and 0.80 V), `.noise` of the tank's
 differential current at 10 kHz reads 3.62 nA/√Hz, of which the tail mirror's diode MB0 (4/0.5 µm,
