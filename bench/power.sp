@@ -67,8 +67,9 @@ Shv   vctrl vhold hctl 0 swh
 Shp   xtop.cpout vhold hctl 0 swh
 Shc   xtop.xlpf.nc1 vhold hctl 0 swh
 * the DTC's bias filter (four 0.42/10 um triode nfets into 14 pF, tens of us) bypassed with the
-* hold: its nodes tied to the ib pin, their DC value, which a transient operating point (10 us)
-* cannot reach; the bypass the architecture asks of the DTC, here on the bench
+* hold: its nodes tied to the ib pin, their DC value, where the operating point does not reliably
+* leave them (a transient fallback of 10 us cannot settle them; without this the deck's first run
+* stepped 7.4 ps a code, not 2.4); the bypass the architecture asks of the DTC, here on the bench
 * (doc/notes/dtc-bias-filter-startup.md); released with the hold
 Sdf1  xtop.xdtc.ibm1 xtop.ib_dtc hctl 0 swh
 Sdf2  xtop.xdtc.ibm2 xtop.ib_dtc hctl 0 swh
