@@ -3,8 +3,9 @@
 
 Verilator (--binary --timing, -j1) builds bench/logic/tb_logic.sv with rtl/*.sv,
 model/rn/*.sv and one parameter file; each case in tests/cases/logic/*.case is one run of
-that binary, bounded by simulated reference cycles.  Icarus runs bench/logic/tb_reset.sv,
-the reset test of the whole logic.  Prints, for signoff (row logic_bench and logic_reset):
+that binary, bounded by simulated reference cycles.  Icarus runs bench/logic/tb_units.sv
+(the dividers gain_scale and pump_trim against their equations, its mismatches counted in
+failures) and bench/logic/tb_reset.sv, the reset test of the whole logic.  Prints, for signoff (row logic_bench and logic_reset):
     failures = N          failed checks over all cases (a missed case is named above it)
     unknown_outputs = N   X or Z bits on tt_logic's outputs after reset (Icarus)
 Exits non-zero when a build or a run fails or a figure is missing.
@@ -250,6 +251,22 @@ def reset_test(workdir):
     return int(m.group(1)) if rc == 0 and m else None
 
 
+def unit_test(workdir):
+    """Icarus: the dividers gain_scale and pump_trim against their equations."""
+    vvp = os.path.join(workdir, 'tb_units.vvp')
+    rc, out = sh(['iverilog', '-g2012', '-o', vvp, os.path.join(ROOT, 'bench/logic/tb_units.sv'),
+                  os.path.join(ROOT, 'rtl/gain_scale.sv'), os.path.join(ROOT, 'rtl/pump_trim.sv')])
+    if rc != 0:
+        sys.stderr.write(out)
+        return None
+    rc, out = sh(['vvp', '-n', vvp])
+    m = re.search(r'^unit_failures = (\d+)', out, re.M)
+    if rc != 0 or not m:
+        return None
+    sys.stdout.write(''.join(l + '\n' for l in out.splitlines() if l.startswith(('gain_scale:', 'pump_trim:'))))
+    return int(m.group(1))
+
+
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument('--lock-time', action='store_true')
@@ -288,6 +305,15 @@ def main():
         fails += n
         if n:
             missed.append(name)
+    u = unit_test(wd)
+    if u is None:
+        print('case units: MISS: the Icarus unit test of gain_scale and pump_trim failed to run')
+        u = 1
+    else:
+        print(f'case units: {"pass" if u == 0 else "MISS"} (gain_scale and pump_trim against their equations: {u} mismatches)')
+    if u:
+        missed.append('units')
+    fails += u
     print('missed cases: ' + (', '.join(missed) if missed else 'none'))
     print(f'failures = {fails}')
     u = reset_test(wd)

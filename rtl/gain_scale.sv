@@ -7,7 +7,8 @@
 //     word(N) = word(N_base) * T_LO(N) / T_LO(N_base) = word(N_base) * N_base / N
 // rounded, clamped to 4095 (the LMS steps rtrim from there if the channel
 // learns; a frozen channel keeps it).  N in 1/65536: {nint, frac}, 21 bits.
-// One restoring division of the 33-bit product, 14 cycles after `start`.
+// 12 cycles of shift-and-add, then 13 of restoring division: done 27
+// cycles after `start` (the sequencer leaves 44).
 `timescale 1ns/1ps
 module gain_scale (
     input  logic        clk,       // ref
@@ -19,34 +20,45 @@ module gain_scale (
     output logic [11:0] scaled,
     output logic        done       // level until the next start
 );
-    logic [32:0] p;                // word * n_base + n_new / 2
-    logic [12:0] num;              // its low 13 bits, shifted out MSB first
+    logic [32:0] p;                // the product, then its low bits shifted out MSB first
+    logic [32:0] pf;               // word * n_base + n_new / 2
     logic [21:0] rem;
     logic [12:0] q;
     logic [3:0]  i;
-    logic        busy;
+    logic        mul, busy;
     logic [21:0] rsh;
 
-    // The quotient is below 2^13 for any two N of 14-16 (word x 1.15 at most),
-    // so p >> 13 < n_new: the remainder starts from p's top 20 bits and only
-    // 13 quotient bits are formed.  A quotient that would pass 2^13 (an N
-    // outside 14-16 from the host) saturates at once.
-    assign p   = 33'(word * n_base) + 33'(n_new >> 1);
-    assign rsh = {rem[20:0], num[12]};
+    // Multiply: 12 steps of p = 2 p + word[bit] n_base, most significant bit
+    // first (no 12 x 21 multiplier across one clock period).  Divide: the
+    // quotient is below 2^13 for any two N of 14-16 (word x 1.15 at most), so
+    // pf >> 13 < n_new: the remainder starts from pf's top 20 bits and 13
+    // restoring steps take pf's low 13 bits.  A quotient that would pass 2^13
+    // (an N outside 14-16 from the host) saturates at 4095.
+    assign pf  = p + 33'(n_new >> 1);
+    assign rsh = {rem[20:0], p[32]};
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            num <= '0; rem <= '0; q <= '0; i <= '0; busy <= 1'b0; scaled <= 12'd0; done <= 1'b0;
+            p <= '0; rem <= '0; q <= '0; i <= '0; mul <= 1'b0; busy <= 1'b0;
+            scaled <= 12'd0; done <= 1'b0;
         end else if (start) begin
-            if ({1'b0, p[32:13]} >= n_new) begin
-                scaled <= 12'd4095; busy <= 1'b0; done <= 1'b1;
+            p <= '0; i <= 4'd12; mul <= 1'b1; busy <= 1'b0; done <= 1'b0;
+        end else if (mul) begin
+            if (i != 4'd0) begin
+                p <= (p << 1) + (word[i - 4'd1] ? 33'(n_base) : 33'd0);
+                i <= i - 4'd1;
             end else begin
-                rem <= {2'd0, p[32:13]}; num <= p[12:0]; q <= '0; i <= 4'd13;
-                busy <= 1'b1; done <= 1'b0;
+                mul <= 1'b0;
+                if ({1'b0, pf[32:13]} >= n_new) begin
+                    scaled <= 12'd4095; done <= 1'b1;
+                end else begin
+                    rem <= {2'd0, pf[32:13]}; p <= {pf[12:0], 20'd0}; q <= '0;
+                    i <= 4'd13; busy <= 1'b1;
+                end
             end
         end else if (busy) begin
             if (i != 4'd0) begin
-                num <= num << 1;
+                p <= p << 1;
                 if (rsh >= {1'b0, n_new}) begin rem <= rsh - {1'b0, n_new}; q <= {q[11:0], 1'b1}; end
                 else                       begin rem <= rsh;                 q <= {q[11:0], 1'b0}; end
                 i <= i - 4'd1;
