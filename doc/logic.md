@@ -75,6 +75,8 @@ the architecture's lock budget (14.3 µs of search, 16.7 µs of margin) is mostl
 
 `python3 bench/logic.py` (`make logic`) builds tt_logic with the real-number models (model/rn,
 typical parameters) in Verilator (-j 1) and runs the cases in tests/cases/logic, each bounded by
-reference cycles; a case that fails stays in and is named. Its Icarus reset test prints
-unknown_outputs. `+trace=N` on the binary prints the sequencer, band, pump code, word and trims
+reference cycles; a case that fails stays in and is named. In Icarus it also runs the unit test
+of the two dividers (bench/logic/tb_units.sv: gain_scale on 2000 seeded words and N of 14–16,
+pump_trim on every gdev and dn in steps of 7, mismatches counted in failures) and the reset test
+of the whole logic (unknown_outputs). `+trace=N` on the binary prints the sequencer, band, pump code, word and trims
 every N cycles.
