@@ -327,7 +327,9 @@ def grid_run(folder, w, band, vc, rtrim, gain):
     return f_early, lo_window(d, T_HOLD), lockcheck.rising_edges(d["t"], d["fb"], VDD / 2)
 
 
-def ten_cycles(w, band, f_band, rtrim, gain):
+def lock_grid(w, band, f_band, rtrim, gain):
+    """(lock voltage, the first reference edge on fb's grid at it, release time) from one grid
+    run (section 3 of the header)."""
     f_ch = w["f_lo_exact"]
     vc1 = min(max(V_TARGET + (f_ch - f_band) / K0_LO, 0.4), 1.4)
     f1e, f1, fb = grid_run(os.path.join(WORK, "grid"), w, band, vc1, rtrim, gain)
@@ -349,12 +351,18 @@ def ten_cycles(w, band, f_band, rtrim, gain):
     if len(last) < 2:
         raise RuntimeError("grid run: %d fb edges before release" % len(last))
     phase = np.angle(np.mean(np.exp(2j * np.pi * last / T_REF))) / (2 * np.pi) * T_REF
-    # the first reference edge: half a period before the hold ends at the latest, fb late by
-    # OFFSET_PS; the reference crosses vdd/2 10 ps after its pulse starts
+    # the first reference edge: the last grid point half a period before the hold ends; the
+    # release half a period after it (the detector has seen one pair of edges, still held), half
+    # a period before the first edge that counts
     t_first = phase % T_REF + T_REF * np.floor((T_HOLD - T_REF / 2 - phase % T_REF) / T_REF)
+    return vc2, t_first, t_first + T_REF / 2
+
+
+def ten_cycles(w, band, f_band, rtrim, gain):
+    f_ch = w["f_lo_exact"]
+    vc2, t_first, trel = lock_grid(w, band, f_band, rtrim, gain)
+    # fb late by OFFSET_PS; the reference crosses vdd/2 10 ps after its pulse starts
     tref0 = t_first - OFFSET_PS * 1e-12 - 10e-12
-    # released half a reference period before the first edge that counts
-    trel = t_first + T_REF / 2
     tstop = trel + (N_CYC + 0.5) * T_REF
     folder = os.path.join(WORK, "closed")
     cpu0 = CPU["tr"]
@@ -417,20 +425,20 @@ def settling_run(band, vc, rtrim, gain):
     return figs
 
 
-def full_run(w, band, vc, rtrim, gain):
+def full_run(w, band, f_band, rtrim, gain):
     """--full: the whole transistor settling run on bench/loop_tr.sp, judged by lockcheck."""
-    _, _, fb = grid_run(os.path.join(WORK, "grid_full"), w, band, vc, rtrim, gain)
-    last = fb[fb > T_HOLD - 2.5 * T_REF]
-    phase = np.angle(np.mean(np.exp(2j * np.pi * last / T_REF))) / (2 * np.pi) * T_REF
-    t_first = phase % T_REF + T_REF * np.floor((T_HOLD - T_REF / 2 - phase % T_REF) / T_REF)
-    trel = t_first + T_REF / 2
+    vc, t_first, trel = lock_grid(w, band, f_band, rtrim, gain)
     folder = os.path.join(WORK, "full")
+    cpu0 = CPU["tr"]
     tr_run(folder, w, band, vc, trel=trel, tref0=t_first - FULL_OFFSET_PS * 1e-12 - 10e-12,
            tstop=trel + FULL_US * 1e-6, rtrim=rtrim, gain=gain)
+    CPU["full"] = CPU["tr"] - cpu0
     d = tr_data(folder)
     ref = lockcheck.rising_edges(d["t"], d["ref"], VDD / 2)
     fbe = lockcheck.rising_edges(d["t"], d["fb"], VDD / 2)
     fig, ser = lockcheck.analyse(ref[ref > trel], fbe, d["t"], d["vctrl"], T_REF)
+    fig["vctrl_lock_v"] = vc
+    fig["cpu_s_per_us"] = CPU["full"] / (FULL_US + trel * 1e6)
     if PLOT:
         lockcheck.plot(ser, os.path.join(ROOT, PLOT),
                        "transistor loop (pll_top, every block real), %.3f MHz, band %d"
@@ -458,10 +466,7 @@ def main():
         figs.update(band=band, rtrim=rtrim, gain_word=gain, dtc_lsb_ps=lsb,
                     band_runs=len(f_mid))
         if full:
-            tc = ten_cycles(w, band, f_mid[band], rtrim, gain)
-            fig = full_run(w, band, tc["vctrl_lock_v"], rtrim, gain)
-            figs.update(tc)
-            figs.update(fig)
+            figs.update(full_run(w, band, f_mid[band], rtrim, gain))
             figs["tr_cpu_s"] = CPU["tr"]
         else:
             tc = ten_cycles(w, band, f_mid[band], rtrim, gain)
