@@ -96,6 +96,32 @@ def gain_ideal(params, f_mhz):
     return 16 / (f_mhz * 1e6) / param(params, 'DTC_LSB_S')
 
 
+def gain_learnt(params, f_mhz, cycles=4000):
+    """The word the gain tap should reach on channel f: 16 T_LO over the DTC's effective LSB, the
+    least-squares slope of the model's delay (LSB and INL table at rtrim 4) over the codes the
+    channel's residues visit (the accumulator run for `cycles` edges at the nominal word)."""
+    s = open(params).read()
+    lsb = param(params, 'DTC_LSB_S')
+    m = re.search(r"DTC_INL_S \[256\] = '\{([^}]*)\}", s)
+    inl = [float(x) for x in m.group(1).split(',')] if m else [0.0] * 256
+    if len(inl) != 256:
+        sys.exit(f'logic: DTC_INL_S not read from {params}')
+    _, frac = channel(f_mhz)
+    g = gain_ideal(params, f_mhz)
+    acc, codes = 32768, []
+    for _ in range(cycles):
+        acc = (acc + frac) % 65536
+        codes.append(min(255, max(0, int(128 + (acc / 65536 - 0.5) * g / 16))))
+    n = len(codes)
+    mx = sum(codes) / n
+    sxx = sum((k - mx) ** 2 for k in codes)
+    if sxx == 0:
+        return g
+    my = sum(k * lsb + inl[k] for k in codes) / n
+    slope = sum((k - mx) * (k * lsb + inl[k] - my) for k in codes) / sxx
+    return 16 / (f_mhz * 1e6) / slope
+
+
 def curves(params):
     s = open(params).read()
     v = [float(x) for x in re.search(r"VCO_VCTRL_V \[NV\] = '\{([^}]*)\}", s).group(1).split(',')]
@@ -172,11 +198,19 @@ def read_case(path):
 
 def check(name, case, r, g0, g_ideal, f, params):
     bad = []
-    if case.get('expect_gain_learnt') == '1' and not abs(r['gain'] - g_ideal) * 2 < abs(g0 - g_ideal):
-        bad.append(f'gain word {r["gain"]} not within half its preset error of {g_ideal:.1f} (preset {g0})')
+    if case.get('expect_gain_learnt') == '1':
+        g_l = gain_learnt(params, f)
+        if not abs(r['gain'] - g_l) * 2 < abs(g0 - g_l):
+            bad.append(f'gain word {r["gain"]} not within half its preset error of {g_l:.1f} (preset {g0})')
     if 'expect_gain_near' in case:
-        # at the channel the run ends on (after a channel write, the written one)
-        g_end = gain_ideal(params, float(case['write_mhz'])) if 'write_mhz' in case else g_ideal
+        # at the channel the run ends on (after a channel write, the written one): the word
+        # learnt at learnt_at_mhz scaled as T_LO, or without it the fitted LSB's word (a preset)
+        f_end = float(case.get('write_mhz', f))
+        if 'learnt_at_mhz' in case:
+            fl = float(case['learnt_at_mhz'])
+            g_end = gain_learnt(params, fl) * fl / f_end
+        else:
+            g_end = gain_ideal(params, f_end)
         if not abs(r['gain'] - g_end) <= float(case['expect_gain_near']):
             bad.append(f'gain word {r["gain"]} not within {case["expect_gain_near"]} LSB of {g_end:.1f}')
     if r['x_outputs']:

@@ -62,14 +62,18 @@ held; case write_while_locked carries the learnt word from 1776 to 1830 MHz as 3
 prints `lock_us`, from reset release to the later of (a) the LO within 10 ppm for good (mean
 fb–ref phase over 128-edge windows moving by less than 10 ppm of the window) and (b) the lock
 flag; bias and DTC start-up (the models' times), band search with the band's gain, the pump trim
-and the loop's settling are all inside it. With the committed parameter files (provisional, see
-doc/model.md): tt 31.3–38.0 µs, ss 32.9 µs, ff 31.8–38.0 µs over 1750, 1776, 1800 and 1840 MHz at
-0°; 38.0 µs where the band search steps its pair once (1776 MHz at tt, 1800 MHz at ff). Over eight
-start phases (0–315°) at tt: 1776 MHz 31.3–38.0 µs, 1800 MHz 31.3–33.5 µs (the start phase moves
-the analog IP's enable against the reference, so it sets the count phases of the search and the
-phase error at the loop's close). The search
-takes 3104 ref cycles (25.9 µs) plus 544 a pair step, of which 1152 are the band's gain [DR-14]:
-the architecture's lock budget (14.3 µs of search, 16.7 µs of margin) is mostly spent.
+and the loop's settling are all inside it. Over 1750, 1776, 1800 and 1840 MHz at start phases 0,
+90, 180 and 270° (the start phase moves the analog IP's enable against the reference, so it sets
+the count phases of the search and the phase error at the loop's close), with the committed
+parameter files at the logic's last landing: tt (provisional) 31.3–38.0 µs, 38.0 µs where the band
+search steps its pair once (1776 MHz, 0°); ss (model bench fit at 5e066c9) 32.2–37.2 µs; ff (same)
+no lock within 8000 cycles in 11 of 16 runs (1776 and 1800 MHz at every phase, 1750 MHz at three;
+the other five 30.6–35.7 µs): the pump's static offset (fb 14.6 ps late) lies beyond
+the sign flop's trim reach (0.5 ps + 7 × 0.75 ps), so the flop gives one sign and the lock
+detector's both-signs condition [DR-11] is never met (the design review, DR-2: the pump's and the
+sign flop's to close). The search takes 3104 ref cycles (25.9 µs) plus 544 a pair step, of which
+1152 are the band's gain [DR-14]: the architecture's lock budget (14.3 µs of search, 16.7 µs of
+margin) is mostly spent.
 
 ## Bench
 
