@@ -126,11 +126,14 @@ def run(deck, name, subst=(), done=None):
         text = text.replace(a, b)
     with open(os.path.join(sub, name + '.sp'), 'w') as fh:
         fh.write(text)
-    r = subprocess.run(['ngspice', '-b', name + '.sp'], cwd=sub, capture_output=True, text=True)
-    out = r.stdout + r.stderr
-    with open(os.path.join(sub, name + '.log'), 'w') as fh:
-        fh.write(out)
-    if r.returncode != 0 or re.search(r'(?im)^\s*error', out) or (done and done not in out):
+    logf = os.path.join(sub, name + '.log')
+    with open(logf, 'w') as fh:
+        p = subprocess.Popen(['ngspice', '-b', name + '.sp'], cwd=sub, stdout=fh, stderr=subprocess.STDOUT)
+        _, status, ru = os.wait4(p.pid, 0)
+    rc = os.waitstatus_to_exitcode(status)
+    out = open(logf).read()
+    log('model: %s: %.1f CPU-s' % (name, ru.ru_utime + ru.ru_stime))
+    if rc != 0 or re.search(r'(?im)^\s*error', out) or (done and done not in out):
         fail('%s: ngspice failed (see %s/%s.log)' % (name, name, name))
         return None
     return out
@@ -408,7 +411,7 @@ def main():
         fd = ex.submit(dtc_chain)
         fv = [ex.submit(vco_ramp, b) for b in RAMPED]
         fb = ex.submit(vco_bands)
-        fpd = ex.submit(run, 'model_pd.sp', 'pd', (), 'PDQ')
+        fpd = ex.submit(run, 'model_pd.sp', 'pd', (), 'PD_DONE')
         fdv = ex.submit(div_run)
         fs = ex.submit(saff_run)
         fst = ex.submit(start_run)
@@ -431,16 +434,26 @@ def main():
     icp = {}
     for m in re.finditer(r'^ICP[ \t]+(\d+)[ \t]+(\S+)[ \t]+(\S+)[ \t]*$', out_p or '', re.M):
         icp[int(m.group(1))] = (abs(float(m.group(2))), abs(float(m.group(3))))
-    q = grab(out_pd, 'PDQ', 3)
-    if sorted(icp) != [0, 1, 2, 4, 8, 15] or q is None:
-        fail('cp: codes %s of 0 1 2 4 8 15, PDQ %s' % (sorted(icp), 'missing' if q is None else 'read'))
+    if sorted(icp) != [0, 1, 2, 4, 8, 15] or out_pd is None:
+        fail('cp: codes %s of 0 1 2 4 8 15, detector run %s' % (sorted(icp), 'failed' if out_pd is None else 'read'))
         return 1
+    d = load(os.path.join(WORK, 'pd', 'pd.txt'))
+    t, ipd = d[:, 0], d[:, 1]
+    tref = 1 / 120e6
+    if t[-1] < 12 * tref:
+        fail('pd: the run stops at %.1f ns, short of 12 reference cycles' % (t[-1] * 1e9))
+        return 1
+
+    def charge(k):                                     # cycle k, boundaries mid-cycle (no edges)
+        s = (t >= k * tref) & (t <= (k + 1) * tref)
+        return float(np.trapezoid(ipd[s], t[s]))
+    q = [np.mean([charge(k) for k in range(4 * j + 1, 4 * j + 4)]) for j in range(3)]
     mean = {c: 0.5 * (u + d) for c, (u, d) in icp.items()}
     by_code = [mean[0] + sum(((c >> b) & 1) * (mean[1 << b] - mean[0]) for b in range(4)) for c in range(16)]
     sup_err = by_code[15] / mean[15] - 1
     if abs(sup_err) > 0.02:
         fail('cp: code 15 measured %.1f uA, %.1f uA by superposition of the bits' % (mean[15] * 1e6, by_code[15] * 1e6))
-    qc = np.array(q) / 2                               # two cycles integrated
+    qc = np.array(q)                                   # charge per cycle at -20, 0, +20 ps
     d = np.array([-20e-12, 0.0, 20e-12])
     slope, icpt = np.polyfit(d, qc, 1)                 # fb later: up longer, charge into out
     blocks['pump'] = dict(icp_by_code_a=by_code, icp_a=by_code[8], icp_code=8,
