@@ -9,8 +9,9 @@
 //          trim and range trim in use are captured (tt_logic) with the N they
 //          were running at; t = 10: tt_fb held in reset; t = 12: `sc_start`,
 //          the captured word scaled to the N about to run (gain_scale);
-//          t = 56: tt_fb released, loading the scaled word and the captured
-//          trims as presets
+//          t = 56 (or once the scaled word is ready, 27 cycles after
+//          sc_start): tt_fb released, loading the scaled word and the captured
+//          trims as presets; BAND from t = 64
 //   BAND   band search and the band's gain (band_search), pump still off
 //   TRIM   pump code from the band's gain (pump_trim) [DR-14]
 //   CLOSE  preset released and lock detection on (except in calibration):
@@ -35,6 +36,7 @@ module seq #(parameter int CAL_LEN = 6144, parameter int RELOCK_WAIT = 1024) (
     input  logic       cal_req,    // pulse
     input  logic       bs_done,
     input  logic       pt_done,
+    input  logic       sc_done,    // gain_scale's result ready
     input  logic       lock,
     output logic       en,
     output logic       preset,
@@ -77,8 +79,8 @@ module seq #(parameter int CAL_LEN = 6144, parameter int RELOCK_WAIT = 1024) (
                         if (t == 13'd8)  cap <= 1'b1;
                         if (t == 13'd10) fb_rst_n <= 1'b0;
                         if (t == 13'd12) sc_start <= 1'b1;
-                        if (t == 13'd56) fb_rst_n <= 1'b1;
-                        if (t == 13'd64) begin state <= BAND; t <= '0; bs_start <= 1'b1; end
+                        if (t >= 13'd56 && sc_done) fb_rst_n <= 1'b1;
+                        if (t >= 13'd64 && fb_rst_n) begin state <= BAND; t <= '0; bs_start <= 1'b1; end
                     end
             BAND:   if (t > 13'd2 && bs_done) begin state <= TRIM; t <= '0; pt_start <= 1'b1; end
             TRIM:   if (t > 13'd2 && pt_done) begin

@@ -129,7 +129,7 @@ module tt_logic (
     end
 
     seq u_seq (
-        .clk(ref_clk), .rst_n, .ready(ready_s), .restart, .cal_req, .bs_done, .pt_done, .lock,
+        .clk(ref_clk), .rst_n, .ready(ready_s), .restart, .cal_req, .bs_done, .pt_done, .sc_done, .lock,
         .en, .preset, .fb_rst_n(fb_rst_req), .cap, .sc_start, .bs_start, .pt_start,
         .lms_on, .ld_en, .cal_mode, .state
     );
