@@ -22,6 +22,12 @@ and at ff (rtrim 7): 2.86 (2/1), 1.74 (8/1), 1.52 (12/1). Tried and not kept: th
 tripled (INL 1.32 ps with 8/1: the kick is not the bow's cause); the fixed ramp cap CF cut from
 20.5 to 18 um square (power -9 %, INL back to 2.32 ps) or 16 (INL 7.2 ps).
 
-**Fix.** T1 8/1 (trip ~0.5 V): at the cost of 130 ps more offset and +2.5 % supply current. Bench
-at the commit that makes it: inl_fourier 0.419 ps at tt, 0.045 at ss, 0.549 at ff.
-**Open:** ff stays 0.05 ps over 0.5.
+Also at ff: the cascode MSW 40/0.3 (INL 1.88 ps, supply -5 %) or 96/0.3 (1.37 ps, +6 %) with
+T1 8/1; a slower sink-chain inverter (I3s at L 0.3: no change to the residual 0.2-0.4 ps short
+steps at the bit-4 carries, which stay open).
+
+**Fix.** T1 8/1 first (commit 103478b: inl_fourier 0.419 ps at tt, 0.045 at ss, 0.549 at ff), then
+12/1 (trip ~0.5 V), at the cost of about 190 ps more offset than 2/1 and +3 % supply current.
+`signoff sim signoff/tanktune.toml dtc --corner C` with 12/1: inl_fourier 0.361 ps at tt, 0.050
+at ss, 0.494 at ff (inl_pp 1.21, 0.63, 1.80 ps). ff is met by 0.006 ps only; a wider cascode is the
+next knob, paid in power.
