@@ -30,8 +30,8 @@ over 80 mV. Checked at tt against all sixteen bands ramped (116a15e's run): band
 blocks.json (tanktune track interfaces, section 3), written to SIGNOFF_DIR, SI units:
     corner, vdd, temp
     vco.vctrl_v, vco.f_hz[16], vco.vctrl_load_f, vco.ramped_bands, vco.f09_step_hz
-    pump.icp_by_code_a, icp_a, icp_code, icp_step, up_dn_mismatch, kpd, offset_s
-    lpf.r1, r3, c1, c2, c3
+    pump.icp_by_code_a, icp_a, icp_code, icp_step, up_dn_mismatch, kpd, offset_s, reset_s
+    lpf.r1, r3, c1, c2, c3, vmid_v (the bias block's vmid, from the start-up deck's operating point)
     dtc.rtrim, lsb_s, offset_s, inl_s[256], fullscale_s, fit_rms_s, codes_meas, delay_meas_s,
         rtrim_unit (the LSB's change a trim step up, from the mirror's units, not measured),
         ready_s (after the bias start, as model/rn/bias_rn.sv counts it: the DTC's ramp current,
@@ -309,7 +309,7 @@ def start_run():
     if bb or bd:
         log('model: start: %s not settled within the 5 ms run: its length counts, a lower bound' % (
             'the bias' if bb else "the DTC's ramp current"))
-    return dict(start_s=float(sb)), float(sd), bb or bd
+    return dict(start_s=float(sb)), float(sd), bb or bd, out
 
 
 def div_run():
@@ -421,7 +421,8 @@ def main():
         out_pd, dv, sf, st, out_p, out_l = (fpd.result(), fdv.result(), fs.result(), fst.result(),
                                             fp.result(), fl.result())
 
-    # filter
+    # filter (its preset level, vmid, from the bias block in the start-up run)
+    st_out = st[3] if st else None
     dc, ac = grab(out_l, 'LPFDC', 2), grab(out_l, 'LPFAC', 4)
     if dc is None or ac is None:
         fail('lpf: LPFDC or LPFAC missing')
@@ -429,6 +430,11 @@ def main():
     i3, i13 = dc
     clo, chi, c3, cload = ac
     blocks['lpf'] = dict(r1=1.0 / (i13 - i3), r3=1.0 / i3, c1=clo - chi, c2=chi, c3=c3)
+    vmid = grab(st_out, 'VMID', 1)
+    if vmid is None:
+        fail('start: VMID line missing')
+        return 1
+    blocks['lpf']['vmid_v'] = vmid[0]
 
     # pump and detector
     icp = {}
@@ -448,6 +454,18 @@ def main():
         s = (t >= k * tref) & (t <= (k + 1) * tref)
         return float(np.trapezoid(ipd[s], t[s]))
     q = [np.mean([charge(k) for k in range(4 * j + 1, 4 * j + 4)]) for j in range(3)]
+    pulses = []                                          # up and dn high together: the reset pulse
+    for k in (5, 6, 7):                                  # the 0 ps cycles
+        s = (t >= k * tref) & (t <= (k + 1) * tref)
+        ts, u, n = t[s], d[s, 2], d[s, 3]
+        ur, uf = crossings(ts, u, VDD / 2), crossings(ts, u, VDD / 2, rising=False)
+        nr, nf = crossings(ts, n, VDD / 2), crossings(ts, n, VDD / 2, rising=False)
+        if len(ur) == len(uf) == len(nr) == len(nf) == 1:
+            pulses.append(min(uf[0], nf[0]) - max(ur[0], nr[0]))
+    reset_s = float(np.mean(pulses)) if len(pulses) == 3 else 0.0
+    if not 20e-12 < reset_s < 1e-9:
+        fail('pd: detector reset pulse %.1f ps read' % (reset_s * 1e12))
+        return 1
     mean = {c: 0.5 * (u + d) for c, (u, d) in icp.items()}
     by_code = [mean[0] + sum(((c >> b) & 1) * (mean[1 << b] - mean[0]) for b in range(4)) for c in range(16)]
     sup_err = by_code[15] / mean[15] - 1
@@ -459,7 +477,7 @@ def main():
     blocks['pump'] = dict(icp_by_code_a=by_code, icp_a=by_code[8], icp_code=8,
                           icp_step=float(np.mean(np.diff(by_code)) / by_code[8]),
                           up_dn_mismatch=abs(icp[8][0] - icp[8][1]) / mean[8],
-                          kpd=float(slope / mean[8]), offset_s=float(-icpt / slope))
+                          kpd=float(slope / mean[8]), offset_s=float(-icpt / slope), reset_s=reset_s)
 
     # oscillator
     if any(r[1] is None for r in ramps) or f09 is None:
@@ -473,7 +491,7 @@ def main():
         fail('a block deck gave no result (dtc %s, start %s, div %s, saff %s)' % tuple(
             'ok' if x is not None else 'missing' for x in (dtc, st, dv, sf)))
         return 1
-    blocks['bias'], dtc_settle, start_bound = st
+    blocks['bias'], dtc_settle, start_bound, _ = st
     dtc['ready_s'] = max(dtc_settle - blocks['bias']['start_s'], 0.0)
     if start_bound:
         dtc['ready_lower_bound'] = True

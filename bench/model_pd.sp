@@ -7,6 +7,7 @@
 * at tt, cycles 1-11 of a 12-cycle first segment read -6.27 to -6.42 fC, the first after a step
 * 0.3 fC off the next). bench/model.py fits charge per cycle against delay: k_pd (share of Icp per second of
 * delay, the slope over Icp) and the static offset (the delay at zero charge) [DR-14].
+* The detector's reset pulse (up and dn both high, at vdd/2) is read in the 0 ps cycles.
 * Trap, 2 ps steps, 10 ps at most: the charge of a 20 ps error is a few fC against the ~30 fC the
 * pump moves up and down in each reset pulse, and coarser steps were seen to move it by 15 %.
 * Run from a signoff run folder (header.spice and cells.spice there).
@@ -28,7 +29,7 @@ set num_threads=1
 set ngbehavior=hsa
 tran 2p 100.1n 0 10p
 set wr_singlescale
-wrdata pd.txt i(vo2)
+wrdata pd.txt i(vo2) v(pup) v(pdn)
 echo "PD_DONE"
 .endc
 .end

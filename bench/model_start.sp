@@ -6,6 +6,7 @@
 * Figures (bench/model.py reads them):
 *   IBF  the replica's current and the bias output current ib0 at DC with en high (the operating
 *        point of the enabled circuit: the values a settled start reaches)
+*   VMID the bias block's vmid (the filter's preset level) at DC with en high
 *   then the transient from en low; bench/model.py finds in its written waveform
 *   bias start: ib0 within 5 % of its DC value to stay; DTC ready: the replica's current within
 *   1 % of its DC value to stay.
@@ -36,6 +37,7 @@ set num_threads=1
 set ngbehavior=hsa
 op
 echo "IBF $&i(vrep) $&i(vl0)"
+echo "VMID $&v(vmid)"
 tran 10n 5m 0 10u
 set wr_singlescale
 wrdata start.txt i(vrep) i(vl0)
