@@ -534,6 +534,17 @@ def main():
         log('model:   band %2d code %s bw %.2f-%.2f MHz pm min %.1f deg' % (
             b, sorted({r['icp_code'] for r in rb}), min(r['bw'] for r in rb) / 1e6,
             max(r['bw'] for r in rb) / 1e6, min(r['pm'] for r in rb)))
+    # DR-1: a channel midway between two bands (at 0.9 V) locks at a vctrl inside 0.42-1.38 V in
+    # either band of the pair (the logic takes the nearer; midway, either may be taken)
+    mid = []
+    for b in used[:-1]:
+        fa, fb = (float(np.interp(0.9, *loop.band_curve(blocks, x))) for x in (b, b + 1))
+        ch = (fa + fb) / 4
+        for x in (b, b + 1):
+            vl = loop.lock_point(blocks, x, ch)
+            mid.append(vl if vl is not None else float('nan'))
+    log('model: DR-1: channels midway between bands lock at vctrl %.3f-%.3f V (either band of each pair)' % (
+        np.min(mid), np.max(mid)))
     print('bw_min_mhz = %.4f' % (min(r['bw'] for r in rows) / 1e6))
     print('bw_max_mhz = %.4f' % (max(r['bw'] for r in rows) / 1e6))
     print('pm_min_deg = %.2f' % min(r['pm'] for r in rows))
