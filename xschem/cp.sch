@@ -5,10 +5,10 @@ V {}
 S {}
 E {}
 T {cp: charge pump} -400 -420 0 0 0.6 0.6 {}
-T {Current-steering charge pump, 191 uA at code 8 (icp3..0 = 1000) at tt. Icp = 4 I0 (32 + code)/32, I0 = (vdd/3)/Rref = 38.7 uA.} -400 -320 0 0 0.3 0.3 {}
+T {Current-steering charge pump, 188 uA at code 8 (icp3..0 = 1000) at tt. Icp = 4 I0 (8 + code)/13, I0 = (vdd/3)/Rref = 38.7 uA.} -400 -320 0 0 0.3 0.3 {}
 T {Rref is half of R1 in the same res_high_po_1p41, so Icp R1 = 10 vdd/3 (6.0 V at 1.8 V), whatever the resistor corner.} -400 -270 0 0 0.3 0.3 {}
 T {Up and down sources are cascoded (low-voltage cascode mirrors); the unity-gain buffer keeps the dump node at out.} -400 -220 0 0 0.3 0.3 {}
-T {Trim law: step 2.5 % of the code-8 current, code 0 gives -20 %, code 15 +17.5 %. Icp follows vdd (Vref = vdd/3): +-5 % with the supply.} -400 -170 0 0 0.3 0.3 {}
+T {Trim law: Icp8 (1 + (code - 8)/16), 0.5 to 1.44 Icp8, the law the logic sets the code by (rtl/pump_trim.sv) [DR-14]. Icp follows vdd (Vref = vdd/3): +-5 % with the supply.} -400 -170 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -300 0 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -300 40 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -300 80 0 0 {name=p3 lab=up}
@@ -104,12 +104,12 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2240 0 0 {name=CNG W=12 L=12 MF=1 model=cap_
 C {devices/lab_pin.sym} 0 2210 0 0 {name=l52 sig_type=std_logic lab=vpa}
 C {devices/lab_pin.sym} 0 2270 0 0 {name=l53 sig_type=std_logic lab=vdd}
 T {dominant pole of the reference loop, 0.3 pF to vdd} 220 2230 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2400 0 0 {name=MPA L=1 W=2 nf=1 mult=32 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2400 0 0 {name=MPA L=1 W=2 nf=1 mult=13 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 2430 0 1 {name=l54 sig_type=std_logic lab=rtop}
 C {devices/lab_pin.sym} -20 2400 0 0 {name=l55 sig_type=std_logic lab=vpa}
 C {devices/lab_pin.sym} 20 2370 0 1 {name=l56 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 2400 0 1 {name=l57 sig_type=std_logic lab=vdd}
-T {I0 source: 32 units of I0/32, I0 = Vref/Rref = 38.7 uA} 220 2390 0 0 0.3 0.3 {}
+T {I0 source: 13 units of I0/13 = 2.98 uA, I0 = Vref/Rref = 38.7 uA; one unit is one trim step, Icp8/64} 220 2390 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 0 2560 0 0 {name=RREFa L=32.6 mult=1 model=res_high_po_1p41 spiceprefix=X}
 C {devices/lab_pin.sym} 0 2530 0 0 {name=l58 sig_type=std_logic lab=rtop}
 C {devices/lab_pin.sym} 0 2590 0 0 {name=l59 sig_type=std_logic lab=rm}
@@ -120,18 +120,18 @@ C {devices/lab_pin.sym} 0 2690 0 0 {name=l61 sig_type=std_logic lab=rm}
 C {devices/lab_pin.sym} 0 2750 0 0 {name=l62 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -20 2720 0 0 {name=l63 sig_type=std_logic lab=vss}
 T {Rref, second unit} 220 2710 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2880 0 0 {name=MPT0 L=1 W=2 nf=1 mult=32 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2880 0 0 {name=MPT0 L=1 W=2 nf=1 mult=8 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 2910 0 1 {name=l64 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} -20 2880 0 0 {name=l65 sig_type=std_logic lab=vpa}
 C {devices/lab_pin.sym} 20 2850 0 1 {name=l66 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 2880 0 1 {name=l67 sig_type=std_logic lab=vdd}
-T {trim base, 32 units} 220 2870 0 0 0.3 0.3 {}
+T {trim base, 8 units: Iset = (8 + code) I0/13, so Icp = Icp8 (1 + (code - 8)/16) as rtl/pump_trim.sv assumes [DR-14]} 220 2870 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 3040 0 0 {name=MPT1 L=1 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 3070 0 1 {name=l68 sig_type=std_logic lab=t0}
 C {devices/lab_pin.sym} -20 3040 0 0 {name=l69 sig_type=std_logic lab=vpa}
 C {devices/lab_pin.sym} 20 3010 0 1 {name=l70 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 3040 0 1 {name=l71 sig_type=std_logic lab=vdd}
-T {trim lsb, 1 unit = 2.5 % of Icp at code 8} 220 3030 0 0 0.3 0.3 {}
+T {trim lsb, 1 unit = 6.25 % of Icp at code 8 (code 0: 0.5 Icp8, code 15: 1.44 Icp8)} 220 3030 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 0 0 0 {name=MPT2 L=1 W=2 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 30 0 1 {name=l72 sig_type=std_logic lab=t1}
 C {devices/lab_pin.sym} 980 0 0 0 {name=l73 sig_type=std_logic lab=vpa}
@@ -222,12 +222,12 @@ C {devices/lab_pin.sym} 980 2240 0 0 {name=l129 sig_type=std_logic lab=icp3}
 C {devices/lab_pin.sym} 1020 2270 0 1 {name=l130 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1020 2240 0 1 {name=l131 sig_type=std_logic lab=vss}
 T {bit inverter} 1220 2230 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 2400 0 0 {name=MPBIAS L=1 W=2 nf=1 mult=10 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 2400 0 0 {name=MPBIAS L=1 W=2 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 2430 0 1 {name=l132 sig_type=std_logic lab=vbnc}
 C {devices/lab_pin.sym} 980 2400 0 0 {name=l133 sig_type=std_logic lab=vpa}
 C {devices/lab_pin.sym} 1020 2370 0 1 {name=l134 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1020 2400 0 1 {name=l135 sig_type=std_logic lab=vdd}
-T {I0 x 10/32 = 12 uA for the NMOS cascode bias} 1220 2390 0 0 0.3 0.3 {}
+T {I0 x 4/13 = 12 uA for the NMOS cascode bias} 1220 2390 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 2560 0 0 {name=MNcb L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 2530 0 1 {name=l136 sig_type=std_logic lab=vbnc}
 C {devices/lab_pin.sym} 980 2560 0 0 {name=l137 sig_type=std_logic lab=vbnc}
@@ -240,24 +240,24 @@ C {devices/lab_pin.sym} 980 2720 0 0 {name=l141 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 1020 2750 0 1 {name=l142 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1020 2720 0 1 {name=l143 sig_type=std_logic lab=vss}
 T {Iset reference, 4 units; W L = 32 um2 a unit for up/down matching} 1220 2710 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 2880 0 0 {name=MNBc L=0.5 W=10 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 2880 0 0 {name=MNBc L=0.5 W=10 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 2850 0 1 {name=l144 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 980 2880 0 0 {name=l145 sig_type=std_logic lab=vbnc}
 C {devices/lab_pin.sym} 1020 2910 0 1 {name=l146 sig_type=std_logic lab=y}
 C {devices/lab_pin.sym} 1020 2880 0 1 {name=l147 sig_type=std_logic lab=vss}
-T {its cascode} 1220 2870 0 0 0.3 0.3 {}
+T {its cascode, the density of the down cascode (1 of its 4)} 1220 2870 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 3040 0 0 {name=MNDN L=2 W=16 nf=1 mult=16 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 3010 0 1 {name=l148 sig_type=std_logic lab=yd}
 C {devices/lab_pin.sym} 980 3040 0 0 {name=l149 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 1020 3070 0 1 {name=l150 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1020 3040 0 1 {name=l151 sig_type=std_logic lab=vss}
-T {down source, 16 units: 4 Iset = 194 uA} 1220 3030 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=MNDNc L=0.5 W=10 nf=1 mult=16 model=nfet_01v8 spiceprefix=X}
+T {down source, 16 units: 4 Iset = 188 uA at code 8} 1220 3030 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=MNDNc L=0.5 W=10 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 -30 0 1 {name=l152 sig_type=std_logic lab=sn}
 C {devices/lab_pin.sym} 1980 0 0 0 {name=l153 sig_type=std_logic lab=vbnc}
 C {devices/lab_pin.sym} 2020 30 0 1 {name=l154 sig_type=std_logic lab=yd}
 C {devices/lab_pin.sym} 2020 0 0 1 {name=l155 sig_type=std_logic lab=vss}
-T {down cascode: output resistance for 2 % match} 2220 -10 0 0 0.3 0.3 {}
+T {down cascode, 4 x 10/0.5: its drain swings with out at every pulse, so its size sets the charge shared with C2; 16 units gave 77 % detector gain into the filter, 4 give 89 % (doc/notes/pfdcp-detector-gain.md), match 1.5 %} 2220 -10 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 160 0 0 {name=MNC L=2 W=16 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 130 0 1 {name=l156 sig_type=std_logic lab=yc}
 C {devices/lab_pin.sym} 1980 160 0 0 {name=l157 sig_type=std_logic lab=x}
@@ -276,24 +276,24 @@ C {devices/lab_pin.sym} 1980 480 0 0 {name=l165 sig_type=std_logic lab=xp}
 C {devices/lab_pin.sym} 2020 450 0 1 {name=l166 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2020 480 0 1 {name=l167 sig_type=std_logic lab=vdd}
 T {PMOS reference, 4 units of 40/2 for up/down matching} 2220 470 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 640 0 0 {name=MPBc L=0.5 W=20 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 640 0 0 {name=MPBc L=0.5 W=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 670 0 1 {name=l168 sig_type=std_logic lab=xp}
 C {devices/lab_pin.sym} 1980 640 0 0 {name=l169 sig_type=std_logic lab=vbpc}
 C {devices/lab_pin.sym} 2020 610 0 1 {name=l170 sig_type=std_logic lab=yp}
 C {devices/lab_pin.sym} 2020 640 0 1 {name=l171 sig_type=std_logic lab=vdd}
-T {its cascode} 2220 630 0 0 0.3 0.3 {}
+T {its cascode, the density of the up cascode (1 of its 4)} 2220 630 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 800 0 0 {name=MPUP L=2 W=40 nf=1 mult=16 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 830 0 1 {name=l172 sig_type=std_logic lab=yu}
 C {devices/lab_pin.sym} 1980 800 0 0 {name=l173 sig_type=std_logic lab=xp}
 C {devices/lab_pin.sym} 2020 770 0 1 {name=l174 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2020 800 0 1 {name=l175 sig_type=std_logic lab=vdd}
 T {up source, 16 units: 4 Iset} 2220 790 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 960 0 0 {name=MPUPc L=0.5 W=20 nf=1 mult=16 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 960 0 0 {name=MPUPc L=0.5 W=20 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 990 0 1 {name=l176 sig_type=std_logic lab=sp}
 C {devices/lab_pin.sym} 1980 960 0 0 {name=l177 sig_type=std_logic lab=vbpc}
 C {devices/lab_pin.sym} 2020 930 0 1 {name=l178 sig_type=std_logic lab=yu}
 C {devices/lab_pin.sym} 2020 960 0 1 {name=l179 sig_type=std_logic lab=vdd}
-T {up cascode} 2220 950 0 0 0.3 0.3 {}
+T {up cascode, 4 x 20/0.5: small drain (sp) for the detector gain, as the down cascode} 2220 950 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1120 0 0 {name=MSUo L=0.35 W=24 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2020 1150 0 1 {name=l180 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 1980 1120 0 0 {name=l181 sig_type=std_logic lab=upb}
@@ -354,12 +354,12 @@ C {devices/lab_pin.sym} 1980 2560 0 0 {name=l217 sig_type=std_logic lab=o1}
 C {devices/lab_pin.sym} 2020 2530 0 1 {name=l218 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2020 2560 0 1 {name=l219 sig_type=std_logic lab=vdd}
 T {output: sources the sink plus a whole down current} 2220 2550 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 2720 0 0 {name=MNbs L=2 W=4 nf=1 mult=12 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 2720 0 0 {name=MNbs L=2 W=4 nf=1 mult=14 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 2690 0 1 {name=l220 sig_type=std_logic lab=dump}
 C {devices/lab_pin.sym} 1980 2720 0 0 {name=l221 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 2020 2750 0 1 {name=l222 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2020 2720 0 1 {name=l223 sig_type=std_logic lab=vss}
-T {output sink 240 uA: takes the whole up current at code 15} 2220 2710 0 0 0.3 0.3 {}
+T {output sink 280 uA: takes the whole up current at code 15 (1.44 Icp8 = 272 uA)} 2220 2710 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 2880 0 0 {name=CBC W=10 L=10 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 2000 2850 0 0 {name=l224 sig_type=std_logic lab=o1}
 C {devices/lab_pin.sym} 2000 2910 0 0 {name=l225 sig_type=std_logic lab=dump}

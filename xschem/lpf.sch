@@ -6,7 +6,7 @@ S {}
 E {}
 T {lpf: loop filter} -400 -420 0 0 0.6 0.6 {}
 T {Passive third-order loop filter: R1 C1 series and C2 at cpout, then R3 C3 to vctrl.} -400 -320 0 0 0.3 0.3 {}
-T {Zero 1/(2 pi R1 C1) = 0.40 MHz; C1/C2 = 23; R3 (C3 + 30 fF) alone 19 MHz; the sections interact: fitted poles 7.3 and 25.5 MHz at tt.} -400 -270 0 0 0.3 0.3 {}
+T {Zero 1/(2 pi R1 C1) = 0.40 MHz; C1/C2 = 23; R3 with C3, its parasitics and the 13.7 fF oscillator input alone 20 MHz; the sections interact: fitted poles 7.3 and 25.5 MHz at tt.} -400 -270 0 0 0.3 0.3 {}
 T {R1 is built of the unit (res_high_po_1p41, L = 32.6 um) that the pump uses for Rref.} -400 -220 0 0 0.3 0.3 {}
 T {preset high ties vctrl and C1 to vmid through NMOS switches.} -400 -170 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -300 0 0 0 {name=p1 lab=vss}
@@ -47,10 +47,10 @@ C {devices/lab_pin.sym} 0 930 0 0 {name=l17 sig_type=std_logic lab=cpout}
 C {devices/lab_pin.sym} 0 990 0 0 {name=l18 sig_type=std_logic lab=vctrl}
 C {devices/lab_pin.sym} -20 960 0 0 {name=l19 sig_type=std_logic lab=vss}
 T {R3 = 75 kOhm: third pole at 10 x bandwidth} 220 950 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1120 0 0 {name=C3 W=5.15 L=5.15 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1120 0 0 {name=C3 W=5.75 L=5.75 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1090 0 0 {name=l20 sig_type=std_logic lab=vctrl}
 C {devices/lab_pin.sym} 0 1150 0 0 {name=l21 sig_type=std_logic lab=vss}
-T {C3 = 57 fF; with 24 fF of R3 poly-to-substrate and the 30 fF oscillator input, 0.11 pF} 220 1110 0 0 0.3 0.3 {}
+T {C3 = 70 fF; with 26 fF of R3 poly-to-substrate and switch drain and the oscillator input as measured (13.7 fF, vco bench), 0.11 pF} 220 1110 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1280 0 0 {name=MS1 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1250 0 1 {name=l22 sig_type=std_logic lab=vctrl}
 C {devices/lab_pin.sym} -20 1280 0 0 {name=l23 sig_type=std_logic lab=preset}
