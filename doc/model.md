@@ -92,6 +92,8 @@ Rows, each an estimate of the model:
   1795 and 1840 MHz at 0 and 180 degrees. When the logic run does not lock (or show 10 ppm) within
   its 8000 reference cycles, or the start-up does not settle within its 5 ms run, that length
   counts and the figure is a lower bound (said on stderr): it can only fail the row.
+- Logged, not a row (design review DR-1): the vctrl at which a channel midway between two usable
+  bands (their frequencies at 0.9 V) locks, in either band of each pair.
 - `jitter_ps` and each source's share: `model/noise.py` (section below).
 
 ## Noise budget (`model/noise.py`; a model estimate)
