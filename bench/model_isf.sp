@@ -10,14 +10,21 @@
 * both runs take the same time points up to the first kick. bench/model.py (noise.measure)
 * writes the parameters below into its copy and reads isf.txt: the phase step of each kick,
 * kicked minus unkicked zero crossings, gives Gamma at the kick's phase.
+* After the kicks (unkicked run only, steps = 1; the kicked run stops there) six current steps,
+* one at a time, each on for tson and tsgap apart: into the tail node s, the centre tap p and the
+* tuning nodes a, ah, am, a2 (the follower and resistor network that drive the varactors from
+* vctrl); each node's voltage and the frequency before and at the end of each step give the
+* oscillator's quasi-static sensitivities (Hz per A into s; Hz per V at p, a, ah, am, a2).
+* Sizes: 50 uA is 2 % of the tail; p is low impedance (200 uA); a, a2 are follower outputs
+* (10 uA); ah and am hang on the tens of kohm of R0 and R1 (2 uA).
 * Trap, 200 steps a cycle at 3.6 GHz (known-here: 200 for jitter).
 .include header.spice
 .include cells.spice
 .include spice/coil.spice
 .include spice/vco.spice
-.param band=8 vc=0.9 ikick=2.5m f0=3.6e9
-.param tset=12n m=11 k=24 nk=24
-.param tkick={(m+1/k)/f0} tstop={tset+(nk+0.5)*tkick}
+.param band=8 vc=0.9 ikick=2.5m f0=3.6e9 steps=1
+.param tset=12n m=11 k=24 nk=24 tson=6n tsgap=9n
+.param tkick={(m+1/k)/f0} tsteps={tset+(nk+0.5)*tkick} tstop={tsteps+steps*(2n+6*tsgap)}
 .param b3={floor(band/8)} b2={floor(band/4)-2*floor(band/8)}
 .param b1={floor(band/2)-2*floor(band/4)} b0={band-2*floor(band/2)}
 Vdd vdd 0 {vdd}
@@ -34,6 +41,13 @@ Cln xn 0 65f
 Istart 0 xp pulse(0 1m 0.1n 20p 20p 100p 1)
 * the kicks: 2 ps up, 2 ps down, dq = ikick * 2 ps (5 fC at 2.5 mA)
 Ikick xn xp pulse(0 {ikick} {tset} 2p 2p 0.01p {tkick})
+* the steps: s, p, a, ah, am, a2, the first 2 ns after the kicks' end
+Iss 0 xvco.xcore.s pulse(0 50u {tsteps+2n} 20p 20p {tson} 1)
+Isp 0 xvco.p pulse(0 200u {tsteps+2n+tsgap} 20p 20p {tson} 1)
+Isa 0 xvco.xcore.a pulse(0 10u {tsteps+2n+2*tsgap} 20p 20p {tson} 1)
+Isah 0 xvco.xcore.ah pulse(0 2u {tsteps+2n+3*tsgap} 20p 20p {tson} 1)
+Isam 0 xvco.xcore.am pulse(0 2u {tsteps+2n+4*tsgap} 20p 20p {tson} 1)
+Isa2 0 xvco.xcore.a2 pulse(0 10u {tsteps+2n+5*tsgap} 20p 20p {tson} 1)
 .option method=trap
 .tran 1.39p {tstop} 0 1.39p
 .control
@@ -42,7 +56,7 @@ set ngbehavior=hsa
 set wr_singlescale
 run
 let vd = v(xp) - v(xn)
-wrdata isf.txt vd v(xp) v(xn) v(xvco.p)
+wrdata isf.txt vd v(xp) v(xn) v(xvco.p) v(xvco.xcore.a) v(xvco.xcore.ah) v(xvco.xcore.am) v(xvco.xcore.a2)
 echo "ISF_DONE"
 .endc
 .end

@@ -5,11 +5,19 @@
 * differential part (i(Vxp) - i(Vxn)) / 2 (the floating source across the tank that the ISF's
 * kicks stand for), read as the voltage of nd through 1-ohm current-controlled sources:
 *   from 1 kHz to 100 MHz (flicker and thermal at the offsets) and at f0 (thermal at the carrier).
+* At each point also the oscillator's quasi-static frequency noise (Hz/sqrt(Hz)), read as the
+* voltage of nfm, from the sensitivities the ISF deck's steps measured (vnoise_pts.inc):
+*   ks  (Hz/A) x the tank's common-mode current i(Vxp) + i(Vxn) (the tail's current noise;
+*       released, it flows into s),
+*   kpi (Hz/A) x i(Vp) (the tuning network's current into p, which p's holder takes),
+*   ka, kah, kam, ka2 (Hz/V) x the tuning nodes' voltages (each at the others held),
+* summed in one source, so noise common to several paths (the bias mirror's) adds coherently.
 * The coil (spice/coil.spice), linear and time-invariant, is a separate instance with its ends
 * and centre tap at AC ground: .noise of its differential short-circuit current at f0.
 * After a swept .noise the spectrum is the previous plot; a one-point .noise makes only that plot;
-* each is destroyed once read. Sparse solver (known-here: KLU breaks .noise). bench/model.py (noise.measure) writes
-* vnoise_pts.inc: .param band vc f0 and .csparam np, pxpI, pxnI, ppI (I = 0 .. np-1).
+* each is destroyed once read. Sparse solver (known-here: KLU breaks .noise). bench/model.py
+* (noise.measure) writes vnoise_pts.inc: .param band vc f0 ks kpi ka kah kam ka2 and .csparam np,
+* pxpI, pxnI, ppI (I = 0 .. np-1).
 .include header.spice
 .include cells.spice
 .include spice/coil.spice
@@ -31,6 +39,9 @@ Vp p 0 1.2
 * differential short-circuit current of the tank, 1 V per A
 Hdp nd nm Vxp 0.5
 Hdn nm 0 Vxn -0.5
+* the quasi-static frequency noise, 1 V per Hz
+Bfm nfm 0 V = {ks}*(i(Vxp)+i(Vxn)) + {kpi}*i(Vp) + {ka}*v(xcore.a) + {kah}*v(xcore.ah)
++ + {kam}*v(xcore.am) + {ka2}*v(xcore.a2)
 * the coil alone, ends and tap at ground
 Xcl cxp cxn ctap coil
 Vcxp cxp 0 0
@@ -65,6 +76,18 @@ while ip < np
   noise v(nd) vc lin 1 $&f0c $&f0c
   let s0 = onoise_spectrum
   echo "VN0 $&ip $&s0"
+  destroy all
+  noise v(nfm) vc dec 5 1k 100meg
+  setplot previous
+  let s = onoise_spectrum
+  let fr = frequency
+  let j = 0
+  while j < length(s)
+    let fj = fr[j]
+    let sj = s[j]
+    echo "VF $&ip $&fj $&sj"
+    let j = j + 1
+  end
   destroy all
   let ip = ip + 1
 end

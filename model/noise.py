@@ -16,16 +16,25 @@ Oscillator (Hajimiri and Lee, "A general theory of phase noise in electrical osc
                of the differential short-circuit current with xp, xn and p held at the values
                of the unkicked cycle at x, read at f_osc
     S_fl(x,f)  its low-frequency excess over S_w at offset f
-    L_osc(df) = [ <Gamma^2 S_w> + <Gamma sgn(v_d) sqrt(S_fl(df))>^2 + Gamma_rms^2 S_coil ]
+    L_isf(df) = [ <Gamma^2 S_w> + <Gamma sgn(v_d) sqrt(S_fl(df))>^2 + Gamma_rms^2 S_coil ]
                 / (2 q_max^2 (2 pi df)^2)
     i.e. Hajimiri's  L = Gamma_rms^2 (i_n^2/df) / (2 q_max^2 (2 pi df)^2)  with the
     cyclostationary weighting (Gamma_eff = Gamma alpha) for the white part, and the flicker
     through the dc term of Gamma_eff: the low-frequency current is taken as one source whose
     sign follows the tank's steering, sgn(v_d) (the tail's noise, steered by the pair: the part a
     symmetric core cannot cancel).  The coil's loss (S_coil, stationary) enters with Gamma_rms.
+    The low-frequency noise also moves the frequency quasi-statically, by paths the differential
+    kicks and the held tank do not see (the tail's current through P's network moves the tank's
+    common mode, which is how this oscillator tunes; the follower and resistors that drive the
+    varactors): six current steps after the kicks in the unkicked run give the sensitivities
+    k_s (Hz/A into the tail node), k_pi (Hz/A into p), and k_a, k_ah, k_am, k_a2 (Hz/V at each
+    tuning node, the others and p held: the p and tuning-node steps solve df = sum k_i dv_i);
+    at each bias point one .noise of
+        f_n = k_s (i_xp + i_xn) + k_pi i_p + sum_i k_i v_i          (Hz, coherent)
+    gives S_f(df), averaged over the cycle, and L_qs(df) = S_f / (2 df^2).  The oscillator's
+    low-frequency term is the larger of the two estimates of it:
+        L_osc = L_white + max(L_isf,flicker, L_qs)
     At the LO (divide by 2) the phase noise is 6 dB lower; other channels scale as f^2.
-    Not counted: noise of the tuning network's nodes (P's network, the varactor bias nodes a,
-    ah, am, a2) reaching the frequency through the varactors (held or AC-quiet in these decks).
 Detector and pump: .noise of the pump's output current with up and dn both on (the reset
     pulse), weighted by the measured on-time t_on a cycle (d = t_on f_ref): white part by d,
     flicker by d^2; referred to the detector's input as a time error
@@ -76,6 +85,9 @@ I_KICK, T_KICK_RISE = 2.5e-3, 2e-12             # bench/model_isf.sp: triangle 2
 DQ = I_KICK * T_KICK_RISE                       # 5 fC a kick
 N_KICKS, M_CYCLES, T_SET = 24, 11, 12e-9
 N_POINTS = 32                                   # bias points in the cycle for .noise
+# bench/model_isf.sp's steps after the kicks: node, current (A), 2 ns after the kicks, tsgap apart
+STEPS = (('s', 50e-6), ('p', 200e-6), ('a', 10e-6), ('ah', 2e-6), ('am', 2e-6), ('a2', 10e-6))
+T_SON, T_SGAP = 6e-9, 9e-9
 RTRIM = 4                                       # DTC range trim (the dtc bench's start, ~600 ps)
 REF_FLOOR, REF_10K = 10 ** (-150 / 10), 10 ** (-135 / 10)
 V_MID = 0.9
@@ -135,14 +147,15 @@ def _isf(d0, d1, f_osc):
     points of the last unkicked cycle.  Returns a dict or raises ValueError."""
     t0, t1 = d0[:, 0], d1[:, 0]
     z0, z1 = _crossings(t0, d0[:, 1]), _crossings(t1, d1[:, 1])
-    if len(z0) != len(z1) or len(z0) < 100:
-        raise ValueError('crossings: %d unkicked, %d kicked' % (len(z0), len(z1)))
-    dz = z1 - z0
+    n1 = len(z1)                 # the kicked run stops at the steps; the unkicked runs on
+    if len(z0) < n1 or n1 < 100 or abs(z1[-1] - z0[n1 - 1]) > 0.25 / f_osc:
+        raise ValueError('crossings: %d unkicked, %d kicked, not paired' % (len(z0), n1))
+    dz = z1 - z0[:n1]
     t_kick = (M_CYCLES + 1.0 / N_KICKS) / f_osc
     T = float(np.mean(np.diff(z0[z0 > T_SET])))
 
     def settled(t_end):          # mean crossing shift over the 6 cycles before t_end - 1 cycle
-        sel = (z0 > t_end - 7 * T) & (z0 < t_end - T)
+        sel = (z0[:n1] > t_end - 7 * T) & (z0[:n1] < t_end - T)
         if sel.sum() < 4:
             raise ValueError('too few crossings before %.3g s' % t_end)
         return float(np.mean(dz[sel]))
@@ -151,7 +164,7 @@ def _isf(d0, d1, f_osc):
     prev = settled(T_SET)
     for j in range(N_KICKS):
         tk = T_SET + j * t_kick + T_KICK_RISE            # the kick's centroid
-        k = np.searchsorted(z0, tk) - 1
+        k = int(np.searchsorted(z0, tk)) - 1
         x.append(((tk - z0[k]) / (z0[k + 1] - z0[k])) % 1.0)
         now = settled(tk + t_kick)
         dphi.append(-2 * math.pi * (now - prev) / T)      # later crossing: phase lag
@@ -159,8 +172,10 @@ def _isf(d0, d1, f_osc):
     x, dphi = np.array(x), np.array(dphi)
     o = np.argsort(x)
     x, dphi = x[o], dphi[o]
-    # the last whole unkicked cycle: amplitude and the bias points
-    za, zb = z0[-3], z0[-2]
+    # the last whole unkicked cycle before the steps: amplitude and the bias points
+    t_steps = T_SET + (N_KICKS + 0.5) * t_kick
+    zs = z0[z0 < t_steps]
+    za, zb = zs[-2], zs[-1]
     sel = (t0 >= za) & (t0 <= zb)
     vpk = float(np.max(np.abs(d0[sel, 1])))
     c_diff = 1.0 / ((2 * math.pi / T) ** 2 * L_DIFF)
@@ -172,8 +187,31 @@ def _isf(d0, d1, f_osc):
         # the steering's sign; 0 where the pair is balanced (|v_d| under 5 % of the peak)
         sgn = 0.0 if abs(vdp) < 0.05 * vpk else math.copysign(1.0, vdp)
         pts.append([float(np.interp(tp, t0, d0[:, c])) for c in (2, 3, 4)] + [sgn])
+    # the steps: frequency and the tuning nodes' voltages (p, a, ah, am, a2: columns 4-8) in the
+    # 2 ns before each step and its last 2 ns, whole cycles
+    def window(t_a, t_b):
+        zz = z0[(z0 >= t_a) & (z0 <= t_b)]
+        if len(zz) < 4:
+            raise ValueError('too few crossings in %.3g-%.3g s' % (t_a, t_b))
+        sel = (t0 >= zz[0]) & (t0 <= zz[-1])
+        return (len(zz) - 1) / (zz[-1] - zz[0]), d0[sel, 4:9].mean(axis=0)
+    dfs, dvs = [], []
+    for j, (node, amp) in enumerate(STEPS):
+        ts = t_steps + 2e-9 + j * T_SGAP
+        f_b, v_b = window(ts - 2e-9, ts - 0.05e-9)
+        f_e, v_e = window(ts + T_SON - 2e-9, ts + T_SON - 0.05e-9)
+        dfs.append(f_e - f_b)
+        dvs.append(v_e - v_b)
+    dfs, dvs = np.array(dfs), np.array(dvs)
+    # Hz per A into s and into p (everything else free); Hz per V at a, ah, am, a2 (p and the
+    # others held): the p, a, ah, am, a2 steps solve df = sum_i K_i dv_i for the five K_i
+    k_v = np.linalg.solve(dvs[1:], dfs[1:])
+    sens = dict(ks=dfs[0] / STEPS[0][1], kpi=dfs[1] / STEPS[1][1], kp=k_v[0], ka=k_v[1],
+                kah=k_v[2], kam=k_v[3], ka2=k_v[4], dv_mv=(dvs * 1e3).tolist(),
+                df_mhz=(dfs / 1e6).tolist())
     return dict(f_osc=1.0 / T, x=x.tolist(), gamma=(dphi * q_max / DQ).tolist(), q_max=q_max,
-                v_peak=vpk, points=pts)
+                v_peak=vpk, points=pts, sens={k: (float(v) if np.isscalar(v) else v)
+                                              for k, v in sens.items()})
 
 
 def _spectrum(out, key, ncols=2):
@@ -194,9 +232,9 @@ def measure(blocks, work, root, log=print):
     f_osc = 2 * ISF_CHANNEL_HZ
     code = loop.icp_code_for(blocks, band, ISF_CHANNEL_HZ)
     off = blocks['pump'].get('offset_s', 0.0)
-    isf_par = '.param band=%d vc=%.4f ikick=%s f0=%.6e\n'
+    isf_par = '.param band=%d vc=%.4f ikick=%s f0=%.6e steps=%d\n'
     isf_deck = open(os.path.join(root, 'bench', 'model_isf.sp')).read()
-    m = re.search(r'^\.param band=\S+ vc=\S+ ikick=\S+ f0=\S+$', isf_deck, re.M)
+    m = re.search(r'^\.param band=\S+ vc=\S+ ikick=\S+ f0=\S+ steps=\S+$', isf_deck, re.M)
     if not m:
         log('noise: bench/model_isf.sp has no parameter line to set')
         return None
@@ -206,7 +244,7 @@ def measure(blocks, work, root, log=print):
         sub = _prep(work, root, name)
         # the deck as it stands, its one parameter line set (Python writes no netlist)
         text = isf_deck.replace(m.group(0), (isf_par % (band, vc, '%g' % (I_KICK if kick else 0),
-                                                        f_osc)).strip())
+                                                        f_osc, 0 if kick else 1)).strip())
         with open(os.path.join(sub, 'model_isf.sp'), 'w') as fh:
             fh.write(text)
         r = subprocess.run(['ngspice', '-b', 'model_isf.sp'], cwd=sub, capture_output=True, text=True)
@@ -234,6 +272,8 @@ def measure(blocks, work, root, log=print):
             log('noise: ISF: %s' % e)
             return None
         v_inc = ['.param band=%d vc=%.4f f0=%.6e' % (band, vc, isf['f_osc']),
+                 '.param ' + ' '.join('%s=%.6e' % (k, isf['sens'][k])
+                                      for k in ('ks', 'kpi', 'ka', 'kah', 'kam', 'ka2')),
                  '.csparam np=%d' % N_POINTS]
         for k, (vxp, vxn, vp, s) in enumerate(isf['points']):
             v_inc.append('.csparam pxp%d=%.5f pxn%d=%.5f pp%d=%.5f' % (k, vxp, k, vxn, k, vp))
@@ -261,9 +301,15 @@ def measure(blocks, work, root, log=print):
     f_v = np.unique(vn[:, 1])
     s_lf = np.array([[vn[(vn[:, 0] == k) & (vn[:, 1] == f), 2][0] ** 2 for f in f_v]
                      for k in range(N_POINTS)])
+    vf = _spectrum(out_v, 'VF', 3)
+    if len(vf) != len(vn):
+        log('noise: model_vnoise.sp: %d quasi-static points against %d' % (len(vf), len(vn)))
+        return None
+    s_fm = np.array([[vf[(vf[:, 0] == k) & (vf[:, 1] == f), 2][0] ** 2 for f in f_v]
+                     for k in range(N_POINTS)]).mean(axis=0)      # Hz^2/Hz, over the cycle
     osc = dict(isf, band=band, vctrl=vc, channel_hz=ISF_CHANNEL_HZ, f_hz=f_v.tolist(),
                s_lf=s_lf.tolist(), s_w=(vn0[np.argsort(vn0[:, 0]), 1] ** 2).tolist(),
-               s_coil=float(coil[0, 0] ** 2))
+               s_coil=float(coil[0, 0] ** 2), s_fm=s_fm.tolist())
 
     # pump
     pt = _spectrum(out_p, 'PTON', 2)
@@ -335,7 +381,9 @@ def osc_l(meas_osc, df):
     s_fl = np.maximum(s_lf - s_w[:, None], 0.0)
     a0 = np.mean(gam[:, None] * sgn[:, None] * np.sqrt(s_fl), axis=0)   # Gamma_eff,dc sqrt(S)
     flick = _loglog(df, meas_osc['f_hz'], a0 ** 2)
-    return (white + flick) / (2 * q2 * (2 * math.pi * df) ** 2)
+    l_isf = flick / (2 * q2 * (2 * math.pi * df) ** 2)
+    l_qs = _loglog(df, meas_osc['f_hz'], meas_osc['s_fm']) / (2 * df ** 2)
+    return white / (2 * q2 * (2 * math.pi * df) ** 2) + np.maximum(l_isf, l_qs)
 
 
 def filter_to_vctrl(lp, f):
