@@ -4,7 +4,7 @@
 * A 100 ps kick starts the tank; after tset the amplitude has settled and a floating current
 * source across the tank (into xp, out of xn) gives one triangular charge kick every tkick:
 * tkick = m cycles plus 1/k of a cycle, so the kicks walk once through the cycle's phase
-* (k = 24 kicks in one transient). Each kick carries dq = ikick x 2 ps, about 1 % of the tank's
+* (k = 20 kicks in one transient). Each kick carries dq = ikick x 2 ps, about 1 % of the tank's
 * charge swing, small enough to stay linear, large enough against the step's phase error.
 * The same deck with ikick = 0 is the unkicked run: its source keeps the same breakpoints, so
 * both runs take the same time points up to the first kick. bench/model.py (noise.measure)
@@ -23,7 +23,7 @@
 .include spice/coil.spice
 .include spice/vco.spice
 .param band=8 vc=0.9 ikick=2.5m f0=3.6e9 steps=1
-.param tset=12n m=11 k=24 nk=24 tson=6n tsgap=9n
+.param tset=12n m=11 k=20 nk=20 tson=6n tsgap=9n
 .param tkick={(m+1/k)/f0} tsteps={tset+(nk+0.5)*tkick} tstop={tsteps+steps*(2n+6*tsgap)}
 .param b3={floor(band/8)} b2={floor(band/4)-2*floor(band/8)}
 .param b1={floor(band/2)-2*floor(band/4)} b0={band-2*floor(band/2)}

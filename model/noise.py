@@ -8,7 +8,7 @@ simulation of the closed loop.
 
 Oscillator (Hajimiri and Lee, "A general theory of phase noise in electrical oscillators"):
     Gamma(x)   impulse sensitivity function, x the phase in the cycle (0 at the rising zero
-               crossing of v(xp) - v(xn)); from 24 small charge kicks dq across the tank in one
+               crossing of v(xp) - v(xn)); from 20 small charge kicks dq across the tank in one
                transient against one unkicked run: Gamma(x_j) = dphi_j q_max / dq
     q_max      C_diff V_peak, C_diff = 1 / ((2 pi f_osc)^2 L_diff) (Gamma / q_max, the only thing
                the result depends on, is measured; q_max only names the normalisation)
@@ -83,7 +83,7 @@ BAND_HZ = (10e3, 40e6)                          # integration, at the LO
 L_DIFF = 3.0e-9                                 # spice/coil.spice: 2 x lh, differential
 I_KICK, T_KICK_RISE = 2.5e-3, 2e-12             # bench/model_isf.sp: triangle 2 ps up, 2 ps down
 DQ = I_KICK * T_KICK_RISE                       # 5 fC a kick
-N_KICKS, M_CYCLES, T_SET = 24, 11, 12e-9
+N_KICKS, M_CYCLES, T_SET = 20, 11, 12e-9
 N_POINTS = 32                                   # bias points in the cycle for .noise
 # bench/model_isf.sp's steps after the kicks: node, current (A), 2 ns after the kicks, tsgap apart
 STEPS = (('s', 50e-6), ('p', 200e-6), ('a', 10e-6), ('ah', 2e-6), ('am', 2e-6), ('a2', 10e-6))

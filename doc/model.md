@@ -108,14 +108,13 @@ blocks measured in the same run; not a transistor simulation of the closed loop'
 
 | Source | Deck | Measured | Into the budget |
 |---|---|---|---|
-| oscillator | `bench/model_isf.sp` (twice) | 24 charge kicks of 5 fC across the tank in one transient against an unkicked run, at 1795.3 MHz's band and lock voltage: Γ at 24 phases | Hajimiri: Γ_rms² with the white noise, Γ·sgn(v_d) with the low-frequency (flicker) noise, over 2 q_max² (2π Δf)²; ÷2 to the LO; f² to the other channels; high-passed by the loop |
-| oscillator | `bench/model_vnoise.sp` | `.noise` of the tank's differential short-circuit current with xp, xn, p held at 32 points of the unkicked cycle (1 kHz-100 MHz and at the carrier); the coil alone at the carrier | the cyclostationary weighting of the line above |
+| oscillator | `bench/model_isf.sp` (twice) | 20 charge kicks of 5 fC across the tank in one transient against an unkicked run, at 1795.3 MHz's band and lock voltage: Γ at 20 phases; then (unkicked run) six current steps into the tail node, p and the tuning nodes a, ah, am, a2: the frequency's sensitivity to each | Hajimiri: Γ_rms² with the white noise, Γ·sgn(v_d) with the low-frequency (flicker) noise, over 2 q_max² (2π Δf)²; ÷2 to the LO; f² to the other channels; high-passed by the loop |
+| oscillator | `bench/model_vnoise.sp` | `.noise` of the tank's differential short-circuit current with xp, xn, p held at 32 points of the unkicked cycle (1 kHz-100 MHz and at the carrier); the coil alone at the carrier; at each point the quasi-static frequency noise, k_s (i_xp + i_xn) + k_pi i_p + Σ k_i v_i in one source (coherent) | the cyclostationary weighting of the line above; the low-frequency term is the larger of the ISF's and the quasi-static S_f/(2 Δf²) (the tail's current moves p, which tunes the tank: doc/notes/noise-osc-tail-flicker.md) |
 | detector and pump | `bench/model_pnoise.sp` | up and dn on-times at lock (fb later by the pump's measured static offset); `.noise` of the output current with both on | white × duty, flicker × duty², over (k_pd Icp f_ref)² as a time error; low-passed (N² gain) |
 | DTC | `bench/model_dtcnoise.sp` | ramp window, slope and delay at codes 0 and 255; `.noise` of the sink current (ramp node held above the threshold) and of the threshold inverter (held at its switching point) | sink noise averaged over the ramp window of the codes a residue uses, inverter noise and kT/C over the slope; sampled once a cycle; low-passed |
 | filter R1, R3 | (blocks `lpf`) | the drawn values | 4kTR into vctrl through the filter, to the LO through K_VCO/2; high-passed |
 | reference | (architecture) | -150 dBc/Hz floor, -135 dBc/Hz at 10 kHz falling as 1/f | low-passed (N² gain) |
 | quantisation and fractional spur | (blocks `dtc`, `pump`) | the fb error sequence that repeats with the residue, as `model/spur.py` forms it: code LSB and shaped truncation bit for bit, the DTC's INL from this run, the gain error the LMS leaves, the pump's mismatch | every tone within 10 kHz-40 MHz, (2π f_LO A |G/(1+G)|)²/2 each ("plus the fractional spur's power") |
 
-Not counted: the tuning network's own noise (node P's network and the varactor bias nodes), the
-divider chain and LO buffers, and the detector's edge noise. The plot `doc/img/phase_noise.png` (phase noise by source at the
+Not counted: the divider chain and LO buffers, and the detector's edge noise. The plot `doc/img/phase_noise.png` (phase noise by source at the
 worst channel, titled with its run) is drawn by `make model CORNER=tt`.

@@ -1,23 +1,23 @@
-# noise: the oscillator's phase noise is set by the tail mirror's flicker
+# noise: the oscillator's phase noise is set by the tail current's flicker, through p
 
-Seen (model bench's noise decks, `make model CORNER=...`, commit 925f09e): the oscillator in
-band 5 at 0.78 V (3.596 GHz) gives L = -103.1 dBc/Hz at 1 MHz at tt, against -116.5 dBc/Hz from
-its white sources alone (device thermal noise and the coil's loss, with Γ_rms 0.74); the flicker
-part stays above the white one up to about 10 MHz. At ss it is -95.1 dBc/Hz and the oscillator's
-share of the jitter 1.02 ps, just over its 1.0 ps budget line (ff: -111.9 dBc/Hz, 0.15 ps). The
-jitter row holds all the same (1.38 ps at ss, the worst corner, against 2.5 and the 2.0 stretch:
-the loop's 1.8-1.9 MHz high-pass removes most of it), but the oscillator is 13 dB off what its
-tank allows at tt.
+Seen (model bench, `make model CORNER=...`, figures in the table below): the oscillator in band 5
+at 0.78 V (3.596 GHz) gives L = -94.0 dBc/Hz at 1 MHz at tt, against -116.5 dBc/Hz from its white
+sources alone (device thermal noise and the coil's loss, Γ_rms 0.74); its low-frequency part
+dominates up to about 10 MHz and sets the largest share of the jitter at every corner.
 
-Cause: with xp and xn held at a peak of the cycle (1.81 V and 0.80 V), `.noise` of the tank's
-differential current at 10 kHz reads 3.62 nA/√Hz, of which the tail mirror's diode MB0 (4/0.5 µm,
-20 µA) gives 3.61 nA/√Hz: its flicker reaches the 2.6 mA tail through the 130:1 mirror with no
-filter on the tail's gate, and the pair steers it into the tank, the side changing with the sign
-of v(xp) - v(xn). Through the dc part of Γ·sgn(v_d) it becomes frequency noise (the tail's
-"pushing"). The DTC's sink had the same fault and fix (dtc-sink-flicker).
+Cause: the tail's current noise moves the frequency through the tank's common mode. With the
+tank nodes held at a peak of the cycle, `.noise` of the tank's current at 10 kHz reads 3.6 nA/√Hz
+in the differential part (7.2 nA/√Hz of tail current), nearly all of it (3.61 of 3.62) from the
+tail mirror's diode MB0 (4/0.5 µm at 20 µA), whose flicker reaches the 2.6 mA tail through the
+130:1 mirror with no filter on the tail's gate. A step of 50 µA into the tail node moves p by
+9 mV and the frequency by -1.5 MHz (k_s = -30 MHz/mA at tt): the tail's current flows through p's
+PMOS network, and p is the node that tunes this oscillator (-128 MHz/V at p, the others held).
+The differential kicks of the ISF and the held tank cannot see this path (they estimate the same
+noise 9 dB lower, -103.1 dBc/Hz at 1 MHz); the model takes the larger of the two estimates
+(model/noise.py). The tuning network's own noise (follower, R0, R1) is 15 dB below the tail's.
+
+The DTC's sink had the same fault and fix (dtc-sink-flicker).
 
 Fix (open: the leaf `vco_core` is not this track's): an RC between MB0 and the tail gates (long
-triode nfets and a MIM decap, a corner below 10 kHz), and a larger, longer diode; then rerun the
-model bench and compare `jit_vco_ps`. The budget's sgn(v_d) weighting of the low-frequency noise
-is the estimate's own approximation (model/noise.py header); it holds here because one device
-gives nearly all of that noise.
+triode nfets and a MIM decap, a corner below 10 kHz, as the DTC's), and a larger, longer diode;
+each 10 dB off the tail's flicker takes about 3x off `jit_vco_ps`. Then rerun the model bench.
