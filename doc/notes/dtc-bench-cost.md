@@ -16,9 +16,10 @@ taken: reltol 1e-5 (sd 0.009 ps, 1.9x the time), xtrtol 7 (XSPICE forces trtol 1
 gear (slower), bypass=1 (sd 1.7 ps), KLU (no gain). Trims bounded to three runs of five
 conversions, then 265 sweep and 42 jump conversions, and an 8 us start-up run (about 1 s).
 
-**Measured** (`signoff sim signoff/tanktune.toml dtc --corner C`, this session's ngspice, cell with
-the sink chain's own inverter and the start-up bypass): 125 CPU s at tt, 114 at ss, 133 at ff
-(about 8 to 9 CPU minutes a corner with CI's ngspice). **Still open:** 2.5x over the 50 s aim.
-The floor is about 0.35 s a conversion and the INL needs all 256 codes. The one step left that
-would halve it is fewer sweep codes with the DAC's bit weights fitted, which would judge the INL on
-a model of the cell rather than the cell, and was not done.
+**Measured** (`signoff sim signoff/tanktune.toml dtc --corner C`, this session's ngspice): with the
+sink chain's own inverter and the start-up bypass (commit f60ede7) 125 CPU s at tt, 114 at ss, 133
+at ff; with the threshold inverter at 12/1 (commit 72683f0, its slower crossing) 155 at tt, 130 at
+ss, 155 at ff: about 9 to 10 CPU minutes a corner with CI's ngspice, 30 for the three.
+**Still open:** 3x over the 50 s aim. The floor is about 0.45 s a conversion and the INL needs all
+256 codes. The one step left that would halve it is fewer sweep codes with the DAC's bit weights
+fitted, which would judge the INL on a model of the cell rather than the cell, and was not done.
