@@ -13,7 +13,9 @@ control puts the points on the edges (about 450 a conversion: the in edges' gate
 ramp's crossing). Measured against a 2 ps, reltol 1e-5 run of the same 44 conversions at tt:
 delay error sd 0.054 ps (offset 0.29 ps, common to all codes), 15 s against 91 s. Tried and not
 taken: reltol 1e-5 (sd 0.009 ps, 1.9x the time), xtrtol 7 (XSPICE forces trtol 1; sd 0.17 ps),
-gear (slower), bypass=1 (sd 1.7 ps), KLU (no gain). Trims bounded to three runs of five
+gear (slower), bypass=1 (sd 1.7 ps), KLU (no gain); on the cell of 72683f0 against a 5 ps, reltol
+1e-5 run of the same 44 conversions (59 CPU s): reltol 1e-4 as taken 18.6 s, sd 0.051 ps; vntol
+1e-5 or abstol 1e-9 no faster; xtrtol 2 15.8 s, sd 0.066 ps; a 200 ps limit no faster. Trims bounded to three runs of five
 conversions, then 265 sweep and 42 jump conversions, and an 8 us start-up run (about 1 s).
 
 **Measured** (`signoff sim signoff/tanktune.toml dtc --corner C`, this session's ngspice): with the
