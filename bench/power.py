@@ -69,8 +69,10 @@ def log(*a):
     print(*a, file=sys.stderr)
 
 
-def header_has_vdd():
-    return bool(re.search(r"^\s*\.param\s+vdd\s*=", open(HEADER).read(), re.M | re.I))
+def header_vdd():
+    """The supply the header sets (.param vdd=...), else None."""
+    m = re.search(r"^\s*\.param\s+vdd\s*=\s*([0-9.eE+-]+)", open(HEADER).read(), re.M | re.I)
+    return float(m.group(1)) if m else None
 
 
 def run_deck(d):
@@ -81,7 +83,7 @@ def run_deck(d):
     inc = [".include %s" % HEADER, ".include %s" % NETLIST]
     inc += [".include %s/spice/%s.spice" % (ROOT, s) for s in ("coil", "vco", "pll_top")]
     par = "band=%d v1=%g v2=%g fch=%g gain0=%d" % (BAND, V1, V2, F_LO, GAIN0)
-    if not header_has_vdd():
+    if header_vdd() is None:
         par = "vdd=%g " % VDD + par
     inc.append(".param " + par)
     with open(os.path.join(d, "power.inc"), "w") as f:
@@ -127,6 +129,8 @@ def rising(t, v, level):
 
 
 def analog():
+    global VDD
+    VDD = header_vdd() or VDD          # the corner's supply: power is vdd times the current
     d = os.path.join(WORK, "analog")
     check_nodes()
     res = run_deck(d)
