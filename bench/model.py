@@ -13,7 +13,8 @@ rtrim), runs it and reads its results. Two ngspice at once, num_threads=1.
     bench/model_lpf.sp      the drawn filter's R1, R3, C1, C2, C3 and the oscillator's vctrl load
     bench/model_dtc.sp      the DTC's delay at 19 codes, fed by the bias block [DR-13], at the range
                             trim the logic chooses (the reset preset 4, one up while 255 LSB fall
-                            short of the longest LO period, rtl/lms.sv) [DR-12]
+                            short of the longest LO period, rtl/lms.sv) [DR-12], which the deck
+                            finds itself by short runs before its sweep
     bench/model_start.sp    bias start and the DTC's bias settling from enable
     bench/model_div.sp      the divider chain's delay and high time
     bench/model_saff.sp     the sign flop's offset, trim step and clock-to-sign
@@ -85,7 +86,6 @@ RAMPED = (0, 5, 10, 15)                 # bands ramped in full
 RAMP_T0 = 8e-9                          # the ramp's start (bench/model_vco.sp tset)
 BAND_T0, BAND_DT = 8e-9, 8e-9           # bench/model_vcoband.sp: band k ends at T0 + k DT
 DTC_SEQ = [0, 255, 0, 1, 2, 4, 8, 16, 32, 64, 128, 255, 127, 96, 160, 224, 192, 48, 0]
-T_LO_MAX = 1 / 1.75e9                   # the longest LO period
 SPUR_CHANNELS = (1751.5, 1776.0, 1795.0, 1799.9, 1800.1, 1805.0, 1812.5, 1839.1)   # MHz
 LOCK_CHANNELS = (1750.0, 1795.0, 1840.0)                                          # MHz
 LOCK_PHASES = (0.0, 180.0)                                                         # deg
@@ -233,18 +233,26 @@ def all_bands(ramps, f09):
 
 # ---- DTC, start-up, divider, sign flop ----------------------------------------------------------
 
-def dtc_run(rtrim):
-    out = run('model_dtc.sp', 'dtc_r%d' % rtrim, [('.param rtrim=4', '.param rtrim=%d' % rtrim)], 'DTC_DONE')
+def dtc_run():
+    """The DTC deck: it finds the logic's range trim itself (see bench/model_dtc.sp), then sweeps."""
+    out = run('model_dtc.sp', 'dtc', done='DTC_DONE')
     if out is None:
+        return None
+    rt = grab(out, 'DTC_RTRIM', 2)
+    if rt is None:
+        fail('dtc: DTC_RTRIM line missing')
         return None
     d = []
     for k in range(1, len(DTC_SEQ) + 1):
         m = re.search(r'^d%d\s*=\s*([-+0-9.eE]+)' % k, out, re.M)
         if not m:
-            fail('dtc rtrim %d: measure d%d missing' % (rtrim, k))
+            fail('dtc: measure d%d missing' % k)
             return None
         d.append(float(m.group(1)))
-    return np.array(d)
+    rtrim = int(rt[0])
+    if rtrim != 4:
+        log('model: DTC full scale %.1f ps at rtrim 4 is short of 571.4 ps: rtrim %d' % (rt[1] * 1e12, rtrim))
+    return dtc_fit(np.array(d), rtrim)
 
 
 def dtc_fit(delays, rtrim):
@@ -265,27 +273,6 @@ def dtc_fit(delays, rtrim):
                 inl_s=[float(x) for x in td - (icpt + slope * allc)],
                 fullscale_s=float(td[255] - td[0]), fit_rms_s=float(np.sqrt(np.mean(resid ** 2))),
                 codes_meas=DTC_SEQ, delay_meas_s=[float(x) for x in delays])
-
-
-def dtc_chain():
-    """The range trim as the logic steps it on the longest LO period (1750 MHz): from the reset
-    preset 4, up while 255 LSB fall short of 571.4 ps (the gain word 16 T / LSB would pass 4095).
-    The sweep at 4 gives the full scale there; the next trim tried is the first whose full scale,
-    taken as 1/(mirror units, 126 - 8 rtrim, xschem/dtc.sch) less 4 % (the law read 2-3.4 % high
-    at ff), reaches 571.4 ps; then one up at a time while the measured one falls short (4 to 7)."""
-    want = T_LO_MAX * 255 / 256
-    rtrim, d = 4, dtc_run(4)
-    while d is not None:
-        fs = d[DTC_SEQ.index(255)] - d[0]
-        if fs >= want or rtrim == 7:
-            return dtc_fit(d, rtrim)
-        nxt = rtrim + 1
-        if rtrim == 4:
-            while nxt < 7 and fs * (126 - 8 * rtrim) / (126 - 8 * nxt) * 0.96 < want:
-                nxt += 1
-        log('model: DTC full scale %.1f ps at rtrim %d is short of 571.4 ps: rtrim %d' % (fs * 1e12, rtrim, nxt))
-        rtrim, d = nxt, dtc_run(nxt)
-    return None
 
 
 def start_run():
@@ -408,7 +395,7 @@ def main():
               'source': 'the model bench (bench/model.py) at corner %s' % CORNER}
 
     with cf.ThreadPoolExecutor(JOBS) as ex:           # the longest first
-        fd = ex.submit(dtc_chain)
+        fd = ex.submit(dtc_run)
         fv = [ex.submit(vco_ramp, b) for b in RAMPED]
         fb = ex.submit(vco_bands)
         fpd = ex.submit(run, 'model_pd.sp', 'pd', (), 'PD_DONE')

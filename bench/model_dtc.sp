@@ -11,8 +11,13 @@
 * 1 ... 128, 255, then 127 96 160 224 192 48 0. bench/model.py fits offset + bit weights + a cubic
 * of the code to the 19 delays (superposition of the binary capacitor DAC's bits, and the ramp's
 * smooth bend) and takes LSB, offset and INL from it. Delay: in edge to out edge at vdd/2.
-* rtrim is the one parameter bench/model.py writes into its copy (the range trim the logic would
-* choose: the reset preset 4, one up while 255 LSB fall short of 571.4 ps [rtl/lms.sv]).
+* The range trim is the one the logic reaches on the longest LO period (1750 MHz): from its reset
+* preset 4, one up while 255 LSB fall short of 571.4 ps, where the gain word 16 T / LSB would pass
+* 4095 (rtl/lms.sv). The deck finds it itself before the sweep, by short runs of the first three
+* cycles (codes 0 255 0: full scale = d2 - d1): at 4; if short, at the first trim whose full scale,
+* taken as 1/(mirror units, 126 - 8 rtrim, xschem/dtc.sch) less 4 % (the law read 2-3.4 % high at
+* ff), reaches 571.4 ps; then one up at a time while still short, to 7 at most (bounded by count).
+* It echoes "DTC_RTRIM rtrim fullscale-at-4".
 * Run from a signoff run folder (header.spice and cells.spice there).
 .include header.spice
 .include cells.spice
@@ -48,6 +53,53 @@ Cload out 0 50f
 .control
 set num_threads=1
 set ngbehavior=hsa
+op
+let vdv = v(vdd)
+set vddv = "$&vdv"
+set rt = 4
+set done = 0
+set fs4 = 0
+repeat 4
+  if $done = 0
+    let rtv = $rt
+    let r2v = floor(rtv/4) * $vddv
+    let r1v = (floor(rtv/2) - 2*floor(rtv/4)) * $vddv
+    let r0v = (rtv - 2*floor(rtv/2)) * $vddv
+    alter vr2 dc = $&r2v
+    alter vr1 dc = $&r1v
+    alter vr0 dc = $&r0v
+    tran 1p 26n 0 10p
+    let vh = v(vdd)[0]/2
+    meas tran a1 trig v(in) val=$&vh rise=1 targ v(out) val=$&vh rise=1
+    meas tran a2 trig v(in) val=$&vh rise=2 targ v(out) val=$&vh rise=2
+    let fs = a2 - a1
+    let want = 571.43e-12*255/256
+    if $rt = 4
+      set fs4 = "$&fs"
+    end
+    if fs ge want
+      set done = 1
+    else
+      if $rt = 7
+        set done = 1
+      else
+        let nx = $rt + 1
+        if $rt = 4
+          let pr = fs*94/(126-8*nx)*0.96
+          if pr lt want
+            let nx = nx + 1
+            let pr = fs*94/(126-8*nx)*0.96
+            if pr lt want
+              let nx = 7
+            end
+          end
+        end
+        set rt = "$&nx"
+      end
+    end
+  end
+end
+echo "DTC_RTRIM $rt $fs4"
 tran 1p 158n 0 10p
 let vh = v(vdd)[0]/2
 meas tran d1 trig v(in) val=$&vh rise=1 targ v(out) val=$&vh rise=1

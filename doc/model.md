@@ -57,7 +57,7 @@ share no results: nothing is cached, and the committed parameter files are not r
 | `model_lpf.sp` | R1, R3, C1, C2, C3 of the drawn filter; the oscillator's vctrl load | `lpf`, `vco.vctrl_load_f` |
 | `model_cp.sp` | pump current up and down at codes 0, 1, 2, 4, 8, 15 (every code by the bits' superposition, code 15 checked within 2 %) | `pump.icp_by_code_a`, mismatch |
 | `model_pd.sp` | detector and pump: charge per cycle at -20, 0, +20 ps (trapezoids on ngspice's time points: its meas integ read 5 % off); the reset pulse at 0 ps | `pump.kpd`, `pump.offset_s`, `pump.reset_s` [DR-14] |
-| `model_dtc.sp` | the DTC fed by the bias block [DR-13], 19 codes at the loop's timing, at the range trim the logic chooses (4, stepped up while 255 LSB fall short of 571.4 ps) [DR-12] | `dtc.lsb_s`, `offset_s`, `inl_s`, `rtrim` |
+| `model_dtc.sp` | the DTC fed by the bias block [DR-13], 19 codes at the loop's timing, at the range trim the logic chooses (4, stepped up while 255 LSB fall short of 571.4 ps), which the deck finds by short runs of its first cycles before the sweep [DR-12] | `dtc.lsb_s`, `offset_s`, `inl_s`, `rtrim` |
 | `model_start.sp` | bias and DTC from enable (5 ms, bounded by simulated time): bias output within 5 %, the DTC's ramp current (a replica of its mirror unit on the filtered gate) within 1 %; vmid at DC | `bias.start_s`, `dtc.ready_s`, `lpf.vmid_v` |
 | `model_div.sp` | div2, six lobufs, presc23 and pscnt at 3.6 GHz, /15 | `div.delay_s`, `div.high_s` |
 | `model_saff.sp` | two sign flops (trim 4 and 12) on a 1 ps vernier from +8 to -8 ps | `saff.offset_s`, `trim_step_s`, `clk_to_sign_s` |
