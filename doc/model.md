@@ -34,12 +34,12 @@ at those corners (each file names its run and commit). `tt_params_tt.sv`, which 
 compiles, is still generated from the **provisional** `model/blocks/provisional_tt.json` (the tt
 oscillator curves of the vco bench at 000fb3c; pump, DTC and divider values from the README's
 figures; INL zero). The measured `model/blocks/tt.json` is committed
-beside it but not fitted into it: with it the logic bench misses 11 cases (failures 18,
-`python3 bench/logic.py --params` on its fit, 5e066c9), because the measured pump offset (fb 13.8 ps
-late at zero charge) lies beyond the sign flop's trim reach (+9.25 ps), so the offset tap saturates
-and the lock detector never sees both signs; with the pump offset alone set to 8 ps the same fit
-misses one case (write_while_locked, failures 1) (doc/notes/model-lock-time.md). The lead decides
-when the logic bench takes the measured file.
+beside it but not fitted into it: on its fit the logic bench misses 18 cases (failures 29,
+`python3 bench/logic.py --params` at 8726cb0; 0 on the provisional file), because the measured pump
+offset (fb 13.8 ps late at zero charge) lies beyond the sign flop's trim reach (+9.25 ps), so the
+offset tap saturates and the lock detector never sees both signs; with the pump offset alone set to
+8 ps the same fit misses two (cal_integer, write_while_locked; failures 2)
+(doc/notes/model-lock-time.md). The lead decides when the logic bench takes the measured file.
 To refit: `python3 model/fit.py model/blocks/<corner>.json -o model/params/tt_params_<corner>.sv`.
 
 ## The model bench (`bench/model.py`, command bench `model`)

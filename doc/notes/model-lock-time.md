@@ -19,8 +19,9 @@
    bench/model_saff.sp), so the flop reads one sign only and the lock detector, which needs both
    signs in every window [DR-11], never fires. At ss the offset is 11.7 ps against 0.0 + 7 x
    1.88 = 13.2 ps, and the model locks (37.33 us). With the pump offset alone set to 8 ps in the
-   tt fit, the lock-time run at 1750 MHz locks in 3721 cycles (31 us) and the logic bench misses one
-   case instead of eleven (scratch runs of bench/logic.py on the fit of model/blocks/tt.json).
+   tt fit, the lock-time run at 1750 MHz locks in 3721 cycles (31 us) and the logic bench misses two
+   cases instead of eighteen (scratch runs of bench/logic.py at 8726cb0 on the fit of
+   model/blocks/tt.json).
    This is the budget-saff-trim case of the pending list [DR-2].
 
 **Fix (open, other tracks).** The pump's static offset brought inside the sign flop's trim reach at
