@@ -18,8 +18,10 @@ here, at the corner of the header given, in this run (benches share no results; 
   2. pump (bench/loop_settle_pump.sp): the drawn filter's R1, C1, C2, R3, C3, and the detector
      with the pump fed by the bias block at trim code 8, out held at the preset: charge a cycle
      against fb's delay at -20, 0 and +20 ps (the slope is kpd*Icp), and Icp (up and down alone).
-  3. open-loop run of the settling deck (bench/loop_settle.sp, vctrl held at the preset, 40 ns):
-     the grid of fb edges, on which the reference's first edge is placed --phase-ps ahead.
+  3. open-loop run of the settling deck (bench/loop_settle.sp, vctrl held at the preset, 60 ns):
+     the grid of fb edges, on which the reference's first edge is placed --phase-ps ahead; and
+     the gain word that would cancel the DTC in this deck (gain_word_in_loop, a check of the
+     word given: fb's interval minus div's against the (N - N_k) LO periods it should be).
   4. the settling run (bench/loop_settle.sp): from the preset, closed, to --t-step-us; then the
      reference is delayed by --step-ps and the run goes on to --tstop-us.
 
@@ -83,7 +85,6 @@ T_SETTLE_LEVEL = 2.5e-9          # a level's settling before its periods are tak
 NXT0 = 4                         # the first division ends at LO cycle 4 (about 2.3 ns)
 T_SAMPLE_LO = 7                  # pscnt takes mod 7 LO periods after div rises (+0.2 ns)
 TMAX_OPEN = 20e-12               # largest step of the open-loop run
-XTRTOL = 3                       # trtol with XSPICE devices (ngspice lowers it to 1 unless set)
 
 
 def log(*a):
@@ -139,7 +140,9 @@ def prepare(workdir, header, netlist):
             os.remove(link)
         os.symlink(target, link)
     with open(os.path.join(workdir, ".spiceinit"), "w") as f:
-        f.write("set ngbehavior=hsa\nset num_threads=1\nset xtrtol=%d\n" % XTRTOL)
+        # read by ngspice run by hand in the folder (not under signoff, which sets its own);
+        # the decks set num_threads and xtrtol themselves
+        f.write("set ngbehavior=hsa\nset num_threads=1\n")
     srcs = [os.path.join(HERE, "behav", "settle_cosim.sv"),
             os.path.join(HERE, "behav", "divchain_cosim.sv")] + [
         os.path.join(ROOT, "rtl", f) for f in ("tt_fb.sv", "accum.sv", "lms.sv")]
@@ -338,9 +341,29 @@ def run_settle(workdir, name, cpu):
         raise Failed("%s: SETTLE_DONE missing" % name)
     lags = len(re.findall(r"XSPICE time is behind vtime", out))
     data = os.path.join(workdir, "settle.dat")
-    cols = lockcheck.read_wrdata(data)
-    os.remove(data)
-    return cols, lags
+    raw = np.loadtxt(data, skiprows=1)
+    os.remove(data)                                  # waveforms are not kept
+    if raw.ndim != 2 or raw.shape[1] != 5 or raw.shape[0] < 3:
+        raise Failed("%s: settle.dat is not (time, ref, fb, vctrl, div)" % name)
+    return tuple(raw[:, i] for i in range(5)), lags
+
+
+def gain_in_loop(t, vfb, vdiv, vdd, gain, n_avg, fch):
+    """The gain word that cancels the DTC in this deck, from the open-loop run: fb's interval
+    minus div's is the DTC's delay change, which should be (N - N_k) LO periods, N_k the LO
+    periods of that division (from div's interval). Least squares of the one against the other
+    over the divisions after the first gives their ratio, and gain / ratio."""
+    fb = lockcheck.rising_edges(t, vfb, vdd / 2)
+    dv = lockcheck.rising_edges(t, vdiv, vdd / 2)
+    if len(fb) < 4 or len(dv) != len(fb):
+        raise Failed("open-loop run: %d fb and %d div edges" % (len(fb), len(dv)))
+    n_k = np.round(np.diff(dv) * fch)
+    want = (n_avg - n_k)[1:] / fch                  # delay change the DTC should make
+    got = (np.diff(fb) - np.diff(dv))[1:]
+    if np.all(np.abs(want) < 1e-12):
+        raise Failed("open-loop run: no fractional division to read the DTC's gain from")
+    ratio = float(np.dot(got, want) / np.dot(want, want))
+    return gain / ratio
 
 
 def plot(png, title, t_e, e, t_step, tr_resp, em, mm):
@@ -386,6 +409,10 @@ def main():
     ap.add_argument("--t-step-us", type=float, default=1.6, help="time of the step")
     ap.add_argument("--tstop-us", type=float, default=2.2)
     ap.add_argument("--tmax-ps", type=float, default=30.0, help="largest step of the closed run")
+    ap.add_argument("--gain-in-loop", action="store_true",
+                    help="run with the gain word the open-loop run finds (the LMS's), not G")
+    ap.add_argument("--stop-after-open", action="store_true",
+                    help="stop after the open-loop run (fits and gain word check only)")
     a = ap.parse_args()
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     if not (0 <= a.band <= 15 and 0 <= a.rtrim <= 7 and 0 < a.gain_word < 4096):
@@ -418,15 +445,32 @@ def main():
 
         # 3. open loop: the grid of fb edges
         par = os.path.join(workdir, "settle_par.spice")
-        settle_par(par, a, w, fit, vvp, fch, 1e-9, 0.0, 1.0, TMAX_OPEN, 40e-9, closed=False)
-        (t, vref, vfb, vc), lags_open = run_settle(workdir, "open", cpu)
+        settle_par(par, a, w, fit, vvp, fch, 1e-9, 0.0, 1.0, TMAX_OPEN, 60e-9, closed=False)
+        (t, vref, vfb, vc, vdiv), lags_open = run_settle(workdir, "open", cpu)
         fb = lockcheck.rising_edges(t, vfb, vdd / 2)
+        g_loop = gain_in_loop(t, vfb, vdiv, vdd, a.gain_word, fch / FREF, fch)
+        log("open: the DTC in this deck is cancelled by a gain word of %.0f (given %d)"
+            % (g_loop, a.gain_word))
         if len(fb) < 3:
-            raise Failed("open-loop run: %d fb edges in 40 ns" % len(fb))
+            raise Failed("open-loop run: %d fb edges in 60 ns" % len(fb))
         # the reference crosses vdd/2 10 ps after its pulse starts (20 ps edges)
         tdref = (fb[2] - a.phase_ps * 1e-12 - 30e-12) % T_REF + 20e-12
         log("open: fb edges at %s ns; reference from %.4f ns"
             % (" ".join("%.4f" % (x * 1e9) for x in fb[:4]), tdref * 1e9))
+        if a.stop_after_open:
+            print("gain_word_in_loop = %.0f" % g_loop)
+            return 0
+        if a.gain_in_loop:
+            # the word the LMS would settle to in this deck stands in for the one given: the
+            # open-loop run once more with it, for the grid of fb edges
+            a.gain_word = int(round(g_loop))
+            settle_par(par, a, w, fit, vvp, fch, 1e-9, 0.0, 1.0, TMAX_OPEN, 60e-9, closed=False)
+            (t, vref, vfb, vc, vdiv), _ = run_settle(workdir, "open", cpu)
+            fb = lockcheck.rising_edges(t, vfb, vdd / 2)
+            g_loop = gain_in_loop(t, vfb, vdiv, vdd, a.gain_word, fch / FREF, fch)
+            tdref = (fb[2] - a.phase_ps * 1e-12 - 30e-12) % T_REF + 20e-12
+            log("open: with gain word %d: %.0f would cancel; reference from %.4f ns"
+                % (a.gain_word, g_loop, tdref * 1e9))
 
         # 4. the settling run with the phase step
         dstep = a.step_ps * 1e-12
@@ -434,7 +478,7 @@ def main():
         tsw = tdref + k_sw * T_REF + T_REF / 2 + dstep + 1e-9     # both copies low
         tstop = a.tstop_us * 1e-6
         settle_par(par, a, w, fit, vvp, fch, tdref, dstep, tsw, a.tmax_ps * 1e-12, tstop, closed=True)
-        (t, vref, vfb, vc), lags = run_settle(workdir, "settle", cpu)
+        (t, vref, vfb, vc, vdiv), lags = run_settle(workdir, "settle", cpu)
     except (Failed, OSError, ValueError, subprocess.SubprocessError) as err:
         log("FAIL: %s" % err)
         return 1
@@ -482,6 +526,8 @@ def main():
         log("cpu: %s %.1f s%s" % (k, v, " (with the run beside it)" if k.startswith("loop_settle_") else ""))
     print("closed_cpu_s_per_us = %.4g" % (cpu["settle"] / a.tstop_us))
     print("cosim_lags = %d" % lags)
+    print("gain_word_in_loop = %.0f" % g_loop)
+    print("gain_word_used = %d" % a.gain_word)
     print("kvco_mhz_v = %.4g" % (kv / 1e6))
     print("v_lock_fit_v = %.4f" % v_lock)
     print("kpd_icp_ua = %.4g" % (pf["kpd_icp"] * 1e6))

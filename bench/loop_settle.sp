@@ -75,16 +75,18 @@ Acod [dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0] [code7 code6 code5 code4 code3 code2 code
 * the preset state; the operating point finds the rest
 .ic v(vctrl)={vpre} v(cpout)={vpre} v(xlpf.nc1)={vpre}
 .option method=trap
-.save v(ref) v(fb) v(vctrl)
+.save v(ref) v(fb) v(vctrl) v(div)
 .tran {tmax} {tstop} 0 {tmax}
 .control
 set num_threads=1
-set ngbehavior=hsa
+* with XSPICE devices ngspice lowers trtol to 1; 3 keeps the DTC's edges within about 1 ps of a
+* 5 ps, trtol 1 run at a third of its cost (doc/notes/loop-two-run-form.md)
+set xtrtol=3
 set wr_singlescale
 set wr_vecnames
 option numdgt=15
 run
-wrdata settle.dat v(ref) v(fb) v(vctrl)
+wrdata settle.dat v(ref) v(fb) v(vctrl) v(div)
 echo "SETTLE_DONE"
 .endc
 .end
