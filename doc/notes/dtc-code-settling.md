@@ -14,6 +14,8 @@ dr3_shift 0.129 ps at tt (code 255 after 255: no jump in it), 0.130 ps at ss (17
 the figure is the bench's own scatter (about 0.05 ps sd a delay at reltol 1e-4). The 0.8 ps of
 the first run was the old bench's (its time step and the filter drift), not the cell's.
 
+At b69998c (threshold inverter 12/1, faster stop): 0.132 ps at tt, 0.225 at ss, 0.083 at ff.
+
 **So.** The code settles within the divider's low time at every corner with the counter as it
 stands; the counter's short pulse (pscnt) is not needed for DR-16 and was not made. Should the
 loop ever give the DTC less low time (a shorter ratio, or div high longer), IN_LOW in bench/dtc.py
