@@ -23,6 +23,13 @@ peak-to-peak over codes 8-248; doc/notes/dtc-inl-bow.md has the INL side):
 power_mw 0.714 at tt, 0.730 at ss, 0.682 at ff (was 0.752, 0.768, 0.725); inl_fourier 0.356,
 0.039, 0.487 ps.
 
+**Where it goes** (estimate from the figures above, tt): the charge drawn a cycle is the DAC's
+swing, C_dac vdd (1.2 pC, fixed by 255 minimum units and vdd), plus C_r times the code-0 start
+margin and the run-on under the trip, which is the sink current times the time from the sink's
+start to code 0's crossing (about 2 mA x 0.5 ns, 1 pC): the margin that the INL needs because
+of the start transient (doc/notes/dtc-inl-bow.md). Resetting r below vdd or shrinking CF only
+trades that margin's voltage for its time. The plates' own recharge adds about 0.6 pC.
+
 **Open.** Still 14-22 % over. The next step is a DAC with a smaller total capacitance (a bridge
 split of the low bits), which lowers the sink current in proportion; it changes the noise (the
 ramp's jitter grows as the current falls) and needs its own jitter run.
