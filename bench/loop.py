@@ -26,8 +26,8 @@ parameter includes, runs them and reads their results.
      edges scaled by the LO's relative change (the reference's placement, a few ps off at most;
      the closed run's measured first error is what counts). The closed run's LO before release
      gives the residual error (freq_err_ppm).
-  4. Ten reference cycles (bench/loop_tr.sp, closed): the same deck as the second grid run, its
-     filter held at the lock voltage until T_HOLD, then released; the reference leads fb's grid
+  4. Ten reference cycles (bench/loop_tr.sp, closed): the grid run's deck at the lock voltage,
+     its filter held there until T_HOLD, then released; the reference leads fb's grid
      by OFFSET_PS, so the loop starts in lock with a small phase error (fb late). It shows
        count_ok  every divider period after release counts the LO cycles that the channel's
                  divide sequence calls for: 14 + mod, mod from a model of rtl/accum.sv fed with
@@ -43,14 +43,15 @@ parameter includes, runs them and reads their results.
 Figures (`name = number`): band, vctrl_lock_v, freq_err_ppm, rtrim, gain_word, dtc_lsb_ps,
 count_ok, sign_ok, err_first_ps, err_last_ps, dvctrl_mv, dnc1_mv, full_run_cpu_min (what the whole
 transistor settling run of --full would take at the closed run's CPU rate), tr_cpu_s (the
-transistor runs' CPU seconds), then the settling run's lines (locked, phase_err_ps, phase_rms_ps, settle_ns,
-vctrl_v, step_agree_pct, settle_cpu_s) with `locked` replaced by: 1 only when the settling run
+transistor runs' CPU seconds), then the settling run's lines (locked, phase_err_ps, phase_rms_ps,
+settle_ns, vctrl_v, step_agree_pct, settle_cpu_s and its measured parameters) with `locked` replaced by: 1 only when the settling run
 locked AND count_ok AND sign_ok. Exit non-zero when any simulation fails or a figure is missing.
 
 --full (or LOOP_FULL=1, make loop-full; not in CI): the whole transistor settling run, the same deck
 closed for FULL_US with a 200 ps initial error, judged by bench/lockcheck.py.
 Env: SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD (signoff sets them),
-CHANNEL_MHZ (default 1776), TANKTUNE_PLOT (PNG of the full run's lock transient, --full only).
+CHANNEL_MHZ (default 1776), TANKTUNE_PLOT (a PNG: the full run's lock transient with --full, else
+the settling run's), LOOP_JOBS (ngspice runs at a time, 2 at most; default 2).
 """
 import concurrent.futures as cf
 import os
