@@ -108,6 +108,21 @@ def _prep(work, root, name):
     return sub
 
 
+_CPU = []                                        # (run, CPU seconds) of each ngspice run here
+
+
+def _ngspice(deck, cwd):
+    """Run ngspice on deck in cwd; its output (stdout and stderr, also in cwd/ngspice.log), its
+    exit code, and its own CPU time counted in _CPU (wait4 on this child alone)."""
+    log, err = os.path.join(cwd, 'ngspice.log'), os.path.join(cwd, 'ngspice.err')
+    with open(log, 'w') as fo, open(err, 'w') as fe:        # apart: stderr would cut the lines
+        p = subprocess.Popen(['ngspice', '-b', deck], cwd=cwd, stdout=fo, stderr=fe)
+        _, status, ru = os.wait4(p.pid, 0)
+    _CPU.append((os.path.basename(cwd), ru.ru_utime + ru.ru_stime))
+    with open(log) as fo, open(err) as fe:
+        return fo.read() + fe.read(), os.waitstatus_to_exitcode(status)
+
+
 def _run(work, root, name, deck, inc_name=None, inc_text=None, marker=None):
     """Copy bench/<deck> into work/<name>/, write its include, run ngspice there; return its
     output, or None when it failed."""
@@ -116,11 +131,8 @@ def _run(work, root, name, deck, inc_name=None, inc_text=None, marker=None):
     if inc_name:
         with open(os.path.join(sub, inc_name), 'w') as fh:
             fh.write(inc_text)
-    r = subprocess.run(['ngspice', '-b', deck], cwd=sub, capture_output=True, text=True)
-    out = r.stdout + r.stderr
-    with open(os.path.join(sub, 'ngspice.log'), 'w') as fh:
-        fh.write(out)
-    if r.returncode != 0 or re.search(r'(?im)^\s*error', out) or (marker and marker not in out):
+    out, rc = _ngspice(deck, sub)
+    if rc != 0 or re.search(r'(?im)^\s*error', out) or (marker and marker not in out):
         return None
     return out
 
@@ -223,7 +235,7 @@ def _spectrum(out, key, ncols=2):
 def measure(blocks, work, root, log=print):
     """Run the four noise decks at the corner of blocks; return a JSON-able dict of what they
     measured, or None when a deck failed or a figure is missing (the message goes to log)."""
-    cpu0 = os.times()
+    del _CPU[:]
     bv = channel_band(blocks, ISF_CHANNEL_HZ)
     if bv is None:
         log('noise: no band reaches %.1f MHz within 0.42-1.38 V' % (ISF_CHANNEL_HZ / 1e6))
@@ -247,11 +259,8 @@ def measure(blocks, work, root, log=print):
                                                         f_osc, 0 if kick else 1)).strip())
         with open(os.path.join(sub, 'model_isf.sp'), 'w') as fh:
             fh.write(text)
-        r = subprocess.run(['ngspice', '-b', 'model_isf.sp'], cwd=sub, capture_output=True, text=True)
-        out = r.stdout + r.stderr
-        with open(os.path.join(sub, 'ngspice.log'), 'w') as fh:
-            fh.write(out)
-        if r.returncode != 0 or 'ISF_DONE' not in out:
+        out, rc = _ngspice('model_isf.sp', sub)
+        if rc != 0 or 'ISF_DONE' not in out:
             return None
         d = np.loadtxt(os.path.join(sub, 'isf.txt'))
         os.remove(os.path.join(sub, 'isf.txt'))          # the waveform is not kept
@@ -335,9 +344,8 @@ def measure(blocks, work, root, log=print):
                lsb=(c255[1] - c0[1]) / 255.0, v_th=dv[0, 0], inv_gain=abs(dv[0, 1]),
                f_hz=dn[:, 0].tolist(), s_i=(dn[:, 1] ** 2).tolist(),
                f_inv_hz=dinv[:, 0].tolist(), s_vinv=(dinv[:, 1] ** 2).tolist())
-    cpu1 = os.times()
-    log('noise: five ngspice runs (isf twice, vnoise, pnoise, dtcnoise): %.1f CPU-s' % (
-        cpu1.children_user + cpu1.children_system - cpu0.children_user - cpu0.children_system))
+    log('noise: ngspice CPU-s %s; %.1f in all' % (', '.join('%s %.1f' % c for c in _CPU),
+                                                   sum(c for _, c in _CPU)))
     return dict(osc=osc, pump=pump, dtc=dtc)
 
 
