@@ -8,7 +8,7 @@ header.spice, cells.spice and spice/ beside them; Python only sets a deck's one 
 rtrim), runs it and reads its results. Two ngspice at once, num_threads=1.
     bench/model_vco.sp      oscillator tuning by one slow vctrl ramp in bands 0, 5, 10, 15 [DR-10]
     bench/model_vcoband.sp  every band's frequency at 0.9 V in one run (band stepped)
-    bench/model_cp.sp       pump current at codes 0, 1, 2, 4, 8, 15 (every code by superposition)
+    bench/model_cp.sp       pump current up and down at each of the 16 trim codes
     bench/model_pd.sp       detector gain and static offset with the pump [DR-14]
     bench/model_lpf.sp      the drawn filter's R1, R3, C1, C2, C3 and the oscillator's vctrl load
     bench/model_dtc.sp      the DTC's delay at 19 codes, fed by the bias block [DR-13], at the range
@@ -427,8 +427,8 @@ def main():
     icp = {}
     for m in re.finditer(r'^ICP[ \t]+(\d+)[ \t]+(\S+)[ \t]+(\S+)[ \t]*$', out_p or '', re.M):
         icp[int(m.group(1))] = (abs(float(m.group(2))), abs(float(m.group(3))))
-    if sorted(icp) != [0, 1, 2, 4, 8, 15] or out_pd is None:
-        fail('cp: codes %s of 0 1 2 4 8 15, detector run %s' % (sorted(icp), 'failed' if out_pd is None else 'read'))
+    if sorted(icp) != list(range(16)) or out_pd is None:
+        fail('cp: codes %s of 0-15, detector run %s' % (sorted(icp), 'failed' if out_pd is None else 'read'))
         return 1
     d = load(os.path.join(WORK, 'pd', 'pd.txt'))
     t, ipd = d[:, 0], d[:, 1]
@@ -454,10 +454,7 @@ def main():
         fail('pd: detector reset pulse %.1f ps read' % (reset_s * 1e12))
         return 1
     mean = {c: 0.5 * (u + d) for c, (u, d) in icp.items()}
-    by_code = [mean[0] + sum(((c >> b) & 1) * (mean[1 << b] - mean[0]) for b in range(4)) for c in range(16)]
-    sup_err = by_code[15] / mean[15] - 1
-    if abs(sup_err) > 0.02:
-        fail('cp: code 15 measured %.1f uA, %.1f uA by superposition of the bits' % (mean[15] * 1e6, by_code[15] * 1e6))
+    by_code = [mean[c] for c in range(16)]
     qc = np.array(q)                                   # charge per cycle at -20, 0, +20 ps
     d = np.array([-20e-12, 0.0, 20e-12])
     slope, icpt = np.polyfit(d, qc, 1)                 # fb later: up longer, charge into out

@@ -1,9 +1,9 @@
 * model bench: pump current against its trim code, cp leaf
 * Run from a signoff run folder (header.spice and cells.spice there).
-* out held at 0.9 V (mid of the 0.42-1.38 V window); up alone, then down alone, at codes 0, 1, 2,
-* 4, 8 and 15 (icp3..icp0 binary): the loop's Icp is the mean of the two. bench/model.py gives
-* every code by superposition of the four bits' currents (binary-weighted mirror legs) and checks
-* code 15 against it. The detector gain is bench/model_pd.sp's.
+* out held at 0.9 V (mid of the 0.42-1.38 V window); up alone, then down alone, at each of the 16
+* trim codes (icp3..icp0 binary): the loop's Icp is the mean of the two (every code measured: a
+* superposition of the bits' currents read 14 % high at code 15 with the reference resistor
+* fault's pump, which saturates). The detector gain is bench/model_pd.sp's.
 .include header.spice
 .include cells.spice
 .param fref=120e6
@@ -27,7 +27,7 @@ set ngbehavior=hsa
 op
 let vdd = v(vdd)
 set vddv = "$&vdd"
-foreach code 0 1 2 4 8 15
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let c = $code
   let b0 = c - 2*floor(c/2)
   let b1 = floor(c/2) - 2*floor(c/4)

@@ -55,7 +55,7 @@ share no results: nothing is cached, and the committed parameter files are not r
 | `model_vco.sp` | one slow vctrl ramp (0.36-1.44 V, 12 mV/ns) in bands 0, 5, 10, 15; frequency of each cycle, 10 mV bins [DR-10] | `vco.f_hz` of those bands |
 | `model_vcoband.sp` | every band at vctrl 0.9 V in one run, the band stepped every 8 ns | the other twelve bands by the tank law (below) |
 | `model_lpf.sp` | R1, R3, C1, C2, C3 of the drawn filter; the oscillator's vctrl load | `lpf`, `vco.vctrl_load_f` |
-| `model_cp.sp` | pump current up and down at codes 0, 1, 2, 4, 8, 15 (every code by the bits' superposition, code 15 checked within 2 %) | `pump.icp_by_code_a`, mismatch |
+| `model_cp.sp` | pump current up and down at each of the 16 trim codes | `pump.icp_by_code_a`, mismatch |
 | `model_pd.sp` | detector and pump: charge per cycle at -20, 0, +20 ps (trapezoids on ngspice's time points: its meas integ read 5 % off); the reset pulse at 0 ps | `pump.kpd`, `pump.offset_s`, `pump.reset_s` [DR-14] |
 | `model_dtc.sp` | the DTC fed by the bias block [DR-13], 19 codes at the loop's timing, at the range trim the logic chooses (4, stepped up while 255 LSB fall short of 571.4 ps), which the deck finds by short runs of its first cycles before the sweep [DR-12] | `dtc.lsb_s`, `offset_s`, `inl_s`, `rtrim` |
 | `model_start.sp` | bias and DTC from enable (5 ms, bounded by simulated time): bias output within 5 %, the DTC's ramp current (a replica of its mirror unit on the filtered gate) within 1 %; vmid at DC | `bias.start_s`, `dtc.ready_s`, `lpf.vmid_v` |
