@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {cp: charge pump} -400 -420 0 0 0.6 0.6 {}
-T {Current-steering charge pump, 188 uA at code 8 (icp3..0 = 1000) at tt. Icp = 4 I0 (8 + code)/13, I0 = (vdd/3)/Rref = 38.7 uA.} -400 -320 0 0 0.3 0.3 {}
-T {Rref is half of R1 in the same res_high_po_1p41, so Icp R1 = 10 vdd/3 (6.0 V at 1.8 V), whatever the resistor corner.} -400 -270 0 0 0.3 0.3 {}
+T {Current-steering charge pump, 165 uA at code 8 (icp3..0 = 1000) at tt. Icp = 4 I0 (8 + code)/15, I0 = (vdd/3)/Rref = 38.7 uA.} -400 -320 0 0 0.3 0.3 {}
+T {Rref is a third of R1 in the same res_high_po_1p41, so Icp8 R1 = 4 (16/15) 3 vdd/3 = 7.7 V at 1.8 V (measured 7.7), whatever the resistor corner.} -400 -270 0 0 0.3 0.3 {}
 T {Up and down sources are cascoded (low-voltage cascode mirrors); the unity-gain buffer keeps the dump node at out.} -400 -220 0 0 0.3 0.3 {}
 T {Trim law: Icp8 (1 + (code - 8)/16), 0.5 to 1.44 Icp8, the law the logic sets the code by (rtl/pump_trim.sv) [DR-14]. Icp follows vdd (Vref = vdd/3): +-5 % with the supply.} -400 -170 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -300 0 0 0 {name=p1 lab=vdd}
@@ -104,17 +104,17 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2240 0 0 {name=CNG W=12 L=12 MF=1 model=cap_
 C {devices/lab_pin.sym} 0 2210 0 0 {name=l52 sig_type=std_logic lab=vpa}
 C {devices/lab_pin.sym} 0 2270 0 0 {name=l53 sig_type=std_logic lab=vdd}
 T {dominant pole of the reference loop, 0.3 pF to vdd} 220 2230 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2400 0 0 {name=MPA L=1 W=2 nf=1 mult=13 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2400 0 0 {name=MPA L=1 W=2 nf=1 mult=15 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 2430 0 1 {name=l54 sig_type=std_logic lab=rtop}
 C {devices/lab_pin.sym} -20 2400 0 0 {name=l55 sig_type=std_logic lab=vpa}
 C {devices/lab_pin.sym} 20 2370 0 1 {name=l56 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 2400 0 1 {name=l57 sig_type=std_logic lab=vdd}
-T {I0 source: 13 units of I0/13 = 2.98 uA, I0 = Vref/Rref = 38.7 uA; one unit is one trim step, Icp8/64} 220 2390 0 0 0.3 0.3 {}
+T {I0 source: 15 units of I0/15 = 2.58 uA, I0 = Vref/Rref = 38.7 uA; one unit is one trim step, Icp8/64} 220 2390 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 0 2560 0 0 {name=RREFa L=32.6 mult=1 model=res_high_po_1p41 spiceprefix=X}
 C {devices/lab_pin.sym} 0 2530 0 0 {name=l58 sig_type=std_logic lab=rtop}
 C {devices/lab_pin.sym} 0 2590 0 0 {name=l59 sig_type=std_logic lab=rm}
 C {devices/lab_pin.sym} -20 2560 0 0 {name=l60 sig_type=std_logic lab=vss}
-T {Rref: two units of R1/4 (R1/2): Icp R1 = 2 x 5 x Vref} 220 2550 0 0 0.3 0.3 {}
+T {Rref: two units of R1/6 (R1/3): Icp8 R1 = 4 (16/15) 3 Vref} 220 2550 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 0 2720 0 0 {name=RREFb L=32.6 mult=1 model=res_high_po_1p41 spiceprefix=X}
 C {devices/lab_pin.sym} 0 2690 0 0 {name=l61 sig_type=std_logic lab=rm}
 C {devices/lab_pin.sym} 0 2750 0 0 {name=l62 sig_type=std_logic lab=vss}
@@ -125,7 +125,7 @@ C {devices/lab_pin.sym} 20 2910 0 1 {name=l64 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} -20 2880 0 0 {name=l65 sig_type=std_logic lab=vpa}
 C {devices/lab_pin.sym} 20 2850 0 1 {name=l66 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 2880 0 1 {name=l67 sig_type=std_logic lab=vdd}
-T {trim base, 8 units: Iset = (8 + code) I0/13, so Icp = Icp8 (1 + (code - 8)/16) as rtl/pump_trim.sv assumes [DR-14]} 220 2870 0 0 0.3 0.3 {}
+T {trim base, 8 units: Iset = (8 + code) I0/15, so Icp = Icp8 (1 + (code - 8)/16) as rtl/pump_trim.sv assumes [DR-14]} 220 2870 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 3040 0 0 {name=MPT1 L=1 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 3070 0 1 {name=l68 sig_type=std_logic lab=t0}
 C {devices/lab_pin.sym} -20 3040 0 0 {name=l69 sig_type=std_logic lab=vpa}
@@ -227,7 +227,7 @@ C {devices/lab_pin.sym} 1020 2430 0 1 {name=l132 sig_type=std_logic lab=vbnc}
 C {devices/lab_pin.sym} 980 2400 0 0 {name=l133 sig_type=std_logic lab=vpa}
 C {devices/lab_pin.sym} 1020 2370 0 1 {name=l134 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1020 2400 0 1 {name=l135 sig_type=std_logic lab=vdd}
-T {I0 x 4/13 = 12 uA for the NMOS cascode bias} 1220 2390 0 0 0.3 0.3 {}
+T {I0 x 4/15 = 10 uA for the NMOS cascode bias} 1220 2390 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 2560 0 0 {name=MNcb L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 2530 0 1 {name=l136 sig_type=std_logic lab=vbnc}
 C {devices/lab_pin.sym} 980 2560 0 0 {name=l137 sig_type=std_logic lab=vbnc}
@@ -251,7 +251,7 @@ C {devices/lab_pin.sym} 1020 3010 0 1 {name=l148 sig_type=std_logic lab=yd}
 C {devices/lab_pin.sym} 980 3040 0 0 {name=l149 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 1020 3070 0 1 {name=l150 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1020 3040 0 1 {name=l151 sig_type=std_logic lab=vss}
-T {down source, 16 units: 4 Iset = 188 uA at code 8} 1220 3030 0 0 0.3 0.3 {}
+T {down source, 16 units: 4 Iset = 165 uA at code 8} 1220 3030 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=MNDNc L=0.5 W=10 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 -30 0 1 {name=l152 sig_type=std_logic lab=sn}
 C {devices/lab_pin.sym} 1980 0 0 0 {name=l153 sig_type=std_logic lab=vbnc}
@@ -294,25 +294,25 @@ C {devices/lab_pin.sym} 1980 960 0 0 {name=l177 sig_type=std_logic lab=vbpc}
 C {devices/lab_pin.sym} 2020 930 0 1 {name=l178 sig_type=std_logic lab=yu}
 C {devices/lab_pin.sym} 2020 960 0 1 {name=l179 sig_type=std_logic lab=vdd}
 T {up cascode, 4 x 20/0.5: small drain (sp) for the detector gain, as the down cascode} 2220 950 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1120 0 0 {name=MSUo L=0.35 W=24 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1120 0 0 {name=MSUo L=0.35 W=17 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2020 1150 0 1 {name=l180 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 1980 1120 0 0 {name=l181 sig_type=std_logic lab=upb}
 C {devices/lab_pin.sym} 2020 1090 0 1 {name=l182 sig_type=std_logic lab=sp}
 C {devices/lab_pin.sym} 2020 1120 0 1 {name=l183 sig_type=std_logic lab=vdd}
-T {up to out when up is high; lvt steers near mid-swing; 24 vs 6 um sets zero net charge at lock} 2220 1110 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1280 0 0 {name=MSUd L=0.35 W=24 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {up to out when up is high; lvt steers near mid-swing; 17 vs 7 um sets zero net charge at lock into the drawn filter (C2 0.29 pF): offset -0.8 ps at tt, -9.8 at ss, +4.4 at ff (pd deck)} 2220 1110 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1280 0 0 {name=MSUd L=0.35 W=17 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2020 1310 0 1 {name=l184 sig_type=std_logic lab=dump}
 C {devices/lab_pin.sym} 1980 1280 0 0 {name=l185 sig_type=std_logic lab=up}
 C {devices/lab_pin.sym} 2020 1250 0 1 {name=l186 sig_type=std_logic lab=sp}
 C {devices/lab_pin.sym} 2020 1280 0 1 {name=l187 sig_type=std_logic lab=vdd}
 T {up to the dump node otherwise} 2220 1270 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 1440 0 0 {name=MSDo L=0.15 W=6 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 1440 0 0 {name=MSDo L=0.15 W=7 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2020 1410 0 1 {name=l188 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 1980 1440 0 0 {name=l189 sig_type=std_logic lab=dn}
 C {devices/lab_pin.sym} 2020 1470 0 1 {name=l190 sig_type=std_logic lab=sn}
 C {devices/lab_pin.sym} 2020 1440 0 1 {name=l191 sig_type=std_logic lab=vss}
 T {down from out when dn is high; lvt like the up switches} 2220 1430 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 1600 0 0 {name=MSDd L=0.15 W=6 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 1600 0 0 {name=MSDd L=0.15 W=7 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2020 1570 0 1 {name=l192 sig_type=std_logic lab=dump}
 C {devices/lab_pin.sym} 1980 1600 0 0 {name=l193 sig_type=std_logic lab=dnb}
 C {devices/lab_pin.sym} 2020 1630 0 1 {name=l194 sig_type=std_logic lab=sn}
@@ -354,12 +354,12 @@ C {devices/lab_pin.sym} 1980 2560 0 0 {name=l217 sig_type=std_logic lab=o1}
 C {devices/lab_pin.sym} 2020 2530 0 1 {name=l218 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2020 2560 0 1 {name=l219 sig_type=std_logic lab=vdd}
 T {output: sources the sink plus a whole down current} 2220 2550 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 2720 0 0 {name=MNbs L=2 W=4 nf=1 mult=14 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 2720 0 0 {name=MNbs L=2 W=4 nf=1 mult=12 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 2690 0 1 {name=l220 sig_type=std_logic lab=dump}
 C {devices/lab_pin.sym} 1980 2720 0 0 {name=l221 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 2020 2750 0 1 {name=l222 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2020 2720 0 1 {name=l223 sig_type=std_logic lab=vss}
-T {output sink 280 uA: takes the whole up current at code 15 (1.44 Icp8 = 272 uA)} 2220 2710 0 0 0.3 0.3 {}
+T {output sink 240 uA: takes the whole up current at code 15 (1.44 Icp8 = 237 uA)} 2220 2710 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 2880 0 0 {name=CBC W=10 L=10 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 2000 2850 0 0 {name=l224 sig_type=std_logic lab=o1}
 C {devices/lab_pin.sym} 2000 2910 0 0 {name=l225 sig_type=std_logic lab=dump}

@@ -18,7 +18,7 @@ C {sky130_fd_pr/res_high_po_1p41.sym} 0 0 0 0 {name=R1a L=32.6 mult=1 model=res_
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=cpout}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=r1a}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=vss}
-T {R1 = 4 units = 31 kOhm: zero at bandwidth/5} 220 -10 0 0 0.3 0.3 {}
+T {R1 = 6 units = 47 kOhm, three times the pump Rref: Icp R1 = 8.9 V at code 8 (tt), so the codes the logic sets (rtl/pump_trim.sv) give 1.2-3.0 MHz over the bands [DR-14]} 220 -10 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 0 160 0 0 {name=R1b L=32.6 mult=1 model=res_high_po_1p41 spiceprefix=X}
 C {devices/lab_pin.sym} 0 130 0 0 {name=l4 sig_type=std_logic lab=r1a}
 C {devices/lab_pin.sym} 0 190 0 0 {name=l5 sig_type=std_logic lab=r1b}
@@ -31,26 +31,36 @@ C {devices/lab_pin.sym} -20 320 0 0 {name=l9 sig_type=std_logic lab=vss}
 T {R1 unit} 220 310 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 0 480 0 0 {name=R1d L=32.6 mult=1 model=res_high_po_1p41 spiceprefix=X}
 C {devices/lab_pin.sym} 0 450 0 0 {name=l10 sig_type=std_logic lab=r1c}
-C {devices/lab_pin.sym} 0 510 0 0 {name=l11 sig_type=std_logic lab=nc1}
+C {devices/lab_pin.sym} 0 510 0 0 {name=l11 sig_type=std_logic lab=r1d}
 C {devices/lab_pin.sym} -20 480 0 0 {name=l12 sig_type=std_logic lab=vss}
 T {R1 unit} 220 470 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 640 0 0 {name=C1 W=40 L=40 MF=4 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1000 0 0 0 {name=R1e L=32.6 mult=1 model=res_high_po_1p41 spiceprefix=X}
+C {devices/lab_pin.sym} 1000 -30 0 0 {name=l30 sig_type=std_logic lab=r1d}
+C {devices/lab_pin.sym} 1000 30 0 0 {name=l31 sig_type=std_logic lab=r1e}
+C {devices/lab_pin.sym} 980 0 0 0 {name=l32 sig_type=std_logic lab=vss}
+T {R1 unit} 1220 -10 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1000 160 0 0 {name=R1f L=32.6 mult=1 model=res_high_po_1p41 spiceprefix=X}
+C {devices/lab_pin.sym} 1000 130 0 0 {name=l33 sig_type=std_logic lab=r1e}
+C {devices/lab_pin.sym} 1000 190 0 0 {name=l34 sig_type=std_logic lab=nc1}
+C {devices/lab_pin.sym} 980 160 0 0 {name=l35 sig_type=std_logic lab=vss}
+T {R1 unit, the sixth} 1220 150 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 640 0 0 {name=C1 W=40.4 L=40.4 MF=2 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 610 0 0 {name=l13 sig_type=std_logic lab=nc1}
 C {devices/lab_pin.sym} 0 670 0 0 {name=l14 sig_type=std_logic lab=vss}
-T {C1 = 4 x 3.23 pF = 12.9 pF} 220 630 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 800 0 0 {name=C2 W=16.1 L=16.1 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {C1 = 2 x 3.29 pF = 6.6 pF: zero 1/(2 pi R1 C1) at 0.52 MHz, bandwidth/5} 220 630 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 800 0 0 {name=C2 W=11.2 L=11.2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 770 0 0 {name=l15 sig_type=std_logic lab=cpout}
 C {devices/lab_pin.sym} 0 830 0 0 {name=l16 sig_type=std_logic lab=vss}
-T {C2 = 0.531 pF; with 26 fF of R1 and R3 poly-to-substrate, 0.557 pF = C1/23} 220 790 0 0 0.3 0.3 {}
+T {C2 = 0.26 pF; with about 33 fF of R1 and R3 poly-to-substrate, 0.29 pF = C1/23} 220 790 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 0 960 0 0 {name=R3 L=315 mult=1 model=res_high_po_1p41 spiceprefix=X}
 C {devices/lab_pin.sym} 0 930 0 0 {name=l17 sig_type=std_logic lab=cpout}
 C {devices/lab_pin.sym} 0 990 0 0 {name=l18 sig_type=std_logic lab=vctrl}
 C {devices/lab_pin.sym} -20 960 0 0 {name=l19 sig_type=std_logic lab=vss}
 T {R3 = 75 kOhm: third pole at 10 x bandwidth} 220 950 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1120 0 0 {name=C3 W=5.75 L=5.75 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1120 0 0 {name=C3 W=3.9 L=3.9 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1090 0 0 {name=l20 sig_type=std_logic lab=vctrl}
 C {devices/lab_pin.sym} 0 1150 0 0 {name=l21 sig_type=std_logic lab=vss}
-T {C3 = 70 fF; with 26 fF of R3 poly-to-substrate and switch drain and the oscillator input as measured (13.7 fF, vco bench), 0.11 pF} 220 1110 0 0 0.3 0.3 {}
+T {C3 = 34 fF; with 26 fF of R3 poly-to-substrate and switch drain and the oscillator input as measured (13.7 fF, vco bench), 74 fF: R3 C3 pole scaled with the bandwidth} 220 1110 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1280 0 0 {name=MS1 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1250 0 1 {name=l22 sig_type=std_logic lab=vctrl}
 C {devices/lab_pin.sym} -20 1280 0 0 {name=l23 sig_type=std_logic lab=preset}
