@@ -25,6 +25,11 @@ Into the drawn filter at the ends of each corner's lock range (the model bench's
 channels midway between bands lock at 0.711-1.085 V at tt, 0.665-1.148 V at ss, 0.731-1.067 V
 at ff): tt +6.9 / -11.0, ss +4.1 / -31.3, ff +8.3 / -6.6 ps; at 0.9 V: -1.7, -12.3, +2.1 ps.
 
+Rerun with the pump and filter of 30111ef (Icp8 165 uA, R1 47 kOhm, steering switches 17/7 um),
+same decks and lock ranges: into the drawn filter tt +8.8 / -0.2 / -9.4, ss +6.8 / -9.9 / -27.2,
+ff +9.7 / +3.1 / -6.2 ps (low end / 0.9 V / high end; the pump track's closed-loop figures at
+0.9 V, -0.4 / -9.7 / +3.1 ps, agree); into an ideal 0.9 V source 4.6 / 2.3 / 4.6 ps.
+
 The sign flop's own offset at trim 8 is +0.2 to +0.3 ps at every corner (saff bench). Input
 paths: with linear edges into the filter at 0.9 V (tt), slowing fb's edge from 40 to 100 ps moves
 the detector's zero by -13.45 ps and the sign flop's flip by -13.5 ps; slowing ref's edge the same
@@ -45,7 +50,7 @@ way moves them by +15.2 and +13.0 ps. The fb paths match within 0.1 ps; the ref 
    The ~14 ps of the first measurement was mostly this and part 1.
 
 **Fix, and what is open.** The sign flop's trim must span the loop's offset over the lock range,
--31 to +8 ps over the corners, not a single figure at 0.9 V: the trim repair and its state are
+-31 to +10 ps over the corners (-27 to +10 ps after 30111ef), not a single figure at 0.9 V: the trim repair and its state are
 in doc/notes/offset-saff-trim-reach.md. Open, outside this track's files: the pump's vctrl slope
 (track pump: the dump buffer's tracking and the steering switches' charge), and the model bench's
 detector deck, which would match the loop only with the drawn filter at the lock vctrl (track

@@ -16,13 +16,14 @@ by 43-71 ps per volt of vctrl, doc/notes/offset-pump-vctrl.md).
 it, see Open). Unit varactor 0.42/0.5 um (twice the gate area), on both the trim bank and the fb-side
 dummy, so code 8 stays the centre; the saff bench's bisection interval widened from +-20 to
 +-40 ps (10 steps at code 8, 8 for each other code). Saff bench (`signoff sim
-signoff/tanktune.toml saff --corner C`, this session's ngspice, branch offset-trim):
+signoff/tanktune.toml saff --corner C`, this session's ngspice, branch offset-trim; the loop's
+offset into the drawn filter with the pump and filter of 30111ef, doc/notes/offset-pump-vctrl.md):
 
 | corner | step ps | reach ps | loop offset over lock range ps | resolve ps | ck-to-sign ps (10 / 0.5 ps) | power uW | CPU s |
 |---|---|---|---|---|---|---|---|
-| tt | 2.146 | -17.2 / +15.0 | -11.0 .. +6.9 | 0.234 | 545 / 601 | 58.3 | 40.6 |
-| ss | 3.333 | -27.3 / +22.7 | -31.3 .. +4.1 | 0.312 | 741 / 821 | 56.0 | 38.8 |
-| ff | 1.438 | -11.6 / +10.0 | -6.6 .. +8.3 | 0.234 | 417 / 455 | 61.4 | 52.8 |
+| tt | 2.146 | -17.2 / +15.0 | -9.4 .. +8.8 | 0.234 | 545 / 601 | 58.3 | 40.6 |
+| ss | 3.333 | -27.3 / +22.7 | -27.2 .. +6.8 | 0.312 | 741 / 821 | 56.0 | 38.8 |
+| ff | 1.438 | -11.6 / +10.0 | -6.2 .. +9.7 | 0.234 | 417 / 455 | 61.4 | 52.8 |
 
 (CPU: user seconds of the whole `signoff sim`, about 4 times that with CI's ngspice; ff is over
 the 40 s aim by a third.) The trim is monotonic at every corner. The step is now above
@@ -31,8 +32,10 @@ steps near 1 ps. The offset tap dithers the trim by one code, which moves only t
 threshold, not the loop's phase, and a 2.1 ps step stays under the DTC's 2.45 ps LSB.
 
 **Open.**
-- ss: the channels locking near 1.148 V sit at -31.3 ps, 4.0 ps beyond the reach. The pump's
-  vctrl slope is the source to close (track pump); the pump's mismatch spread was not measured here.
+- No margin left at the ends: ss at 1.148 V sits at -27.2 ps against a reach of -27.3 ps, ff at
+  0.731 V at +9.7 against +10.0 ps (with the pump of da4da05 ss reached -31.3 ps, 4 ps beyond).
+  The pump's up/down mismatch (1.6 %, of a 390 ps reset pulse) moves these by several ps under
+  mismatch, not measured here. The pump's vctrl slope is the source to close (track pump).
 - The model bench's sign-flop deck (bench/model_saff.sp, track modelb) reads trims 4 and 12 over a
   +-8 ps vernier: with the new step their flips lie at about -8.4 and +8.7 ps (tt) and +-13.5 ps
   (ss), so the model bench stops there ("not one clean 1-to-0 flip"); only ff still reads. With a
