@@ -9,7 +9,7 @@
 * Part 2 (.noise, sparse; known-here: KLU breaks .noise), in held high (ramp state):
 *   the ramp node r held 0.3 V above the threshold: the sink's current noise (current through
 *     the holding source, 1 V per A at nr), 1 kHz to 30 GHz, and the DC sink current;
-*   r held at the threshold vm (from a DC sweep of r: t1 at vdd/2): the threshold inverter's
+*   r held at the threshold vm (DC sweeps of r, 20 mV then 1 mV steps: t1 at vdd/2): the threshold inverter's
 *     output noise at t1, 1 kHz to 30 GHz, and its gain dv(t1)/dv(r) there.
 * noise.py turns these into the time error of each conversion: the sink's noise averaged over
 * the ramp window (over the current), the inverter's input-referred noise at the crossing and
@@ -74,7 +74,14 @@ end
 * part 2: the ramp state (in high), r held through Rhold; the threshold: t1 at vdd/2
 alter @vin[pulse] = [ $vdvs $vdvs 0 50p 50p 1n 2n ]
 alter rhold 1e-3
-dc vhold 0.2 1.6 0.002
+dc vhold 0.2 1.6 0.02
+meas dc vm0 when v(xdtc.t1)=$vhs
+let vlo = vm0 - 0.04
+let vhi = vm0 + 0.04
+set vlos = $&vlo
+set vhis = $&vhi
+destroy all
+dc vhold $vlos $vhis 0.001
 let g = deriv(v(xdtc.t1))
 meas dc vm when v(xdtc.t1)=$vhs
 meas dc gm find g when v(xdtc.t1)=$vhs
