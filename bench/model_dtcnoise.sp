@@ -6,11 +6,11 @@
 *   DNOM   in -> out delay at vdd/2
 *   DRAMP  the ramp window: casg (switch on) rising to t1 (threshold inverter out) rising
 *   DSLOPE dv(r)/dt where t1 crosses vdd/2 (the ramp's slope at the threshold)
-* Part 2 (.noise, sparse; known-here: KLU breaks .noise), in held high (ramp state):
-*   the ramp node r held 0.3 V above the threshold: the sink's current noise (current through
-*     the holding source, 1 V per A at nr), 1 kHz to 30 GHz, and the DC sink current;
-*   r held at the threshold vm (DC sweeps of r, 20 mV then 1 mV steps: t1 at vdd/2): the threshold inverter's
-*     output noise at t1, 1 kHz to 30 GHz, and its gain dv(t1)/dv(r) there.
+* Part 2 (.noise, sparse; known-here: KLU breaks .noise), the ramp node r held through Rhold:
+*   in low (sink off), r at the threshold vm (DC sweeps of r: t1 at vdd/2): the threshold
+*     inverter's output noise at t1, 1 kHz to 30 GHz, and its gain dv(t1)/dv(r) there;
+*   in high (the ramp state), r 0.3 V above vm: the sink's current noise (current through the
+*     holding source, 1 V per A at nr), 1 kHz to 30 GHz, and the DC sink current.
 * noise.py turns these into the time error of each conversion: the sink's noise averaged over
 * the ramp window (over the current), the inverter's input-referred noise at the crossing and
 * kT/C of the ramp capacitance (current over slope) at the precharge's end (over the slope). bench/model.py (noise.measure) writes dtcnoise.inc: .param r2 r1 r0
@@ -71,17 +71,19 @@ foreach code 0 255
   echo "DTCT $code $&dnom $&dramp $&dslope"
   destroy all
 end
-* part 2: the ramp state (in high), r held through Rhold; the threshold: t1 at vdd/2
-alter @vin[pulse] = [ $vdvs $vdvs 0 50p 50p 1n 2n ]
+* part 2a: the threshold inverter, in held low (the sink off, the precharge on: no loop through
+* stp and casg), r held through Rhold: vm where t1 is at vdd/2 by a 50 mV sweep then a 2 mV one
+* over +-20 mV, the gain there, and the noise of t1 with r at vm
+alter @vin[pulse] = [ 0 0 0 50p 50p 1n 2n ]
 alter rhold 1e-3
-dc vhold 0.2 1.6 0.02
+dc vhold 0.3 1.4 0.05
 meas dc vm0 when v(xdtc.t1)=$vhs
-let vlo = vm0 - 0.04
-let vhi = vm0 + 0.04
+let vlo = vm0 - 0.02
+let vhi = vm0 + 0.02
 set vlos = $&vlo
 set vhis = $&vhi
 destroy all
-dc vhold $vlos $vhis 0.001
+dc vhold $vlos $vhis 0.002
 let g = deriv(v(xdtc.t1))
 meas dc vm when v(xdtc.t1)=$vhs
 meas dc gm find g when v(xdtc.t1)=$vhs
@@ -90,6 +92,21 @@ set vms = $&vm
 set gms = $&gm
 set vrhs = $&vrh
 destroy all
+alter vhold dc = $vms
+noise v(xdtc.t1) vdum dec 5 1k 30g
+setplot previous
+let s = onoise_spectrum
+let fr = frequency
+let j = 0
+while j < length(s)
+  let fj = fr[j]
+  let sj = s[j]
+  echo "DI $&fj $&sj"
+  let j = j + 1
+end
+destroy all
+* part 2b: the ramp state (in held high), r 0.3 V above vm: the sink's current noise
+alter @vin[pulse] = [ $vdvs $vdvs 0 50p 50p 1n 2n ]
 alter vhold dc = $vrhs
 op
 let isink = i(vhold)
@@ -103,19 +120,6 @@ while j < length(s)
   let fj = fr[j]
   let sj = s[j]
   echo "DN $&fj $&sj"
-  let j = j + 1
-end
-destroy all
-alter vhold dc = $vms
-noise v(xdtc.t1) vdum dec 5 1k 30g
-setplot previous
-let s = onoise_spectrum
-let fr = frequency
-let j = 0
-while j < length(s)
-  let fj = fr[j]
-  let sj = s[j]
-  echo "DI $&fj $&sj"
   let j = j + 1
 end
 echo "DTCINV $vms $gms"
