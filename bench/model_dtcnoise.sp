@@ -13,8 +13,8 @@
 *     holding source, 1 V per A at nr), 1 kHz to 30 GHz, and the DC sink current.
 * noise.py turns these into the time error of each conversion: the sink's noise averaged over
 * the ramp window (over the current), the inverter's input-referred noise at the crossing and
-* kT/C of the ramp capacitance (current over slope) at the precharge's end (over the slope). bench/model.py (noise.measure) writes dtcnoise.inc: .param r2 r1 r0
-* (range trim bits).
+* kT/C of the ramp capacitance (current over slope) at the precharge's end (over the slope).
+* bench/model.py (noise.measure) writes dtcnoise.inc: .param r2 r1 r0 (range trim bits).
 .include header.spice
 .include cells.spice
 .include dtcnoise.inc
