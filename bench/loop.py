@@ -10,6 +10,8 @@ script, deck bench/loop_tr.sp). Every transistor run below is the whole analog I
 through d_cosim; the decks are plain ngspice files under bench/ and this script writes only their
 parameter includes, runs them and reads their results.
 
+  0. (First, as its runs also give the DTC's bias filter's DC values that every whole-IP run holds
+     through its operating point: the DTC gain preset of 2.)
   1. Band preset (bench/loop_tr.sp, vctrl held): the LO frequency of the IP as built with vctrl at
      V_TARGET, band by band as a search bounded by count (at most 8 runs): bands 4 and 11 first,
      then the two bands around the linear estimate, until two adjacent bands bracket the channel;
@@ -156,15 +158,21 @@ def vvp():
     return path
 
 
+IBF = {}              # the DTC's bias filter at DC (bench/loop_dtc.sp): ibm1, ibm2, ibm3, ibf
+
+
 def tr_run(folder, w, band, vc, trel, tref0, tstop, rtrim=RTRIM_RESET, gain=2048):
     """One run of bench/loop_tr.sp: its stdout and the folder holding loop_tr.dat."""
+    if len(IBF) != 4:
+        raise RuntimeError("the DTC's bias filter values are not measured")
     os.makedirs(folder, exist_ok=True)
     shutil.copy(vvp(), folder)
     inc = [".param " + bits("b", band, 4), ".param " + bits("r", rtrim, 3),
            ".param " + bits("n", w["nint"], 5), ".param " + bits("f", w["frac"], 16),
            ".param " + bits("g", gain, 12),
            ".param vc=%.6f trel=%.6e tref0=%.6e tref=%.9e tstop=%.6e tlo=%.6e"
-           % (vc, trel, tref0, T_REF, tstop, T_LO_START)]
+           % (vc, trel, tref0, T_REF, tstop, T_LO_START),
+           ".param " + " ".join("v%s=%.6f" % (k, v) for k, v in IBF.items())]
     return ngspice(folder, "loop_tr.sp", "loop_tr.inc", inc)
 
 
@@ -238,6 +246,8 @@ def dtc_delay_ps(code, rtrim):
                   [".param " + bits("c", code, 8), ".param " + bits("r", rtrim, 3),
                    ".param tref=%.9e" % T_REF])
     tin, tout = result(out, "RESULT")
+    if code == 0:
+        IBF.update(zip(("ibm1", "ibm2", "ibm3", "ibf"), result(out, "RESULT_IBF")))
     return (tout - tin) * 1e12
 
 
@@ -460,8 +470,10 @@ def main():
     os.makedirs(WORK, exist_ok=True)
     figs = {}
     try:
-        band, f_mid = band_preset(w)
+        # the DTC first: its runs also give its bias filter's DC values for every whole-IP run
         rtrim, gain, lsb = dtc_preset(w["f_lo_exact"])
+        log("loop: DTC bias filter at DC: " + ", ".join("%s %.4f V" % kv for kv in IBF.items()))
+        band, f_mid = band_preset(w)
         log("loop: band %d (LO %.5f GHz at %.2f V), rtrim %d, gain word %d"
             % (band, f_mid[band] / 1e9, V_TARGET, rtrim, gain))
         figs.update(band=band, rtrim=rtrim, gain_word=gain, dtc_lsb_ps=lsb,

@@ -5,10 +5,12 @@
 * The bias block's other outputs sink into 0.6 V, where the users' diode-connected nfets sit
 * (as the bias bench loads them). The input is the divider's edge at 120 MHz; the output carries
 * fb's load in the IP (detector, sign flop and wiring, 10 fF). The DTC's slow bias filter starts
-* at its DC value from the operating point; rshunt as in bench/loop_tr.sp (dynamic nodes).
+* at its DC value from the operating point (Newton converges here with no shunt), and RESULT_IBF
+* gives that value along the filter (ibm1, ibm2, ibm3, ibf) for bench/loop_tr.sp, whose whole-IP
+* operating point needs rshunt and would put a 1 GOhm leak on this filter of tens of MOhm.
 * Runs as it stands from a folder holding loop_dtc.inc.
 .include loop_dtc.inc
-.options method=trap rshunt=1e9
+.options method=trap
 
 Vdd  vdd 0 {vdd}
 Een  en 0 vdd 0 1
@@ -42,6 +44,15 @@ let tout = -1
 meas tran tin when v(in)=$&vhalf rise=2
 meas tran tout when v(out)=$&vhalf rise=2
 echo RESULT $&tin $&tout
+let v1 = -1
+let v2 = -1
+let v3 = -1
+let vf = -1
+meas tran v1 find v(xd.ibm1) at=1n
+meas tran v2 find v(xd.ibm2) at=1n
+meas tran v3 find v(xd.ibm3) at=1n
+meas tran vf find v(xd.ibf) at=1n
+echo RESULT_IBF $&v1 $&v2 $&v3 $&vf
 quit
 .endc
 .end

@@ -15,7 +15,11 @@
 * without it Newton, gmin and source stepping fail and the transient fallback takes 40 CPU-s at tt
 * and stalls at ss and ff (doc/notes/loop-op-floating-nodes.md). 1 GOhm leaks 1.8 nA at most:
 * 0.04 ps of static phase offset against the pump's 190 uA, and microseconds of droop on a
-* dynamic node of a few fF, against nanosecond clock periods. A current kick starts the tank.
+* dynamic node of a few fF, against nanosecond clock periods. One node is far weaker than that:
+* the DTC's bias filter (tens of MOhm, time constant near 100 us), which the shunt would pull
+* 50-140 mV low; .ic holds it through the operating point at its DC value, measured without a
+* shunt by bench/loop_dtc.sp on the same bias block, and it keeps that value through the run.
+* A current kick starts the tank.
 * Runs as it stands from a folder holding loop_tr.inc and tt_fb_cosim.vvp, with the project's
 * root on the sourcepath (signoff's .spiceinit sets it; bench/loop.py writes one for a run by hand).
 .include loop_tr.inc
@@ -119,6 +123,9 @@ Aacc  [dfb drst dsign dn4 dn3 dn2 dn1 dn0 df15 df14 df13 df12 df11 df10 df9 df8 
 Aaco  [dmod1 dmod0 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0]
 +     [mod1 mod0 code7 code6 code5 code4 code3 code2 code1 code0] acc_out
 .model acc_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50e-12 t_fall=50e-12)
+
+* the DTC's bias filter at its DC value (held through the operating point only; no uic)
+.ic v(xtop.xdtc.ibm1)={vibm1} v(xtop.xdtc.ibm2)={vibm2} v(xtop.xdtc.ibm3)={vibm3} v(xtop.xdtc.ibf)={vibf}
 
 * the tank's start: a 100 fC kick into one side at 0.2 ns, as noise starts a
 * real tank (the symmetric circuit has no other asymmetry large enough to start it)
