@@ -4,7 +4,7 @@
 - before the DTC's start-up bypass (c5fab80): lock_us 471.3 at tt (a lower bound), 3620.9 at ss,
   177.9 at ff (a lower bound, f74e650);
 - at 5e066c9 (the bypass of f60ede7 in): tt 68.34 (a lower bound), ss 37.33 (met), ff 67.97 (a
-  lower bound), against the 40 us row.
+  lower bound), against the 40 us row; at 3ac68a2 the same but ss 37.86.
 
 **Causes.**
 1. (Repaired by track dtc, f60ede7.) The DTC's ramp current needed 404 us (tt), 3585 us (ss) and
