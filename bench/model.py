@@ -25,8 +25,10 @@ ramped bands a and c, 1/f_b(v)^2 = 1/f_b(0.9)^2 + (1-w) s_a(v) + w s_c(v), s_x(v
 band's 1/f^2 less its value at 0.9 V, w from the band-step run's 1/f^2 at 0.9 V, the level at
 0.9 V anchored on the ramped neighbours through the band-step run's differences. Outside the
 ramp's reach (0.36-1.44 V; 0.30-1.50 V kept for the models) the curve goes on at its end slope
-over 80 mV. Checked at tt against all sixteen bands ramped (116a15e's run): bandwidth within
-0.5 %, local gains within 5 %.
+over 80 mV. Checked against all sixteen bands ramped: at tt (116a15e's run) bandwidth within
+0.5 %, local gains within 5 %; at ff (3ac68a2's blocks, the other twelve ramped by this deck)
+bandwidth 1.129-2.102 MHz against 1.100-2.138 (the spread read 2.6 % short at the low end, 1.7 %
+at the high), frequencies within 4 MHz, local gains within 6 %.
 
 blocks.json (tanktune track interfaces, section 3), written to SIGNOFF_DIR, SI units:
     corner, vdd, temp

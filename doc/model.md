@@ -65,9 +65,11 @@ share no results: nothing is cached, and the committed parameter files are not r
 The oscillator's other twelve bands: 1/f^2 is linear in the tank's capacitance and a band adds its
 bank's capacitance at every vctrl, so between ramped bands a and c,
 1/f_b(v)^2 = 1/f_b(0.9)^2 + (1-w)(1/f_a(v)^2 - 1/f_a(0.9)^2) + w(1/f_c(v)^2 - 1/f_c(0.9)^2), with w and
-the level at 0.9 V from the band-step run's differences to the ramped neighbours. Checked at tt
-against all sixteen bands ramped (the model bench at 116a15e): bandwidth within 0.5 %, local gains
-within 5 %. The step run's absolute levels are 0.4-5 MHz off the ramps' (bank switch nodes and the
+the level at 0.9 V from the band-step run's differences to the ramped neighbours. Checked against
+all sixteen bands ramped: at tt (the model bench at 116a15e) bandwidth within 0.5 %, local gains
+within 5 %; at ff (3ac68a2's blocks; the twelve other bands ramped by bench/model_vco.sp in a
+scratch run) bandwidth 1.129-2.102 MHz against 1.100-2.138 MHz, so the tank law reads the spread
+2.6 % short at the low end and 1.7 % at the high; frequencies within 4 MHz, local gains within 6 %. The step run's absolute levels are 0.4-5 MHz off the ramps' (bank switch nodes and the
 tuning network still settling), which is why only its differences are used.
 
 The DTC's delay per code: offset + the eight bits' weights + a cubic of the code, least squares over
