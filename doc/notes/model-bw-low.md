@@ -3,7 +3,9 @@
 **Seen.** `signoff sim signoff/tanktune.toml model` (session ngspice; tt and ss at d3472db, ff at
 8726cb0), model estimates: bw_min 1.1685 MHz at tt, 1.1900 at ss, 1.1285 at ff against the 1.2 MHz
 row; bw_max 1.98 / 1.91 / 2.10 MHz (row 3.0 met), margin 60.1 / 57.2 / 56.9 deg (row 50 met). The
-first cut's bench (116a15e) read 1.369 MHz at tt.
+first cut's bench (116a15e) read 1.369 MHz at tt. With all sixteen bands ramped at ff (scratch,
+3ac68a2's blocks) bw_min reads 1.100 MHz and bw_max 2.138: the bench's tank law for twelve bands
+reads the spread 2-3 % short there.
 
 **Causes.**
 1. The detector gain. The first cut's pump deck fed its two pumps from one 20 uA source and read
