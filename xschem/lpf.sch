@@ -6,7 +6,7 @@ S {}
 E {}
 T {lpf: loop filter} -400 -420 0 0 0.6 0.6 {}
 T {Passive third-order loop filter: R1 C1 series and C2 at cpout, then R3 C3 to vctrl.} -400 -320 0 0 0.3 0.3 {}
-T {Zero 1/(2 pi R1 C1) = 0.40 MHz; C1/C2 = 23; R3 with C3, its parasitics and the 13.7 fF oscillator input alone 20 MHz; the sections interact: fitted poles 7.3 and 25.5 MHz at tt.} -400 -270 0 0 0.3 0.3 {}
+T {Zero 1/(2 pi R1 C1) = 0.52 MHz; C1/C2 = 23; R3 with C3, its parasitics and the 13.7 fF oscillator input alone 30 MHz; the sections interact: fitted poles 8.6 and 35 MHz at tt (pfdcp bench).} -400 -270 0 0 0.3 0.3 {}
 T {R1 is built of the unit (res_high_po_1p41, L = 32.6 um) that the pump uses for Rref.} -400 -220 0 0 0.3 0.3 {}
 T {preset high ties vctrl and C1 to vmid through NMOS switches.} -400 -170 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -300 0 0 0 {name=p1 lab=vss}
@@ -18,7 +18,7 @@ C {sky130_fd_pr/res_high_po_1p41.sym} 0 0 0 0 {name=R1a L=32.6 mult=1 model=res_
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=cpout}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=r1a}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=vss}
-T {R1 = 6 units = 47 kOhm, three times the pump Rref: Icp R1 = 8.9 V at code 8 (tt), so the codes the logic sets (rtl/pump_trim.sv) give 1.2-3.0 MHz over the bands [DR-14]} 220 -10 0 0 0.3 0.3 {}
+T {R1 = 6 units = 47 kOhm, three times the pump Rref: Icp R1 = 7.65 V at code 8 (tt, pfdcp bench), so the codes the logic sets (rtl/pump_trim.sv) give 1.2-3.0 MHz over the bands [DR-14]} 220 -10 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 0 160 0 0 {name=R1b L=32.6 mult=1 model=res_high_po_1p41 spiceprefix=X}
 C {devices/lab_pin.sym} 0 130 0 0 {name=l4 sig_type=std_logic lab=r1a}
 C {devices/lab_pin.sym} 0 190 0 0 {name=l5 sig_type=std_logic lab=r1b}
