@@ -6,7 +6,7 @@
 *   DNOM   in -> out delay at vdd/2
 *   DRAMP  the ramp window: casg (switch on) rising to t1 (threshold inverter out) rising
 *   DSLOPE dv(r)/dt where t1 crosses vdd/2 (the ramp's slope at the threshold)
-* Part 2 (.noise, sparse; known-here: KLU breaks .noise), the ramp node r held through Rhold:
+* Part 2 (.noise, sparse: KLU breaks .noise, Known on this machine), the ramp node r held through Rhold:
 *   in low (sink off), r at the threshold vm (DC sweeps of r: t1 at vdd/2): the threshold
 *     inverter's output noise at t1, 1 kHz to 30 GHz, and its gain dv(t1)/dv(r) there;
 *   in high (the ramp state), r 0.3 V above vm: the sink's current noise (current through the

@@ -17,7 +17,7 @@
 * oscillator's quasi-static sensitivities (Hz per A into s; Hz per V at p, a, ah, am, a2).
 * Sizes: 50 uA is 2 % of the tail; p is low impedance (200 uA); a, a2 are follower outputs
 * (10 uA); ah and am hang on the tens of kohm of R0 and R1 (2 uA).
-* Trap, 200 steps a cycle at 3.6 GHz (known-here: 200 for jitter).
+* Trap, 200 steps a cycle at 3.6 GHz (Known on this machine, ngspice: 200 for jitter).
 .include header.spice
 .include cells.spice
 .include spice/coil.spice

@@ -6,7 +6,7 @@
 *   of the reset pulse), out held at the lock voltage vc; its output current noise read as the
 *   voltage of nn through a 1-ohm current-controlled source, 1 kHz to 1 GHz. noise.py weights
 *   it by the on-time (white part by the duty, flicker by the duty squared).
-* Sparse solver (known-here: KLU breaks .noise). bench/model.py (noise.measure) writes
+* Sparse solver (Known on this machine, ngspice: KLU breaks .noise). bench/model.py (noise.measure) writes
 * pnoise.inc: .param vc toff i3 i2 i1 i0 (trim code bits, 0 or 1).
 .include header.spice
 .include cells.spice

@@ -15,7 +15,7 @@
 * The coil (spice/coil.spice), linear and time-invariant, is a separate instance with its ends
 * and centre tap at AC ground: .noise of its differential short-circuit current at f0.
 * After a swept .noise the spectrum is the previous plot; a one-point .noise makes only that plot;
-* each is destroyed once read. Sparse solver (known-here: KLU breaks .noise). bench/model.py
+* each is destroyed once read. Sparse solver (Known on this machine, ngspice: KLU breaks .noise). bench/model.py
 * (noise.measure) writes vnoise_pts.inc: .param band vc f0 ks kpi ka kah kam ka2 and .csparam np,
 * pxpI, pxnI, ppI (I = 0 .. np-1).
 .include header.spice
