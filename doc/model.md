@@ -118,5 +118,15 @@ blocks measured in the same run; not a transistor simulation of the closed loop'
 | reference | (architecture) | -150 dBc/Hz floor, -135 dBc/Hz at 10 kHz falling as 1/f | low-passed (N² gain) |
 | quantisation and fractional spur | (blocks `dtc`, `pump`) | the fb error sequence that repeats with the residue, as `model/spur.py` forms it: code LSB and shaped truncation bit for bit, the DTC's INL from this run, the gain error the LMS leaves, the pump's mismatch | every tone within 10 kHz-40 MHz, (2π f_LO A |G/(1+G)|)²/2 each ("plus the fractional spur's power") |
 
-Not counted: the divider chain and LO buffers, and the detector's edge noise. The plot `doc/img/phase_noise.png` (phase noise by source at the
+Not counted: the divider chain and LO buffers, and the detector's edge noise.
+
+Figures (`make model CORNER=...` at 6ce976f, worst channel 1795.3 MHz at every corner), ps rms:
+
+| corner | jitter_ps | oscillator | pump | DTC | R1, R3 | reference | quantisation, spur | noise decks, CPU-s |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1.166 | 1.087 | 0.334 | 0.113 | 0.121 | 0.147 | 0.135 | 52.5 |
+| ss | 1.575 | 1.470 | 0.468 | 0.133 | 0.167 | 0.146 | 0.185 | 48.5 |
+| ff | 0.614 | 0.497 | 0.247 | 0.124 | 0.089 | 0.152 | 0.151 | 59.9 |
+
+The oscillator's share is its tail current's flicker moving p (doc/notes/noise-osc-tail-flicker.md). The plot `doc/img/phase_noise.png` (phase noise by source at the
 worst channel, titled with its run) is drawn by `make model CORNER=tt`.

@@ -1,9 +1,17 @@
 # noise: the oscillator's phase noise is set by the tail current's flicker, through p
 
-Seen (model bench, `make model CORNER=...`, figures in the table below): the oscillator in band 5
-at 0.78 V (3.596 GHz) gives L = -94.0 dBc/Hz at 1 MHz at tt, against -116.5 dBc/Hz from its white
-sources alone (device thermal noise and the coil's loss, Γ_rms 0.74); its low-frequency part
-dominates up to about 10 MHz and sets the largest share of the jitter at every corner.
+Seen (model bench, `make model CORNER=...` at 6ce976f, worst channel 1795.3 MHz):
+
+| corner | oscillator L(1 MHz) at 3.6 GHz | jit_vco_ps (budget line 1.0) | jitter_ps (row 2.5, stretch 2.0) |
+|---|---|---|---|
+| tt | -94.0 dBc/Hz | 1.087 | 1.166 |
+| ss | -91.8 dBc/Hz | 1.470 | 1.575 |
+| ff | -100.0 dBc/Hz | 0.497 | 0.614 |
+
+At tt the oscillator in band 5 at 0.78 V gives -94.0 dBc/Hz at 1 MHz against -116.5 dBc/Hz from
+its white sources alone (device thermal noise and the coil's loss, Γ_rms 0.74); its low-frequency
+part dominates up to about 10 MHz and is the largest share of the jitter at every corner, over the
+architecture's 1.0 ps line at tt and ss. The rows are met (a model estimate).
 
 Cause: the tail's current noise moves the frequency through the tank's common mode. With the
 tank nodes held at a peak of the cycle, `.noise` of the tank's current at 10 kHz reads 3.6 nA/√Hz
