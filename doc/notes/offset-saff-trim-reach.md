@@ -34,6 +34,9 @@ threshold, not the loop's phase, and a 2.1 ps step stays under the DTC's 2.45 ps
 **Open.**
 - No margin left at the ends: ss at 1.148 V sits at -27.2 ps against a reach of -27.3 ps, ff at
   0.731 V at +9.7 against +10.0 ps (with the pump of da4da05 ss reached -31.3 ps, 4 ps beyond).
+  With linear 40 ps edges (the saff bench's) in place of the detector deck's tanh edges, the
+  detector reads +9.4 / -9.5 ps at tt, -28.1 ps at ss 1.148 V (0.8 ps beyond the reach) and
+  +9.3 ps at ff 0.731 V (same scratch decks, 30111ef).
   The pump's up/down mismatch (1.6 %, of a 390 ps reset pulse) moves these by several ps under
   mismatch, not measured here. The pump's vctrl slope is the source to close (track pump).
 - The model bench's sign-flop deck (bench/model_saff.sp, track modelb) reads trims 4 and 12 over a
