@@ -17,6 +17,10 @@ reads the spread 2-3 % short there.
    row's kvco_ratio), so one band's bandwidth spans 1.17-1.95 MHz at tt (band 8, codes 11-12): with
    the target at the window's geometric centre the low end misses.
 
+**After the pump's repair (30111ef: Icp8 R1 raised 1.3x, R1 47 kOhm).** At f560700: bw 1.1817-2.0465
+MHz at tt, 1.1989-1.9878 at ss, 1.1893-2.2111 at ff; margin 57.4 / 58.6 / 53.0 deg; k_pd 1.017 /
+1.008 / 1.058. bw_low still misses, by 0.1-1.5 %, at every corner.
+
 **Fix (open, other tracks).** Raise Icp or the detector gain (track pump, DR-14), or aim the trim
 higher (the sequencer's target, tracks logic and loopset: for the 1.66:1 spread seen, about 2.1 MHz
 keeps 1.3-2.2 MHz); the within-band gain ratio is the oscillator's.

@@ -1,4 +1,4 @@
-# Model: fractional spur -37 dBc at ss
+# Model: fractional spur -37 dBc at ss (met at f560700)
 
 **Seen.** `signoff sim signoff/tanktune.toml model --corner ss`: frac_spur_dbc -36.31 (c5fab80) and
 -36.98 (5e066c9) at 1799.9 and 1800.1 MHz (100.7 kHz offset, inside the loop's bandwidth), against
@@ -13,5 +13,6 @@ gain and offset and falls in band on the near-integer channels. The fit also lea
 ss (0.13 at tt) that bit superposition does not explain: the code before each conversion, at the
 loop's timing, is a suspect (design review DR-16; doc/notes/dtc-code-settling.md).
 
-**Fix (open, track dtc).** The ramp's start made linear at ss (the in-band INL component <= 0.5 ps
-of DR-6 holds at every corner), and DR-16's settling; the model bench is then rerun.
+**Fix (track dtc, 103478b and 72683f0: the threshold inverter's trip lowered, the INL bow halved).**
+At f560700 the model bench reads INL 3.5 ps peak to peak at ss, fit rms 0.07 ps, and frac_spur_dbc
+-52.22 (tt), -49.18 (ss), -51.61 (ff): the row is met at every corner.

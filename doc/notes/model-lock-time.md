@@ -1,10 +1,12 @@
-# Model: lock time over 40 us at tt and ff
+# Model: lock time over 40 us at tt and ff (met at f560700)
 
 **Seen.** `signoff sim signoff/tanktune.toml model` (session ngspice), model estimates:
 - before the DTC's start-up bypass (c5fab80): lock_us 471.3 at tt (a lower bound), 3620.9 at ss,
   177.9 at ff (a lower bound, f74e650);
 - at 5e066c9 (the bypass of f60ede7 in): tt 68.34 (a lower bound), ss 37.33 (met), ff 67.97 (a
-  lower bound), against the 40 us row; at 3ac68a2 the same but ss 37.86.
+  lower bound), against the 40 us row; at 3ac68a2 the same but ss 37.86;
+- at f560700 (the pump's repair 30111ef in: its static offset 4.6 ps at tt, 2.4 at ss, 4.9 at
+  ff): tt 36.657, ss 37.863, ff 35.223: the row is met at every corner.
 
 **Causes.**
 1. (Repaired by track dtc, f60ede7.) The DTC's ramp current needed 404 us (tt), 3585 us (ss) and
@@ -24,7 +26,7 @@
    model/blocks/tt.json).
    This is the budget-saff-trim case of the pending list [DR-2].
 
-**Fix (open, other tracks).** The pump's static offset brought inside the sign flop's trim reach at
+**Fix (made by track pump, 30111ef; the figures above).** The pump's static offset brought inside the sign flop's trim reach at
 every corner, or the trim's reach widened to cover it (tracks pump and saff). The bench counts what
 it cannot see end as a lower bound and prints it, so the row fails and the bench's other rows keep
 their values.
