@@ -204,7 +204,7 @@ def deck(p, a, mode, td_ref, code_const, datafile, tmax_ps):
               "Xcnt  vdd 0 feed psout mod1 mod0 mc div %s" % name["pscnt"],
               "Xdtc  vdd 0 div fb code7 code6 code5 code4 code3 code2 code1 code0"
               " rtrim2 rtrim1 rtrim0 ib2 %s" % name["dtc"],
-              "Xpfd  vdd 0 ref fb up upb dn dnb %s" % name["pfd"],
+              "Xpfd  vdd 0 ref fb up upb dn dnb 0 %s" % name["pfd"],
               "Xcp   vdd 0 up upb dn dnb cpout icp3 icp2 icp1 icp0 ib3 %s" % name["cp"],
               "Xlpf  0 cpout vctrl preset vmid %s" % name["lpf"],
               "Xsaff vdd 0 fb ref trim3 trim2 trim1 trim0 sign %s" % name["saff"],
@@ -371,13 +371,14 @@ def operating_point(a, p, td, code, cpu):
 
 
 # The detector's cleared state (spice/pll_top.spice instance xpfd, xschem/pfd.sch): both
-# one-input dynamic flops disarmed with their clocks high, outputs low, reset chain idle.
+# one-input dynamic flops disarmed with their clocks high, outputs low, and the reset chain
+# held by its off input (wired to preset, high here): r2 low, rst high.
 PFD_CLEARED = {"xu": 0, "xd": 0, "ku": 0, "kd": 0, "mu": 1, "md": 1, "yu": 1, "yd": 1,
                "au": 0, "ad": 0, "bu": 1, "bd": 1, "eu": 0, "ed": 0, "fu": 0, "fd": 0,
-               "r0": 0, "r1": 1, "r2": 1, "r3": 0, "r4": 1, "rst": 0}
+               "r0": 0, "r1": 1, "r2p": 1, "r2": 0, "r3": 1, "r4": 0, "rst": 1}
 PFD_PORTS = {"up": 0, "dn": 0, "upb": 1, "dnb": 1}
 DTC_FILTER = ("ibm1", "ibm2", "ibm3", "ibf")          # the DTC's flicker filter (xschem/dtc.sch)
-LPF_NODES = ("cpout", "xlpf.r1a", "xlpf.r1b", "xlpf.r1c", "xlpf.nc1")
+LPF_NODES = ("cpout", "xlpf.r1a", "xlpf.r1b", "xlpf.r1c", "xlpf.r1d", "xlpf.r1e", "xlpf.nc1")
 
 
 def preset_state(ic, vdd):

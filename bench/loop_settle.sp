@@ -50,7 +50,7 @@ Vfrc vfrc 0 {vpre}
 Rfrc vctrl vfrc {rforce}
 * transistor blocks
 Xdtc vdd 0 div fb code7 code6 code5 code4 code3 code2 code1 code0 rtrim2 rtrim1 rtrim0 ib_dtc dtc
-Xpfd vdd 0 ref fb up upb dn dnb pfd
+Xpfd vdd 0 ref fb up upb dn dnb 0 pfd
 Xcp  vdd 0 up upb dn dnb cpout icp3 icp2 icp1 icp0 ib_cp cp
 Xlpf 0 cpout vctrl preset vmid lpf
 Xsaff vdd 0 fb ref trim3 trim2 trim1 trim0 sign saff

@@ -32,7 +32,7 @@ Rdtc ib_dtc 0 30k
 Vdly dly 0 pwl(0 -20 50n -20 50.001n 0 75n 0 75.001n 20)
 Bref ref 0 V={vdd}*0.5*(1+tanh(40*sin(2*pi*(time*fref-0.25))))
 Bfb  fb 0 V={vdd}*0.5*(1+tanh(40*sin(2*pi*((time-v(dly)*1e-12)*fref-0.25))))
-Xpfd vdd 0 ref fb up upb dn dnb pfd
+Xpfd vdd 0 ref fb up upb dn dnb 0 pfd
 Vic3 icp3 0 {vdd}
 Vic2 icp2 0 0
 Vic1 icp1 0 0

@@ -20,7 +20,7 @@ Vdly dly 0 pwl(0 -20 33.333n -20 33.334n 0 66.666n 0 66.667n 20)
 Bref ref 0 V={vdd}*0.5*(1+tanh(40*sin(2*pi*(time*fref-0.25))))
 Bfb fb 0 V={vdd}*0.5*(1+tanh(40*sin(2*pi*((time-v(dly)*1e-12)*fref-0.25))))
 Vhi hi 0 {vdd}
-Xpfd vdd 0 ref fb pup pupb pdn pdnb pfd
+Xpfd vdd 0 ref fb pup pupb pdn pdnb 0 pfd
 Xcp2 vdd 0 pup pupb pdn pdnb out2 hi 0 0 0 ib cp
 Vo2 out2 0 0.9
 .option method=trap

@@ -21,7 +21,7 @@ Vc1 c1 0 {i1*vdd}
 Vc0 c0 0 {i0*vdd}
 Bref ref 0 V={vdd}*0.5*(1+tanh(40*sin(2*pi*(time*fref-0.25))))
 Bfb fb 0 V={vdd}*0.5*(1+tanh(40*sin(2*pi*((time-toff)*fref-0.25))))
-Xpfd vdd 0 ref fb up upb dn dnb pfd
+Xpfd vdd 0 ref fb up upb dn dnb 0 pfd
 Xcp vdd 0 up upb dn dnb out c3 c2 c1 c0 ib cp
 Vo out 0 {vc}
 * the pump for .noise: up and dn on

@@ -23,7 +23,7 @@ Bdph 0 dph I=(time>20n ? 1 : 0)*kfb*(v(vctrl)-vlock)
 Cdph dph 0 1
 Rdph dph 0 1e12
 Bfb fb 0 V={vdd}*0.5*(1+tanh(40*sin(2*pi*(time*fref+v(dph)-lag*fref-0.25))))
-Xpfd vddp 0 ref fb up upb dn dnb pfd
+Xpfd vddp 0 ref fb up upb dn dnb preset pfd
 Xcp vdd 0 up upb dn dnb cpout vdd 0 0 0 ib cp
 Xlpf 0 cpout vctrl preset vmid lpf
 Cvco vctrl 0 {cload}

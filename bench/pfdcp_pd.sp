@@ -16,7 +16,7 @@ Vdly dly 0 pwl(0 -30 54.1657n -30 54.1667n -15 104.166n -15 104.167n 0 154.166n 
 + 204.166n 15 204.167n 30)
 Bref ref 0 V={vdd}*0.5*(1+tanh(40*sin(2*pi*(time*fref-0.25))))
 Bfb fb 0 V={vdd}*0.5*(1+tanh(40*sin(2*pi*((time-v(dly)*1e-12)*fref-0.25))))
-Xpfd vdd 0 ref fb up upb dn dnb pfd
+Xpfd vdd 0 ref fb up upb dn dnb 0 pfd
 Xcp vdd 0 up upb dn dnb cpx vdd 0 0 0 ib cp
 Vo cpx cpout 0
 Vmid vmid 0 {vlock}

@@ -7,6 +7,7 @@
 *   vdd vss          supply
 *   ref              120 MHz reference, CMOS
 *   en preset        bias enable; preset ties vctrl and C1 to vmid (band search, reset)
+*                    and holds the detector cleared (pfd off), so the pump is off meanwhile
 *   lo_ip lo_in lo_qp lo_qn    quadrature LO outputs (each into 100 fF outside)
 *   band3..0         oscillator band          icp3..0   pump current trim
 *   rtrim2..0        DTC range trim           trim3..0  SAFF fine delay
@@ -42,7 +43,7 @@ xcnt   vdd vss ick pout mod1 mod0 mc div pscnt
 xdtc   vdd vss div fb code7 code6 code5 code4 code3 code2 code1 code0 rtrim2 rtrim1 rtrim0 ib_dtc dtc
 
 * detector, pump and passive third-order filter
-xpfd   vdd vss ref fb up upb dn dnb pfd
+xpfd   vdd vss ref fb up upb dn dnb preset pfd
 xcp    vdd vss up upb dn dnb cpout icp3 icp2 icp1 icp0 ib_cp cp
 xlpf   vss cpout vctrl preset vmid lpf
 

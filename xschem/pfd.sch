@@ -8,6 +8,7 @@ T {pfd: phase-frequency detector} -400 -370 0 0 0.6 0.6 {}
 T {Tri-state phase-frequency detector on rising edges. Each side is a one-input dynamic flop: x is armed while its clock is low,} -400 -270 0 0 0.3 0.3 {}
 T {y = NAND(clock, x) falls on the clock edge. up rises on ref, dn on fb; when both are high, rst clears both x after a delay line,} -400 -220 0 0 0.3 0.3 {}
 T {so the pump sees a minimum pulse (no dead zone). up high means fb is late. The ref and fb sides are drawn identically.} -400 -170 0 0 0.3 0.3 {}
+T {off (wired to preset in pll_top) holds rst high: the detector cleared and the pump off while the filter is preset (doc/notes/cp-preset-off.md).} -400 -120 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -300 0 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -300 40 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -300 80 0 0 {name=p3 lab=ref}
@@ -16,6 +17,7 @@ C {devices/opin.sym} -300 160 0 0 {name=p5 lab=up}
 C {devices/opin.sym} -300 200 0 0 {name=p6 lab=upb}
 C {devices/opin.sym} -300 240 0 0 {name=p7 lab=dn}
 C {devices/opin.sym} -300 280 0 0 {name=p8 lab=dnb}
+C {devices/ipin.sym} -300 320 0 0 {name=p9 lab=off}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MP1U L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l1 sig_type=std_logic lab=mu}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=rst}
@@ -265,18 +267,30 @@ C {devices/lab_pin.sym} 1720 130 0 1 {name=l165 sig_type=std_logic lab=r0}
 C {devices/lab_pin.sym} 1680 160 0 0 {name=l166 sig_type=std_logic lab=yd}
 C {devices/lab_pin.sym} 1720 190 0 1 {name=l167 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1720 160 0 1 {name=l168 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 320 0 0 {name=MNR3 L=0.3 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 320 0 0 {name=MNR3 L=0.25 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 290 0 1 {name=l169 sig_type=std_logic lab=r2}
 C {devices/lab_pin.sym} 1680 320 0 0 {name=l170 sig_type=std_logic lab=r0}
 C {devices/lab_pin.sym} 1720 350 0 1 {name=l171 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1720 320 0 1 {name=l172 sig_type=std_logic lab=vss}
-T {reset delay: L = 0.3 inverters, with the NOR about 150 ps} 1920 310 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 480 0 0 {name=MPR3 L=0.3 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1720 510 0 1 {name=l173 sig_type=std_logic lab=r2}
+T {reset delay: a NOR (r0, off) and three inverters, L = 0.25, 0.15, 0.22, 0.15: reset pulse 409 ps at tt (402 before the off input)} 1920 310 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 480 0 0 {name=MPR3 L=0.25 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1720 510 0 1 {name=l173 sig_type=std_logic lab=r2p}
 C {devices/lab_pin.sym} 1680 480 0 0 {name=l174 sig_type=std_logic lab=r0}
 C {devices/lab_pin.sym} 1720 450 0 1 {name=l175 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1720 480 0 1 {name=l176 sig_type=std_logic lab=vdd}
-T {reset delay: L = 0.3 inverters, with the NOR about 150 ps} 1920 470 0 0 0.3 0.3 {}
+T {the NOR's r0 pull-up, 1/0.25 um; MPR3b in series short and wide} 1920 470 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 0 0 0 {name=MPR3b L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2620 -30 0 1 {name=l201 sig_type=std_logic lab=r2p}
+C {devices/lab_pin.sym} 2580 0 0 0 {name=l202 sig_type=std_logic lab=off}
+C {devices/lab_pin.sym} 2620 30 0 1 {name=l203 sig_type=std_logic lab=r2}
+C {devices/lab_pin.sym} 2620 0 0 1 {name=l204 sig_type=std_logic lab=vdd}
+T {off (the filter's preset): series pull-up of the NOR, open while off is high; 2/0.15 um, little resistance or load against MPR3 (2/0.3 each pair lengthened the reset pulse 402 -> 473 ps at tt)} 2820 -10 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 160 0 0 {name=MNR3b L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2620 130 0 1 {name=l205 sig_type=std_logic lab=r2}
+C {devices/lab_pin.sym} 2580 160 0 0 {name=l206 sig_type=std_logic lab=off}
+C {devices/lab_pin.sym} 2620 190 0 1 {name=l207 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2620 160 0 1 {name=l208 sig_type=std_logic lab=vss}
+T {off high pulls r2 low, so rst stays high: both flops cleared, up and dn low, the pump's sources both on the dump node while preset holds the filter} 2820 150 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 640 0 0 {name=MNR4 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 610 0 1 {name=l177 sig_type=std_logic lab=r3}
 C {devices/lab_pin.sym} 1680 640 0 0 {name=l178 sig_type=std_logic lab=r2}
@@ -287,12 +301,13 @@ C {devices/lab_pin.sym} 1720 830 0 1 {name=l181 sig_type=std_logic lab=r3}
 C {devices/lab_pin.sym} 1680 800 0 0 {name=l182 sig_type=std_logic lab=r2}
 C {devices/lab_pin.sym} 1720 770 0 1 {name=l183 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1720 800 0 1 {name=l184 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 960 0 0 {name=MNR5 L=0.3 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 960 0 0 {name=MNR5 L=0.22 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {third stage L = 0.22 and first 0.25 (both were 0.3): give back the delay the off devices add at r2} 1920 950 0 0 0.3 0.3 {}
 C {devices/lab_pin.sym} 1720 930 0 1 {name=l185 sig_type=std_logic lab=r4}
 C {devices/lab_pin.sym} 1680 960 0 0 {name=l186 sig_type=std_logic lab=r3}
 C {devices/lab_pin.sym} 1720 990 0 1 {name=l187 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1720 960 0 1 {name=l188 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 1120 0 0 {name=MPR5 L=0.3 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 1120 0 0 {name=MPR5 L=0.22 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 1150 0 1 {name=l189 sig_type=std_logic lab=r4}
 C {devices/lab_pin.sym} 1680 1120 0 0 {name=l190 sig_type=std_logic lab=r3}
 C {devices/lab_pin.sym} 1720 1090 0 1 {name=l191 sig_type=std_logic lab=vdd}
