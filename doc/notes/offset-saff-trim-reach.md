@@ -5,7 +5,8 @@ dummy on the fb path) stepped 1.115 / 1.875 / 0.708 ps at tt / ss / ff and reach
 -15.1/+13.0 and -5.7/+5.0 ps about its flip at code 8 (`signoff sim signoff/tanktune.toml saff
 --corner C` at 03ba3f8). The loop's static offset over each corner's lock range, measured into
 the drawn filter (doc/notes/offset-pump-vctrl.md), runs from +6.9 to -11.0 ps at tt, +4.1 to
--31.3 ps at ss and +8.3 to -6.6 ps at ff: outside the reach at every corner, so for some channels
+-31.3 ps at ss and +8.3 to -6.6 ps at ff with the pump of da4da05 (+8.8 to -9.4, +6.8 to -27.2
+and +9.7 to -6.2 ps with that of 30111ef): outside the reach at every corner, so for some channels
 the sign would be one-sided in lock, the gain tap blind and lock never reported [DR-2, DR-11].
 
 **Cause.** Unit varactor 0.42/0.25 um: about 1.1 ps a unit at tt, 16.7 ps over 16 codes, where
