@@ -6,7 +6,7 @@ SIGNOFF_CORNER, SIGNOFF_VDD and SIGNOFF_TEMP set. It measures the blocks itself 
 (benches share no results; no cache) with plain ngspice decks, copied into SIGNOFF_DIR with
 header.spice, cells.spice and spice/ beside them; Python only sets a deck's one parameter (band,
 rtrim), runs it and reads its results. Two ngspice at once, num_threads=1.
-    bench/model_vco.sp      oscillator tuning by one slow vctrl ramp in bands 0, 5, 10, 15 [DR-10]
+    bench/model_vco.sp      oscillator tuning by one slow vctrl ramp in every band [DR-10]
     bench/model_vcoband.sp  every band's frequency at 0.9 V in one run (band stepped)
     bench/model_cp.sp       pump current up and down at each of the 16 trim codes
     bench/model_pd.sp       detector gain and static offset with the pump [DR-14]
@@ -19,16 +19,13 @@ rtrim), runs it and reads its results. Two ngspice at once, num_threads=1.
     bench/model_div.sp      the divider chain's delay and high time
     bench/model_saff.sp     the sign flop's offset, trim step and clock-to-sign
 
-The oscillator in every band: four bands by the slow ramp; the other twelve from the tank law,
-1/f^2 linear in the tank's capacitance, the bank adding its capacitance at every vctrl: between
-ramped bands a and c, 1/f_b(v)^2 = 1/f_b(0.9)^2 + (1-w) s_a(v) + w s_c(v), s_x(v) the ramped
-band's 1/f^2 less its value at 0.9 V, w from the band-step run's 1/f^2 at 0.9 V, the level at
-0.9 V anchored on the ramped neighbours through the band-step run's differences. Outside the
-ramp's reach (0.36-1.44 V; 0.30-1.50 V kept for the models) the curve goes on at its end slope
-over 80 mV. Checked against all sixteen bands ramped: at tt (116a15e's run) bandwidth within
-0.5 %, local gains within 5 %; at ff (3ac68a2's blocks, the other twelve ramped by this deck)
-bandwidth 1.129-2.102 MHz against 1.100-2.138 (the spread read 2.6 % short at the low end, 1.7 %
-at the high), frequencies within 4 MHz, local gains within 6 %.
+The oscillator in every band by the slow ramp [DR-10: local slopes at 80 mV or finer in every
+band]. all_bands() still holds the tank law the bench once used for a subset of bands (1/f^2
+linear in the tank's capacitance: between ramped bands a and c, 1/f_b(v)^2 = 1/f_b(0.9)^2 +
+(1-w) s_a(v) + w s_c(v), w from the band-step run's 1/f^2 at 0.9 V); with four bands ramped it read
+the bandwidth spread 2.6 % short at the low end at ff (3ac68a2's blocks: 1.129-2.102 MHz against
+1.100-2.138 with all sixteen ramped), so every band is ramped. Outside the ramp's reach
+(0.36-1.44 V; 0.30-1.50 V kept for the models) the curve goes on at its end slope over 80 mV.
 
 blocks.json (tanktune track interfaces, section 3), written to SIGNOFF_DIR, SI units:
     corner, vdd, temp
@@ -84,7 +81,9 @@ VDD = float(os.environ.get('SIGNOFF_VDD', '1.8'))
 TEMP = float(os.environ.get('SIGNOFF_TEMP', '27'))
 JOBS = 2
 GRID = np.round(np.arange(0.30, 1.5001, 0.01), 3)
-RAMPED = (0, 5, 10, 15)                 # bands ramped in full
+RAMPED = tuple(range(16))               # bands ramped in full: every band [DR-10] (with four,
+                                        # the tank law read bw_min 2.6 % high at ff: note
+                                        # model-bw-low); all_bands() keeps the law for a subset
 RAMP_T0 = 8e-9                          # the ramp's start (bench/model_vco.sp tset)
 BAND_T0, BAND_DT = 8e-9, 8e-9           # bench/model_vcoband.sp: band k ends at T0 + k DT
 DTC_SEQ = [0, 255, 0, 1, 2, 4, 8, 16, 32, 64, 128, 255, 127, 96, 160, 224, 192, 48, 0]
