@@ -14,7 +14,11 @@ The saff bench and the model bench measure both blocks without mismatch, so no r
 0.5-2 um / 0.15 um, ramp stage 1.0 / 0.15 um, StrongARM pair 2 / 0.15 um). Probes on seeds 3 and
 4 (the two largest flop draws, +13 and +12 ps): 8 times the StrongARM pair's area moved them by
 under 1 ps, 16 times the ramp PMOS's area by under 1 ps, 4 times the first input inverters' area
-brought them to +7 and +4 ps (their nominal not rerun, one probe each). The detector's drive
+brought them to +7 and +4 ps (their nominal not rerun, one probe each). All three inverter
+stages of both paths, the fb-side dummy and the clock chain's first stage at 4 times the area
+(twice W and L): 4.0 ps rms over the same 20 draws (-7 to +9 ps), the nominal trim step 1.75 ps
+(the larger driver on the varactor node); so the chains are about half the variance, and the
+rest lies in the ramp stage, the varactors and the clock chain, not yet split. The detector's drive
 and the pump's switches and mirrors are the other half (track pump's files).
 
 **Open.** Size the flop's two timing paths for matching (their inverter chains first), keeping
