@@ -31,7 +31,7 @@ HEADER = os.environ.get('SIGNOFF_HEADER')
 NETLIST = os.environ.get('SIGNOFF_NETLIST')
 RUNDIR = os.environ.get('SIGNOFF_DIR')
 VDD = float(os.environ.get('SIGNOFF_VDD', '1.8'))
-DT0 = 20e-12          # the deck's bisection interval [-DT0, +DT0]
+DT0 = 40e-12          # the deck's bisection interval [-DT0, +DT0]
 CENTRE = 8
 
 

@@ -12,12 +12,13 @@
 * (< 0.2 vdd or > 0.8 vdd). Cycles are 4 ns (ck high 2 ns as fb, then 2 ns in reset: the flop's
 * ramps and StrongARM are empty after a reset; the SR latch holds the sign).
 *
-* Bisections, bounded by count [DR-18], each over dt in [-20, +20] ps, the brackets' outer ends
-* reported (conservative):
-*   job one   trim 8, valid 1 wanted, 9 steps (0.08 ps bracket against the 2.3 ps row)
-*   job zero  trim 8, valid 0 wanted, 9 steps
-*   job tN    trim N = 0..15 except 8 (job one is trim 8), valid 1 wanted, 8 steps (0.16 ps
-*             bracket against a ~1.1 ps trim step)
+* Bisections, bounded by count [DR-18], each over dt in [-40, +40] ps (the trim reaches about
+* -27/+23 ps at ss since its step was raised to ~2 ps at tt for the pump's offset spread,
+* doc/notes/offset-pump-vctrl.md), the brackets' outer ends reported (conservative):
+*   job one   trim 8, valid 1 wanted, 10 steps (0.08 ps bracket against the 2.3 ps row)
+*   job zero  trim 8, valid 0 wanted, 10 steps
+*   job tN    trim N = 0..15 except 8 (job one is trim 8), valid 1 wanted, 8 steps (0.31 ps
+*             bracket against a ~2 ps trim step)
 * A bracket still touching an end of the interval means the flip lies outside it: saff.py fails.
 * Then: a check run at dt = +resolve and -resolve; two clock-to-sign runs 0.5 ps either side of
 * the flip point at trim 8 [DR-15]; one power run at the reference period (8.33 ns), in which the
@@ -53,7 +54,7 @@ let vv = @vsup[dc]
 set vdv = "$&vv"
 let half = vv/2
 set halfv = "$&half"
-set dt0 = 20e-12
+set dt0 = 40e-12
 set tcyc = 4e-9
 * ---- bisections: job 0 = one, 1 = zero, 2..17 = trim code job-2 (job 10, trim 8, skipped)
 foreach job 0 1 2 3 4 5 6 7 8 9 11 12 13 14 15 16 17
@@ -63,7 +64,7 @@ foreach job 0 1 2 3 4 5 6 7 8 9 11 12 13 14 15 16 17
   let nstep = 8
   if $job < 2
     let code = 8
-    let nstep = 9
+    let nstep = 10
   end
   if $job = 1
     let want = 0
@@ -85,7 +86,7 @@ foreach job 0 1 2 3 4 5 6 7 8 9 11 12 13 14 15 16 17
   set lo = -$dt0
   set hi = $dt0
   set step = 0
-  repeat 9
+  repeat 10
     let stp = $step + 1
     set step = "$&stp"
     if stp > $ns

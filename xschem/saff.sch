@@ -7,7 +7,7 @@ E {}
 T {saff: edge comparator. d and ck each pass the pfd-matched inverter pair and an equal ramp stage;} -400 -370 0 0 0.6 0.6 {}
 T {a StrongARM clocked from ck (mid-ramp) compares the two ramps: v(rd)-v(rc) = slope x (t_ck - t_d),} -400 -270 0 0 0.3 0.3 {}
 T {independent of the exact sampling instant while both ramps are mid-rail. NOR SR latch behind equal inverters holds the sign.} -400 -220 0 0 0.3 0.3 {}
-T {trim[3:0]: binary varactors on the d path, delay = t0 + code x step (step ~1 ps, code 8 equals the ck side: -8 to +7 steps).} -400 -170 0 0 0.3 0.3 {}
+T {trim[3:0]: binary varactors on the d path, delay = t0 + code x step (step ~2 ps at tt, code 8 equals the ck side: -8 to +7 steps, -16/+14 ps: the loop's static offset spans -12..+7 ps at tt, -26..+2 at ss over lock vctrl 0.7-1.1 V, doc/notes/offset-pump-vctrl.md).} -400 -170 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -300 0 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -300 40 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -300 80 0 0 {name=p3 lab=ck}
@@ -126,37 +126,37 @@ C {devices/lab_pin.sym} 20 3010 0 1 {name=l73 sig_type=std_logic lab=dl}
 C {devices/lab_pin.sym} -20 3040 0 0 {name=l74 sig_type=std_logic lab=db}
 C {devices/lab_pin.sym} 20 3070 0 1 {name=l75 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 3040 0 1 {name=l76 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=MT0 L=0.25 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=MT0 L=0.5 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 30 0 1 {name=l77 sig_type=std_logic lab=trim0}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l78 sig_type=std_logic lab=dc}
 C {devices/lab_pin.sym} 1620 -30 0 1 {name=l79 sig_type=std_logic lab=trim0}
 C {devices/lab_pin.sym} 1620 0 0 1 {name=l80 sig_type=std_logic lab=vdd}
-T {trim bit 0: 1 unit varactor(s), 0.42/0.25 um PMOS, S=D=bit: bit high keeps the channel while dc falls, +1.1 ps per unit} 1820 -10 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 160 0 0 {name=MT1 L=0.25 W=0.42 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+T {trim bit 0: 1 unit varactor(s), 0.42/0.5 um PMOS, S=D=bit: bit high keeps the channel while dc falls, about +2.1 ps per unit at tt (0.42/0.25 gave 1.1 ps, short of the pump's offset spread)} 1820 -10 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 160 0 0 {name=MT1 L=0.5 W=0.42 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 190 0 1 {name=l81 sig_type=std_logic lab=trim1}
 C {devices/lab_pin.sym} 1580 160 0 0 {name=l82 sig_type=std_logic lab=dc}
 C {devices/lab_pin.sym} 1620 130 0 1 {name=l83 sig_type=std_logic lab=trim1}
 C {devices/lab_pin.sym} 1620 160 0 1 {name=l84 sig_type=std_logic lab=vdd}
 T {trim bit 1: 2 units} 1820 150 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 320 0 0 {name=MT2 L=0.25 W=0.42 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 320 0 0 {name=MT2 L=0.5 W=0.42 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 350 0 1 {name=l85 sig_type=std_logic lab=trim2}
 C {devices/lab_pin.sym} 1580 320 0 0 {name=l86 sig_type=std_logic lab=dc}
 C {devices/lab_pin.sym} 1620 290 0 1 {name=l87 sig_type=std_logic lab=trim2}
 C {devices/lab_pin.sym} 1620 320 0 1 {name=l88 sig_type=std_logic lab=vdd}
 T {trim bit 2: 4 units} 1820 310 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 480 0 0 {name=MT3 L=0.25 W=0.42 nf=1 mult=8 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 480 0 0 {name=MT3 L=0.5 W=0.42 nf=1 mult=8 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 510 0 1 {name=l89 sig_type=std_logic lab=trim3}
 C {devices/lab_pin.sym} 1580 480 0 0 {name=l90 sig_type=std_logic lab=dc}
 C {devices/lab_pin.sym} 1620 450 0 1 {name=l91 sig_type=std_logic lab=trim3}
 C {devices/lab_pin.sym} 1620 480 0 1 {name=l92 sig_type=std_logic lab=vdd}
 T {trim bit 3: 8 units} 1820 470 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 640 0 0 {name=MTC1 L=0.25 W=0.42 nf=1 mult=8 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 640 0 0 {name=MTC1 L=0.5 W=0.42 nf=1 mult=8 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 670 0 1 {name=l93 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1580 640 0 0 {name=l94 sig_type=std_logic lab=cc}
 C {devices/lab_pin.sym} 1620 610 0 1 {name=l95 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1620 640 0 1 {name=l96 sig_type=std_logic lab=vdd}
 T {ck dummy: 8 units on = code 8, the centre} 1820 630 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 800 0 0 {name=MTC2 L=0.25 W=0.42 nf=1 mult=7 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 800 0 0 {name=MTC2 L=0.5 W=0.42 nf=1 mult=7 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 830 0 1 {name=l97 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1580 800 0 0 {name=l98 sig_type=std_logic lab=cc}
 C {devices/lab_pin.sym} 1620 770 0 1 {name=l99 sig_type=std_logic lab=vss}

@@ -13,8 +13,8 @@ the sign would be one-sided in lock, the gain tap blind and lock never reported 
 the loop's offset spreads over 18 ps at tt, 35 ps at ss and 15 ps at ff (the pump's offset falls
 by 43-71 ps per volt of vctrl, doc/notes/offset-pump-vctrl.md).
 
-**Fix** (on branch offset-trim, not on main while the model bench's sign-flop deck cannot read
-it, see Open). Unit varactor 0.42/0.5 um (twice the gate area), on both the trim bank and the fb-side
+**Fix** (landed together with the model bench's sign-flop deck widened to +-16 ps, see Open).
+Unit varactor 0.42/0.5 um (twice the gate area), on both the trim bank and the fb-side
 dummy, so code 8 stays the centre; the saff bench's bisection interval widened from +-20 to
 +-40 ps (10 steps at code 8, 8 for each other code). Saff bench (`signoff sim
 signoff/tanktune.toml saff --corner C`, this session's ngspice, branch offset-trim; the loop's
