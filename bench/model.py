@@ -319,13 +319,13 @@ def saff_run():
         return None
     d = load(os.path.join(WORK, 'saff', 'saff.txt'))
     t = d[:, 0]
-    dts = 8e-12 - 1e-12 * np.arange(17)
+    dts = 16e-12 - 1e-12 * np.arange(33)
     flips, tck = [], None
     for col in (2, 3):
-        s = np.array([d[np.searchsorted(t, 1e-9 + k * 4e-9 + 1.9e-9), col] for k in range(17)])
+        s = np.array([d[np.searchsorted(t, 1e-9 + k * 4e-9 + 1.9e-9), col] for k in range(33)])
         hi, lo = s > 0.8 * VDD, s < 0.2 * VDD
         if not (hi | lo).all() or not hi[0] or not lo[-1] or (np.diff(hi.astype(int)) > 0).any():
-            fail('saff: sign %s not one clean 1-to-0 flip over +8..-8 ps' % ('trim4' if col == 2 else 'trim12'))
+            fail('saff: sign %s not one clean 1-to-0 flip over +16..-16 ps' % ('trim4' if col == 2 else 'trim12'))
             return None
         k = int(np.argmax(lo))
         flips.append(0.5 * (dts[k - 1] + dts[k]))

@@ -4,7 +4,8 @@
 * by more than the flop's offset. A vernier: ck every 4 ns (high 2 ns as fb's 1.7-2.5 ns, then
 * reset: the flop holds no state across its reset, and the NOR latch on equal inverters repeats no
 * decision, doc/notes/saff-latch-hysteresis.md), d every 4.001 ns, so dt steps -1 ps a cycle from
-* +8 ps (cycle 1) to -8 ps (cycle 17). bench/model.py reads each sign 1.9 ns after its ck edge:
+* +16 ps (cycle 1) to -16 ps (cycle 33) (trims 4 and 12 sit about +-13.5 ps apart at ss with the
+* trim's ~2 ps step at tt, doc/notes/offset-saff-trim-reach.md). bench/model.py reads each sign 1.9 ns after its ck edge:
 * a flop's flip lies between the last cycle at 1 and the first at 0 (its midpoint, +-0.5 ps);
 *   SAFF_OFFSET_S    = mean of the two flips (the trim law taken linear: the flip at trim 8)
 *   SAFF_TRIM_STEP_S = (flip at 12 - flip at 4) / 8
@@ -14,7 +15,7 @@
 * Run from a signoff run folder (header.spice and cells.spice there).
 .include header.spice
 .include cells.spice
-.param tck=4n tv=1p dt0=8p
+.param tck=4n tv=1p dt0=16p
 Vdd vdd 0 {vdd}
 Vck ck 0 pulse(0 {vdd} 1n 40p 40p {tck/2-40p} {tck})
 Vd d 0 pulse(0 {vdd} {1n-dt0} 40p 40p {tck/2-40p} {tck+tv})
@@ -28,7 +29,7 @@ C12 sign12 0 5f
 .control
 set num_threads=1
 set ngbehavior=hsa
-tran 1p 70n 0 10p
+tran 1p 135n 0 10p
 set wr_singlescale
 wrdata saff.txt v(ck) v(sign4) v(sign12)
 echo "SAFF_DONE"
