@@ -68,8 +68,8 @@ loop:
 	    && echo "the loop locked at $(CORNER) on $(CHANNEL_MHZ) MHz (build/loop.log)" \
 	    || { echo "the loop did not lock, or the bench failed (build/loop.log)"; exit 1; }
 
-# The full transistor settling run (every block on transistors, 2 us after release; about an
-# hour a corner with CI's ngspice): bench/loop.py --full, not in CI; its lock transient plot
+# The full transistor settling run (every block on transistors, 2 us after release; 35-43 CPU-min
+# a corner on this machine's ngspice, figure full_run_cpu_min of make loop): bench/loop.py --full, not in CI; its lock transient plot
 loop-full:
 	@$(PYTHON) bench/channel.py $(CHANNEL_MHZ) >/dev/null
 	@$(MAKE) --no-print-directory netlists rtl

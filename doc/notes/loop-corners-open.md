@@ -17,22 +17,28 @@ a search bounded by count (at most 8 runs of 18 ns; 3-4 runs at tt, ss, ff) inst
 plus two. The bench runs the specification's two-run form: ten reference cycles on transistors,
 started in lock, plus the settling run of track loopset (bench/loop_settle.py).
 
-Runs of bench/loop.py at the signoff headers of tt, ss and ff (session ngspice, this machine under
-the load of nine sessions; channel 1776 MHz, N = 14.8; ten cycles after release with fb 60 ps late,
-40 ps at the first tt run):
+Runs of bench/loop.py at signoff's headers of tt, ss and ff (session ngspice-45, this machine
+under the load of nine sessions; channel 1776 MHz, N = 14.8; fb 60 ps late at release; commit
+1bd5cb1's decks, the DTC's bias filter held at its DC value, doc/notes/loop-rshunt-dtc-filter.md):
 
 | corner | band | rtrim | gain word | lock V | LO at release | count | phase error first 3 / last 3 | dvctrl | CPU s |
 |---|---|---|---|---|---|---|---|---|---|
-| tt (offset 40 ps) | 10 | 4 | 3127 | 0.781 | +14.7 ppm | see below | 40.0 / 31.0 ps | +18.6 mV | 238 |
-| tt (signoff sim, 60 ps) | 10 | 4 | 3127 | 0.781 | +15.4 ppm | 15,15,15,14,15,15,15,15,14,15,15 as the sequence | 59.8 / 43.6 ps | +26.0 mV | 207 |
-| ss | 10 | 4 | 1909 | 1.041 | +33.3 ppm | 15,15,15,15,14,15,15,15,15,14,15 as the sequence | 58.3 / 26.1 ps | +48.5 mV | 217 |
-| ff | 12 | 6 | 3856 | 0.926 | -16.7 ppm | 15,15,15,14,15,15,15,15,14,15,15 as the sequence | 57.5 / 37.5 ps | +30.7 mV | 282 |
+| tt | 10 | 4 | 3750 | 0.7810 | +15.3 ppm | 15,15,15,14,15,15,15,15,14,15,15 as the sequence | 58.7 / 43.5 ps | +28.7 mV | 280 |
+| ss | 10 | 4 | 3202 | 1.0404 | +39.8 ppm | as the sequence | 54.1 / 28.3 ps | +44.6 mV | 284 |
+| ff | 12 | 7 | 3767 | 0.9260 | -18.1 ppm | as the sequence | 60.5 / 37.9 ps | +31.3 mV | 358 |
 
-At tt the count matched the sequence shifted by one division: the first alignment of the bench
-took each division's mod from the fb edge before it; the counts say that each division counts
-the mod that the logic sets at the division's own first fb edge (the DTC's 0.8-1.5 ns and the
-logic's 0.3 ns come before pscnt takes it), and the bench now aligns them so (ss and ff above).
+count_ok = 1 and sign_ok = 1 at all three. The alignment of counts and sequence: each division
+counts the mod that the logic sets at the division's own first fb edge (the DTC's 0.8-1.5 ns and
+the logic's 0.3 ns come before pscnt takes it); a first alignment one edge earlier missed by one
+division at tt. The settling run (bench/loop_settle.py, track loopset's) with these presets: at tt
+locked (static error 4.1 ps, 1.20 ps rms, settled in 433 ns, step_agree_pct 10.8, 403 CPU s), so
+the bench printed locked = 1; at ss not locked: it settles to a static error of -70.0 ps (4.9 ps
+rms, step_agree_pct 27.6), outside lockcheck's 30 ps, so locked = 0; at ff not locked: static
+error -1.1 ps and 2.0 ps rms, inside 30 ps from 733 ns, but its drift over the window 3.9 ps
+against lockcheck's 2 ps (step_agree_pct 30.6, 457 CPU s), so locked = 0. Whole bench: tt 675 s,
+ss 663 s, ff 806 s user CPU (ff with eight DTC runs: the range trim walks 4 to 7).
 
-**Open.** The settling run (bench/loop_settle.py) was not there when these runs were made, so the
-bench printed the ten-cycle figures and then failed (no `locked`): row loop_lock stays open until
-it is.
+**Open.** ss: the settling run's -70 ps static error (fb early); whether the transistors give it
+too is what the full transistor run at ss answers (make loop-full CORNER=ss). ff: the settling
+run's drift over its last 32 cycles. Both are in the settling run (track loopset's); the ten
+transistor cycles show the right count and sign at all three corners.
