@@ -15,15 +15,16 @@ here, at the corner of the header given, in this run (benches share no results; 
      least-squares cubic through the five levels (straight beyond them, with the end slopes).
      The same run gives div's delay after the LO edge, its rise and fall times and high time,
      and the vctrl input's capacitance (AC at the operating point).
-  2. pump (bench/loop_settle_pump.sp): the drawn filter's R1, C1, C2, R3, C3, and the detector
-     with the pump fed by the bias block at trim code 8, out held at the preset: charge a cycle
-     against fb's delay at -20, 0 and +20 ps (the slope is kpd*Icp), and Icp (up and down alone).
-  3. open-loop run of the settling deck (bench/loop_settle.sp, vctrl held at the preset, 60 ns):
+  2. open-loop run of the settling deck (bench/loop_settle.sp, vctrl held at the preset, 60 ns):
      the grid of fb edges, on which the reference's first edge is placed --phase-ps ahead; and
      the gain word that would cancel the DTC in this deck (gain_word_in_loop, a check of the
      word given: fb's interval minus div's against the (N - N_k) LO periods it should be).
-  4. the settling run (bench/loop_settle.sp): from the preset, closed, to --t-step-us; then the
+  3. the settling run (bench/loop_settle.sp): from the preset, closed, to --t-step-us; then the
      reference is delayed by --step-ps and the run goes on to --tstop-us.
+  4. pump (bench/loop_settle_pump.sp): the drawn filter's R1, C1, C2, R3, C3, and the detector
+     with the pump fed by the bias block at trim code 8, out held at the settled vctrl: charge a
+     cycle against fb's delay at e0 - 20, e0 and e0 + 20 ps, e0 the settling run's static phase
+     error (the slope is kpd*Icp where the loop sits), and Icp (up and down alone).
 
 Lock: bench/lockcheck.py on the edges before the step (its header holds the rule, unchanged):
 locked, phase_err_ps, phase_rms_ps, settle_ns, vctrl_v of the last 32 reference cycles before
@@ -33,7 +34,7 @@ Phase step, definition of step_agree_pct: e_k = t_fb - t_ref at each reference e
 pairing), k0 the first edge of the delayed reference, e0 the mean of e_k over the 32 cycles before
 it (lockcheck's phase_err_ps). The model's response m(t) is model/loop.py phase_step() of the loop
 law G(s) = kpd Icp Z(s) K_VCO / (2 N s) for a reference step of -step (fb then early), with kpd*Icp
-and the filter from 2., the vctrl load from 1. added to C3, K_VCO the oscillator's gain (twice the
+and the filter from 4., the vctrl load from 1. added to C3, K_VCO the oscillator's gain (twice the
 fitted LO slope over 80 mV) at the run's settled vctrl, and N the channel's ratio. Then
 
     step_agree_pct = 100 * max over k0 <= k, t_k - t_k0 <= t_resp of |(e_k - e0) - m(t_k - t_k0)| / step
@@ -56,7 +57,6 @@ the DTC, detector and sign flop on transistors), so such lags move only the code
 its 8 ns cycle; their count is printed as cosim_lags.
 """
 import argparse
-import concurrent.futures as cf
 import math
 import os
 import re
@@ -154,7 +154,7 @@ def prepare(workdir, header, netlist):
 
 
 def sub_folder(workdir, name):
-    """A folder of its own for each of the two parallel fit runs (one .spiceinit, own files)."""
+    """A folder of its own for each of the two small decks (one .spiceinit, own files)."""
     d = os.path.join(workdir, name)
     os.makedirs(d, exist_ok=True)
     for f in ("header.spice", "cells.spice", ".spiceinit"):
@@ -281,11 +281,12 @@ def fdev_func(fit, v0, fch):
     return ".func fdev(vin) {%s < %.9g ? %s : (%s > %.9g ? %s : %s)}" % (x, lo, low, x, hi, high, cub)
 
 
-def pump_filter(workdir, a, cpu):
-    """Run bench/loop_settle_pump.sp; the filter, kpd*Icp, Icp and the static offset."""
+def pump_filter(workdir, vctrl, e0, cpu):
+    """Run bench/loop_settle_pump.sp with out at vctrl and fb's delays about e0 (s); the filter,
+    kpd*Icp there, Icp and the delay of zero charge."""
     d = sub_folder(workdir, "pump")
     with open(os.path.join(d, "settle_par.spice"), "w") as f:
-        f.write("* written by bench/loop_settle.py\n.param vpre=%.6f\n" % a.vctrl_preset)
+        f.write("* written by bench/loop_settle.py\n.param vpre=%.6f dl=%.3f\n" % (vctrl, e0 * 1e12))
     deck = os.path.join(HERE, "loop_settle_pump.sp")
     shutil.copy(deck, d)
     out = ngspice(d, deck, cpu)
@@ -304,13 +305,13 @@ def pump_filter(workdir, a, cpu):
     qm, qz, qp = grab("PDQ", 3)
     iu, idn = grab("ICP", 2)
     q = np.array([qm, qz, qp]) / 2                  # two cycles integrated
-    slope, icpt = np.polyfit(np.array([-20e-12, 0.0, 20e-12]), q, 1)
+    slope, icpt = np.polyfit(e0 + np.array([-20e-12, 0.0, 20e-12]), q, 1)
     pf = dict(r1=1 / (i13 - i3), r3=1 / i3, c1=clo - chi, c2=chi, c3=c3,
               kpd_icp=float(slope), icp=0.5 * (abs(iu) + abs(idn)), offset=float(-icpt / slope))
-    log("pump: R1 %.2f k, C1 %.3f p, C2 %.4f p, R3 %.2f k, C3 %.2f f; kpd*Icp %.1f uA, Icp %.1f uA, "
-        "static offset %.1f ps" % (pf["r1"] / 1e3, pf["c1"] * 1e12, pf["c2"] * 1e12,
+    log("pump: R1 %.2f k, C1 %.3f p, C2 %.4f p, R3 %.2f k, C3 %.2f f; kpd*Icp %.1f uA about %.1f ps, "
+        "Icp %.1f uA, zero charge at %.1f ps" % (pf["r1"] / 1e3, pf["c1"] * 1e12, pf["c2"] * 1e12,
                                    pf["r3"] / 1e3, pf["c3"] * 1e15, pf["kpd_icp"] * 1e6,
-                                   pf["icp"] * 1e6, pf["offset"] * 1e12))
+                                   e0 * 1e12, pf["icp"] * 1e6, pf["offset"] * 1e12))
     return pf
 
 
@@ -406,8 +407,9 @@ def main():
     ap.add_argument("--png")
     ap.add_argument("--phase-ps", type=float, default=200.0, help="initial phase error, ref ahead")
     ap.add_argument("--step-ps", type=float, default=50.0, help="reference phase step (delay)")
-    ap.add_argument("--t-step-us", type=float, default=1.6, help="time of the step")
-    ap.add_argument("--tstop-us", type=float, default=2.2)
+    ap.add_argument("--t-step-us", type=float, default=2.0,
+                    help="time of the step: the slow tail spent (doc/notes/loop-two-run-form.md)")
+    ap.add_argument("--tstop-us", type=float, default=2.6, help="end: 0.6 us after the step")
     ap.add_argument("--tmax-ps", type=float, default=30.0, help="largest step of the closed run")
     ap.add_argument("--gain-in-loop", action="store_true",
                     help="run with the gain word the open-loop run finds (the LMS's), not G")
@@ -434,10 +436,7 @@ def main():
         log("%s: channel %.6f MHz (nint %d, frac %d), band %d, vctrl preset %.4f V, rtrim %d, "
             "gain word %d" % (corner, fch / 1e6, w["nint"], w["frac"], a.band, a.vctrl_preset,
                              a.rtrim, a.gain_word))
-        with cf.ThreadPoolExecutor(2) as ex:
-            ff = ex.submit(fit_front_end, workdir, a, vdd, cpu)
-            fp = ex.submit(pump_filter, workdir, a, cpu)
-            fit, pf = ff.result(), fp.result()
+        fit = fit_front_end(workdir, a, vdd, cpu)
         v_lock = a.vctrl_preset + float(np.real(min(
             (r for r in np.roots(np.polyadd(fit["poly"], [0, 0, 0, -fch])) if abs(np.imag(r)) < 1e-9),
             key=lambda r: abs(r), default=np.nan)))
@@ -496,6 +495,11 @@ def main():
         log("FAIL: lockcheck gave %s (cycle slip in the window?)" % sorted(figs))
         lockcheck.report(figs)
         return 1
+    try:
+        pf = pump_filter(workdir, figs["vctrl_v"], figs["phase_err_ps"] * 1e-12, cpu)
+    except (Failed, OSError, ValueError, subprocess.SubprocessError) as err:
+        log("FAIL: %s" % err)
+        return 1
 
     # the phase step: measured against the model with this run's parameters
     e_all, n_all = lockcheck.pair(tr, tf, T_REF)
@@ -514,6 +518,9 @@ def main():
     em = e_all[ks] - figs["phase_err_ps"] * 1e-12
     mm = loop_law.phase_step(lp, tt, -dstep)
     diff = np.abs(em - mm)
+    # the edges (not waveforms), for a designer's look at the run afterwards
+    np.savetxt(os.path.join(workdir, "edges.txt"), np.column_stack([tr[:len(e_all)], e_all]),
+               header="t_ref_s e_s (lockcheck pairing); step at %.6e s" % tsw)
     agree = 100 * float(np.max(diff)) / dstep
     log("step: %d cycles compared; largest difference %.2f ps at %.0f ns after the step"
         % (len(ks), np.max(diff) * 1e12, tt[np.argmax(diff)] * 1e9))
@@ -523,7 +530,7 @@ def main():
     r_end = resource.getrusage(resource.RUSAGE_CHILDREN)
     print("settle_cpu_s = %.1f" % (r_end.ru_utime - r_start.ru_utime + r_end.ru_stime - r_start.ru_stime))
     for k, v in cpu.items():
-        log("cpu: %s %.1f s%s" % (k, v, " (with the run beside it)" if k.startswith("loop_settle_") else ""))
+        log("cpu: %s %.1f s" % (k, v))
     print("closed_cpu_s_per_us = %.4g" % (cpu["settle"] / a.tstop_us))
     print("cosim_lags = %d" % lags)
     print("gain_word_in_loop = %.0f" % g_loop)
@@ -532,7 +539,7 @@ def main():
     print("v_lock_fit_v = %.4f" % v_lock)
     print("kpd_icp_ua = %.4g" % (pf["kpd_icp"] * 1e6))
     print("icp_ua = %.4g" % (pf["icp"] * 1e6))
-    print("pump_offset_ps = %.3g" % (pf["offset"] * 1e12))
+    print("pump_zero_ps = %.3g" % (pf["offset"] * 1e12))
     print("r1_kohm = %.4g" % (pf["r1"] / 1e3))
     print("c1_pf = %.4g" % (pf["c1"] * 1e12))
     print("c2_pf = %.4g" % (pf["c2"] * 1e12))

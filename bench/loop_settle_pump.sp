@@ -5,13 +5,14 @@
 *    AC at cpout (vctrl at AC ground): Im(Y)/w at 1 kHz is C1 + C2, at 1 GHz C2 alone.
 *    AC at vctrl (cpout at AC ground): Im(Y)/w at 10 MHz is C3 with the preset switch's drain.
 * 2. Detector and pump as wired in the IP: pump trim at mid code 8 (as the settling run holds
-*    it), its ib from the bias block, out held at the preset vctrl (vpre). Ideal 120 MHz edges
-*    into the detector, fb delayed by -20 ps for six cycles, then 0 and +20 ps for three
-*    cycles each; the charge of the last two cycles of each, against the delay, gives the
-*    detector and pump's gain kpd*Icp (charge a cycle per second of delay, in A) and the static
-*    offset. Then up alone and down alone (DC) give Icp, the mean of the two.
+*    it), its ib from the bias block, out held at vpre (the settling run's vctrl in lock). Ideal
+*    120 MHz edges into the detector, fb delayed by dl - 20 ps for six cycles, then dl and
+*    dl + 20 ps for three cycles each (dl: the settling run's static phase error, so the gain is
+*    taken where the loop sits); the charge of the last two cycles of each, against the delay,
+*    gives the detector and pump's gain kpd*Icp (charge a cycle per second of delay, in A) and
+*    the delay of zero charge. Then up alone and down alone (DC) give Icp, the mean of the two.
 * Runs as it stands from a run folder holding header.spice (the corner's models, .param vdd),
-* cells.spice (the netlisted leaves) and settle_par.spice (vpre). Trap, steps of 10 ps at most.
+* cells.spice (the netlisted leaves) and settle_par.spice (vpre, dl in ps). Trap, steps of 10 ps at most.
 .include settle_par.spice
 .include header.spice
 .include cells.spice
@@ -29,7 +30,7 @@ Xbias vdd 0 en ib_vco ib_div ib_dtc ib_cp vbm bias
 Rvco ib_vco 0 30k
 Rdiv ib_div 0 30k
 Rdtc ib_dtc 0 30k
-Vdly dly 0 pwl(0 -20 50n -20 50.001n 0 75n 0 75.001n 20)
+Vdly dly 0 pwl(0 {dl-20} 50n {dl-20} 50.001n {dl} 75n {dl} 75.001n {dl+20})
 Bref ref 0 V={vdd}*0.5*(1+tanh(40*sin(2*pi*(time*fref-0.25))))
 Bfb  fb 0 V={vdd}*0.5*(1+tanh(40*sin(2*pi*((time-v(dly)*1e-12)*fref-0.25))))
 Xpfd vdd 0 ref fb up upb dn dnb 0 pfd

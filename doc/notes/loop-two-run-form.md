@@ -31,22 +31,42 @@ waveform the time step follows the transistor blocks (DTC ramp, detector, pump, 
   through the five levels is f_LO(vctrl) (straight beyond them); the same run gives div's delay
   (82 ps at tt), its rise and fall (34 and 23 ps, 20-80 %), its high time (3.39 ns) and the vctrl
   input's capacitance (AC at the operating point, 14.3 fF). About 60 CPU s at tt (session).
-- bench/loop_settle_pump.sp: the drawn filter's R and C as bench/model_lpf.sp reads them, and the
-  detector with the pump fed by the bias block at trim 8, out at the preset: charge a cycle at fb
-  delays of -20, 0, +20 ps gives kpd*Icp (180.6 uA at tt against Icp 191 uA: kpd 0.946) and the
-  static offset (+17.5 ps at tt). About 13 CPU s.
+- bench/loop_settle_pump.sp, after the closed run: the drawn filter's R and C as
+  bench/model_lpf.sp reads them; the detector with the pump fed by the bias block at trim 8, out
+  held at the run's settled vctrl (as bench/model_cp.sp holds it at 0.9 V): charge a cycle at fb
+  delays of e0 - 20, e0 and e0 + 20 ps, e0 the run's static phase error, gives kpd*Icp near lock
+  where the loop sits; and Icp (up and down alone). About 14 CPU s.
 
-**The settling run** (bench/loop_settle.sp): a 60 ns open-loop run of the same deck (vctrl held)
-finds the fb grid and checks the gain word (below), the reference is placed 200 ps ahead, then the closed run goes from the preset
-(vctrl, the pump node and C1 at the preset by .ic) to 1.6 us, where the reference is delayed by
-50 ps, and on to 2.2 us. bench/lockcheck.py judges lock, its rule unchanged, on the 32 cycles
+**The settling run** (bench/loop_settle.sp), after the fit: a 60 ns open-loop run of the same
+deck (vctrl held) finds the fb grid and checks the gain word (below), the reference is placed
+200 ps ahead, then the closed run goes from the preset (vctrl, the pump node and C1 at the preset
+by .ic) to the step (--t-step-us), where the reference is delayed by 50 ps, and on for 0.6 us. bench/lockcheck.py judges lock, its rule unchanged, on the 32 cycles
 before the step.
 
 **step_agree_pct.** e_k = t_fb - t_ref (lockcheck's pairing); e0 = mean of e_k over the 32 cycles
 before the step; m(t) = model/loop.py phase_step() for a -50 ps reference step, with kpd*Icp and
 the filter measured above, C3 plus the measured vctrl load, K_VCO twice the fitted LO slope over
 80 mV at the settled vctrl, N the channel's. step_agree_pct = 100 max |(e_k - e0) - m(t_k - t_k0)|
-/ 50 ps over the 0.59 us after the step (70 cycles).
+/ 50 ps over the 0.59 us after the step (70 cycles). kpd*Icp is the model bench's measure (out
+held by a source) taken about e0, the run's lock point, rather than about 0 ps: the gain is not flat in the delay (ss:
+139.1 uA about 0 ps, 110.9 uA about -69 ps). Into the drawn filter instead of a source the pump
+gives less (ss, a scratch deck with the filter and the vctrl load, 3 cycles a delay: 119.7 uA
+about 0 ps, 87.9 uA about -69 ps, zero charge at -39 ps); the model's loop law does not hold that
+(the model bench measures into a source), and that deck's 3-cycle steps are shorter than R1 C2
+settles, so it is not used. Runs with the gain about 0 ps read step_agree_pct 13.85 (tt, word
+3707, leaves before f60ede7), 29.15 (ss) and 29.64 (ff, 238.9 uA); with the filter deck's 87.9 uA
+ss read 32.31.
+
+**The ss loop sits 69 ps early (open).** At ss the settling run settles (drift 0.5 ps, rms 3.8 ps)
+with e0 = -69.3 ps, so lockcheck's |e| < 30 ps fails (locked 0). The pump deck (out held by an
+ideal source) nulls at +5 to +14 ps. The detector and pump driving the drawn filter instead (a
+scratch deck, ideal 120 MHz edges, fb at a fixed delay, charge on C1, C2 and C3 over 8 cycles at
+ss) give -2.6 fC a cycle at -69 ps and +4.9 fC at 0 ps (null near -45 ps), where the ideal source
+gives -9.4 and -0.7 fC: into the filter the pump adds about +5.6 fC a cycle, about 50 ps of phase
+at its gain. The rest (to -69 ps) is not found (the DTC's fb edge and the sign flop's load are
+the differences left). The filter's own leakage at ss is 0.1 nA (op). The cause in the pump (its
+output swings about 20 mV on C2 each pulse while the dump buffer holds the dump node) is the pump
+track's to find; at tt the same shift is about -14 ps (e0 +3.1 ps against a +17.5 ps null).
 
 **The gain word: the loop bench's preset does not cancel the DTC.** From the open-loop run the bench
 reads the gain word that cancels the DTC in this deck: each fb interval minus its div interval is
@@ -76,28 +96,50 @@ off in gain and could not lock. The settling run takes the word it is given (the
 the transistor loop); `--gain-in-loop` runs it with the word it reads instead (what the LMS would
 settle to), and both words are printed.
 
-**Why 1.6 us before the step.** From 200 ps the error crosses zero near 200 ns and swings to about
+**Why 2.0 us before the step.** From 200 ps the error crosses zero near 200 ns and swings to about
 -33 ps (the charge on C1 comes back through R1): at 1.0 us the last 32 cycles still drift by 9.9 ps
-(a trial run at tt), against lockcheck's 2 ps. The lock rule is unchanged; the run is long enough
-for it.
+(a trial run at tt), against lockcheck's 2 ps; at 1.6 us the mean error still rises by about 1 ps
+in 250 ns (below, Numerics), so the step is at 2.0 us and the run ends at 2.6 us. The lock rule
+is unchanged; the run is long enough for it.
 
-**Numerics.** With XSPICE devices ngspice lowers trtol to 1; the deck sets
-`xtrtol=3` in its control section (a run folder's .spiceinit is not read under signoff) with a largest step of 30 ps. Against a 5 ps, trtol 1 reference run, fb
+**Numerics.** With XSPICE devices ngspice lowers trtol to 1; the deck sets `xtrtol=3` in its
+control section (a run folder's .spiceinit is not read under signoff), with a largest step of
+30 ps. Against a 5 ps, trtol 1 reference run, fb
 edges of the open-loop deck moved by 1.3 ps spread (trtol 3, 30 ps), 3.6 ps (trtol 1, 30 ps) and
 7.8 ps (trtol 7, 30 ps); 50 and 100 ps steps moved them by 16 and 30 ps, mostly in the DTC's
-plate step and sink start. The per-cycle pattern of e_k at lock (1.7 ps rms at tt) is the same in
-a trtol 1, 20 ps run: it is the DTC's (INL with the noise-shaped code), not numerical noise. The
+plate step and sink start. The per-cycle pattern of e_k at lock (about 2 ps rms at tt) is mostly
+the DTC's (INL with the noise-shaped code): the closed tt run of the final leaves rerun with trtol
+1 and 20 ps steps (467 CPU s for 319) gave 1.77 ps rms against 2.05 over the lock window, the two
+patterns correlated 0.73. That pattern makes lockcheck's drift figure (the slope over 32 cycles
+times 31) scatter by about 1.2 ps (one sigma) from window to window, against its 2 ps bound:
+over the last 300 ns before a step at 1.6 us the tt run's windows read 0.2 to 2.3 ps (2.11 at the
+step: locked 0), the trtol 1 run's 0.3 to 5.5 (0.16 at the step: locked 1), while the mean error
+still rose by 1.2 ps in 250 ns (the slow tail). The lock rule stays as it is; the step is at
+2.0 us (below) so that the tail is spent. The
 co-simulation lags ngspice by a few ps where a step is rejected ("XSPICE time is behind vtime",
 hundreds a run): the only timing that passes through it is the code's arrival within its 8 ns
 cycle and the div pulse's end, so the bench counts the lags (cosim_lags) and does not fail on
 them. Two Icarus instances cannot run in one ngspice process ("This VVP simulation has already
 run"): the logic and the divider's digital half are one module (bench/behav/settle_cosim.sv).
 
-**Cost** (session ngspice, this machine): closed run 113 CPU s per simulated us at tt (2.2 us:
-about 250 s), fit 60 s, pump 13 s, open 6 s: about 330 CPU s a corner, over the track's aim of
-about 180 s. The time goes in the transistor blocks' device evaluations (about 320 devices, 0.75 ms
-an iteration, 45 time points a ns, most at the 30 ps largest step); the full transistor loop costs
-210-250 CPU s a us in the same build. At CI's 3-4x: about 20 minutes a corner.
+**Cost** (session ngspice, this machine, step at 1.6 us, 2.2 us in all): fit 55-62 CPU s, open
+10-11 s, closed 319 (tt), 310 (ss), 347 (ff) CPU s (140-158 CPU s per simulated us), pump 14-18 s:
+405-470 CPU s a corner, over the track's aim of about 180 s; with the step at 2.0 us about 60 s
+more. The time goes in the transistor blocks' device evaluations (about 320 devices, 0.75 ms an
+iteration, 45 time points a ns, most at the 30 ps largest step); the full transistor loop costs
+210-250 CPU s a us in the same build. At CI's 3-4x: 25-35 CPU-minutes a corner for this run alone.
 
-**Figures** (each from `python3 bench/loop_settle.py` on signoff's header and netlist of the corner,
-session ngspice, channel 1776 MHz): see the table at the end, filled from the runs named.
+**Figures.** `SIGNOFF_CORNER=C python3 bench/loop_settle.py --header H --netlist N --channel-mhz
+1776 ...` on signoff's headers and the netlists of the leaves at 42b20f3 (dtc of f60ede7),
+session ngspice, step at 1.6 us (`--t-step-us 1.6 --tstop-us 2.2`), the gain word the open-loop
+run reads (the loop bench's preset is off, above):
+
+| corner | band, vctrl preset, rtrim, word | locked | e0 (ps) | rms (ps) | drift (ps) | settle (ns) | vctrl (V) | kpd*Icp (uA) | model bw / pm | step_agree_pct | CPU s |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 10, 0.785 V, 4, 3700 | 0 (drift) | +3.14 | 2.05 | 2.11 | 467 | 0.7874 | 189.4 | 1.755 MHz / 60.8 deg | 16.06 | 409 |
+| ss | 10, 1.0405 V, 4, 3173 | 0 (e0) | -69.30 | 3.83 | 0.51 | (never inside 30 ps) | 1.0459 | 110.9 | 1.248 MHz / 60.8 deg | 26.05 | 408 |
+| ff | 12, 0.9261 V, 6, 4053 | 1 | +0.71 | 1.06 | 1.87 | 725 | 0.9316 | 237.5 | 1.806 MHz / 61.1 deg | 29.33 | 469 |
+
+Kvco (oscillator, 80 mV about the lock point): 58.1 (tt), 58.8 (ss), 55.5 (ff) MHz/V; vctrl load
+14.3, 13.1, 14.4 fF; filter R1 31.26 / 37.42 / 26.10 kOhm, C1 12.92 / 14.47 / 11.44 pF. The runs
+with the step at 2.0 us follow in the next commit.
