@@ -43,7 +43,7 @@ expect_gain_near = n (the word at the end within n LSB of the fitted gain at the
 expect_band (a list of allowed codes), expect_nearer (1: the band is the nearer of b and b + 1
 at 0.9 V; the case must be decidable, the two distances 2 counts of 512 cycles apart or more),
 expect_tie_rule (1: the band is the one of the pair measured last, c and c + 1, with the
-smaller |dev|, c + 1 on equal |dev|, and one of b, b + 1), expect_icp (1: the pump code is round(135 / gdev) - 8 of the logic's own
+smaller |dev|, c + 1 on equal |dev|, and one of b, b + 1), expect_icp (1: the pump code is round(DN / gdev) - 8 of the logic's own
 band-gain count, which lies within 1 count of the curves' 512 (F(1.38 V) - F(0.42 V)) / (2 N
 f_ref)), icp_min, expect_relock (1: lock lost after the event and raised again), expect_lost_by,
 vctrl_mv_min, vctrl_mv_max.
@@ -53,7 +53,7 @@ import argparse, glob, os, re, subprocess, sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 FREF = 120e6
 F_CAL_MHZ = 1770.0       # the logic's calibration channel, N = 14.75 (rtl/tt_logic.sv N_CAL)
-DN = 135                 # pump-trim target at reset (rtl/regs.sv)
+DN = 115                 # pump-trim target at reset (rtl/regs.sv; model/loop.py reads it there)
 NEAR_MARGIN = 2.5        # counts of 512 between the two bands' distances in a 'near' case
 
 

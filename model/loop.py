@@ -32,6 +32,8 @@ API (tanktune track interfaces, section 4):
 import argparse
 import json
 import math
+import os
+import re
 from dataclasses import dataclass
 
 import numpy as np
@@ -166,25 +168,47 @@ def loop_from_blocks(blocks, band, channel_hz, icp_code, vctrl=None):
                 kvco=local_gain(v, f, vc), n=channel_hz / F_REF)
 
 
-# ---- the pump trim the sequencer sets from the band's gain [DR-14] -------------------------
+# ---- the pump trim the logic sets from the band's gain [DR-14] -------------------------------
 
-BW_TARGET = 1.9e6       # nominal bandwidth, geometric centre of 1.2-3.0 MHz (architecture)
+GAIN_WINDOW = 512       # reference cycles of each band-gain count (rtl/band_search.sv, step 3)
+REGS_SV = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "rtl", "regs.sv")
 
 
-def band_gain(blocks, band):
-    """The band's gain as the sequencer holds it: the mean slope over 0.42-1.38 V."""
+def reset_dn(path=REGS_SV):
+    """The pump-trim target dn the logic holds after reset (rtl/regs.sv, register 7), read from
+    the register block itself so that the model and the logic cannot disagree."""
+    with open(path) as fh:
+        found = re.findall(r"\bdn\s*<=\s*8'd(\d+)\s*;", fh.read())
+    if len(found) != 1:
+        raise RuntimeError(f"{path}: expected one reset value of dn, found {len(found)}")
+    return int(found[0])
+
+
+DN = reset_dn()
+
+
+def gain_count(blocks, band, channel_hz):
+    """gdev as band_search counts it: the fb edges in 512 reference cycles with the filter preset
+    to 1.38 V less those with it at 0.42 V, fb = F(v) / (2 N), N the channel's.  Each window's
+    count is a whole number, floor or ceiling of 512 F(v) / (2 N f_ref) as its start phase falls;
+    the model takes the nearer, the likelier of the two."""
     v, f = band_curve(blocks, band)
-    a, b = VCTRL_WINDOW
-    return (np.interp(b, v, f) - np.interp(a, v, f)) / (b - a)
+    n = channel_hz / F_REF
+    lo, hi = (int(round(GAIN_WINDOW * float(np.interp(x, v, f)) / (2.0 * n * F_REF)))
+              for x in VCTRL_WINDOW)
+    return hi - lo
 
 
-def icp_code_for(blocks, band, channel_hz):
-    """Trim code that brings k_pd Icp R1 K_band / (2N), the crossover's first-order estimate
-    (in rad/s), nearest to 2 pi x 1.9 MHz; clamped to the 4-bit code."""
-    want = 2 * math.pi * BW_TARGET * 2 * (channel_hz / F_REF) / (
-        blocks["pump"]["kpd"] * blocks["lpf"]["r1"] * band_gain(blocks, band))
-    codes = range(16)
-    return min(codes, key=lambda c: abs(math.log(icp_amps(blocks, c) / want)))
+def icp_code_for(blocks, band, channel_hz, dn=None):
+    """The pump code rtl/pump_trim.sv sets: code = round(dn / gdev) - 8, clamped to 0..15, by
+    its division (dn + gdev // 2) // gdev; a gdev of 0 or less gives 15.  dn in 1/16 count is
+    the register's reset value unless given."""
+    dn = DN if dn is None else dn
+    g = gain_count(blocks, band, channel_hz)
+    if g <= 0:
+        return 15
+    q = (dn + g // 2) // g
+    return 0 if q <= 8 else 15 if q >= 23 else q - 8
 
 
 def usable_bands(blocks, f_lo=3.50e9, f_hi=3.68e9):
