@@ -27,5 +27,8 @@ the deck's preset in the locked run): tt reset pulse 409 ps, detector gain 82.2 
 -0.5 ps, spur -88.9 dBc; ss 528 ps, 88.7 %, -10.1 ps, -85.7 dBc; ff 332 ps, 83.4 %, +3.1 ps,
 -90.7 dBc (before: tt 402 ps, 83.4 %, -0.4 ps, -89.1 dBc).
 
-**Not run.** The transistor loop (track looptr's benches) with preset released into a cleared
-detector; bench/loop_behav.py's preset state now holds the reset chain as off leaves it.
+**Loop.** At ad2700c the loop bench at tt (`signoff sim signoff/tanktune.toml loop --corner tt -j 1`,
+this session), the two-run form's ten reference cycles on the whole IP with pll_top's xpfd on
+preset: count_ok 1, sign_ok 1, error 59.8 -> 30.7 ps, vctrl 0.781 V, 259 CPU s; the model bench
+at tt (its decks with off tied low) ran: bw 1.180-2.044 MHz, pm 57.4 deg, jitter 1.168 ps.
+bench/loop_behav.py's preset state now holds the reset chain as off leaves it. Not run: ss, ff.
