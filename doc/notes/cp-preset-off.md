@@ -29,6 +29,7 @@ the deck's preset in the locked run): tt reset pulse 409 ps, detector gain 82.2 
 
 **Loop.** At ad2700c the loop bench at tt (`signoff sim signoff/tanktune.toml loop --corner tt -j 1`,
 this session), the two-run form's ten reference cycles on the whole IP with pll_top's xpfd on
-preset: count_ok 1, sign_ok 1, error 59.8 -> 30.7 ps, vctrl 0.781 V, 259 CPU s; the model bench
+preset: count_ok 1, sign_ok 1, error 59.8 -> 30.7 ps, vctrl 0.781 V, 259 CPU s; the settling run locked
+(locked 1, phase error -4.7 ps, settle 400 ns, step_agree_pct 18.86; 650 CPU s for the bench); the model bench
 at tt (its decks with off tied low) ran: bw 1.180-2.044 MHz, pm 57.4 deg, jitter 1.168 ps.
 bench/loop_behav.py's preset state now holds the reset chain as off leaves it. Not run: ss, ff.
