@@ -30,7 +30,7 @@ Each in a scratch copy of HEAD 8a3a561 with only the change named, netlisted wit
 netlists`, run with `signoff sim signoff/tanktune.toml div --corner tt -j 1` (nominal tt run and
 its five fixed seeds); CPU is the user time of that command (`/usr/bin/time`). Figures per seed
 1-5; "div2" is div2's own share (div2_iq_error_deg). Seeds compare per device only where the
-device list is unchanged (B0, A3, A4, A5); A2, A6-A8 add or drop devices, so their draws differ.
+device list is unchanged (B0, A3, A4, A5); A2 and A6-A10 add or drop devices, so their draws differ.
 
 | run | change | iq_error_mismatch, seeds 1-5 (deg) | div2 share (deg) | nominal iq / duty / lobuf / fmax | CPU |
 |---|---|---|---|---|---|
@@ -42,6 +42,8 @@ device list is unchanged (B0, A3, A4, A5); A2, A6-A8 add or drop devices, so the
 | A6 | lobuf: input inverter 8 x minimum, paid for by dropping the twin inverter on inn (CIB into a 3.5 x 3.5 um MIM stand-in) | 3.53 2.28 2.29 4.72 1.47 | 2.58 1.76 0.44 1.27 2.77 | **2.11** / 0.88 / 1.001 / 4.80 | 298 s |
 | A7 | A6 + A5 | 2.80 1.43 2.65 4.12 1.79 | 1.05 0.91 0.93 0.76 1.95 | 1.62 / 1.12 / 1.017 / 4.80 | 294 s |
 | A8 | A7 with the stand-in 3.2 x 3.2 um (sized from the load measured below) | 2.80 1.41 2.65 3.64 2.15 | 1.04 0.90 0.92 0.76 1.94 | 1.12 / 1.13 / 1.017 / 4.80 | 277 s |
+| A9 | A8 without stages 2 and 3 (the output driver on a1: two inversions, about half the chain delay) | 1.19 5.13 6.07 2.90 3.88 | 1.02 0.88 0.88 0.84 1.92 | 1.62 / 0.56 / 0.838 / 4.80 | 229 s |
+| A10 | B0 without stages 2 and 3 | 7.45 6.31 3.95 4.17 7.47 | 2.52 1.89 0.84 1.30 2.47 | **2.60** / 1.84 / 0.805 / 4.80 | 242 s |
 
 **Where the buffers' share arises** (B0, seeds 4 and 1, the sample decks rerun by hand with
 every buffer's ga, a1, a2, a3 and out written; 13.7 and 13.0 CPU s): each stage's edge time,
@@ -70,11 +72,14 @@ its phase differs by 24 deg, so the nominal I/Q error rises to 1.6-2.1 deg (limi
 best combination (A7) is 1.43-4.12 deg, still 1.1 deg over the row on seed 4, and over the
 buffer budget (1.017 mW). A8, with the stand-in resized to the measured load, is the nearest:
 1.41-3.64 deg, seed 4 still 0.64 deg over the row, nominal 1.12 deg (B0 0.67: the stand-in is
-still not the inverter's load), duty under mismatch up to 2.81 %, and 1.017 mW a buffer.
+still not the inverter's load), duty under mismatch up to 2.81 %, and 1.017 mW a buffer. (5)
+A shorter chain is not the lever by itself: with the output driver on the self-biased a1 (A9,
+A10) the power falls to 0.81-0.84 mW, but the driver's own trip point now meets a1's slow edge,
+and the spread grows (worst 6.07 and 7.47 deg; A10's nominal 2.60 deg fails iq_error).
 
 **Fix: not found.** With the chain as it is, every stage must be larger (more current) to cut its
 delay spread, and the buffer is already at its 1.0 mW (0.6 mW of it drives the 100 fF mixer
 load). The row needs a change of budget or of architecture: for example a shorter chain (fewer,
 faster stages, so fewer degrees of delay to vary), or a quadrature correction after the buffers
-(cross-coupling or a calibrated delay trim of the I and Q paths). None of A2-A8 is landed; ss and
+(cross-coupling or a calibrated delay trim of the I and Q paths). None of A2-A10 is landed; ss and
 ff were not run, since none met the row at tt.
