@@ -10,9 +10,8 @@ here, at the corner of the header given, in this run (benches share no results; 
   1. fit (bench/loop_settle_fit.sp): the front end as pll_top wires it (bias block, oscillator in
      the band given, div2, six LO buffers, presc23, pscnt at /15, the DTC as div's load) with
      vctrl stepped over the preset +-80 mV in 40 mV levels (after 30 ns of start-up 120 mV
-     under it). The LO frequency of each level is
-     taken over one whole division (15 periods of the prescaler's clock); f_LO(vctrl) is the
-     least-squares cubic through the five levels (straight beyond them, with the end slopes).
+     under it). The LO frequency of each level is taken over one whole division (15 periods of
+     the prescaler's clock); f_LO(vctrl) is the least-squares cubic through the five levels (straight beyond them, with the end slopes).
      The same run gives div's delay after the LO edge, its rise and fall times and high time,
      and the vctrl input's capacitance (AC at the operating point).
   2. open-loop run of the settling deck (bench/loop_settle.sp, vctrl held at the preset, 60 ns):
@@ -47,8 +46,8 @@ supply is the header's .param vdd):
   loop_settle.py --header H --netlist N --workdir D --channel-mhz F --band B --vctrl-preset V
                  --rtrim R --gain-word G [--png P]
 G is the DTC gain word in 1/16 code per LO period (as rtl/accum.sv takes it), R the DTC range
-trim code. Figures on stdout as `name = number`: locked, phase_err_ps, phase_rms_ps, settle_ns,
-vctrl_v, step_agree_pct, settle_cpu_s (CPU seconds of every ngspice run here), and the measured
+trim code. Figures on stdout as `name = number`: locked, phase_err_ps, phase_rms_ps, settle_ns
+(absent when the error never stays inside 30 ps, as lockcheck defines it), vctrl_v, step_agree_pct, settle_cpu_s (CPU seconds of every ngspice run here), and the measured
 parameters (kvco_mhz_v, kpd_icp_ua, icp_ua, r1_kohm, c1_pf, ...), model_bw_mhz and model_pm_deg
 (estimates of the model). Exit non-zero on any failed simulation or missing figure. The
 co-simulation can lag ngspice by a few ps where a time step is rejected ("XSPICE time is behind
