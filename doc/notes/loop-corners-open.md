@@ -19,7 +19,9 @@ started in lock, plus the settling run of track loopset (bench/loop_settle.py).
 
 Runs of bench/loop.py at signoff's headers of tt, ss and ff (session ngspice-45, this machine
 under the load of nine sessions; channel 1776 MHz, N = 14.8; fb 60 ps late at release; commit
-1bd5cb1's decks, the DTC's bias filter held at its DC value, doc/notes/loop-rshunt-dtc-filter.md):
+1bd5cb1's decks, the DTC's bias filter held at its DC value, doc/notes/loop-rshunt-dtc-filter.md;
+the leaves as netlisted at 686aec0, before the pump and filter changes 9fa2dcb, 30111ef and
+ad2700c: these runs predate them):
 
 | corner | band | rtrim | gain word | lock V | LO at release | count | phase error first 3 / last 3 | dvctrl | CPU s |
 |---|---|---|---|---|---|---|---|---|---|
@@ -37,6 +39,14 @@ rms, step_agree_pct 27.6), outside lockcheck's 30 ps, so locked = 0; at ff not l
 error -1.1 ps and 2.0 ps rms, inside 30 ps from 733 ns, but its drift over the window 3.9 ps
 against lockcheck's 2 ps (step_agree_pct 30.6, 457 CPU s), so locked = 0. Whole bench: tt 675 s,
 ss 663 s, ff 806 s user CPU (ff with eight DTC runs: the range trim walks 4 to 7).
+
+**At the leaves of 6c293cb (after the pump changes), tt:** `make loop` (signoff sim signoff/tanktune.toml
+loop --corner tt, session ngspice): band 10, rtrim 4, LSB 2.450 ps, word 3677 (the settling run's
+in-loop word 3692), lock 0.7810 V, +11.8 ppm; count as the sequence (15,15,15,15,14,15,15,15,15,14,15),
+error 59.8 -> 30.7 ps, dvctrl +32.3 mV, dC1 +8.1 mV: count_ok 1, sign_ok 1, tr_cpu_s 254; settling
+run locked (-4.3 ps, 1.51 ps rms, drift 1.42 ps, settled in 417 ns), step_agree_pct 17.75, 388 CPU s:
+locked = 1; rows loop_lock, loop_lock_tt and step_agreement met at tt; 638 s user CPU, 602 s wall.
+ss and ff were not rerun at these leaves.
 
 **Open.** ss: the settling run's -70 ps static error (fb early); whether the transistors give it
 too is what the full transistor run at ss answers (make loop-full CORNER=ss). ff: the settling
