@@ -40,7 +40,7 @@ error -1.1 ps and 2.0 ps rms, inside 30 ps from 733 ns, but its drift over the w
 against lockcheck's 2 ps (step_agree_pct 30.6, 457 CPU s), so locked = 0. Whole bench: tt 675 s,
 ss 663 s, ff 806 s user CPU (ff with eight DTC runs: the range trim walks 4 to 7).
 
-**At the leaves of 6c293cb (after the pump changes), tt:** `make loop` (signoff sim signoff/tanktune.toml
+**At the leaves of 4099f31 (after the pump changes), tt:** `make loop` (signoff sim signoff/tanktune.toml
 loop --corner tt, session ngspice): band 10, rtrim 4, LSB 2.450 ps, word 3677 (the settling run's
 in-loop word 3692), lock 0.7810 V, +11.8 ppm; count as the sequence (15,15,15,15,14,15,15,15,15,14,15),
 error 59.8 -> 30.7 ps, dvctrl +32.3 mV, dC1 +8.1 mV: count_ok 1, sign_ok 1, tr_cpu_s 254; settling
