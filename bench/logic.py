@@ -53,7 +53,7 @@ import argparse, glob, os, re, subprocess, sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 FREF = 120e6
 F_CAL_MHZ = 1770.0       # the logic's calibration channel, N = 14.75 (rtl/tt_logic.sv N_CAL)
-DN = 115                 # pump-trim target at reset (rtl/regs.sv; model/loop.py reads it there)
+DN = 142                 # pump-trim target at reset (rtl/regs.sv; model/loop.py reads it there)
 NEAR_MARGIN = 2.5        # counts of 512 between the two bands' distances in a 'near' case
 
 

@@ -8,13 +8,13 @@
 //     Icp(code) = Icp8 (1 + (code - 8) / 16)            (tanktune cp)
 //     Icp(code) * gdev = Icp8 * dn / 16
 //     code = round(dn / gdev) - 8,  clamped to 0..15
-// dn is the design's gdev at pump code 8, in 1/16 count (regs; reset 115:
-// 7.19 counts, K_VCO 52.6 MHz/V at N = 15, where code 8's 163 uA (tt) and
-// the drawn filter give 2.07 MHz).  115 centres the bandwidth over every
-// usable band, 0.42-1.38 V and 1750-1840 MHz at tt, ss and ff, the gain
-// spanning 1.5:1 within a band: 1.29-2.76 MHz, 7-9 % inside both ends
-// of 1.2-3.0 (model/loop.py on the model bench's blocks, every band ramped;
-// the note model-bw-low).  The detector gain and Icp R1 over corners are
+// dn is the design's gdev at pump code 8, in 1/16 count (regs; reset 142:
+// 8.875 counts, K_VCO 64.9 MHz/V at N = 15).  142 centres the bandwidth
+// over every usable band, 0.42-1.38 V and 1750-1840 MHz at tt, ss and ff,
+// the gain spanning 1.5:1 within a band: 1.31-2.64 MHz, 9-14 % inside both
+// ends of 1.2-3.0 (model/loop.py on the model bench's blocks, every band
+// ramped, the detector's gain measured into the drawn filter; the note
+// model-bw-low).  The detector gain and Icp R1 over corners are
 // the pump's own (DR-5, DR-14 in the cp leaf); this trim covers K_VCO / N.
 // A gain of 0 or less (no oscillator step) gives code 15, the slowest
 // error a designer can see in status, never a division by zero.

@@ -17,7 +17,7 @@
 //                     write replaces the learnt word)
 //   6     3:0, 6:4    trim preset, rtrim preset (a write       8, 4
 //                     replaces the learnt trims)
-//   7     7:0         pump-trim target dn: band gain count at  115
+//   7     7:0         pump-trim target dn: band gain count at  142
 //                     pump code 8, 1/16 count (pump_trim)
 //   8 (r) 0 lock, 1 cal_fail, 5:2 band, 6 off_done, 9:7 seq state, 10 cal_mode
 //   9 (r) 11:0 gain word in use
@@ -65,7 +65,7 @@ module regs (
             nint <= 5'd14; frac <= 16'd52429; band_ovr <= 1'b0; band_set <= 4'd8;
             icp_ovr <= 1'b0; icp_set <= 4'd8; off_en <= 1'b1; gain_en <= 1'b1;
             win <= 3'd4; step <= 2'd0; gain_preset <= 12'd3863; trim_preset <= 4'd8;
-            rtrim_preset <= 3'd4; dn <= 8'd115; restart <= 1'b0; cal_req <= 1'b0;
+            rtrim_preset <= 3'd4; dn <= 8'd142; restart <= 1'b0; cal_req <= 1'b0;
             gp_wr <= 1'b0; tp_wr <= 1'b0;
         end else begin
             restart <= we && (addr == 4'd0 || addr == 4'd1 || addr == 4'd2);

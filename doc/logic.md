@@ -10,7 +10,7 @@ branch as landed (its commit message names the run) and from `python3 bench/logi
 | `lms` | fb | offset tap on 16-cycle windows from the start, `off_done` after four reversals, then tracking [DR-2]; gain tap on sign × sign(r − ½) of the same edge [DR-3] over 2^(4+win) cycles, on equal counts of each residue half (no step when the flop gives one sign), 12-bit word, base step 2^step LSB (0.026 %) [DR-6] with a gear shift (doubles after three windows one way, halves at a reversal); `rtrim` step on saturation (restart 3839 up, 3072 down), `cal_fail` when both saturate; held while `freeze` |
 | `tt_fb` | fb | accum + lms + sign taken on fb's falling edge [DR-15] + Gray-coded fb-edge count; ports unchanged |
 | `band_search` | ref | four SAR decisions (256, 256, 256, 512 cycles), the neighbour across the target over 512, a pair step when both read one way (at most two), the nearer of the two bands with the tie to the larger code [DR-1; second plan review, case 2]; then the chosen band's counts at preset levels 0.42 and 1.38 V (512 cycles each): `gdev` [DR-14] |
-| `pump_trim` | ref | pump code = round(dn / gdev) − 8, 0..15: Icp · K_VCO / N held at the design's value (dn 115 at reset: code 8 at 52.6 MHz/V, N = 15; chosen for bandwidth 1.29–2.76 MHz over the usable bands at tt, ss and ff, note model-bw-low) [DR-5, DR-14] |
+| `pump_trim` | ref | pump code = round(dn / gdev) − 8, 0..15: Icp · K_VCO / N held at the design's value (dn 142 at reset: code 8 at 64.9 MHz/V, N = 15; chosen for bandwidth 1.31–2.64 MHz over the usable bands at tt, ss and ff with the detector gain measured into the drawn filter, note model-bw-low) [DR-5, DR-14] |
 | `gain_scale` | ref | word(N) = word(N_base) · N_base / N, the gain word carried to a channel as its LO period (second plan review, case 1) |
 | `seq` | ref | reset → ready → preset (pump off; capture of the word, trims and their N; tt_fb reset and reloaded with the scaled word) → band search and band gain → pump trim → close (lock detection on) → LMS after 128 cycles; a write to channel or band restarts from preset, and so does a lock lost and not raised again within 1024 cycles (8.5 µs: a slip relocks in place, an oscillator drifted past the control range searches again; case drift_past_rail) [DR-4]; a calibration request runs the same at N_CAL = 14.75 (1770 MHz) with the gain tap on for 6144 cycles and no lock reported, then the channel |
 | `lockdet` | ref | lock after four 64-cycle windows with count error ≤ 1, `pe_ok` every cycle and both signs [DR-11]; loss at a failed window, at once on a cycle whose error passes the 1 ns window, or at a ref − fb difference of ±2 since lock [DR-4] |
@@ -40,7 +40,7 @@ in the bias block; in the model `lpf_rn`). After the band is chosen, band_search
 for 512 cycles at each end level: gdev = 512 · 0.96 V · K_VCO / (2 N f_ref), about 8.5 at
 62 MHz/V and N = 15, one count 12 % of it. Since the crossover goes as kpd · Icp · R1 · K_VCO /
 (2N), holding Icp · gdev holds it against the band's gain, the channel and the corner's
-oscillator; kpd and Icp·R1 are the pump's (its leaf). The pump code toggles between 7 and 9 at
+oscillator; kpd and Icp·R1 are the pump's (its leaf). The pump code toggles between 8 and 10 at
 full gain (gdev 9 or 8, the count's quantisation) and reads 15 at 70 % gain (case
 pump_trim_low_gain). The transistor top needs the preset level select (`pre_lvl[1:0]` from the
 logic to the filter's preset switch and two level taps) — a port the analog IP does not have yet.

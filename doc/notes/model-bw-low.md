@@ -66,3 +66,18 @@ read the opposite ways (rare at the extremes: ff band 6 at 1801.4 MHz reads 6 fo
 0.01 %) bw_high and bw_low can miss, and no dn holds both ends then. The model bench judges the
 nearer count only. The cure is in band_search, not in dn: a gain count finer than 12 % of gdev
 (longer windows cost lock time, 37.9 us of 40 at ss now; or the fb phase at the windows' ends).
+
+**The detector's gain into the drawn filter (lead, this session).** bench/model_pd.sp measured the
+pump's charge into an ideal 0.9 V source: k_pd 0.937-1.06, against 0.82-0.89 that the pfdcp bench
+reads into the drawn filter (track pump's report; track offset found the static offset differs the
+same way, note offset-pump-vctrl). The deck now drives the drawn filter (lpf leaf, preset released
+at 1 ns): `signoff sim signoff/tanktune.toml model --corner C --out D` at 026a64e + the deck change,
+dn 115 (session ngspice): k_pd 0.816 / 0.872 / 0.803 and static offset -0.14 / -9.78 / +3.57 ps at
+tt / ss / ff (pfdcp bench at ad2700c: 82.2 / 88.7 / 83.4 %, -0.5 / -10.1 / +3.1 ps); bw
+1.0868-1.9418, 1.1346-1.9194, 1.0765-2.163 MHz: bw_low missed at every corner, so dn 115 had
+been chosen on a gain 15 % high. The same sweep on those three blocks.json: dn 140-143 gives
+1.312-2.641 MHz with the nearer count (9.4 % above 1.2, 13.6 % below 3.0), pm >= 54.7 deg, and
+1.217-2.729 MHz when a count reads one off; 148 lifts the low end to 1.364 but leaves 8.7 % at the
+top; 124-139 leave the low end within 0.5 % (124-131) or 4.4 % (132-139). dn = 142 (8.875 counts
+at code 8: K_VCO 64.9 MHz/V at N = 15), the middle of the 140-143 plateau. The start-phase
+caveat above stands: with both windows read the opposite ways the figures reach 1.209-3.003 MHz.
