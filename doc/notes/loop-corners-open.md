@@ -46,7 +46,12 @@ in-loop word 3692), lock 0.7810 V, +11.8 ppm; count as the sequence (15,15,15,15
 error 59.8 -> 30.7 ps, dvctrl +32.3 mV, dC1 +8.1 mV: count_ok 1, sign_ok 1, tr_cpu_s 254; settling
 run locked (-4.3 ps, 1.51 ps rms, drift 1.42 ps, settled in 417 ns), step_agree_pct 17.75, 388 CPU s:
 locked = 1; rows loop_lock, loop_lock_tt and step_agreement met at tt; 638 s user CPU, 602 s wall.
-ss and ff were not rerun at these leaves.
+The ten transistor cycles at the same leaves at ss and ff (bench/loop.py at signoff's ss and ff
+headers with the leaf netlist of that tt run, session ngspice): ss band 10, rtrim 4, LSB 2.908 ps,
+word 3098, lock 1.0405 V, +33.7 ppm, count as the sequence, 58.8 -> 19.7 ps, +45.9 mV: count_ok 1,
+sign_ok 1, tr_cpu_s 331; ff band 12, rtrim 6, LSB 2.233 ps, word 4035, lock 0.9261 V, -15.9 ppm,
+count as the sequence, 60.1 -> 23.0 ps, +30.9 mV: count_ok 1, sign_ok 1, tr_cpu_s 414. Their
+settling runs were still running at the last landing (not recorded).
 
 **Open.** ss: the settling run's -70 ps static error (fb early); whether the transistors give it
 too is what the full transistor run at ss answers (make loop-full CORNER=ss). ff: the settling
