@@ -50,8 +50,10 @@ The ten transistor cycles at the same leaves at ss and ff (bench/loop.py at sign
 headers with the leaf netlist of that tt run, session ngspice): ss band 10, rtrim 4, LSB 2.908 ps,
 word 3098, lock 1.0405 V, +33.7 ppm, count as the sequence, 58.8 -> 19.7 ps, +45.9 mV: count_ok 1,
 sign_ok 1, tr_cpu_s 331; ff band 12, rtrim 6, LSB 2.233 ps, word 4035, lock 0.9261 V, -15.9 ppm,
-count as the sequence, 60.1 -> 23.0 ps, +30.9 mV: count_ok 1, sign_ok 1, tr_cpu_s 414. Their
-settling runs were still running at the last landing (not recorded).
+count as the sequence, 60.1 -> 23.0 ps, +30.9 mV: count_ok 1, sign_ok 1, tr_cpu_s 414. The ss
+settling run (loopset's, same bench run): static error -36.0 ps (3.03 ps rms, drift 0.16 ps),
+outside lockcheck's 30 ps, so locked = 0; step_agree_pct 15.68; 440 CPU s; the bench 764 s user.
+The ff settling run was still running at the last landing (not recorded).
 
 **Open.** ss: the settling run's -70 ps static error (fb early); whether the transistors give it
 too is what the full transistor run at ss answers (make loop-full CORNER=ss). ff: the settling
