@@ -53,7 +53,9 @@ sign_ok 1, tr_cpu_s 331; ff band 12, rtrim 6, LSB 2.233 ps, word 4035, lock 0.92
 count as the sequence, 60.1 -> 23.0 ps, +30.9 mV: count_ok 1, sign_ok 1, tr_cpu_s 414. The ss
 settling run (loopset's, same bench run): static error -36.0 ps (3.03 ps rms, drift 0.16 ps),
 outside lockcheck's 30 ps, so locked = 0; step_agree_pct 15.68; 440 CPU s; the bench 764 s user.
-The ff settling run was still running at the last landing (not recorded).
+The ff settling run: locked (-3.79 ps, 1.20 ps rms, drift 0.58 ps, settled in 458 ns), so the
+bench printed locked = 1; step_agree_pct 26.98 (over the 20 % of step_agreement); 484 CPU s; the
+bench 889 s user.
 
 **Open.** ss: the settling run's -70 ps static error (fb early); whether the transistors give it
 too is what the full transistor run at ss answers (make loop-full CORNER=ss). ff: the settling
