@@ -10,7 +10,7 @@ failures) and bench/logic/tb_reset.sv, the reset test of the whole logic.  Print
     unknown_outputs = N   X or Z bits on tt_logic's outputs after reset (Icarus)
 Exits non-zero when a build or a run fails or a figure is missing.
 
-Lock-time mode (tanktune interfaces between the helper tracks, section 5):
+Lock-time mode (tanktune interfaces, section 5):
     python3 bench/logic.py --lock-time --params FILE --channel-mhz F --phase-deg P --workdir DIR
 prints lock_us = <float> and the two times it is the later of, or exits non-zero:
     lock_us      from reset release (the bench's 4th reference edge) to the later of

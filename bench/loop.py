@@ -3,7 +3,7 @@
 
 The specification (section The check): where the whole transistor settling run takes over 30
 minutes a corner, two runs serve: the settling run with behavioural oscillator and dividers fitted
-at that corner (bench/loop_settle.py, track loopset's), and ten reference cycles on transistors
+at that corner (bench/loop_settle.py), and ten reference cycles on transistors
 alone, started in lock, which show the right count and a correction of the right sign (this
 script, deck bench/loop_tr.sp). Every transistor run below is the whole analog IP
 (spice/pll_top.spice, each leaf as netlisted) with the fb-domain logic (rtl/tt_fb.sv, LMS off)
@@ -413,7 +413,7 @@ def ten_cycles(w, band, f_band, rtrim, gain):
 
 
 def settling_run(band, vc, rtrim, gain):
-    """bench/loop_settle.py (track loopset's) with this bench's presets: its figures."""
+    """bench/loop_settle.py with this bench's presets: its figures."""
     script = os.path.join(HERE, "loop_settle.py")
     if not os.path.exists(script):
         raise RuntimeError("bench/loop_settle.py (the settling run) is not there")

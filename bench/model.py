@@ -27,7 +27,7 @@ the bandwidth spread 2.6 % short at the low end at ff (3ac68a2's blocks: 1.129-2
 1.100-2.138 with all sixteen ramped), so every band is ramped. Outside the ramp's reach
 (0.36-1.44 V; 0.30-1.50 V kept for the models) the curve goes on at its end slope over 80 mV.
 
-blocks.json (tanktune track interfaces, section 3), written to SIGNOFF_DIR, SI units:
+blocks.json (tanktune interfaces, section 3), written to SIGNOFF_DIR, SI units:
     corner, vdd, temp
     vco.vctrl_v, vco.f_hz[16], vco.vctrl_load_f, vco.ramped_bands, vco.f09_step_hz
     pump.icp_by_code_a, icp_a, icp_code, icp_step, up_dn_mismatch, kpd, offset_s, reset_s
@@ -54,7 +54,7 @@ Figures to stdout as `name = number`, each an estimate of the model:
         each. A run that does not lock, or does not show 10 ppm, within its 8000 reference cycles
         counts its length, and a start-up slower than its 5 ms run counts that: the figure is then a
         lower bound, said so on stderr; it can only fail the row.
-    jitter_ps and its parts: track noise's block below (model/noise.py)
+    jitter_ps and its parts: the noise block below (model/noise.py)
 A figure that cannot be made fails the bench (exit 1); so does a failed simulation.
 """
 import concurrent.futures as cf
@@ -557,7 +557,7 @@ def main():
                 'or the start-up did not settle within its 5 ms')
         print('lock_us = %.3f' % (lk[0] * 1e6))
 
-    # noise budget (model/noise.py, track noise): jitter_ps, the worst of its stated channels,
+    # noise budget (model/noise.py): jitter_ps, the worst of its stated channels,
     # and each source's share; a model estimate from decks run here (bench/model_*noise.sp, isf)
     import noise  # noqa: E402
     blocks['noise'] = noise.measure(blocks, WORK, ROOT, log)

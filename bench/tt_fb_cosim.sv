@@ -1,7 +1,7 @@
 // tt_fb_cosim -- the transistor loop's wrapper of rtl/tt_fb.sv for ngspice's d_cosim (Icarus,
 // simulation="ivlng"): the ports in the order of the deck's input and output vectors, and the
-// quasi-static configuration the ref-domain top would drive tied to constants here (interfaces
-// between the helper tracks, section 1).
+// quasi-static configuration the ref-domain top would drive tied to constants here (tanktune
+// interfaces, section 1).
 //
 // Tied: LMS off (off_en = gain_en = 0, freeze = 1), decision window and step at their smallest,
 // sign-flop trim preset at mid code 8.  With the LMS off the gain word stays at gain_preset and

@@ -2,7 +2,7 @@
 """fit.py BLOCKS.json -o OUT.sv -- parameters of the real-number models (model/rn/) from one
 corner's block measurements.
 
-Reads the blocks.json of the interfaces between the helper tracks, section 3 (the model bench
+Reads the blocks.json of the tanktune interfaces, section 3 (the model bench
 writes it; keys documented in its header) and writes package tt_params, one constant per model
 quantity. The fit is direct: every figure is a measured one, taken as it stands; the oscillator
 keeps its measured curves (one row of f(vctrl) a band), interpolated by vco_rn.

@@ -25,7 +25,7 @@ after a reference step follows E(s) = 1 / (1 + G(s)) = s^2 P / (s^2 P + K (1 + s
 
 Bandwidth is the unity-gain frequency of G; phase margin is 180 deg + arg G there.
 
-API (tanktune track interfaces, section 4):
+API (tanktune interfaces, section 4):
     loop_from_blocks(blocks, band, channel_hz, icp_code) -> Loop
     phase_step(loop, t_s, step_s) -> phase error (s) at the fb edge after a reference step
 """

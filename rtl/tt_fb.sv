@@ -1,6 +1,6 @@
 // tt_fb -- the fb-domain logic of tanktune: accumulator and LMS.
 //
-// tanktune architecture, "Logic"; interfaces between the helper tracks,
+// tanktune architecture, "Logic"; tanktune interfaces,
 // section 1.  Clock: fb, the DTC output (design review DR-3).  The transistor
 // loop runs this module through d_cosim with the configuration tied to
 // constants; in tt_logic the ref-domain top drives the configuration through
