@@ -327,9 +327,11 @@ def settle_par(path, a, w, fit, vvp, fch, tdref, dstep, tsw, tmax, tstop, closed
         f.write(".param " + " ".join("%s=%.12g" % kv for kv in vals.items()) + "\n")
         f.write(".param " + " ".join("rt%d=%d" % (2 - i, b) for i, b in enumerate(bits(a.rtrim, 3))) + "\n")
         f.write(fdev_func(fit, a.vctrl_preset, fch) + "\n")
+        # the file by its name in the run folder (ngspice runs there): ngspice lower-cases the
+        # model line, so an absolute path with capitals would not be found
         f.write('.model settle_logic d_cosim simulation="ivlng" sim_args=["%s" "+nint=%d" '
                 '"+frac=%d" "+gain=%d" "+rtrim=%d" "+t_sample=%.3f" "+t_high=%.3f" "+nxt0=%d"] '
-                'delay=1e-12\n' % (vvp, w["nint"], w["frac"], a.gain_word, a.rtrim, t_sample,
+                'delay=1e-12\n' % (os.path.basename(vvp), w["nint"], w["frac"], a.gain_word, a.rtrim, t_sample,
                                    t_high, NXT0))
 
 
