@@ -25,105 +25,81 @@ charge pump. Sign-sign LMS calibration, band search and lock detection are in th
 
 ## State
 
-The whole loop locks on first-cut transistors at typical; the logic of the architecture is now
-built in `rtl/` (accumulator with noise-shaped truncation, sign-sign LMS, band search, lock
-detection, sequencer, registers, named synchronisers; sign taken on fb's falling edge) and is
-closed around real-number models of every analog block (`model/rn/`, parameters from
-`model/fit.py`) in the logic bench. The model bench (`bench/model.py`) measures the blocks at its
-corner and gives bandwidth and margin; its noise budget, spur and lock-time parts, the loop at ss
-and ff, the two-run form of the loop bench and the power bench's lock are not finished: issue 6
-(logic, model and corners) is partly landed. The band, DTC gain word and vctrl of the transistor
-loop are still preset by the loop bench. Nothing is drawn. What is not met or not built is listed,
-with its reason and figure, in `signoff/pending`, which CI prints; the design failures met on the
-way are in `doc/notes/`; the review table is `doc/review.md`.
+Every analog block is a first-cut transistor leaf (schematic; nothing is drawn yet). The logic of
+the architecture is built in `rtl/` (accumulator with noise-shaped truncation, sign-sign LMS with
+the gain word carried between channels as the LO period, band search with the nearer-of-two
+choice, the pump trim from the band's measured gain, lock detection with a 1 ns ref–fb window,
+sequencer, registers, named synchronisers) and is closed around real-number models of every
+analog block (`model/rn/`, parameters fitted by `model/fit.py` from the model bench's blocks) in the
+logic bench. The model bench measures every block at its corner and gives bandwidth, margin,
+jitter (a noise budget by source), fractional spur and lock time. The transistor loop runs in the
+specification's two-run form at every corner (ten reference cycles on transistors started in
+lock, and a settling run with the oscillator and dividers behavioural and fitted in the same run).
+Issue 6 (logic, model and corners) stands with these open: the settling run at ss, the phase-step
+agreement at ff, one logic-bench case on the refitted parameters, the quadrature error under
+mismatch; the logic's OpenROAD flow and the drawn oscillator core are later issues. Every open item
+is a row of `signoff/pending` with its figure and reason; design failures met on the way are in
+`doc/notes/`; the review table is `doc/review.md`; the datasheet `doc/datasheet.md`.
 
 ## Results
 
-Figures from a CI-form run: `signoff run signoff/tanktune.toml` as `.ci/run` runs it, with the
-stock ngspice, on a clean clone (2026-12-21). That run's own loop bench was stopped part-way, so
-the transistor loop's figures come from `signoff sim signoff/tanktune.toml loop --corner tt` with
-the same stock build and the loop bench as of commit 2a9318b (later commits only bound its run
-times and widen its band-preset window), the bench that CI and `make` run. All on the schematic
-netlists. "met" and "missed" are signoff's words; `signoff/pending` says why each open
-row is open.
+From the lead's CI-form run: `CI=true bash .ci/run` on a clean clone of 235bc54 with the
+specification's shared folder beside it and an empty HOME, this machine's ngspice-45, 8 cores
+(2026-12-23). All on the schematic netlists; "model" marks an estimate of the model. Per-corner
+figures are the benches' own printouts in that run (`build/signoff/tanktune/spec/BENCH/CORNER`).
 
-| Row | Limit | tt | ss | ff | Status |
-|---|---|---|---|---|---|
-| vco_low: lowest frequency over all bands, 0.3–1.5 V | ≤ 3.50 GHz | 3.376 | 3.332 | 3.418 | met |
-| vco_high: highest frequency over all bands | ≥ 3.68 GHz | 3.748 | 3.778 | 3.729 | met |
-| band_overlap: least overlap of adjacent bands | ≥ 20 % | 71.4 | 66.8 | 73.9 | met |
-| kvco_ratio: highest/lowest gain, 0.42–1.38 V, worst band | ≤ 2.0 | 1.15 | 1.32 | 1.29 | met |
-| div_fmax: ÷2 and prescaler chain divide correctly | ≥ 3.86 GHz | 4.80 | 4.85 | 4.75 | met |
-| iq_error: quadrature error into 100 fF | ≤ 2° | 0.67 | 0.70 | 0.53 | met |
-| iq_error_mismatch: five fixed seeds at tt | ≤ 3° | 2.69–6.81 | | | missed (pending) |
-| lo_duty: duty-cycle error into 100 fF | ≤ 3 % | 0.72 | 0.59 | 0.81 | met |
-| dtc_range: full scale after range trim | ≥ 572 ps | 618.6 | 658.2 | 604.3 | met |
-| ref_spur: detector, pump and filter bench with measured Kvco | ≤ −45 dBc | −92.5 | −90.3 | −92.6 | met |
-| ref_spur_mismatch: five fixed seeds at tt | ≤ −45 dBc | −94.4 to −92.8 | | | met |
-| bias_start: starts on slow and fast supply ramps | 1 | 1 | 1 | 1 | met |
-| sign_resolution: SAFF resolves both signs | ≤ 2.3 ps | 0.30 | 0.35 | 0.29 | met |
-| loop_lock_tt: the transistor loop locks at typical | 1 | 1 | | | met |
-| loop_lock: the same at every corner | 1 | 1 | not brought up | not brought up | open (pending) |
-| jitter, frac_spur, bw_low, bw_high, phase_margin, lock_time, step_agreement | model | | | | not built (pending) |
-| power: whole IP at typical, transistors in lock plus logic | ≤ 32 mW | analog IP alone: 14.98 mW (loop run) | | | bench not built (pending) |
-| logic_bench, logic_reset, flow_drc, setup/hold slow/fast | logic | | | | not built (pending) |
-
-Block figures beside the rows, from the same CI run at tt: oscillator tail 2.64 mA, 4.93 mW,
-Kvco 51.7–71.7 MHz/V (45.2–84.6 over corners), band step 19–22 MHz, vctrl load 13.7 fF; ÷2
-1.67 mA; LO buffer 0.99 mW each; DTC LSB 2.43 ps, INL 6.5 ps peak-to-peak, largest in-band
-Fourier component 0.89 ps, 0.73 mW, code change 0.2 ns after its edge moves the next
-conversion by 0.024 ps [DR-3]; pump 191 µA, Icp·R1 5.95 V (5.66 at ss, 6.25 at ff) [DR-5],
-filter zero 0.40 MHz and poles 7.3 and 25.5 MHz [DR-9]. The loop law of `model/loop.py` with the
-plan's values gives 1.88 MHz and 59.6° [DR-7, DR-9].
-
-The transistor loop at typical (that run, channel 1776 MHz, N = 14.8): band 10 chosen, vctrl
-settles at 0.787 V against 0.760 V estimated by the band preset; the phase error stays inside
-30 ps from 333 ns on, and over the last 32 reference cycles of the 2 µs run its mean is 3.6 ps,
-its spread 0.35 ps rms (1.24 ps peak-to-peak) and its drift 0.30 ps: `locked = 1`. The whole
-analog IP draws 14.98 mW there. The run cost 871 CPU s per simulated µs with the stock ngspice
-(about 33 minutes for the corner). The lock transient `doc/img/lock_transient.png` is from
-`make` (the same bench at tt with the session's faster ngspice build, as of commit c3c0172:
-band 10, `locked = 1`, mean 3.41 ps, 0.34 ps rms, inside 30 ps from 508 ns, 14.98 mW,
-182 CPU s per µs); the behavioural loop's
-is `doc/img/lock_behav.png`, the oscillator's tuning curves `doc/img/vco_tuning.png`, the DTC's
-INL `doc/img/dtc_inl.png`.
-
-CI time (DR-8): a second CI-form run (clean clone of commit aa1ddb7, stock ngspice, empty HOME)
-ended `SIGNOFF OPEN`, `5 passed, 0 failed`, in 45.6 minutes on 8 cores, the sign-off run taking
-2735 s; its transistor loop at tt printed `locked = 1` with the figures of the `make` run above
-(874 CPU s per µs). Its loop operating point at ss, which stalled, was stopped by hand after
-9 minutes; later commits stop such a run after 600 s. This is over the 30-minute aim
-(doc/notes/loop-bench-cost.md).
-
-### Figures of the partly landed issue 6 (2026-12-22)
-
-Each from `signoff sim signoff/tanktune.toml BENCH --corner C` with this machine's ngspice at the
-commit named, on the schematic netlists; model figures are estimates of the model.
-
-| Row or figure | Limit | tt | ss | ff | Run | Status |
+| Row | Limit | tt | ss | ff | Mark | Status |
 |---|---|---|---|---|---|---|
-| vco_low (GHz) | ≤ 3.50 | 3.374 | 3.331 | 3.416 | vco, 50aa811 (schematic) | met |
-| vco_high (GHz) | ≥ 3.68 | 3.742 | 3.770 | 3.726 | vco, 50aa811 | met |
-| band_overlap (%) | ≥ 20 | 70.1 | 65.1 | 73.6 | vco, 50aa811 | met |
-| kvco_ratio, 80 mV local slopes [DR-10] | ≤ 2.0 | 1.43 | 1.36 | 1.85 | vco, 50aa811 | met |
-| iq_error (°) / lo_duty (%) / div_fmax (GHz) | 2 / 3 / 3.86 | 0.67 / 0.72 / 4.80 | | | div, b9a9d9a (dummy as in pll_top) | met at tt |
-| iq_error_mismatch (°), five seeds | ≤ 3 | 2.10–6.11 | | | div, b9a9d9a | missed (pending) |
-| dtc_range (ps) / code-jump error [DR-16] | ≥ 572 | 618.1 / 0.80 ps | | | dtc, 580de05 | met at tt |
-| bias_start | 1 | 1 | | | bias, 988b7f0 | met at tt |
-| bw_low / bw_high (MHz) | ≥ 1.2 / ≤ 3.0 | 1.369 / 1.947 | not run | not run | model, 116a15e (model) | bench exits non-zero (pending) |
-| phase_margin (°) | ≥ 50 | 60.3 | not run | not run | model, 116a15e (model) | pending |
-| lock_time (µs) | see limits | | 24.8 (1750 MHz, provisional ss parameters) | | `bench/logic.py --lock-time`, 9edd538 (model) | not yet in the model bench (pending) |
-| logic_bench (failures) | 0 | 3 of 11 cases | | | logic, 9edd538 (model) | missed (pending) |
-| logic_reset (unknown outputs) | 0 | 0 | | | logic, 9edd538 | met |
-| power (mW) | ≤ 32 | 14.5 analog + 2.66 logic, off lock | | | power, 1c664eb | not in lock (pending) |
-| jitter, frac_spur, step_agreement | | | | | | not built (pending) |
-| loop_lock | 1 | 1 (previous session) | stalls | stalls | loop | pending |
+| vco_low (GHz) | ≤ 3.50 | 3.374 | 3.331 | 3.416 | schematic | met |
+| vco_high (GHz) | ≥ 3.68 | 3.742 | 3.770 | 3.726 | schematic | met |
+| band_overlap (%) | ≥ 20 | 70.1 | 65.1 | 73.6 | schematic | met |
+| kvco_ratio, 80 mV local slopes [DR-10] | ≤ 2.0 | 1.43 | 1.36 | 1.85 | schematic | met |
+| div_fmax (GHz) | ≥ 3.86 | 4.80 | 4.85 | 4.75 | schematic | met |
+| iq_error (°) | ≤ 2 | 0.67 | 0.69 | 0.53 | schematic | met |
+| iq_error_mismatch (°), five seeds at tt | ≤ 3 | 2.10–6.11 | | | schematic | missed (pending, after the recorded attempts) |
+| lo_duty (%) | ≤ 3 | 0.72 | 0.59 | 0.81 | schematic | met |
+| dtc_range (ps) | ≥ 572 | 591.4 | 640.4 | 615.5 | schematic | met |
+| ref_spur (dBc) | ≤ −45 | −88.9 | −85.7 | −90.7 | schematic | met |
+| ref_spur_mismatch (dBc), five seeds at tt | ≤ −45 | −92.2 to −89.1 | | | schematic | met |
+| bias_start | 1 | 1 | 1 | 1 | schematic | met |
+| sign_resolution (ps) | ≤ 2.3 | 0.234 | 0.312 | 0.234 | schematic | met |
+| jitter (ps), worst of 1751.5, 1795.3, 1839.1 MHz | ≤ 2.5 (stretch 2.0) | 1.070 | 1.474 | 0.607 | model | met, stretch met |
+| frac_spur (dBc), worst of eight channels | ≤ −42 | −52.2 | −49.2 | −51.6 | model | met |
+| bw_low / bw_high (MHz) | ≥ 1.2 / ≤ 3.0 | 1.347 / 2.375 | 1.365 / 2.398 | 1.312 / 2.641 | model | met |
+| phase_margin (°) | ≥ 50 | 58.8 | 56.5 | 54.7 | model | met |
+| lock_time (µs), three channels × two phases | ≤ 40 | 33.2 | 38.4 | 35.8 | model | met |
+| loop_lock (two-run form: ten transistor cycles started in lock with the right count and sign, and the settling run locked) | 1 | 1 | 0 | 1 | schematic; settling run with oscillator and dividers behavioural, fitted in the run | missed at ss (pending): its settling run holds a −36.0 ps static error, outside the lock rule's 30 ps |
+| loop_lock_tt | 1 | 1 | | | as above | met |
+| step_agreement (%), 50 ps reference step against the model with the run's own parameters | ≤ 20 | 11.1 | 15.7 | 25.0 | settling run against model/loop.py | missed at ff (pending) |
+| power (mW), in lock at tt | ≤ 32 (stretch 20) | 18.59 (analog 14.88, logic 3.71) | | | schematic + synthesised logic | met, stretch met |
+| logic_bench (failures of 20 cases and a unit test) | 0 | 1 (cal_integer) | | | model | missed (pending) |
+| logic_reset (unknown outputs) | 0 | 0 | | | RTL | met |
+| flow_drc, setup/hold slow/fast | | | | | | not built (pending, later issue) |
 
-The behavioural loop with `rtl/tt_fb.sv` (LMS off) through d_cosim and the gain word in 1/16 code
-(3844 at 1776 MHz, band 9) locked: 0.02 ps static error, 1.32 ps rms, settled in 358 ns
-(`python3 bench/loop_behav.py --tstop-us 2`, db83dd2). The transistor loop was not rerun with the
-new accumulator in this session. The real-number models' open-loop self-check
-(`make -C model/rn check`, bf8edeb) gives 0 failures in Icarus and Verilator.
+Faults: the bias start-up device wired wrong is caught by bias_start and the pump's reference
+resistor at a quarter length by bw_high (model bench at every corner); the LMS gain sign inverted
+cannot be judged while logic_bench misses on a clean copy (pending `tanktune:faults:*`; on a scratch
+copy at c8b8d04 it raised failures from 0 to 6). The configuration `vco_core` ends SIGNOFF OPEN
+(its core is not drawn).
+
+The transistor loop in that run (`bench/loop.py`, channel 1776 MHz): the ten reference cycles
+started in lock counted the channel's divide sequence exactly and cut the 60 ps starting error to
+30.7 / 19.7 / 23.0 ps at tt / ss / ff (vctrl moving +32 / +46 / +31 mV), 244 / 243 / 336 CPU s;
+the settling runs settled to −0.9 / −36.0 / −3.8 ps with 1.67 / 3.03 / 1.28 ps rms (tt from 417 ns,
+ff from 483 ns), 471 / 432 / 491 CPU s.
+
+CI time [DR-8, DR-18]: that run took 22.4 minutes on 8 cores (the sign-off run of `tanktune`
+1338 s of wall time and 5752 s of CPU, user and system of its children, as `tools/check.sh`
+printed them: 96 CPU-minutes against the 200 allowed; `vco_core` 1 s). SIGNOFF OPEN for both
+configurations, and `make check` ended "6 passed, 0 failed". A run before it (clean clone of
+15b9d58) failed only because the settling run's logic image went unfound in a folder with capitals
+in its path (doc/notes/loop-settle-path-case.md).
+
+Plots: `doc/img/phase_noise.png` (phase noise by source at tt, make model at 6ce976f, before the
+detector's gain was read into the filter), `doc/img/vco_tuning.png` (the first cut's tuning curves;
+`python3 bench/vco.py --plot` under signoff writes `doc/img/tuning.png`), `doc/img/dtc_inl.png`
+(first cut), `doc/img/lock_behav.png` (behavioural loop), `doc/img/lock_transient.png` (a full
+transistor run before this session's pump and DTC changes; pending lock-transient-plot).
 
 ## Set-up and use
 
@@ -131,16 +107,18 @@ Needs the machine's EDA tools on PATH (ngspice 45, xschem, Icarus Verilog, Yosys
 OpenROAD, Magic, Netgen, KLayout), the SKY130 kit under `$PDK_ROOT`, Python 3 with numpy and
 matplotlib, and **`signoff`**, the sign-off command this project is judged by. Only a `signoff run`
 whose last line is **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that every failure is on the
-pending list (`signoff/pending`). This cut aims at SIGNOFF OPEN: in the CI-form run above every
-failure but the stopped loop bench's was on the list, and the loop bench's rows at typical were
-met in its own run.
+pending list (`signoff/pending`).
 
 On a fresh machine two commands do everything:
 
-    make          # the main job: the transistor loop at typical on the default channel (1776 MHz)
+    make          # the main job: the loop bench at typical on the default channel (1776 MHz)
     make check    # the tests: the project's own cases, then `signoff run` on each configuration
 
-`make` ends with "the loop locked at tt" when the bench's `locked` is 1 and fails otherwise;
+`make` runs the loop bench as CI judges it (the two-run form: ten reference cycles on transistors
+started in lock, and the settling run; about 11 CPU-minutes at tt) and ends with "the loop locked
+at tt" when the bench's `locked` is 1, failing otherwise; it also prints how long the full
+transistor settling run would take (`make loop-full`: about 45 CPU-minutes at tt by the loop
+bench's own rate in the CI-form run above);
 `make loop CHANNEL_MHZ=1812.5` runs another LO channel (1750 to 1840 MHz; outside that range it
 stops with an error and simulates nothing). `make bench B=vco CORNER=ss` runs one bench at one
 corner; `make logic` runs the logic bench, `make model CORNER=tt` the model bench at a corner.

@@ -1,19 +1,30 @@
-# CI time: CPU minutes of each sign-off bench at tt
+# CI time
 
 The whole `signoff run signoff/tanktune.toml` must stay within 200 CPU-minutes and about 30 minutes
-of wall time on 8 cores (issue 6, part 10; design review DR-8, DR-18). `tools/check.sh` prints
-each configuration's wall and CPU time (user + system of its children) when CI runs it. This table
-gathers the per-bench figures known at this cut; a bench with no tt figure here was not measured
-by this track, and its row says where a figure is to come from. Other corners (ss, ff) cost about
-as much again each for the benches that run at every corner.
+of wall time on 8 cores, 45 at most (issue 6, part 10; design review DR-8, DR-18). `tools/check.sh`
+prints each configuration's wall and CPU time (user and system of its children).
 
-| bench | corner | CPU min measured | run |
-|---|---|---|---|
-| power | tt | see the power row of the README (this track's run) | `signoff sim signoff/tanktune.toml power --corner tt`, session ngspice |
-| dtc | tt | 5.9 | `signoff sim ... dtc --corner tt`, commit 580de05 (its message) |
-| loop (full transistor settling, 2 us) | tt | about 29 (871 CPU s per simulated us, stock ngspice) | README, the CI-form run of the previous cut; the two-run form replaces it in CI |
-| vco, div, pfdcp, bias, saff, model, logic | tt | not measured by this track | their tracks' commit messages and notes |
+**Whole run.** The lead's CI-form run of 235bc54 (clean clone, empty HOME, this machine's
+ngspice-45, 8 cores): `make check` 22.4 minutes; the sign-off run of `tanktune` 1338 s of wall time
+and 5752 s of CPU (96 CPU-minutes), its faults included; `vco_core` 1 s. A 2-core machine would
+take about 48 minutes of simulation for the same CPU, inside CI's 120.
 
-Not done here: the sum over benches and corners against the 200 CPU-minute budget, since most
-rows have no tt figure at this cut; the lead's one whole CI run at the end gives it, printed by
-tools/check.sh.
+**Per bench, a corner** (session ngspice, each from the run named; user CPU):
+
+| bench | CPU s a corner | run |
+|---|---|---|
+| vco | 68-75 | signoff sim at 50aa811 |
+| div (tt: nominal and five mismatch samples) | about 300 at tt | div attempts' reference run at 8a3a561 |
+| dtc | 123-142 | signoff sim at b69998c |
+| pfdcp (tt with five samples) | 81-88; 514 at tt with samples | pfdcp bench at ad2700c |
+| saff | 39-53 | signoff sim at fede396 |
+| bias | a few | — |
+| logic (no corners) | 13-22 | signoff sim at c8b8d04 |
+| model (also rerun at every corner by the pump fault) | 196-215 | c3b93f8's deck, lead's runs |
+| loop (two-run form) | about 700-830 (transistor cycles 243-336, settling run 432-491) | CI-form run of 235bc54 |
+| power (tt only) | 139-185 | power bench at 05a6ff1-249c90f |
+
+Over their aims: the model, dtc and loop benches (signoff/pending: model-bench-cpu, dtc-bench-cpu,
+loop-two-run-form-cost). CI's stock ngspice was measured 3-4 times slower than a session's in
+earlier reviews; the CI of the last landing (3474 s) took as long as the lead's CI-form run of that
+commit (3448 s), so this table's figures are taken as CI's own.
