@@ -49,12 +49,21 @@ DRIFT_MAX_PS = 2.0   # slope of e_k times the window
 VCTRL_MIN, VCTRL_MAX = 0.3, 1.5
 
 
-def rising_edges(t, v, level):
-    """Times where v rises through level, linearly interpolated."""
+def crossings(t, v, level=0.0, rising=True):
+    """Times where v rises (or falls) through level, linearly interpolated; the one edge finder
+    the benches share (loop, loop_settle, model, power)."""
     t = np.asarray(t, float)
     v = np.asarray(v, float) - level
-    i = np.nonzero((v[:-1] < 0) & (v[1:] >= 0))[0]
+    if rising:
+        i = np.nonzero((v[:-1] < 0) & (v[1:] >= 0))[0]
+    else:
+        i = np.nonzero((v[:-1] >= 0) & (v[1:] < 0))[0]
     return t[i] - v[i] * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
+
+
+def rising_edges(t, v, level):
+    """Times where v rises through level, linearly interpolated."""
+    return crossings(t, v, level)
 
 
 def pair(t_ref, t_fb, tref):

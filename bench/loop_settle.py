@@ -168,15 +168,6 @@ def sub_folder(workdir, name):
     return d
 
 
-def edges(t, v, level, rising=True):
-    v = np.asarray(v) - level
-    if rising:
-        i = np.nonzero((v[:-1] < 0) & (v[1:] >= 0))[0]
-    else:
-        i = np.nonzero((v[:-1] >= 0) & (v[1:] < 0))[0]
-    return t[i] - v[i] * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
-
-
 def fit_front_end(workdir, a, vdd, cpu):
     """Run bench/loop_settle_fit.sp; return the oscillator and divider fit (dict)."""
     d = sub_folder(workdir, "fit")
@@ -201,7 +192,7 @@ def fit_front_end(workdir, a, vdd, cpu):
     data = np.loadtxt(os.path.join(d, "fit.dat"), skiprows=1)
     os.remove(os.path.join(d, "fit.dat"))           # waveforms are not kept
     t, ick, div = data[:, 0], data[:, 1], data[:, 2]
-    ek = edges(t, ick, vdd / 2)
+    ek = lockcheck.crossings(t, ick, vdd / 2)
     # level i (1 ..) spans [tstart + (i-1) thold, tstart + i thold]; level 0 starts the tank
     fl = []
     for i in range(1, len(lv)):
@@ -212,9 +203,10 @@ def fit_front_end(workdir, a, vdd, cpu):
                          % (i, lv[i], len(sel), N_FIT + 1))
         fl.append(N_FIT / (sel[N_FIT] - sel[0]))
     lv = lv[1:]
-    dr, df = edges(t, div, vdd / 2), edges(t, div, vdd / 2, False)
-    r20, r80 = edges(t, div, 0.2 * vdd), edges(t, div, 0.8 * vdd)
-    f80, f20 = edges(t, div, 0.8 * vdd, False), edges(t, div, 0.2 * vdd, False)
+    dr, df = lockcheck.crossings(t, div, vdd / 2), lockcheck.crossings(t, div, vdd / 2, False)
+    r20, r80 = lockcheck.crossings(t, div, 0.2 * vdd), lockcheck.crossings(t, div, 0.8 * vdd)
+    f80 = lockcheck.crossings(t, div, 0.8 * vdd, False)
+    f20 = lockcheck.crossings(t, div, 0.2 * vdd, False)
     dr = dr[dr > 5e-9]                    # the counter's first division may be cut short
     if len(dr) < 3:
         raise Failed("fit: %d div edges after 5 ns" % len(dr))

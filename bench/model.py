@@ -72,6 +72,7 @@ ROOT = os.getcwd()
 sys.path.insert(0, os.path.join(ROOT, 'model'))
 import loop  # noqa: E402
 import spur  # noqa: E402
+from lockcheck import crossings  # noqa: E402  (bench/, the script's own folder: the benches' edge finder)
 
 HDR = os.environ.get('SIGNOFF_HEADER')
 NET = os.environ.get('SIGNOFF_NETLIST')
@@ -148,13 +149,6 @@ def grab(out, key, n):
         return [float(x) for x in m.group(1).split()]
     except ValueError:
         return None
-
-
-def crossings(t, y, level=0.0, rising=True):
-    """Linearly interpolated crossing times of y through level."""
-    a, b = (y[:-1] < level) & (y[1:] >= level), (y[:-1] >= level) & (y[1:] < level)
-    i = np.nonzero(a if rising else b)[0]
-    return t[i] + (level - y[i]) * (t[i + 1] - t[i]) / (y[i + 1] - y[i])
 
 
 def load(path, skip=0):

@@ -46,6 +46,8 @@ import numpy as np
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
+sys.path.insert(0, HERE)
+import lockcheck  # noqa: E402  (its edge finder)
 HEADER = os.environ.get("SIGNOFF_HEADER")
 NETLIST = os.environ.get("SIGNOFF_NETLIST")
 WORK = os.environ.get("SIGNOFF_DIR", os.path.join(ROOT, "build", "work", "power"))
@@ -122,12 +124,6 @@ def check_nodes():
                 raise RuntimeError("node %s not found in %s: the deck's hold or bypass would float" % (n, cell))
 
 
-def rising(t, v, level):
-    v = v - level
-    i = np.nonzero((v[:-1] < 0) & (v[1:] >= 0))[0]
-    return t[i] - v[i] * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
-
-
 def analog():
     global VDD
     VDD = header_vdd() or VDD          # the corner's supply: power is vdd times the current
@@ -148,8 +144,8 @@ def analog():
     data = np.loadtxt(os.path.join(d, "power.dat"), skiprows=1)
     os.remove(os.path.join(d, "power.dat"))          # waveforms are not kept
     t, vref, vfb, vct = data[:, 0], data[:, 1], data[:, 2], data[:, 3]
-    ref = rising(t, vref, VDD / 2)
-    fb = rising(t, vfb, VDD / 2)
+    ref = lockcheck.rising_edges(t, vref, VDD / 2)
+    fb = lockcheck.rising_edges(t, vfb, VDD / 2)
     win = ref[(ref >= tr2 - 1e-12) & (ref <= tw + 1e-12)]
     errs = []
     for tr in win:
