@@ -48,8 +48,8 @@ Figures to stdout as `name = number`, each an estimate of the model:
     frac_spur_dbc: the worst of SPUR_CHANNELS (model/spur.py: the DTC's INL from this run, the
         gain the LMS leaves, the shaped truncation, the pump's charge, the loop's transfer)
     lock_us: the worst of LOCK_CHANNELS x LOCK_PHASES: the measured start-up (bias start and DTC
-        ready from enable) + the logic bench's lock-time run (bench/logic.py --lock-time, track
-        logic's: from reset release to the later of the LO staying within 10 ppm and the lock
+        ready from enable) + the logic bench's lock-time run (bench/logic.py --lock-time:
+        from reset release to the later of the LO staying within 10 ppm and the lock
         flag, band search included) with this run's parameters and the start-up times set to 1 ns
         each. A run that does not lock, or does not show 10 ppm, within its 8000 reference cycles
         counts its length, and a start-up slower than its 5 ms run counts that: the figure is then a

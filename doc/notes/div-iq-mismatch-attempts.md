@@ -24,7 +24,7 @@ its own. Not tried here for lack of time: a CML pre-amplifier stage in lobuf (st
 inverter, so its Vt offset costs less delay), resistive-feedback biasing of a differential input
 pair, and larger div2 track/hold devices with lower-offset loads. The row stays pending.
 
-## Attempts of the session of 2026-12-22, evening (track div)
+## Attempts of the session of 2026-12-22, evening
 
 Each in a scratch copy of HEAD 8a3a561 with only the change named, netlisted with `make
 netlists`, run with `signoff sim signoff/tanktune.toml div --corner tt -j 1` (nominal tt run and

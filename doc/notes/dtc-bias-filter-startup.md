@@ -29,4 +29,4 @@ signoff/tanktune.toml dtc --corner C`: ready_ns 2020 at tt, 2204 at ss, 1648 at 
 bypass opens at 2742, 2720, 2680 ns; 0.015-0.021 mV left at 8 us. That is within the lock-time
 budget (40 us, band search 14.3 us before the DTC's gain is used) but over its 1 us line "reset,
 bias settle": the diode node's own settling on 14 pF sets it. Whether the loop deck's 200 us
-`optran` can now be shortened was not run here (the loop's own track).
+`optran` can now be shortened was not run here (it is the loop bench's).

@@ -7,8 +7,8 @@ the noise budget included (common brief; issue 6 part 5).
 on one ib, filter) took 127 s user at tt (116a15e's bench, run this session) for three blocks.
 This session's bench, whole (`signoff sim signoff/tanktune.toml model`, session ngspice, 3ac68a2,
 the machine loaded near 9 on 8 cores): tt 145.5 s user + 5.0 s sys, ss 117.3 + 4.2, ff 208.9 + 4.9.
-Of that at tt: this track's decks 75.7 s (62 s in a quieter run at a2edf6b), the noise budget's
-decks 52.8 s (track noise; 100-110 s at ff), the logic bench's Verilator build about 10 s and its
+Of that at tt: the block decks 75.7 s (62 s in a quieter run at a2edf6b), the noise budget's
+decks 52.8 s (100-110 s at ff), the logic bench's Verilator build about 10 s and its
 six lock-time runs 1-3 s.
 
 Decks alone at tt (session ngspice, the bench's own log): vco ramp 4.9-6.8 s a band (four bands),
@@ -21,8 +21,7 @@ at 19 codes with 10 ps steps (5 ps cost 23 s), the DTC's range trim found inside
 runs (ff: one deck, not four).
 
 **Open.** Over the aim: the whole bench is 120-210 CPU-s a corner here, 8-14 minutes with CI's
-ngspice. This track's part alone (about 75-90 s with the logic build) sits at the aim the whole
+ngspice. The block decks alone (about 75-90 s with the logic build) sits at the aim the whole
 bench was given. Next steps, each to be checked against the figures it feeds: the DTC's first
 0-255-0 cycles (the trim search's short runs read the same full scale), three ramped bands
-(bandwidth moved up to 3 % at tt in the offline check against all 16), and the noise decks (track
-noise).
+(bandwidth moved up to 3 % at tt in the offline check against all 16), and the noise decks.

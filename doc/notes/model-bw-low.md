@@ -21,11 +21,11 @@ reads the spread 2-3 % short there.
 MHz at tt, 1.1989-1.9878 at ss, 1.1893-2.2111 at ff; margin 57.4 / 58.6 / 53.0 deg; k_pd 1.017 /
 1.008 / 1.058. bw_low still misses, by 0.1-1.5 %, at every corner.
 
-**Fix (open, other tracks).** Raise Icp or the detector gain (track pump, DR-14), or aim the trim
-higher (the sequencer's target, tracks logic and loopset: for the 1.66:1 spread seen, about 2.1 MHz
+**Fix (open at the time).** Raise Icp or the detector gain (the cp leaf, DR-14), or aim the trim
+higher (the sequencer's target in the logic and the loop bench: for the 1.66:1 spread seen, about 2.1 MHz
 keeps 1.3-2.2 MHz); the within-band gain ratio is the oscillator's.
 
-**Fix (track bwfix): the model's pump code by the logic's own rule, and dn re-derived.** Two
+**Fix: the model's pump code by the logic's own rule, and dn re-derived.** Two
 faults in how the code was chosen. (1) The model chose the code from a first-order crossover aimed
 at 1.9 MHz on the band's mean gain (codes 3-5 at tt), while the logic sets
 code = round(dn / gdev) - 8 from its own count (pump_trim): the model judged a loop the logic never builds (with dn
@@ -56,7 +56,7 @@ lock_time met at every corner. `python3 bench/logic.py --workdir D`: failures 0,
 outputs 0 (18.5 s user); pump codes 5-8 (15 in the cases pump_trim_low_gain and vctrl_rail, as
 they mean).
 
-**Open: the count's start phase (logic track).** Each 512-cycle count is the floor or the
+**Open: the count's start phase (in the logic).** Each 512-cycle count is the floor or the
 ceiling of 512 F(v) / (2 N f_ref) as the window's start falls against fb, so gdev lies anywhere
 strictly within 2 counts of its mean (the logic bench shows it: 1776 MHz, band 7, gdev 8 in case
 mid_fraction and 9 in reset_in_lock). With dn 115 on the same blocks: gdev as floor or ceiling
@@ -69,7 +69,7 @@ nearer count only. The cure is in band_search, not in dn: a gain count finer tha
 
 **The detector's gain into the drawn filter (lead, this session).** bench/model_pd.sp measured the
 pump's charge into an ideal 0.9 V source: k_pd 0.937-1.06, against 0.82-0.89 that the pfdcp bench
-reads into the drawn filter (track pump's report; track offset found the static offset differs the
+reads into the drawn filter (the pfdcp bench; the static offset differs the
 same way, note offset-pump-vctrl). The deck now drives the drawn filter (lpf leaf, preset released
 at 1 ns): `signoff sim signoff/tanktune.toml model --corner C --out D` at 026a64e + the deck change,
 dn 115 (session ngspice): k_pd 0.816 / 0.872 / 0.803 and static offset -0.14 / -9.78 / +3.57 ps at

@@ -13,6 +13,6 @@ gain and offset and falls in band on the near-integer channels. The fit also lea
 ss (0.13 at tt) that bit superposition does not explain: the code before each conversion, at the
 loop's timing, is a suspect (design review DR-16; doc/notes/dtc-code-settling.md).
 
-**Fix (track dtc, 103478b and 72683f0: the threshold inverter's trip lowered, the INL bow halved).**
+**Fix (dtc leaf, 103478b and 72683f0: the threshold inverter's trip lowered, the INL bow halved).**
 At f560700 the model bench reads INL 3.5 ps peak to peak at ss, fit rms 0.07 ps, and frac_spur_dbc
 -52.22 (tt), -49.18 (ss), -51.61 (ff): the row is met at every corner.

@@ -9,7 +9,7 @@
   ff): tt 36.657, ss 37.863, ff 35.223: the row is met at every corner.
 
 **Causes.**
-1. (Repaired by track dtc, f60ede7.) The DTC's ramp current needed 404 us (tt), 3585 us (ss) and
+1. (Repaired in the dtc leaf, f60ede7.) The DTC's ramp current needed 404 us (tt), 3585 us (ss) and
    110 us (ff) after the bias started to come within 1 % of its settled value (bench/model_start.sp:
    a replica of the mirror unit on the filtered gate `ibf`): the bias filter of
    doc/notes/dtc-bias-filter-startup.md. With the self-timed bypass: 1.3 / 1.4 / 1.0 us; the bias
@@ -26,7 +26,7 @@
    model/blocks/tt.json).
    This is the budget-saff-trim case of the pending list [DR-2].
 
-**Fix (made by track pump, 30111ef; the figures above).** The pump's static offset brought inside the sign flop's trim reach at
-every corner, or the trim's reach widened to cover it (tracks pump and saff). The bench counts what
+**Fix (in the cp leaf, 30111ef; the figures above).** The pump's static offset brought inside the sign flop's trim reach at
+every corner, or the trim's reach widened to cover it (the cp and saff leaves). The bench counts what
 it cannot see end as a lower bound and prints it, so the row fails and the bench's other rows keep
 their values.

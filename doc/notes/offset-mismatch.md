@@ -19,7 +19,7 @@ stages of both paths, the fb-side dummy and the clock chain's first stage at 4 t
 (twice W and L): 4.0 ps rms over the same 20 draws (-7 to +9 ps), the nominal trim step 1.75 ps
 (the larger driver on the varactor node); so the chains are about half the variance, and the
 rest lies in the ramp stage, the varactors and the clock chain, not yet split. The detector's drive
-and the pump's switches and mirrors are the other half (track pump's files).
+and the pump's switches and mirrors are the other half (the cp leaf).
 
 **Open.** Size the flop's two timing paths for matching (their inverter chains first), keeping
 the detector's input-path match [DR-2], and the detector and pump likewise; a combined spread

@@ -39,8 +39,8 @@ threshold, not the loop's phase, and a 2.1 ps step stays under the DTC's 2.45 ps
   detector reads +9.4 / -9.5 ps at tt, -28.1 ps at ss 1.148 V (0.8 ps beyond the reach) and
   +9.3 ps at ff 0.731 V (same scratch decks, 30111ef).
   The pump's up/down mismatch (1.6 %, of a 390 ps reset pulse) moves these by several ps under
-  mismatch, not measured here. The pump's vctrl slope is the source to close (track pump).
-- The model bench's sign-flop deck (bench/model_saff.sp, track modelb) reads trims 4 and 12 over a
+  mismatch, not measured here. The pump's vctrl slope is the source to close (the cp leaf).
+- The model bench's sign-flop deck (bench/model_saff.sp) reads trims 4 and 12 over a
   +-8 ps vernier: with the new step their flips lie at about -8.4 and +8.7 ps (tt) and +-13.5 ps
   (ss), so the model bench stops there ("not one clean 1-to-0 flip"); only ff still reads. With a
   scratch copy widened to +-16 ps (33 cycles, bench/model.py's saff_run reading 33 cycles) the

@@ -19,6 +19,6 @@ commit of this repair): pd_gain_pct 89.0 (min local 78.8), up/down mismatch 1.49
 0.42-1.38 V (limit 2 %), offset -1.9 ps. 2 units gave 91.7 % but 2.67 % mismatch (the source's
 headroom under a smaller cascode), not kept.
 
-**Open.** The model bench's detector deck (bench/model_pd.sp, track modelb) drives an ideal
+**Open.** The model bench's detector deck (bench/model_pd.sp) drives an ideal
 0.9 V source, so its k_pd (0.95 at tt) is above the gain into the filter (0.89): the model's
 bandwidth reads about 6 % high until that deck drives the drawn filter.
