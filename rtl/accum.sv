@@ -45,11 +45,27 @@
 // outside 0..255 the code clamps and e keeps only v's fraction, so e stays
 // bounded.
 //
+// Calibration dither (second plan review, case 1): with `dith` = 1 the code
+// gets d in {-1, 0} LSB added after the truncation, d one bit of a 15-bit
+// LFSR (x^15 + x^14 + 1) stepped once an edge:
+//     code_n = floor(v_n) + d_n,   e_n = v_n - floor(v_n)   (e as before)
+// The logic sets it only while it calibrates at its fixed channel (1770 MHz,
+// fraction 3/4), where the residues take four values and, with a noiseless
+// loop, the sign flop's decisions on each residue class are fixed: the
+// sign-sign gain tap then balances the counts of signs, a median, not the
+// classes' mean errors, and settled 0.3 % (tt) to 0.6 % (ss) off the DTC's
+// least-squares gain (doc/notes/logic-cal-integer.md).  The random LSB
+// spreads each class over two codes independently of the residue, so the
+// share of 1s in a class grows with its mean error and the tap finds the
+// mean.  It adds one LSB of white timing error to fb, for calibration only
+// (no lock is reported then); `dith` = 0 (the default) leaves the code as
+// above, bit for bit, and the LFSR holds.
+//
 // Timing: mod, code and rhalf are flops on clk's rising edge, no logic after
 // them; the co-simulation gives them an explicit output delay (< 2 ns
 // required).  Reset: async active-low; acc = 1/2, code = 128 (mid-scale: the
 // code of residue 1/2 at any gain), mod = 1 (a /15 cycle, valid for either
-// nint), e = 1/2.  No output is unknown after reset.
+// nint), e = 1/2, the LFSR at 1.  No output is unknown after reset.
 
 `timescale 1ns/1ps
 
@@ -61,7 +77,8 @@ module accum (
     input  logic [11:0] gain,     // DTC gain, 1/16 code per LO period
     output logic [1:0]  mod,      // pscnt swallow count for the next reload
     output logic [7:0]  code,     // DTC code for the next divider edge
-    output logic        rhalf     // 1: the residue behind `code` is >= 1/2
+    output logic        rhalf,    // 1: the residue behind `code` is >= 1/2
+    input  logic        dith = 1'b0  // 1: calibration dither on (default off)
 );
 
     logic [15:0] acc;             // residue r = acc / 2^16
@@ -73,13 +90,16 @@ module accum (
     logic [7:0]  e;               // kept truncation error, 1/256 code
     logic [7:0]  code_next;
     logic [1:0]  mod_next;
+    logic [14:0] lfsr;            // calibration dither source
+    logic signed [18:0] vd;       // v with the dither, 1/256 code
 
     assign sum  = {1'b0, acc} + {1'b0, frac};
     assign rc   = $signed({1'b0, sum[15:0]}) - 17'sd32768;
     assign prod = rc * $signed({1'b0, gain});
     assign x    = 18'(prod >>> 12);                    // floor to 1/256 code
     assign v    = 19'sd32768 + 19'(x) + $signed({11'd0, e});
-    assign code_next = (v < 0) ? 8'd0 : (v > 19'sd65535) ? 8'd255 : v[15:8];
+    assign vd   = v - ((dith && lfsr[0]) ? 19'sd256 : 19'sd0);
+    assign code_next = (vd < 0) ? 8'd0 : (vd > 19'sd65535) ? 8'd255 : vd[15:8];
     // nint is 14 or 15, so nint - 14 + carry is 0..2
     assign mod_next  = 2'(nint - 5'd14 + {4'd0, sum[16]});
 
@@ -89,11 +109,13 @@ module accum (
             mod  <= 2'd1;
             code <= 8'd128;
             e    <= 8'h80;
+            lfsr <= 15'd1;
         end else begin
             acc  <= sum[15:0];
             mod  <= mod_next;
             code <= code_next;
             e    <= v[7:0];
+            if (dith) lfsr <= {lfsr[13:0], lfsr[14] ^ lfsr[13]};
         end
     end
 

@@ -28,7 +28,7 @@
 // goes back through PRESET to the channel, whose word is the learnt one
 // scaled to its LO period.
 `timescale 1ns/1ps
-module seq #(parameter int CAL_LEN = 6144, parameter int RELOCK_WAIT = 1024) (
+module seq #(parameter int CAL_LEN = 8192, parameter int RELOCK_WAIT = 1024) (
     input  logic       clk,        // ref
     input  logic       rst_n,
     input  logic       ready,      // synchronised

@@ -39,6 +39,10 @@
 //   off_done     out  offset tap converged
 //   cal_fail     out  gain word and rtrim both saturated (sticky to reset)
 //   cnt_gray[7:0] out fb-edge count, Gray-coded, for the ref domain
+//   dith         in   1: accum's calibration dither on (one random LSB on the
+//                     code, only while the logic calibrates at its fixed
+//                     channel); defaults to 0, so a wrapper that leaves it
+//                     unconnected (the transistor loop's) runs without it
 //
 // Reset: every output is a flop with a reset value; none is unknown after
 // reset.
@@ -65,7 +69,8 @@ module tt_fb (
     output logic [11:0] gain,
     output logic        off_done,
     output logic        cal_fail,
-    output logic [7:0]  cnt_gray
+    output logic [7:0]  cnt_gray,
+    input  logic        dith = 1'b0
 );
 
     logic rhalf, rh_q, sgn_f;
@@ -73,7 +78,7 @@ module tt_fb (
 
     accum u_accum (
         .clk, .rst_n, .nint, .frac, .gain,
-        .mod, .code, .rhalf
+        .mod, .code, .rhalf, .dith
     );
 
     // sign on fb's falling edge [DR-15]

@@ -202,17 +202,19 @@ module tt_logic (
         if (!fb_arst_n) begin fb_rst_m <= '0; fb_rst_n <= 1'b0; end
         else            begin fb_rst_m <= {fb_rst_m[1:0], 1'b1}; fb_rst_n <= fb_rst_m[2]; end
 
-    localparam int NC = 5 + 16 + 12 + 4 + 3 + 1 + 1 + 1 + 3 + 2;   // 48
+    localparam int NC = 5 + 16 + 12 + 4 + 3 + 1 + 1 + 1 + 3 + 2 + 1;   // 49
     logic [NC-1:0] cfg, cfg_fb;
+    // cal_mode: accum's calibration dither (rtl/accum.sv); it changes on the
+    // way into PRESET, with the LMS off, and tt_fb is reset there
     assign cfg = {n_next, g_use, trim_base, rtrim_base,
-                  off_en & lms_on, gain_en & lms_on, freeze, win, step};
+                  off_en & lms_on, gain_en & lms_on, freeze, win, step, cal_mode};
     for (genvar i = 0; i < NC; i++) begin : g_cfg
         sync2 u_sync_cfg (.clk(fb), .rst_n, .d(cfg[i]), .q(cfg_fb[i]));
     end
     logic [4:0]  nint_f;  logic [15:0] frac_f;  logic [11:0] gp_f;
     logic [3:0]  tp_f;    logic [2:0]  rp_f, win_f;  logic [1:0] step_f;
-    logic        offen_f, gainen_f, freeze_f;
-    assign {nint_f, frac_f, gp_f, tp_f, rp_f, offen_f, gainen_f, freeze_f, win_f, step_f} = cfg_fb;
+    logic        offen_f, gainen_f, freeze_f, dith_f;
+    assign {nint_f, frac_f, gp_f, tp_f, rp_f, offen_f, gainen_f, freeze_f, win_f, step_f, dith_f} = cfg_fb;
 
     // ---- fb domain ----
     tt_fb u_fb (
@@ -221,6 +223,6 @@ module tt_logic (
         .rtrim_preset(rp_f), .off_en(offen_f), .gain_en(gainen_f), .freeze(freeze_f),
         .win(win_f), .step(step_f),
         .mod, .code, .trim, .rtrim, .gain(gain_fb), .off_done(off_done_fb),
-        .cal_fail(cal_fail_fb), .cnt_gray
+        .cal_fail(cal_fail_fb), .cnt_gray, .dith(dith_f)
     );
 endmodule
