@@ -294,13 +294,13 @@ C {devices/lab_pin.sym} 1980 960 0 0 {name=l177 sig_type=std_logic lab=vbpc}
 C {devices/lab_pin.sym} 2020 930 0 1 {name=l178 sig_type=std_logic lab=yu}
 C {devices/lab_pin.sym} 2020 960 0 1 {name=l179 sig_type=std_logic lab=vdd}
 T {up cascode, 4 x 20/0.5: small drain (sp) for the detector gain, as the down cascode} 2220 950 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1120 0 0 {name=MSUo L=0.35 W=17 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1120 0 0 {name=MSUo L=0.35 W=10 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2020 1150 0 1 {name=l180 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 1980 1120 0 0 {name=l181 sig_type=std_logic lab=upb}
 C {devices/lab_pin.sym} 2020 1090 0 1 {name=l182 sig_type=std_logic lab=sp}
 C {devices/lab_pin.sym} 2020 1120 0 1 {name=l183 sig_type=std_logic lab=vdd}
-T {up to out when up is high; lvt steers near mid-swing; 17 vs 7 um sets zero net charge at lock into the drawn filter (C2 0.29 pF): offset -0.8 ps at tt, -9.8 at ss, +4.4 at ff (pd deck)} 2220 1110 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1280 0 0 {name=MSUd L=0.35 W=17 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {up to out when up is high; lvt steers near mid-swing. 10 um, not wider: the channel charge grows with vctrl, so 17 um moved the static offset by -78 ps/V at ss (-32.7 ps in the loop at 1.04 V); 10 um: -13 ps/V, +6 to +11 ps at every corner over 0.70-1.05 V into the drawn filter (doc/notes/loop-ss-static-error.md)} 2220 1110 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1280 0 0 {name=MSUd L=0.35 W=10 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2020 1310 0 1 {name=l184 sig_type=std_logic lab=dump}
 C {devices/lab_pin.sym} 1980 1280 0 0 {name=l185 sig_type=std_logic lab=up}
 C {devices/lab_pin.sym} 2020 1250 0 1 {name=l186 sig_type=std_logic lab=sp}
