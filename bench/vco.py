@@ -4,6 +4,9 @@
 The decks are plain ngspice files that run as they stand from the run folder:
   bench/vco_ramp.sp  one slow vctrl ramp (0.30 -> 1.50 V) a band, the 16 bands in one process
   bench/vco_cin.sp   small-signal capacitance of the vctrl input (the load C3 drives)
+  bench/vco_start.sp start-up of the tail behind its gate filter: 20 uA stepped into ib; the time
+                     for the tail current to come within 0.1 % of its settled value for good
+                     (tail_ready_ns, from the step) and the bypass's opening (tail_bypass_ns)
 This script writes vco_models.spice and vco_cells.spice into the run folder, runs the two decks, reads
 each cycle's period from the zero crossings of the written ramps, fits the frequency every 20 mV
 (least squares over +-20 mV, one-sided at the ramp ends) and the oscillator gain from local slopes over 80 mV windows
@@ -34,6 +37,8 @@ KV_LO, KV_HI = 0.42, 1.38                   # Kvco window
 KV_GRID = np.round(np.arange(KV_LO, KV_HI + 1e-9, 0.04), 3)  # slope centres, 80 mV windows
 CHANNEL = (3.50, 3.68)                      # GHz, the range the loop uses
 T_RAMP = (10e-9, 110e-9)                    # vctrl ramp in vco_ramp.sp
+T_IB = 10e-9                                # ib steps up in vco_start.sp
+READY = 1e-3                                # tail within 0.1 % of its settled value
 
 
 def log(*a):
@@ -61,6 +66,39 @@ def cycles(path):
     f = 1e-9 / np.diff(tc)
     vm = np.interp((tc[1:] + tc[:-1]) / 2, t, vc)
     return f, vm
+
+
+def start():
+    """(tail_ready_ns, tail_bypass_ns) from vco_start.sp, or None when it failed."""
+    out = run('vco_start.sp')
+    log_txt = open(os.path.join(WORK, 'vco_start.log')).read()
+    m = re.search(r'^START_OP\s+(\S+)', log_txt, re.M)
+    if out is None or not m or 'START_DONE' not in log_txt:
+        log('vco: vco_start.sp failed or printed no START_OP')
+        return None
+    try:
+        i0 = float(m.group(1))
+        d = np.loadtxt(os.path.join(WORK, 'start.txt'))
+    except (ValueError, OSError) as e:
+        log(f'vco: start-up run unreadable: {e}')
+        return None
+    os.remove(os.path.join(WORK, 'start.txt'))           # the waveform is not kept
+    t, it, byp = d[:, 0], d[:, 1], d[:, 3]
+    if i0 <= 0 or t[-1] < 20e-6:
+        log(f'vco: start-up run: tail {i0:.4g} A at the operating point, run to {t[-1]:.3g} s')
+        return None
+    bad = np.nonzero(np.abs(it / i0 - 1) > READY)[0]
+    if len(bad) == 0 or bad[-1] + 1 >= len(t):
+        log('vco: the tail never settles within 0.1 % in the start-up run')
+        return None
+    fall = np.nonzero((byp[:-1] >= VDD / 2) & (byp[1:] < VDD / 2))[0]
+    if len(fall) != 1:
+        log(f'vco: the bypass switched {len(fall)} times in the start-up run (once expected)')
+        return None
+    log(f'vco: start-up: tail {i0 * 1e3:.4f} mA settled; off by (at 5/10/20 us) '
+        + '/'.join(f'{abs(np.interp(x, t, it) / i0 - 1) * 100:.3f}' for x in (5e-6, 10e-6, 20e-6))
+        + ' %')
+    return (t[bad[-1] + 1] - T_IB) * 1e9, (t[fall[0]] - T_IB) * 1e9
 
 
 def fit(f, v, centre, half):
@@ -93,6 +131,9 @@ def main():
         cin = float(cin[0])
     except ValueError:
         log(f'vco: vctrl capacitance not measured: {cin}')
+        return 1
+    st = start()
+    if st is None:
         return 1
     F, KV, amp, idd = {}, {}, [], []
     for line in res:
@@ -147,7 +188,8 @@ def main():
                kvco_ratio=ratio, kvco_min_mhz_v=kmin, kvco_max_mhz_v=kmax,
                band_step_max_mhz=max(steps), band_step_min_mhz=min(steps),
                idd_ma=max(idd) * 1e3, power_mw=max(idd) * VDD * 1e3, amp_v=min(amp),
-               amp_max_v=max(amp), vctrl_cap_ff=cin * 1e15, monotonic=1 if mono else 0)
+               amp_max_v=max(amp), vctrl_cap_ff=cin * 1e15, monotonic=1 if mono else 0,
+               tail_ready_ns=st[0], tail_bypass_ns=st[1])
     for k, v in fig.items():
         print(f'{k} = {v:.6g}')
     if '--plot' in sys.argv:
