@@ -61,3 +61,8 @@ bench 889 s user.
 too is what the full transistor run at ss answers (make loop-full CORNER=ss). ff: the settling
 run's drift over its last 32 cycles. Both are in the settling run (track loopset's); the ten
 transistor cycles show the right count and sign at all three corners.
+
+**Since.** The ss static error was the pump's (its up switches' charge growing with vctrl), and
+the full transistor loop at ss gave it too (-32.05 ps): fixed in cp.sch, the loop bench locks at
+tt, ss and ff (doc/notes/loop-ss-static-error.md); step_agree_pct at ff in
+doc/notes/loop-step-agreement.md.

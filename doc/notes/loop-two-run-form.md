@@ -57,7 +57,7 @@ settles, so it is not used. Runs with the gain about 0 ps read step_agree_pct 13
 leaves before f60ede7), 29.15 (ss) and 29.64 (ff, 238.9 uA); with the filter deck's 87.9 uA ss read
 32.31.
 
-**The ss loop sits 69 ps early (open).** At ss the settling run settles (drift 0.5 ps, rms 3.8 ps)
+**The ss loop sits 69 ps early** (found and fixed since in the pump: doc/notes/loop-ss-static-error.md). At ss the settling run settles (drift 0.5 ps, rms 3.8 ps)
 with e0 = -69.3 ps, so lockcheck's |e| < 30 ps fails (locked 0). The pump deck (out held by an ideal
 source) nulls at +5 to +14 ps. The detector and pump driving the drawn filter instead (a scratch
 deck, ideal 120 MHz edges, fb at a fixed delay, charge on C1, C2 and C3 over 8 cycles at ss) give
