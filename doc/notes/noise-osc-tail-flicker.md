@@ -72,6 +72,17 @@ three fractional channels:
 Every model row stayed met at both corners (tt: bw_min 1.781 MHz, bw_max 2.378, pm 59.8 deg,
 frac_spur -52.2 dBc, lock_us 36.657; ss: 1.725, 2.397, 56.5, -49.2, 37.33).
 
+Rerun of the model bench on 07bf213 (this change landed on the pump repair 13949cd), same command:
+
+| corner | oscillator L(1 MHz) | jit_vco_ps | jitter_ps | lock_us | CPU s (user) |
+|---|---|---|---|---|---|
+| tt | -107.1 dBc/Hz | 0.2437 | 0.5156 | 36.657 | 212 |
+| ss | -105.5 dBc/Hz | 0.2819 | 0.6670 | 36.796 | 208 |
+| ff | -109.1 dBc/Hz | 0.1753 | 0.4312 | 35.456 | 226 |
+
+Every model row met at all three corners (ff: bw_min 1.629 MHz, bw_max 2.624, pm 57.8 deg,
+frac_spur -51.6 dBc).
+
 vco bench, `signoff sim signoff/tanktune.toml vco --corner C` (before: the figures at 235bc54):
 
 | corner | fmin GHz | fmax GHz | overlap % | kvco_ratio | idd mA | tail_ready_ns | tail_bypass_ns | CPU s |
