@@ -167,11 +167,13 @@ def deck(p, a, mode, td_ref, code_const, datafile, tmax_ps):
     if a.top:
         # every block as transistors, through the hand-written top level
         L += ["",
-              "* the whole analog IP (spice/pll_top.spice); 100 fF of mixer load on each LO output",
+              "* the whole analog IP (spice/pll_top.spice); 100 fF of mixer load on each LO output;",
+              "* pre_lvl tied low (level 0: the filter's own preset to vmid); ref_d, fb_d unloaded",
               "Xtop  vdd 0 ref en preset lo_ip lo_in lo_qp lo_qn",
               "+     band3 band2 band1 band0 icp3 icp2 icp1 icp0 rtrim2 rtrim1 rtrim0"
               " trim3 trim2 trim1 trim0",
-              "+     code7 code6 code5 code4 code3 code2 code1 code0 mod1 mod0 fb sign vctrl pll_top",
+              "+     code7 code6 code5 code4 code3 code2 code1 code0 mod1 mod0 fb sign vctrl",
+              "+     0 0 ref_d fb_d pll_top",
               "Cip   lo_ip 0 100f",
               "Cin   lo_in 0 100f",
               "Cqp   lo_qp 0 100f",
