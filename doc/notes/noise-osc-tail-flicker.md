@@ -98,5 +98,6 @@ after the start kick), rises: with the diode's node unfiltered the old core's bi
 settling from the oscillation's start there. A scratch run of the old core in band 15 at tt with a
 40 ns rest before the ramp instead of 10 ns raised its gain at 0.42 V from 40 to 45 MHz/V (the new
 core: 47), the rest of the curve unchanged to 1-2 MHz/V; so part of the old kvco_ratio was the
-bench's start-up, not the circuit. Not run here: the loop bench and the power bench with this core
-(the transistor loop deck's 200 µs `optran` starts past the bypass and the filter in any case).
+bench's start-up, not the circuit. The loop bench at tt on a323350 (`LOOP_JOBS=1 signoff sim signoff/tanktune.toml loop --corner tt`,
+630 CPU s): locked 1, step_agree_pct 12.23, freq_err_ppm 3.36, vctrl at lock 0.847 V in band 10,
+count and sign right. Not run here: the loop bench at ss and ff, and the power bench, with this core.
