@@ -76,7 +76,7 @@ module band_search #(parameter int SETTLE = 32, parameter int SETTLE_LVL = 64) (
             st <= IDLE; band <= 4'd8; pre_lvl <= 2'd0; ph <= '0; t <= '0; wlen <= '0;
             slen <= '0; c0 <= '0; dev_lo <= '0; dev_c <= '0; dev_c1 <= '0; gdev <= '0;
             c <= '0; meas_c <= 1'b0; walk <= '0; busy <= 1'b0; done <= 1'b0;
-        end else begin
+        end else if (start || busy) begin    // idle once done: the clock is gated then
             t <= t + 10'd1;
             if (start) begin                       // from any state: a new search
                 st <= SETL; t <= '0; busy <= 1'b1; done <= 1'b0;

@@ -62,7 +62,9 @@ module seq #(parameter int CAL_LEN = 8192, parameter int RELOCK_WAIT = 1024) (
             cap <= 1'b0; sc_start <= 1'b0; bs_start <= 1'b0; pt_start <= 1'b0;
             lms_on <= 1'b0; ld_en <= 1'b0; cal_mode <= 1'b0; was_locked <= 1'b0; lost_t <= '0;
         end else begin
-            t <= t + 13'd1;
+            // t holds in LMS on a channel (nothing times it there: its clock is
+            // gated in lock)
+            if (state != LMS || cal_mode) t <= t + 13'd1;
             cap <= 1'b0; sc_start <= 1'b0; bs_start <= 1'b0; pt_start <= 1'b0;
             // loss of lock after lock: wait RELOCK_WAIT cycles, then search again
             if (state != LMS && state != CLOSE) begin was_locked <= 1'b0; lost_t <= '0; end
@@ -89,7 +91,7 @@ module seq #(parameter int CAL_LEN = 8192, parameter int RELOCK_WAIT = 1024) (
             CLOSE:  if (t == 13'd127) begin
                         state <= LMS; t <= '0; lms_on <= 1'b1;
                     end
-            LMS:    if (!cal_mode) t <= '0;
+            LMS:    if (!cal_mode) ;
                     else if (t == 13'(CAL_LEN - 1)) begin  // calibration done: to the channel
                         state <= PRESET; t <= '0; preset <= 1'b1; lms_on <= 1'b0; cal_mode <= 1'b0;
                     end

@@ -100,11 +100,12 @@ module tt_fb (
 
     // fb-edge count for band search and lock detection, Gray-coded so that
     // the ref domain's synchroniser sees at most one bit change at a time
+    // (one register: the binary count is decoded from it, cnt)
+    for (genvar i = 0; i < 8; i++) begin : g_bin
+        assign cnt[i] = ^(cnt_gray >> i);
+    end
     always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n) begin cnt <= '0; cnt_gray <= '0; end
-        else begin
-            cnt      <= cnt + 8'd1;
-            cnt_gray <= (cnt + 8'd1) ^ ((cnt + 8'd1) >> 1);
-        end
+        if (!rst_n) cnt_gray <= '0;
+        else        cnt_gray <= (cnt + 8'd1) ^ ((cnt + 8'd1) >> 1);
 
 endmodule

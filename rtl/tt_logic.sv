@@ -8,8 +8,9 @@
 //              word and trims captured by `cap` only after the LMS has been
 //              off for eight ref cycles, when they are still)
 //   ref -> fb  tt_fb's reset (asserted asynchronously, released through a
-//              sync2 on fb), its configuration (one sync2 a bit; it changes
-//              only while tt_fb is held in reset or the LMS is off)
+//              sync2 on fb), its static configuration (taken by fb-side
+//              registers while tt_fb is held in reset, when it is settled),
+//              the LMS enables (one sync2 a bit)
 //   analog -> ref  ready (sync2)
 //
 // The gain word in LO-period units (second plan review, case 1): the word,
@@ -114,14 +115,19 @@ module tt_logic (
     for (genvar i = 0; i < 8; i++) begin : g_gray
         sync2 u_sync_gray (.clk(ref_clk), .rst_n, .d(cnt_gray[i]), .q(gray_s[i]));
     end
+    // the word and trims are copied every ref cycle while the LMS is off (the
+    // capture at PRESET reads them there) and once in 16 cycles while it runs
+    // (status only): stat_en, from the fb count's low bits
+    logic stat_en;
+    assign stat_en = !lms_on || (fbcnt[3:0] == 4'd0);
     for (genvar i = 0; i < 12; i++) begin : g_gain
-        sync2 u_sync_gain (.clk(ref_clk), .rst_n, .d(gain_fb[i]), .q(gain_s[i]));
+        sync2 u_sync_gain (.clk(ref_clk), .rst_n, .d(gain_fb[i]), .q(gain_s[i]), .en(stat_en));
     end
     for (genvar i = 0; i < 4; i++) begin : g_trim
-        sync2 u_sync_trim (.clk(ref_clk), .rst_n, .d(trim[i]), .q(trim_s[i]));
+        sync2 u_sync_trim (.clk(ref_clk), .rst_n, .d(trim[i]), .q(trim_s[i]), .en(stat_en));
     end
     for (genvar i = 0; i < 3; i++) begin : g_rtrim
-        sync2 u_sync_rtrim (.clk(ref_clk), .rst_n, .d(rtrim[i]), .q(rtrim_s[i]));
+        sync2 u_sync_rtrim (.clk(ref_clk), .rst_n, .d(rtrim[i]), .q(rtrim_s[i]), .en(stat_en));
     end
     // Gray to binary
     for (genvar i = 0; i < 8; i++) begin : g_bin
@@ -181,14 +187,19 @@ module tt_logic (
         .clk(ref_clk), .rst_n, .en(ld_en), .fbcnt, .sgn(sign_s), .pe_ok, .lock
     );
 
+    // gain tap frozen within 0.05 of an integer (second plan review, case 1);
+    // never at the calibration channel
+    logic [3:0] icp_next;
+    logic       freeze_next;
+    assign icp_next    = icp_ovr ? icp_set : icp_meas;
+    assign freeze_next = !cal_mode && ((frac < 16'd3277) || (frac > 16'd62259));
     always_ff @(posedge ref_clk or negedge rst_n)
         if (!rst_n) begin band <= 4'd8; icp <= 4'd8; freeze <= 1'b0; end
-        else begin
+        else if (band != bs_band || icp != icp_next || freeze != freeze_next) begin
+            // written only on a change: their clock is gated in lock
             band   <= bs_band;
-            icp    <= icp_ovr ? icp_set : icp_meas;
-            // gain tap frozen within 0.05 of an integer (second plan review,
-            // case 1); never at the calibration channel
-            freeze <= !cal_mode && ((frac < 16'd3277) || (frac > 16'd62259));
+            icp    <= icp_next;
+            freeze <= freeze_next;
         end
 
     // ---- ref -> fb ----
@@ -196,25 +207,35 @@ module tt_logic (
     logic [2:0] fb_rst_m;
     assign fb_arst_n = rst_n & fb_rst_req;
     // reset synchroniser: asserted at once, released on the fourth fb edge,
-    // after the configuration's two-flop synchronisers (running on fb from
-    // its first edge) hold the values tt_fb loads as presets
+    // after the configuration registers below (taking it on every fb edge of
+    // the reset) hold the values tt_fb loads as presets
     always_ff @(posedge fb or negedge fb_arst_n)
         if (!fb_arst_n) begin fb_rst_m <= '0; fb_rst_n <= 1'b0; end
         else            begin fb_rst_m <= {fb_rst_m[1:0], 1'b1}; fb_rst_n <= fb_rst_m[2]; end
 
-    localparam int NC = 5 + 16 + 12 + 4 + 3 + 1 + 1 + 1 + 3 + 2 + 1;   // 49
-    logic [NC-1:0] cfg, cfg_fb;
-    // cal_mode: accum's calibration dither (rtl/accum.sv); it changes on the
-    // way into PRESET, with the LMS off, and tt_fb is reset there
-    assign cfg = {n_next, g_use, trim_base, rtrim_base,
-                  off_en & lms_on, gain_en & lms_on, freeze, win, step, cal_mode};
-    for (genvar i = 0; i < NC; i++) begin : g_cfg
-        sync2 u_sync_cfg (.clk(fb), .rst_n, .d(cfg[i]), .q(cfg_fb[i]));
-    end
+    // The configuration tt_fb runs with.  Its static part (channel, presets,
+    // freeze, window, step, calibration dither) changes only in PRESET, and
+    // is stable from 8 ref cycles before tt_fb's reset is released (the
+    // scaled word is ready 27 cycles after sc_start, the release waits for
+    // t >= 56): fb-side registers take it on every fb edge while tt_fb is held
+    // in reset and hold it while it runs (their clock is gated then), so the
+    // last edge they take sees a value settled for many cycles.  The LMS
+    // enables change while tt_fb runs (lms_on) and cross through sync2.  A
+    // host write of the window or step (register 4) reaches tt_fb at the next
+    // pass through PRESET (a calibration request or a channel write).
+    localparam int NS = 5 + 16 + 12 + 4 + 3 + 1 + 3 + 2 + 1;   // 47
+    logic [NS-1:0] cfg, cfg_fb;
+    assign cfg = {n_next, g_use, trim_base, rtrim_base, freeze, win, step, cal_mode};
+    always_ff @(posedge fb or negedge rst_n)
+        if (!rst_n)         cfg_fb <= '0;
+        else if (!fb_rst_n) cfg_fb <= cfg;
+    logic offen_f, gainen_f;
+    sync2 u_sync_offen  (.clk(fb), .rst_n, .d(off_en & lms_on),  .q(offen_f));
+    sync2 u_sync_gainen (.clk(fb), .rst_n, .d(gain_en & lms_on), .q(gainen_f));
     logic [4:0]  nint_f;  logic [15:0] frac_f;  logic [11:0] gp_f;
     logic [3:0]  tp_f;    logic [2:0]  rp_f, win_f;  logic [1:0] step_f;
-    logic        offen_f, gainen_f, freeze_f, dith_f;
-    assign {nint_f, frac_f, gp_f, tp_f, rp_f, offen_f, gainen_f, freeze_f, win_f, step_f, dith_f} = cfg_fb;
+    logic        freeze_f, dith_f;
+    assign {nint_f, frac_f, gp_f, tp_f, rp_f, freeze_f, win_f, step_f, dith_f} = cfg_fb;
 
     // ---- fb domain ----
     tt_fb u_fb (

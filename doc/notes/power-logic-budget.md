@@ -1,4 +1,4 @@
-# power: the logic takes 2.7-3.8 mW against its 1.5 mW budget
+# power: the logic takes 2.7-3.8 mW against its 1.5 mW budget (2.01 mW with clock gating)
 
 **Seen.** The power bench's logic part (Yosys onto sky130_fd_sc_hd tt_025C_1v80, OpenSTA
 report_power, both clocks at 120 MHz, ideal clocks, inputs at activity 0.1 and the sign at 0.5;
@@ -23,7 +23,30 @@ synchronisers. Only the fb domain (tt_fb, accum, lms: 117 flops, about 0.57 mW) 
 cycle in lock; gain_scale, pump_trim and band_search act only at a channel change, and regs only
 on a host write. Ideal clocks: a real clock tree adds to these figures.
 
-**Open (logic track's files).** Gate the ref-domain clock of gain_scale, pump_trim, band_search
-and regs while idle (sky130_fd_sc_hd__dlclkp; their 295 flops are about 1.4 mW by the figure
-above), or hold the quasi-static words in latches written only by the host. Not done here; the
-budget line is missed, the rows are not.
+**Fix, in part.** (1) The power bench's synthesis (bench/power_logic.ys) now runs Yosys's
+`clockgate` after `synth`: each set of four or more flops sharing a clock and a load enable gets
+one sky130_fd_sc_hd__dlclkp_1 integrated clock gate and loses its enable mux, as a synthesis flow
+for this IP would. (2) The rtl gives the idle flops load enables: band_search counts and decides
+only while it searches; seq's timer holds in LMS on a channel; tt_logic's band, pump code and
+freeze copies are written only on a change; the status copies of the gain word and trims (38
+flops) run every ref cycle while the LMS is off (the capture in PRESET) and once in 16 while it
+runs; tt_fb's static configuration (47 bits) is taken by fb-side registers while tt_fb is held in
+reset, in place of 48 two-flop synchronisers running on fb (98 flops), the two LMS enables keeping
+theirs; tt_fb's fb count is one Gray register (8 flops fewer). A host write of the LMS window or
+step now reaches tt_fb at the next pass through PRESET.
+
+Same method and activity assumptions as above (inputs 0.1, sign 0.5, propagated by OpenSTA; ideal
+clocks; Yosys 0.69, OpenSTA 3.1.0), the bench's two steps run by hand on rtl/ as committed here:
+3.790 mW at the parent commit (rtl of c4fee54: 735 flops, no gates) -> 2.214 mW with the clock
+gating pass alone -> 2.014 mW with the rtl changes (685 flops, 39 clock gates; sequential
+1.553 mW, combinational 0.220, clock gates 0.241). Behind the gates OpenSTA still counts two
+sets at nearly full rate (44 and 38 flops, 0.41 mW): their enables' activity comes from the 0.1 /
+0.5 input assumption propagated through the sequencer's state flops, not from the state in lock,
+where they are idle. Ungated: 95 ref flops (0.49 mW: the synchronisers of sign, ready, status and
+the Gray count, the lock detector, the sequencer) and 82 fb flops (0.40 mW: accumulator, LMS, the
+Gray count, the reset synchroniser).
+
+**Open.** 2.01 mW is still over the 1.5 mW line. Next: the lock detector's and sequencer's
+counters on enables, a shared divider for gain_scale and pump_trim, and a statement of the
+in-lock state (the sequencer in LMS, no host write) in the power script's activity, which would
+price the gated sets at their lock rate.
