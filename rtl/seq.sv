@@ -68,7 +68,10 @@ module seq #(parameter int CAL_LEN = 8192, parameter int RELOCK_WAIT = 1024) (
             cap <= 1'b0; sc_start <= 1'b0; bs_start <= 1'b0; pt_start <= 1'b0;
             // loss of lock after lock: wait RELOCK_WAIT cycles, then search again
             if (state != LMS && state != CLOSE) begin was_locked <= 1'b0; lost_t <= '0; end
-            else if (lock) begin was_locked <= 1'b1; lost_t <= '0; end
+            else if (lock) begin
+                // written only when they change: held (clock gated) in lock
+                if (!was_locked || lost_t != '0) begin was_locked <= 1'b1; lost_t <= '0; end
+            end
             else if (was_locked) lost_t <= lost_t + 11'd1;
             if ((restart || cal_req || lost_t == 11'(RELOCK_WAIT)) && state != RST && state != READY) begin
                 state <= PRESET; t <= '0; preset <= 1'b1;

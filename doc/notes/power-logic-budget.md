@@ -1,4 +1,4 @@
-# power: the logic takes 2.7-3.8 mW against its 1.5 mW budget (2.01 mW with clock gating)
+# power: the logic takes 2.7-3.8 mW against its 1.5 mW budget (1.85 mW with clock gating)
 
 **Seen.** The power bench's logic part (Yosys onto sky130_fd_sc_hd tt_025C_1v80, OpenSTA
 report_power, both clocks at 120 MHz, ideal clocks, inputs at activity 0.1 and the sign at 0.5;
@@ -46,7 +46,15 @@ where they are idle. Ungated: 95 ref flops (0.49 mW: the synchronisers of sign, 
 the Gray count, the lock detector, the sequencer) and 82 fb flops (0.40 mW: accumulator, LMS, the
 Gray count, the reset synchroniser).
 
-**Open.** 2.01 mW is still over the 1.5 mW line. Next: the lock detector's and sequencer's
-counters on enables, a shared divider for gain_scale and pump_trim, and a statement of the
-in-lock state (the sequencer in LMS, no host write) in the power script's activity, which would
-price the gated sets at their lock rate.
+Then (next commit) gates on sets of two or more flops (`-min_net_size 2`; the logic at 1.862 mW
+against 2.014 at 4, 2.225 at 8 and 2.809 at 16: in this estimate even a gated pair pays for its
+gate) and the sequencer's lock-loss counter written only on a change: **1.854 mW**, 50 gates.
+Tried and left: the in-lock state stated in the script's activity (rst_n held high, no host
+write) read 2.236 mW, higher, since the statistical propagation then drives the reset loads'
+data harder; the headline keeps the bench's assumptions.
+
+**Open.** 1.85 mW is still over the 1.5 mW line. Left ungated: the ref-side synchronisers (sign,
+ready, status, Gray count), the lock detector and the fb-domain accumulator and LMS, all working
+in lock. Next: the LMS's gain-tap counters on the tap's enable (idle on a frozen channel), a
+shared divider for gain_scale and pump_trim, and an activity file from the logic bench in lock in
+place of the propagated 0.1, which would price the gated sets at their rate in lock.
