@@ -159,12 +159,19 @@ def vvp():
 
 
 IBF = {}              # the DTC's bias filter at DC (bench/loop_dtc.sp): ibm1, ibm2, ibm3, ibf
+VIBF = {}             # the oscillator's tail gate filter at DC (bench/loop_vco_op.sp): rf1, rf2, rf3, ibf
+
+
+def vco_filter_dc():
+    """The oscillator's tail gate filter at DC, from an operating point with no shunt."""
+    out = ngspice(os.path.join(WORK, "vco_op"), "loop_vco_op.sp", "loop_vco_op.inc", [])
+    VIBF.update(zip(("vrf1", "vrf2", "vrf3", "vibf"), result(out, "RESULT_VIBF")))
 
 
 def tr_run(folder, w, band, vc, trel, tref0, tstop, rtrim=RTRIM_RESET, gain=2048):
     """One run of bench/loop_tr.sp: its stdout and the folder holding loop_tr.dat."""
-    if len(IBF) != 4:
-        raise RuntimeError("the DTC's bias filter values are not measured")
+    if len(IBF) != 4 or len(VIBF) != 4:
+        raise RuntimeError("the DTC's or the oscillator's filter values are not measured")
     os.makedirs(folder, exist_ok=True)
     shutil.copy(vvp(), folder)
     inc = [".param " + bits("b", band, 4), ".param " + bits("r", rtrim, 3),
@@ -172,7 +179,8 @@ def tr_run(folder, w, band, vc, trel, tref0, tstop, rtrim=RTRIM_RESET, gain=2048
            ".param " + bits("g", gain, 12),
            ".param vc=%.6f trel=%.6e tref0=%.6e tref=%.9e tstop=%.6e tlo=%.6e"
            % (vc, trel, tref0, T_REF, tstop, T_LO_START),
-           ".param " + " ".join("v%s=%.6f" % (k, v) for k, v in IBF.items())]
+           ".param " + " ".join("v%s=%.6f" % (k, v) for k, v in IBF.items()),
+           ".param " + " ".join("o%s=%.6f" % (k, v) for k, v in VIBF.items())]
     return ngspice(folder, "loop_tr.sp", "loop_tr.inc", inc)
 
 
@@ -473,6 +481,8 @@ def main():
         # the DTC first: its runs also give its bias filter's DC values for every whole-IP run
         rtrim, gain, lsb = dtc_preset(w["f_lo_exact"])
         log("loop: DTC bias filter at DC: " + ", ".join("%s %.4f V" % kv for kv in IBF.items()))
+        vco_filter_dc()
+        log("loop: oscillator's tail filter at DC: " + ", ".join("%s %.4f V" % kv for kv in VIBF.items()))
         band, f_mid = band_preset(w)
         log("loop: band %d (LO %.5f GHz at %.2f V), rtrim %d, gain word %d"
             % (band, f_mid[band] / 1e9, V_TARGET, rtrim, gain))

@@ -129,6 +129,9 @@ Aaco  [dmod1 dmod0 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0]
 
 * the DTC's bias filter at its DC value (held through the operating point only; no uic)
 .ic v(xtop.xdtc.ibm1)={vibm1} v(xtop.xdtc.ibm2)={vibm2} v(xtop.xdtc.ibm3)={vibm3} v(xtop.xdtc.ibf)={vibf}
+* and the oscillator's tail gate filter (bench/loop_vco_op.sp), which rshunt would pull low
+.ic v(xtop.xvco.xcore.rf1)={ovrf1} v(xtop.xvco.xcore.rf2)={ovrf2} v(xtop.xvco.xcore.rf3)={ovrf3}
++   v(xtop.xvco.xcore.ibf)={ovibf}
 
 * the tank's start: a 100 fC kick into one side at 0.2 ns, as noise starts a
 * real tank (the symmetric circuit has no other asymmetry large enough to start it)
