@@ -15,7 +15,7 @@ transient fallback got through, slowly at tt and not at all at ss and ff
 operating point converges by dynamic gmin stepping at tt, ss and ff (no stall). The band preset is
 a search bounded by count (at most 8 runs of 18 ns; 3-4 runs at tt, ss, ff) instead of 16 bands
 plus two. The bench runs the specification's two-run form: ten reference cycles on transistors,
-started in lock, plus the settling run of track loopset (bench/loop_settle.py).
+started in lock, plus the settling run (bench/loop_settle.py).
 
 Runs of bench/loop.py at signoff's headers of tt, ss and ff (session ngspice-45, this machine
 under the load of nine sessions; channel 1776 MHz, N = 14.8; fb 60 ps late at release; commit
@@ -32,7 +32,7 @@ ad2700c: these runs predate them):
 count_ok = 1 and sign_ok = 1 at all three. The alignment of counts and sequence: each division
 counts the mod that the logic sets at the division's own first fb edge (the DTC's 0.8-1.5 ns and
 the logic's 0.3 ns come before pscnt takes it); a first alignment one edge earlier missed by one
-division at tt. The settling run (bench/loop_settle.py, track loopset's) with these presets: at tt
+division at tt. The settling run (bench/loop_settle.py) with these presets: at tt
 locked (static error 4.1 ps, 1.20 ps rms, settled in 433 ns, step_agree_pct 10.8, 403 CPU s), so
 the bench printed locked = 1; at ss not locked: it settles to a static error of -70.0 ps (4.9 ps
 rms, step_agree_pct 27.6), outside lockcheck's 30 ps, so locked = 0; at ff not locked: static
@@ -59,7 +59,7 @@ bench 889 s user.
 
 **Open.** ss: the settling run's -70 ps static error (fb early); whether the transistors give it
 too is what the full transistor run at ss answers (make loop-full CORNER=ss). ff: the settling
-run's drift over its last 32 cycles. Both are in the settling run (track loopset's); the ten
+run's drift over its last 32 cycles. Both are in the settling run; the ten
 transistor cycles show the right count and sign at all three corners.
 
 **Since.** The ss static error was the pump's (its up switches' charge growing with vctrl), and

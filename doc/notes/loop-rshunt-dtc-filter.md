@@ -1,6 +1,6 @@
 # Loop: the operating point's 1 GOhm shunt pulled the DTC's bias filter low
 
-**Seen.** Track loopset's settling run measured the gain word that cancels the DTC in its loop as
+**Seen.** The settling run measured the gain word that cancels the DTC in its loop as
 3700 at tt where bench/loop.py had preset 3127 from bench/loop_dtc.sp (LSB 2.88 ps there against
 2.43 ps in the loop); 1769 against 3173 at ss. Comparing the whole deck's operating point at ss
 with `rshunt=1e9` and `1e12`: the DTC's bias filter node ibf sat at 0.953 V against 1.092 V

@@ -3,9 +3,8 @@
 **What it is.** The specification (section The check) lets two runs stand in for the whole
 transistor settling run where that takes over 30 minutes a corner: a settling run with the
 oscillator and dividers behavioural, fitted to their transistors at that corner, every other block
-on transistors; and ten reference cycles on transistors alone started in lock (bench/loop.py, track
-looptr). This note is about the first. bench/loop.py calls it with its band, lock voltage, range
-trim and gain word:
+on transistors; and ten reference cycles on transistors alone started in lock (bench/loop.py). This note is about the first. bench/loop.py calls
+it with its band, lock voltage, range trim and gain word:
 
     bench/loop_settle.py --header H --netlist N --workdir D --channel-mhz F --band B
                          --vctrl-preset V --rtrim R --gain-word G [--png P]
@@ -65,7 +64,7 @@ deck, ideal 120 MHz edges, fb at a fixed delay, charge on C1, C2 and C3 over 8 c
 and -0.7 fC: into the filter the pump adds about +5.6 fC a cycle, about 50 ps of phase at its gain.
 The rest (to -69 ps) is not found (the DTC's fb edge and the sign flop's load are the differences
 left). The filter's own leakage at ss is 0.1 nA (op). The cause in the pump (its output swings about
-20 mV on C2 each pulse while the dump buffer holds the dump node) is the pump track's to find; at tt
+20 mV on C2 each pulse while the dump buffer holds the dump node) was open here (found since: doc/notes/loop-ss-static-error.md); at tt
 the same shift is about -14 ps (e0 +3.1 ps against a +17.5 ps null).
 
 **The gain word: the loop bench's preset does not cancel the DTC.** From the open-loop run the bench
@@ -124,7 +123,7 @@ is the code's arrival within its 8 ns cycle and the div pulse's end, so the benc
 
 **Cost** (session ngspice, this machine, step at 2.0 us, 2.6 us in all): fit 56-64 CPU s, open
 11-13 s, closed 331-374 s (127-144 CPU s per simulated us), pump 14-18 s: 413-470 CPU s a corner,
-over the track's aim of about 180 s (with the step at 1.6 us: 405-470 s on a busier machine). The
+over the aim of about 180 s (with the step at 1.6 us: 405-470 s on a busier machine). The
 time goes in the transistor blocks' device evaluations (about 320 devices, 0.75 ms an iteration,
 45 time points a ns, most at the 30 ps largest step); the full transistor loop costs 210-250 CPU s
 a us in the same build. At CI's 3-4x: 25-32 CPU-minutes a corner for this run alone.
