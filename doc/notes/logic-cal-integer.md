@@ -37,3 +37,10 @@ cal_integer's word 3631 against 3633.4 (tt), 3057 against 3060.6 (ss), 3660 agai
 3, the same three as before the change (between_bands_gap012 and _gap088 not decidable on the ff
 curves, write_while_locked's word at 4095 on range trim 6): cal_integer passes there.
 The fault tests/faults/lms_gain_sign.patch on a scratch copy of this commit: failures 8.
+
+**Open.** The margin at ss is thin: the scan above gave -1.6 to -5.6 LSB there, and with the
+real-number pump's overlap charge removed (the double count of doc/notes/offset-pump-vctrl.md,
+tried on a scratch edit of model/rn/pfdcp_rn.sv, not committed) the ss run of cal_integer reads
+3053 against 3060.6 (-7.6 LSB, a miss; tt and ff unchanged in outcome). The calibration's word is
+one sample of a sign-sign walk in a window of 256 cycles; averaging the word over its last windows
+in calibration, or a longer window there, is the next step.

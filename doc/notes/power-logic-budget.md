@@ -49,6 +49,8 @@ Gray count, the reset synchroniser).
 Then (next commit) gates on sets of two or more flops (`-min_net_size 2`; the logic at 1.862 mW
 against 2.014 at 4, 2.225 at 8 and 2.809 at 16: in this estimate even a gated pair pays for its
 gate) and the sequencer's lock-loss counter written only on a change: **1.854 mW**, 50 gates.
+The whole power bench on that commit (`signoff sim signoff/tanktune.toml power --corner tt` at
+9bb537c, schematics): ip_mw 16.848, analog_mw 14.994, logic_mw 1.8541, in lock; 205 s user.
 Tried and left: the in-lock state stated in the script's activity (rst_n held high, no host
 write) read 2.236 mW, higher, since the statistical propagation then drives the reset loads'
 data harder; the headline keeps the bench's assumptions.
