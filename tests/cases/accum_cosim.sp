@@ -17,10 +17,10 @@ Ahi  dhi chi
 .model chi d_pullup
 Alo  dlo clo
 .model clo d_pulldown
-* inputs: clk rst_n nint[4:0]=01110 frac[15:0]=1100110011001101 gain[11:0]=111100000100
+* inputs: clk rst_n nint[4:0]=01110 frac[15:0]=1100110011001101 gain[11:0]=111100000100 dith=0
 Aacc [dclk drst dlo dhi dhi dhi dlo
 +     dhi dhi dlo dlo dhi dhi dlo dlo dhi dhi dlo dlo dhi dhi dlo dhi
-+     dhi dhi dhi dhi dlo dlo dlo dlo dlo dhi dlo dlo]
++     dhi dhi dhi dhi dlo dlo dlo dlo dlo dhi dlo dlo dlo]
 +    [m1 m0 c7 c6 c5 c4 c3 c2 c1 c0 rh] acc
 .model acc d_cosim simulation="ivlng" sim_args=["build/rtl/accum.vvp"] delay=0.3e-9
 Aout [m1 m0 c7 c6 c5 c4 c3 c2 c1 c0] [am1 am0 ac7 ac6 ac5 ac4 ac3 ac2 ac1 ac0] cout
