@@ -28,5 +28,12 @@ and bench/loop_tr.sp holds them by `.ic` through the whole deck's operating poin
 | ss | 10, 1.0044 V, 1, 1 | 1.0037 V, 1, -11.60 ps, 3.75 ps, 1.39 ps, 608 ns | 12.01 | 645 |
 | ff | 12, 0.8301 V, 1, 1 | 0.8371 V, 1, +5.57 ps, 1.60 ps, 0.54 ps, 317 ns | 10.16 | 839 |
 
-The two runs now agree on the lock voltage within 1 mV (ss) and 7 mV (ff). tt was not rerun
-with this fix.
+The two runs now agree on the lock voltage within 1 mV (ss) and 7 mV (ff).
+
+At 746e60b (this fix, pll_top's new ports, the logic's later changes), same command: tt band 11,
+ten-cycle lock 1.0415 V, settling run 1.0408 V, locked 1, e0 -0.63 ps, 1.56 ps rms, drift 0.47
+ps, settled at 417 ns, step_agree_pct 15.60, 717 CPU s; ss band 10, 1.0044 / 1.0039 V, locked 1,
+e0 -11.69 ps, 3.64 ps rms, drift 1.00 ps, 558 ns, step_agree_pct 16.83, 722 CPU s. ff was not
+rerun there. The model bench at tt on the same tree (`signoff sim signoff/tanktune.toml model
+--corner tt`): every row met, jitter 0.516 ps, frac_spur -52.24 dBc, bw 1.779-2.376 MHz, pm 59.8
+deg, lock 36.66 us; 257 CPU s.
