@@ -1,7 +1,8 @@
 # Top: the settling run's lock verdict at tt turns on a 2 uV change of its preset
 
 **Seen.** `make loop CORNER=tt` (signoff sim loop at tt, 1776 MHz) after pll_top gained the
-preset level select and the delay lines (commit 5300119): locked = 0, with count_ok = 1,
+preset level select and the delay lines (at 5300119 on 9198a22, before the pump of 13949cd and
+the oscillator of 07bf213; landed as 7be7c3c): locked = 0, with count_ok = 1,
 sign_ok = 1 (ten transistor cycles: error 59.84 -> 30.76 ps) and the settling run at
 phase_err -1.05 ps, rms 1.95 ps, pp 8.43 ps, drift 2.42 ps (lockcheck's drift bound 2 ps);
 631.7 s user. The same bench on main as it stood (ad4d8e1, exported to a scratch folder): locked = 1,

@@ -16,7 +16,8 @@ its current through the tap's source leaves vctrl a few mV off the tap over a co
 
 **Measured** (bench/top_levels.sp: bias, prelvl and lpf, 13.7 fF of oscillator load, the logic's
 timing of 64 settling and 512 counting cycles a level; signoff sim through a scratch configuration
-that adds the deck as a bench with cells bias, prelvl, lpf; commit 0e99566; 21 CPU s a corner):
+that adds the deck as a bench with cells bias, prelvl, lpf; at 0e99566 on 9198a22, landed as
+178aafe with the same bias, prelvl and lpf; 21 CPU s a corner):
 
 | corner | taps (unloaded) | vctrl mean over the count, low / high | span | string |
 |---|---|---|---|---|
