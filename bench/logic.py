@@ -92,13 +92,14 @@ def channel(f_mhz):
 
 
 def gain_ideal(params, f_mhz):
-    """Gain word, 1/16 code per LO period, from the fitted DTC LSB at rtrim 4 (real)."""
+    """Gain word, 1/16 code per LO period, from the fitted DTC LSB (at the range trim DTC_RTRIM_FIT,
+    the bench's preset; real)."""
     return 16 / (f_mhz * 1e6) / param(params, 'DTC_LSB_S')
 
 
 def gain_learnt(params, f_mhz, cycles=4000):
     """The word the gain tap should reach on channel f: 16 T_LO over the DTC's effective LSB, the
-    least-squares slope of the model's delay (LSB and INL table at rtrim 4) over the codes the
+    least-squares slope of the model's delay (LSB and INL table at DTC_RTRIM_FIT) over the codes the
     channel's residues visit (the accumulator run for `cycles` edges at the nominal word)."""
     s = open(params).read()
     lsb = param(params, 'DTC_LSB_S')
@@ -165,7 +166,11 @@ def run(exe, case, params, workdir):
     nint, frac = channel(f)
     g_ideal = gain_ideal(params, f)
     g0 = min(4095, int(round(gain_ideal(params, F_CAL_MHZ) * (1 + float(case.get('gain_preset_pct', 0)) / 100))))
-    args = [exe, f'+nint={nint}', f'+frac={frac}', f'+gain={g0}', '+rtrim=4',
+    # the range trim preset with it: the trim the fitted LSB belongs to (DTC_RTRIM_FIT), so that
+    # the host's word and trim are one preset (a word from the LSB at trim 7 with trim 4 would be
+    # 60 % off and start the LMS on a range-trim walk)
+    rt0 = int(param(params, 'DTC_RTRIM_FIT'))
+    args = [exe, f'+nint={nint}', f'+frac={frac}', f'+gain={g0}', f'+rtrim={rt0}',
             f'+cycles={int(case.get("cycles", 16000))}',
             f'+phase_ps={int(round(float(case.get("phase_deg", 0)) / 360 / FREF * 1e12))}']
     for k in ('vco_shift_ppm', 'vco_kscale_pct', 'hold', 'hold_mv', 'dtc_scale_pct', 'write_at', 'slip_at',

@@ -45,21 +45,27 @@
 // outside 0..255 the code clamps and e keeps only v's fraction, so e stays
 // bounded.
 //
-// Calibration dither (second plan review, case 1): with `dith` = 1 the code
+// Learning dither (second plan review, case 1): with `dith` = 1 the code
 // gets d in {-1, 0} LSB added after the truncation, d one bit of a 15-bit
 // LFSR (x^15 + x^14 + 1) stepped once an edge:
 //     code_n = floor(v_n) + d_n,   e_n = v_n - floor(v_n)   (e as before)
-// The logic sets it only while it calibrates at its fixed channel (1770 MHz,
-// fraction 3/4), where the residues take four values and, with a noiseless
-// loop, the sign flop's decisions on each residue class are fixed: the
-// sign-sign gain tap then balances the counts of signs, a median, not the
-// classes' mean errors, and settled 0.3 % (tt) to 0.6 % (ss) off the DTC's
-// least-squares gain (doc/notes/logic-cal-integer.md).  The random LSB
-// spreads each class over two codes independently of the residue, so the
-// share of 1s in a class grows with its mean error and the tap finds the
-// mean.  It adds one LSB of white timing error to fb, for calibration only
-// (no lock is reported then); `dith` = 0 (the default) leaves the code as
-// above, bit for bit, and the LFSR holds.
+// The logic sets it wherever the gain tap learns: at its calibration channel
+// (1770 MHz, fraction 3/4) and on any channel 0.05 or more from an integer.
+// On a fraction of small denominator (3/4, 1/4, 1/8) the residues take a
+// few values and, with a noiseless loop, the sign flop's decisions on each
+// residue class are fixed: the sign-sign gain tap then balances the counts
+// of signs, a median, not the classes' mean errors, and settled 0.3 % (1770
+// MHz) to 0.36 % (1830 MHz) off the DTC's least-squares gain at tt
+// (doc/notes/logic-cal-integer.md, doc/notes/logic-channel-dither.md).  The
+// random LSB moves the loop's phase by a fraction of an LSB from edge to
+// edge, so the share of 1s in a class grows with its mean error and the tap
+// finds the mean.  Its cost is one LSB of white timing error on fb, 0.5 LSB
+// (1.2 ps) rms, in lock on every learning channel: an estimate of 0.4 ps rms
+// of LO jitter in quadrature (note logic-channel-dither).  A dither shaped
+// by (1 - z^-1), or one on the sign flop's trim, leaves the loop's phase
+// still and did not move the word off the median (tried, same note).
+// `dith` = 0 (the default, and a frozen near-integer channel) leaves the code
+// as above, bit for bit, and the LFSR holds.
 //
 // Timing: mod, code and rhalf are flops on clk's rising edge, no logic after
 // them; the co-simulation gives them an explicit output delay (< 2 ns
@@ -78,7 +84,7 @@ module accum (
     output logic [1:0]  mod,      // pscnt swallow count for the next reload
     output logic [7:0]  code,     // DTC code for the next divider edge
     output logic        rhalf,    // 1: the residue behind `code` is >= 1/2
-    input  logic        dith = 1'b0  // 1: calibration dither on (default off)
+    input  logic        dith = 1'b0  // 1: learning dither on (default off)
 );
 
     logic [15:0] acc;             // residue r = acc / 2^16
@@ -90,7 +96,7 @@ module accum (
     logic [7:0]  e;               // kept truncation error, 1/256 code
     logic [7:0]  code_next;
     logic [1:0]  mod_next;
-    logic [14:0] lfsr;            // calibration dither source
+    logic [14:0] lfsr;            // learning dither source
     logic signed [18:0] vd;       // v with the dither, 1/256 code
 
     assign sum  = {1'b0, acc} + {1'b0, frac};

@@ -214,7 +214,7 @@ module tt_logic (
         else            begin fb_rst_m <= {fb_rst_m[1:0], 1'b1}; fb_rst_n <= fb_rst_m[2]; end
 
     // The configuration tt_fb runs with.  Its static part (channel, presets,
-    // freeze, window, step, calibration dither) changes only in PRESET, and
+    // freeze, window, step, learning dither) changes only in PRESET, and
     // is stable from 8 ref cycles before tt_fb's reset is released (the
     // scaled word is ready 27 cycles after sc_start, the release waits for
     // t >= 56): fb-side registers take it on every fb edge while tt_fb is held
@@ -225,7 +225,9 @@ module tt_logic (
     // pass through PRESET (a calibration request or a channel write).
     localparam int NS = 5 + 16 + 12 + 4 + 3 + 1 + 3 + 2 + 1;   // 47
     logic [NS-1:0] cfg, cfg_fb;
-    assign cfg = {n_next, g_use, trim_base, rtrim_base, freeze, win, step, cal_mode};
+    // accum's learning dither wherever the gain tap learns (not frozen: the
+    // calibration channel and any fraction 0.05 or more from an integer)
+    assign cfg = {n_next, g_use, trim_base, rtrim_base, freeze, win, step, !freeze};
     always_ff @(posedge fb or negedge rst_n)
         if (!rst_n)         cfg_fb <= '0;
         else if (!fb_rst_n) cfg_fb <= cfg;

@@ -6,9 +6,9 @@ branch as landed (its commit message names the run) and from `python3 bench/logi
 
 | module | domain | rule |
 |---|---|---|
-| `accum` | fb | first-order, 16-bit fraction; carry → `mod` for the next reload; (r − ½) × gain → 8-bit DTC code, gain word in 1/16 code per LO period; first-order noise-shaped truncation of the code [DR-6]; a random LSB on the code while calibrating (`dith`); `rhalf` = sign(r − ½) of the residue behind the code [DR-3] |
+| `accum` | fb | first-order, 16-bit fraction; carry → `mod` for the next reload; (r − ½) × gain → 8-bit DTC code, gain word in 1/16 code per LO period; first-order noise-shaped truncation of the code [DR-6]; a random LSB on the code wherever the gain tap learns (`dith`); `rhalf` = sign(r − ½) of the residue behind the code [DR-3] |
 | `lms` | fb | offset tap on 16-cycle windows from the start, `off_done` after four reversals, then tracking [DR-2]; gain tap on sign × sign(r − ½) of the same edge [DR-3] over 2^(4+win) cycles, on equal counts of each residue half (no step when the flop gives one sign), 12-bit word, base step 2^step LSB (0.026 %) [DR-6] with a gear shift (doubles after three windows one way, halves at a reversal); `rtrim` step on saturation (restart 3839 up, 3072 down), `cal_fail` when both saturate; held while `freeze` |
-| `tt_fb` | fb | accum + lms + sign taken on fb's falling edge [DR-15] + Gray-coded fb-edge count; one input added, `dith` (default 0: the transistor loop's wrapper runs without it) |
+| `tt_fb` | fb | accum + lms + sign taken on fb's falling edge [DR-15] + Gray-coded fb-edge count; one input added, `dith` (default 0: the transistor loop's wrapper runs without it; the logic sets it wherever the gain tap learns) |
 | `band_search` | ref | four SAR decisions (256, 256, 256, 512 cycles), the neighbour across the target over 512, a pair step when both read one way (at most two), the nearer of the two bands with the tie to the larger code [DR-1; second plan review, case 2]; then the chosen band's counts at preset levels 0.42 and 1.38 V (512 cycles each): `gdev` [DR-14] |
 | `pump_trim` | ref | pump code = round(dn / gdev) − 8, 0..15: Icp · K_VCO / N held at the design's value (dn 142 at reset: code 8 at 64.9 MHz/V, N = 15; chosen for bandwidth 1.31–2.64 MHz over the usable bands at tt, ss and ff with the detector gain measured into the drawn filter, note model-bw-low) [DR-5, DR-14] |
 | `gain_scale` | ref | word(N) = word(N_base) · N_base / N, the gain word carried to a channel as its LO period (second plan review, case 1) |
@@ -53,12 +53,20 @@ tt_fb with the word scaled to the N about to run (gain_scale). The gain tap lear
 fraction is 0.05 or more from an integer and is frozen within 0.05; a near-integer channel runs
 on the word learnt at the calibration channel (1770 MHz, fraction ¾, on request: register 4
 bit 7) or at the last fractional channel, scaled. The host's gain preset is the word at 1770 MHz.
-While it calibrates, accum adds a random LSB to the code: at fraction ¾ the residues fall in four
-classes and the noiseless loop's sign decisions on each are fixed, so the sign-sign tap found a
-median, 0.3-0.6 % off the mean (note logic-cal-integer). Case cal_integer: preset 1 % off,
-calibration, then 1800 MHz: word 3631 against the fitted 3633.4 (tt; ss 3057 against 3060.6, ff
-3660 against 3661.7),
-held; case write_while_locked relearns at 1830 MHz after the write from 1776 MHz: 3567 against 3571.3 (tt).
+Wherever the gain tap learns (the calibration channel, and any channel 0.05 or more from an
+integer) accum adds a random LSB to the code: at a fraction of small denominator (¾, ¼, ⅛) the
+residues fall in a few classes and the noiseless loop's sign decisions on each are fixed, so the
+sign-sign tap found a median, 0.3-0.6 % off the mean (notes logic-cal-integer, at the
+calibration channel, and logic-channel-dither, at 1830 MHz on a channel). The dither costs 0.5
+LSB (1.2 ps) rms of white timing error on fb in lock on every learning channel, an estimate of
+0.4 ps rms of LO jitter in quadrature (note logic-channel-dither); a near-integer (frozen)
+channel runs without it. Case cal_integer: preset 1 % off, calibration, then 1800 MHz: word 3631
+against the fitted 3633.4 (tt), held; case write_while_locked relearns at 1830 MHz after the
+write from 1776 MHz: 3568 against 3571.3 (tt; 3584 without the dither on the channel). Over the
+parameter files (`python3 bench/logic.py --params model/params/tt_params_{tt,ss,ff}.sv`, the
+note's commit): tt failures 0, ss 0, ff 3 (between_bands_gap012 and _gap088 not decidable on the
+ff curves, drift_past_rail's vctrl 1414 mV against 1340). Open: on fractions of eight classes
+the tap still settles 7-10 LSB high at tt (1755 and 1815 MHz; note logic-channel-dither).
 
 ## Lock time
 

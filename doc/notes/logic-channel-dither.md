@@ -1,0 +1,56 @@
+# Logic: the gain word relearnt on a quarter fraction settled 0.36 % high
+
+**Seen.** `python3 bench/logic.py` on the tt parameters refitted at da830ea (pump up switches
+10 um, oscillator tail filter): failures 1, case write_while_locked. The word learnt at 1776 MHz
+(3676) was carried to 1830 MHz as T_LO (3676 x 1776 / 1830 = 3567.5, against the DTC's
+least-squares gain there of 3571.3: the carry was right), and the gain tap, learning on at 1830
+MHz, walked it to 3584 within 2000 cycles and held it there (12.7 LSB, 0.36 %; the case allows
+7, the DR-6 budget of 0.2 %). The same channel run alone from the 1770 MHz preset settled at
+3584 too.
+
+**Cause.** The one of logic-cal-integer, on a channel: 1830 MHz is N = 15.25, fraction 1/4, so
+the residues take four values and the noiseless real-number loop makes each class's sign-flop
+decisions fixed; the sign-sign tap then balances the counts of 1s (a median), not the classes'
+mean errors. The calibration dither of c4fee54 ran only while the logic calibrated at 1770 MHz,
+so the channel learnt without it. Neither the calibrated word, nor its scaling, nor the dither
+at the moment the word is taken was at fault (the word taken at 1776 MHz, five classes, read 3676
+against 3673.0).
+
+**Fix.** The dither runs wherever the gain tap learns: tt_logic sets accum's `dith` from
+`!freeze` (the calibration channel and any channel 0.05 or more from an integer), no longer from
+cal_mode alone. No cycles are added: the calibration stays 8192 cycles and lock_us does not move
+(`python3 bench/logic.py --lock-time` at 1750, 1795, 1840 MHz, 0 and 180 degrees: tt 30.6-36.6
+us, ss 31.6-36.2 us, ff 30.6-35.7 us; before, tt 1795 MHz 0 degrees read the same 36.558 us).
+Cost: 0.5 LSB (1.2 ps) rms of white timing error on fb in lock on every learning channel. As a
+reference-input phase noise that is -141.5 dBc/Hz at 120 MHz, 8.5 dB above the architecture's
+reference floor of -150 dBc/Hz, whose share the model bench gives as 0.147 ps at tt: an estimate
+of about 0.4 ps rms of LO jitter, in quadrature (tt 1.17 to about 1.23 ps, ss 1.58 to about 1.62
+ps, against 2.5). The noise budget (model/noise.py) does not carry this term yet.
+
+The bench's range-trim preset was 4 at every parameter file while its gain preset is the word
+of the fitted LSB, which the ff file fits at trim 7: at ff the bench started every case about
+60 % off and the LMS walked the range trim up for 8000 cycles or more (write_while_locked at ff
+ended mid-walk, 3583 against 3602.3). bench/logic.py now presets the fit's trim (DTC_RTRIM_FIT),
+one preset with the word; tt and ss fit at 4 and are unchanged.
+
+Tried, in scratch, and not kept: a dither shaped by (1 - z^-1) inside the code (write_while_
+locked 3580, cal_integer 3640 against 3633.4: worse); a random step of the sign flop's trim in
+place of the code dither (3583). Both leave the loop's phase still: the unshaped LSB works by
+moving the loop's phase a fraction of an LSB from edge to edge, which the flop then sees on every
+class, and that movement is the jitter it costs.
+
+**Result** (`python3 bench/logic.py --params model/params/tt_params_{tt,ss,ff}.sv`, this
+commit): tt failures 0, unknown_outputs 0 (22.6 s wall, 20.7 s user): write_while_locked 3568
+against 3571.3, cal_integer 3631 against 3633.4. ss failures 0 (3003 against 3006.1; 3062
+against 3060.6). ff failures 3 (before: 4): between_bands_gap012 and _gap088 not decidable on the
+ff curves (|dev| 0.28 and 2.08 counts), drift_past_rail's vctrl 1414 mV against 1340 (both as
+before); write_while_locked passes there (3602 against 3602.3). The fault
+tests/faults/lms_gain_sign.patch on a scratch copy of this commit: failures 8.
+
+**Open.** A scan of channels learnt from the 1770 MHz preset at -1 % and +1 % (16000 cycles,
+scratch runs of the bench's case form, expect_gain_near 7): tt 1830 MHz -2.3 LSB, 1780 MHz +5.4
+and +6.4, 1815 MHz (fraction 1/8) +7.3 (both presets) and 1755 MHz (5/8) +9.0 and +10.0: misses
+of 0.2-0.27 %; ss every one of these within 4 LSB. A trace of 1755 MHz at tt shows the word
+creeping up to 3730 over 16000 cycles against 3722.0 (the least-squares and the halves' means
+give the same gain), so it is a slower bias of the tap on eight classes, not its walk's noise.
+No case holds these channels yet.
