@@ -54,3 +54,13 @@ of 0.2-0.27 %; ss every one of these within 4 LSB. A trace of 1755 MHz at tt sho
 creeping up to 3730 over 16000 cycles against 3722.0 (the least-squares and the halves' means
 give the same gain), so it is a slower bias of the tap on eight classes, not its walk's noise.
 No case holds these channels yet.
+
+The calibration itself over presets (case cal_integer with gain_preset_pct -1, 0, +1, scratch
+runs at this commit): tt -2.4 LSB at all three; ss +1.4, -1.6, +1.4 (the thin ss margin of
+logic-cal-integer is gone); ff -4.7, -7.7, -5.7: a miss at ff with the preset exact. A trace of
+the ff calibration (1770 MHz, every 250 cycles) shows the word wandering 3709-3733 in the last
+half of the 8192 cycles and taken at 3717 against 3723.8; the mean of its last 16 samples, about
+3720, would read about -3.7 LSB at 1800 MHz. The word's average over the last windows is the next
+step there; holding the gear at the base step once the walk has reversed at it (tried in scratch)
+changed none of these figures.
+
