@@ -42,6 +42,16 @@
 // The tap holds while `freeze` is 1 (fraction within 0.05 of an integer,
 // second plan review case 1): a frozen tap never raises cal_fail.
 //
+// Running mean: at each window's end where the tap acts, w_avg (1/16 LSB)
+// moves a quarter of the way to the word, a mean over about the last four
+// windows (a walk's early windows weigh e^-1 per four windows).  When the
+// tap stops (gain_en falling: the sequencer leaving LMS for PRESET, where
+// the word is captured and carried to the next channel) the word becomes
+// that mean, rounded, so the word carried on is not one sample of the
+// sign-sign walk's wander (up to +-12 LSB about its mean at ff in
+// calibration; doc/notes/logic-channel-dither.md).  It is set with the word
+// at reset and at each rtrim step.  A frozen or failed tap keeps its word.
+//
 // Saturation: a step that would pass 4095 raises `rtrim` by one (DTC LSB
 // larger by about 1/13, tanktune dtc) and restarts the word at 3839 (4095 -
 // 1/16 of full scale, just above where the same gain sits at the new trim);
@@ -86,6 +96,10 @@ module lms (
     logic [3:0]  acc_sh;             // step shift of the gain tap's run, 0..8
     logic [1:0]  run;                // windows in a row the same way, saturating at 3
     logic        g_last_up;          // direction of the last gain step
+    logic [15:0] w_avg;              // the word's running mean, 1/16 LSB (12.4)
+    logic signed [17:0] w_d;         // word - mean, 1/16 LSB
+    logic        gain_en_q;          // gain_en at the last edge
+    logic        tap_on;             // the gain tap acts at this window's end
     logic [3:0]  tcnt;               // tracking window, 16 cycles
     logic signed [5:0] s_trk;        // sum of +-1 sgn over the tracking window
 
@@ -94,6 +108,8 @@ module lms (
     assign stepv = 12'(1) << (4'(step) + acc_sh);
     assign up_w  = {1'b0, gain} + {1'b0, stepv};
     assign dn_w  = {1'b0, gain} - {1'b0, stepv};
+    assign tap_on = gain_en && (off_done || !off_en) && !freeze && !cal_fail;
+    assign w_d    = $signed({2'b0, gain, 4'b0}) - $signed({2'b0, w_avg});
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -112,10 +128,13 @@ module lms (
             acc_sh     <= '0;
             run        <= '0;
             g_last_up  <= 1'b0;
+            w_avg      <= {gain_preset, 4'b0};
+            gain_en_q  <= 1'b0;
             tcnt       <= '0;
             s_trk      <= '0;
         end else begin
             cnt <= wend ? '0 : cnt + 11'd1;
+            gain_en_q <= gain_en;
             // offset tap: 16-cycle windows, from the start
             tcnt <= tcnt + 4'd1;
             if (tcnt == 4'd15) begin
@@ -138,11 +157,16 @@ module lms (
                     if (rev >= 3'd4) off_done <= 1'b1;
                 end
             end else s_trk <= s_trk + (sgn ? 6'sd1 : -6'sd1);
-            if (wend) begin
+            if (gain_en_q && !gain_en) begin
+                // the tap stopped (the sequencer leaving LMS): the word carried on is its
+                // running mean over the last windows, not one sample of the walk
+                if (!freeze && !cal_fail) gain <= 12'((w_avg + 16'd8) >> 4);
+            end else if (wend) begin
                 s_gain <= '0; k1 <= '0; k0 <= '0;
+                // running mean, a time constant of four windows
+                if (tap_on) w_avg <= 16'($signed({2'b0, w_avg}) + (w_d >>> 2));
                 // gain tap
-                if (gain_en && (off_done || !off_en) && !freeze && !cal_fail && s_gain != 0
-                    && k1 == kq && k0 == kq) begin
+                if (tap_on && s_gain != 0 && k1 == kq && k0 == kq) begin
                     // gear shift: the step doubles at each window after three the same
                     // way and halves at each reversal
                     if (g_last_up == (s_gain < 0) && run != 2'd0) begin
@@ -155,12 +179,12 @@ module lms (
                     g_last_up <= (s_gain < 0);
                     if (s_gain < 0) begin           // gain too small
                         if (up_w > 13'd4095) begin
-                            if (rtrim != 3'd7) begin rtrim <= rtrim + 3'd1; gain <= 12'd3839; end
+                            if (rtrim != 3'd7) begin rtrim <= rtrim + 3'd1; gain <= 12'd3839; w_avg <= {12'd3839, 4'b0}; end
                             else begin gain <= 12'd4095; cal_fail <= 1'b1; end
                         end else gain <= up_w[11:0];
                     end else begin                  // gain too large
                         if (dn_w[12]) begin
-                            if (rtrim != 3'd0) begin rtrim <= rtrim - 3'd1; gain <= 12'd3072; end
+                            if (rtrim != 3'd0) begin rtrim <= rtrim - 3'd1; gain <= 12'd3072; w_avg <= {12'd3072, 4'b0}; end
                             else begin gain <= 12'd0; cal_fail <= 1'b1; end
                         end else gain <= dn_w[11:0];
                     end

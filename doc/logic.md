@@ -60,8 +60,10 @@ sign-sign tap found a median, 0.3-0.6 % off the mean (notes logic-cal-integer, a
 calibration channel, and logic-channel-dither, at 1830 MHz on a channel). The dither costs 0.5
 LSB (1.2 ps) rms of white timing error on fb in lock on every learning channel, an estimate of
 0.4 ps rms of LO jitter in quadrature (note logic-channel-dither); a near-integer (frozen)
-channel runs without it. Case cal_integer: preset 1 % off, calibration, then 1800 MHz: word 3631
-against the fitted 3633.4 (tt), held; case write_while_locked relearns at 1830 MHz after the
+channel runs without it. When the tap stops (the sequencer leaving LMS) lms
+replaces the word by its running mean over about the last four windows, so the word carried to
+the next channel is not one sample of the walk. Case cal_integer: preset 1 % off, calibration,
+then 1800 MHz: word 3632 against the fitted 3633.4 (tt), held; case write_while_locked relearns at 1830 MHz after the
 write from 1776 MHz: 3568 against 3571.3 (tt; 3584 without the dither on the channel). Over the
 parameter files (`python3 bench/logic.py --params model/params/tt_params_{tt,ss,ff}.sv`, the
 note's commit): tt failures 0, ss 0, ff 3 (between_bands_gap012 and _gap088 not decidable on the

@@ -64,3 +64,15 @@ half of the 8192 cycles and taken at 3717 against 3723.8; the mean of its last 1
 step there; holding the gear at the base step once the walk has reversed at it (tried in scratch)
 changed none of these figures.
 
+**Running mean (the next commit).** lms keeps a running mean of the word (a quarter of the way to
+the word at each window where the tap acts, 1/16 LSB) and puts it in place of the word when the
+tap stops, so the word captured at PRESET and carried on is the mean of about the last four
+windows. A block mean of 16 windows was tried first and read 3647 at tt (+13.6): the last full
+block was the walk's. With the running mean, cal_integer over presets -1, 0, +1 %: tt -1.4 LSB at
+each; ss +3.4, -0.6, +3.4; ff -4.7, -5.7, -1.7 (from -4.7, -7.7, -5.7). Bench at that commit:
+tt failures 0, unknown_outputs 0 (24.4 s wall, 23.0 s user; write_while_locked 3568, cal_integer
+3632); ss 0; ff 3 (the same three); the fault tests/faults/lms_gain_sign.patch on a scratch copy:
+failures 8; lock_us at tt 1795 and 1840 MHz, 0 degrees: 36.558 and 32.017 us, unchanged (the
+lock-time run passes no PRESET after LMS). The eight-class channels above are untouched by it
+(the word is learnt there, not carried).
+
