@@ -45,27 +45,33 @@
 // outside 0..255 the code clamps and e keeps only v's fraction, so e stays
 // bounded.
 //
-// Learning dither (second plan review, case 1): with `dith` = 1 the code
-// gets d in {-1, 0} LSB added after the truncation, d one bit of a 15-bit
-// LFSR (x^15 + x^14 + 1) stepped once an edge:
-//     code_n = floor(v_n) + d_n,   e_n = v_n - floor(v_n)   (e as before)
-// The logic sets it wherever the gain tap learns: at its calibration channel
-// (1770 MHz, fraction 3/4) and on any channel 0.05 or more from an integer.
-// On a fraction of small denominator (3/4, 1/4, 1/8) the residues take a
-// few values and, with a noiseless loop, the sign flop's decisions on each
-// residue class are fixed: the sign-sign gain tap then balances the counts
-// of signs, a median, not the classes' mean errors, and settled 0.3 % (1770
-// MHz) to 0.36 % (1830 MHz) off the DTC's least-squares gain at tt
-// (doc/notes/logic-cal-integer.md, doc/notes/logic-channel-dither.md).  The
-// random LSB moves the loop's phase by a fraction of an LSB from edge to
-// edge, so the share of 1s in a class grows with its mean error and the tap
-// finds the mean.  Its cost is one LSB of white timing error on fb, 0.5 LSB
-// (1.2 ps) rms, in lock on every learning channel: an estimate of 0.4 ps rms
-// of LO jitter in quadrature (note logic-channel-dither).  A dither shaped
-// by (1 - z^-1), or one on the sign flop's trim, leaves the loop's phase
-// still and did not move the word off the median (tried, same note).
-// `dith` = 0 (the default, and a frozen near-integer channel) leaves the code
-// as above, bit for bit, and the LFSR holds.
+// Learning dither (second plan review, case 1): with `dith` = 1 a random
+// u, uniform in [0, 1) LSB (eight bits of a 15-bit LFSR, x^15 + x^14 + 1,
+// stepped eight times an edge), is added inside the truncation:
+//     v_n = x_n + e_{n-1} + u_n,   code_n = floor(v_n),   e_n = v_n - code_n
+// so code_n = x_n + u_n + e_{n-1} - e_n: u reaches the DTC unshaped (mean
+// 1/2 LSB, a constant the loop takes up; 0.29 LSB, 0.7 ps, rms) and the
+// kept error e becomes random.  The logic sets it wherever the gain tap
+// learns: at its calibration channel (1770 MHz, fraction 3/4) and on any
+// channel 0.05 or more from an integer.  On a fraction of small
+// denominator (3/4, 1/4, 5/8) the residues take a few values and, with a
+// noiseless loop, each residue class's code, its truncation error
+// e_{n-1} - e_n and so the sign flop's decisions are fixed: the sign-sign
+// gain tap then balances the counts of signs (a median) and the truncation
+// pattern that goes with each half of the residues, not the classes' mean
+// errors, and settled 0.2-0.36 % off the DTC's least-squares gain at tt
+// (doc/notes/logic-cal-integer.md, doc/notes/logic-channel-dither.md).
+// With u the classes spread over neighbouring codes, the loop's phase moves
+// by a fraction of an LSB from edge to edge, and e no longer repeats with
+// the residue, so the tap finds the mean.  Cost: the white 0.29 LSB rms on
+// fb in lock on every learning channel, an estimate of about 0.23 ps rms of
+// LO jitter in quadrature (note logic-channel-dither).  A whole LSB after
+// the truncation (c4fee54) cost 0.5 LSB rms and left e repeating (7-10 LSB
+// off at fractions 1/8, 5/8); a dither shaped by (1 - z^-1), or one on the
+// sign flop's trim, leaves the loop's phase still and did not move the word
+// off the median (tried, same note).  `dith` = 0 (the default, and a
+// frozen near-integer channel) leaves the code as above, bit for bit, and
+// the LFSR holds.
 //
 // Timing: mod, code and rhalf are flops on clk's rising edge, no logic after
 // them; the co-simulation gives them an explicit output delay (< 2 ns
@@ -97,15 +103,21 @@ module accum (
     logic [7:0]  code_next;
     logic [1:0]  mod_next;
     logic [14:0] lfsr;            // learning dither source
-    logic signed [18:0] vd;       // v with the dither, 1/256 code
+    logic [14:0] lfsr8;           // the LFSR eight steps on
+    logic [7:0]  u;               // the dither, 1/256 code, uniform in [0, 1) LSB
 
     assign sum  = {1'b0, acc} + {1'b0, frac};
     assign rc   = $signed({1'b0, sum[15:0]}) - 17'sd32768;
     assign prod = rc * $signed({1'b0, gain});
     assign x    = 18'(prod >>> 12);                    // floor to 1/256 code
-    assign v    = 19'sd32768 + 19'(x) + $signed({11'd0, e});
-    assign vd   = v - ((dith && lfsr[0]) ? 19'sd256 : 19'sd0);
-    assign code_next = (vd < 0) ? 8'd0 : (vd > 19'sd65535) ? 8'd255 : vd[15:8];
+    assign u    = dith ? lfsr[7:0] : 8'd0;
+    assign v    = 19'sd32768 + 19'(x) + $signed({11'd0, e}) + $signed({11'd0, u});
+    // the LFSR stepped eight times an edge, so that each edge's u is eight new bits
+    always_comb begin
+        lfsr8 = lfsr;
+        for (int i = 0; i < 8; i++) lfsr8 = {lfsr8[13:0], lfsr8[14] ^ lfsr8[13]};
+    end
+    assign code_next = (v < 0) ? 8'd0 : (v > 19'sd65535) ? 8'd255 : v[15:8];
     // nint is 14 or 15, so nint - 14 + carry is 0..2
     assign mod_next  = 2'(nint - 5'd14 + {4'd0, sum[16]});
 
@@ -121,7 +133,7 @@ module accum (
             mod  <= mod_next;
             code <= code_next;
             e    <= v[7:0];
-            if (dith) lfsr <= {lfsr[13:0], lfsr[14] ^ lfsr[13]};
+            if (dith) lfsr <= lfsr8;
         end
     end
 

@@ -39,8 +39,8 @@
 //   off_done     out  offset tap converged
 //   cal_fail     out  gain word and rtrim both saturated (sticky to reset)
 //   cnt_gray[7:0] out fb-edge count, Gray-coded, for the ref domain
-//   dith         in   1: accum's learning dither on (one random LSB on the
-//                     code, wherever the logic lets the gain tap learn: the
+//   dith         in   1: accum's learning dither on (a random sub-LSB in its
+//                     truncation, wherever the logic lets the gain tap learn: the
 //                     calibration channel and channels 0.05 or more from an
 //                     integer); defaults to 0, so a wrapper that leaves it
 //                     unconnected (the transistor loop's) runs without it

@@ -6,7 +6,7 @@ branch as landed (its commit message names the run) and from `python3 bench/logi
 
 | module | domain | rule |
 |---|---|---|
-| `accum` | fb | first-order, 16-bit fraction; carry → `mod` for the next reload; (r − ½) × gain → 8-bit DTC code, gain word in 1/16 code per LO period; first-order noise-shaped truncation of the code [DR-6]; a random LSB on the code wherever the gain tap learns (`dith`); `rhalf` = sign(r − ½) of the residue behind the code [DR-3] |
+| `accum` | fb | first-order, 16-bit fraction; carry → `mod` for the next reload; (r − ½) × gain → 8-bit DTC code, gain word in 1/16 code per LO period; first-order noise-shaped truncation of the code [DR-6]; a random sub-LSB inside the truncation wherever the gain tap learns (`dith`); `rhalf` = sign(r − ½) of the residue behind the code [DR-3] |
 | `lms` | fb | offset tap on 16-cycle windows from the start, `off_done` after four reversals, then tracking [DR-2]; gain tap on sign × sign(r − ½) of the same edge [DR-3] over 2^(4+win) cycles, on equal counts of each residue half (no step when the flop gives one sign), 12-bit word, base step 2^step LSB (0.026 %) [DR-6] with a gear shift (doubles after three windows one way, halves at a reversal); `rtrim` step on saturation (restart 3839 up, 3072 down), `cal_fail` when both saturate; held while `freeze` |
 | `tt_fb` | fb | accum + lms + sign taken on fb's falling edge [DR-15] + Gray-coded fb-edge count; one input added, `dith` (default 0: the transistor loop's wrapper runs without it; the logic sets it wherever the gain tap learns) |
 | `band_search` | ref | four SAR decisions (256, 256, 256, 512 cycles), the neighbour across the target over 512, a pair step when both read one way (at most two), the nearer of the two bands with the tie to the larger code [DR-1; second plan review, case 2]; then the chosen band's counts at preset levels 0.42 and 1.38 V (512 cycles each): `gdev` [DR-14] |
@@ -54,21 +54,22 @@ fraction is 0.05 or more from an integer and is frozen within 0.05; a near-integ
 on the word learnt at the calibration channel (1770 MHz, fraction ¾, on request: register 4
 bit 7) or at the last fractional channel, scaled. The host's gain preset is the word at 1770 MHz.
 Wherever the gain tap learns (the calibration channel, and any channel 0.05 or more from an
-integer) accum adds a random LSB to the code: at a fraction of small denominator (¾, ¼, ⅛) the
-residues fall in a few classes and the noiseless loop's sign decisions on each are fixed, so the
-sign-sign tap found a median, 0.3-0.6 % off the mean (notes logic-cal-integer, at the
-calibration channel, and logic-channel-dither, at 1830 MHz on a channel). The dither costs 0.5
-LSB (1.2 ps) rms of white timing error on fb in lock on every learning channel, an estimate of
-0.4 ps rms of LO jitter in quadrature (note logic-channel-dither); a near-integer (frozen)
-channel runs without it. When the tap stops (the sequencer leaving LMS) lms
+integer) accum adds a random u, uniform in [0, 1) LSB, inside its truncation: at a fraction of
+small denominator (¾, ¼, ⅝) the residues fall in a few classes and the noiseless loop's sign
+decisions and truncation pattern on each are fixed, so the sign-sign tap found a median,
+0.2-0.6 % off the mean (notes logic-cal-integer, at the calibration channel, and
+logic-channel-dither, on channels). The dither costs 0.29 LSB (0.7 ps) rms of white timing error
+on fb in lock on every learning channel, an estimate of about 0.23 ps rms of LO jitter in
+quadrature (note logic-channel-dither); a near-integer (frozen) channel runs without it.
+When the tap stops (the sequencer leaving LMS) lms
 replaces the word by its running mean over about the last four windows, so the word carried to
 the next channel is not one sample of the walk. Case cal_integer: preset 1 % off, calibration,
 then 1800 MHz: word 3632 against the fitted 3633.4 (tt), held; case write_while_locked relearns at 1830 MHz after the
-write from 1776 MHz: 3568 against 3571.3 (tt; 3584 without the dither on the channel). Over the
-parameter files (`python3 bench/logic.py --params model/params/tt_params_{tt,ss,ff}.sv`, the
-note's commit): tt failures 0, ss 0, ff 3 (between_bands_gap012 and _gap088 not decidable on the
-ff curves, drift_past_rail's vctrl 1414 mV against 1340). Open: on fractions of eight classes
-the tap still settles 7-10 LSB high at tt (1755 and 1815 MHz; note logic-channel-dither).
+write from 1776 MHz: 3568 against 3571.3 (tt); cases learn_eighth_1755 and learn_eighth_1815
+learn at fractions ⅝ and ⅛ from a preset 1 % off. Over the parameter files (`python3
+bench/logic.py --params model/params/tt_params_{tt,ss,ff}.sv`, the note's last commit): tt
+failures 0, ss 0, ff 3 (between_bands_gap012 and _gap088 not decidable on the ff curves,
+drift_past_rail's vctrl 1414 mV against 1340).
 
 ## Lock time
 

@@ -76,3 +76,29 @@ failures 8; lock_us at tt 1795 and 1840 MHz, 0 degrees: 36.558 and 32.017 us, un
 lock-time run passes no PRESET after LMS). The eight-class channels above are untouched by it
 (the word is learnt there, not carried).
 
+**The dither inside the truncation (the commit after).** The eight-class bias above was the
+truncation's: the whole LSB was added after the truncation, so the kept error e, and with it each
+class's e_{n-1} - e_n, still repeated with the residue, and the tap balanced that pattern between
+the residue halves too. accum now adds u, uniform in [0, 1) LSB (eight LFSR bits, the LFSR stepped
+eight times an edge), inside the truncation: v = x + e + u, code = floor(v), e = v - code. u
+reaches the DTC unshaped, 0.29 LSB (0.7 ps) rms against the whole LSB's 0.5: as reference-input
+noise -146.3 dBc/Hz, 3.7 dB above the floor, about 0.23 ps rms of LO jitter in quadrature (an
+estimate, as above; the noise budget does not carry it yet). Scratch runs of the case form from
+the 1770 MHz preset at -1 and +1 % (16000 cycles), LSB from the least-squares gain:
+
+| channel (fraction) | tt | ss | ff |
+|---|---|---|---|
+| 1755 MHz (5/8) | +4.0, +6.0 | -1.3, -2.3 | +0.6, +0.6 |
+| 1815 MHz (1/8) | +6.3, +4.3 | -1.3, -1.3 | -0.4, -0.4 |
+| 1830 MHz (1/4) | -4.3, -4.3 | -3.1, -3.1 | -0.3, -0.3 |
+| 1780 MHz (1/3) | +2.4, +3.4 | +1.0, +1.0 | +4.8, +3.8 |
+| cal_integer, presets -1, 0, +1 % | -0.4, -0.4, +0.6 | +0.4, +4.4, +4.4 | +0.3, -2.7, +1.3 |
+
+Every one within 7; the thinnest, +6.3 at 1815 MHz and +6.0 at 1755 MHz (tt). Cases
+learn_eighth_1755 and learn_eighth_1815 hold the two eight-class channels (preset +1 %).
+Bench at that commit: `signoff sim signoff/tanktune.toml logic --corner tt`: failures 0,
+unknown_outputs 0 (22.9 s wall, 21.9 s user; cal_integer 3634, write_while_locked 3568,
+learn_eighth_1755 3728, learn_eighth_1815 3604). ss failures 0; ff 3 (the same three). The fault
+tests/faults/lms_gain_sign.patch on a scratch copy: failures 8.
+
+lock_us unchanged at tt and ff (1750 and 1840 MHz, 0 and 180 degrees: tt 30.6-32.0 us, ff 31.1-35.7 us, as before).
