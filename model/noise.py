@@ -48,6 +48,10 @@ Filter resistors R1, R3: 4kTR into vctrl through the drawn filter (pump open), t
     phase as K_VCO/(2 f) per volt, high-passed by the loop.
 Reference: the architecture's input, -150 dBc/Hz floor plus -135 dBc/Hz at 10 kHz falling as
     1/f:   L_ref(f) = 10^-15 + 10^-13.5 (10 kHz / f);   S_t = 2 L_ref / (2 pi f_ref)^2
+Learning dither: where the gain tap learns (the fraction 0.05 or more from an integer, rtl/
+    tt_logic.sv) rtl/accum.sv adds u, uniform in [0, 1) LSB, inside the truncation, so each
+    code carries a white error of LSB / sqrt(12) rms: a sampled white time error on fb,
+        S_t = 2 (LSB^2 / 12) / f_ref      (one-sided, s^2/Hz), none on a frozen channel.
 Quantisation and fractional spur: the fb timing error that repeats with the residue, as
     model/spur.py forms it bit for bit (the code's LSB and first-order shaped truncation of
     rtl/accum.sv, the DTC's INL measured in the same run, the gain error the LMS leaves, the
@@ -77,6 +81,7 @@ import loop
 
 K_B = 1.380649e-23
 F_REF = loop.F_REF
+GAIN_FREEZE_FRAC = 0.05   # the gain tap (and its dither) is frozen within this of an integer
 CHANNELS_HZ = (1751.5e6, 1795.3e6, 1839.1e6)   # fractional channels: fractions .596, .961, .326
 ISF_CHANNEL_HZ = 1795.3e6                       # the oscillator is measured in this one's band
 BAND_HZ = (10e3, 40e6)                          # integration, at the LO
@@ -533,11 +538,16 @@ def shaped(blocks, meas, channels=CHANNELS_HZ, npts=400):
         # reference
         l_ref = REF_FLOOR + REF_10K * (1e4 / f)
         src['ref'] = w_lo * (2 * l_ref / (2 * math.pi * F_REF) ** 2) * lpass
+        # learning dither: white LSB / sqrt(12) on fb where the gain tap learns
+        frac = (ch / F_REF) % 1.0
+        learns = min(frac, 1.0 - frac) >= GAIN_FREEZE_FRAC
+        s_dith = 2 * (lsb ** 2 / 12) / F_REF if learns else 0.0
+        src['dith'] = w_lo * s_dith * lpass
         jit = {k: jitter(f, v, ch) for k, v in src.items()}
         # quantisation and fractional spur: the deterministic fb error sequence's tones in band
         jit['q'], src['q'] = deterministic(blocks, ch, lp)
         total = math.sqrt(sum(j ** 2 for j in jit.values()))
-        ldb = {k: (10 * np.log10(v / 2)).tolist() for k, v in src.items() if k != 'q'}
+        ldb = {k: (10 * np.log10(np.maximum(v, 1e-30) / 2)).tolist() for k, v in src.items() if k != 'q'}
         # the tones of the deterministic error: offset (Hz) and level (dBc, one sideband)
         tones = ([], []) if src['q'] is None else (src['q'][0].tolist(),
                                                    (10 * np.log10(np.maximum(src['q'][1], 1e-30) / 2)).tolist())
@@ -548,7 +558,7 @@ def shaped(blocks, meas, channels=CHANNELS_HZ, npts=400):
     out['f_hz'] = f.tolist()
     out['worst'] = worst
     fig = {'jitter_ps': worst['jitter_s'] * 1e12}
-    for k in ('vco', 'cp', 'dtc', 'res', 'ref', 'q'):
+    for k in ('vco', 'cp', 'dtc', 'res', 'ref', 'dith', 'q'):
         fig['jit_%s_ps' % k] = worst['jit_s'][k] * 1e12
     out['figures'] = fig
     grid = np.linspace(0, 1, 512, endpoint=False)
@@ -562,7 +572,7 @@ def shaped(blocks, meas, channels=CHANNELS_HZ, npts=400):
 
 
 NAMES = {'vco': 'oscillator', 'cp': 'detector and pump', 'dtc': 'DTC', 'res': 'filter R1, R3',
-         'ref': 'reference', 'q': 'quantisation, frac. spur'}
+         'ref': 'reference', 'dith': 'learning dither', 'q': 'quantisation, frac. spur'}
 
 
 def plot(res, path, title):
@@ -585,6 +595,8 @@ def plot(res, path, title):
             continue
         l = np.asarray(w['l_dbc'][k])
         tot = tot + 10 ** (l / 10)
+        if w['jit_s'][k] == 0:                             # e.g. no dither on a frozen channel
+            continue
         ax.semilogx(f, l, label='%s %.2f ps' % (name, w['jit_s'][k] * 1e12))
     ax.semilogx(f, 10 * np.log10(tot), 'k', lw=2,
                 label='noise sum; jitter with tones %.2f ps' % (w['jitter_s'] * 1e12))
