@@ -9,17 +9,17 @@ ngspice" is this machine's ngspice-45 under `signoff sim`; the CI-form run is th
 
 | finding | what covers it | state |
 |---|---|---|
-| DR-1 band search can pick a band out of reach | `rtl/band_search.sv` (SAR decisions, then the nearer of the two bands around the target, tie to the larger code); logic bench cases `between_bands`, `between_bands_far`, `between_bands_mid`, `between_bands_gap012`, `between_bands_gap088`, `between_bands_1800p6` (expect_nearer, tie rule); the model bench logs vctrl at lock of channels midway between bands, either band (d3472db: 0.711–1.085 V at tt) | covered in the model (logic bench failures 0 on the tt parameters before the refit, 03ba3f8; its one miss now is cal_integer, DR-6 below) |
-| DR-2 the sign flop's zero is not the loop's zero | LMS offset tap first (`rtl/lms.sv`, tracking on 16-cycle windows); the sign flop's trim widened to 2.15 / 3.33 / 1.44 ps steps over −17/+15, −27/+23, −12/+10 ps at tt / ss / ff (fede396, saff bench) against the loop's static offset into the drawn filter over each corner's lock range (−9.4..+8.8, −27.2..+6.8, −6.2..+9.7 ps; doc/notes/offset-saff-trim-reach.md, offset-pump-vctrl.md); the model bench reads the detector's offset into the drawn filter (c3b93f8) | partly: no margin at the ss and ff ends; under mismatch about 10 ps rms (doc/notes/offset-mismatch.md, pending offset-mismatch, budget-saff-trim) |
+| DR-1 band search can pick a band out of reach | `rtl/band_search.sv` (SAR decisions, then the nearer of the two bands around the target, tie to the larger code); logic bench cases `between_bands`, `between_bands_far`, `between_bands_mid`, `between_bands_gap012`, `between_bands_gap088`, `between_bands_1800p6` (expect_nearer, tie rule); the model bench logs vctrl at lock of channels midway between bands, either band (d3472db: 0.711–1.085 V at tt) | covered in the model (logic bench failures 0 on the tt parameters refitted at da830ea, at 76d0c99) |
+| DR-2 the sign flop's zero is not the loop's zero | LMS offset tap first (`rtl/lms.sv`, tracking on 16-cycle windows); the sign flop's trim widened to 2.15 / 3.33 / 1.44 ps steps over −17/+15, −27/+23, −12/+10 ps at tt / ss / ff (fede396, saff bench) against the loop's static offset; the pump's up switches cut to 10 µm (13949cd), so the pump's zero moves −13 ps/V of vctrl (was −78 at ss) and the loop sits at −0.6 / −11.7 / +5.6 ps at tt / ss / ff (loop bench, doc/notes/loop-ss-static-error.md); the model bench reads the detector's offset into the drawn filter (c3b93f8) | partly: the trim's steps are over the architecture's 0.5 ps, not run over each corner's whole lock range; under mismatch about 10 ps rms (doc/notes/offset-mismatch.md, pending offset-mismatch, budget-saff-trim) |
 | DR-3 residue and sign cross domains; code changes during its ramp | `rtl/tt_fb.sv` pairs each sign with its own edge's residue; the dtc bench clocks each code change by the DTC's own out edge (8fc955a) | covered |
 | DR-4 loss of lock never fires | `rtl/lockdet.sv` (loss at a failed window, at once on an error past 1 ns, at a count slip), `rtl/seq.sv` (a lock lost and not regained in 1024 cycles restarts from preset); cases `write_while_locked`, `reset_in_lock`, `cycle_slip` (lost 11 cycles after the slip), `drift_past_rail` | covered in the logic bench (d6ca0fd, 3bf52ed) |
 | DR-5 bandwidth spread | pump trim law Icp8·(1 + (code − 8)/16) (9fa2dcb) set by the logic from the band's measured gain (`rtl/pump_trim.sv`); model bench over every band, 0.42–1.38 V and the channel range at every corner | covered in the model: see DR-14 |
-| DR-6 fractional-spur budget | first-order noise-shaped truncation (`rtl/accum.sv`); dtc bench INL's largest in-band Fourier component 0.356 / 0.039 / 0.487 ps (b69998c); model bench frac_spur from the DTC's INL measured in its run, the LMS's leftover gain error and the truncation (`model/spur.py`) | covered: frac_spur met at every corner (README); the cal_integer case shows a 0.31 % carried gain error on the refitted tt parameters against the 0.2 % budget (pending tanktune:spec:logic_bench) |
-| DR-7 the 2π in the loop gain | `model/loop.py` with K_VCO in Hz/V; the settling run compares the transistor-pump loop's step with `phase_step` (step_agree_pct) | covered at tt (17.75 %); over 20 % at ff (pending step_agreement) |
+| DR-6 fractional-spur budget | first-order noise-shaped truncation (`rtl/accum.sv`); dtc bench INL's largest in-band Fourier component 0.356 / 0.039 / 0.487 ps (b69998c); model bench frac_spur from the DTC's INL measured in its run, the LMS's leftover gain error and the truncation (`model/spur.py`) | covered: frac_spur met at every corner (README); the gain word within the 0.2 % budget in cal_integer and write_while_locked at tt and ss with the learning dither (76d0c99, doc/notes/logic-channel-dither.md; its white 0.29 LSB is a source of its own in the noise budget, 6a79cde) |
+| DR-7 the 2π in the loop gain | `model/loop.py` with K_VCO in Hz/V; the settling run compares the transistor-pump loop's step with `phase_step` (step_agree_pct) | covered at every corner (loop bench after 13949cd and 6c03ded: 12.0–17.5 %, doc/notes/loop-step-agreement.md) |
 | DR-8 CI time | `tools/check.sh` prints wall and CPU time per configuration; the README records the CI-form run | see README (pending loop-two-run-form-cost, model-bench-cpu, dtc-bench-cpu) |
 | DR-9 filter shape and phase margin | filter redrawn for the DR-14 repair (R1 47 kΩ, C1 6.6 pF, C2 0.26 pF, C3 34 fF; zero 0.52 MHz, poles 8.6 and 35 MHz, 30111ef); model bench pm over every band and corner | covered in the model (README) |
 | DR-10 eleven control voltages cannot show the gain ratio (case 3) | vco bench: one slow ramp a band, 80 mV local slopes (50aa811); the model bench ramps every band too (7db885a: four bands and a tank law read bw_min 2.6 % high at ff) | covered at every corner |
-| DR-11 lock raised off frequency (case 4) | `rtl/lockdet.sv`: count, both signs in each window and every cycle's ref–fb error within 1 ns from two flops and two 1 ns delay lines (sky130hd delay cells: 1.03 / 2.00 / 0.72 ns at tt / ss / ff; `model/rn/pedly_rn.sv`); case `vctrl_rail` never raises lock | covered in the logic and model; the transistor top lacks the delay lines (pending transistor-top-logic-ports) |
+| DR-11 lock raised off frequency (case 4) | `rtl/lockdet.sv`: count, both signs in each window and every cycle's ref–fb error within 1 ns from two flops and two 1 ns delay lines (sky130hd delay cells: 1.03 / 2.00 / 0.72 ns at tt / ss / ff; `model/rn/pedly_rn.sv`); case `vctrl_rail` never raises lock | covered in the logic and model; the transistor top carries the two delay lines (two sky130hd dlygate4sd3 each, 0.76 / 0.60–0.70 / 0.55 ns from the kit's cell netlists at tt / ss / ff, 178aafe, doc/notes/top-ss-hvt-delay.md) and the preset-level select (prelvl leaf) |
 | DR-12 one range trim at every corner | loop bench and model bench choose the range trim by `rtl/lms.sv`'s rule at the corner (f3bf04a, 8726cb0): 4 / 4 / 6 at tt / ss / ff in the loop runs | covered |
 | DR-13 DTC gain preset from an ideal 20 µA | loop bench measures the DTC on the bias block as wired (bench/loop_dtc.sp, f3bf04a; its bias filter held at its DC value, 1bd5cb1); the power bench likewise (4ff4cdf) | covered |
 | DR-14 detector gain 77 %; bandwidth under 1.2 MHz at ss and ff | pump output cascodes cut (detector gain into the filter 82–89 %, 9fa2dcb) and Icp8·R1 raised 1.3× (30111ef); the model bench measures the detector into the drawn filter (c3b93f8) and sets each band's pump code by the logic's rule, dn 142 | covered in the model at every corner (README); the gain count's start phase can still put gdev two counts off (pending band-gain-count-phase) |
@@ -28,7 +28,7 @@ ngspice" is this machine's ngspice-45 under `signoff sim`; the CI-form run is th
 | DR-17 leaves written by a schematic writer | the .sch files are the sources (73148a5) | done |
 | DR-18 CI cost past a smaller machine | saff bench 37–43 CPU s a corner (5005e2d), dtc bench 123–142 s (b69998c), pfdcp 81–88 s plus its samples (f2aace3), bounded by count; loop in the two-run form | partly: see README's CI time (pending loop-two-run-form-cost, model-bench-cpu, dtc-bench-cpu) |
 | DR-19 wall-clock limits fail the loop bench | no wall-clock bounds; the whole deck's operating point converges by gmin stepping with a 1 GΩ shunt (f3bf04a), no stall at any corner | done |
-| case 1 gain calibration near the integer channel | the gain word carried between channels as T_LO (`rtl/gain_scale.sv`), learnt away from an integer (a calibration at 1770 MHz on request), frozen within 0.05 of one; cases `integer`, `near_integer`, `frac_freeze_edge`, `cal_integer`, `write_while_locked` | built; `cal_integer` misses on the refitted tt parameters (0.31 % against 0.2 %; pending logic_bench) |
+| case 1 gain calibration near the integer channel | the gain word carried between channels as T_LO (`rtl/gain_scale.sv`), learnt away from an integer (a calibration at 1770 MHz on request), frozen within 0.05 of one; cases `integer`, `near_integer`, `frac_freeze_edge`, `cal_integer`, `write_while_locked` | covered: the learning dither (c4fee54, 76d0c99) and the word's running mean when the tap stops (7d67c2f); cal_integer within 0.4 LSB at tt (76d0c99) |
 | case 2 band search's short first windows | 256-cycle windows for the first three decisions, 512 for the last, the stated tie rule; between-bands cases check the band chosen | covered |
 | case 3 | see DR-10 | |
 | case 4 | see DR-11 | |
