@@ -25,81 +25,84 @@ charge pump. Sign-sign LMS calibration, band search and lock detection are in th
 
 ## State
 
-Every analog block is a first-cut transistor leaf (schematic; nothing is drawn yet). The logic of
-the architecture is built in `rtl/` (accumulator with noise-shaped truncation, sign-sign LMS with
-the gain word carried between channels as the LO period, band search with the nearer-of-two
-choice, the pump trim from the band's measured gain, lock detection with a 1 ns ref–fb window,
-sequencer, registers, named synchronisers) and is closed around real-number models of every
-analog block (`model/rn/`, parameters fitted by `model/fit.py` from the model bench's blocks) in the
-logic bench. The model bench measures every block at its corner and gives bandwidth, margin,
-jitter (a noise budget by source), fractional spur and lock time. The transistor loop runs in the
-specification's two-run form at every corner (ten reference cycles on transistors started in
-lock, and a settling run with the oscillator and dividers behavioural and fitted in the same run).
-Issue 6 (logic, model and corners) stands with these open: the settling run at ss, the phase-step
-agreement at ff, one logic-bench case on the refitted parameters, the quadrature error under
-mismatch; the logic's OpenROAD flow and the drawn oscillator core are later issues. Every open item
-is a row of `signoff/pending` with its figure and reason; design failures met on the way are in
-`doc/notes/`; the review table is `doc/review.md`; the datasheet `doc/datasheet.md`.
+Every analog block is a first-cut transistor leaf; the oscillator core is being drawn in Magic
+(issue 7), and until its layout is signed in, every bench simulates the schematics. The logic of
+the architecture is built in `rtl/` (accumulator with noise-shaped truncation and a learning
+dither, sign-sign LMS with the gain word carried between channels as the LO period, band search
+with the nearer-of-two choice, the pump trim from the band's measured gain, lock detection with a
+1 ns ref–fb window, sequencer, registers, named synchronisers, clock gates) and is closed around
+real-number models of every analog block (`model/rn/`, parameters fitted by `model/fit.py` from
+the model bench's blocks) in the logic bench. The model bench measures every block at its corner
+and gives bandwidth, margin, jitter (a noise budget by source), fractional spur and lock time. The
+transistor loop runs in the specification's two-run form at every corner (ten reference cycles
+on transistors started in lock, and a settling run with the oscillator and dividers behavioural
+and fitted in the same run) and locks at tt, ss and ff; the transistor top (`spice/pll_top.spice`)
+carries the lock detector's delay lines and the preset-level select the logic uses. Open: the
+quadrature error under mismatch, the logic's OpenROAD flow (issue 8), the drawn core (issue 7)
+and the budget lines listed in `signoff/pending`, each with its figure and reason; design failures
+met on the way are in `doc/notes/`; the review table is `doc/review.md`; the datasheet
+`doc/datasheet.md`.
 
 ## Results
 
-From the lead's CI-form run: `CI=true bash .ci/run` on a clean clone of 235bc54 with the
+From the lead's CI-form run: `CI=true bash .ci/run` on a clean clone of e1fc5af with the
 specification's shared folder beside it and an empty HOME, this machine's ngspice-45, 8 cores
-(2026-12-23). All on the schematic netlists; "model" marks an estimate of the model. Per-corner
-figures are the benches' own printouts in that run (`build/signoff/tanktune/spec/BENCH/CORNER`).
+shared with three helpers' runs (2026-12-23). All on the schematic netlists; "model" marks an
+estimate of the model. Per-corner figures are the benches' own printouts in that run
+(`build/signoff/tanktune/spec/BENCH/CORNER`). Commits after it change the logic's learning dither
+(76d0c99), the model parameters (da830ea) and the noise budget's dither term (6a79cde: jitter at
+tt 0.537 ps from that run's measurements); the closing CI-form run is named in the issue's note.
 
 | Row | Limit | tt | ss | ff | Mark | Status |
 |---|---|---|---|---|---|---|
-| vco_low (GHz) | ≤ 3.50 | 3.374 | 3.331 | 3.416 | schematic | met |
-| vco_high (GHz) | ≥ 3.68 | 3.742 | 3.770 | 3.726 | schematic | met |
-| band_overlap (%) | ≥ 20 | 70.1 | 65.1 | 73.6 | schematic | met |
-| kvco_ratio, 80 mV local slopes [DR-10] | ≤ 2.0 | 1.43 | 1.36 | 1.85 | schematic | met |
+| vco_low (GHz) | ≤ 3.50 | 3.376 | 3.331 | 3.420 | schematic | met |
+| vco_high (GHz) | ≥ 3.68 | 3.745 | 3.772 | 3.729 | schematic | met |
+| band_overlap (%) | ≥ 20 | 70.8 | 65.8 | 73.8 | schematic | met |
+| kvco_ratio, 80 mV local slopes [DR-10] | ≤ 2.0 | 1.20 | 1.27 | 1.55 | schematic | met |
 | div_fmax (GHz) | ≥ 3.86 | 4.80 | 4.85 | 4.75 | schematic | met |
 | iq_error (°) | ≤ 2 | 0.67 | 0.69 | 0.53 | schematic | met |
 | iq_error_mismatch (°), five seeds at tt | ≤ 3 | 2.10–6.11 | | | schematic | missed (pending, after the recorded attempts) |
 | lo_duty (%) | ≤ 3 | 0.72 | 0.59 | 0.81 | schematic | met |
 | dtc_range (ps) | ≥ 572 | 591.4 | 640.4 | 615.5 | schematic | met |
-| ref_spur (dBc) | ≤ −45 | −88.9 | −85.7 | −90.7 | schematic | met |
-| ref_spur_mismatch (dBc), five seeds at tt | ≤ −45 | −92.2 to −89.1 | | | schematic | met |
+| ref_spur (dBc) | ≤ −45 | −109.3 | −95.5 | −102.0 | schematic | met |
+| ref_spur_mismatch (dBc), five seeds at tt | ≤ −45 | −110.5 to −103.7 | | | schematic | met |
 | bias_start | 1 | 1 | 1 | 1 | schematic | met |
 | sign_resolution (ps) | ≤ 2.3 | 0.234 | 0.312 | 0.234 | schematic | met |
-| jitter (ps), worst of 1751.5, 1795.3, 1839.1 MHz | ≤ 2.5 (stretch 2.0) | 1.070 | 1.474 | 0.607 | model | met, stretch met |
+| jitter (ps), worst of 1751.5, 1795.3, 1839.1 MHz | ≤ 2.5 (stretch 2.0) | 0.516 | 0.667 | 0.431 | model | met, stretch met |
 | frac_spur (dBc), worst of eight channels | ≤ −42 | −52.2 | −49.2 | −51.6 | model | met |
-| bw_low / bw_high (MHz) | ≥ 1.2 / ≤ 3.0 | 1.347 / 2.375 | 1.365 / 2.398 | 1.312 / 2.641 | model | met |
-| phase_margin (°) | ≥ 50 | 58.8 | 56.5 | 54.7 | model | met |
-| lock_time (µs), three channels × two phases | ≤ 40 | 33.2 | 38.4 | 35.8 | model | met |
-| loop_lock (two-run form: ten transistor cycles started in lock with the right count and sign, and the settling run locked) | 1 | 1 | 0 | 1 | schematic; settling run with oscillator and dividers behavioural, fitted in the run | missed at ss (pending): its settling run holds a −36.0 ps static error, outside the lock rule's 30 ps |
+| bw_low / bw_high (MHz) | ≥ 1.2 / ≤ 3.0 | 1.779 / 2.376 | 1.699 / 2.363 | 1.629 / 2.624 | model | met |
+| phase_margin (°) | ≥ 50 | 59.8 | 56.7 | 57.8 | model | met |
+| lock_time (µs), three channels × two phases | ≤ 40 | 36.7 | 36.8 | 35.5 | model | met |
+| loop_lock (two-run form: ten transistor cycles started in lock with the right count and sign, and the settling run locked) | 1 | 1 | 1 | 1 | schematic; settling run with oscillator and dividers behavioural, fitted in the run | met |
 | loop_lock_tt | 1 | 1 | | | as above | met |
-| step_agreement (%), 50 ps reference step against the model with the run's own parameters | ≤ 20 | 11.1 | 15.7 | 25.0 | settling run against model/loop.py | missed at ff (pending) |
-| power (mW), in lock at tt | ≤ 32 (stretch 20) | 18.59 (analog 14.88, logic 3.71) | | | schematic + synthesised logic | met, stretch met |
-| logic_bench (failures of 20 cases and a unit test) | 0 | 1 (cal_integer) | | | model | missed (pending) |
+| step_agreement (%), 50 ps reference step against the model with the run's own parameters | ≤ 20 | 15.6 | 16.8 | 12.6 | settling run against model/loop.py | met |
+| power (mW), in lock at tt | ≤ 32 (stretch 20) | 16.85 (analog 14.99, logic 1.85) | | | schematic + synthesised logic | met, stretch met |
+| logic_bench (failures of 20 cases and a unit test) | 0 | 0 | | | model | met |
 | logic_reset (unknown outputs) | 0 | 0 | | | RTL | met |
-| flow_drc, setup/hold slow/fast | | | | | | not built (pending, later issue) |
+| flow_drc, setup/hold slow/fast | | | | | | not built (pending, issue 8) |
 
-Faults: the bias start-up device wired wrong is caught by bias_start and the pump's reference
-resistor at a quarter length by bw_high (model bench at every corner); the LMS gain sign inverted
-cannot be judged while logic_bench misses on a clean copy (pending `tanktune:faults:*`; on a scratch
-copy at c8b8d04 it raised failures from 0 to 6). The configuration `vco_core` ends SIGNOFF OPEN
-(its core is not drawn).
+Faults: all three caught in that run (signoff's faults group, 3 of 3, 291 s): the bias start-up
+device wired wrong (bias_start), the pump's reference resistor at a quarter length (bw_high, model
+bench at every corner) and the LMS gain sign inverted (logic_bench). The configuration `vco_core`
+ended SIGNOFF OPEN (its layout not yet signed in).
 
 The transistor loop in that run (`bench/loop.py`, channel 1776 MHz): the ten reference cycles
-started in lock counted the channel's divide sequence exactly and cut the 60 ps starting error to
-30.7 / 19.7 / 23.0 ps at tt / ss / ff (vctrl moving +32 / +46 / +31 mV), 244 / 243 / 336 CPU s;
-the settling runs settled to −0.9 / −36.0 / −3.8 ps with 1.67 / 3.03 / 1.28 ps rms (tt from 417 ns,
-ff from 483 ns), 471 / 432 / 491 CPU s.
+started in lock counted the channel's divide sequence exactly and cut the 59 ps starting error to
+24.8 / 25.2 / 27.5 ps at tt / ss / ff, 405 / 403 / 586 CPU s; the settling runs locked at −0.6 /
+−11.7 / +5.7 ps with 1.56 / 3.64 / 1.46 ps rms (settled from 417 / 558 / 400 ns), 479 / 465 / 536
+CPU s. The full transistor settling run (`make loop-full`, this session's ngspice, c9c5375, tt):
+locked, 2.2 ps, 1.35 ps rms, settled from 367 ns, 46 CPU-minutes (doc/notes/top-loop-full.md).
 
-CI time [DR-8, DR-18]: that run took 22.4 minutes on 8 cores (the sign-off run of `tanktune`
-1338 s of wall time and 5752 s of CPU, user and system of its children, as `tools/check.sh`
-printed them: 96 CPU-minutes against the 200 allowed; `vco_core` 1 s). SIGNOFF OPEN for both
-configurations, and `make check` ended "6 passed, 0 failed". A run before it (clean clone of
-15b9d58) failed only because the settling run's logic image went unfound in a folder with capitals
-in its path (doc/notes/loop-settle-path-case.md).
+CI time [DR-8, DR-18]: that run took 33.4 minutes on 8 cores shared with three helpers' runs (the
+sign-off run of `tanktune` 1995 s of wall time and 7322 s of CPU, user and system of its children,
+as `tools/check.sh` printed them: 122 CPU-minutes against the 200 allowed; `vco_core` 1 s).
+SIGNOFF OPEN for both configurations, and `make check` ended "6 passed, 0 failed".
 
-Plots: `doc/img/phase_noise.png` (phase noise by source at tt, make model at 6ce976f, before the
-detector's gain was read into the filter), `doc/img/vco_tuning.png` (the first cut's tuning curves;
-`python3 bench/vco.py --plot` under signoff writes `doc/img/tuning.png`), `doc/img/dtc_inl.png`
-(first cut), `doc/img/lock_behav.png` (behavioural loop), `doc/img/lock_transient.png` (a full
-transistor run before this session's pump and DTC changes; pending lock-transient-plot).
+Plots: `doc/img/phase_noise.png` (phase noise by source at tt: blocks from make model CORNER=tt at
+e1fc5af, the budget of 6a79cde with the learning dither), `doc/img/lock_transient.png` (make
+loop-full at tt, c9c5375), `doc/img/vco_tuning.png` (the first cut's tuning curves; `python3
+bench/vco.py --plot` under signoff writes `doc/img/tuning.png`), `doc/img/dtc_inl.png` (first
+cut), `doc/img/lock_behav.png` (behavioural loop).
 
 ## Set-up and use
 
@@ -117,8 +120,8 @@ On a fresh machine two commands do everything:
 `make` runs the loop bench as CI judges it (the two-run form: ten reference cycles on transistors
 started in lock, and the settling run; about 11 CPU-minutes at tt) and ends with "the loop locked
 at tt" when the bench's `locked` is 1, failing otherwise; it also prints how long the full
-transistor settling run would take (`make loop-full`: about 45 CPU-minutes at tt by the loop
-bench's own rate in the CI-form run above);
+transistor settling run would take (`make loop-full`: 46 CPU-minutes at tt in this session's
+ngspice; the loop bench's own estimate in the CI-form run above, 53 CPU-minutes);
 `make loop CHANNEL_MHZ=1812.5` runs another LO channel (1750 to 1840 MHz; outside that range it
 stops with an error and simulates nothing). `make bench B=vco CORNER=ss` runs one bench at one
 corner; `make logic` runs the logic bench, `make model CORNER=tt` the model bench at a corner.
