@@ -2,7 +2,7 @@
 
 Fractional-N synthesizer IP, SKY130, 1.8 V ± 5 %, −40 to 125 °C. 120 MHz reference in; quadrature
 LO (I+, I−, Q+, Q−) at 1.75–1.84 GHz out, each into 100 fF. Every analog block is a transistor leaf
-(schematic; nothing is drawn yet). The logic (accumulator, LMS calibration, band search and pump
+(schematic; the oscillator core is being drawn, issue 7, and is not yet signed in). The logic (accumulator, LMS calibration, band search and pump
 trim, lock detection, sequencer, registers) is synthesisable SystemVerilog in `rtl/`; it is closed
 around real-number models of every analog block in the logic bench, and its fb-domain part acts in
 the transistor loop through d_cosim. What is not met or not built is in `signoff/pending`, with
@@ -25,6 +25,8 @@ schematic netlists.
 | lo_ip, lo_in, lo_qp, lo_qn | out | CMOS | quadrature LO, 100 fF each |
 | band3..0 | in | CMOS | oscillator band; code 0 is the highest frequency |
 | icp3..0 | in | CMOS | pump current, Icp8·(1 + (code − 8)/16), Icp8 ≈ 163 µA at tt; set by the logic from the band's measured gain [DR-14] |
+| pre_lvl1, pre_lvl0 | in | CMOS | preset level while preset is high: 00 vmid (the filter's own), 01 0.42 V, 10 1.38 V (7/30 and 23/30 of vdd; prelvl leaf) for the band's gain count [DR-14] |
+| ref_d, fb_d | out | CMOS | ref and fb through two sky130hd dlygate4sd3 each (0.76 / 0.60–0.70 / 0.55 ns at tt / ss / ff): the lock detector's 1 ns window [DR-11] |
 | rtrim2..0 | in | CMOS | DTC range trim; the logic picks the lowest trim whose 255 LSB cover the LO period |
 | trim3..0 | in | CMOS | sign-flop fine delay on its ref input, (code − 8) × 2.15 ps at tt (3.33 ss, 1.44 ff) |
 | code7..0 | in | CMOS | DTC code, from the accumulator (fb domain) |
@@ -35,8 +37,9 @@ schematic netlists.
 
 The logic's register map (channel, overrides, LMS steps and enables, pump-trim target dn, status:
 lock, cal_fail, band, gain word) is in `rtl/regs.sv`'s header and the document "tanktune logic".
-The logic also expects two 1 ns delay lines (ref_d, fb_d) and a preset-level select (0.42 and
-1.38 V) that `pll_top` does not have yet (signoff/pending, transistor-top-logic-ports).
+`pll_top` carries the logic's delay lines and preset-level select (ports above; 178aafe,
+doc/notes/top-preset-levels.md). A host write of the LMS window or step (register 4) reaches the
+fb-domain logic at the next pass through preset (9bb537c).
 
 ## Rows
 
@@ -47,7 +50,8 @@ The specification's rows at every corner, with limit, figure, margin and mark, a
 
 | block | figure (bench.figure) | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| oscillator | Kvco from 80 mV slopes, MHz/V, least–greatest (vco.kvco_min/max_mhz_v) | 39.7–70.5 | 42.6–80.3 | 31.8–69.9 | CI-form run of 235bc54 |
+| oscillator | Kvco from 80 mV slopes, MHz/V, least–greatest (vco.kvco_min/max_mhz_v) | 47.2–70.3 | 47.1–80.5 | 37.9–69.2 | CI-form run of e1fc5af |
+| | tail ready after ib, ns (tail gate filter's start-up bypass) | 785 | 1455 | 505 | same |
 | DTC | range trim the bench chose (dtc.rtrim) | 3 | 0 | 7 | dtc bench, b69998c, session ngspice |
 | | full scale after trim, ps (dtc.fullscale_ps) | 591.4 | 640.4 | 615.5 | same |
 | | largest in-band Fourier component of INL, ps | 0.356 | 0.039 | 0.487 | same |
@@ -55,23 +59,25 @@ The specification's rows at every corner, with limit, figure, margin and mark, a
 | | power, mW | 0.714 | 0.730 | 0.682 | same |
 | | ready after its bias current appears, ns (start-up bypass) | 2020 | 2204 | 1648 | same |
 | detector and pump | reset pulse, ps | 409 | 528 | 332 | pfdcp bench, ad2700c |
-| | pump current at code 8, µA (pfdcp.icp_ua); Icp·R1, V | 163.4; 7.65 | 129.7; 7.27 | 205.3; 8.03 | CI-form run of 235bc54 |
-| | detector gain into the drawn filter, % of Icp | 82.2 | 88.7 | 83.4 | same |
-| | static offset, ps | −0.5 | −10.1 | +3.1 | same |
-| | up/down mismatch, % | 1.62 | 1.85 | 1.57 | same |
-| | reference spur, dBc | −88.9 | −85.7 | −90.7 | same |
+| | pump current at code 8, µA (pfdcp.icp_ua); Icp·R1, V | 163.4; 7.65 | 129.7; 7.27 | 205.3; 8.03 | CI-form run of e1fc5af |
+| | detector gain into the drawn filter, % of Icp | 81.0 | 87.9 | 82.9 | same |
+| | static offset, ps | +8.1 | +5.1 | +8.8 | same |
+| | up/down mismatch, % | 1.60 | 1.84 | 1.52 | same |
+| | reference spur, dBc | −109.3 | −95.5 | −102.0 | same |
 | filter | R1 47 kΩ, C1 6.6 pF, C2 0.26 pF, C3 34 fF drawn; zero 0.52 MHz, poles 8.6 and 35 MHz at tt; Icp8·R1 7.65 V | | | | pfdcp bench, 30111ef |
 | sign flop | resolution, ps | 0.234 | 0.312 | 0.234 | saff bench, fede396 |
 | | trim step, ps; reach, ps | 2.15; −17.2/+15.0 | 3.33; −27.3/+22.7 | 1.44; −11.6/+10.0 | same |
 | | clock-to-sign at 0.5 ps input, ps [DR-15] | 601 | 821 | 455 | same |
-| model | jitter by source at the worst channel, ps: oscillator / pump / DTC / R1,R3 / reference / quantisation and spur | 0.980 / 0.364 / 0.117 / 0.109 / 0.154 / 0.047 | 1.344 / 0.502 / 0.138 / 0.157 / 0.153 / 0.220 | 0.452 / 0.294 / 0.126 / 0.084 / 0.158 / 0.175 | model bench, CI-form run of 235bc54 |
+| model | jitter by source at the worst channel, ps: oscillator / pump / DTC / R1,R3 / reference / quantisation and spur | 0.244 / 0.367 / 0.115 / 0.118 / 0.151 / 0.149 | 0.282 / 0.489 / 0.141 / 0.149 / 0.158 / 0.244 | 0.175 / 0.285 / 0.125 / 0.082 / 0.156 / 0.166 | model bench, CI-form run of e1fc5af (before the learning dither's term, 6a79cde: 0.196 ps at tt) |
 
 ## Power by block at tt, in lock (mW)
 
 From one run of the power deck with a 0 V source per block (scratch copy of pll_top at 4ff4cdf,
 session ngspice; doc/notes/power-by-block.md): oscillator 4.70, ÷2 3.02, six LO buffers 4.68,
 prescaler and counter 0.29, DTC 0.71, pump 1.20, detector 0.10, sign flop 0.05, bias 0.23; analog
-15.0 mW. Logic 3.71 mW (Yosys on sky130hd, OpenSTA at 120 MHz, activity 0.1; rtl at 03ba3f8).
+15.0 mW (before the oscillator's tail filter and the pump's up-switch change). Logic 1.85 mW (Yosys
+on sky130hd with clock gates, OpenSTA at 120 MHz, activity 0.1; power bench in the CI-form run of
+e1fc5af, whose analog total is 14.99 mW).
 The row power is the power bench's (README).
 
 ## Area
@@ -82,10 +88,12 @@ Not reported yet: nothing is drawn and the logic has no placed-and-routed block 
 
 - Quadrature error under mismatch misses its row after the recorded attempts
   (doc/notes/div-iq-mismatch-attempts.md).
-- The loop's settling run at ss settles 36 ps off the lock rule's 30 ps window
-  (doc/notes/loop-corners-open.md); the phase-step agreement is over 20 % at ff.
-- The sign flop's trim covers the loop's static offset over corners with no margin at the ss and
-  ff ends, and not its mismatch spread (doc/notes/offset-*.md).
-- The logic bench misses one case (cal_integer) on the refitted typical parameters.
-- The oscillator's tail-mirror flicker sets the jitter (doc/notes/noise-osc-tail-flicker.md).
+- The settling run's lock verdict at tt has little margin on its drift figure (0.41 against 2.42
+  ps for 2 µV of preset; doc/notes/top-loop-settle-sensitivity.md).
+- The sign flop's trim steps are coarser than the architecture's 0.5 ps and do not cover the
+  offset's mismatch spread (doc/notes/offset-*.md).
+- The gain tap's learning dither adds white 0.29 LSB rms on fb on learning channels (about 0.2 ps
+  of LO jitter at tt; doc/notes/logic-channel-dither.md).
+- The preset levels follow vdd, so the band's gain count sees a span 7 % short at ss
+  (doc/notes/top-preset-levels.md).
 - Logic power is over its budget line (doc/notes/power-logic-budget.md).
