@@ -22,7 +22,7 @@ LEAVES      := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS    := $(LEAVES:%=build/netlist/%.spice)
 RTL         := $(wildcard rtl/*.sv)
 
-.PHONY: all loop loop-full netlists rtl logic check bench model clean
+.PHONY: all loop loop-full netlists rtl logic check bench model clean layout
 .DEFAULT_GOAL := loop
 
 all: loop
@@ -99,3 +99,13 @@ model: netlists
 	TANKTUNE_RUN="signoff sim model --corner $(CORNER) at commit $$(git rev-parse --short HEAD)" \
 	/usr/bin/time -f 'model bench: wall %e s, CPU %U s user + %S s sys (ngspice children included)' \
 	    signoff sim $(CONFIG) model --corner $(CORNER) 2>&1 | tee build/model.log
+
+# The drawn oscillator core (layout/vco_core.tcl, Magic in batch with the kit's magicrc):
+# build/layout/vco_core.gds, not committed.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/vco_core.gds
+build/layout/vco_core.gds: layout/vco_core.tcl
+	@mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/vco_core.tcl \
+	    </dev/null > vco_core.log 2>&1; grep -q '^layout written' vco_core.log \
+	    || { tail -20 vco_core.log; exit 1; }
