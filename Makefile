@@ -3,6 +3,7 @@
 #   make                 simulate the loop at typical on the default channel (the main job)
 #   make loop CHANNEL_MHZ=1812.5    the same on another LO channel (1750 to 1840 MHz)
 #   make check           what CI runs: build everything, the project's tests, signoff run
+#   make layout          the drawn oscillator core (layout/vco_core.tcl) to build/layout/vco_core.gds
 #   make netlists        every xschem leaf to SPICE under build/netlist/
 #   make rtl             the logic compiled for ngspice's d_cosim (Icarus) under build/rtl/
 #   make logic           the logic bench (Verilator around the real-number models, Icarus reset test)
@@ -84,7 +85,7 @@ loop-full:
 bench: netlists rtl
 	signoff sim $(CONFIG) $(B) --corner $(CORNER)
 
-check: netlists rtl
+check: netlists rtl layout
 	bash tools/check.sh
 
 clean:
