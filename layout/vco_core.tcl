@@ -5,17 +5,21 @@
 # xp is the left half, xn the right half, mirrored about x = 0; the coil (not drawn) meets xp, xn
 # and p at the metal-4 ports on the top edge.
 
-# ---- bank unit sizes (um): the MIM unit of each bit, one variable each (schematic XCP*/XCN*) ----
-set cw0 3.39 ;# bit 0, 1 unit a side
-set cw1 3.13 ;# bit 1, 2 units
-set cw2 3.00 ;# bit 2, 4 units
-set cw3 2.93 ;# bit 3, 8 units
-set cl  2.87 ;# unit length, every bit
+# ---- the sizes a re-centring of the tank changes; each must equal the schematic's (LVS) ----
+set cw0 3.39 ;# bank MIM unit width (um), bit 0, 1 unit a side (XCP0/XCN0)
+set cw1 3.13 ;# bit 1, 2 units (XCP1/XCN1)
+set cw2 3.00 ;# bit 2, 4 units (XCP2/XCN2)
+set cw3 2.93 ;# bit 3, 8 units (XCP3/XCN3)
+set cl  2.87 ;# unit length (um), every bit
+set mcnf 23  ;# fixed MOS capacitance XMC1/XMC2: fingers of 5.2/1 a side (its m; up to 23 fit)
+set vw0 1.1  ;# varactor finger widths (um), two fingers of L = 0.5 each: XMV0p/n (anode ah)
+set vw1 2.05 ;# XMV1p/n (anode a)
+set vw2 2.4  ;# XMV2p/n (anode am)
+set vw3 4.0  ;# XMV3p/n (anode a2)
 
 drc off
 snap internal
 load vco_core -silent
-
 
 # ---- painting: a box on a layer, and via stacks with their landing pads ----
 proc g {v} { return [expr {round($v * 200.0) / 200.0}] }
@@ -150,10 +154,10 @@ set yR3 95.0
 set yR2 113.0
 set yR1 125.0
 
-# R1: fixed MOS capacitance MC1/MC2 (23 fingers 5.2/1 a side) outside, PMOS triode network and
+# R1: fixed MOS capacitance MC1/MC2 ($mcnf fingers 5.2/1 a side) outside, PMOS triode network and
 # clamp at p in the centre under the p port.
-mos MC1 nfet_01v8 5.2 1 23 -46 $yR1
-mos MC2 nfet_01v8 5.2 1 23  46 $yR1
+mos MC1 nfet_01v8 5.2 1 $mcnf -46 $yR1
+mos MC2 nfet_01v8 5.2 1 $mcnf  46 $yR1
 mos MP0 pfet_01v8 2.5 0.15 10 -9 $yR1   ;# 25/0.15, gate at vss: always-on triode part
 mos MCL nfet_01v8_lvt 2.5 0.15 8 0 $yR1 ;# 20/0.15 lvt clamp, drain and gate at vdd
 mos MP1 pfet_01v8 3 0.3 6 9 $yR1        ;# 18/0.3, gate at a
@@ -166,9 +170,9 @@ foreach u $pairrow {
     mos P$u nfet_01v8 3 0.15 2 [expr {($i - 4.5) * 3.2}] $yR2
     incr i
 }
-foreach {n w k} {0 1.1 0 1 2.05 1 2 2.4 2 3 4.0 3} {
-    mos MV${n}p nfet_01v8 $w 0.5 2 [expr {-19 - 4 * $k}] $yR2
-    mos MV${n}n nfet_01v8 $w 0.5 2 [expr { 19 + 4 * $k}] $yR2
+foreach k {0 1 2 3} {
+    mos MV${k}p nfet_01v8 [set vw$k] 0.5 2 [expr {-19 - 4 * $k}] $yR2
+    mos MV${k}n nfet_01v8 [set vw$k] 0.5 2 [expr { 19 + 4 * $k}] $yR2
 }
 
 # R3: the tail, 130 x 4/0.5 drawn as four 13-finger devices of 10 um (same total width), two
@@ -331,7 +335,8 @@ foreach n {MC1 MC2} sd {-1 1} {
     wh m1 [expr {$sd * $xvss}] [expr {$sd * 30.5}] $yr .23
     vsstrunk $yr $sd
     set yt [expr {$sd < 0 ? $yxp : $yxn}]
-    g3 $n [expr {$sd * 32.0}] $yt ; v2 [expr {$sd * 32.0}] $yt
+    set xg [expr {$sd * max(32.0, abs([lindex $D($n,g) [expr {$sd < 0 ? 1 : 0}]]) + 0.2)}]
+    g3 $n $xg $yt ; v2 $xg $yt
 }
 # MP0: source vdd, drain p, gate vss
 tie MP0 -11.4 ; sd3 MP0 s -11.0 $yvdd ; v2 -11.0 $yvdd
