@@ -104,6 +104,22 @@ proc mos {name model w l nf x y} {
             r m1 [- $xb .185] [- $cy .16] [+ $xb .18] [+ $cy .16]
         }
         v1 $xa $cy; v1 $xb $cy
+        if {$w >= 10 && $l < 1} {
+            # a tall single finger: vias every 2 um up both stripes into metal-2 straps over them
+            set yvs {}
+            for {set dy 1.0} {$dy < $w / 2.0 - 0.3} {set dy [+ $dy 2.0]} {
+                lappend yvs [+ $cy $dy] [- $cy $dy]
+            }
+            foreach yv $yvs {
+                if {$o > 0} {
+                    r m1 [- $xa .18] [- $yv .16] [+ $xa .185] [+ $yv .16]
+                    r m1 [- $xb .185] [- $yv .16] [+ $xb .18] [+ $yv .16]
+                }
+                v1 $xa $yv; v1 $xb $yv
+            }
+            wv m2 [expr {$cy - $w / 2.0 + 0.24}] [expr {$cy + $w / 2.0 - 0.24}] $xa .32
+            wv m2 [expr {$cy - $w / 2.0 + 0.24}] [expr {$cy + $w / 2.0 - 0.24}] $xb .32
+        }
         set D($name,s) [list $xa $xa $cy]
         set D($name,d) [list $xb $xb $cy]
     } else {
@@ -158,9 +174,11 @@ set yR1 125.0
 # clamp at p in the centre under the p port.
 mos MC1 nfet_01v8 5.2 1 $mcnf -46 $yR1
 mos MC2 nfet_01v8 5.2 1 $mcnf  46 $yR1
-mos MP0 pfet_01v8 2.5 0.15 10 -9 $yR1   ;# 25/0.15, gate at vss: always-on triode part
-mos MCL nfet_01v8_lvt 2.5 0.15 8 0 $yR1 ;# 20/0.15 lvt clamp, drain and gate at vdd
-mos MP1 pfet_01v8 3 0.3 6 9 $yR1        ;# 18/0.3, gate at a
+# single fingers as the schematic draws them (the models' width bins: split into fingers the
+# network moved Kvco by 6-8 % at tt, doc/notes/layout-finger-width.md)
+mos MP0 pfet_01v8 25 0.15 1 -9 $yR1     ;# 25/0.15, gate at vss: always-on triode part
+mos MCL nfet_01v8_lvt 20 0.15 1 0 $yR1  ;# 20/0.15 lvt clamp, drain and gate at vdd
+mos MP1 pfet_01v8 18 0.3 1 9 $yR1       ;# 18/0.3, gate at a
 
 # R2: the pair in one common-centroid row (dummy A B B A B A A B dummy), units 2 x 3/0.15;
 # A = M1 (drain xp, gate xn), B = M2 (drain xn, gate xp); varactor groups outside, mirrored.
@@ -175,9 +193,12 @@ foreach k {0 1 2 3} {
     mos MV${k}n nfet_01v8 [set vw$k] 0.5 2 [expr { 19 + 4 * $k}] $yR2
 }
 
-# R3: the tail, 130 x 4/0.5 drawn as four 13-finger devices of 10 um (same total width), two
-# each side of the second tail device MT2 and the reference MB0.
-foreach {n x} {MT1a -33 MT1b -17 MT1c 17 MT1d 33} { mos $n nfet_01v8 10 0.5 13 $x $yR3 }
+# R3: the tail, 130 x 4/0.5 in four multi-finger devices of 4 um fingers (the reference MB0's
+# finger: the mirror ratio holds in the extracted netlist too), two each side of the second tail
+# device MT2 and the reference MB0.
+foreach {n nf x} {MT1a 33 -47.62 MT1b 32 -19.475 MT1c 32 19.475 MT1d 33 47.62} {
+    mos $n nfet_01v8 4 0.5 $nf $x $yR3
+}
 mos MT2 nfet_01v8 4 0.5 2 -4 $yR3
 mos MB0 nfet_01v8 4 0.5 1  4 $yR3
 
@@ -233,7 +254,7 @@ foreach {n m w l x} {STM nfet_01v8 0.42 10 -52  SUp pfet_01v8 0.42 10 -38.5
                      SBY nfet_01v8 0.42 0.15 -1.5} {
     mos $n $m $w $l 1 $x $yL2
 }
-foreach {n m w l nf x} {MFA nfet_03v3_nvt 4 0.5 1 -38  MFB nfet_01v8_lvt 3.5 0.5 4 -32.5
+foreach {n m w l nf x} {MFA nfet_03v3_nvt 4 0.5 1 -38  MFB nfet_01v8_lvt 14 0.5 1 -32.5
                         MSA nfet_01v8 4 0.5 2 -27  MSB nfet_01v8 4 0.5 1 -22.5
                         MNU nfet_01v8 4 0.5 1 -18.5  MPU0 pfet_01v8 4 0.5 1 -14
                         MPU1 pfet_01v8 4 0.5 1 -9.5  CT nfet_01v8 10 10 1 8} {
@@ -295,6 +316,20 @@ proc gring {n} {
     wv m1 $D($n,ring) $yg $xl .23
 }
 
+# nf = 1 devices: left stripe "s", right stripe "d"; their stubs jog 0.6 um outwards first
+proc up {n t y {jog 0.6}} {
+    global D
+    set x [lindex $D($n,$t) 0]
+    set xv [expr {$t eq "s" ? $x - $jog : $x + $jog}]
+    if {$jog == 0} { set xv $x }
+    sd3 $n $t $x $y $xv ; v2 $xv $y
+}
+proc gup {n y} {
+    global D
+    set xg [expr {([lindex $D($n,g) 0] + [lindex $D($n,g) 1]) / 2}]
+    g3 $n $xg $y ; v2 $xg $y
+}
+
 # an nfet's ring down to the vss rail below it (metal 1)
 proc ring2rail {n y} {
     global D
@@ -303,12 +338,14 @@ proc ring2rail {n y} {
 }
 
 # ---- supplies: trunks at both edges, the top lines ----
-set xvss 64.0 ; set xvdd 66.5 ; set ytop [expr {$yR1 + 11.0}]
+set yR1top [tcl::mathfunc::max {*}[lmap n {MC1 MP0 MCL MP1} {lindex $D($n,box) 3}]]
+set yp [expr {$yR1top + 0.8}] ; set yvdd [expr {$yR1top + 1.6}] ; set yvss [expr {$yR1top + 2.4}]
+set ytop [expr {$yR1top + 4.2}]
+set xvss 64.0 ; set xvdd 66.5
 foreach sd {-1 1} {
     wv m3 0 $ytop [expr {$sd * $xvss}] 1.5
     wv m3 0 $ytop [expr {$sd * $xvdd}] 1.5
 }
-set yp [expr {$yR1 + 8.4}] ; set yvdd [expr {$yR1 + 9.2}] ; set yvss [expr {$yR1 + 10.0}]
 set yxp [expr {$yR2 + 8.0}] ; set yxn [expr {$yR2 + 9.2}]        ;# C12 tracks
 set ys [expr {$yR2 - 1.25}]                                     ;# C23: the tail node s
 foreach {net dy} {ib 0 ibf 0.7 a2 1.4 am 2.1 a 2.8 ah 3.5} { set ytr($net) [expr {$yR3 + 12.35 + $dy}] }
@@ -318,7 +355,7 @@ wh m2 -$xvss $xvss $yvss .6
 foreach sd {-1 1} {
     v2 [expr {$sd * $xvdd}] $yvdd; v2 [expr {$sd * $xvss}] $yvss
 }
-wh m2 -7.5 9.5 $yp .4
+wh m2 -8.5 10.5 $yp .4
 # a vss rail (metal 1 on the rings of an all-nfet row) into both vss trunks
 proc vssrail {y x1 x2} {
     global xvss
@@ -338,20 +375,16 @@ foreach n {MC1 MC2} sd {-1 1} {
     set xg [expr {$sd * max(32.0, abs([lindex $D($n,g) [expr {$sd < 0 ? 1 : 0}]]) + 0.2)}]
     g3 $n $xg $yt ; v2 $xg $yt
 }
-# MP0: source vdd, drain p, gate vss
-tie MP0 -11.4 ; sd3 MP0 s -11.0 $yvdd ; v2 -11.0 $yvdd
-sd3 MP0 d -7.0 $yp ; v2 -7.0 $yp
-g3 MP0 -9.0 $yvss ; v2 -9.0 $yvss
+# MP0: source vdd (and its ring), drain p, gate vss
+tie MP0 [lindex $D(MP0,s) 0] ; up MP0 s $yvdd ; up MP0 d $yp ; gup MP0 $yvss
 # MCL: drain and gate vdd, source p (the port p above it)
-sd3 MCL d 1.5 $yvdd ; v2 1.5 $yvdd
-g3 MCL -1.5 $yvdd ; v2 -1.5 $yvdd
-sd3 MCL s 0 $yp ; v23 0 $yp
-wv m4 $yp $ytop 0 1.0
-# MP1: source vdd, drain p, gate a (down to the a track, below)
-tie MP1 10.77 ; sd3 MP1 s 7.4 $yvdd ; v2 7.4 $yvdd
-sd3 MP1 d 9.0 $yp ; v2 9.0 $yp
-set y [expr {$yR1 + 7.6}]
-g3 MP1 10.4 $y ; wh m3 10.25 34.65 $y ; wv m3 $y $ytr(a) 34.5 ; v2 34.5 $ytr(a)
+up MCL d $yvdd ; gup MCL $yvdd ; up MCL s $yp
+set xpp [expr {[lindex $D(MCL,s) 0] - 0.6}]
+v23 $xpp $yp ; wv m4 $yp $ytop $xpp 1.0
+# MP1: source vdd (and its ring), drain p, gate a: over the lines, right, down to the a track
+tie MP1 [lindex $D(MP1,s) 0] ; up MP1 s $yvdd ; up MP1 d $yp
+set y [expr {$yvss + 0.8}] ; set x [lindex $D(MP1,g) 0]
+g3 MP1 $x $y ; wh m3 [- $x .19] 34.69 $y .38 ; wv m3 $y $ytr(a) 34.5 .38 ; v2 34.5 $ytr(a)
 
 # ---- C12: xp and xn tracks; the xp/xn spines (metal 4) from the top ports to the bank ----
 wh m2 -32.3 12.0 $yxp .5
@@ -391,26 +424,37 @@ foreach {k net xa} {0 ah -18.3  1 a -23.0  2 am -26.5  3 a2 -31.6} {
 }
 
 # ---- C23: the tail node s and the bias tracks; the left bundle (metal 4) down to R5 ----
-wh m2 -38.0 38.0 $ys .7
+wh m2 -61.5 61.5 $ys .7
 set xb(ib) -41.0 ; set xb(ibf) -42.0 ; set xb(a2) -43.0
 set xb(am) -44.0 ; set xb(a) -45.0 ; set xb(ah) -46.0
-foreach {net xr} {ib 5.4 ibf 36.0 a2 32.0 am 27.0 a 23.5 ah 19.0} {
+foreach {net xr} {ib 5.4 ibf 61.5 a2 32.0 am 27.0 a 23.5 ah 19.0} {
     wh m2 $xb($net) $xr $ytr($net) .3
     v23 $xb($net) $ytr($net)
-    wv m4 $ytr($net) 24.0 $xb($net) .4
 }
+wh m2 -61.5 $xb(ibf) $ytr(ibf) .3
 wh m2 23.0 34.7 $ytr(a) .3
 
 # ---- R3: tail mirror MT1 (4 x 13 fingers), MT2, reference MB0 ----
 set y $D(MT1a,ring)
 vssrail $y -66 66
 vsstrunk $y -1 ; vsstrunk $y 1
+# drain stubs every 3 um up to s, gate stubs every 6 um up to ibf, clear (0.8 um) of the stubs
+# and bundle vias that cross this channel: the bundle, the varactor anodes, MP1's gate route
+set xavoid {-46 -45 -44 -43 -42 -41 -31.6 -26.5 -23.0 -18.3 18.3 23.0 26.5 31.6 34.5
+             -11.2 -8.0 -4.8 -1.6 1.6 4.8 8.0 11.2}
+# (and the pair's source stubs landing on s from above)
+proc clear {x xs} { foreach f $xs { if {abs($x - $f) < 0.8} { return 0 } }; return 1 }
 foreach n {MT1a MT1b MT1c MT1d} {
     lassign $D($n,s) x1 x2
-    set cx [expr {($x1 + $x2) / 2}]
-    tie $n $x1; tie $n $x2; tie $n [+ $cx 2.5]
-    foreach dx {-4.5 0 4.5} { sd3 $n d [+ $cx $dx] $ys; v2 [+ $cx $dx] $ys }
-    foreach dx {-2.5 2.5} { g3 $n [+ $cx $dx] $ytr(ibf); v2 [+ $cx $dx] $ytr(ibf) }
+    tie $n $x1; tie $n $x2; tie $n [expr {($x1 + $x2) / 2}]
+    set used {}
+    for {set x [+ $x1 0.6]} {$x < $x2 - 0.3} {set x [+ $x 3.0]} {
+        if {[clear $x $xavoid]} { sd3 $n d $x $ys; v2 $x $ys; lappend used $x }
+    }
+    lassign $D($n,g) g1 g2
+    for {set x [+ $g1 2.0]} {$x < $g2} {set x [+ $x 6.0]} {
+        if {[clear $x [concat $used -41]]} { g3 $n $x $ytr(ibf); v2 $x $ytr(ibf) }
+    }
 }
 tie MT2 -4.79
 sd3 MT2 d -3.3 $ys ; v2 -3.3 $ys
@@ -472,7 +516,7 @@ wh m2 -$xvdd $xvdd $y .3 ; v2 -$xvdd $y ; v2 $xvdd $y
 
 # ---- R5: filter, start-up, followers ----
 # C5 tracks (above L3), where the bundle from C23 ends; C4 tracks (between L2 and L3)
-foreach {net y} {ib 35.0 ibf 35.7 a2 36.4 am 37.1 a 37.8 ah 38.5 vctrl 39.2 pu 39.9} { set y5($net) $y }
+foreach {net y} {ib 37.0 ibf 37.7 a2 38.4 am 39.1 a 39.8 ah 40.5 vctrl 41.2 pu 41.9} { set y5($net) $y }
 foreach {net y} {ib 13.2 sb 13.9 bon 14.6 tm 15.3 tmb 16.0 byp 16.7 ibf 17.4} { set y4($net) $y }
 foreach net {ib ibf a2 am a ah} {
     wv m4 $ytr($net) $y5($net) $xb($net) .4
@@ -512,19 +556,7 @@ wv m4 $yf $y5(ibf) 14.5 .6
 v23 14.5 $y4(ibf) ; v23 14.5 $y5(ibf)
 # CF's bottom plate (metal 3) straight into the right vss trunk
 r m3 59.8 2.0 [+ $xvss .75] 6.0
-# L2: start-up. nf = 1 devices: left stripe "s", right stripe "d"; stubs jog 0.6 um outwards
-proc up {n t y {jog 0.6}} {
-    global D
-    set x [lindex $D($n,$t) 0]
-    set xv [expr {$t eq "s" ? $x - $jog : $x + $jog}]
-    if {$jog == 0} { set xv $x }
-    sd3 $n $t $x $y $xv ; v2 $xv $y
-}
-proc gup {n y} {
-    global D
-    set xg [expr {([lindex $D($n,g) 0] + [lindex $D($n,g) 1]) / 2}]
-    g3 $n $xg $y ; v2 $xg $y
-}
+# L2: start-up
 proc vddtie {n y} { global D; tie $n [lindex $D($n,s) 0] $y }
 foreach {n g d s} {STM ib tm vss  SUp ib sb vdd  SUn ib sb vss  SOn sb bon vss  SOp sb bon vdd
                    SPC bon tm vdd  SQ1n tm tmb vss  SQ1p tm tmb vdd  SQ2n tmb byp vss
@@ -537,11 +569,7 @@ gup SBY $y4(byp) ; up SBY d $y4(ib) ; up SBY s $y4(ibf)
 ring2rail SBY $yg2
 # L3: followers, sinks, mirror, resistors, CT
 gup MFA $y5(vctrl) ; up MFA s $y5(a) ; up MFA d $yv3 ; ring2rail MFA $yg3
-lassign $D(MFB,s) x1 x2 ; set cx [expr {($x1 + $x2) / 2}]
-g3 MFB [- $cx 1.0] $y5(vctrl) ; v2 [- $cx 1.0] $y5(vctrl)
-sd3 MFB s [+ $cx .3] $y5(a2) ; v2 [+ $cx .3] $y5(a2)
-sd3 MFB d [+ $cx 1.3] $yv3 ; v2 [+ $cx 1.3] $yv3
-ring2rail MFB $yg3
+gup MFB $y5(vctrl) ; up MFB s $y5(a2) ; up MFB d $yv3 ; ring2rail MFB $yg3
 lassign $D(MSA,s) x1 x2 ; set cx [expr {($x1 + $x2) / 2}]
 tie MSA $x1 ; tie MSA $x2 ; ring2rail MSA $yg3
 g3 MSA [- $cx .3] $y5(ibf) ; v2 [- $cx .3] $y5(ibf)
@@ -586,7 +614,7 @@ foreach {name layer x1 y1 x2 y2 use} [list \
     vss   m3 [- -$xvss .75] [- $ytop 1] [+ -$xvss .75] $ytop ground \
     xp    m4 -28.5 [- $ytop 1] -27.5 $ytop signal \
     xn    m4 27.5 [- $ytop 1] 28.5 $ytop signal \
-    p     m4 -0.5 [- $ytop 1] 0.5 $ytop signal \
+    p     m4 [- $xpp .5] [- $ytop 1] [+ $xpp .5] $ytop signal \
     vctrl m2 -62.0 [- $y5(vctrl) .15] -61.0 [+ $y5(vctrl) .15] signal \
     band3 m2 -62.0 [- $ybandy(3) .15] -61.0 [+ $ybandy(3) .15] signal \
     band2 m2 -62.0 [- $ybandy(2) .15] -61.0 [+ $ybandy(2) .15] signal \
