@@ -517,7 +517,8 @@ wh m2 -$xvdd $xvdd $y .3 ; v2 -$xvdd $y ; v2 $xvdd $y
 # ---- R5: filter, start-up, followers ----
 # C5 tracks (above L3), where the bundle from C23 ends; C4 tracks (between L2 and L3)
 foreach {net y} {ib 37.0 ibf 37.7 a2 38.4 am 39.1 a 39.8 ah 40.5 vctrl 41.2 pu 41.9} { set y5($net) $y }
-foreach {net y} {ib 13.2 sb 13.9 bon 14.6 tm 15.3 tmb 16.0 byp 16.7 ibf 17.4} { set y4($net) $y }
+# ibf (the filtered tail gate, 3.6 pF) on the track farthest from the switching byp and tm
+foreach {net y} {ibf 13.2 ib 13.9 sb 14.6 bon 15.3 tm 16.0 tmb 16.7 byp 17.4} { set y4($net) $y }
 foreach net {ib ibf a2 am a ah} {
     wv m4 $ytr($net) $y5($net) $xb($net) .4
     v23 $xb($net) $y5($net)
