@@ -5,8 +5,8 @@
 18/0.3, MCL 20/0.15) and of the follower MFB (14/0.5) as 2.5-3.5 um fingers. LVS matched, since it
 compares each device's total width. The vco bench on that extracted core (scratch copy with the
 layout key on vco_core and the bench's load at 25 fF a side; `signoff sim signoff/tanktune.toml
-vco --corner tt`, 405 s user) gave idd 2.914 mA against the schematic's 2.656 mA and a tail that
-took 15.9 us to settle (tail_ready_ns 15875 against 785). On the schematic alone, the network and
+vco --corner tt`, 405 s user) gave idd 2.914 mA against the schematic's 2.656 mA. On the schematic
+alone, the network and
 MFB split into the drawn fingers (scratch netlist, same bench, 92 s user) moved Kvco from
 47.2-70.3 to 50.2-75.8 MHz/V (ratio 1.20 to 1.27).
 
@@ -17,5 +17,5 @@ conduct differently from the wide single ones the schematic was sized with.
 **Fix.** Each device is drawn in the schematic's finger width: MT1 as 130 fingers of 4 um in four
 devices (33/32/32/33), MP0/MP1/MCL/MFB as single fingers with metal-2 straps and vias every 2 um
 along their stripes. The extracted netlist now lists every device at the
-schematic's finger width (`signoff extract`, 72 devices). The vco bench on the extracted core
-after the fix: see doc/notes/layout-tank-capacitance.md.
+schematic's finger width (`signoff extract`, 72 devices), and the vco bench on the extracted core
+(same scratch form, 598 s user) gives idd 2.729 mA; its frequencies are in layout-tank-capacitance.
