@@ -6,9 +6,8 @@
 compares each device's total width. The vco bench on that extracted core (scratch copy with the
 layout key on vco_core and the bench's load at 25 fF a side; `signoff sim signoff/tanktune.toml
 vco --corner tt`, 405 s user) gave idd 2.914 mA against the schematic's 2.656 mA. On the schematic
-alone, the network and
-MFB split into the drawn fingers (scratch netlist, same bench, 92 s user) moved Kvco from
-47.2-70.3 to 50.2-75.8 MHz/V (ratio 1.20 to 1.27).
+alone, the network and MFB split into the drawn fingers (scratch netlist, same bench, 92 s user)
+moved Kvco from 47.2-70.3 to 50.2-75.8 MHz/V (ratio 1.20 to 1.27).
 
 **Cause.** The kit's models are binned by finger width: a 10 um finger of the tail mirror is not
 a 4 um finger of its reference MB0, so the mirror ratio moved, and the network's narrow fingers
