@@ -106,7 +106,7 @@ model: netlists
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout: build/layout/vco_core.gds
 build/layout/vco_core.gds: layout/vco_core.tcl
-	@mkdir -p $(@D)
+	@mkdir -p $(@D); rm -f $@
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/vco_core.tcl \
 	    </dev/null > vco_core.log 2>&1; grep -q '^layout written' vco_core.log \
 	    || { tail -20 vco_core.log; exit 1; }
