@@ -163,7 +163,8 @@ proc mim {name w l ny x y {flip 0}} {
 # ================================ placement ================================
 # rows, bottom up: R5 bias, followers, tail filter and start-up (with the filter MIM CF);
 # R4 the bank; R3 the tail mirror; R2 varactors | pair | varactors; R1 MOS caps and the PMOS
-# network at p. Row bottoms:
+# network at p. The routing channels are named by the rows they join (C12 between R1 and R2, C23
+# between R2 and R3); in R5, C4 lies between its rows L2 and L3 and C5 above L3. Row bottoms:
 set yR5 0.0
 set yR4 47.0
 set yR3 95.0
