@@ -11,7 +11,8 @@ set cw1 3.13 ;# bit 1, 2 units (XCP1/XCN1)
 set cw2 3.00 ;# bit 2, 4 units (XCP2/XCN2)
 set cw3 2.93 ;# bit 3, 8 units (XCP3/XCN3)
 set cl  2.87 ;# unit length (um), every bit
-set mcnf 23  ;# fixed MOS capacitance XMC1/XMC2: fingers of 5.2/1 a side (its m; up to 23 fit)
+set mcw 5.2  ;# fixed MOS capacitance XMC1/XMC2: finger width (um) at L = 1
+set mcnf 23  ;# and its fingers a side (its m; up to 23 fit)
 set vw0 1.1  ;# varactor finger widths (um), two fingers of L = 0.5 each: XMV0p/n (anode ah)
 set vw1 2.05 ;# XMV1p/n (anode a)
 set vw2 2.4  ;# XMV2p/n (anode am)
@@ -171,10 +172,10 @@ set yR3 95.0
 set yR2 113.0
 set yR1 125.0
 
-# R1: fixed MOS capacitance MC1/MC2 ($mcnf fingers 5.2/1 a side) outside, PMOS triode network and
+# R1: fixed MOS capacitance MC1/MC2 ($mcnf fingers $mcw/1 a side) outside, PMOS triode network and
 # clamp at p in the centre under the p port.
-mos MC1 nfet_01v8 5.2 1 $mcnf -46 $yR1
-mos MC2 nfet_01v8 5.2 1 $mcnf  46 $yR1
+mos MC1 nfet_01v8 $mcw 1 $mcnf -46 $yR1
+mos MC2 nfet_01v8 $mcw 1 $mcnf  46 $yR1
 # single fingers as the schematic draws them (the models' width bins: split into fingers the
 # network moved Kvco by 6-8 % at tt, doc/notes/layout-finger-width.md)
 mos MP0 pfet_01v8 25 0.15 1 -9 $yR1     ;# 25/0.15, gate at vss: always-on triode part
@@ -466,8 +467,9 @@ g3 MB0 4.0 $ytr(ib) ; v2 4.0 $ytr(ib)
 
 # ---- R4: the bank ----
 # xp/xn buses (metal 4) over the columns, fed by the spines; each column's top link up to them
-wh m4 -30.6 -11.5 $ybus .6
-wh m4 11.5 30.6 $ybus .6
+set x1 [lindex $M(CP0) 4] ; set x2 [lindex $M(CP3) 4]
+wh m4 [- $x1 .3] [+ $x2 .3] $ybus .6
+wh m4 [- 0 $x2] [+ [- 0 $x1] .3] $ybus .6
 foreach k {0 1 2 3} {
     foreach c [list CP$k CN$k] {
         lassign $M($c) x1 y1 x2 y2 xt xbt
