@@ -177,7 +177,8 @@ set yR1 125.0
 mos MC1 nfet_01v8 $mcw 1 $mcnf -46 $yR1
 mos MC2 nfet_01v8 $mcw 1 $mcnf  46 $yR1
 # single fingers as the schematic draws them (the models' width bins: split into fingers the
-# network moved Kvco by 6-8 % at tt, doc/notes/layout-finger-width.md)
+# network moved Kvco by 6-8 % at tt: the note "layout: fingers narrower than the schematic's
+# move the simulated core")
 mos MP0 pfet_01v8 25 0.15 1 -9 $yR1     ;# 25/0.15, gate at vss: always-on triode part
 mos MCL nfet_01v8_lvt 20 0.15 1 0 $yR1  ;# 20/0.15 lvt clamp, drain and gate at vdd
 mos MP1 pfet_01v8 18 0.3 1 9 $yR1       ;# 18/0.3, gate at a

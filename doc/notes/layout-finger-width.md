@@ -17,4 +17,5 @@ conduct differently from the wide single ones the schematic was sized with.
 devices (33/32/32/33), MP0/MP1/MCL/MFB as single fingers with metal-2 straps and vias every 2 um
 along their stripes. The extracted netlist now lists every device at the
 schematic's finger width (`signoff extract`, 72 devices), and the vco bench on the extracted core
-(same scratch form, 598 s user) gives idd 2.729 mA; its frequencies are in layout-tank-capacitance.
+(same scratch form, 598 s user) gives idd 2.729 mA; its frequencies are in the note
+"layout: the drawn core runs below its schematic".

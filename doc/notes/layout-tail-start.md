@@ -10,7 +10,8 @@ tm tracks in the start-up channel it read 16665.
 (3.6 pF behind the 6 us filter) through capacitance the schematic does not hold: extracted byp-ibf
 0.48 fF and tm-ibf 0.37 fF, most of it at the bypass switch SBY and its stubs (was 1.01 and 0.58 fF
 before ibf took the channel's far track). About 0.25-0.4 mV on ibf moves the tail current by more
-than the 0.1 % the figure allows (the schematic's kick is 0.05 %, doc/notes/noise-osc-tail-flicker.md),
+than the 0.1 % the figure allows (the schematic's kick is 0.05 %: the note "noise: the
+oscillator's phase noise is set by the tail current's flicker, through p", its start-up part),
 and the filter's time constant then takes it out over several microseconds.
 
 **Open.** The drawing cannot bring the coupling near the schematic's zero. Charge cancellation at
