@@ -10,7 +10,7 @@ This script writes core_models.spice ($SIGNOFF_HEADER and .param vdd) and core_c
 zero crossings of vd, undoes trapezoidal integration's frequency warp at the deck's fixed step h
 (a tank at w runs at (2/h) atan(w h / 2): f = f_sim tan(x) / x, x = pi f_sim h), and takes each
 band's frequency at the two rests (last cycles before the ramp; cycles from 2 ns after it) and on
-the ramp (least squares over 80 mV windows every 20 mV, to find any bump inside the range).
+the ramp (least squares over 120 mV windows every 20 mV, to find any bump inside the range).
 
   range_margin_mhz = min(3500 - f_lowest, f_highest - 3680)    (the locked row's text)
 
@@ -34,12 +34,12 @@ WORK = os.environ.get('SIGNOFF_DIR', os.path.join(ROOT, 'build/work/core/run'))
 VDD = float(os.environ.get('SIGNOFF_VDD', '1.8'))
 
 DECK = 'core_ramp.sp'
-H = 6.94e-12                          # the deck's fixed trap step
-T_SET, T_RAMP, T_HOLD = 10e-9, 40e-9, 5e-9   # rest at 0.30 V, ramp to 1.50 V, rest (as the deck)
-REST_LO = (7e-9, T_SET)               # cycles read at 0.30 V (steady from 8 ns of kick)
+H = 13.88e-12                         # the deck's fixed trap step
+T_SET, T_RAMP, T_HOLD = 6e-9, 16e-9, 4e-9   # rest at 0.30 V, ramp to 1.50 V, rest (as the deck)
+REST_LO = (4e-9, T_SET)               # cycles read at 0.30 V (steady from 4 ns of kick)
 REST_HI = (T_SET + T_RAMP + 2e-9, T_SET + T_RAMP + T_HOLD)   # at 1.50 V, 2 ns after the ramp
 GRID = np.round(np.arange(0.30, 1.50 + 1e-9, 0.02), 3)
-HALF = 0.04                           # fit window +-40 mV on the ramp
+HALF = 0.06                           # fit window +-60 mV on the ramp (about 6 cycles)
 CHANNEL = (3500.0, 3680.0)            # MHz: the row's ends
 
 
@@ -61,21 +61,23 @@ def cycles(path):
 
 
 def band(path):
-    """(f at 0.30 V, f at 1.50 V, ramp fits on GRID) in MHz, or None when cycles are missing."""
+    """(f at 0.30 V, f at 1.50 V, ramp fits on GRID, drift within a rest) in MHz, or None."""
     f, tm, vm = cycles(path)
     lo = f[(tm >= REST_LO[0]) & (tm <= REST_LO[1])]
     hi = f[(tm >= REST_HI[0]) & (tm <= REST_HI[1])]
-    if len(lo) < 8 or len(hi) < 8:
+    if len(lo) < 5 or len(hi) < 5:
         return None
+    h = len(lo) // 2
+    drift = max(abs(lo[h:].mean() - lo[:h].mean()), abs(hi[len(hi) // 2:].mean() - hi[:len(hi) // 2].mean()))
     on = (tm >= REST_LO[0]) & (tm <= REST_HI[1])
     fits = []
     for c in GRID:
         m = on & (np.abs(vm - c) <= HALF + 1e-9)
-        if m.sum() < 6:
+        if m.sum() < 5:
             return None
         k, f0 = np.polyfit(vm[m] - c, f[m], 1)
         fits.append(f0)
-    return lo.mean(), hi.mean(), np.array(fits)
+    return lo.mean(), hi.mean(), np.array(fits), drift
 
 
 def main():
@@ -117,14 +119,14 @@ def main():
                 f'(peak vd {a_lo:.3f} V at 0.30 V, {a_hi:.3f} V at 1.50 V)')
             ok = False
             continue
-        f03, f15, fits = got
+        f03, f15, fits, drift = got
         lo[b] = min(f03, fits.min())
         hi[b] = max(f15, fits.max())
         span[b] = (f03, f15)
         inner = '' if (fits.min() > f03 - 1 and fits.max() < f15 + 1) else \
             f' (ramp extremes {fits.min():.1f}/{fits.max():.1f})'
         log(f'  band {b:2d}: {f03:.1f} MHz at 0.30 V .. {f15:.1f} MHz at 1.50 V{inner}; '
-            f'peak vd {a_lo:.3f}/{a_hi:.3f} V, idd {i_dd * 1e3:.3f} mA')
+            f'peak vd {a_lo:.3f}/{a_hi:.3f} V, idd {i_dd * 1e3:.3f} mA, rest drift {drift:.2f} MHz')
     if not ok or len(lo) != 16:
         return 1
 

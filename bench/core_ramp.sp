@@ -4,23 +4,25 @@
 * the core sees in pll_top: div2's input, 25 fF (its budget in the interfaces table; 21.7 fF
 * measured), and no wire estimate (the core's own wiring is in its extracted netlist; pll_top
 * puts div2 at the core's ports).
-* In each run vctrl rests at 0.30 V while a 100 ps kick starts the tank (tset, 10 ns: the
-* frequency is steady from 8 ns), ramps to 1.50 V in tramp and rests there for thold. 1.2 V in
-* 40 ns is 30 mV/ns, about 8 mV a cycle; the anode taps lag it by about 1 ns, so the ramp finds
-* any bump inside the range and the rests give the ends (steady 1-2 ns after the ramp stops).
+* In each run vctrl rests at 0.30 V while a 1.2 pC kick (12 mA for 100 ps, near the tank's
+* final swing) starts the tank (tset, 6 ns: band 15's frequency is within 0.2 MHz of its
+* settled value from 4 ns; a 0.1 pC kick left it 2 MHz short at 4-6 ns), ramps to 1.50 V in tramp and rests there for
+* thold. 1.2 V in 16 ns is 75 mV/ns, about 21 mV a cycle; the anode taps lag it by about 1 ns,
+* so the ramp finds any bump inside the range and the rests give the ends (steady 1-2 ns after
+* the ramp stops).
 * bench/core.py reads each cycle's period from the zero crossings.
 * The 16 bands run in one ngspice process (the kit's models load once): the band bits are
 * altered between runs. Each run writes core_<b3b2b1b0> (vd, vctrl) and one RESULT line.
 * Runs as it stands from a run folder that holds core_models.spice (the corner's models and
 * .param vdd) and core_cells.spice (the core's netlist), with the project on sourcepath.
-* Bounded by simulated time (55 ns a band) and a fixed trap step h = 6.94 ps, 40 a cycle:
-* trapezoidal integration runs an LC tank at (2/h) atan(w h / 2), 0.2 % (8 MHz) low here, which
-* bench/core.py undoes (doc/notes/core-bench-step.md).
+* Bounded by simulated time (26 ns a band) and a fixed trap step h = 13.88 ps, 20 a cycle:
+* trapezoidal integration runs an LC tank at (2/h) atan(w h / 2), 0.8 % (30 MHz) low here, which
+* bench/core.py undoes to within 0.3 MHz of a 3.47 ps run (doc/notes/core-bench-step.md).
 .include core_models.spice
 .include core_cells.spice
 .include spice/coil.spice
 .include spice/vco.spice
-.param tset=10n tramp=40n thold=5n
+.param tset=6n tramp=16n thold=4n
 Vdd vdd 0 {vdd}
 Vc vctrl 0 pwl(0 0.3 {tset} 0.3 {tset+tramp} 1.5)
 * band bits: s* are 0 or 1 (altered per run), scaled to the supply
@@ -37,7 +39,7 @@ Xvco vdd 0 xp xn vctrl band3 band2 band1 band0 ib vco
 * div2's input a side, as in pll_top
 Cdp xp 0 25f
 Cdn xn 0 25f
-Ik 0 xp pulse(0 1m 0.1n 20p 20p 100p 1)
+Ik 0 xp pulse(0 12m 0.1n 20p 20p 100p 1)
 .option method=trap
 .control
 set num_threads=1
@@ -50,11 +52,11 @@ foreach b3 0 1
         alter vs2 dc = $b2
         alter vs1 dc = $b1
         alter vs0 dc = $b0
-        tran 6.94p 55n 6n 6.94p
+        tran 13.88p 26n 3n 13.88p
         let vd = v(xp) - v(xn)
-        meas tran amp_lo max vd from=7n to=10n
-        meas tran amp_hi max vd from=52n to=55n
-        meas tran idd avg i(Vdd) from=10n to=50n
+        meas tran amp_lo max vd from=4n to=6n
+        meas tran amp_hi max vd from=24n to=26n
+        meas tran idd avg i(Vdd) from=6n to=22n
         set fn = core_$b3$b2$b1$b0
         wrdata $fn vd v(vctrl)
         echo RESULT $b3$b2$b1$b0 $&amp_lo $&amp_hi $&idd
