@@ -27,6 +27,8 @@ import sys
 
 import numpy as np
 
+from runfolder import write_includes  # bench/, the script's own folder
+
 ROOT = os.getcwd()
 HEADER = os.environ.get('SIGNOFF_HEADER')
 NETLIST = os.environ.get('SIGNOFF_NETLIST')
@@ -84,13 +86,7 @@ def main():
     if not HEADER or not NETLIST:
         log('core: SIGNOFF_HEADER and SIGNOFF_NETLIST must be set (run under signoff sim)')
         return 2
-    os.makedirs(WORK, exist_ok=True)
-    with open(os.path.join(WORK, 'core_models.spice'), 'w') as fh:
-        fh.write(f'.include {HEADER}\n.param vdd={VDD}\n')
-    with open(os.path.join(WORK, 'core_cells.spice'), 'w') as fh:
-        fh.write(f'.include {NETLIST}\n')
-    with open(os.path.join(WORK, '.spiceinit'), 'w') as fh:
-        fh.write(f'set sourcepath = ( {ROOT} )\n')
+    write_includes(WORK, 'core', HEADER, NETLIST, VDD, ROOT)
 
     r = subprocess.run(['ngspice', '-b', os.path.join(ROOT, 'bench', DECK)], cwd=WORK,
                        capture_output=True, text=True)

@@ -58,6 +58,8 @@ import time
 
 import numpy as np
 
+from runfolder import write_includes  # bench/, the script's own folder
+
 ROOT = os.getcwd()
 DECK = os.path.join(ROOT, "bench", "dtc.sp")
 F_REF = 120e6
@@ -185,13 +187,8 @@ def nearest(fs, rt):
 
 
 def main():
-    os.makedirs(WORK, exist_ok=True)
     t_start = time.time()
-    with open(os.path.join(WORK, "dtc_models.spice"), "w") as f:
-        f.write(f"* written by bench/dtc.py: the corner's models (signoff)\n.include {HEADER}\n"
-                f".param vdd={VDD}\n")
-    with open(os.path.join(WORK, "dtc_cells.spice"), "w") as f:
-        f.write(f"* written by bench/dtc.py: the netlisted leaves\n.include {NETLIST}\n")
+    write_includes(WORK, "dtc", HEADER, NETLIST, VDD)
 
     st = start_up()
 

@@ -24,6 +24,8 @@ import sys
 
 import numpy as np
 
+from runfolder import write_includes  # bench/, the script's own folder
+
 ROOT = os.getcwd()
 HEADER = os.environ.get('SIGNOFF_HEADER')
 NETLIST = os.environ.get('SIGNOFF_NETLIST')
@@ -113,13 +115,7 @@ def main():
     if not HEADER or not NETLIST:
         log('vco: SIGNOFF_HEADER and SIGNOFF_NETLIST must be set (run under signoff sim)')
         return 2
-    os.makedirs(WORK, exist_ok=True)
-    with open(os.path.join(WORK, 'vco_models.spice'), 'w') as f:
-        f.write(f'.include {HEADER}\n.param vdd={VDD}\n')
-    with open(os.path.join(WORK, 'vco_cells.spice'), 'w') as f:
-        f.write(f'.include {NETLIST}\n')
-    with open(os.path.join(WORK, '.spiceinit'), 'w') as f:
-        f.write(f'set sourcepath = ( {ROOT} )\n')
+    write_includes(WORK, 'vco', HEADER, NETLIST, VDD, ROOT)
 
     ok = True
     res = run('vco_ramp.sp')
