@@ -98,6 +98,15 @@ sign-off run of `tanktune` 1995 s of wall time and 7322 s of CPU, user and syste
 as `tools/check.sh` printed them: 122 CPU-minutes against the 200 allowed; `vco_core` 1 s).
 SIGNOFF OPEN for both configurations, and `make check` ended "6 passed, 0 failed".
 
+The drawn oscillator core (issue 7, begun): `layout/vco_core.tcl` (Magic, the kit's device
+generators, placement and routes by hand), `make layout`; `signoff run signoff/vco_core.toml` at
+60db616 (session tools): drc (KLayout deck and Magic's full rules), lvs, pex and the layout fault
+pass; area 21034 µm², wiring 1129.6 fF (xp 91.0, xn 92.6 fF). Its core bench (extracted, at
+2d397ba) reads range_margin_mhz −31.5 / −5.1 / −47.6 at tt / ss / ff: the drawn wiring lowers the
+bands 100–165 MHz; the re-centred sizes waiting for the main configuration's layout key give
+90.5 / 119.5 / 66.6 (pending vco_core:spec:core_range). `doc/img/vco_core_layout.png` is the
+drawing. Every figure in the table above is on the schematic.
+
 Plots: `doc/img/phase_noise.png` (phase noise by source at tt: blocks from make model CORNER=tt at
 e1fc5af, the budget of 6a79cde with the learning dither), `doc/img/lock_transient.png` (make
 loop-full at tt, c9c5375), `doc/img/vco_tuning.png` (the first cut's tuning curves; `python3

@@ -82,7 +82,12 @@ The row power is the power bench's (README).
 
 ## Area
 
-Not reported yet: nothing is drawn and the logic has no placed-and-routed block (later issue).
+The oscillator core as drawn (`layout/vco_core.tcl`, `make layout`; `signoff run
+signoff/vco_core.toml` at 60db616, session tools): vco_core.area_um2 = 21034 µm², wiring
+capacitance vco_core.wiring_fF = 1129.6 fF (xp 91.0 fF, xn 92.6 fF; extracted, capacitance only).
+Its sizes are those of the schematic before the re-centring the drawn wiring asks for (pending
+vco_core:spec:core_range). The other analog blocks are not drawn and the logic has no placed and
+routed block yet (issue 8): no area is estimated for them here.
 
 ## Known limitations
 
