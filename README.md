@@ -51,7 +51,11 @@ shared with three helpers' runs (2026-12-23). All on the schematic netlists; "mo
 estimate of the model. Per-corner figures are the benches' own printouts in that run
 (`build/signoff/tanktune/spec/BENCH/CORNER`). Commits after it change the logic's learning dither
 (76d0c99), the model parameters (da830ea) and the noise budget's dither term (6a79cde: jitter at
-tt 0.537 ps from that run's measurements); the closing CI-form run is named in the issue's note.
+tt 0.537 ps from that run's measurements). The closing CI-form run, of 6d438eb (quiet machine,
+29.0 minutes, sign-off 1650 s wall and 7090 s CPU, 118 CPU-minutes), gave the same verdicts (spec
+24 of 30, faults 3 of 3, `vco_core` drc, lvs, pex and fault passing, SIGNOFF OPEN for both) and the
+same figures but these: jitter 0.537 / 0.688 / 0.438 ps (the learning dither counted), power 16.88 mW
+(logic 1.88).
 
 | Row | Limit | tt | ss | ff | Mark | Status |
 |---|---|---|---|---|---|---|
