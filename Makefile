@@ -102,11 +102,15 @@ model: netlists
 	    signoff sim $(CONFIG) model --corner $(CORNER) 2>&1 | tee build/model.log
 
 # The drawn oscillator core (layout/vco_core.tcl, Magic in batch with the kit's magicrc):
-# build/layout/vco_core.gds, not committed.
+# build/layout/vco_core.gds, and its extraction for the benches (layout/extract.tcl: capacitance
+# only, parallel fingers merged) build/layout/vco_core.ext.spice; neither is committed.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout: build/layout/vco_core.gds
-build/layout/vco_core.gds: layout/vco_core.tcl
+build/layout/vco_core.gds: layout/vco_core.tcl layout/extract.tcl
 	@mkdir -p $(@D); rm -f $@
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/vco_core.tcl \
 	    </dev/null > vco_core.log 2>&1; grep -q '^layout written' vco_core.log \
 	    || { tail -20 vco_core.log; exit 1; }
+	cd $(@D) && CELL=vco_core magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/extract.tcl \
+	    </dev/null > vco_core.ext.log 2>&1; grep -q '^extraction written' vco_core.ext.log \
+	    || { tail -20 vco_core.ext.log; rm -f $@; exit 1; }

@@ -1,5 +1,5 @@
 * model bench, noise: the oscillator's impulse sensitivity function by small charge kicks
-* vco (core + pi coil) as the model bench's tuning deck loads it (div2 input and wiring, 65 fF a
+* vco (core + pi coil) as the model bench's tuning deck loads it (div2 input, 25 fF a
 * side; 20 uA into ib), vctrl held at a channel's lock voltage in that channel's band.
 * A 100 ps kick starts the tank; after tset the amplitude has settled and a floating current
 * source across the tank (into xp, out of xn) gives one triangular charge kick every tkick:
@@ -35,9 +35,10 @@ Vb1 band1 0 {b1*vdd}
 Vb0 band0 0 {b0*vdd}
 Ib vdd ib 20u
 Xvco vdd 0 xp xn vctrl band3 band2 band1 band0 ib vco
-* div2 input 25 fF + wire estimate 20 fF, doubled before layout: 65 fF a side
-Clp xp 0 65f
-Cln xn 0 65f
+* div2 input 25 fF a side; the core's own wiring is in its extracted netlist (the short route on to
+* div2, undrawn, is not counted)
+Clp xp 0 25f
+Cln xn 0 25f
 Istart 0 xp pulse(0 1m 0.1n 20p 20p 100p 1)
 * the kicks: 2 ps up, 2 ps down, dq = ikick * 2 ps (5 fC at 2.5 mA)
 Ikick xn xp pulse(0 {ikick} {tset} 2p 2p 0.01p {tkick})

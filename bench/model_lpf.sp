@@ -22,8 +22,8 @@ Ib vdd ib 20u
 Vvl vl 0 dc 0.9 ac 0
 Vb3 b3 0 {vdd}
 Xvco vdd 0 xp xn vl b3 0 0 0 ib vco
-Clp xp 0 65f
-Cln xn 0 65f
+Clp xp 0 25f
+Cln xn 0 25f
 .control
 set num_threads=1
 set ngbehavior=hsa

@@ -1,5 +1,5 @@
 * model bench: every band's frequency at vctrl 0.9 V, in one run, by stepping the band [DR-10]
-* vco (core + pi coil) as in bench/model_vco.sp (the div2 input and wiring, 65 fF a side; 20 uA
+* vco (core + pi coil) as in bench/model_vco.sp (the div2 input, 25 fF a side; 20 uA
 * into ib), vctrl held at 0.90 V. A 100 ps kick starts the tank in band 0; the band then steps
 * 0, 1, ..., 15, one every 8 ns; bench/model.py takes each band's frequency as the mean of the
 * cycles in the last 2 ns of its 8 ns. A band switch leaves the bank's switch nodes settling for
@@ -34,9 +34,10 @@ Bb1 band1 0 V={vdd*(floor(v(bandv)/2+0.001)-2*floor(v(bandv)/4+0.001))}
 Bb0 band0 0 V={vdd*(floor(v(bandv)+0.001)-2*floor(v(bandv)/2+0.001))}
 Ib vdd ib 20u
 Xvco vdd 0 xp xn vctrl band3 band2 band1 band0 ib vco
-* div2 input 25 fF + wire estimate 20 fF, doubled before layout: 65 fF a side
-Clp xp 0 65f
-Cln xn 0 65f
+* div2 input 25 fF a side; the core's own wiring is in its extracted netlist (the short route on to
+* div2, undrawn, is not counted)
+Clp xp 0 25f
+Cln xn 0 25f
 Ik 0 xp pulse(0 1m 0.1n 20p 20p 100p 1)
 .option method=trap
 .control

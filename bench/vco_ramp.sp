@@ -28,9 +28,10 @@ Eb1 band1 0 s1 0 {vdd}
 Eb0 band0 0 s0 0 {vdd}
 Ib vdd ib 20u
 Xvco vdd 0 xp xn vctrl band3 band2 band1 band0 ib vco
-* div2 input 25 fF + wire estimate 20 fF, doubled before layout: 65 fF a side
-Clp xp 0 65f
-Cln xn 0 65f
+* div2 input 25 fF a side; the core's own wiring is in its extracted netlist (the short route on to
+* div2, undrawn, is not counted)
+Clp xp 0 25f
+Cln xn 0 25f
 Ik 0 xp pulse(0 1m 0.1n 20p 20p 100p 1)
 .option method=trap
 .control

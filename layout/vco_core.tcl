@@ -6,12 +6,12 @@
 # and p at the metal-4 ports on the top edge.
 
 # ---- the sizes a re-centring of the tank changes; each must equal the schematic's (LVS) ----
-set cw0 3.39 ;# bank MIM unit width (um), bit 0, 1 unit a side (XCP0/XCN0)
-set cw1 3.13 ;# bit 1, 2 units (XCP1/XCN1)
-set cw2 3.00 ;# bit 2, 4 units (XCP2/XCN2)
-set cw3 2.93 ;# bit 3, 8 units (XCP3/XCN3)
+set cw0 3.73 ;# bank MIM unit width (um), bit 0, 1 unit a side (XCP0/XCN0)
+set cw1 3.44 ;# bit 1, 2 units (XCP1/XCN1)
+set cw2 3.30 ;# bit 2, 4 units (XCP2/XCN2)
+set cw3 3.22 ;# bit 3, 8 units (XCP3/XCN3)
 set cl  2.87 ;# unit length (um), every bit
-set mcw 5.2  ;# fixed MOS capacitance XMC1/XMC2: finger width (um) at L = 1
+set mcw 4.75  ;# fixed MOS capacitance XMC1/XMC2: finger width (um) at L = 1
 set mcnf 23  ;# and its fingers a side (its m; up to 23 fit)
 set vw0 1.1  ;# varactor finger widths (um), two fingers of L = 0.5 each: XMV0p/n (anode ah)
 set vw1 2.05 ;# XMV1p/n (anode a)
@@ -243,7 +243,8 @@ foreach k {0 1 2 3} {
 # R5 (bottom left; the filter MIM CF to its right, under the bank): three rows with channels.
 #   L1: the tail-gate filter, four triode nfets 0.42/10 in series (ib -> rf1 -> rf2 -> rf3 -> ibf),
 #       gates at vdd, into the 3.6 pF MIM CF (top plate ibf, bottom vss)
-#   L2: the self-timed start-up bypass (sb, bon, the timer tm and its inverters, the bypass SBY)
+#   L2: the self-timed start-up bypass (sb, bon, the timer tm and its inverters, the bypass SBY
+#       and its charge-cancelling dummy SBX)
 #   L3: the varactor-anode followers MFA/MFB, their sinks MSA/MSB, the level-shift resistors R1
 #       and R0 (R0 as two 6 um halves in series), the pull-up mirror MNU/MPU0/MPU1, and CT
 mim CF 42 42 1 38.0 $yR5 0
@@ -254,7 +255,7 @@ foreach {n m w l x} {STM nfet_01v8 0.42 10 -52  SUp pfet_01v8 0.42 10 -38.5
                      SOp pfet_01v8 0.84 0.15 -22.5  SPC pfet_01v8 0.42 0.15 -19
                      SQ1n nfet_01v8 0.42 0.15 -15.5  SQ1p pfet_01v8 0.84 0.15 -12
                      SQ2n nfet_01v8 0.42 0.15 -8.5  SQ2p pfet_01v8 0.84 0.15 -5
-                     SBY nfet_01v8 0.42 0.15 -1.5} {
+                     SBY nfet_01v8 0.42 0.15 -1.5  SBX nfet_01v8 0.42 0.15 2.0} {
     mos $n $m $w $l 1 $x $yL2
 }
 foreach {n m w l nf x} {MFA nfet_03v3_nvt 4 0.5 1 -38  MFB nfet_01v8_lvt 14 0.5 1 -32.5
@@ -531,7 +532,7 @@ foreach {net x1 x2} {ib -62.0 -41.0  ibf -42.0 14.5  a2 -43.0 -21.0  am -44.0 -5
                      ah -46.0 1.0  vctrl -62.0 -32.0  pu -19.3 -9.5} {
     wh m2 $x1 $x2 $y5($net) .3
 }
-foreach {net x1 x2} {ib -60.2 -0.6  sb -33.4 -22.5  bon -25.1 -19.0  tm -46.9 8.0  tmb -15.5 -5.0
+foreach {net x1 x2} {ib -60.2 -0.6  sb -33.4 -22.5  bon -25.1 -19.0  tm -46.9 8.0  tmb -15.5 2.4
                      byp -8.5 -1.5  ibf -2.4 14.5} {
     wh m2 $x1 $x2 $y4($net) .3
 }
@@ -539,7 +540,7 @@ foreach {net x1 x2} {ib -60.2 -0.6  sb -33.4 -22.5  bon -25.1 -19.0  tm -46.9 8.
 set yv2 8.2 ; set yg2 8.7 ; set yv3 18.0 ; set yg3 18.6
 wh m1 -$xvss -9.0 $D(RF1,ring) .23 ; vsstrunk $D(RF1,ring) -1
 wh m2 -$xvdd 0.0 $yv2 .3 ; v2 -$xvdd $yv2
-wh m1 -$xvss 0.0 $yg2 .3 ; vsstrunk $yg2 -1
+wh m1 -$xvss 4.0 $yg2 .3 ; vsstrunk $yg2 -1
 wh m2 -$xvdd 14.0 $yv3 .3 ; v2 -$xvdd $yv3
 wh m1 -$xvss 14.0 $yg3 .3 ; vsstrunk $yg3 -1
 # nfet rings down to the vss rail below them, pfet sources (with their ring) to the vdd rail
@@ -572,6 +573,9 @@ foreach {n g d s} {STM ib tm vss  SUp ib sb vdd  SUn ib sb vss  SOn sb bon vss  
 }
 gup SBY $y4(byp) ; up SBY d $y4(ib) ; up SBY s $y4(ibf)
 ring2rail SBY $yg2
+# SBX: gate on tmb, source and drain on ibf (the dummy's charge against byp's and tm's kick)
+gup SBX $y4(tmb) ; up SBX s $y4(ibf) ; up SBX d $y4(ibf)
+ring2rail SBX $yg2
 # L3: followers, sinks, mirror, resistors, CT
 gup MFA $y5(vctrl) ; up MFA s $y5(a) ; up MFA d $yv3 ; ring2rail MFA $yg3
 gup MFB $y5(vctrl) ; up MFB s $y5(a2) ; up MFB d $yv3 ; ring2rail MFB $yg3
@@ -609,6 +613,27 @@ wh m2 $xa $xd [lindex $D(CT,s) 2] .32
 tie CT $xa ; ring2rail CT $yg3
 set xg [expr {([lindex $D(CT,g) 0] + [lindex $D(CT,g) 1]) / 2}]
 g3 CT $xg $y4(tm) ; v2 $xg $y4(tm)
+
+# ============================ internal nets ============================
+# every inner net named on a track of its own (labels, not ports), so the extracted netlist keeps
+# the schematic's names and the benches reach xcore.ibf, xcore.a, ... as on the schematic
+set names [list s 0 $ys m2 \
+    rf1 [expr {([lindex $D(RF1,d) 0] + [lindex $D(RF2,s) 0]) / 2}] [lindex $D(RF1,d) 2] m2 \
+    rf2 [expr {([lindex $D(RF2,d) 0] + [lindex $D(RF3,s) 0]) / 2}] [lindex $D(RF2,d) 2] m2 \
+    rf3 [expr {([lindex $D(RF3,d) 0] + [lindex $D(RF4,s) 0]) / 2}] [lindex $D(RF3,d) 2] m2 \
+    pu -14.5 $y5(pu) m2]
+foreach net {a2 am a ah} { lappend names $net -30.0 $y5($net) m2 }
+foreach {net x} {ibf 5.0 sb -28.0 bon -22.0 tm -30.0 tmb -10.0 byp -5.0} {
+    lappend names $net $x $y4($net) m2
+}
+foreach k {0 1 2 3} {
+    set yk [expr {$yR4 + 5.3 + 0.7 * $k}] ; set xk [expr {-3.2 - 0.7 * (3 - $k)}]
+    lappend names bp$k $xk $yk m4 bn$k [- 0 $xk] $yk m4
+}
+foreach {name x y layer} $names {
+    box [g $x]um [g $y]um [g $x]um [g $y]um
+    label $name c $layer
+}
 
 # ================================ ports ================================
 # every port labelled on metal in the top cell, in the schematic's order; the coil (pi model,

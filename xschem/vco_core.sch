@@ -38,30 +38,30 @@ T {varactor on am: gain at 0.7-1.1 V; L=0.5 for Q} 1420 150 0 0 0.3 0.3 {}
 T {as MV2p, xn side} 1420 310 0 0 0.3 0.3 {}
 T {varactor on a2: gain at 1.0-1.5 V; the largest, as the swing is smaller there; L=0.5 for Q} 1420 470 0 0 0.3 0.3 {}
 T {as MV3p, xn side} 1420 630 0 0 0.3 0.3 {}
-T {fixed MOS capacitor, inversion: centres the bank on 3.58 GHz; not a MIM, so the MIM corner moves only the bank} 1420 790 0 0 0.3 0.3 {}
+T {fixed MOS capacitor, inversion: centres the range on 3.59 GHz with the drawn core's own wiring and fringe (about 90 fF a side, extracted), so 4.75 um fingers (5.2 before the core was drawn); not a MIM, so the MIM corner moves only the bank} 1420 790 0 0 0.3 0.3 {}
 T {fixed MOS capacitor, as MC1} 1420 950 0 0 0.3 0.3 {}
-T {bank bit 0: 1 unit(s) of 2.87 um MIM a side, widened by 0.18/1 unit against the fixed pull and junction capacitance a bit carries; LSB step about 20 MHz} 1420 1110 0 0 0.3 0.3 {}
+T {bank bit 0: 1 unit(s) of 2.87 um MIM a side, widened by 0.18/1 unit against the fixed pull and junction capacitance a bit carries; LSB step about 20 MHz; widths 10 % up when the core was drawn, so the range still spans its corners above the lower fixed capacitance} 1420 1110 0 0 0.3 0.3 {}
 T {bank bit 0, xn side} 1420 1270 0 0 0.3 0.3 {}
 T {differential switch, W scaled with C so Ron x C is the same for every bit (estimated bit Q about 60)} 1420 1430 0 0 0.3 0.3 {}
 T {pull-down: on with the switch, holds its source at 0} 1420 1590 0 0 0.3 0.3 {}
 T {pull-down, xn side} 1420 1750 0 0 0.3 0.3 {}
 T {weak pull-up when off: reverse-biases the switch junctions} 1420 1910 0 0 0.3 0.3 {}
 T {weak pull-up, xn side} 1420 2070 0 0 0.3 0.3 {}
-T {bank bit 1: 2 unit(s) of 2.87 um MIM a side, widened by 0.18/2 unit against the fixed pull and junction capacitance a bit carries; LSB step about 20 MHz} 1420 2230 0 0 0.3 0.3 {}
+T {bank bit 1: 2 unit(s) of 2.87 um MIM a side, widened by 0.18/2 unit against the fixed pull and junction capacitance a bit carries; LSB step about 20 MHz; widths 10 % up when the core was drawn, so the range still spans its corners above the lower fixed capacitance} 1420 2230 0 0 0.3 0.3 {}
 T {bank bit 1, xn side} 1420 2390 0 0 0.3 0.3 {}
 T {differential switch, W scaled with C so Ron x C is the same for every bit (estimated bit Q about 60)} 1420 2550 0 0 0.3 0.3 {}
 T {pull-down: on with the switch, holds its source at 0} 1420 2710 0 0 0.3 0.3 {}
 T {pull-down, xn side} 1420 2870 0 0 0.3 0.3 {}
 T {weak pull-up when off: reverse-biases the switch junctions} 1420 3030 0 0 0.3 0.3 {}
 T {weak pull-up, xn side} 3120 -10 0 0 0.3 0.3 {}
-T {bank bit 2: 4 unit(s) of 2.87 um MIM a side, widened by 0.18/4 unit against the fixed pull and junction capacitance a bit carries; LSB step about 20 MHz} 3120 150 0 0 0.3 0.3 {}
+T {bank bit 2: 4 unit(s) of 2.87 um MIM a side, widened by 0.18/4 unit against the fixed pull and junction capacitance a bit carries; LSB step about 20 MHz; widths 10 % up when the core was drawn, so the range still spans its corners above the lower fixed capacitance} 3120 150 0 0 0.3 0.3 {}
 T {bank bit 2, xn side} 3120 310 0 0 0.3 0.3 {}
 T {differential switch, W scaled with C so Ron x C is the same for every bit (estimated bit Q about 60)} 3120 470 0 0 0.3 0.3 {}
 T {pull-down: on with the switch, holds its source at 0} 3120 630 0 0 0.3 0.3 {}
 T {pull-down, xn side} 3120 790 0 0 0.3 0.3 {}
 T {weak pull-up when off: reverse-biases the switch junctions} 3120 950 0 0 0.3 0.3 {}
 T {weak pull-up, xn side} 3120 1110 0 0 0.3 0.3 {}
-T {bank bit 3: 8 unit(s) of 2.87 um MIM a side, widened by 0.18/8 unit against the fixed pull and junction capacitance a bit carries; LSB step about 20 MHz} 3120 1270 0 0 0.3 0.3 {}
+T {bank bit 3: 8 unit(s) of 2.87 um MIM a side, widened by 0.18/8 unit against the fixed pull and junction capacitance a bit carries; LSB step about 20 MHz; widths 10 % up when the core was drawn, so the range still spans its corners above the lower fixed capacitance} 3120 1270 0 0 0.3 0.3 {}
 T {bank bit 3, xn side} 3120 1430 0 0 0.3 0.3 {}
 T {differential switch, W scaled with C so Ron x C is the same for every bit (estimated bit Q about 60)} 3120 1590 0 0 0.3 0.3 {}
 T {pull-down: on with the switch, holds its source at 0} 3120 1750 0 0 0.3 0.3 {}
@@ -84,6 +84,7 @@ T {timer sink 0.42/10 on the diode's gate: its current follows the bias current}
 T {timing cap 10/10 MOS (~0.8 pF): tm falls to the inverter's trip 3.3-4.0 us after ib (ff-ss), long after MB0 has settled} 4820 1910 0 0 0.3 0.3 {}
 T {two inverters square the slow tm edge; no static current once tm has reached 0} 4820 2070 0 0 0.3 0.3 {}
 T {bypass: nfet 0.42/0.15, Vgs ~1 V at 0.75 V; its charge at turn-off moves the tail 0.05 %, gone with the filter's tau; off, it leaks fA} 4820 2710 0 0 0.3 0.3 {}
+T {bypass dummy 0.42/0.15, as SBY: gate on tmb, which rises as byp falls; source and drain on ibf, so its gate charge cancels what the falling byp and tm couple into ibf when the bypass opens (extracted 0.48 and 0.37 fF; the note "layout: the extracted tail settles in 11.6 us after start-up")} 4820 2870 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -300 0 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -300 40 0 0 {name=p2 lab=vss}
 C {devices/iopin.sym} -300 80 0 0 {name=p3 lab=xp}
@@ -218,20 +219,20 @@ C {devices/lab_pin.sym} 1220 610 0 1 {name=l95 sig_type=std_logic lab=a2}
 C {devices/lab_pin.sym} 1180 640 0 0 {name=l96 sig_type=std_logic lab=xn}
 C {devices/lab_pin.sym} 1220 670 0 1 {name=l97 sig_type=std_logic lab=a2}
 C {devices/lab_pin.sym} 1220 640 0 1 {name=l98 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 800 0 0 {name=MC1 L=1 W=5.2 nf=1 mult=23 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 800 0 0 {name=MC1 L=1 W=4.75 nf=1 mult=23 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 770 0 1 {name=l99 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1180 800 0 0 {name=l100 sig_type=std_logic lab=xp}
 C {devices/lab_pin.sym} 1220 830 0 1 {name=l101 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1220 800 0 1 {name=l102 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 960 0 0 {name=MC2 L=1 W=5.2 nf=1 mult=23 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 960 0 0 {name=MC2 L=1 W=4.75 nf=1 mult=23 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 930 0 1 {name=l103 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1180 960 0 0 {name=l104 sig_type=std_logic lab=xn}
 C {devices/lab_pin.sym} 1220 990 0 1 {name=l105 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1220 960 0 1 {name=l106 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1120 0 0 {name=CP0 W=3.39 L=2.87 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1120 0 0 {name=CP0 W=3.73 L=2.87 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 1090 0 0 {name=l107 sig_type=std_logic lab=xp}
 C {devices/lab_pin.sym} 1200 1150 0 0 {name=l108 sig_type=std_logic lab=bp0}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1280 0 0 {name=CN0 W=3.39 L=2.87 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1280 0 0 {name=CN0 W=3.73 L=2.87 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 1250 0 0 {name=l109 sig_type=std_logic lab=xn}
 C {devices/lab_pin.sym} 1200 1310 0 0 {name=l110 sig_type=std_logic lab=bn0}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 1440 0 0 {name=MSW0 L=0.15 W=3.4 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
@@ -259,10 +260,10 @@ C {devices/lab_pin.sym} 1220 2110 0 1 {name=l127 sig_type=std_logic lab=bn0}
 C {devices/lab_pin.sym} 1180 2080 0 0 {name=l128 sig_type=std_logic lab=band0}
 C {devices/lab_pin.sym} 1220 2050 0 1 {name=l129 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1220 2080 0 1 {name=l130 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 2240 0 0 {name=CP1 W=3.13 L=2.87 MF=2 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 2240 0 0 {name=CP1 W=3.44 L=2.87 MF=2 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 2210 0 0 {name=l131 sig_type=std_logic lab=xp}
 C {devices/lab_pin.sym} 1200 2270 0 0 {name=l132 sig_type=std_logic lab=bp1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 2400 0 0 {name=CN1 W=3.13 L=2.87 MF=2 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 2400 0 0 {name=CN1 W=3.44 L=2.87 MF=2 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 2370 0 0 {name=l133 sig_type=std_logic lab=xn}
 C {devices/lab_pin.sym} 1200 2430 0 0 {name=l134 sig_type=std_logic lab=bn1}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 2560 0 0 {name=MSW1 L=0.15 W=3.4 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
@@ -290,10 +291,10 @@ C {devices/lab_pin.sym} 2920 30 0 1 {name=l151 sig_type=std_logic lab=bn1}
 C {devices/lab_pin.sym} 2880 0 0 0 {name=l152 sig_type=std_logic lab=band1}
 C {devices/lab_pin.sym} 2920 -30 0 1 {name=l153 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2920 0 0 1 {name=l154 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2900 160 0 0 {name=CP2 W=3.0 L=2.87 MF=4 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2900 160 0 0 {name=CP2 W=3.30 L=2.87 MF=4 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 2900 130 0 0 {name=l155 sig_type=std_logic lab=xp}
 C {devices/lab_pin.sym} 2900 190 0 0 {name=l156 sig_type=std_logic lab=bp2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2900 320 0 0 {name=CN2 W=3.0 L=2.87 MF=4 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2900 320 0 0 {name=CN2 W=3.30 L=2.87 MF=4 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 2900 290 0 0 {name=l157 sig_type=std_logic lab=xn}
 C {devices/lab_pin.sym} 2900 350 0 0 {name=l158 sig_type=std_logic lab=bn2}
 C {sky130_fd_pr/nfet_01v8.sym} 2900 480 0 0 {name=MSW2 L=0.15 W=3.4 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
@@ -321,10 +322,10 @@ C {devices/lab_pin.sym} 2920 1150 0 1 {name=l175 sig_type=std_logic lab=bn2}
 C {devices/lab_pin.sym} 2880 1120 0 0 {name=l176 sig_type=std_logic lab=band2}
 C {devices/lab_pin.sym} 2920 1090 0 1 {name=l177 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2920 1120 0 1 {name=l178 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2900 1280 0 0 {name=CP3 W=2.93 L=2.87 MF=8 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2900 1280 0 0 {name=CP3 W=3.22 L=2.87 MF=8 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 2900 1250 0 0 {name=l179 sig_type=std_logic lab=xp}
 C {devices/lab_pin.sym} 2900 1310 0 0 {name=l180 sig_type=std_logic lab=bp3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2900 1440 0 0 {name=CN3 W=2.93 L=2.87 MF=8 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2900 1440 0 0 {name=CN3 W=3.22 L=2.87 MF=8 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 2900 1410 0 0 {name=l181 sig_type=std_logic lab=xn}
 C {devices/lab_pin.sym} 2900 1470 0 0 {name=l182 sig_type=std_logic lab=bn3}
 C {sky130_fd_pr/nfet_01v8.sym} 2900 1600 0 0 {name=MSW3 L=0.15 W=3.4 nf=1 mult=16 model=nfet_01v8 spiceprefix=X}
@@ -435,3 +436,8 @@ C {lab_pin.sym} 4620 2690 0 1 {name=p_SBY_d sig_type=std_logic lab=ib}
 C {lab_pin.sym} 4580 2720 0 0 {name=p_SBY_g sig_type=std_logic lab=byp}
 C {lab_pin.sym} 4620 2750 0 1 {name=p_SBY_s sig_type=std_logic lab=ibf}
 C {lab_pin.sym} 4620 2720 0 1 {name=p_SBY_b sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 4600 2880 0 0 {name=SBX L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4620 2850 0 1 {name=p_SBX_d sig_type=std_logic lab=ibf}
+C {lab_pin.sym} 4580 2880 0 0 {name=p_SBX_g sig_type=std_logic lab=tmb}
+C {lab_pin.sym} 4620 2910 0 1 {name=p_SBX_s sig_type=std_logic lab=ibf}
+C {lab_pin.sym} 4620 2880 0 1 {name=p_SBX_b sig_type=std_logic lab=vss}
