@@ -10,6 +10,8 @@
 #   make bench B=vco [CORNER=tt]    one bench at one corner while designing
 #   make model CORNER=tt            the model bench at a corner (blocks measured, loop rows, noise budget;
 #                                   at tt it redraws doc/img/phase_noise.png)
+#   make tuning CORNER=tt           the vco bench at a corner, plotting the tuning curves (at tt
+#                                   doc/img/vco_tuning.png)
 
 SHELL       := /bin/bash
 PYTHON      ?= python3
@@ -23,7 +25,7 @@ LEAVES      := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS    := $(LEAVES:%=build/netlist/%.spice)
 RTL         := $(wildcard rtl/*.sv)
 
-.PHONY: all loop loop-full netlists rtl logic check bench model clean layout
+.PHONY: all loop loop-full netlists rtl logic check bench model clean layout tuning
 .DEFAULT_GOAL := loop
 
 all: loop
@@ -100,6 +102,14 @@ model: netlists
 	TANKTUNE_RUN="signoff sim model --corner $(CORNER) at commit $$(git rev-parse --short HEAD)" \
 	/usr/bin/time -f 'model bench: wall %e s, CPU %U s user + %S s sys (ngspice children included)' \
 	    signoff sim $(CONFIG) model --corner $(CORNER) 2>&1 | tee build/model.log
+
+# The oscillator's tuning curves at a corner (the vco bench on the extracted core):
+# doc/img/vco_tuning.png from a tt run, build/vco_tuning_<corner>.png from the others.
+TUNING_PNG = $(if $(filter tt,$(CORNER)),$(CURDIR)/doc/img/vco_tuning.png,$(CURDIR)/build/vco_tuning_$(CORNER).png)
+tuning: netlists layout
+	TANKTUNE_TUNING_PNG=$(TUNING_PNG) \
+	TANKTUNE_RUN="signoff sim vco --corner $(CORNER) at commit $$(git rev-parse --short HEAD)" \
+	    signoff sim $(CONFIG) vco --corner $(CORNER)
 
 # The drawn oscillator core (layout/vco_core.tcl, Magic in batch with the kit's magicrc):
 # build/layout/vco_core.gds, and its extraction for the benches (layout/extract.tcl: capacitance

@@ -14,7 +14,8 @@ each cycle's period from the zero crossings of the written ramps, fits the frequ
 Figures go to stdout as `name = number`; everything else goes to stderr.
 Exit status is non-zero if a run fails, a measure is missing or a band does not oscillate.
 
-  python3 bench/vco.py [--plot]   (--plot also writes doc/img/tuning.png)
+  python3 bench/vco.py   (with TANKTUNE_TUNING_PNG set it also plots the tuning curves there,
+                          titled with TANKTUNE_RUN: make tuning)
 """
 import csv
 import os
@@ -188,7 +189,8 @@ def main():
                tail_ready_ns=st[0], tail_bypass_ns=st[1])
     for k, v in fig.items():
         print(f'{k} = {v:.6g}')
-    if '--plot' in sys.argv:
+    png = os.environ.get('TANKTUNE_TUNING_PNG')
+    if png:
         import matplotlib
         matplotlib.use('Agg')
         import matplotlib.pyplot as plt
@@ -198,10 +200,10 @@ def main():
         ax.axhspan(*CHANNEL, color='0.9', zorder=0)
         ax.set_xlabel('vctrl (V)')
         ax.set_ylabel('f (GHz)')
-        ax.set_title(f"vco tuning by vctrl ramp, 16 bands, {os.environ.get('SIGNOFF_CORNER', '?')}",
-                     fontsize=10)
+        ax.set_title(f"vco tuning, 16 bands, vctrl ramp, {os.environ.get('SIGNOFF_CORNER', '?')}\n"
+                     f"{os.environ.get('TANKTUNE_RUN', 'vco bench')}", fontsize=9)
         fg.tight_layout()
-        fg.savefig(os.path.join(ROOT, 'doc/img/tuning.png'))
+        fg.savefig(png)
     return 0 if mono else 1
 
 
