@@ -78,6 +78,7 @@ loop-full:
 	@$(MAKE) --no-print-directory netlists rtl
 	@mkdir -p build
 	CHANNEL_MHZ=$(CHANNEL_MHZ) LOOP_FULL=1 TANKTUNE_PLOT=doc/img/lock_transient.png \
+	TANKTUNE_RUN="make loop-full CORNER=$(CORNER) at commit $$(git rev-parse --short HEAD), extracted core" \
 	    /usr/bin/time -f 'loop-full: wall %e s, CPU %U s user + %S s sys (ngspice children included)' \
 	    signoff sim $(CONFIG) loop --corner $(CORNER) 2>&1 | tee build/loop-full.log; true
 	@grep -q '^loop $(CORNER): .*locked=1,' build/loop-full.log \
@@ -108,7 +109,7 @@ model: netlists
 TUNING_PNG = $(if $(filter tt,$(CORNER)),$(CURDIR)/doc/img/vco_tuning.png,$(CURDIR)/build/vco_tuning_$(CORNER).png)
 tuning: netlists layout
 	TANKTUNE_TUNING_PNG=$(TUNING_PNG) \
-	TANKTUNE_RUN="signoff sim vco --corner $(CORNER) at commit $$(git rev-parse --short HEAD)" \
+	TANKTUNE_RUN="signoff sim vco --corner $(CORNER) at commit $$(git rev-parse --short HEAD), extracted core" \
 	    signoff sim $(CONFIG) vco --corner $(CORNER)
 
 # The drawn oscillator core (layout/vco_core.tcl, Magic in batch with the kit's magicrc):

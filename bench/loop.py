@@ -460,8 +460,8 @@ def full_run(w, band, f_band, rtrim, gain):
     fig["cpu_s_per_us"] = CPU["full"] / (FULL_US + trel * 1e6)
     if PLOT:
         lockcheck.plot(ser, os.path.join(ROOT, PLOT),
-                       "transistor loop (pll_top, every block real), %.3f MHz, band %d"
-                       % (w["f_lo_exact"] / 1e6, band))
+                       "transistor loop (pll_top, every block real), %.3f MHz, band %d\n%s"
+                       % (w["f_lo_exact"] / 1e6, band, os.environ.get("TANKTUNE_RUN", "loop bench")))
     return fig
 
 
