@@ -2,14 +2,15 @@
 """power bench: whole-IP supply power at the corner, in lock (row power, figure power.ip_mw).
 
 Analog. bench/power.sp, the whole IP (spice/pll_top.spice, every block on transistors, the
-accumulator rtl/accum.sv through d_cosim), channel 1776 MHz in band 10, one ngspice run that
+accumulator rtl/accum.sv through d_cosim), channel 1776 MHz in band 8, one ngspice run that
 finds its own lock state and then runs closed from it (the deck's header gives its phases): the
 filter held at two control voltages gives the LO frequency at each, a third hold at the
 interpolated voltage and one secant step give the lock voltage vl; the DTC's step, measured on
 the IP as wired in the same run (delay against code over the divider edges of the open phases),
 sets the accumulator's gain word (what the LMS, not in this run, trims); and the reference is
 placed on fb's edges at vl, lagging them by 15 ps, when the hold is released. While held, the
-DTC's slow bias filter is tied to its ib pin (the start-up bypass the DTC lacks). analog_mw is
+DTC's slow bias filter is tied to its ib pin (the start-up bypass the DTC lacks) and the
+oscillator's tail-gate filter to ib_vco (both at their DC values). analog_mw is
 vdd times the mean supply current of Vdd over the ten reference periods from the reference's
 second edge. Not in it: the reference source and the logic's drive of the analog inputs (ideal
 sources and bridges).
@@ -53,12 +54,13 @@ NETLIST = os.environ.get("SIGNOFF_NETLIST")
 WORK = os.environ.get("SIGNOFF_DIR", os.path.join(ROOT, "build", "work", "power"))
 VDD = float(os.environ.get("SIGNOFF_VDD", "1.8"))
 F_LO = 1776e6                    # channel (N = 14.8)
-BAND = 10                        # its band at tt: lock near 0.75 V
+BAND = 8                         # its band at tt on the extracted core: lock near 0.80 V (loop bench)
 V1, V2 = 0.6, 0.9                # the two holds that bracket the lock voltage
 GAIN0 = 3707                     # gain word until the run measures the DTC: 16 T_LO / 2.43 ps
 # internal nodes the deck holds or bypasses (pll_top, lpf, dtc): the deck's switches would float
 # on a renamed node and hold nothing, so their presence is checked first
-NODES = {"pll_top": ("cpout", "ib_dtc", "div"), "lpf": ("nc1",), "dtc": ("ibm1", "ibm2", "ibm3", "ibf")}
+NODES = {"pll_top": ("cpout", "ib_dtc", "ib_vco", "div"), "lpf": ("nc1",),
+         "dtc": ("ibm1", "ibm2", "ibm3", "ibf"), "vco_core": ("rf1", "rf2", "rf3", "ibf")}
 T_REF = 1 / 120e6
 ERR_MAX_PS = 30.0                # every phase error in the window under this
 VCTRL_TOL_V = 0.020              # mean vctrl over the window within this of vl
@@ -113,7 +115,7 @@ def run_deck(d):
 
 
 def check_nodes():
-    """Each node the deck reaches inside pll_top, lpf and dtc is still there."""
+    """Each node the deck reaches inside pll_top, lpf, dtc and vco_core is still there."""
     text = open(NETLIST).read() + open(os.path.join(ROOT, "spice", "pll_top.spice")).read()
     for cell, nodes in NODES.items():
         m = re.search(r"^\.subckt\s+%s\s(.*?)^\.ends" % cell, text, re.M | re.S | re.I)

@@ -23,7 +23,7 @@
 * Runs as it stands from a folder holding power.inc and accum.vvp (iverilog -g2012 -o accum.vvp
 * rtl/accum.sv). power.inc holds the corner's models (.lib or the signoff header), the leaves'
 * netlists, spice/coil.spice, spice/vco.spice and spice/pll_top.spice, and the line
-*   .param vdd=1.8 band=10 v1=0.6 v2=0.9 fch=1776e6 gain0=3707
+*   .param vdd=1.8 band=8 v1=0.6 v2=0.9 fch=1776e6 gain0=3707
 * (bench/power.py writes it; gain0, the gain word of phases A-C, is 16 T_LO / 2.43 ps, the dtc
 * bench's step at tt).
 .include power.inc
@@ -81,6 +81,15 @@ Sdf1  xtop.xdtc.ibm1 xtop.ib_dtc hctl 0 swh
 Sdf2  xtop.xdtc.ibm2 xtop.ib_dtc hctl 0 swh
 Sdf3  xtop.xdtc.ibm3 xtop.ib_dtc hctl 0 swh
 Sdf4  xtop.xdtc.ibf xtop.ib_dtc hctl 0 swh
+* the oscillator's tail-gate filter likewise (four 0.42/10 um triode nfets into 3.6 pF, tau about
+* 6 us): the deck's 10 us transient fallback ended with ibf 28 mV under ib_vco on the extracted core
+* at tt (the bypass's opening kick, and the chain still charging), so the LO ran about 10 MHz under
+* the loop bench's at the same vctrl; tied to ib_vco, their DC value, and released with the hold,
+* as the loop bench holds them at theirs
+Svf1  xtop.xvco.xcore.rf1 xtop.ib_vco hctl 0 swh
+Svf2  xtop.xvco.xcore.rf2 xtop.ib_vco hctl 0 swh
+Svf3  xtop.xvco.xcore.rf3 xtop.ib_vco hctl 0 swh
+Svf4  xtop.xvco.xcore.ibf xtop.ib_vco hctl 0 swh
 
 * reference: 120 MHz CMOS, 20 ps edges; off (first edge at 1 s) until phase E places it
 Vref  ref 0 PULSE(0 {vdd} 1 20p 20p 4.14667n 8.33333n)

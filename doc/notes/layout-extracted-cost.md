@@ -21,3 +21,17 @@ copy that netlist (62 transistors from 288 fingers, every capacitor kept) ran th
 17.9 s user at tt and gave range_margin_mhz 90.899 against 90.897 with Magic's own (3383.8-3770.9
 MHz in both). Whether the main configuration's benches run the extracted core that way is for the
 issue's part 3.
+
+**Fix.** `make layout` now writes the project's own extraction with Magic alone (layout/extract.tcl:
+capacitance only, cthresh 0, `ext2spice merge aggressive` with `-d`), and both configurations name
+it as vco_core's `extracted` netlist; signoff matches it against the schematic (lvs: 73 devices
+and 11 ports) before any bench simulates it. It lists 97 instances (parallel fingers merged with
+m; MIM units of a bit stay one each) and 1073 fF of wiring. The inner nets are labelled in the
+layout (s, rf1-rf3, ibf, sb, bon, tm, tmb, byp, pu, a, ah, am, a2, bp0-3, bn0-3), so the benches'
+probes and initial conditions (xcore.ibf and the like) reach the same nets as on the schematic.
+At tt, session ngspice: the core bench 18.0 s user against 63.4 s on Magic's finger-by-finger
+netlist (same tank, before the re-centring: range_margin_mhz -25.6 against -31.5, the difference
+the junction areas below); the vco bench 104 s user against 566-598 s.
+
+**A trap on the way** (the note "layout: merged fingers multiply a node's junction area"): without
+`-d` the merged netlist put each node's whole junction area on one finger and m multiplied it.

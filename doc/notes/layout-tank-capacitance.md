@@ -24,3 +24,23 @@ benches carried for wiring; the devices' own extracted fringes are not.
 3). The layout script's head holds what that changes, one variable each: the bank's MIM unit
 widths (cw0-cw3), the MOS capacitors' finger count (mcnf, each finger also about 1.3 fF of
 in-cell fringe) and the varactor widths (vw0-vw3); each must equal the schematic's for LVS.
+
+**Fix (re-centring on the extracted core).** Less fixed capacitance and a wider bank: the MOS
+capacitors' fingers MC1/MC2 4.75 um from 5.2 (23 fingers of L = 1 a side) and every bank MIM
+unit 10 % wider (cw0-cw3 3.73 / 3.44 / 3.30 / 3.22 um from 3.39 / 3.13 / 3.00 / 2.93), in the
+schematic (edited in xschem) and in the layout script's head together. The benches' load on xp and
+xn is div2's input alone (25 fF a side): the doubled wire estimate is gone, since the core's own
+wiring is now in the netlist they simulate. Runs on the extracted core (the project's own
+extraction of the note "layout: the extracted core costs 4-6 times the schematic's simulation
+time"), session ngspice:
+- `signoff run signoff/vco_core.toml` at fe766df: core_range 97.5 / 126.8 / 61.1 MHz at tt / ss /
+  ff (bands 3389.0-3777.6, 3335.7-3806.8, 3438.9-3759.2 MHz; smallest overlap 61.4 / 57.2 /
+  64.5 %); drc and lvs pass (73 devices), wiring 1073 fF.
+- `signoff sim signoff/tanktune.toml vco` on the same core before the bypass dummy of the note
+  "layout: the extracted tail settles in 11.6 us after start-up" (095fe99's tank): fmin 3.383 /
+  3.330 / 3.433 GHz, fmax 3.769 / 3.798 / 3.751 GHz, kvco_ratio 1.41 / 1.24 / 1.75, Kvco 40.3-68.7
+  / 44.6-78.1 / 32.5-66.6 MHz/V, band step up to 27.9 / 34.2 / 22.9 MHz.
+
+The wider bank costs gain spread: the within-band ratio at ff rose from 1.55 (schematic) to 1.75
+against 2.0, and the largest band step at ss (34.2 MHz) passes the architecture's 30 MHz line,
+where the band search's nearer-of-two choice was budgeted (pending budget-band-step).
