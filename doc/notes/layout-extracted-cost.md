@@ -30,8 +30,9 @@ m; MIM units of a bit stay one each) and 1073 fF of wiring. The inner nets are l
 layout (s, rf1-rf3, ibf, sb, bon, tm, tmb, byp, pu, a, ah, am, a2, bp0-3, bn0-3), so the benches'
 probes and initial conditions (xcore.ibf and the like) reach the same nets as on the schematic.
 At tt, session ngspice: the core bench 18.0 s user against 63.4 s on Magic's finger-by-finger
-netlist (same tank, before the re-centring: range_margin_mhz -25.6 against -31.5, the difference
-the junction areas below); the vco bench 104 s user against 566-598 s.
+netlist (scratch runs on the tank of 3964315, before the re-centring: range_margin_mhz -25.6
+against -31.5, the difference mostly the junction areas of the note below); the vco bench 104 s
+user (signoff sim at fe766df) against 566-598 s.
 
 **A trap on the way** (the note "layout: merged fingers multiply a node's junction area"): without
 `-d` the merged netlist put each node's whole junction area on one finger and m multiplied it.

@@ -36,10 +36,10 @@ time"), session ngspice:
 - `signoff run signoff/vco_core.toml` at fe766df: core_range 97.5 / 126.8 / 61.1 MHz at tt / ss /
   ff (bands 3389.0-3777.6, 3335.7-3806.8, 3438.9-3759.2 MHz; smallest overlap 61.4 / 57.2 /
   64.5 %); drc and lvs pass (73 devices), wiring 1073 fF.
-- `signoff sim signoff/tanktune.toml vco` on the same core before the bypass dummy of the note
-  "layout: the extracted tail settles in 11.6 us after start-up" (095fe99's tank): fmin 3.383 /
-  3.330 / 3.433 GHz, fmax 3.769 / 3.798 / 3.751 GHz, kvco_ratio 1.41 / 1.24 / 1.75, Kvco 40.3-68.7
-  / 44.6-78.1 / 32.5-66.6 MHz/V, band step up to 27.9 / 34.2 / 22.9 MHz.
+- the vco bench in `signoff run signoff/tanktune.toml` at fe766df: fmin 3.383 / 3.330 / 3.433 GHz,
+  fmax 3.769 / 3.798 / 3.751 GHz, kvco_ratio 1.41 / 1.24 / 1.75, Kvco 40.3-68.7 / 44.5-78.1 /
+  32.5-66.6 MHz/V, band step up to 27.9 / 34.2 / 22.9 MHz (the same figures, to three digits, as
+  a run of the re-centred tank before the bypass dummy was added).
 
 The wider bank costs gain spread: the within-band ratio at ff rose from 1.55 (schematic) to 1.75
 against 2.0, and the largest band step at ss (34.2 MHz) passes the architecture's 30 MHz line,
