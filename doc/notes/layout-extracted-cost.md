@@ -32,7 +32,7 @@ probes and initial conditions (xcore.ibf and the like) reach the same nets as on
 At tt, session ngspice: the core bench 18.0 s user against 63.4 s on Magic's finger-by-finger
 netlist (scratch runs on the tank of 3964315, before the re-centring: range_margin_mhz -25.6
 against -31.5, the difference mostly the junction areas of the note below); the vco bench 104 s
-user (signoff sim at fe766df) against 566-598 s.
+user (the re-centred tank before the bypass dummy, scratch) against 566-598 s.
 
 **A trap on the way** (the note "layout: merged fingers multiply a node's junction area"): without
 `-d` the merged netlist put each node's whole junction area on one finger and m multiplied it.
