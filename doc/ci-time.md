@@ -4,16 +4,18 @@ The whole `signoff run signoff/tanktune.toml` must stay within 200 CPU-minutes a
 of wall time on 8 cores, 45 at most (issue 6, part 10; design review DR-8, DR-18). `tools/check.sh`
 prints each configuration's wall and CPU time (user and system of its children).
 
-**Whole run.** The lead's CI-form run of 235bc54 (clean clone, empty HOME, this machine's
-ngspice-45, 8 cores): `make check` 22.4 minutes; the sign-off run of `tanktune` 1338 s of wall time
-and 5752 s of CPU (96 CPU-minutes), its faults included; `vco_core` 1 s. A 2-core machine would
-take about 48 minutes of simulation for the same CPU, inside CI's 120.
+**Whole run.** The lead's CI-form run of 5829e26 (clean clone, empty HOME, this machine's
+ngspice-45, 8 cores; every bench that holds the oscillator on its extracted core): `make check`
+26.0 minutes; the sign-off run of `tanktune` 1523 s of wall time and 6971 s of CPU (116
+CPU-minutes), its faults included; `vco_core` 26 s and 61 CPU s. A 2-core machine would take
+about 58 minutes of simulation for the same CPU, inside CI's 120. (The run before it, of 235bc54
+on the schematic core: 22.4 minutes, 96 CPU-minutes.)
 
 **Per bench, a corner** (session ngspice, each from the run named; user CPU):
 
 | bench | CPU s a corner | run |
 |---|---|---|
-| vco | 68-75 | signoff sim at 50aa811 |
+| vco (extracted core) | about 104 (68-75 on the schematic) | signoff sim of the re-centred tank, this issue's scratch run before the bypass dummy (schematic: 50aa811) |
 | div (tt: nominal and five mismatch samples) | about 300 at tt | div attempts' reference run at 8a3a561 |
 | dtc | 123-142 | signoff sim at b69998c |
 | pfdcp (tt with five samples) | 81-88; 514 at tt with samples | pfdcp bench at ad2700c |
@@ -21,8 +23,9 @@ take about 48 minutes of simulation for the same CPU, inside CI's 120.
 | bias | a few | — |
 | logic (no corners) | 13-22 | signoff sim at c8b8d04 |
 | model (also rerun at every corner by the pump fault) | 196-215 | c3b93f8's deck, lead's runs |
-| loop (two-run form) | about 700-830 (transistor cycles 243-336, settling run 432-491) | CI-form run of 235bc54 |
-| power (tt only) | 139-185 | power bench at 05a6ff1-249c90f |
+| loop (two-run form, extracted core) | 669-864 (transistor cycles 291-432, settling run 381-437) | signoff sim at 095fe99 (LOOP_JOBS 2) |
+| power (tt only, extracted core) | 179 | signoff sim at a39277a |
+| core (signoff/vco_core.toml, extracted core) | about 18 at tt | signoff sim, this issue's scratch run on the project's extraction |
 
 Over their aims: the model, dtc and loop benches (signoff/pending: model-bench-cpu, dtc-bench-cpu,
 loop-two-run-form-cost). CI's stock ngspice was measured 3-4 times slower than a session's in

@@ -1,8 +1,9 @@
 # tanktune datasheet
 
 Fractional-N synthesizer IP, SKY130, 1.8 V ± 5 %, −40 to 125 °C. 120 MHz reference in; quadrature
-LO (I+, I−, Q+, Q−) at 1.75–1.84 GHz out, each into 100 fF. Every analog block is a transistor leaf
-(schematic; the oscillator core is being drawn, issue 7, and is not yet signed in). The logic (accumulator, LMS calibration, band search and pump
+LO (I+, I−, Q+, Q−) at 1.75–1.84 GHz out, each into 100 fF. Every analog block is a transistor leaf;
+the oscillator core is drawn (Magic) and every bench that holds it simulates its extracted netlist,
+the other blocks their schematics. The logic (accumulator, LMS calibration, band search and pump
 trim, lock detection, sequencer, registers) is synthesisable SystemVerilog in `rtl/`; it is closed
 around real-number models of every analog block in the logic bench, and its fb-domain part acts in
 the transistor loop through d_cosim. What is not met or not built is in `signoff/pending`, with
@@ -11,8 +12,10 @@ its figure and reason.
 Every figure names its run. "CI-form run" is `signoff run signoff/tanktune.toml` as `.ci/run` runs
 it on a clean clone (the README names the commit and time); "session ngspice" runs are
 `signoff sim signoff/tanktune.toml BENCH --corner C` with this machine's ngspice-45 at the commit
-named. Model figures are estimates of the model; schematic figures are transistor simulations of the
-schematic netlists.
+named. Model figures are estimates of the model (its blocks measured on the extracted core);
+extracted figures are transistor simulations with the oscillator core's extracted netlist
+(capacitance only) and the other blocks' schematics; schematic figures are transistor simulations
+of schematic netlists alone.
 
 ## Ports (spice/pll_top.spice, subcircuit `pll_top`)
 
@@ -50,8 +53,11 @@ The specification's rows at every corner, with limit, figure, margin and mark, a
 
 | block | figure (bench.figure) | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| oscillator | Kvco from 80 mV slopes, MHz/V, least–greatest (vco.kvco_min/max_mhz_v) | 47.2–70.3 | 47.1–80.5 | 37.9–69.2 | CI-form run of e1fc5af |
-| | tail ready after ib, ns (tail gate filter's start-up bypass) | 785 | 1455 | 505 | same |
+| oscillator (extracted) | Kvco from 80 mV slopes, MHz/V, least–greatest (vco.kvco_min/max_mhz_v) | 40.3–68.7 | 44.5–78.1 | 32.5–66.6 | CI-form run of 5829e26 |
+| | largest band step, MHz (vco.band_step_max_mhz; architecture ≤ 30) | 27.9 | 34.2 | 22.9 | same |
+| | core supply current, mA; power, mW | 2.73; 4.92 | 2.61; 4.46 | 2.84; 5.37 | same |
+| | tail ready after ib, ns (tail gate filter's start-up bypass and its dummy) | 3820 | 4011 | 3530 | same |
+| | range over 16 bands, 0.3–1.5 V, MHz (core bench, the core and coil alone) | 3389.0–3777.6 | 3335.7–3806.8 | 3438.9–3759.2 | `signoff run signoff/vco_core.toml` at fe766df |
 | DTC | range trim the bench chose (dtc.rtrim) | 3 | 0 | 7 | dtc bench, b69998c, session ngspice |
 | | full scale after trim, ps (dtc.fullscale_ps) | 591.4 | 640.4 | 615.5 | same |
 | | largest in-band Fourier component of INL, ps | 0.356 | 0.039 | 0.487 | same |
@@ -59,42 +65,46 @@ The specification's rows at every corner, with limit, figure, margin and mark, a
 | | power, mW | 0.714 | 0.730 | 0.682 | same |
 | | ready after its bias current appears, ns (start-up bypass) | 2020 | 2204 | 1648 | same |
 | detector and pump | reset pulse, ps | 409 | 528 | 332 | pfdcp bench, ad2700c |
-| | pump current at code 8, µA (pfdcp.icp_ua); Icp·R1, V | 163.4; 7.65 | 129.7; 7.27 | 205.3; 8.03 | CI-form run of e1fc5af |
+| | pump current at code 8, µA (pfdcp.icp_ua); Icp·R1, V | 163.4; 7.65 | 129.7; 7.27 | 205.3; 8.03 | CI-form run of 5829e26 |
 | | detector gain into the drawn filter, % of Icp | 81.0 | 87.9 | 82.9 | same |
 | | static offset, ps | +8.1 | +5.1 | +8.8 | same |
 | | up/down mismatch, % | 1.60 | 1.84 | 1.52 | same |
-| | reference spur, dBc | −109.3 | −95.5 | −102.0 | same |
+| | reference spur, dBc (with the extracted core's gain) | −110.7 | −96.7 | −103.3 | same |
 | filter | R1 47 kΩ, C1 6.6 pF, C2 0.26 pF, C3 34 fF drawn; zero 0.52 MHz, poles 8.6 and 35 MHz at tt; Icp8·R1 7.65 V | | | | pfdcp bench, 30111ef |
 | sign flop | resolution, ps | 0.234 | 0.312 | 0.234 | saff bench, fede396 |
 | | trim step, ps; reach, ps | 2.15; −17.2/+15.0 | 3.33; −27.3/+22.7 | 1.44; −11.6/+10.0 | same |
 | | clock-to-sign at 0.5 ps input, ps [DR-15] | 601 | 821 | 455 | same |
-| model | jitter by source at the worst channel, ps: oscillator / pump / DTC / R1,R3 / reference / quantisation and spur | 0.244 / 0.367 / 0.115 / 0.118 / 0.151 / 0.149 | 0.282 / 0.489 / 0.141 / 0.149 / 0.158 / 0.244 | 0.175 / 0.285 / 0.125 / 0.082 / 0.156 / 0.166 | model bench, CI-form run of e1fc5af (before the learning dither's term, 6a79cde: 0.196 ps at tt) |
+| model | jitter by source at the worst channel, ps: oscillator / pump / DTC / R1,R3 / reference / learning dither / quantisation and spur | 0.194 / 0.367 / 0.118 / 0.112 / 0.156 / 0.203 / 0.068 | 0.262 / 0.480 / 0.135 / 0.152 / 0.149 / 0.242 / 0.079 | 0.163 / 0.283 / 0.125 / 0.081 / 0.155 / 0.154 / 0.071 | model bench, CI-form run of 5829e26 (blocks measured on the extracted core) |
 
 ## Power by block at tt, in lock (mW)
 
 From one run of the power deck with a 0 V source per block (scratch copy of pll_top at 4ff4cdf,
-session ngspice; doc/notes/power-by-block.md): oscillator 4.70, ÷2 3.02, six LO buffers 4.68,
-prescaler and counter 0.29, DTC 0.71, pump 1.20, detector 0.10, sign flop 0.05, bias 0.23; analog
-15.0 mW (before the oscillator's tail filter and the pump's up-switch change). Logic 1.85 mW (Yosys
-on sky130hd with clock gates, OpenSTA at 120 MHz, activity 0.1; power bench in the CI-form run of
-e1fc5af, whose analog total is 14.99 mW).
-The row power is the power bench's (README).
+session ngspice, schematic core; doc/notes/power-by-block.md): oscillator 4.70, ÷2 3.02, six LO
+buffers 4.68, prescaler and counter 0.29, DTC 0.71, pump 1.20, detector 0.10, sign flop 0.05,
+bias 0.23; analog 15.0 mW (before the oscillator's tail filter, the pump's up-switch change and
+the drawn core). The extracted core alone draws 4.92 mW at tt (vco bench above). The row power is
+the power bench's in the CI-form run of 5829e26: 16.86 mW, analog 14.98 mW on the extracted
+core, logic 1.88 mW (Yosys on sky130hd with clock gates, OpenSTA at 120 MHz, activity 0.1).
 
 ## Area
 
 The oscillator core as drawn (`layout/vco_core.tcl`, `make layout`; `signoff run
-signoff/vco_core.toml` at 60db616, session tools): vco_core.area_um2 = 21034 µm², wiring
-capacitance vco_core.wiring_fF = 1129.6 fF (xp 91.0 fF, xn 92.6 fF; extracted, capacitance only).
-Its sizes are those of the schematic before the re-centring the drawn wiring asks for (pending
-vco_core:spec:core_range). The other analog blocks are not drawn and the logic has no placed and
-routed block yet (issue 8): no area is estimated for them here.
+signoff/vco_core.toml`, SIGNOFF PASS in the CI-form run of 5829e26): vco_core.area_um2 =
+21034 µm²; wiring capacitance 1073 fF in the extraction the benches simulate (xp 87.0 fF, xn
+88.2 fF, wiring and the devices' fringe; capacitance only). The other analog blocks are not drawn
+and the logic has no placed and routed block yet (issue 8): no area is estimated for them here.
 
 ## Known limitations
 
 - Quadrature error under mismatch misses its row after the recorded attempts
   (doc/notes/div-iq-mismatch-attempts.md).
-- The settling run's lock verdict at tt has little margin on its drift figure (0.41 against 2.42
-  ps for 2 µV of preset; doc/notes/top-loop-settle-sensitivity.md).
+- The band's gain count reads either way by its windows' start phase, up to two counts off; the
+  logic bench's mid_fraction case misses by it on the extracted core's curves, and the pump code
+  follows the count (pending band-gain-count-phase, tanktune:spec:logic_bench).
+- The oscillator's tail is ready when its start-up bypass opens (3.5-4.0 µs after its bias), which
+  the model's lock time does not count; the largest band step at ss (34.2 MHz) is over the
+  architecture's 30 MHz.
+- The settling run's lock verdict has little margin on its drift figure (doc/notes/top-loop-settle-sensitivity.md).
 - The sign flop's trim steps are coarser than the architecture's 0.5 ps and do not cover the
   offset's mismatch spread (doc/notes/offset-*.md).
 - The gain tap's learning dither adds white 0.29 LSB rms on fb on learning channels (about 0.2 ps

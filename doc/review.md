@@ -4,23 +4,25 @@ One row for each finding of the plan's design review (tanktune plan design revie
 of its review of the first cut (DR-10 … DR-19) and of the second plan review's cases 1–4, naming
 the test or run in this project that covers it, or marked open with what is missing. Cases 3 and 4
 of the second review are DR-10 and DR-11. States are as of the session that finished the logic,
-the model bench and the loop's two-run form (issue 6); each figure names its run ("session
+the model bench and the loop's two-run form (issue 6), with the figures the drawn core's session
+(issue 7) changed added beside them; the findings of the review of the built loop (DR-20 … DR-26)
+are for the from-reset issue and not yet in this table; each figure names its run ("session
 ngspice" is this machine's ngspice-45 under `signoff sim`; the CI-form run is the README's).
 
 | finding | what covers it | state |
 |---|---|---|
-| DR-1 band search can pick a band out of reach | `rtl/band_search.sv` (SAR decisions, then the nearer of the two bands around the target, tie to the larger code); logic bench cases `between_bands`, `between_bands_far`, `between_bands_mid`, `between_bands_gap012`, `between_bands_gap088`, `between_bands_1800p6` (expect_nearer, tie rule); the model bench logs vctrl at lock of channels midway between bands, either band (d3472db: 0.711–1.085 V at tt) | covered in the model (logic bench failures 0 on the tt parameters refitted at da830ea, at 76d0c99) |
-| DR-2 the sign flop's zero is not the loop's zero | LMS offset tap first (`rtl/lms.sv`, tracking on 16-cycle windows); the sign flop's trim widened to 2.15 / 3.33 / 1.44 ps steps over −17/+15, −27/+23, −12/+10 ps at tt / ss / ff (fede396, saff bench) against the loop's static offset; the pump's up switches cut to 10 µm (13949cd), so the pump's zero moves −13 ps/V of vctrl (was −78 at ss) and the loop sits at −0.6 / −11.7 / +5.6 ps at tt / ss / ff (loop bench, doc/notes/loop-ss-static-error.md); the model bench reads the detector's offset into the drawn filter (c3b93f8) | partly: the trim's steps are over the architecture's 0.5 ps, not run over each corner's whole lock range; under mismatch about 10 ps rms (doc/notes/offset-mismatch.md, pending offset-mismatch, budget-saff-trim) |
+| DR-1 band search can pick a band out of reach | `rtl/band_search.sv` (SAR decisions, then the nearer of the two bands around the target, tie to the larger code); logic bench cases `between_bands`, `between_bands_far`, `between_bands_mid`, `between_bands_gap012`, `between_bands_gap088`, `between_bands_1800p6` (expect_nearer, tie rule); the model bench logs vctrl at lock of channels midway between bands, either band (on the extracted core, signoff run at fe766df: 0.676–1.119 / 0.655–1.163 / 0.691–1.089 V at tt / ss / ff) | covered in the model; the between-bands cases pass on the parameters refitted from the extracted core (fe766df), where one other case (mid_fraction) misses on the band-gain count's start phase (pending tanktune:spec:logic_bench) |
+| DR-2 the sign flop's zero is not the loop's zero | LMS offset tap first (`rtl/lms.sv`, tracking on 16-cycle windows); the sign flop's trim widened to 2.15 / 3.33 / 1.44 ps steps over −17/+15, −27/+23, −12/+10 ps at tt / ss / ff (fede396, saff bench) against the loop's static offset; the pump's up switches cut to 10 µm (13949cd), so the pump's zero moves −13 ps/V of vctrl (was −78 at ss) and the loop sits at −0.6 / −11.7 / +5.6 ps at tt / ss / ff on the schematic core (loop bench, doc/notes/loop-ss-static-error.md), +3.2 / −12.3 / +1.3 ps on the extracted core (signoff run at fe766df); the model bench reads the detector's offset into the drawn filter (c3b93f8) | partly: the trim's steps are over the architecture's 0.5 ps, not run over each corner's whole lock range; under mismatch about 10 ps rms (doc/notes/offset-mismatch.md, pending offset-mismatch, budget-saff-trim) |
 | DR-3 residue and sign cross domains; code changes during its ramp | `rtl/tt_fb.sv` pairs each sign with its own edge's residue; the dtc bench clocks each code change by the DTC's own out edge (8fc955a) | covered |
 | DR-4 loss of lock never fires | `rtl/lockdet.sv` (loss at a failed window, at once on an error past 1 ns, at a count slip), `rtl/seq.sv` (a lock lost and not regained in 1024 cycles restarts from preset); cases `write_while_locked`, `reset_in_lock`, `cycle_slip` (lost 11 cycles after the slip), `drift_past_rail` | covered in the logic bench (d6ca0fd, 3bf52ed) |
 | DR-5 bandwidth spread | pump trim law Icp8·(1 + (code − 8)/16) (9fa2dcb) set by the logic from the band's measured gain (`rtl/pump_trim.sv`); model bench over every band, 0.42–1.38 V and the channel range at every corner | covered in the model: see DR-14 |
 | DR-6 fractional-spur budget | first-order noise-shaped truncation (`rtl/accum.sv`); dtc bench INL's largest in-band Fourier component 0.356 / 0.039 / 0.487 ps (b69998c); model bench frac_spur from the DTC's INL measured in its run, the LMS's leftover gain error and the truncation (`model/spur.py`) | covered: frac_spur met at every corner (README); the gain word within the 0.2 % budget in cal_integer and write_while_locked at tt and ss with the learning dither (76d0c99, doc/notes/logic-channel-dither.md; its white 0.29 LSB is a source of its own in the noise budget, 6a79cde) |
-| DR-7 the 2π in the loop gain | `model/loop.py` with K_VCO in Hz/V; the settling run compares the transistor-pump loop's step with `phase_step` (step_agree_pct) | covered at every corner (loop bench after 13949cd and 6c03ded: 12.0–17.5 %, doc/notes/loop-step-agreement.md) |
+| DR-7 the 2π in the loop gain | `model/loop.py` with K_VCO in Hz/V; the settling run compares the transistor-pump loop's step with `phase_step` (step_agree_pct) | covered at every corner (loop bench after 13949cd and 6c03ded: 12.0–17.5 %, doc/notes/loop-step-agreement.md; on the extracted core 13.1 / 14.9 / 19.8 % at tt / ss / ff, signoff run at fe766df: at ff the loop sits at +1.3 ps, near the pump's gain bump that note describes, so the row's margin there is 0.2 %) |
 | DR-8 CI time | `tools/check.sh` prints wall and CPU time per configuration; the README records the CI-form run | see README (pending loop-two-run-form-cost, model-bench-cpu, dtc-bench-cpu) |
 | DR-9 filter shape and phase margin | filter redrawn for the DR-14 repair (R1 47 kΩ, C1 6.6 pF, C2 0.26 pF, C3 34 fF; zero 0.52 MHz, poles 8.6 and 35 MHz, 30111ef); model bench pm over every band and corner | covered in the model (README) |
 | DR-10 eleven control voltages cannot show the gain ratio (case 3) | vco bench: one slow ramp a band, 80 mV local slopes (50aa811); the model bench ramps every band too (7db885a: four bands and a tank law read bw_min 2.6 % high at ff) | covered at every corner |
 | DR-11 lock raised off frequency (case 4) | `rtl/lockdet.sv`: count, both signs in each window and every cycle's ref–fb error within 1 ns from two flops and two 1 ns delay lines (sky130hd delay cells: 1.03 / 2.00 / 0.72 ns at tt / ss / ff; `model/rn/pedly_rn.sv`); case `vctrl_rail` never raises lock | covered in the logic and model; the transistor top carries the two delay lines (two sky130hd dlygate4sd3 each, 0.76 / 0.60–0.70 / 0.55 ns from the kit's cell netlists at tt / ss / ff, 178aafe, doc/notes/top-ss-hvt-delay.md) and the preset-level select (prelvl leaf) |
-| DR-12 one range trim at every corner | loop bench and model bench choose the range trim by `rtl/lms.sv`'s rule at the corner (f3bf04a, 8726cb0): 4 / 4 / 6 at tt / ss / ff in the loop runs | covered |
+| DR-12 one range trim at every corner | loop bench and model bench choose the range trim by `rtl/lms.sv`'s rule at the corner (f3bf04a, 8726cb0): 4 / 4 / 6 at tt / ss / ff in the loop runs (the same on the extracted core, signoff run at fe766df) | covered |
 | DR-13 DTC gain preset from an ideal 20 µA | loop bench measures the DTC on the bias block as wired (bench/loop_dtc.sp, f3bf04a; its bias filter held at its DC value, 1bd5cb1); the power bench likewise (4ff4cdf) | covered |
 | DR-14 detector gain 77 %; bandwidth under 1.2 MHz at ss and ff | pump output cascodes cut (detector gain into the filter 82–89 %, 9fa2dcb) and Icp8·R1 raised 1.3× (30111ef); the model bench measures the detector into the drawn filter (c3b93f8) and sets each band's pump code by the logic's rule, dn 142 | covered in the model at every corner (README); the gain count's start phase can still put gdev two counts off (pending band-gain-count-phase) |
 | DR-15 sign reaches the fb logic at an undefined time | `rtl/tt_fb.sv` takes sign on fb's falling edge; saff bench prints clock-to-sign at 0.5 ps from the flip point: 601 / 821 / 455 ps at tt / ss / ff (fede396), sign valid at fb's fall at every corner | covered |
