@@ -11,7 +11,7 @@ set cw1 3.44 ;# bit 1, 2 units (XCP1/XCN1)
 set cw2 3.30 ;# bit 2, 4 units (XCP2/XCN2)
 set cw3 3.22 ;# bit 3, 8 units (XCP3/XCN3)
 set cl  2.87 ;# unit length (um), every bit
-set mcw 4.75  ;# fixed MOS capacitance XMC1/XMC2: finger width (um) at L = 1
+set mcw 4.75 ;# fixed MOS capacitance XMC1/XMC2: finger width (um) at L = 1
 set mcnf 23  ;# and its fingers a side (its m; up to 23 fit)
 set vw0 1.1  ;# varactor finger widths (um), two fingers of L = 0.5 each: XMV0p/n (anode ah)
 set vw1 2.05 ;# XMV1p/n (anode a)
@@ -484,6 +484,7 @@ foreach k {0 1 2 3} { set ybandy($k) [expr {$yR4 + 2.5 + 0.7 * $k}] }
 foreach k {0 1 2 3} {
     set yk [expr {$yR4 + 5.3 + 0.7 * $k}]  ;# metal 3 kept 1.34 um under the MIMs (capm.11)
     set xk [expr {-3.2 - 0.7 * (3 - $k)}]
+    set BK($k) [list $xk $yk]               ;# where bp/bn of bit k land on their lines
     set xg [lindex {-0.6 0.3 1.4 2.5} $k]
     # switch: gate down to its band line
     g3 MSW$k $xg $ybandy($k) ; v2 $xg $ybandy($k)
@@ -627,7 +628,7 @@ foreach {net x} {ibf 5.0 sb -28.0 bon -22.0 tm -30.0 tmb -10.0 byp -5.0} {
     lappend names $net $x $y4($net) m2
 }
 foreach k {0 1 2 3} {
-    set yk [expr {$yR4 + 5.3 + 0.7 * $k}] ; set xk [expr {-3.2 - 0.7 * (3 - $k)}]
+    lassign $BK($k) xk yk
     lappend names bp$k $xk $yk m4 bn$k [- 0 $xk] $yk m4
 }
 foreach {name x y layer} $names {
