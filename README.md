@@ -50,9 +50,10 @@ the datasheet `doc/datasheet.md`.
 
 ## Results
 
-From the lead's CI-form run: `CI=true bash .ci/run` on a clean clone of 5829e26 with the
-specification's shared folder beside it and an empty HOME, this machine's ngspice-45, 8 cores
-(2026-12-23). "extracted" marks a transistor simulation with the oscillator core's extracted
+From the lead's CI-form runs: `CI=true bash .ci/run` on clean clones of 5829e26 and of b1a9f32
+(the commits between change a layout-script refactor that leaves the extraction's element lines
+equal, comments and docs) with the specification's shared folder beside them and an empty HOME,
+this machine's ngspice-45, 8 cores (2026-12-23); the two printed the same figures and verdicts. "extracted" marks a transistor simulation with the oscillator core's extracted
 netlist (capacitance only) and every other block's schematic; "schematic" one of schematics
 alone; "model" an estimate of the model, whose blocks that run measured on the extracted core.
 Per-corner figures are the benches' own printouts in that run
@@ -87,7 +88,7 @@ Per-corner figures are the benches' own printouts in that run
 | logic_reset (unknown outputs) | 0 | 0 | | | RTL | met |
 | flow_drc, setup/hold slow/fast | | | | | | not built (pending, issue 8) |
 
-Faults: two of three caught in that run (signoff's faults group, 298 s): the bias start-up
+Faults: two of three caught in those runs (signoff's faults group, 294-298 s): the bias start-up
 device wired wrong (bias_start) and the pump's reference resistor at a quarter length (bw_high,
 model bench at every corner); the LMS gain sign inverted cannot be judged while the clean logic
 bench misses a case (pending; on a scratch copy of fe766df the patched bench read failures 14
@@ -95,7 +96,7 @@ against the clean 1). The configuration `vco_core` ended **SIGNOFF PASS**: drc (
 Magic's full rules), lvs (73 devices, 11 ports), pex, core_range at every corner and the layout
 fault (a varactor's drain fingers left unconnected, caught by lvs).
 
-The transistor loop in that run (`bench/loop.py`, channel 1776 MHz, extracted core): the ten
+The transistor loop in those runs (`bench/loop.py`, channel 1776 MHz, extracted core): the ten
 reference cycles started in lock (band 8 / 8 / 10, range trim 4 / 4 / 6, 0.803 / 1.024 / 1.048 V at
 tt / ss / ff) counted the channel's divide sequence exactly and cut the 59 ps starting error to
 28.9 / 26.1 / 21.4 ps, 399 / 376 / 543 CPU s; the settling runs locked at +3.9 / −12.7 / +1.8 ps
@@ -104,10 +105,12 @@ against the 2 ps of the lock rule), 399 / 381 / 419 CPU s. The full transistor s
 loop-full`, this session's ngspice, 3d70f31, tt, extracted core): locked, +7.5 ps, 1.34 ps rms,
 drift 0.35 ps, settled from 317 ns, 40 CPU-minutes (`doc/img/lock_transient.png`).
 
-CI time [DR-8, DR-18]: that run took 26.0 minutes on 8 cores (the sign-off run of `tanktune` 1523 s
-of wall time and 6971 s of CPU, user and system of its children, as `tools/check.sh` printed
-them: 116 CPU-minutes against the 200 allowed; `vco_core` 26 s and 61 CPU s). SIGNOFF OPEN for
-`tanktune`, SIGNOFF PASS for `vco_core`, and `make check` ended "6 passed, 0 failed".
+CI time [DR-8, DR-18]: the run of b1a9f32 took 22.5 minutes on 8 cores with nothing else running
+(the sign-off run of `tanktune` 1311 s of wall time and 5766 s of CPU, user and system of its
+children, as `tools/check.sh` printed them: 96 CPU-minutes against the 200 allowed; `vco_core`
+28 s and 64 CPU s); that of 5829e26, beside one loop-full and one model run, 26.0 minutes (1523 s,
+6971 s: 116 CPU-minutes). Both: SIGNOFF OPEN for `tanktune`, SIGNOFF PASS for `vco_core`, and
+`make check` ended "6 passed, 0 failed".
 
 The drawn oscillator core: `layout/vco_core.tcl` (Magic, the kit's device generators, placement
 and routes by hand), `make layout`, which also writes the extraction every bench simulates

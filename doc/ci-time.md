@@ -4,11 +4,12 @@ The whole `signoff run signoff/tanktune.toml` must stay within 200 CPU-minutes a
 of wall time on 8 cores, 45 at most (issue 6, part 10; design review DR-8, DR-18). `tools/check.sh`
 prints each configuration's wall and CPU time (user and system of its children).
 
-**Whole run.** The lead's CI-form run of 5829e26 (clean clone, empty HOME, this machine's
-ngspice-45, 8 cores; every bench that holds the oscillator on its extracted core): `make check`
-26.0 minutes; the sign-off run of `tanktune` 1523 s of wall time and 6971 s of CPU (116
-CPU-minutes), its faults included; `vco_core` 26 s and 61 CPU s. A 2-core machine would take
-about 58 minutes of simulation for the same CPU, inside CI's 120. (The run before it, of 235bc54
+**Whole run.** The lead's CI-form run of b1a9f32 (clean clone, empty HOME, this machine's
+ngspice-45, 8 cores, nothing else running; every bench that holds the oscillator on its extracted
+core): `make check` 22.5 minutes; the sign-off run of `tanktune` 1311 s of wall time and 5766 s of
+CPU (96 CPU-minutes), its faults included; `vco_core` 28 s and 64 CPU s. A 2-core machine would
+take about 48 minutes of simulation for the same CPU, inside CI's 120. The run of 5829e26 beside
+one loop-full and one model run: 26.0 minutes, 1523 s and 6971 s (116 CPU-minutes). (The run before it, of 235bc54
 on the schematic core: 22.4 minutes, 96 CPU-minutes.)
 
 **Per bench, a corner** (session ngspice, each from the run named; user CPU):
