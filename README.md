@@ -55,7 +55,8 @@ From the lead's CI-form runs: `CI=true bash .ci/run` on clean clones of 5829e26 
 equal, comments and docs) with the specification's shared folder beside them and an empty HOME,
 this machine's ngspice-45, 8 cores (2026-12-23); the two printed the same figures and verdicts.
 "extracted" marks a transistor simulation with the oscillator core's extracted netlist
-(capacitance only) and every other block's schematic; "schematic" one of schematics alone; "model" an estimate of the model, whose blocks those runs measured on the extracted core.
+(capacitance only) and every other block's schematic; "schematic" one of schematics alone;
+"model" an estimate of the model, whose blocks those runs measured on the extracted core.
 Per-corner figures are the benches' own printouts in those runs
 (`build/signoff/tanktune/spec/BENCH/CORNER`).
 
