@@ -116,20 +116,22 @@ tuning: netlists layout
 # build/layout/vco_core.gds, and its extraction for the benches (layout/extract.tcl: capacitance
 # only, parallel fingers merged) build/layout/vco_core.ext.spice; neither is committed.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-layout: build/layout/vco_core.gds
-build/layout/vco_core.gds: layout/vco_core.tcl layout/extract.tcl
-	@mkdir -p $(@D); rm -f $@ $(@D)/vco_core.ext.spice
+layout: build/layout/vco_core.gds build/layout/vco_core.ext.spice
+build/layout/vco_core.gds: layout/vco_core.tcl
+	@mkdir -p $(@D); rm -f $@
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/vco_core.tcl \
 	    </dev/null > vco_core.log 2>&1; grep -q '^layout written' vco_core.log \
 	    || { tail -20 vco_core.log; exit 1; }
+# Magic lists the elements, and a capacitor's two nodes, in its hash tables' order, which moves
+# from run to run and folder to folder, and the order moves the simulators' rounding (the same
+# netlist in two orders put the loop bench's ff drift at 0.26 and 3.82 ps): each capacitor's nodes
+# are put in name order and the element lines sorted by nodes and values (names aside), so every
+# machine simulates the same netlist in the same order.
+build/layout/vco_core.ext.spice: build/layout/vco_core.gds layout/extract.tcl
+	rm -f $@
 	cd $(@D) && CELL=vco_core magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/extract.tcl \
 	    </dev/null > vco_core.ext.log 2>&1; grep -q '^extraction written' vco_core.ext.log \
-	    || { tail -20 vco_core.ext.log; rm -f $@; exit 1; }
-	@# Magic lists the elements, and a capacitor's two nodes, in its hash tables' order, which
-	@# moves from run to run and folder to folder, and the order moves the simulators' rounding
-	@# (the same netlist in two orders put the loop bench's ff drift at 0.26 and 3.82 ps): each
-	@# capacitor's nodes are put in name order and the element lines sorted by nodes and values
-	@# (names aside), so every machine simulates the same netlist in the same order
+	    || { tail -20 vco_core.ext.log; rm -f vco_core.ext.spice; exit 1; }
 	cd $(@D) && { sed '/^\.subckt/q' vco_core.ext.spice; sed '1,/^\.subckt/d; /^\.ends/,$$d' vco_core.ext.spice \
 	    | awk '/^C/ && $$2 > $$3 { t = $$2; $$2 = $$3; $$3 = t } { print }' | LC_ALL=C sort -k2; echo .ends; } \
 	    > vco_core.ext.sorted && mv vco_core.ext.sorted vco_core.ext.spice
