@@ -2,44 +2,75 @@
 """logic bench: tanktune's logic (rtl/) closed around the real-number analog model.
 
 Verilator (--binary --timing, -j1) builds bench/logic/tb_logic.sv with rtl/*.sv,
-model/rn/*.sv and one parameter file; each case in tests/cases/logic/*.case is one run of
-that binary, bounded by simulated reference cycles.  Icarus runs bench/logic/tb_units.sv
-(the dividers gain_scale and pump_trim against their equations, its mismatches counted in
-failures) and bench/logic/tb_reset.sv, the reset test of the whole logic.  Prints, for signoff (row logic_bench and logic_reset):
-    failures = N          failed checks over all cases (a missed case is named above it)
+model/rn/*.sv and one parameter file; the bench builds it once for each corner's parameter file
+(model/params/tt_params_tt.sv, _ss.sv, _ff.sv) and runs every case in tests/cases/logic/*.case
+with each, one run of the binary a case, bounded by simulated reference cycles.  Icarus runs
+bench/logic/tb_units.sv (the dividers gain_scale and pump_trim against their equations, its
+mismatches counted in failures) and bench/logic/tb_reset.sv, the reset test of the whole logic.
+Prints, for signoff (rows logic_bench and logic_reset):
+    failures_tt, failures_ss, failures_ff = n   failed checks with each parameter file
+    failures = N          failed checks over all three and the unit test (each missed case is
+                          named above it with its parameter file and reason)
     unknown_outputs = N   X or Z bits on tt_logic's outputs after reset (Icarus)
-Exits non-zero when a build or a run fails or a figure is missing.
+Exits non-zero when a build or a run fails or a figure is missing.  --params FILE runs the cases
+with that one file only (for design work; the sign-off run takes all three).
 
-Lock-time mode (tanktune interfaces, section 5):
+From reset: every run starts from the IP's reset values; the bench writes the channel
+(registers 0, 1) after the reset's release (and after a case's reset pulse), and nothing else
+unless the case asks for a host write: gain_preset_pct (the word and range trim below),
+cal_at, w1c_calfail_at, write_at.  Between writes it reads register 8 (status) every cycle.
+
+Model assertions: each model prints "ASSERT <block>.<check>: <message>" once an episode; the
+bench counts the lines of each run by name.  A case lists the names it expects in expect_assert
+(a comma list); a firing it does not list is a failure, and so is a listed name that never fires.
+
+Lock-time mode (tanktune interfaces: the logic bench's run mode, for the model bench):
     python3 bench/logic.py --lock-time --params FILE --channel-mhz F --phase-deg P --workdir DIR
-prints lock_us = <float> and the two times it is the later of, or exits non-zero:
-    lock_us      from reset release (the bench's 4th reference edge) to the later of
-                 - freq10_us: the end of the last 128-edge window whose mean fb-ref phase moved
-                   more than 10 ppm of its length (10.7 ps) from the window before, i.e. the time
-                   from which the LO stays within 10 ppm of the channel (the specification's row
-                   lock_time), at least 1000 reference cycles before the run's end (8000 cycles);
-                 - flag_us: the lock flag's first rise (the IP reports lock);
-    so it includes the bias and DTC start-up (the models' start times), the band search with the
-    band's gain measurement, the pump trim and the loop's settling.  The gain word starts at the
-    fitted DTC gain (no calibration request): the host's preset.  The start phase P delays the
-    analog IP's enable by P/360 of a reference period, so the oscillator and divider start at
-    that phase of the reference.
-
-The gain preset the bench writes (register 5) is the word at the logic's calibration channel,
-1770 MHz: 16 T_LO(1770 MHz) / LSB from the fitted LSB, times (1 + gain_preset_pct / 100); the
-logic scales it to each channel as T_LO (second plan review, case 1).
+                           [--cycles N]
+runs N reference cycles (8000 by default) from the reset values with only the channel written,
+exits 0 when the run completed and its RESULT line was read (locked or not), and prints
+    locked       1: lock raised and held to the run's end
+    lock_us      (only when locked and within 10 ppm) the later of freq10_us and flag_us
+    freq10_us    from reset release (the bench's 4th reference edge) to the end of the last
+                 128-edge window whose mean fb-ref phase moved more than 10 ppm of its length
+                 (10.7 ps) from the window before: the time from which the LO stays within 10 ppm
+                 of the channel (the specification's row lock_time); -1 when that window lies in
+                 the run's last 1000 cycles (not shown settled)
+    flag_us      from reset release to the lock flag's first rise; -1: never
+    gain_word, rtrim, trim   the word and trims tt_fb runs with at the run's end
+    learnt       register 8 bit 11 at the end; learnt_us, its rise from reset release (-1: never)
+    retries      register 8 bits 14:12 at the end (the never-locked watchdog's count)
+    pair_steps   the band search's pair steps in its last search; band, the band at the end
+    assert_fires the model assertions' lines, and assert_<block>.<check> = n for each name fired
+so lock_us includes the bias and DTC start-up (the models' times), the band search with the
+band's gain, the pump trim and the loop's settling.  The start phase P delays the analog IP's
+enable by P/360 of a reference period, so the oscillator and divider start at that phase of the
+reference.  The binary is built in DIR and built again only when its sources, the parameter
+file or the build command change (a stamp beside it); a run writes nothing else there.
 
 Case file: lines "key = value"; keys: channel_mhz (or band_pair = b with gap_frac = g: the LO
 channel whose oscillator target lies the fraction g of the way from band b's frequency at 0.9 V
 to band b + 1's, from the parameter file's curves; or band_pair with near = b or b + 1: the target
-placed near that band so that the nearer band is decidable, see channel_of), phase_deg, cycles, gain_preset_pct, cal_at
-(a calibration request at that cycle), and the fault inputs vco_shift_ppm, vco_kscale_pct, hold,
-hold_mv, dtc_scale_pct, write_at, write_mhz, slip_at, slip_ppm, slip_len, reset_at, drift_at,
-drift_ppm, drift_len (the oscillator drifting by drift_ppm over drift_len cycles, then staying).  Checks:
-expect_lock (1: locked at the end, 0: lock never raised), expect_cal_fail (0/1),
-expect_gain_learnt (1: the word ends within half its preset's error of the fitted gain at the
-channel), expect_gain_held (1: the word at the end equals the word at the first lock),
-expect_gain_near = n (the word at the end within n LSB of the fitted gain at the channel),
+placed near that band so that the nearer band is decidable, see channel_of), phase_deg, cycles;
+host writes: gain_preset_pct (registers 5 and 6 after the channel: the word at the logic's
+calibration channel, 1770 MHz, 16 T_LO(1770 MHz) / LSB from the fitted LSB, times (1 +
+gain_preset_pct / 100), with the range trim that LSB belongs to, DTC_RTRIM_FIT), cal_at (a
+calibration request at that cycle), w1c_calfail_at (register 8 written with bit 1 set), write_at
+with write_mhz (a channel write); fault inputs vco_shift_ppm, vco_kscale_pct, hold, hold_mv,
+dtc_scale_pct, slip_at, slip_ppm, slip_len, reset_at, drift_at, drift_ppm, drift_len (the
+oscillator drifting by drift_ppm over drift_len cycles, then staying), start_late_ns (no fb edge
+and no ready reach the logic until that long after the analog IP's enable), ready_tied (1: the
+logic's ready input tied high), shift_search_ppm (the oscillator shifted until the loop first
+closes, then restored).  Checks:
+expect_lock (1: locked at the end, 0: lock never raised), expect_cal_fail (0/1, register 8
+bit 1 at the end), expect_learnt (0/1, register 8 bit 11 at the end), expect_retries_min (register
+8 bits 14:12 at the end, at least), expect_search_after_ready (1: the first band search opens
+after ready reached the logic), expect_assert (see above),
+expect_gain_learnt (1: the word ends within half the error of the word the channel started with,
+of the least-squares gain at the channel), expect_gain_held (1: the word at the end equals the
+word at the first lock), expect_gain_near = n (the word at the end within n LSB of the fitted
+gain at the channel), expect_gain_near_pct = p (the word at the end within p % of the
+least-squares word at the channel it ends on and at the range trim it ends with, see gain_ls),
 expect_band (a list of allowed codes), expect_nearer (1: the band is the nearer of b and b + 1
 at 0.9 V; the case must be decidable, the two distances 2 counts of 512 cycles apart or more),
 expect_tie_rule (1: the band is the one of the pair measured last, c and c + 1, with the
@@ -48,13 +79,15 @@ band-gain count, which lies within 1 count of the curves' 512 (F(1.38 V) - F(0.4
 f_ref)), icp_min, expect_relock (1: lock lost after the event and raised again), expect_lost_by,
 vctrl_mv_min, vctrl_mv_max.
 """
-import argparse, glob, os, re, subprocess, sys
+import argparse, glob, hashlib, os, re, resource, subprocess, sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 FREF = 120e6
 F_CAL_MHZ = 1770.0       # the logic's calibration channel, N = 14.75 (rtl/tt_logic.sv N_CAL)
 DN = 142                 # pump-trim target at reset (rtl/regs.sv; model/loop.py reads it there)
 NEAR_MARGIN = 2.5        # counts of 512 between the two bands' distances in a 'near' case
+CORNERS = ('tt', 'ss', 'ff')
+RESET_CYCLES = 4         # reset is released at the bench's 4th reference edge
 
 
 def sh(cmd, cwd=None):
@@ -63,21 +96,34 @@ def sh(cmd, cwd=None):
 
 
 def build(params, workdir):
+    """Verilator build of tb_logic with one parameter file, in workdir/vl.  Built again only when
+    a source, the parameter file or the command changes (the stamp beside the binary)."""
     os.makedirs(workdir, exist_ok=True)
     srcs = [params] + sorted(glob.glob(os.path.join(ROOT, 'model/rn/*.sv'))) + \
         sorted(glob.glob(os.path.join(ROOT, 'rtl/*.sv'))) + [os.path.join(ROOT, 'bench/logic/tb_logic.sv')]
-    rc, out = sh(['verilator', '--binary', '--timing', '-j', '1', '-Wno-fatal', '-Wno-lint', '-Wno-style',
-                  '--top-module', 'tb_logic', '-Mdir', os.path.join(workdir, 'vl'), '-o', 'tb_logic'] + srcs)
-    exe = os.path.join(workdir, 'vl', 'tb_logic')
+    cmd = ['verilator', '--binary', '--timing', '-j', '1', '-Wno-fatal', '-Wno-lint', '-Wno-style',
+           '--top-module', 'tb_logic', '-Mdir', os.path.join(workdir, 'vl'), '-o', 'tb_logic'] + srcs
+    h = hashlib.sha256(' '.join(cmd).encode())
+    for f in srcs:
+        h.update(open(f, 'rb').read())
+    exe, stamp = os.path.join(workdir, 'vl', 'tb_logic'), os.path.join(workdir, 'vl', 'tb_logic.stamp')
+    if os.path.exists(exe) and os.path.exists(stamp) and open(stamp).read() == h.hexdigest():
+        return exe
+    if os.path.exists(stamp):
+        os.remove(stamp)
+    rc, out = sh(cmd)
     if rc != 0 or not os.path.exists(exe):
         sys.stderr.write(out[-3000:])
-        sys.exit('logic: Verilator build failed')
+        sys.exit(f'logic: Verilator build failed ({os.path.basename(params)})')
+    open(stamp, 'w').write(h.hexdigest())
     return exe
 
 
-def param(params, name):
+def param(params, name, default=None):
     m = re.search(r'\b%s\s*=\s*([-+0-9.eE]+)' % name, open(params).read())
     if not m:
+        if default is not None:
+            return default
         sys.exit(f'logic: {name} not in {params}')
     return float(m.group(1))
 
@@ -93,22 +139,40 @@ def channel(f_mhz):
 
 def gain_ideal(params, f_mhz):
     """Gain word, 1/16 code per LO period, from the fitted DTC LSB (at the range trim DTC_RTRIM_FIT,
-    the bench's preset; real)."""
+    the host preset's; real)."""
     return 16 / (f_mhz * 1e6) / param(params, 'DTC_LSB_S')
 
 
-def gain_learnt(params, f_mhz, cycles=4000):
-    """The word the gain tap should reach on channel f: 16 T_LO over the DTC's effective LSB, the
-    least-squares slope of the model's delay (LSB and INL table at DTC_RTRIM_FIT) over the codes the
-    channel's residues visit (the accumulator run for `cycles` edges at the nominal word)."""
+def lsb_at(params, rtrim, scale=1.0):
+    """The model's DTC LSB at a range trim: the parameter file's per-trim table DTC_LSB_RTRIM_S
+    where it has one, else dtc_rn's equation LSB (1 + DTC_RTRIM_UNIT (rtrim - DTC_RTRIM_FIT)),
+    times the case's dtc_scale."""
     s = open(params).read()
-    lsb = param(params, 'DTC_LSB_S')
+    m = re.search(r"DTC_LSB_RTRIM_S\s*\[8\]\s*=\s*'\{([^}]*)\}", s)
+    if m:
+        t = [float(x) for x in m.group(1).split(',')]
+        if len(t) != 8:
+            sys.exit(f'logic: DTC_LSB_RTRIM_S not read from {params}')
+        return t[rtrim] * scale
+    return param(params, 'DTC_LSB_S') * (1 + param(params, 'DTC_RTRIM_UNIT') *
+                                         (rtrim - param(params, 'DTC_RTRIM_FIT'))) * scale
+
+
+def gain_ls(params, f_mhz, rtrim=None, scale=1.0, cycles=4000):
+    """The word the gain tap should reach on channel f at a range trim (the fit's by default): 16
+    T_LO over the DTC's effective LSB, the least-squares slope of the model's delay (LSB at that
+    trim and the INL table) over the codes the channel's residues visit (the accumulator run for
+    `cycles` edges at the nominal word)."""
+    s = open(params).read()
+    if rtrim is None:
+        rtrim = int(param(params, 'DTC_RTRIM_FIT'))
+    lsb = lsb_at(params, rtrim, scale)
     m = re.search(r"DTC_INL_S \[256\] = '\{([^}]*)\}", s)
     inl = [float(x) for x in m.group(1).split(',')] if m else [0.0] * 256
     if len(inl) != 256:
         sys.exit(f'logic: DTC_INL_S not read from {params}')
     _, frac = channel(f_mhz)
-    g = gain_ideal(params, f_mhz)
+    g = 16 / (f_mhz * 1e6) / lsb
     acc, codes = 32768, []
     for _ in range(cycles):
         acc = (acc + frac) % 65536
@@ -162,19 +226,20 @@ def channel_of(case, params):
 
 
 def run(exe, case, params, workdir):
+    """One run of the binary; returns (RESULT figures, assertion counts by name, channel MHz),
+    or None when the run failed or printed no RESULT line."""
     f = channel_of(case, params)
     nint, frac = channel(f)
-    g_ideal = gain_ideal(params, f)
-    g0 = min(4095, int(round(gain_ideal(params, F_CAL_MHZ) * (1 + float(case.get('gain_preset_pct', 0)) / 100))))
-    # the range trim preset with it: the trim the fitted LSB belongs to (DTC_RTRIM_FIT), so that
-    # the host's word and trim are one preset (a word from the LSB at trim 7 with trim 4 would be
-    # 60 % off and start the LMS on a range-trim walk)
-    rt0 = int(param(params, 'DTC_RTRIM_FIT'))
-    args = [exe, f'+nint={nint}', f'+frac={frac}', f'+gain={g0}', f'+rtrim={rt0}',
-            f'+cycles={int(case.get("cycles", 16000))}',
+    args = [exe, f'+nint={nint}', f'+frac={frac}', f'+cycles={int(case.get("cycles", 16000))}',
             f'+phase_ps={int(round(float(case.get("phase_deg", 0)) / 360 / FREF * 1e12))}']
+    if 'gain_preset_pct' in case:
+        # a host preset: the word at 1770 MHz and the range trim the fitted LSB belongs to
+        # (DTC_RTRIM_FIT), one preset (a word from the LSB at trim 7 with trim 4 would be 60 % off)
+        g0 = min(4095, int(round(gain_ideal(params, F_CAL_MHZ) * (1 + float(case['gain_preset_pct']) / 100))))
+        args += [f'+gain={g0}', f'+rtrim={int(param(params, "DTC_RTRIM_FIT"))}']
     for k in ('vco_shift_ppm', 'vco_kscale_pct', 'hold', 'hold_mv', 'dtc_scale_pct', 'write_at', 'slip_at',
-              'slip_ppm', 'slip_len', 'reset_at', 'cal_at', 'drift_at', 'drift_ppm', 'drift_len'):
+              'slip_ppm', 'slip_len', 'reset_at', 'cal_at', 'drift_at', 'drift_ppm', 'drift_len',
+              'w1c_calfail_at', 'start_late_ns', 'ready_tied', 'shift_search_ppm', 'trace'):
         if k in case:
             args.append(f'+{k}={int(float(case[k]))}')
     if 'write_mhz' in case:
@@ -186,9 +251,12 @@ def run(exe, case, params, workdir):
         sys.stderr.write(out[-2000:])
         return None
     r = {k: int(v) for k, v in re.findall(r'(\w+)=(-?\d+)', m.group(1))}
-    # the preset the logic starts the channel with: the bench's word at 1770 MHz scaled as T_LO
-    g0_ch = min(4095, int(round(g0 * F_CAL_MHZ / f)))
-    return r, g0_ch, g_ideal, f
+    asserts = {}
+    for name in re.findall(r'^ASSERT ([\w.]+):', out, re.M):
+        asserts[name] = asserts.get(name, 0) + 1
+    if re.search(r'^ASSERT(?! [\w.]+:)', out, re.M):
+        asserts['unparsed'] = asserts.get('unparsed', 0) + 1     # an ASSERT line not in the form
+    return r, asserts, f
 
 
 def read_case(path):
@@ -201,23 +269,31 @@ def read_case(path):
     return c
 
 
-def check(name, case, r, g0, g_ideal, f, params):
+def check(case, r, asserts, f, params):
+    """The case's checks on one run; returns the list of misses."""
     bad = []
+    scale = float(case.get('dtc_scale_pct', 100)) / 100
     if case.get('expect_gain_learnt') == '1':
-        g_l = gain_learnt(params, f)
+        g_l = gain_ls(params, f, r['rtrim'], scale)
+        g0 = r['gain_start']
         if not abs(r['gain'] - g_l) * 2 < abs(g0 - g_l):
-            bad.append(f'gain word {r["gain"]} not within half its preset error of {g_l:.1f} (preset {g0})')
+            bad.append(f'gain word {r["gain"]} not within half its start error of {g_l:.1f} (start {g0})')
+    f_end = float(case.get('write_mhz', f))
     if 'expect_gain_near' in case:
         # at the channel the run ends on (after a channel write, the written one): the word
         # learnt at learnt_at_mhz scaled as T_LO, or without it the fitted LSB's word (a preset)
-        f_end = float(case.get('write_mhz', f))
         if 'learnt_at_mhz' in case:
             fl = float(case['learnt_at_mhz'])
-            g_end = gain_learnt(params, fl) * fl / f_end
+            g_end = gain_ls(params, fl) * fl / f_end
         else:
             g_end = gain_ideal(params, f_end)
         if not abs(r['gain'] - g_end) <= float(case['expect_gain_near']):
             bad.append(f'gain word {r["gain"]} not within {case["expect_gain_near"]} LSB of {g_end:.1f}')
+    if 'expect_gain_near_pct' in case:
+        g_end = gain_ls(params, f_end, r['rtrim'], scale)
+        if not abs(r['gain'] - g_end) <= float(case['expect_gain_near_pct']) / 100 * g_end:
+            bad.append(f'gain word {r["gain"]} not within {case["expect_gain_near_pct"]} % of '
+                       f'{g_end:.1f} (least squares at {f_end:.4f} MHz, rtrim {r["rtrim"]})')
     if r['x_outputs']:
         bad.append(f'{r["x_outputs"]} cycles with unknown outputs')
     if 'expect_lock' in case:
@@ -226,7 +302,20 @@ def check(name, case, r, g0, g_ideal, f, params):
         if case['expect_lock'] == '0' and r['first_lock'] >= 0:
             bad.append(f'lock raised at ref cycle {r["first_lock"]}')
     if 'expect_cal_fail' in case and int(case['expect_cal_fail']) != r['cal_fail']:
-        bad.append(f'cal_fail {r["cal_fail"]}')
+        bad.append(f'cal_fail {r["cal_fail"]} (register 8 bit 1)')
+    if 'expect_learnt' in case and int(case['expect_learnt']) != r['learnt']:
+        bad.append(f'learnt {r["learnt"]} (register 8 bit 11)')
+    if 'expect_retries_min' in case and r['retries'] < int(case['expect_retries_min']):
+        bad.append(f'retries {r["retries"]} (register 8 bits 14:12) under {case["expect_retries_min"]}')
+    if case.get('expect_search_after_ready') == '1' and not (0 <= r['ready_at'] < r['bs_open']):
+        bad.append(f'band search opened at cycle {r["bs_open"]}, ready reached the logic at {r["ready_at"]}')
+    want_a = [a.strip() for a in case.get('expect_assert', '').split(',') if a.strip()]
+    for a, n in sorted(asserts.items()):
+        if a not in want_a:
+            bad.append(f'assertion {a} fired {n} times, not expected')
+    for a in want_a:
+        if a not in asserts:
+            bad.append(f'assertion {a} expected, never fired')
     if 'expect_band' in case:
         ok = [int(b) for b in case['expect_band'].split(',')]
         if r['band'] not in ok:
@@ -274,8 +363,7 @@ def check(name, case, r, g0, g_ideal, f, params):
     if case.get('expect_lost_by'):
         if r['lost_at'] < 0 or r['lost_at'] > int(case['expect_lost_by']):
             bad.append(f'lock lost at {r["lost_at"]}, not by {case["expect_lost_by"]}')
-    print(f'case {name}: {"pass" if not bad else "MISS: " + "; ".join(bad)}  ({r})')
-    return len(bad)
+    return bad
 
 
 def reset_test(workdir):
@@ -306,44 +394,83 @@ def unit_test(workdir):
     return int(m.group(1))
 
 
+def us(c):
+    return (c - RESET_CYCLES) / FREF * 1e6
+
+
+def lock_time(a, wd, params):
+    exe = build(params, wd)
+    cyc = a.cycles
+    res = run(exe, {'channel_mhz': a.channel_mhz, 'phase_deg': a.phase_deg, 'cycles': cyc}, params, wd)
+    if res is None:
+        sys.exit('logic: the lock-time run failed or printed no RESULT line')
+    r, asserts, _ = res
+    locked = int(r['first_lock'] >= 0 and r['lock_end'] == 1)
+    settled = 0 <= r['settle10'] <= cyc - 1000
+    f10 = us(r['settle10']) if settled else -1.0
+    flag = us(r['first_lock']) if r['first_lock'] >= 0 else -1.0
+    print(f'locked = {locked}')
+    if locked and settled:
+        print(f'lock_us = {max(f10, flag):.3f}')
+    print(f'freq10_us = {f10:.3f}')
+    print(f'flag_us = {flag:.3f}')
+    print(f'gain_word = {r["gain"]}')
+    print(f'rtrim = {r["rtrim"]}')
+    print(f'trim = {r["trim"]}')
+    print(f'learnt = {r["learnt"]}')
+    print(f'learnt_us = {us(r["learnt_at"]) if r["learnt_at"] >= 0 else -1.0:.3f}')
+    print(f'retries = {r["retries"]}')
+    print(f'pair_steps = {r["pair_steps"]}')
+    print(f'band = {r["band"]}')
+    print(f'assert_fires = {sum(asserts.values())}')
+    for k, n in sorted(asserts.items()):
+        print(f'assert_{k} = {n}')
+
+
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument('--lock-time', action='store_true')
-    ap.add_argument('--params', default=os.path.join(ROOT, 'model/params/tt_params_tt.sv'))
+    ap.add_argument('--params', default=None,
+                    help='one parameter file (lock-time mode: tt_params_tt.sv by default; the bench: all three)')
     ap.add_argument('--channel-mhz', type=float, default=1776.0)
     ap.add_argument('--phase-deg', type=float, default=0.0)
+    ap.add_argument('--cycles', type=int, default=8000)
     ap.add_argument('--workdir', default=os.environ.get('SIGNOFF_DIR', os.path.join(ROOT, 'build/logic')))
     a = ap.parse_args()
     wd = os.path.abspath(a.workdir)
-    params = os.path.abspath(a.params)
-    exe = build(params, wd)
     if a.lock_time:
-        cyc = 8000
-        res = run(exe, {'channel_mhz': a.channel_mhz, 'phase_deg': a.phase_deg, 'cycles': cyc}, params, wd)
-        if res is None or res[0]['first_lock'] < 0 or res[0]['lock_end'] != 1:
-            sys.exit(f'logic: no lock within {cyc} reference cycles (or lock lost by the end)')
-        r = res[0]
-        if r['settle10'] < 0 or r['settle10'] > cyc - 1000:
-            sys.exit(f'logic: frequency not shown within 10 ppm for 1000 cycles before the end (last window off at {r["settle10"]})')
-        # reset is released at the bench's 4th reference edge
-        f10, flag = (r['settle10'] - 4) / FREF * 1e6, (r['first_lock'] - 4) / FREF * 1e6
-        print(f'freq10_us = {f10:.3f}')
-        print(f'flag_us = {flag:.3f}')
-        print(f'lock_us = {max(f10, flag):.3f}')
+        lock_time(a, wd, os.path.abspath(a.params or os.path.join(ROOT, 'model/params/tt_params_tt.sv')))
         return
-    fails, missed = 0, []
-    for path in sorted(glob.glob(os.path.join(ROOT, 'tests/cases/logic/*.case'))):
-        name = os.path.basename(path)[:-5]
-        case = read_case(path)
-        res = run(exe, case, params, wd)
-        if res is None:
-            print(f'case {name}: MISS: the run failed')
-            n = 1
-        else:
-            n = check(name, case, *res, params)
-        fails += n
-        if n:
-            missed.append(name)
+    if a.params:
+        sets = [(re.sub(r'^tt_params_|\.sv$', '', os.path.basename(a.params)), os.path.abspath(a.params))]
+    else:
+        sets = [(c, os.path.join(ROOT, f'model/params/tt_params_{c}.sv')) for c in CORNERS]
+    cases = sorted(glob.glob(os.path.join(ROOT, 'tests/cases/logic/*.case')))
+    fails, missed, per = 0, [], {}
+    for corner, params in sets:
+        if not os.path.exists(params):
+            sys.exit(f'logic: parameter file {params} missing')
+        cwd = os.path.join(wd, corner)
+        exe = build(params, cwd)
+        per[corner] = 0
+        for path in cases:
+            name = os.path.basename(path)[:-5]
+            case = read_case(path)
+            res = run(exe, case, params, cwd)
+            if res is None:
+                bad = ['the run failed']
+            else:
+                bad = check(case, *res, params)
+                r = res[0]
+            line = f'case {name} [{os.path.basename(params)}]: ' + ('pass' if not bad else 'MISS: ' + '; '.join(bad))
+            if res is not None:
+                line += '  (' + ' '.join(f'{k}={r[k]}' for k in r) + \
+                        (' asserts=' + ','.join(f'{k}:{n}' for k, n in sorted(res[1].items())) if res[1] else '') + ')'
+            print(line)
+            if bad:
+                per[corner] += len(bad)
+                missed.append(f'{name} [{corner}]')
+        fails += per[corner]
     u = unit_test(wd)
     if u is None:
         print('case units: MISS: the Icarus unit test of gain_scale and pump_trim failed to run')
@@ -354,11 +481,15 @@ def main():
         missed.append('units')
     fails += u
     print('missed cases: ' + (', '.join(missed) if missed else 'none'))
+    for corner in per:
+        print(f'failures_{corner} = {per[corner]}')
     print(f'failures = {fails}')
     u = reset_test(wd)
     if u is None:
         sys.exit('logic: the Icarus reset test failed to run')
     print(f'unknown_outputs = {u}')
+    ru = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f'logic: CPU {ru.ru_utime + ru.ru_stime:.1f} s in builds and runs ({len(sets)} parameter files, {len(cases)} cases each)')
 
 
 if __name__ == '__main__':
