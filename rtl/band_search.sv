@@ -8,11 +8,21 @@
 //
 // Band code 0 is the highest frequency (tanktune datasheet, pins).
 // 1. Four successive-approximation decisions on band bits 3..0, the first
-//    three over windows of 256 ref cycles, the last over 512 [DR-1]: the
-//    trial code keeps its bit when dev >= 0 (fb too fast or exact: a larger
-//    code, a lower frequency; a tie goes to the larger code) and clears it
-//    when dev < 0.  This leaves the code c with fb fast or exact and c + 1
-//    slow: the target lies between the two bands.
+//    three over windows of W3, W2, W1 = 128, 128, 256 ref cycles, the last
+//    over 512 [DR-1, DR-22]: the trial code keeps its bit when dev >= 0 (fb
+//    too fast or exact: a larger code, a lower frequency; a tie goes to the
+//    larger code) and clears it when dev < 0.  This leaves the code c with
+//    fb fast or exact and c + 1 slow: the target lies between the two bands.
+//    A window of W reads floor or ceil of the true count, so a decision errs
+//    only when its trial band is slow by less than one count of W (1/W of the
+//    frequency: 28 MHz at the oscillator for W = 128, 14 MHz for 256, against
+//    band steps of 18-34 MHz), and then it keeps the bit: the pair ends one
+//    band too slow (two where a step is under 28 MHz), which step 2's pair
+//    steps repair.  (Windows
+//    of 64, 64, 128 were tried: the 56 MHz of a 64-cycle count left the pair
+//    two bands off at a quarter of the channels and start phases, and the
+//    pair steps cost more than the shorter windows saved; note
+//    logic-search-windows.)
 // 2. The neighbour of the last trial on the other side of the target (c + 1
 //    when the trial was c, c when the trial was c + 1) is measured over 512
 //    cycles.  A 256-cycle count is +-1 (14 MHz at the oscillator) against a
@@ -36,10 +46,12 @@
 // the gain is measured.  Each window starts SETTLE cycles after the band
 // changes (oscillator settled, Gray count's synchroniser filled), or
 // SETTLE_LVL after the preset level changes (the filter's 13 pF slewed by
-// the preset switch).  Total 3 * 256 + 4 * 512 + 5 * SETTLE + 2 * SETTLE_LVL
-// ref cycles (3104, 25.9 us), plus 544 for each pair step (at most two).
+// the preset switch).  Total W3 + W2 + W1 + 4 * 512 + 5 * SETTLE + 2 * SETTLE_LVL
+// ref cycles (2848, 23.7 us), plus 544 for each pair step (at most MAX_WALK).
 `timescale 1ns/1ps
-module band_search #(parameter int SETTLE = 32, parameter int SETTLE_LVL = 64) (
+module band_search #(parameter int SETTLE = 32, parameter int SETTLE_LVL = 64,
+                     parameter int W3 = 128, parameter int W2 = 128, parameter int W1 = 256,
+                     parameter int MAX_WALK = 2) (
     input  logic       clk,      // ref
     input  logic       rst_n,
     input  logic       start,    // pulse: begin a search
@@ -62,10 +74,10 @@ module band_search #(parameter int SETTLE = 32, parameter int SETTLE_LVL = 64) (
     logic signed [7:0] dev, dev_lo, dc_now, dc1_now;
     logic [3:0]  c;              // lower code of the pair
     logic        meas_c;         // in phase 4 the code measured is c (else c + 1)
-    logic [1:0]  walk;           // pair steps taken in phase 4 (at most 2)
+    logic [1:0]  walk;           // pair steps taken in phase 4 (at most MAX_WALK)
     logic [7:0]  abs_c, abs_c1;
 
-    assign dev     = $signed(fbcnt - c0);   // W is 256 or 512: 0 mod 256
+    assign dev     = $signed(fbcnt - c0 - 8'(wlen + 10'd1));   // fb edges - W, mod 256
     assign dc_now  = meas_c ? dev : dev_c;
     assign dc1_now = meas_c ? dev_c1 : dev;
     assign abs_c   = dc_now[7]  ? 8'(-dc_now)  : 8'(dc_now);
@@ -85,7 +97,7 @@ module band_search #(parameter int SETTLE = 32, parameter int SETTLE_LVL = 64) (
                     wlen <= 10'd511; slen <= 10'(SETTLE_LVL);
                 end else begin
                     band <= 4'b1000; ph <= 3'd0; pre_lvl <= 2'd0; walk <= '0;
-                    wlen <= 10'd255; slen <= 10'(SETTLE);
+                    wlen <= 10'(W3 - 1); slen <= 10'(SETTLE);
                 end
             end else case (st)
             IDLE: ;
@@ -96,7 +108,7 @@ module band_search #(parameter int SETTLE = 32, parameter int SETTLE_LVL = 64) (
                     3'd0, 3'd1, 3'd2: begin
                         if (dev < 0) band[3 - ph] <= 1'b0;
                         band[2 - ph] <= 1'b1;
-                        if (ph == 3'd2) wlen <= 10'd511;
+                        wlen <= (ph == 3'd0) ? 10'(W2 - 1) : (ph == 3'd1) ? 10'(W1 - 1) : 10'd511;
                         ph <= ph + 3'd1;
                     end
                     3'd3: begin                     // bit 0 decided: the pair around the target
@@ -113,11 +125,11 @@ module band_search #(parameter int SETTLE = 32, parameter int SETTLE_LVL = 64) (
                     end
                     3'd4: begin
                         dev_c <= dc_now; dev_c1 <= dc1_now;
-                        if (walk != 2'd2 && dc_now < 0 && c != 4'd0) begin
+                        if (walk != 2'(MAX_WALK) && dc_now < 0 && c != 4'd0) begin
                             // c slow too: an early decision went one band low; step down
                             c <= c - 4'd1; band <= c - 4'd1; meas_c <= 1'b1; walk <= walk + 2'd1;
                             dev_c1 <= dc_now;
-                        end else if (walk != 2'd2 && dc1_now >= 0 && c != 4'd14) begin
+                        end else if (walk != 2'(MAX_WALK) && dc1_now >= 0 && c != 4'd14) begin
                             // c + 1 fast too: step up
                             c <= c + 4'd1; band <= c + 4'd2; meas_c <= 1'b0; walk <= walk + 2'd1;
                             dev_c <= dc1_now;

@@ -22,13 +22,20 @@
 // after READY [DR-4].  So does a lock lost in LMS and not raised again within
 // RELOCK_WAIT cycles (8.5 us): a slip or a short disturbance relocks in place,
 // a loop whose oscillator has drifted past the control range (temperature,
-// vctrl at a rail) searches its band again [DR-4].  A `cal_req` does the same with `cal_mode` set: the
+// vctrl at a rail) searches its band again [DR-4].  And so does a loop that never locks:
+// no lock within NOLOCK_WAIT cycles (8.5 us) of closing, outside calibration
+// (where lock detection is off), goes back to PRESET for a full search, and
+// `retries` counts these returns (saturating at 7; cleared by reset and by a
+// write to channel or band) for status [DR-23].  A band chosen wrong (a
+// search disturbed, an oscillator that moved while it was counted) is so
+// searched again rather than left with lock 0 for ever.  A `cal_req` does the same with `cal_mode` set: the
 // loop then runs at the fixed calibration channel (tt_logic), the gain tap
 // learns for CAL_LEN cycles in LMS with no lock reported, and the sequencer
 // goes back through PRESET to the channel, whose word is the learnt one
 // scaled to its LO period.
 `timescale 1ns/1ps
-module seq #(parameter int CAL_LEN = 8192, parameter int RELOCK_WAIT = 1024) (
+module seq #(parameter int CAL_LEN = 8192, parameter int RELOCK_WAIT = 1024,
+             parameter int NOLOCK_WAIT = 1024) (
     input  logic       clk,        // ref
     input  logic       rst_n,
     input  logic       ready,      // synchronised
@@ -48,19 +55,25 @@ module seq #(parameter int CAL_LEN = 8192, parameter int RELOCK_WAIT = 1024) (
     output logic       lms_on,
     output logic       ld_en,
     output logic       cal_mode,
-    output logic [2:0] state
+    output logic [2:0] state,
+    output logic [2:0] retries     // never-locked returns to PRESET (saturating)
 );
     localparam logic [2:0] RST = 3'd0, READY = 3'd1, PRESET = 3'd2, BAND = 3'd3,
                            TRIM = 3'd4, CLOSE = 3'd5, LMS = 3'd6;
     logic [12:0] t;
     logic        was_locked;      // lock seen since the loop closed
     logic [10:0] lost_t;          // cycles since lock was lost
+    logic [10:0] nl_t;            // cycles since the loop closed with no lock yet
+    logic        nolock;
+    // the watchdog: closed (CLOSE or LMS) on a channel, lock never seen since
+    assign nolock = nl_t == 11'(NOLOCK_WAIT);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state <= RST; t <= '0; en <= 1'b0; preset <= 1'b1; fb_rst_n <= 1'b0;
             cap <= 1'b0; sc_start <= 1'b0; bs_start <= 1'b0; pt_start <= 1'b0;
             lms_on <= 1'b0; ld_en <= 1'b0; cal_mode <= 1'b0; was_locked <= 1'b0; lost_t <= '0;
+            nl_t <= '0; retries <= '0;
         end else begin
             // t holds in LMS on a channel (nothing times it there: its clock is
             // gated in lock)
@@ -73,9 +86,16 @@ module seq #(parameter int CAL_LEN = 8192, parameter int RELOCK_WAIT = 1024) (
                 if (!was_locked || lost_t != '0) begin was_locked <= 1'b1; lost_t <= '0; end
             end
             else if (was_locked) lost_t <= lost_t + 11'd1;
-            if ((restart || cal_req || lost_t == 11'(RELOCK_WAIT)) && state != RST && state != READY) begin
+            // never locked since closing (lock detection on): count to NOLOCK_WAIT; held
+            // at 0 once lock is seen (its clock gated in lock)
+            if ((state != LMS && state != CLOSE) || cal_mode || was_locked || lock) begin
+                if (nl_t != '0) nl_t <= '0;
+            end else nl_t <= nl_t + 11'd1;
+            if (restart) retries <= '0;
+            else if (nolock && retries != 3'd7) retries <= retries + 3'd1;
+            if ((restart || cal_req || lost_t == 11'(RELOCK_WAIT) || nolock) && state != RST && state != READY) begin
                 state <= PRESET; t <= '0; preset <= 1'b1;
-                lms_on <= 1'b0; ld_en <= 1'b0; was_locked <= 1'b0; lost_t <= '0;
+                lms_on <= 1'b0; ld_en <= 1'b0; was_locked <= 1'b0; lost_t <= '0; nl_t <= '0;
                 if (cal_req) cal_mode <= 1'b1;
             end else case (state)
             RST:    begin en <= 1'b1; state <= READY; t <= '0; end

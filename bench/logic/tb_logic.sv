@@ -195,8 +195,8 @@ module tb_logic;
         // slow drift: the oscillator moves by drift_ppm over drift_len cycles from drift_at, and stays
         if (drift_at >= 0 && cyc >= drift_at && cyc <= drift_at + drift_len)
             vco_shift <= (shift_ppm + drift_ppm * real'(cyc - drift_at) / real'(drift_len)) * 1e-6;
-        if (cyc == slip_at) vco_shift <= slip_ppm * 1e-6;
-        if (cyc == slip_at + slip_len) vco_shift <= shift_ppm * 1e-6;
+        if (slip_at >= 0 && cyc == slip_at) vco_shift <= slip_ppm * 1e-6;
+        if (slip_at >= 0 && cyc == slip_at + slip_len) vco_shift <= shift_ppm * 1e-6;
         if (cyc == reset_at) begin rst_n <= 1'b0; learnt_at <= -1; end
         if (cyc == reset_at + 10) fork begin
             rst_n = 1'b1;
