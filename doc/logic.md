@@ -9,10 +9,10 @@ branch as landed (its commit message names the run) and from `python3 bench/logi
 | `accum` | fb | first-order, 16-bit fraction; carry → `mod` for the next reload; (r − ½) × gain → 8-bit DTC code, gain word in 1/16 code per LO period; first-order noise-shaped truncation of the code [DR-6]; a random sub-LSB inside the truncation wherever the gain tap learns (`dith`); `rhalf` = sign(r − ½) of the residue behind the code [DR-3] |
 | `lms` | fb | offset tap on 16-cycle windows from the start, `off_done` after four reversals, then tracking [DR-2]; gain tap on sign × sign(r − ½) of the same edge [DR-3] over 2^(4+win) cycles, on equal counts of each residue half (no step when the flop gives one sign), 12-bit word, base step 2^step LSB (0.026 %) [DR-6] with a gear shift (doubles after three windows one way, halves at a reversal); `rtrim` step on saturation (restart 3839 up, 3072 down), `cal_fail` when both saturate; held while `freeze` |
 | `tt_fb` | fb | accum + lms + sign taken on fb's falling edge [DR-15] + Gray-coded fb-edge count; one input added, `dith` (default 0: the transistor loop's wrapper runs without it; the logic sets it wherever the gain tap learns) |
-| `band_search` | ref | four SAR decisions (256, 256, 256, 512 cycles), the neighbour across the target over 512, a pair step when both read one way (at most two), the nearer of the two bands with the tie to the larger code [DR-1; second plan review, case 2]; then the chosen band's counts at preset levels 0.42 and 1.38 V (512 cycles each): `gdev` [DR-14] |
+| `band_search` | ref | four SAR decisions (128, 128, 256, 512 cycles), the neighbour across the target over 512, a pair step when both read one way (at most two), the nearer of the two bands with the tie to the larger code [DR-1, DR-22; second plan review, case 2]; then the chosen band's counts at preset levels 0.42 and 1.38 V (512 cycles each): `gdev` [DR-14] |
 | `pump_trim` | ref | pump code = round(dn / gdev) − 8, 0..15: Icp · K_VCO / N held at the design's value (dn 142 at reset: code 8 at 64.9 MHz/V, N = 15; chosen for bandwidth 1.31–2.64 MHz over the usable bands at tt, ss and ff with the detector gain measured into the drawn filter, note model-bw-low) [DR-5, DR-14] |
 | `gain_scale` | ref | word(N) = word(N_base) · N_base / N, the gain word carried to a channel as its LO period (second plan review, case 1) |
-| `seq` | ref | reset → ready → preset (pump off; capture of the word, trims and their N; tt_fb reset and reloaded with the scaled word) → band search and band gain → pump trim → close (lock detection on) → LMS after 128 cycles; a write to channel or band restarts from preset, and so does a lock lost and not raised again within 1024 cycles (8.5 µs: a slip relocks in place, an oscillator drifted past the control range searches again; case drift_past_rail) [DR-4]; a calibration request runs the same at N_CAL = 14.75 (1770 MHz) with the gain tap on for 8192 cycles, the code dithered by a random LSB, and no lock reported, then the channel |
+| `seq` | ref | reset → ready → preset (pump off; capture of the word, trims and their N; tt_fb reset and reloaded with the scaled word) → band search and band gain → pump trim → close (lock detection on) → LMS after 128 cycles; a write to channel or band restarts from preset, and so does a lock lost and not raised again within 1024 cycles (8.5 µs: a slip relocks in place, an oscillator drifted past the control range searches again; case drift_past_rail) [DR-4], and a loop that never locks within 1024 cycles of closing (the never-locked watchdog: a full search again, `retries` counting the returns, saturating at 7, cleared by reset and by a channel or band write; cases ready_tied, wrong_first_band) [DR-23]; a calibration request runs the same at N_CAL = 14.75 (1770 MHz) with the gain tap on for 8192 cycles, the code dithered by a random LSB, and no lock reported (the watchdog off), then the channel |
 | `lockdet` | ref | lock after four 64-cycle windows with count error ≤ 1, `pe_ok` every cycle and both signs [DR-11]; loss at a failed window, at once on a cycle whose error passes the 1 ns window, or at a ref − fb difference of ±2 since lock [DR-4] |
 | `regs` | ref | channel, band and icp overrides, LMS steps and enables, calibration request (register 4 bit 7), gain preset at N_CAL, trim presets, pump-trim target dn; status: lock, cal_fail, band, state, cal_mode, gain word, trims, gdev and the pump code |
 | `sync2`, `tt_logic` | both | two-flop synchronisers, a Gray count, the pe_ok retiming and tt_fb's static configuration (taken on fb while tt_fb is held in reset, settled then) are the only crossings; idle flops carry load enables, which the power bench's synthesis turns into sky130hd clock gates (note power-logic-budget) |
@@ -66,36 +66,73 @@ replaces the word by its running mean over about the last four windows, so the w
 the next channel is not one sample of the walk. Case cal_integer: preset 1 % off, calibration,
 then 1800 MHz: word 3632 against the fitted 3633.4 (tt), held; case write_while_locked relearns at 1830 MHz after the
 write from 1776 MHz: 3568 against 3571.3 (tt); cases learn_eighth_1755 and learn_eighth_1815
-learn at fractions ⅝ and ⅛ from a preset 1 % off. Over the parameter files (`python3
-bench/logic.py --params model/params/tt_params_{tt,ss,ff}.sv`, the note's last commit): tt
-failures 0, ss 0, ff 3 (between_bands_gap012 and _gap088 not decidable on the ff curves,
-drift_past_rail's vctrl 1414 mV against 1340).
+learn at fractions ⅝ and ⅛ from a preset 1 % off. The bench runs every case with each
+corner's parameter file (Bench, below), and its misses are on the pending list.
 
-## Lock time
+## Start-up, `ready` and the never-locked watchdog [DR-23]
 
-`python3 bench/logic.py --lock-time --params FILE --channel-mhz F --phase-deg P --workdir D`
-prints `lock_us`, from reset release to the later of (a) the LO within 10 ppm for good (mean
-fb–ref phase over 128-edge windows moving by less than 10 ppm of the window) and (b) the lock
-flag; bias and DTC start-up (the models' times), band search with the band's gain, the pump trim
-and the loop's settling are all inside it. Over 1750, 1776, 1800 and 1840 MHz at start phases 0,
-90, 180 and 270° (the start phase moves the analog IP's enable against the reference, so it sets
-the count phases of the search and the phase error at the loop's close), with the committed
-parameter files at the logic's last landing: tt (provisional) 31.3–38.0 µs, 38.0 µs where the band
-search steps its pair once (1776 MHz, 0°); ss (model bench fit at 5e066c9) 32.2–37.2 µs; ff (same)
-no lock within 8000 cycles in 11 of 16 runs (1776 and 1800 MHz at every phase, 1750 MHz at three;
-the other five 30.6–35.7 µs): the pump's static offset (fb 14.6 ps late) lies beyond
-the sign flop's trim reach (0.5 ps + 7 × 0.75 ps), so the flop gives one sign and the lock
-detector's both-signs condition [DR-11] is never met (the design review, DR-2: the pump's and the
-sign flop's to close). The search takes 3104 ref cycles (25.9 µs) plus 544 a pair step, of which
-1152 are the band's gain [DR-14]: the architecture's lock budget (14.3 µs of search, 16.7 µs of
-margin) is mostly spent.
+The sequencer leaves READY only on `ready` (synchronised in tt_logic): the analog IP's start-up
+timers say that the bias, the DTC and the oscillator's tail are up, so the band search never
+counts during their start. Case ready_late holds fb and ready from the logic for 4 µs after the
+enable (the extracted core's tail start, 3.5–4.0 µs): the search opens 68 cycles after ready and
+the loop locks at every corner. Case ready_tied is the design review's failing case: ready tied
+high while no fb edge comes for 4 µs; the first decisions read missing edges as a slow band, the
+loop closes on a wrong band and never locks. The watchdog (no lock within 1024 cycles of CLOSE,
+outside calibration) sends the sequencer back to PRESET for a full search, which finds the band:
+two searches and lock at cycle 8447 / 8447 / 8319 at tt / ss / ff (logic bench at 7c6ffe8). Case
+wrong_first_band runs the oscillator 2 % fast through the search and restores it at the close,
+so the chosen band cannot reach the channel: retry and lock at 8576 / 7503 / 7442. The count of
+returns is register 8 bits 14:12 (`retries`, from seq; tt_logic and regs carry it to status).
+
+## Lock time [DR-22]
+
+`python3 bench/logic.py --lock-time --params FILE --channel-mhz F --phase-deg P --workdir D
+[--cycles N]` starts from the IP's reset values with only the channel written and prints
+`lock_us`, from reset release to the later of (a) the LO within 10 ppm for good (mean fb–ref
+phase over 128-edge windows moving by less than 10 ppm of the window) and (b) the lock flag,
+with the word, trims, learnt, retries and the search's pair steps at the run's end (the bench's
+docstring has the whole list); bias and DTC start-up (the models' times), band search with the
+band's gain, the pump trim and the loop's settling are all inside it. The search is now 2848
+reference cycles (23.7 µs) plus 544 a pair step: its first three decisions count 128, 128 and 256
+cycles (note logic-search-windows: 64, 64, 128 gave more pair steps than they saved); the pair's
+two 512-cycle counts decide the nearer band and the band gain's two set the pump code, and stay.
+
+Over nine channels (the five between-bands cases' channels from each parameter file, where the
+search steps its pair at some start phases, and 1750, 1776, 1800.1, 1840 MHz) at start phases 0,
+90, 180, 270°, 8000 cycles, at 7c6ffe8 with the committed parameter files:
+
+| parameters | lock_us (runs settled) | pair steps | not settled within 10 ppm |
+|---|---|---|---|
+| tt | 28.29–34.43 µs (36 of 36) | one step in 10 runs: 33.36–34.43 µs | none |
+| ss | 28.43–34.04 µs (26 of 36) | one step in 4 runs: 33.50–34.04 µs | 10: 1800.68, 1801.29 MHz (all phases), 1800.1 MHz (two) |
+| ff | 27.92–33.36 µs (32 of 36) | one step in 2 runs: 33.36 µs | 4: 1803.05 MHz (all phases) |
+
+Before (256-cycle decisions, 2b2d36d, the same sweep): 30.42–36.57, 30.56–36.17 and
+30.11–35.67 µs. The runs that do not settle are near-integer channels (within 0.05 of N = 15)
+running on the reset word, which wanders more than 10 ppm over a 128-edge window until the word
+is learnt (DR-20; the gain-word sections). The aim of 20 µs is not reached: what is left is
+about 1.7 µs of start-up (the models' bias and DTC), 0.5 µs of preset, 23.7 µs of search and
+2.7 µs of close and lock detection, and a shorter search needs a count finer than whole fb edges
+(the band-gain count's pending row, band-gain-count-phase). The model bench's lock_us is the
+official figure.
 
 ## Bench
 
-`python3 bench/logic.py` (`make logic`) builds tt_logic with the real-number models (model/rn,
-typical parameters) in Verilator (-j 1) and runs the cases in tests/cases/logic, each bounded by
-reference cycles; a case that fails stays in and is named. In Icarus it also runs the unit test
+`python3 bench/logic.py` (`make logic`) builds tt_logic with the real-number models (model/rn) in
+Verilator (-j 1) once for each corner's parameter file (model/params/tt_params_tt.sv, _ss.sv,
+_ff.sv) and runs every case in tests/cases/logic with each, bounded by reference cycles; it
+prints `failures_tt`, `failures_ss`, `failures_ff` and `failures` over all three, each missed
+case named with its parameter file and reason; a case that fails stays in. Every case starts
+from the IP's reset values with only the channel written; a case that wants a host write says
+so (gain_preset_pct, cal_at, w1c_calfail_at, write_at), and the bench reads register 8 between
+writes as a host polling status. The models' assertions print `ASSERT <block>.<check>:` lines,
+counted by name in each run: a case lists those it expects in expect_assert, and any other
+firing, or a listed one that does not fire, is a failure. In Icarus it also runs the unit test
 of the two dividers (bench/logic/tb_units.sv: gain_scale on 2000 seeded words and N of 14–16,
 pump_trim on every gdev and dn in steps of 7, mismatches counted in failures) and the reset test
-of the whole logic (unknown_outputs). `+trace=N` on the binary prints the sequencer, band, pump code, word and trims
-every N cycles.
+of the whole logic (unknown_outputs). `+trace=N` on the binary (or `trace = N` in a case) prints
+the sequencer, band, pump code, word, trims and register 8 every N cycles. Cost at 7c6ffe8:
+66.8 s CPU for three builds and 25 cases each (this session; about 12 s a build); a run costs
+about 0.25 CPU s per 10 000 reference cycles (lock-time mode on the eight spur channels, 40 000
+cycles each: 0.99–1.15 s with Python's start), and the lock-time mode builds once per work folder
+(a stamp of its sources beside the binary).
