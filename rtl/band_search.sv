@@ -42,16 +42,27 @@
 //        gdev = 512 * 0.96 V * K_VCO / (2 N f_ref)   (8.5 at 62 MHz/V, N 15)
 //    which is proportional to K_VCO / N, the factor of the loop gain that
 //    the pump current must cancel (pump_trim).  One count is 12 % of it.
+//    Each of the two windows starts on a slip of the synchronised count (a
+//    ref cycle whose increment is 0 or 2: an fb edge crossing the ref
+//    sampling instant), so both start at the same fb phase, and a window
+//    started on a slow slip (increment 0) counts one edge more than one
+//    started on a fast slip; with that edge removed each reads floor(512 x)
+//    exactly and gdev lies within one count of its true figure (two counts
+//    with windows at random phases: pending band-gain-count-phase).  The
+//    wait is at most ALIGN_MAX cycles (about 512 / |dev| on average, 75 a
+//    window over the lock-time sweep); a window with no slip by then
+//    (|dev| < 2) starts at once, at a random phase.
 // With `ovr` set, step 1 and 2 are skipped: the band is ovr_band, and only
 // the gain is measured.  Each window starts SETTLE cycles after the band
 // changes (oscillator settled, Gray count's synchroniser filled), or
 // SETTLE_LVL after the preset level changes (the filter's 13 pF slewed by
 // the preset switch).  Total W3 + W2 + W1 + 4 * 512 + 5 * SETTLE + 2 * SETTLE_LVL
-// ref cycles (2848, 23.7 us), plus 544 for each pair step (at most MAX_WALK).
+// ref cycles (2848, 23.7 us), plus 544 for each pair step (at most MAX_WALK)
+// and the two level windows' waits for a slip (up to ALIGN_MAX each).
 `timescale 1ns/1ps
 module band_search #(parameter int SETTLE = 32, parameter int SETTLE_LVL = 64,
                      parameter int W3 = 128, parameter int W2 = 128, parameter int W1 = 256,
-                     parameter int MAX_WALK = 2) (
+                     parameter int MAX_WALK = 2, parameter int ALIGN_MAX = 256) (
     input  logic       clk,      // ref
     input  logic       rst_n,
     input  logic       start,    // pulse: begin a search
@@ -66,7 +77,7 @@ module band_search #(parameter int SETTLE = 32, parameter int SETTLE_LVL = 64,
     output logic       busy,
     output logic       done      // level: band and gdev valid
 );
-    typedef enum logic [1:0] {IDLE, SETL, WIN, FIN} st_t;
+    typedef enum logic [2:0] {IDLE, SETL, ALGN, WIN, FIN} st_t;
     st_t st;
     logic [2:0]  ph;             // 0-2 bits 3..1, 3 bit 0, 4 neighbour, 5 low level, 6 high level
     logic [9:0]  t, wlen, slen;
@@ -76,6 +87,12 @@ module band_search #(parameter int SETTLE = 32, parameter int SETTLE_LVL = 64,
     logic        meas_c;         // in phase 4 the code measured is c (else c + 1)
     logic [1:0]  walk;           // pair steps taken in phase 4 (at most MAX_WALK)
     logic [7:0]  abs_c, abs_c1;
+    logic [7:0]  fbprev, inc;    // last cycle's count; this cycle's increment (1 without a slip)
+    logic        slow;           // the window started on a slow slip (increment 0)
+    logic signed [7:0] devf;     // dev with the start's slip kind removed: floor(W x) on a slip
+
+    assign inc  = fbcnt - fbprev;
+    assign devf = dev - {7'd0, slow};
 
     assign dev     = $signed(fbcnt - c0 - 8'(wlen + 10'd1));   // fb edges - W, mod 256
     assign dc_now  = meas_c ? dev : dev_c;
@@ -88,8 +105,10 @@ module band_search #(parameter int SETTLE = 32, parameter int SETTLE_LVL = 64,
             st <= IDLE; band <= 4'd8; pre_lvl <= 2'd0; ph <= '0; t <= '0; wlen <= '0;
             slen <= '0; c0 <= '0; dev_lo <= '0; dev_c <= '0; dev_c1 <= '0; gdev <= '0;
             c <= '0; meas_c <= 1'b0; walk <= '0; busy <= 1'b0; done <= 1'b0;
+            fbprev <= '0; slow <= 1'b0;
         end else if (start || busy) begin    // idle once done: the clock is gated then
             t <= t + 10'd1;
+            fbprev <= fbcnt;
             if (start) begin                       // from any state: a new search
                 st <= SETL; t <= '0; busy <= 1'b1; done <= 1'b0;
                 if (ovr) begin
@@ -101,7 +120,16 @@ module band_search #(parameter int SETTLE = 32, parameter int SETTLE_LVL = 64,
                 end
             end else case (st)
             IDLE: ;
-            SETL: if (t == slen) begin c0 <= fbcnt; t <= '0; st <= WIN; end
+            SETL: if (t == slen) begin
+                    c0 <= fbcnt; t <= '0; slow <= 1'b0;
+                    st <= (ph >= 3'd5) ? ALGN : WIN;
+                  end
+            // a level window starts on the cycle of a slip of the count (an fb edge crossing
+            // the ref sampling instant: the same fb phase for both windows), or after
+            // ALIGN_MAX cycles without one (|x| < 1 / ALIGN_MAX: a phase at random)
+            ALGN: if (inc != 8'd1 || t == 10'(ALIGN_MAX)) begin
+                    c0 <= fbcnt; t <= '0; st <= WIN; slow <= (inc == 8'd0);
+                  end
             WIN:  if (t == wlen) begin
                     t <= '0; st <= SETL; slen <= 10'(SETTLE);
                     case (ph)
@@ -139,10 +167,10 @@ module band_search #(parameter int SETTLE = 32, parameter int SETTLE_LVL = 64,
                         end
                     end
                     3'd5: begin
-                        dev_lo <= dev; ph <= 3'd6; pre_lvl <= 2'd2; slen <= 10'(SETTLE_LVL);
+                        dev_lo <= devf; ph <= 3'd6; pre_lvl <= 2'd2; slen <= 10'(SETTLE_LVL);
                     end
                     default: begin                  // 6: high level, done
-                        gdev <= dev - dev_lo; pre_lvl <= 2'd0; st <= FIN;
+                        gdev <= devf - dev_lo; pre_lvl <= 2'd0; st <= FIN;
                     end
                     endcase
                   end

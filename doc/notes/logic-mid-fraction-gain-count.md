@@ -21,3 +21,15 @@ rtl/band_search.sv for the from-reset issue (its band-search part), with the log
 units test run again. Until then the case stays in as a listed miss (pending tanktune:spec:
 logic_bench), and the fault on the LMS gain sign, which the logic bench judges, cannot be shown
 caught while the clean bench misses.
+
+**Fix (issue 13).** rtl/band_search.sv starts each of the two level windows on a slip of the
+synchronised fb count (an fb edge crossing the ref sampling instant, the same fb phase for both
+windows) and removes the one edge a window started on a slow slip counts more, so each window
+reads floor(512 x) and gdev lies within one count of its true figure. Over 8 channels (1750-1840
+MHz) x 8 start phases at tt, ss and ff (from reset, 5000 cycles, a scratch sweep of the bench's
+binary against the curves' 512 (F(1.38 V) - F(0.42 V)) / (2 N f_ref)): gdev error -0.81..0.73
+counts, rms 0.29 / 0.28 / 0.46 at tt / ss / ff, none over one count, against -1.17..1.53, rms
+0.50-0.59 and 15 of 191 runs over one count with windows at random phases. mid_fraction reads
+gdev 8 against 7.92 at tt and passes at every corner (logic bench at the commit that brings the
+change). Cost: the wait for a slip, up to 256 cycles a window: lock time 1.2 us later on
+average, 3.2 us at most, over the lock-time sweep (doc/logic.md, Lock time).
