@@ -9,7 +9,7 @@ branch as landed (its commit message names the run) and from `python3 bench/logi
 | `accum` | fb | first-order, 16-bit fraction; carry → `mod` for the next reload; (r − ½) × gain → 8-bit DTC code, gain word in 1/16 code per LO period; first-order noise-shaped truncation of the code [DR-6]; a random sub-LSB inside the truncation wherever the gain tap learns (`dith`); `rhalf` = sign(r − ½) of the residue behind the code [DR-3] |
 | `lms` | fb | offset tap on 16-cycle windows from the start, `off_done` after four reversals, then tracking [DR-2]; gain tap on sign × sign(r − ½) of the same edge [DR-3] over 2^(4+win) cycles, on equal counts of each residue half (no step when the flop gives one sign), 12-bit word, base step 2^step LSB (0.026 %) [DR-6] with a gear shift (doubles after three windows one way, halves at a reversal); `rtrim` step on saturation (restart 3839 up, 3072 down), `cal_fail` when both saturate; held while `freeze` |
 | `tt_fb` | fb | accum + lms + sign taken on fb's falling edge [DR-15] + Gray-coded fb-edge count; one input added, `dith` (default 0: the transistor loop's wrapper runs without it; the logic sets it wherever the gain tap learns) |
-| `band_search` | ref | four SAR decisions (128, 128, 256, 512 cycles), the neighbour across the target over 512, a pair step when both read one way (at most two), the nearer of the two bands with the tie to the larger code [DR-1, DR-22; second plan review, case 2]; then the chosen band's counts at preset levels 0.42 and 1.38 V (512 cycles each): `gdev` [DR-14] |
+| `band_search` | ref | four SAR decisions (128, 128, 256, 512 cycles), the neighbour across the target over 512, a pair step when both read one way (at most two), the nearer of the two bands with the tie to the larger code [DR-1, DR-22; second plan review, case 2]; then the chosen band's counts at preset levels 0.42 and 1.38 V (512 cycles each, each started on a slip of the fb count, the same fb phase: within one count of the true figure): `gdev` [DR-14] |
 | `pump_trim` | ref | pump code = round(dn / gdev) − 8, 0..15: Icp · K_VCO / N held at the design's value (dn 142 at reset: code 8 at 64.9 MHz/V, N = 15; chosen for bandwidth 1.31–2.64 MHz over the usable bands at tt, ss and ff with the detector gain measured into the drawn filter, note model-bw-low) [DR-5, DR-14] |
 | `gain_scale` | ref | word(N) = word(N_base) · N_base / N, the gain word carried to a channel as its LO period (second plan review, case 1) |
 | `seq` | ref | reset → ready → preset (pump off; capture of the word, trims and their N; tt_fb reset and reloaded with the scaled word) → band search and band gain → pump trim → close (lock detection on) → LMS after 128 cycles; a write to channel or band restarts from preset, and so does a lock lost and not raised again within 1024 cycles (8.5 µs: a slip relocks in place, an oscillator drifted past the control range searches again; case drift_past_rail) [DR-4], and a loop that never locks within 1024 cycles of closing (the never-locked watchdog: a full search again, `retries` counting the returns, saturating at 7, cleared by reset and by a channel or band write; cases ready_tied, wrong_first_band) [DR-23]; a calibration request runs the same at N_CAL = 14.75 (1770 MHz) with the gain tap on for 8192 cycles, the code dithered by a random LSB, and no lock reported (the watchdog off), then the channel |
@@ -40,8 +40,10 @@ in the bias block; in the model `lpf_rn`). After the band is chosen, band_search
 for 512 cycles at each end level: gdev = 512 · 0.96 V · K_VCO / (2 N f_ref), about 8.5 at
 62 MHz/V and N = 15, one count 12 % of it. Since the crossover goes as kpd · Icp · R1 · K_VCO /
 (2N), holding Icp · gdev holds it against the band's gain, the channel and the corner's
-oscillator; kpd and Icp·R1 are the pump's (its leaf). The pump code toggles between 8 and 10 at
-full gain (gdev 9 or 8, the count's quantisation) and reads 15 at 70 % gain (case
+oscillator; kpd and Icp·R1 are the pump's (its leaf). Both windows start on a slip of the
+synchronised fb count, so both start at the same fb phase and gdev lies within one count of its
+true figure (before, at random phases, within two: pending band-gain-count-phase). The pump code
+reads 10 at full gain (gdev 8 at 1776 MHz at each corner) and 15 at 70 % gain (case
 pump_trim_low_gain). The transistor top needs the preset level select (`pre_lvl[1:0]` from the
 logic to the filter's preset switch and two level taps) — a port the analog IP does not have yet.
 
@@ -93,28 +95,33 @@ phase over 128-edge windows moving by less than 10 ppm of the window) and (b) th
 with the word, trims, learnt, retries and the search's pair steps at the run's end (the bench's
 docstring has the whole list); bias and DTC start-up (the models' times), band search with the
 band's gain, the pump trim and the loop's settling are all inside it. The search is now 2848
-reference cycles (23.7 µs) plus 544 a pair step: its first three decisions count 128, 128 and 256
-cycles (note logic-search-windows: 64, 64, 128 gave more pair steps than they saved); the pair's
-two 512-cycle counts decide the nearer band and the band gain's two set the pump code, and stay.
+reference cycles (23.7 µs) plus 544 a pair step and the band gain's two waits for a slip of the
+count (up to 256 cycles each, about 75 on average): its first three decisions count 128, 128 and
+256 cycles (note logic-search-windows: 64, 64, 128 gave more pair steps than they saved); the
+pair's two 512-cycle counts decide the nearer band and the band gain's two set the pump code,
+and stay. The band gain's windows start at the same fb phase (a slip of the synchronised count),
+which brings gdev within one count of its figure (−0.81..0.73 counts over 8 channels × 8 phases
+at each corner, against −1.17..1.53 at random phases; note logic-mid-fraction-gain-count) for
+1.2 µs on average.
 
 Over nine channels (the five between-bands cases' channels from each parameter file, where the
 search steps its pair at some start phases, and 1750, 1776, 1800.1, 1840 MHz) at start phases 0,
-90, 180, 270°, 8000 cycles, at 7c6ffe8 with the committed parameter files:
+90, 180, 270°, 8000 cycles, at 6f22616 with the committed parameter files:
 
-| parameters | lock_us (runs settled) | pair steps | not settled within 10 ppm |
+| parameters | lock_us (runs settled) | runs with a pair step (never two) | not settled within 10 ppm |
 |---|---|---|---|
-| tt | 28.29–34.43 µs (36 of 36) | one step in 10 runs: 33.36–34.43 µs | none |
-| ss | 28.43–34.04 µs (26 of 36) | one step in 4 runs: 33.50–34.04 µs | 10: 1800.68, 1801.29 MHz (all phases), 1800.1 MHz (two) |
-| ff | 27.92–33.36 µs (32 of 36) | one step in 2 runs: 33.36 µs | 4: 1803.05 MHz (all phases) |
+| tt | 28.77–36.31 µs (36 of 36) | 10: 33.83–36.31 µs | none |
+| ss | 30.04–36.01 µs (24 of 36) | 4: 34.94–36.01 µs | 12: 1800.68, 1801.29, 1800.1 MHz (all phases) |
+| ff | 29.06–34.73 µs (31 of 36) | 2: 34.02–34.73 µs | 5: 1803.05 MHz (all phases), 1802.04 MHz (90°) |
 
-Before (256-cycle decisions, 2b2d36d, the same sweep): 30.42–36.57, 30.56–36.17 and
-30.11–35.67 µs. The runs that do not settle are near-integer channels (within 0.05 of N = 15)
-running on the reset word, which wanders more than 10 ppm over a 128-edge window until the word
-is learnt (DR-20; the gain-word sections). The aim of 20 µs is not reached: what is left is
-about 1.7 µs of start-up (the models' bias and DTC), 0.5 µs of preset, 23.7 µs of search and
-2.7 µs of close and lock detection, and a shorter search needs a count finer than whole fb edges
-(the band-gain count's pending row, band-gain-count-phase). The model bench's lock_us is the
-official figure.
+With 256-cycle decisions and the band gain at random phases (2b2d36d, the same sweep):
+30.42–36.57, 30.56–36.17 and 30.11–35.67 µs; with the 128/128/256 decisions alone (7c6ffe8):
+28.29–34.43, 28.43–34.04, 27.92–33.36 µs. The runs that do not settle are near-integer channels
+(within 0.05 of N = 15) on the reset word, which wanders more than 10 ppm over a 128-edge window
+until the word is learnt (DR-20; the gain-word sections). The aim of 20 µs is not reached: what
+is left is about 1.7 µs of start-up (the models' bias and DTC), 0.5 µs of preset, 24–25 µs of
+search with its gain and 2.7 µs of close and lock detection; a shorter search needs counts finer
+than whole fb edges over shorter windows. The model bench's lock_us is the official figure.
 
 ## Bench
 
