@@ -60,17 +60,57 @@
 // restart that lands near the gain closes in by halving, and a range still
 // short saturates again within a few windows.  With rtrim already at its
 // end (7 upward, 0 downward) the word holds at its limit and `cal_fail` is
-// raised (both saturated); it stays until reset.
+// raised (both saturated); it stays until this block's reset (the sequencer
+// resets it at every PRESET: tt_logic keeps the sticky copy).
+//
+// The first learn (`fast` = 1: tt_logic's `learnt` still 0 since the cold
+// reset).  Until `conv`, the window is 2^(2+win) (64 fb cycles at win 4,
+// K = 16 of each half) rather than 2^(4+win), so a word 600-800 LSB off (the
+// reset preset against the ss DTC) walks there in a few microseconds.
+//
+// `conv`, the rule for `learnt`: four reversals of the gain step taken at
+// the base step (the gear back at 2^step), counted since the last restart
+// of the word, the word off both ends (0, 4095), no cal_fail, and, in the
+// first learn, the range trim search done.  It stays until reset.
+//
+// Range trim search (first learn only, once): at the first `conv` condition,
+// the word g at channel N gives the DTC's LSB (16 T_LO / g).  The DTC's full
+// scale goes as 1 / (126 - 8 rtrim) (mirror units, tanktune dtc), so the
+// word at trim r' is g (63 - 4 r') / (63 - 4 r).  The search takes the
+// lowest r' whose word at 1750 MHz (N_1750 = 14.5833, the lowest channel,
+// the largest word) is at most 3968 (4095 less 1/32 of full scale, room for
+// the LSB's drift while the tap tracks):
+//     g N 256 (63 - 4 r')  <=  3968 N_1750 256 (63 - 4 r)
+// the left side as A (63 - 4 r'), A = g x N in 1/256 (13 shift-add cycles),
+// stepped down by 4 A per trim; the right side one of eight constants.  The
+// word restarts at its predicted value g (63 - 4 r') x round(2^16 / (63 -
+// 4 r)) / 2^16 (11 shift-add cycles) and the gear relearns from the base
+// step (a short walk); `conv` then follows from four more base reversals.
+// Adders and shifts only, no divider; about 30 fb cycles, the tap held.
+//
+// Near-integer learning (`split` = 1: a channel within 0.05 of an integer
+// while `learnt` is 0).  accum moves whole LO periods between divider and
+// DTC on isolated edges (accum, "Period doublets"); only those edges are
+// samples (`rv`), `rh` telling a period added (1) from one taken (0), and a
+// window ends when both halves hold K samples (no cycle count: on a channel
+// whose residue never reaches the DTC's ends there is no decision, and the
+// word holds).  At `conv` the word becomes its running mean and the tap
+// freezes (`freeze` applies again): the channel is then served as any
+// frozen channel.
 `timescale 1ns/1ps
 
 module lms (
     input  logic        clk,         // fb, rising edge
     input  logic        rst_n,       // asynchronous, active low: loads the presets
     input  logic        sgn,         // sign of fb edge n (1: fb late)
-    input  logic        rh,          // sign(r - 1/2) of the residue of edge n
+    input  logic        rh,          // sign(r - 1/2) of the residue of edge n (split: period added)
+    input  logic        rv,          // edge n is a sample (always 1 unless split)
     input  logic        off_en,      // offset tap enable
     input  logic        gain_en,     // gain tap enable (acts after off_done)
     input  logic        freeze,      // 1: gain tap held (near-integer channel)
+    input  logic        fast,        // 1: first learn since the cold reset
+    input  logic        split,       // 1: near-integer learning (period doublets)
+    input  logic [20:0] n,           // the channel's N, 1/65536 (trim search)
     input  logic [2:0]  win,         // window 2^(4+win) fb cycles
     input  logic [1:0]  step,        // gain step 2^step word LSBs
     input  logic [11:0] gain_preset, // word at reset, 1/16 code per LO period
@@ -80,7 +120,8 @@ module lms (
     output logic [3:0]  trim,        // sign flop offset trim
     output logic [2:0]  rtrim,       // DTC range trim
     output logic        off_done,    // offset tap converged
-    output logic        cal_fail     // word and rtrim both saturated
+    output logic        cal_fail,    // word and rtrim both saturated
+    output logic        conv         // the gain tap converged (the rule above)
 );
 
     logic [10:0] cnt;                // cycle count in the window
@@ -92,24 +133,65 @@ module lms (
     logic        last_valid;
     logic        wend;
     logic [12:0] up_w, dn_w;         // word after a step up / down (13 bits)
+    logic [12:0] up_lim;             // the word's top
     logic [11:0] stepv;
     logic [3:0]  acc_sh;             // step shift of the gain tap's run, 0..8
     logic [1:0]  run;                // windows in a row the same way, saturating at 3
     logic        g_last_up;          // direction of the last gain step
+    logic [2:0]  g_rev;              // reversals at the base step since the word's restart
     logic [15:0] w_avg;              // the word's running mean, 1/16 LSB (12.4)
     logic signed [17:0] w_d;         // word - mean, 1/16 LSB
     logic        gain_en_q;          // gain_en at the last edge
     logic        tap_on;             // the gain tap acts at this window's end
+    logic        frz;                // the tap held: freeze, except while a split learns
+    logic        learn;              // before conv in the first learn: short windows
+    logic [2:0]  win_e;              // the window in use
+    logic        conv_ok;            // conv's condition, the trim search aside
     logic [3:0]  tcnt;               // tracking window, 16 cycles
     logic signed [5:0] s_trk;        // sum of +-1 sgn over the tracking window
+    // range trim search
+    logic [2:0]  ts_st;              // 0 idle, 1 A = g N, 2 scan r', 3 word at r', 4 apply
+    logic        ts_done;            // the search ran (once a cold start)
+    logic [3:0]  ti;                 // bit index of the shift-adds
+    logic [11:0] g_s;                // the word the search started from
+    logic [24:0] ta;                 // A = g x N in 1/256
+    logic [30:0] tl;                 // A (63 - 4 r')
+    logic [17:0] tg;                 // g (63 - 4 r')
+    logic [28:0] tp;                 // g (63 - 4 r') round(2^16 / (63 - 4 r))
+    logic [2:0]  tr;                 // r' under test
+    logic [30:0] tk;                 // 3968 N_1750 256 (63 - 4 r), r the trim now
+    logic [10:0] trc;                // round(2^16 / (63 - 4 r))
+    logic [12:0] n8;                 // N in 1/256
+    logic [12:0] g_new;              // the predicted word, 13 bits before saturation
 
-    assign wend  = (cnt == 11'((1 << (4 + win)) - 1));
-    assign kq    = 10'((1 << (4 + win)) >> 2);
+    assign learn = fast && !conv;
+    // the first learn's window: half (K = 2^(1+win)), or a quarter on a split's doublets
+    assign win_e = !learn ? win : (split && win >= 3'd2) ? win - 3'd2 : (win != 3'd0) ? win - 3'd1 : win;
+    assign wend  = split && !conv ? (k1 == kq && k0 == kq)
+                                  : (cnt == 11'((1 << (4 + win_e)) - 1));
+    assign kq    = 10'((1 << (4 + win_e)) >> 2);
     assign stepv = 12'(1) << (4'(step) + acc_sh);
     assign up_w  = {1'b0, gain} + {1'b0, stepv};
+    // the word's top: 4095, or 3968 while a split learns (a doublet needs
+    // codes to spare: gain / 16 codes of period and the residue's own)
+    assign up_lim = (split && !conv) ? 13'd3968 : 13'd4095;
     assign dn_w  = {1'b0, gain} - {1'b0, stepv};
-    assign tap_on = gain_en && (off_done || !off_en) && !freeze && !cal_fail;
+    assign frz   = freeze && !(split && !conv);
+    assign tap_on = gain_en && (off_done || !off_en) && !frz && !cal_fail && ts_st == 3'd0;
     assign w_d    = $signed({2'b0, gain, 4'b0}) - $signed({2'b0, w_avg});
+    assign conv_ok = g_rev >= 3'd4 && gain != 12'd0 && gain != 12'd4095 && !cal_fail;
+    assign n8    = n[20:8];
+    assign g_new = 13'((tp + 29'd32768) >> 16);
+    always_comb case (rtrim)
+        3'd0: begin tk = 31'd933273600; trc = 11'd1040; end
+        3'd1: begin tk = 31'd874018133; trc = 11'd1111; end
+        3'd2: begin tk = 31'd814762667; trc = 11'd1192; end
+        3'd3: begin tk = 31'd755507200; trc = 11'd1285; end
+        3'd4: begin tk = 31'd696251733; trc = 11'd1394; end
+        3'd5: begin tk = 31'd636996267; trc = 11'd1524; end
+        3'd6: begin tk = 31'd577740800; trc = 11'd1680; end
+        default: begin tk = 31'd518485333; trc = 11'd1872; end
+    endcase
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -122,16 +204,27 @@ module lms (
             last_valid <= 1'b0;
             off_done   <= 1'b0;
             cal_fail   <= 1'b0;
+            conv       <= 1'b0;
             gain       <= gain_preset;
             trim       <= trim_preset;
             rtrim      <= rtrim_preset;
-            acc_sh     <= '0;
+            acc_sh     <= fast ? 4'd6 : 4'd0;   // a first learn starts at 64 LSB steps
             run        <= '0;
             g_last_up  <= 1'b0;
+            g_rev      <= '0;
             w_avg      <= {gain_preset, 4'b0};
             gain_en_q  <= 1'b0;
             tcnt       <= '0;
             s_trk      <= '0;
+            ts_st      <= '0;
+            ts_done    <= 1'b0;
+            ti         <= '0;
+            g_s        <= '0;
+            ta         <= '0;
+            tl         <= '0;
+            tg         <= '0;
+            tp         <= '0;
+            tr         <= '0;
         end else begin
             cnt <= wend ? '0 : cnt + 11'd1;
             gain_en_q <= gain_en;
@@ -160,8 +253,8 @@ module lms (
             if (gain_en_q && !gain_en) begin
                 // the tap stopped (the sequencer leaving LMS): the word carried on is its
                 // running mean over the last windows, not one sample of the walk
-                if (!freeze && !cal_fail) gain <= 12'((w_avg + 16'd8) >> 4);
-            end else if (wend) begin
+                if (!frz && !cal_fail) gain <= 12'((w_avg + 16'd8) >> 4);
+            end else if (wend && ts_st == 3'd0) begin
                 s_gain <= '0; k1 <= '0; k0 <= '0;
                 // running mean, a time constant of four windows
                 if (tap_on) w_avg <= 16'($signed({2'b0, w_avg}) + (w_d >>> 2));
@@ -170,26 +263,32 @@ module lms (
                     // gear shift: the step doubles at each window after three the same
                     // way and halves at each reversal
                     if (g_last_up == (s_gain < 0) && run != 2'd0) begin
-                        if (run == 2'd3) begin if (acc_sh != 4'd8) acc_sh <= acc_sh + 4'd1; end
-                        else run <= run + 2'd1;
+                        // (in the first learn, once the walk has turned at a small step,
+                        // the step stays at most twice the base: noise, not distance)
+                        if (run == 2'd3) begin
+                            if (acc_sh != 4'd8 && !(learn && g_rev != 3'd0 && acc_sh >= 4'd1))
+                                acc_sh <= acc_sh + 4'd1;
+                        end else run <= run + 2'd1;
                     end else begin
                         run <= 2'd1;
                         if (acc_sh != 4'd0) acc_sh <= acc_sh - 4'd1;
+                        // a reversal at the base step or twice it counts for conv
+                        if (run != 2'd0 && acc_sh <= 4'd1 && g_rev != 3'd7) g_rev <= g_rev + 3'd1;
                     end
                     g_last_up <= (s_gain < 0);
                     if (s_gain < 0) begin           // gain too small
-                        if (up_w > 13'd4095) begin
-                            if (rtrim != 3'd7) begin rtrim <= rtrim + 3'd1; gain <= 12'd3839; w_avg <= {12'd3839, 4'b0}; end
+                        if (up_w > up_lim) begin
+                            if (rtrim != 3'd7) begin rtrim <= rtrim + 3'd1; gain <= 12'd3839; w_avg <= {12'd3839, 4'b0}; g_rev <= '0; end
                             else begin gain <= 12'd4095; cal_fail <= 1'b1; end
                         end else gain <= up_w[11:0];
                     end else begin                  // gain too large
                         if (dn_w[12]) begin
-                            if (rtrim != 3'd0) begin rtrim <= rtrim - 3'd1; gain <= 12'd3072; w_avg <= {12'd3072, 4'b0}; end
+                            if (rtrim != 3'd0) begin rtrim <= rtrim - 3'd1; gain <= 12'd3072; w_avg <= {12'd3072, 4'b0}; g_rev <= '0; end
                             else begin gain <= 12'd0; cal_fail <= 1'b1; end
                         end else gain <= dn_w[11:0];
                     end
                 end
-            end else begin
+            end else if (rv) begin
                 // the first K samples of each residue half only: the sum is then
                 // sum(sgn | rh = 1) - sum(sgn | rh = 0) over equal counts, free of the
                 // sign's mean (an offset the trim cannot reach) times the halves'
@@ -200,6 +299,51 @@ module lms (
                     k0 <= k0 + 10'd1; s_gain <= s_gain + (sgn ? -12'sd1 : 12'sd1);
                 end
             end
+            // (after the tap, so that these win in the same cycle) convergence; the first learn runs the range trim search first
+            if (!conv && conv_ok && gain_en && ts_st == 3'd0) begin
+                if (fast && !ts_done) begin
+                    ts_st <= 3'd1; ti <= 4'd13; ta <= '0; g_s <= gain;
+                end else begin
+                    conv <= 1'b1;
+                    // a new window at the length that follows
+                    cnt <= '0; s_gain <= '0; k1 <= '0; k0 <= '0;
+                    // a split's word is frozen from here: its running mean
+                    if (split) gain <= 12'((w_avg + 16'd8) >> 4);
+                end
+            end
+            if (!gain_en) ts_st <= 3'd0;      // the LMS stopped: the search is dropped
+            else case (ts_st)
+                3'd1: if (ti != 4'd0) begin  // A = g x N, N's bits MSB first
+                          ta <= (ta << 1) + (n8[ti - 4'd1] ? 25'(g_s) : 25'd0);
+                          ti <= ti - 4'd1;
+                      end else begin
+                          tl <= (31'(ta) << 6) - 31'(ta);
+                          tg <= (18'(g_s) << 6) - 18'(g_s);
+                          tr <= 3'd0; ts_st <= 3'd2;
+                      end
+                3'd2: if (tl <= tk || tr == 3'd7) begin
+                          tp <= '0; ti <= 4'd11; ts_st <= 3'd3;
+                      end else begin
+                          tl <= tl - (31'(ta) << 2);
+                          tg <= tg - (18'(g_s) << 2);
+                          tr <= tr + 3'd1;
+                      end
+                3'd3: if (ti != 4'd0) begin  // g (63 - 4 r') x round(2^16 / (63 - 4 r))
+                          tp <= (tp << 1) + (trc[ti - 4'd1] ? 29'(tg) : 29'd0);
+                          ti <= ti - 4'd1;
+                      end else ts_st <= 3'd4;
+                3'd4: begin
+                          ts_st <= 3'd0; ts_done <= 1'b1;
+                          if (tr != rtrim) begin
+                              rtrim <= tr;
+                              gain  <= (g_new > 13'd4095) ? 12'd4095 : g_new[11:0];
+                              w_avg <= (g_new > 13'd4095) ? 16'hFFF0 : {g_new[11:0], 4'b0};
+                              acc_sh <= 4'd5; run <= '0; g_rev <= '0;
+                              cnt <= '0; s_gain <= '0; k1 <= '0; k0 <= '0;
+                          end
+                      end
+                default: ;
+            endcase
         end
     end
 

@@ -12,14 +12,20 @@
 //   4     0,1,4:2,6:5 LMS off_en, gain_en, win, step           1, 1, 4, 0
 //         7 (w)       1: calibrate now (gain tap at the fixed
 //                     calibration channel, then back to the channel)
-//   5     11:0        gain preset at the calibration channel,  3790
+//   5     11:0        gain preset at the calibration channel,  3863
 //                     1/16 code per LO period (scaled to each channel; a
-//                     write replaces the learnt word)
+//                     write replaces the base word and sets `learnt`: the
+//                     host's word is taken as the learnt one)
 //   6     3:0, 6:4    trim preset, rtrim preset (a write       8, 4
-//                     replaces the learnt trims)
+//                     replaces the base trims; `learnt` as it was)
 //   7     7:0         pump-trim target dn: band gain count at  142
 //                     pump code 8, 1/16 count (pump_trim)
-//   8 (r) 0 lock, 1 cal_fail, 5:2 band, 6 off_done, 9:7 seq state, 10 cal_mode
+//   8 (r) 0 lock, 1 cal_fail (sticky), 5:2 band, 6 off_done, 9:7 seq state,
+//         10 cal_mode, 11 learnt (the gain word learnt since the last cold
+//         reset, or written by the host), 14:12 retries (the never-locked
+//         watchdog's count, saturating at 7), 15 ready (synchronised)
+//   8 (w) 1: 1 clears the sticky cal_fail (write-1-to-clear; a failure still
+//         present sets it again); the other bits are ignored
 //   9 (r) 11:0 gain word in use
 //   10(r) 3:0 trim, 6:4 rtrim
 //   11(r) 7:0 band gain count gdev (signed), 11:8 pump code from it
@@ -49,8 +55,11 @@ module regs (
     output logic        cal_req,   // pulse: calibrate now
     output logic        gp_wr,     // pulse: gain preset written
     output logic        tp_wr,     // pulse: trim presets written
+    output logic        cf_clr,    // pulse: write 1 to clear cal_fail
     // status
     input  logic        lock, cal_fail, off_done,
+    input  logic        learnt, ready,
+    input  logic [2:0]  retries,
     input  logic [3:0]  band,
     input  logic [2:0]  state,
     input  logic        cal_mode,
@@ -66,8 +75,9 @@ module regs (
             icp_ovr <= 1'b0; icp_set <= 4'd8; off_en <= 1'b1; gain_en <= 1'b1;
             win <= 3'd4; step <= 2'd0; gain_preset <= 12'd3863; trim_preset <= 4'd8;
             rtrim_preset <= 3'd4; dn <= 8'd142; restart <= 1'b0; cal_req <= 1'b0;
-            gp_wr <= 1'b0; tp_wr <= 1'b0;
+            gp_wr <= 1'b0; tp_wr <= 1'b0; cf_clr <= 1'b0;
         end else begin
+            cf_clr  <= we && addr == 4'd8 && wdata[1];
             restart <= we && (addr == 4'd0 || addr == 4'd1 || addr == 4'd2);
             cal_req <= we && addr == 4'd4 && wdata[7];
             gp_wr   <= we && addr == 4'd5;
@@ -95,7 +105,7 @@ module regs (
         4'd5:  rdata = {4'd0, gain_preset};
         4'd6:  rdata = {9'd0, rtrim_preset, trim_preset};
         4'd7:  rdata = {8'd0, dn};
-        4'd8:  rdata = {5'd0, cal_mode, state, off_done, band, cal_fail, lock};
+        4'd8:  rdata = {ready, retries, learnt, cal_mode, state, off_done, band, cal_fail, lock};
         4'd9:  rdata = {4'd0, gain};
         4'd10: rdata = {9'd0, rtrim, trim};
         4'd11: rdata = {4'd0, icp_meas, gdev};

@@ -37,13 +37,20 @@
 //   rtrim[2:0]   out  DTC range trim
 //   gain[11:0]   out  gain word in use
 //   off_done     out  offset tap converged
-//   cal_fail     out  gain word and rtrim both saturated (sticky to reset)
+//   cal_fail     out  gain word and rtrim both saturated (sticky to this block's
+//                     reset; tt_logic keeps the sticky copy across PRESETs)
+//   conv         out  the gain tap converged (lms, the rule for `learnt`)
 //   cnt_gray[7:0] out fb-edge count, Gray-coded, for the ref domain
 //   dith         in   1: accum's learning dither on (a random sub-LSB in its
 //                     truncation, wherever the logic lets the gain tap learn: the
 //                     calibration channel and channels 0.05 or more from an
 //                     integer); defaults to 0, so a wrapper that leaves it
 //                     unconnected (the transistor loop's) runs without it
+//   split        in   1: near-integer learning by period doublets (accum), the
+//                     gain tap learning on the doublets' edges until `conv`, then
+//                     frozen as `freeze` says; defaults to 0, like dith
+//   fast         in   1: the first learn since the cold reset (lms: short windows
+//                     until `conv`, and the range trim search); defaults to 0
 //
 // Reset: every output is a flop with a reset value; none is unknown after
 // reset.
@@ -71,15 +78,18 @@ module tt_fb (
     output logic        off_done,
     output logic        cal_fail,
     output logic [7:0]  cnt_gray,
-    input  logic        dith = 1'b0
+    output logic        conv,
+    input  logic        dith = 1'b0,
+    input  logic        split = 1'b0,
+    input  logic        fast = 1'b0
 );
 
-    logic rhalf, rh_q, sgn_f;
+    logic rhalf, rh_q, rv, rv_q, sgn_f;
     logic [7:0] cnt;
 
     accum u_accum (
         .clk, .rst_n, .nint, .frac, .gain,
-        .mod, .code, .rhalf, .dith
+        .mod, .code, .rhalf, .rv, .dith, .split(split && !conv)
     );
 
     // sign on fb's falling edge [DR-15]
@@ -87,16 +97,16 @@ module tt_fb (
         if (!rst_n) sgn_f <= 1'b0;
         else        sgn_f <= sign;
 
-    // rhalf of the residue that delayed this edge, captured at the edge
+    // rhalf (and rv) of the residue that delayed this edge, captured at the edge
     always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n) rh_q <= 1'b0;
-        else        rh_q <= rhalf;
+        if (!rst_n) begin rh_q <= 1'b0; rv_q <= 1'b0; end
+        else        begin rh_q <= rhalf; rv_q <= rv; end
 
     lms u_lms (
-        .clk, .rst_n, .sgn(sgn_f), .rh(rh_q),
-        .off_en, .gain_en, .freeze, .win, .step,
+        .clk, .rst_n, .sgn(sgn_f), .rh(rh_q), .rv(rv_q),
+        .off_en, .gain_en, .freeze, .fast, .split, .n({nint, frac}), .win, .step,
         .gain_preset, .trim_preset, .rtrim_preset,
-        .gain, .trim, .rtrim, .off_done, .cal_fail
+        .gain, .trim, .rtrim, .off_done, .cal_fail, .conv
     );
 
     // fb-edge count for band search and lock detection, Gray-coded so that

@@ -26,6 +26,27 @@
 // (or at the last fractional channel), scaled to its LO period.  A host
 // write of the gain preset (at N_CAL) or of the trim presets replaces the
 // base.
+//
+// The gain word from reset (tanktune logic, "The gain word from reset").
+// `learnt` (register 8 bit 11) is 0 at a cold reset (rst_n) and rises once
+// tt_fb's gain tap has converged (lms `conv`, synchronised) on any channel,
+// or when the host writes the gain preset (its word is then the learnt
+// one); it is a ref-domain flop, so tt_fb's reset at each PRESET, channel
+// writes, relocks and calibration requests keep it.  While it is 0, tt_fb
+// runs its first learn (`fast`: short windows, then the range trim search
+// from the measured LSB), and a channel within 0.05 of an integer (nint 15
+// with frac < 3277, or nint 14 with frac > 62259: 1794-1806 MHz, the only
+// such region in 1750-1840 MHz) learns by period doublets (`split`, accum)
+// instead of being frozen; once learnt, such a channel is frozen as before.
+// The base (word, trims, N) captured at PRESET is what later channels get.
+//
+// A failed calibration stays visible (DR-21): `cal_fail` is sticky here,
+// set from tt_fb's synchronised cal_fail and cleared only by rst_n or a
+// write of 1 to register 8 bit 1 (a failure still present sets it again).
+// A run whose word failed (cal_fail) or sits saturated (4095 with rtrim 7,
+// or 0 with rtrim 0) is never captured as the base: the base keeps the last
+// good word (or the reset preset), and the sequencer serves the channel on
+// it as usual (lock reported as usual, `learnt` unchanged).
 //   pe_ok      fb-side flop (clock fb_d) through a sync2; ref-side flop
 //              (clock ref_d, 1 ns after ref) retimed by ref (7.3 ns later)
 //
@@ -69,13 +90,15 @@ module tt_logic (
     output logic [1:0]  mod,
     // status
     output logic        lock,
-    output logic        cal_fail
+    output logic        cal_fail,  // sticky (register 8 bit 1, write 1 to clear)
+    output logic        learnt,    // the gain word learnt since the cold reset
+    output logic [2:0]  retries    // never-locked retries (seq), saturating at 7
 );
     localparam logic [20:0] N_CAL = {5'd14, 16'hC000};   // 14.75, 1770 MHz
 
     // ---- ref domain ----
     logic [4:0]  nint;   logic [15:0] frac;
-    logic band_ovr, icp_ovr, off_en, gain_en, restart, cal_req, gp_wr, tp_wr;
+    logic band_ovr, icp_ovr, off_en, gain_en, restart, cal_req, gp_wr, tp_wr, cf_clr;
     logic ready_s, sign_s;
     logic [3:0]  band_set, icp_set, trim_preset, bs_band, icp_meas;
     logic [2:0]  win, rtrim_preset, state;
@@ -91,7 +114,7 @@ module tt_logic (
     logic [11:0] gain_fb, gain_s;
     logic [3:0]  trim_s;
     logic [2:0]  rtrim_s;
-    logic        off_done_fb, off_done_s, cal_fail_fb;
+    logic        off_done_fb, off_done_s, cal_fail_fb, cal_fail_s, conv_fb, conv_s;
     // the word's base and the N about to run
     logic [11:0] g_base, g_use;
     logic [20:0] n_base, n_run, n_next;
@@ -103,15 +126,16 @@ module tt_logic (
         .clk(ref_clk), .rst_n, .we, .addr, .wdata, .rdata,
         .nint, .frac, .band_ovr, .band_set, .icp_ovr, .icp_set, .off_en, .gain_en,
         .win, .step, .gain_preset, .trim_preset, .rtrim_preset, .dn, .restart,
-        .cal_req, .gp_wr, .tp_wr,
-        .lock, .cal_fail, .off_done(off_done_s), .band, .state, .cal_mode, .gdev, .icp_meas,
+        .cal_req, .gp_wr, .tp_wr, .cf_clr,
+        .lock, .cal_fail, .off_done(off_done_s), .learnt, .ready(ready_s), .retries, .band, .state, .cal_mode, .gdev, .icp_meas,
         .gain(gain_s), .trim(trim_s), .rtrim(rtrim_s)
     );
 
     sync2 u_sync_ready (.clk(ref_clk), .rst_n, .d(ready), .q(ready_s));
     sync2 u_sync_sign  (.clk(ref_clk), .rst_n, .d(sign),  .q(sign_s));
     sync2 u_sync_offd  (.clk(ref_clk), .rst_n, .d(off_done_fb), .q(off_done_s));
-    sync2 u_sync_calf  (.clk(ref_clk), .rst_n, .d(cal_fail_fb), .q(cal_fail));
+    sync2 u_sync_calf  (.clk(ref_clk), .rst_n, .d(cal_fail_fb), .q(cal_fail_s));
+    sync2 u_sync_conv  (.clk(ref_clk), .rst_n, .d(conv_fb), .q(conv_s));
     for (genvar i = 0; i < 8; i++) begin : g_gray
         sync2 u_sync_gray (.clk(ref_clk), .rst_n, .d(cnt_gray[i]), .q(gray_s[i]));
     end
@@ -137,7 +161,7 @@ module tt_logic (
     seq u_seq (
         .clk(ref_clk), .rst_n, .ready(ready_s), .restart, .cal_req, .bs_done, .pt_done, .sc_done, .lock,
         .en, .preset, .fb_rst_n(fb_rst_req), .cap, .sc_start, .bs_start, .pt_start,
-        .lms_on, .ld_en, .cal_mode, .state
+        .lms_on, .ld_en, .cal_mode, .state, .retries
     );
 
     band_search u_bs (
@@ -151,18 +175,27 @@ module tt_logic (
 
     // ---- the word's base, scaled to the next N (second plan review, case 1) ----
     assign n_next = cal_mode ? N_CAL : {nint, frac};
+    // a run's word that failed or sits saturated is never the base (DR-21)
+    logic w_bad;
+    assign w_bad = cal_fail_s || (gain_s == 12'd4095 && rtrim_s == 3'd7)
+                              || (gain_s == 12'd0 && rtrim_s == 3'd0);
     always_ff @(posedge ref_clk or negedge rst_n)
         if (!rst_n) begin
             g_base <= 12'd3863; n_base <= N_CAL; trim_base <= 4'd8; rtrim_base <= 3'd4;
-            n_run <= N_CAL; fb_live <= 1'b0;
+            n_run <= N_CAL; fb_live <= 1'b0; learnt <= 1'b0; cal_fail <= 1'b0;
         end else begin
             if (gp_wr)      begin g_base <= gain_preset; n_base <= N_CAL; end
-            else if (cap && fb_live) begin g_base <= gain_s; n_base <= n_run; end
+            else if (cap && fb_live && !w_bad) begin g_base <= gain_s; n_base <= n_run; end
             if (tp_wr)      begin trim_base <= trim_preset; rtrim_base <= rtrim_preset; end
-            else if (cap && fb_live) begin trim_base <= trim_s; rtrim_base <= rtrim_s; end
+            else if (cap && fb_live && !w_bad) begin trim_base <= trim_s; rtrim_base <= rtrim_s; end
             // tt_fb runs (and its word is the one in use) from its release
             if (!fb_rst_req) fb_live <= 1'b0;
             else if (!fb_live) begin fb_live <= 1'b1; n_run <= n_next; end
+            // learnt: sticky to the cold reset
+            if (gp_wr || (conv_s && fb_live)) learnt <= 1'b1;
+            // cal_fail: sticky, write 1 to clear; a failure present sets it again
+            if (cal_fail_s) cal_fail <= 1'b1;
+            else if (cf_clr) cal_fail <= 1'b0;
         end
 
     gain_scale u_gs (
@@ -223,11 +256,17 @@ module tt_logic (
     // enables change while tt_fb runs (lms_on) and cross through sync2.  A
     // host write of the window or step (register 4) reaches tt_fb at the next
     // pass through PRESET (a calibration request or a channel write).
-    localparam int NS = 5 + 16 + 12 + 4 + 3 + 1 + 3 + 2 + 1;   // 47
+    localparam int NS = 5 + 16 + 12 + 4 + 3 + 1 + 3 + 2 + 1 + 1 + 1;   // 49
     logic [NS-1:0] cfg, cfg_fb;
     // accum's learning dither wherever the gain tap learns (not frozen: the
     // calibration channel and any fraction 0.05 or more from an integer)
-    assign cfg = {n_next, g_use, trim_base, rtrim_base, freeze, win, step, !freeze};
+    // the first learn (fast) until `learnt`; period doublets (split) on a
+    // near-integer channel in range while not learnt, never in calibration
+    logic split_next;
+    assign split_next = !cal_mode && !learnt &&
+                        ((nint == 5'd15 && frac < 16'd3277) || (nint == 5'd14 && frac > 16'd62259));
+    assign cfg = {n_next, g_use, trim_base, rtrim_base, freeze, win, step, !freeze,
+                  split_next, !learnt};
     always_ff @(posedge fb or negedge rst_n)
         if (!rst_n)         cfg_fb <= '0;
         else if (!fb_rst_n) cfg_fb <= cfg;
@@ -236,8 +275,8 @@ module tt_logic (
     sync2 u_sync_gainen (.clk(fb), .rst_n, .d(gain_en & lms_on), .q(gainen_f));
     logic [4:0]  nint_f;  logic [15:0] frac_f;  logic [11:0] gp_f;
     logic [3:0]  tp_f;    logic [2:0]  rp_f, win_f;  logic [1:0] step_f;
-    logic        freeze_f, dith_f;
-    assign {nint_f, frac_f, gp_f, tp_f, rp_f, freeze_f, win_f, step_f, dith_f} = cfg_fb;
+    logic        freeze_f, dith_f, split_f, fast_f;
+    assign {nint_f, frac_f, gp_f, tp_f, rp_f, freeze_f, win_f, step_f, dith_f, split_f, fast_f} = cfg_fb;
 
     // ---- fb domain ----
     tt_fb u_fb (
@@ -246,6 +285,7 @@ module tt_logic (
         .rtrim_preset(rp_f), .off_en(offen_f), .gain_en(gainen_f), .freeze(freeze_f),
         .win(win_f), .step(step_f),
         .mod, .code, .trim, .rtrim, .gain(gain_fb), .off_done(off_done_fb),
-        .cal_fail(cal_fail_fb), .cnt_gray, .dith(dith_f)
+        .cal_fail(cal_fail_fb), .cnt_gray, .conv(conv_fb), .dith(dith_f), .split(split_f),
+        .fast(fast_f)
     );
 endmodule
