@@ -281,10 +281,11 @@ def check(case, r, asserts, f, params):
     f_end = float(case.get('write_mhz', f))
     if 'expect_gain_near' in case:
         # at the channel the run ends on (after a channel write, the written one): the word
-        # learnt at learnt_at_mhz scaled as T_LO, or without it the fitted LSB's word (a preset)
+        # learnt at learnt_at_mhz, at the range trim the run ends with, scaled as T_LO; or
+        # without it the fitted LSB's word (the host's preset)
         if 'learnt_at_mhz' in case:
             fl = float(case['learnt_at_mhz'])
-            g_end = gain_ls(params, fl) * fl / f_end
+            g_end = gain_ls(params, fl, r['rtrim'], scale) * fl / f_end
         else:
             g_end = gain_ideal(params, f_end)
         if not abs(r['gain'] - g_end) <= float(case['expect_gain_near']):

@@ -122,7 +122,7 @@ module band_search #(parameter int SETTLE = 32, parameter int SETTLE_LVL = 64,
             IDLE: ;
             SETL: if (t == slen) begin
                     c0 <= fbcnt; t <= '0; slow <= 1'b0;
-                    st <= (ph >= 3'd5) ? ALGN : WIN;
+                    if (ph >= 3'd5) st <= ALGN; else st <= WIN;
                   end
             // a level window starts on the cycle of a slip of the count (an fb edge crossing
             // the ref sampling instant: the same fb phase for both windows), or after
