@@ -68,6 +68,7 @@ module tb_logic;
     int locks_before_event = 0, lock_rises = 0, xs = 0, searches = 0;
     logic lock_d = 1'b0, learnt_d = 1'b0;
     logic [15:0] st8 = '0;          // register 8 as last read
+    int vmin_mv = 99999, vmax_mv = -99999;   // vctrl's extremes from the first close on
 
     // frequency within 10 ppm (lock time, the specification's row lock_time): e, fb's edge
     // against the nearest ref edge, averaged over windows of 128 fb edges; a window whose mean
@@ -178,6 +179,10 @@ module tb_logic;
             closed_at <= cyc;
             if (shift_search_ppm != 0) vco_shift <= shift_ppm * 1e-6;
         end
+        if (closed_at >= 0) begin
+            if (int'(vctrl * 1000.0) < vmin_mv) vmin_mv <= int'(vctrl * 1000.0);
+            if (int'(vctrl * 1000.0) > vmax_mv) vmax_mv <= int'(vctrl * 1000.0);
+        end
         if (rst_n && cyc > 8 && (^{en, preset, band, icp, trim, rtrim, code, mod, lock, cal_fail} === 1'bx))
             xs <= xs + 1;
         if (lock && !lock_d) begin
@@ -206,11 +211,11 @@ module tb_logic;
             $display("TRACE cyc=%0d state=%0d band=%0d icp=%0d gain=%0d trim=%0d rtrim=%0d off_done=%0d lock=%0d st8=%04h vctrl_mv=%0d",
                      cyc, dut.u_seq.state, band, icp, dut.u_fb.gain, trim, rtrim, dut.u_fb.off_done, lock, st8, int'(vctrl * 1000.0));
         if (cyc == cycles) begin
-            $display("RESULT first_lock=%0d relock=%0d lost_at=%0d lock_end=%0d cal_fail=%0d band=%0d icp=%0d gain=%0d trim=%0d rtrim=%0d vctrl_mv=%0d x_outputs=%0d lock_rises=%0d gain_lock=%0d gain_start=%0d gdev=%0d pair_c=%0d dev_c=%0d dev_c1=%0d pair_steps=%0d settle10=%0d learnt=%0d learnt_at=%0d retries=%0d ready_at=%0d ready_s_at=%0d bs_open=%0d searches=%0d closed_at=%0d cal_fail_port=%0d",
+            $display("RESULT first_lock=%0d relock=%0d lost_at=%0d lock_end=%0d cal_fail=%0d band=%0d icp=%0d gain=%0d trim=%0d rtrim=%0d vctrl_mv=%0d x_outputs=%0d lock_rises=%0d gain_lock=%0d gain_start=%0d gdev=%0d pair_c=%0d dev_c=%0d dev_c1=%0d pair_steps=%0d settle10=%0d learnt=%0d learnt_at=%0d retries=%0d ready_at=%0d ready_s_at=%0d bs_open=%0d searches=%0d closed_at=%0d cal_fail_port=%0d vmin_mv=%0d vmax_mv=%0d",
                      first_lock, relock, lost_at, lock, st8[1], st8[5:2], icp, dut.u_fb.gain, trim, rtrim,
                      int'(vctrl * 1000.0), xs, lock_rises, gain_lock, gain_start, int'(dut.u_bs.gdev), int'(dut.u_bs.c),
                      int'(dut.u_bs.dev_c), int'(dut.u_bs.dev_c1), int'(dut.u_bs.walk), settle10,
-                     st8[11], learnt_at, st8[14:12], ready_at, ready_s_at, bs_open, searches, closed_at, cal_fail);
+                     st8[11], learnt_at, st8[14:12], ready_at, ready_s_at, bs_open, searches, closed_at, cal_fail, vmin_mv, vmax_mv);
             $finish;
         end
     end
