@@ -106,22 +106,23 @@ at each corner, against −1.17..1.53 at random phases; note logic-mid-fraction-
 
 Over nine channels (the five between-bands cases' channels from each parameter file, where the
 search steps its pair at some start phases, and 1750, 1776, 1800.1, 1840 MHz) at start phases 0,
-90, 180, 270°, 8000 cycles, at 6f22616 with the committed parameter files:
+90, 180, 270°, 8000 cycles, with the committed parameter files, at f744d66 (this logic with the
+gain word learnt from reset, issue13-A1 merged):
 
-| parameters | lock_us (runs settled) | runs with a pair step (never two) | not settled within 10 ppm |
+| parameters | lock_us, 36 runs | runs with a pair step (never two) | without |
 |---|---|---|---|
-| tt | 28.77–36.31 µs (36 of 36) | 10: 33.83–36.31 µs | none |
-| ss | 30.04–36.01 µs (24 of 36) | 4: 34.94–36.01 µs | 12: 1800.68, 1801.29, 1800.1 MHz (all phases) |
-| ff | 29.06–34.73 µs (31 of 36) | 2: 34.02–34.73 µs | 5: 1803.05 MHz (all phases), 1802.04 MHz (90°) |
+| tt | 28.77–36.30 µs | 10: 34.08–36.30 µs | 28.77–31.86 µs |
+| ss | 29.25–38.17 µs | 4: 34.94–36.01 µs | 29.25–38.17 µs (38.17: 1801.29 MHz at 90°, flagged at 31.29, within 10 ppm at 38.17) |
+| ff | 29.06–34.73 µs | 2: 34.02–34.73 µs | 29.06–31.38 µs |
 
-With 256-cycle decisions and the band gain at random phases (2b2d36d, the same sweep):
-30.42–36.57, 30.56–36.17 and 30.11–35.67 µs; with the 128/128/256 decisions alone (7c6ffe8):
-28.29–34.43, 28.43–34.04, 27.92–33.36 µs. The runs that do not settle are near-integer channels
-(within 0.05 of N = 15) on the reset word, which wanders more than 10 ppm over a 128-edge window
-until the word is learnt (DR-20; the gain-word sections). The aim of 20 µs is not reached: what
-is left is about 1.7 µs of start-up (the models' bias and DTC), 0.5 µs of preset, 24–25 µs of
-search with its gain and 2.7 µs of close and lock detection; a shorter search needs counts finer
-than whole fb edges over shorter windows. The model bench's lock_us is the official figure.
+The same sweep with 256-cycle decisions and the band gain at random phases, on the reset word
+(2b2d36d): 30.42–36.57, 30.56–36.17 and 30.11–35.67 µs over the runs that settled, the
+near-integer channels at ss and ff not within 10 ppm by the run's end; with the 128/128/256
+decisions alone (7c6ffe8): 28.29–34.43, 28.43–34.04, 27.92–33.36 µs. The aim of 20 µs is not
+reached: what is left is about 1.7 µs of start-up (the models' bias and DTC, before the tail's
+start is counted), 0.5 µs of preset, 24–25 µs of search with its gain and 2.7 µs of close and
+lock detection; a shorter search needs counts finer than whole fb edges over shorter windows.
+The model bench's lock_us is the official figure.
 
 ## Bench
 
