@@ -124,6 +124,27 @@ start is counted), 0.5 µs of preset, 24–25 µs of search with its gain and 2.
 lock detection; a shorter search needs counts finer than whole fb edges over shorter windows.
 The model bench's lock_us is the official figure.
 
+## The word the logic leaves on the spur channels
+
+The lock-time mode run for 40 000 cycles (333 µs) from reset values on the model bench's spur
+channels, at 9797c81 with the committed parameter files (gain word / range trim / learnt_us):
+
+| MHz | tt | ss | ff |
+|---|---|---|---|
+| 1751.5 | 3724 / 4 / 63.3 | 3851 / 2 / 80.6 | 3756 / 7 / 63.0 |
+| 1776 | 3676 / 4 / 57.0 | 3796 / 2 / 124.2 | 3703 / 7 / 58.7 |
+| 1795 | 3642 / 4 / 65.1 | 3951 / 1 / never | 3937 / 4 / never |
+| 1799.9 | 3629 / 4 / 76.5 | 3758 / 2 / 136.2 | 3654 / 7 / 125.8 |
+| 1800.1 | 3630 / 4 / 78.0 | 3754 / 2 / 176.6 | 3653 / 7 / 127.4 |
+| 1805 | 3617 / 4 / 65.7 | 3741 / 2 / 138.9 | 3643 / 7 / 107.3 |
+| 1812.5 | 3600 / 4 / 50.5 | 3722 / 2 / 91.2 | 3627 / 7 / 54.5 |
+| 1839.1 | 3548 / 4 / 49.5 | 3663 / 2 / 101.9 | 3575 / 7 / 60.9 |
+
+At 1795 MHz (fraction 0.958, inside the freeze zone of 0.05 from N = 15) the word is not learnt
+within the run at ss and ff (learnt 0, range trims 1 and 4 against 2 and 7 on the other channels):
+an open point of the gain-word logic. The model bench's frac_spur uses the word and trim its own
+run of this mode leaves.
+
 ## Bench
 
 `python3 bench/logic.py` (`make logic`) builds tt_logic with the real-number models (model/rn) in
@@ -139,8 +160,9 @@ firing, or a listed one that does not fire, is a failure. In Icarus it also runs
 of the two dividers (bench/logic/tb_units.sv: gain_scale on 2000 seeded words and N of 14–16,
 pump_trim on every gdev and dn in steps of 7, mismatches counted in failures) and the reset test
 of the whole logic (unknown_outputs). `+trace=N` on the binary (or `trace = N` in a case) prints
-the sequencer, band, pump code, word, trims and register 8 every N cycles. Cost at 7c6ffe8:
-66.8 s CPU for three builds and 25 cases each (this session; about 12 s a build); a run costs
-about 0.25 CPU s per 10 000 reference cycles (lock-time mode on the eight spur channels, 40 000
-cycles each: 0.99–1.15 s with Python's start), and the lock-time mode builds once per work folder
+the sequencer, band, pump code, word, trims and register 8 every N cycles. Cost: `signoff sim signoff/tanktune.toml logic --corner tt` at
+9797c81 (three builds, 32 cases each, the unit and reset tests): 83.0 s CPU, 86.7 s wall, this
+session's Verilator (failures_tt 1, _ss 0, _ff 2). A run costs 0.25–0.45 CPU s per 10 000
+reference cycles (lock-time mode on the eight spur channels at each corner, 40 000 cycles a run:
+1.0–2.0 s with Python's start) and a build 13–18 s; the lock-time mode builds once per work folder
 (a stamp of its sources beside the binary).
