@@ -84,7 +84,10 @@ outside calibration) sends the sequencer back to PRESET for a full search, which
 two searches and lock at cycle 8447 / 8447 / 8319 at tt / ss / ff (logic bench at 7c6ffe8). Case
 wrong_first_band runs the oscillator 2 % fast through the search and restores it at the close,
 so the chosen band cannot reach the channel: retry and lock at 8576 / 7503 / 7442. The count of
-returns is register 8 bits 14:12 (`retries`, from seq; tt_logic and regs carry it to status).
+returns is register 8 bits 14:12 (`retries`, from seq; tt_logic and regs carry it to status). The
+watchdog's 1024 cycles against the first lock of a right band: closing to lock took 256–576
+cycles over the 66 single-search runs that locked in the logic bench at f744d66 (three parameter
+files), so a slow first lock is not retried.
 
 ## Lock time [DR-22]
 
