@@ -113,7 +113,7 @@
 // channels that split (nint 15 with f < 0.05, or nint 14 with f > 0.95)
 // both checks pass on all but the rare edges around a carry's change.
 // (The first form, a half-period split, leaves fb T/2 off on alternate
-// edges: doc/notes/logic-split-half-period.md.)
+// edges: note logic-split-half-period.)
 //
 // Timing: mod, code, rhalf and rv are flops on clk's rising edge, no logic
 // after them; the co-simulation gives them an explicit output delay.  The

@@ -64,14 +64,18 @@
 // resets it at every PRESET: tt_logic keeps the sticky copy).
 //
 // The first learn (`fast` = 1: tt_logic's `learnt` still 0 since the cold
-// reset).  Until `conv`, the window is 2^(2+win) (64 fb cycles at win 4,
-// K = 16 of each half) rather than 2^(4+win), so a word 600-800 LSB off (the
-// reset preset against the ss DTC) walks there in a few microseconds.
+// reset).  Until `conv`, the window is 2^(3+win) (128 fb cycles at win 4,
+// K = 32 of each half; on a split's doublets K = 16) rather than 2^(4+win),
+// the gear starts at 64 LSB steps (the reset word, at range trim 7, lies up
+// to about 21 % from the DTC's: 500-700 LSB), and once the walk has turned
+// at a small step (a counted reversal) the step stays at most twice the
+// base: a short window's noise then reverses the walk rather than sending
+// it off again.
 //
 // `conv`, the rule for `learnt`: four reversals of the gain step taken at
-// the base step (the gear back at 2^step), counted since the last restart
-// of the word, the word off both ends (0, 4095), no cal_fail, and, in the
-// first learn, the range trim search done.  It stays until reset.
+// the base step or twice it, counted since the last restart of the word,
+// the word off both ends (0, 4095), no cal_fail, and, in the first learn,
+// the range trim search done.  It stays until reset.
 //
 // Range trim search (first learn only, once): at the first `conv` condition,
 // the word g at channel N gives the DTC's LSB (16 T_LO / g).  The DTC's full
@@ -84,8 +88,8 @@
 // the left side as A (63 - 4 r'), A = g x N in 1/256 (13 shift-add cycles),
 // stepped down by 4 A per trim; the right side one of eight constants.  The
 // word restarts at its predicted value g (63 - 4 r') x round(2^16 / (63 -
-// 4 r)) / 2^16 (11 shift-add cycles) and the gear relearns from the base
-// step (a short walk); `conv` then follows from four more base reversals.
+// 4 r)) / 2^16 (11 shift-add cycles) and the gear relearns from 32 LSB
+// steps (a short walk); `conv` then follows from four more reversals.
 // Adders and shifts only, no divider; about 30 fb cycles, the tap held.
 //
 // Near-integer learning (`split` = 1: a channel within 0.05 of an integer

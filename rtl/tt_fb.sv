@@ -46,9 +46,11 @@
 //                     calibration channel and channels 0.05 or more from an
 //                     integer); defaults to 0, so a wrapper that leaves it
 //                     unconnected (the transistor loop's) runs without it
-//   split        in   1: near-integer learning by period doublets (accum), the
-//                     gain tap learning on the doublets' edges until `conv`, then
-//                     frozen as `freeze` says; defaults to 0, like dith
+//   split        in   1: near-integer learning by period doublets (accum), from
+//                     the time the gain tap runs (gain_en and off_done: the search
+//                     and the loop's settling see none) until `conv`, the tap
+//                     learning on the doublets' edges, then frozen as `freeze`
+//                     says; defaults to 0, like dith
 //   fast         in   1: the first learn since the cold reset (lms: short windows
 //                     until `conv`, and the range trim search); defaults to 0
 //
@@ -89,7 +91,7 @@ module tt_fb (
 
     accum u_accum (
         .clk, .rst_n, .nint, .frac, .gain,
-        .mod, .code, .rhalf, .rv, .dith, .split(split && !conv)
+        .mod, .code, .rhalf, .rv, .dith, .split(split && gain_en && off_done && !conv)
     );
 
     // sign on fb's falling edge [DR-15]
