@@ -69,6 +69,114 @@ write from 1776 MHz: 3568 against 3571.3 (tt); cases learn_eighth_1755 and learn
 learn at fractions ⅝ and ⅛ from a preset 1 % off. The bench runs every case with each
 corner's parameter file (Bench, below), and its misses are on the pending list.
 
+## The gain word from reset [DR-20]
+
+After a cold reset (rst_n) the IP learns the DTC's gain word by itself; a host writes only the
+channel. `learnt` (register 8 bit 11, output of tt_logic) is 0 at the cold reset and rises when
+tt_fb's gain tap has converged on any channel (lms `conv`: four reversals of the gain step taken at
+the base step or twice it, counted since the word last restarted; the word off 0 and 4095; no
+cal_fail; in the first learn, the range trim search below done). It is a reference-domain flop, so
+tt_fb's reset at each PRESET, channel writes, relocks and calibration requests keep it; only rst_n
+clears it. The learnt word, trims and their N are the base carried to later channels (the capture
+at PRESET, as in the section above).
+
+- A learning channel (0.05 or more from an integer) learns on the channel as before. While
+  `learnt` is 0 (`fast`), the window is half as long (128 fb cycles at win 4, K = 32 of each
+  residue half), the gear starts at 64 LSB steps (the reset word lies up to about 21 % from the
+  DTC's), and once the walk has turned at a small step the step stays at most twice the base (a
+  noisy short window then reverses rather than walking off again).
+- A near-integer channel (nint 15 with frac < 3277 or nint 14 with frac > 62259: 1794–1806 MHz,
+  the only such region in 1750–1840 MHz) is not frozen while `learnt` is 0: once the gain tap
+  runs (after the loop has closed and the offset tap has settled) accum runs period doublets
+  (`split`): on isolated edges one LO period moves from the divider to the DTC (that
+  cycle's division one shorter, the next edge's code gain / 16 codes larger, the following
+  division one longer), so the doublet's edge is off by the DTC's error over one period and the
+  edge after it, its return, is not; lms takes the sign of those two edges only, and a window ends
+  when it holds K = 16 of each. While split, the code's centre moves from 128 to gain / 32 so that
+  a doublet fits on the residues below about 0.06–0.08 of the period (at least one class of any
+  fraction of denominator up to 16); a doublet ends on the next edge, so the split ends on a pair
+  boundary when `conv` rises, the word becomes its running mean and the tap freezes as on any
+  near-integer channel. The centre's return to 128 is one constant step of the DTC delay, about
+  20 ps, that the loop takes up. The modulus stays in 0..2 by construction (accum's header). The
+  first form, a half-period split of the accumulator's step, leaves fb T/2 off on every other
+  edge and does not learn (note logic-split-half-period).
+- Lock is reported as before, on the reset word scaled to the channel: the word learns in lock.
+  Until `learnt` the fractional spur is that of a word still walking (DR-20 measured −26 / −12 /
+  −28 dBc at 1800.1 MHz for the former reset word; not rerun for this one); a host that needs the
+  spur row waits for `learnt`. Lock time is not lengthened: the logic bench's lock-time mode on
+  the tree of 4beb123 gives 28.4–33.9 µs at 1776, 1800.1 and 1800.6 MHz, start phases 0 and
+  180°, with the tt, ss and ff parameter files (note logic-first-learn-trim7 for the reset word's
+  trim).
+
+The host may still write the gain preset (register 5, the word at 1770 MHz) and the trim presets
+(register 6), and request a calibration (register 4 bit 7). A write of register 5 replaces the
+base word and sets `learnt` (the host's word is taken as the learnt one, and a near-integer
+channel is then served frozen on it); a write of register 6 replaces the base trims and leaves
+`learnt` as it is; a calibration keeps `learnt` (and sets it when the calibration converges). The
+reset values are those of rtl/regs.sv's header: gain preset 2950 at 1770 MHz, trim 8, range
+trim 7 (the DTC's longest range, so that the first learn never starts on a range short of a
+period: within about 21 % of the models' words, 2878 / 2423 / 3714 at tt / ss / ff).
+
+From reset values, channel only (logic bench on the tree of 4beb123, cases
+reset_*; the word's error against the least-squares word at the channel and at the range trim it
+ends on, and `learnt`'s rise from reset release):
+
+| channel | tt | ss | ff |
+|---|---|---|---|
+| 1776 MHz (fraction 0.8) | +0.06 %, 84 µs, trim 4 | +0.00 %, 89 µs, trim 2 | −0.02 %, 58 µs, trim 7 |
+| 1799.9 MHz (N 14.9992) | +0.06 %, 106 µs | +0.16 %, 116 µs | +0.07 %, 86 µs |
+| 1800.1 MHz (N 15.0008) | +0.04 %, 117 µs | +0.21 %, 88 µs | −0.11 %, 68 µs |
+| 1805 MHz (N 15 + 1/24) | −0.01 %, 98 µs | +0.10 %, 95 µs | −0.16 %, 73 µs |
+
+The cases allow 0.35 % (model/spur.py reaches −42 dBc at 1800.1 MHz at 0.52 % at ss and 0.66 % at
+tt and ff). The aim of a few tens of microseconds for the first learn is not met (58–117 µs): the
+first learn and the relearn after the range trim search are two walks, and at a near-integer
+channel a doublet fits only near the ends of the residue's sweep, once a sweep (1200 edges at
+1800.1 MHz). The cost in logic: 5038 → 6788 sky130hd cells (Yosys with bench/power_logic.ys on
+the RTL of 1d07973 and of 4beb123), most of it the search's shift-add registers and
+the doublet's adders.
+
+## Range trim
+
+After the first learn at the preset range trim r (7 from reset), the word g at channel N gives
+the DTC's LSB, 16 T_LO / g. The DTC's full scale goes as 1 / (126 − 8 r) (its current mirror:
+70 units fixed and 32, 16, 8 switched off by the trim's bits), so the word at trim r′ is
+g (63 − 4 r′) / (63 − 4 r). lms takes the lowest r′ whose word at 1750 MHz (the lowest channel,
+the largest word) is at most 3968, 4095 less 1/32 of full scale (room for the LSB's drift while the
+tap tracks):
+
+    g · N · 256 · (63 − 4 r′)  ≤  3968 · (1750 / 120) · 256 · (63 − 4 r)
+
+the left side from A = g × N (13 shift-add cycles) stepped down by 4A a trim, the right side one
+of eight constants; the word restarts at g (63 − 4 r′) × round(2^16 / (63 − 4 r)) / 2^16 (11
+shift-add cycles), and the gear relearns from 32 LSB steps. Adders and shifts only; about 30 fb
+cycles with the tap held; once in each run while `learnt` is 0. After that a word that would
+pass 4095 (or 3968 while split) steps the range trim as before (restart at 3839, or 3072
+downward). With the present
+models the search keeps trim 4 at tt, 2 at ss and 7 at ff (the rows above); its predicted word is
+within 0–5 % of the model's, whose LSB scales linearly with the trim (DTC_RTRIM_UNIT) where the
+circuit's full scale goes as the mirror law (at tt the prediction from trim 7 to 4 is 4.8 % high,
+a walk of about 170 LSB). From the former reset trim 4 the ss search took trim 1, where the
+model's word passes 4095, and the word saturated there and stepped to 2. The same rule is in the
+model bench and the datasheet (tracks B and C).
+
+## cal_fail [DR-21]
+
+`cal_fail` (register 8 bit 1, output of tt_logic) is sticky in the reference domain: set from
+tt_fb's synchronised cal_fail (lms: the word and the range trim both at an end), cleared only by
+rst_n or a write of 1 to register 8 bit 1 (a failure still present sets it again on the next
+cycle). A run whose word failed (cal_fail) or sits saturated (4095 with range trim 7, or 0 with
+range trim 0) is never captured as the base at PRESET: the base keeps the last good word and trims
+(or the reset preset). The sequencer's policy on failure: it serves the channel on that last good
+word, scaled, and reports lock as usual; cal_fail reads 1 until the host clears it; `learnt` is
+not changed (a failed first learn leaves it 0, so the next channel learns again). Cases:
+calfail_near_integer (a host preset, the DTC at 30 %, a calibration request, then 1800.1 MHz:
+cal_fail 1 at the end, the word the host's within 2 LSB), calfail_w1c (the same, cleared by the
+host at cycle 22000: 0 at the end), calfail_from_reset (no host write, the DTC at 30 %: the first
+learn fails at trim 7, a calibration fails again, cal_fail 1 and learnt 0 at the end); all three
+pass with the tt, ss and ff parameter files and miss on the logic of 1d07973 (logic bench, trees of
+58460c7 and 4beb123, and the same cases on 1d07973's RTL).
+
 ## Start-up, `ready` and the never-locked watchdog [DR-23]
 
 The sequencer leaves READY only on `ready` (synchronised in tt_logic): the analog IP's start-up
