@@ -29,8 +29,17 @@
 // the next edge: it is valid from fb edge n to fb edge n+1 and belongs to
 // edge n+1 (tt_fb pairs it with that edge's sign, DR-3).
 //
-// Code:  x = 128 + (r - 1/2) * gain / 16, with r = acc_{n+1} in [0, 1) and
-// gain in 1/16 code per LO period: the ideal gain is 16 T / LSB = 16 * 563 ps
+// Code:  x = r * gain / 16, with r = acc_{n+1} in [0, 1) and gain in 1/16
+// code per LO period (formed as gain / 32 + (r - 1/2) * gain / 16): the
+// code's centre, the code of residue 1/2, is gain / 32, so the delay at any
+// residue is r T plus the DTC's offset whatever the range trim's LSB, and a
+// range trim step in lock (the search, a saturation) leaves fb where it was
+// when the word is right.  (With the centre at code 128, the first learn's
+// step from trim 7 to 2 at ss moved fb by 128 x 1.36 ps, about 170 ps, and a
+// 20 000-cycle lock-time run at 1776 MHz measured lock_us 70 us against 29;
+// note logic-first-learn-trim7.)  A step of the word moves the mean delay by
+// a 32nd of the step in codes (2 codes for the first learn's 64 LSB steps),
+// which the loop takes up.  The ideal gain is 16 T / LSB = 16 * 563 ps
 // / 2.34 ps ~ 3850 at 1776 MHz (3710-3900 over 1750-1840 MHz), so the 12-bit
 // word saturates (4095) just where the LO period passes the DTC's full scale
 // of 256 LSB, and one step of the word is 0.026 % of the gain (the LMS step
@@ -98,9 +107,8 @@
 // ratio are unchanged, and a doublet always ends on the next edge (a pair
 // boundary: no phase step when `split` falls).  So that a doublet fits in
 // more than one residue class of a fraction of small denominator (1805 MHz
-// is 15 + 1/24), the split moves the code's centre from 128 to gain / 32,
-// x = r gain / 16 (a constant delay, taken up by the loop, and a step of
-// 128 - gain / 32 codes, about 20 ps, when the split ends): a doublet then
+// is 15 + 1/24), the code's centre is gain / 32 (x = r gain / 16, above),
+// not a fixed 128 with half the spare codes at each end: a doublet then
 // fits wherever r gain / 16 + gain / 16 <= 255, residues below 255 / (gain
 // / 16) - 1 (0.076 of the period at gain 3788, 0.061 at 3845, the trim
 // rule's word at 1806 MHz: at least one class of any denominator up to
@@ -121,8 +129,8 @@
 // fb's edge at ss (3.5 ns, the pscnt's earliest sample after div edge n,
 // less the DTC's 1.93 ns at code 255).
 //
-// Reset: async active-low; acc = 1/2, code = 128 (mid-scale: the code of
-// residue 1/2 at any gain), mod = 1 (a /15 cycle, valid for either nint),
+// Reset: async active-low; acc = 1/2, code = 128 (mid-scale, about the
+// code of residue 1/2; the first edge's only), mod = 1 (a /15 cycle, valid for either nint),
 // e = 1/2, the LFSR at 1, no period moved.  No output is unknown after reset.
 
 `timescale 1ns/1ps
@@ -147,7 +155,7 @@ module accum (
     logic signed [16:0] rc;       // r - 1/2, in 1/2^16 units, -32768..32767
     logic signed [29:0] prod;     // (r - 1/2) * gain, 1/2^20 code units
     logic signed [17:0] x;        // (r - 1/2) * gain in 1/256 code, |x| < 2^16
-    logic signed [18:0] v;        // 128 + x + e, 1/256 code
+    logic signed [18:0] v;        // gain / 32 + x + e (+ u), 1/256 code
     logic signed [18:0] vp;       // v + 16 gain s_{n+1}
     logic signed [18:0] per;      // one LO period in 1/256 code: 16 gain
     logic [7:0]  e;               // kept truncation error, 1/256 code
@@ -168,8 +176,8 @@ module accum (
     assign prod = rc * $signed({1'b0, gain});
     assign x    = 18'(prod >>> 12);                    // floor to 1/256 code
     assign u    = dith ? lfsr[7:0] : 8'd0;
-    // the centre: 128 codes, or gain / 32 while split (x = r gain / 16)
-    assign v    = (split ? $signed({4'd0, gain, 3'd0}) : 19'sd32768)
+    // the centre: gain / 32 codes, the code of residue 1/2 (r gain / 16 in all)
+    assign v    = $signed({4'd0, gain, 3'd0})
                   + 19'(x) + $signed({11'd0, e}) + $signed({11'd0, u});
     assign per  = $signed({3'd0, gain, 4'd0});
     // the LFSR stepped eight times an edge, so that each edge's u is eight new bits

@@ -64,13 +64,13 @@
 // resets it at every PRESET: tt_logic keeps the sticky copy).
 //
 // The first learn (`fast` = 1: tt_logic's `learnt` still 0 since the cold
-// reset).  Until `conv`, the window is 2^(3+win) (128 fb cycles at win 4,
-// K = 32 of each half; on a split's doublets K = 16) rather than 2^(4+win),
-// the gear starts at 64 LSB steps (the reset word, at range trim 7, lies up
-// to about 21 % from the DTC's: 500-700 LSB), and once the walk has turned
-// at a small step (a counted reversal) the step stays at most twice the
-// base: a short window's noise then reverses the walk rather than sending
-// it off again.
+// reset).  Until `conv`, the window is 2^(2+win) (64 fb cycles at win 4,
+// K = 16 of each half, or of a split's doublet and return edges) rather
+// than 2^(4+win), the gear starts at 64 LSB steps (the reset word, at range
+// trim 7, lies up to about 21 % from the DTC's: 500-700 LSB), and once the
+// walk has turned at a small step (a counted reversal) the step stays at
+// most twice the base: a short window's noise then reverses the walk rather
+// than sending it off again.
 //
 // `conv`, the rule for `learnt`: four reversals of the gain step taken at
 // the base step or twice it, counted since the last restart of the word,
@@ -169,8 +169,8 @@ module lms (
     logic [12:0] g_new;              // the predicted word, 13 bits before saturation
 
     assign learn = fast && !conv;
-    // the first learn's window: half (K = 2^(1+win)), or a quarter on a split's doublets
-    assign win_e = !learn ? win : (split && win >= 3'd2) ? win - 3'd2 : (win != 3'd0) ? win - 3'd1 : win;
+    // the first learn's window: a quarter (K = 2^win)
+    assign win_e = !learn ? win : (win >= 3'd2) ? win - 3'd2 : 3'd0;
     assign wend  = split && !conv ? (k1 == kq && k0 == kq)
                                   : (cnt == 11'((1 << (4 + win_e)) - 1));
     assign kq    = 10'((1 << (4 + win_e)) >> 2);
