@@ -81,7 +81,7 @@ clears it. The learnt word, trims and their N are the base carried to later chan
 at PRESET, as in the section above).
 
 - A learning channel (0.05 or more from an integer) learns on the channel as before. While
-  `learnt` is 0 (`fast`), the window is half as long (128 fb cycles at win 4, K = 32 of each
+  `learnt` is 0 (`fast`), the window is a quarter as long (64 fb cycles at win 4, K = 16 of each
   residue half), the gear starts at 64 LSB steps (the reset word lies up to about 21 % from the
   DTC's), and once the walk has turned at a small step the step stays at most twice the base (a
   noisy short window then reverses rather than walking off again).
@@ -92,21 +92,24 @@ at PRESET, as in the section above).
   cycle's division one shorter, the next edge's code gain / 16 codes larger, the following
   division one longer), so the doublet's edge is off by the DTC's error over one period and the
   edge after it, its return, is not; lms takes the sign of those two edges only, and a window ends
-  when it holds K = 16 of each. While split, the code's centre moves from 128 to gain / 32 so that
-  a doublet fits on the residues below about 0.06–0.08 of the period (at least one class of any
-  fraction of denominator up to 16); a doublet ends on the next edge, so the split ends on a pair
-  boundary when `conv` rises, the word becomes its running mean and the tap freezes as on any
-  near-integer channel. The centre's return to 128 is one constant step of the DTC delay, about
-  20 ps, that the loop takes up. The modulus stays in 0..2 by construction (accum's header). The
+  when it holds K = 16 of each. A doublet fits on the residues below about 0.06–0.08 of the period
+  (at least one class of any fraction of denominator up to 16), since the code's centre is
+  gain / 32 (below); a doublet ends on the next edge, so the split ends on a pair boundary when
+  `conv` rises, the word becomes its running mean and the tap freezes as on any near-integer
+  channel. The modulus stays in 0..2 by construction (accum's header). The
   first form, a half-period split of the accumulator's step, leaves fb T/2 off on every other
   edge and does not learn (note logic-split-half-period).
 - Lock is reported as before, on the reset word scaled to the channel: the word learns in lock.
   Until `learnt` the fractional spur is that of a word still walking (DR-20 measured −26 / −12 /
   −28 dBc at 1800.1 MHz for the former reset word; not rerun for this one); a host that needs the
   spur row waits for `learnt`. Lock time is not lengthened: the logic bench's lock-time mode on
-  the tree of 4beb123 gives 28.4–33.9 µs at 1776, 1800.1 and 1800.6 MHz, start phases 0 and
-  180°, with the tt, ss and ff parameter files (note logic-first-learn-trim7 for the reset word's
-  trim).
+  the tree of e572d4a, in runs of 20 000 cycles (long enough for `learnt`), gives 28.4–33.9 µs
+  at 1776, 1800.1 and 1800.6 MHz, start phases 0 and 180°, with the tt, ss and ff parameter
+  files. Two things keep it so (note logic-first-learn-trim7): the reset word is for the
+  DTC's longest range, so the doublets' error is at most about 21 % of a period, and the
+  accumulator's code is r · gain / 16 (its centre, the code of residue 1/2, at gain / 32, not
+  128), so the delay at residue r is r T at any range trim and the search's trim step in lock
+  does not move fb.
 
 The host may still write the gain preset (register 5, the word at 1770 MHz) and the trim presets
 (register 6), and request a calibration (register 4 bit 7). A write of register 5 replaces the
@@ -117,24 +120,27 @@ reset values are those of rtl/regs.sv's header: gain preset 2950 at 1770 MHz, tr
 trim 7 (the DTC's longest range, so that the first learn never starts on a range short of a
 period: within about 21 % of the models' words, 2878 / 2423 / 3714 at tt / ss / ff).
 
-From reset values, channel only (logic bench on the tree of 4beb123, cases
-reset_*; the word's error against the least-squares word at the channel and at the range trim it
-ends on, and `learnt`'s rise from reset release):
+From reset values, channel only (logic bench on the tree of e572d4a, cases reset_*; the word's
+error against the bench's least-squares word at the channel and at the range trim it ends on,
+and `learnt`'s rise from reset release):
 
 | channel | tt | ss | ff |
 |---|---|---|---|
-| 1776 MHz (fraction 0.8) | +0.06 %, 84 µs, trim 4 | +0.00 %, 89 µs, trim 2 | −0.02 %, 58 µs, trim 7 |
+| 1776 MHz (fraction 0.8) | +0.03 %, 57 µs, trim 4 | +0.05 %, 58 µs, trim 2 | +0.01 %, 45 µs, trim 7 |
 | 1799.9 MHz (N 14.9992) | +0.06 %, 106 µs | +0.16 %, 116 µs | +0.07 %, 86 µs |
-| 1800.1 MHz (N 15.0008) | +0.04 %, 117 µs | +0.21 %, 88 µs | −0.11 %, 68 µs |
-| 1805 MHz (N 15 + 1/24) | −0.01 %, 98 µs | +0.10 %, 95 µs | −0.16 %, 73 µs |
+| 1800.1 MHz (N 15.0008) | +0.01 %, 97 µs | +0.32 %, 87 µs | +0.02 %, 77 µs |
+| 1805 MHz (N 15 + 1/24) | +0.05 %, 104 µs | +0.13 %, 110 µs | −0.16 %, 73 µs |
+
+(The bench forms its least-squares word on the codes 128 + (r − 1/2) g / 16; on the codes the
+logic sends, r g / 16, the 1800.1 MHz ss word is 3753.1 and the logic's 3759 is +0.16 %.)
 
 The cases allow 0.35 % (model/spur.py reaches −42 dBc at 1800.1 MHz at 0.52 % at ss and 0.66 % at
-tt and ff). The aim of a few tens of microseconds for the first learn is not met (58–117 µs): the
+tt and ff). The aim of a few tens of microseconds for the first learn is not met (45–116 µs): the
 first learn and the relearn after the range trim search are two walks, and at a near-integer
 channel a doublet fits only near the ends of the residue's sweep, once a sweep (1200 edges at
-1800.1 MHz). The cost in logic: 5038 → 6788 sky130hd cells (Yosys with bench/power_logic.ys on
-the RTL of 1d07973 and of 4beb123), most of it the search's shift-add registers and
-the doublet's adders.
+1800.1 MHz). The cost in logic: 5038 → 6715 sky130hd cells (Yosys with bench/power_logic.ys on
+the RTL of 1d07973 and of e572d4a), most of it the search's shift-add registers and the
+doublet's adders.
 
 ## Range trim
 
@@ -175,7 +181,7 @@ cal_fail 1 at the end, the word the host's within 2 LSB), calfail_w1c (the same,
 host at cycle 22000: 0 at the end), calfail_from_reset (no host write, the DTC at 30 %: the first
 learn fails at trim 7, a calibration fails again, cal_fail 1 and learnt 0 at the end); all three
 pass with the tt, ss and ff parameter files and miss on the logic of 1d07973 (logic bench, trees of
-58460c7 and 4beb123, and the same cases on 1d07973's RTL).
+58460c7, 4beb123 and e572d4a, and the same cases on 1d07973's RTL).
 
 ## Start-up, `ready` and the never-locked watchdog [DR-23]
 

@@ -24,7 +24,8 @@ is one LO period shorter and the DTC's code one period (gain / 16 codes) larger,
 division one longer. With the right gain fb does not move at all; with a gain error δ, the
 doublet's edge is off by δT and its return edge is not, so the sign of one against the other is
 the sign of δ, edge by edge. A doublet fits only where the code plus a period stays within 255,
-so while the split runs the code's centre moves from 128 to gain / 32 (x = r · gain / 16) and
+so the code's centre moved from 128 to gain / 32 (x = r · gain / 16: first while the split
+runs, at e572d4a on every channel, note logic-first-learn-trim7) and
 the doublets take the residues below 255 / (gain / 16) − 1 (about 0.06–0.08 of the period): at
 least one residue class of a fraction of denominator 16 or less (1805 MHz is 15 + 1/24: in a
 scratch form with doublets both ways about the usual centre, each side holding 0.036 of the
@@ -37,4 +38,5 @@ near the sweep's ends, once a residue sweep (1200 edges at 1800.1 MHz), so the f
 takes 64–177 µs over 1799.9–1805 MHz and the three parameter files, against 54–107 µs at 1776 MHz;
 lock is reported as before (the word learns in lock). At 4beb123 (the reset word moved to range
 trim 7, note logic-first-learn-trim7) case reset_1800p1 gives +0.04 / +0.21 / −0.11 %, learnt at
-117 / 88 / 68 µs.
+117 / 88 / 68 µs; at e572d4a +0.01 / +0.32 / +0.02 % of the bench's least-squares word (+0.16 % at
+ss on the codes the logic sends), learnt at 97 / 87 / 77 µs.
