@@ -9,7 +9,7 @@ branch as landed (its commit message names the run) and from `python3 bench/logi
 | `accum` | fb | first-order, 16-bit fraction; carry → `mod` for the next reload; (r − ½) × gain → 8-bit DTC code, gain word in 1/16 code per LO period; first-order noise-shaped truncation of the code [DR-6]; a random sub-LSB inside the truncation wherever the gain tap learns (`dith`); `rhalf` = sign(r − ½) of the residue behind the code [DR-3] |
 | `lms` | fb | offset tap on 16-cycle windows from the start, `off_done` after four reversals, then tracking [DR-2]; gain tap on sign × sign(r − ½) of the same edge [DR-3] over 2^(4+win) cycles, on equal counts of each residue half (no step when the flop gives one sign), 12-bit word, base step 2^step LSB (0.026 %) [DR-6] with a gear shift (doubles after three windows one way, halves at a reversal); `rtrim` step on saturation (restart 3839 up, 3072 down), `cal_fail` when both saturate; held while `freeze` |
 | `tt_fb` | fb | accum + lms + sign taken on fb's falling edge [DR-15] + Gray-coded fb-edge count; one input added, `dith` (default 0: the transistor loop's wrapper runs without it; the logic sets it wherever the gain tap learns) |
-| `band_search` | ref | four SAR decisions (128, 128, 256, 512 cycles), the neighbour across the target over 512, a pair step when both read one way (at most two), the nearer of the two bands with the tie to the larger code [DR-1, DR-22; second plan review, case 2]; then the chosen band's counts at preset levels 0.42 and 1.38 V (512 cycles each): `gdev` [DR-14] |
+| `band_search` | ref | four SAR decisions (128, 128, 256, 512 cycles), the neighbour across the target over 512, a pair step when both read one way (at most two), the nearer of the two bands with the tie to the larger code [DR-1, DR-22; second plan review, case 2]; then the chosen band's counts at preset levels 0.42 and 1.38 V (512 cycles each, each started on a slip of the fb count, the same fb phase: within one count of the true figure): `gdev` [DR-14] |
 | `pump_trim` | ref | pump code = round(dn / gdev) − 8, 0..15: Icp · K_VCO / N held at the design's value (dn 142 at reset: code 8 at 64.9 MHz/V, N = 15; chosen for bandwidth 1.31–2.64 MHz over the usable bands at tt, ss and ff with the detector gain measured into the drawn filter, note model-bw-low) [DR-5, DR-14] |
 | `gain_scale` | ref | word(N) = word(N_base) · N_base / N, the gain word carried to a channel as its LO period (second plan review, case 1) |
 | `seq` | ref | reset → ready → preset (pump off; capture of the word, trims and their N; tt_fb reset and reloaded with the scaled word) → band search and band gain → pump trim → close (lock detection on) → LMS after 128 cycles; a write to channel or band restarts from preset, and so does a lock lost and not raised again within 1024 cycles (8.5 µs: a slip relocks in place, an oscillator drifted past the control range searches again; case drift_past_rail) [DR-4], and a loop that never locks within 1024 cycles of closing (the never-locked watchdog: a full search again, `retries` counting the returns, saturating at 7, cleared by reset and by a channel or band write; cases ready_tied, wrong_first_band) [DR-23]; a calibration request runs the same at N_CAL = 14.75 (1770 MHz) with the gain tap on for 8192 cycles, the code dithered by a random LSB, and no lock reported (the watchdog off), then the channel |
@@ -40,8 +40,10 @@ in the bias block; in the model `lpf_rn`). After the band is chosen, band_search
 for 512 cycles at each end level: gdev = 512 · 0.96 V · K_VCO / (2 N f_ref), about 8.5 at
 62 MHz/V and N = 15, one count 12 % of it. Since the crossover goes as kpd · Icp · R1 · K_VCO /
 (2N), holding Icp · gdev holds it against the band's gain, the channel and the corner's
-oscillator; kpd and Icp·R1 are the pump's (its leaf). The pump code toggles between 8 and 10 at
-full gain (gdev 9 or 8, the count's quantisation) and reads 15 at 70 % gain (case
+oscillator; kpd and Icp·R1 are the pump's (its leaf). Both windows start on a slip of the
+synchronised fb count, so both start at the same fb phase and gdev lies within one count of its
+true figure (before, at random phases, within two: pending band-gain-count-phase). The pump code
+reads 10 at full gain (gdev 8 at 1776 MHz at each corner) and 15 at 70 % gain (case
 pump_trim_low_gain). The transistor top needs the preset level select (`pre_lvl[1:0]` from the
 logic to the filter's preset switch and two level taps) — a port the analog IP does not have yet.
 
@@ -207,28 +209,55 @@ phase over 128-edge windows moving by less than 10 ppm of the window) and (b) th
 with the word, trims, learnt, retries and the search's pair steps at the run's end (the bench's
 docstring has the whole list); bias and DTC start-up (the models' times), band search with the
 band's gain, the pump trim and the loop's settling are all inside it. The search is now 2848
-reference cycles (23.7 µs) plus 544 a pair step: its first three decisions count 128, 128 and 256
-cycles (note logic-search-windows: 64, 64, 128 gave more pair steps than they saved); the pair's
-two 512-cycle counts decide the nearer band and the band gain's two set the pump code, and stay.
+reference cycles (23.7 µs) plus 544 a pair step and the band gain's two waits for a slip of the
+count (up to 256 cycles each, about 75 on average): its first three decisions count 128, 128 and
+256 cycles (note logic-search-windows: 64, 64, 128 gave more pair steps than they saved); the
+pair's two 512-cycle counts decide the nearer band and the band gain's two set the pump code,
+and stay. The band gain's windows start at the same fb phase (a slip of the synchronised count),
+which brings gdev within one count of its figure (−0.81..0.73 counts over 8 channels × 8 phases
+at each corner, against −1.17..1.53 at random phases; note logic-mid-fraction-gain-count) for
+1.2 µs on average.
 
 Over nine channels (the five between-bands cases' channels from each parameter file, where the
 search steps its pair at some start phases, and 1750, 1776, 1800.1, 1840 MHz) at start phases 0,
-90, 180, 270°, 8000 cycles, at 7c6ffe8 with the committed parameter files:
+90, 180, 270°, 8000 cycles, with the committed parameter files, at f744d66 (this logic with the
+gain word learnt from reset, issue13-A1 merged):
 
-| parameters | lock_us (runs settled) | pair steps | not settled within 10 ppm |
+| parameters | lock_us, 36 runs | runs with a pair step (never two) | without |
 |---|---|---|---|
-| tt | 28.29–34.43 µs (36 of 36) | one step in 10 runs: 33.36–34.43 µs | none |
-| ss | 28.43–34.04 µs (26 of 36) | one step in 4 runs: 33.50–34.04 µs | 10: 1800.68, 1801.29 MHz (all phases), 1800.1 MHz (two) |
-| ff | 27.92–33.36 µs (32 of 36) | one step in 2 runs: 33.36 µs | 4: 1803.05 MHz (all phases) |
+| tt | 28.77–36.30 µs | 10: 34.08–36.30 µs | 28.77–31.86 µs |
+| ss | 29.25–38.17 µs | 4: 34.94–36.01 µs | 29.25–38.17 µs (38.17: 1801.29 MHz at 90°, flagged at 31.29, within 10 ppm at 38.17) |
+| ff | 29.06–34.73 µs | 2: 34.02–34.73 µs | 29.06–31.38 µs |
 
-Before (256-cycle decisions, 2b2d36d, the same sweep): 30.42–36.57, 30.56–36.17 and
-30.11–35.67 µs. The runs that do not settle are near-integer channels (within 0.05 of N = 15)
-running on the reset word, which wanders more than 10 ppm over a 128-edge window until the word
-is learnt (DR-20; the gain-word sections). The aim of 20 µs is not reached: what is left is
-about 1.7 µs of start-up (the models' bias and DTC), 0.5 µs of preset, 23.7 µs of search and
-2.7 µs of close and lock detection, and a shorter search needs a count finer than whole fb edges
-(the band-gain count's pending row, band-gain-count-phase). The model bench's lock_us is the
-official figure.
+The same sweep with 256-cycle decisions and the band gain at random phases, on the reset word
+(2b2d36d): 30.42–36.57, 30.56–36.17 and 30.11–35.67 µs over the runs that settled, the
+near-integer channels at ss and ff not within 10 ppm by the run's end; with the 128/128/256
+decisions alone (7c6ffe8): 28.29–34.43, 28.43–34.04, 27.92–33.36 µs. The aim of 20 µs is not
+reached: what is left is about 1.7 µs of start-up (the models' bias and DTC, before the tail's
+start is counted), 0.5 µs of preset, 24–25 µs of search with its gain and 2.7 µs of close and
+lock detection; a shorter search needs counts finer than whole fb edges over shorter windows.
+The model bench's lock_us is the official figure.
+
+## The word the logic leaves on the spur channels
+
+The lock-time mode run for 40 000 cycles (333 µs) from reset values on the model bench's spur
+channels, at 9797c81 with the committed parameter files (gain word / range trim / learnt_us):
+
+| MHz | tt | ss | ff |
+|---|---|---|---|
+| 1751.5 | 3724 / 4 / 63.3 | 3851 / 2 / 80.6 | 3756 / 7 / 63.0 |
+| 1776 | 3676 / 4 / 57.0 | 3796 / 2 / 124.2 | 3703 / 7 / 58.7 |
+| 1795 | 3642 / 4 / 65.1 | 3951 / 1 / never | 3937 / 4 / never |
+| 1799.9 | 3629 / 4 / 76.5 | 3758 / 2 / 136.2 | 3654 / 7 / 125.8 |
+| 1800.1 | 3630 / 4 / 78.0 | 3754 / 2 / 176.6 | 3653 / 7 / 127.4 |
+| 1805 | 3617 / 4 / 65.7 | 3741 / 2 / 138.9 | 3643 / 7 / 107.3 |
+| 1812.5 | 3600 / 4 / 50.5 | 3722 / 2 / 91.2 | 3627 / 7 / 54.5 |
+| 1839.1 | 3548 / 4 / 49.5 | 3663 / 2 / 101.9 | 3575 / 7 / 60.9 |
+
+At 1795 MHz (fraction 0.958, inside the freeze zone of 0.05 from N = 15) the word is not learnt
+within the run at ss and ff (learnt 0, range trims 1 and 4 against 2 and 7 on the other channels):
+an open point of the gain-word logic. The model bench's frac_spur uses the word and trim its own
+run of this mode leaves.
 
 ## Bench
 
@@ -245,8 +274,9 @@ firing, or a listed one that does not fire, is a failure. In Icarus it also runs
 of the two dividers (bench/logic/tb_units.sv: gain_scale on 2000 seeded words and N of 14–16,
 pump_trim on every gdev and dn in steps of 7, mismatches counted in failures) and the reset test
 of the whole logic (unknown_outputs). `+trace=N` on the binary (or `trace = N` in a case) prints
-the sequencer, band, pump code, word, trims and register 8 every N cycles. Cost at 7c6ffe8:
-66.8 s CPU for three builds and 25 cases each (this session; about 12 s a build); a run costs
-about 0.25 CPU s per 10 000 reference cycles (lock-time mode on the eight spur channels, 40 000
-cycles each: 0.99–1.15 s with Python's start), and the lock-time mode builds once per work folder
+the sequencer, band, pump code, word, trims and register 8 every N cycles. Cost: `signoff sim signoff/tanktune.toml logic --corner tt` at
+9797c81 (three builds, 32 cases each, the unit and reset tests): 83.0 s CPU, 86.7 s wall, this
+session's Verilator (failures_tt 1, _ss 0, _ff 2). A run costs 0.25–0.45 CPU s per 10 000
+reference cycles (lock-time mode on the eight spur channels at each corner, 40 000 cycles a run:
+1.0–2.0 s with Python's start) and a build 13–18 s; the lock-time mode builds once per work folder
 (a stamp of its sources beside the binary).
