@@ -176,7 +176,7 @@ def gain_ls(params, f_mhz, rtrim=None, scale=1.0, cycles=4000):
     acc, codes = 32768, []
     for _ in range(cycles):
         acc = (acc + frac) % 65536
-        codes.append(min(255, max(0, int(128 + (acc / 65536 - 0.5) * g / 16))))
+        codes.append(min(255, max(0, int(acc / 65536 * g / 16))))   # rtl/accum.sv: x = r gain / 16
     n = len(codes)
     mx = sum(codes) / n
     sxx = sum((k - mx) ** 2 for k in codes)
