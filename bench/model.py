@@ -11,11 +11,14 @@ rtrim), runs it and reads its results. Two ngspice at once, num_threads=1.
     bench/model_cp.sp       pump current up and down at each of the 16 trim codes
     bench/model_pd.sp       detector gain and static offset with the pump [DR-14]
     bench/model_lpf.sp      the drawn filter's R1, R3, C1, C2, C3 and the oscillator's vctrl load
-    bench/model_dtc.sp      the DTC's delay at 19 codes, fed by the bias block [DR-13], at the range
-                            trim the logic chooses (the reset preset 4, one up while 255 LSB fall
-                            short of the longest LO period, rtl/lms.sv) [DR-12], which the deck
-                            finds itself by short runs before its sweep
+    bench/model_dtc.sp      the DTC's full scale (codes 0 and 255) at every range trim, then its delay
+                            at 19 codes, fed by the bias block [DR-13], at the range trim the
+                            logic's rule picks from that table (the lowest whose word at 1750 MHz,
+                            16 T_LO / LSB, is at most 3968: rtl/lms.sv) [DR-12]
     bench/model_start.sp    bias start and the DTC's bias settling from enable
+    bench/model_tail.sp     the two start-up timers pll_top's ready ANDs (the oscillator tail's
+                            bypass on the core as simulated, its current within 0.1 %; the DTC's
+                            bypass), from enable
     bench/model_div.sp      the divider chain's delay and high time
     bench/model_saff.sp     the sign flop's offset, trim step and clock-to-sign
 
@@ -29,13 +32,16 @@ the bandwidth spread 2.6 % short at the low end at ff (3ac68a2's blocks: 1.129-2
 
 blocks.json (tanktune interfaces, section 3), written to SIGNOFF_DIR, SI units:
     corner, vdd, temp
-    vco.vctrl_v, vco.f_hz[16], vco.vctrl_load_f, vco.ramped_bands, vco.f09_step_hz
+    vco.vctrl_v, vco.f_hz[16], vco.vctrl_load_f, vco.ramped_bands, vco.f09_step_hz,
+        vco.tail_ready_s (after the bias start: the later of the tail's bypass opening and its
+        current within 0.1 % for good), vco.tail_bypass_s, vco.tail_settle_s (each from enable)
     pump.icp_by_code_a, icp_a, icp_code, icp_step, up_dn_mismatch, kpd, offset_s, reset_s
     lpf.r1, r3, c1, c2, c3, vmid_v (the bias block's vmid, from the start-up deck's operating point)
     dtc.rtrim, lsb_s, offset_s, inl_s[256], fullscale_s, fit_rms_s, codes_meas, delay_meas_s,
-        rtrim_unit (the LSB's change a trim step up, from the mirror's units, not measured),
-        ready_s (after the bias start, as model/rn/bias_rn.sv counts it: the DTC's ramp current,
-        seen by a replica of its mirror leg, within 1 % of its settled value)
+        fullscale_rt_s[8], delay0_rt_s[8] (codes 0 to 255 and code 0's delay at range trims 0-7),
+        ready_s (after the bias start, as model/rn/bias_rn.sv counts it: the later of the DTC's
+        ramp current, seen by a replica of its mirror leg, within 1 % of its settled value and its
+        start-up bypass opening), bypass_s (from enable)
     bias.start_s (ib0 within 5 % of its settled value from enable)
     div.delay_s, div.high_s
     saff.offset_s, trim_step_s, clk_to_sign_s
@@ -46,14 +52,29 @@ Figures to stdout as `name = number`, each an estimate of the model:
         20 mV of vctrl in 0.42-1.38 V whose frequency lies in the channel range, each at the pump
         trim the sequencer sets from the band's gain [DR-14]
     frac_spur_dbc: the worst of SPUR_CHANNELS (model/spur.py: the DTC's INL from this run, the
-        gain the LMS leaves, the shaped truncation, the pump's charge, the loop's transfer)
-    lock_us: the worst of LOCK_CHANNELS x LOCK_PHASES: the measured start-up (bias start and DTC
-        ready from enable) + the logic bench's lock-time run (bench/logic.py --lock-time:
-        from reset release to the later of the LO staying within 10 ppm and the lock
-        flag, band search included) with this run's parameters and the start-up times set to 1 ns
-        each. A run that does not lock, or does not show 10 ppm, within its 8000 reference cycles
-        counts its length, and a start-up slower than its 5 ms run counts that: the figure is then a
-        lower bound, said so on stderr; it can only fail the row.
+        gain word and range trim the logic leaves, the shaped truncation, the pump's charge, the
+        loop's transfer). The word: the logic bench's run mode (bench/logic.py --lock-time) on
+        each channel with this run's parameter file, from the IP's reset values with only the
+        channel written, SPUR_CYCLES reference cycles (long enough for the learnt bit); at its
+        end gain_word and rtrim. A run that ends with learnt 0, or with a range trim other than
+        the one this run measured the DTC's INL at, fails the bench (no spur is made from it).
+        Each channel's word, its least-squares word and its spur go to stderr.
+    lock_us: the worst of the between-bands channels (LOCK_GAPS of the way between the bands of
+        LOCK_PAIRS pairs, from this run's parameter file as bench/logic.py's channel_of places a
+        band_pair / gap_frac case) x LOCK_PHASES: the logic bench's run mode from reset release
+        to the later of the LO staying within 10 ppm and the lock flag, with this run's parameter
+        file: the bias, DTC and tail start (the models' times; the logic waits for ready), the
+        start-up calibration, the band search and its pair steps, the pump trim and the settling,
+        each counted once, inside the run. A run that does not lock, or does not show 10 ppm,
+        within its LOGIC_CYCLES reference cycles counts its length: the figure is then a lower
+        bound, said so on stderr; it can only fail the row.
+    learnt_us: the worst, over the same runs, of the time from reset release to the learnt bit
+        (the gain word learnt); a run that never raises it counts its length (a lower bound).
+    assert_fires: the model assertions' firings over every logic run above (each name and count
+        to stderr). Each of those runs is a normal channel with no fault input, clean but for the
+        acquisition from preset, which swings vctrl out of the oscillator's fitted 0.30-1.50 V
+        (ACQ_ASSERTS: vco.vctrl_range, counted, printed; the note "model: the acquisition from
+        preset leaves the fitted vctrl range"); any other firing fails the bench.
     jitter_ps and its parts: the noise block below (model/noise.py)
 A figure that cannot be made fails the bench (exit 1); so does a failed simulation.
 """
@@ -89,9 +110,19 @@ RAMP_T0 = 8e-9                          # the ramp's start (bench/model_vco.sp t
 BAND_T0, BAND_DT = 8e-9, 8e-9           # bench/model_vcoband.sp: band k ends at T0 + k DT
 DTC_SEQ = [0, 255, 0, 1, 2, 4, 8, 16, 32, 64, 128, 255, 127, 96, 160, 224, 192, 48, 0]
 SPUR_CHANNELS = (1751.5, 1776.0, 1795.0, 1799.9, 1800.1, 1805.0, 1812.5, 1839.1)   # MHz
-LOCK_CHANNELS = (1750.0, 1795.0, 1840.0)                                          # MHz
-LOCK_PHASES = (0.0, 180.0)                                                         # deg
-LOGIC_CYCLES = 8000                     # the logic bench's lock-time run (bench/logic.py)
+LOCK_PAIRS = 3                          # band pairs for lock_us: the lowest, middle and highest
+                                        # pair whose gap channels lie in the channel range
+LOCK_GAPS = (0.12, 0.5, 0.88, 'near b', 'near b+1')   # the target's place between the pair's bands
+                                        # at 0.9 V: a fraction of the gap, or as near a band as keeps
+                                        # the nearer decidable (bench/logic.py channel_of's 'near'),
+                                        # where the search's early decisions step the pair
+ACQ_ASSERTS = ('vco.vctrl_range',)      # what an acquisition from preset fires (note
+                                        # "model: the acquisition from preset leaves the fitted vctrl range")
+LOCK_PHASES = (0.0, 90.0, 180.0, 270.0)                                            # deg
+LOGIC_CYCLES = 8000                     # the logic bench's run for lock_us (bench/logic.py)
+SPUR_CYCLES = 16000                     # its run for the word the logic leaves (frac_spur_dbc)
+F_CH_MHZ = (1750.0, 1840.0)             # the channel range (LO)
+DTC_FS_MIN = 16 * 571.43e-12 * 255 / 3968   # the range-trim rule's full scale: word at 1750 <= 3968
 ok = True
 
 
@@ -229,7 +260,8 @@ def all_bands(ramps, f09):
 # ---- DTC, start-up, divider, sign flop ----------------------------------------------------------
 
 def dtc_run():
-    """The DTC deck: it finds the logic's range trim itself (see bench/model_dtc.sp), then sweeps."""
+    """The DTC deck: full scale at every range trim, the logic's trim from that table (see
+    bench/model_dtc.sp), then the sweep at that trim."""
     out = run('model_dtc.sp', 'dtc', done='DTC_DONE')
     if out is None:
         return None
@@ -237,6 +269,23 @@ def dtc_run():
     if rt is None:
         fail('dtc: DTC_RTRIM line missing')
         return None
+    d0, fs = [], []
+    for k in range(8):
+        v = grab(out, 'DTC_FS %d' % k, 2)
+        if v is None or not 0 < v[0] < v[1]:
+            fail('dtc: full scale at range trim %d not read (%s)' % (k, v))
+            return None
+        d0.append(v[0])
+        fs.append(v[1] - v[0])
+    if any(b <= a for a, b in zip(fs, fs[1:])):
+        fail('dtc: full scale not rising with the range trim: %s ps' % ', '.join('%.1f' % (x * 1e12) for x in fs))
+        return None
+    want = next((k for k in range(8) if fs[k] >= DTC_FS_MIN), 7)
+    if int(rt[0]) != want:
+        fail('dtc: the deck chose range trim %d, the rule on its table %d' % (int(rt[0]), want))
+        return None
+    log('model: DTC full scale at range trims 0-7: %s ps; the rule (word at 1750 MHz <= 3968, full scale '
+        '>= %.1f ps) picks %d' % (', '.join('%.1f' % (x * 1e12) for x in fs), DTC_FS_MIN * 1e12, want))
     d = []
     for k in range(1, len(DTC_SEQ) + 1):
         m = re.search(r'^d%d\s*=\s*([-+0-9.eE]+)' % k, out, re.M)
@@ -244,10 +293,9 @@ def dtc_run():
             fail('dtc: measure d%d missing' % k)
             return None
         d.append(float(m.group(1)))
-    rtrim = int(rt[0])
-    if rtrim != 4:
-        log('model: DTC full scale %.1f ps at rtrim 4 is short of 571.4 ps: rtrim %d' % (rt[1] * 1e12, rtrim))
-    return dtc_fit(np.array(d), rtrim)
+    r = dtc_fit(np.array(d), int(rt[0]))
+    r.update(fullscale_rt_s=fs, delay0_rt_s=d0)
+    return r
 
 
 def dtc_fit(delays, rtrim):
@@ -263,8 +311,7 @@ def dtc_fit(delays, rtrim):
     allc = np.arange(256)
     td = rows(allc) @ coef
     slope, icpt = np.polyfit(allc, td, 1)
-    # LSB change a range-trim step from that trim: 1/(mirror units, 126 - 8 rtrim, xschem/dtc.sch)
-    return dict(rtrim=rtrim, lsb_s=float(slope), offset_s=float(icpt), rtrim_unit=8.0 / (118 - 8 * rtrim),
+    return dict(rtrim=rtrim, lsb_s=float(slope), offset_s=float(icpt),
                 inl_s=[float(x) for x in td - (icpt + slope * allc)],
                 fullscale_s=float(td[255] - td[0]), fit_rms_s=float(np.sqrt(np.mean(resid ** 2))),
                 codes_meas=DTC_SEQ, delay_meas_s=[float(x) for x in delays])
@@ -292,6 +339,34 @@ def start_run():
         log('model: start: %s not settled within the 5 ms run: its length counts, a lower bound' % (
             'the bias' if bb else "the DTC's ramp current"))
     return dict(start_s=float(sb)), float(sd), bb or bd, out
+
+
+def tail_run():
+    """The start-up timers from enable (bench/model_tail.sp): (tail bypass, tail within 0.1 % for
+    good, DTC bypass), s from enable, or None."""
+    out = run('model_tail.sp', 'tail', done='TAIL_DONE')
+    op = grab(out, 'TAIL_OP', 1)
+    if out is None or op is None or op[0] <= 0:
+        fail('tail: TAIL_OP line missing or not positive')
+        return None
+    d = load(os.path.join(WORK, 'tail', 'tail.txt'))
+    os.remove(os.path.join(WORK, 'tail', 'tail.txt'))        # the waveform is not kept
+    t, it, byp, dbyp = d[:, 0], d[:, 1], d[:, 2], d[:, 3]
+    t_en = 10e-9
+    bad = np.nonzero(np.abs(it / op[0] - 1) > 1e-3)[0]
+    if len(bad) and bad[-1] + 1 >= len(t):
+        fail('tail: the tail current not within 0.1 % of its operating point by the run\'s end (%.1f us)' % (t[-1] * 1e6))
+        return None
+    settle = (t[bad[-1] + 1] if len(bad) else t[0]) - t_en
+    opens = []
+    for name, y in (('the tail', byp), ('the DTC', dbyp)):
+        k = np.nonzero((y[:-1] >= VDD / 2) & (y[1:] < VDD / 2))[0]
+        if len(k) != 1 or (y[k[0] + 1:] >= VDD / 2).any():
+            fail('tail: %s bypass switched %d times (once expected)' % (name, len(k)))
+            return None
+        i = k[0]                                       # through vdd/2, linear between the points
+        opens.append(t[i] + (t[i + 1] - t[i]) * (y[i] - VDD / 2) / (y[i] - y[i + 1]) - t_en)
+    return opens[0], float(settle), opens[1]
 
 
 def div_run():
@@ -337,44 +412,86 @@ def saff_run():
 
 # ---- the model's rows ---------------------------------------------------------------------------
 
-def lock_time(blocks, params):
-    """Worst lock time over the stated channels and phases (model estimate, see the header)."""
-    text = open(params).read()
-    for k in ('BIAS_START_S', 'DTC_READY_S'):
-        text, n = re.subn(r'(localparam real %s = )[-+0-9.eE]+;' % k, r'\g<1>1.0e-9;', text)
-        if n != 1:
-            fail('lock: %s not in %s' % (k, params))
-            return None
-    p0 = os.path.join(WORK, 'tt_params_lock.sv')
-    open(p0, 'w').write(text)
+ASSERTS = {}                            # model assertion firings over the bench's logic runs
+
+
+def logic_run(params, ch, ph, cycles, what):
+    """One run of the logic bench's run mode (bench/logic.py --lock-time) from the IP's reset
+    values with only the channel written; its printed figures, or None (the bench fails)."""
     wd = os.path.join(WORK, 'logic')
-    worst, bound = None, False
-    for ch in LOCK_CHANNELS:
+    r = subprocess.run([sys.executable, os.path.join(ROOT, 'bench', 'logic.py'), '--lock-time',
+                        '--params', params, '--channel-mhz', repr(ch), '--phase-deg', str(ph),
+                        '--workdir', wd, '--cycles', str(cycles)], capture_output=True, text=True, cwd=ROOT)
+    fig = {k: float(v) for k, v in re.findall(r'^([\w.]+) = ([-+0-9.eE]+)\s*$', r.stdout, re.M)}
+    need = ('locked', 'freq10_us', 'flag_us', 'gain_word', 'rtrim', 'learnt', 'learnt_us', 'pair_steps',
+            'assert_fires')
+    if r.returncode != 0 or any(k not in fig for k in need):
+        fail('%s: bench/logic.py --lock-time at %.3f MHz, %.0f deg: %s' % (
+            what, ch, ph, ((r.stdout + r.stderr).strip().splitlines() or ['no output'])[-1]))
+        return None
+    names = {k[len('assert_'):]: int(v) for k, v in fig.items() if k.startswith('assert_') and k != 'assert_fires'}
+    if sum(names.values()) != int(fig['assert_fires']):
+        fail('%s: assert_fires %d against %d by name' % (what, fig['assert_fires'], sum(names.values())))
+        return None
+    for k, n in names.items():
+        ASSERTS[k] = ASSERTS.get(k, 0) + n
+        # every run the bench makes is a normal channel with no fault input: clean but for the
+        # acquisition's swing out of the fitted vctrl range (ACQ_ASSERTS, counted and printed)
+        if k not in ACQ_ASSERTS:
+            fail('%s %.3f MHz %.0f deg: model assertion %s fired %d times in a run that should be clean' % (
+                what, ch, ph, k, n))
+    return fig
+
+
+def lock_channels(blocks, params):
+    """The between-bands channels: LOCK_GAPS between the bands of LOCK_PAIRS pairs at 0.9 V,
+    placed as bench/logic.py's channel_of places a band_pair case (gap_frac or near)."""
+    import logic                                    # bench/logic.py (the script's own folder)
+
+    def case(b, g):
+        if isinstance(g, str):
+            return {'band_pair': b, 'near': b + (1 if g.endswith('+1') else 0)}
+        return {'band_pair': b, 'gap_frac': g}
+    used = loop.usable_bands(blocks)
+    pairs = [b for b in used if b + 1 in used and all(
+        F_CH_MHZ[0] <= logic.channel_of(case(b, g), params) <= F_CH_MHZ[1] for g in LOCK_GAPS)]
+    if len(pairs) < LOCK_PAIRS:
+        fail('lock: %d band pairs with their gap channels in the range, %d wanted' % (len(pairs), LOCK_PAIRS))
+        return []
+    pick = sorted({pairs[0], pairs[len(pairs) // 2], pairs[-1]})
+    return [(b, g, logic.channel_of(case(b, g), params)) for b in pick for g in LOCK_GAPS]
+
+
+def lock_time(blocks, params):
+    """Worst lock_us and learnt_us over the between-bands channels and the start phases (model
+    estimates, see the header); (lock_s, learnt_s, lower_bound) or None."""
+    chans = lock_channels(blocks, params)
+    if not chans:
+        return None
+    worst, worst_l, bound, steps = 0.0, 0.0, False, 0
+    for b, g, ch in chans:
         for ph in LOCK_PHASES:
-            r = subprocess.run([sys.executable, os.path.join(ROOT, 'bench', 'logic.py'), '--lock-time',
-                                '--params', p0, '--channel-mhz', str(ch), '--phase-deg', str(ph),
-                                '--workdir', wd], capture_output=True, text=True, cwd=ROOT)
-            m = re.search(r'^lock_us = ([-+0-9.eE]+)', r.stdout, re.M)
-            if m and r.returncode == 0:
-                t_logic = float(m.group(1)) * 1e-6
-            elif re.search(r'no lock within %d reference cycles|frequency not shown within 10 ppm'
-                           % LOGIC_CYCLES, r.stdout + r.stderr):
-                # the model never locked in the logic bench's bounded run: the run's length is a
-                # lower bound of the lock time, printed as such (it can only fail the row)
-                t_logic = LOGIC_CYCLES / 120e6
-                bound = True
-                log('model: lock %.1f MHz %.0f deg: no lock (or not within 10 ppm) in the logic run (%d cycles); '
-                    'its length counts, a lower bound' % (ch, ph, LOGIC_CYCLES))
-            else:
-                fail('lock: bench/logic.py --lock-time at %.1f MHz, %.0f deg: %s' % (
-                    ch, ph, (r.stdout + r.stderr).strip().splitlines()[-1:] or 'no output'))
+            r = logic_run(params, ch, ph, LOGIC_CYCLES, 'lock')
+            if r is None:
                 return None
-            t_start = blocks['bias']['start_s'] + blocks['dtc']['ready_s']
-            tot = t_start + t_logic
-            log('model: lock %.1f MHz %.0f deg: start-up %.2f us + logic %.2f us = %.2f us' % (
-                ch, ph, t_start * 1e6, t_logic * 1e6, tot * 1e6))
-            worst = tot if worst is None else max(worst, tot)
-    return worst, bound
+            if r['locked'] == 1 and 'lock_us' in r:
+                t = r['lock_us'] * 1e-6
+            else:
+                # no lock (or not within 10 ppm) in the bounded run: its length counts, a lower bound
+                t, bound = LOGIC_CYCLES / 120e6, True
+                log('model: lock %.3f MHz %.0f deg: locked %d, 10 ppm %s within %d cycles: its length counts, '
+                    'a lower bound' % (ch, ph, r['locked'], 'not shown' if r['freq10_us'] < 0 else 'shown',
+                                      LOGIC_CYCLES))
+            tl = r['learnt_us'] * 1e-6 if r['learnt'] == 1 and r['learnt_us'] >= 0 else LOGIC_CYCLES / 120e6
+            if tl == LOGIC_CYCLES / 120e6:
+                bound = True
+            steps += r['pair_steps'] > 0
+            log('model: lock pair %d gap %s (%.3f MHz) %3.0f deg: lock %.2f us, learnt %s, pair steps %d, band %d' % (
+                b, g, ch, ph, t * 1e6, ('%.2f us' % (tl * 1e6)) if r['learnt'] == 1 else 'never', r['pair_steps'],
+                r['band']))
+            worst, worst_l = max(worst, t), max(worst_l, tl)
+    log('model: lock: %d of %d runs took a pair step' % (steps, len(chans) * len(LOCK_PHASES)))
+    return worst, worst_l, bound
 
 
 def main():
@@ -397,11 +514,12 @@ def main():
         fdv = ex.submit(div_run)
         fs = ex.submit(saff_run)
         fst = ex.submit(start_run)
+        ftl = ex.submit(tail_run)
         fp = ex.submit(run, 'model_cp.sp', 'cp')
         fl = ex.submit(run, 'model_lpf.sp', 'lpf')
         dtc, ramps, f09 = fd.result(), [x.result() for x in fv], fb.result()
-        out_pd, dv, sf, st, out_p, out_l = (fpd.result(), fdv.result(), fs.result(), fst.result(),
-                                            fp.result(), fl.result())
+        out_pd, dv, sf, st, out_p, out_l, tl = (fpd.result(), fdv.result(), fs.result(), fst.result(),
+                                                fp.result(), fl.result(), ftl.result())
 
     # filter (its preset level, vmid, from the bias block in the start-up run)
     st_out = st[3] if st else None
@@ -466,12 +584,24 @@ def main():
                          ramped_bands=list(RAMPED), f09_step_hz=[float(x) for x in f09])
 
     # DTC, start-up, divider, sign flop
-    if dtc is None or st is None or dv is None or sf is None:
-        fail('a block deck gave no result (dtc %s, start %s, div %s, saff %s)' % tuple(
-            'ok' if x is not None else 'missing' for x in (dtc, st, dv, sf)))
+    if dtc is None or st is None or dv is None or sf is None or tl is None:
+        fail('a block deck gave no result (dtc %s, start %s, div %s, saff %s, tail %s)' % tuple(
+            'ok' if x is not None else 'missing' for x in (dtc, st, dv, sf, tl)))
         return 1
     blocks['bias'], dtc_settle, start_bound, _ = st
-    dtc['ready_s'] = max(dtc_settle - blocks['bias']['start_s'], 0.0)
+    tail_byp, tail_settle, dtc_byp = tl
+    sb = blocks['bias']['start_s']
+    # ready = bias start + max(DTC ready, tail ready), as model/rn/bias_rn.sv counts them: each
+    # the later of its start-up timer (the bypass opening, what pll_top's ready ANDs) and its
+    # current settled
+    dtc['ready_s'] = max(dtc_settle, dtc_byp) - sb
+    dtc['bypass_s'] = dtc_byp
+    blocks['vco'].update(tail_ready_s=max(tail_byp, tail_settle) - sb, tail_bypass_s=tail_byp,
+                         tail_settle_s=tail_settle)
+    if min(dtc['ready_s'], blocks['vco']['tail_ready_s']) <= 0:
+        fail('start: a start-up timer opens before the bias has started (DTC %.2f us, tail %.2f us after it)' % (
+            dtc['ready_s'] * 1e6, blocks['vco']['tail_ready_s'] * 1e6))
+        return 1
     if start_bound:
         dtc['ready_lower_bound'] = True
     blocks['dtc'] = dtc
@@ -486,12 +616,16 @@ def main():
             lpf['r1'] / 1e3, lpf['r3'] / 1e3, lpf['c1'] * 1e12, lpf['c2'] * 1e12, lpf['c3'] * 1e15,
             cload * 1e15, by_code[8] * 1e6, pump['kpd'], pump['offset_s'] * 1e12, pump['up_dn_mismatch'] * 100))
     log('model: DTC rtrim %d, LSB %.3f ps, full scale %.1f ps, offset %.1f ps, INL %.2f ps p-p, fit rms %.3f ps; '
-        'bias start %.2f us, DTC ready %.1f us; div delay %.0f ps, high %.2f ns; saff offset %.2f ps, '
-        'trim step %.2f ps, clock-to-sign %.0f ps' % (
+        'div delay %.0f ps, high %.2f ns; saff offset %.2f ps, trim step %.2f ps, clock-to-sign %.0f ps' % (
             dtc['rtrim'], dtc['lsb_s'] * 1e12, dtc['fullscale_s'] * 1e12, dtc['offset_s'] * 1e12,
             (max(dtc['inl_s']) - min(dtc['inl_s'])) * 1e12, dtc['fit_rms_s'] * 1e12,
-            blocks['bias']['start_s'] * 1e6, dtc['ready_s'] * 1e6, dv['delay_s'] * 1e12, dv['high_s'] * 1e9,
+            dv['delay_s'] * 1e12, dv['high_s'] * 1e9,
             sf['offset_s'] * 1e12, sf['trim_step_s'] * 1e12, sf['clk_to_sign_s'] * 1e12))
+    log('model: start-up from enable: bias %.2f us; DTC ramp current within 1 %% %.2f us, its bypass open %.2f us; '
+        'tail bypass open %.2f us, tail within 0.1 %% %.2f us; ready (bias + max of DTC %.2f and tail %.2f us) '
+        'at %.2f us' % (sb * 1e6, dtc_settle * 1e6, dtc_byp * 1e6, tail_byp * 1e6, tail_settle * 1e6,
+                        dtc['ready_s'] * 1e6, blocks['vco']['tail_ready_s'] * 1e6,
+                        (sb + max(dtc['ready_s'], blocks['vco']['tail_ready_s'])) * 1e6))
 
     # the real-number models' parameters at this corner, from this run
     params = os.path.join(WORK, 'tt_params_%s.sv' % CORNER)
@@ -528,28 +662,52 @@ def main():
     print('bw_max_mhz = %.4f' % (max(r['bw'] for r in rows) / 1e6))
     print('pm_min_deg = %.2f' % min(r['pm'] for r in rows))
 
-    # fractional spur after LMS trim
-    worst = None
+    # fractional spur on the word and range trim the logic leaves, from reset
+    worst, spur_ok = None, True
     for ch in SPUR_CHANNELS:
+        r = logic_run(params, ch, 0.0, SPUR_CYCLES, 'spur')
+        if r is None:
+            spur_ok = False
+            continue
+        g, rt = int(r['gain_word']), int(r['rtrim'])
+        if r['learnt'] != 1:
+            # the word the IP runs with is still this one: its spur is made and printed, and the
+            # bench fails (the logic did not learn its word within the bounded run)
+            fail('spur at %.1f MHz: the logic ends with learnt 0 after %d cycles (word %d, rtrim %d)' % (
+                ch, SPUR_CYCLES, g, rt))
+        if rt != blocks['dtc']['rtrim']:
+            fail('spur at %.1f MHz: the logic ends at range trim %d, this run measured the DTC\'s INL at %d: '
+                 'no spur made' % (ch, rt, blocks['dtc']['rtrim']))
+            spur_ok = False
+            continue
         try:
-            lvl, fo, g = spur.spur(blocks, ch * 1e6)
+            lvl, fo, gw = spur.spur(blocks, ch * 1e6, word=g)
         except ValueError as e:
             fail('spur at %.1f MHz: %s' % (ch, e))
+            spur_ok = False
             continue
-        log('model: spur %.1f MHz: %.1f dBc at %.1f kHz offset (gain word %s)' % (ch, lvl, fo / 1e3, g))
+        log('model: spur %.1f MHz: %.1f dBc at %.1f kHz offset (the logic\'s word %d, rtrim %d, learnt %s; '
+            'least-squares word %.1f; worst at word %s)' % (
+                ch, lvl, fo / 1e3, g, rt, ('at %.2f us' % r['learnt_us']) if r['learnt'] == 1 else 'never', spur.ls_gain(blocks['dtc'], 1e-6 / ch), gw))
         worst = lvl if worst is None else max(worst, lvl)
     if worst is None:
         fail('frac_spur_dbc: no channel gave a figure')
-    else:
+    elif spur_ok:
         print('frac_spur_dbc = %.2f' % worst)
+    else:
+        log('model: frac_spur_dbc not printed: a channel failed above')
 
-    # lock time
+    # lock time and the learnt bit from reset
     lk = lock_time(blocks, params)
     if lk is not None:
-        if lk[1] or start_bound:
-            log('model: lock_us below is a lower bound: the model did not lock within the logic run, '
-                'or the start-up did not settle within its 5 ms')
+        if lk[2]:
+            log('model: lock_us or learnt_us below is a lower bound: a logic run did not lock (or learn) '
+                'within its %d cycles' % LOGIC_CYCLES)
         print('lock_us = %.3f' % (lk[0] * 1e6))
+        print('learnt_us = %.3f' % (lk[1] * 1e6))
+    log('model: model assertions over the logic runs: %s' % (
+        ', '.join('%s %d' % kv for kv in sorted(ASSERTS.items())) or 'none'))
+    print('assert_fires = %d' % sum(ASSERTS.values()))
 
     # noise budget (model/noise.py): jitter_ps, the worst of its stated channels,
     # and each source's share; a model estimate from decks run here (bench/model_*noise.sp, isf)

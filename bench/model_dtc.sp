@@ -11,13 +11,12 @@
 * 1 ... 128, 255, then 127 96 160 224 192 48 0. bench/model.py fits offset + bit weights + a cubic
 * of the code to the 19 delays (superposition of the binary capacitor DAC's bits, and the ramp's
 * smooth bend) and takes LSB, offset and INL from it. Delay: in edge to out edge at vdd/2.
-* The range trim is the one the logic reaches on the longest LO period (1750 MHz): from its reset
-* preset 4, one up while 255 LSB fall short of 571.4 ps, where the gain word 16 T / LSB would pass
-* 4095 (rtl/lms.sv). The deck finds it itself before the sweep, by short runs of the first three
-* cycles (codes 0 255 0: full scale = d2 - d1): at 4; if short, at the first trim whose full scale,
-* taken as 1/(mirror units, 126 - 8 rtrim, xschem/dtc.sch) less 4 % (the law read 2-3.4 % high at
-* ff), reaches 571.4 ps; then one up at a time while still short, to 7 at most (bounded by count).
-* It echoes "DTC_RTRIM rtrim fullscale-at-4".
+* Full scale at every range trim first [issue 13, part 8]: for rtrim 0 to 7, a short run of the
+* first two cycles (codes 0 then 255: full scale = d2 - d1), echoed as "DTC_FS rtrim d1 d2"; then
+* the trim the logic's range-trim rule picks from that table (rtl/lms.sv, the gain word from reset):
+* the lowest trim whose word at 1750 MHz, 16 T_LO(1750) / LSB, LSB = full scale / 255, is at most
+* 3968 (full scale 587.6 ps or more), 7 when none is; echoed as "DTC_RTRIM rtrim fullscale", and
+* the 19-code sweep at that trim (its INL is the one model/spur.py uses).
 * Run from a signoff run folder (header.spice and cells.spice there).
 .include header.spice
 .include cells.spice
@@ -56,50 +55,47 @@ set ngbehavior=hsa
 op
 let vdv = v(vdd)
 set vddv = "$&vdv"
-set rt = 4
-set done = 0
-set fs4 = 0
-repeat 4
-  if $done = 0
-    let rtv = $rt
-    let r2v = floor(rtv/4) * $vddv
-    let r1v = (floor(rtv/2) - 2*floor(rtv/4)) * $vddv
-    let r0v = (rtv - 2*floor(rtv/2)) * $vddv
-    alter vr2 dc = $&r2v
-    alter vr1 dc = $&r1v
-    alter vr0 dc = $&r0v
-    tran 1p 26n 0 10p
-    let vh = v(vdd)[0]/2
-    meas tran a1 trig v(in) val=$&vh rise=1 targ v(out) val=$&vh rise=1
-    meas tran a2 trig v(in) val=$&vh rise=2 targ v(out) val=$&vh rise=2
-    let fs = a2 - a1
-    let want = 571.43e-12*255/256
-    if $rt = 4
-      set fs4 = "$&fs"
-    end
-    if fs ge want
-      set done = 1
-    else
-      if $rt = 7
-        set done = 1
-      else
-        let nx = $rt + 1
-        if $rt = 4
-          let pr = fs*94/(126-8*nx)*0.96
-          if pr lt want
-            let nx = nx + 1
-            let pr = fs*94/(126-8*nx)*0.96
-            if pr lt want
-              let nx = 7
-            end
-          end
-        end
-        set rt = "$&nx"
-      end
+set rt = -1
+set fsp = 0
+set k = 0
+repeat 8
+  let r2v = floor($k/4) * $vddv
+  let r1v = (floor($k/2) - 2*floor($k/4)) * $vddv
+  let r0v = ($k - 2*floor($k/2)) * $vddv
+  alter vr2 dc = $&r2v
+  alter vr1 dc = $&r1v
+  alter vr0 dc = $&r0v
+  tran 1p 14n 0 10p
+  let vh = v(vdd)[0]/2
+  let a1 = -1
+  let a2 = -1
+  meas tran a1 trig v(in) val=$&vh rise=1 targ v(out) val=$&vh rise=1
+  meas tran a2 trig v(in) val=$&vh rise=2 targ v(out) val=$&vh rise=2
+  echo "DTC_FS $k $&a1 $&a2"
+  let fs = a2 - a1
+  * 587.6 ps: 16 T_LO(1750 MHz) 255 / 3968
+  if fs ge 587.6e-12
+    if $rt < 0
+      set rt = $k
+      set fsp = "$&fs"
     end
   end
+  if $k = 7
+    if $rt < 0
+      set rt = 7
+      set fsp = "$&fs"
+    end
+  end
+  let kn = $k + 1
+  set k = "$&kn"
 end
-echo "DTC_RTRIM $rt $fs4"
+let r2v = floor($rt/4) * $vddv
+let r1v = (floor($rt/2) - 2*floor($rt/4)) * $vddv
+let r0v = ($rt - 2*floor($rt/2)) * $vddv
+alter vr2 dc = $&r2v
+alter vr1 dc = $&r1v
+alter vr0 dc = $&r0v
+echo "DTC_RTRIM $rt $fsp"
 tran 1p 158n 0 10p
 let vh = v(vdd)[0]/2
 meas tran d1 trig v(in) val=$&vh rise=1 targ v(out) val=$&vh rise=1

@@ -18,13 +18,13 @@ period, the first-order noise-shaped truncation [DR-6]), so fb's error is
 It holds, in phase at the residue's harmonics, the INL (measured in the same run), the gain error
 the LMS leaves and the truncation's shaped error.
 
-The gain the LMS leaves. Sign-sign LMS settles on the word that zeroes the correlation of the sign
-with sign(r - 1/2); near that word it dithers by one step of 2^step word LSBs (step = 0 at reset,
-rtl/regs.sv): the optimum is taken as the least-squares gain of t_d against r over the codes the
-channel visits, and the word as that optimum rounded, plus or minus (2^step + 1/2) LSBs: the
-dither and, on a channel within 0.05 of an integer where the tap is frozen and the word is the
-learnt one scaled to the channel's LO period (second plan review, case 1), the scaling's rounding.
-The worse of the two signs counts.
+The gain word. The model bench gives the word the logic leaves (word=): the logic run from the
+IP's reset values around its models at the corner, to its learnt bit (bench/model.py). On a
+channel within 0.05 of an integer the tap is frozen and that word stays; elsewhere the sign-sign
+LMS dithers by one step about it, so the worst of word - 1, word, word + 1 counts. Without a word
+(a design estimate only) the optimum is taken as the least-squares gain of t_d against r over the
+codes the channel visits (ls_gain), and the word as that optimum rounded, plus or minus
+(2^step + 1/2) LSBs; the worse of the two signs counts. ls_gain is printed beside the logic's word.
 
 The pump's charge into the loop: charge per cycle k_pd Icp (x_n + t_0) (1 + m/2) for a positive
 error and (1 - m/2) for a negative one (m the measured up/down mismatch), around the operating
@@ -114,8 +114,9 @@ def ls_gain(dtc, t_lo):
     return g0 * t_lo / slope                               # the word that makes it t_lo
 
 
-def spur(blocks, channel_hz, step=0):
-    """Worst spur (dBc at the LO) on one channel, with its offset frequency and the word used."""
+def spur(blocks, channel_hz, step=0, word=None):
+    """Worst spur (dBc at the LO) on one channel, with its offset frequency and the word used:
+    over the logic's word (and its dither) when word is given, else the optimum +- (2^step + 1/2)."""
     n_ratio = channel_hz / F_REF
     nint = int(math.floor(n_ratio))
     frac = int(round((n_ratio - nint) * 65536))
@@ -135,10 +136,14 @@ def spur(blocks, channel_hz, step=0):
         raise ValueError("no band reaches %.1f MHz" % (channel_hz / 1e6))
     band = min(cands)[1]
     lp = loop.loop_from_blocks(blocks, band, channel_hz, loop.icp_code_for(blocks, band, channel_hz))
-    g_opt = ls_gain(dtc, t_lo)
+    if word is not None:
+        frozen = min(frac, 65536 - frac) < 0.05 * 65536            # the tap frozen (rtl/lms.sv)
+        words = [int(word)] if frozen else [int(word) + d for d in (-1, 0, 1)]
+    else:
+        g_opt = ls_gain(dtc, t_lo)
+        words = [int(round(g_opt + sgn * (2 ** step + 0.5))) for sgn in (-1, 1)]
     worst = (-1e9, 0.0, None)
-    for sgn in (-1, 1):
-        g = int(round(g_opt + sgn * (2 ** step + 0.5)))
+    for g in words:
         g = min(max(g, 0), 4095)
         x, _ = timing_error(dtc, nint, frac, t_lo, g, n)
         y = pump_equivalent(x, pump["up_dn_mismatch"])

@@ -4,6 +4,8 @@
 // divider edge) is a real, advanced at a fixed step h tied to the filter's and brought exactly to
 // the edge: the next edge is at t + (2N - ph) / f when that is within the step. Output edge
 // DIV_DELAY_S after the phase crossing, high for DIV_HIGH_S.
+// Assertion, printed once at the start of an episode (consecutive sampled periods that fail):
+//   divchain.mod_range  mod outside 0..2 (or X) when sampled: the counter's ratio 14..16 only
 `timescale 1fs/1fs
 module divchain_rn import tt_params::*; #(parameter int NSTEP = 16) (
   input  real        f_vco,
@@ -12,7 +14,8 @@ module divchain_rn import tt_params::*; #(parameter int NSTEP = 16) (
   output logic       div
 );
   localparam real H_S = 1.0 / (REF_HZ * NSTEP);  // fixed step, s
-  int n_viol = 0;
+  int n_viol = 0;                                 // episodes
+  bit bad_mod = 1'b0;
   real ph, t_edge, rem, dt;
   int  nlo;       // LO cycles of the running period (14 until sampled)
   bit  sampled;
@@ -25,7 +28,13 @@ module divchain_rn import tt_params::*; #(parameter int NSTEP = 16) (
         ph = 0.0; t_edge = $realtime * 1e-15; sampled = 1'b0; nlo = 14;
       end else begin
         if (!sampled && ($realtime * 1e-15 - t_edge) >= DIV_MOD_SAMPLE_S - 1e-15) begin
-          if (mod > 2'd2) begin n_viol++; $error("divchain_rn: mod %0d outside 0-2", mod); end
+          if ($isunknown(mod) || mod > 2'd2) begin
+            if (!bad_mod) begin
+              n_viol++;
+              $display("ASSERT divchain.mod_range: mod %0d outside 0-2 at %.3f us", mod, $realtime * 1e-9);
+            end
+            bad_mod = 1'b1;
+          end else bad_mod = 1'b0;
           nlo = 14 + int'(mod); sampled = 1'b1;
         end
         rem = 2.0 * nlo - ph;                       // oscillator cycles to the edge

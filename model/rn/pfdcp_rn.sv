@@ -3,7 +3,11 @@
 //   q += KPD * Iup * t_up - KPD * Idn * t_dn,  Iup,dn = Icp (1 +- UP_DN_MISMATCH / 2),
 //   Icp = ICP_A * (1 + ICP_STEP * (icp - ICP_CODE)),
 // held off (no charge) in preset. q is the charge delivered so far (C), read by lpf_rn.
-// Needs: up and dn not high together for long (> 1 ns: a reset that failed), bias started.
+// Assertions, each printed once at the start of an episode ("ASSERT pfdcp.<check>: ..."):
+//   pfdcp.up_dn_overlap  up and dn high together longer than the reset pulse PFD_RESET_S plus
+//                        OVERLAP_MARGIN_S: a reset that failed, or pulses the fit never saw
+//   pfdcp.bias_started   the pump closed (not preset) and pulsing before the bias started
+//   pfdcp.icp_known      icp X or Z at a reset (Icarus only: Verilator is two-state)
 `timescale 1fs/1fs
 module pfdcp_rn import tt_params::*; (
   input  logic       ref_clk,
@@ -15,8 +19,10 @@ module pfdcp_rn import tt_params::*; (
   output logic       dn,
   output real        q
 );
-  int n_viol = 0, n_viol_bias = 0;
-  real t_up, t_dn, icp_a;
+  localparam real OVERLAP_MARGIN_S = 100e-12;   // against the model's own exact PFD_RESET_S
+  int n_viol = 0;                               // episodes, all checks
+  real t_up, t_dn, icp_a, t_both = -1.0;
+  bit bad_ov = 1'b0, bad_bias = 1'b0, bad_x = 1'b0;
   initial begin up = 1'b0; dn = 1'b0; q = 0.0; end
   function automatic real charge(real dt_up, real dt_dn);
     icp_a = ICP_A * (1.0 + ICP_STEP * (real'(icp) - ICP_CODE));
@@ -36,13 +42,33 @@ module pfdcp_rn import tt_params::*; (
     q += charge($realtime * 1e-15 - t_up, $realtime * 1e-15 - t_dn);
     up = 1'b0; dn = 1'b0;
   end
-  // long up and dn together: the reset above failed
-  always @(posedge up or posedge dn) if (up && dn) begin
-    #1e6 if (up && dn) begin n_viol++; $error("pfdcp_rn: up and dn high together for 1 ns"); end
+  // up and dn together too long: looked at the margin after both went high, so each reset
+  // is one evaluation; a good one ends the episode
+  always @(posedge up or posedge dn) if (up && dn) begin : overlap
+    real t0;
+    t0 = $realtime * 1e-15; t_both = t0;
+    if ($isunknown(icp)) begin
+      if (!bad_x) begin n_viol++; $display("ASSERT pfdcp.icp_known: icp %b", icp); end
+      bad_x = 1'b1;
+    end else bad_x = 1'b0;
+    #((PFD_RESET_S + OVERLAP_MARGIN_S) * 1e15);
+    if (up && dn && t_both == t0) begin
+      if (!bad_ov) begin
+        n_viol++;
+        $display("ASSERT pfdcp.up_dn_overlap: up and dn high together over %.0f ps at %.3f us",
+                 (PFD_RESET_S + OVERLAP_MARGIN_S) * 1e12, $realtime * 1e-9);
+      end
+      bad_ov = 1'b1;
+    end else bad_ov = 1'b0;
   end
-  // the pump closed (not preset) on an unbiased block: said once, counted every time
-  always @(posedge up) if (preset == 1'b0 && !bias_ok) begin
-    if (n_viol_bias++ == 0) $warning("pfdcp_rn: pump closed before the bias started");
-    n_viol++;
+  // the pump closed (not preset) on an unbiased block
+  always @(posedge up) begin
+    if (!preset && !bias_ok) begin
+      if (!bad_bias) begin
+        n_viol++;
+        $display("ASSERT pfdcp.bias_started: pump closed before the bias started at %.3f us", $realtime * 1e-9);
+      end
+      bad_bias = 1'b1;
+    end else bad_bias = 1'b0;
   end
 endmodule

@@ -7,6 +7,8 @@
 // is then the faster one); ref edges more than half a reference period before fb count as
 // after it (ref low then). Sign valid SAFF_CLK_TO_SIGN_S after fb (>= |off|: 300 ps against
 // at most 8.8 ps of trim).
+// Assertion, printed once at the start of an episode: saff.trim_known (trim X or Z at fb's edge;
+// Icarus only: Verilator is two-state).
 `timescale 1fs/1fs
 module saff_rn import tt_params::*; (
   input  logic       ref_clk,
@@ -15,12 +17,17 @@ module saff_rn import tt_params::*; (
   output logic       sign
 );
   real t_ref = -1.0;
+  bit  bad_x = 1'b0;
   initial sign = 1'b0;
   always @(posedge ref_clk) t_ref = $realtime * 1e-15;
   always @(posedge ck) begin : decide
     real t_ck, off, lead;
     logic s;
     t_ck = $realtime * 1e-15;
+    if ($isunknown(trim)) begin
+      if (!bad_x) $display("ASSERT saff.trim_known: trim %b at %.3f us", trim, $realtime * 1e-9);
+      bad_x = 1'b1;
+    end else bad_x = 1'b0;
     off  = SAFF_OFFSET_S + (real'(trim) - 8.0) * SAFF_TRIM_STEP_S;
     if (off < 0.0) #(-off * 1e15);            // a ref edge up to |off| late still counts
     lead = t_ck - t_ref;                      // t_ref: the latest ref edge by now

@@ -5,7 +5,7 @@
 `timescale 1fs/1fs
 module tb_open_rn;
   import tt_params::*;
-  logic ref_clk = 0, en = 0, preset = 0, vctrl_hold = 1;
+  logic ref_clk = 0, en = 0, preset = 1, vctrl_hold = 1;   // preset: the pump off (no charge) while vctrl is held
   logic [3:0] band = 0, icp = 8, trim = 8;
   logic [2:0] rtrim = 3'(DTC_RTRIM_FIT);
   logic [7:0] code = 128;
