@@ -119,7 +119,8 @@ LOCK_GAPS = (0.12, 0.5, 0.88, 'near b', 'near b+1')   # the target's place betwe
 ACQ_ASSERTS = ('vco.vctrl_range',)      # what an acquisition from preset fires (note
                                         # "model: the acquisition from preset leaves the fitted vctrl range")
 LOCK_PHASES = (0.0, 90.0, 180.0, 270.0)                                            # deg
-LOGIC_CYCLES = 8000                     # the logic bench's run for lock_us (bench/logic.py)
+LOGIC_CYCLES = 16000                    # the logic bench's run for lock_us and learnt_us (133 us: the
+                                        # word is learnt 55-81 us from reset at tt, A1's logic)
 SPUR_CYCLES = 16000                     # its run for the word the logic leaves (frac_spur_dbc)
 F_CH_MHZ = (1750.0, 1840.0)             # the channel range (LO)
 DTC_FS_MIN = 16 * 571.43e-12 * 255 / 3968   # the range-trim rule's full scale: word at 1750 <= 3968

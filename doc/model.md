@@ -10,23 +10,46 @@ a bench compiles exactly one.
 
 | Block | Model |
 |---|---|
-| `bias_rn` | bias starts `BIAS_START_S` after `en`; the DTC is ready `DTC_READY_S` later; `ready` = both |
-| `vco_rn` | f = (1 + vco_shift) F_band(vctrl), the measured curve of the band interpolated linearly; held at the curve's ends outside 0.3–1.5 V; 0 before the bias starts |
+| `bias_rn` | bias starts `BIAS_START_S` after `en`; from then the DTC's ramp current is up `DTC_READY_S` later (`dtc_ok`) and the oscillator's tail `TAIL_READY_S` later (`tail_ok`), each the later of its start-up bypass opening and its current settled; `ready` = both, at `BIAS_START_S` + max(`DTC_READY_S`, `TAIL_READY_S`), as pll_top ANDs the two leaves' start-up timers |
+| `vco_rn` | f = (1 + vco_shift) F_band(vctrl), the measured curve of the band interpolated linearly; held at the curve's ends outside 0.3–1.5 V; 0 before the tail is up (no fb edge before the models' start times) |
 | `divchain_rn` | ÷2, 2/3 prescaler and counter: N = 14 + mod LO cycles, mod sampled `DIV_MOD_SAMPLE_S` after the edge for the period that edge starts; the oscillator's phase is a real advanced at the filter's fixed step and brought exactly to the crossing, next edge at t + (2N − φ)/f; output `DIV_DELAY_S` after, high `DIV_HIGH_S` |
-| `dtc_rn` | fb rises `DTC_OFFSET_S + code·LSB + INL[code]` after div, LSB = `DTC_LSB_S`·(1 + `DTC_RTRIM_UNIT`·(rtrim − fit rtrim))·dtc_scale (0 means 1); nothing before ready |
+| `dtc_rn` | fb rises `DTC_OFFSET_S + code·LSB + INL[code]` after div, LSB = `DTC_LSB_RTRIM_S[rtrim]`·dtc_scale (0 means 1): the least-squares LSB at the INL sweep's trim times the full scale measured at each trim over that trim's; nothing before `dtc_ok` |
 | `pfdcp_rn` | tri-state detector, reset `PFD_RESET_S` after both high; charge KPD·Icp·(1 ± mismatch/2)·pulse, Icp = `ICP_A`(1 + `ICP_STEP`(icp − `ICP_CODE`)); no charge in preset or before the bias; the charge is counted at the reset |
 | `lpf_rn` | R1 C1 C2 R3 C3 as drawn plus the vctrl load, forward-integrated at h = 1/(16·120 MHz) from each reference edge; preset ties C1 and vctrl to vmid; `vctrl_hold` ties the filter to `vctrl_hold_v` |
 | `saff_rn` | sign = 1 when ref's edge leads fb's by more than offset + (trim − 8)·trim step (within half a reference period); valid `SAFF_CLK_TO_SIGN_S` after fb |
 
-Assertions (each counted in the block's `n_viol`): `vco_rn` vctrl outside 0.3–1.5 V while the
-loop is closed (not preset, not held) ($warning) and an unknown band ($error, Icarus only:
-Verilator is two-state); `divchain_rn` mod above 2 ($error); `dtc_rn` a code change less than
-`DTC_SETTLE_S` before the DTC's input edge ($warning); `pfdcp_rn` up and dn high together for
-1 ns ($error) and the pump closed before the bias started ($warning once, counted every time).
+Assertions [DR-24]: each model checks the architecture's list (vctrl in range, band code known,
+DTC code stable through its ramp, no long up and down together) and what its fitted range needs.
+A firing prints one line `ASSERT <block>.<check>: <message>` by `$display`, once at the start of
+an episode (the condition turning false), never once a cycle; the benches that run the models
+count the lines by name (the logic bench in its cases' `expect_assert`, the model bench over its
+logic runs). The checks on X or Z (`*_known`) fire under Icarus only: Verilator is two-state.
 
-Self-check: `make -C model/rn check` (loop open, vctrl held) compares the oscillator's frequency
-with the parameter table and the divider ratio (from 20 fb periods) with 14 + mod, six cases,
-under Icarus and Verilator.
+| Name | Fires when | Episode ends |
+|---|---|---|
+| `lpf.vctrl_range` | vctrl outside 0.42–1.38 V (the loop's analysed range, the band gain's preset levels) for over 2 µs at a stretch, out of preset, held or the loop's own: the loop sits or is railed outside it | 10 mV back inside |
+| `vco.vctrl_range` | vctrl outside the fitted curves' span (0.30–1.50 V) while the loop holds it (not preset, not held): the curve is held at its end there | 10 mV inside for 100 ns |
+| `vco.band_known` | band X or Z while the oscillator runs | band known |
+| `divchain.mod_range` | mod outside 0–2 (or X) when the counter samples it | a good sample |
+| `dtc.code_stable` | the code changes less than `DTC_SETTLE_S` before the input edge, or during the ramp (input edge to output edge) | a clean cycle |
+| `dtc.code_known` | code or rtrim X or Z at the input edge | known |
+| `dtc.delay_range` | code·LSB + INL outside 0 to 255·`DTC_LSB_RTRIM_S[rtrim]` (1 % margin): a scaled DTC beyond what was measured | in range |
+| `pfdcp.up_dn_overlap` | up and dn high together longer than `PFD_RESET_S` + 100 ps | a good reset |
+| `pfdcp.bias_started` | up rises with the pump closed (not preset) before the bias started | a good edge |
+| `pfdcp.icp_known` | icp X or Z when up and dn meet | known |
+| `saff.trim_known` | trim X or Z at fb's edge | known |
+| `bias.en_known` | en X or Z | known |
+| `pedly.in_known` | ref or fb X or Z at a rising edge | known |
+
+In the model bench's logic runs (normal channels, no fault input) `vco.vctrl_range` fires in the
+first microsecond after the loop closes: the acquisition from preset swings vctrl to 0.28–0.30 V
+with the pump's output at its rail (note "Model: the acquisition from preset leaves the
+oscillator's fitted vctrl range", open); the bench counts it and lets that one name pass.
+
+Self-check: `make -C model/rn check` (loop open, vctrl held, pump in preset) compares the
+oscillator's frequency with the parameter table and the divider ratio (from 20 fb periods) with
+14 + mod, six cases, under Icarus and Verilator, and fails on any `ASSERT` line (every point it
+holds lies inside the models' ranges). `PARAMS=file` takes another parameter file.
 
 Parameter files: `model/params/tt_params_<corner>.sv` (tt, ss, ff) are generated by `model/fit.py`
 from `model/blocks/<corner>.json`, the blocks.json of the model bench's run at that corner, copied
@@ -47,13 +70,14 @@ share no results: nothing is cached, and the committed parameter files are not r
 
 | Deck | Measures | Into |
 |---|---|---|
-| `model_vco.sp` | one slow vctrl ramp (0.36-1.44 V, 12 mV/ns) in bands 0, 5, 10, 15; frequency of each cycle, 10 mV bins [DR-10] | `vco.f_hz` of those bands |
-| `model_vcoband.sp` | every band at vctrl 0.9 V in one run, the band stepped every 8 ns | the other twelve bands by the tank law (below) |
+| `model_vco.sp` | one slow vctrl ramp (0.36-1.44 V, 12 mV/ns) in every band (one run a band); frequency of each cycle, 10 mV bins [DR-10] | `vco.f_hz` |
+| `model_vcoband.sp` | every band at vctrl 0.9 V in one run, the band stepped every 8 ns | `vco.f09_step_hz`; the tank law below for bands not ramped (none since every band is ramped) |
 | `model_lpf.sp` | R1, R3, C1, C2, C3 of the drawn filter; the oscillator's vctrl load | `lpf`, `vco.vctrl_load_f` |
 | `model_cp.sp` | pump current up and down at each of the 16 trim codes | `pump.icp_by_code_a`, mismatch |
 | `model_pd.sp` | detector and pump: charge per cycle at -20, 0, +20 ps (trapezoids on ngspice's time points: its meas integ read 5 % off); the reset pulse at 0 ps | `pump.kpd`, `pump.offset_s`, `pump.reset_s` [DR-14] |
-| `model_dtc.sp` | the DTC fed by the bias block [DR-13], 19 codes at the loop's timing, at the range trim the logic chooses (4, stepped up while 255 LSB fall short of 571.4 ps), which the deck finds by short runs of its first cycles before the sweep [DR-12] | `dtc.lsb_s`, `offset_s`, `inl_s`, `rtrim` |
-| `model_start.sp` | bias and DTC from enable (5 ms, bounded by simulated time): bias output within 5 %, the DTC's ramp current (a replica of its mirror unit on the filtered gate) within 1 %; vmid at DC | `bias.start_s`, `dtc.ready_s`, `lpf.vmid_v` |
+| `model_dtc.sp` | the DTC fed by the bias block [DR-13]: full scale (codes 0 and 255, a short run each) at every range trim 0–7; then 19 codes at the loop's timing at the trim the logic's rule picks from that table, the lowest whose word at 1750 MHz, 16 T_LO / LSB, is at most 3968 (full scale 587.6 ps or more) [DR-12] | `dtc.fullscale_rt_s`, `delay0_rt_s`, `lsb_s`, `offset_s`, `inl_s`, `rtrim` |
+| `model_start.sp` | bias and DTC from enable (5 ms, bounded by simulated time): bias output within 5 %, the DTC's ramp current (a replica of its mirror unit on the filtered gate) within 1 %; vmid at DC | `bias.start_s`, `dtc.ready_s` (with the next deck), `lpf.vmid_v` |
+| `model_tail.sp` | the bias leaf enabled at 10 ns into the oscillator core (the extracted one; tank shorted, no oscillation) and the DTC, 20 µs at 5 ns steps: each leaf's start-up bypass opening (what pll_top's ready ANDs) and the tail current within 0.1 % | `vco.tail_ready_s`, `tail_bypass_s`, `tail_settle_s`, `dtc.bypass_s`; `dtc.ready_s` = the later of its bypass and its 1 % settling, after the bias start |
 | `model_div.sp` | div2, six lobufs, presc23 and pscnt at 3.6 GHz, /15 | `div.delay_s`, `div.high_s` |
 | `model_saff.sp` | two sign flops (trim 4 and 12) on a 1 ps vernier from +8 to -8 ps | `saff.offset_s`, `trim_step_s`, `clk_to_sign_s` |
 
@@ -79,16 +103,29 @@ Rows, each an estimate of the model:
 - `frac_spur_dbc`: `model/spur.py` over 1751.5, 1776.0, 1795.0, 1799.9, 1800.1, 1805.0, 1812.5 and
   1839.1 MHz (four of them within 0.05 of an integer N): fb's timing error edge by edge from the
   accumulator's arithmetic bit for bit, the DTC's measured delay per code (INL included), the gain
-  word at the least-squares optimum plus or minus (2^step + 1/2) word LSBs (the sign-sign LMS
-  dither at step 0, and the rounding of the word scaled to a frozen channel's LO period), the
-  noise-shaped truncation, the pump's charge with its mismatch around the zero-charge point, and the
-  loop's closed-loop gain; spur = 20 log10(pi f_LO A |H(f)|).
-- `lock_us`: bias start + DTC ready (measured) + the logic bench's lock-time run with this run's
-  parameters (`bench/logic.py --lock-time`, start-up times set to 1 ns; from reset release to the
-  later of the LO staying within 10 ppm and the lock flag, band search included); worst of 1750,
-  1795 and 1840 MHz at 0 and 180 degrees. When the logic run does not lock (or show 10 ppm) within
-  its 8000 reference cycles, or the start-up does not settle within its 5 ms run, that length
-  counts and the figure is a lower bound (said on stderr): it can only fail the row.
+  word and range trim the logic leaves, the noise-shaped truncation, the pump's charge with its
+  mismatch around the zero-charge point, and the loop's closed-loop gain; spur = 20 log10(pi f_LO A
+  |H(f)|). The word: the logic bench's run mode on each channel with this run's parameter file,
+  from the IP's reset values with only the channel written, 16000 reference cycles (133 µs; the
+  word is learnt in 55–81 µs at tt); the run's `gain_word` and `rtrim` at its end. On a channel
+  within 0.05 of an integer the tap is frozen and that word counts; elsewhere the worst of word − 1,
+  word, word + 1 (the sign-sign dither). A run that ends with learnt 0 fails the bench (its word's
+  spur still made); one that ends at a range trim other than the INL sweep's fails it with no spur.
+  Each channel's word, its least-squares word and its spur are logged.
+- `lock_us`: the logic bench's run mode (`bench/logic.py --lock-time`, 16000 cycles) from reset
+  release to the later of the LO staying within 10 ppm and the lock flag, with this run's parameter
+  file, from the IP's reset values with only the channel written: the models' bias, DTC and tail
+  start (the logic waits for ready), the start-up calibration, the band search with its pair steps,
+  the pump trim and the settling, each counted once, inside the run. Worst over the between-bands
+  channels of three band pairs (the lowest, middle and highest whose channels lie in 1750–1840 MHz;
+  the target 0.12, 0.5, 0.88 of the way between the bands at 0.9 V and as near each band as keeps
+  the nearer decidable, placed as the logic bench's `channel_of` places a `band_pair` case, where
+  the search steps its pair at some phases) and start phases 0, 90, 180, 270°: 60 runs. A run that
+  does not lock or show 10 ppm counts its length (a lower bound, said on stderr).
+- `learnt_us`: the worst, over the same runs, of the time from reset release to the learnt bit
+  (register 8 bit 11); a run that never raises it counts its length (a lower bound).
+- `assert_fires`: the model assertions' lines over all those logic runs (each name's count
+  logged); any name other than `vco.vctrl_range` (the acquisition, above) fails the bench.
 - Logged, not a row (design review DR-1): the vctrl at which a channel midway between two usable
   bands (their frequencies at 0.9 V) locks, in either band of each pair.
 - `jitter_ps` and each source's share: `model/noise.py` (section below).
