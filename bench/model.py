@@ -56,8 +56,12 @@ Figures to stdout as `name = number`, each an estimate of the model:
         loop's transfer). The word: the logic bench's run mode (bench/logic.py --lock-time) on
         each channel with this run's parameter file, from the IP's reset values with only the
         channel written, SPUR_CYCLES reference cycles (long enough for the learnt bit); at its
-        end gain_word and rtrim. A run that ends with learnt 0, or with a range trim other than
-        the one this run measured the DTC's INL at, fails the bench (no spur is made from it).
+        end gain_word and rtrim. When every run ends on one range trim other than the DTC
+        deck's (the logic predicts the other trims' words by its mirror law, not the measured
+        table), the deck sweeps again at that trim, the parameters are refitted and the spur runs
+        made again (the lock runs then use the refitted file). A run that ends with learnt 0 fails
+        the bench (its word's spur is still made and counted); one that ends on a range trim other
+        than the one this run measured the DTC's INL at fails it with no spur made.
         Each channel's word, its least-squares word and its spur go to stderr.
     lock_us: the worst of the between-bands channels (LOCK_GAPS of the way between the bands of
         LOCK_PAIRS pairs, from this run's parameter file as bench/logic.py's channel_of places a
@@ -119,9 +123,10 @@ LOCK_GAPS = (0.12, 0.5, 0.88, 'near b', 'near b+1')   # the target's place betwe
 ACQ_ASSERTS = ('vco.vctrl_range',)      # what an acquisition from preset fires (note
                                         # "model: the acquisition from preset leaves the fitted vctrl range")
 LOCK_PHASES = (0.0, 90.0, 180.0, 270.0)                                            # deg
-LOGIC_CYCLES = 16000                    # the logic bench's run for lock_us and learnt_us (133 us: the
-                                        # word is learnt 55-81 us from reset at tt, A1's logic)
-SPUR_CYCLES = 16000                     # its run for the word the logic leaves (frac_spur_dbc)
+LOGIC_CYCLES = 20000                    # the logic bench's run for lock_us and learnt_us (167 us: the
+                                        # word is learnt 50-122 us from reset at tt and ss)
+SPUR_CYCLES = 24000                     # its run for the word the logic leaves (frac_spur_dbc; 200 us:
+                                        # near-integer channels learn last, past 133 us at ss)
 F_CH_MHZ = (1750.0, 1840.0)             # the channel range (LO)
 DTC_FS_MIN = 16 * 571.43e-12 * 255 / 3968   # the range-trim rule's full scale: word at 1750 <= 3968
 ok = True
@@ -260,10 +265,14 @@ def all_bands(ramps, f09):
 
 # ---- DTC, start-up, divider, sign flop ----------------------------------------------------------
 
-def dtc_run():
+def dtc_run(force=None):
     """The DTC deck: full scale at every range trim, the logic's trim from that table (see
-    bench/model_dtc.sp), then the sweep at that trim."""
-    out = run('model_dtc.sp', 'dtc', done='DTC_DONE')
+    bench/model_dtc.sp), then the sweep at that trim, or at trim `force`."""
+    if force is None:
+        out = run('model_dtc.sp', 'dtc', done='DTC_DONE')
+    else:
+        out = run('model_dtc.sp', 'dtc_rt%d' % force, [('.csparam rtforce=-1', '.csparam rtforce=%d' % force)],
+                  'DTC_DONE')
     if out is None:
         return None
     rt = grab(out, 'DTC_RTRIM', 2)
@@ -282,8 +291,8 @@ def dtc_run():
         fail('dtc: full scale not rising with the range trim: %s ps' % ', '.join('%.1f' % (x * 1e12) for x in fs))
         return None
     want = next((k for k in range(8) if fs[k] >= DTC_FS_MIN), 7)
-    if int(rt[0]) != want:
-        fail('dtc: the deck chose range trim %d, the rule on its table %d' % (int(rt[0]), want))
+    if int(rt[0]) != (want if force is None else force):
+        fail('dtc: the deck swept at range trim %d, not %d' % (int(rt[0]), want if force is None else force))
         return None
     log('model: DTC full scale at range trims 0-7: %s ps; the rule (word at 1750 MHz <= 3968, full scale '
         '>= %.1f ps) picks %d' % (', '.join('%.1f' % (x * 1e12) for x in fs), DTC_FS_MIN * 1e12, want))
@@ -414,6 +423,7 @@ def saff_run():
 # ---- the model's rows ---------------------------------------------------------------------------
 
 ASSERTS = {}                            # model assertion firings over the bench's logic runs
+BLOCKS = {}                             # this run's blocks.json
 
 
 def logic_run(params, ch, ph, cycles, what):
@@ -495,6 +505,21 @@ def lock_time(blocks, params):
     return worst, worst_l, bound
 
 
+def fit_params(params, dtc=None):
+    """blocks.json (with the DTC's sweep `dtc` taken in, when given) and the parameter file."""
+    if dtc is not None:
+        keep = {k: BLOCKS['dtc'][k] for k in ('ready_s', 'bypass_s', 'ready_lower_bound') if k in BLOCKS['dtc']}
+        BLOCKS['dtc'] = dict(dtc, **keep)
+    with open(os.path.join(WORK, 'blocks.json'), 'w') as fh:
+        json.dump(BLOCKS, fh, indent=1)
+    r = subprocess.run([sys.executable, os.path.join(ROOT, 'model', 'fit.py'),
+                        os.path.join(WORK, 'blocks.json'), '-o', params], capture_output=True, text=True)
+    if r.returncode != 0 or not os.path.exists(params):
+        fail('model/fit.py: %s' % (r.stdout + r.stderr).strip())
+        return False
+    return True
+
+
 def main():
     if not (HDR and NET and WORK):
         log('model: SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR must be set (run through signoff sim)')
@@ -504,8 +529,8 @@ def main():
         dst = os.path.join(WORK, dst)
         if not (os.path.exists(dst) and os.path.samefile(src, dst)):
             shutil.copy(src, dst)
-    blocks = {'corner': CORNER, 'vdd': VDD, 'temp': TEMP,
-              'source': 'the model bench (bench/model.py) at corner %s' % CORNER}
+    blocks = BLOCKS
+    blocks.update(corner=CORNER, vdd=VDD, temp=TEMP, source='the model bench (bench/model.py) at corner %s' % CORNER)
 
     with cf.ThreadPoolExecutor(JOBS) as ex:           # the longest first
         fd = ex.submit(dtc_run)
@@ -630,10 +655,7 @@ def main():
 
     # the real-number models' parameters at this corner, from this run
     params = os.path.join(WORK, 'tt_params_%s.sv' % CORNER)
-    r = subprocess.run([sys.executable, os.path.join(ROOT, 'model', 'fit.py'),
-                        os.path.join(WORK, 'blocks.json'), '-o', params], capture_output=True, text=True)
-    if r.returncode != 0 or not os.path.exists(params):
-        fail('model/fit.py: %s' % (r.stdout + r.stderr).strip())
+    if not fit_params(params):
         return 1
 
     # bandwidth and margin
@@ -665,8 +687,22 @@ def main():
 
     # fractional spur on the word and range trim the logic leaves, from reset
     worst, spur_ok = None, True
-    for ch in SPUR_CHANNELS:
-        r = logic_run(params, ch, 0.0, SPUR_CYCLES, 'spur')
+    runs = [(ch, logic_run(params, ch, 0.0, SPUR_CYCLES, 'spur')) for ch in SPUR_CHANNELS]
+    ends = {int(r['rtrim']) for ch, r in runs if r is not None}
+    if len(ends) == 1 and ends != {blocks['dtc']['rtrim']}:
+        # the logic predicts the other trims' words by its mirror law, not the measured table,
+        # and ends on another trim than the rule's: the DTC swept again there, the parameters
+        # refitted (the trim's INL and least-squares LSB) and the runs made again on them
+        k1 = ends.pop()
+        log('model: the logic ends on range trim %d, the table rule gave %d: the DTC swept at %d, '
+            'the parameters refitted, the spur runs made again' % (k1, blocks['dtc']['rtrim'], k1))
+        d1 = dtc_run(force=k1)
+        if d1 is None or not fit_params(params, d1):
+            return 1
+        log('model: DTC at rtrim %d: LSB %.3f ps, full scale %.1f ps, INL %.2f ps p-p' % (
+            k1, d1['lsb_s'] * 1e12, d1['fullscale_s'] * 1e12, (max(d1['inl_s']) - min(d1['inl_s'])) * 1e12))
+        runs = [(ch, logic_run(params, ch, 0.0, SPUR_CYCLES, 'spur')) for ch in SPUR_CHANNELS]
+    for ch, r in runs:
         if r is None:
             spur_ok = False
             continue

@@ -16,13 +16,16 @@
 * the trim the logic's range-trim rule picks from that table (rtl/lms.sv, the gain word from reset):
 * the lowest trim whose word at 1750 MHz, 16 T_LO(1750) / LSB, LSB = full scale / 255, is at most
 * 3968 (full scale 587.6 ps or more), 7 when none is; echoed as "DTC_RTRIM rtrim fullscale", and
-* the 19-code sweep at that trim (its INL is the one model/spur.py uses).
+* the 19-code sweep at that trim (its INL is the one model/spur.py uses). With rtforce 0-7 (set by
+* bench/model.py when the logic ends on another trim than the rule's: the logic predicts the other
+* trims' words by the mirror's unit count, not this table) the sweep runs at that trim instead.
 * Run from a signoff run folder (header.spice and cells.spice there).
 .include header.spice
 .include cells.spice
 .param rtrim=4
 .param r2={floor(rtrim/4)} r1={floor(rtrim/2)-2*floor(rtrim/4)} r0={rtrim-2*floor(rtrim/2)}
 .param tref=8.3333n thigh=3.762n
+.csparam rtforce=-1
 Vdd vdd 0 {vdd}
 Vin in 0 pulse(0 {vdd} 1n 50p 50p {thigh-50p} {tref})
 * the code as a level (one code a cycle, changes 2.5 ns after in's edge), its bits below
@@ -88,6 +91,10 @@ repeat 8
   end
   let kn = $k + 1
   set k = "$&kn"
+end
+if rtforce >= 0
+  let rtf = rtforce
+  set rt = "$&rtf"
 end
 let r2v = floor($rt/4) * $vddv
 let r1v = (floor($rt/2) - 2*floor($rt/4)) * $vddv

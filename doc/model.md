@@ -106,13 +106,18 @@ Rows, each an estimate of the model:
   word and range trim the logic leaves, the noise-shaped truncation, the pump's charge with its
   mismatch around the zero-charge point, and the loop's closed-loop gain; spur = 20 log10(pi f_LO A
   |H(f)|). The word: the logic bench's run mode on each channel with this run's parameter file,
-  from the IP's reset values with only the channel written, 16000 reference cycles (133 µs; the
-  word is learnt in 55–81 µs at tt); the run's `gain_word` and `rtrim` at its end. On a channel
+  from the IP's reset values with only the channel written, 24000 reference cycles (200 µs; the
+  word is learnt in 50–86 µs at tt, the near-integer channels last, past 133 µs at ss); the run's
+  `gain_word` and `rtrim` at its end. When every run ends on one range trim other than the one the
+  DTC deck's rule picked from its table (the logic predicts the other trims' words from its
+  reset-trim word by the mirror's unit count, not by this table), the DTC deck runs again with its
+  sweep at that trim, the parameters are refitted (that trim's INL and least-squares LSB) and the
+  spur runs are made again on them; the lock runs use the refitted file. On a channel
   within 0.05 of an integer the tap is frozen and that word counts; elsewhere the worst of word − 1,
   word, word + 1 (the sign-sign dither). A run that ends with learnt 0 fails the bench (its word's
   spur still made); one that ends at a range trim other than the INL sweep's fails it with no spur.
   Each channel's word, its least-squares word and its spur are logged.
-- `lock_us`: the logic bench's run mode (`bench/logic.py --lock-time`, 16000 cycles) from reset
+- `lock_us`: the logic bench's run mode (`bench/logic.py --lock-time`, 20000 cycles) from reset
   release to the later of the LO staying within 10 ppm and the lock flag, with this run's parameter
   file, from the IP's reset values with only the channel written: the models' bias, DTC and tail
   start (the logic waits for ready), the start-up calibration, the band search with its pair steps,
