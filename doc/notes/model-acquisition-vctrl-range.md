@@ -6,7 +6,10 @@
 model --corner tt`, on the logic of 1d07973) 58 episodes over 60 lock runs and 8 spur runs, each
 within the first microsecond after the loop closes: vctrl falls to 0.28-0.30 V, below the 0.30 V
 end of the oscillator's fitted curves, with the pump's output at the 0 V rail for 0.1-0.6 us,
-then the loop pulls in and locks at 0.68-1.12 V. Extending the model bench's vco ramp down to
+then the loop pulls in and locks at 0.68-1.12 V. At 815eb63 with the logic of 58460c7 (tracks A1 and A2
+merged): 58 / 59 / 58 episodes over the bench's 68 logic runs at tt / ss / ff, and in the logic
+bench (`python3 bench/logic.py` on the parameter files of 89f134a) in 31 of its 32 cases at one
+corner or more, depending on the start phase and the corner. Extending the model bench's vco ramp down to
 0.20 V (grid 0.14-1.50 V, a scratch run at tt, +16 CPU s) did not help: vctrl then fell to
 0.13 V, the new end, because below 0.36 V the band's gain is small and the loop pushes further.
 
