@@ -522,11 +522,11 @@ def shaped(blocks, meas, channels=CHANNELS_HZ, npts=400):
         # detector and pump (noise scaled with the current from the measured trim code)
         s_t = s_pump_meas * (lp.icp / icp_meas) / k_pump ** 2
         src['cp'] = w_lo * s_t * lpass
-        # DTC over the codes of this channel: code = 128 + (r - 1/2) T_LO / LSB
+        # DTC over the codes of this channel: code = r T_LO / LSB (rtl/accum.sv: x = r gain / 16)
         t_lo = 1.0 / ch
         s_dtc = np.zeros_like(f)
         for r in np.linspace(0.025, 0.975, 20):
-            c = min(255.0, max(0.0, 128 + (r - 0.5) * t_lo / lsb))
+            c = min(255.0, max(0.0, r * t_lo / lsb))
             t_r = dtc['ramp0'] + c / 255 * (dtc['ramp255'] - dtc['ramp0'])
             win = (np.sin(math.pi * df_i * t_r) / (math.pi * df_i)) ** 2
             s_dtc += sampled(f, df_i, s_i * win / i_dc ** 2) / 20

@@ -8,7 +8,7 @@ The fb timing error of edge n (tanktune architecture, "Loop"; rtl/accum.sv, "Whi
 with which divider edge"): the divider edge is early by r_n T, the DTC delays it by
 
     t_d(code_n) = offset + code_n LSB + INL(code_n),
-    code_n      = floor(128 + (r_n - 1/2) g / 16 + e_{n-1}),   e_n its kept fraction
+    code_n      = floor(r_n g / 16 + e_{n-1}),   e_n its kept fraction (centre g / 32)
 
 (the accumulator's arithmetic bit for bit: 16-bit residue, 12-bit gain word g in 1/16 code per LO
 period, the first-order noise-shaped truncation [DR-6]), so fb's error is
@@ -68,7 +68,7 @@ def codes(acc, gain):
     out = np.empty(len(acc), dtype=np.int64)
     e = 0x80
     for i, xi in enumerate(x):
-        v = 32768 + int(xi) + e
+        v = 8 * int(gain) + int(xi) + e          # centre gain / 32 codes (x = r gain / 16)
         if v < 0:
             c = 0
         elif v > 65535:
