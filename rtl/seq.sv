@@ -93,6 +93,9 @@ module seq #(parameter int CAL_LEN = 8192, parameter int RELOCK_WAIT = 1024,
             end else nl_t <= nl_t + 11'd1;
             if (restart) retries <= '0;
             else if (nolock && retries != 3'd7) retries <= retries + 3'd1;
+            // a calibration request written before `ready` (a host's power-up sequence: reset,
+            // channel, calibration request) is kept and served when the sequencer leaves READY
+            if (cal_req && (state == RST || state == READY)) cal_mode <= 1'b1;
             if ((restart || cal_req || lost_t == 11'(RELOCK_WAIT) || nolock) && state != RST && state != READY) begin
                 state <= PRESET; t <= '0; preset <= 1'b1;
                 lms_on <= 1'b0; ld_en <= 1'b0; was_locked <= 1'b0; lost_t <= '0; nl_t <= '0;

@@ -161,6 +161,11 @@ module tb_logic;
         host_start();
     end
 
+    // the IP's lock flag and the sequencer's state as they change, in the same stream as the
+    // models' ASSERT lines, so the bench can say in which phase each firing came
+    always @(lock or dut.u_seq.state or rst_n)
+        $display("PHASE lock=%0d state=%0d rst_n=%0d at %.3f us", lock, dut.u_seq.state, rst_n, $realtime * 1e-3);
+
     always @(posedge ref_clk) begin
         cyc <= cyc + 1;
         lock_d <= lock;
