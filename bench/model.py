@@ -77,8 +77,9 @@ Figures to stdout as `name = number`, each an estimate of the model:
     assert_fires: the model assertions' firings over every logic run above (each name and count
         to stderr). Each of those runs is a normal channel with no fault input, clean but for the
         acquisition from preset, which swings vctrl out of the oscillator's fitted 0.30-1.50 V
-        (ACQ_ASSERTS: vco.vctrl_range, counted, printed; the note "model: the acquisition from
-        preset leaves the fitted vctrl range"); any other firing fails the bench.
+        while lock is 0, and the DTC's code reset in PRESET (ACQ_ASSERTS, as the logic bench names
+        them: counted, printed; the note "model: the acquisition from preset leaves the fitted
+        vctrl range"); any other firing, vco.vctrl_range in lock among them, fails the bench.
     jitter_ps and its parts: the noise block below (model/noise.py)
 A figure that cannot be made fails the bench (exit 1); so does a failed simulation.
 """
@@ -120,8 +121,11 @@ LOCK_GAPS = (0.12, 0.5, 0.88, 'near b', 'near b+1')   # the target's place betwe
                                         # at 0.9 V: a fraction of the gap, or as near a band as keeps
                                         # the nearer decidable (bench/logic.py channel_of's 'near'),
                                         # where the search's early decisions step the pair
-ACQ_ASSERTS = ('vco.vctrl_range',)      # what an acquisition from preset fires (note
-                                        # "model: the acquisition from preset leaves the fitted vctrl range")
+ACQ_ASSERTS = ('acquisition.vco.vctrl_range', 'preset.dtc.code_stable')
+                                        # the firings the logic bench counts apart (its TRANSIENT_FIRINGS:
+                                        # vctrl out of the fitted range while the loop pulls in, lock 0;
+                                        # the DTC's code reset in PRESET); note "model: the acquisition
+                                        # from preset leaves the fitted vctrl range"
 LOCK_PHASES = (0.0, 90.0, 180.0, 270.0)                                            # deg
 LOGIC_CYCLES = 20000                    # the logic bench's run for lock_us and learnt_us (167 us: the
                                         # word is learnt 50-122 us from reset at tt and ss)
