@@ -35,7 +35,7 @@ Eb2 band2 0 s2 0 {vdd}
 Eb1 band1 0 s1 0 {vdd}
 Eb0 band0 0 s0 0 {vdd}
 Ib vdd ib 20u
-Xvco vdd 0 xp xn vctrl band3 band2 band1 band0 ib vco
+Xvco vdd 0 xp xn vctrl band3 band2 band1 band0 ib ready vco
 * div2's input a side, as in pll_top
 Cdp xp 0 25f
 Cdn xn 0 25f

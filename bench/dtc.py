@@ -14,7 +14,9 @@ dtc_cells.spice, dtc_run.spice: range trim and cycle count) and its code list
 time, single thread, bounded by count (about 320 conversions a corner):
   0. start  : bench/dtc_start.sp, the bias filter's start-up from the arrival of
               the 20 uA (ready_ns: ibf within 0.2 mV, 0.1 % of the gain, for
-              good; bypass_off_ns: the start-up bypass opening); 8 us, no clock.
+              good; bypass_off_ns: the start-up bypass opening; port_ready_ns: the
+              leaf's ready port rising, the DTC's share of the IP's ready); 8 us,
+              no clock.
   1. trim   : codes 0, 255, 0, 255 after one warm-up conversion, at rtrim 4; the
               full scale there sets the rtrim that brings it nearest 600 ps (full
               scale goes as 1/I, I as the mirror units on, 126 - 8*rtrim); the
@@ -165,15 +167,18 @@ def start_up():
         f.write(out)
     res = {k: float(v) for k, v in re.findall(r"^RESULT (\w+) ([-+0-9.eE]+)\s*$", r.stdout, re.M)}
     if r.returncode != 0 or "simulation(s) aborted" in out or \
-            any(k not in res for k in ("ready_ns", "byp_off_ns", "err_end_mv")):
+            any(k not in res for k in ("ready_ns", "byp_off_ns", "err_end_mv", "port_ready_ns",
+                                        "rdy_end_v")):
         log("dtc bench: start-up run failed or a figure is missing, see dtc_start.log")
         sys.exit(1)
-    if res["ready_ns"] <= 0 or res["err_end_mv"] >= 0.1 or res["byp_off_ns"] <= 0:
+    if res["ready_ns"] <= 0 or res["err_end_mv"] >= 0.1 or res["byp_off_ns"] <= 0 or \
+            res["port_ready_ns"] <= 0 or res["rdy_end_v"] < 0.9 * VDD:
         log(f"dtc bench: start-up: not ready within the run ({res})")
         sys.exit(1)
     SIM_NS[0] += 8000
     log(f"dtc bench: start-up: ibf within 0.2 mV at {res['ready_ns']:.0f} ns, bypass off at "
-        f"{res['byp_off_ns']:.0f} ns, {res['err_end_mv']:.3f} mV left at 8 us")
+        f"{res['byp_off_ns']:.0f} ns, ready port high at {res['port_ready_ns']:.0f} ns, "
+        f"{res['err_end_mv']:.3f} mV left at 8 us")
     return res
 
 
@@ -285,6 +290,7 @@ def main():
         ("ib_pin_v", vib),
         ("ready_ns", st["ready_ns"]),
         ("bypass_off_ns", st["byp_off_ns"]),
+        ("port_ready_ns", st["port_ready_ns"]),
         ("drift_fs_ps_per_us", (r255 - r000) * F_REF * 1e-6 * 1e12),
     ]
     for k, v in out:

@@ -35,7 +35,7 @@ Vin in 0 pulse(0 {vdd} {t0} 50p 50p {inhigh-50p} {tref})
 Vr2 rtrim2 0 {vdd*rt2}
 Vr1 rtrim1 0 {vdd*rt1}
 Vr0 rtrim0 0 {vdd*rt0}
-Xdtc vdd 0 in out code7 code6 code5 code4 code3 code2 code1 code0 rtrim2 rtrim1 rtrim0 ib dtc
+Xdtc vdd 0 in out code7 code6 code5 code4 code3 code2 code1 code0 rtrim2 rtrim1 rtrim0 ib ready dtc
 * out: pfd fb, saff ck and the fb-domain clock buffer
 Cload out 0 50f
 * the fb-domain register, clocked by out: next code from dtc_codes.txt, out at tlogic

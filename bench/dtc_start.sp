@@ -8,7 +8,9 @@
 * Runs as it stands from a run folder that holds dtc_models.spice (the corner's models and
 * .param vdd) and dtc_cells.spice (the netlisted leaves), both written by bench/dtc.py.
 * Printed: RESULT ready_ns, byp_off_ns (bypass switch gate through vdd/2), err_end_mv
-* (|ibf - ib| at the end: must be under 0.1 mV, else the run did not reach ready).
+* (|ibf - ib| at the end: must be under 0.1 mV, else the run did not reach ready), port_ready_ns
+* (the leaf's ready port rising through vdd/2, the state pll_top combines into the IP's ready)
+* and rdy_end_v (the port's level at the end: it must stay high).
 .include dtc_models.spice
 .include dtc_cells.spice
 .param eps=0.2m tstop=8u
@@ -30,24 +32,31 @@ Vc0 code0 0 0
 Vr2 rtrim2 0 {vdd}
 Vr1 rtrim1 0 0
 Vr0 rtrim0 0 0
-Xdtc vdd 0 in out code7 code6 code5 code4 code3 code2 code1 code0 rtrim2 rtrim1 rtrim0 ib dtc
+Xdtc vdd 0 in out code7 code6 code5 code4 code3 code2 code1 code0 rtrim2 rtrim1 rtrim0 ib rdy dtc
+Crdy rdy 0 2f
 Cload out 0 50f
 .control
 set num_threads=1
 set ngbehavior=hsa
-save v(ib) v(xdtc.ibf) v(xdtc.byp)
+save v(ib) v(xdtc.ibf) v(xdtc.byp) v(rdy)
 tran 1n $&tstop 0 10n
 let vfin = v(ib)[length(v(ib)) - 1]
 let err = abs(v(xdtc.ibf) - vfin)
 let err_end_mv = err[length(err) - 1] * 1e3
 let ready = -1
 let byp = -1
+let rdyp = -1
 meas tran ready when err=$&eps cross=last
 meas tran byp when v(xdtc.byp)=$&vh fall=1
+meas tran rdyp when v(rdy)=$&vh rise=1
 let ready_ns = ready * 1e9
 let byp_off_ns = byp * 1e9
+let port_ready_ns = rdyp * 1e9
+let rdy_end_v = v(rdy)[length(v(rdy)) - 1]
 echo RESULT ready_ns $&ready_ns
 echo RESULT byp_off_ns $&byp_off_ns
 echo RESULT err_end_mv $&err_end_mv
+echo RESULT port_ready_ns $&port_ready_ns
+echo RESULT rdy_end_v $&rdy_end_v
 .endc
 .end

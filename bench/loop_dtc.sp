@@ -30,7 +30,7 @@ Er2  rtrim2 0 vdd 0 {r2}
 Er1  rtrim1 0 vdd 0 {r1}
 Er0  rtrim0 0 vdd 0 {r0}
 Vin  in 0 PULSE(0 {vdd} 1n 40p 40p {tref/2-40p} {tref})
-Xd   vdd 0 in out code7 code6 code5 code4 code3 code2 code1 code0 rtrim2 rtrim1 rtrim0 ib2 dtc
+Xd   vdd 0 in out code7 code6 code5 code4 code3 code2 code1 code0 rtrim2 rtrim1 rtrim0 ib2 ready dtc
 Cl   out 0 10f
 
 * 2 ps steps: the delay to a small fraction of the 2.4 ps LSB

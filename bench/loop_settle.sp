@@ -49,7 +49,7 @@ Xosc vdd 0 vctrl dhit dpl dam dn13 dn12 dn11 dn10 dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn
 Vfrc vfrc 0 {vpre}
 Rfrc vctrl vfrc {rforce}
 * transistor blocks
-Xdtc vdd 0 div fb code7 code6 code5 code4 code3 code2 code1 code0 rtrim2 rtrim1 rtrim0 ib_dtc dtc
+Xdtc vdd 0 div fb code7 code6 code5 code4 code3 code2 code1 code0 rtrim2 rtrim1 rtrim0 ib_dtc dtc_ready dtc
 Xpfd vdd 0 ref fb up upb dn dnb 0 pfd
 Xcp  vdd 0 up upb dn dnb cpout icp3 icp2 icp1 icp0 ib_cp cp
 Xlpf 0 cpout vctrl preset vmid lpf

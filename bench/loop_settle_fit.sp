@@ -50,7 +50,7 @@ Vc0  code0 0 0
 * as in pll_top: ib0 -> oscillator, ib1 -> divide-by-2, ib2 -> DTC; the pump's ib3 into 30 kohm
 Xbias vdd 0 en ib_vco ib_div ib_dtc ib_cp vmid bias
 Rcp  ib_cp 0 30k
-Xvco vdd 0 xp xn vctrl band3 band2 band1 band0 ib_vco vco
+Xvco vdd 0 xp xn vctrl band3 band2 band1 band0 ib_vco vco_ready vco
 Xdiv2 vdd 0 xp xn ip in qp qn ib_div div2
 Xbip vdd 0 ip in lo_ip lobuf
 Xbin vdd 0 in ip lo_in lobuf
@@ -64,7 +64,7 @@ Cqp  lo_qp 0 100f
 Cqn  lo_qn 0 100f
 Xpre vdd 0 ick mc pout presc23
 Xcnt vdd 0 ick pout mod1 mod0 mc div pscnt
-Xdtc vdd 0 div fb code7 code6 code5 code4 code3 code2 code1 code0 rtrim2 rtrim1 rtrim0 ib_dtc dtc
+Xdtc vdd 0 div fb code7 code6 code5 code4 code3 code2 code1 code0 rtrim2 rtrim1 rtrim0 ib_dtc dtc_ready dtc
 Ik   0 xp pulse(0 1m 0.1n 20p 20p 100p 1)
 .option method=trap
 .control

@@ -53,7 +53,7 @@ Etr0  trim0 0 vdd 0 0
 Xtop  vdd 0 ref en preset lo_ip lo_in lo_qp lo_qn
 +     band3 band2 band1 band0 icp3 icp2 icp1 icp0 rtrim2 rtrim1 rtrim0 trim3 trim2 trim1 trim0
 +     code7 code6 code5 code4 code3 code2 code1 code0 mod1 mod0 fb sign vctrl
-+     0 0 ref_d fb_d pll_top
++     0 0 ref_d fb_d ready pll_top
 * pre_lvl tied low (level 0, the filter's own preset; preset is low here); ref_d and fb_d, the lock
 * detector's delay lines, unloaded (the ref-domain logic is not in this deck)
 * the mixers' load on each LO output

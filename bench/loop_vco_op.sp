@@ -21,7 +21,7 @@ Vb2  band2 0 0
 Vb1  band1 0 0
 Vb0  band0 0 0
 Vc   vctrl 0 0.9
-Xvco vdd 0 xp xn vctrl band3 band2 band1 band0 ib0 vco
+Xvco vdd 0 xp xn vctrl band3 band2 band1 band0 ib0 ready vco
 .control
 set num_threads=1
 op

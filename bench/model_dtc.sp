@@ -47,7 +47,7 @@ Xbias vdd 0 vdd ib0 ib1 ib_dtc ib3 vmid bias
 Vl0 ib0 0 0.6
 Vl1 ib1 0 0.6
 Vl3 ib3 0 0.6
-Xdtc vdd 0 in out code7 code6 code5 code4 code3 code2 code1 code0 rtrim2 rtrim1 rtrim0 ib_dtc dtc
+Xdtc vdd 0 in out code7 code6 code5 code4 code3 code2 code1 code0 rtrim2 rtrim1 rtrim0 ib_dtc dtc_ready dtc
 Cload out 0 50f
 .option method=trap
 .control

@@ -34,7 +34,7 @@ Vc0 code0 0 0
 Vr2 rtrim2 0 {r2*vdd}
 Vr1 rtrim1 0 {r1*vdd}
 Vr0 rtrim0 0 {r0*vdd}
-Xdtc vdd 0 in out code7 code6 code5 code4 code3 code2 code1 code0 rtrim2 rtrim1 rtrim0 ib dtc
+Xdtc vdd 0 in out code7 code6 code5 code4 code3 code2 code1 code0 rtrim2 rtrim1 rtrim0 ib dtc_ready dtc
 Cload out 0 50f
 Vdum dum 0 dc 0 ac 1
 Rdum dum 0 1k

@@ -21,7 +21,7 @@ Vdd vdd 0 {vdd}
 Ib vdd ib 20u
 Vvl vl 0 dc 0.9 ac 0
 Vb3 b3 0 {vdd}
-Xvco vdd 0 xp xn vl b3 0 0 0 ib vco
+Xvco vdd 0 xp xn vl b3 0 0 0 ib vco_ready vco
 Clp xp 0 25f
 Cln xn 0 25f
 .control

@@ -26,7 +26,7 @@ Vin in 0 0
 Vc code 0 0
 Vr2 rtrim2 0 {vdd}
 Vr0 rtrim0 0 0
-Xdtc vdd 0 in out code code code code code code code code rtrim2 rtrim0 rtrim0 ib_dtc dtc
+Xdtc vdd 0 in out code code code code code code code code rtrim2 rtrim0 rtrim0 ib_dtc dtc_ready dtc
 Cload out 0 50f
 Erep grep 0 xdtc.ibf 0 1
 Xrep drep grep 0 0 sky130_fd_pr__nfet_01v8 L=1 W=1

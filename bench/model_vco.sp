@@ -21,7 +21,7 @@ Vb2 band2 0 {b2*vdd}
 Vb1 band1 0 {b1*vdd}
 Vb0 band0 0 {b0*vdd}
 Ib vdd ib 20u
-Xvco vdd 0 xp xn vctrl band3 band2 band1 band0 ib vco
+Xvco vdd 0 xp xn vctrl band3 band2 band1 band0 ib vco_ready vco
 * div2 input 25 fF a side; the core's own wiring is in its extracted netlist (the short route on to
 * div2, undrawn, is not counted)
 Clp xp 0 25f

@@ -33,7 +33,7 @@ Bb2 band2 0 V={vdd*(floor(v(bandv)/4+0.001)-2*floor(v(bandv)/8+0.001))}
 Bb1 band1 0 V={vdd*(floor(v(bandv)/2+0.001)-2*floor(v(bandv)/4+0.001))}
 Bb0 band0 0 V={vdd*(floor(v(bandv)+0.001)-2*floor(v(bandv)/2+0.001))}
 Ib vdd ib 20u
-Xvco vdd 0 xp xn vctrl band3 band2 band1 band0 ib vco
+Xvco vdd 0 xp xn vctrl band3 band2 band1 band0 ib vco_ready vco
 * div2 input 25 fF a side; the core's own wiring is in its extracted netlist (the short route on to
 * div2, undrawn, is not counted)
 Clp xp 0 25f

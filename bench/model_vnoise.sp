@@ -32,7 +32,7 @@ Vb2 band2 0 {b2*vdd}
 Vb1 band1 0 {b1*vdd}
 Vb0 band0 0 {b0*vdd}
 Ib vdd ib 20u
-Xcore vdd 0 xp xn p vctrl band3 band2 band1 band0 ib vco_core
+Xcore vdd 0 xp xn p vctrl band3 band2 band1 band0 ib core_ready vco_core
 Vxp xp 0 0.9
 Vxn xn 0 0.9
 Vp p 0 1.2

@@ -18,13 +18,13 @@ Xlpf 0 cpout vctrl preset vmid lpf
 Vdd vdd 0 {vdd}
 Ib vdd ib 20u
 Vb3 b3 0 {vdd}
-Xvco vdd 0 xp xn vctrl b3 0 0 0 ib vco
+Xvco vdd 0 xp xn vctrl b3 0 0 0 ib ready vco
 Clp xp 0 25f
 Cln xn 0 25f
 * a second oscillator, its vctrl pin driven alone, for the load
 Ib2 vdd ib2 20u
 Vl vl 0 dc 0.9 ac 0
-Xvco2 vdd 0 xp2 xn2 vl b3 0 0 0 ib2 vco
+Xvco2 vdd 0 xp2 xn2 vl b3 0 0 0 ib2 ready2 vco
 Clp2 xp2 0 25f
 Cln2 xn2 0 25f
 .option method=trap

@@ -8,7 +8,7 @@
 Vdd vdd 0 {vdd}
 Iib vdd ib 20u
 Vct vctrl 0 0.8
-Xvco vdd 0 xp xn vctrl b3 b2 b1 b0 ib vco
+Xvco vdd 0 xp xn vctrl b3 b2 b1 b0 ib ready vco
 Vb3 b3 0 {vdd}
 Vb2 b2 0 0
 Vb1 b1 0 0

@@ -52,7 +52,7 @@ Vtr0  trim0 0 0
 Xtop  vdd 0 ref en preset lo_ip lo_in lo_qp lo_qn
 +     band3 band2 band1 band0 icp3 icp2 icp1 icp0 rtrim2 rtrim1 rtrim0 trim3 trim2 trim1 trim0
 +     code7 code6 code5 code4 code3 code2 code1 code0 mod1 mod0 fb sign vctrl
-+     0 0 ref_d fb_d pll_top
++     0 0 ref_d fb_d ready pll_top
 * pre_lvl tied low (level 0, the filter's own preset to vmid; preset is low here anyway); ref_d and
 * fb_d, the lock detector's delay lines, drive 2 fF each, a flop's clock pin (the logic's power is
 * the logic method's)

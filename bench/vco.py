@@ -6,7 +6,9 @@ The decks are plain ngspice files that run as they stand from the run folder:
   bench/vco_cin.sp   small-signal capacitance of the vctrl input (the load C3 drives)
   bench/vco_start.sp start-up of the tail behind its gate filter: 20 uA stepped into ib; the time
                      for the tail current to come within 0.1 % of its settled value for good
-                     (tail_ready_ns, from the step) and the bypass's opening (tail_bypass_ns)
+                     (tail_ready_ns, from the step), the bypass's opening (tail_bypass_ns) and
+                     the core's ready port rising (tail_port_ready_ns), the core's share of the
+                     IP's ready
 This script writes vco_models.spice and vco_cells.spice into the run folder, runs the two decks, reads
 each cycle's period from the zero crossings of the written ramps, fits the frequency every 20 mV
 (least squares over +-20 mV, one-sided at the ramp ends) and the oscillator gain from local slopes over 80 mV windows
@@ -72,7 +74,8 @@ def cycles(path):
 
 
 def start():
-    """(tail_ready_ns, tail_bypass_ns) from vco_start.sp, or None when it failed."""
+    """(tail_ready_ns, tail_bypass_ns, tail_port_ready_ns) from vco_start.sp, or None when it
+    failed."""
     out = run('vco_start.sp')
     log_txt = open(os.path.join(WORK, 'vco_start.log')).read()
     m = re.search(r'^START_OP\s+(\S+)', log_txt, re.M)
@@ -86,7 +89,7 @@ def start():
         log(f'vco: start-up run unreadable: {e}')
         return None
     os.remove(os.path.join(WORK, 'start.txt'))           # the waveform is not kept
-    t, it, byp = d[:, 0], d[:, 1], d[:, 3]
+    t, it, byp, rdy = d[:, 0], d[:, 1], d[:, 3], d[:, 4]
     if i0 <= 0 or t[-1] < 20e-6:
         log(f'vco: start-up run: tail {i0:.4g} A at the operating point, run to {t[-1]:.3g} s')
         return None
@@ -98,10 +101,15 @@ def start():
     if len(fall) != 1:
         log(f'vco: the bypass switched {len(fall)} times in the start-up run (once expected)')
         return None
+    rise = np.nonzero((rdy[:-1] < VDD / 2) & (rdy[1:] >= VDD / 2))[0]
+    if len(rise) != 1 or rdy[-1] < 0.9 * VDD:
+        log(f'vco: the ready port rose {len(rise)} times in the start-up run (once expected), '
+            f'{rdy[-1]:.3f} V at the end')
+        return None
     log(f'vco: start-up: tail {i0 * 1e3:.4f} mA settled; off by (at 5/10/20 us) '
         + '/'.join(f'{abs(np.interp(x, t, it) / i0 - 1) * 100:.3f}' for x in (5e-6, 10e-6, 20e-6))
         + ' %')
-    return (t[bad[-1] + 1] - T_IB) * 1e9, (t[fall[0]] - T_IB) * 1e9
+    return (t[bad[-1] + 1] - T_IB) * 1e9, (t[fall[0]] - T_IB) * 1e9, (t[rise[0]] - T_IB) * 1e9
 
 
 def fit(f, v, centre, half):
@@ -186,7 +194,7 @@ def main():
                band_step_max_mhz=max(steps), band_step_min_mhz=min(steps),
                idd_ma=max(idd) * 1e3, power_mw=max(idd) * VDD * 1e3, amp_v=min(amp),
                amp_max_v=max(amp), vctrl_cap_ff=cin * 1e15, monotonic=1 if mono else 0,
-               tail_ready_ns=st[0], tail_bypass_ns=st[1])
+               tail_ready_ns=st[0], tail_bypass_ns=st[1], tail_port_ready_ns=st[2])
     for k, v in fig.items():
         print(f'{k} = {v:.6g}')
     png = os.environ.get('TANKTUNE_TUNING_PNG')

@@ -12,7 +12,7 @@ Vb2 b2 0 0
 Vb1 b1 0 0
 Vb0 b0 0 0
 Ib vdd ib 20u
-Xvco vdd 0 xp xn vctrl b3 b2 b1 b0 ib vco
+Xvco vdd 0 xp xn vctrl b3 b2 b1 b0 ib ready vco
 .ac lin 1 1meg 1meg
 .control
 set num_threads=1

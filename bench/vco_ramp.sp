@@ -27,7 +27,7 @@ Eb2 band2 0 s2 0 {vdd}
 Eb1 band1 0 s1 0 {vdd}
 Eb0 band0 0 s0 0 {vdd}
 Ib vdd ib 20u
-Xvco vdd 0 xp xn vctrl band3 band2 band1 band0 ib vco
+Xvco vdd 0 xp xn vctrl band3 band2 band1 band0 ib ready vco
 * div2 input 25 fF a side; the core's own wiring is in its extracted netlist (the short route on to
 * div2, undrawn, is not counted)
 Clp xp 0 25f

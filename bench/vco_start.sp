@@ -5,8 +5,9 @@
 * current is the pair's, through Vt. Runs from the same run folder as vco_ramp.sp.
 * Figures (bench/vco.py reads them):
 *   START_OP  the tail current at the operating point with ib on (the settled value)
-*   start.txt the transient: time, tail current, v(ibf), v(byp); vco.py finds when the tail
-*             comes within 0.1 % of START_OP for good, and when the bypass opens
+*   start.txt the transient: time, tail current, v(ibf), v(byp), v(rdy) (the core's ready port,
+*             into 2 fF, about the kit gate pll_top hangs on it); vco.py finds when the tail comes
+*             within 0.1 % of START_OP for good, when the bypass opens and when the port rises
 .include vco_models.spice
 .include vco_cells.spice
 Vdd vdd 0 {vdd}
@@ -18,7 +19,8 @@ Vb0 b0 0 0
 * dc 20 uA for the operating point; the transient starts from ib off (its value at time 0)
 Ib vdd ib dc 20u pwl(0 0 10n 0 11n 20u)
 Vt c cx 0
-Xcore vdd 0 cx cx c vctrl b3 b2 b1 b0 ib vco_core
+Xcore vdd 0 cx cx c vctrl b3 b2 b1 b0 ib rdy vco_core
+Crdy rdy 0 2f
 .option method=trap
 .control
 set num_threads=1
@@ -27,7 +29,7 @@ op
 let it0 = i(vt)
 echo START_OP $&it0
 tran 5n 30u 0 5n
-wrdata start.txt i(vt) v(xcore.ibf) v(xcore.byp)
+wrdata start.txt i(vt) v(xcore.ibf) v(xcore.byp) v(rdy)
 echo START_DONE
 .endc
 .end

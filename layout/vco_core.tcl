@@ -615,6 +615,29 @@ tie CT $xa ; ring2rail CT $yg3
 set xg [expr {([lindex $D(CT,g) 0] + [lindex $D(CT,g) 1]) / 2}]
 g3 CT $xg $y4(tm) ; v2 $xg $y4(tm)
 
+# ---- the ready buffer: ready = NOT byp (SRn 0.42/0.15, SRp 0.84/0.15), in L2 right of SBX; its
+# gates on the byp track, drains joined under the row on metal 3, where the ready port is labelled
+# (inside the cell: pll_top is hand-written SPICE with no drawn top; a run down to the bottom edge
+# crossed ibf's line from RF4 and doubled ready's coupling into ibf, 0.16 against 0.07 fF); the
+# L2 rails run on to it
+mos SRn nfet_01v8 0.42 0.15 1 5.5 $yL2
+mos SRp pfet_01v8 0.84 0.15 1 9.0 $yL2
+wh m2 0.0 10.6 $yv2 .3 ; wh m1 4.0 7.2 $yg2 .3
+wh m2 -1.5 [lindex $D(SRp,g) 0] $y4(byp) .3
+gup SRn $y4(byp) ; gup SRp $y4(byp)
+tie SRn [lindex $D(SRn,s) 0] ; ring2rail SRn $yg2
+vddtie SRp $yv2
+# two dummy stubs from the tmb track across ibf's, as the gate stubs cross it: the byp stubs over
+# ibf's track added 0.28 fF of byp into ibf, which the bypass dummy SBX's balance (tmb against byp)
+# did not count; these add 0.18 fF of tmb (the note "layout: the ready buffer's kick into the
+# tail filter")
+wh m2 2.4 4.6 $y4(tmb) .3
+foreach x {3.6 4.4} { v2 $x $y4(tmb) ; wv m3 [- $y4(ibf) .6] $y4(tmb) $x .38 }
+set yrdy 5.0
+up SRn d $yrdy ; up SRp d $yrdy
+set xrdy [+ [lindex $D(SRn,d) 0] .6]
+wh m3 $xrdy [+ [lindex $D(SRp,d) 0] .6] $yrdy .38
+
 # ============================ internal nets ============================
 # every inner net named on a track of its own (labels, not ports), so the extracted netlist keeps
 # the schematic's names and the benches reach xcore.ibf, xcore.a, ... as on the schematic
@@ -651,7 +674,8 @@ foreach {name layer x1 y1 x2 y2 use} [list \
     band2 m2 -62.0 [- $ybandy(2) .15] -61.0 [+ $ybandy(2) .15] signal \
     band1 m2 -62.0 [- $ybandy(1) .15] -61.0 [+ $ybandy(1) .15] signal \
     band0 m2 -62.0 [- $ybandy(0) .15] -61.0 [+ $ybandy(0) .15] signal \
-    ib    m2 -62.0 [- $y5(ib) .15] -61.0 [+ $y5(ib) .15] signal] {
+    ib    m2 -62.0 [- $y5(ib) .15] -61.0 [+ $y5(ib) .15] signal \
+    ready m3 [- $xrdy .19] [- $yrdy .19] [+ $xrdy .19] [+ $yrdy .19] signal] {
     box [g $x1]um [g $y1]um [g $x2]um [g $y2]um
     label $name c $layer
     port make [incr i]

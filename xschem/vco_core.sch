@@ -85,6 +85,8 @@ T {timing cap 10/10 MOS (~0.8 pF): tm falls to the inverter's trip 3.3-4.0 us af
 T {two inverters square the slow tm edge; no static current once tm has reached 0} 4820 2070 0 0 0.3 0.3 {}
 T {bypass: nfet 0.42/0.15, Vgs ~1 V at 0.75 V; its charge at turn-off moves the tail 0.05 %, gone with the filter's tau; off, it leaks fA} 4820 2710 0 0 0.3 0.3 {}
 T {bypass dummy 0.42/0.15, as SBY: gate on tmb, which rises as byp falls; source and drain on ibf, so its gate charge cancels what the falling byp and tm couple into ibf when the bypass opens (extracted 0.48 and 0.37 fF; the note "layout: the extracted tail settles in 11.6 us after start-up")} 4820 2870 0 0 0.3 0.3 {}
+T {ready = NOT byp: high once the bypass has opened (3.5-4.0 us after ib, extracted core), the port pll_top combines into the IP's ready; minimum inverter 0.42/0.15: byp carries one more gate (about 1 fF), the timer node tm none} 4820 3030 0 0 0.3 0.3 {}
+T {ready pull-up 0.84/0.15, twice the nfet for like edges; it drives one kit gate input in pll_top (a few fF), no static current once byp has settled} 4820 3190 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -300 0 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -300 40 0 0 {name=p2 lab=vss}
 C {devices/iopin.sym} -300 80 0 0 {name=p3 lab=xp}
@@ -441,3 +443,14 @@ C {lab_pin.sym} 4620 2850 0 1 {name=p_SBX_d sig_type=std_logic lab=ibf}
 C {lab_pin.sym} 4580 2880 0 0 {name=p_SBX_g sig_type=std_logic lab=tmb}
 C {lab_pin.sym} 4620 2910 0 1 {name=p_SBX_s sig_type=std_logic lab=ibf}
 C {lab_pin.sym} 4620 2880 0 1 {name=p_SBX_b sig_type=std_logic lab=vss}
+C {opin.sym} -300 440 0 0 {name=p12 lab=ready}
+C {sky130_fd_pr/nfet_01v8.sym} 4600 3040 0 0 {name=SRn L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4620 3010 0 1 {name=p_SRn_d sig_type=std_logic lab=ready}
+C {lab_pin.sym} 4580 3040 0 0 {name=p_SRn_g sig_type=std_logic lab=byp}
+C {lab_pin.sym} 4620 3070 0 1 {name=p_SRn_s sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4620 3040 0 1 {name=p_SRn_b sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 4600 3200 0 0 {name=SRp L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4620 3170 0 1 {name=p_SRp_s sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4580 3200 0 0 {name=p_SRp_g sig_type=std_logic lab=byp}
+C {lab_pin.sym} 4620 3230 0 1 {name=p_SRp_d sig_type=std_logic lab=ready}
+C {lab_pin.sym} 4620 3200 0 1 {name=p_SRp_b sig_type=std_logic lab=vdd}
