@@ -123,6 +123,40 @@ def analyse(t_ref, t_fb, t_v, vctrl, tref):
     return fig, {"t_ref": t_ref, "e": e, "t_v": t_v, "vctrl": vctrl}
 
 
+def count_check(lo, div, fb, mod_at, mods, t_from, t_end, tref, n_min):
+    """The transistor loop's count check (bench/loop.py) on a run's edges: (ok, measured,
+    expected, logic_ok, n_logic).
+
+    lo, div, fb: rising-edge times of the LO, the divider and fb over the run, which ends at t_end;
+    mod_at(t): the logic's mod outputs as a number at time t (t <= t_end); mods[k]: the model's
+    mod after fb edge k counted from reset (mods[0] at reset), at least len(fb) + 1 long.
+    The logic's mod is read half a reference period after each fb edge, and compared only for
+    the edges whose sample time lies inside the run [DR-26]: an edge within half a period of the
+    end has its sample past the data (a waveform clipped to its last point reads mod before the
+    logic has updated it), and the division that mod sets ends after the run, so no count
+    below uses it. Each division that starts at or after t_from and ends inside the run counts
+    its LO edges against 14 + the model's mod of its own first fb edge (fb = that div edge
+    delayed by the DTC; pscnt takes mod within the division). ok needs the logic's mod as the
+    model's at every compared edge, every count as the sequence's, at least n_min counts and a
+    compared mod for each counted division.
+    """
+    lo, div, fb = (np.asarray(x, float) for x in (lo, div, fb))
+    fb = fb[fb <= t_end]
+    inside = fb[fb + tref / 2 <= t_end]
+    mod_logic = [mod_at(tf + tref / 2) for tf in inside]
+    logic_ok = mod_logic == list(mods[1:len(inside) + 1])
+    meas, want, k_max = [], [], 0
+    for j in range(len(div) - 1):
+        if div[j] < t_from or div[j + 1] > t_end:
+            continue
+        k = int(np.sum(fb < div[j])) + 1      # this division's fb edge, counted from reset
+        k_max = max(k_max, k)
+        meas.append(int(np.sum((lo > div[j]) & (lo <= div[j + 1]))))
+        want.append(14 + mods[k])
+    ok = logic_ok and meas == want and len(meas) >= n_min and k_max <= len(inside)
+    return ok, meas, want, logic_ok, len(inside)
+
+
 def read_wrdata(path):
     """Columns (t, ref, t, fb, t, vctrl) or (t, ref, fb, vctrl)."""
     with open(path) as f:

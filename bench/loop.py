@@ -34,7 +34,9 @@ parameter includes, runs them and reads their results.
        count_ok  every divider period after release counts the LO cycles that the channel's
                  divide sequence calls for: 14 + mod, mod from a model of rtl/accum.sv fed with
                  bench/channel.py's words, aligned by the fb edge count since reset (the deck's
-                 own mod outputs checked against the same model);
+                 own mod outputs checked against the same model half a reference period after
+                 each fb edge, at the edges whose sample time lies inside the run [DR-26]:
+                 bench/lockcheck.py count_check);
        sign_ok   the correction has the right sign: vctrl and C1 (the pump's net charge) rise
                  after release and the mean phase error of the last three cycles is smaller than
                  that of the first three by more than 5 ps and more than three times the drift
@@ -53,7 +55,8 @@ locked AND count_ok AND sign_ok. Exit non-zero when any simulation fails or a fi
 closed for FULL_US with a 200 ps initial error, judged by bench/lockcheck.py.
 Env: SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD (signoff sets them),
 CHANNEL_MHZ (default 1776), TANKTUNE_PLOT (a PNG: the full run's lock transient with --full, else
-the settling run's), LOOP_JOBS (ngspice runs at a time, 2 at most; default 2).
+the settling run's), LOOP_JOBS (ngspice runs at a time, 2 at most; default 2), LOOP_EDGES (a file
+for the closed run's edges and mod steps, the count check's test input: tests/lockcheck_end.py).
 """
 import concurrent.futures as cf
 import os
@@ -77,6 +80,7 @@ VDD = float(os.environ.get("SIGNOFF_VDD", "1.8"))
 CHANNEL_MHZ = float(os.environ.get("CHANNEL_MHZ", "1776"))
 PLOT = os.environ.get("TANKTUNE_PLOT")
 JOBS = int(os.environ.get("LOOP_JOBS", "2"))   # ngspice processes at a time (at most 2)
+EDGES = os.environ.get("LOOP_EDGES")     # a file for the closed run's edges (tests/cases/)
 
 T_REF = 1 / channel.F_REF
 V_TARGET = 0.9                    # vctrl during band search (vmid, the preset)
@@ -296,31 +300,42 @@ def level(v):
 
 
 def count_check(d, w, t_from):
-    """Divider periods after t_from against the sequence: (ok, measured, expected)."""
+    """Divider periods after t_from against the sequence (bench/lockcheck.py count_check, which
+    compares the logic's mod only where its sample lies inside the run [DR-26]): (ok, measured,
+    expected, logic_ok, n_logic)."""
     t = d["t"]
     lo = lockcheck.rising_edges(t, d["lo"], VDD / 2)
     div = lockcheck.rising_edges(t, d["div"], VDD / 2)
     fb = lockcheck.rising_edges(t, d["fb"], VDD / 2)
-    n_fb = len(fb)
-    mods = mod_sequence(w["nint"], w["frac"], n_fb + 2)
-    # the deck's own mod outputs, sampled half a reference period after each fb edge
-    mod_deck = []
-    for k, tf in enumerate(fb):
-        i = min(np.searchsorted(t, tf + T_REF / 2), len(t) - 1)
-        mod_deck.append(2 * level(d["mod1"][i]) + level(d["mod0"][i]))
-    logic_ok = mod_deck == mods[1:n_fb + 1]
+    mods = mod_sequence(w["nint"], w["frac"], len(fb) + 2)
+
+    def mod_at(x):
+        i = int(np.searchsorted(t, x))        # x <= t[-1]: lockcheck reads inside the run only
+        return int(2 * level(d["mod1"][i]) + level(d["mod0"][i]))
     # division j runs from div edge j to j+1 and counts 14 + the mod that the logic sets at that
-    # division's own first fb edge (fb = div edge j delayed by the DTC, 0.8-1.5 ns; the logic's
-    # outputs follow it by 0.3 ns, and pscnt takes mod after that, within the division); as
-    # measured at tt, it lines the counts up with rtl/accum.sv's sequence edge for edge
-    meas, want = [], []
-    for j in range(len(div) - 1):
-        if div[j] < t_from:
-            continue
-        k = int(np.sum(fb < div[j])) + 1      # this division's fb edge, counted from reset
-        meas.append(int(np.sum((lo > div[j]) & (lo <= div[j + 1]))))
-        want.append(14 + mods[k])             # pscnt counts the I clock (ick, a buffered lo_ip)
-    return (logic_ok and meas == want and len(meas) >= N_CYC - 1), meas, want, logic_ok
+    # division's own first fb edge (fb = div edge j delayed by the DTC, 0.8-1.9 ns; the logic's
+    # outputs follow it within the block contract's budget (tanktune design flow, "The fb-to-mod
+    # budget"), and pscnt takes mod after that, within the division; pscnt counts the I clock, a
+    # buffered lo_ip); as measured at tt, it lines the counts up with rtl/accum.sv's sequence
+    # edge for edge
+    if EDGES:
+        write_edges(EDGES, t, lo, div, fb, d, w, t_from)
+    return lockcheck.count_check(lo, div, fb, mod_at, mods, t_from, t[-1], T_REF, N_CYC - 1)
+
+
+def write_edges(path, t, lo, div, fb, d, w, t_from):
+    """The closed run's edges and the logic's mod steps, for the count check's own test
+    (tests/lockcheck_end.py): a few kB, no waveform."""
+    m = 2 * level(d["mod1"]) + level(d["mod0"])
+    steps = [0] + [i for i in range(1, len(m)) if m[i] != m[i - 1]]
+    with open(path, "w") as f:
+        f.write("# the closed run's edges (bench/loop.py, LOOP_EDGES): channel %.6f MHz, %s\n"
+                % (CHANNEL_MHZ, os.environ.get("TANKTUNE_RUN", "loop bench")))
+        f.write("nint %d\nfrac %d\nt_from %.6e\nt_end %.6e\n" % (w["nint"], w["frac"], t_from, t[-1]))
+        for name, e in (("lo", lo[lo >= t_from - T_REF]), ("div", div), ("fb", fb)):
+            f.write("%s %s\n" % (name, " ".join("%.6e" % x for x in e)))
+        f.write("mod %s\n" % " ".join("%.6e:%d" % (t[i], m[i]) for i in steps))
+    log("loop: the closed run's edges written to %s" % path)
 
 
 # ---------------------------------------------------------------------------------------------
@@ -401,9 +416,10 @@ def ten_cycles(w, band, f_band, rtrim, gain):
                            % (len(ref_w), list(cnt)))
     e_ps = e * 1e12
     log("loop: phase error after release (fb late, ps): " + " ".join("%.1f" % x for x in e_ps))
-    ok_count, meas, want, logic_ok = count_check(d, w, trel - T_REF)
+    ok_count, meas, want, logic_ok, n_logic = count_check(d, w, trel - T_REF)
     log("loop: LO cycles per divider period after release: %s; the sequence: %s; logic mod %s"
-        % (meas, want, "as the model" if logic_ok else "NOT as the model"))
+        " at the %d fb edges whose sample lies inside the run"
+        % (meas, want, "as the model" if logic_ok else "NOT as the model", n_logic))
 
     def at(arr, tt):
         return float(np.interp(tt, t, arr))
