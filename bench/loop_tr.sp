@@ -120,9 +120,12 @@ Aw    [nw4 nw3 nw2 nw1 nw0 fw15 fw14 fw13 fw12 fw11 fw10 fw9 fw8 fw7 fw6 fw5 fw4
 Aacc  [dfb drst dsign dn4 dn3 dn2 dn1 dn0 df15 df14 df13 df12 df11 df10 df9 df8 df7 df6 df5 df4
 +      df3 df2 df1 df0 dg11 dg10 dg9 dg8 dg7 dg6 dg5 dg4 dg3 dg2 dg1 dg0 dr2 dr1 dr0]
 +     [dmod1 dmod0 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 drt2 drt1 drt0] acc_rtl
-* outputs 0.3 ns after fb's edge (the flops' clock-to-output); with the LMS off the logic's rtrim
-* is its preset, which Ert* drive
-.model acc_rtl d_cosim simulation="ivlng" sim_args=["tt_fb_cosim.vvp"] delay=0.3e-9
+* outputs 1.5 ns after fb's edge: the logic's clock-to-mod at the block contract's limit
+* (tanktune design flow, "Electrical contract between blocks": pscnt samples mod at least 3.5 ns
+* after div, fb follows div by up to 1.93 ns at code 255 at ss, so mod and code may take 1.5 ns),
+* not the flops' own 0.3 ns, so the count shows the contract holds; with the LMS off the logic's
+* rtrim is its preset, which Ert* drive
+.model acc_rtl d_cosim simulation="ivlng" sim_args=["tt_fb_cosim.vvp"] delay=1.5e-9
 Aaco  [dmod1 dmod0 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0]
 +     [mod1 mod0 code7 code6 code5 code4 code3 code2 code1 code0] acc_out
 .model acc_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50e-12 t_fall=50e-12)

@@ -69,27 +69,48 @@ itself with `$ROOT`-relative paths, never listed as cells.
 | `ip in qp qn` | div2 → lobuf (3 inputs on each output: ±, feed/dummy) | CML, as div2 states in its schematic |
 | `out` of lobuf | → mixer 100 fF, or presc23/pscnt (feed) | CMOS, 0 / vdd |
 | `div` | pscnt → dtc `in` | CMOS, ≈120 MHz, rising edge is the timing edge; high ≥ 2 ns (longer than the DTC's delay at code 255 plus 0.2 ns) |
-| `mod*`, `code*` | logic (fb domain) → pscnt, dtc | change within 1 ns after fb's rising edge (the accumulator takes 0.33 ns); fb follows div by 0.75–1.6 ns (DTC offset plus code), so mod settles ≤ 2.6 ns after div, before pscnt samples it (≈ 4 ns after div at 1.84 GHz); the DTC reads its code only while `in` is low |
+| `mod*`, `code*` | logic (fb domain) → pscnt, dtc | settled within 1.5 ns after fb's rising edge at every corner (the fb-to-mod budget below); the DTC reads its code only while `in` is low |
 | `fb` | dtc `out` → pfd `fb`, saff `ck`, logic clock | CMOS, rising edge is the timing edge |
 | `ref` | 120 MHz CMOS → pfd `ref`, saff `d` | rising edge is the timing edge |
 | `up upb dn dnb` | pfd → cp | CMOS; up raises vctrl |
 | `out` of cp / `cpout` of lpf | cp → lpf | 0.3–1.5 V |
 | `vctrl` | lpf → vco | 0.3–1.5 V; a higher vctrl gives a higher frequency |
 | `vmid` | bias → lpf | ≈ 0.9 V, for preset |
+| `ready` of dtc and of vco_core | each leaf's start-up timer → pll_top (one sky130hd and2_1) → `ready` → the logic's sync2 | CMOS, an inverter on each leaf's bypass gate; 0 while the bias is off (`en` low), rising once the leaf's bypass has opened (dtc bench: 2742 ns after its bias current at tt; vco bench: the core's about 3.8 µs) and staying high; `ready` of pll_top is their AND |
+
+### The fb-to-mod budget
+
+Division n runs from div edge n to div edge n+1 and counts 14 + mod_n, where mod_n is what the
+logic sets at fb edge n (`rtl/accum.sv`, its header). The logic's outputs must settle in time:
+
+| step | time after div edge n | source |
+|---|---|---|
+| fb edge n: div through the DTC, at code 255 | up to 1.66 ns at tt, 1.93 ns at ss | the blocks' DTC delay at code 255 (tanktune design review, "Review of the built loop", smaller findings) |
+| pscnt samples mod (its reload, q1 falling) | 7 ck periods plus the flop's delay: 4.0 ns at 1840 MHz at tt; taken as at least 3.5 ns at every corner and channel (7 × 0.543 ns at 1840 MHz, less 0.3 ns for the mod flop's setup) | the pscnt leaf's schematic notes; `rtl/accum.sv` |
+| so fb to mod settled at pscnt's input | at most 3.5 − 1.93 = 1.57 ns at ss (1.84 ns at tt) | |
+
+The contract is therefore **mod and code settled within 1.5 ns after fb's rising edge** at every
+corner: the logic's clock-to-output, its wiring and any buffer together. The synthesised fb-domain
+logic takes about 0.33 ns (the accumulator's flops), so 1.2 ns are left. The same 1.5 ns suits the
+code: the DTC reads it only while div is low, and div falls 6 ck after it rises (3.26 ns at
+1840 MHz); a code changing 1.66 + 1.5 ns after div (tt) is in before div falls, at ss up to
+0.17 ns after it, which leaves the DTC's plates over 4.1 ns of div's low time (8–10 ck) to settle.
+The transistor loop (bench/loop_tr.sp) gives the logic this whole 1.5 ns (d_cosim's output
+delay), not the flops' own 0.3 ns, so its count check shows the loop at the contract's limit.
 
 Sign conventions: `up` high means fb is late (ref leads) and raises vctrl; saff `sign` = 1 means
 ref's edge came before fb's (fb late).
 
 ## Port lists (subcircuit order)
 
-    vco_core  vdd vss xp xn p vctrl band3 band2 band1 band0 ib
+    vco_core  vdd vss xp xn p vctrl band3 band2 band1 band0 ib ready
     coil      xp xn p
-    vco       vdd vss xp xn vctrl band3 band2 band1 band0 ib        (spice/vco.spice: core + coil)
+    vco       vdd vss xp xn vctrl band3 band2 band1 band0 ib ready  (spice/vco.spice: core + coil)
     div2      vdd vss ckp ckn ip in qp qn ib
     lobuf     vdd vss inp inn out
     presc23   vdd vss ck mc out
     pscnt     vdd vss ck ckin mod1 mod0 mc div
-    dtc       vdd vss in out code7 code6 code5 code4 code3 code2 code1 code0 rtrim2 rtrim1 rtrim0 ib
+    dtc       vdd vss in out code7 code6 code5 code4 code3 code2 code1 code0 rtrim2 rtrim1 rtrim0 ib ready
     pfd       vdd vss ref fb up upb dn dnb
     cp        vdd vss up upb dn dnb out icp3 icp2 icp1 icp0 ib
     lpf       vss cpout vctrl preset vmid
@@ -98,3 +119,7 @@ ref's edge came before fb's (fb late).
 
 `cp` carries an `ib` port that the architecture's port list lacks: its buffer amplifier needs a
 bias current. `bias` gives four 20 µA outputs: ib0 → vco_core, ib1 → div2, ib2 → dtc, ib3 → cp.
+
+`ready` of `vco_core` and of `dtc` is each leaf's own start-up state (an inverter on its bypass
+gate); `pll_top` (spice/pll_top.spice, hand-written, ports in its header) ANDs the two into its
+output `ready`, its last port.
