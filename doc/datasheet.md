@@ -30,13 +30,14 @@ of schematic netlists alone.
 | icp3..0 | in | CMOS | pump current, Icp8·(1 + (code − 8)/16), Icp8 ≈ 163 µA at tt; set by the logic from the band's measured gain [DR-14] |
 | pre_lvl1, pre_lvl0 | in | CMOS | preset level while preset is high: 00 vmid (the filter's own), 01 0.42 V, 10 1.38 V (7/30 and 23/30 of vdd; prelvl leaf) for the band's gain count [DR-14] |
 | ref_d, fb_d | out | CMOS | ref and fb through two sky130hd dlygate4sd3 each (0.76 / 0.60–0.70 / 0.55 ns at tt / ss / ff): the lock detector's 1 ns window [DR-11] |
-| rtrim2..0 | in | CMOS | DTC range trim; the logic picks the lowest trim whose 255 LSB cover the LO period |
+| rtrim2..0 | in | CMOS | DTC range trim; the logic picks the lowest trim whose gain word at 1750 MHz (16 T_LO / LSB) is at most 3968: 4 / 0 / 7 at tt / ss / ff on the bias block as wired (3 / 0 / 7 with the dtc bench's ideal 20 µA; tt lies 0.3 % past the rule's edge at trim 3) |
 | trim3..0 | in | CMOS | sign-flop fine delay on its ref input, (code − 8) × 2.15 ps at tt (3.33 ss, 1.44 ff) |
-| code7..0 | in | CMOS | DTC code, from the accumulator (fb domain) |
-| mod1..0 | in | CMOS | divider modulus: ÷(14 + mod), from the accumulator |
+| code7..0 | in | CMOS | DTC code, from the accumulator (fb domain); settled within 1.5 ns of fb's rising edge |
+| mod1..0 | in | CMOS | divider modulus: ÷(14 + mod), from the accumulator; settled within 1.5 ns of fb's rising edge (pscnt samples it at least 3.5 ns after div) |
 | fb | out | CMOS | DTC output: the loop's feedback edge and the fb-domain logic clock |
 | sign | out | CMOS | 1 when ref's edge came before fb's |
 | vctrl | out | 0.3–1.5 V | control voltage (observation) |
+| ready | out | CMOS | 1 once the DTC's and the oscillator core's start-up bypasses have both opened (2742 and 3760 ns after the bias current at tt); 0 while en is low; into the logic's sync2 [DR-23] |
 
 The logic's register map (channel, overrides, LMS steps and enables, pump-trim target dn, status:
 lock, cal_fail, band, gain word) is in `rtl/regs.sv`'s header and the document "tanktune logic".
@@ -57,13 +58,18 @@ The specification's rows at every corner, with limit, figure, margin and mark, a
 | | largest band step, MHz (vco.band_step_max_mhz; architecture ≤ 30) | 27.9 | 34.2 | 22.9 | same |
 | | core supply current, mA; power, mW | 2.73; 4.92 | 2.61; 4.46 | 2.84; 5.37 | same |
 | | tail ready after ib, ns (tail gate filter's start-up bypass and its dummy) | 3820 | 4011 | 3530 | same |
+| | the same with the core's `ready` buffer drawn (vco.tail_ready_ns); `ready` output high after ib, ns (vco.tail_port_ready_ns) | 3890; 3760 | 4016; 4021 | 3575; 3350 | vco bench, issue 13 (track C), session ngspice |
 | | range over 16 bands, 0.3–1.5 V, MHz (core bench, the core and coil alone) | 3389.0–3777.6 | 3335.7–3806.8 | 3438.9–3759.2 | `signoff run signoff/vco_core.toml` at fe766df |
-| DTC | range trim the bench chose (dtc.rtrim) | 3 | 0 | 7 | dtc bench, b69998c, session ngspice |
-| | full scale after trim, ps (dtc.fullscale_ps) | 591.4 | 640.4 | 615.5 | same |
-| | largest in-band Fourier component of INL, ps | 0.356 | 0.039 | 0.487 | same |
-| | full-scale code-jump error, ps [DR-16] | 0.132 | 0.225 | 0.083 | same |
-| | power, mW | 0.714 | 0.730 | 0.682 | same |
-| | ready after its bias current appears, ns (start-up bypass) | 2020 | 2204 | 1648 | same |
+| DTC | range trim (dtc.rtrim): the bench's choice, full scale nearest 600 ps; with the bench's LSB (ideal 20 µA) also the logic's rule's, the lowest trim whose gain word at 1750 MHz, 16 T_LO / LSB, is at most 3968 (word at the trim below: about 4220 at tt from the measured 7 % steps; none below 0 at ss; 4128 at ff, measured) | 3 | 0 | 7 | dtc bench, issue 13 (track C), session ngspice |
+| | LSB, ps (dtc.lsb_ps); gain word at 1750 MHz | 2.319; 3943 | 2.511; 3641 | 2.414; 3788 | same |
+| | full scale after trim, ps (dtc.fullscale_ps); delay at code 255, ps | 591.3; 1617 | 640.4; 1815 | 615.5; 1576 | same |
+| | largest in-band Fourier component of INL, ps | 0.359 | 0.045 | 0.487 | same |
+| | full-scale code-jump error, ps [DR-16] | 0.132 | 0.225 | 0.083 | dtc bench, b69998c, session ngspice |
+| | power, mW | 0.714 | 0.730 | 0.682 | dtc bench, issue 13 (track C), session ngspice |
+| | bias filter within 0.2 mV after its bias current appears, ns (dtc.ready_ns) | 2020 | 2203 | 1648 | same |
+| | `ready` output high after its bias current appears, ns (dtc.port_ready_ns: the bypass opening) | 2742 | 2718 | 2679 | same |
+| | range trim by the same rule on the DTC fed by the bias block as wired (the loop bench's DTC; word at 1750 MHz at that trim, and at the trim below) | 4 (3731; 3981) | 0 (3934; none) | 7 (3759; 4095) | loop bench's DTC preset with the rule, scratch copy of issue 13 track C's branch, session ngspice (the note "loop: at the logic's range trim, the ss settling run's step agreement reads 22.5 %") |
+| | the loop bench's range trim (its walk up from the reset preset 4 while the word passes 4095 at the channel; kept, see the note above) | 4 | 4 | 6 | loop bench, CI-form run of 5829e26 |
 | detector and pump | reset pulse, ps | 409 | 528 | 332 | pfdcp bench, ad2700c |
 | | pump current at code 8, µA (pfdcp.icp_ua); Icp·R1, V | 163.4; 7.65 | 129.7; 7.27 | 205.3; 8.03 | CI-form run of 5829e26 |
 | | detector gain into the drawn filter, % of Icp | 81.0 | 87.9 | 82.9 | same |
@@ -91,7 +97,9 @@ core, logic 1.88 mW (Yosys on sky130hd with clock gates, OpenSTA at 120 MHz, act
 The oscillator core as drawn (`layout/vco_core.tcl`, `make layout`; `signoff run
 signoff/vco_core.toml`, SIGNOFF PASS in the CI-form run of 5829e26): vco_core.area_um2 =
 21034 µm²; wiring capacitance 1073 fF in the extraction the benches simulate (xp 87.0 fF, xn
-88.2 fF, wiring and the devices' fringe; capacitance only). The other analog blocks are not drawn
+88.2 fF, wiring and the devices' fringe; capacitance only). With the `ready` buffer drawn
+(issue 13, track C, `signoff run signoff/vco_core.toml` SIGNOFF PASS in this session): the same
+area, wiring 1081 fF, xp and xn as before. The other analog blocks are not drawn
 and the logic has no placed and routed block yet (issue 8): no area is estimated for them here.
 
 ## Known limitations
@@ -102,7 +110,8 @@ and the logic has no placed and routed block yet (issue 8): no area is estimated
   logic bench's mid_fraction case misses by it on the extracted core's curves, and the pump code
   follows the count (pending band-gain-count-phase, tanktune:spec:logic_bench).
 - The oscillator's tail is ready when its start-up bypass opens (3.5-4.0 µs after its bias), which
-  the model's lock time does not count; the largest band step at ss (34.2 MHz) is over the
+  the model's lock time does not count; `ready` rises with the bypass, and the tail then settles to
+  0.1 % within 130 ns at tt (the note "layout: the ready buffer's kick into the tail filter"); the largest band step at ss (34.2 MHz) is over the
   architecture's 30 MHz.
 - The settling run's lock verdict has little margin on its drift figure (doc/notes/top-loop-settle-sensitivity.md).
 - The sign flop's trim steps are coarser than the architecture's 0.5 ps and do not cover the
@@ -112,3 +121,7 @@ and the logic has no placed and routed block yet (issue 8): no area is estimated
 - The preset levels follow vdd, so the band's gain count sees a span 7 % short at ss
   (doc/notes/top-preset-levels.md).
 - Logic power is over its budget line (doc/notes/power-logic-budget.md).
+- The loop bench starts the DTC at its own range trim (4 / 4 / 6), not the logic's rule's (4 / 0 / 7 on
+  the bias block); at ss the settling run at trim 0 reads a step agreement of 22.5 % against the
+  row's 20 % (the note "loop: at the logic's range trim, the ss settling run's step agreement
+  reads 22.5 %").

@@ -85,7 +85,7 @@ logic sets at fb edge n (`rtl/accum.sv`, its header). The logic's outputs must s
 
 | step | time after div edge n | source |
 |---|---|---|
-| fb edge n: div through the DTC, at code 255 | up to 1.66 ns at tt, 1.93 ns at ss | the blocks' DTC delay at code 255 (tanktune design review, "Review of the built loop", smaller findings) |
+| fb edge n: div through the DTC, at code 255 | up to 1.66 ns at tt, 1.93 ns at ss | the blocks' DTC delay at code 255 (tanktune design review, "Review of the built loop", smaller findings); the loop bench's DTC on the bias block measured 1.62 ns at tt and 1.88 ns at ss at range trim 4 (issue 13, track C's runs) |
 | pscnt samples mod (its reload, q1 falling) | 7 ck periods plus the flop's delay: 4.0 ns at 1840 MHz at tt; taken as at least 3.5 ns at every corner and channel (7 × 0.543 ns at 1840 MHz, less 0.3 ns for the mod flop's setup) | the pscnt leaf's schematic notes; `rtl/accum.sv` |
 | so fb to mod settled at pscnt's input | at most 3.5 − 1.93 = 1.57 ns at ss (1.84 ns at tt) | |
 

@@ -12,7 +12,8 @@ vector, one output vector); in `tt_logic` the ref-domain top drives the configur
 synchronisers. Gain word: 12 bits, 1/16 DTC code per LO period.
 
 ## 2. The analog IP as a real-number model (`pll_analog_rn`)
-Ports as `spice/pll_top.spice`'s, plus `ready`, `vctrl`, `f_vco` as outputs and four test-only
+Ports as `spice/pll_top.spice`'s, `ready` among them (the transistor top's own output since
+issue 13: section 6), plus `vctrl`, `f_vco` as outputs and four test-only
 inputs for the logic bench's fault cases (`vco_shift`, `vctrl_hold`, `vctrl_hold_v`, `dtc_scale`,
 tied to 0 in normal use). Definition: `model/rn/pll_analog_rn.sv`; the block models and their
 assertions: the document "Real-number models of the analog IP".
@@ -31,3 +32,11 @@ the equations).
 `python3 bench/logic.py --lock-time --params FILE --channel-mhz F --phase-deg P --workdir DIR`
 runs the logic around the real-number models with one parameter file and prints `lock_us`; the
 header of `bench/logic.py` says what it measures.
+
+## 6. The transistor top's `ready` and the fb-to-mod budget
+`spice/pll_top.spice` gives `ready`: the AND (one sky130hd and2_1) of the `ready` outputs of the
+dtc and vco_core leaves, each an inverter on the leaf's start-up bypass gate, so it rises once both
+bias filters have left their bypass and stays high while `en` is. The logic takes it through its
+sync2 (`rtl/tt_logic.sv`). The fb-domain logic's outputs (mod, code) must settle within 1.5 ns of
+fb's rising edge: the design flow's block contract, "The fb-to-mod budget", which the transistor
+loop's d_cosim delay (bench/loop_tr.sp) takes whole.

@@ -6,7 +6,7 @@ the test or run in this project that covers it, or marked open with what is miss
 of the second review are DR-10 and DR-11. States are as of the session that finished the logic,
 the model bench and the loop's two-run form (issue 6), with the figures the drawn core's session
 (issue 7) changed added beside them; the findings of the review of the built loop (DR-20 … DR-26)
-are for the from-reset issue and not yet in this table; each figure names its run ("session
+are for the from-reset issue (issue 13): DR-23's transistor side, DR-26 and the smaller findings' fb-to-mod budget are in this table, the logic's and the model's parts come with their own rows; each figure names its run ("session
 ngspice" is this machine's ngspice-45 under `signoff sim`; the CI-form run is the README's).
 
 | finding | what covers it | state |
@@ -30,6 +30,9 @@ ngspice" is this machine's ngspice-45 under `signoff sim`; the CI-form run is th
 | DR-17 leaves written by a schematic writer | the .sch files are the sources (73148a5) | done |
 | DR-18 CI cost past a smaller machine | saff bench 37–43 CPU s a corner (5005e2d), dtc bench 123–142 s (b69998c), pfdcp 81–88 s plus its samples (f2aace3), bounded by count; loop in the two-run form | partly: see README's CI time (pending loop-two-run-form-cost, model-bench-cpu, dtc-bench-cpu) |
 | DR-19 wall-clock limits fail the loop bench | no wall-clock bounds; the whole deck's operating point converges by gmin stepping with a 1 GΩ shunt (f3bf04a), no stall at any corner | done |
+| DR-23 `ready` has no source (transistor side) | each leaf gets a `ready` output, an inverter on its start-up bypass gate (xschem/dtc.sch, xschem/vco_core.sch, drawn in layout/vco_core.tcl); `spice/pll_top.spice` ANDs the two in one sky130hd and2_1 into its port `ready` (0 while en is low); the dtc bench prints port_ready_ns 2742 / 2718 / 2679 ns at tt / ss / ff and the vco bench tail_port_ready_ns 3760 ns at tt (issue 13, track C's runs); every deck that instantiates dtc, vco_core, vco or pll_top carries the port; `signoff run signoff/vco_core.toml` SIGNOFF PASS with the buffer drawn | transistor side done; the tail now settles 130 ns after the bypass opens (3890 against 3820 ns before at tt; the note "layout: the ready buffer's kick into the tail filter"); the logic's side (sync2, the search waiting, the never-locked watchdog) is the logic's |
+| DR-26 the loop bench's count check reads mod past its run | `bench/lockcheck.py` count_check compares the logic's mod only at the fb edges whose sample time (half a reference period after the edge) lies inside the run, and needs a compared mod for every counted division; loop bench at tt on 1776 (default), 1812.5 and 1770 MHz (loop bench at tt, session ngspice, issue 13 track C's branch: 1776 MHz count_ok 1, 58.2 -> 28.9 ps, locked 1 (+3.8 ps, 2.00 ps rms); 1812.5 MHz count_ok 1, 58.3 -> 25.7 ps, locked 1; 1770 MHz count_ok 1, 58.3 -> 25.0 ps, locked 1; at 1812.5 and 1770 the last fb edge lies within 40 ps of the run's end with mod changing there, which the old rule read as NOT the model); `tests/lockcheck_end.py` applies the check to one run's recorded edges (tests/cases/loop_edges_1812.5.txt, whose last fb edge lies 38.5 ps before the run's end and whose mod changes there: the old rule reads it NOT as the model) cut at ends across its last two fb edges and their samples, and catches a mod step set wrong | covered |
+| smaller (built-loop review): fb-to-mod budget; the transistor loop's ideal 0.3 ns logic | the design flow's block contract, "The fb-to-mod budget": mod and code settled within 1.5 ns of fb (pscnt samples mod at least 3.5 ns after div, fb follows div by up to 1.93 ns at ss); bench/loop_tr.sp gives the logic that whole 1.5 ns; the loop bench at tt on three channels counts right and locks with it (the runs of the DR-26 row) | covered at tt (ss and ff not rerun with it) |
 | case 1 gain calibration near the integer channel | the gain word carried between channels as T_LO (`rtl/gain_scale.sv`), learnt away from an integer (a calibration at 1770 MHz on request), frozen within 0.05 of one; cases `integer`, `near_integer`, `frac_freeze_edge`, `cal_integer`, `write_while_locked` | covered: the learning dither (c4fee54, 76d0c99) and the word's running mean when the tap stops (7d67c2f); cal_integer within 0.4 LSB at tt (76d0c99) |
 | case 2 band search's short first windows | 256-cycle windows for the first three decisions, 512 for the last, the stated tie rule; between-bands cases check the band chosen | covered |
 | case 3 | see DR-10 | |
