@@ -8,7 +8,9 @@ range trim 0 (LSB 2.324 ps, word 3934 at 1750 MHz) where the bench's own walk ke
 transistor cycles counted right (count_ok 1, sign_ok 1, 59.3 -> 23.5 ps) and the settling run
 locked (-9.8 ps, 3.06 ps rms, drift 1.04 ps), but step_agree_pct read 22.5, over the
 step_agreement row's 20 %. At tt the same search keeps trim 4 (trim 3 gives word 3981 on the
-bias block, against 3943 from the dtc bench's ideal 20 uA), so tt's figures do not move.
+bias block, against 3943 from the dtc bench's ideal 20 uA), so tt's figures do not move. At ff the search goes up to trim 7 (word 3759; 4095 at trim 6) and
+the loop locked with step_agree_pct 16.5 (+1.5 ps, 1.89 ps rms, drift 1.15 ps; 974 CPU s), against
+19.2 at trim 6 in the CI-form run of 5829e26.
 
 **Cause (not proven).** The settling run compares its 50 ps step with the model at a detector
 gain measured about the loop's settled error (the note "Loop: step_agree_pct at ff (25 %), and
