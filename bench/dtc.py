@@ -42,8 +42,8 @@ code change against the out edge it follows; the bench fails if one falls less
 than 0.1 ns after that edge, or if an out edge does not fall inside in's high time.
 Figures: inl_pp_ps is the INL peak-to-peak against a least-squares line
 over all codes; inl_fourier_ps is the largest harmonic (1 .. 2047) of the
-delay error over a residue sweep of 4096 points, codes round(128 + (r - 1/2)
-* T_LO / gain) at T_LO = 571.4 ps and 543.5 ps, with gain and offset fitted
+delay error over a residue sweep of 4096 points, codes round(r * T_LO / gain)
+(rtl/accum.sv: x = r gain / 16, centre gain / 32) at T_LO = 571.4 ps and 543.5 ps, with gain and offset fitted
 over the visited codes (the LMS trims them); every harmonic is counted as
 in band (a near-integer channel puts them all inside the loop bandwidth);
 inl_fourier_h1_ps is the first harmonic alone. power_mw is the vdd pin over
@@ -244,7 +244,7 @@ def main():
     for tlo in T_LO:
         m = 4096
         r = (np.arange(m) + 0.5) / m
-        code_r = np.clip(np.round(128 + (r - 0.5) * tlo / a), 0, 255).astype(int)
+        code_r = np.clip(np.round(r * tlo / a), 0, 255).astype(int)
         vis = np.unique(code_r)
         av, bv = np.polyfit(vis, delay[vis], 1)      # gain and offset are trimmed (LMS)
         e = delay[code_r] - (av * code_r + bv)
