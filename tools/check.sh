@@ -33,6 +33,13 @@ out=$(ngspice -b tests/cases/accum_cosim.sp 2>&1)
 errs=$(sed -n 's/^accum_errors = \([0-9.]*\).*/\1/p' <<<"$out" | tail -n 1)
 if [ "$errs" = "0" ]; then pass "accumulator through d_cosim"; else fail "accumulator through d_cosim (errors: ${errs:-none printed})"; fi
 
+# The loop bench's count check with a run's end moved across its last fb edge [DR-26].
+if python3 tests/lockcheck_end.py > build/lockcheck_end.log 2>&1; then
+    pass "loop count check across the run's end [DR-26]"
+else
+    fail "loop count check across the run's end (build/lockcheck_end.log)"
+fi
+
 cpu_since "$own_c0"
 echo "CI time: own tests wall $(( $(date +%s) - own_t0 )) s, CPU (user+sys of children) $DCPU s"
 
