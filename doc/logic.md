@@ -241,6 +241,17 @@ start is counted), 0.5 µs of preset, 24–25 µs of search with its gain and 2.
 lock detection; a shorter search needs counts finer than whole fb edges over shorter windows.
 The model bench's lock_us is the official figure.
 
+Since fd66f0e a SAR decision that reads dev = 0, the trial band within one count of the target,
+ends the SAR and measures the pair around that band at once: it was the one reading that could
+mislead the search (at 1786.421 MHz and 90° the first trial, band 8, read "fast or exact" at 128
+cycles, the SAR ran to 9/10 and stepped its pair twice: 41.46 µs against the specification's 40). The same lock-time mode over
+the model bench's fifteen between-bands channels (its tt run's curves) × 0/90/180/270°, 12 000
+cycles, with the committed parameter files (the models of issue 13, tail start counted in
+`ready`): tt 38.10 µs at worst (1754.271 MHz at 90°, one pair step), pair steps 5 of 60 runs
+against 12 before, mean 32.8 µs against 34.4; ss 36.25 µs; ff 36.88 µs. A return to 256-cycle
+first decisions read 40.43 µs at tt on the same set (more pair steps, not fewer). The 20 µs aim
+stays open (pending logic-lock-time-aim).
+
 ## The word the logic leaves on the spur channels
 
 The lock-time mode run for 40 000 cycles (333 µs) from reset values on the model bench's spur
