@@ -28,7 +28,7 @@ Vin in 0 0
 Vcd code 0 0
 Vr2 rtrim2 0 {vdd}
 Vr0 rtrim0 0 0
-Xdtc vdd 0 in out code code code code code code code code rtrim2 rtrim0 rtrim0 ib2 dtc
+Xdtc vdd 0 in out code code code code code code code code rtrim2 rtrim0 rtrim0 ib2 rdy_dtc dtc
 Cload out 0 50f
 Vc vctrl 0 0.9
 Vb3 b3 0 {vdd}
@@ -36,7 +36,7 @@ Vb2 b2 0 0
 Vb1 b1 0 0
 Vb0 b0 0 0
 Vt c cx 0
-Xcore vdd 0 cx cx c vctrl b3 b2 b1 b0 ib0 vco_core
+Xcore vdd 0 cx cx c vctrl b3 b2 b1 b0 ib0 rdy_core vco_core
 .option method=trap
 .control
 set num_threads=1
