@@ -30,7 +30,7 @@ of schematic netlists alone.
 | icp3..0 | in | CMOS | pump current, Icp8·(1 + (code − 8)/16), Icp8 ≈ 163 µA at tt; set by the logic from the band's measured gain [DR-14] |
 | pre_lvl1, pre_lvl0 | in | CMOS | preset level while preset is high: 00 vmid (the filter's own), 01 0.42 V, 10 1.38 V (7/30 and 23/30 of vdd; prelvl leaf) for the band's gain count [DR-14] |
 | ref_d, fb_d | out | CMOS | ref and fb through two sky130hd dlygate4sd3 each (0.76 / 0.60–0.70 / 0.55 ns at tt / ss / ff): the lock detector's 1 ns window [DR-11] |
-| rtrim2..0 | in | CMOS | DTC range trim; the logic picks the lowest trim whose gain word at 1750 MHz (16 T_LO / LSB) is at most 3968: 4 / 0 / 7 at tt / ss / ff on the bias block as wired (3 / 0 / 7 with the dtc bench's ideal 20 µA; tt lies 0.3 % past the rule's edge at trim 3) |
+| rtrim2..0 | in | CMOS | DTC range trim; the logic searches it once after its first learn, aiming at the lowest trim whose gain word at 1750 MHz (16 T_LO / LSB) is at most 3968: 4 / 0 / 7 at tt / ss / ff on the bias block as wired (3 / 0 / 7 with the dtc bench's ideal 20 µA; tt lies 0.3 % past the rule's edge at trim 3); its mirror-law prediction ended on 5 / 2 / 7 in the model bench at b0e7ea3 (pending logic-range-trim-law) |
 | trim3..0 | in | CMOS | sign-flop fine delay on its ref input, (code − 8) × 2.15 ps at tt (3.33 ss, 1.44 ff) |
 | code7..0 | in | CMOS | DTC code, from the accumulator (fb domain); settled within 1.5 ns of fb's rising edge |
 | mod1..0 | in | CMOS | divider modulus: ÷(14 + mod), from the accumulator; settled within 1.5 ns of fb's rising edge (pscnt samples it at least 3.5 ns after div) |
@@ -40,10 +40,41 @@ of schematic netlists alone.
 | ready | out | CMOS | 1 once the DTC's and the oscillator core's start-up bypasses have both opened (2742 and 3760 ns after the bias current at tt); 0 while en is low; into the logic's sync2 [DR-23] |
 
 The logic's register map (channel, overrides, LMS steps and enables, pump-trim target dn, status:
-lock, cal_fail, band, gain word) is in `rtl/regs.sv`'s header and the document "tanktune logic".
+lock, sticky cal_fail with write-1-to-clear, band, learnt, retries, ready, gain word) is in `rtl/regs.sv`'s header and the document "tanktune logic".
 `pll_top` carries the logic's delay lines and preset-level select (ports above; 178aafe,
 doc/notes/top-preset-levels.md). A host write of the LMS window or step (register 4) reaches the
 fb-domain logic at the next pass through preset (9bb537c).
+
+## Power-up and calibration
+
+From reset, with only the channel written (registers 0 and 1; the document "tanktune logic",
+sections "The gain word from reset", "Range trim", "cal_fail" and "Start-up, `ready` and the
+never-locked watchdog"):
+
+1. Reset (rst_n low) loads every register's reset value: channel 1776 MHz (nint 14, frac 52429),
+   gain word 2950 at the calibration channel (1770 MHz) with sign-flop trim 8 and range trim 7,
+   learnt 0, cal_fail 0, retries 0.
+2. On its release the sequencer raises `en` and waits for `ready` (both start-up bypasses open:
+   3.7-4.0 µs after `en` in the models of the model bench at b0e7ea3), so no band search opens
+   before the DTC and the oscillator's tail are up.
+3. Preset, band search with the band's gain, pump trim, close; lock (register 8 bit 0) within
+   the model bench's lock_us, 38.18 / 37.52 / 33.08 µs at tt / ss / ff from reset (b0e7ea3, the
+   worst of 60 runs a corner over the between-bands channels and four start phases). No lock within
+   1024 reference cycles of closing sends the sequencer back to a full search, counted in
+   register 8 bits 14:12 (retries).
+4. In lock the gain tap learns the DTC's gain word on the channel itself (near an integer, within
+   0.05, by period doublets), then the range trim is searched once and the word relearnt; register
+   8 bit 11 (learnt) rises 45-127 µs after reset on the model bench's spur channels (b0e7ea3; one
+   lock run in 60 at tt had not learnt within 167 µs, pending logic-first-learn-time). The
+   fractional-spur row holds from then; lock is reported before it.
+5. The word, trims and their N survive channel writes and relocks; only a reset starts over.
+
+A host may skip every other write: the gain preset (register 5; a write replaces the learnt base
+and sets learnt), the trim presets (register 6), the calibration request (register 4 bit 7; one
+written before `ready` is served when the sequencer leaves READY), the band and pump overrides.
+cal_fail (register 8 bit 1) is sticky: a calibration whose word and range trim both saturate sets
+it until reset or a write of 1 to register 8 bit 1; the saturated word is never carried on, the
+channel is served on the last good word, lock is reported as usual.
 
 ## Rows
 
@@ -106,13 +137,14 @@ and the logic has no placed and routed block yet (issue 8): no area is estimated
 
 - Quadrature error under mismatch misses its row after the recorded attempts
   (doc/notes/div-iq-mismatch-attempts.md).
-- The band's gain count reads either way by its windows' start phase, up to two counts off; the
-  logic bench's mid_fraction case misses by it on the extracted core's curves, and the pump code
-  follows the count (pending band-gain-count-phase, tanktune:spec:logic_bench).
-- The oscillator's tail is ready when its start-up bypass opens (3.5-4.0 µs after its bias), which
-  the model's lock time does not count; `ready` rises with the bypass, and the tail then settles to
-  0.1 % within 130 ns at tt (the note "layout: the ready buffer's kick into the tail filter"); the largest band step at ss (34.2 MHz) is over the
-  architecture's 30 MHz.
+- Lock time from reset meets 40 µs with 1.8 µs of margin at tt, not the design review's 20 µs aim
+  (pending logic-lock-time-aim); the gain word is learnt some 45-170 µs after reset, after lock
+  (pending logic-first-learn-time).
+- While the loop pulls in after closing, vctrl leaves the oscillator's fitted range for up to
+  0.6 µs in the models (pending model-acquisition-vctrl-range).
+- `ready` rises when the oscillator tail's start-up bypass opens; the tail then settles to 0.1 %
+  within 130 ns at tt (the note "layout: the ready buffer's kick into the tail filter"); the
+  largest band step at ss (34.2 MHz) is over the architecture's 30 MHz.
 - The settling run's lock verdict has little margin on its drift figure (doc/notes/top-loop-settle-sensitivity.md).
 - The sign flop's trim steps are coarser than the architecture's 0.5 ps and do not cover the
   offset's mismatch spread (doc/notes/offset-*.md).
