@@ -1,13 +1,17 @@
 * accum through d_cosim (Icarus): code and mod on five fb edges
-* Channel 1776 MHz: nint 14, frac 52429, gain 3844 (1/16 code per LO period).  After reset (residue
-* 1/2, code 128, mod 1) the edges give code 80 32 224 176 128 and mod
-* (nint - 14 + carry) 1 1 0 1 1 (first-order accumulator by hand; the
-* noise-shaped truncation gives the same codes here, its error starting at 1/2).
+* Channel 1776 MHz: nint 14, frac 52429 (f = 0.8), gain 3844 (1/16 code per LO period).
+* Law (rtl/accum.sv, header): x = gain/32 + (r - 1/2) gain/16 = 120.125 + (r - 1/2) 240.25,
+* r the new residue; first-order noise-shaped truncation v = x + e, code = floor(v), e = v - code,
+* e starting at 1/2.  After reset (code 128, mod 1, residue 1/2) the residues run
+* 0.3 0.1 0.9 0.7 0.5, so x = 72.08 24.03 216.23 168.18 120.13 and, with e carried,
+* v = 72.58 24.60 216.83 169.00 120.13: the edges give code 72 24 216 169 120 and mod
+* (nint - 14 + carry) 1 1 0 1 1 (by hand).  (Before e572d4a, which put the code's centre at
+* gain/32 in place of 128, the codes were 80 32 224 176 128.)
 * Needs build/rtl/accum.vvp:  iverilog -g2012 -o build/rtl/accum.vvp rtl/accum.sv
 * Run from the repository root:  ngspice -b tests/cases/accum_cosim.sp
 * Prints accum_errors = number of wrong samples (0 expected), and
-* accum_tco_ns = clk rising (vdd/2) to code bit 4 at vdd/2 (negative: a
-* measure failed).
+* accum_tco_ns = clk rising (vdd/2) to code bit 6 at vdd/2 (bit 6 rises at the first edge,
+* 128 -> 72; negative: a measure failed).
 .param vdd=1.8
 Vclk clk 0 PULSE(0 {vdd} 5n 50p 50p 4.1167n 8.3333n)
 Vrst rst_n 0 PWL(0 {vdd} 0.1n {vdd} 0.12n 0 0.3n 0 0.32n {vdd})
@@ -40,7 +44,7 @@ meas tran mr find mod at=4n
 if cr ne 128 or mr ne 1
   let errs = errs + 1
 end
-compose ec values 80 32 224 176 128
+compose ec values 72 24 216 169 120
 compose em values 1 1 0 1 1
 let k = 0
 while k < 5
@@ -57,7 +61,7 @@ end
 let tclk = 1
 let tc4 = 0
 meas tran tclk when v(clk)=0.9 rise=1
-meas tran tc4 when v(ac4)=0.9 cross=1
+meas tran tc4 when v(ac6)=0.9 cross=1
 let tco = (tc4 - tclk)*1e9
 echo accum_errors = $&errs
 echo accum_tco_ns = $&tco
