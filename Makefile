@@ -12,6 +12,8 @@
 #                                   at tt it redraws doc/img/phase_noise.png)
 #   make tuning CORNER=tt           the vco bench at a corner, plotting the tuning curves (at tt
 #                                   doc/img/vco_tuning.png)
+#   make porting         the porting report's decks (bench/port_*.sp, tt) and their figures;
+#                        redraws doc/img/port_varactor.png (doc/porting.md)
 
 SHELL       := /bin/bash
 PYTHON      ?= python3
@@ -25,7 +27,7 @@ LEAVES      := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS    := $(LEAVES:%=build/netlist/%.spice)
 RTL         := $(wildcard rtl/*.sv)
 
-.PHONY: all loop loop-full netlists rtl logic check bench model clean layout tuning
+.PHONY: all loop loop-full netlists rtl logic check bench model clean layout tuning porting
 .DEFAULT_GOAL := loop
 
 all: loop
@@ -135,3 +137,16 @@ build/layout/vco_core.ext.spice: build/layout/vco_core.gds layout/extract.tcl
 	cd $(@D) && { sed '/^\.subckt/q' vco_core.ext.spice; sed '1,/^\.subckt/d; /^\.ends/,$$d' vco_core.ext.spice \
 	    | awk '/^C/ && $$2 > $$3 { t = $$2; $$2 = $$3; $$3 = t } { print }' | LC_ALL=C sort -k2; echo .ends; } \
 	    > vco_core.ext.sorted && mv vco_core.ext.sorted vco_core.ext.spice
+
+# The porting report's decks (doc/porting.md): plain ngspice files run from the project's root
+# with the kit's combined models at tt (not sign-off benches); bench/port.py reads their logs and
+# tables in build/porting/ and prints the figures the report quotes.
+porting: layout
+	@mkdir -p build/porting
+	@set -e; for d in port_varactor port_coil port_headroom; do \
+	    /usr/bin/time -f "$$d: CPU %U s user + %S s sys" ngspice -b bench/$$d.sp \
+	        > build/porting/$$d.log 2> build/porting/$$d.err || { cat build/porting/$$d.err; exit 1; }; \
+	    tail -1 build/porting/$$d.err; done
+	TANKTUNE_PORT_PNG=$(CURDIR)/doc/img/port_varactor.png \
+	TANKTUNE_RUN="make porting (bench/port_varactor.sp), session ngspice at $$(git rev-parse --short HEAD)" \
+	    $(PYTHON) bench/port.py build/porting | tee build/porting/figures.txt
