@@ -184,8 +184,9 @@ quadrature.
 **Cost and gain.** Power: the divider costs 3.0 mW at tt, less than a second core as this one (4.9
 mW, with a second coil beside it). A 1.8 GHz core with the same Q and capacitance would have four
 times the inductance and twice the parallel resistance, so about half this core's current for the
-same swing (hand scaling, an estimate): two such cores and their coupling devices would draw about
-what this core and the divider draw, so the divider is not chosen for power. It is chosen for:
+same swing (hand scaling, an estimate): two such cores would draw about this one core's 4.9 mW
+before their coupling devices, so the divider's 3.0 mW is the choice's price in power, less what the
+coupling devices would draw (not estimated here). It is chosen for:
 - quadrature set by the divider's symmetry, not by a coupling strength: 0.07–0.09° at ÷2's outputs
   and 0.53–0.69° after the buffers, nominal; under mismatch the row is missed (2.10–6.11° against
   3°, most of it in the LO buffers' chains; doc/notes/div-iq-mismatch-attempts.md), and it stays
