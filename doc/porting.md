@@ -22,7 +22,7 @@ gain and the run that made them. The published figures appear only as context.
   - `bench/port_headroom.sp` (extracted): the drawn core's extraction (`make layout`) with its coil,
     the vco bench's vctrl ramp (0.30 → 1.50 V in 100 ns) in bands 0, 8 and 15, with replicas of the
     tail, the second tail and the clamp reading their currents; 20.9 CPU s.
-- **CI-form run of 3080309**: the lead's clean-clone `.ci/run` of 3080309; figures are the benches'
+- **CI-form run of 3080309**: `.ci/run` on a clean clone of 3080309; figures are the benches'
   own printouts in it (vco, div and model benches at tt, ss, ff; extracted core). The model bench's
   phase noise is read from its `noise.json` by `python3 bench/port.py build/porting
   <run>/build/signoff/tanktune/spec/model/CORNER/noise.json` (model/noise.py's own `osc_l`).
