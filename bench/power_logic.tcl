@@ -1,15 +1,24 @@
-# OpenSTA power of the synthesised logic (logic_syn.v) with the kit's sky130hd Liberty at tt.
-# Clocks: fb (port fb, or clk in a lone fb-domain block; the DTC output) at 120 MHz; a ref-domain
-# clock, when the top has one, at 120 MHz. Activity: every input toggles in 0.1 of the clock
-# cycles (the configuration words are quasi-static; 0.1 is an upper bound on them), the sign of
-# phase error in 0.5 (in lock it is a coin toss each cycle), propagated through the netlist by
-# OpenSTA; ideal clocks (no clock tree).
-read_liberty sky130_fd_sc_hd__tt_025C_1v80.lib
-read_verilog logic_syn.v
-link_design $::env(LOGIC_TOP)
-foreach p {fb clk} { if {[llength [get_ports -quiet $p]]} { create_clock -name fb -period 8.3333 [get_ports $p] } }
-if {[llength [get_ports -quiet ref_clk]]} { create_clock -name ref -period 8.3333 [get_ports ref_clk] }
+# OpenSTA power of the routed logic at tt: the netlist and parasitics that `make flow` writes
+# (build/flow/results/sky130hd/tt_logic/base/6_final.v and 6_final.spef, the stock flow's build
+# of rtl/*.sv), the kit's sky130hd tt_025C_1v80 Liberty, and flow/constraint.sdc: fb and ref (and
+# their delayed copies ref_d, fb_d) at 120 MHz through the built clock trees (propagated).
+# Activity: every input toggles in 0.1 of the clock cycles (the configuration words are
+# quasi-static; 0.1 is an upper bound on them), the sign of phase error in 0.5 (in lock it is a
+# coin toss each cycle), propagated through the netlist by OpenSTA. A statistical estimate, not a
+# simulation of the netlist. Run by bench/power.py and bench/flow.py with LOGIC_LIB,
+# LOGIC_NETLIST, LOGIC_SPEF and LOGIC_SDC set.
+read_liberty $::env(LOGIC_LIB)
+read_verilog $::env(LOGIC_NETLIST)
+link_design tt_logic
+read_spef $::env(LOGIC_SPEF)
+source $::env(LOGIC_SDC)
+set_propagated_clock [all_clocks]
+# LOGIC_ACTIVITY=flat (bench/flow.py's second figure): every net at 0.1 instead of propagated, a
+# bound on the propagation's artefact in the adder cells (doc/notes/flow-logic-power.md)
+if {[info exists ::env(LOGIC_ACTIVITY)] && $::env(LOGIC_ACTIVITY) eq "flat"} {
+    set_power_activity -global -activity 0.1
+}
 set_power_activity -input -activity 0.1
-if {[llength [get_ports -quiet sign]]} { set_power_activity -input_ports [get_ports sign] -activity 0.5 }
+set_power_activity -input_ports [get_ports sign] -activity 0.5
 report_power -digits 6
 exit
