@@ -4,6 +4,8 @@
 #   make loop CHANNEL_MHZ=1812.5    the same on another LO channel (1750 to 1840 MHz)
 #   make check           what CI runs: build everything, the project's tests, signoff run
 #   make layout          the drawn oscillator core (layout/vco_core.tcl) to build/layout/vco_core.gds
+#   make flow            the logic through the stock OpenROAD flow (flow/) to the routed block under
+#                        build/flow/; make flow-png draws it (doc/img/logic_layout.png)
 #   make netlists        every xschem leaf to SPICE under build/netlist/
 #   make rtl             the logic compiled for ngspice's d_cosim (Icarus) under build/rtl/
 #   make logic           the logic bench (Verilator around the real-number models, Icarus reset test)
@@ -25,7 +27,7 @@ LEAVES      := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS    := $(LEAVES:%=build/netlist/%.spice)
 RTL         := $(wildcard rtl/*.sv)
 
-.PHONY: all loop loop-full netlists rtl logic check bench model clean layout tuning
+.PHONY: all loop loop-full netlists rtl logic check bench model clean layout tuning flow flow-png
 .DEFAULT_GOAL := loop
 
 all: loop
@@ -88,7 +90,7 @@ loop-full:
 bench: netlists rtl
 	signoff sim $(CONFIG) $(B) --corner $(CORNER)
 
-check: netlists rtl layout
+check: netlists rtl layout flow
 	bash tools/check.sh
 
 clean:
@@ -135,3 +137,18 @@ build/layout/vco_core.ext.spice: build/layout/vco_core.gds layout/extract.tcl
 	cd $(@D) && { sed '/^\.subckt/q' vco_core.ext.spice; sed '1,/^\.subckt/d; /^\.ends/,$$d' vco_core.ext.spice \
 	    | awk '/^C/ && $$2 > $$3 { t = $$2; $$2 = $$3; $$3 = t } { print }' | LC_ALL=C sort -k2; echo .ends; } \
 	    > vco_core.ext.sorted && mv vco_core.ext.sorted vco_core.ext.spice
+
+# The logic (rtl/*.sv, top tt_logic) through the stock OpenROAD flow on sky130hd (flow/run.sh with
+# flow/config.mk and flow/constraint.sdc): the routed block under build/flow/ (never committed),
+# which the flow and power benches read. ORFS's make leaves it as it is when nothing it depends on
+# has changed. doc/flow.md, "The logic's flow".
+flow:
+	@mkdir -p build
+	/usr/bin/time -f 'flow: wall %e s, CPU %U s user + %S s sys (children included)' \
+	    bash flow/run.sh 2>&1 | tee build/flow.log; exit $${PIPESTATUS[0]}
+
+# The routed logic as a small PNG (tools/layout_png.py on the flow's GDS), titled with its commit
+FLOW_GDS := build/flow/results/sky130hd/tt_logic/base/6_final.gds
+flow-png: flow
+	$${PYTHON_EXE:-python3} tools/layout_png.py $(FLOW_GDS) doc/img/logic_layout.png \
+	    "tt_logic routed (make flow, sky130hd, at commit $$(git rev-parse --short HEAD))"

@@ -20,12 +20,13 @@ row's figure): each of its eleven reference edges has exactly one fb edge within
 every phase error |t_fb - t_ref| < 30 ps (the loop bench's bound), the mean vctrl over the window
 within 20 mV of vl, and the LO at vl within 300 ppm of the channel (the lock voltage measured).
 
-Logic. The logic in rtl/ as it stands at run time (all of rtl/*.sv; Yosys picks the top,
-tt_logic) synthesised by Yosys (bench/power_logic.ys) onto the kit's sky130_fd_sc_hd
-tt_025C_1v80 Liberty; its power from OpenSTA report_power (bench/power_logic.tcl) with both
-clocks, fb and ref, at 120 MHz, every input toggling in 0.1 of the cycles and the sign of phase
-error in 0.5, propagated through the netlist. A statistical estimate with ideal clocks (no clock
-tree), not a simulation of the netlist.
+Logic. The routed block that `make flow` builds (the stock OpenROAD flow on sky130hd, flow/:
+build/flow/results/sky130hd/tt_logic/base/6_final.v and its extracted parasitics 6_final.spef, a
+build product like the extracted core), its power from OpenSTA report_power at tt
+(bench/power_logic.tcl: the kit's sky130_fd_sc_hd tt_025C_1v80 Liberty, flow/constraint.sdc's
+clocks, fb and ref at 120 MHz, through the built clock trees), every input toggling in 0.1 of the
+cycles and the sign of phase error in 0.5, propagated through the netlist. A statistical estimate,
+not a simulation of the netlist. The bench fails when the routed block is missing (run make flow).
 
 By block: pll_top feeds every block from one vdd net, so the deck cannot split the supply
 current by block; not printed (a 0 V source on each block's supply in pll_top would give it).
@@ -36,7 +37,6 @@ gain_word, logic_cells.
 Exit non-zero when a simulation fails, a figure is missing, or the loop is not in lock over the
 window. Runs are bounded by simulated time and ngspice's iteration limits only.
 """
-import glob
 import os
 import re
 import shutil
@@ -177,29 +177,28 @@ def analog():
     return figs
 
 
+FLOW_RES = os.path.join(ROOT, "build", "flow", "results", "sky130hd", "tt_logic", "base")
+
+
 def logic():
     d = os.path.join(WORK, "logic")
     os.makedirs(d, exist_ok=True)
-    srcs = sorted(glob.glob(os.path.join(ROOT, "rtl", "*.sv")))
-    log("power: logic synthesised from rtl/ as it stands: %s" % " ".join(os.path.basename(s) for s in srcs))
-    with open(os.path.join(d, "rtl_all.sv"), "w") as f:
-        for s in srcs:
-            f.write(open(s).read() + "\n")
-    shutil.copy(LIB, d)
-    r = subprocess.run(["yosys", "-q", "-s", os.path.join(HERE, "power_logic.ys")], cwd=d,
-                       capture_output=True, text=True)
-    open(os.path.join(d, "yosys.log"), "w").write(r.stdout + r.stderr)
-    if r.returncode != 0:
-        raise RuntimeError("yosys failed (exit %d)" % r.returncode)
-    net = open(os.path.join(d, "logic_syn.v")).read()
-    top = re.search(r"^module\s+(\w+)", net, re.M).group(1)
-    cells = len(re.findall(r"^\s*sky130_fd_sc_hd__\w+\s", net, re.M))
-    r = subprocess.run(["sta", "-exit", os.path.join(HERE, "power_logic.tcl")], cwd=d,
-                       capture_output=True, text=True, env=dict(os.environ, LOGIC_TOP=top))
+    net, spef = os.path.join(FLOW_RES, "6_final.v"), os.path.join(FLOW_RES, "6_final.spef")
+    for f in (net, spef):
+        if not os.path.isfile(f):
+            raise RuntimeError("%s is missing: make flow builds the routed logic" % f)
+    log("power: logic from the routed block %s with %s" % (net, os.path.basename(spef)))
+    top = re.search(r"^module\s+(\w+)", open(net).read(), re.M).group(1)
+    # standard cells of the routed netlist (the flow's write_verilog leaves taps and fill out)
+    cells = len(re.findall(r"^\s*sky130_fd_sc_hd__\w+\s", open(net).read(), re.M))
+    r = subprocess.run(["sta", "-no_splash", "-exit", os.path.join(HERE, "power_logic.tcl")], cwd=d,
+                       capture_output=True, text=True,
+                       env=dict(os.environ, LOGIC_LIB=LIB, LOGIC_NETLIST=net, LOGIC_SPEF=spef,
+                                LOGIC_SDC=os.path.join(ROOT, "flow", "constraint.sdc")))
     open(os.path.join(d, "sta.log"), "w").write(r.stdout + r.stderr)
     m = re.search(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)", r.stdout, re.M)
-    if r.returncode != 0 or not m or cells == 0:
-        raise RuntimeError("OpenSTA report_power failed or printed no Total line")
+    if r.returncode != 0 or not m or cells == 0 or re.search(r"^Error", r.stdout + r.stderr, re.M):
+        raise RuntimeError("OpenSTA report_power failed or printed no Total line (%s/sta.log)" % d)
     return float(m.group(4)) * 1e3, top, cells
 
 

@@ -123,3 +123,77 @@ bias current. `bias` gives four 20 µA outputs: ib0 → vco_core, ib1 → div2, 
 `ready` of `vco_core` and of `dtc` is each leaf's own start-up state (an inverter on its bypass
 gate); `pll_top` (spice/pll_top.spice, hand-written, ports in its header) ANDs the two into its
 output `ready`, its last port.
+
+## The logic's flow
+
+`make flow` takes the logic (rtl/*.sv, top `tt_logic`) through the stock OpenROAD flow
+(ORFS, `$FLOW_HOME`) on sky130hd: `flow/run.sh` runs
+`make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk` with its work under `build/flow/`
+(never committed). ORFS's make leaves the block as it is when nothing it depends on has changed,
+so a second call is a no-op. `make check` builds it (`check: ... layout flow`) before sign-off,
+as it builds the drawn core; the `flow` bench (bench/flow.py) calls flow/run.sh again (a no-op
+then) and only reads, and the power bench only reads the routed netlist and parasitics. So ORFS
+runs once in CI and no bench writes what another reads. `make flow-png` draws
+doc/img/logic_layout.png (tools/layout_png.py). The flow's `make lvs` fails as installed:
+nothing here rests on it.
+
+Settings (flow/config.mk):
+
+| setting | why |
+|---|---|
+| CORNERS = slow fast, SLOW_LIB_FILES ss_100C_1v60, FAST_LIB_FILES ff_n40C_1v95 | the stock flow repairs one corner otherwise; the kit's outermost Liberty at and beyond the specification's 1.71-1.89 V and -40 to 125 C (none for ss above 100 C) |
+| SYNTH_ARGS = -noabc | Yosys's own ABC inside `synth` skipped on sky130hd; the flow maps with its ABC script after |
+| DFF_MAP_FILE = flow/cells_dff_hd.v | the stock mapping leaves unmapped the flops that load a preset while reset is low (lms's word and trims): they become set/reset flops (dfbbp), the same value at every instant |
+| CORE_UTILIZATION 40, aspect 1 | room for hold buffers and four clock trees |
+| HOLD_SLACK_MARGIN 0.1, SETUP_SLACK_MARGIN 0.05 ns | margin for the routed parasitics against placement's estimate |
+| SKIP_CTS_REPAIR_TIMING = 1, POST_CTS_TCL = flow/post_cts.tcl | the SDC read again with the tree built (`::clock_tree_built` 1, the path passed as TT_SDC since SDC_FILE is unset there), clocks propagated, setup repair bounded at 300 moves, hold repair, detailed placement |
+| SKIP_INCREMENTAL_REPAIR = 1 | no second repair after global routing: an unbounded setup repair there grinds on the accumulator's path (doc/notes/flow-accum-setup.md) |
+| flow/pad.tcl before each legalisation | conb_1 beside some cells breaks npc.2: one site of padding each side |
+| NUM_CORES = nproc, at most 4 | |
+
+Constraints (flow/constraint.sdc; ports and clocks only, each line with its reason): `ref`
+(ref_clk) and `fb` at 8.333 ns, fb high 1.7 ns (its shortest high time on the transistors, so
+the falling edge that takes `sign` [DR-15] comes at 1.7 ns); `ref_d` and `fb_d` (the lock
+detector's delayed copies) at the same period, 2.0 ns late (the longest window d). A 5 % derate on
+cells and nets, early 0.95 and late 1.05. `sign` valid 0.81 ns after fb's rising edge (the sign
+flop's firing and settling, DR-15) and taken on fb's falling edge, as rtl/tt_fb.sv does (`sgn_f`
+on `negedge clk`); `code`, `mod` (and `trim`, `rtrim`) settled within 1.5 ns of fb's rising
+edge at the pin [DR-16]: output delay = period - 1.5 ns with propagated clocks, so the tree counts.
+The ref-domain controls of the blocks within half a period; the host's port (we, addr, wdata,
+rst_n's release) 2.0 ns after ref, its outputs 2.0 ns before the next edge. ref and fb are
+asynchronous: every crossing (sync2, the Gray count, the configuration taken in reset, the reset
+synchroniser, pe_ok's samplers) is bounded to 4.0 ns, clock latency aside, with no hold check;
+`ready` likewise from its pin. fb's cycle is 8.33 ns in lock; off lock (band search at a band's
+end) it can be shorter, which the setup slack must then cover.
+
+The bench `flow` (bench/flow.py, `no_corners`: the flow times its own corners) prints
+route_violations (the router's last DRC count plus antenna nets from the flow's final check),
+worst setup and hold slacks at slow and fast (one OpenSTA session a corner with that corner's
+Liberty only, flow/timing.tcl, on 6_final.v with 6_final.spef), the total negative setup slack,
+cells, cell, core and die area, and logic_power_mw (bench/power_logic.tcl at tt, the power
+bench's logic figure).
+
+Figures (`signoff sim signoff/tanktune.toml flow --corner tt` on the build of flow/ at commit 9cdcbf6):
+
+| figure | value |
+|---|---|
+| route_violations (DRC + antenna) | 0 (0 + 0) |
+| setup_slack_slow_ns / hold_slack_slow_ns | -15.782 / 0.194 (setup TNS -767.4 ns) |
+| setup_slack_fast_ns / hold_slack_fast_ns | -0.119 / 0.140 (setup TNS -0.146 ns) |
+| cells (standard cells, taps and fill aside) | 11 097 (872 flops) |
+| cell / core / die area | 84 317 / 169 282 / 173 622 µm² (die about 417 µm square) |
+| logic_power_mw (inputs 0.1, sign 0.5, propagated) | 147.17 |
+| logic_power_flat_mw (every net 0.1) | 11.94 (flops 4.74, clock trees 4.74, the rest 2.46) |
+
+What misses: the accumulator's one-cycle path, about 24 ns at ss against 8.33 ns (note
+"flow: the accumulator's one-cycle path misses the fb period"); fb's tree alone, 1.64-1.91 ns at
+ss, is longer than code and mod's 1.5 ns (note "flow: fb's clock tree alone takes the 1.5 ns");
+the power: the stock flow has no clock gating, which the earlier estimate (1.854 mW, Yosys with
+clockgate and ideal clocks) relied on, and OpenSTA's propagated activity runs to 229 toggles a
+cycle in the adder cells (note "flow: the routed logic's power").
+
+Cost (make flow from nothing at commit 9cdcbf6 on this machine, 4 threads, beside other loads):
+wall 827 s, CPU 1956 s (1908 user + 48 sys), of which detailed routing 1340 s, global routing
+276 s, global placement 128 s, the rest under 60 s each. That is 33 CPU-minutes of CI's 200 (about
+100 used today), about 16 minutes of wall on a 2-core machine; the bench itself takes 11 s when
+the block is built.
