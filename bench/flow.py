@@ -20,8 +20,8 @@ build/flow/ (results, reports and logs of sky130hd/tt_logic/base):
                       SLOW_LIB_FILES and FAST_LIB_FILES, flow/constraint.sdc with its 5 % derate,
                       clocks propagated)
   setup_tns_slow_ns, setup_tns_fast_ns   total negative setup slack at each corner
-  cells               standard cells of the routed block, taps and fill aside (the flow's
-                      metrics, logs 6_report.json)
+  cells               standard cells of the routed block, taps and antenna diodes included,
+                      fill aside (the flow's metrics, logs 6_report.json)
   cell_area_um2, core_area_um2, logic_area_um2 (the die: the block's footprint)
   logic_power_mw      OpenSTA power at tt of the routed block with its parasitics
                       (bench/power_logic.tcl: the power bench's logic figure; inputs at 0.1,

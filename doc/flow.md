@@ -180,8 +180,8 @@ Figures (`signoff sim signoff/tanktune.toml flow --corner tt` on the build of fl
 | route_violations (DRC + antenna) | 0 (0 + 0) |
 | setup_slack_slow_ns / hold_slack_slow_ns | -15.782 / 0.194 (setup TNS -767.4 ns) |
 | setup_slack_fast_ns / hold_slack_fast_ns | -0.119 / 0.140 (setup TNS -0.146 ns) |
-| cells (standard cells, taps and fill aside) | 11 097 (872 flops) |
-| cell / core / die area | 84 317 / 169 282 / 173 622 µm² (die about 417 µm square) |
+| cells (the flow's standard-cell count, fill aside) | 11 097: 8 875 in the routed netlist (872 flops), 2 218 taps, 4 antenna diodes |
+| cell / core / die area (cells with taps) | 84 317 / 169 282 / 173 622 µm² (die about 417 µm square) |
 | logic_power_mw (inputs 0.1, sign 0.5, propagated) | 147.17 |
 | logic_power_flat_mw (every net 0.1) | 11.94 (flops 4.74, clock trees 4.74, the rest 2.46) |
 
@@ -191,6 +191,10 @@ ss, is longer than code and mod's 1.5 ns (note "flow: fb's clock tree alone take
 the power: the stock flow has no clock gating, which the earlier estimate (1.854 mW, Yosys with
 clockgate and ideal clocks) relied on, and OpenSTA's propagated activity runs to 229 toggles a
 cycle in the adder cells (note "flow: the routed logic's power").
+
+The power bench on the same build (`signoff sim signoff/tanktune.toml power --corner tt`, worktree
+at commit b3229fc): ip_mw 162.13 = analog_mw 14.967 + logic_mw 147.17, logic_cells 8875; rows power
+and power_stretch missed on that logic figure (292 CPU s, 296 s wall).
 
 Cost (make flow from nothing at commit 9cdcbf6 on this machine, 4 threads, beside other loads):
 wall 827 s, CPU 1956 s (1908 user + 48 sys), of which detailed routing 1340 s, global routing
