@@ -24,11 +24,11 @@ build/flow/ (results, reports and logs of sky130hd/tt_logic/base):
                       fill aside (the flow's metrics, logs 6_report.json)
   cell_area_um2, core_area_um2, logic_area_um2 (the die: the block's footprint)
   logic_power_mw      OpenSTA power at tt of the routed block with its parasitics
-                      (bench/power_logic.tcl: the power bench's logic figure; inputs at 0.1,
-                      sign at 0.5, propagated)
-  logic_power_flat_mw the same with every net at 0.1 of the cycles, not propagated (the
-                      propagation's toggle rates in the adder cells run to 229 a cycle:
-                      doc/notes/flow-logic-power.md)
+                      (bench/power_logic.tcl, the power bench's logic figure: every net at 0.1
+                      of the cycles, sign at 0.5, clocks at their rate through their trees)
+  logic_power_propagated_mw   the same with only the inputs set and their densities propagated
+                      through the netlist (its toggle rates in the adder cells run to 229 a
+                      cycle: doc/notes/flow-logic-power.md; printed, not used)
 
 Prints `name = number`; exits non-zero when a report or product is missing, a figure is not read,
 or a tool fails. The flow times its own corners: no simulator corner bears on the bench.
@@ -130,7 +130,7 @@ def metrics():
     return out
 
 
-def power(netlist, spef, activity="propagated"):
+def power(netlist, spef, activity="flat"):
     out = sta(os.path.join(HERE, "power_logic.tcl"),
               {"LOGIC_LIB": TT_LIB, "LOGIC_NETLIST": netlist, "LOGIC_SPEF": spef, "LOGIC_SDC": SDC,
                "LOGIC_ACTIVITY": activity}, "power_tt_" + activity)
@@ -159,7 +159,7 @@ def main():
         ant, ant_pins = antenna_count(text)
         m = metrics()
         p_mw = power(netlist, spef)
-        p_flat = power(netlist, spef, "flat")
+        p_prop = power(netlist, spef, "propagated")
     except (RuntimeError, OSError, ValueError, KeyError) as err:
         log("flow: %s" % err)
         return 1
@@ -176,7 +176,7 @@ def main():
     for k in ("cell_area_um2", "core_area_um2", "logic_area_um2"):
         print("%s = %.1f" % (k, m[k]))
     print("logic_power_mw = %.4f" % p_mw)
-    print("logic_power_flat_mw = %.4f" % p_flat)
+    print("logic_power_propagated_mw = %.4f" % p_prop)
     return 0
 
 

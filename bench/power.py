@@ -24,9 +24,10 @@ Logic. The routed block that `make flow` builds (the stock OpenROAD flow on sky1
 build/flow/results/sky130hd/tt_logic/base/6_final.v and its extracted parasitics 6_final.spef, a
 build product like the extracted core), its power from OpenSTA report_power at tt
 (bench/power_logic.tcl: the kit's sky130_fd_sc_hd tt_025C_1v80 Liberty, flow/constraint.sdc's
-clocks, fb and ref at 120 MHz, through the built clock trees), every input toggling in 0.1 of the
-cycles and the sign of phase error in 0.5, propagated through the netlist. A statistical estimate,
-not a simulation of the netlist. The bench fails when the routed block is missing (run make flow).
+clocks, fb and ref at 120 MHz, through the built clock trees), every net toggling in 0.1 of the
+cycles and the sign of phase error in 0.5 (vectorless; OpenSTA's propagation of the inputs'
+densities overstates the adder cells, doc/notes/flow-logic-power.md). A statistical estimate, not
+a simulation of the netlist. The bench fails when the routed block is missing (run make flow).
 
 By block: pll_top feeds every block from one vdd net, so the deck cannot split the supply
 current by block; not printed (a 0 V source on each block's supply in pll_top would give it).

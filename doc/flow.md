@@ -182,8 +182,8 @@ Figures (`signoff sim signoff/tanktune.toml flow --corner tt` on the build of fl
 | setup_slack_fast_ns / hold_slack_fast_ns | -0.119 / 0.140 (setup TNS -0.146 ns) |
 | cells (the flow's standard-cell count, fill aside) | 11 097: 8 875 in the routed netlist (872 flops), 2 218 taps, 4 antenna diodes |
 | cell / core / die area (cells with taps) | 84 317 / 169 282 / 173 622 µm² (die about 417 µm square) |
-| logic_power_mw (inputs 0.1, sign 0.5, propagated) | 147.17 |
-| logic_power_flat_mw (every net 0.1) | 11.94 (flops 4.74, clock trees 4.74, the rest 2.46) |
+| inputs 0.1, sign 0.5, propagated (now printed as logic_power_propagated_mw, not used) | 147.17 |
+| every net 0.1, sign 0.5, clocks at their rate (now logic_power_mw, the power bench's) | 11.94 (flops 4.74, clock trees 4.74, the rest 2.46) |
 
 What misses: the accumulator's one-cycle path, about 24 ns at ss against 8.33 ns (note
 "flow: the accumulator's one-cycle path misses the fb period"); fb's tree alone, 1.64-1.91 ns at
@@ -194,7 +194,9 @@ cycle in the adder cells (note "flow: the routed logic's power").
 
 The power bench on the same build (`signoff sim signoff/tanktune.toml power --corner tt`, worktree
 at commit b3229fc): ip_mw 162.13 = analog_mw 14.967 + logic_mw 147.17, logic_cells 8875; rows power
-and power_stretch missed on that logic figure (292 CPU s, 296 s wall).
+and power_stretch missed on that logic figure (292 CPU s, 296 s wall). Since then the power
+bench takes the vectorless figure, every net at 0.1 (11.94 mW on that build: ip_mw about 26.9),
+since the propagated one is the adder cells' artefact (note "flow: the routed logic's power").
 
 Cost (make flow from nothing at commit 9cdcbf6 on this machine, 4 threads, beside other loads):
 wall 827 s, CPU 1956 s (1908 user + 48 sys), of which detailed routing 1340 s, global routing
