@@ -12,6 +12,8 @@
 #                                   at tt it redraws doc/img/phase_noise.png)
 #   make tuning CORNER=tt           the vco bench at a corner, plotting the tuning curves (at tt
 #                                   doc/img/vco_tuning.png)
+#   make power-blocks CORNER=tt     the analog supply power by block in lock (bench/power_blocks.sp;
+#                                   not a sign-off bench)
 
 SHELL       := /bin/bash
 PYTHON      ?= python3
@@ -25,7 +27,7 @@ LEAVES      := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS    := $(LEAVES:%=build/netlist/%.spice)
 RTL         := $(wildcard rtl/*.sv)
 
-.PHONY: all loop loop-full netlists rtl logic check bench model clean layout tuning
+.PHONY: all loop loop-full netlists rtl logic check bench model clean layout tuning power-blocks
 .DEFAULT_GOAL := loop
 
 all: loop
@@ -135,3 +137,45 @@ build/layout/vco_core.ext.spice: build/layout/vco_core.gds layout/extract.tcl
 	cd $(@D) && { sed '/^\.subckt/q' vco_core.ext.spice; sed '1,/^\.subckt/d; /^\.ends/,$$d' vco_core.ext.spice \
 	    | awk '/^C/ && $$2 > $$3 { t = $$2; $$2 = $$3; $$3 = t } { print }' | LC_ALL=C sort -k2; echo .ends; } \
 	    > vco_core.ext.sorted && mv vco_core.ext.sorted vco_core.ext.spice
+
+# The analog supply power by block in lock (bench/power_blocks.sp: the power bench's run with a
+# 0 V source on each block's supply; not a sign-off bench). It runs as signoff would run it: the
+# corner's models as signoff's header gives them (the kit's combined models; process, res and cap,
+# .temp and vdd of signoff/tanktune.limits.toml's corner), the leaves' netlists with the drawn
+# core's extraction. The deck's copy of pll_top's instances is checked against spice/pll_top.spice
+# first. Figures in build/power_blocks/CORNER/run.log.
+# corner: process, res and cap parameters, rescap files, temp, vdd; then the band and range trim
+# the loop bench starts from there (bench/loop.py)
+PB_tt := tt nom nom typical typical 27 1.8 8 4
+PB_ss := ss high high high high 125 1.71 8 4
+PB_ff := ff low low low low -40 1.89 10 6
+PB_DIR = build/power_blocks/$(CORNER)
+COMBINED := $(PDK_ROOT)/sky130A/libs.tech/combined
+power-blocks: netlists layout build/rtl/accum.vvp
+	@test -n "$(PB_$(CORNER))" || { echo "power-blocks: no corner $(CORNER) (tt, ss, ff)"; exit 1; }
+	@diff <(sed -n '/^\.subckt pll_top /,/^\.ends/p' spice/pll_top.spice | grep '^x') \
+	      <(sed -n '/^\.subckt pll_top_blocks/,/^\.ends/p' bench/power_blocks.sp | grep '^x' \
+	        | sed -E 's/ vdd_[a-z0-9]+/ vdd/g') \
+	    || { echo "power-blocks: bench/power_blocks.sp's instances are not spice/pll_top.spice's"; exit 1; }
+	@mkdir -p $(PB_DIR)
+	@set -- $(PB_$(CORNER)); { echo "* corner $(CORNER): the kit's combined models, as signoff's header"; \
+	  echo ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"; \
+	  for f in parameters_fet_$$1 parameters_res_$$2 parameters_cap_$$3 models_global models_fet \
+	           models_bjt models_diodes models_resistors models_capacitors; do \
+	    echo ".include $(COMBINED)/continuous/$$f.spice"; done; \
+	  echo ".include $(COMBINED)/corners/$$1.spice"; \
+	  echo ".include $(COMBINED)/corners/$$1/specialized_cells.spice"; \
+	  echo ".include $(COMBINED)/rescap/res_$$4__cap_$$5.spice"; \
+	  echo ".include $(COMBINED)/rescap/res_$$4__cap_$$5__lin.spice"; \
+	  echo ".temp $$6"; echo ".param vdd=$$7"; \
+	  for c in $(filter-out vco_core,$(LEAVES)); do echo ".include $(CURDIR)/build/netlist/$$c.spice"; done; \
+	  echo ".include $(CURDIR)/build/layout/vco_core.ext.spice"; \
+	  for c in coil vco pll_top; do echo ".include $(CURDIR)/spice/$$c.spice"; done; \
+	  echo ".param band=$$8 rtrim=$$9 v1=0.6 v2=0.9 fch=1776e6 gain0=3707"; } > $(PB_DIR)/power.inc
+	@printf 'set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n' > $(PB_DIR)/.spiceinit
+	cp build/rtl/accum.vvp bench/power_blocks.sp $(PB_DIR)/
+	cd $(PB_DIR) && /usr/bin/time -f 'power-blocks: wall %e s, CPU %U s user + %S s sys' \
+	    ngspice -b power_blocks.sp > run.log 2>&1; rc=$$?; \
+	    grep -E '^[a-z0-9_]+ = ' run.log; tail -1 run.log; \
+	    test $$rc = 0 && grep -q '^locked = 1$$' run.log \
+	    || { echo "power-blocks: the run failed or did not lock ($(PB_DIR)/run.log)"; exit 1; }

@@ -1,0 +1,496 @@
+* power-by-block deck: the power bench's run (bench/power.sp: channel 1776 MHz in band 8, the IP
+* finding its own lock state in phases A-D and running closed from it for ten reference cycles
+* in phase E) with each block on a supply source of its own, so that the analog supply current
+* splits by block. Not a sign-off bench: the row power is the power bench's (signoff/tanktune.toml);
+* this deck gives the budget table of the datasheet ("Power by block").
+*
+* The IP is pll_top_blocks below: spice/pll_top.spice's instance lines as they stand, each
+* instance's vdd pin on a node of its own (vdd_INSTANCE) fed from vdd through a 0 V source
+* Vs_INSTANCE at the top level (the filter lpf has no vdd pin). `make power-blocks` first checks
+* that these lines, with vdd_INSTANCE read as vdd, are pll_top's, and stops if they are not.
+* Each source's current is averaged over the same ten reference periods as the power bench's
+* (from the reference's second edge); the deck prints each block's power, their sum and
+* vdd times Vdd's own current, which must agree (the sum is printed beside the whole).
+*
+* Lock over the window, judged in the deck as bench/power.py judges it: every one of the eleven
+* reference edges from the second has an fb edge within 30 ps, and the mean vctrl over the window
+* lies within 20 mV of the lock voltage vl; `locked = 1` when both hold, 0 otherwise.
+*
+* Runs as it stands from a folder holding power.inc and accum.vvp (iverilog -g2012 -o accum.vvp
+* rtl/accum.sv). power.inc holds the corner's models, .temp and .param vdd, the leaves' netlists
+* (the drawn core's extraction for vco_core), spice/coil.spice, spice/vco.spice and
+* spice/pll_top.spice (for the kit's standard-cell netlist it includes), and the line
+*   .param band=8 rtrim=4 v1=0.6 v2=0.9 fch=1776e6 gain0=3707
+* with the band and range trim the loop bench starts from at the corner (8 and 4 at tt and ss, 10
+* and 6 at ff, where band 8 locks below 0.3 V and trim 4's range is short of the LO period).
+* `make power-blocks CORNER=tt` writes it and runs the deck in build/power_blocks/CORNER.
+.include power.inc
+.options method=trap
+
+Vdd   vdd 0 {vdd}
+Ven   en 0 {vdd}
+Vpre  preset 0 0
+* band and range trim from the params (bit i of each); icp 8, saff trim 8: the mid codes the loop uses
+Vb3   band3 0 {vdd*floor(band/8)}
+Vb2   band2 0 {vdd*(floor(band/4)-2*floor(band/8))}
+Vb1   band1 0 {vdd*(floor(band/2)-2*floor(band/4))}
+Vb0   band0 0 {vdd*(band-2*floor(band/2))}
+Vicp3 icp3 0 {vdd}
+Vicp2 icp2 0 0
+Vicp1 icp1 0 0
+Vicp0 icp0 0 0
+Vrt2  rtrim2 0 {vdd*floor(rtrim/4)}
+Vrt1  rtrim1 0 {vdd*(floor(rtrim/2)-2*floor(rtrim/4))}
+Vrt0  rtrim0 0 {vdd*(rtrim-2*floor(rtrim/2))}
+Vtr3  trim3 0 {vdd}
+Vtr2  trim2 0 0
+Vtr1  trim1 0 0
+Vtr0  trim0 0 0
+
+* one 0 V source a block: Vs_INSTANCE feeds pll_top_blocks' instance xINSTANCE
+Vs_bias  vdd vdd_bias 0
+Vs_vco   vdd vdd_vco 0
+Vs_div2  vdd vdd_div2 0
+Vs_bip   vdd vdd_bip 0
+Vs_bin   vdd vdd_bin 0
+Vs_bqp   vdd vdd_bqp 0
+Vs_bqn   vdd vdd_bqn 0
+Vs_bfeed vdd vdd_bfeed 0
+Vs_bdum  vdd vdd_bdum 0
+Vs_pre   vdd vdd_pre 0
+Vs_cnt   vdd vdd_cnt 0
+Vs_dtc   vdd vdd_dtc 0
+Vs_pfd   vdd vdd_pfd 0
+Vs_cp    vdd vdd_cp 0
+Vs_prl   vdd vdd_prl 0
+Vs_dr1   vdd vdd_dr1 0
+Vs_dr2   vdd vdd_dr2 0
+Vs_df1   vdd vdd_df1 0
+Vs_df2   vdd vdd_df2 0
+Vs_rdy   vdd vdd_rdy 0
+Vs_saff  vdd vdd_saff 0
+Xtop  vdd_bias vdd_vco vdd_div2 vdd_bip
++     vdd_bin vdd_bqp vdd_bqn vdd_bfeed vdd_bdum vdd_pre vdd_cnt vdd_dtc
++     vdd_pfd vdd_cp vdd_prl vdd_dr1 vdd_dr2 vdd_df1 vdd_df2 vdd_rdy vdd_saff
++     0 ref en preset lo_ip lo_in lo_qp lo_qn
++     band3 band2 band1 band0 icp3 icp2 icp1 icp0 rtrim2 rtrim1 rtrim0 trim3 trim2 trim1 trim0
++     code7 code6 code5 code4 code3 code2 code1 code0 mod1 mod0 fb sign vctrl
++     0 0 ref_d fb_d ready pll_top_blocks
+* pre_lvl tied low (level 0, the filter's own preset to vmid; preset is low here anyway); ref_d and
+* fb_d, the lock detector's delay lines, drive 2 fF each, a flop's clock pin (the logic's power is
+* the logic method's)
+Crd   ref_d 0 2f
+Cfd   fb_d 0 2f
+* the mixers' load on each LO output
+Cip   lo_ip 0 100f
+Cin   lo_in 0 100f
+Cqp   lo_qp 0 100f
+Cqn   lo_qn 0 100f
+
+* pll_top with a supply pin a block: spice/pll_top.spice's instances (and its comments) as they
+* stand, each instance's vdd pin on vdd_INSTANCE; ports otherwise pll_top's, in its order
+.subckt pll_top_blocks vdd_bias vdd_vco vdd_div2 vdd_bip vdd_bin vdd_bqp vdd_bqn
++ vdd_bfeed vdd_bdum vdd_pre vdd_cnt vdd_dtc vdd_pfd vdd_cp
++ vdd_prl vdd_dr1 vdd_dr2 vdd_df1 vdd_df2 vdd_rdy vdd_saff vss ref en preset lo_ip lo_in lo_qp lo_qn
++ band3 band2 band1 band0 icp3 icp2 icp1 icp0 rtrim2 rtrim1 rtrim0 trim3 trim2 trim1 trim0
++ code7 code6 code5 code4 code3 code2 code1 code0 mod1 mod0 fb sign vctrl
++ pre_lvl1 pre_lvl0 ref_d fb_d ready
+
+* bias: ib0 -> oscillator, ib1 -> divide-by-2, ib2 -> DTC, ib3 -> pump; vmid for the preset (level 0)
+xbias  vdd_bias vss en ib_vco ib_div ib_dtc ib_cp vmid bias
+
+* oscillator (core + pi coil) at 3.50-3.68 GHz
+xvco   vdd_vco vss xp xn vctrl band3 band2 band1 band0 ib_vco rdy_vco vco
+
+* CML divide-by-2: I and Q at the LO
+xdiv2  vdd_div2 vss xp xn ip in qp qn ib_div div2
+
+* LO buffers: four outputs, the prescaler feed on I, and a dummy on Q so I and Q see equal loads
+xbip   vdd_bip vss ip in lo_ip lobuf
+xbin   vdd_bin vss in ip lo_in lobuf
+xbqp   vdd_bqp vss qp qn lo_qp lobuf
+xbqn   vdd_bqn vss qn qp lo_qn lobuf
+xbfeed vdd_bfeed vss ip in ick   lobuf
+xbdum  vdd_bdum vss qn qp qdum  lobuf
+
+* 2/3 prescaler and program/swallow counter: /14, /15, /16 of the I clock; div retimed on ick
+xpre   vdd_pre vss ick mc pout presc23
+xcnt   vdd_cnt vss ick pout mod1 mod0 mc div pscnt
+
+* DTC on the divider edge: its output is fb, the loop's feedback edge and the logic's clock
+xdtc   vdd_dtc vss div fb code7 code6 code5 code4 code3 code2 code1 code0 rtrim2 rtrim1 rtrim0 ib_dtc rdy_dtc dtc
+
+* detector, pump and passive third-order filter
+xpfd   vdd_pfd vss ref fb up upb dn dnb preset pfd
+xcp    vdd_cp vss up upb dn dnb cpout icp3 icp2 icp1 icp0 ib_cp cp
+xlpf   vss cpout vctrl pf vmid lpf
+
+* preset level select: pf (the filter's own preset to vmid) only at level 0; at levels 1 and 2 the
+* 0.42 / 1.38 V taps of a 7:16:7 string drive vctrl, the pump off meanwhile (pfd held by preset)
+xprl   vdd_prl vss preset pre_lvl1 pre_lvl0 pf vctrl prelvl
+
+* lock detector's delay lines [DR-11]: two dlygate4sd3_1 each (about 1 ns at tt; the kit's Liberty
+* gives 1.03 / 2.00 / 0.72 ns at tt / ss / ff), their inputs one cell's load on ref and on fb
+xdr1   ref vss vss vdd_dr1 vdd_dr1 rd1   sky130_fd_sc_hd__dlygate4sd3_1
+xdr2   rd1 vss vss vdd_dr2 vdd_dr2 ref_d sky130_fd_sc_hd__dlygate4sd3_1
+xdf1   fb  vss vss vdd_df1 vdd_df1 fd1   sky130_fd_sc_hd__dlygate4sd3_1
+xdf2   fd1 vss vss vdd_df2 vdd_df2 fb_d  sky130_fd_sc_hd__dlygate4sd3_1
+
+* ready = rdy_dtc AND rdy_vco, each leaf's timer state (an inverter on its bypass gate); one
+* sky130hd and2_1, a kit cell as the delay lines are: its inputs are one small gate on each
+* leaf's inverter, and its output drives the logic's sync2 flop
+xrdy   rdy_dtc rdy_vco vss vss vdd_rdy vdd_rdy ready sky130_fd_sc_hd__and2_1
+
+* sign of the phase error, clocked by fb, sampling ref [DR-3]
+xsaff  vdd_saff vss fb ref trim3 trim2 trim1 trim0 sign saff
+
+.ends pll_top_blocks
+
+* the hold: vctrl, the pump node and C1 tied to vhold through 1 Ohm while hctl is 1, 1 TOhm
+* after; the pump's current while the reference is absent flows into vhold, not into C1
+Vhold vhold 0 {v1}
+Vhctl hctl 0 1
+.model swh sw vt=0.5 vh=0 ron=1 roff=1e12
+Shv   vctrl vhold hctl 0 swh
+Shp   xtop.cpout vhold hctl 0 swh
+Shc   xtop.xlpf.nc1 vhold hctl 0 swh
+* the DTC's bias filter (four 0.42/10 um triode nfets into 14 pF, tens of us) bypassed with the
+* hold: its nodes tied to the ib pin, their DC value, where the operating point does not reliably
+* leave them (a transient fallback of 10 us cannot settle them; without this the deck's first run
+* stepped 7.4 ps a code, not 2.4); the bypass the architecture asks of the DTC, here on the bench
+* (doc/notes/dtc-bias-filter-startup.md); released with the hold
+Sdf1  xtop.xdtc.ibm1 xtop.ib_dtc hctl 0 swh
+Sdf2  xtop.xdtc.ibm2 xtop.ib_dtc hctl 0 swh
+Sdf3  xtop.xdtc.ibm3 xtop.ib_dtc hctl 0 swh
+Sdf4  xtop.xdtc.ibf xtop.ib_dtc hctl 0 swh
+* the oscillator's tail-gate filter likewise (four 0.42/10 um triode nfets into 3.6 pF, tau about
+* 6 us): the deck's 10 us transient fallback ended with ibf 28 mV under ib_vco on the extracted core
+* at tt (the bypass's opening kick, and the chain still charging), so the LO ran about 10 MHz under
+* the loop bench's at the same vctrl; tied to ib_vco, their DC value, and released with the hold,
+* as the loop bench holds them at theirs
+Svf1  xtop.xvco.xcore.rf1 xtop.ib_vco hctl 0 swh
+Svf2  xtop.xvco.xcore.rf2 xtop.ib_vco hctl 0 swh
+Svf3  xtop.xvco.xcore.rf3 xtop.ib_vco hctl 0 swh
+Svf4  xtop.xvco.xcore.ibf xtop.ib_vco hctl 0 swh
+
+* reference: 120 MHz CMOS, 20 ps edges; off (first edge at 1 s) until phase E places it
+Vref  ref 0 PULSE(0 {vdd} 1 20p 20p 4.14667n 8.33333n)
+
+* accumulator through d_cosim, clocked by fb; reset before the first fb edge
+Vrst  rst_n 0 PWL(0 {vdd} 0.1n {vdd} 0.12n 0 0.3n 0 0.32n {vdd})
+Aacb  [fb rst_n] [dfb drst] acc_in
+.model acc_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)
+Adhi  dhi acc_hi
+.model acc_hi d_pullup
+Adlo  dlo acc_lo
+.model acc_lo d_pulldown
+* the gain word (1/16 code per LO period, rtl/accum.sv) from twelve level sources, so that the
+* run can set it from the DTC step it measures on the IP as wired (phase C); it starts at gain0
+Vg11  g11 0 {vdd*(floor(gain0/2048)-2*floor(gain0/4096))}
+Vg10  g10 0 {vdd*(floor(gain0/1024)-2*floor(gain0/2048))}
+Vg9   g9 0 {vdd*(floor(gain0/512)-2*floor(gain0/1024))}
+Vg8   g8 0 {vdd*(floor(gain0/256)-2*floor(gain0/512))}
+Vg7   g7 0 {vdd*(floor(gain0/128)-2*floor(gain0/256))}
+Vg6   g6 0 {vdd*(floor(gain0/64)-2*floor(gain0/128))}
+Vg5   g5 0 {vdd*(floor(gain0/32)-2*floor(gain0/64))}
+Vg4   g4 0 {vdd*(floor(gain0/16)-2*floor(gain0/32))}
+Vg3   g3 0 {vdd*(floor(gain0/8)-2*floor(gain0/16))}
+Vg2   g2 0 {vdd*(floor(gain0/4)-2*floor(gain0/8))}
+Vg1   g1 0 {vdd*(floor(gain0/2)-2*floor(gain0/4))}
+Vg0   g0 0 {vdd*(gain0-2*floor(gain0/2))}
+Agb   [g11 g10 g9 g8 g7 g6 g5 g4 g3 g2 g1 g0]
++     [dg11 dg10 dg9 dg8 dg7 dg6 dg5 dg4 dg3 dg2 dg1 dg0] acc_in
+* inputs: clk rst_n nint[4:0]=14 frac[15:0]=52429 gain[11:0]
+Aacc  [dfb drst dlo dhi dhi dhi dlo
++      dhi dhi dlo dlo dhi dhi dlo dlo dhi dhi dlo dlo dhi dhi dlo dhi
++      dg11 dg10 dg9 dg8 dg7 dg6 dg5 dg4 dg3 dg2 dg1 dg0]
++     [dmod1 dmod0 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 drh] acc_rtl
+.model acc_rtl d_cosim simulation="ivlng" sim_args=["accum.vvp"] delay=0.3e-9
+Aaco  [dmod1 dmod0 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0]
++     [mod1 mod0 code7 code6 code5 code4 code3 code2 code1 code0] acc_out
+.model acc_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50e-12 t_fall=50e-12)
+
+* phase times: the oscillator starts from the operating point by about 10 ns; each hold step
+* settles within 3 ns (source followers drive the varactors); 16 LO periods are 9 ns
+.csparam vdd={vdd}
+.csparam v1={v1}
+.csparam v2={v2}
+.csparam fch={fch}
+.csparam ta0=12n
+.csparam tb0=25n
+.csparam tc0=38n
+.csparam td0=51n
+.csparam lag=15p
+.csparam tref=8.33333n
+* 5.5 ps steps: 50 a cycle of the 3.6 GHz oscillator, as the loop bench
+.tran 5.5p 400n 0 5.5p
+.save v(ref) v(fb) v(lo_ip) v(vctrl) i(Vdd) v(xtop.div)
++     v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
++     i(Vs_bias) i(Vs_vco) i(Vs_div2) i(Vs_bip) i(Vs_bin) i(Vs_bqp) i(Vs_bqn) i(Vs_bfeed) i(Vs_bdum) i(Vs_pre) i(Vs_cnt)
++     i(Vs_dtc) i(Vs_pfd) i(Vs_cp) i(Vs_prl) i(Vs_dr1) i(Vs_dr2) i(Vs_df1) i(Vs_df2) i(Vs_rdy) i(Vs_saff)
+.control
+set num_threads=1
+* the operating point: where Newton fails, a transient with the sources on (10 us)
+optran 1 1 1 100n 10u 0
+* each measure preset to an impossible value: a failed meas keeps its old one
+let vhalf = vdd / 2
+let a1 = -1
+let a17 = -1
+let b1 = -1
+let b17 = -1
+let c1 = -1
+let c17 = -1
+let e1 = -1
+let e17 = -1
+let tfb = -1
+let tr2 = -1
+let idd = 1
+let vcw = -1
+
+* phase A: hold at v1
+let tstopa = tb0 - 3n
+stop when time > $&tstopa
+run
+meas tran a1 when v(lo_ip)=$&vhalf rise=1 from=$&ta0
+meas tran a17 when v(lo_ip)=$&vhalf rise=17 from=$&ta0
+if a1 <= 0 | a17 <= a1
+  echo power_blocks.sp: phase A: LO edges not found
+  quit 1
+end
+let f1 = 16 / (a17 - a1)
+
+* phase B: hold at v2
+delete all
+alter vhold = $&v2
+let tstopb = tc0 - 3n
+stop when time > $&tstopb
+resume
+meas tran b1 when v(lo_ip)=$&vhalf rise=1 from=$&tb0
+meas tran b17 when v(lo_ip)=$&vhalf rise=17 from=$&tb0
+if b1 <= 0 | b17 <= b1
+  echo power_blocks.sp: phase B: LO edges not found
+  quit 1
+end
+let f2 = 16 / (b17 - b1)
+
+* phase C: hold at the interpolated lock voltage
+let vc = v1 + (fch - f1) * (v2 - v1) / (f2 - f1)
+echo RESULT_OPEN $&f1 $&f2 $&vc
+if vc < 0.3 | vc > 1.5
+  echo power_blocks.sp: lock voltage $&vc outside 0.3-1.5 V
+  quit 1
+end
+delete all
+alter vhold = $&vc
+let tstopc = td0 - 3n
+stop when time > $&tstopc
+resume
+meas tran c1 when v(lo_ip)=$&vhalf rise=1 from=$&tc0
+meas tran c17 when v(lo_ip)=$&vhalf rise=17 from=$&tc0
+if c1 <= 0 | c17 <= c1
+  echo power_blocks.sp: phase C: LO edges not found
+  quit 1
+end
+let fc = 16 / (c17 - c1)
+let tnow0 = time[length(time) - 1]
+
+* the DTC's step on the IP as wired: its delay (div to fb, rising edges) against the code it
+* held at each div edge from 10 ns (the divider running) to the end of phase C, least squares;
+* the gain word is then 16 T_LO / LSB at the channel, set before phase D
+let nd = 0
+let dly = vector(8)
+let cod = vector(8)
+let k = 1
+let tlast = tnow0 - 2n
+while k <= 8
+  let tdv = -1
+  let tfk = -1
+  meas tran tdv when v(xtop.div)=$&vhalf rise=$&k from=10n
+  if tdv < 0 | tdv > tlast
+    break
+  end
+  meas tran tfk when v(fb)=$&vhalf rise=1 from=$&tdv
+  let tcs = tdv - 0.1n
+  let code = 0
+  foreach bit 7 6 5 4 3 2 1 0
+    let cb = -1
+    meas tran cb find v(code$bit) at=$&tcs
+    let code = 2 * code + (cb gt vhalf)
+  end
+  let dly[nd] = tfk - tdv
+  let cod[nd] = code
+  let nd = nd + 1
+  let k = k + 1
+end
+if nd < 3
+  echo power_blocks.sp: phase C: $&nd divider edges for the DTC step, 3 needed
+  quit 1
+end
+let dd = dly[0,nd-1]
+let cc = cod[0,nd-1]
+let cm = mean(cc)
+let dm = mean(dd)
+let sxx = -1
+let lsb = -1
+let gain = -1
+let sxx = mean((cc - cm) * (cc - cm)) * nd
+if sxx < 100
+  echo power_blocks.sp: phase C: the codes held span too little for the DTC step
+  quit 1
+end
+let lsb = mean((cc - cm) * (dd - dm)) * nd / sxx
+if lsb <= 0
+  echo power_blocks.sp: phase C: DTC step $&lsb not positive
+  quit 1
+end
+let gain = floor(16 / fch / lsb + 0.5)
+if gain < 1
+  echo power_blocks.sp: phase C: gain word $&gain
+  quit 1
+end
+if gain > 4095
+  let gain = 4095
+end
+echo RESULT_DTC $&lsb $&gain $&nd
+echo RESULT_DTC_CODES $&cc
+echo RESULT_DTC_DELAYS $&dd
+let gb = vdd * (floor(gain / 2048) - 2 * floor(gain / 4096))
+alter vg11 = $&gb
+let gb = vdd * (floor(gain / 1024) - 2 * floor(gain / 2048))
+alter vg10 = $&gb
+let gb = vdd * (floor(gain / 512) - 2 * floor(gain / 1024))
+alter vg9 = $&gb
+let gb = vdd * (floor(gain / 256) - 2 * floor(gain / 512))
+alter vg8 = $&gb
+let gb = vdd * (floor(gain / 128) - 2 * floor(gain / 256))
+alter vg7 = $&gb
+let gb = vdd * (floor(gain / 64) - 2 * floor(gain / 128))
+alter vg6 = $&gb
+let gb = vdd * (floor(gain / 32) - 2 * floor(gain / 64))
+alter vg5 = $&gb
+let gb = vdd * (floor(gain / 16) - 2 * floor(gain / 32))
+alter vg4 = $&gb
+let gb = vdd * (floor(gain / 8) - 2 * floor(gain / 16))
+alter vg3 = $&gb
+let gb = vdd * (floor(gain / 4) - 2 * floor(gain / 8))
+alter vg2 = $&gb
+let gb = vdd * (floor(gain / 2) - 2 * floor(gain / 4))
+alter vg1 = $&gb
+let gb = vdd * (gain - 2 * floor(gain / 2))
+alter vg0 = $&gb
+
+* phase D: one secant step from vc and the nearer of v1 and v2 (the tuning curve bends)
+let vn = v1
+let fn = f1
+if abs(v2 - vc) < abs(v1 - vc)
+  let vn = v2
+  let fn = f2
+end
+let vl = vc + (fch - fc) * (vc - vn) / (fc - fn)
+echo RESULT_SECANT $&fc $&vl
+if vl < 0.3 | vl > 1.5
+  echo power_blocks.sp: lock voltage $&vl outside 0.3-1.5 V
+  quit 1
+end
+delete all
+alter vhold = $&vl
+let tstope = td0 + 10n
+stop when time > $&tstope
+resume
+meas tran e1 when v(lo_ip)=$&vhalf rise=1 from=$&td0
+meas tran e17 when v(lo_ip)=$&vhalf rise=17 from=$&td0
+if e1 <= 0 | e17 <= e1
+  echo power_blocks.sp: phase D: LO edges not found
+  quit 1
+end
+let fl = 16 / (e17 - e1)
+* the last fb rising edge before the pause (one falls in every 8.3 ns of phase D's 13 ns)
+let tnow = time[length(time) - 1]
+let tfrom = tnow - tref
+meas tran tfb when v(fb)=$&vhalf rise=1 from=$&tfrom
+if tfb <= 0
+  echo power_blocks.sp: phase D: no fb edge in the last reference period
+  quit 1
+end
+echo RESULT_GRID $&fl $&tfb $&tnow
+
+* phase E: the reference on fb's grid, lag after fb's first edge after the pause (0.2 ns of
+* room); the hold released 0.5 ns after the reference's first edge; eleven reference periods on
+* (the pulse crosses vdd/2 10 ps after it starts)
+let tr1 = tfb + tref + lag - 10p
+if tr1 < tnow + 0.2n
+  let tr1 = tr1 + tref
+end
+let pw = tref / 2 - 20p
+alter @vref[pulse] = [ 0 $&vdd $&tr1 20p 20p $&pw $&tref ]
+let trel = tr1 + 0.5n
+delete all
+stop when time > $&trel
+resume
+alter vhctl = 0
+let tend = tr1 + 11 * tref + 0.5n
+delete all
+stop when time > $&tend
+resume
+meas tran tr2 when v(ref)=$&vhalf rise=2
+if tr2 <= tr1
+  echo power_blocks.sp: phase E: the reference's second edge not found
+  quit 1
+end
+let tw = tr2 + 10 * tref
+meas tran idd avg i(Vdd) from=$&tr2 to=$&tw
+meas tran vcw avg v(vctrl) from=$&tr2 to=$&tw
+echo RESULT_LOCK $&tr1 $&tr2 $&tw $&idd $&vcw
+if idd >= 0
+  echo power_blocks.sp: phase E: the supply current was not measured
+  quit 1
+end
+
+* lock over the window: the fb edge nearest each reference edge from the second to the twelfth
+let errmax = 0
+let k = 2
+while k <= 12
+  let trk = -1
+  let tfk = -1
+  meas tran trk when v(ref)=$&vhalf rise=$&k
+  let tfrom = trk - tref / 2
+  meas tran tfk when v(fb)=$&vhalf rise=1 from=$&tfrom
+  if trk <= 0 | tfk <= 0
+    echo power_blocks.sp: phase E: no edge pair at reference edge $&k
+    quit 1
+  end
+  let errk = abs(tfk - trk)
+  if errk > errmax
+    let errmax = errk
+  end
+  let k = k + 1
+end
+let locked = 1
+if errmax >= 30p | abs(vcw - vl) > 0.020
+  let locked = 0
+end
+
+* each block's supply power over the window, mW
+let psum = 0
+foreach b bias vco div2 bip bin bqp bqn bfeed bdum pre cnt dtc pfd cp prl dr1 dr2 df1 df2 rdy saff
+  let ib = -1e9
+  meas tran ib avg i(vs_$b) from=$&tr2 to=$&tw
+  if ib < -1e-6
+    echo power_blocks.sp: block $b: supply current $&ib A, negative or not measured
+    quit 1
+  end
+  let pb = ib * vdd * 1000
+  let psum = psum + pb
+  echo {$b}_mw = $&pb
+end
+let ptot = -idd * vdd * 1000
+let errps = errmax * 1e12
+echo sum_mw = $&psum
+echo analog_mw = $&ptot
+echo phase_err_max_ps = $&errps
+echo vctrl_lock_v = $&vl
+echo vctrl_window_v = $&vcw
+echo locked = $&locked
+quit
+.endc
+.end
