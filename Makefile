@@ -145,10 +145,11 @@ build/layout/vco_core.ext.spice: build/layout/vco_core.gds layout/extract.tcl
 # core's extraction. The deck's copy of pll_top's instances is checked against spice/pll_top.spice
 # first. Figures in build/power_blocks/CORNER/run.log.
 # corner: process, res and cap parameters, rescap files, temp, vdd; then the band and range trim
-# the loop bench starts from there (bench/loop.py)
-PB_tt := tt nom nom typical typical 27 1.8 8 4
-PB_ss := ss high high high high 125 1.71 8 4
-PB_ff := ff low low low low -40 1.89 10 6
+# the loop bench starts from there (bench/loop.py), and the deck's phase delay tsh (the oscillator
+# starts slower at ss)
+PB_tt := tt nom nom typical typical 27 1.8 8 4 0
+PB_ss := ss high high high high 125 1.71 8 4 30n
+PB_ff := ff low low low low -40 1.89 10 6 0
 PB_DIR = build/power_blocks/$(CORNER)
 COMBINED := $(PDK_ROOT)/sky130A/libs.tech/combined
 power-blocks: netlists layout build/rtl/accum.vvp
@@ -171,7 +172,7 @@ power-blocks: netlists layout build/rtl/accum.vvp
 	  for c in $(filter-out vco_core,$(LEAVES)); do echo ".include $(CURDIR)/build/netlist/$$c.spice"; done; \
 	  echo ".include $(CURDIR)/build/layout/vco_core.ext.spice"; \
 	  for c in coil vco pll_top; do echo ".include $(CURDIR)/spice/$$c.spice"; done; \
-	  echo ".param band=$$8 rtrim=$$9 v1=0.6 v2=0.9 fch=1776e6 gain0=3707"; } > $(PB_DIR)/power.inc
+	  echo ".param band=$$8 rtrim=$$9 tsh=$${10} v1=0.6 v2=0.9 fch=1776e6 gain0=3707"; } > $(PB_DIR)/power.inc
 	@printf 'set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n' > $(PB_DIR)/.spiceinit
 	cp build/rtl/accum.vvp bench/power_blocks.sp $(PB_DIR)/
 	cd $(PB_DIR) && /usr/bin/time -f 'power-blocks: wall %e s, CPU %U s user + %S s sys' \

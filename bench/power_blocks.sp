@@ -20,9 +20,10 @@
 * rtl/accum.sv). power.inc holds the corner's models, .temp and .param vdd, the leaves' netlists
 * (the drawn core's extraction for vco_core), spice/coil.spice, spice/vco.spice and
 * spice/pll_top.spice (for the kit's standard-cell netlist it includes), and the line
-*   .param band=8 rtrim=4 v1=0.6 v2=0.9 fch=1776e6 gain0=3707
+*   .param band=8 rtrim=4 tsh=0 v1=0.6 v2=0.9 fch=1776e6 gain0=3707
 * with the band and range trim the loop bench starts from at the corner (8 and 4 at tt and ss, 10
-* and 6 at ff, where band 8 locks below 0.3 V and trim 4's range is short of the LO period).
+* and 6 at ff, where band 8 locks below 0.3 V and trim 4's range is short of the LO period), and
+* tsh the phases' delay (below: 30 ns at ss).
 * `make power-blocks CORNER=tt` writes it and runs the deck in build/power_blocks/CORNER.
 .include power.inc
 .options method=trap
@@ -216,10 +217,12 @@ Aaco  [dmod1 dmod0 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0]
 .csparam v1={v1}
 .csparam v2={v2}
 .csparam fch={fch}
-.csparam ta0=12n
-.csparam tb0=25n
-.csparam tc0=38n
-.csparam td0=51n
+* (at tt; tsh, 0 at tt and ff, moves every phase later where the oscillator starts slower: at ss
+* its first LO edge came at 14.4 ns and 16 periods were not complete by 22 ns)
+.csparam ta0={12n+tsh}
+.csparam tb0={25n+tsh}
+.csparam tc0={38n+tsh}
+.csparam td0={51n+tsh}
 .csparam lag=15p
 .csparam tref=8.33333n
 * 5.5 ps steps: 50 a cycle of the 3.6 GHz oscillator, as the loop bench

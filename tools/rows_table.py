@@ -2,7 +2,10 @@
 """Print the datasheet's table of specification rows from one signoff run.
 
     python3 tools/rows_table.py REPORT.json [--limits signoff/tanktune.limits.toml]
-                                [--config signoff/tanktune.toml] [--run "LABEL"]
+                                [--config signoff/tanktune.toml] [--run "LABEL"] [--rows-only]
+
+(for the drawn core's own configuration: build/signoff/vco_core/report.json with
+--limits signoff/vco_core.limits.toml --config signoff/vco_core.toml)
 
 Reads the run's report.json (its spec check: each row's item, status and pending reason; the
 stretch rows' notes) and, beside it, the per-corner values signoff writes in spec/values.csv
@@ -13,8 +16,9 @@ row has samples), the worst margin (value past the limit, in the row's unit; neg
 the mark and the status; the pending reasons of open rows follow the table, numbered.
 
 Mark, from the bench and the configuration: the model bench is "model"; the logic bench "RTL";
-the flow script "flow"; a transistor bench that holds a cell with a layout key in the
-configuration (the drawn oscillator core) "extracted", any other "schematic".
+the flow script "flow"; a transistor bench that holds a drawn cell (a [[cell]] with a layout or
+extracted key, or any cell of a configuration whose [library] has a layout: the oscillator core)
+"extracted", any other "schematic". Numbers: four significant figures, whole numbers as such.
 
 A row the run did not measure says so with the report's own words: nothing is filled in here.
 Exit 1 when the report or its values cannot be read.
@@ -32,8 +36,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 def fmt(x):
     """Four significant figures, the way the benches print them."""
-    if x == 0:
-        return "0"
+    if x == int(x) and abs(x) < 100:
+        return "%d" % x
     a = abs(x)
     if a >= 1000:
         return "%.0f" % x
@@ -41,7 +45,7 @@ def fmt(x):
         return "%.1f" % x
     if a >= 10:
         return "%.2f" % x
-    return "%.3g" % x if a < 1 else "%.3f" % x
+    return "%.3f" % x
 
 
 def limit_text(row):
@@ -83,7 +87,9 @@ def mark(config, bench):
         return "RTL"
     if bench == "flow":
         return "flow"
-    drawn = {c["name"] for c in config.get("cell", []) if c.get("layout")}
+    drawn = {c["name"] for c in config.get("cell", []) if c.get("layout") or c.get("extracted")}
+    if config.get("library", {}).get("layout"):
+        drawn |= set(config["library"].get("cells", []))
     held = bench_cells(config, bench)
     if not held:
         return "(no bench in the configuration)"
@@ -95,7 +101,9 @@ def main():
     ap.add_argument("report")
     ap.add_argument("--limits", default=os.path.join(ROOT, "signoff", "tanktune.limits.toml"))
     ap.add_argument("--config", default=os.path.join(ROOT, "signoff", "tanktune.toml"))
-    ap.add_argument("--run", default="", help="the run's name for the table's heading line")
+    ap.add_argument("--run", default="", help="the run's name, printed under the table")
+    ap.add_argument("--rows-only", action="store_true",
+                    help="print the rows alone, to follow another configuration's table")
     a = ap.parse_args()
 
     try:
@@ -122,8 +130,9 @@ def main():
 
     corners = [c["name"] for c in limits.get("corner", [])]
     opened = []
-    print("| Row | Limit | %s | Worst margin | Mark | Status |" % " | ".join(corners))
-    print("|---" * (len(corners) + 5) + "|")
+    if not a.rows_only:
+        print("| Row | Limit | %s | Worst margin | Mark | Status |" % " | ".join(corners))
+        print("|---" * (len(corners) + 5) + "|")
     for row in limits.get("spec", []):
         name, unit = row["name"], row.get("unit", "")
         bench = row["figure"].split(".")[0]
@@ -144,8 +153,9 @@ def main():
         it = items.get(name)
         if row.get("stretch"):
             note = next((n for n in notes if n.startswith("stretch row %s," % name)), "")
-            m = re.match(r"stretch row \S+, ([^:]+):", note)
-            status = ("stretch: %s" % m.group(1)) if m else "stretch: not in the report"
+            m = re.match(r"stretch row \S+, (\w+)", note)
+            status = ("stretch: %s" % m.group(1).replace("measured", "measured, no limit")) if m \
+                else "stretch: not in the report"
             status += ", gates nothing"
         elif it is None:
             status = "not in the report"
