@@ -148,7 +148,7 @@ def main():
         return 1
     drawn = core_ratio(a.gds)
     f_core = drawn[0] / drawn[1] if drawn else None
-    print("| block | instances | devices each | footprint, um2 (MOS / MIM / res) | x%g, um2 | %s |" % (
+    print("| block | instances | devices each (m counted) | footprint, um2 (MOS / MIM / res) | x%g, um2 | %s |" % (
         DENSE, "x%.2f (drawn core's ratio), um2" % f_core if f_core else "drawn core's ratio: no GDS"))
     print("|---|---|---|---|---|---|")
     tot = {"fp": 0.0, "lo": 0.0, "hi": 0.0}

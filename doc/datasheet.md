@@ -9,8 +9,9 @@ around real-number models of every analog block in the logic bench, and its fb-d
 the transistor loop through d_cosim. What is not met or not built is in `signoff/pending`, with
 its figure and reason.
 
-Every figure names its run. "CI-form run" is `signoff run signoff/tanktune.toml` as `.ci/run` runs
-it on a clean clone (the README names the commit and time); "session ngspice" runs are
+Every figure names its run. "CI-form run of C" is `CI=true bash .ci/run` (which ends in `signoff
+run` on each configuration) on a clean clone of commit C with this machine's ngspice-45; the
+latest, of 3080309 (2026-12-23), gives the rows below; "session ngspice" runs are
 `signoff sim signoff/tanktune.toml BENCH --corner C` with this machine's ngspice-45 at the commit
 named. Model figures are estimates of the model (its blocks measured on the extracted core);
 extracted figures are transistor simulations with the oscillator core's extracted netlist
@@ -39,11 +40,78 @@ of schematic netlists alone.
 | vctrl | out | 0.3–1.5 V | control voltage (observation) |
 | ready | out | CMOS | 1 once the DTC's and the oscillator core's start-up bypasses have both opened (2742 and 3760 ns after the bias current at tt); 0 while en is low; into the logic's sync2 [DR-23] |
 
-The logic's register map (channel, overrides, LMS steps and enables, pump-trim target dn, status:
-lock, sticky cal_fail with write-1-to-clear, band, learnt, retries, ready, gain word) is in `rtl/regs.sv`'s header and the document "tanktune logic".
-`pll_top` carries the logic's delay lines and preset-level select (ports above; 178aafe,
-doc/notes/top-preset-levels.md). A host write of the LMS window or step (register 4) reaches the
-fb-domain logic at the next pass through preset (9bb537c).
+Port order of the subcircuit: vdd vss ref en preset lo_ip lo_in lo_qp lo_qn band3..0 icp3..0
+rtrim2..0 trim3..0 code7..0 mod1 mod0 fb sign vctrl pre_lvl1 pre_lvl0 ref_d fb_d ready (checked
+against spice/pll_top.spice at 3080309). `pll_top` carries the logic's delay lines and
+preset-level select (178aafe, doc/notes/top-preset-levels.md). Every CMOS level is 0 / vdd of the
+one supply.
+
+## Ports of the logic (rtl/tt_logic.sv, module `tt_logic`)
+
+Synthesisable SystemVerilog on sky130hd cells, on the IP's supply. Two clock domains: ref (the
+120 MHz reference) and fb (the DTC's output, about 120 MHz); they cross only through named
+synchronisers and a Gray-coded count (the module's header). A host reaches the logic through the
+register port alone.
+
+| port | dir | domain | function | to / from |
+|---|---|---|---|---|
+| ref_clk | in | ref | 120 MHz reference, rising edge | the same net as pll_top's `ref` |
+| rst_n | in | async | reset, active low, asserted asynchronously; released synchronously in each domain | host |
+| fb | in | fb | the fb-domain clock and the lock detector's fb sample | pll_top `fb` |
+| sign | in | fb | ref came before fb (1) | pll_top `sign` |
+| ready | in | async | both start-up bypasses open; through a sync2 into ref | pll_top `ready` |
+| ref_d, fb_d | in | – | ref and fb delayed about 1 ns: clocks of the lock detector's two window flops [DR-11] | pll_top `ref_d`, `fb_d` |
+| we, addr[3:0], wdata[15:0] | in | ref | register write: a write takes effect at the ref edge where we is high | host |
+| rdata[15:0] | out | ref | register read: combinational from addr | host |
+| en, preset | out | ref | bias enable; preset (filter at its preset level, pump off) | pll_top `en`, `preset` |
+| pre_lvl[1:0] | out | ref | preset level: 0 vmid, 1 0.42 V, 2 1.38 V (the band's gain count) [DR-14] | pll_top `pre_lvl1`, `pre_lvl0` |
+| band[3:0], icp[3:0] | out | ref | oscillator band, pump code; written only on a change | pll_top `band3..0`, `icp3..0` |
+| code[7:0], mod[1:0] | out | fb | DTC code and divider modulus, each fb cycle; settled within 1.5 ns of fb's rising edge (the contract in doc/flow.md) | pll_top `code7..0`, `mod1..0` |
+| trim[3:0], rtrim[2:0] | out | fb | sign-flop trim and DTC range trim, from the LMS | pll_top `trim3..0`, `rtrim2..0` |
+| lock, cal_fail, learnt, retries[2:0] | out | ref | status, also in register 8 | host |
+
+## Modes
+
+| mode (register 8 bits 9:7) | what runs | entered |
+|---|---|---|
+| RST (0) | nothing: `en` low, no bias current | rst_n low |
+| READY (1) | bias on; waits for `ready` | rst_n released |
+| PRESET (2) | filter at vmid, pump off, LMS off; the word, trims and their N captured, the word scaled to the next channel | `ready`; a write to register 0, 1 or 2; a calibration request; a lock lost for 1024 cycles; no lock within 1024 cycles of closing (counted in `retries`) |
+| BAND (3) | band search with the band's gain count (pre_lvl 1 and 2), pump off | from PRESET |
+| TRIM (4) | pump code from the band's gain [DR-14] | from BAND |
+| CLOSE (5) | loop closed; lock detection on | from TRIM |
+| LMS (6) | offset and gain taps running; `lock` reported | from CLOSE |
+
+Calibration (`cal_mode`, register 8 bit 10) runs the same states at the fixed calibration channel
+(1770 MHz) with no lock reported, then returns through PRESET to the channel. The band and the
+pump code can be forced (registers 2 and 3), and either LMS tap switched off (register 4).
+
+## Registers (rtl/regs.sv)
+
+Sixteen 16-bit addresses on the ref domain; unlisted bits and addresses 12–15 read 0. Access: RW
+read and write; W write only (reads 0); R read only; W1C write 1 to clear.
+
+| addr | name | bits | reset | access | function |
+|---|---|---|---|---|---|
+| 0 | channel, integer | 4:0 nint | 14 | RW | integer part of N = f_LO / 120 MHz (14 or 15 over 1750–1840 MHz); a write restarts from PRESET |
+| 1 | channel, fraction | 15:0 frac | 52429 | RW | fractional part of N in 1/65536 (with register 0's reset: 1776 MHz); a write restarts |
+| 2 | band override | 4 band_ovr; 3:0 band | 0; 8 | RW | 1: the band search is skipped and this band used; a write restarts |
+| 3 | pump override | 4 icp_ovr; 3:0 icp | 0; 8 | RW | 1: this pump code in place of the one from the band's gain |
+| 4 | LMS control | 0 off_en; 1 gain_en; 4:2 win; 6:5 step | 1; 1; 4; 0 | RW | offset (sign-flop trim) tap on; gain tap on; gain window 2^(4+win) fb cycles; gain step 2^step LSB. Window and step reach the fb logic at the next pass through PRESET |
+| 4 | calibrate | 7 | – | W | 1: calibrate now (the gain tap at 1770 MHz, then back to the channel); a request written before `ready` is served on leaving READY |
+| 5 | gain preset | 11:0 | 2950 | RW | DTC gain word at 1770 MHz, 1/16 code per LO period, scaled to each channel; the reset word is for range trim 7. A write replaces the learnt base and sets `learnt` |
+| 6 | trim presets | 3:0 trim; 6:4 rtrim | 8; 7 | RW | sign-flop trim and DTC range trim presets; a write replaces the base trims (`learnt` as it was) |
+| 7 | pump-trim target | 7:0 dn | 142 | RW | band gain count at pump code 8, 1/16 count (pump_trim) |
+| 8 | status | 0 lock; 1 cal_fail; 5:2 band; 6 off_done; 9:7 state; 10 cal_mode; 11 learnt; 14:12 retries; 15 ready | 0x0020 (band 8, the rest 0) | R | lock; sticky calibration failure; band in use; offset tap done; sequencer state (table above); calibrating; gain word learnt since the cold reset; never-locked returns to PRESET (saturating at 7; cleared by reset and by a write to register 0, 1 or 2); `ready` synchronised |
+| 8 | clear cal_fail | 1 | – | W1C | 1 clears cal_fail (a failure still present sets it again); other bits ignored |
+| 9 | gain word | 11:0 | 0 | R | the gain word in use (copied from fb once in 16 cycles while the LMS runs) |
+| 10 | trims | 3:0 trim; 6:4 rtrim | 0 | R | sign-flop trim and range trim in use |
+| 11 | band gain | 7:0 gdev (signed); 11:8 | 0x0800 (gdev 0, code 8) | R | band gain count from the band search; the pump code it gives |
+
+The header of rtl/regs.sv was read against its code at 3080309: addresses, bit fields, reset
+values and write side effects agree (the header gives no reset values for the read-only registers;
+those above are from the code). Registers 9 and 10 read the fb-domain word and trims through
+synchronisers reset to 0, so they read 0 until the fb-domain logic first runs.
 
 ## Power-up and calibration
 
@@ -78,19 +146,97 @@ channel is served on the last good word, lock is reported as usual.
 
 ## Rows
 
-The specification's rows at every corner, with limit, figure, margin and mark, are the README's
-"Results" table (from the CI-form run).
+Every row of the specification at every corner: limit, figure, worst margin (past the limit, in
+the row's unit; negative is a miss) and mark. Marks: "extracted" a transistor simulation with the
+oscillator core's extracted netlist (capacitance only) and every other block's schematic (the loop
+rows: ten reference cycles on transistors started in lock, and the settling run with the
+oscillator and dividers behavioural and fitted in the same run; the power rows: the analog part so,
+the logic by Yosys and OpenSTA); "schematic" schematics alone; "model" an estimate of the loop
+model, whose blocks that run measured on the extracted core; "RTL" the logic's simulation; "flow"
+the logic's OpenROAD flow (not built yet: the rows are left as the run shows them and are filled
+in when the flow lands).
+
+The two tables below are generated: `python3 tools/rows_table.py REPORT.json` (and, for the drawn
+core's configuration, `--limits signoff/vco_core.limits.toml --config signoff/vco_core.toml`),
+from the CI-form run of 3080309. Do not edit them by hand; rerun the script on a later run's
+report.
+
+| Row | Limit | tt | ss | ff | Worst margin | Mark | Status |
+|---|---|---|---|---|---|---|---|
+| vco_low (GHz) | ≤ 3.5 | 3.383 | 3.330 | 3.433 | 0.067 | extracted | met |
+| vco_high (GHz) | ≥ 3.68 | 3.769 | 3.798 | 3.751 | 0.071 | extracted | met |
+| band_overlap (%) | ≥ 20 | 61.24 | 56.92 | 64.41 | 36.92 | extracted | met |
+| kvco_ratio | ≤ 2 | 1.413 | 1.237 | 1.754 | 0.246 | extracted | met |
+| div_fmax (GHz) | ≥ 3.86 | 4.800 | 4.850 | 4.750 | 0.890 | schematic | met |
+| iq_error (deg) | ≤ 2 | 0.669 | 0.692 | 0.526 | 1.308 | schematic | met |
+| iq_error_mismatch (deg), 5 seeds | ≤ 3 | 2.098 to 6.114 |  |  | -3.114 | schematic | missed (open [1]) |
+| lo_duty (%) | ≤ 3 | 0.717 | 0.587 | 0.813 | 2.187 | schematic | met |
+| dtc_range (ps) | ≥ 572 | 591.3 | 640.4 | 615.5 | 19.34 | schematic | met |
+| ref_spur (dBc) | ≤ -45 | -110.7 | -96.72 | -103.3 | 51.72 | extracted | met |
+| ref_spur_mismatch (dBc), 5 seeds | ≤ -45 | -112.2 to -104.8 |  |  | 59.83 | extracted | met |
+| bias_start | ≥ 1 | 1 | 1 | 1 | 0 | schematic | met |
+| sign_resolution (ps) | ≤ 2.3 | 0.234 | 0.312 | 0.234 | 1.988 | schematic | met |
+| jitter (ps) | ≤ 2.5 | 0.521 | 0.650 | 0.432 | 1.850 | model | met |
+| jitter_stretch (ps) | ≤ 2 | 0.521 | 0.650 | 0.432 | 1.350 | model | stretch: met, gates nothing |
+| frac_spur (dBc) | ≤ -42 | -49.19 | -54.23 | -50.99 | 7.190 | model | met |
+| bw_low (MHz) | ≥ 1.2 | 1.630 | 1.689 | 1.545 | 0.345 | model | met |
+| bw_high (MHz) | ≤ 3 | 2.428 | 2.292 | 2.638 | 0.362 | model | met |
+| phase_margin (deg) | ≥ 50 | 59.16 | 56.53 | 56.87 | 6.530 | model | met |
+| lock_time (us) | ≤ 40 | 38.17 | 37.52 | 33.08 | 1.825 | model | met |
+| loop_lock | ≥ 1 | 1 | 1 | 0 | -1 | extracted | missed |
+| loop_lock_tt | ≥ 1 | 1 |  |  | 0 | extracted | met |
+| step_agreement (%) | ≤ 20 | 10.81 | 13.84 | 15.10 | 4.900 | extracted | met |
+| power (mW) | ≤ 32 | 17.50 |  |  | 14.50 | extracted | met |
+| power_stretch (mW) | ≤ 20 | 17.50 |  |  | 2.503 | extracted | stretch: met, gates nothing |
+| logic_bench | ≤ 0 | 3 |  |  | -3 | RTL | missed (open [2]) |
+| logic_reset | ≤ 0 | 0 |  |  | 0 | RTL | met |
+| flow_drc | ≤ 0 |  |  |  |  | flow | not measured: there is no [[bench]] named flow yet (open [3]) |
+| setup_slow (ns) | ≥ 0 |  |  |  |  | flow | not measured: there is no [[bench]] named flow yet (open [4]) |
+| hold_slow (ns) | ≥ 0 |  |  |  |  | flow | not measured: there is no [[bench]] named flow yet (open [5]) |
+| setup_fast (ns) | ≥ 0 |  |  |  |  | flow | not measured: there is no [[bench]] named flow yet (open [6]) |
+| hold_fast (ns) | ≥ 0 |  |  |  |  | flow | not measured: there is no [[bench]] named flow yet (open [7]) |
+
+Open rows, with the pending reason the run carried:
+
+1. iq_error_mismatch: quadrature error under mismatch 2.10-6.11 deg on the five seeds against 3 deg (div bench at 8a3a561, tt); unmet after the recorded attempts (doc/notes/div-iq-mismatch.md and div-iq-mismatch-attempts.md: buffer inverters, a CML pre-amplifier, div2 loads at 4x and 16x area, a shorter chain); the nearest, A8, 1.41-3.64 deg at 1.017 mW a buffer (over its 1.0 mW); what is left is a change of budget or architecture (fewer, larger stages or a quadrature correction after the buffers)
+2. logic_bench: failures 3 over the tt, ss and ff parameter files (of 32 cases with each, a unit test and the reset test; listed misses, the cases kept): cal_integer with the ss file reads the word 7.8 LSB from the least-squares word against its 7; between_bands_gap012 and _gap088 with the ff file are not decidable on the ff curves (|dev| 0.29 against 2.09 counts: the target lies within a count of one band); python3 bench/logic.py at b0d2633 on the parameters of that commit
+3. flow_drc: the logic's OpenROAD flow script is not built yet (later issue)
+4. setup_slow: the logic's OpenROAD flow script is not built yet (later issue)
+5. hold_slow: the logic's OpenROAD flow script is not built yet (later issue)
+6. setup_fast: the logic's OpenROAD flow script is not built yet (later issue)
+7. hold_fast: the logic's OpenROAD flow script is not built yet (later issue)
+
+Run: the CI-form run of 3080309 (`CI=true bash .ci/run` on a clean clone, this machine's ngspice-45, 2026-12-23), build/signoff/tanktune/report.json and spec/values.csv.
+
+The drawn oscillator core's own configuration (`signoff/vco_core.toml`):
+
+| Row | Limit | tt | ss | ff | Worst margin | Mark | Status |
+|---|---|---|---|---|---|---|---|
+| core_range (MHz) | ≥ 0 | 97.55 | 126.8 | 61.06 | 61.06 | extracted | met |
+
+Run: the same CI-form run, build/signoff/vco_core/report.json and spec/values.csv.
+
+What that run ended with: `tanktune` **SIGNOFF FAIL**, on two items that no pending row covers:
+loop_lock at ff (the settling run read locked 0: drift 2.58 ps against the lock rule's 2 ps, phase
+error +0.98 ps, 1.72 ps rms; the ten transistor cycles and the step agreement, 15.1 %, held; the
+project's row loop-settle-verdict-margin describes this verdict's lack of margin) and the faults
+check (the pump-resistor fault cp_rref_short: with the patch the model bench printed bw_max 6.04 /
+5.09 / 6.52 MHz at tt / ss / ff against 3.0, but exited 1 at tt and ff, where its spur and lock
+runs failed under the fault, so signoff counted no value there and the fault is not shown caught;
+the LMS gain-sign fault stays pending with the logic bench). `vco_core` ended **SIGNOFF PASS** (drc, lvs, pex,
+core_range, its layout fault). `make check` also printed one failed project test, "accumulator
+through d_cosim (errors: 5)". CI time: `tanktune` 1610 s wall, 6401 CPU s; `vco_core` 30 s,
+55 CPU s.
 
 ## Block figures (tt / ss / ff)
 
 | block | figure (bench.figure) | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| oscillator (extracted) | Kvco from 80 mV slopes, MHz/V, least–greatest (vco.kvco_min/max_mhz_v) | 40.3–68.7 | 44.5–78.1 | 32.5–66.6 | CI-form run of 5829e26 |
+| oscillator (extracted) | Kvco from 80 mV slopes, MHz/V, least–greatest (vco.kvco_min/max_mhz_v) | 40.3–68.7 | 44.5–78.1 | 32.5–66.6 | CI-form run of 3080309 |
 | | largest band step, MHz (vco.band_step_max_mhz; architecture ≤ 30) | 27.9 | 34.2 | 22.9 | same |
 | | core supply current, mA; power, mW | 2.73; 4.92 | 2.61; 4.46 | 2.84; 5.37 | same |
-| | tail ready after ib, ns (tail gate filter's start-up bypass and its dummy) | 3820 | 4011 | 3530 | same |
-| | the same with the core's `ready` buffer drawn (vco.tail_ready_ns); `ready` output high after ib, ns (vco.tail_port_ready_ns) | 3890; 3760 | 4016; 4021 | 3575; 3350 | vco bench, issue 13 (track C), session ngspice |
-| | range over 16 bands, 0.3–1.5 V, MHz (core bench, the core and coil alone) | 3389.0–3777.6 | 3335.7–3806.8 | 3438.9–3759.2 | `signoff run signoff/vco_core.toml` at fe766df |
+| | tail ready after ib, ns, with the core's `ready` buffer drawn (vco.tail_ready_ns); `ready` output high after ib, ns (vco.tail_port_ready_ns) | 3890; 3760 | 4016; 4021 | 3575; 3350 | same |
+| | range over 16 bands, 0.3–1.5 V, MHz (core bench, the core and coil alone) | 3389.0–3777.6 | 3335.7–3806.8 | 3438.9–3759.2 | `signoff/vco_core.toml` in the CI-form run of 3080309 (the same at fe766df) |
 | DTC | range trim (dtc.rtrim): the bench's choice, full scale nearest 600 ps; with the bench's LSB (ideal 20 µA) also the logic's rule's, the lowest trim whose gain word at 1750 MHz, 16 T_LO / LSB, is at most 3968 (word at the trim below: about 4220 at tt from the measured 7 % steps; none below 0 at ss; 4128 at ff, measured) | 3 | 0 | 7 | dtc bench, issue 13 (track C), session ngspice |
 | | LSB, ps (dtc.lsb_ps); gain word at 1750 MHz | 2.319; 3943 | 2.511; 3641 | 2.414; 3788 | same |
 | | full scale after trim, ps (dtc.fullscale_ps); delay at code 255, ps | 591.3; 1617 | 640.4; 1815 | 615.5; 1576 | same |
@@ -100,9 +246,9 @@ The specification's rows at every corner, with limit, figure, margin and mark, a
 | | bias filter within 0.2 mV after its bias current appears, ns (dtc.ready_ns) | 2020 | 2203 | 1648 | same |
 | | `ready` output high after its bias current appears, ns (dtc.port_ready_ns: the bypass opening) | 2742 | 2718 | 2679 | same |
 | | range trim by the same rule on the DTC fed by the bias block as wired (the loop bench's DTC; word at 1750 MHz at that trim, and at the trim below) | 4 (3731; 3981) | 0 (3934; none) | 7 (3759; 4095) | loop bench's DTC preset with the rule, scratch copy of issue 13 track C's branch, session ngspice (the note "loop: at the logic's range trim, the ss settling run's step agreement reads 22.5 %") |
-| | the loop bench's range trim (its walk up from the reset preset 4 while the word passes 4095 at the channel; kept, see the note above) | 4 | 4 | 6 | loop bench, CI-form run of 5829e26 |
-| detector and pump | reset pulse, ps | 409 | 528 | 332 | pfdcp bench, ad2700c |
-| | pump current at code 8, µA (pfdcp.icp_ua); Icp·R1, V | 163.4; 7.65 | 129.7; 7.27 | 205.3; 8.03 | CI-form run of 5829e26 |
+| | the loop bench's range trim (its walk up from the reset preset 4 while the word passes 4095 at the channel; kept, see the note above) | 4 | 4 | 6 | loop bench, CI-form run of 3080309 |
+| detector and pump | reset pulse, ps (pfdcp.reset_pulse_ps) | 417 | 540 | 337 | CI-form run of 3080309 |
+| | pump current at code 8, µA (pfdcp.icp_ua); Icp·R1, V | 163.4; 7.65 | 129.7; 7.27 | 205.3; 8.03 | same |
 | | detector gain into the drawn filter, % of Icp | 81.0 | 87.9 | 82.9 | same |
 | | static offset, ps | +8.1 | +5.1 | +8.8 | same |
 | | up/down mismatch, % | 1.60 | 1.84 | 1.52 | same |
@@ -111,27 +257,121 @@ The specification's rows at every corner, with limit, figure, margin and mark, a
 | sign flop | resolution, ps | 0.234 | 0.312 | 0.234 | saff bench, fede396 |
 | | trim step, ps; reach, ps | 2.15; −17.2/+15.0 | 3.33; −27.3/+22.7 | 1.44; −11.6/+10.0 | same |
 | | clock-to-sign at 0.5 ps input, ps [DR-15] | 601 | 821 | 455 | same |
-| model | jitter by source at the worst channel, ps: oscillator / pump / DTC / R1,R3 / reference / learning dither / quantisation and spur | 0.194 / 0.367 / 0.118 / 0.112 / 0.156 / 0.203 / 0.068 | 0.262 / 0.480 / 0.135 / 0.152 / 0.149 / 0.242 / 0.079 | 0.163 / 0.283 / 0.125 / 0.081 / 0.155 / 0.154 / 0.071 | model bench, CI-form run of 5829e26 (blocks measured on the extracted core) |
+| model | jitter by source at the worst channel, ps: oscillator / pump / DTC / R1,R3 / reference / learning dither / quantisation and spur (model.jit_*_ps; the worst channel 1795.3 MHz at tt and ff, a frozen near-integer channel with no dither) | 0.199 / 0.360 / 0.115 / 0.109 / 0.154 / 0 / 0.230 | 0.262 / 0.480 / 0.132 / 0.152 / 0.149 / 0.242 / 0.042 | 0.164 / 0.283 / 0.128 / 0.081 / 0.155 / 0 / 0.181 | model bench, CI-form run of 3080309 (blocks measured on the extracted core) |
 
-## Power by block at tt, in lock (mW)
+## Power by block, in lock (mW)
 
-From one run of the power deck with a 0 V source per block (scratch copy of pll_top at 4ff4cdf,
-session ngspice, schematic core; doc/notes/power-by-block.md): oscillator 4.70, ÷2 3.02, six LO
-buffers 4.68, prescaler and counter 0.29, DTC 0.71, pump 1.20, detector 0.10, sign flop 0.05,
-bias 0.23; analog 15.0 mW (before the oscillator's tail filter, the pump's up-switch change and
-the drawn core). The extracted core alone draws 4.92 mW at tt (vco bench above). The row power is
-the power bench's in the CI-form run of 5829e26: 16.86 mW, analog 14.98 mW on the extracted
-core, logic 1.88 mW (Yosys on sky130hd with clock gates, OpenSTA at 120 MHz, activity 0.1).
+From `make power-blocks CORNER=tt` and `CORNER=ss` at cbeb35d (bench/power_blocks.sp: the power
+bench's run, channel 1776 MHz, with a 0 V source on each block's supply in a copy of pll_top's
+instance lines that the target checks against spice/pll_top.spice; session ngspice, extracted
+core; not a sign-off bench). Each figure is the block's supply current over the power bench's
+ten reference periods in lock, times vdd. At each corner the blocks add up to vdd times the
+supply's own current to the printed digit, and the run locked (largest phase error 15.4 / 16.4 ps,
+vctrl 0.824 / 1.053 V over the window). ff was not measured: the run's operating point fell back
+to its 10 µs transient and had not finished after 924 CPU s, when it was stopped (the note
+"power: the by-block deck at ss and ff"). The budget lines are the architecture's (tanktune
+architecture, section Budgets).
+
+| block (instances) | tt | ss | budget line at tt |
+|---|---|---|---|
+| oscillator: core and coil (xvco) | 4.771 | 4.634 | VCO core 5.5 |
+| ÷2 (xdiv2) | 3.023 | 2.974 | 3.2 |
+| LO buffers I+, I−, Q+, Q− into 100 fF (xbip, xbin, xbqp, xbqn) | 4 × 0.952 = 3.809 | 4 × 0.837 = 3.347 | |
+| prescaler feed, dummy buffer (xbfeed, xbdum) | 0.496 + 0.370 | 0.451 + 0.338 | LO, feed, dummy buffers 6.0 (all six: 4.675 at tt) |
+| 2/3 prescaler, counter (xpre, xcnt) | 0.199 + 0.093 | 0.186 + 0.090 | 1.5 (0.292 at tt) |
+| DTC (xdtc) | 0.689 | 0.681 | |
+| pump (xcp) | 1.120 | 1.005 | |
+| detector, sign flop, bias (xpfd, xsaff, xbias) | 0.087 + 0.055 + 0.234 | 0.085 + 0.053 + 0.227 | DTC, PFD, CP, SAFF, bias 1.6 (all five: 2.186 at tt) |
+| lock detector's delay lines and the `ready` gate (four dlygate4sd3_1, one and2_1) | 0.019 | 0.023 | |
+| preset level select (xprl; its string is off with preset low) | 0.000004 | 0.00007 | |
+| **analog, whole** | **14.967** | **14.095** | 17.8 |
+
+The whole IP at tt is the power bench's (row power): in the CI-form run of 3080309, ip_mw 17.497 =
+analog 14.967 (the sum above) + logic 2.530 mW. The logic's share is the power bench's estimate:
+rtl/ at 3080309 synthesised by Yosys onto sky130hd (6826 cells, clock gates by `clockgate`) and
+priced by OpenSTA report_power at 120 MHz with ideal clocks, inputs at activity 0.1 (bench/power.py's
+header). **The routed logic's power from the OpenROAD flow (issue 8, track F) will replace this
+figure: logic ____ mW, IP ____ mW at tt (run ____).** The same method gave 1.854 mW at 9bb537c; the
+logic at 3080309 is 0.68 mW more, over its 1.5 mW line by 1.03 mW. Lines over budget at tt: the
+group DTC, PFD, CP, SAFF, bias (2.19 against 1.6: the pump and the DTC) and the logic; the IP stays
+under the 19.3 mW total of the budget lines, the 20 mW stretch and the 32 mW limit.
 
 ## Area
 
-The oscillator core as drawn (`layout/vco_core.tcl`, `make layout`; `signoff run
-signoff/vco_core.toml`, SIGNOFF PASS in the CI-form run of 5829e26): vco_core.area_um2 =
-21034 µm²; wiring capacitance 1073 fF in the extraction the benches simulate (xp 87.0 fF, xn
-88.2 fF, wiring and the devices' fringe; capacitance only). With the `ready` buffer drawn
-(issue 13, track C, `signoff run signoff/vco_core.toml` SIGNOFF PASS in this session): the same
-area, wiring 1081 fF, xp and xn as before. The other analog blocks are not drawn
-and the logic has no placed and routed block yet (issue 8): no area is estimated for them here.
+| part | area, µm² | how | run |
+|---|---|---|---|
+| oscillator core, drawn (`layout/vco_core.tcl`) | 21034 (134.5 × 156.4 µm) | measured: vco_core.area_um2, the drawn cell's bounding box | `signoff/vco_core.toml` in the CI-form run of 3080309, SIGNOFF PASS |
+| the logic, placed and routed | ____ | **to come from the logic's OpenROAD flow (issue 8, track F): core area, cells, utilisation** | ____ |
+| the other analog blocks, not drawn | 40400–86700 | estimated from their netlists (below) | `python3 tools/area_estimate.py` at cbeb35d |
+| coil (3.0 nH, centre-tapped) | not counted | a pi model; no coil is drawn or chosen | |
+
+The drawn core's extraction holds 1081 fF of wiring capacitance (vco_core.wiring_fF, the same
+run; capacitance only).
+
+**The estimate.** `tools/area_estimate.py` sums a footprint for every kit device in each leaf's
+netlist (build/netlist/CELL.spice, `make netlists`), times its multiplier and pll_top's instance
+count: MOS (W/nf + 0.6 µm) × (nf·L + (nf + 1) × 0.5 µm), a contacted source or drain between
+gates and half a spacing each side; MIM (W + 0.84) × (L + 0.84) µm; res_high_po (w + 0.6) ×
+(L + 4.0) µm, a contact head at each end. It then multiplies the footprint by a placement factor
+for wells, taps, guard rings and wiring, given as a range: 2 (a dense block) to 4.30, the drawn
+core's own ratio of its bounding box (21034 µm²) to its device cells as the kit's generators drew
+them (4894 µm², read from build/layout/vco_core.gds). On the core's schematic netlist the same
+rules give 4410 µm² against those 4894 µm², 10 % under. The kit cells pll_top places are taken
+at their Liberty areas. This is an estimate, not a layout: the pump (its class-A dump buffer and
+resistors) and the loop filter's 6.6 pF are the largest parts.
+
+Generated by `python3 tools/area_estimate.py` at cbeb35d (after `make netlists layout`); do not
+edit by hand:
+
+| block | instances | devices each (m counted) | footprint, um2 (MOS / MIM / res) | x2, um2 | x4.30 (drawn core's ratio), um2 |
+|---|---|---|---|---|---|
+| bias | 1 | 27 | 678 (600 / 0 / 78) | 1355 | 2912 |
+| cp | 1 | 211 | 7538 (5078 / 717 / 1744) | 15077 | 32399 |
+| div2 | 1 | 111 | 608 (350 / 123 / 134) | 1215 | 2612 |
+| dtc | 1 | 521 | 4582 (3263 / 1319 / 0) | 9163 | 19691 |
+| lobuf | 6 | 14 | 1121 (281 / 281 / 559) | 2242 | 4818 |
+| lpf | 1 | 13 | 4667 (15 / 3569 / 1083) | 9333 | 20057 |
+| pfd | 1 | 52 | 148 (148 / 0 / 0) | 297 | 638 |
+| prelvl | 1 | 28 | 432 (63 / 0 / 370) | 865 | 1858 |
+| presc23 | 1 | 26 | 65 (65 / 0 / 0) | 129 | 278 |
+| pscnt | 1 | 89 | 156 (156 / 0 / 0) | 313 | 672 |
+| saff | 1 | 85 | 171 (155 / 16 / 0) | 343 | 737 |
+| vco_core | 1 | 320 | 4410 (2088 / 2297 / 26) | drawn: 21034 (not summed) | drawn: 21034 (not summed) |
+| sky130_fd_sc_hd__and2_1 (kit cell, Liberty area) | 1 | | 6.3 | 6.3 | 6.3 |
+| sky130_fd_sc_hd__dlygate4sd3_1 (kit cell, Liberty area) | 4 | | 40.0 | 40.0 | 40.0 |
+| undrawn analog blocks, sum | | | 20212 | 40378 | 86718 |
+
+Check on the drawn core: bounding box 21034 um2; its device cells as drawn 4894 um2 (ratio 4.30); the footprint rules on its schematic netlist 4410 um2.
+
+Rules: MOS (W/nf + 0.60) x (nf L + (nf + 1) 0.50); MIM (W + 0.84) x (L + 0.84); res_high_po (w + 0.60) x (L + 4.0); each times m. Not counted: the coil, the logic.
+
+So the analog IP is about 61000–108000 µm² (0.06–0.11 mm²) with the drawn core, before the coil
+and the logic.
+
+## Plots
+
+Each under 55 kB; each title names its run, except the two first-cut plots at the end.
+
+| file | what | run (as its title gives it) |
+|---|---|---|
+| `doc/img/vco_tuning.png` | the oscillator's 16 tuning curves over 0.3–1.5 V, the 3.50–3.68 GHz target shaded, extracted core | `signoff sim vco --corner tt` at fe766df (`make tuning CORNER=tt` redraws it); the core's range is the same in the CI-form run of 3080309 |
+| `doc/img/lock_transient.png` | the full transistor loop locking: fb–ref error and vctrl over 2 µs, 1776 MHz, band 8 | `make loop-full CORNER=tt` at 3d70f31, extracted core |
+| `doc/img/phase_noise.png` | LO phase noise by source at the worst channel (1839.1 MHz then), with the fractional tones; jitter 0.52 ps | `signoff sim model --corner tt` at e020f97 (`make model CORNER=tt` redraws it); at 3080309 the worst channel is 1795.3 MHz at 0.521 ps |
+| `doc/img/vco_core_layout.png` | the drawn oscillator core | `make layout`, layout/vco_core.tcl at dbd0d5e (tools/layout_png.py) |
+| `doc/img/dtc_inl.png` | the DTC's delay and INL against code at the three corners | first cut (b76267b); its title names no run and no script draws it now |
+| `doc/img/lock_behav.png` | the behavioural loop, DTC cancelling against a fixed code | behavioural loop (cff13d9, bench/loop_behav.py, which does not run since issue 13: pending bench-decks-in-python); its title names no run |
+
+## Stretch rows
+
+Both stretch rows are printed by sign-off and gate nothing (`stretch = true` in the locked limits).
+
+| row | limit | measured | run | changed for it |
+|---|---|---|---|---|
+| jitter_stretch: integrated LO jitter, 10 kHz–40 MHz, worst of 1751.5, 1795.3 and 1839.1 MHz (model.jitter_ps, the model's noise budget) | ≤ 2.0 ps | 0.521 / 0.650 / 0.432 ps at tt / ss / ff: met, 1.35 ps to spare | model bench, CI-form run of 3080309 | nothing: met as designed (the budget's RSS is 1.8 ps; the pump is the largest source, 0.28–0.48 ps) |
+| power_stretch: whole-IP power at tt in lock (power.ip_mw) | ≤ 20 mW | 17.497 mW (analog 14.967, logic 2.530): met, 2.50 mW to spare | power bench, CI-form run of 3080309; the same figures from `signoff sim signoff/tanktune.toml power --corner tt` at 3080309 (session ngspice, 218 CPU s) | nothing: met as designed; the spare shrank from 3.15 mW at 9bb537c as the logic's estimate grew (1.854 → 2.530 mW) |
+
+The jitter is a model estimate (the noise of each block measured on transistors, shaped by the
+loop model), not a transistor simulation of the loop's noise.
 
 ## Known limitations
 
@@ -145,14 +385,18 @@ and the logic has no placed and routed block yet (issue 8): no area is estimated
 - `ready` rises when the oscillator tail's start-up bypass opens; the tail then settles to 0.1 %
   within 130 ns at tt (the note "layout: the ready buffer's kick into the tail filter"); the
   largest band step at ss (34.2 MHz) is over the architecture's 30 MHz.
-- The settling run's lock verdict has little margin on its drift figure (doc/notes/top-loop-settle-sensitivity.md).
+- The settling run's lock verdict has little margin on its drift figure (doc/notes/top-loop-settle-sensitivity.md):
+  in the CI-form run of 3080309 the loop at ff read locked 0 on a drift of 2.58 ps against 2 ps,
+  so loop_lock is missed there (section Rows).
 - The sign flop's trim steps are coarser than the architecture's 0.5 ps and do not cover the
   offset's mismatch spread (doc/notes/offset-*.md).
 - The gain tap's learning dither adds white 0.29 LSB rms on fb on learning channels (about 0.2 ps
   of LO jitter at tt; doc/notes/logic-channel-dither.md).
 - The preset levels follow vdd, so the band's gain count sees a span 7 % short at ss
   (doc/notes/top-preset-levels.md).
-- Logic power is over its budget line (doc/notes/power-logic-budget.md).
+- Logic power is over its budget line: 2.530 mW against 1.5 in the power bench's estimate at
+  3080309 (doc/notes/power-logic-budget.md).
+- Power by block was not measured at ff (the note "power: the by-block deck at ss and ff").
 - The loop bench starts the DTC at its own range trim (4 / 4 / 6), not the logic's rule's (4 / 0 / 7 on
   the bias block); at ss the settling run at trim 0 reads a step agreement of 22.5 % against the
   row's 20 % (the note "loop: at the logic's range trim, the ss settling run's step agreement
