@@ -20,13 +20,13 @@ pll_top places (the lock detector's delay lines and the ready gate: their Libert
 block's estimate is its footprint times a placement factor F for wells, taps, guard rings and
 wiring; two are printed: F = 2 (a dense block) and F = the drawn core's own ratio of its
 bounding box to the sum of its device cells' bounding boxes (read from the GDS with KLayout,
-when --gds is given and readable; the core is an RF block with wide tank and supply wires, so
+which must be readable (make layout); the core is an RF block with wide tank and supply wires, so
 its ratio is the high end). The same rules on the core's own netlist are printed beside its
 device cells' sum, which checks the footprint rules on the one drawn block.
 
 Not counted: the coil (a pi model; no coil is drawn or chosen), pads and the logic (placed and
-routed by the flow, not estimated here). Prints one markdown table; exit 1 when a netlist is
-missing or a device line cannot be read.
+routed by the flow, not estimated here). Prints one markdown table; exit 1 when a netlist or the
+core's GDS is missing or a device line cannot be read.
 """
 import argparse
 import glob
@@ -147,6 +147,10 @@ def main():
         print("area_estimate: %s" % err, file=sys.stderr)
         return 1
     drawn = core_ratio(a.gds)
+    if not drawn:
+        print("area_estimate: cannot read the drawn core %s (make layout; KLayout's Python module): "
+              "the placement factor's upper end is its ratio" % a.gds, file=sys.stderr)
+        return 1
     f_core = drawn[0] / drawn[1] if drawn else None
     print("| block | instances | devices each (m counted) | footprint, um2 (MOS / MIM / res) | x%g, um2 | %s |" % (
         DENSE, "x%.2f (drawn core's ratio), um2" % f_core if f_core else "drawn core's ratio: no GDS"))

@@ -25,6 +25,7 @@ Exit 1 when the report or its values cannot be read.
 """
 import argparse
 import csv
+import decimal
 import json
 import os
 import re
@@ -35,17 +36,14 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
 def fmt(x):
-    """Four significant figures, the way the benches print them."""
+    """Four significant figures, the way the benches print them (halves rounded up)."""
     if x == int(x) and abs(x) < 100:
         return "%d" % x
     a = abs(x)
-    if a >= 1000:
-        return "%.0f" % x
-    if a >= 100:
-        return "%.1f" % x
-    if a >= 10:
-        return "%.2f" % x
-    return "%.3f" % x
+    places = 0 if a >= 1000 else 1 if a >= 100 else 2 if a >= 10 else 3
+    q = decimal.Decimal(repr(x)).quantize(decimal.Decimal(1).scaleb(-places),
+                                          rounding=decimal.ROUND_HALF_UP)
+    return str(q)
 
 
 def limit_text(row):

@@ -127,7 +127,8 @@ never-locked watchdog"):
    before the DTC and the oscillator's tail are up.
 3. Preset, band search with the band's gain, pump trim, close; lock (register 8 bit 0) within
    the model bench's lock_us, 38.18 / 37.52 / 33.08 µs at tt / ss / ff from reset (b0e7ea3, the
-   worst of 60 runs a corner over the between-bands channels and four start phases). No lock within
+   worst of 60 runs a corner over the between-bands channels and four start phases; the same in
+   the CI-form run of 3080309). No lock within
    1024 reference cycles of closing sends the sequencer back to a full search, counted in
    register 8 bits 14:12 (retries).
 4. In lock the gain tap learns the DTC's gain word on the channel itself (near an integer, within
@@ -182,7 +183,7 @@ report.
 | bw_low (MHz) | ≥ 1.2 | 1.630 | 1.689 | 1.545 | 0.345 | model | met |
 | bw_high (MHz) | ≤ 3 | 2.428 | 2.292 | 2.638 | 0.362 | model | met |
 | phase_margin (deg) | ≥ 50 | 59.16 | 56.53 | 56.87 | 6.530 | model | met |
-| lock_time (us) | ≤ 40 | 38.17 | 37.52 | 33.08 | 1.825 | model | met |
+| lock_time (us) | ≤ 40 | 38.18 | 37.52 | 33.08 | 1.825 | model | met |
 | loop_lock | ≥ 1 | 1 | 1 | 0 | -1 | extracted | missed |
 | loop_lock_tt | ≥ 1 | 1 |  |  | 0 | extracted | met |
 | step_agreement (%) | ≤ 20 | 10.81 | 13.84 | 15.10 | 4.900 | extracted | met |
@@ -237,12 +238,12 @@ through d_cosim (errors: 5)". CI time: `tanktune` 1610 s wall, 6401 CPU s; `vco_
 | | core supply current, mA; power, mW | 2.73; 4.92 | 2.61; 4.46 | 2.84; 5.37 | same |
 | | tail ready after ib, ns, with the core's `ready` buffer drawn (vco.tail_ready_ns); `ready` output high after ib, ns (vco.tail_port_ready_ns) | 3890; 3760 | 4016; 4021 | 3575; 3350 | same |
 | | range over 16 bands, 0.3–1.5 V, MHz (core bench, the core and coil alone) | 3389.0–3777.6 | 3335.7–3806.8 | 3438.9–3759.2 | `signoff/vco_core.toml` in the CI-form run of 3080309 (the same at fe766df) |
-| DTC | range trim (dtc.rtrim): the bench's choice, full scale nearest 600 ps; with the bench's LSB (ideal 20 µA) also the logic's rule's, the lowest trim whose gain word at 1750 MHz, 16 T_LO / LSB, is at most 3968 (word at the trim below: about 4220 at tt from the measured 7 % steps; none below 0 at ss; 4128 at ff, measured) | 3 | 0 | 7 | dtc bench, issue 13 (track C), session ngspice |
-| | LSB, ps (dtc.lsb_ps); gain word at 1750 MHz | 2.319; 3943 | 2.511; 3641 | 2.414; 3788 | same |
+| DTC | range trim (dtc.rtrim): the bench's choice, full scale nearest 600 ps; with the bench's LSB (ideal 20 µA) also the logic's rule's, the lowest trim whose gain word at 1750 MHz, 16 T_LO / LSB, is at most 3968 (word at the trim below: about 4220 at tt from the measured 7 % steps; none below 0 at ss; 4128 at ff, measured in issue 13's session runs) | 3 | 0 | 7 | dtc bench, CI-form run of 3080309 |
+| | LSB, ps (dtc.lsb_ps); gain word at 1750 MHz (16 T_LO / LSB) | 2.319; 3943 | 2.511; 3641 | 2.414; 3788 | same |
 | | full scale after trim, ps (dtc.fullscale_ps); delay at code 255, ps | 591.3; 1617 | 640.4; 1815 | 615.5; 1576 | same |
-| | largest in-band Fourier component of INL, ps | 0.359 | 0.045 | 0.487 | same |
+| | largest in-band Fourier component of INL, ps (dtc.inl_fourier_ps) | 0.371 | 0.100 | 0.512 | same |
 | | full-scale code-jump error, ps [DR-16] | 0.132 | 0.225 | 0.083 | dtc bench, b69998c, session ngspice |
-| | power, mW | 0.714 | 0.730 | 0.682 | dtc bench, issue 13 (track C), session ngspice |
+| | power, mW (dtc.power_mw) | 0.714 | 0.730 | 0.682 | dtc bench, CI-form run of 3080309 |
 | | bias filter within 0.2 mV after its bias current appears, ns (dtc.ready_ns) | 2020 | 2203 | 1648 | same |
 | | `ready` output high after its bias current appears, ns (dtc.port_ready_ns: the bypass opening) | 2742 | 2718 | 2679 | same |
 | | range trim by the same rule on the DTC fed by the bias block as wired (the loop bench's DTC; word at 1750 MHz at that trim, and at the trim below) | 4 (3731; 3981) | 0 (3934; none) | 7 (3759; 4095) | loop bench's DTC preset with the rule, scratch copy of issue 13 track C's branch, session ngspice (the note "loop: at the logic's range trim, the ss settling run's step agreement reads 22.5 %") |
@@ -302,7 +303,7 @@ under the 19.3 mW total of the budget lines, the 20 mW stretch and the 32 mW lim
 |---|---|---|---|
 | oscillator core, drawn (`layout/vco_core.tcl`) | 21034 (134.5 × 156.4 µm) | measured: vco_core.area_um2, the drawn cell's bounding box | `signoff/vco_core.toml` in the CI-form run of 3080309, SIGNOFF PASS |
 | the logic, placed and routed | ____ | **to come from the logic's OpenROAD flow (issue 8, track F): core area, cells, utilisation** | ____ |
-| the other analog blocks, not drawn | 40400–86700 | estimated from their netlists (below) | `python3 tools/area_estimate.py` at cbeb35d |
+| the other analog blocks, not drawn | 40400–86700 | estimated from their netlists (below) | `python3 tools/area_estimate.py` at b86f937 |
 | coil (3.0 nH, centre-tapped) | not counted | a pi model; no coil is drawn or chosen | |
 
 The drawn core's extraction holds 1081 fF of wiring capacitance (vco_core.wiring_fF, the same
@@ -320,7 +321,7 @@ rules give 4410 µm² against those 4894 µm², 10 % under. The kit cells pll_to
 at their Liberty areas. This is an estimate, not a layout: the pump (its class-A dump buffer and
 resistors) and the loop filter's 6.6 pF are the largest parts.
 
-Generated by `python3 tools/area_estimate.py` at cbeb35d (after `make netlists layout`); do not
+Generated by `python3 tools/area_estimate.py` at b86f937 (after `make netlists layout`); do not
 edit by hand:
 
 | block | instances | devices each (m counted) | footprint, um2 (MOS / MIM / res) | x2, um2 | x4.30 (drawn core's ratio), um2 |
