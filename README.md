@@ -125,8 +125,8 @@ at tt on the first drawn core). `doc/img/vco_core_layout.png` is the drawing.
 Plots: `doc/img/vco_tuning.png` (the vco bench at tt, fe766df, extracted core; `make tuning` redraws it),
 `doc/img/lock_transient.png` (make loop-full at tt, 3d70f31, extracted core),
 `doc/img/phase_noise.png` (phase noise by source at tt: make model CORNER=tt at e020f97),
-`doc/img/vco_core_layout.png` (the layout script at 095fe99), `doc/img/dtc_inl.png` (first cut),
-`doc/img/lock_behav.png` (behavioural loop).
+`doc/img/vco_core_layout.png` (the layout script at 095fe99), `doc/img/logic_layout.png` (the
+routed logic, make flow-png), `doc/img/port_varactor.png` (make porting).
 
 ## Set-up and use
 

@@ -359,8 +359,6 @@ Each under 55 kB; each title names its run, except the two first-cut plots at th
 | `doc/img/lock_transient.png` | the full transistor loop locking: fb–ref error and vctrl over 2 µs, 1776 MHz, band 8 | `make loop-full CORNER=tt` at 3d70f31, extracted core |
 | `doc/img/phase_noise.png` | LO phase noise by source at the worst channel (1839.1 MHz then), with the fractional tones; jitter 0.52 ps | `signoff sim model --corner tt` at e020f97 (`make model CORNER=tt` redraws it); at 3080309 the worst channel is 1795.3 MHz at 0.521 ps |
 | `doc/img/vco_core_layout.png` | the drawn oscillator core | `make layout`, layout/vco_core.tcl at dbd0d5e (tools/layout_png.py) |
-| `doc/img/dtc_inl.png` | the DTC's delay and INL against code at the three corners | first cut (b76267b); its title names no run and no script draws it now |
-| `doc/img/lock_behav.png` | the behavioural loop, DTC cancelling against a fixed code | behavioural loop (cff13d9, bench/loop_behav.py, which does not run since issue 13: pending bench-decks-in-python); its title names no run |
 
 ## Stretch rows
 
