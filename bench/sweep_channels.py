@@ -18,9 +18,12 @@
                  bound, flagged); the channel's figure is the worst phase
      learnt_us   reset to the learnt bit (never: the run's length, a lower bound)
      frac_spur   model/spur.py on the word and range trim each run leaves (as the model bench's
-                 spur runs: learnt 0 at the end is a miss, its word's spur still made; a range trim
-                 other than the one the blocks' INL was measured at is a miss with no spur); the
-                 worst over the phases' words
+                 spur runs: learnt 0 at the end is a miss, its word's spur still made), the worst
+                 over the phases' words; the DTC's INL and LSB at the trim the run ends on: where
+                 that is not the trim the model bench measured, the model bench's own DTC sweep
+                 (model.dtc_run(force=trim), bench/model_dtc.sp) is run once a trim in the sweep's
+                 folder, as the model bench does for the one trim its spur runs end on; an integer
+                 channel (frac 0) has no fractional spur
      bw, pm      model/loop.py at the band each run ends on, its lock point and the pump code the
                  sequencer sets (loop.icp_code_for), as the model bench's bw and pm rows take them
      jitter      model/noise.py's budget on this channel alone (noise.shaped) from the model
@@ -197,22 +200,13 @@ def channel(job):
             res['misses'].append('learnt 0 after %d cycles at %.0f deg (word %d, rtrim %d)' % (
                 CYCLES, ph, r['gain_word'], r['rtrim']))
     res['acq_fires'], res['other_fires'] = acq, other
-    # the spur of each distinct word and range trim the runs leave
-    worst = None
-    for g, rt in sorted({(int(r['gain_word']), int(r['rtrim'])) for _, r in runs}):
-        if rt != blocks['dtc']['rtrim']:
-            res['misses'].append('ends at range trim %d, the INL was measured at %d: no spur made' % (
-                rt, blocks['dtc']['rtrim']))
-            continue
-        try:
-            lvl, fo, gw = spur.spur(blocks, ch * 1e6, word=g)
-        except ValueError as e:
-            res['fails'].append('spur: %s' % e)
-            continue
-        if worst is None or lvl > worst[0]:
-            worst = (lvl, fo, gw)
-    if worst is not None:
-        res['spur_dbc'], res['spur_offset_khz'], res['spur_word'] = worst[0], worst[1] / 1e3, worst[2]
+    # the word and range trim each run leaves; their spurs are made by the parent (spurs()),
+    # which has the DTC measured at every range trim the runs end on
+    res['ends'] = sorted({(int(r['gain_word']), int(r['rtrim'])) for _, r in runs})
+    res['per_run'] = [dict(phase=ph, lock_us=r.get('lock_us', -1.0), locked=int(r['locked']),
+                           learnt=int(r['learnt']), learnt_us=r['learnt_us'], word=int(r['gain_word']),
+                           rtrim=int(r['rtrim']), band=int(r['band']), pair_steps=int(r['pair_steps']))
+                      for ph, r in runs]
     # bandwidth and margin at the bands the runs end on
     bws, pms = [], []
     for b in sorted({int(r['band']) for _, r in runs}):
@@ -237,6 +231,57 @@ def channel(job):
         except ValueError as e:
             res['fails'].append('jitter: %s' % e)
     return res
+
+
+def dtc_at(trims, blocks, run, out):
+    """The DTC's sweep at each range trim in trims other than the blocks' own, by the model bench's
+    own dtc_run(force=k) (bench/model_dtc.sp) in a run folder of the sweep's beside the model
+    bench's header.spice and cells.spice; {trim: blocks with that trim's DTC}, and the CPU s."""
+    have = {blocks['dtc']['rtrim']: blocks}
+    need = sorted(set(trims) - set(have))
+    if not need:
+        return have, 0.0
+    work = os.path.join(out, 'dtc_trims')
+    os.makedirs(work, exist_ok=True)
+    for f in ('header.spice', 'cells.spice'):
+        if not os.path.exists(os.path.join(work, f)):
+            os.symlink(os.path.join(run, f), os.path.join(work, f))
+    mb.WORK = work
+    ru0 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    for k in need:
+        d = mb.dtc_run(force=k)
+        if d is None:
+            log('sweep-channels: the DTC deck at range trim %d failed (%s/dtc_rt%d)' % (k, work, k))
+            continue
+        keep = {x: blocks['dtc'][x] for x in ('ready_s', 'bypass_s') if x in blocks['dtc']}
+        have[k] = dict(blocks, dtc=dict(d, **keep))
+        log('sweep-channels: DTC at range trim %d: LSB %.3f ps, full scale %.1f ps, INL %.2f ps p-p' % (
+            k, d['lsb_s'] * 1e12, d['fullscale_s'] * 1e12, (max(d['inl_s']) - min(d['inl_s'])) * 1e12))
+    ru1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return have, (ru1.ru_utime + ru1.ru_stime) - (ru0.ru_utime + ru0.ru_stime)
+
+
+def spurs(r, by_trim):
+    """model/spur.py on each word and range trim the channel's runs leave, with the DTC measured at
+    that trim; the worst into r. An integer channel (frac 0) has no fractional spur."""
+    if r['frac'] == 0:
+        r['spur_note'] = 'integer channel: no fractional spur'
+        return
+    worst = None
+    for g, rt in r.get('ends', []):
+        if rt not in by_trim:
+            r['fails'].append('spur at range trim %d: the DTC was not measured there' % rt)
+            continue
+        try:
+            lvl, fo, gw = spur.spur(by_trim[rt], r['channel_mhz'] * 1e6, word=g)
+        except ValueError as e:
+            r['fails'].append('spur: %s' % e)
+            continue
+        if worst is None or lvl > worst[0]:
+            worst = (lvl, fo, gw, rt)
+    if worst is not None:
+        r['spur_dbc'], r['spur_offset_khz'], r['spur_word'], r['spur_rtrim'] = (
+            worst[0], worst[1] / 1e3, worst[2], worst[3])
 
 
 # ---- the corner ----------------------------------------------------------------------------------
@@ -325,6 +370,11 @@ def main():
         pool.join()
     ru1 = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu_c = (ru1.ru_utime + ru1.ru_stime) - (ru0.ru_utime + ru0.ru_stime)
+    by_trim, cpu_d = dtc_at({rt for r in res for _, rt in r.get('ends', [])}, blocks, run, out)
+    t1 = time.process_time()
+    for r in res:
+        spurs(r, by_trim)
+    cpu_c += time.process_time() - t1 + cpu_d
     wall_c = time.time() - t0
 
     # judge against the rows' limits
@@ -333,8 +383,8 @@ def main():
             if key not in r:
                 if key == 'jitter_ps' and meas is None:
                     continue                    # counted once above
-                if key == 'spur_dbc' and any('no spur made' in m for m in r['misses']):
-                    continue                    # a miss already, as the model bench fails it
+                if key == 'spur_dbc' and ('spur_note' in r or any(f.startswith('spur') for f in r['fails'])):
+                    continue                    # an integer channel, or a failure listed already
                 r['fails'].append('%s: no figure' % key)
                 continue
             lo, hi = lim[row]
@@ -348,12 +398,12 @@ def main():
 
     summary = dict(corner=corner, commit=rev, phases=phases, cycles=CYCLES, channels=len(res),
                    model_bench=dict(exit=rc, cpu_s=cpu_m, wall_s=wall_m, rows=mrows, run=run,
-                                    dtc_rtrim=blocks['dtc']['rtrim']),
+                                    dtc_rtrim=blocks['dtc']['rtrim']), dtc_trims=sorted(by_trim),
                    sweep=dict(cpu_s=cpu_c, wall_s=wall_c, jobs=a.jobs), limits=lim, fails=fails, results=res)
     with open(os.path.join(out, 'channels.json'), 'w') as fh:
         json.dump(summary, fh, indent=1)
     cols = ['channel_mhz', 'nint', 'frac', 'frozen', 'lock_us', 'lock_phase', 'lock_bound', 'learnt_us',
-            'learnt_runs', 'pair_steps', 'bands', 'words', 'rtrims', 'spur_dbc', 'spur_offset_khz', 'spur_word',
+            'learnt_runs', 'pair_steps', 'bands', 'words', 'rtrims', 'spur_dbc', 'spur_offset_khz', 'spur_word', 'spur_rtrim',
             'bw_min_mhz', 'bw_max_mhz', 'pm_min_deg', 'jitter_ps', 'acq_fires', 'other_fires', 'kinds', 'misses']
     if a.csv:
         os.makedirs(os.path.dirname(os.path.abspath(a.csv)), exist_ok=True)
@@ -375,8 +425,10 @@ def main():
                     row.append(v)
                 w.writerow(row)
 
-    print('sweep-channels %s at %s: %d channels x %d phases (%s deg), %d cycles a run; DTC INL at range trim %d' % (
-        corner, rev, len(res), len(phases), a.phases, CYCLES, blocks['dtc']['rtrim']))
+    print('sweep-channels %s at %s: %d channels x %d phases (%s deg), %d cycles a run; the model bench\'s DTC '
+          'at range trim %d, the DTC measured at trims %s for the spurs' % (
+              corner, rev, len(res), len(phases), a.phases, CYCLES, blocks['dtc']['rtrim'],
+              ', '.join(str(k) for k in sorted(by_trim))))
     print('  the model bench (exit %d): %s' % (rc, ', '.join('%s %s' % kv for kv in mrows.items()
                                                             if not kv[0].startswith('jit_'))))
     for row, key in ROWS.items():
@@ -402,8 +454,8 @@ def main():
     print('failures: %d' % len(fails))
     for f in fails:
         print('  ' + f)
-    print('CPU: the model bench %.0f s (wall %.0f s); the channel runs %.0f s (wall %.0f s, %d workers)' % (
-        cpu_m, wall_m, cpu_c, wall_c, a.jobs))
+    print('CPU: the model bench %.0f s (wall %.0f s); the channel runs, the DTC at other trims (%.0f s) and the '
+          'spurs %.0f s (wall %.0f s, %d workers)' % (cpu_m, wall_m, cpu_d, cpu_c, wall_c, a.jobs))
     return 1 if fails else 0
 
 

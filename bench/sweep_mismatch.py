@@ -24,7 +24,10 @@ pd_offset_ps and the flop must flip there: the trim must move the flip point by
 need = pd_offset_ps - offset_ps, which its reach covers when trim_lo_ps <= need <= trim_hi_ps.
 Seed k of the saff run and seed k of the pfdcp run are different decks, so their draws are
 independent; pairing them by k is one draw of the pair.
-A sample whose figure is missing is a failure of the sweep (listed), never a pass.
+A sample whose figure is missing is a failure of the sweep (listed), never a pass. Where the saff
+bench fails a sample after its bisections (its power run at dt = -/+10 ps cannot cross a flip
+point beyond 10 ps), the sample stays a listed failure and its flip points are read from the
+deck's own RES BR lines (column saff.from says so).
 --read-only reads the runs already in DIR again and simulates nothing.
 Writes DIR/mismatch.json and, with --csv, one row a seed; prints the summary and CPU time (user +
 system of the signoff runs and their children).
@@ -77,6 +80,30 @@ def figures(folder, names):
     return got, ('figures missing: %s' % ', '.join(miss)) if miss else ''
 
 
+def saff_bisection(folder):
+    """When the saff bench failed a sample after its bisections (its power and clock-to-sign run
+    at dt = -/+10 ps does not cross a flip point beyond 10 ps), its flip points from the deck's
+    own RES BR lines in saff.log, read as bench/saff.py reads them (offset: the mean of the two
+    trim-8 brackets; trim_lo/hi: bracket centres at trims 0 and 15 less trim 8's); {} when the
+    bisections are not all there."""
+    f = os.path.join(folder, 'saff.log')
+    if not os.path.exists(f):
+        return {}
+    br = {}
+    for m in re.finditer(r'^RES BR((?:[ \t]+\S+){5})[ \t]*$', open(f, errors='replace').read(), re.M):
+        try:
+            v = [float(x) for x in m.group(1).split()]
+        except ValueError:
+            return {}
+        br[int(v[0])] = v
+    if sorted(br) != [j for j in range(18) if j != 10] or any(abs(v[3]) >= 40e-12 or abs(v[4]) >= 40e-12 for v in br.values()):
+        return {}
+    at8 = 0.5 * (br[0][3] + br[0][4])
+    return {'offset_ps': 0.25 * (br[0][3] + br[0][4] + br[1][3] + br[1][4]) * 1e12,
+            'trim_lo_ps': (0.5 * (br[2][3] + br[2][4]) - at8) * 1e12,
+            'trim_hi_ps': (0.5 * (br[17][3] + br[17][4]) - at8) * 1e12}
+
+
 def header_seed(folder):
     """(seed, mismatch switch) from the sample's header.spice, or (None, None)."""
     h = os.path.join(folder, 'header.spice')
@@ -86,6 +113,12 @@ def header_seed(folder):
     s = re.search(r'^\.option seed=(\d+)', text, re.M)
     m = re.search(r'^\.param MC_MM_SWITCH=(\d+)', text, re.M)
     return (int(s.group(1)) if s else None), (int(m.group(1)) if m else None)
+
+
+def last_fail(folder):
+    f = os.path.join(folder, 'command.log')
+    m = re.findall(r'FAIL: (.*)$', open(f, errors='replace').read(), re.M) if os.path.exists(f) else []
+    return m[-1].strip() if m else ''
 
 
 def main():
@@ -125,6 +158,13 @@ def main():
             folder = os.path.join(base, '%s_sample_%d' % (CORNER, k))
             seed, mm = header_seed(folder)
             got, bad = figures(folder, FIGS[bench])
+            if bench == 'saff' and bad:
+                bis = saff_bisection(folder)
+                if bis:
+                    got.update(bis)
+                    rows[k]['saff.from'] = 'bisection lines (bench failed)'
+                    bad = 'the bench failed (%s); offset and trim reach from its bisection lines' % (
+                        last_fail(folder) or bad)
             if seed != k or mm != 1:
                 bad = (bad + '; ' if bad else '') + 'header seed %s, MC_MM_SWITCH %s' % (seed, mm)
             for f in FIGS[bench]:
@@ -157,7 +197,7 @@ def main():
     with open(os.path.join(out, 'mismatch.json'), 'w') as fh:
         json.dump(res, fh, indent=1)
     cols = ['seed'] + ['%s.%s' % (b, f) for b in a.benches.split(',') for f in FIGS[b]] + \
-        ['need_ps', 'in_reach', 'misses']
+        ['need_ps', 'in_reach', 'saff.from', 'misses']
     if a.csv:
         os.makedirs(os.path.dirname(os.path.abspath(a.csv)), exist_ok=True)
         with open(a.csv, 'w', newline='') as fh:
@@ -174,7 +214,7 @@ def main():
         return '%.3f..%.3f, mean %.3f, sd %.3f (%d seeds)' % (min(v), max(v), statistics.mean(v),
                                                               statistics.pstdev(v), len(v))
     print('sweep-mismatch at %s, seeds 1-%d (kit mismatch, signoff samples)' % (CORNER, n))
-    for key in cols[1:-2] + ['need_ps']:
+    for key in cols[1:-3]:
         if key in nominal or key == 'need_ps' or any(key in r for r in rows.values()):
             print('  %-24s nominal %-10s seeds %s' % (key, ('%.3f' % nominal[key]) if nominal.get(key) is not None
                                                      else '-', spread(key)))
