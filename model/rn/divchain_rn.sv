@@ -3,7 +3,10 @@
 // that edge starts (as the counter reloads). The oscillator's phase ph (its cycles since the last
 // divider edge) is a real, advanced at a fixed step h tied to the filter's and brought exactly to
 // the edge: the next edge is at t + (2N - ph) / f when that is within the step. Output edge
-// DIV_DELAY_S after the phase crossing, high for DIV_HIGH_S.
+// DIV_DELAY_S after the phase crossing, high for DIV_HIGH_S. A step ends at the edge when the
+// frequency at its start reaches it within the step; where the frequency rose during the step and
+// the phase passed the edge, the edge comes at the step's end, the excess phase kept (late by
+// the excess over f, a few fs), never by a negative delay.
 // Assertion, printed once at the start of an episode (consecutive sampled periods that fail):
 //   divchain.mod_range  mod outside 0..2 (or X) when sampled: the counter's ratio 14..16 only
 `timescale 1fs/1fs
@@ -38,6 +41,14 @@ module divchain_rn import tt_params::*; #(parameter int NSTEP = 16) (
           nlo = 14 + int'(mod); sampled = 1'b1;
         end
         rem = 2.0 * nlo - ph;                       // oscillator cycles to the edge
+        if (sampled && rem < 0.0) begin
+          // the phase ran past the edge in the last fixed step: the step was judged at the
+          // frequency before it, the phase advanced at the one after it, and the frequency rose
+          // in between (by |rem| cycles, a few fs). The edge now, the excess carried into the
+          // next period; a delay of rem / f_vco would be negative (Verilator: "Missed a time slot")
+          ph = -rem; t_edge = $realtime * 1e-15; sampled = 1'b0; ->tick;
+          continue;
+        end
         dt = rem / f_vco;
         if (!sampled) dt = (dt < t_edge + DIV_MOD_SAMPLE_S - $realtime * 1e-15) ? dt
                           : t_edge + DIV_MOD_SAMPLE_S - $realtime * 1e-15 + 1e-15;
