@@ -56,12 +56,21 @@ Figures to stdout as `name = number`, each an estimate of the model:
         loop's transfer). The word: the logic bench's run mode (bench/logic.py --lock-time) on
         each channel with this run's parameter file, from the IP's reset values with only the
         channel written, SPUR_CYCLES reference cycles (long enough for the learnt bit); at its
-        end gain_word and rtrim. When every run ends on one range trim other than the DTC
-        deck's (the logic predicts the other trims' words by its mirror law, not the measured
-        table), the deck sweeps again at that trim, the parameters are refitted and the spur runs
-        made again (the lock runs then use the refitted file). A run that ends with learnt 0 fails
-        the bench (its word's spur is still made and counted); one that ends on a range trim other
-        than the one this run measured the DTC's INL at fails it with no spur made.
+        end gain_word and rtrim. The logic predicts the other trims' words by its mirror law, not
+        the measured table, so runs may end on range trims other than the DTC deck's, and on
+        several: the deck sweeps again at each trim some run ends on (at most the 8, in parallel),
+        parameters are fitted at each (its INL and least-squares LSB, tt_params_<corner>_rt<k>.sv
+        with blocks_rt<k>.json, a build folder logic_rt<k> each) and the runs that ended there are
+        made again on them, up to SPUR_ROUNDS rounds (a channel whose run ends on a trim it was
+        already run at keeps its last run: a cycle); each run's spur comes from the DTC swept at
+        the trim it ends on (one that still ends on a trim other than its parameters' after the
+        rounds too, said so on stderr). The trim most runs end on (the deck's own on a tie with
+        it, else the lowest) then carries the rest of the run: its sweep in blocks.json and the
+        noise budget, its parameter file in the lock runs (with every run on one trim, the former
+        single re-sweep). A run that ends with learnt 0 gets the spur of the word it leaves (the
+        word the IP runs with), counted in the figure and in
+    spur_runs_unlearnt: the spur runs that end with learnt 0 after SPUR_CYCLES (each on stderr);
+        a circuit that moves the loop shows in the rows, not as a bench that stops.
         Each channel's word, its least-squares word and its spur go to stderr.
     lock_us: the worst of the between-bands channels (LOCK_GAPS of the way between the bands of
         LOCK_PAIRS pairs, from this run's parameter file as bench/logic.py's channel_of places a
@@ -131,6 +140,7 @@ LOGIC_CYCLES = 20000                    # the logic bench's run for lock_us and 
                                         # word is learnt 50-122 us from reset at tt and ss)
 SPUR_CYCLES = 24000                     # its run for the word the logic leaves (frac_spur_dbc; 200 us:
                                         # near-integer channels learn last, past 133 us at ss)
+SPUR_ROUNDS = 2                         # rounds of spur runs made again at the trims they end on
 F_CH_MHZ = (1750.0, 1840.0)             # the channel range (LO)
 DTC_FS_MIN = 16 * 571.43e-12 * 255 / 3968   # the range-trim rule's full scale: word at 1750 <= 3968
 ok = True
@@ -430,10 +440,12 @@ ASSERTS = {}                            # model assertion firings over the bench
 BLOCKS = {}                             # this run's blocks.json
 
 
-def logic_run(params, ch, ph, cycles, what):
+def logic_run(params, ch, ph, cycles, what, wd=None):
     """One run of the logic bench's run mode (bench/logic.py --lock-time) from the IP's reset
-    values with only the channel written; its printed figures, or None (the bench fails)."""
-    wd = os.path.join(WORK, 'logic')
+    values with only the channel written; its printed figures, or None (the bench fails). wd: the
+    logic's build folder for this parameter file (WORK/logic by default; one a file, so that no
+    run builds the binary again for another file)."""
+    wd = wd or os.path.join(WORK, 'logic')
     r = subprocess.run([sys.executable, os.path.join(ROOT, 'bench', 'logic.py'), '--lock-time',
                         '--params', params, '--channel-mhz', repr(ch), '--phase-deg', str(ph),
                         '--workdir', wd, '--cycles', str(cycles)], capture_output=True, text=True, cwd=ROOT)
@@ -477,7 +489,7 @@ def lock_channels(blocks, params):
     return [(b, g, logic.channel_of(case(b, g), params)) for b in pick for g in LOCK_GAPS]
 
 
-def lock_time(blocks, params):
+def lock_time(blocks, params, wd=None):
     """Worst lock_us and learnt_us over the between-bands channels and the start phases (model
     estimates, see the header); (lock_s, learnt_s, lower_bound) or None."""
     chans = lock_channels(blocks, params)
@@ -486,7 +498,7 @@ def lock_time(blocks, params):
     worst, worst_l, bound, steps = 0.0, 0.0, False, 0
     for b, g, ch in chans:
         for ph in LOCK_PHASES:
-            r = logic_run(params, ch, ph, LOGIC_CYCLES, 'lock')
+            r = logic_run(params, ch, ph, LOGIC_CYCLES, 'lock', wd)
             if r is None:
                 return None
             if r['locked'] == 1 and 'lock_us' in r:
@@ -509,15 +521,26 @@ def lock_time(blocks, params):
     return worst, worst_l, bound
 
 
-def fit_params(params, dtc=None):
-    """blocks.json (with the DTC's sweep `dtc` taken in, when given) and the parameter file."""
+def with_start(dtc):
+    """A DTC sweep with the start-up figures of this run's DTC deck (ready_s, bypass_s) taken in."""
+    keep = {k: BLOCKS['dtc'][k] for k in ('ready_s', 'bypass_s', 'ready_lower_bound') if k in BLOCKS['dtc']}
+    return dict(dtc, **keep)
+
+
+def fit_params(params, dtc=None, blocks_name='blocks.json'):
+    """blocks.json (with the DTC's sweep `dtc` taken in, when given) and the parameter file. With
+    another blocks_name the blocks file and parameters are written for that sweep alone and this
+    run's blocks (BLOCKS, blocks.json) stay as they are."""
+    blocks = BLOCKS
     if dtc is not None:
-        keep = {k: BLOCKS['dtc'][k] for k in ('ready_s', 'bypass_s', 'ready_lower_bound') if k in BLOCKS['dtc']}
-        BLOCKS['dtc'] = dict(dtc, **keep)
-    with open(os.path.join(WORK, 'blocks.json'), 'w') as fh:
-        json.dump(BLOCKS, fh, indent=1)
+        if blocks_name == 'blocks.json':
+            BLOCKS['dtc'] = with_start(dtc)
+        else:
+            blocks = dict(BLOCKS, dtc=with_start(dtc))
+    with open(os.path.join(WORK, blocks_name), 'w') as fh:
+        json.dump(blocks, fh, indent=1)
     r = subprocess.run([sys.executable, os.path.join(ROOT, 'model', 'fit.py'),
-                        os.path.join(WORK, 'blocks.json'), '-o', params], capture_output=True, text=True)
+                        os.path.join(WORK, blocks_name), '-o', params], capture_output=True, text=True)
     if r.returncode != 0 or not os.path.exists(params):
         fail('model/fit.py: %s' % (r.stdout + r.stderr).strip())
         return False
@@ -691,55 +714,116 @@ def main():
 
     # fractional spur on the word and range trim the logic leaves, from reset
     worst, spur_ok = None, True
-    runs = [(ch, logic_run(params, ch, 0.0, SPUR_CYCLES, 'spur')) for ch in SPUR_CHANNELS]
-    ends = {int(r['rtrim']) for ch, r in runs if r is not None}
-    if len(ends) == 1 and ends != {blocks['dtc']['rtrim']}:
-        # the logic predicts the other trims' words by its mirror law, not the measured table,
-        # and ends on another trim than the rule's: the DTC swept again there, the parameters
-        # refitted (the trim's INL and least-squares LSB) and the runs made again on them
-        k1 = ends.pop()
-        log('model: the logic ends on range trim %d, the table rule gave %d: the DTC swept at %d, '
-            'the parameters refitted, the spur runs made again' % (k1, blocks['dtc']['rtrim'], k1))
-        d1 = dtc_run(force=k1)
-        if d1 is None or not fit_params(params, d1):
-            return 1
-        log('model: DTC at rtrim %d: LSB %.3f ps, full scale %.1f ps, INL %.2f ps p-p' % (
-            k1, d1['lsb_s'] * 1e12, d1['fullscale_s'] * 1e12, (max(d1['inl_s']) - min(d1['inl_s'])) * 1e12))
-        runs = [(ch, logic_run(params, ch, 0.0, SPUR_CYCLES, 'spur')) for ch in SPUR_CHANNELS]
-    for ch, r in runs:
+    lk_params, lk_wd = params, None
+    rt0 = blocks['dtc']['rtrim']
+    sweeps = {rt0: blocks['dtc']}       # the DTC swept at each range trim a run ends on (this run's own first)
+    fitted = {rt0: (params, os.path.join(WORK, 'logic'))}   # a parameter file fitted at that trim, its build folder
+    runs = {ch: (rt0, logic_run(params, ch, 0.0, SPUR_CYCLES, 'spur')) for ch in SPUR_CHANNELS}
+    tried = {ch: {rt0} for ch in SPUR_CHANNELS}      # the trims each channel's runs were fitted at
+    for rnd in range(SPUR_ROUNDS):
+        # the logic predicts the other trims' words by its mirror law, not the measured table, and
+        # may end on another trim than the rule's, channel by channel: the DTC swept again at each
+        # trim a run ends on, parameters fitted at it (its INL and least-squares LSB) and the runs
+        # that ended there made again on them. A run ending on a trim its channel was already run
+        # at goes round a cycle (the runs are deterministic): its last run stands
+        again = {ch: int(r['rtrim']) for ch, (k, r) in runs.items()
+                 if r is not None and int(r['rtrim']) != k and int(r['rtrim']) not in tried[ch]}
+        cyc = sorted(ch for ch, (k, r) in runs.items() if r is not None and int(r['rtrim']) != k and ch not in again)
+        if cyc:
+            log('model: spur runs at %s MHz end on a trim their channel was already run at: the last run stands' % (
+                ', '.join('%.1f' % ch for ch in cyc)))
+        if not again:
+            break
+        new = sorted(set(again.values()) - set(sweeps))
+        log('model: the logic ends on range trim %s (%s), the runs were made on parameters fitted at %s; '
+            'the DTC swept at %s, the parameters fitted there, those runs made again' % (
+                ', '.join(map(str, sorted(set(again.values())))), ', '.join(
+                    '%.1f MHz at %d' % (ch, t) for ch, t in sorted(again.items())),
+                ', '.join(map(str, sorted({runs[ch][0] for ch in again}))), ', '.join(map(str, new)) or 'no new trim'))
+        with cf.ThreadPoolExecutor(JOBS) as ex:
+            got = dict(zip(new, ex.map(lambda k: dtc_run(force=k), new)))
+        for k in new:
+            if got[k] is None:
+                return 1
+            sweeps[k] = got[k]
+            pk = os.path.join(WORK, 'tt_params_%s_rt%d.sv' % (CORNER, k))
+            if not fit_params(pk, got[k], 'blocks_rt%d.json' % k):
+                return 1
+            fitted[k] = (pk, os.path.join(WORK, 'logic_rt%d' % k))
+            log('model: DTC at rtrim %d: LSB %.3f ps, full scale %.1f ps, INL %.2f ps p-p' % (
+                k, got[k]['lsb_s'] * 1e12, got[k]['fullscale_s'] * 1e12,
+                (max(got[k]['inl_s']) - min(got[k]['inl_s'])) * 1e12))
+        for ch, t in sorted(again.items()):
+            tried[ch].add(t)
+            runs[ch] = (t, logic_run(fitted[t][0], ch, 0.0, SPUR_CYCLES, 'spur', fitted[t][1]))
+    # a run still ending on a trim other than its parameters' after the bounded rounds: its spur
+    # from the DTC swept at the trim it ends on all the same (swept here if not yet; at most the 8)
+    late = sorted({int(r['rtrim']) for k, r in runs.values() if r is not None} - set(sweeps))
+    if late:
+        with cf.ThreadPoolExecutor(JOBS) as ex:
+            got = dict(zip(late, ex.map(lambda k: dtc_run(force=k), late)))
+        for k in late:
+            if got[k] is None:
+                return 1
+            sweeps[k] = got[k]
+    # the trim most runs end on (the rule's, on a tie with it; else the lowest) carries the rest of
+    # this run: its sweep in blocks.json and the noise budget, its parameter file in the lock runs
+    ends = [int(r['rtrim']) for k, r in runs.values() if r is not None]
+    if ends:
+        top = max(ends.count(t) for t in set(ends))
+        main_t = rt0 if ends.count(rt0) == top else min(t for t in set(ends) if ends.count(t) == top)
+        if main_t != rt0:
+            BLOCKS['dtc'] = with_start(sweeps[main_t])
+            with open(os.path.join(WORK, 'blocks.json'), 'w') as fh:
+                json.dump(BLOCKS, fh, indent=1)
+            if main_t in fitted:
+                lk_params, lk_wd = fitted[main_t]
+            else:
+                lk_params = os.path.join(WORK, 'tt_params_%s_rt%d.sv' % (CORNER, main_t))
+                if not fit_params(lk_params, sweeps[main_t], 'blocks_rt%d.json' % main_t):
+                    return 1
+                lk_wd = os.path.join(WORK, 'logic_rt%d' % main_t)
+            log('model: the DTC at range trim %d (where %d of %d spur runs end) in this run\'s blocks from here on; '
+                'the lock runs on parameters fitted there' % (main_t, top, len(ends)))
+    log('model: spur runs end on range trims %s' % ', '.join(
+        '%d (%d)' % (t, ends.count(t)) for t in sorted(set(ends))))
+    unlearnt = 0
+    for ch in SPUR_CHANNELS:
+        k, r = runs[ch]
         if r is None:
             spur_ok = False
             continue
         g, rt = int(r['gain_word']), int(r['rtrim'])
         if r['learnt'] != 1:
-            # the word the IP runs with is still this one: its spur is made and printed, and the
-            # bench fails (the logic did not learn its word within the bounded run)
-            fail('spur at %.1f MHz: the logic ends with learnt 0 after %d cycles (word %d, rtrim %d)' % (
-                ch, SPUR_CYCLES, g, rt))
-        if rt != blocks['dtc']['rtrim']:
-            fail('spur at %.1f MHz: the logic ends at range trim %d, this run measured the DTC\'s INL at %d: '
-                 'no spur made' % (ch, rt, blocks['dtc']['rtrim']))
-            spur_ok = False
-            continue
+            # the word the IP runs with is still the one it leaves: its spur is made, counted with
+            # the figure, and the run is counted apart (spur_runs_unlearnt); the bench goes on
+            unlearnt += 1
+            log('model: spur at %.1f MHz: the logic ends with learnt 0 after %d cycles (word %d, rtrim %d): '
+                'the spur of the word it leaves, counted in spur_runs_unlearnt' % (ch, SPUR_CYCLES, g, rt))
+        if rt != k:
+            log('model: spur at %.1f MHz: the run ends at range trim %d on parameters fitted at %d (runs at %s); '
+                'its spur from the DTC swept at %d' % (ch, rt, k, ', '.join(map(str, sorted(tried[ch]))), rt))
         try:
-            lvl, fo, gw = spur.spur(blocks, ch * 1e6, word=g)
+            lvl, fo, gw = spur.spur(dict(blocks, dtc=sweeps[rt]), ch * 1e6, word=g)
         except ValueError as e:
             fail('spur at %.1f MHz: %s' % (ch, e))
             spur_ok = False
             continue
         log('model: spur %.1f MHz: %.1f dBc at %.1f kHz offset (the logic\'s word %d, rtrim %d, learnt %s; '
             'least-squares word %.1f; worst at word %s)' % (
-                ch, lvl, fo / 1e3, g, rt, ('at %.2f us' % r['learnt_us']) if r['learnt'] == 1 else 'never', spur.ls_gain(blocks['dtc'], 1e-6 / ch), gw))
+                ch, lvl, fo / 1e3, g, rt, ('at %.2f us' % r['learnt_us']) if r['learnt'] == 1 else 'never',
+                spur.ls_gain(sweeps[rt], 1e-6 / ch), gw))
         worst = lvl if worst is None else max(worst, lvl)
     if worst is None:
         fail('frac_spur_dbc: no channel gave a figure')
     elif spur_ok:
         print('frac_spur_dbc = %.2f' % worst)
+        print('spur_runs_unlearnt = %d' % unlearnt)
     else:
         log('model: frac_spur_dbc not printed: a channel failed above')
 
     # lock time and the learnt bit from reset
-    lk = lock_time(blocks, params)
+    lk = lock_time(blocks, lk_params, lk_wd)
     if lk is not None:
         if lk[2]:
             log('model: lock_us or learnt_us below is a lower bound: a logic run did not lock (or learn) '

@@ -108,14 +108,17 @@ Rows, each an estimate of the model:
   |H(f)|). The word: the logic bench's run mode on each channel with this run's parameter file,
   from the IP's reset values with only the channel written, 24000 reference cycles (200 µs; the
   word is learnt in 50–86 µs at tt, the near-integer channels last, past 133 µs at ss); the run's
-  `gain_word` and `rtrim` at its end. When every run ends on one range trim other than the one the
-  DTC deck's rule picked from its table (the logic predicts the other trims' words from its
-  reset-trim word by the mirror's unit count, not by this table), the DTC deck runs again with its
-  sweep at that trim, the parameters are refitted (that trim's INL and least-squares LSB) and the
-  spur runs are made again on them; the lock runs use the refitted file. On a channel
+  `gain_word` and `rtrim` at its end. Runs may end on range trims other than the one the DTC
+  deck's rule picked from its table (the logic predicts the other trims' words from its
+  reset-trim word by the mirror's unit count, not by this table), and on several: the DTC deck
+  runs again with its sweep at each trim some run ends on (at most the 8), parameters are fitted
+  at each (that trim's INL and least-squares LSB) and the runs that ended there are made again on
+  them, up to two rounds; each run's spur comes from the DTC swept at the trim it ends on. The
+  trim most runs end on carries the lock runs' parameters and the noise budget's DTC (note
+  "Model bench: a pump fault stopped the bench instead of failing its rows"). On a channel
   within 0.05 of an integer the tap is frozen and that word counts; elsewhere the worst of word − 1,
-  word, word + 1 (the sign-sign dither). A run that ends with learnt 0 fails the bench (its word's
-  spur still made); one that ends at a range trim other than the INL sweep's fails it with no spur.
+  word, word + 1 (the sign-sign dither). A run that ends with learnt 0 gets the spur of the word it
+  leaves and is counted in `spur_runs_unlearnt`; a logic run that fails fails the bench.
   Each channel's word, its least-squares word and its spur are logged.
 - `lock_us`: the logic bench's run mode (`bench/logic.py --lock-time`, 20000 cycles) from reset
   release to the later of the LO staying within 10 ppm and the lock flag, with this run's parameter
