@@ -58,3 +58,11 @@ rows bw_high, phase_margin, frac_spur and lock_time miss, as a pump four times t
 make them. The clean runs print every figure as the bench at 4f6a417 does in a scratch copy run the
 same way (tt and ff, all figures equal, the stderr logs equal line for line but for the new
 figure and the re-sweep's wording).
+
+The logic bench, which builds the same divider model (`signoff sim signoff/tanktune.toml logic`
+at 3a41412), reads failures 3 (0 / 1 / 2 with the tt / ss / ff files), the three misses already
+listed for it (cal_integer with the ss file, between_bands_gap012 and _gap088 with the ff file).
+The earlier abort at ff, 1840 MHz, 45 deg start phase (a lock-time run) did not come again in a
+scratch copy of 2b2d36d with its own ff parameter file and a print at every negative step (0, 45
+and 90 deg, 8000 cycles: no negative step, each run completed), so that case is not shown to be
+this cause; this is the only negative delay the models can compute.
