@@ -10,28 +10,32 @@ t_ref + T/2], T the reference period.  Phase error e_k = t_fb - t_ref
 (positive: fb late, up pulses, vctrl rises).
 
 Lock rule (`locked` = 1 when all hold over the last 32 reference cycles of
-the run, nothing removed from e_k):
+the run, or over a longer window that a caller names, nothing removed from
+e_k; the settling run of the two-run form, bench/loop_settle.py, judges its
+last SETTLE_WINDOW cycles before the step):
   - no cycle slip: every one of those ref edges has exactly one fb edge in
     its window, and the count of fb edges minus ref edges since the start
     of the window stays the same through it;
   - every |e_k| < 30 ps;
   - the mean phase error drifts less than 2 ps across the window: the
-    least-squares slope of e_k times the window's length (31 T) is < 2 ps;
+    least-squares slope of e_k times the window's length (31 T for 32
+    cycles) is < 2 ps; the bound is the same 2 ps across a longer window,
+    so a longer window is stricter in slope;
   - vctrl stays inside 0.3-1.5 V through the window.
 Figures:
   locked        1 or 0, by the rule above
   phase_err_ps  mean of e_k over the window (the settled static error)
   phase_rms_ps  standard deviation of e_k over the window (about its mean)
   phase_pp_ps   peak-to-peak of e_k over the window
-  drift_ps      |slope of e_k| times the window's length (31 T)
+  drift_ps      |slope of e_k| times the window's length ((window - 1) T)
   settle_ns     time from the first ref edge to the first ref edge after
                 which every |e_k| < 30 ps to the end of the run; not
                 printed (and the run not locked) when that never happens
   vctrl_v       mean vctrl over the window
 phase_err_ps, phase_rms_ps, phase_pp_ps and drift_ps are printed only when
 the window has no cycle slip.
-A run too short for the window (fewer than 33 ref edges) or without edges
-is an error: the script exits non-zero and prints no figure.
+A run too short for the window (fewer than window + 1 ref edges) or without
+edges is an error: the script exits non-zero and prints no figure.
 
 Command line: lockcheck.py DATA [--vdd 1.8] [--tref-ns 8.3333] [--png F]
 DATA is an ngspice wrdata file with the columns (t, v(ref)), (t, v(fb)),
@@ -43,7 +47,7 @@ import sys
 
 import numpy as np
 
-WINDOW = 32          # reference cycles judged
+WINDOW = 32          # reference cycles judged (a caller may name a longer window)
 ERR_MAX_PS = 30.0    # every |e_k| below this
 DRIFT_MAX_PS = 2.0   # slope of e_k times the window
 VCTRL_MIN, VCTRL_MAX = 0.3, 1.5
@@ -78,30 +82,33 @@ def pair(t_ref, t_fb, tref):
     return e, count
 
 
-def analyse(t_ref, t_fb, t_v, vctrl, tref):
-    """Return a dict of figures (seconds in, ps/ns out) and the series."""
+def analyse(t_ref, t_fb, t_v, vctrl, tref, window=WINDOW):
+    """Return a dict of figures (seconds in, ps/ns out) and the series, judged over the last
+    `window` reference cycles (at least WINDOW: a shorter window would ease the rule)."""
+    if window < WINDOW:
+        raise ValueError("a window of %d cycles, under the rule's %d" % (window, WINDOW))
     t_v = np.asarray(t_v, float)
     vctrl = np.asarray(vctrl, float)
     t_fb = np.asarray(t_fb, float)
     # only ref edges whose whole pairing window lies inside the data
     t_ref = np.asarray(t_ref, float)
     t_ref = t_ref[t_ref + tref / 2 <= t_v[-1]]
-    if len(t_ref) < WINDOW + 1 or len(t_fb) < WINDOW:
+    if len(t_ref) < window + 1 or len(t_fb) < window:
         raise ValueError("too few edges: %d ref, %d fb (need %d)"
-                         % (len(t_ref), len(t_fb), WINDOW + 1))
+                         % (len(t_ref), len(t_fb), window + 1))
     e, count = pair(t_ref, t_fb, tref)
-    win = slice(len(t_ref) - WINDOW, len(t_ref))
+    win = slice(len(t_ref) - window, len(t_ref))
     ew, cw = e[win], count[win]
     t0w, t1w = t_ref[win][0] - tref / 2, t_ref[win][-1] + tref / 2
     nfb = np.array([np.sum(t_fb <= tr + tref / 2) - np.sum(t_fb <= t0w)
                     for tr in t_ref[win]])
-    slip = bool(np.any(cw != 1) or np.any(nfb != np.arange(1, WINDOW + 1)))
+    slip = bool(np.any(cw != 1) or np.any(nfb != np.arange(1, window + 1)))
     ewps = ew * 1e12
     fig = {}
     if not slip:
-        k = np.arange(WINDOW)
+        k = np.arange(window)
         slope = np.polyfit(k, ewps, 1)[0]
-        drift = abs(slope) * (WINDOW - 1)
+        drift = abs(slope) * (window - 1)
         fig["phase_err_ps"] = float(np.mean(ewps))
         fig["phase_rms_ps"] = float(np.std(ewps))
         fig["phase_pp_ps"] = float(np.ptp(ewps))

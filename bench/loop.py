@@ -42,7 +42,8 @@ parameter includes, runs them and reads their results.
                  that of the first three by more than 5 ps and more than three times the drift
                  that the residual frequency error alone gives over the ten cycles.
   5. The settling run (bench/loop_settle.py) with this bench's band, lock voltage, range trim and
-     gain word; it prints the lock figures (bench/lockcheck.py's rule) and step_agree_pct.
+     gain word; it prints the lock figures (bench/lockcheck.py's rule and bounds, judged over the
+     last 120 reference cycles before its phase step at 4.0 us) and step_agree_pct.
 
 Figures (`name = number`): band, vctrl_lock_v, freq_err_ppm, rtrim, gain_word, dtc_lsb_ps,
 count_ok, sign_ok, err_first_ps, err_last_ps, dvctrl_mv, dnc1_mv, full_run_cpu_min (what the whole

@@ -25,13 +25,20 @@ here, at the corner of the header given, in this run (benches share no results; 
      cycle against fb's delay at e0 - 20, e0 and e0 + 20 ps, e0 the settling run's static phase
      error (the slope is kpd*Icp where the loop sits), and Icp (up and down alone).
 
-Lock: bench/lockcheck.py on the edges before the step (its header holds the rule, unchanged):
-locked, phase_err_ps, phase_rms_ps, settle_ns, vctrl_v of the last 32 reference cycles before
-the step.
+Lock: bench/lockcheck.py on the edges before the step (its header holds the rule; its bounds
+unchanged): locked, phase_err_ps, phase_rms_ps, phase_pp_ps, drift_ps, settle_ns, vctrl_v of the
+last SETTLE_WINDOW = 120 reference cycles before the step (1 us, a whole number of periods of the
+fractional pattern at any fraction of denominator 2, 3, 4, 5, 6 or 8), not lockcheck's 32: every
+|e_k| < 30 ps and the same 2 ps drift bound across the whole window (so a slope bound 3.9 times
+stricter). The step is at 4.0 us, so the window starts at 3.0 us, past the slow tail of the
+filter's zero (R1 C1 about 230-420 ns) and past the creep at ss (done by about 2.4 us); over 32
+cycles the drift figure's own scatter (about 1 ps against the 2 ps bound, from the fractional
+pattern's slow change with the residue) flipped the verdict at ff, over 120 it is about 0.4 ps
+(doc/notes/top-loop-settle-sensitivity.md).
 
 Phase step, definition of step_agree_pct: e_k = t_fb - t_ref at each reference edge (lockcheck's
-pairing), k0 the first edge of the delayed reference, e0 the mean of e_k over the 32 cycles before
-it (lockcheck's phase_err_ps). The model's response m(t) is model/loop.py phase_step() of the loop
+pairing), k0 the first edge of the delayed reference, e0 the mean of e_k over the SETTLE_WINDOW
+cycles before it (lockcheck's phase_err_ps). The model's response m(t) is model/loop.py phase_step() of the loop
 law G(s) = kpd Icp Z(s) K_VCO / (2 N s) for a reference step of -step (fb then early), with kpd*Icp
 and the filter from 4., the vctrl load from 1. added to C3, K_VCO the oscillator's gain (twice the
 fitted LO slope over 80 mV) at the run's settled vctrl, and N the channel's ratio. Then
@@ -84,6 +91,8 @@ T_SETTLE_LEVEL = 2.5e-9          # a level's settling before its periods are tak
 NXT0 = 4                         # the first division ends at LO cycle 4 (about 2.3 ns)
 T_SAMPLE_LO = 7                  # pscnt takes mod 7 LO periods after div rises (+0.2 ns)
 TMAX_OPEN = 20e-12               # largest step of the open-loop run
+SETTLE_WINDOW = 120              # reference cycles judged before the step (1 us; lockcheck's bounds,
+                                 # 2 ps of drift across it: doc/notes/top-loop-settle-sensitivity.md)
 
 
 def log(*a):
@@ -400,9 +409,10 @@ def main():
     ap.add_argument("--png")
     ap.add_argument("--phase-ps", type=float, default=200.0, help="initial phase error, ref ahead")
     ap.add_argument("--step-ps", type=float, default=50.0, help="reference phase step (delay)")
-    ap.add_argument("--t-step-us", type=float, default=2.0,
-                    help="time of the step: the slow tail spent (doc/notes/loop-two-run-form.md)")
-    ap.add_argument("--tstop-us", type=float, default=2.6, help="end: 0.6 us after the step")
+    ap.add_argument("--t-step-us", type=float, default=4.0,
+                    help="time of the step: the slow tail spent before the judged 1 us "
+                         "(doc/notes/top-loop-settle-sensitivity.md)")
+    ap.add_argument("--tstop-us", type=float, default=4.6, help="end: 0.6 us after the step")
     ap.add_argument("--tmax-ps", type=float, default=30.0, help="largest step of the closed run")
     ap.add_argument("--gain-in-loop", action="store_true",
                     help="run with the gain word the open-loop run finds (the LMS's), not G")
@@ -479,7 +489,8 @@ def main():
     tf = lockcheck.rising_edges(t, vfb, vdd / 2)
     pre = t < tsw
     try:
-        figs, ser = lockcheck.analyse(tr[tr < tsw], tf[tf < tsw], t[pre], vc[pre], T_REF)
+        figs, ser = lockcheck.analyse(tr[tr < tsw], tf[tf < tsw], t[pre], vc[pre], T_REF,
+                                      window=SETTLE_WINDOW)
     except ValueError as err:
         log("FAIL: lock analysis: %s" % err)
         return 1
@@ -519,6 +530,7 @@ def main():
         % (len(ks), np.max(diff) * 1e12, tt[np.argmax(diff)] * 1e9))
 
     lockcheck.report(figs)
+    print("lock_window_cycles = %d" % SETTLE_WINDOW)
     print("step_agree_pct = %.4g" % agree)
     r_end = resource.getrusage(resource.RUSAGE_CHILDREN)
     print("settle_cpu_s = %.1f" % (r_end.ru_utime - r_start.ru_utime + r_end.ru_stime - r_start.ru_stime))
