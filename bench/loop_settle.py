@@ -29,12 +29,12 @@ Lock: bench/lockcheck.py on the edges before the step (its header holds the rule
 unchanged): locked, phase_err_ps, phase_rms_ps, phase_pp_ps, drift_ps, settle_ns, vctrl_v of the
 last SETTLE_WINDOW = 120 reference cycles before the step (1 us, a whole number of periods of the
 fractional pattern at any fraction of denominator 2, 3, 4, 5, 6 or 8), not lockcheck's 32: every
-|e_k| < 30 ps and the same 2 ps drift bound across the whole window (so a slope bound 3.9 times
+|e_k| < 30 ps and the same 2 ps drift bound across the whole window (so a slope bound 3.8 times
 stricter). The step is at 4.0 us, so the window starts at 3.0 us, past the slow tail of the
-filter's zero (R1 C1 about 230-420 ns) and past the creep at ss (done by about 2.4 us); over 32
-cycles the drift figure's own scatter (about 1 ps against the 2 ps bound, from the fractional
-pattern's slow change with the residue) flipped the verdict at ff, over 120 it is about 0.4 ps
-(doc/notes/top-loop-settle-sensitivity.md).
+filter's zero (R1 C1 about 230-420 ns) and past the faster part of the creep at ss (about 0.7 ps
+a us after 2.4 us). Over 32 cycles the drift figure's own scatter (0.5-0.8 ps standard deviation,
+from the fractional pattern's slow change with the residue) flipped the verdict at ff. Over 120
+cycles that start after 2.6 us it is 0.3-0.5 ps (doc/notes/top-loop-settle-sensitivity.md).
 
 Phase step, definition of step_agree_pct: e_k = t_fb - t_ref at each reference edge (lockcheck's
 pairing), k0 the first edge of the delayed reference, e0 the mean of e_k over the SETTLE_WINDOW

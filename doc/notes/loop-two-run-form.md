@@ -99,8 +99,11 @@ reads instead (what the LMS would settle to), and both words are printed.
 **Why 2.0 us before the step.** From 200 ps the error crosses zero near 200 ns and swings to about
 -33 ps (the charge on C1 comes back through R1): at 1.0 us the last 32 cycles still drift by 9.9 ps
 (a trial run at tt), against lockcheck's 2 ps; at 1.6 us the mean error still rises by about 1 ps in
-250 ns (below, Numerics), so the step is at 2.0 us and the run ends at 2.6 us. The lock rule is
-unchanged; the run is long enough for it.
+250 ns (below, Numerics), so the step was put at 2.0 us, the run ending at 2.6 us. Since
+c97066c the step is at 4.0 us (the run ends at 4.6 us) and lock is judged over the 120 cycles
+before it, with lockcheck's bounds (2 ps of drift across the whole window): the note "Top: the
+settling run's lock verdict at tt turns on a 2 uV change of its preset" gives the reasons and
+runs. The figures and costs below are those of the 2.0 us step.
 
 **Numerics.** With XSPICE devices ngspice lowers trtol to 1; the deck sets `xtrtol=3` in its control
 section (a run folder's .spiceinit is not read under signoff), with a largest step of 30 ps. Against
