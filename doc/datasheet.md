@@ -385,8 +385,11 @@ loop model), not a transistor simulation of the loop's noise.
   within 130 ns at tt (the note "layout: the ready buffer's kick into the tail filter"); the
   largest band step at ss (34.2 MHz) is over the architecture's 30 MHz.
 - The settling run's lock verdict has little margin on its drift figure (doc/notes/top-loop-settle-sensitivity.md):
-  in the CI-form run of 3080309 the loop at ff read locked 0 on a drift of 2.58 ps against 2 ps,
-  so loop_lock is missed there (section Rows).
+  in the CI-form run of 3080309 the loop at ff read locked 0 on a 32-cycle drift of 2.58 ps
+  against 2 ps, the slope's noise from the fractional pattern; since c97066c the run judges 120
+  cycles before a step at 4.0 us (drift 1.60 / 0.00 / 1.05 ps at tt / ss / ff, all locked,
+  signoff sim loop at c97066c), with 0.4 ps of margin at tt and step_agree 1.9 % under its row
+  at ff.
 - The sign flop's trim steps are coarser than the architecture's 0.5 ps and do not cover the
   offset's mismatch spread (doc/notes/offset-*.md).
 - The gain tap's learning dither adds white 0.29 LSB rms on fb on learning channels (about 0.2 ps
