@@ -228,6 +228,13 @@ def deck(p, a, mode, td_ref, code_const, datafile, tmax_ps):
           "Aacb  [fb rst_n sign] [dfb drst dsign] acc_in",
           ".model acc_in adc_bridge(in_low={vdd/2} in_high={vdd/2}"
           " rise_delay=1e-12 fall_delay=1e-12)",
+          '* accum\'s pipeline loads on fb edges while rst_n is low (rtl/accum.sv, "Registers"); the',
+          "* reset lies before the first fb edge, so the logic's clock is fb OR NOT rst_n: one edge",
+          '* as rst_n falls (2 ps on), and fb itself after',
+          'Aprn  drst dnrst pre_inv',
+          '.model pre_inv d_inverter(rise_delay=1e-12 fall_delay=1e-12)',
+          'Apre  [dfb dnrst] dfbp pre_or',
+          '.model pre_or d_or(rise_delay=1e-12 fall_delay=1e-12)',
           "Adhi  dhi acc_hi",
           ".model acc_hi d_pullup",
           "Adlo  dlo acc_lo",
@@ -236,7 +243,7 @@ def deck(p, a, mode, td_ref, code_const, datafile, tmax_ps):
              bits(p["nint"], 5) + bits(p["frac"], 16) + bits(p["gain"], 12) + bits(RTRIM, 3)]
     L += ["* inputs: clk rst_n sign nint[4:0]=%d frac[15:0]=%d gain_preset[11:0]=%d"
           " rtrim_preset[2:0]=%d" % (p["nint"], p["frac"], p["gain"], RTRIM),
-          "Aacc  [dfb drst dsign %s]" % " ".join(const),
+          "Aacc  [dfbp drst dsign %s]" % " ".join(const),
           "+     [dmod1 dmod0 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 drt2 drt1 drt0] acc_rtl",
           "* outputs 0.3 ns after fb's edge (the flops' clock-to-output); with the LMS off the",
           "* logic's rtrim is its preset, which the sources Vrt* drive (defined before reset)",

@@ -66,7 +66,14 @@ Bref ref 0 V = (time < {tsw}) ? v(r1) : v(r2)
 Vrst rst_n 0 PWL(0 {vdd} 0.1n {vdd} 0.12n 0 0.3n 0 0.32n {vdd})
 Aacb [fb rst_n sign] [dfb drst dsign] acc_in
 .model acc_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)
-Alog [dfb drst dsign dhit]
+* accum's pipeline loads on fb edges while rst_n is low (rtl/accum.sv, "Registers"); the
+* reset lies before the first fb edge, so the logic's clock is fb OR NOT rst_n: one edge
+* as rst_n falls (2 ps on), and fb itself after
+Aprn  drst dnrst pre_inv
+.model pre_inv d_inverter(rise_delay=1e-12 fall_delay=1e-12)
+Apre  [dfb dnrst] dfbp pre_or
+.model pre_or d_or(rise_delay=1e-12 fall_delay=1e-12)
+Alog [dfbp drst dsign dhit]
 +    [dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 drt2 drt1 drt0 dpl dam
 +     dn13 dn12 dn11 dn10 dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0] settle_logic
 Acod [dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0] [code7 code6 code5 code4 code3 code2 code1 code0] acc_out

@@ -79,6 +79,13 @@ Vref  ref 0 PULSE(0 {vdd} {tref0} 20p 20p {tref/2-20p} {tref})
 * are the .param bits n4..n0, f15..f0, g11..g0, r2..r0 of loop_tr.inc, bridged as levels.
 Vrst  rst_n 0 PWL(0 {vdd} 0.1n {vdd} 0.12n 0 0.3n 0 0.32n {vdd})
 Aacb  [fb rst_n sign] [dfb drst dsign] acc_in
+* accum's pipeline loads on fb edges while rst_n is low (rtl/accum.sv, "Registers"); the
+* reset lies before the first fb edge, so the logic's clock is fb OR NOT rst_n: one edge
+* as rst_n falls (2 ps on), and fb itself after
+Aprn  drst dnrst pre_inv
+.model pre_inv d_inverter(rise_delay=1e-12 fall_delay=1e-12)
+Apre  [dfb dnrst] dfbp pre_or
+.model pre_or d_or(rise_delay=1e-12 fall_delay=1e-12)
 Enw4 nw4 0 vdd 0 {n4}
 Enw3 nw3 0 vdd 0 {n3}
 Enw2 nw2 0 vdd 0 {n2}
@@ -117,7 +124,7 @@ Aw    [nw4 nw3 nw2 nw1 nw0 fw15 fw14 fw13 fw12 fw11 fw10 fw9 fw8 fw7 fw6 fw5 fw4
 +     [dn4 dn3 dn2 dn1 dn0 df15 df14 df13 df12 df11 df10 df9 df8 df7 df6 df5 df4 df3 df2 df1 df0
 +      dg11 dg10 dg9 dg8 dg7 dg6 dg5 dg4 dg3 dg2 dg1 dg0 dr2 dr1 dr0] acc_in
 .model acc_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)
-Aacc  [dfb drst dsign dn4 dn3 dn2 dn1 dn0 df15 df14 df13 df12 df11 df10 df9 df8 df7 df6 df5 df4
+Aacc  [dfbp drst dsign dn4 dn3 dn2 dn1 dn0 df15 df14 df13 df12 df11 df10 df9 df8 df7 df6 df5 df4
 +      df3 df2 df1 df0 dg11 dg10 dg9 dg8 dg7 dg6 dg5 dg4 dg3 dg2 dg1 dg0 dr2 dr1 dr0]
 +     [dmod1 dmod0 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 drt2 drt1 drt0] acc_rtl
 * outputs 1.5 ns after fb's edge: the logic's clock-to-mod at the block contract's limit

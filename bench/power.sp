@@ -98,6 +98,13 @@ Vref  ref 0 PULSE(0 {vdd} 1 20p 20p 4.14667n 8.33333n)
 Vrst  rst_n 0 PWL(0 {vdd} 0.1n {vdd} 0.12n 0 0.3n 0 0.32n {vdd})
 Aacb  [fb rst_n] [dfb drst] acc_in
 .model acc_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)
+* accum's pipeline loads on fb edges while rst_n is low (rtl/accum.sv, "Registers"); the
+* reset lies before the first fb edge, so the logic's clock is fb OR NOT rst_n: one edge
+* as rst_n falls (2 ps on), and fb itself after
+Aprn  drst dnrst pre_inv
+.model pre_inv d_inverter(rise_delay=1e-12 fall_delay=1e-12)
+Apre  [dfb dnrst] dfbp pre_or
+.model pre_or d_or(rise_delay=1e-12 fall_delay=1e-12)
 Adhi  dhi acc_hi
 .model acc_hi d_pullup
 Adlo  dlo acc_lo
@@ -119,7 +126,7 @@ Vg0   g0 0 {vdd*(gain0-2*floor(gain0/2))}
 Agb   [g11 g10 g9 g8 g7 g6 g5 g4 g3 g2 g1 g0]
 +     [dg11 dg10 dg9 dg8 dg7 dg6 dg5 dg4 dg3 dg2 dg1 dg0] acc_in
 * inputs: clk rst_n nint[4:0]=14 frac[15:0]=52429 gain[11:0]
-Aacc  [dfb drst dlo dhi dhi dhi dlo
+Aacc  [dfbp drst dlo dhi dhi dhi dlo
 +      dhi dhi dlo dlo dhi dhi dlo dlo dhi dhi dlo dlo dhi dhi dlo dhi
 +      dg11 dg10 dg9 dg8 dg7 dg6 dg5 dg4 dg3 dg2 dg1 dg0]
 +     [dmod1 dmod0 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 drh] acc_rtl

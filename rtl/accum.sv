@@ -137,7 +137,8 @@
 
 module accum (
     input  logic        clk,      // fb, DTC output, rising edge
-    input  logic        rst_n,    // asynchronous, active low
+    input  logic        rst_n,    // asynchronous, active low (the pipeline's registers load on
+                                  // the clock's edges while it is low: see "Pipeline")
     input  logic [4:0]  nint,     // integer part of N, 14 or 15
     input  logic [15:0] frac,     // fractional part of N, 1/65536 steps
     input  logic [11:0] gain,     // DTC gain, 1/16 code per LO period
@@ -146,18 +147,39 @@ module accum (
     output logic        rhalf,    // 1: the residue behind `code` is >= 1/2 (split: a doublet's edge)
     output logic        rv,       // 1: `code`'s edge is a gain sample (split: a doublet's or its return)
     input  logic        dith = 1'b0,  // 1: learning dither on (default off)
-    input  logic        split = 1'b0  // 1: period doublets (default off)
+    input  logic        split = 1'b0, // 1: period doublets (default off)
+    // gain's next value, announced by lms in the cycle before the edge that loads it (lms's
+    // outputs of the same names); all 0 (the default): gain holds
+    input  logic        g_alt = 1'b0,
+    input  logic [11:0] g_altv = 12'd0,
+    input  logic        g_cst = 1'b0,
+    input  logic [1:0]  g_ck = 2'd0,
+    input  logic        g_up = 1'b0,   // a tap acts upward: gain + 2^g_sh (unless g_alt or g_cst)
+    input  logic        g_dn = 1'b0,   // a tap acts downward: gain - 2^g_sh (likewise)
+    input  logic [3:0]  g_sh = 4'd0
 );
 
-    logic [15:0] acc;             // residue r = acc / 2^16
-    logic [16:0] sum;             // {carry, new residue}
-    logic [16:0] sum2;            // the next edge's sum: its carry
-    logic signed [16:0] rc;       // r - 1/2, in 1/2^16 units, -32768..32767
-    logic signed [29:0] prod;     // (r - 1/2) * gain, 1/2^20 code units
-    logic signed [17:0] x;        // (r - 1/2) * gain in 1/256 code, |x| < 2^16
+    // Registers, as held between fb edge m - 1 and fb edge m (r_k the residue after k updates
+    // from reset, c_k the carry of r_k + f, g_k the word lms holds after edge k, u_k the dither
+    // of edge k):
+    logic [15:0] rb;              // r_{m+2}
+    logic        rb15;            // r_{m+1}[15]
+    logic        a15;             // r_m[15]: rhalf (the one-cycle form's acc[15])
+    logic        ca, cb;          // c_m, c_{m+1}
+    logic [29:0] ms, mc;          // r_{m+1} g_{m-1} + u_m 2^12 in carry-save form (sum, carries)
+    logic [15:0] r1;              // r_1 = 1/2 + f (mod 1), the first update's residue
+    logic [15:0] rm;              // the residue of the product formed in this cycle
+    logic [16:0] rs;              // rm + f: the next residue and its carry
+    logic [7:0]  un;              // the next edge's dither
+    logic [29:0] rst_row;         // the announced step, +-rm 2^g_sh (a negative one as ~x + 1)
+    logic [29:0] pc;              // rm x a restart or limit constant
+    logic [29:0] ns, nc;          // the next edge's ms, mc
+    logic [17:0] vs, vc;          // ms, mc >> 12 with e added: v in carry-save form
+    logic [17:0] ws, wc;          // the same with 16 gain added
+    logic        kc;              // the carry of ms + mc out of their low 12 bits
     logic signed [18:0] v;        // gain / 32 + x + e (+ u), 1/256 code
+    logic signed [18:0] vb;       // v + 16 gain: v with a period moved
     logic signed [18:0] vp;       // v + 16 gain s_{n+1}
-    logic signed [18:0] per;      // one LO period in 1/256 code: 16 gain
     logic [7:0]  e;               // kept truncation error, 1/256 code
     logic [7:0]  code_next;
     logic [1:0]  mod_next;
@@ -168,34 +190,139 @@ module accum (
     logic        sp_q;            // split at the last edge
     logic [14:0] lfsr;            // learning dither source
     logic [14:0] lfsr8;           // the LFSR eight steps on
-    logic [7:0]  u;               // the dither, 1/256 code, uniform in [0, 1) LSB
 
-    assign sum  = {1'b0, acc} + {1'b0, frac};
-    assign sum2 = {1'b0, sum[15:0]} + {1'b0, frac};
-    assign rc   = $signed({1'b0, sum[15:0]}) - 17'sd32768;
-    assign prod = rc * $signed({1'b0, gain});
-    assign x    = 18'(prod >>> 12);                    // floor to 1/256 code
-    assign u    = dith ? lfsr[7:0] : 8'd0;
-    // the centre: gain / 32 codes, the code of residue 1/2 (r gain / 16 in all)
-    assign v    = $signed({4'd0, gain, 3'd0})
-                  + 19'(x) + $signed({11'd0, e}) + $signed({11'd0, u});
-    assign per  = $signed({3'd0, gain, 4'd0});
+    // a row of 3:2 counters (full adders): three rows to two, the carries one place up
+    function automatic logic [59:0] csa(input logic [29:0] x, input logic [29:0] y,
+                                        input logic [29:0] z);
+        csa = {x ^ y ^ z, 30'((x & y) | (x & z) | (y & z)) << 1};
+    endfunction
+
+    // ---- one edge ahead: the residue two updates on, and the product for the next edge ----
+    // (in reset: the first update's residue and the preset word, for edge 0)
+    assign r1   = {~frac[15], frac[14:0]};
+    assign rm   = rst_n ? rb : r1;
+    assign rs   = {1'b0, rm} + {1'b0, frac};
     // the LFSR stepped eight times an edge, so that each edge's u is eight new bits
     always_comb begin
         lfsr8 = lfsr;
         for (int i = 0; i < 8; i++) lfsr8 = {lfsr8[13:0], lfsr8[14] ^ lfsr8[13]};
     end
+    assign un   = !dith ? 8'd0 : rst_n ? lfsr8[7:0] : lfsr[7:0];
+    // rm x gain + u 2^12: twelve rows of rm and the dither's, reduced by 3:2 counters to two;
+    // the step's row (late: lms's decision) joins at the last level.  The announced mean or
+    // trim-search word (rare, but its condition comes late too) has a tree of its own, without
+    // the step, and the restart constants shifts and adds: the choice is made on the two rows.
+    logic [29:0] urow;
+    logic [29:0] p [0:12];        // rows of the word in use
+    logic [29:0] q [0:12];        // rows of the announced word
+    assign urow = {10'd0, un, 12'd0};
+    always_comb begin
+        for (int i = 0; i < 12; i++) begin
+            p[i] = gain[i]   ? (30'(rm) << i) : 30'd0;
+            q[i] = g_altv[i] ? (30'(rm) << i) : 30'd0;
+        end
+        p[12] = urow;
+        q[12] = urow;
+    end
+    assign rst_row = !rst_n ? 30'd0 : g_up ? (30'(rm) << g_sh) : g_dn ? ~(30'(rm) << g_sh) : 30'd0;
+    // (g_up and g_dn say only that a tap acts and its direction: where the step would pass an
+    // end of the word, g_cst is 1 and the constant's rows are taken instead)
+    logic [29:0] l1 [0:8];        // 13 rows -> 9 -> 6 -> 4 -> 3 -> 2, then with the step's row -> 2
+    logic [29:0] l2 [0:5];
+    logic [29:0] l3 [0:3];
+    logic [29:0] l4 [0:2];
+    logic [29:0] l5 [0:1];
+    logic [29:0] l6 [0:1];
+    logic [29:0] k1 [0:8];        // the announced word's tree, 13 rows -> 2
+    logic [29:0] k2 [0:5];
+    logic [29:0] k3 [0:3];
+    logic [29:0] k4 [0:2];
+    logic [29:0] k5 [0:1];
+    always_comb begin
+        for (int i = 0; i < 4; i++) begin
+            {l1[2*i], l1[2*i+1]} = csa(p[3*i], p[3*i+1], p[3*i+2]);
+            {k1[2*i], k1[2*i+1]} = csa(q[3*i], q[3*i+1], q[3*i+2]);
+        end
+        l1[8] = p[12];
+        k1[8] = q[12];
+        for (int i = 0; i < 3; i++) begin
+            {l2[2*i], l2[2*i+1]} = csa(l1[3*i], l1[3*i+1], l1[3*i+2]);
+            {k2[2*i], k2[2*i+1]} = csa(k1[3*i], k1[3*i+1], k1[3*i+2]);
+        end
+        for (int i = 0; i < 2; i++) begin
+            {l3[2*i], l3[2*i+1]} = csa(l2[3*i], l2[3*i+1], l2[3*i+2]);
+            {k3[2*i], k3[2*i+1]} = csa(k2[3*i], k2[3*i+1], k2[3*i+2]);
+        end
+        {l4[0], l4[1]} = csa(l3[0], l3[1], l3[2]);
+        {k4[0], k4[1]} = csa(k3[0], k3[1], k3[2]);
+        l4[2] = l3[3];
+        k4[2] = k3[3];
+        {l5[0], l5[1]} = csa(l4[0], l4[1], l4[2]);
+        {k5[0], k5[1]} = csa(k4[0], k4[1], k4[2]);
+        {l6[0], l6[1]} = csa(l5[0], l5[1], rst_row);
+    end
+    // a restart or limit constant: shifts and adds, 3072 = 2^11 + 2^10, 3839 = 2^12 - 2^8 - 1,
+    // 4095 = 2^12 - 1 (plus the dither's row)
+    always_comb case (g_ck)
+        2'd1:    pc = (30'(rm) << 11) + (30'(rm) << 10);
+        2'd2:    pc = (30'(rm) << 12) - (30'(rm) << 8) - 30'(rm);
+        2'd3:    pc = (30'(rm) << 12) - 30'(rm);
+        default: pc = 30'd0;
+    endcase
+    always_comb
+        if (!rst_n)      begin ns = l6[0]; nc = l6[1]; end
+        else if (g_alt)  begin ns = k5[0]; nc = k5[1]; end
+        else if (g_cst)  begin ns = pc;    nc = urow;  end
+        else             begin ns = l6[0]; nc = l6[1] | {29'd0, g_dn}; end
+
+    // ---- the last cycle: error loop, doublet test, clamp ----
+    // v = floor((ms + mc) / 2^12) + e, and vb = v + 16 gain, each as one more row of 3:2
+    // counters and one carry-propagate sum (kc, the low bits' carry, its carry in)
+    assign kc = ({1'b0, ms[11:0]} + {1'b0, mc[11:0]}) >> 12;
+    assign vs = ms[29:12] ^ mc[29:12] ^ {10'd0, e};
+    assign vc = 18'(((ms[29:12] & mc[29:12]) | (ms[29:12] & {10'd0, e}) | (mc[29:12] & {10'd0, e})) << 1);
+    assign ws = vs ^ vc ^ {2'b0, gain, 4'd0};
+    assign wc = 18'(((vs & vc) | (vs & {2'b0, gain, 4'd0}) | (vc & {2'b0, gain, 4'd0})) << 1);
+    // (mod 2^18, as the rows are mod 2^30: a step down's row is ~x + 1; v and vb are below 2^18)
+    // (carry select: the sums with carry in 0 and 1 are formed beside kc's carry chain)
+    logic [17:0] vu, vbu, vu0, vu1, vbu0, vbu1;
+    assign vu0  = vs + vc;
+    assign vu1  = vs + vc + 18'd1;
+    assign vbu0 = ws + wc;
+    assign vbu1 = ws + wc + 18'd1;
+    assign vu   = kc ? vu1 : vu0;
+    assign vbu  = kc ? vbu1 : vbu0;
+    assign v   = 19'(vu);
+    assign vb  = 19'(vbu);
     // nint is 14 or 15, so the plain moduli nint - 14 + carry are 0..2
-    assign b0 = $signed({1'b0, 2'(nint - 5'd14)}) + $signed({2'b0, sum[16]});
-    assign b1 = $signed({1'b0, 2'(nint - 5'd14)}) + $signed({2'b0, sum2[16]});
-    assign sn        = split && !sh && (v + per <= 19'sd65535) && b0 >= 3'sd1 && b1 <= 3'sd1;
-    assign vp        = sn ? v + per : v;
+    assign b0 = $signed({1'b0, 2'(nint - 5'd14)}) + $signed({2'b0, ca});
+    assign b1 = $signed({1'b0, 2'(nint - 5'd14)}) + $signed({2'b0, cb});
+    assign sn        = split && !sh && (vb <= 19'sd65535) && b0 >= 3'sd1 && b1 <= 3'sd1;
+    assign vp        = sn ? vb : v;
     assign code_next = (vp < 0) ? 8'd0 : (vp > 19'sd65535) ? 8'd255 : vp[15:8];
     assign mod_next  = 2'(b0 + $signed({2'b0, sh}) - $signed({2'b0, sn}));
 
+    // The pipeline's registers have no reset: they load on every edge, and while rst_n is low
+    // they load the state of the first update (r_2, c_0, c_1, r_1's sign and r_1 g_preset), so
+    // they are right from at least one fb edge in reset (tt_logic releases tt_fb's reset on the
+    // fourth fb edge; a wrapper with no fb edge in reset gives one, bench/tt_fb_cosim.sv).
+    always_ff @(posedge clk) begin
+        if (!rst_n) begin
+            ca   <= frac[15];
+            rb15 <= r1[15];
+        end else begin
+            ca   <= cb;
+            rb15 <= rb[15];
+        end
+        rb <= rs[15:0];
+        cb <= rs[16];
+        ms <= ns;
+        mc <= nc;
+    end
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            acc  <= 16'h8000;
+            a15  <= 1'b1;
             mod  <= 2'd1;
             code <= 8'd128;
             e    <= 8'h80;
@@ -204,7 +331,7 @@ module accum (
             ret  <= 1'b0;
             sp_q <= 1'b0;
         end else begin
-            acc  <= sum[15:0];
+            a15  <= rb15;
             mod  <= mod_next;
             code <= code_next;
             e    <= vp[7:0];
@@ -216,7 +343,7 @@ module accum (
     end
 
     // split: the doublet's edge (rhalf 1) and its return (0) are the samples
-    assign rhalf = sp_q ? sh : acc[15];
+    assign rhalf = sp_q ? sh : a15;
     assign rv    = sp_q ? (sh || ret) : 1'b1;
 
 endmodule

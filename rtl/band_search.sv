@@ -87,7 +87,8 @@ module band_search #(parameter int SETTLE = 32, parameter int SETTLE_LVL = 64,
     st_t st;
     logic [2:0]  ph;             // 0-2 bits 3..1, 3 bit 0, 4 neighbour, 5 low level, 6 high level
     logic [9:0]  t, wlen, slen;
-    logic [7:0]  c0;             // fbcnt at the window's start
+    logic [7:0]  ce;             // fbcnt at the window's start plus its length W: the count that
+                                 // reads dev = 0 at its end
     logic signed [7:0] dev, dev_lo, dc_now, dc1_now;
     logic [3:0]  c;              // lower code of the pair
     logic        meas_c;         // in phase 4 the code measured is c (else c + 1)
@@ -100,7 +101,7 @@ module band_search #(parameter int SETTLE = 32, parameter int SETTLE_LVL = 64,
     assign inc  = fbcnt - fbprev;
     assign devf = dev - {7'd0, slow};
 
-    assign dev     = $signed(fbcnt - c0 - 8'(wlen + 10'd1));   // fb edges - W, mod 256
+    assign dev     = $signed(fbcnt - ce);   // fb edges - W, mod 256 (ce = start count + W, formed at the start)
     assign dc_now  = meas_c ? dev : dev_c;
     assign dc1_now = meas_c ? dev_c1 : dev;
     assign abs_c   = dc_now[7]  ? 8'(-dc_now)  : 8'(dc_now);
@@ -109,7 +110,7 @@ module band_search #(parameter int SETTLE = 32, parameter int SETTLE_LVL = 64,
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             st <= IDLE; band <= 4'd8; pre_lvl <= 2'd0; ph <= '0; t <= '0; wlen <= '0;
-            slen <= '0; c0 <= '0; dev_lo <= '0; dev_c <= '0; dev_c1 <= '0; gdev <= '0;
+            slen <= '0; ce <= '0; dev_lo <= '0; dev_c <= '0; dev_c1 <= '0; gdev <= '0;
             c <= '0; meas_c <= 1'b0; walk <= '0; busy <= 1'b0; done <= 1'b0;
             fbprev <= '0; slow <= 1'b0;
         end else if (start || busy) begin    // idle once done: the clock is gated then
@@ -127,14 +128,14 @@ module band_search #(parameter int SETTLE = 32, parameter int SETTLE_LVL = 64,
             end else case (st)
             IDLE: ;
             SETL: if (t == slen) begin
-                    c0 <= fbcnt; t <= '0; slow <= 1'b0;
+                    ce <= fbcnt + 8'(wlen + 10'd1); t <= '0; slow <= 1'b0;
                     if (ph >= 3'd5) st <= ALGN; else st <= WIN;
                   end
             // a level window starts on the cycle of a slip of the count (an fb edge crossing
             // the ref sampling instant: the same fb phase for both windows), or after
             // ALIGN_MAX cycles without one (|x| < 1 / ALIGN_MAX: a phase at random)
             ALGN: if (inc != 8'd1 || t == 10'(ALIGN_MAX)) begin
-                    c0 <= fbcnt; t <= '0; st <= WIN; slow <= (inc == 8'd0);
+                    ce <= fbcnt + 8'(wlen + 10'd1); t <= '0; st <= WIN; slow <= (inc == 8'd0);
                   end
             WIN:  if (t == wlen) begin
                     t <= '0; st <= SETL; slen <= 10'(SETTLE);

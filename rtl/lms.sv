@@ -125,7 +125,17 @@ module lms (
     output logic [2:0]  rtrim,       // DTC range trim
     output logic        off_done,    // offset tap converged
     output logic        cal_fail,    // word and rtrim both saturated
-    output logic        conv         // the gain tap converged (the rule above)
+    output logic        conv,        // the gain tap converged (the rule above)
+    // the word's next value, announced in the cycle before the edge that loads it, for accum's
+    // product one edge ahead (accum, "Pipeline"): the kind of change and its operands, from this
+    // block's registers only
+    output logic        g_alt,       // the next word is g_altv (a running mean, or the trim search's)
+    output logic [11:0] g_altv,
+    output logic        g_cst,       // the next word is a restart or limit constant, g_ck:
+    output logic [1:0]  g_ck,        //   0: 0, 1: 3072, 2: 3839, 3: 4095
+    output logic        g_up,        // a tap acts upward: gain + 2^g_sh, unless g_alt or g_cst
+    output logic        g_dn,        // a tap acts downward: gain - 2^g_sh, unless g_alt or g_cst
+    output logic [3:0]  g_sh         // the step's shift, step + the gear's (a register)
 );
 
     logic [10:0] cnt;                // cycle count in the window
@@ -138,7 +148,7 @@ module lms (
     logic        wend;
     logic [12:0] up_w, dn_w;         // word after a step up / down (13 bits)
     logic [12:0] up_lim;             // the word's top
-    logic [11:0] stepv;
+    logic [11:0] stepv;              // 2^(step + acc_sh), registered: see below
     logic [3:0]  acc_sh;             // step shift of the gain tap's run, 0..8
     logic [1:0]  run;                // windows in a row the same way, saturating at 3
     logic        g_last_up;          // direction of the last gain step
@@ -167,6 +177,17 @@ module lms (
     logic [10:0] trc;                // round(2^16 / (63 - 4 r))
     logic [12:0] n8;                 // N in 1/256
     logic [12:0] g_new;              // the predicted word, 13 bits before saturation
+    logic [12:0] g_nq;               // g_new registered as the search enters its last state
+    logic [11:0] w_rnd;              // the running mean rounded to the word, 12'((w_avg + 8) >> 4),
+                                     // kept with w_avg (a register, so that the word's next value
+                                     // is known early: accum's product)
+    // the word that a mean of w_avg gives: the same rounding everywhere
+    function automatic logic [11:0] rnd(input logic [15:0] w);
+        logic [15:0] t;
+        t = w + 16'd8;
+        rnd = t[15:4];
+    endfunction
+    logic [15:0] w_tap;              // w_avg after a tap's update
 
     assign learn = fast && !conv;
     // the first learn's window: a quarter (K = 2^win)
@@ -174,7 +195,6 @@ module lms (
     assign wend  = split && !conv ? (k1 == kq && k0 == kq)
                                   : (cnt == 11'((1 << (4 + win_e)) - 1));
     assign kq    = 10'((1 << (4 + win_e)) >> 2);
-    assign stepv = 12'(1) << (4'(step) + acc_sh);
     assign up_w  = {1'b0, gain} + {1'b0, stepv};
     // the word's top: 4095, or 3968 while a split learns (a doublet needs
     // codes to spare: gain / 16 codes of period and the residue's own)
@@ -186,6 +206,37 @@ module lms (
     assign conv_ok = g_rev >= 3'd4 && gain != 12'd0 && gain != 12'd4095 && !cal_fail;
     assign n8    = n[20:8];
     assign g_new = 13'((tp + 29'd32768) >> 16);
+    assign w_tap = 16'($signed({2'b0, w_avg}) + (w_d >>> 2));
+
+    // The word's next value, in the order of the block below (a later assignment wins): the
+    // tap stopping (its mean), a window's step or restart, a split's conv (its mean), the trim
+    // search's apply (its word).  Nothing else moves the word outside reset.
+    logic a_stop, a_conv, a_ts, t_act, t_neg, t_sat;
+    assign a_stop = gain_en_q && !gain_en && !frz && !cal_fail;
+    assign a_conv = !conv && conv_ok && gain_en && ts_st == 3'd0 && !(fast && !ts_done) && split;
+    assign a_ts   = gain_en && ts_st == 3'd4 && tr != rtrim;
+    assign t_act  = !(gain_en_q && !gain_en) && wend && ts_st == 3'd0
+                    && tap_on && s_gain != 0 && k1 == kq && k0 == kq;
+    assign t_neg  = s_gain < 0;
+    assign t_sat  = t_neg ? (up_w > up_lim) : dn_w[12];
+    assign g_alt  = a_stop || a_conv || a_ts;
+    // (the value chosen by the search's state alone, a register: g_alt says whether it is taken)
+    assign g_altv = (ts_st == 3'd4) ? ((g_nq > 13'd4095) ? 12'd4095 : g_nq[11:0]) : w_rnd;
+    assign g_cst  = !g_alt && t_act && t_sat;
+    assign g_ck   = t_neg ? ((rtrim != 3'd7) ? 2'd2 : 2'd3) : ((rtrim != 3'd0) ? 2'd1 : 2'd0);
+    // g_up, g_dn: a tap acts upward or downward (the step's word, unless g_alt or g_cst says
+    // otherwise: accum gives those priority)
+    assign g_up   = t_act && t_neg;
+    assign g_dn   = t_act && !t_neg;
+    // The step 2^(step + acc_sh) and its shift are registers loaded on every edge (no reset):
+    // acc_sh changes only at a window's end or the trim search's apply, each of which restarts
+    // the window, and a tap acts only at a window's end, 8 or more edges later, so at every
+    // tap the registers hold the step of the acc_sh then in force (a shorter path to the
+    // word and to accum's product than the sum and shift in the same cycle)
+    always_ff @(posedge clk) begin
+        stepv <= 12'(1) << (4'(step) + acc_sh);
+        g_sh  <= 4'(step) + acc_sh;
+    end
     always_comb case (rtrim)
         3'd0: begin tk = 31'd933273600; trc = 11'd1040; end
         3'd1: begin tk = 31'd874018133; trc = 11'd1111; end
@@ -217,6 +268,8 @@ module lms (
             g_last_up  <= 1'b0;
             g_rev      <= '0;
             w_avg      <= {gain_preset, 4'b0};
+            w_rnd      <= gain_preset;
+            g_nq       <= '0;
             gain_en_q  <= 1'b0;
             tcnt       <= '0;
             s_trk      <= '0;
@@ -257,11 +310,11 @@ module lms (
             if (gain_en_q && !gain_en) begin
                 // the tap stopped (the sequencer leaving LMS): the word carried on is its
                 // running mean over the last windows, not one sample of the walk
-                if (!frz && !cal_fail) gain <= 12'((w_avg + 16'd8) >> 4);
+                if (!frz && !cal_fail) gain <= w_rnd;
             end else if (wend && ts_st == 3'd0) begin
                 s_gain <= '0; k1 <= '0; k0 <= '0;
                 // running mean, a time constant of four windows
-                if (tap_on) w_avg <= 16'($signed({2'b0, w_avg}) + (w_d >>> 2));
+                if (tap_on) begin w_avg <= w_tap; w_rnd <= rnd(w_tap); end
                 // gain tap
                 if (tap_on && s_gain != 0 && k1 == kq && k0 == kq) begin
                     // gear shift: the step doubles at each window after three the same
@@ -282,12 +335,12 @@ module lms (
                     g_last_up <= (s_gain < 0);
                     if (s_gain < 0) begin           // gain too small
                         if (up_w > up_lim) begin
-                            if (rtrim != 3'd7) begin rtrim <= rtrim + 3'd1; gain <= 12'd3839; w_avg <= {12'd3839, 4'b0}; g_rev <= '0; end
+                            if (rtrim != 3'd7) begin rtrim <= rtrim + 3'd1; gain <= 12'd3839; w_avg <= {12'd3839, 4'b0}; w_rnd <= 12'd3839; g_rev <= '0; end
                             else begin gain <= 12'd4095; cal_fail <= 1'b1; end
                         end else gain <= up_w[11:0];
                     end else begin                  // gain too large
                         if (dn_w[12]) begin
-                            if (rtrim != 3'd0) begin rtrim <= rtrim - 3'd1; gain <= 12'd3072; w_avg <= {12'd3072, 4'b0}; g_rev <= '0; end
+                            if (rtrim != 3'd0) begin rtrim <= rtrim - 3'd1; gain <= 12'd3072; w_avg <= {12'd3072, 4'b0}; w_rnd <= 12'd3072; g_rev <= '0; end
                             else begin gain <= 12'd0; cal_fail <= 1'b1; end
                         end else gain <= dn_w[11:0];
                     end
@@ -312,7 +365,7 @@ module lms (
                     // a new window at the length that follows
                     cnt <= '0; s_gain <= '0; k1 <= '0; k0 <= '0;
                     // a split's word is frozen from here: its running mean
-                    if (split) gain <= 12'((w_avg + 16'd8) >> 4);
+                    if (split) gain <= w_rnd;
                 end
             end
             if (!gain_en) ts_st <= 3'd0;      // the LMS stopped: the search is dropped
@@ -335,13 +388,14 @@ module lms (
                 3'd3: if (ti != 4'd0) begin  // g (63 - 4 r') x round(2^16 / (63 - 4 r))
                           tp <= (tp << 1) + (trc[ti - 4'd1] ? 29'(tg) : 29'd0);
                           ti <= ti - 4'd1;
-                      end else ts_st <= 3'd4;
+                      end else begin ts_st <= 3'd4; g_nq <= g_new; end
                 3'd4: begin
                           ts_st <= 3'd0; ts_done <= 1'b1;
                           if (tr != rtrim) begin
                               rtrim <= tr;
-                              gain  <= (g_new > 13'd4095) ? 12'd4095 : g_new[11:0];
-                              w_avg <= (g_new > 13'd4095) ? 16'hFFF0 : {g_new[11:0], 4'b0};
+                              gain  <= (g_nq > 13'd4095) ? 12'd4095 : g_nq[11:0];
+                              w_avg <= (g_nq > 13'd4095) ? 16'hFFF0 : {g_nq[11:0], 4'b0};
+                              w_rnd <= (g_nq > 13'd4095) ? 12'd4095 : g_nq[11:0];
                               acc_sh <= 4'd5; run <= '0; g_rev <= '0;
                               cnt <= '0; s_gain <= '0; k1 <= '0; k0 <= '0;
                           end

@@ -87,11 +87,17 @@ module tt_fb (
 );
 
     logic rhalf, rh_q, rv, rv_q, sgn_f;
+    // the gain word's next value (lms to accum's product one edge ahead)
+    logic g_alt, g_cst, g_up, g_dn;
+    logic [11:0] g_altv;
+    logic [1:0]  g_ck;
+    logic [3:0]  g_sh;
     logic [7:0] cnt;
 
     accum u_accum (
         .clk, .rst_n, .nint, .frac, .gain,
-        .mod, .code, .rhalf, .rv, .dith, .split(split && gain_en && off_done && !conv)
+        .mod, .code, .rhalf, .rv, .dith, .split(split && gain_en && off_done && !conv),
+        .g_alt, .g_altv, .g_cst, .g_ck, .g_up, .g_dn, .g_sh
     );
 
     // sign on fb's falling edge [DR-15]
@@ -108,7 +114,8 @@ module tt_fb (
         .clk, .rst_n, .sgn(sgn_f), .rh(rh_q), .rv(rv_q),
         .off_en, .gain_en, .freeze, .fast, .split, .n({nint, frac}), .win, .step,
         .gain_preset, .trim_preset, .rtrim_preset,
-        .gain, .trim, .rtrim, .off_done, .cal_fail, .conv
+        .gain, .trim, .rtrim, .off_done, .cal_fail, .conv,
+        .g_alt, .g_altv, .g_cst, .g_ck, .g_up, .g_dn, .g_sh
     );
 
     // fb-edge count for band search and lock detection, Gray-coded so that

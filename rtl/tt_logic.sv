@@ -157,10 +157,12 @@ module tt_logic (
     for (genvar i = 0; i < 3; i++) begin : g_rtrim
         sync2 u_sync_rtrim (.clk(ref_clk), .rst_n, .d(rtrim[i]), .q(rtrim_s[i]), .en(stat_en));
     end
-    // Gray to binary
-    for (genvar i = 0; i < 8; i++) begin : g_bin
-        assign fbcnt[i] = ^(gray_s >> i);
-    end
+    // Gray to binary: bit i is the XOR of the Gray bits i..7, formed in three levels (a
+    // suffix XOR by doubling) rather than a chain of seven
+    logic [7:0] gx1, gx2;
+    assign gx1 = gray_s ^ (gray_s >> 1);
+    assign gx2 = gx1 ^ (gx1 >> 2);
+    assign fbcnt = gx2 ^ (gx2 >> 4);
 
     seq u_seq (
         .clk(ref_clk), .rst_n, .ready(ready_s), .restart, .cal_req, .bs_done, .pt_done, .sc_done, .lock,

@@ -22,7 +22,13 @@ Ahi  dhi chi
 Alo  dlo clo
 .model clo d_pulldown
 * inputs: clk rst_n nint[4:0]=01110 frac[15:0]=1100110011001101 gain[11:0]=111100000100 dith=0
-Aacc [dclk drst dlo dhi dhi dhi dlo
+* accum's pipeline loads on fb edges while rst_n is low (rtl/accum.sv, "Registers"): as in
+* bench/tt_fb_cosim.sv, the module's clock is clk OR NOT rst_n, which rises once as rst_n falls
+Anrst drst dnrst ninv
+.model ninv d_inverter(rise_delay=1e-12 fall_delay=1e-12)
+Aclkp [dclk dnrst] dclkp or2
+.model or2 d_or(rise_delay=1e-12 fall_delay=1e-12)
+Aacc [dclkp drst dlo dhi dhi dhi dlo
 +     dhi dhi dlo dlo dhi dhi dlo dlo dhi dhi dlo dlo dhi dhi dlo dhi
 +     dhi dhi dhi dhi dlo dlo dlo dlo dlo dhi dlo dlo dlo]
 +    [m1 m0 c7 c6 c5 c4 c3 c2 c1 c0 rh] acc
