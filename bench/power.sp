@@ -99,11 +99,14 @@ Vrst  rst_n 0 PWL(0 {vdd} 0.1n {vdd} 0.12n 0 0.3n 0 0.32n {vdd})
 Aacb  [fb rst_n] [dfb drst] acc_in
 .model acc_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)
 * accum's pipeline loads on fb edges while rst_n is low (rtl/accum.sv, "Registers"); the
-* reset lies before the first fb edge, so the logic's clock is fb OR NOT rst_n: one edge
-* as rst_n falls (2 ps on), and fb itself after
+* reset lies before the first fb edge, so the logic's clock is (fb AND rst_n) OR NOT rst_n:
+* fb masked 1 ps after rst_n falls, high 5 ps after, so one rising edge in the reset
+* whatever fb's level, and fb itself once rst_n is high
+Aprg  [dfb drst] dfbg pre_and
+.model pre_and d_and(rise_delay=1e-12 fall_delay=1e-12)
 Aprn  drst dnrst pre_inv
-.model pre_inv d_inverter(rise_delay=1e-12 fall_delay=1e-12)
-Apre  [dfb dnrst] dfbp pre_or
+.model pre_inv d_inverter(rise_delay=5e-12 fall_delay=5e-12)
+Apre  [dfbg dnrst] dfbp pre_or
 .model pre_or d_or(rise_delay=1e-12 fall_delay=1e-12)
 Adhi  dhi acc_hi
 .model acc_hi d_pullup

@@ -129,9 +129,31 @@
 // fb's edge at ss (3.5 ns, the pscnt's earliest sample after div edge n,
 // less the DTC's 1.93 ns at code 255).
 //
-// Reset: async active-low; acc = 1/2, code = 128 (mid-scale, about the
+// Pipeline (issue 8: the one-cycle form, residue sum, 17 x 12 product, sums,
+// doublet test and clamp in one fb period, took about 24 ns at ss; note
+// flow-accum-setup).  The values at the ports are those of the one-cycle form
+// edge by edge.  frac is static, so the residue two updates on (rb) and the
+// carries of this edge and the next (ca, cb) are registers, formed one edge
+// ahead.  The product for the next edge, r_{n+2} g_{n+1} (in 1/2^20 code,
+// with the next dither u at 2^12), is formed in the cycle before it, in
+// carry-save form (ms, mc: twelve rows of rm and the dither's reduced by rows
+// of 3:2 counters), from the word's next value that lms announces in that
+// cycle: the word held (the rows of gain), a tap's step (one more row, +-rm
+// 2^g_sh, joining at the last level since lms decides it late), a restart or
+// limit constant (shifts and adds) or a mean or the trim search's word (a
+// second tree of rows, g_altv); since v = gain / 32 + floor((r - 1/2) gain /
+// 2^12) + e + u = floor((r gain + u 2^12) / 2^12) + e, the last cycle holds
+// only the carry of ms + mc's low 12 bits (carry-selected), one row of
+// counters with e (and 16 gain for the doublet test), the sums, the test, the
+// clamp and the moduli.
+//
+// Reset: async active-low; code = 128 (mid-scale, about the
 // code of residue 1/2; the first edge's only), mod = 1 (a /15 cycle, valid for either nint),
-// e = 1/2, the LFSR at 1, no period moved.  No output is unknown after reset.
+// e = 1/2, the LFSR at 1, no period moved, the residue at 1/2 (rhalf 1).  No output is
+// unknown after reset.  The pipeline's registers have no reset: each fb edge while rst_n is
+// low loads the first update's state, so the block needs at least one fb edge in reset before
+// its first edge (tt_logic releases tt_fb's reset on the fourth fb edge; the decks that run it
+// alone, whose reset lies before the first fb edge, clock it with (fb AND rst_n) OR NOT rst_n).
 
 `timescale 1ns/1ps
 

@@ -22,12 +22,16 @@ Ahi  dhi chi
 Alo  dlo clo
 .model clo d_pulldown
 * inputs: clk rst_n nint[4:0]=01110 frac[15:0]=1100110011001101 gain[11:0]=111100000100 dith=0
-* accum's pipeline loads on fb edges while rst_n is low (rtl/accum.sv, "Registers"): as in
-* bench/tt_fb_cosim.sv, the module's clock is clk OR NOT rst_n, which rises once as rst_n falls
-Anrst drst dnrst ninv
-.model ninv d_inverter(rise_delay=1e-12 fall_delay=1e-12)
-Aclkp [dclk dnrst] dclkp or2
-.model or2 d_or(rise_delay=1e-12 fall_delay=1e-12)
+* accum's pipeline loads on fb edges while rst_n is low (rtl/accum.sv, "Registers"); the
+* reset lies before the first fb edge, so the logic's clock is (fb AND rst_n) OR NOT rst_n:
+* fb masked 1 ps after rst_n falls, high 5 ps after, so one rising edge in the reset
+* whatever fb's level, and fb itself once rst_n is high
+Aprg  [dclk drst] dclkg pre_and
+.model pre_and d_and(rise_delay=1e-12 fall_delay=1e-12)
+Aprn  drst dnrst pre_inv
+.model pre_inv d_inverter(rise_delay=5e-12 fall_delay=5e-12)
+Apre  [dclkg dnrst] dclkp pre_or
+.model pre_or d_or(rise_delay=1e-12 fall_delay=1e-12)
 Aacc [dclkp drst dlo dhi dhi dhi dlo
 +     dhi dhi dlo dlo dhi dhi dlo dlo dhi dhi dlo dlo dhi dhi dlo dhi
 +     dhi dhi dhi dhi dlo dlo dlo dlo dlo dhi dlo dlo dlo]

@@ -173,30 +173,50 @@ Liberty only, flow/timing.tcl, on 6_final.v with 6_final.spef), the total negati
 cells, cell, core and die area, and logic_power_mw (bench/power_logic.tcl at tt, the power
 bench's logic figure).
 
-Figures (`signoff sim signoff/tanktune.toml flow --corner tt` on the build of flow/ at commit 9cdcbf6):
+Figures (`signoff sim signoff/tanktune.toml flow --corner tt`'s script, bench/flow.py, on the
+build of flow/ from the rtl of commit 23f13ad; at 9cdcbf6 in brackets):
 
 | figure | value |
 |---|---|
-| route_violations (DRC + antenna) | 0 (0 + 0) |
-| setup_slack_slow_ns / hold_slack_slow_ns | -15.782 / 0.194 (setup TNS -767.4 ns) |
-| setup_slack_fast_ns / hold_slack_fast_ns | -0.119 / 0.140 (setup TNS -0.146 ns) |
-| cells (the flow's standard-cell count, fill aside) | 11 097: 8 875 in the routed netlist (872 flops), 2 218 taps, 4 antenna diodes |
-| cell / core / die area (cells with taps) | 84 317 / 169 282 / 173 622 µm² (die about 417 µm square) |
-| inputs 0.1, sign 0.5, propagated (now printed as logic_power_propagated_mw, not used) | 147.17 |
-| every net 0.1, sign 0.5, clocks at their rate (now logic_power_mw, the power bench's) | 11.94 (flops 4.74, clock trees 4.74, the rest 2.46) |
+| route_violations (DRC + antenna) | 0 (0 + 0) [0] |
+| setup_slack_slow_ns / hold_slack_slow_ns | -2.747 / 0.462 (setup TNS -545.1 ns) [-15.782 / 0.194, TNS -767.4] |
+| setup_slack_fast_ns / hold_slack_fast_ns | +0.050 / 0.176 (TNS 0) [-0.119 / 0.140] |
+| cells (the flow's standard-cell count, fill aside) | 13 265, 977 flops in the routed netlist [11 097, 872 flops] |
+| cell / core / die area (cells with taps) | 101 037 / 200 067 / 205 073 µm² [84 317 / 169 282 / 173 622] |
+| every net 0.1, sign 0.5, clocks at their rate (logic_power_mw, the power bench's) | 13.71 mW [11.94] |
+| inputs 0.1, sign 0.5, propagated (logic_power_propagated_mw, not used) | 25.96 [147.17] |
 
-What misses: the accumulator's one-cycle path, about 24 ns at ss against 8.33 ns (note
-"flow: the accumulator's one-cycle path misses the fb period"); fb's tree alone, 1.64-1.91 ns at
-ss, is longer than code and mod's 1.5 ns (note "flow: fb's clock tree alone takes the 1.5 ns");
-the power: the stock flow has no clock gating, which the earlier estimate (1.854 mW, Yosys with
-clockgate and ideal clocks) relied on, and OpenSTA's propagated activity runs to 229 toggles a
-cycle in the adder cells (note "flow: the routed logic's power").
+The accumulator (rtl/accum.sv, "Pipeline") forms its residue one fb edge ahead and the product
+for the next edge in the cycle before it, in carry-save form, from the word's next value that lms
+announces (rtl/lms.sv, g_alt to g_sh); its last cycle holds the error loop, the doublet test and
+the clamp. Its pipeline registers load on fb edges while tt_fb is held in reset, so tt_fb needs
+one fb edge in reset before its first edge: tt_logic's reset synchroniser gives four, and the
+decks that run tt_fb or accum alone clock it with (fb AND rst_n) OR NOT rst_n (note
+logic-accum-preload-edge). The codes and moduli at the ports are those of the one-cycle form edge
+by edge (the logic bench's per-case figures are unchanged; note flow-accum-setup, "Attempts").
 
-The power bench on the same build (`signoff sim signoff/tanktune.toml power --corner tt`, worktree
+What misses: the slow corner by 1.2-2.8 ns on many one-cycle paths (band_search's decision
+-2.75, gain_scale's division step -2.33, lockdet -2.32, accum -2.09, lms -1.97) and on the
+outputs trim, mod, rtrim and code (-2.42 to -2.27), whose 1.5 ns is taken by fb's tree (note
+"flow: after the accumulator's pipeline, the slow corner misses by about 2 ns on many paths",
+and "flow: fb's clock tree alone takes the 1.5 ns"); the power, 13.7 mW against the 1.5 mW line,
+with no clock gating (note "flow: the routed logic's power").
+
+The power bench on the build from 23f13ad's rtl (`signoff sim signoff/tanktune.toml power --corner
+tt`, worktree at 23f13ad with the decks' gates of note logic-accum-preload-edge): ip_mw 28.672 =
+analog_mw 14.967 + logic_mw 13.705, logic_cells 10 606; row power met (at most 32 mW), power_stretch
+missed (at most 20 mW); 203 CPU s, 205 s wall. (The same bench with f322f51's accum and deck on
+that build: the same ip_mw, phase_err_mean_ps -4.88 against -5.05.)
+
+At 9cdcbf6, the power bench on the same build (`signoff sim signoff/tanktune.toml power --corner tt`, worktree
 at commit b3229fc): ip_mw 162.13 = analog_mw 14.967 + logic_mw 147.17, logic_cells 8875; rows power
 and power_stretch missed on that logic figure (292 CPU s, 296 s wall). Since then the power
 bench takes the vectorless figure, every net at 0.1 (11.94 mW on that build: ip_mw about 26.9),
 since the propagated one is the adder cells' artefact (note "flow: the routed logic's power").
+
+Cost at 23f13ad's rtl (make flow from synthesis on, 3 threads, beside other loads): wall 1036 s,
+CPU 2626 s (2573 user + 53 sys), of which detailed routing 2072 s (767 s wall) and global routing
+325 s; the block is larger (13 265 cells) and routes longer than at 9cdcbf6.
 
 Cost (make flow from nothing at commit 9cdcbf6 on this machine, 4 threads, beside other loads):
 wall 827 s, CPU 1956 s (1908 user + 48 sys), of which detailed routing 1340 s, global routing

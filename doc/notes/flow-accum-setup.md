@@ -22,3 +22,24 @@ take the decoded count one ref cycle later. Then the logic bench (python3 bench/
 the flow again. The flow's setup repair is bounded by count (300 moves after the clock tree,
 none after global routing) so that it does not spend CI's time on this path: unbounded, it ran
 1250 moves in 100 CPU s with the worst slack unmoved.
+
+**Attempts (issue 8 part 1, track R).** Figures of the flow bench's OpenSTA sessions on the
+routed block (`make flow`, 3 threads; slow ss 100 C 1.60 V, fast ff -40 C 1.95 V, 5 % derate).
+1. rtl/accum.sv with the residue and its carry formed one fb edge ahead (the sum acc + frac out
+   of the last cycle), band_search's end count formed at the window's start (dev = fbcnt - ce,
+   one subtraction fewer): setup -8.838 ns slow (TNS -692.0), -0.153 fast; hold 0.346 / 0.192;
+   the worst paths still the product (accum's mod, e, code at -8.5 to -8.8). Flow run on the
+   worktree's sources before commit 23f13ad (rtl/accum.sv then with the product in the last
+   cycle; not committed).
+2. Commit 23f13ad: the product for the next edge formed in the cycle before it from lms's
+   announced next word, in carry-save form (rtl/accum.sv, "Pipeline"), lms's step and its shift
+   registered, the Gray count decoded in three XOR levels: setup **-2.747 ns slow** (TNS -545.1),
+   **+0.050 fast (met)**; hold 0.462 / 0.176. accum's own endpoints now read -2.09 (mod), -1.98
+   (e), -1.83 (ms); the worst is band_search's band at -2.75, and no one path dominates (note
+   flow-setup-slow-spread).
+The per-case figures of the logic bench (`python3 bench/logic.py`, all three parameter files)
+are the same line for line at f322f51 and at 23f13ad (failures 3: cal_integer at ss,
+between_bands_gap012 and gap088 at ff, as before), and an Icarus comparison of tt_fb at 23f13ad
+against tt_fb at f322f51 (random sign, enables, presets, channels; five seeds of 300 runs of
+6000 fb edges, about 8000 word changes a seed, restarts, limits, means and trim searches among
+them) found no port differing on any edge (a session run, not a committed test).

@@ -17,3 +17,8 @@ one; the propagated figure is that artefact, not the block's power.
 OPENROAD_CLKGATE cells instantiated in the rtl through CLKGATE_MAP_FILE), and activity from a
 simulation of the logic bench (a SAIF or VCD of the routed netlist's registers) instead of a
 propagated guess; until then the flat figure bounds the block better than the propagated one.
+
+**At 23f13ad (issue 8 part 1, track R).** The pipelined accumulator adds registers (977 flops
+against 872) and a second product tree: the flow bench reads logic_power_mw 13.71 (every net at
+0.1; 25.96 propagated), and the power bench logic_mw 13.705, ip_mw 28.672 (bench power at tt on
+that build). No clock gating was added in this track: the gap to the 1.5 mW line stays open.
