@@ -30,23 +30,27 @@ Every analog block is a first-cut transistor leaf, and the oscillator core is dr
 (`signoff/vco_core.toml`: DRC, LVS, extraction and its range on the extracted core). Every bench
 of the main configuration that holds the oscillator (vco, pfdcp, model, loop, power) simulates
 the extracted core (the project's own Magic extraction, parallel fingers merged); the other
-blocks are simulated from their schematics. The logic of
-the architecture is built in `rtl/` (accumulator with noise-shaped truncation and a learning
-dither, sign-sign LMS with the gain word carried between channels as the LO period, band search
-with the nearer-of-two choice, the pump trim from the band's measured gain, lock detection with a
-1 ns ref–fb window, sequencer, registers, named synchronisers, clock gates) and is closed around
-real-number models of every analog block (`model/rn/`, parameters fitted by `model/fit.py` from
-the model bench's blocks on the extracted core) in the logic bench. The model bench measures every
-block at its corner and gives bandwidth, margin, jitter (a noise budget by source), fractional
-spur and lock time. The transistor loop runs in the specification's two-run form at every corner
-(ten reference cycles on transistors started in lock, and a settling run with the oscillator and
-dividers behavioural and fitted in the same run) and locks at tt, ss and ff on the extracted core;
-the transistor top (`spice/pll_top.spice`) carries the lock detector's delay lines and the
-preset-level select the logic uses. Open: the quadrature error under mismatch, one logic bench
-case (the band-gain count's start phase) and with it the LMS fault's judgement, the logic's
-OpenROAD flow (issue 8) and the budget lines listed in `signoff/pending`, each with its figure and
-reason; design failures met on the way are in `doc/notes/`; the review table is `doc/review.md`;
-the datasheet `doc/datasheet.md`.
+blocks are simulated from their schematics. The logic of the architecture is built in `rtl/`
+(accumulator with noise-shaped truncation and a learning dither, pipelined a fb edge ahead;
+sign-sign LMS that learns the DTC's gain word from reset and carries it between channels; band
+search with the nearer-of-two choice; the pump trim from the band's measured gain; lock detection
+with a 1 ns ref–fb window; a sequencer that waits on the blocks' `ready` and retries a lock that
+never comes; registers with a sticky cal_fail; named synchronisers) and is closed around
+real-number models of every analog block with assertions (`model/rn/`, parameters fitted by
+`model/fit.py` from the model bench's blocks on the extracted core) in the logic bench, with each
+corner's parameter file. From reset, with only a channel written, the model bench judges lock
+time and the fractional spur on the word the logic leaves. The transistor loop runs in the
+specification's two-run form at every corner (ten reference cycles on transistors started in
+lock, and a settling run with the oscillator and dividers behavioural and fitted in the same run)
+and locks at tt, ss and ff on the extracted core. The logic goes through the stock OpenROAD flow
+on sky130hd (`make flow`, `flow/`; doc/flow.md, "The logic's flow"): routed clean, hold met at
+both corners; setup is not yet met at the slow corner. The porting report is `doc/porting.md`,
+the datasheet `doc/datasheet.md`, the longer sweeps `doc/sweeps.md` (`make sweep-channels`,
+`make sweep-mismatch`, not in CI), the review table `doc/review.md`. Open, each with its figure
+and reason in `signoff/pending`: the quadrature error under mismatch (issue 14), three logic
+bench cases and with them the LMS fault's judgement, the logic's setup slack at the slow corner,
+its power against its budget line, and the budget lines and limitations listed there; design
+failures met on the way are in `doc/notes/`.
 
 ## Results
 
