@@ -287,22 +287,24 @@ architecture, section Budgets).
 | preset level select (xprl; its string is off with preset low) | 0.000004 | 0.00007 | |
 | **analog, whole** | **14.967** | **14.095** | 17.8 |
 
-The whole IP at tt is the power bench's (row power): in the CI-form run of 3080309, ip_mw 17.497 =
-analog 14.967 (the sum above) + logic 2.530 mW. The logic's share is the power bench's estimate:
-rtl/ at 3080309 synthesised by Yosys onto sky130hd (6826 cells, clock gates by `clockgate`) and
-priced by OpenSTA report_power at 120 MHz with ideal clocks, inputs at activity 0.1 (bench/power.py's
-header). **The routed logic's power from the OpenROAD flow (issue 8, track F) will replace this
-figure: logic ____ mW, IP ____ mW at tt (run ____).** The same method gave 1.854 mW at 9bb537c; the
-logic at 3080309 is 0.68 mW more, over its 1.5 mW line by 1.03 mW. Lines over budget at tt: the
-group DTC, PFD, CP, SAFF, bias (2.19 against 1.6: the pump and the DTC) and the logic; the IP stays
-under the 19.3 mW total of the budget lines, the 20 mW stretch and the 32 mW limit.
+The whole IP at tt is the power bench's (row power). Since issue 8 the logic's share is the routed
+block's: the stock OpenROAD flow's netlist and parasitics (`make flow`), priced by OpenSTA at tt
+with its clock trees, every net at activity 0.1 and the sign at 0.5 (vectorless; bench/power.py's
+header). On the block of 23f13ad's rtl: ip_mw 28.672 = analog 14.967 (the sum above) + logic
+13.705 mW (power bench, `signoff sim signoff/tanktune.toml power --corner tt`, session ngspice,
+issue 8 track R). The logic is over its 1.5 mW line by 12.2 mW: the stock flow puts in no clock
+gates, so its 977 flops and four clock trees run at 120 MHz (flops and trees about 4.7 mW each at
+9cdcbf6; note "flow: the routed logic's power"); the earlier 1.854 / 2.530 mW (9bb537c / 3080309)
+were Yosys netlists with clock gates and ideal clocks. Lines over budget at tt: the group DTC, PFD,
+CP, SAFF, bias (2.19 against 1.6: the pump and the DTC) and the logic; the IP meets the 32 mW
+limit, not the 20 mW stretch.
 
 ## Area
 
 | part | area, µm² | how | run |
 |---|---|---|---|
 | oscillator core, drawn (`layout/vco_core.tcl`) | 21034 (134.5 × 156.4 µm) | measured: vco_core.area_um2, the drawn cell's bounding box | `signoff/vco_core.toml` in the CI-form run of 3080309, SIGNOFF PASS |
-| the logic, placed and routed | ____ | **to come from the logic's OpenROAD flow (issue 8, track F): core area, cells, utilisation** | ____ |
+| the logic, placed and routed (sky130hd) | 205073 die, 200067 core, 101037 in standard cells (13265 cells with taps, 977 flops; the cells fill half the core, placed at the flow's CORE_UTILIZATION 40 before repair buffers) | measured: the flow bench's logic_area_um2, core_area_um2, cell_area_um2 | flow bench on `make flow` of 23f13ad's rtl (issue 8 track R's run; the same figures from the lead's make flow at b3db1a2) |
 | the other analog blocks, not drawn | 40400–86700 | estimated from their netlists (below) | `python3 tools/area_estimate.py` at b86f937 |
 | coil (3.0 nH, centre-tapped) | not counted | a pi model; no coil is drawn or chosen | |
 
@@ -367,7 +369,7 @@ Both stretch rows are printed by sign-off and gate nothing (`stretch = true` in 
 | row | limit | measured | run | changed for it |
 |---|---|---|---|---|
 | jitter_stretch: integrated LO jitter, 10 kHz–40 MHz, worst of 1751.5, 1795.3 and 1839.1 MHz (model.jitter_ps, the model's noise budget) | ≤ 2.0 ps | 0.521 / 0.650 / 0.432 ps at tt / ss / ff: met, 1.35 ps to spare | model bench, CI-form run of 3080309 | nothing: met as designed (the budget's RSS is 1.8 ps; the pump is the largest source, 0.28–0.48 ps) |
-| power_stretch: whole-IP power at tt in lock (power.ip_mw) | ≤ 20 mW | 17.497 mW (analog 14.967, logic 2.530): met, 2.50 mW to spare | power bench, CI-form run of 3080309; the same figures from `signoff sim signoff/tanktune.toml power --corner tt` at 3080309 (session ngspice, 218 CPU s) | nothing: met as designed; the spare shrank from 3.15 mW at 9bb537c as the logic's estimate grew (1.854 → 2.530 mW) |
+| power_stretch: whole-IP power at tt in lock (power.ip_mw) | ≤ 20 mW | 28.672 mW (analog 14.967, logic 13.705 from the routed block): missed by 8.67 mW | power bench on the routed block of 23f13ad's rtl (session ngspice, issue 8 track R) | nothing yet; with the synthesised estimate (17.497 mW, CI-form run of 3080309) it was met; the routed block without clock gates costs 11 mW more, so clock gating in the logic is the change it needs |
 
 The jitter is a model estimate (the noise of each block measured on transistors, shaped by the
 loop model), not a transistor simulation of the loop's noise.
@@ -396,8 +398,11 @@ loop model), not a transistor simulation of the loop's noise.
   of LO jitter at tt; doc/notes/logic-channel-dither.md).
 - The preset levels follow vdd, so the band's gain count sees a span 7 % short at ss
   (doc/notes/top-preset-levels.md).
-- Logic power is over its budget line: 2.530 mW against 1.5 in the power bench's estimate at
-  3080309 (doc/notes/power-logic-budget.md).
+- Logic power is over its budget line: 13.7 mW against 1.5 on the routed block without clock
+  gates (flow bench on make flow of 23f13ad's rtl; notes flow-logic-power, power-logic-budget).
+- The logic misses setup at the slow corner by 2.75 ns (flow bench, same build; note
+  "flow: after the accumulator's pipeline, the slow corner misses by about 2 ns on many paths"); routing, hold and the fast corner
+  are met.
 - Power by block was not measured at ff (the note "power: the by-block deck at ss and ff").
 - The loop bench starts the DTC at its own range trim (4 / 4 / 6), not the logic's rule's (4 / 0 / 7 on
   the bias block); at ss the settling run at trim 0 reads a step agreement of 22.5 % against the
