@@ -54,73 +54,35 @@ failures met on the way are in `doc/notes/`.
 
 ## Results
 
-From the lead's CI-form runs: `CI=true bash .ci/run` on clean clones of 5829e26 and of b1a9f32
-(the commits between change a layout-script refactor that leaves the extraction's element lines
-equal, comments and docs) with the specification's shared folder beside them and an empty HOME,
-this machine's ngspice-45, 8 cores (2026-12-23); the two printed the same figures and verdicts.
-"extracted" marks a transistor simulation with the oscillator core's extracted netlist
-(capacitance only) and every other block's schematic; "schematic" one of schematics alone;
-"model" an estimate of the model, whose blocks those runs measured on the extracted core.
-Per-corner figures are the benches' own printouts in those runs
-(`build/signoff/tanktune/spec/BENCH/CORNER`).
+From the lead's CI-form run of d33498c: `CI=true bash .ci/run` on a clean clone with the
+specification's shared folder beside it and an empty HOME, this machine's ngspice-45, 8 cores
+(2026-12-23). Every row at every corner, with its limit, margin and mark, is the datasheet's
+section "Rows" (generated from that run's report by `tools/rows_table.py`). In short:
+`tanktune` **SIGNOFF OPEN**: every row met at every corner except iq_error_mismatch (2.10–6.11°
+on the five seeds against 3°, issue 14), logic_bench (3 listed misses over the three parameter
+files) and setup_slow (−2.747 ns at the slow corner; the flow's other rows met: routing 0
+violations, hold 0.462 / 0.176 ns, setup at fast +0.050 ns), each on `signoff/pending` with its
+reason; the stretch rows: jitter 0.521 / 0.650 / 0.432 ps met against 2.0, power 28.67 mW missed
+against 20 (the row's 32 mW met: analog 14.97, logic 13.71 mW from the routed block without
+clock gates). Lock time from reset 38.18 / 37.52 / 33.08 µs and the fractional spur on the word
+the logic leaves −49.19 / −54.23 / −50.99 dBc at tt / ss / ff (model). Faults: the bias start-up
+device and the pump's reference resistor caught; the LMS gain sign pending while the clean logic
+bench misses. `vco_core` **SIGNOFF PASS**. `make check`: 7 passed, 0 failed.
 
-| Row | Limit | tt | ss | ff | Mark | Status |
-|---|---|---|---|---|---|---|
-| vco_low (GHz) | ≤ 3.50 | 3.383 | 3.330 | 3.433 | extracted | met |
-| vco_high (GHz) | ≥ 3.68 | 3.769 | 3.798 | 3.751 | extracted | met |
-| band_overlap (%) | ≥ 20 | 61.2 | 56.9 | 64.4 | extracted | met |
-| kvco_ratio, 80 mV local slopes [DR-10] | ≤ 2.0 | 1.41 | 1.24 | 1.75 | extracted | met |
-| core_range (MHz; `signoff/vco_core.toml`, the core and its coil alone) | ≥ 0 | 97.5 | 126.8 | 61.1 | extracted | met |
-| div_fmax (GHz) | ≥ 3.86 | 4.80 | 4.85 | 4.75 | schematic | met |
-| iq_error (°) | ≤ 2 | 0.67 | 0.69 | 0.53 | schematic | met |
-| iq_error_mismatch (°), five seeds at tt | ≤ 3 | 2.10–6.11 | | | schematic | missed (pending, after the recorded attempts) |
-| lo_duty (%) | ≤ 3 | 0.72 | 0.59 | 0.81 | schematic | met |
-| dtc_range (ps) | ≥ 572 | 591.4 | 640.4 | 615.5 | schematic | met |
-| ref_spur (dBc) | ≤ −45 | −110.7 | −96.7 | −103.3 | extracted (the pump bench's oscillator gain) | met |
-| ref_spur_mismatch (dBc), five seeds at tt | ≤ −45 | −112.1 to −104.9 | | | extracted | met |
-| bias_start | 1 | 1 | 1 | 1 | schematic | met |
-| sign_resolution (ps) | ≤ 2.3 | 0.234 | 0.312 | 0.234 | schematic | met |
-| jitter (ps), worst of 1751.5, 1795.3, 1839.1 MHz | ≤ 2.5 (stretch 2.0) | 0.519 | 0.654 | 0.427 | model | met, stretch met |
-| frac_spur (dBc), worst of eight channels | ≤ −42 | −52.2 | −49.2 | −51.6 | model | met |
-| bw_low / bw_high (MHz) | ≥ 1.2 / ≤ 3.0 | 1.630 / 2.428 | 1.689 / 2.292 | 1.545 / 2.638 | model | met |
-| phase_margin (°) | ≥ 50 | 59.2 | 56.5 | 56.9 | model | met |
-| lock_time (µs), three channels × two phases | ≤ 40 | 32.1 | 33.9 | 31.7 | model | met (the tail's start not counted: pending) |
-| loop_lock (two-run form: ten transistor cycles started in lock with the right count and sign, and the settling run locked) | 1 | 1 | 1 | 1 | extracted; settling run with oscillator and dividers behavioural, fitted in the run | met |
-| loop_lock_tt | 1 | 1 | | | as above | met |
-| step_agreement (%), 50 ps reference step against the model with the run's own parameters | ≤ 20 | 13.4 | 14.5 | 19.2 | settling run against model/loop.py | met (0.8 % of margin at ff) |
-| power (mW), in lock at tt | ≤ 32 (stretch 20) | 16.86 (analog 14.98, logic 1.88) | | | extracted + synthesised logic | met, stretch met |
-| logic_bench (failures of 22 cases and a unit test) | 0 | 1 | | | model | missed: mid_fraction, the band-gain count's start phase (pending) |
-| logic_reset (unknown outputs) | 0 | 0 | | | RTL | met |
-| flow_drc, setup/hold slow/fast | | | | | | not built (pending, issue 8) |
+The transistor loop in that run (`bench/loop.py`, 1776 MHz, extracted core): the ten reference
+cycles started in lock counted the channel's divide sequence exactly and cut the 59 ps starting
+error to 29.8 / 23.3 / 21.1 ps at tt / ss / ff (353 / 304 / 459 CPU s); the settling runs, judged
+over 120 cycles before a step at 4.0 µs, locked with drift 0.63 / 0.31 / 1.80 ps against the
+lock rule's 2 ps (532 / 497 / 569 CPU s); step agreement 14.9 / 16.4 / 17.0 %.
 
-Faults: two of three caught in those runs (signoff's faults group, 294-298 s): the bias start-up
-device wired wrong (bias_start) and the pump's reference resistor at a quarter length (bw_high,
-model bench at every corner); the LMS gain sign inverted cannot be judged while the clean logic
-bench misses a case (pending; on a scratch copy of fe766df the patched bench read failures 14
-against the clean 1). The configuration `vco_core` ended **SIGNOFF PASS**: drc (KLayout deck and
-Magic's full rules), lvs (73 devices, 11 ports), pex, core_range at every corner and the layout
-fault (a varactor's drain fingers left unconnected, caught by lvs).
-
-The transistor loop in those runs (`bench/loop.py`, channel 1776 MHz, extracted core): the ten
-reference cycles started in lock (band 8 / 8 / 10, range trim 4 / 4 / 6, 0.803 / 1.024 / 1.048 V at
-tt / ss / ff) counted the channel's divide sequence exactly and cut the 59 ps starting error to
-28.9 / 26.1 / 21.4 ps, 399 / 376 / 543 CPU s; the settling runs locked at +3.9 / −12.7 / +1.8 ps
-with 1.83 / 3.25 / 1.34 ps rms (settled from 417 / 650 / 417 ns; drift 0.99 / 1.42 / 0.38 ps
-against the 2 ps of the lock rule), 399 / 381 / 419 CPU s. The full transistor settling run (`make
-loop-full`, this session's ngspice, 3d70f31, tt, extracted core): locked, +7.5 ps, 1.34 ps rms,
-drift 0.35 ps, settled from 317 ns, 40 CPU-minutes (`doc/img/lock_transient.png`).
-
-CI time [DR-8, DR-18]: the run of b1a9f32 took 22.5 minutes on 8 cores with nothing else running
-(the sign-off run of `tanktune` 1311 s of wall time and 5766 s of CPU, user and system of its
-children, as `tools/check.sh` printed them: 96 CPU-minutes against the 200 allowed; `vco_core`
-28 s and 64 CPU s); that of 5829e26, beside one loop-full and one model run, 26.0 minutes (1523 s,
-6971 s: 116 CPU-minutes). Both: SIGNOFF OPEN for `tanktune`, SIGNOFF PASS for `vco_core`, and
-`make check` ended "6 passed, 0 failed".
+CI time: `make flow` 821 s wall and 2478 CPU s; the sign-off run of `tanktune` 1617 s and 6640 CPU
+s; `vco_core` 27 s and 60 CPU s; the whole `.ci/run` 2476 s (41 minutes) on 8 cores, about 153
+CPU-minutes with the flow, 111 for the sign-off run against its 200 (doc/ci-time.md).
 
 The drawn oscillator core: `layout/vco_core.tcl` (Magic, the kit's device generators, placement
 and routes by hand), `make layout`, which also writes the extraction every bench simulates
 (`layout/extract.tcl`: capacitance only, parallel fingers merged, in one element order on every
-machine); area vco_core.area_um2 = 21034 µm², wiring 1073 fF (xp 87.0, xn 88.2 fF, wiring and
+machine); area vco_core.area_um2 = 21034 µm², wiring 1081 fF with the `ready` buffer drawn (xp 87.0, xn 88.2 fF, wiring and
 device fringe). Drawing the core cost 100–165 MHz of range; the tank was re-centred (MOS
 capacitor fingers 5.2 → 4.75 µm, bank MIM widths +10 %) and a charge-cancelling dummy added at
 the tail filter's start-up bypass (the tail ready 3.8 / 4.0 / 3.5 µs after its bias, was 11.6 µs

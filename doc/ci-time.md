@@ -4,13 +4,16 @@ The whole `signoff run signoff/tanktune.toml` must stay within 200 CPU-minutes a
 of wall time on 8 cores, 45 at most (issue 6, part 10; design review DR-8, DR-18). `tools/check.sh`
 prints each configuration's wall and CPU time (user and system of its children).
 
-**Whole run.** The lead's CI-form run of b1a9f32 (clean clone, empty HOME, this machine's
-ngspice-45, 8 cores, nothing else running; every bench that holds the oscillator on its extracted
-core): `make check` 22.5 minutes; the sign-off run of `tanktune` 1311 s of wall time and 5766 s of
-CPU (96 CPU-minutes), its faults included; `vco_core` 28 s and 64 CPU s. A 2-core machine would
-take about 48 minutes of simulation for the same CPU, inside CI's 120. The run of 5829e26 beside
-one loop-full and one model run: 26.0 minutes, 1523 s and 6971 s (116 CPU-minutes). (The run before it, of 235bc54
-on the schematic core: 22.4 minutes, 96 CPU-minutes.)
+**Whole run.** The lead's CI-form run of d33498c (clean clone, empty HOME, this machine's
+ngspice-45, 8 cores, 2026-12-23; every bench that holds the oscillator on its extracted core):
+`.ci/run` 2476 s (41 minutes); `make flow` (the logic through the stock OpenROAD flow, 4 threads,
+before the sign-off run) 821 s of wall time and 2478 CPU s; the sign-off run of `tanktune` 1617 s
+and 6640 CPU s (111 CPU-minutes against the 200 allowed), its faults included; `vco_core` 27 s and
+60 CPU s. With the flow, about 153 CPU-minutes in all. A 2-core machine would take about 55
+minutes for the sign-off run's CPU and about 21 for the flow's, inside CI's 120. The CI-form run
+of 91056c5 (the same benches before the logic's pipeline; loop bench with the 120-cycle
+settling window): flow 584 s and 1759 CPU s, `tanktune` 1677 s and 6929 CPU s. Earlier: b1a9f32
+96 CPU-minutes for the sign-off run, 5829e26 116.
 
 **Per bench, a corner** (session ngspice, each from the run named; user CPU):
 
@@ -24,7 +27,8 @@ on the schematic core: 22.4 minutes, 96 CPU-minutes.)
 | bias | a few | — |
 | logic (no corners) | 13-22 | signoff sim at c8b8d04 |
 | model (also rerun at every corner by the pump fault) | 196-215 | c3b93f8's deck, lead's runs |
-| loop (two-run form, extracted core) | 669-864 (transistor cycles 291-432, settling run 381-437) | signoff sim at 095fe99 (LOOP_JOBS 2) |
+| loop (two-run form, extracted core) | transistor cycles 304-459, settling run 497-569 (120-cycle window before a step at 4.0 µs) | CI-form run of d33498c |
+| flow (no corners; reads the routed block) | about 11 after `make flow` (2478 CPU s, 4 threads) | CI-form run of d33498c |
 | power (tt only, extracted core) | 179 | signoff sim at a39277a |
 | core (signoff/vco_core.toml, extracted core) | about 18 at tt | signoff sim, this issue's scratch run on the project's extraction |
 

@@ -152,15 +152,15 @@ the row's unit; negative is a miss) and mark. Marks: "extracted" a transistor si
 oscillator core's extracted netlist (capacitance only) and every other block's schematic (the loop
 rows: ten reference cycles on transistors started in lock, and the settling run with the
 oscillator and dividers behavioural and fitted in the same run; the power rows: the analog part so,
-the logic by Yosys and OpenSTA); "schematic" schematics alone; "model" an estimate of the loop
+the logic's routed block by OpenSTA); "schematic" schematics alone; "model" an estimate of the loop
 model, whose blocks that run measured on the extracted core; "RTL" the logic's simulation; "flow"
-the logic's OpenROAD flow (not built yet: the rows are left as the run shows them and are filled
-in when the flow lands).
+the logic's OpenROAD flow (bench flow on `make flow`'s routed block).
 
 The two tables below are generated: `python3 tools/rows_table.py REPORT.json` (and, for the drawn
 core's configuration, `--limits signoff/vco_core.limits.toml --config signoff/vco_core.toml`),
-from the CI-form run of 3080309. Do not edit them by hand; rerun the script on a later run's
-report.
+from the CI-form run of d33498c (`CI=true bash .ci/run` on a clean clone with an empty HOME, this
+machine's ngspice-45, 8 cores, 2026-12-23; build/signoff/tanktune/report.json and
+spec/values.csv). Do not edit them by hand; rerun the script on a later run's report.
 
 | Row | Limit | tt | ss | ff | Worst margin | Mark | Status |
 |---|---|---|---|---|---|---|---|
@@ -184,30 +184,26 @@ report.
 | bw_high (MHz) | ≤ 3 | 2.428 | 2.292 | 2.638 | 0.362 | model | met |
 | phase_margin (deg) | ≥ 50 | 59.16 | 56.53 | 56.87 | 6.530 | model | met |
 | lock_time (us) | ≤ 40 | 38.18 | 37.52 | 33.08 | 1.825 | model | met |
-| loop_lock | ≥ 1 | 1 | 1 | 0 | -1 | extracted | missed |
+| loop_lock | ≥ 1 | 1 | 1 | 1 | 0 | extracted | met |
 | loop_lock_tt | ≥ 1 | 1 |  |  | 0 | extracted | met |
-| step_agreement (%) | ≤ 20 | 10.81 | 13.84 | 15.10 | 4.900 | extracted | met |
-| power (mW) | ≤ 32 | 17.50 |  |  | 14.50 | extracted | met |
-| power_stretch (mW) | ≤ 20 | 17.50 |  |  | 2.503 | extracted | stretch: met, gates nothing |
+| step_agreement (%) | ≤ 20 | 14.87 | 16.44 | 16.96 | 3.040 | extracted | met |
+| power (mW) | ≤ 32 | 28.67 |  |  | 3.328 | extracted | met |
+| power_stretch (mW) | ≤ 20 | 28.67 |  |  | -8.673 | extracted | stretch: missed, gates nothing |
 | logic_bench | ≤ 0 | 3 |  |  | -3 | RTL | missed (open [2]) |
 | logic_reset | ≤ 0 | 0 |  |  | 0 | RTL | met |
-| flow_drc | ≤ 0 |  |  |  |  | flow | not measured: there is no [[bench]] named flow yet (open [3]) |
-| setup_slow (ns) | ≥ 0 |  |  |  |  | flow | not measured: there is no [[bench]] named flow yet (open [4]) |
-| hold_slow (ns) | ≥ 0 |  |  |  |  | flow | not measured: there is no [[bench]] named flow yet (open [5]) |
-| setup_fast (ns) | ≥ 0 |  |  |  |  | flow | not measured: there is no [[bench]] named flow yet (open [6]) |
-| hold_fast (ns) | ≥ 0 |  |  |  |  | flow | not measured: there is no [[bench]] named flow yet (open [7]) |
+| flow_drc | ≤ 0 | 0 |  |  | 0 | flow | met |
+| setup_slow (ns) | ≥ 0 | -2.747 |  |  | -2.747 | flow | missed (open [3]) |
+| hold_slow (ns) | ≥ 0 | 0.462 |  |  | 0.462 | flow | met |
+| setup_fast (ns) | ≥ 0 | 0.050 |  |  | 0.050 | flow | met |
+| hold_fast (ns) | ≥ 0 | 0.176 |  |  | 0.176 | flow | met |
 
 Open rows, with the pending reason the run carried:
 
-1. iq_error_mismatch: quadrature error under mismatch 2.10-6.11 deg on the five seeds against 3 deg (div bench at 8a3a561, tt); unmet after the recorded attempts (doc/notes/div-iq-mismatch.md and div-iq-mismatch-attempts.md: buffer inverters, a CML pre-amplifier, div2 loads at 4x and 16x area, a shorter chain); the nearest, A8, 1.41-3.64 deg at 1.017 mW a buffer (over its 1.0 mW); what is left is a change of budget or architecture (fewer, larger stages or a quadrature correction after the buffers)
+1. iq_error_mismatch: quadrature error under mismatch 2.10-6.11 deg on the five seeds against 3 deg (div bench at 8a3a561, tt); unmet after the recorded attempts (doc/notes/div-iq-mismatch.md and div-iq-mismatch-attempts.md: buffer inverters, a CML pre-amplifier, div2 loads at 4x and 16x area, a shorter chain); the nearest, A8, 1.41-3.64 deg at 1.017 mW a buffer (over its 1.0 mW); what is left is a change of budget or architecture (fewer, larger stages or a quadrature correction after the buffers); over 20 seeds 1.19-6.11 deg, 9 over 3 deg (make sweep-mismatch at 43389ea, doc/sweeps.md)
 2. logic_bench: failures 3 over the tt, ss and ff parameter files (of 32 cases with each, a unit test and the reset test; listed misses, the cases kept): cal_integer with the ss file reads the word 7.8 LSB from the least-squares word against its 7; between_bands_gap012 and _gap088 with the ff file are not decidable on the ff curves (|dev| 0.29 against 2.09 counts: the target lies within a count of one band); python3 bench/logic.py at b0d2633 on the parameters of that commit
-3. flow_drc: the logic's OpenROAD flow script is not built yet (later issue)
-4. setup_slow: the logic's OpenROAD flow script is not built yet (later issue)
-5. hold_slow: the logic's OpenROAD flow script is not built yet (later issue)
-6. setup_fast: the logic's OpenROAD flow script is not built yet (later issue)
-7. hold_fast: the logic's OpenROAD flow script is not built yet (later issue)
+3. setup_slow: worst setup slack -2.747 ns at the slow corner (ss 100 C 1.60 V, 5 % derate; TNS -545 ns; flow bench on make flow of 23f13ad's rtl), was -15.782 ns at 9cdcbf6: with accum a fb edge ahead, lms announcing its next word and band_search's end count at the window's start the misses are spread over many paths of about 10 ns against 8.33 ns (band_search's decision -2.75, the fb-tree outputs trim, mod, rtrim, code -2.27 to -2.42 [DR-16], gain_scale -2.33, lockdet -2.32, accum -2.09, lms -1.97 ns); the repair gives up at -2.795 ns; a short clock branch for the outputs and clock gating are next (notes flow-accum-setup with the attempts, flow-setup-slow-spread, flow-fb-tree-code); two recorded attempts
 
-Run: the CI-form run of 3080309 (`CI=true bash .ci/run` on a clean clone, this machine's ngspice-45, 2026-12-23), build/signoff/tanktune/report.json and spec/values.csv.
+Run: CI-form run of d33498c.
 
 The drawn oscillator core's own configuration (`signoff/vco_core.toml`):
 
@@ -215,19 +211,15 @@ The drawn oscillator core's own configuration (`signoff/vco_core.toml`):
 |---|---|---|---|---|---|---|---|
 | core_range (MHz) | ≥ 0 | 97.55 | 126.8 | 61.06 | 61.06 | extracted | met |
 
-Run: the same CI-form run, build/signoff/vco_core/report.json and spec/values.csv.
+Run: CI-form run of d33498c.
 
-What that run ended with: `tanktune` **SIGNOFF FAIL**, on two items that no pending row covers:
-loop_lock at ff (the settling run read locked 0: drift 2.58 ps against the lock rule's 2 ps, phase
-error +0.98 ps, 1.72 ps rms; the ten transistor cycles and the step agreement, 15.1 %, held; the
-project's row loop-settle-verdict-margin describes this verdict's lack of margin) and the faults
-check (the pump-resistor fault cp_rref_short: with the patch the model bench printed bw_max 6.04 /
-5.09 / 6.52 MHz at tt / ss / ff against 3.0, but exited 1 at tt and ff, where its spur and lock
-runs failed under the fault, so signoff counted no value there and the fault is not shown caught;
-the LMS gain-sign fault stays pending with the logic bench). `vco_core` ended **SIGNOFF PASS** (drc, lvs, pex,
-core_range, its layout fault). `make check` also printed one failed project test, "accumulator
-through d_cosim (errors: 5)". CI time: `tanktune` 1610 s wall, 6401 CPU s; `vco_core` 30 s,
-55 CPU s.
+What that run ended with: `tanktune` **SIGNOFF OPEN** (every failure on the pending list: the
+rows iq_error_mismatch, logic_bench and setup_slow, and the LMS gain-sign fault, which cannot be
+judged while the clean logic bench misses), the pump-resistor fault cp_rref_short caught by
+bw_high at every corner and the bias start-up fault by bias_start; `vco_core` **SIGNOFF PASS**
+(drc, lvs, pex, core_range, its layout fault); `make check` "7 passed, 0 failed". CI time: `make flow`
+821 s wall, 2478 CPU s; `tanktune` 1617 s wall, 6640 CPU s; `vco_core` 27 s, 60 CPU s; the whole
+`.ci/run` 2476 s (doc/ci-time.md).
 
 ## Block figures (tt / ss / ff)
 
