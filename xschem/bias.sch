@@ -79,13 +79,13 @@ C {devices/lab_pin.sym} 20 1570 0 1 {name=l40 sig_type=std_logic lab=su}
 C {devices/lab_pin.sym} -20 1600 0 0 {name=l41 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 20 1630 0 1 {name=l42 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 1600 0 1 {name=l43 sig_type=std_logic lab=vss}
-T {start-up: once the core runs it sinks ~5 uA and holds su near vss} 220 1590 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1760 0 0 {name=MSU3 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 1730 0 1 {name=l44 sig_type=std_logic lab=pb}
+T {start-up: once the core runs it sinks ~5 uA and holds su near vss, MSU3 off} 220 1590 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1760 0 0 {name=MSU3 L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1730 0 1 {name=l44 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -20 1760 0 0 {name=l45 sig_type=std_logic lab=su}
 C {devices/lab_pin.sym} 20 1790 0 1 {name=l46 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 20 1760 0 1 {name=l47 sig_type=std_logic lab=vss}
-T {start-up: with su high it pulls pb down and nb up out of the zero-current state} 220 1750 0 0 0.3 0.3 {}
+T {start-up: with su high it lifts nb from vdd (follower, tens of uA, W/L 0.42/1); it never ties pb to nb, which made a stable low-current state cold at 1.8 V} 220 1750 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1920 0 0 {name=MSU4 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1890 0 1 {name=l48 sig_type=std_logic lab=su}
 C {devices/lab_pin.sym} -20 1920 0 0 {name=l49 sig_type=std_logic lab=enb}
