@@ -34,4 +34,5 @@ signoff/crossings.toml bias` at its five corners (60 runs) starts in every run (
 ib_min_ua within 0.05 µA of its ib_max_ua); 24 of them still print `started = 0` because their
 current lies outside the bench's 15-25 µA window (12.5-37.3 µA over the crossings), which is the
 spread of issue 21. The planted fault (MSU3's gate on enb) still reads `started = 0` at tt, ss
-and ff.
+and ff. Not run: pll_top with the bias as wired at the cold crossings (the
+cell-level runs with diode loads stand for it).
