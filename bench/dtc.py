@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
-"""dtc bench: constant-slope digital-to-time converter (cell dtc).
+"""dtc bench: constant-slope digital-to-time converter (cell dtc), fed by the bias block.
 
-Command bench (signoff: command = "python3 bench/dtc.py", cell = ["dtc"]).
+Command bench (signoff: command = "python3 bench/dtc.py", cell = ["dtc", "bias"]).
 Reads $SIGNOFF_HEADER, $SIGNOFF_NETLIST, works in $SIGNOFF_DIR, takes the
 supply from $SIGNOFF_VDD. Prints figures as `name = number` on stdout and
 nothing else of that form; chatter goes to stderr. Exits non-zero when a
@@ -9,19 +9,25 @@ simulation fails or a measure it uses is missing.
 
 The deck is a plain ngspice file, bench/dtc.sp, that runs as it stands from the
 run folder; this script only writes its includes (dtc_models.spice,
-dtc_cells.spice, dtc_run.spice: range trim and cycle count) and its code list
-(dtc_codes.txt), runs it, and reads the table it prints. Runs, one ngspice at a
-time, single thread, bounded by count (about 320 conversions a corner):
+dtc_cells.spice, dtc_run.spice: range trims and cycle count) and its code list
+(dtc_codes.txt), runs it, and reads the tables it prints. The DTC's ib is the bias
+block's ib2 output as pll_top wires it (the bias leaf in the deck, on its own
+supply); its current into the pin is printed as ib_ua. Runs, one ngspice at a
+time, single thread, bounded by count (about 330 conversions a corner):
   0. start  : bench/dtc_start.sp, the bias filter's start-up from the arrival of
-              the 20 uA (ready_ns: ibf within 0.2 mV, 0.1 % of the gain, for
-              good; bypass_off_ns: the start-up bypass opening; port_ready_ns: the
-              leaf's ready port rising, the DTC's share of the IP's ready); 8 us,
-              no clock.
-  1. trim   : codes 0, 255, 0, 255 after one warm-up conversion, at rtrim 4; the
-              full scale there sets the rtrim that brings it nearest 600 ps (full
-              scale goes as 1/I, I as the mirror units on, 126 - 8*rtrim); the
-              same four conversions at that rtrim, and one more step of rtrim if
-              its full scale is outside 572-700 ps (at most three trim runs).
+              the bias current (the bias block enabled with the supply up; times
+              from the current into ib reaching half its final value): ready_ns,
+              ibf within 0.2 mV, 0.1 % of the gain, for good; bypass_off_ns, the
+              start-up bypass opening; port_ready_ns, the leaf's ready port
+              rising, the DTC's share of the IP's ready; 8 us, no clock.
+  1. trims  : at each range trim 0-7 (a run of its own from its operating point,
+              one ngspice process), code 0 then 255 after one warm-up conversion:
+              fullscale_rt0_ps ... fullscale_rt7_ps. The bench takes the trim the
+              logic's range-trim rule takes (rtl/lms.sv): the lowest whose gain
+              word at 1750 MHz, 16 T_LO / LSB with LSB = full scale / 255, is at
+              most 3968, that is full scale at least 587.6 ps; trim 7 when none
+              is (the logic then saturates the word and raises cal_fail). The
+              choice rests on these measurements alone, not on a mirror law.
   2. sweep  : all 256 codes ascending, one a reference cycle (120 MHz), at the
               chosen rtrim, between settled references of codes 255 and 0 at
               its start and end: out edge minus in edge at vdd/2, each brought
@@ -47,10 +53,10 @@ delay error over a residue sweep of 4096 points, codes round(r * T_LO / gain)
 over the visited codes (the LMS trims them); every harmonic is counted as
 in band (a near-integer channel puts them all inside the loop bandwidth);
 inl_fourier_h1_ps is the first harmonic alone. power_mw is the vdd pin over
-the sweep (the 20 uA into ib is the bias block's).
+the sweep (the bias block is on its own supply).
 Stimulus: in an ideal CMOS pulse at 120 MHz (50 ps edges), codes and rtrim
-ideal CMOS levels (30 ps edges), ib an ideal 20 uA into the pin, out loaded by
-50 fF (pfd fb, saff ck and the fb-domain clock buffer).
+ideal CMOS levels (30 ps edges), ib from the bias leaf (its other outputs into
+0.6 V), out loaded by 50 fF (pfd fb, saff ck and the fb-domain clock buffer).
 """
 import os
 import re
@@ -69,8 +75,9 @@ T_REF = 1.0 / F_REF
 T0 = 1e-9               # first in edge
 TMAX = 100e-12          # time-step limit; trap's truncation control refines the edges
 T_LO = (1 / 1.75e9, 1 / 1.84e9)   # LO periods at the channel ends (571.4, 543.5 ps)
-TARGET_FS = 600e-12
-FS_RANGE = (572e-12, 700e-12)
+WORD_MAX = 3968          # the logic's range-trim rule: the gain word at 1750 MHz at most this
+FS_RULE = 16 * T_LO[0] * 255 / WORD_MAX   # full scale that gives it: 587.6 ps
+TRIMS = range(8)
 # the loop's timing [DR-16]: pscnt holds div high 6 LO periods and low 8-10; the shortest low time
 # is 8 LO periods at 1.75 GHz on /14 (4.571 ns), so in is high for the rest of the reference cycle
 IN_LOW = 8 / 1.75e9
@@ -99,21 +106,19 @@ VDD = float(os.environ.get("SIGNOFF_VDD", "1.8"))
 SIM_NS = [0.0]
 
 
-def units(rtrim):
-    return 126 - 8 * rtrim    # mirror units in xschem/dtc.sch: 70 fixed + 32, 16, 8 on when the bit is 0
-
-
-def run(name, codes, rtrim, nwarm):
-    """One run of bench/dtc.sp. codes[k] is the code of conversion k; codes[0] must be 0 (the
-    register's reset state). Returns the delays of every conversion, and iavg, vib."""
+def run(name, codes, rtfirst, nwarm, rtlast=None):
+    """One ngspice process of bench/dtc.sp: a run of the same codes at each range trim from
+    rtfirst to rtlast (default rtfirst). codes[k] is the code of conversion k; codes[0] must be 0
+    (the register's reset state). Returns {rtrim: (delays of every conversion, iavg, vib, ibdtc)}."""
     assert codes[0] == 0
+    rtlast = rtfirst if rtlast is None else rtlast
     n = len(codes)
     with open(os.path.join(WORK, "dtc_run.spice"), "w") as f:
         f.write(f"* dtc bench run '{name}' (written by bench/dtc.py)\n"
                 f".param t0={T0:.6e} tref={T_REF:.9e} inhigh={T_REF - IN_LOW:.9e} "
                 f"tlogic={T_LOGIC:.4e}\n"
-                f".param ncyc={n} nwarm={nwarm} rt2={(rtrim >> 2) & 1} rt1={(rtrim >> 1) & 1} "
-                f"rt0={rtrim & 1} tmax={TMAX:.3e}\n")
+                f".param ncyc={n} nwarm={nwarm} rtfirst={rtfirst} rtlast={rtlast} "
+                f"tmax={TMAX:.3e}\n")
     with open(os.path.join(WORK, "dtc_codes.txt"), "w") as f:
         f.write(f"* dtc bench run '{name}': time, code7..code0 of the next conversion, strobe\n")
         for k in range(n - 1):
@@ -129,13 +134,28 @@ def run(name, codes, rtrim, nwarm):
         log(f"dtc bench: ngspice failed on run {name} (rc {r.returncode}), see dtc_{name}.log")
         log(out[-2000:])
         sys.exit(1)
+    seg = re.split(r"^TRIM (\d+)\s*$", r.stdout, flags=re.M)
+    got = {int(seg[i]): seg[i + 1] for i in range(1, len(seg) - 1, 2)}
+    if sorted(got) != list(range(rtfirst, rtlast + 1)):
+        log(f"dtc bench: run {name}: trims {sorted(got)} printed, {rtfirst}-{rtlast} expected")
+        sys.exit(1)
+    out = {}
+    for rt in range(rtfirst, rtlast + 1):
+        out[rt] = check(name, rt, got[rt], n)
+    SIM_NS[0] += (T0 + n * T_REF) * 1e9 * (rtlast - rtfirst + 1)
+    return out
+
+
+def check(name, rtrim, text, n):
+    """The table and figures one trim's run printed, checked: (delays, iavg, vib, ibdtc)."""
     rows = {}
-    for k, d, tc in re.findall(r"^(\d+)\t([-+0-9.eE]+)\t([-+0-9.eE]+)\s*$", r.stdout, re.M):
+    for k, d, tc in re.findall(r"^(\d+)\t([-+0-9.eE]+)\t([-+0-9.eE]+)\s*$", text, re.M):
         rows[int(k)] = (float(d), float(tc))
-    res = dict(re.findall(r"^RESULT (\w+) ([-+0-9.eE]+)\s*$", r.stdout, re.M))
-    miss = [k for k in range(n) if k not in rows] + [k for k in ("iavg", "vib") if k not in res]
+    res = dict(re.findall(r"^RESULT (\w+) ([-+0-9.eE]+)\s*$", text, re.M))
+    miss = [k for k in range(n) if k not in rows] + \
+        [k for k in ("iavg", "vib", "ibdtc") if k not in res]
     if miss:
-        log(f"dtc bench: run {name}: rows or figures missing: {miss[:8]}")
+        log(f"dtc bench: run {name}, rtrim {rtrim}: rows or figures missing: {miss[:8]}")
         sys.exit(1)
     d = np.array([rows[k][0] for k in range(n)])
     tc = np.array([rows[k][1] for k in range(n)])
@@ -152,14 +172,17 @@ def run(name, codes, rtrim, nwarm):
         log(f"dtc bench: run {name}: code change {tc[k] * 1e12:.0f} ps after out edge {k} "
             f"(at least {T_MIN_AFTER * 1e12:.0f} ps)")
         sys.exit(1)
-    SIM_NS[0] += (T0 + n * T_REF) * 1e9
     log(f"dtc bench: run {name}: {n} conversions at rtrim {rtrim}, code change "
-        f"{tc.min() * 1e12:.0f}-{tc.max() * 1e12:.0f} ps after out")
-    return d, float(res["iavg"]), float(res["vib"])
+        f"{tc.min() * 1e12:.0f}-{tc.max() * 1e12:.0f} ps after out, "
+        f"ib {float(res['ibdtc']) * 1e6:.2f} uA")
+    return d, float(res["iavg"]), float(res["vib"]), float(res["ibdtc"])
 
 
 def start_up():
-    """bench/dtc_start.sp: the bias filter's start-up from the bias current's arrival."""
+    """bench/dtc_start.sp: the bias filter's start-up from the bias current's arrival (the
+    current into ib reaching half its final value). Returns its figures and, when the filter
+    is not ready within the run, the reason (the bench then measures the rest, prints it and
+    fails at its end); a run that fails or misses a figure ends the bench here."""
     r = subprocess.run(["ngspice", "-b", os.path.join(ROOT, "bench", "dtc_start.sp")], cwd=WORK,
                        capture_output=True, text=True)
     out = r.stdout + "\n" + r.stderr
@@ -168,49 +191,46 @@ def start_up():
     res = {k: float(v) for k, v in re.findall(r"^RESULT (\w+) ([-+0-9.eE]+)\s*$", r.stdout, re.M)}
     if r.returncode != 0 or "simulation(s) aborted" in out or \
             any(k not in res for k in ("ready_ns", "byp_off_ns", "err_end_mv", "port_ready_ns",
-                                        "rdy_end_v")):
+                                        "rdy_end_v", "ib_arrive_ns", "ib_end_ua")):
         log("dtc bench: start-up run failed or a figure is missing, see dtc_start.log")
         sys.exit(1)
-    if res["ready_ns"] <= 0 or res["err_end_mv"] >= 0.1 or res["byp_off_ns"] <= 0 or \
-            res["port_ready_ns"] <= 0 or res["rdy_end_v"] < 0.9 * VDD:
-        log(f"dtc bench: start-up: not ready within the run ({res})")
+    if res["ib_arrive_ns"] <= 0 or res["ib_end_ua"] <= 0:
+        log(f"dtc bench: start-up: the bias current never arrived ({res})")
         sys.exit(1)
     SIM_NS[0] += 8000
-    log(f"dtc bench: start-up: ibf within 0.2 mV at {res['ready_ns']:.0f} ns, bypass off at "
+    if res["ready_ns"] <= 0 or res["err_end_mv"] >= 0.1 or res["byp_off_ns"] <= 0 or \
+            res["port_ready_ns"] <= 0 or res["rdy_end_v"] < 0.9 * VDD:
+        why = (f"start-up: not ready within the run (ibf {res['err_end_mv']:.3f} mV from ib at "
+               f"8 us, at most 0.1; bypass off {res['byp_off_ns']:.0f} ns, ready port "
+               f"{res['port_ready_ns']:.0f} ns, {res['rdy_end_v']:.3f} V at the end; bias "
+               f"current {res['ib_end_ua']:.2f} uA)")
+        log(f"dtc bench: {why}")
+        return res, why
+    log(f"dtc bench: start-up: bias current {res['ib_end_ua']:.2f} uA, half of it "
+        f"{res['ib_arrive_ns']:.0f} ns after en; from then: "
+        f"ibf within 0.2 mV at {res['ready_ns']:.0f} ns, bypass off at "
         f"{res['byp_off_ns']:.0f} ns, ready port high at {res['port_ready_ns']:.0f} ns, "
         f"{res['err_end_mv']:.3f} mV left at 8 us")
-    return res
-
-
-def trim_fs(rtrim):
-    d, _, _ = run(f"trim{rtrim}", [0, 0, 255, 0, 255], rtrim, 1)
-    return 0.5 * ((d[2] - d[1]) + (d[4] - d[3]))
-
-
-def nearest(fs, rt):
-    return min(range(8), key=lambda r: abs(fs * units(rt) / units(r) - TARGET_FS))
+    return res, None
 
 
 def main():
     t_start = time.time()
     write_includes(WORK, "dtc", HEADER, NETLIST, VDD)
 
-    st = start_up()
+    st, st_fail = start_up()
 
-    # 1. trim: full scale at rtrim 4, then at the rtrim predicted nearest 600 ps (at most 3 runs)
-    fs = {4: trim_fs(4)}
-    best = nearest(fs[4], 4)
-    log(f"dtc bench: full scale {fs[4] * 1e12:.1f} ps at rtrim 4 -> rtrim {best}")
-    for _ in range(2):
-        if best not in fs:
-            fs[best] = trim_fs(best)
-            log(f"dtc bench: full scale {fs[best] * 1e12:.1f} ps at rtrim {best}")
-        if FS_RANGE[0] <= fs[best] <= FS_RANGE[1]:
-            break
-        nxt = min(7, best + 1) if fs[best] < FS_RANGE[0] else max(0, best - 1)
-        if nxt in fs or nxt == best:
-            break
-        best = nxt
+    # 1. trims: code 0 then 255 after a warm-up conversion at each range trim; the logic's rule
+    #    picks the trim from these full scales
+    tr = run("trims", [0, 0, 255], TRIMS[0], 1, TRIMS[-1])
+    fs = {r: tr[r][0][2] - tr[r][0][1] for r in TRIMS}
+    best = next((r for r in TRIMS if fs[r] >= FS_RULE), TRIMS[-1])
+    log("dtc bench: full scale at range trims 0-7: "
+        + ", ".join(f"{fs[r] * 1e12:.1f}" for r in TRIMS)
+        + f" ps; the rule (full scale >= {FS_RULE * 1e12:.1f} ps) takes rtrim {best}"
+        + ("" if fs[best] >= FS_RULE else " (none reaches it: the last)"))
+    if any(fs[b] <= fs[a] for a, b in zip(TRIMS, TRIMS[1:])):
+        log("dtc bench: the full scale does not rise with every trim step")
 
     # 2. sweep all codes at the chosen rtrim, one code step a conversion, between settled 255 and 0
     #    references at its start and end (each the second of two equal codes): the bias filter
@@ -218,7 +238,7 @@ def main():
     #    gain drifts linearly; each delay is brought to the mid-sweep time by the drift measured at
     #    codes 0 and 255, interpolated in code (doc/notes/dtc-bench-drift.md)
     pre, post = [0, 0, 255, 255, 0, 0], [255, 0, 0]
-    d, iavg, vib = run("sweep", pre + list(range(256)) + post, best, 2)
+    d, iavg, vib, ibdtc = run("sweep", pre + list(range(256)) + post, best, 2)[best]
     k0 = len(pre)
     kk = np.arange(len(d))
     t_ref = k0 + 127.5                                # mid-sweep, in reference cycles
@@ -266,12 +286,12 @@ def main():
     rand = [int(x) for x in rng.integers(0, 256, N_RAND)]
     rand[0:4] = [0, 255, 255, 0]                      # the largest jumps are always in
     codes = [0, 128] + rand
-    dj, _, _ = run("jump", codes, best, 2)
+    dj = run("jump", codes, best, 2)[best][0]
     # the jump run starts from the same operating point: compare at the same time from the start
     err = dj[2:] - (delay[np.array(rand)] + drift(rand, np.arange(2, len(codes))))
     k_worst = int(np.argmax(np.abs(err)))
     dr3 = abs(err[k_worst])
-    log(f"dtc bench: {N_RAND} random code jumps: worst error {err[k_worst] * 1e12:+.3f} ps "
+    log(f"dtc bench: {N_RAND} random code jumps: worst shift from the sweep {err[k_worst] * 1e12:+.3f} ps "
         f"at code {rand[k_worst]} after code {codes[2 + k_worst - 1]}")
 
     out = [
@@ -288,16 +308,23 @@ def main():
         ("dr3_shift_ps", dr3 * 1e12),
         ("power_mw", power * 1e3),
         ("ib_pin_v", vib),
+        ("ib_ua", ibdtc * 1e6),
+    ] + ([] if st_fail else [
         ("ready_ns", st["ready_ns"]),
         ("bypass_off_ns", st["byp_off_ns"]),
         ("port_ready_ns", st["port_ready_ns"]),
+    ]) + [
         ("drift_fs_ps_per_us", (r255 - r000) * F_REF * 1e-6 * 1e12),
-    ]
+    ] + [(f"fullscale_rt{r}_ps", fs[r] * 1e12) for r in TRIMS]
     for k, v in out:
         print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
     cpu = os.times()
     log(f"dtc bench: child CPU {cpu.children_user + cpu.children_system:.1f} s for "
         f"{SIM_NS[0]:.0f} ns simulated, wall {time.time() - t_start:.0f} s")
+    if st_fail:
+        # the DTC did not start: the bench fails, after the figures above were measured
+        log(f"dtc bench: error: {st_fail}; the figures above were measured from the operating point")
+        sys.exit(1)
 
 
 if __name__ == "__main__":

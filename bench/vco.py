@@ -1,14 +1,18 @@
 #!/usr/bin/env python3
 """vco bench: tuning curves of the oscillator (vco_core + coil) in 16 bands [DR-10].
 
+Command bench (signoff: command = "python3 bench/vco.py", cell = ["vco_core", "bias"]). In every
+deck the core's ib is the bias block's ib0 output as pll_top wires it (the bias leaf, on its own
+supply source, so idd_ma and power_mw are the core's alone); ib_ua is its current into the pin.
 The decks are plain ngspice files that run as they stand from the run folder:
   bench/vco_ramp.sp  one slow vctrl ramp (0.30 -> 1.50 V) a band, the 16 bands in one process
   bench/vco_cin.sp   small-signal capacitance of the vctrl input (the load C3 drives)
-  bench/vco_start.sp start-up of the tail behind its gate filter: 20 uA stepped into ib; the time
-                     for the tail current to come within 0.1 % of its settled value for good
-                     (tail_ready_ns, from the step), the bypass's opening (tail_bypass_ns) and
-                     the core's ready port rising (tail_port_ready_ns), the core's share of the
-                     IP's ready
+  bench/vco_start.sp start-up of the tail behind its gate filter: the bias block enabled with the
+                     supply up; from the bias current's arrival (the current into ib reaching
+                     half its settled value), the time for the tail current to come within
+                     0.1 % of its settled value for good (tail_ready_ns), the bypass's opening
+                     (tail_bypass_ns) and the core's ready port rising (tail_port_ready_ns),
+                     the core's share of the IP's ready
 This script writes vco_models.spice and vco_cells.spice into the run folder, runs the two decks, reads
 each cycle's period from the zero crossings of the written ramps, fits the frequency every 20 mV
 (least squares over +-20 mV, one-sided at the ramp ends) and the oscillator gain from local slopes over 80 mV windows
@@ -42,7 +46,7 @@ KV_LO, KV_HI = 0.42, 1.38                   # Kvco window
 KV_GRID = np.round(np.arange(KV_LO, KV_HI + 1e-9, 0.04), 3)  # slope centres, 80 mV windows
 CHANNEL = (3.50, 3.68)                      # GHz, the range the loop uses
 T_RAMP = (10e-9, 110e-9)                    # vctrl ramp in vco_ramp.sp
-T_IB = 10e-9                                # ib steps up in vco_start.sp
+T_EN = 10e-9                                # the bias's en rises in vco_start.sp
 READY = 1e-3                                # tail within 0.1 % of its settled value
 
 
@@ -73,43 +77,61 @@ def cycles(path):
     return f, vm
 
 
+START_FAIL = []                             # why the start-up run failed, for the bench's last line
+
+
+def start_fail(why):
+    log(f'vco: {why}')
+    START_FAIL.append(why)
+
+
 def start():
-    """(tail_ready_ns, tail_bypass_ns, tail_port_ready_ns) from vco_start.sp, or None when it
-    failed."""
+    """(tail_ready_ns, tail_bypass_ns, tail_port_ready_ns), each from the bias current's arrival,
+    from vco_start.sp, or None when it failed."""
     out = run('vco_start.sp')
     log_txt = open(os.path.join(WORK, 'vco_start.log')).read()
-    m = re.search(r'^START_OP\s+(\S+)', log_txt, re.M)
+    m = re.search(r'^START_OP\s+(\S+)\s+(\S+)', log_txt, re.M)
     if out is None or not m or 'START_DONE' not in log_txt:
-        log('vco: vco_start.sp failed or printed no START_OP')
+        start_fail('vco_start.sp failed or printed no START_OP')
         return None
     try:
-        i0 = float(m.group(1))
+        i0, ib0 = float(m.group(1)), float(m.group(2))
         d = np.loadtxt(os.path.join(WORK, 'start.txt'))
     except (ValueError, OSError) as e:
-        log(f'vco: start-up run unreadable: {e}')
+        start_fail(f'start-up run unreadable: {e}')
         return None
     os.remove(os.path.join(WORK, 'start.txt'))           # the waveform is not kept
-    t, it, byp, rdy = d[:, 0], d[:, 1], d[:, 3], d[:, 4]
-    if i0 <= 0 or t[-1] < 20e-6:
-        log(f'vco: start-up run: tail {i0:.4g} A at the operating point, run to {t[-1]:.3g} s')
+    t, it, byp, rdy, ib = d[:, 0], d[:, 1], d[:, 3], d[:, 4], d[:, 5]
+    if i0 <= 0 or ib0 <= 0 or t[-1] < 20e-6:
+        start_fail(f'start-up run: tail {i0:.4g} A, ib {ib0:.4g} A at the operating point, '
+                   f'run to {t[-1]:.3g} s')
         return None
+    up = np.nonzero(ib >= ib0 / 2)[0]
+    if len(up) == 0 or up[0] == 0:
+        start_fail('the bias current never arrives in the start-up run')
+        return None
+    k = up[0]                                    # arrival: ib through half its settled value
+    t_ib = t[k - 1] + (ib0 / 2 - ib[k - 1]) * (t[k] - t[k - 1]) / (ib[k] - ib[k - 1])
     bad = np.nonzero(np.abs(it / i0 - 1) > READY)[0]
     if len(bad) == 0 or bad[-1] + 1 >= len(t):
-        log('vco: the tail never settles within 0.1 % in the start-up run')
+        start_fail(f'the tail never settles within 0.1 % in the start-up run ('
+                   f'{abs(it[-1] / i0 - 1) * 100:.3f} % off its operating point at {t[-1] * 1e6:.0f} us, '
+                   f'bias current {ib0 * 1e6:.2f} uA)')
         return None
     fall = np.nonzero((byp[:-1] >= VDD / 2) & (byp[1:] < VDD / 2))[0]
     if len(fall) != 1:
-        log(f'vco: the bypass switched {len(fall)} times in the start-up run (once expected)')
+        start_fail(f'the bypass switched {len(fall)} times in the start-up run (once expected)')
         return None
     rise = np.nonzero((rdy[:-1] < VDD / 2) & (rdy[1:] >= VDD / 2))[0]
     if len(rise) != 1 or rdy[-1] < 0.9 * VDD:
-        log(f'vco: the ready port rose {len(rise)} times in the start-up run (once expected), '
-            f'{rdy[-1]:.3f} V at the end')
+        start_fail(f'the ready port rose {len(rise)} times in the start-up run (once expected), '
+                   f'{rdy[-1]:.3f} V at the end')
         return None
-    log(f'vco: start-up: tail {i0 * 1e3:.4f} mA settled; off by (at 5/10/20 us) '
+    log(f'vco: start-up: bias current {ib0 * 1e6:.2f} uA, half of it {(t_ib - T_EN) * 1e9:.0f} ns '
+        f'after en; tail {i0 * 1e3:.4f} mA settled; off by (at 5/10/20 us) '
         + '/'.join(f'{abs(np.interp(x, t, it) / i0 - 1) * 100:.3f}' for x in (5e-6, 10e-6, 20e-6))
         + ' %')
-    return (t[bad[-1] + 1] - T_IB) * 1e9, (t[fall[0]] - T_IB) * 1e9, (t[rise[0]] - T_IB) * 1e9
+    return (t[bad[-1] + 1] - t_ib) * 1e9, (t[fall[0]] - t_ib) * 1e9, (t[rise[0]] - t_ib) * 1e9
 
 
 def fit(f, v, centre, half):
@@ -137,14 +159,13 @@ def main():
     except ValueError:
         log(f'vco: vctrl capacitance not measured: {cin}')
         return 1
-    st = start()
-    if st is None:
-        return 1
-    F, KV, amp, idd = {}, {}, [], []
+    st = start()                 # None: the tail did not start; the rest is measured and printed,
+                                 # and the bench fails at its end
+    F, KV, amp, idd, iib = {}, {}, [], [], []
     for line in res:
         w = line.split()
         try:
-            bits, a_lo, a_hi, i_dd = w[0], float(w[1]), float(w[2]), -float(w[3])
+            bits, a_lo, a_hi, i_dd, i_b = w[0], float(w[1]), float(w[2]), -float(w[3]), float(w[4])
         except (ValueError, IndexError):
             log(f'vco: a measure did not run: {line}')
             return 1
@@ -152,6 +173,7 @@ def main():
         f, v = cycles(os.path.join(WORK, f'ramp_{bits}'))
         amp += [a_lo, a_hi]
         idd.append(i_dd)
+        iib.append(i_b)
         if min(a_lo, a_hi) < 0.2 or len(f) < 200:
             log(f'vco: band {b} does not oscillate (amplitude {a_lo:.3f}/{a_hi:.3f} V, {len(f)} cycles)')
             ok = False
@@ -194,7 +216,9 @@ def main():
                band_step_max_mhz=max(steps), band_step_min_mhz=min(steps),
                idd_ma=max(idd) * 1e3, power_mw=max(idd) * VDD * 1e3, amp_v=min(amp),
                amp_max_v=max(amp), vctrl_cap_ff=cin * 1e15, monotonic=1 if mono else 0,
-               tail_ready_ns=st[0], tail_bypass_ns=st[1], tail_port_ready_ns=st[2])
+               ib_ua=float(np.mean(iib)) * 1e6)
+    if st is not None:
+        fig.update(tail_ready_ns=st[0], tail_bypass_ns=st[1], tail_port_ready_ns=st[2])
     for k, v in fig.items():
         print(f'{k} = {v:.6g}')
     png = os.environ.get('TANKTUNE_TUNING_PNG')
@@ -212,6 +236,10 @@ def main():
                      f"{os.environ.get('TANKTUNE_RUN', 'vco bench')}", fontsize=9)
         fg.tight_layout()
         fg.savefig(png)
+    if st is None:
+        log(f"vco: error: start-up: {'; '.join(START_FAIL) or 'failed'}; the tuning figures above "
+            'were measured from the operating point')
+        return 1
     return 0 if mono else 1
 
 
