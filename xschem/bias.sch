@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {bias: beta multiplier (res_high_po) with start-up, four 20 uA PMOS outputs, vmid = vdd/2.} -400 -320 0 0 0.6 0.6 {}
+T {bias: beta multiplier (n+ diffusion resistor, unequal lengths) with start-up, four 20 uA PMOS outputs, vmid = vdd/2.} -400 -320 0 0 0.6 0.6 {}
 T {en high enables; en low: pb at vdd, nb at vss, divider open, no supply current.} -400 -220 0 0 0.3 0.3 {}
 T {Outputs source into the users' diode-connected nfets; compliance 0 V to vdd-0.3 V (tt).} -400 -170 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -300 0 0 0 {name=p1 lab=vdd}
@@ -27,23 +27,23 @@ C {devices/lab_pin.sym} -20 160 0 0 {name=l6 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 20 130 0 1 {name=l7 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 160 0 1 {name=l8 sig_type=std_logic lab=vdd}
 T {core PMOS mirror 1:1 into MN1} 220 150 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 320 0 0 {name=MN1 L=2 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 320 0 0 {name=MN1 L=0.5 W=2.5 nf=1 mult=6 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 290 0 1 {name=l9 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} -20 320 0 0 {name=l10 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 20 350 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 320 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {core NMOS diode, 10 uA; L=2 for matching (4 x 2 um)} 220 310 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 480 0 0 {name=MN2 L=2 W=4 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+T {core NMOS diode, 10 uA; L=0.5: its threshold lies above MN2's at L=1 (halo), which adds about 30 mV, nearly flat in temperature, to V(rs); W/L=30, moderate inversion} 220 310 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 480 0 0 {name=MN2 L=1 W=5 nf=1 mult=24 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 450 0 1 {name=l13 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} -20 480 0 0 {name=l14 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 20 510 0 1 {name=l15 sig_type=std_logic lab=rs}
 C {devices/lab_pin.sym} 20 480 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {K=4 beside MN1: I = 2(1-1/sqrt K)^2 / (beta R^2)} 220 470 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 640 0 0 {name=RS L=7.6 mult=1 model=res_high_po_0p35 spiceprefix=X}
+T {K=4 beside MN1 (W/L=120): V(rs) = n Vt ln K (PTAT, 51 mV) + the threshold step (about 30 mV, flat) = 82 mV at tt, rising about 1.5e-3/K (75-96 mV over -40 to 125 C)} 220 470 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_generic_nd.sym} 0 640 0 0 {name=RS W=4 L=273 mult=1 model=res_generic_nd spiceprefix=X}
 C {devices/lab_pin.sym} 0 610 0 0 {name=l17 sig_type=std_logic lab=rs}
 C {devices/lab_pin.sym} 0 670 0 0 {name=l18 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -20 640 0 0 {name=l19 sig_type=std_logic lab=vss}
-T {sets 10 uA in the core: about 8.5 k with its head, 84 mV across it at tt; I ~ 1/(mu R^2): mobility and res_high_po corners pull opposite ways} 220 630 0 0 0.3 0.3 {}
+T {sets 10 uA in the core: n+ diffusion, 8.2 k (68 squares); its TC1 +1.42e-3/K matches V(rs), so I = V(rs)/R is flat in temperature; +-10 % sheet, the kit's tightest; W=4 holds the active-width corner to 1 %; body vss, junctions reverse-biased by under 0.1 V} 220 630 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=MO0 L=2 W=16 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 830 0 1 {name=l20 sig_type=std_logic lab=ib0}
 C {devices/lab_pin.sym} -20 800 0 0 {name=l21 sig_type=std_logic lab=pb}
@@ -74,12 +74,12 @@ C {devices/lab_pin.sym} -20 1440 0 0 {name=l37 sig_type=std_logic lab=enb}
 C {devices/lab_pin.sym} 20 1410 0 1 {name=l38 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 1440 0 1 {name=l39 sig_type=std_logic lab=vdd}
 T {start-up: weak pull-up (about 1 uA), on only while en is high; L=10, not 20: the L=20 bin stops ngspice at ss, 125 C (negative Pclm)} 220 1430 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1600 0 0 {name=MSU2 L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1600 0 0 {name=MSU2 L=1 W=5 nf=1 mult=5 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1570 0 1 {name=l40 sig_type=std_logic lab=su}
 C {devices/lab_pin.sym} -20 1600 0 0 {name=l41 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 20 1630 0 1 {name=l42 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 1600 0 1 {name=l43 sig_type=std_logic lab=vss}
-T {start-up: once the core runs it sinks ~5 uA and holds su near vss, MSU3 off} 220 1590 0 0 0.3 0.3 {}
+T {start-up: once the core runs it holds su near vss (under 10 mV), MSU3 off; W/L=25 for nb at 0.55-0.71 V over the corners} 220 1590 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1760 0 0 {name=MSU3 L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1730 0 1 {name=l44 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -20 1760 0 0 {name=l45 sig_type=std_logic lab=su}
