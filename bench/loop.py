@@ -19,9 +19,11 @@ parameter includes, runs them and reads their results.
      (rtl/band_search.sv). The oscillator is measured in place, loaded by its own divider
      (doc/notes/loop-band-preset-load.md).
   2. DTC gain preset (bench/loop_dtc.sp): the DTC fed by the bias block as wired [DR-13], delay at
-     codes 0 and 255; range trim chosen as rtl/lms.sv chooses it [DR-12]: from the reset preset
-     (rtl/regs.sv, 4) one step up while the gain word 16 T_LO / LSB would pass 4095, cal_fail
-     (bench fails) past 7. Gain word in 1/16 code per LO period, as rtl/accum.sv takes it.
+     codes 0 and 255; range trim chosen as rtl/lms.sv chooses it [DR-12]: the word learnt at the
+     reset preset (rtl/regs.sv, range trim 7) gives the search's pick, the lowest trim r' whose
+     word at 1750 MHz, predicted by its law g (41 - 4 r') / (41 - 4 r), is at most 3968; the DTC
+     is measured again there, then one step up while the gain word 16 T_LO / LSB would pass 4095,
+     cal_fail (bench fails) past 7. Gain word in 1/16 code per LO period, as rtl/accum.sv takes it.
   3. Lock voltage and grid (bench/loop_tr.sp, vctrl held to T_HOLD, one run): at a first guess
      of the lock voltage (K0_LO), the LO frequency early and at T_HOLD; the lock voltage from the
      secant through the band preset's point; the grid of fb edges at that voltage from this run's
@@ -86,7 +88,8 @@ EDGES = os.environ.get("LOOP_EDGES")     # a file for the closed run's edges (te
 T_REF = 1 / channel.F_REF
 V_TARGET = 0.9                    # vctrl during band search (vmid, the preset)
 K0_LO = 30e6                      # first guess of the LO gain, Hz/V (about half the vco's Kvco)
-RTRIM_RESET = 4                   # rtl/regs.sv: rtrim preset at reset
+RTRIM_RESET = 7                   # rtl/regs.sv: rtrim preset at reset
+WORD_SEARCH = 3968                # rtl/lms.sv: the range trim search's bound on the word at 1750 MHz
 GAIN_MAX = 4095                   # 12-bit gain word
 T_LO_START = 6e-9                 # the LO is counted from here (the kicked tank runs by 4 ns)
 N_LO = 16                         # LO periods counted in a band-preset run
@@ -264,9 +267,22 @@ def dtc_delay_ps(code, rtrim):
     return (tout - tin) * 1e12
 
 
+def trim_law(r):
+    """rtl/lms.sv's range trim law: the word at trim r goes as 41 - 4 r (tanktune dtc)."""
+    return 41 - 4 * r
+
+
 def dtc_preset(f_lo):
-    """(rtrim, gain word, LSB ps) as rtl/lms.sv would settle them from the reset preset."""
+    """(rtrim, gain word, LSB ps) as rtl/lms.sv would settle them from the reset preset: the
+    first learn at the preset trim, the range trim search by the law, then saturation steps."""
     rtrim = RTRIM_RESET
+    with cf.ThreadPoolExecutor(max_workers=JOBS) as ex:
+        d0, d255 = ex.map(lambda c: dtc_delay_ps(c, rtrim), (0, 255))
+    g = 16 / 1.75e9 / ((d255 - d0) / 255 * 1e-12)      # the word at 1750 MHz at the preset trim
+    pick = next((r for r in range(8) if g * trim_law(r) / trim_law(rtrim) <= WORD_SEARCH), 7)
+    log("loop: DTC at rtrim %d: full scale %.1f ps, word at 1750 MHz %.0f; the search takes rtrim %d"
+        % (rtrim, d255 - d0, g, pick))
+    rtrim = pick
     while True:
         with cf.ThreadPoolExecutor(max_workers=JOBS) as ex:
             d0, d255 = ex.map(lambda c: dtc_delay_ps(c, rtrim), (0, 255))

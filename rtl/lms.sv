@@ -53,8 +53,8 @@
 // at reset and at each rtrim step.  A frozen or failed tap keeps its word.
 //
 // Saturation: a step that would pass 4095 raises `rtrim` by one (DTC LSB
-// larger by about 1/13, tanktune dtc) and restarts the word at 3839 (4095 -
-// 1/16 of full scale, just above where the same gain sits at the new trim);
+// larger by 1/9 to 4/13, tanktune dtc) and restarts the word at 3839 (4095 -
+// 1/16 of full scale, above where the same gain sits at the new trim);
 // one below 0 lowers rtrim and restarts at 3072.  The gear keeps its step
 // across a restart: each step's direction comes from a fresh window, so a
 // restart that lands near the gain closes in by halving, and a range still
@@ -67,7 +67,8 @@
 // reset).  Until `conv`, the window is 2^(2+win) (64 fb cycles at win 4,
 // K = 16 of each half, or of a split's doublet and return edges) rather
 // than 2^(4+win), the gear starts at 64 LSB steps (the reset word, at range
-// trim 7, lies up to about 21 % from the DTC's: 500-700 LSB), and once the
+// trim 7, lies up to about 23 % from the DTC's at tt, ss and ff: 300-400
+// LSB), and once the
 // walk has turned at a small step (a counted reversal) the step stays at
 // most twice the base: a short window's noise then reverses the walk rather
 // than sending it off again.
@@ -79,18 +80,21 @@
 //
 // Range trim search (first learn only, once): at the first `conv` condition,
 // the word g at channel N gives the DTC's LSB (16 T_LO / g).  The DTC's full
-// scale goes as 1 / (126 - 8 rtrim) (mirror units, tanktune dtc), so the
-// word at trim r' is g (63 - 4 r') / (63 - 4 r).  The search takes the
+// scale goes as 1 / (123 - 12 rtrim) (tanktune dtc: 126 - 12 rtrim mirror
+// units, less about 3 for the charge each leg's cascode node takes from the
+// ramp at the sink's start), so the word at trim r' is g (41 - 4 r') /
+// (41 - 4 r), within 2 % of the DTC's full scale over the kit's corners and
+// the specification's ranges.  The search takes the
 // lowest r' whose word at 1750 MHz (N_1750 = 14.5833, the lowest channel,
 // the largest word) is at most 3968 (4095 less 1/32 of full scale, room for
 // the LSB's drift while the tap tracks):
-//     g N 256 (63 - 4 r')  <=  3968 N_1750 256 (63 - 4 r)
-// the left side as A (63 - 4 r'), A = g x N in 1/256 (13 shift-add cycles),
+//     g N 256 (41 - 4 r')  <=  3968 N_1750 256 (41 - 4 r)
+// the left side as A (41 - 4 r'), A = g x N in 1/256 (13 shift-add cycles),
 // stepped down by 4 A per trim; the right side one of eight constants.  The
-// word restarts at its predicted value g (63 - 4 r') x round(2^16 / (63 -
-// 4 r)) / 2^16 (11 shift-add cycles) and the gear relearns from 32 LSB
+// word restarts at its predicted value g (41 - 4 r') x round(2^16 / (41 -
+// 4 r)) / 2^16 (13 shift-add cycles) and the gear relearns from 32 LSB
 // steps (a short walk); `conv` then follows from four more reversals.
-// Adders and shifts only, no divider; about 30 fb cycles, the tap held.
+// Adders and shifts only, no divider; about 35 fb cycles, the tap held.
 //
 // Near-integer learning (`split` = 1: a channel within 0.05 of an integer
 // while `learnt` is 0).  accum moves whole LO periods between divider and
@@ -169,15 +173,15 @@ module lms (
     logic [3:0]  ti;                 // bit index of the shift-adds
     logic [11:0] g_s;                // the word the search started from
     logic [24:0] ta;                 // A = g x N in 1/256
-    logic [30:0] tl;                 // A (63 - 4 r')
-    logic [17:0] tg;                 // g (63 - 4 r')
-    logic [28:0] tp;                 // g (63 - 4 r') round(2^16 / (63 - 4 r))
+    logic [30:0] tl;                 // A (41 - 4 r')
+    logic [17:0] tg;                 // g (41 - 4 r')
+    logic [29:0] tp;                 // g (41 - 4 r') round(2^16 / (41 - 4 r))
     logic [2:0]  tr;                 // r' under test
-    logic [30:0] tk;                 // 3968 N_1750 256 (63 - 4 r), r the trim now
-    logic [10:0] trc;                // round(2^16 / (63 - 4 r))
+    logic [30:0] tk;                 // 3968 N_1750 256 (41 - 4 r), r the trim now
+    logic [12:0] trc;                // round(2^16 / (41 - 4 r))
     logic [12:0] n8;                 // N in 1/256
-    logic [12:0] g_new;              // the predicted word, 13 bits before saturation
-    logic [12:0] g_nq;               // g_new registered as the search enters its last state
+    logic [13:0] g_new;              // the predicted word, 14 bits before saturation
+    logic [13:0] g_nq;               // g_new registered as the search enters its last state
     logic [11:0] w_rnd;              // the running mean rounded to the word, 12'((w_avg + 8) >> 4),
                                      // kept with w_avg (a register, so that the word's next value
                                      // is known early: accum's product)
@@ -205,7 +209,7 @@ module lms (
     assign w_d    = $signed({2'b0, gain, 4'b0}) - $signed({2'b0, w_avg});
     assign conv_ok = g_rev >= 3'd4 && gain != 12'd0 && gain != 12'd4095 && !cal_fail;
     assign n8    = n[20:8];
-    assign g_new = 13'((tp + 29'd32768) >> 16);
+    assign g_new = 14'((tp + 30'd32768) >> 16);
     assign w_tap = 16'($signed({2'b0, w_avg}) + (w_d >>> 2));
 
     // The word's next value, in the order of the block below (a later assignment wins): the
@@ -221,7 +225,7 @@ module lms (
     assign t_sat  = t_neg ? (up_w > up_lim) : dn_w[12];
     assign g_alt  = a_stop || a_conv || a_ts;
     // (the value chosen by the search's state alone, a register: g_alt says whether it is taken)
-    assign g_altv = (ts_st == 3'd4) ? ((g_nq > 13'd4095) ? 12'd4095 : g_nq[11:0]) : w_rnd;
+    assign g_altv = (ts_st == 3'd4) ? ((g_nq > 14'd4095) ? 12'd4095 : g_nq[11:0]) : w_rnd;
     assign g_cst  = !g_alt && t_act && t_sat;
     assign g_ck   = t_neg ? ((rtrim != 3'd7) ? 2'd2 : 2'd3) : ((rtrim != 3'd0) ? 2'd1 : 2'd0);
     // g_up, g_dn: a tap acts upward or downward (the step's word, unless g_alt or g_cst says
@@ -238,14 +242,14 @@ module lms (
         g_sh  <= 4'(step) + acc_sh;
     end
     always_comb case (rtrim)
-        3'd0: begin tk = 31'd933273600; trc = 11'd1040; end
-        3'd1: begin tk = 31'd874018133; trc = 11'd1111; end
-        3'd2: begin tk = 31'd814762667; trc = 11'd1192; end
-        3'd3: begin tk = 31'd755507200; trc = 11'd1285; end
-        3'd4: begin tk = 31'd696251733; trc = 11'd1394; end
-        3'd5: begin tk = 31'd636996267; trc = 11'd1524; end
-        3'd6: begin tk = 31'd577740800; trc = 11'd1680; end
-        default: begin tk = 31'd518485333; trc = 11'd1872; end
+        3'd0: begin tk = 31'd607368533; trc = 13'd1598; end
+        3'd1: begin tk = 31'd548113067; trc = 13'd1771; end
+        3'd2: begin tk = 31'd488857600; trc = 13'd1986; end
+        3'd3: begin tk = 31'd429602133; trc = 13'd2260; end
+        3'd4: begin tk = 31'd370346667; trc = 13'd2621; end
+        3'd5: begin tk = 31'd311091200; trc = 13'd3121; end
+        3'd6: begin tk = 31'd251835733; trc = 13'd3855; end
+        default: begin tk = 31'd192580267; trc = 13'd5041; end
     endcase
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -374,28 +378,28 @@ module lms (
                           ta <= (ta << 1) + (n8[ti - 4'd1] ? 25'(g_s) : 25'd0);
                           ti <= ti - 4'd1;
                       end else begin
-                          tl <= (31'(ta) << 6) - 31'(ta);
-                          tg <= (18'(g_s) << 6) - 18'(g_s);
+                          tl <= (31'(ta) << 5) + (31'(ta) << 3) + 31'(ta);
+                          tg <= (18'(g_s) << 5) + (18'(g_s) << 3) + 18'(g_s);
                           tr <= 3'd0; ts_st <= 3'd2;
                       end
                 3'd2: if (tl <= tk || tr == 3'd7) begin
-                          tp <= '0; ti <= 4'd11; ts_st <= 3'd3;
+                          tp <= '0; ti <= 4'd13; ts_st <= 3'd3;
                       end else begin
                           tl <= tl - (31'(ta) << 2);
                           tg <= tg - (18'(g_s) << 2);
                           tr <= tr + 3'd1;
                       end
-                3'd3: if (ti != 4'd0) begin  // g (63 - 4 r') x round(2^16 / (63 - 4 r))
-                          tp <= (tp << 1) + (trc[ti - 4'd1] ? 29'(tg) : 29'd0);
+                3'd3: if (ti != 4'd0) begin  // g (41 - 4 r') x round(2^16 / (41 - 4 r))
+                          tp <= (tp << 1) + (trc[ti - 4'd1] ? 30'(tg) : 30'd0);
                           ti <= ti - 4'd1;
                       end else begin ts_st <= 3'd4; g_nq <= g_new; end
                 3'd4: begin
                           ts_st <= 3'd0; ts_done <= 1'b1;
                           if (tr != rtrim) begin
                               rtrim <= tr;
-                              gain  <= (g_nq > 13'd4095) ? 12'd4095 : g_nq[11:0];
-                              w_avg <= (g_nq > 13'd4095) ? 16'hFFF0 : {g_nq[11:0], 4'b0};
-                              w_rnd <= (g_nq > 13'd4095) ? 12'd4095 : g_nq[11:0];
+                              gain  <= (g_nq > 14'd4095) ? 12'd4095 : g_nq[11:0];
+                              w_avg <= (g_nq > 14'd4095) ? 16'hFFF0 : {g_nq[11:0], 4'b0};
+                              w_rnd <= (g_nq > 14'd4095) ? 12'd4095 : g_nq[11:0];
                               acc_sh <= 4'd5; run <= '0; g_rev <= '0;
                               cnt <= '0; s_gain <= '0; k1 <= '0; k0 <= '0;
                           end

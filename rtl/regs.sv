@@ -12,13 +12,14 @@
 //   4     0,1,4:2,6:5 LMS off_en, gain_en, win, step           1, 1, 4, 0
 //         7 (w)       1: calibrate now (gain tap at the fixed
 //                     calibration channel, then back to the channel)
-//   5     11:0        gain preset at the calibration channel,  2950
+//   5     11:0        gain preset at the calibration channel,  1656
 //                     1/16 code per LO period (scaled to each channel; a
 //                     write replaces the base word and sets `learnt`: the
 //                     host's word is taken as the learnt one).  The reset
 //                     word is for range trim 7, the DTC's longest range:
-//                     within about 21 % of the models' words at tt, ss and
-//                     ff (2878, 2423, 3714 at 1770 MHz), so the first learn
+//                     within about 23 % of the DTC's words at tt, ss and
+//                     ff (1603, 1350, 2031 at 1770 MHz, fed by the bias
+//                     block; doc/notes/dtc-range-spread.md), so the first learn
 //                     never starts on a range short of a period
 //   6     3:0, 6:4    trim preset, rtrim preset (a write       8, 7
 //                     replaces the base trims; `learnt` as it was)
@@ -77,7 +78,7 @@ module regs (
         if (!rst_n) begin
             nint <= 5'd14; frac <= 16'd52429; band_ovr <= 1'b0; band_set <= 4'd8;
             icp_ovr <= 1'b0; icp_set <= 4'd8; off_en <= 1'b1; gain_en <= 1'b1;
-            win <= 3'd4; step <= 2'd0; gain_preset <= 12'd2950; trim_preset <= 4'd8;
+            win <= 3'd4; step <= 2'd0; gain_preset <= 12'd1656; trim_preset <= 4'd8;
             rtrim_preset <= 3'd7; dn <= 8'd142; restart <= 1'b0; cal_req <= 1'b0;
             gp_wr <= 1'b0; tp_wr <= 1'b0; cf_clr <= 1'b0;
         end else begin

@@ -39,9 +39,9 @@
 // such region in 1750-1840 MHz) learns by period doublets (`split`, accum)
 // instead of being frozen; once learnt, such a channel is frozen as before.
 // The base (word, trims, N) captured at PRESET is what later channels get.
-// Its reset value is the word 2950 at N_CAL with range trim 7, the DTC's
+// Its reset value is the word 1656 at N_CAL with range trim 7, the DTC's
 // longest range (rtl/regs.sv's reset values): the first learn starts on a
-// range longer than a period at every corner, within about 21 % of the
+// range longer than a period at every corner, within about 23 % of the
 // word, and the range trim search then picks the trim to keep.
 //
 // A failed calibration stays visible (DR-21): `cal_fail` is sticky here,
@@ -187,7 +187,7 @@ module tt_logic (
                               || (gain_s == 12'd0 && rtrim_s == 3'd0);
     always_ff @(posedge ref_clk or negedge rst_n)
         if (!rst_n) begin
-            g_base <= 12'd2950; n_base <= N_CAL; trim_base <= 4'd8; rtrim_base <= 3'd7;
+            g_base <= 12'd1656; n_base <= N_CAL; trim_base <= 4'd8; rtrim_base <= 3'd7;
             n_run <= N_CAL; fb_live <= 1'b0; learnt <= 1'b0; cal_fail <= 1'b0;
         end else begin
             if (gp_wr)      begin g_base <= gain_preset; n_base <= N_CAL; end
