@@ -56,8 +56,8 @@ Figures to stdout as `name = number`, each an estimate of the model:
         loop's transfer). The word: the logic bench's run mode (bench/logic.py --lock-time) on
         each channel with this run's parameter file, from the IP's reset values with only the
         channel written, SPUR_CYCLES reference cycles (long enough for the learnt bit); at its
-        end gain_word and rtrim. The logic predicts the other trims' words by its mirror law, not
-        the measured table, so runs may end on range trims other than the DTC deck's, and on
+        end gain_word and rtrim. The logic predicts the other trims' words by its law (41 - 4 r),
+        not the measured table, so runs may end on range trims other than the DTC deck's, and on
         several: the deck sweeps again at each trim some run ends on (at most the 8, in parallel),
         parameters are fitted at each (its INL and least-squares LSB, tt_params_<corner>_rt<k>.sv
         with blocks_rt<k>.json, a build folder logic_rt<k> each) and the runs that ended there are
@@ -721,7 +721,7 @@ def main():
     runs = {ch: (rt0, logic_run(params, ch, 0.0, SPUR_CYCLES, 'spur')) for ch in SPUR_CHANNELS}
     tried = {ch: {rt0} for ch in SPUR_CHANNELS}      # the trims each channel's runs were fitted at
     for rnd in range(SPUR_ROUNDS):
-        # the logic predicts the other trims' words by its mirror law, not the measured table, and
+        # the logic predicts the other trims' words by its law (41 - 4 r), not the measured table, and
         # may end on another trim than the rule's, channel by channel: the DTC swept again at each
         # trim a run ends on, parameters fitted at it (its INL and least-squares LSB) and the runs
         # that ended there made again on them. A run ending on a trim its channel was already run

@@ -18,7 +18,7 @@
 * 3968 (full scale 587.6 ps or more), 7 when none is; echoed as "DTC_RTRIM rtrim fullscale", and
 * the 19-code sweep at that trim (its INL is the one model/spur.py uses). With rtforce 0-7 (set by
 * bench/model.py when the logic ends on another trim than the rule's: the logic predicts the other
-* trims' words by the mirror's unit count, not this table) the sweep runs at that trim instead.
+* trims' words by its law, 41 - 4 r, not this table) the sweep runs at that trim instead.
 * Run from a signoff run folder (header.spice and cells.spice there).
 .include header.spice
 .include cells.spice

@@ -83,7 +83,7 @@
 // scale goes as 1 / (123 - 12 rtrim) (tanktune dtc: 126 - 12 rtrim mirror
 // units, less about 3 for the charge each leg's cascode node takes from the
 // ramp at the sink's start), so the word at trim r' is g (41 - 4 r') /
-// (41 - 4 r), within 2 % of the DTC's full scale over the kit's corners and
+// (41 - 4 r), within 3 % of the DTC's full scale over the kit's corners and
 // the specification's ranges.  The search takes the
 // lowest r' whose word at 1750 MHz (N_1750 = 14.5833, the lowest channel,
 // the largest word) is at most 3968 (4095 less 1/32 of full scale, room for

@@ -84,7 +84,7 @@ at PRESET, as in the section above).
 
 - A learning channel (0.05 or more from an integer) learns on the channel as before. While
   `learnt` is 0 (`fast`), the window is a quarter as long (64 fb cycles at win 4, K = 16 of each
-  residue half), the gear starts at 64 LSB steps (the reset word lies up to about 21 % from the
+  residue half), the gear starts at 64 LSB steps (the reset word lies up to about 23 % from the
   DTC's), and once the walk has turned at a small step the step stays at most twice the base (a
   noisy short window then reverses rather than walking off again).
 - A near-integer channel (nint 15 with frac < 3277 or nint 14 with frac > 62259: 1794–1806 MHz,
@@ -108,7 +108,7 @@ at PRESET, as in the section above).
   the tree of e572d4a, in runs of 20 000 cycles (long enough for `learnt`), gives 28.4–33.9 µs
   at 1776, 1800.1 and 1800.6 MHz, start phases 0 and 180°, with the tt, ss and ff parameter
   files. Two things keep it so (note logic-first-learn-trim7): the reset word is for the
-  DTC's longest range, so the doublets' error is at most about 21 % of a period, and the
+  DTC's longest range, so the doublets' error is at most about 23 % of a period, and the
   accumulator's code is r · gain / 16 (its centre, the code of residue 1/2, at gain / 32, not
   128), so the delay at residue r is r T at any range trim and the search's trim step in lock
   does not move fb.
@@ -118,26 +118,28 @@ The host may still write the gain preset (register 5, the word at 1770 MHz) and 
 base word and sets `learnt` (the host's word is taken as the learnt one, and a near-integer
 channel is then served frozen on it); a write of register 6 replaces the base trims and leaves
 `learnt` as it is; a calibration keeps `learnt` (and sets it when the calibration converges). The
-reset values are those of rtl/regs.sv's header: gain preset 2950 at 1770 MHz, trim 8, range
+reset values are those of rtl/regs.sv's header: gain preset 1656 at 1770 MHz, trim 8, range
 trim 7 (the DTC's longest range, so that the first learn never starts on a range short of a
-period: within about 21 % of the models' words, 2878 / 2423 / 3714 at tt / ss / ff).
+period: within about 23 % of the models' words there, 1603 / 1350 / 2031 at tt / ss / ff).
 
-From reset values, channel only (logic bench on the tree of e572d4a, cases reset_*; the word's
-error against the bench's least-squares word at the channel and at the range trim it ends on,
-and `learnt`'s rise from reset release):
+From reset values, channel only (`make logic` on the tree of 1f090f0 with the parameter files
+fitted from the model bench at 1f090f0, cases reset_*; the word's error against the bench's
+least-squares word at the channel and at the range trim it ends on, and `learnt`'s rise, counted
+from the run's start):
 
 | channel | tt | ss | ff |
 |---|---|---|---|
-| 1776 MHz (fraction 0.8) | +0.03 %, 57 µs, trim 4 | +0.05 %, 58 µs, trim 2 | +0.01 %, 45 µs, trim 7 |
-| 1799.9 MHz (N 14.9992) | +0.06 %, 106 µs | +0.16 %, 116 µs | +0.07 %, 86 µs |
-| 1800.1 MHz (N 15.0008) | +0.01 %, 97 µs | +0.32 %, 87 µs | +0.02 %, 77 µs |
-| 1805 MHz (N 15 + 1/24) | +0.05 %, 104 µs | +0.13 %, 110 µs | −0.16 %, 73 µs |
+| 1776 MHz (fraction 0.8) | −0.04 %, 54 µs, trim 3 | −0.12 %, 66 µs, trim 1 | +0.01 %, 70 µs, trim 4 |
+| 1799.9 MHz (N 14.9992) | +0.08 %, 58 µs | −0.02 %, 99 µs | −0.00 %, 116 µs |
+| 1800.1 MHz (N 15.0008) | −0.03 %, 70 µs | +0.02 %, 90 µs | +0.03 %, 116 µs |
+| 1805 MHz (N 15 + 1/24) | −0.01 %, 68 µs | +0.00 %, 94 µs | +0.01 %, 115 µs |
 
-(The bench forms its least-squares word on the codes 128 + (r − 1/2) g / 16; on the codes the
-logic sends, r g / 16, the 1800.1 MHz ss word is 3753.1 and the logic's 3759 is +0.16 %.)
+Every run ends on the range trim the rule picks from the DTC's measured table (3 / 1 / 4). At ff
+the DTC's start is counted at 20.5 µs (the model bench's start deck, `dtc.ready_s`), so ff's
+times carry about 18 µs more than tt's and ss's.
 
 The cases allow 0.35 % (model/spur.py reaches −42 dBc at 1800.1 MHz at 0.52 % at ss and 0.66 % at
-tt and ff). The aim of a few tens of microseconds for the first learn is not met (45–116 µs): the
+tt and ff). The aim of a few tens of microseconds for the first learn is not met (54–116 µs): the
 first learn and the relearn after the range trim search are two walks, and at a near-integer
 channel a doublet fits only near the ends of the residue's sweep, once a sweep (1200 edges at
 1800.1 MHz). The cost in logic: 5038 → 6715 sky130hd cells (Yosys with bench/power_logic.ys on
@@ -147,26 +149,27 @@ doublet's adders.
 ## Range trim
 
 After the first learn at the preset range trim r (7 from reset), the word g at channel N gives
-the DTC's LSB, 16 T_LO / g. The DTC's full scale goes as 1 / (126 − 8 r) (its current mirror:
-70 units fixed and 32, 16, 8 switched off by the trim's bits), so the word at trim r′ is
-g (63 − 4 r′) / (63 − 4 r). lms takes the lowest r′ whose word at 1750 MHz (the lowest channel,
-the largest word) is at most 3968, 4095 less 1/32 of full scale (room for the LSB's drift while the
-tap tracks):
+the DTC's LSB, 16 T_LO / g. The DTC's full scale goes as 1 / (123 − 12 r): its sink has 126 − 12 r
+mirror units (42 fixed, and legs of 48, 24 and 12 switched off by the trim's bits, each leg with
+its own cascode), less about 3 for the charge each leg's cascode node takes from the ramp when
+the sink starts (note dtc-range-spread). So the word at trim r′ is g (41 − 4 r′) / (41 − 4 r).
+lms takes the lowest r′ whose word at 1750 MHz (the lowest channel, the largest word) is at most
+3968, 4095 less 1/32 of full scale (room for the LSB's drift while the tap tracks):
 
-    g · N · 256 · (63 − 4 r′)  ≤  3968 · (1750 / 120) · 256 · (63 − 4 r)
+    g · N · 256 · (41 − 4 r′)  ≤  3968 · (1750 / 120) · 256 · (41 − 4 r)
 
 the left side from A = g × N (13 shift-add cycles) stepped down by 4A a trim, the right side one
-of eight constants; the word restarts at g (63 − 4 r′) × round(2^16 / (63 − 4 r)) / 2^16 (11
-shift-add cycles), and the gear relearns from 32 LSB steps. Adders and shifts only; about 30 fb
+of eight constants; the word restarts at g (41 − 4 r′) × round(2^16 / (41 − 4 r)) / 2^16 (13
+shift-add cycles), and the gear relearns from 32 LSB steps. Adders and shifts only; about 35 fb
 cycles with the tap held; once in each run while `learnt` is 0. After that a word that would
 pass 4095 (or 3968 while split) steps the range trim as before (restart at 3839, or 3072
-downward). With the present
-models the search keeps trim 4 at tt, 2 at ss and 7 at ff (the rows above); its predicted word is
-within 0–5 % of the model's, whose LSB scales linearly with the trim (DTC_RTRIM_UNIT) where the
-circuit's full scale goes as the mirror law (at tt the prediction from trim 7 to 4 is 4.8 % high,
-a walk of about 170 LSB). From the former reset trim 4 the ss search took trim 1, where the
-model's word passes 4095, and the word saturated there and stepped to 2. The same rule is in the
-model bench and the datasheet (tracks B and C).
+downward). The law's prediction from trim 7 lies within 2.9 % of the DTC's measured full scale
+at every trim, fed by the bias block, over tt, ss and ff against typical, high, low and crossed
+R and C, −40 to 125 °C and 1.71 to 1.89 V (18 pairings, scratch runs at 1f090f0, note
+dtc-range-spread), and the search lands on the rule's trim in all 18; with the present models
+it keeps trim 3 at tt, 1 at ss and 4 at ff, the rule's (the model bench at 1f090f0: every spur
+run ends there). The same rule is in the model bench (bench/model_dtc.sp) and the loop bench's
+DTC preset (bench/loop.py).
 
 ## cal_fail [DR-21]
 

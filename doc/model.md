@@ -110,7 +110,7 @@ Rows, each an estimate of the model:
   word is learnt in 50–86 µs at tt, the near-integer channels last, past 133 µs at ss); the run's
   `gain_word` and `rtrim` at its end. Runs may end on range trims other than the one the DTC
   deck's rule picked from its table (the logic predicts the other trims' words from its
-  reset-trim word by the mirror's unit count, not by this table), and on several: the DTC deck
+  reset-trim word by its law, 41 − 4 r, not by this table), and on several: the DTC deck
   runs again with its sweep at each trim some run ends on (at most the 8), parameters are fitted
   at each (that trim's INL and least-squares LSB) and the runs that ended there are made again on
   them, up to two rounds; each run's spur comes from the DTC swept at the trim it ends on. The
