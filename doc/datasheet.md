@@ -240,7 +240,7 @@ bw_high at every corner and the bias start-up fault by bias_start; `vco_core` **
 | | `ready` output high after its bias current appears, ns (dtc.port_ready_ns: the bypass opening) | 2742 | 2718 | 2679 | same |
 | | range trim by the same rule on the DTC fed by the bias block as wired (the loop bench's DTC; word at 1750 MHz at that trim, and at the trim below) | 4 (3731; 3981) | 0 (3934; none) | 7 (3759; 4095) | loop bench's DTC preset with the rule, scratch copy of issue 13 track C's branch, session ngspice (the note "loop: at the logic's range trim, the ss settling run's step agreement reads 22.5 %") |
 | | the loop bench's range trim (its walk up from the reset preset 4 while the word passes 4095 at the channel; kept, see the note above) | 4 | 4 | 6 | loop bench, CI-form run of 3080309 |
-| bias | output current, µA (bias.ib_ua, each of ib0-ib3 into 0.6 V); vmid, V; power, mW | 20.31; 0.887; 0.235 | 21.98; 0.842; 0.228 | 19.92; 0.931; 0.256 | bias bench, signoff sim at aee74cd (the same from a 1 µs and a 10 ns supply ramp and from `en` rising twice with the supply up) |
+| bias | output current, µA (bias.ib_ua, each of ib0-ib3 into 0.6 V); vmid, V; power, mW | 20.00; 0.887; 0.232 | 19.13; 0.842; 0.204 | 22.08; 0.931; 0.276 | bias bench, signoff sim at d016793 (the same from a 1 µs and a 10 ns supply ramp and from `en` rising twice with the supply up) |
 | detector and pump | reset pulse, ps (pfdcp.reset_pulse_ps) | 417 | 540 | 337 | CI-form run of 3080309 |
 | | pump current at code 8, µA (pfdcp.icp_ua); Icp·R1, V | 163.4; 7.65 | 129.7; 7.27 | 205.3; 8.03 | same |
 | | detector gain into the drawn filter, % of Icp | 81.0 | 87.9 | 82.9 | same |
