@@ -13,10 +13,13 @@ set cw3 3.22 ;# bit 3, 8 units (XCP3/XCN3)
 set cl  2.87 ;# unit length (um), every bit
 set mcw 4.75 ;# fixed MOS capacitance XMC1/XMC2: finger width (um) at L = 1
 set mcnf 23  ;# and its fingers a side (its m; up to 23 fit)
-set vw0 1.1  ;# varactor finger widths (um), two fingers of L = 0.5 each: XMV0p/n (anode ah)
+set vw0 4.4  ;# varactor finger widths (um), two fingers of L = 0.5 each: XMV0p/n (anode ah)
 set vw1 2.05 ;# XMV1p/n (anode a)
 set vw2 2.4  ;# XMV2p/n (anode am)
 set vw3 4.0  ;# XMV3p/n (anode a2)
+set mp0w 30  ;# PMOS network at p: XMP0 (gate vss) width (um) at L = 0.15
+set mp1w 12  ;# XMP1 (gate a) width (um) at L = 0.3
+set r0l 12   ;# level-shift resistor XR0 (a to ah), drawn as two halves of this length (um)
 
 drc off
 snap internal
@@ -179,9 +182,9 @@ mos MC2 nfet_01v8 $mcw 1 $mcnf  46 $yR1
 # single fingers as the schematic draws them (the models' width bins: split into fingers the
 # network moved Kvco by 6-8 % at tt: the note "layout: fingers narrower than the schematic's
 # move the simulated core")
-mos MP0 pfet_01v8 25 0.15 1 -9 $yR1     ;# 25/0.15, gate at vss: always-on triode part
+mos MP0 pfet_01v8 $mp0w 0.15 1 -9 $yR1  ;# $mp0w/0.15, gate at vss: always-on triode part
 mos MCL nfet_01v8_lvt 20 0.15 1 0 $yR1  ;# 20/0.15 lvt clamp, drain and gate at vdd
-mos MP1 pfet_01v8 18 0.3 1 9 $yR1       ;# 18/0.3, gate at a
+mos MP1 pfet_01v8 $mp1w 0.3 1 9 $yR1    ;# $mp1w/0.3, gate at a
 
 # R2: the pair in one common-centroid row (dummy A B B A B A A B dummy), units 2 x 3/0.15;
 # A = M1 (drain xp, gate xn), B = M2 (drain xn, gate xp); varactor groups outside, mirrored.
@@ -246,7 +249,7 @@ foreach k {0 1 2 3} {
 #   L2: the self-timed start-up bypass (sb, bon, the timer tm and its inverters, the bypass SBY
 #       and its charge-cancelling dummy SBX)
 #   L3: the varactor-anode followers MFA/MFB, their sinks MSA/MSB, the level-shift resistors R1
-#       and R0 (R0 as two 6 um halves in series), the pull-up mirror MNU/MPU0/MPU1, and CT
+#       and R0 (R0 as two halves of $r0l um in series), the pull-up mirror MNU/MPU0/MPU1, and CT
 mim CF 42 42 1 38.0 $yR5 0
 set yL1 [expr {$yR5 + 0.5}] ; set yL2 [expr {$yR5 + 9.0}] ; set yL3 [expr {$yR5 + 19.0}]
 foreach n {RF1 RF2 RF3 RF4} x {-55 -42 -29 -16} { mos $n nfet_01v8 0.42 10 1 $x $yL1 }
@@ -255,7 +258,7 @@ foreach {n m w l x} {STM nfet_01v8 0.42 10 -52  SUp pfet_01v8 0.42 10 -38.5
                      SOp pfet_01v8 0.84 0.15 -22.5  SPC pfet_01v8 0.42 0.15 -19
                      SQ1n nfet_01v8 0.42 0.15 -15.5  SQ1p pfet_01v8 0.84 0.15 -12
                      SQ2n nfet_01v8 0.42 0.15 -8.5  SQ2p pfet_01v8 0.84 0.15 -5
-                     SBY nfet_01v8 0.42 0.15 -1.5  SBX nfet_01v8 0.42 0.15 2.0} {
+                     SBY nfet_01v8_lvt 0.42 0.15 -1.5  SBX nfet_01v8_lvt 0.42 0.15 2.0} {
     mos $n $m $w $l 1 $x $yL2
 }
 foreach {n m w l nf x} {MFA nfet_03v3_nvt 4 0.5 1 -38  MFB nfet_01v8_lvt 14 0.5 1 -32.5
@@ -264,8 +267,8 @@ foreach {n m w l nf x} {MFA nfet_03v3_nvt 4 0.5 1 -38  MFB nfet_01v8_lvt 14 0.5 
                         MPU1 pfet_01v8 4 0.5 1 -9.5  CT nfet_01v8 10 10 1 8} {
     mos $n $m $w $l $nf $x $yL3
 }
-# the level-shift resistors (res_high_po_0p35, vertical): R1 am-a 7 um; R0 a-ah 12 um as 2 x 6
-foreach {n l x} {R1 7 -5 R0a 6 -2.5 R0b 6 0} {
+# the level-shift resistors (res_high_po_0p35, vertical): R1 am-a 7 um; R0 a-ah as 2 x $r0l
+foreach {n l x} [list R1 7 -5 R0a $r0l -2.5 R0b $r0l 0] {
     box ${x}um ${yL3}um ${x}um ${yL3}um
     magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $n w 0.35 l $l
     select cell $n

@@ -7,10 +7,10 @@ E {}
 T {vco_core: NMOS cross-coupled LC oscillator core, constant-gain tuning (the coil is outside: spice/coil.spice)} -400 -620 0 0 0.6 0.6 {}
 T {After Razavi, "A 1.8 GHz CMOS Voltage-Controlled Oscillator" (ISSCC 1997), ported to 1.8 V. The tail (MT1) is a fixed mirror of ib.} -400 -520 0 0 0.3 0.3 {}
 T {The coil centre tap p is set by a triode PMOS network to vdd: MP1, driven by vctrl through the native follower MFA, and MP0, always on;} -400 -470 0 0 0.3 0.3 {}
-T {MCL would clamp p near 1.0 V (p stays above 1.11 V in the bench at ss). As vctrl rises MP1 turns off and p falls from 1.39 V to 1.27 V (tt).} -400 -420 0 0 0.3 0.3 {}
+T {MCL clamps p near 1.0 V (p reaches it only at ss, -40 C, with 27 uA of ib). MP1 is small: as vctrl rises it turns off and p falls only 50-70 mV (1.45 to 1.39 V at tt).} -400 -420 0 0 0.3 0.3 {}
 T {The varactor anodes (nfet_01v8, source and drain tied) are level-shifted copies of vctrl that rise as p falls:} -400 -370 0 0 0.3 0.3 {}
-T {ah = a + 0.3 V, a = vctrl + 0.1 V, am = a - 0.27 V (res_high_po taps on the MFA follower), a2 = vctrl - 0.6 V (follower MFB).} -400 -320 0 0 0.3 0.3 {}
-T {Each group is a bell of gain against vctrl; four bells about 0.3 V apart sum to a gain within 1.32:1 over 0.42-1.38 V at tt, ss and ff.} -400 -270 0 0 0.3 0.3 {}
+T {ah = a + 0.6 V, a = vctrl + 0.1 V, am = a - 0.27 V (res_high_po taps on the MFA follower; the taps' I x R at 20 uA of ib), a2 = vctrl - 0.6 V (follower MFB).} -400 -320 0 0 0.3 0.3 {}
+T {Each group is a bell of gain against vctrl; four bells about 0.3 V apart sum to a gain within 1.8:1 over 0.42-1.38 V with ib anywhere in 15-27 uA, at every corner of the vco bench.} -400 -270 0 0 0.3 0.3 {}
 T {MT2, gated by a2, holds the tail current as p falls and MT1 loses headroom. 4-bit binary MIM bank, differential, NMOS switched.} -400 -220 0 0 0.3 0.3 {}
 T {Higher vctrl gives a higher frequency. Sizes were set with the vco bench at tt and checked at ss and ff (figures: vco bench, doc/notes/vco-*).} -400 -170 0 0 0.3 0.3 {}
 T {ib diode: takes the 20 uA; unit of every mirror here; the mirrors take its gate through the filter RF1-RF4, CF (node ibf)} 220 -10 0 0 0.3 0.3 {}
@@ -18,8 +18,8 @@ T {tail: 130 units = 2.6 mA; 2.6 mA gives 1.0 V differential peak, wide bells; g
 T {second tail on a2: adds current at high vctrl, where p is low} 220 310 0 0 0.3 0.3 {}
 T {pair: 24 um; gm well above 1/(270 ohm), the tank loss a side; starts in every band at ss} 220 470 0 0 0.3 0.3 {}
 T {pair, as M1} 220 630 0 0 0.3 0.3 {}
-T {tuning triode: on a (vctrl + 0.1 V); off above vctrl = 0.8 V, so p moves at low vctrl} 220 790 0 0 0.3 0.3 {}
-T {fixed triode: sets p (1.28 V tt) once MP1 is off} 220 950 0 0 0.3 0.3 {}
+T {tuning triode on a (vctrl + 0.1 V), 12 um: p moves little, so the bells set the gain; at 18 um p fell steeply where the PMOS is weak and ib high (ss, -40 C), and band 0's gain peaked at low vctrl} 220 790 0 0 0.3 0.3 {}
+T {fixed triode, 30 um: sets p (1.39 V tt) once MP1 is off; wide, so p stays up at ss, -40 C, where ib is high and the PMOS weak} 220 950 0 0 0.3 0.3 {}
 T {clamp: p >= vdd - Vgs, about 1.0 V; keeps pair and tail headroom at ss} 220 1110 0 0 0.3 0.3 {}
 T {native follower: a = vctrl + 0.1 V over the whole 0.3-1.5 V range; small gate, light vctrl load} 220 1270 0 0 0.3 0.3 {}
 T {tap: 6.8 kohm x 40 uA, am = a - 0.27 V} 220 1430 0 0 0.3 0.3 {}
@@ -27,10 +27,10 @@ T {string sink, 40 uA: 20 uA through R0 from above, 20 uA from MFA} 220 1590 0 0
 T {20 uA into the PMOS diode MPU0} 220 1750 0 0 0.3 0.3 {}
 T {PMOS diode for the up current} 220 1910 0 0 0.3 0.3 {}
 T {up current, 20 uA, into ah} 220 2070 0 0 0.3 0.3 {}
-T {tap: 15 kohm x 20 uA, ah = a + 0.3 V} 220 2230 0 0 0.3 0.3 {}
+T {tap: 30 kohm x 20 uA, ah = a + 0.6 V: the ah bell lies where p is highest (ff, high R and C, low ib)} 220 2230 0 0 0.3 0.3 {}
 T {low-Vt follower: a2 = vctrl - 0.6 V} 220 2390 0 0 0.3 0.3 {}
 T {follower sink, 20 uA} 220 2550 0 0 0.3 0.3 {}
-T {varactor on ah: gain at the lowest vctrl (and at ff, where p is high); L=0.5 for Q} 220 2710 0 0 0.3 0.3 {}
+T {varactor on ah: the gain at the lowest vctrl where p is high (ff, high R and C, low ib); 4.4 um, as the largest bell share at 0.42 V; L=0.5 for Q} 220 2710 0 0 0.3 0.3 {}
 T {as MV0p, xn side} 220 2870 0 0 0.3 0.3 {}
 T {varactor on a: gain at 0.4-0.8 V; L=0.5 for Q} 220 3030 0 0 0.3 0.3 {}
 T {as MV1p, xn side} 1420 -10 0 0 0.3 0.3 {}
@@ -83,8 +83,8 @@ T {timer precharge: tm held at vdd while the bias is off} 4820 1590 0 0 0.3 0.3 
 T {timer sink 0.42/10 on the diode's gate: its current follows the bias current} 4820 1750 0 0 0.3 0.3 {}
 T {timing cap 10/10 MOS (~0.8 pF): tm falls to the inverter's trip 3.3-4.0 us after ib (ff-ss), long after MB0 has settled} 4820 1910 0 0 0.3 0.3 {}
 T {two inverters square the slow tm edge; no static current once tm has reached 0} 4820 2070 0 0 0.3 0.3 {}
-T {bypass: nfet 0.42/0.15, Vgs ~1 V at 0.75 V; its charge at turn-off moves the tail 0.05 %, gone with the filter's tau; off, it leaks fA} 4820 2710 0 0 0.3 0.3 {}
-T {bypass dummy 0.42/0.15, as SBY: gate on tmb, which rises as byp falls; source and drain on ibf, so its gate charge cancels what the falling byp and tm couple into ibf when the bypass opens (extracted 0.48 and 0.37 fF; the note "layout: the extracted tail settles in 11.6 us after start-up")} 4820 2870 0 0 0.3 0.3 {}
+T {bypass: low-Vt nfet 0.42/0.15: ibf sits at 0.75-0.80 V, where a standard nfet's Vgs of 0.9 V at 1.71 V, ss, -40 C is near its threshold and the bypass hardly closed (the note "vco: the oscillator's tuning over the bias current's spread"); its charge at turn-off moves the tail 0.05 %, gone with the filter's tau; off, it leaks fA} 4820 2710 0 0 0.3 0.3 {}
+T {bypass dummy 0.42/0.15 low-Vt, as SBY: gate on tmb, which rises as byp falls; source and drain on ibf, so its gate charge cancels what the falling byp and tm couple into ibf when the bypass opens (extracted 0.48 and 0.37 fF; the note "layout: the extracted tail settles in 11.6 us after start-up")} 4820 2870 0 0 0.3 0.3 {}
 T {ready = NOT byp: high once the bypass has opened (3.5-4.0 us after ib, extracted core), the port pll_top combines into the IP's ready; minimum inverter 0.42/0.15: byp carries one more gate (about 1 fF), the timer node tm none} 4820 3030 0 0 0.3 0.3 {}
 T {ready pull-up 0.84/0.15, twice the nfet for like edges; it drives one kit gate input in pll_top (a few fF), no static current once byp has settled} 4820 3190 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -300 0 0 0 {name=p1 lab=vdd}
@@ -123,12 +123,12 @@ C {devices/lab_pin.sym} 20 610 0 1 {name=l17 sig_type=std_logic lab=xn}
 C {devices/lab_pin.sym} -20 640 0 0 {name=l18 sig_type=std_logic lab=xp}
 C {devices/lab_pin.sym} 20 670 0 1 {name=l19 sig_type=std_logic lab=s}
 C {devices/lab_pin.sym} 20 640 0 1 {name=l20 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=MP1 L=0.3 W=18 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=MP1 L=0.3 W=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 830 0 1 {name=l21 sig_type=std_logic lab=p}
 C {devices/lab_pin.sym} -20 800 0 0 {name=l22 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} 20 770 0 1 {name=l23 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 800 0 1 {name=l24 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 0 960 0 0 {name=MP0 L=0.15 W=25 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 960 0 0 {name=MP0 L=0.15 W=30 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 990 0 1 {name=l25 sig_type=std_logic lab=p}
 C {devices/lab_pin.sym} -20 960 0 0 {name=l26 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 930 0 1 {name=l27 sig_type=std_logic lab=vdd}
@@ -167,7 +167,7 @@ C {devices/lab_pin.sym} 20 2110 0 1 {name=l52 sig_type=std_logic lab=ah}
 C {devices/lab_pin.sym} -20 2080 0 0 {name=l53 sig_type=std_logic lab=pu}
 C {devices/lab_pin.sym} 20 2050 0 1 {name=l54 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 2080 0 1 {name=l55 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 2240 0 0 {name=R0 L=12 mult=1 model=res_high_po_0p35 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 2240 0 0 {name=R0 L=24 mult=1 model=res_high_po_0p35 spiceprefix=X}
 C {devices/lab_pin.sym} 0 2210 0 0 {name=l56 sig_type=std_logic lab=ah}
 C {devices/lab_pin.sym} 0 2270 0 0 {name=l57 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} -20 2240 0 0 {name=l58 sig_type=std_logic lab=vss}
@@ -181,12 +181,12 @@ C {devices/lab_pin.sym} 20 2530 0 1 {name=l63 sig_type=std_logic lab=a2}
 C {devices/lab_pin.sym} -20 2560 0 0 {name=l64 sig_type=std_logic lab=ibf}
 C {devices/lab_pin.sym} 20 2590 0 1 {name=l65 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 2560 0 1 {name=l66 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2720 0 0 {name=MV0p L=0.5 W=1.1 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2720 0 0 {name=MV0p L=0.5 W=4.4 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 2690 0 1 {name=l67 sig_type=std_logic lab=ah}
 C {devices/lab_pin.sym} -20 2720 0 0 {name=l68 sig_type=std_logic lab=xp}
 C {devices/lab_pin.sym} 20 2750 0 1 {name=l69 sig_type=std_logic lab=ah}
 C {devices/lab_pin.sym} 20 2720 0 1 {name=l70 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2880 0 0 {name=MV0n L=0.5 W=1.1 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2880 0 0 {name=MV0n L=0.5 W=4.4 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 2850 0 1 {name=l71 sig_type=std_logic lab=ah}
 C {devices/lab_pin.sym} -20 2880 0 0 {name=l72 sig_type=std_logic lab=xn}
 C {devices/lab_pin.sym} 20 2910 0 1 {name=l73 sig_type=std_logic lab=ah}
@@ -433,12 +433,10 @@ C {lab_pin.sym} 4620 2530 0 1 {name=p_SQ2p_d sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 4580 2560 0 0 {name=p_SQ2p_g sig_type=std_logic lab=tmb}
 C {lab_pin.sym} 4620 2590 0 1 {name=p_SQ2p_s sig_type=std_logic lab=byp}
 C {lab_pin.sym} 4620 2560 0 1 {name=p_SQ2p_b sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 4600 2720 0 0 {name=SBY L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4620 2690 0 1 {name=p_SBY_d sig_type=std_logic lab=ib}
 C {lab_pin.sym} 4580 2720 0 0 {name=p_SBY_g sig_type=std_logic lab=byp}
 C {lab_pin.sym} 4620 2750 0 1 {name=p_SBY_s sig_type=std_logic lab=ibf}
 C {lab_pin.sym} 4620 2720 0 1 {name=p_SBY_b sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 4600 2880 0 0 {name=SBX L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4620 2850 0 1 {name=p_SBX_d sig_type=std_logic lab=ibf}
 C {lab_pin.sym} 4580 2880 0 0 {name=p_SBX_g sig_type=std_logic lab=tmb}
 C {lab_pin.sym} 4620 2910 0 1 {name=p_SBX_s sig_type=std_logic lab=ibf}
@@ -454,3 +452,5 @@ C {lab_pin.sym} 4620 3170 0 1 {name=p_SRp_s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 4580 3200 0 0 {name=p_SRp_g sig_type=std_logic lab=byp}
 C {lab_pin.sym} 4620 3230 0 1 {name=p_SRp_d sig_type=std_logic lab=ready}
 C {lab_pin.sym} 4620 3200 0 1 {name=p_SRp_b sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4600 2720 0 0 {name=SBY L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4600 2880 0 0 {name=SBX L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
