@@ -7,19 +7,19 @@ E {}
 T {vco_core: NMOS cross-coupled LC oscillator core, constant-gain tuning (the coil is outside: spice/coil.spice)} -400 -620 0 0 0.6 0.6 {}
 T {After Razavi, "A 1.8 GHz CMOS Voltage-Controlled Oscillator" (ISSCC 1997), ported to 1.8 V. The tail (MT1) is a fixed mirror of ib.} -400 -520 0 0 0.3 0.3 {}
 T {The coil centre tap p is set by a triode PMOS network to vdd: MP1, driven by vctrl through the native follower MFA, and MP0, always on;} -400 -470 0 0 0.3 0.3 {}
-T {MCL clamps p near 1.0 V (p reaches it only at ss, -40 C, with 27 uA of ib). MP1 is small: as vctrl rises it turns off and p falls only 50-70 mV (1.45 to 1.39 V at tt).} -400 -420 0 0 0.3 0.3 {}
+T {MCL clamps p near 1.0 V (p reaches it only at ss, -40 C, with 27 uA of ib or more). MP1 is small: as vctrl rises it turns off and p falls only 40-80 mV (1.47 to 1.42 V at tt).} -400 -420 0 0 0.3 0.3 {}
 T {The varactor anodes (nfet_01v8, source and drain tied) are level-shifted copies of vctrl that rise as p falls:} -400 -370 0 0 0.3 0.3 {}
 T {ah = a + 0.6 V, a = vctrl + 0.1 V, am = a - 0.27 V (res_high_po taps on the MFA follower; the taps' I x R at 20 uA of ib), a2 = vctrl - 0.6 V (follower MFB).} -400 -320 0 0 0.3 0.3 {}
-T {Each group is a bell of gain against vctrl; four bells about 0.3 V apart sum to a gain within 1.8:1 over 0.42-1.38 V with ib anywhere in 15-27 uA, at every corner of the vco bench.} -400 -270 0 0 0.3 0.3 {}
+T {Each group is a bell of gain against vctrl; four bells about 0.3 V apart sum to a gain within 1.5:1 over 0.42-1.38 V at every corner, ib from the bias block (1.75:1 in bands 0, 14, 15 with ib anywhere in 15-27 uA).} -400 -270 0 0 0.3 0.3 {}
 T {MT2, gated by a2, holds the tail current as p falls and MT1 loses headroom. 4-bit binary MIM bank, differential, NMOS switched.} -400 -220 0 0 0.3 0.3 {}
-T {Higher vctrl gives a higher frequency. Sizes were set with the vco bench at tt and checked at ss and ff (figures: vco bench, doc/notes/vco-*).} -400 -170 0 0 0.3 0.3 {}
+T {Higher vctrl gives a higher frequency. Sizes were set with the vco bench at tt and checked at ss, ff and the crossings of the bias current's spread (figures: vco bench, doc/notes/vco-*).} -400 -170 0 0 0.3 0.3 {}
 T {ib diode: takes the 20 uA; unit of every mirror here; the mirrors take its gate through the filter RF1-RF4, CF (node ibf)} 220 -10 0 0 0.3 0.3 {}
 T {tail: 130 units = 2.6 mA; 2.6 mA gives 1.0 V differential peak, wide bells; gate on ibf, the filtered diode gate} 220 150 0 0 0.3 0.3 {}
 T {second tail on a2: adds current at high vctrl, where p is low} 220 310 0 0 0.3 0.3 {}
 T {pair: 24 um; gm well above 1/(270 ohm), the tank loss a side; starts in every band at ss} 220 470 0 0 0.3 0.3 {}
 T {pair, as M1} 220 630 0 0 0.3 0.3 {}
 T {tuning triode on a (vctrl + 0.1 V), 12 um: p moves little, so the bells set the gain; at 18 um p fell steeply where the PMOS is weak and ib high (ss, -40 C), and band 0's gain peaked at low vctrl} 220 790 0 0 0.3 0.3 {}
-T {fixed triode, 30 um: sets p (1.39 V tt) once MP1 is off; wide, so p stays up at ss, -40 C, where ib is high and the PMOS weak} 220 950 0 0 0.3 0.3 {}
+T {fixed triode, 30 um: sets p (1.42 V tt) once MP1 is off; wide, so p stays up at ss, -40 C, where ib is high and the PMOS weak} 220 950 0 0 0.3 0.3 {}
 T {clamp: p >= vdd - Vgs, about 1.0 V; keeps pair and tail headroom at ss} 220 1110 0 0 0.3 0.3 {}
 T {native follower: a = vctrl + 0.1 V over the whole 0.3-1.5 V range; small gate, light vctrl load} 220 1270 0 0 0.3 0.3 {}
 T {tap: 6.8 kohm x 40 uA, am = a - 0.27 V} 220 1430 0 0 0.3 0.3 {}
