@@ -65,4 +65,5 @@ Window, ideal ib into the extracted core of d8738f9 (the bench's ramp deck, band
 only), at every corner above: the kvco ratio at most 1.75 (ss, 27 uA) and 1.74 (ff_highrc, 27) over
 15-27 uA; at 12 uA 1.68 (ff_highrc) and 1.47 (ss_cold); at 30 uA 1.36 (ss_lowrc). Band 15 at 0.3 V
 at most 3.469 GHz (ss_lowrc, 27 uA; 3.479 at 30); band 0 at 1.5 V at least 3.706 GHz (ff_highrc,
-27 uA).
+27 uA). All 16 bands at ss 27, ff_highrc 15 and 27, ss_cold 15 and 27 and tt_cold 27 uA: the
+worst band is 14 or 15 at each, as sampled above (1.75 at ss, 27 uA).
