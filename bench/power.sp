@@ -11,7 +11,8 @@
 *      against the code it held, over the divider edges so far) sets the accumulator's gain word,
 *      16 T_LO / LSB (the LMS, not in this run, would trim it) [DR-13];
 *   D  one secant step from vc to the lock voltage vl: the LO frequency there (the check of vl)
-*      and the last fb edge before the pause, with the measured gain word in use;
+*      and the third fb edge after the gain word was set, the first whose code the new word
+*      formed (rtl/accum.sv's pipeline: the code at fb edge n is the product formed at edge n-2);
 *   E  the reference placed on that fb grid, its first rising edge lag_ps after an fb edge
 *      (fb first: a detector left with dn set by the open phases is then cleared by that edge,
 *      never left one edge ahead); the hold released 0.5 ns after the reference's first edge,
@@ -320,7 +321,14 @@ if vl < 0.3 | vl > 1.5
 end
 delete all
 alter vhold = $&vl
-let tstope = td0 + 10n
+* until the third fb edge after the word was set (at tnow0): accum forms the product for an edge
+* two edges ahead, so the first two fb edges after tnow0 still carry the old word's code (with
+* gain0 3707 and the measured 2973 at trim 4, r x 139 ps off: the reference was placed up to
+* 53 ps from fb at 9a0f348, doc/notes/loop-power-grid-word.md)
+let tstope = tnow0 + 3 * tref + 0.5n
+if tstope < td0 + 10n
+  let tstope = td0 + 10n
+end
 stop when time > $&tstope
 resume
 meas tran e1 when v(lo_ip)=$&vhalf rise=1 from=$&td0
@@ -330,12 +338,12 @@ if e1 <= 0 | e17 <= e1
   quit 1
 end
 let fl = 16 / (e17 - e1)
-* the last fb rising edge before the pause (one falls in every 8.3 ns of phase D's 13 ns)
+* the third fb rising edge after the word was set (one falls in every 8.3 ns: it lies within
+* three periods and 0.5 ns of tnow0)
 let tnow = time[length(time) - 1]
-let tfrom = tnow - tref
-meas tran tfb when v(fb)=$&vhalf rise=1 from=$&tfrom
-if tfb <= 0
-  echo power.sp: phase D: no fb edge in the last reference period
+meas tran tfb when v(fb)=$&vhalf rise=3 from=$&tnow0
+if tfb <= 0 | tfb > tnow
+  echo power.sp: phase D: no third fb edge after the gain word was set
   quit 1
 end
 echo RESULT_GRID $&fl $&tfb $&tnow
