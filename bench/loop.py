@@ -43,9 +43,13 @@ parameter includes, runs them and reads their results.
                  after release and the mean phase error of the last three cycles is smaller than
                  that of the first three by more than 5 ps and more than three times the drift
                  that the residual frequency error alone gives over the ten cycles.
-  5. The settling run (bench/loop_settle.py) with this bench's band, lock voltage, range trim and
-     gain word; it prints the lock figures (bench/lockcheck.py's rule and bounds, judged over the
-     last 120 reference cycles before its phase step at 4.0 us) and step_agree_pct.
+  5. The settling run (bench/loop_settle.py) with this bench's band, lock voltage and range trim,
+     and the gain word the LMS would hold in lock: its open-loop run reads the word that cancels
+     the DTC in the loop (--gain-in-loop), which the settling run then uses in place of 2.'s
+     (at ss, trim 0, the DTC's step in the loop gives 3719 where its step alone gives 3683:
+     doc/notes/loop-step-agreement-ss-trim0.md); it prints the lock figures
+     (bench/lockcheck.py's rule and bounds, judged over the last 120 reference cycles before its
+     phase step at 4.0 us), step_agree_pct, gain_word_used and gain_word_in_loop.
 
 Figures (`name = number`): band, vctrl_lock_v, freq_err_ppm, rtrim, gain_word, dtc_lsb_ps,
 count_ok, sign_ok, err_first_ps, err_last_ps, dvctrl_mv, dnc1_mv, full_run_cpu_min (what the whole
@@ -461,7 +465,7 @@ def settling_run(band, vc, rtrim, gain):
     cmd = [sys.executable, script, "--header", HEADER, "--netlist", NETLIST,
            "--workdir", os.path.join(WORK, "settle"), "--channel-mhz", repr(CHANNEL_MHZ),
            "--band", str(band), "--vctrl-preset", "%.6f" % vc, "--rtrim", str(rtrim),
-           "--gain-word", str(gain)]
+           "--gain-word", str(gain), "--gain-in-loop"]
     if PLOT:
         cmd += ["--png", os.path.join(ROOT, PLOT)]
     log("loop: " + " ".join(cmd))
