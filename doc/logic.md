@@ -122,24 +122,22 @@ reset values are those of rtl/regs.sv's header: gain preset 1656 at 1770 MHz, tr
 trim 7 (the DTC's longest range, so that the first learn never starts on a range short of a
 period: within about 23 % of the models' words there, 1603 / 1350 / 2031 at tt / ss / ff).
 
-From reset values, channel only (`make logic` on the tree of 1f090f0 with the parameter files
-fitted from the model bench at 1f090f0, cases reset_*; the word's error against the bench's
-least-squares word at the channel and at the range trim it ends on, and `learnt`'s rise, counted
-from the run's start):
+From reset values, channel only (`python3 bench/logic.py` on the tree of 9a0f348 with the
+parameter files fitted from the model bench at 2cdb292, cases reset_*; the word's error against
+the bench's least-squares word at the channel and at the range trim it ends on, and `learnt`'s
+rise, counted from the run's start):
 
 | channel | tt | ss | ff |
 |---|---|---|---|
-| 1776 MHz (fraction 0.8) | −0.04 %, 54 µs, trim 3 | −0.12 %, 66 µs, trim 1 | +0.01 %, 70 µs, trim 4 |
-| 1799.9 MHz (N 14.9992) | +0.08 %, 58 µs | −0.02 %, 99 µs | −0.00 %, 116 µs |
-| 1800.1 MHz (N 15.0008) | −0.03 %, 70 µs | +0.02 %, 90 µs | +0.03 %, 116 µs |
-| 1805 MHz (N 15 + 1/24) | −0.01 %, 68 µs | +0.00 %, 94 µs | +0.01 %, 115 µs |
+| 1776 MHz (fraction 0.8) | −0.05 %, 58 µs, trim 3 | −0.11 %, 56 µs, trim 0 | −0.03 %, 57 µs, trim 5 |
+| 1799.9 MHz (N 14.9992) | +0.06 %, 59 µs | +0.00 %, 60 µs | +0.01 %, 68 µs |
+| 1800.1 MHz (N 15.0008) | +0.05 %, 71 µs | −0.02 %, 81 µs | +0.08 %, 70 µs |
+| 1805 MHz (N 15 + 1/24) | +0.05 %, 57 µs | +0.04 %, 69 µs | +0.04 %, 64 µs |
 
-Every run ends on the range trim the rule picks from the DTC's measured table (3 / 1 / 4). At ff
-the DTC's start is counted at 20.5 µs (the model bench's start deck, `dtc.ready_s`), so ff's
-times carry about 18 µs more than tt's and ss's.
+Every run ends on the range trim the rule picks from the DTC's measured table (3 / 0 / 5).
 
 The cases allow 0.35 % (model/spur.py reaches −42 dBc at 1800.1 MHz at 0.52 % at ss and 0.66 % at
-tt and ff). The aim of a few tens of microseconds for the first learn is not met (54–116 µs): the
+tt and ff). The aim of a few tens of microseconds for the first learn is not met (56–81 µs): the
 first learn and the relearn after the range trim search are two walks, and at a near-integer
 channel a doublet fits only near the ends of the residue's sweep, once a sweep (1200 edges at
 1800.1 MHz). The cost in logic: 5038 → 6715 sky130hd cells (Yosys with bench/power_logic.ys on
