@@ -57,7 +57,7 @@ VDD = float(os.environ.get("SIGNOFF_VDD", "1.8"))
 F_LO = 1776e6                    # channel (N = 14.8)
 BAND = 8                         # its band at tt on the extracted core: lock near 0.80 V (loop bench)
 V1, V2 = 0.6, 0.9                # the two holds that bracket the lock voltage
-GAIN0 = 3707                     # gain word until the run measures the DTC: 16 T_LO / 2.43 ps
+GAIN0 = 3451                     # gain word until the run measures the DTC: 16 T_LO / 2.61 ps (trim 3, tt)
 # internal nodes the deck holds or bypasses (pll_top, lpf, dtc, vco_core): the deck's switches would float
 # on a renamed node and hold nothing, so their presence is checked first
 NODES = {"pll_top": ("cpout", "ib_dtc", "ib_vco", "div"), "lpf": ("nc1",),

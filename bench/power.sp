@@ -24,16 +24,17 @@
 * Runs as it stands from a folder holding power.inc and accum.vvp (iverilog -g2012 -o accum.vvp
 * rtl/accum.sv). power.inc holds the corner's models (.lib or the signoff header), the leaves'
 * netlists, spice/coil.spice, spice/vco.spice and spice/pll_top.spice, and the line
-*   .param vdd=1.8 band=8 v1=0.6 v2=0.9 fch=1776e6 gain0=3707
-* (bench/power.py writes it; gain0, the gain word of phases A-C, is 16 T_LO / 2.43 ps, the dtc
-* bench's step at tt).
+*   .param vdd=1.8 band=8 v1=0.6 v2=0.9 fch=1776e6 gain0=3451
+* (bench/power.py writes it; gain0, the gain word of phases A-C, is 16 T_LO / 2.61 ps, the loop
+* bench's DTC step at range trim 3, tt).
 .include power.inc
 .options method=trap
 
 Vdd   vdd 0 {vdd}
 Ven   en 0 {vdd}
 Vpre  preset 0 0
-* band from the param (bit i of band); icp 8, rtrim 4, saff trim 8: the mid codes the loop uses
+* band from the param (bit i of band); icp 8 and saff trim 8, the mid codes; range trim 3, the one
+* the logic's rule picks at tt (rtl/lms.sv; the loop bench's DTC preset at 0187532)
 Vb3   band3 0 {vdd*floor(band/8)}
 Vb2   band2 0 {vdd*(floor(band/4)-2*floor(band/8))}
 Vb1   band1 0 {vdd*(floor(band/2)-2*floor(band/4))}
@@ -42,9 +43,9 @@ Vicp3 icp3 0 {vdd}
 Vicp2 icp2 0 0
 Vicp1 icp1 0 0
 Vicp0 icp0 0 0
-Vrt2  rtrim2 0 {vdd}
-Vrt1  rtrim1 0 0
-Vrt0  rtrim0 0 0
+Vrt2  rtrim2 0 0
+Vrt1  rtrim1 0 {vdd}
+Vrt0  rtrim0 0 {vdd}
 Vtr3  trim3 0 {vdd}
 Vtr2  trim2 0 0
 Vtr1  trim1 0 0
@@ -323,8 +324,8 @@ delete all
 alter vhold = $&vl
 * until the third fb edge after the word was set (at tnow0): accum forms the product for an edge
 * two edges ahead, so the first two fb edges after tnow0 still carry the old word's code (with
-* gain0 3707 and the measured 2973 at trim 4, r x 139 ps off: the reference was placed up to
-* 53 ps from fb at 9a0f348, doc/notes/loop-power-grid-word.md)
+* a word 20 % off, r x 139 ps off: the reference was placed up to 53 ps from fb at 9a0f348,
+* doc/notes/loop-power-grid-word.md)
 let tstope = tnow0 + 3 * tref + 0.5n
 if tstope < td0 + 10n
   let tstope = td0 + 10n
