@@ -38,7 +38,13 @@ Trim 0 is not the cause by itself: at trim 4 with its word from the loop (2257) 
 reads 23.26 % (e0 -4.0 ps, kpd Icp 136.3 uA; 20.3 % at 125 uA).
 
 **Fix.** Cause 1: bench/loop.py runs the settling run with the word read in its own open-loop
-run (loop_settle.py --gain-in-loop), the word the LMS would hold: 28.17 -> 22.09 % at ss.
+run (loop_settle.py --gain-in-loop), the word the LMS would hold: 28.17 -> 22.09 % at ss. The
+reading is from the six divisions of a 60 ns run, whose truncation pattern changes with the word:
+the second open-loop run, on the word read, reads again 3446 / 3710 / 3575 where the first read
+3428 / 3719 / 3546 at tt / ss / ff (signoff sim loop at 0187532), against 3451 / 3683 / 3561 from the
+DTC alone: at ss the two readings agree on about 0.9 % over the DTC alone; at tt and ff the DTC
+alone lies within the readings' 0.5-0.8 % scatter. A reading that averages the truncation out
+(dither, or more divisions) is open.
 Causes 2 and 3 are left: the row stays on the pending list at ss. The measure of the detector
 gain over the step's span (e0 - 50 .. e0, about 128 uA here) reads about 20 % and was not taken
 (it was tried and set aside before: note "Loop: step_agree_pct at ff (25 %), and what is left of
