@@ -105,6 +105,15 @@
 // word holds).  At `conv` the word becomes its running mean and the tap
 // freezes (`freeze` applies again): the channel is then served as any
 // frozen channel.
+//
+// Trims to the pins: `trim` and `rtrim` are copies of the working registers
+// `trim_w` and `rtrim_w`, loaded at the same reset and stepped in the same
+// branches from their own values, so they equal them on every edge.  The
+// copies drive only the pins; the logic here and the ref domain's status
+// read the working registers, so the fb-to-mod budget (settled 1.5 ns after
+// fb at the pin, clock tree included) carries no wire across the block.
+// Each copy steps from its own value, not from the working register's, so
+// that synthesis does not merge the two.
 `timescale 1ns/1ps
 
 module lms (
@@ -125,8 +134,10 @@ module lms (
     input  logic [3:0]  trim_preset,
     input  logic [2:0]  rtrim_preset,
     output logic [11:0] gain,        // gain word to accum
-    output logic [3:0]  trim,        // sign flop offset trim
-    output logic [2:0]  rtrim,       // DTC range trim
+    output logic [3:0]  trim,        // sign flop offset trim (the pins' copy, see below)
+    output logic [2:0]  rtrim,       // DTC range trim (the pins' copy)
+    output logic [3:0]  trim_w,      // the same trims, the copy this block's logic and the
+    output logic [2:0]  rtrim_w,     //   status read
     output logic        off_done,    // offset tap converged
     output logic        cal_fail,    // word and rtrim both saturated
     output logic        conv,        // the gain tap converged (the rule above)
@@ -218,7 +229,7 @@ module lms (
     logic a_stop, a_conv, a_ts, t_act, t_neg, t_sat;
     assign a_stop = gain_en_q && !gain_en && !frz && !cal_fail;
     assign a_conv = !conv && conv_ok && gain_en && ts_st == 3'd0 && !(fast && !ts_done) && split;
-    assign a_ts   = gain_en && ts_st == 3'd4 && tr != rtrim;
+    assign a_ts   = gain_en && ts_st == 3'd4 && tr != rtrim_w;
     assign t_act  = !(gain_en_q && !gain_en) && wend && ts_st == 3'd0
                     && tap_on && s_gain != 0 && k1 == kq && k0 == kq;
     assign t_neg  = s_gain < 0;
@@ -227,7 +238,7 @@ module lms (
     // (the value chosen by the search's state alone, a register: g_alt says whether it is taken)
     assign g_altv = (ts_st == 3'd4) ? ((g_nq > 14'd4095) ? 12'd4095 : g_nq[11:0]) : w_rnd;
     assign g_cst  = !g_alt && t_act && t_sat;
-    assign g_ck   = t_neg ? ((rtrim != 3'd7) ? 2'd2 : 2'd3) : ((rtrim != 3'd0) ? 2'd1 : 2'd0);
+    assign g_ck   = t_neg ? ((rtrim_w != 3'd7) ? 2'd2 : 2'd3) : ((rtrim_w != 3'd0) ? 2'd1 : 2'd0);
     // g_up, g_dn: a tap acts upward or downward (the step's word, unless g_alt or g_cst says
     // otherwise: accum gives those priority)
     assign g_up   = t_act && t_neg;
@@ -241,7 +252,7 @@ module lms (
         stepv <= 12'(1) << (4'(step) + acc_sh);
         g_sh  <= 4'(step) + acc_sh;
     end
-    always_comb case (rtrim)
+    always_comb case (rtrim_w)
         3'd0: begin tk = 31'd607368533; trc = 13'd1598; end
         3'd1: begin tk = 31'd548113067; trc = 13'd1771; end
         3'd2: begin tk = 31'd488857600; trc = 13'd1986; end
@@ -265,6 +276,8 @@ module lms (
             cal_fail   <= 1'b0;
             conv       <= 1'b0;
             gain       <= gain_preset;
+            trim_w     <= trim_preset;
+            rtrim_w    <= rtrim_preset;
             trim       <= trim_preset;
             rtrim      <= rtrim_preset;
             acc_sh     <= fast ? 4'd6 : 4'd0;   // a first learn starts at 64 LSB steps
@@ -294,12 +307,12 @@ module lms (
             if (tcnt == 4'd15) begin
                 s_trk <= '0;
                 if (off_en) begin
-                    if (s_trk > 6'sd2 && trim != 4'd15) begin
-                        trim <= trim + 4'd1;
+                    if (s_trk > 6'sd2 && trim_w != 4'd15) begin
+                        trim_w <= trim_w + 4'd1; trim <= trim + 4'd1;
                         if (!off_done && last_valid && !last_up) rev <= rev + 3'd1;
                         last_up <= 1'b1; last_valid <= 1'b1;
-                    end else if (s_trk < -6'sd2 && trim != 4'd0) begin
-                        trim <= trim - 4'd1;
+                    end else if (s_trk < -6'sd2 && trim_w != 4'd0) begin
+                        trim_w <= trim_w - 4'd1; trim <= trim - 4'd1;
                         if (!off_done && last_valid && last_up) rev <= rev + 3'd1;
                         last_up <= 1'b0; last_valid <= 1'b1;
                     end else if (!off_done) begin
@@ -339,12 +352,12 @@ module lms (
                     g_last_up <= (s_gain < 0);
                     if (s_gain < 0) begin           // gain too small
                         if (up_w > up_lim) begin
-                            if (rtrim != 3'd7) begin rtrim <= rtrim + 3'd1; gain <= 12'd3839; w_avg <= {12'd3839, 4'b0}; w_rnd <= 12'd3839; g_rev <= '0; end
+                            if (rtrim_w != 3'd7) begin rtrim_w <= rtrim_w + 3'd1; rtrim <= rtrim + 3'd1; gain <= 12'd3839; w_avg <= {12'd3839, 4'b0}; w_rnd <= 12'd3839; g_rev <= '0; end
                             else begin gain <= 12'd4095; cal_fail <= 1'b1; end
                         end else gain <= up_w[11:0];
                     end else begin                  // gain too large
                         if (dn_w[12]) begin
-                            if (rtrim != 3'd0) begin rtrim <= rtrim - 3'd1; gain <= 12'd3072; w_avg <= {12'd3072, 4'b0}; w_rnd <= 12'd3072; g_rev <= '0; end
+                            if (rtrim_w != 3'd0) begin rtrim_w <= rtrim_w - 3'd1; rtrim <= rtrim - 3'd1; gain <= 12'd3072; w_avg <= {12'd3072, 4'b0}; w_rnd <= 12'd3072; g_rev <= '0; end
                             else begin gain <= 12'd0; cal_fail <= 1'b1; end
                         end else gain <= dn_w[11:0];
                     end
@@ -395,8 +408,8 @@ module lms (
                       end else begin ts_st <= 3'd4; g_nq <= g_new; end
                 3'd4: begin
                           ts_st <= 3'd0; ts_done <= 1'b1;
-                          if (tr != rtrim) begin
-                              rtrim <= tr;
+                          if (tr != rtrim_w) begin
+                              rtrim_w <= tr; rtrim <= tr;
                               gain  <= (g_nq > 14'd4095) ? 12'd4095 : g_nq[11:0];
                               w_avg <= (g_nq > 14'd4095) ? 16'hFFF0 : {g_nq[11:0], 4'b0};
                               w_rnd <= (g_nq > 14'd4095) ? 12'd4095 : g_nq[11:0];

@@ -35,6 +35,8 @@
 //   code[7:0]    out  DTC code for the next divider edge
 //   trim[3:0]    out  sign flop offset trim
 //   rtrim[2:0]   out  DTC range trim
+//   trim_w, rtrim_w  out  the same two, lms's working copies: the status reads these, so
+//                     that trim and rtrim each drive only their pins (the fb-to-mod budget)
 //   gain[11:0]   out  gain word in use
 //   off_done     out  offset tap converged
 //   cal_fail     out  gain word and rtrim both saturated (sticky to this block's
@@ -76,6 +78,8 @@ module tt_fb (
     output logic [7:0]  code,
     output logic [3:0]  trim,
     output logic [2:0]  rtrim,
+    output logic [3:0]  trim_w,    // trim and rtrim again, lms's working copies (status)
+    output logic [2:0]  rtrim_w,
     output logic [11:0] gain,
     output logic        off_done,
     output logic        cal_fail,
@@ -114,7 +118,7 @@ module tt_fb (
         .clk, .rst_n, .sgn(sgn_f), .rh(rh_q), .rv(rv_q),
         .off_en, .gain_en, .freeze, .fast, .split, .n({nint, frac}), .win, .step,
         .gain_preset, .trim_preset, .rtrim_preset,
-        .gain, .trim, .rtrim, .off_done, .cal_fail, .conv,
+        .gain, .trim, .rtrim, .trim_w, .rtrim_w, .off_done, .cal_fail, .conv,
         .g_alt, .g_altv, .g_cst, .g_ck, .g_up, .g_dn, .g_sh
     );
 

@@ -116,6 +116,8 @@ module tt_logic (
     // fb-domain signals and their ref-domain copies
     logic [7:0]  cnt_gray;
     logic [11:0] gain_fb, gain_s;
+    logic [3:0]  trim_fb;
+    logic [2:0]  rtrim_fb;            // lms's working copies of trim and rtrim (status)
     logic [3:0]  trim_s;
     logic [2:0]  rtrim_s;
     logic        off_done_fb, off_done_s, cal_fail_fb, cal_fail_s, conv_fb, conv_s;
@@ -152,10 +154,10 @@ module tt_logic (
         sync2 u_sync_gain (.clk(ref_clk), .rst_n, .d(gain_fb[i]), .q(gain_s[i]), .en(stat_en));
     end
     for (genvar i = 0; i < 4; i++) begin : g_trim
-        sync2 u_sync_trim (.clk(ref_clk), .rst_n, .d(trim[i]), .q(trim_s[i]), .en(stat_en));
+        sync2 u_sync_trim (.clk(ref_clk), .rst_n, .d(trim_fb[i]), .q(trim_s[i]), .en(stat_en));
     end
     for (genvar i = 0; i < 3; i++) begin : g_rtrim
-        sync2 u_sync_rtrim (.clk(ref_clk), .rst_n, .d(rtrim[i]), .q(rtrim_s[i]), .en(stat_en));
+        sync2 u_sync_rtrim (.clk(ref_clk), .rst_n, .d(rtrim_fb[i]), .q(rtrim_s[i]), .en(stat_en));
     end
     // Gray to binary: bit i is the XOR of the Gray bits i..7, formed in three levels (a
     // suffix XOR by doubling) rather than a chain of seven
@@ -290,7 +292,7 @@ module tt_logic (
         .nint(nint_f), .frac(frac_f), .gain_preset(gp_f), .trim_preset(tp_f),
         .rtrim_preset(rp_f), .off_en(offen_f), .gain_en(gainen_f), .freeze(freeze_f),
         .win(win_f), .step(step_f),
-        .mod, .code, .trim, .rtrim, .gain(gain_fb), .off_done(off_done_fb),
+        .mod, .code, .trim, .rtrim, .trim_w(trim_fb), .rtrim_w(rtrim_fb), .gain(gain_fb), .off_done(off_done_fb),
         .cal_fail(cal_fail_fb), .cnt_gray, .conv(conv_fb), .dith(dith_f), .split(split_f),
         .fast(fast_f)
     );
