@@ -72,3 +72,11 @@ after in's edge, after in has fallen (the note "dtc: no range trim reached an LO
 bias current's spread", Left), so signoff records no value there. The conversions run from the
 operating point, where the bypass switch is off and the dummy is a gate on ibf, so this change does not
 enter them.
+
+Against d016793 (the same bench from a scratch copy of that commit, tt / ss / ff, before → after):
+range trim 3 / 0 / 5 at both; full scale 665.92 → 665.76, 623.59 → 624.55, 645.35 → 645.30 ps;
+INL 0.584 → 0.621, 0.848 → 0.840, 0.607 → 0.602 ps; in-band Fourier 0.069 → 0.065,
+0.151 → 0.148, 0.061 → 0.058 ps; code jump 0.141 → 0.119, 0.126 → 0.096, 0.069 → 0.080 ps;
+power 0.682 / 0.734 / 0.638 mW at both. Full scale at each trim 0-7 within 0.03 % at tt and ff;
+at ss (125 °C) 0.15-0.16 % longer at every trim, a gain offset the LMS word takes up (its cause
+not traced). Jitter is the model bench's and was not run here.
