@@ -37,6 +37,9 @@ switches' resistance at 10 mV across with their source at 1.0 V; at d016793).
   at every corner run. The DTC's ready rises with the opening; the oscillator core's tail
   (about 3.5-4 µs) stays the later of the two at tt, ss and ff, so the IP's ready does not move
   there.
+  The model bench's start deck read this DTC ready at 94 µs at tt: an artefact of that deck's
+  10 µs time step across the bypass opening, not of the circuit (note "dtc: the model bench's
+  start deck stepped across the bypass opening").
 
 Scratch runs of bench/dtc_start.sp on the fix (ibf from ib at 8 µs, mV; bypass opening, ns):
 tt 0.012, 3478; ss 0.001, 3538; ff 0.019, 3136; tt_cold 0.009, 3407; ss_cold 0.030, 3690;
