@@ -360,7 +360,7 @@ def start_run():
         return (t[bad[-1] + 1] if len(bad) else t[0]) - t_en, False
     (sb, bb), (sd, bd) = settle(ib, dc[1], 0.05), settle(irep, dc[0], 0.01)
     if bb or bd:
-        log('model: start: %s not settled within the 5 ms run: its length counts, a lower bound' % (
+        log('model: start: %s not settled within the 100 us run: its length counts, a lower bound' % (
             'the bias' if bb else "the DTC's ramp current"))
     return dict(start_s=float(sb)), float(sd), bb or bd, out
 

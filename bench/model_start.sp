@@ -10,8 +10,10 @@
 *   then the transient from en low; bench/model.py finds in its written waveform
 *   bias start: ib0 within 5 % of its DC value to stay; DTC ready: the replica's current within
 *   1 % of its DC value to stay.
-* The run is 5 ms long, bounded by simulated time (at ss the ramp current reaches 1 % near 4 ms in a
-* run of this deck); a start slower than that counts the run's length, a lower bound (bench/model.py).
+* The run is 100 us long (2.5 times the lock-time row), bounded by simulated time; a start slower
+* than that counts the run's length, a lower bound (bench/model.py), and fails the row. The step is
+* at most 20 ns so that the DTC's bypass opening is resolved: a 10 us bound let ngspice step across
+* it and leave trap's charge on the filter (note dtc-start-model-step).
 * Run from a signoff run folder (header.spice and cells.spice there).
 .include header.spice
 .include cells.spice
@@ -38,7 +40,7 @@ set ngbehavior=hsa
 op
 echo "IBF $&i(vrep) $&i(vl0)"
 echo "VMID $&v(vmid)"
-tran 10n 5m 0 10u
+tran 10n 100u 0 20n
 set wr_singlescale
 wrdata start.txt i(vrep) i(vl0)
 echo "START_DONE"
