@@ -120,25 +120,25 @@ channel is then served frozen on it); a write of register 6 replaces the base tr
 `learnt` as it is; a calibration keeps `learnt` (and sets it when the calibration converges). The
 reset values are those of rtl/regs.sv's header: gain preset 1656 at 1770 MHz, trim 8, range
 trim 7 (the DTC's longest range, so that the first learn never starts on a range short of a
-period; the models' words there are 1581 / 1193 / 2246 at tt / ss / ff, so 1656 lies 39 % over
+period; the models' words there are 1582 / 1192 / 2246 at tt / ss / ff, so 1656 lies 39 % over
 ss's and 26 % under ff's).
 
-From reset values, channel only (`make logic` on the tree of 31db333 with the
-parameter files fitted from the model bench at 31db333, cases reset_*; the word's error against
+From reset values, channel only (`make logic` on the tree of 7fea8f3 with the
+parameter files fitted from the model bench at 7fea8f3, cases reset_*; the word's error against
 the bench's least-squares word at the channel and at the range trim it ends on, and `learnt`'s
 rise, counted from the run's start):
 
 | channel | tt | ss | ff |
 |---|---|---|---|
-| 1776 MHz (fraction 0.8) | −0.04 %, 55 µs, trim 3 | −0.06 %, 58 µs, trim 0 | −0.04 %, 49 µs, trim 5 |
-| 1799.9 MHz (N 14.9992) | +0.10 %, 58 µs | +0.01 %, 108 µs | −0.02 %, 68 µs |
-| 1800.1 MHz (N 15.0008) | +0.02 %, 52 µs | −0.06 %, 90 µs | −0.10 %, 69 µs |
-| 1805 MHz (N 15 + 1/24) | −0.00 %, 54 µs | +0.17 %, 68 µs | +0.03 %, 59 µs |
+| 1776 MHz (fraction 0.8) | −0.10 %, 52 µs, trim 3 | −0.13 %, 59 µs, trim 0 | −0.04 %, 54 µs, trim 5 |
+| 1799.9 MHz (N 14.9992) | +0.09 %, 58 µs | −0.01 %, 80 µs | −0.02 %, 68 µs |
+| 1800.1 MHz (N 15.0008) | +0.01 %, 60 µs | −0.05 %, 90 µs | −0.10 %, 69 µs |
+| 1805 MHz (N 15 + 1/24) | −0.01 %, 54 µs | +0.09 %, 76 µs | +0.02 %, 59 µs |
 
 Every run ends on the range trim the rule picks from the DTC's measured table (3 / 0 / 5).
 
 The cases allow 0.35 % (model/spur.py reaches −42 dBc at 1800.1 MHz at 0.52 % at ss and 0.66 % at
-tt and ff). The aim of a few tens of microseconds for the first learn is not met (49–108 µs): the
+tt and ff). The aim of a few tens of microseconds for the first learn is not met (52–90 µs): the
 first learn and the relearn after the range trim search are two walks, and at a near-integer
 channel a doublet fits only near the ends of the residue's sweep, once a sweep (1200 edges at
 1800.1 MHz). The cost in logic: 5038 → 6715 sky130hd cells (Yosys with bench/power_logic.ys on
@@ -166,7 +166,7 @@ downward). The law's prediction from trim 7 lies within 2.9 % of the DTC's measu
 at every trim, fed by the bias block, over tt, ss and ff against typical, high, low and crossed
 R and C, −40 to 125 °C and 1.71 to 1.89 V (18 pairings, scratch runs at 1f090f0, note
 dtc-range-spread), and the search lands on the rule's trim in all 18; with the present models
-it keeps trim 3 at tt, 0 at ss and 5 at ff, the rule's (the model bench at 31db333: every spur
+it keeps trim 3 at tt, 0 at ss and 5 at ff, the rule's (the model bench at 7fea8f3: every spur
 run ends there). The same rule is in the model bench (bench/model_dtc.sp) and the loop bench's
 DTC preset (bench/loop.py).
 
