@@ -21,7 +21,7 @@
 *   ref_d fb_d       ref and fb each through two sky130hd dlygate4sd3_1, about 1 ns, for the lock
 *                    detector's error window (pe_ok) [DR-11]; each into one flop's clock pin
 *   ready            1 once both start-up bypasses have opened: the DTC's bias filter (about
-*                    1.65-2.2 us after the bias) and the oscillator core's tail filter (3.5-4.0 us,
+*                    3.1-3.5 us after the bias) and the oscillator core's tail filter (3.3-4.1 us,
 *                    extracted core); for the logic's sync2 (rtl/tt_logic.sv), so the band search
 *                    opens only with the tail and the DTC up [DR-23]; 0 while en is low
 

@@ -31,14 +31,14 @@ of schematic netlists alone.
 | icp3..0 | in | CMOS | pump current, Icp8·(1 + (code − 8)/16), Icp8 ≈ 163 µA at tt; set by the logic from the band's measured gain [DR-14] |
 | pre_lvl1, pre_lvl0 | in | CMOS | preset level while preset is high: 00 vmid (the filter's own), 01 0.42 V, 10 1.38 V (7/30 and 23/30 of vdd; prelvl leaf) for the band's gain count [DR-14] |
 | ref_d, fb_d | out | CMOS | ref and fb through two sky130hd dlygate4sd3 each (0.76 / 0.60–0.70 / 0.55 ns at tt / ss / ff): the lock detector's 1 ns window [DR-11] |
-| rtrim2..0 | in | CMOS | DTC range trim; the logic searches it once after its first learn, aiming at the lowest trim whose gain word at 1750 MHz (16 T_LO / LSB) is at most 3968: 4 / 0 / 7 at tt / ss / ff on the bias block as wired (3 / 0 / 7 with the dtc bench's ideal 20 µA; tt lies 0.3 % past the rule's edge at trim 3); its mirror-law prediction ended on 5 / 2 / 7 in the model bench at b0e7ea3 (pending logic-range-trim-law) |
+| rtrim2..0 | in | CMOS | DTC range trim; the logic searches it once after its first learn, taking the lowest trim whose gain word at 1750 MHz (16 T_LO / LSB) is at most 3968, predicted from the word at trim 7 by the law (41 − 4 r): 3 / 0 / 5 at tt / ss / ff on the bias block as wired (dtc bench at e1c32fd), where every spur run of the model bench ends (model bench at 7fea8f3) |
 | trim3..0 | in | CMOS | sign-flop fine delay on its ref input, (code − 8) × 2.15 ps at tt (3.33 ss, 1.44 ff) |
 | code7..0 | in | CMOS | DTC code, from the accumulator (fb domain); settled within 1.5 ns of fb's rising edge |
 | mod1..0 | in | CMOS | divider modulus: ÷(14 + mod), from the accumulator; settled within 1.5 ns of fb's rising edge (pscnt samples it at least 3.5 ns after div) |
 | fb | out | CMOS | DTC output: the loop's feedback edge and the fb-domain logic clock |
 | sign | out | CMOS | 1 when ref's edge came before fb's |
 | vctrl | out | 0.3–1.5 V | control voltage (observation) |
-| ready | out | CMOS | 1 once the DTC's and the oscillator core's start-up bypasses have both opened (2742 and 3760 ns after the bias current at tt); 0 while en is low; into the logic's sync2 [DR-23] |
+| ready | out | CMOS | 1 once the DTC's and the oscillator core's start-up bypasses have both opened (3481 and 3910 ns after the bias current at tt: dtc bench at e1c32fd, vco bench at d8738f9); 0 while en is low; into the logic's sync2 [DR-23] |
 
 Port order of the subcircuit: vdd vss ref en preset lo_ip lo_in lo_qp lo_qn band3..0 icp3..0
 rtrim2..0 trim3..0 code7..0 mod1 mod0 fb sign vctrl pre_lvl1 pre_lvl0 ref_d fb_d ready (checked
@@ -389,7 +389,7 @@ loop model), not a transistor simulation of the loop's noise.
   0.6 µs in the models (pending model-acquisition-vctrl-range).
 - `ready` rises when the oscillator tail's start-up bypass opens; the tail then settles to 0.1 %
   within 130 ns at tt (the note "layout: the ready buffer's kick into the tail filter"); the
-  largest band step at ss (34.2 MHz) is over the architecture's 30 MHz.
+  largest band step at ss (33.0 MHz, vco bench at d8738f9) is over the architecture's 30 MHz.
 - The settling run's lock verdict has little margin on its drift figure (doc/notes/top-loop-settle-sensitivity.md):
   in the CI-form run of 3080309 the loop at ff read locked 0 on a 32-cycle drift of 2.58 ps
   against 2 ps, the slope's noise from the fractional pattern; since c97066c the run judges 120
@@ -404,11 +404,10 @@ loop model), not a transistor simulation of the loop's noise.
   (doc/notes/top-preset-levels.md).
 - Logic power is over its budget line: 13.7 mW against 1.5 on the routed block without clock
   gates (flow bench on make flow of 23f13ad's rtl; notes flow-logic-power, power-logic-budget).
-- The logic misses setup at the slow corner by 2.75 ns (flow bench, same build; note
-  "flow: after the accumulator's pipeline, the slow corner misses by about 2 ns on many paths"); routing, hold and the fast corner
-  are met.
+- The logic misses setup at the slow corner by 2.93 ns (flow bench on make flow of 6025320's rtl;
+  note "flow: after the accumulator's pipeline, the slow corner misses by about 2 ns on many
+  paths"); routing, hold and the fast corner (+0.019 ns) are met.
 - Power by block was not measured at ff (the note "power: the by-block deck at ss and ff").
-- The loop bench starts the DTC at its own range trim (4 / 4 / 6), not the logic's rule's (4 / 0 / 7 on
-  the bias block); at ss the settling run at trim 0 reads a step agreement of 22.5 % against the
-  row's 20 % (the note "loop: at the logic's range trim, the ss settling run's step agreement
-  reads 22.5 %").
+- The loop bench's settling run at ss, on the logic's range trim 0, reads a step agreement of
+  22.09 % against the row's 20 % (signoff sim loop at 0187532; the note "loop: step_agree_pct at
+  ss after issue 21").

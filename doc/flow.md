@@ -76,7 +76,7 @@ itself with `$ROOT`-relative paths, never listed as cells.
 | `out` of cp / `cpout` of lpf | cp → lpf | 0.3–1.5 V |
 | `vctrl` | lpf → vco | 0.3–1.5 V; a higher vctrl gives a higher frequency |
 | `vmid` | bias → lpf | ≈ 0.9 V, for preset |
-| `ready` of dtc and of vco_core | each leaf's start-up timer → pll_top (one sky130hd and2_1) → `ready` → the logic's sync2 | CMOS, an inverter on each leaf's bypass gate; 0 while the bias is off (`en` low), rising once the leaf's bypass has opened (dtc bench: 2742 ns after its bias current at tt; vco bench: the core's about 3.8 µs) and staying high; `ready` of pll_top is their AND |
+| `ready` of dtc and of vco_core | each leaf's start-up timer → pll_top (one sky130hd and2_1) → `ready` → the logic's sync2 | CMOS, an inverter on each leaf's bypass gate; 0 while the bias is off (`en` low), rising once the leaf's bypass has opened (dtc bench at e1c32fd: 3481 ns after its bias current at tt; vco bench at d8738f9: the core's tail within 0.1 % 3.9 µs) and staying high; `ready` of pll_top is their AND |
 
 ### The fb-to-mod budget
 

@@ -38,8 +38,10 @@ ramp until trim 7 spans 363-370 ps, and raise the oscillator's tail until band 1
 GHz; 12.8 µA cold with high resistors cuts the tank swing and peaks the varactors' gain. The two
 hot start-up misses come from the same current: the DTC's bypass timer runs on ib, so it opens
 1.60-1.70 µs after the current arrives instead of 2.47-2.70 µs, before ibf has settled. The
-cold start-up misses do not come from the bias (the ideal 20 µA misses too); their cause is not
-traced here.
+cold start-up misses do not come from the bias (the ideal 20 µA misses too): the start-up bypass
+switches sit at their threshold cold (the notes "dtc: the start-up bypass near its threshold cold
+left the bias filter millivolts off" and "vco: the oscillator's tuning over the bias current's
+spread", where each is mended).
 
 **Fix (benches).** The dtc and vco benches take ib from the bias leaf.
 A failed start-up check still fails the bench, but now after the bench has measured and printed
