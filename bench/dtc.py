@@ -27,7 +27,12 @@ time, single thread, bounded by count (about 330 conversions a corner):
               word at 1750 MHz, 16 T_LO / LSB with LSB = full scale / 255, is at
               most 3968, that is full scale at least 587.6 ps; trim 7 when none
               is (the logic then saturates the word and raises cal_fail). The
-              choice rests on these measurements alone, not on a mirror law.
+              choice rests on these measurements alone, not on a mirror law. A
+              trim whose code 255 lands after in has fallen (a long trim cold and
+              slow) prints no fullscale_rtN_ps: its full scale is only bounded
+              below, by in's high time less the code-0 delay, and counts for the
+              rule when that bound reaches it. In the loop such codes are never
+              used: at a trim longer than a period the codes span one period.
   2. sweep  : all 256 codes ascending, one a reference cycle (120 MHz), at the
               chosen rtrim, between settled references of codes 255 and 0 at
               its start and end: out edge minus in edge at vdd/2, each brought
@@ -106,10 +111,11 @@ VDD = float(os.environ.get("SIGNOFF_VDD", "1.8"))
 SIM_NS = [0.0]
 
 
-def run(name, codes, rtfirst, nwarm, rtlast=None):
+def run(name, codes, rtfirst, nwarm, rtlast=None, late=()):
     """One ngspice process of bench/dtc.sp: a run of the same codes at each range trim from
     rtfirst to rtlast (default rtfirst). codes[k] is the code of conversion k; codes[0] must be 0
-    (the register's reset state). Returns {rtrim: (delays of every conversion, iavg, vib, ibdtc)}."""
+    (the register's reset state). Returns {rtrim: (delays of every conversion, iavg, vib, ibdtc)}.
+    Conversions listed in `late` may land after in has fallen; their delay is then NaN."""
     assert codes[0] == 0
     rtlast = rtfirst if rtlast is None else rtlast
     n = len(codes)
@@ -141,12 +147,12 @@ def run(name, codes, rtfirst, nwarm, rtlast=None):
         sys.exit(1)
     out = {}
     for rt in range(rtfirst, rtlast + 1):
-        out[rt] = check(name, rt, got[rt], n)
+        out[rt] = check(name, rt, got[rt], n, late)
     SIM_NS[0] += (T0 + n * T_REF) * 1e9 * (rtlast - rtfirst + 1)
     return out
 
 
-def check(name, rtrim, text, n):
+def check(name, rtrim, text, n, late=()):
     """The table and figures one trim's run printed, checked: (delays, iavg, vib, ibdtc)."""
     rows = {}
     for k, d, tc in re.findall(r"^(\d+)\t([-+0-9.eE]+)\t([-+0-9.eE]+)\s*$", text, re.M):
@@ -159,7 +165,13 @@ def check(name, rtrim, text, n):
         sys.exit(1)
     d = np.array([rows[k][0] for k in range(n)])
     tc = np.array([rows[k][1] for k in range(n)])
-    # every out edge pairs with its own in edge, inside in's high time
+    # every out edge pairs with its own in edge, inside in's high time (a conversion in `late`
+    # may land after in has fallen: its delay is then not a full measurement, NaN)
+    for k in late:
+        if d[k] >= T_REF - IN_LOW:
+            log(f"dtc bench: run {name}, rtrim {rtrim}: conversion {k} lands {d[k] * 1e12:.0f} ps "
+                f"after in's edge, after in has fallen ({(T_REF - IN_LOW) * 1e12:.0f} ps)")
+            d[k] = np.nan
     bad = np.nonzero((d <= 0) | (d >= T_REF - IN_LOW))[0]
     if len(bad):
         log(f"dtc bench: run {name}: out edge missing or outside in's high time at conversions "
@@ -222,13 +234,17 @@ def main():
 
     # 1. trims: code 0 then 255 after a warm-up conversion at each range trim; the logic's rule
     #    picks the trim from these full scales
-    tr = run("trims", [0, 0, 255], TRIMS[0], 1, TRIMS[-1])
+    tr = run("trims", [0, 0, 255], TRIMS[0], 1, TRIMS[-1], late=(2,))
     fs = {r: tr[r][0][2] - tr[r][0][1] for r in TRIMS}
-    best = next((r for r in TRIMS if fs[r] >= FS_RULE), TRIMS[-1])
+    # a trim whose code 255 came after in fell: its full scale is at least in's high time less
+    # its code-0 delay
+    fs_low = {r: (T_REF - IN_LOW) - tr[r][0][1] if np.isnan(fs[r]) else fs[r] for r in TRIMS}
+    best = next((r for r in TRIMS if fs_low[r] >= FS_RULE), TRIMS[-1])
     log("dtc bench: full scale at range trims 0-7: "
-        + ", ".join(f"{fs[r] * 1e12:.1f}" for r in TRIMS)
+        + ", ".join(f"{fs[r] * 1e12:.1f}" if not np.isnan(fs[r])
+                    else f"more than {fs_low[r] * 1e12:.1f}" for r in TRIMS)
         + f" ps; the rule (full scale >= {FS_RULE * 1e12:.1f} ps) takes rtrim {best}"
-        + ("" if fs[best] >= FS_RULE else " (none reaches it: the last)"))
+        + ("" if fs_low[best] >= FS_RULE else " (none reaches it: the last)"))
     if any(fs[b] <= fs[a] for a, b in zip(TRIMS, TRIMS[1:])):
         log("dtc bench: the full scale does not rise with every trim step")
 
@@ -315,7 +331,7 @@ def main():
         ("port_ready_ns", st["port_ready_ns"]),
     ]) + [
         ("drift_fs_ps_per_us", (r255 - r000) * F_REF * 1e-6 * 1e12),
-    ] + [(f"fullscale_rt{r}_ps", fs[r] * 1e12) for r in TRIMS]
+    ] + [(f"fullscale_rt{r}_ps", fs[r] * 1e12) for r in TRIMS if not np.isnan(fs[r])]
     for k, v in out:
         print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
     cpu = os.times()
