@@ -69,7 +69,7 @@ the logic leaves −49.19 / −54.23 / −50.99 dBc at tt / ss / ff (model). Fau
 device and the pump's reference resistor caught; the LMS gain sign pending while the clean logic
 bench misses. `vco_core` **SIGNOFF PASS**. `make check`: 7 passed, 0 failed.
 
-Crossings (`signoff/crossings.toml`: tt cold; ss and ff cold at 1.71 V, R and C high and low; ss hot with R and C low; ff cold at 1.89 V with them high; ff hot at 1.71 V with them low): the bias, DTC and oscillator benches meet every row except dtc_range at ss, −40 °C, 1.71 V, R and C high, failing with no value (its trims run stops at range trim 7), on `signoff/pending` (bias bench at d016793, vco bench at d8738f9, dtc bench at e1c32fd).
+Crossings (`signoff/crossings.toml`: tt cold; ss and ff cold at 1.71 V, R and C high and low; ss hot with R and C low; ff cold at 1.89 V with them high; ff hot at 1.71 V with them low): the bias, DTC and oscillator benches meet every row there (bias bench at d016793, vco bench at d8738f9, dtc bench at e1c32fd and 75ec6b1).
 
 The transistor loop in that run (`bench/loop.py`, 1776 MHz, extracted core): the ten reference
 cycles started in lock counted the channel's divide sequence exactly and cut the 59 ps starting

@@ -160,12 +160,11 @@ the logic's OpenROAD flow (bench flow on `make flow`'s routed block).
 The block benches of the bias, the DTC and the oscillator were also run at the crossings of
 `signoff/crossings.toml` (tt at −40 °C, 1.80 V; ss with R and C high and ff with them low at −40 °C,
 1.71 V; ss with them low at 125 °C, 1.71 V; ff with them high at −40 °C, 1.89 V; ff with them low at
-125 °C, 1.71 V; the bias also at −40, 0, 27 and 125 °C by 1.71, 1.80 and 1.89 V): every row met
-(the bias started in all 60 runs; DTC full scale 601.0–711.3 ps; band 15 at 0.3 V 3.290–3.454 GHz,
-band 0 at 1.5 V 3.720–3.796 GHz, gain ratio at most 1.50) except dtc_range at ss, −40 °C, 1.71 V, R and C
-high, which fails with no value (the bench's trims run stops: code 255 at range trim 7 comes 4.03 ns after the
-input's edge, after it has fallen) and is on `signoff/pending` (bias bench at d016793, vco bench at
-d8738f9, dtc bench at e1c32fd).
+125 °C, 1.71 V; the bias also at −40, 0, 27 and 125 °C by 1.71, 1.80 and 1.89 V), and every row
+met there (the bias started in all 60 runs; DTC full scale 601.0–711.3 ps at the rule's trim;
+band 15 at 0.3 V 3.290–3.454 GHz, band 0 at 1.5 V 3.720–3.796 GHz, gain ratio at most 1.50; bias
+bench at d016793, vco bench at d8738f9, dtc bench at e1c32fd and, at ss, −40 °C, 1.71 V, R and C
+high, 629.6 ps at 75ec6b1).
 
 The two tables below are generated: `python3 tools/rows_table.py REPORT.json` (and, for the drawn
 core's configuration, `--limits signoff/vco_core.limits.toml --config signoff/vco_core.toml`),

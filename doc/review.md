@@ -39,7 +39,7 @@ ngspice" is this machine's ngspice-45 under `signoff sim`; the CI-form run is th
 | DR-26 the loop bench's count check reads mod past its run | `bench/lockcheck.py` count_check compares the logic's mod only at the fb edges whose sample time (half a reference period after the edge) lies inside the run, and needs a compared mod for every counted division; loop bench at tt on 1776 (default), 1812.5 and 1770 MHz (loop bench at tt, session ngspice, issue 13 track C's branch: 1776 MHz count_ok 1, 58.2 -> 28.9 ps, locked 1 (+3.8 ps, 2.00 ps rms); 1812.5 MHz count_ok 1, 58.3 -> 25.7 ps, locked 1; 1770 MHz count_ok 1, 58.3 -> 25.0 ps, locked 1; at 1812.5 and 1770 the last fb edge lies within 40 ps of the run's end with mod changing there, which the old rule read as NOT the model); `tests/lockcheck_end.py` applies the check to one run's recorded edges (tests/cases/loop_edges_1812.5.txt, whose last fb edge lies 38.5 ps before the run's end and whose mod changes there: the old rule reads it NOT as the model) cut at ends across its last two fb edges and their samples, and catches a mod step set wrong | covered |
 | smaller (built-loop review): fb-to-mod budget; the transistor loop's ideal 0.3 ns logic | the design flow's block contract, "The fb-to-mod budget": mod and code settled within 1.5 ns of fb (pscnt samples mod at least 3.5 ns after div, fb follows div by up to 1.93 ns at ss); bench/loop_tr.sp gives the logic that whole 1.5 ns; the loop bench at tt on three channels counts right and locks with it (the runs of the DR-26 row) | covered at tt (ss and ff not rerun with it) |
 | bias stuck at low current cold at 1.80 V or less (issue 20) | MSU3 a follower into nb (aee74cd); bias bench with `en` rising; signoff/crossings.toml bias_start, −40–125 °C, 1.71–1.89 V | start-up covered; 17.3–24.0 µA there (issue 21) |
-| bias 12.8–36.4 µA at the crossings; three rows missed (issue 21) | bias on n+ diffusion, not res_high_po; DTC trim 3:1; core's MP0, MP1, R0, MV0 resized; benches bias-fed | met at the crossings except ss_cold dtc_range (pending) |
+| bias 12.8–36.4 µA at the crossings; three rows missed (issue 21) | bias on n+ diffusion, not res_high_po; DTC trim 3:1; core's MP0, MP1, R0, MV0 resized; benches bias-fed | met at the crossings; reset trim 7 cold is pending |
 | case 1 gain calibration near the integer channel | the gain word carried between channels as T_LO (`rtl/gain_scale.sv`), learnt away from an integer (a calibration at 1770 MHz on request), frozen within 0.05 of one; cases `integer`, `near_integer`, `frac_freeze_edge`, `cal_integer`, `write_while_locked` | covered: the learning dither (c4fee54, 76d0c99) and the word's running mean when the tap stops (7d67c2f); cal_integer within 0.4 LSB at tt (76d0c99) |
 | case 2 band search's short first windows | 128/128/256-cycle windows for the first three decisions (issue 13), a decision reading within one count of the target ending the SAR at a 512-cycle pair measurement, 512 for the last, the stated tie rule, at most two pair steps; between-bands cases check the band chosen | covered |
 | case 3 | see DR-10 | |
