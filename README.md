@@ -54,32 +54,34 @@ failures met on the way are in `doc/notes/`.
 
 ## Results
 
-From the lead's CI-form run of d33498c: `CI=true bash .ci/run` on a clean clone with the
+From the lead's CI-form run of cef6be8: `CI=true bash .ci/run` on a clean clone with the
 specification's shared folder beside it and an empty HOME, this machine's ngspice-45, 8 cores
-(2026-12-23). Every row at every corner, with its limit, margin and mark, is the datasheet's
+(2026-12-24). Every row at every corner, with its limit, margin and mark, is the datasheet's
 section "Rows" (generated from that run's report by `tools/rows_table.py`). In short:
 `tanktune` **SIGNOFF OPEN**: every row met at every corner except iq_error_mismatch (2.10–6.11°
-on the five seeds against 3°, issue 14), logic_bench (3 listed misses over the three parameter
-files) and setup_slow (−2.747 ns at the slow corner; the flow's other rows met: routing 0
-violations, hold 0.462 / 0.176 ns, setup at fast +0.050 ns), each on `signoff/pending` with its
-reason; the stretch rows: jitter 0.521 / 0.650 / 0.432 ps met against 2.0, power 28.67 mW missed
-against 20 (the row's 32 mW met: analog 14.97, logic 13.71 mW from the routed block without
-clock gates). Lock time from reset 38.18 / 37.52 / 33.08 µs and the fractional spur on the word
-the logic leaves −49.19 / −54.23 / −50.99 dBc at tt / ss / ff (model). Faults: the bias start-up
-device and the pump's reference resistor caught; the LMS gain sign pending while the clean logic
-bench misses. `vco_core` **SIGNOFF PASS**. `make check`: 7 passed, 0 failed.
+on the five seeds against 3°, issue 14), step_agreement (20.97 % at ss against 20), logic_bench
+(10 listed misses over the three parameter files) and setup_slow (−2.932 ns at the slow corner;
+the flow's other rows met: routing 0 violations, hold 0.471 / 0.168 ns, setup at fast
++0.019 ns), each on `signoff/pending` with its reason; the stretch rows: jitter 0.512 / 0.657 /
+0.452 ps met against 2.0, power 28.62 mW missed against 20 (the row's 32 mW met: analog 14.90,
+logic 13.72 mW from the routed block without clock gates). Lock time from reset 38.44 / 37.72 /
+37.00 µs and the fractional spur on the word the logic leaves −61.16 / −55.91 / −58.51 dBc at tt /
+ss / ff (model). Faults: the bias start-up device and the pump's reference resistor caught; the
+LMS gain sign pending while the clean logic bench misses. `vco_core` **SIGNOFF PASS**. `make
+check`: 8 passed, 0 failed.
 
 Crossings (`signoff/crossings.toml`: tt cold; ss and ff cold at 1.71 V, R and C high and low; ss hot with R and C low; ff cold at 1.89 V with them high; ff hot at 1.71 V with them low): the bias, DTC and oscillator benches meet every row there (bias bench at d016793, vco bench at d8738f9, dtc bench at e1c32fd and 75ec6b1).
 
-The transistor loop in that run (`bench/loop.py`, 1776 MHz, extracted core): the ten reference
-cycles started in lock counted the channel's divide sequence exactly and cut the 59 ps starting
-error to 29.8 / 23.3 / 21.1 ps at tt / ss / ff (353 / 304 / 459 CPU s); the settling runs, judged
-over 120 cycles before a step at 4.0 µs, locked with drift 0.63 / 0.31 / 1.80 ps against the
-lock rule's 2 ps (532 / 497 / 569 CPU s); step agreement 14.9 / 16.4 / 17.0 %.
+The transistor loop in that run (`bench/loop.py`, 1776 MHz, extracted core, the DTC on the
+logic's range trims 3 / 0 / 5): the ten reference cycles started in lock counted the channel's
+divide sequence exactly (511 / 470 / 690 CPU s at tt / ss / ff); the settling runs, judged over
+120 cycles before a step at 4.0 µs, locked with drift 0.94 / 0.80 / 1.00 ps against the lock
+rule's 2 ps (953 / 920 / 1030 CPU s); step agreement 16.72 / 20.97 / 12.36 %.
 
-CI time: `make flow` 821 s wall and 2478 CPU s; the sign-off run of `tanktune` 1617 s and 6640 CPU
-s; `vco_core` 27 s and 60 CPU s; the whole `.ci/run` 2476 s (41 minutes) on 8 cores, about 153
-CPU-minutes with the flow, 111 for the sign-off run against its 200 (doc/ci-time.md).
+CI time: `make flow` 945 s wall and 2920 CPU s; the sign-off run of `tanktune` 2668 s and 10553
+CPU s (176 CPU-minutes against its 200); `crossings` 382 s and 2226 CPU s; `vco_core` 42 s and 93
+CPU s; the whole `.ci/run` 4056 s (68 minutes) on 8 cores, about 263 CPU-minutes in all, which a
+2-core machine would not finish inside CI's 120 minutes (pending ci-two-core-time; doc/ci-time.md).
 
 The drawn oscillator core: `layout/vco_core.tcl` (Magic, the kit's device generators, placement
 and routes by hand), `make layout`, which also writes the extraction every bench simulates

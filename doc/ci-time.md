@@ -4,16 +4,14 @@ The whole `signoff run signoff/tanktune.toml` must stay within 200 CPU-minutes a
 of wall time on 8 cores, 45 at most (issue 6, part 10; design review DR-8, DR-18). `tools/check.sh`
 prints each configuration's wall and CPU time (user and system of its children).
 
-**Whole run.** The lead's CI-form run of d33498c (clean clone, empty HOME, this machine's
-ngspice-45, 8 cores, 2026-12-23; every bench that holds the oscillator on its extracted core):
-`.ci/run` 2476 s (41 minutes); `make flow` (the logic through the stock OpenROAD flow, 4 threads,
-before the sign-off run) 821 s of wall time and 2478 CPU s; the sign-off run of `tanktune` 1617 s
-and 6640 CPU s (111 CPU-minutes against the 200 allowed), its faults included; `vco_core` 27 s and
-60 CPU s. With the flow, about 153 CPU-minutes in all. A 2-core machine would take about 55
-minutes for the sign-off run's CPU and about 21 for the flow's, inside CI's 120. The CI-form run
-of 91056c5 (the same benches before the logic's pipeline; loop bench with the 120-cycle
-settling window): flow 584 s and 1759 CPU s, `tanktune` 1677 s and 6929 CPU s. Earlier: b1a9f32
-96 CPU-minutes for the sign-off run, 5829e26 116.
+**Whole run.** The lead's CI-form run of cef6be8 (clean clone, empty HOME, this machine's
+ngspice-45, 8 cores, 2026-12-24): `.ci/run` 4056 s (68 minutes); `make flow` 945 s of wall time
+and 2920 CPU s; the sign-off run of `tanktune` 2668 s and 10553 CPU s (176 CPU-minutes against the
+200 allowed), its faults included; `crossings` 382 s and 2226 CPU s; `vco_core` 42 s and 93 CPU s.
+About 263 CPU-minutes in all: a 2-core machine would take about 132 minutes, over CI's 120
+(pending ci-two-core-time). The loop bench grew most: 1400-1720 CPU s a corner (ten transistor
+cycles 470-690 s, settling run with its open-loop reading of the in-loop gain word 920-1030 s),
+against 850-1030 in the CI-form run of d33498c (flow 2478 CPU s, `tanktune` 6640 CPU s then).
 
 **Per bench, a corner** (session ngspice, each from the run named; user CPU):
 

@@ -168,68 +168,71 @@ high, 629.6 ps at 75ec6b1).
 
 The two tables below are generated: `python3 tools/rows_table.py REPORT.json` (and, for the drawn
 core's configuration, `--limits signoff/vco_core.limits.toml --config signoff/vco_core.toml`),
-from the CI-form run of d33498c (`CI=true bash .ci/run` on a clean clone with an empty HOME, this
-machine's ngspice-45, 8 cores, 2026-12-23; build/signoff/tanktune/report.json and
+from the CI-form run of cef6be8 (`CI=true bash .ci/run` on a clean clone with an empty HOME, this
+machine's ngspice-45, 8 cores, 2026-12-24; build/signoff/tanktune/report.json and
 spec/values.csv). Do not edit them by hand; rerun the script on a later run's report.
 
 | Row | Limit | tt | ss | ff | Worst margin | Mark | Status |
 |---|---|---|---|---|---|---|---|
-| vco_low (GHz) | ≤ 3.5 | 3.383 | 3.330 | 3.433 | 0.067 | extracted | met |
-| vco_high (GHz) | ≥ 3.68 | 3.769 | 3.798 | 3.751 | 0.071 | extracted | met |
-| band_overlap (%) | ≥ 20 | 61.24 | 56.92 | 64.41 | 36.92 | extracted | met |
-| kvco_ratio | ≤ 2 | 1.413 | 1.237 | 1.754 | 0.246 | extracted | met |
+| vco_low (GHz) | ≤ 3.5 | 3.366 | 3.311 | 3.412 | 0.088 | extracted | met |
+| vco_high (GHz) | ≥ 3.68 | 3.743 | 3.758 | 3.727 | 0.047 | extracted | met |
+| band_overlap (%) | ≥ 20 | 60.55 | 52.07 | 66.91 | 32.07 | extracted | met |
+| kvco_ratio | ≤ 2 | 1.224 | 1.470 | 1.332 | 0.530 | extracted | met |
 | div_fmax (GHz) | ≥ 3.86 | 4.800 | 4.850 | 4.750 | 0.890 | schematic | met |
 | iq_error (deg) | ≤ 2 | 0.669 | 0.692 | 0.526 | 1.308 | schematic | met |
 | iq_error_mismatch (deg), 5 seeds | ≤ 3 | 2.098 to 6.114 |  |  | -3.114 | schematic | missed (open [1]) |
 | lo_duty (%) | ≤ 3 | 0.717 | 0.587 | 0.813 | 2.187 | schematic | met |
-| dtc_range (ps) | ≥ 572 | 591.3 | 640.4 | 615.5 | 19.34 | schematic | met |
-| ref_spur (dBc) | ≤ -45 | -110.7 | -96.72 | -103.3 | 51.72 | extracted | met |
-| ref_spur_mismatch (dBc), 5 seeds | ≤ -45 | -112.2 to -104.8 |  |  | 59.83 | extracted | met |
+| dtc_range (ps) | ≥ 572 | 665.8 | 624.6 | 645.3 | 52.55 | schematic | met |
+| ref_spur (dBc) | ≤ -45 | -111.7 | -97.97 | -104.1 | 52.97 | extracted | met |
+| ref_spur_mismatch (dBc), 5 seeds | ≤ -45 | -113.0 to -106.0 |  |  | 60.97 | extracted | met |
 | bias_start | ≥ 1 | 1 | 1 | 1 | 0 | schematic | met |
 | sign_resolution (ps) | ≤ 2.3 | 0.234 | 0.312 | 0.234 | 1.988 | schematic | met |
-| jitter (ps) | ≤ 2.5 | 0.521 | 0.650 | 0.432 | 1.850 | model | met |
-| jitter_stretch (ps) | ≤ 2 | 0.521 | 0.650 | 0.432 | 1.350 | model | stretch: met, gates nothing |
-| frac_spur (dBc) | ≤ -42 | -49.19 | -54.23 | -50.99 | 7.190 | model | met |
-| bw_low (MHz) | ≥ 1.2 | 1.630 | 1.689 | 1.545 | 0.345 | model | met |
-| bw_high (MHz) | ≤ 3 | 2.428 | 2.292 | 2.638 | 0.362 | model | met |
-| phase_margin (deg) | ≥ 50 | 59.16 | 56.53 | 56.87 | 6.530 | model | met |
-| lock_time (us) | ≤ 40 | 38.18 | 37.52 | 33.08 | 1.825 | model | met |
+| jitter (ps) | ≤ 2.5 | 0.512 | 0.657 | 0.452 | 1.843 | model | met |
+| jitter_stretch (ps) | ≤ 2 | 0.512 | 0.657 | 0.452 | 1.343 | model | stretch: met, gates nothing |
+| frac_spur (dBc) | ≤ -42 | -61.16 | -55.91 | -58.51 | 13.91 | model | met |
+| bw_low (MHz) | ≥ 1.2 | 1.753 | 1.463 | 1.852 | 0.263 | model | met |
+| bw_high (MHz) | ≤ 3 | 2.343 | 2.367 | 2.620 | 0.381 | model | met |
+| phase_margin (deg) | ≥ 50 | 59.37 | 56.04 | 58.77 | 6.040 | model | met |
+| lock_time (us) | ≤ 40 | 38.44 | 37.72 | 37 | 1.558 | model | met |
 | loop_lock | ≥ 1 | 1 | 1 | 1 | 0 | extracted | met |
 | loop_lock_tt | ≥ 1 | 1 |  |  | 0 | extracted | met |
-| step_agreement (%) | ≤ 20 | 14.87 | 16.44 | 16.96 | 3.040 | extracted | met |
-| power (mW) | ≤ 32 | 28.67 |  |  | 3.328 | extracted | met |
-| power_stretch (mW) | ≤ 20 | 28.67 |  |  | -8.673 | extracted | stretch: missed, gates nothing |
-| logic_bench | ≤ 0 | 3 |  |  | -3 | RTL | missed (open [2]) |
+| step_agreement (%) | ≤ 20 | 16.72 | 20.97 | 12.36 | -0.970 | extracted | missed (open [2]) |
+| power (mW) | ≤ 32 | 28.62 |  |  | 3.380 | extracted | met |
+| power_stretch (mW) | ≤ 20 | 28.62 |  |  | -8.620 | extracted | stretch: missed, gates nothing |
+| logic_bench | ≤ 0 | 10 |  |  | -10 | RTL | missed (open [3]) |
 | logic_reset | ≤ 0 | 0 |  |  | 0 | RTL | met |
 | flow_drc | ≤ 0 | 0 |  |  | 0 | flow | met |
-| setup_slow (ns) | ≥ 0 | -2.747 |  |  | -2.747 | flow | missed (open [3]) |
-| hold_slow (ns) | ≥ 0 | 0.462 |  |  | 0.462 | flow | met |
-| setup_fast (ns) | ≥ 0 | 0.050 |  |  | 0.050 | flow | met |
-| hold_fast (ns) | ≥ 0 | 0.176 |  |  | 0.176 | flow | met |
+| setup_slow (ns) | ≥ 0 | -2.932 |  |  | -2.932 | flow | missed (open [4]) |
+| hold_slow (ns) | ≥ 0 | 0.471 |  |  | 0.471 | flow | met |
+| setup_fast (ns) | ≥ 0 | 0.019 |  |  | 0.019 | flow | met |
+| hold_fast (ns) | ≥ 0 | 0.168 |  |  | 0.168 | flow | met |
 
 Open rows, with the pending reason the run carried:
 
 1. iq_error_mismatch: quadrature error under mismatch 2.10-6.11 deg on the five seeds against 3 deg (div bench at 8a3a561, tt); unmet after the recorded attempts (doc/notes/div-iq-mismatch.md and div-iq-mismatch-attempts.md: buffer inverters, a CML pre-amplifier, div2 loads at 4x and 16x area, a shorter chain); the nearest, A8, 1.41-3.64 deg at 1.017 mW a buffer (over its 1.0 mW); what is left is a change of budget or architecture (fewer, larger stages or a quadrature correction after the buffers); over 20 seeds 1.19-6.11 deg, 9 over 3 deg (make sweep-mismatch at 43389ea, doc/sweeps.md)
-2. logic_bench: failures 3 over the tt, ss and ff parameter files (of 32 cases with each, a unit test and the reset test; listed misses, the cases kept): cal_integer with the ss file reads the word 7.8 LSB from the least-squares word against its 7; between_bands_gap012 and _gap088 with the ff file are not decidable on the ff curves (|dev| 0.29 against 2.09 counts: the target lies within a count of one band); python3 bench/logic.py at b0d2633 on the parameters of that commit
-3. setup_slow: worst setup slack -2.747 ns at the slow corner (ss 100 C 1.60 V, 5 % derate; TNS -545 ns; flow bench on make flow of 23f13ad's rtl), was -15.782 ns at 9cdcbf6: with accum a fb edge ahead, lms announcing its next word and band_search's end count at the window's start the misses are spread over many paths of about 10 ns against 8.33 ns (band_search's decision -2.75, the fb-tree outputs trim, mod, rtrim, code -2.27 to -2.42 [DR-16], gain_scale -2.33, lockdet -2.32, accum -2.09, lms -1.97 ns); the repair gives up at -2.795 ns; a short clock branch for the outputs and clock gating are next (notes flow-accum-setup with the attempts, flow-setup-slow-spread, flow-fb-tree-code); two recorded attempts
+2. step_agreement: step agreement 22.09 % at ss against at most 20 (14.77 / 14.43 % at tt / ff; signoff sim loop at 0187532, the settling run on the word the LMS holds in the loop; 28.17 % on the DTC's own word in the CI-form run of 9a0f348; 20.97 % on the redrawn core of d8738f9 with track E's DTC, a scratch merge): since issue 21 the logic's rule puts ss on range trim 0 and the loop settles at -3 to -4 ps, beside a bump of the pump's charge slope at its zero (153 against 122-135 uA), so the model takes kpd Icp 1.05 Icp; with 120-125 uA offline 18-19 %; single-cycle excursions of 8-12 ps in the response not found; one recorded attempt, the in-loop word (note loop-step-agreement-ss-trim0)
+3. logic_bench: failures 10 over the tt, ss and ff parameter files (of 32 cases with each, a unit test and the reset test; listed misses, the cases kept; make logic at 7fea8f3 on the files fitted from the model bench at 7fea8f3, note model-params-issue21): with ss, cal_cannot_succeed, calfail_from_reset, calfail_near_integer and calfail_w1c read cal_fail 0 (the cases scale the DTC to 30 %, and ss's range trim 7 now spans 0.3 x 1933 = 580 ps, more than an LO period, since the 3:1 range trim of issue 21), ready_tied locks at its first close (retries 0), learn_eighth_1755 reads the word 3716 against 3723.6 (7 LSB allowed, range trim 0); with ff, between_bands_gap012 and _gap088 are not decidable on the ff curves (the target lies within a count of one band); cal_integer with ss, a listed miss before, passes
+4. setup_slow: worst setup slack -2.932 ns at the slow corner (ss 100 C 1.60 V, 5 % derate; TNS -604 ns; flow bench on make flow of 6025320's rtl, the range trim's law (41 - 4 r) with trim and rtrim driving their pins from copies; -2.747 at 23f13ad before that law, the worst path band_search's decision as then), was -15.782 ns at 9cdcbf6: with accum a fb edge ahead, lms announcing its next word and band_search's end count at the window's start the misses are spread over many paths of about 10 ns against 8.33 ns (band_search's decision -2.75, the fb-tree outputs trim, mod, rtrim, code -2.27 to -2.42 [DR-16], gain_scale -2.33, lockdet -2.32, accum -2.09, lms -1.97 ns); the repair gives up at -2.795 ns; a short clock branch for the outputs and clock gating are next (notes flow-accum-setup with the attempts, flow-setup-slow-spread, flow-fb-tree-code); two recorded attempts
 
-Run: CI-form run of d33498c.
+Run: CI-form run of cef6be8.
 
 The drawn oscillator core's own configuration (`signoff/vco_core.toml`):
 
 | Row | Limit | tt | ss | ff | Worst margin | Mark | Status |
 |---|---|---|---|---|---|---|---|
-| core_range (MHz) | ≥ 0 | 97.55 | 126.8 | 61.06 | 61.06 | extracted | met |
+| core_range (MHz) | ≥ 0 | 71.12 | 89.79 | 58.85 | 58.85 | extracted | met |
 
-Run: CI-form run of d33498c.
+Run: CI-form run of cef6be8.
 
 What that run ended with: `tanktune` **SIGNOFF OPEN** (every failure on the pending list: the
-rows iq_error_mismatch, logic_bench and setup_slow, and the LMS gain-sign fault, which cannot be
-judged while the clean logic bench misses), the pump-resistor fault cp_rref_short caught by
-bw_high at every corner and the bias start-up fault by bias_start; `vco_core` **SIGNOFF PASS**
-(drc, lvs, pex, core_range, its layout fault); `make check` "7 passed, 0 failed". CI time: `make flow`
-821 s wall, 2478 CPU s; `tanktune` 1617 s wall, 6640 CPU s; `vco_core` 27 s, 60 CPU s; the whole
-`.ci/run` 2476 s (doc/ci-time.md).
+rows iq_error_mismatch, step_agreement, logic_bench and setup_slow, and the LMS gain-sign fault,
+which cannot be judged while the clean logic bench misses), the pump-resistor fault cp_rref_short
+caught by bw_high at every corner and the bias start-up fault by bias_start; `vco_core` **SIGNOFF
+PASS** (drc, lvs, pex, core_range, its layout fault); `crossings` **SIGNOFF OPEN** (dtc_range at
+ss, −40 °C, 1.71 V, R and C high had no value in that run; met at 75ec6b1, above); `make check`
+"8 passed, 0 failed". CI time: `make flow` 945 s wall, 2920 CPU s; `tanktune` 2668 s wall, 10553
+CPU s; `crossings` 382 s, 2226 CPU s; `vco_core` 42 s, 93 CPU s; the whole `.ci/run` 4056 s
+(doc/ci-time.md).
 
 ## Block figures (tt / ss / ff)
 
