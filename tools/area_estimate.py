@@ -13,7 +13,8 @@ build/netlist/CELL.spice it sums a footprint for every kit device, times its mul
   MIM (cap_mim_m3_1): (W + 2 MIM_EDGE) x (L + 2 MIM_EDGE), MIM_EDGE = 0.42 um (half the 0.84 um
       capm spacing).
   res_high_po_0p35 / _1p41: (w + 2 SPACE) x (L + 2 RES_HEAD), w the body's width in the name,
-      RES_HEAD = 2.0 um, a contact head with its implant enclosure at each end.
+      RES_HEAD = 2.0 um, a contact head with its implant enclosure at each end; res_generic_nd
+      (n+ diffusion, W given) the same with its W.
 
 Then it multiplies by pll_top's instance count (six lobuf) and adds the kit's standard cells
 pll_top places (the lock detector's delay lines and the ready gate: their Liberty areas). A
@@ -86,6 +87,10 @@ def footprint(path):
             elif "cap_mim" in model:
                 w, l = param(words, "W"), param(words, "L")
                 kinds["MIM"] += m * (w + 2 * MIM_EDGE) * (l + 2 * MIM_EDGE)
+            elif model == "sky130_fd_pr__res_generic_nd":
+                # n+ diffusion, its width given: the same body-plus-heads footprint
+                w, l = param(words, "W"), param(words, "L")
+                kinds["res"] += m * (w + 2 * SPACE) * (l + 2 * RES_HEAD)
             elif model in RES_W:
                 l = param(words, "L")
                 kinds["res"] += m * (RES_W[model] + 2 * SPACE) * (l + 2 * RES_HEAD)

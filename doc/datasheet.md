@@ -238,21 +238,20 @@ CPU s; `crossings` 382 s, 2226 CPU s; `vco_core` 42 s, 93 CPU s; the whole `.ci/
 
 | block | figure (bench.figure) | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| oscillator (extracted) | Kvco from 80 mV slopes, MHz/V, least–greatest (vco.kvco_min/max_mhz_v) | 40.3–68.7 | 44.5–78.1 | 32.5–66.6 | CI-form run of 3080309 |
-| | largest band step, MHz (vco.band_step_max_mhz; architecture ≤ 30) | 27.9 | 34.2 | 22.9 | same |
-| | core supply current, mA; power, mW | 2.73; 4.92 | 2.61; 4.46 | 2.84; 5.37 | same |
-| | tail ready after ib, ns, with the core's `ready` buffer drawn (vco.tail_ready_ns); `ready` output high after ib, ns (vco.tail_port_ready_ns) | 3890; 3760 | 4016; 4021 | 3575; 3350 | same |
-| | range over 16 bands, 0.3–1.5 V, MHz (core bench, the core and coil alone) | 3389.0–3777.6 | 3335.7–3806.8 | 3438.9–3759.2 | `signoff/vco_core.toml` in the CI-form run of 3080309 (the same at fe766df) |
-| DTC | range trim (dtc.rtrim): the bench's choice, full scale nearest 600 ps; with the bench's LSB (ideal 20 µA) also the logic's rule's, the lowest trim whose gain word at 1750 MHz, 16 T_LO / LSB, is at most 3968 (word at the trim below: about 4220 at tt from the measured 7 % steps; none below 0 at ss; 4128 at ff, measured in issue 13's session runs) | 3 | 0 | 7 | dtc bench, CI-form run of 3080309 |
-| | LSB, ps (dtc.lsb_ps); gain word at 1750 MHz (16 T_LO / LSB) | 2.319; 3943 | 2.511; 3641 | 2.414; 3788 | same |
-| | full scale after trim, ps (dtc.fullscale_ps); delay at code 255, ps | 591.3; 1617 | 640.4; 1815 | 615.5; 1576 | same |
-| | largest in-band Fourier component of INL, ps (dtc.inl_fourier_ps) | 0.371 | 0.100 | 0.512 | same |
-| | full-scale code-jump error, ps [DR-16] | 0.132 | 0.225 | 0.083 | dtc bench, b69998c, session ngspice |
-| | power, mW (dtc.power_mw) | 0.714 | 0.730 | 0.682 | dtc bench, CI-form run of 3080309 |
-| | bias filter within 0.2 mV after its bias current appears, ns (dtc.ready_ns) | 2020 | 2203 | 1648 | same |
-| | `ready` output high after its bias current appears, ns (dtc.port_ready_ns: the bypass opening) | 2742 | 2718 | 2679 | same |
-| | range trim by the same rule on the DTC fed by the bias block as wired (the loop bench's DTC; word at 1750 MHz at that trim, and at the trim below) | 4 (3731; 3981) | 0 (3934; none) | 7 (3759; 4095) | loop bench's DTC preset with the rule, scratch copy of issue 13 track C's branch, session ngspice (the note "loop: at the logic's range trim, the ss settling run's step agreement reads 22.5 %") |
-| | the loop bench's range trim (its walk up from the reset preset 4 while the word passes 4095 at the channel; kept, see the note above) | 4 | 4 | 6 | loop bench, CI-form run of 3080309 |
+| oscillator (extracted) | Kvco from 80 mV slopes, MHz/V, least–greatest (vco.kvco_min/max_mhz_v) | 44.6–64.2 | 38.2–66.4 | 44.7–66.7 | CI-form run of cef6be8 |
+| | largest band step, MHz (vco.band_step_max_mhz; architecture ≤ 30) | 27.2 | 33.0 | 22.3 | same |
+| | core supply current, mA; power, mW | 2.77; 4.98 | 2.55; 4.37 | 3.13; 5.91 | same |
+| | tail ready after ib, ns, with the core's `ready` buffer drawn (vco.tail_ready_ns); `ready` output high after ib, ns (vco.tail_port_ready_ns) | 3907; 3742 | 4132; 4132 | 3316; 3101 | same |
+| | range over 16 bands, 0.3–1.5 V, MHz (core bench, the core and coil alone): its margin past the range, MHz (vco_core's core_range) | 71.1 | 89.8 | 58.9 | `signoff/vco_core.toml` in the CI-form run of cef6be8 |
+| DTC | range trim (dtc.rtrim): the logic's rule on the DTC fed by the bias block as wired, the lowest trim whose gain word at 1750 MHz, 16 T_LO / LSB, is at most 3968 (full scale at least 587.6 ps) | 3 | 0 | 5 | dtc bench, CI-form run of cef6be8 |
+| | LSB, ps (dtc.lsb_ps); gain word at 1750 MHz (16 T_LO / LSB) | 2.611; 3502 | 2.449; 3733 | 2.531; 3613 | same |
+| | full scale after trim, ps (dtc.fullscale_ps); delay at code 255, ps | 665.8; 1776 | 624.6; 1811 | 645.3; 1711 | same |
+| | largest in-band Fourier component of INL, ps (dtc.inl_fourier_ps) | 0.065 | 0.148 | 0.058 | same |
+| | full-scale code-jump error, ps [DR-16] (dtc.dr3_shift_ps) | 0.119 | 0.096 | 0.080 | same |
+| | power, mW (dtc.power_mw) | 0.682 | 0.734 | 0.638 | same |
+| | bias filter within 0.2 mV after its bias current appears, ns (dtc.ready_ns) | 2063 | 2566 | 1622 | same |
+| | `ready` output high after its bias current appears, ns (dtc.port_ready_ns: the bypass opening) | 3481 | 3538 | 3141 | same |
+| | the loop bench's range trim (the same rule, bench/loop.py's DTC preset) | 3 | 0 | 5 | loop bench, CI-form run of cef6be8 |
 | bias | output current, µA (bias.ib_ua, each of ib0-ib3 into 0.6 V); vmid, V; power, mW | 20.00; 0.887; 0.232 | 19.13; 0.842; 0.204 | 22.08; 0.931; 0.276 | bias bench, signoff sim at d016793 (the same from a 1 µs and a 10 ns supply ramp and from `en` rising twice with the supply up) |
 | detector and pump | reset pulse, ps (pfdcp.reset_pulse_ps) | 417 | 540 | 337 | CI-form run of 3080309 |
 | | pump current at code 8, µA (pfdcp.icp_ua); Icp·R1, V | 163.4; 7.65 | 129.7; 7.27 | 205.3; 8.03 | same |
