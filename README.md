@@ -86,7 +86,7 @@ CPU s; the whole `.ci/run` 4056 s (68 minutes) on 8 cores, about 263 CPU-minutes
 The drawn oscillator core: `layout/vco_core.tcl` (Magic, the kit's device generators, placement
 and routes by hand), `make layout`, which also writes the extraction every bench simulates
 (`layout/extract.tcl`: capacitance only, parallel fingers merged, in one element order on every
-machine); area vco_core.area_um2 = 21034 µm², wiring 1081 fF with the `ready` buffer drawn (xp 87.0, xn 88.2 fF, wiring and
+machine); area vco_core.area_um2 = 21707 µm², wiring 1089 fF with the `ready` buffer drawn (xp 87.0, xn 88.2 fF, wiring and
 device fringe). Drawing the core cost 100–165 MHz of range; the tank was re-centred (MOS
 capacitor fingers 5.2 → 4.75 µm, bank MIM widths +10 %) and a charge-cancelling dummy added at
 the tail filter's start-up bypass (the tail ready 3.8 / 4.0 / 3.5 µs after its bias, was 11.6 µs
