@@ -31,8 +31,10 @@ time, single thread, bounded by count (about 330 conversions a corner):
               trim whose code 255 lands after in has fallen (a long trim cold and
               slow) prints no fullscale_rtN_ps: its full scale is only bounded
               below, by in's high time less the code-0 delay, and counts for the
-              rule when that bound reaches it. In the loop such codes are never
-              used: at a trim longer than a period the codes span one period.
+              rule when that bound reaches it. Once the word is learnt the loop's
+              codes span about one period; a first learn from the reset word at
+              trim 7 may reach such codes cold (signoff/pending,
+              dtc-reset-trim-late-codes).
   2. sweep  : all 256 codes ascending, one a reference cycle (120 MHz), at the
               chosen rtrim, between settled references of codes 255 and 0 at
               its start and end: out edge minus in edge at vdd/2, each brought

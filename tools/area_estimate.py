@@ -42,6 +42,7 @@ MIM_EDGE = 0.42
 RES_HEAD = 2.0
 DENSE = 2.0
 RES_W = {"sky130_fd_pr__res_high_po_0p35": 0.35, "sky130_fd_pr__res_high_po_1p41": 1.41}
+RES_ND = "sky130_fd_pr__res_generic_nd"   # n+ diffusion (the bias), W given
 STD_LIB = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.ref",
                        "sky130_fd_sc_hd", "lib", "sky130_fd_sc_hd__tt_025C_1v80.lib")
 
@@ -87,13 +88,11 @@ def footprint(path):
             elif "cap_mim" in model:
                 w, l = param(words, "W"), param(words, "L")
                 kinds["MIM"] += m * (w + 2 * MIM_EDGE) * (l + 2 * MIM_EDGE)
-            elif model == "sky130_fd_pr__res_generic_nd":
-                # n+ diffusion, its width given: the same body-plus-heads footprint
-                w, l = param(words, "W"), param(words, "L")
-                kinds["res"] += m * (w + 2 * SPACE) * (l + 2 * RES_HEAD)
-            elif model in RES_W:
-                l = param(words, "L")
-                kinds["res"] += m * (RES_W[model] + 2 * SPACE) * (l + 2 * RES_HEAD)
+            elif model in RES_W or model == RES_ND:
+                # body plus a contact head at each end; res_high_po's width is in its name,
+                # n+ diffusion's is given (W)
+                w = RES_W[model] if model in RES_W else param(words, "W")
+                kinds["res"] += m * (w + 2 * SPACE) * (param(words, "L") + 2 * RES_HEAD)
             else:
                 raise ValueError("no footprint rule for %s" % model)
         except ValueError as err:
@@ -192,7 +191,7 @@ def main():
                   drawn[0], drawn[1], f_core, fp))
     print()
     print("Rules: MOS (W/nf + %.2f) x (nf L + (nf + 1) %.2f); MIM (W + %.2f) x (L + %.2f); "
-          "res_high_po (w + %.2f) x (L + %.1f); each times m. Not counted: the coil, the logic." % (
+          "res_high_po and n+ diffusion (w + %.2f) x (L + %.1f); each times m. Not counted: the coil, the logic." % (
               2 * SPACE, SD, 2 * MIM_EDGE, 2 * MIM_EDGE, 2 * SPACE, 2 * RES_HEAD))
     return 0
 
