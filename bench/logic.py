@@ -31,11 +31,15 @@ runs N reference cycles (8000 by default) from the reset values with only the ch
 exits 0 when the run completed and its RESULT line was read (locked or not), and prints
     locked       1: lock raised and held to the run's end
     lock_us      (only when locked and within 10 ppm) the later of freq10_us and flag_us
-    freq10_us    from reset release (the bench's 4th reference edge) to the end of the last
-                 128-edge window whose mean fb-ref phase moved more than 10 ppm of its length
-                 (10.7 ps) from the window before: the time from which the LO stays within 10 ppm
-                 of the channel (the specification's row lock_time); -1 when that window lies in
-                 the run's last 1000 cycles (not shown settled)
+    freq10_us    from reset release (the bench's 4th reference edge) to the last divider edge
+                 at which the LO's mean phase against the channel's ideal over the last 128
+                 edges differs from its mean over the 128 before by more than 10 ppm of 128
+                 reference periods (10.7 ps), over every alignment of the windows: the time from
+                 which the LO stays within 10 ppm of the channel (the specification's row
+                 lock_time). The phase is the oscillator model's own (its LO cycles at each
+                 divider edge against the channel's frequency, tb_logic), not fb's: in lock fb
+                 follows ref while the DTC's mean delay moves, and the LO takes up the move.
+                 -1 when that edge lies in the run's last 1000 cycles (not shown settled)
     flag_us      from reset release to the lock flag's first rise; -1: never
     gain_word, rtrim, trim   the word and trims tt_fb runs with at the run's end
     learnt       register 8 bit 11 at the end; learnt_us, its rise from reset release (-1: never)
@@ -73,7 +77,8 @@ gain at the channel), expect_gain_near_pct = p (the word at the end within p % o
 least-squares word at the channel it ends on and at the range trim it ends with, see gain_ls),
 expect_band (a list of allowed codes), expect_nearer (1: the band is the nearer of b and b + 1
 at 0.9 V; the case must be decidable, the two distances 2 counts of 512 cycles apart or more),
-expect_tie_rule (1: the band is the one of the pair measured last, c and c + 1, with the
+expect_lock_us_max (the lock-time mode's lock_us, LO within 10 ppm and the flag, at most this
+from reset release), expect_tie_rule (1: the band is the one of the pair measured last, c and c + 1, with the
 smaller |dev|, c + 1 on equal |dev|, and one of b, b + 1), expect_icp (1: the pump code is round(DN / gdev) - 8 of the logic's own
 band-gain count, which lies within 1 count of the curves' 512 (F(1.38 V) - F(0.42 V)) / (2 N
 f_ref)), icp_min, expect_relock (1: lock lost after the event and raised again), expect_lost_by,
@@ -383,6 +388,15 @@ def check(case, r, asserts, f, params):
         bad.append(f'pump code {r["icp"]} under {case["icp_min"]}')
     if 'vctrl_mv_min' in case and not (int(case['vctrl_mv_min']) <= r['vctrl_mv'] <= int(case['vctrl_mv_max'])):
         bad.append(f'vctrl {r["vctrl_mv"]} mV outside {case["vctrl_mv_min"]}-{case["vctrl_mv_max"]}')
+    if 'expect_lock_us_max' in case:
+        # the lock-time mode's figure (lock_time below): the later of the LO within 10 ppm for
+        # good and the lock flag, from reset release; a run that never shows either misses
+        cyc, lim = int(case.get('cycles', 16000)), float(case['expect_lock_us_max'])
+        if r['first_lock'] < 0 or not r['lock_end'] or not 0 <= r['settle10'] <= cyc - 1000:
+            bad.append(f'no lock time: flag at cycle {r["first_lock"]}, LO off 10 ppm at {r["settle10"]}')
+        elif max(us(r['settle10']), us(r['first_lock'])) > lim:
+            bad.append(f'lock time {max(us(r["settle10"]), us(r["first_lock"])):.2f} us over {lim:g} '
+                       f'(LO within 10 ppm from {us(r["settle10"]):.2f}, flag {us(r["first_lock"]):.2f})')
     if case.get('expect_lost_by'):
         if r['lost_at'] < 0 or r['lost_at'] > int(case['expect_lost_by']):
             bad.append(f'lock lost at {r["lost_at"]}, not by {case["expect_lost_by"]}')

@@ -70,26 +70,40 @@ module tb_logic;
     logic [15:0] st8 = '0;          // register 8 as last read
     int vmin_mv = 99999, vmax_mv = -99999;   // vctrl's extremes from the first close on
 
-    // frequency within 10 ppm (lock time, the specification's row lock_time): e, fb's edge
-    // against the nearest ref edge, averaged over windows of 128 fb edges; a window whose mean
-    // moves more than 10 ppm of 128 ref periods (10.7 ps) from the last one is a window off
-    // frequency; settle10 is the ref cycle of the last such window.
-    realtime t_ref_last = 0.0;
-    real e_ns, e_sum = 0.0, e_mean_prev = 0.0;
-    int  e_n = 0, settle10 = -1;
-    bit  e_prev_ok = 1'b0;
-    always @(posedge ref_clk) t_ref_last = $realtime;
-    always @(posedge fb_l) if (rst_n) begin
-        e_ns = $realtime - t_ref_last;
-        if (e_ns > 4.1666667) e_ns -= 8.3333333;
-        e_sum += e_ns; e_n++;
-        if (e_n == 128) begin
-            if (!e_prev_ok || (e_sum / 128.0 - e_mean_prev) > 10e-6 * 128 * 8.3333333
-                           || (e_mean_prev - e_sum / 128.0) > 10e-6 * 128 * 8.3333333)
-                settle10 = cyc;
-            e_mean_prev = e_sum / 128.0; e_prev_ok = 1'b1; e_sum = 0.0; e_n = 0;
+    // frequency within 10 ppm (lock time, the specification's row lock_time), on the LO's own
+    // phase: at each divider edge the oscillator model has run C LO cycles (half its own) since
+    // the channel was set, at time t; e = t - C / f_ch is the LO's phase against the channel's
+    // ideal, in ps. Over every alignment (a sliding pair of windows, one a divider edge), the
+    // mean of the last 128 edges' e against the mean of the 128 before it: a difference over
+    // 10 ppm of 128 ref periods (10.7 ps) is an edge off frequency, and settle10 is the ref
+    // cycle of the last such edge. A channel write starts the measure again.
+    localparam real WIN_PS = 10e-6 * 128 * 8333.3333;
+    real    f_ch = 0.0, lo_t0 = 0.0, e_ps;
+    longint lo_c0 = 0;
+    real    e_buf [256];
+    real    s_new = 0.0, s_old = 0.0;   // sums of the last 128 e and of the 128 before
+    int     e_n = 0, settle10 = -1;
+    int     lo_epoch = 0, lo_seen = -1;  // a channel write or reset pulse: a new epoch
+    always @(posedge ana.u_div.div) if (rst_n) begin
+        if (lo_seen != lo_epoch) begin
+            f_ch  = ((cyc > write_at && write_at >= 0) ? (real'(nint2) + real'(frac2) / 65536.0)
+                                                        : (real'(nint) + real'(frac) / 65536.0)) * 120e6;
+            lo_c0 = ana.u_div.lo_cnt; lo_t0 = ana.u_div.t_cross; lo_seen = lo_epoch; e_n = 0;
+            s_new = 0.0; s_old = 0.0;
         end
+        e_ps = ((ana.u_div.t_cross - lo_t0) - real'(ana.u_div.lo_cnt - lo_c0) / f_ch) * 1e12;
+        // slide: e_buf[e_n % 256] is the edge 256 back (dropped from the old window), and
+        // e_buf[(e_n - 128) % 256] moves from the new window to the old
+        if (e_n >= 256) s_old -= e_buf[e_n % 256];
+        if (e_n >= 128) begin s_old += e_buf[(e_n - 128) % 256]; s_new -= e_buf[(e_n - 128) % 256]; end
+        s_new += e_ps;
+        e_buf[e_n % 256] = e_ps;
+        e_n++;
+        if (e_n < 256 || s_new / 128.0 - s_old / 128.0 > WIN_PS || s_old / 128.0 - s_new / 128.0 > WIN_PS)
+            settle10 = cyc;
     end
+    always @(posedge ref_clk) if ((cyc == write_at && write_at >= 0) || (cyc == reset_at && reset_at >= 0))
+        lo_epoch <= lo_epoch + 1;
 
     tt_logic dut (
         .ref_clk, .rst_n, .fb(fb_l), .sign, .ready(ready_l), .ref_d, .fb_d(fb_d_l),

@@ -22,6 +22,8 @@ module divchain_rn import tt_params::*; #(parameter int NSTEP = 16) (
   real ph, t_edge, rem, dt;
   int  nlo;       // LO cycles of the running period (14 until sampled)
   bit  sampled;
+  longint lo_cnt = 0;   // LO cycles (half the oscillator's) at the last phase crossing, and
+  real    t_cross = 0;  //   that crossing's time in s: the LO's own phase, read by the benches
   event tick;
   initial begin
     div = 1'b0;
@@ -46,7 +48,8 @@ module divchain_rn import tt_params::*; #(parameter int NSTEP = 16) (
           // frequency before it, the phase advanced at the one after it, and the frequency rose
           // in between (by |rem| cycles, a few fs). The edge now, the excess carried into the
           // next period; a delay of rem / f_vco would be negative (Verilator: "Missed a time slot")
-          ph = -rem; t_edge = $realtime * 1e-15; sampled = 1'b0; ->tick;
+          ph = -rem; t_edge = $realtime * 1e-15; sampled = 1'b0;
+          lo_cnt += nlo; t_cross = t_edge - (-rem) / f_vco; ->tick;
           continue;
         end
         dt = rem / f_vco;
@@ -54,7 +57,8 @@ module divchain_rn import tt_params::*; #(parameter int NSTEP = 16) (
                           : t_edge + DIV_MOD_SAMPLE_S - $realtime * 1e-15 + 1e-15;
         if (sampled && dt <= H_S) begin
           #(dt * 1e15);
-          ph = 0.0; t_edge = $realtime * 1e-15; sampled = 1'b0; ->tick;
+          ph = 0.0; t_edge = $realtime * 1e-15; sampled = 1'b0;
+          lo_cnt += nlo; t_cross = t_edge; ->tick;
         end else begin
           if (dt > H_S) dt = H_S;
           #(dt * 1e15);
