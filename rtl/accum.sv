@@ -38,8 +38,9 @@
 // step from trim 7 to 2 at ss moved fb by 128 x 1.36 ps, about 170 ps, and a
 // 20 000-cycle lock-time run at 1776 MHz measured lock_us 70 us against 29;
 // note logic-first-learn-trim7.)  A step of the word moves the mean delay by
-// a 32nd of the step in codes (2 codes for the first learn's 64 LSB steps),
-// which the loop takes up.  The ideal gain is 16 T / LSB = 16 * 563 ps
+// a 32nd of the step in codes, which the loop takes up as a move of the LO;
+// in the first learn lms holds the mean by whole codes added to every code
+// (g_off, in the error row below: lms, "The mean delay held").  The ideal gain is 16 T / LSB = 16 * 563 ps
 // / 2.34 ps ~ 3850 at 1776 MHz (3710-3900 over 1750-1840 MHz), so the 12-bit
 // word saturates (4095) just where the LO period passes the DTC's full scale
 // of 256 LSB, and one step of the word is 0.026 % of the gain (the LMS step
@@ -178,7 +179,9 @@ module accum (
     input  logic [1:0]  g_ck = 2'd0,
     input  logic        g_up = 1'b0,   // a tap acts upward: gain + 2^g_sh (unless g_alt or g_cst)
     input  logic        g_dn = 1'b0,   // a tap acts downward: gain - 2^g_sh (likewise)
-    input  logic [3:0]  g_sh = 4'd0
+    input  logic [3:0]  g_sh = 4'd0,
+    input  logic [3:0]  g_shu = 4'd0,  // an upward step's shift: gain + 2^g_shu
+    input  logic [6:0]  g_off = 7'd0   // whole codes added to every code (lms: the mean held)
 );
 
     // Registers, as held between fb edge m - 1 and fb edge m (r_k the residue after k updates
@@ -246,7 +249,7 @@ module accum (
         p[12] = urow;
         q[12] = urow;
     end
-    assign rst_row = !rst_n ? 30'd0 : g_up ? (30'(rm) << g_sh) : g_dn ? ~(30'(rm) << g_sh) : 30'd0;
+    assign rst_row = !rst_n ? 30'd0 : g_up ? (30'(rm) << g_shu) : g_dn ? ~(30'(rm) << g_sh) : 30'd0;
     // (g_up and g_dn say only that a tap acts and its direction: where the step would pass an
     // end of the word, g_cst is 1 and the constant's rows are taken instead)
     logic [29:0] l1 [0:8];        // 13 rows -> 9 -> 6 -> 4 -> 3 -> 2, then with the step's row -> 2
@@ -301,8 +304,11 @@ module accum (
     // v = floor((ms + mc) / 2^12) + e, and vb = v + 16 gain, each as one more row of 3:2
     // counters and one carry-propagate sum (kc, the low bits' carry, its carry in)
     assign kc = ({1'b0, ms[11:0]} + {1'b0, mc[11:0]}) >> 12;
-    assign vs = ms[29:12] ^ mc[29:12] ^ {10'd0, e};
-    assign vc = 18'(((ms[29:12] & mc[29:12]) | (ms[29:12] & {10'd0, e}) | (mc[29:12] & {10'd0, e})) << 1);
+    // (g_off, whole codes, rides in e's row above its eight bits: the row's width is unchanged)
+    logic [17:0] erow;
+    assign erow = {3'd0, g_off, e};
+    assign vs = ms[29:12] ^ mc[29:12] ^ erow;
+    assign vc = 18'(((ms[29:12] & mc[29:12]) | (ms[29:12] & erow) | (mc[29:12] & erow)) << 1);
     assign ws = vs ^ vc ^ {2'b0, gain, 4'd0};
     assign wc = 18'(((vs & vc) | (vs & {2'b0, gain, 4'd0}) | (vc & {2'b0, gain, 4'd0})) << 1);
     // (mod 2^18, as the rows are mod 2^30: a step down's row is ~x + 1; v and vb are below 2^18)

@@ -66,17 +66,49 @@
 // The first learn (`fast` = 1: tt_logic's `learnt` still 0 since the cold
 // reset).  Until `conv`, the window is 2^(2+win) (64 fb cycles at win 4,
 // K = 16 of each half, or of a split's doublet and return edges) rather
-// than 2^(4+win), the gear starts at 64 LSB steps (the reset word, at range
-// trim 7, lies up to about 23 % from the DTC's at tt, ss and ff: 300-400
-// LSB), and once the
+// than 2^(4+win), the gear starts at 256 LSB steps on a learning channel
+// and 64 on a split (the reset word, at range trim 7, lies 26 % under to
+// 39 % over the DTC's at tt, ss and ff, up to about 600 LSB), and once the
 // walk has turned at a small step (a counted reversal) the step stays at
 // most twice the base: a short window's noise then reverses the walk rather
 // than sending it off again.
 //
+// The mean delay held (`hold`: the first learn, and on a split only until
+// the range trim search).  The DTC's code is r g / 16, so its mean is g / 32
+// codes, and in lock the LO takes up any move of the mean (fb stays on ref):
+// a step of s LSB moves the LO by s T_LO / (2 g_DTC), g_DTC the DTC's own
+// word, 62 ps for a 256 LSB step at ss.  So a step's LSBs go into d_w (1/32
+// code), which is added to every code (g_off: d_w's whole codes with the
+// step's own edge, its fraction by a first-order sigma-delta's carry): a
+// downward step of 8 LSB or more adds its s, an upward one takes s back
+// where d_w holds it (a step under 8 LSB, a quarter code or less, moves the
+// mean as it is, so that d_w stays 0 while the tap dithers at its base),
+// and the mean stays where it was at the lock flag while the word walks
+// fast (a wrong word leaves a fractional spur that the LO carries, and on a
+// split each doublet's error; the word is right within a few windows).  An
+// upward step that d_w cannot give is capped at 2^cap(g) <= g / 64 (16 LSB
+// for a word of 1024-2047, 32 above): at one step a 64-cycle window the
+// mean then moves at most T_LO / 128 (4.4 ps) over 128 edges.  Not on a
+// split, whose windows wait for doublets (hundreds of cycles): there a
+// capped walk left each doublet's error (26 % of a period at ff) in the
+// loop for longer than the move it saved.  Once the walk
+// has turned at a small step (acc_sh <= 1), d_w is released one LSB each 8
+// cycles, 16 a 128-edge window: 3.8 ps at ss's smallest word (1147), within
+// 10 ppm of 128 reference periods (10.7 ps), so the LO moves to the mean's
+// final place within 10 ppm.  `conv` (and the range trim search) waits
+// until d_w has been 0 for 255 cycles, so the codes are r g / 16 again when
+// the trim steps, and the release's last window lies apart from the trim
+// step's own move of the LO (the law's error and the DTC's INL over the
+// codes each trim uses, up to about 10 ps at ss).  d_w is at most 3999 (125
+// codes; a step past it moves the mean).  Not held: a split after the
+// search (a doublet needs the codes above r g / 16 + g / 16 free, which a
+// short trim leaves only for residues below about 0.07), and once `learnt`
+// (base steps).
+//
 // `conv`, the rule for `learnt`: four reversals of the gain step taken at
 // the base step or twice it, counted since the last restart of the word,
-// the word off both ends (0, 4095), no cal_fail, and, in the first learn,
-// the range trim search done.  It stays until reset.
+// the word off both ends (0, 4095), no cal_fail, d_w 0 for 255 cycles, and,
+// in the first learn, the range trim search done.  It stays until reset.
 //
 // Range trim search (first learn only, once): at the first `conv` condition,
 // the word g at channel N gives the DTC's LSB (16 T_LO / g).  The DTC's full
@@ -107,13 +139,18 @@
 // frozen channel.
 //
 // Trims to the pins: `trim` and `rtrim` are copies of the working registers
-// `trim_w` and `rtrim_w`, loaded at the same reset and stepped in the same
-// branches from their own values, so they equal them on every edge.  The
-// copies drive only the pins; the logic here and the ref domain's status
-// read the working registers, so the fb-to-mod budget (settled 1.5 ns after
-// fb at the pin, clock tree included) carries no wire across the block.
-// Each copy steps from its own value, not from the working register's, so
-// that synthesis does not merge the two.
+// `trim_w` and `rtrim_w`, loaded at the same reset.  `trim` is stepped in
+// the same branches from its own value, so it equals trim_w on every edge
+// (stepping from its own value keeps synthesis from merging the two).
+// `rtrim` takes rtrim_w one edge later: a word that restarts with a trim
+// step (the search's apply, a saturation) reaches the code one edge after
+// the edge that loads it (accum forms each code a cycle ahead), so the pin
+// follows on that edge and no DTC edge runs the old word's code at the new
+// trim (at the search's step from 7 to 0 at ss, one edge about 380 ps off:
+// a spike that the LO's 10 ppm windows read as 6 ps).  The copies drive
+// only the pins; the logic here and the ref domain's status read the
+// working registers, so the fb-to-mod budget (settled 1.5 ns after fb at
+// the pin, clock tree included) carries no wire across the block.
 `timescale 1ns/1ps
 
 module lms (
@@ -150,7 +187,9 @@ module lms (
     output logic [1:0]  g_ck,        //   0: 0, 1: 3072, 2: 3839, 3: 4095
     output logic        g_up,        // a tap acts upward: gain + 2^g_sh, unless g_alt or g_cst
     output logic        g_dn,        // a tap acts downward: gain - 2^g_sh, unless g_alt or g_cst
-    output logic [3:0]  g_sh         // the step's shift, step + the gear's (a register)
+    output logic [3:0]  g_sh,        // the step's shift, step + the gear's (a register)
+    output logic [3:0]  g_shu,       // an upward step's shift (g_sh, or less: "The first learn's pace")
+    output logic [6:0]  g_off        // codes added to every code: the mean delay held (the same)
 );
 
     logic [10:0] cnt;                // cycle count in the window
@@ -165,6 +204,23 @@ module lms (
     logic [12:0] up_lim;             // the word's top
     logic [11:0] stepv;              // 2^(step + acc_sh), registered: see below
     logic [3:0]  acc_sh;             // step shift of the gain tap's run, 0..8
+    logic [11:0] stepv_u;            // an upward step, 2^g_shu (registered with it)
+    logic [11:0] d_w;                // the mean delay held, 1/32 code (word LSBs)
+    logic [4:0]  d_sd;               // its fraction's first-order sigma-delta (g_off's carry)
+    logic [2:0]  bl_cnt;             // its release: one word LSB each 8 cycles
+    logic [7:0]  d_q;                // cycles since d_w last held anything (to 255)
+    logic        hold;               // the first learn on a learning channel
+    logic        up_cap;             // the upward step in force is capped (registered)
+    logic        up_abs;             // the upward step in force is taken from d_off (registered)
+    logic [4:0]  sh_n;               // step + acc_sh
+    logic [3:0]  capsh;              // 2^capsh <= gain / 64
+    logic        absorb;             // d_off holds the upward step's codes
+    logic [3:0]  acc_b;              // the gear's step in force for this window's direction
+    logic [11:0] d_add, d_sub;       // a downward / upward step moved into / out of d_w
+    logic [12:0] d_sum;              // d_w's next value (below 0: the step d_w could not give)
+    logic        d_rel;              // release one LSB this edge
+    logic [5:0]  d_sdn;              // the sigma-delta's next sum, its carry at bit 5
+    logic        a_stop, a_conv, a_ts, t_act, t_neg, t_sat;   // the word's next value (below)
     logic [1:0]  run;                // windows in a row the same way, saturating at 3
     logic        g_last_up;          // direction of the last gain step
     logic [2:0]  g_rev;              // reversals at the base step since the word's restart
@@ -210,7 +266,7 @@ module lms (
     assign wend  = split && !conv ? (k1 == kq && k0 == kq)
                                   : (cnt == 11'((1 << (4 + win_e)) - 1));
     assign kq    = 10'((1 << (4 + win_e)) >> 2);
-    assign up_w  = {1'b0, gain} + {1'b0, stepv};
+    assign up_w  = {1'b0, gain} + {1'b0, stepv_u};
     // the word's top: 4095, or 3968 while a split learns (a doublet needs
     // codes to spare: gain / 16 codes of period and the residue's own)
     assign up_lim = (split && !conv) ? 13'd3968 : 13'd4095;
@@ -218,15 +274,32 @@ module lms (
     assign frz   = freeze && !(split && !conv);
     assign tap_on = gain_en && (off_done || !off_en) && !frz && !cal_fail && ts_st == 3'd0;
     assign w_d    = $signed({2'b0, gain, 4'b0}) - $signed({2'b0, w_avg});
-    assign conv_ok = g_rev >= 3'd4 && gain != 12'd0 && gain != 12'd4095 && !cal_fail;
+    assign conv_ok = g_rev >= 3'd4 && gain != 12'd0 && gain != 12'd4095 && !cal_fail && d_q == 8'd255;
     assign n8    = n[20:8];
     assign g_new = 14'((tp + 30'd32768) >> 16);
     assign w_tap = 16'($signed({2'b0, w_avg}) + (w_d >>> 2));
 
+    // the first learn's pace (see the header): a step of 32 LSB or more moves its codes into or
+    // out of d_off, so the mean delay holds; an upward step d_off cannot give is capped at
+    // 2^capsh; d_off is released one code each 128 cycles
+    assign hold   = learn && !(split && ts_done);
+    assign sh_n   = 5'(step) + 5'(acc_sh);
+    assign absorb = sh_n >= 5'd3 && {1'b0, d_w} >= (13'd1 << sh_n);
+    always_comb begin
+        capsh = 4'd0;
+        for (int i = 7; i < 12; i++) if (gain[i]) capsh = 4'(i - 6);
+    end
+    assign acc_b  = (t_neg && up_cap) ? ((g_shu > 4'(step)) ? g_shu - 4'(step) : 4'd0) : acc_sh;
+    assign d_add  = (t_act && !t_sat && !t_neg && hold && g_sh >= 4'd3) ? stepv : 12'd0;
+    assign d_sub  = (t_act && !t_sat && t_neg && up_abs) ? stepv_u : 12'd0;
+    // released once the walk has turned at a small step (acc_sh <= 1), never during the walk
+    assign d_rel  = bl_cnt == 3'd7 && d_w != 12'd0 && acc_sh <= 4'd1;
+    assign d_sum  = {1'b0, d_w} + {1'b0, d_add} - {1'b0, d_sub} - {12'd0, d_rel};
+    assign d_sdn  = {1'b0, d_sd} + {1'b0, d_w[4:0]};
+
     // The word's next value, in the order of the block below (a later assignment wins): the
     // tap stopping (its mean), a window's step or restart, a split's conv (its mean), the trim
     // search's apply (its word).  Nothing else moves the word outside reset.
-    logic a_stop, a_conv, a_ts, t_act, t_neg, t_sat;
     assign a_stop = gain_en_q && !gain_en && !frz && !cal_fail;
     assign a_conv = !conv && conv_ok && gain_en && ts_st == 3'd0 && !(fast && !ts_done) && split;
     assign a_ts   = gain_en && ts_st == 3'd4 && tr != rtrim_w;
@@ -249,8 +322,12 @@ module lms (
     // tap the registers hold the step of the acc_sh then in force (a shorter path to the
     // word and to accum's product than the sum and shift in the same cycle)
     always_ff @(posedge clk) begin
-        stepv <= 12'(1) << (4'(step) + acc_sh);
-        g_sh  <= 4'(step) + acc_sh;
+        stepv   <= 12'(1) << (4'(step) + acc_sh);
+        g_sh    <= 4'(step) + acc_sh;
+        up_cap  <= hold && !split && !absorb && sh_n > {1'b0, capsh};
+        up_abs  <= hold && absorb;
+        stepv_u <= 12'(1) << ((hold && !split && !absorb && sh_n > {1'b0, capsh}) ? capsh : 4'(sh_n));
+        g_shu   <= (hold && !split && !absorb && sh_n > {1'b0, capsh}) ? capsh : 4'(sh_n);
     end
     always_comb case (rtrim_w)
         3'd0: begin tk = 31'd607368533; trc = 13'd1598; end
@@ -280,7 +357,14 @@ module lms (
             rtrim_w    <= rtrim_preset;
             trim       <= trim_preset;
             rtrim      <= rtrim_preset;
-            acc_sh     <= fast ? 4'd6 : 4'd0;   // a first learn starts at 64 LSB steps
+            // a first learn starts at 256 LSB steps on a learning channel (the mean held: an
+            // upward step d_w cannot give within the pace's cap), at 64 on a split
+            acc_sh     <= !fast ? 4'd0 : split ? 4'd6 : 4'd8;
+            d_w        <= '0;
+            d_q        <= 8'd255;
+            d_sd       <= '0;
+            g_off      <= '0;
+            bl_cnt     <= '0;
             run        <= '0;
             g_last_up  <= 1'b0;
             g_rev      <= '0;
@@ -302,6 +386,16 @@ module lms (
         end else begin
             cnt <= wend ? '0 : cnt + 11'd1;
             gain_en_q <= gain_en;
+            // the mean held: d_w's whole codes with this edge's step (so that the code moves
+            // with the word on the same edge), its fraction by the sigma-delta's carry
+            bl_cnt <= bl_cnt + 3'd1;
+            rtrim  <= rtrim_w;                     // (one edge after the working register)
+            d_q    <= (d_w != 12'd0) ? 8'd0 : (d_q != 8'd255) ? d_q + 8'd1 : d_q;
+            d_sd   <= d_sdn[4:0];
+            if (d_sum[12])                d_w <= '0;          // (not reached: d_sub only where d_w holds it)
+            else if (d_sum > 13'd3999)    d_w <= 12'd3999;    // (a step past it moves the mean)
+            else                          d_w <= d_sum[11:0];
+            g_off  <= (d_sum[12] ? 7'd0 : (d_sum > 13'd3999) ? 7'd124 : d_sum[11:5]) + {6'd0, d_sdn[5]};
             // offset tap: 16-cycle windows, from the start
             tcnt <= tcnt + 4'd1;
             if (tcnt == 4'd15) begin
@@ -338,26 +432,31 @@ module lms (
                     // way and halves at each reversal
                     if (g_last_up == (s_gain < 0) && run != 2'd0) begin
                         // (in the first learn, once the walk has turned at a small step,
-                        // the step stays at most twice the base: noise, not distance)
+                        // the step stays at most twice the base: noise, not distance; a
+                        // capped upward step stays at its cap)
                         if (run == 2'd3) begin
-                            if (acc_sh != 4'd8 && !(learn && g_rev != 3'd0 && acc_sh >= 4'd1))
-                                acc_sh <= acc_sh + 4'd1;
-                        end else run <= run + 2'd1;
+                            if (acc_b != 4'd8 && !(t_neg && up_cap) && !(learn && g_rev != 3'd0 && acc_b >= 4'd1))
+                                acc_sh <= acc_b + 4'd1;
+                            else acc_sh <= acc_b;
+                        end else begin
+                            run <= run + 2'd1;
+                            acc_sh <= acc_b;
+                        end
                     end else begin
                         run <= 2'd1;
-                        if (acc_sh != 4'd0) acc_sh <= acc_sh - 4'd1;
+                        acc_sh <= (acc_b != 4'd0) ? acc_b - 4'd1 : 4'd0;
                         // a reversal at the base step or twice it counts for conv
-                        if (run != 2'd0 && acc_sh <= 4'd1 && g_rev != 3'd7) g_rev <= g_rev + 3'd1;
+                        if (run != 2'd0 && acc_b <= 4'd1 && g_rev != 3'd7) g_rev <= g_rev + 3'd1;
                     end
                     g_last_up <= (s_gain < 0);
                     if (s_gain < 0) begin           // gain too small
                         if (up_w > up_lim) begin
-                            if (rtrim_w != 3'd7) begin rtrim_w <= rtrim_w + 3'd1; rtrim <= rtrim + 3'd1; gain <= 12'd3839; w_avg <= {12'd3839, 4'b0}; w_rnd <= 12'd3839; g_rev <= '0; end
+                            if (rtrim_w != 3'd7) begin rtrim_w <= rtrim_w + 3'd1; gain <= 12'd3839; w_avg <= {12'd3839, 4'b0}; w_rnd <= 12'd3839; g_rev <= '0; end
                             else begin gain <= 12'd4095; cal_fail <= 1'b1; end
                         end else gain <= up_w[11:0];
                     end else begin                  // gain too large
                         if (dn_w[12]) begin
-                            if (rtrim_w != 3'd0) begin rtrim_w <= rtrim_w - 3'd1; rtrim <= rtrim - 3'd1; gain <= 12'd3072; w_avg <= {12'd3072, 4'b0}; w_rnd <= 12'd3072; g_rev <= '0; end
+                            if (rtrim_w != 3'd0) begin rtrim_w <= rtrim_w - 3'd1; gain <= 12'd3072; w_avg <= {12'd3072, 4'b0}; w_rnd <= 12'd3072; g_rev <= '0; end
                             else begin gain <= 12'd0; cal_fail <= 1'b1; end
                         end else gain <= dn_w[11:0];
                     end
@@ -409,7 +508,7 @@ module lms (
                 3'd4: begin
                           ts_st <= 3'd0; ts_done <= 1'b1;
                           if (tr != rtrim_w) begin
-                              rtrim_w <= tr; rtrim <= tr;
+                              rtrim_w <= tr;
                               gain  <= (g_nq > 14'd4095) ? 12'd4095 : g_nq[11:0];
                               w_avg <= (g_nq > 14'd4095) ? 16'hFFF0 : {g_nq[11:0], 4'b0};
                               w_rnd <= (g_nq > 14'd4095) ? 12'd4095 : g_nq[11:0];

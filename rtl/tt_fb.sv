@@ -95,13 +95,14 @@ module tt_fb (
     logic g_alt, g_cst, g_up, g_dn;
     logic [11:0] g_altv;
     logic [1:0]  g_ck;
-    logic [3:0]  g_sh;
+    logic [3:0]  g_sh, g_shu;
+    logic [6:0]  g_off;
     logic [7:0] cnt;
 
     accum u_accum (
         .clk, .rst_n, .nint, .frac, .gain,
         .mod, .code, .rhalf, .rv, .dith, .split(split && gain_en && off_done && !conv),
-        .g_alt, .g_altv, .g_cst, .g_ck, .g_up, .g_dn, .g_sh
+        .g_alt, .g_altv, .g_cst, .g_ck, .g_up, .g_dn, .g_sh, .g_shu, .g_off
     );
 
     // sign on fb's falling edge [DR-15]
@@ -119,7 +120,7 @@ module tt_fb (
         .off_en, .gain_en, .freeze, .fast, .split, .n({nint, frac}), .win, .step,
         .gain_preset, .trim_preset, .rtrim_preset,
         .gain, .trim, .rtrim, .trim_w, .rtrim_w, .off_done, .cal_fail, .conv,
-        .g_alt, .g_altv, .g_cst, .g_ck, .g_up, .g_dn, .g_sh
+        .g_alt, .g_altv, .g_cst, .g_ck, .g_up, .g_dn, .g_sh, .g_shu, .g_off
     );
 
     // fb-edge count for band search and lock detection, Gray-coded so that
