@@ -472,6 +472,10 @@ module lms (
                     k0 <= k0 + 10'd1; s_gain <= s_gain + (sgn ? -12'sd1 : 12'sd1);
                 end
             end
+            // conv's reversals are counted from the release's end: while d_w is released the
+            // code carries its sigma-delta's pattern, which a fraction of small denominator can
+            // meet in step (1830 MHz, 1/4), so the reversals then do not say the word is right
+            if (d_w != 12'd0) g_rev <= '0;
             // (after the tap, so that these win in the same cycle) convergence; the first learn runs the range trim search first
             if (!conv && conv_ok && gain_en && ts_st == 3'd0) begin
                 if (fast && !ts_done) begin

@@ -6,8 +6,8 @@ branch as landed (its commit message names the run) and from `python3 bench/logi
 
 | module | domain | rule |
 |---|---|---|
-| `accum` | fb | first-order, 16-bit fraction; carry → `mod` for the next reload; (r − ½) × gain → 8-bit DTC code, gain word in 1/16 code per LO period; first-order noise-shaped truncation of the code [DR-6]; a random sub-LSB inside the truncation wherever the gain tap learns (`dith`); `rhalf` = sign(r − ½) of the residue behind the code [DR-3] |
-| `lms` | fb | offset tap on 16-cycle windows from the start, `off_done` after four reversals, then tracking [DR-2]; gain tap on sign × sign(r − ½) of the same edge [DR-3] over 2^(4+win) cycles, on equal counts of each residue half (no step when the flop gives one sign), 12-bit word, base step 2^step LSB (0.026 %) [DR-6] with a gear shift (doubles after three windows one way, halves at a reversal); `rtrim` step on saturation (restart 3839 up, 3072 down), `cal_fail` when both saturate; held while `freeze` |
+| `accum` | fb | first-order, 16-bit fraction; carry → `mod` for the next reload; (r − ½) × gain → 8-bit DTC code, gain word in 1/16 code per LO period, plus lms's held offset (whole codes, in the first learn); first-order noise-shaped truncation of the code [DR-6]; a random sub-LSB inside the truncation wherever the gain tap learns (`dith`); `rhalf` = sign(r − ½) of the residue behind the code [DR-3] |
+| `lms` | fb | offset tap on 16-cycle windows from the start, `off_done` after four reversals, then tracking [DR-2]; gain tap on sign × sign(r − ½) of the same edge [DR-3] over 2^(4+win) cycles, on equal counts of each residue half (no step when the flop gives one sign), 12-bit word, base step 2^step LSB (0.026 %) [DR-6] with a gear shift (doubles after three windows one way, halves at a reversal); in the first learn the DTC's mean delay held while the word walks and released at 3.8 ps a 128-edge window (below); `rtrim` step on saturation (restart 3839 up, 3072 down), `cal_fail` when both saturate; held while `freeze` |
 | `tt_fb` | fb | accum + lms + sign taken on fb's falling edge [DR-15] + Gray-coded fb-edge count; one input added, `dith` (default 0: the transistor loop's wrapper runs without it; the logic sets it wherever the gain tap learns) |
 | `band_search` | ref | four SAR decisions (128, 128, 256, 512 cycles), the neighbour across the target over 512, a pair step when both read one way (at most two), the nearer of the two bands with the tie to the larger code [DR-1, DR-22; second plan review, case 2]; then the chosen band's counts at preset levels 0.42 and 1.38 V (512 cycles each, each started on a slip of the fb count, the same fb phase: within one count of the true figure): `gdev` [DR-14] |
 | `pump_trim` | ref | pump code = round(dn / gdev) − 8, 0..15: Icp · K_VCO / N held at the design's value (dn 142 at reset: code 8 at 64.9 MHz/V, N = 15; chosen for bandwidth 1.31–2.64 MHz over the usable bands at tt, ss and ff with the detector gain measured into the drawn filter, note model-bw-low) [DR-5, DR-14] |
@@ -84,9 +84,14 @@ at PRESET, as in the section above).
 
 - A learning channel (0.05 or more from an integer) learns on the channel as before. While
   `learnt` is 0 (`fast`), the window is a quarter as long (64 fb cycles at win 4, K = 16 of each
-  residue half), the gear starts at 64 LSB steps (the reset word lies up to about 23 % from the
+  residue half), the gear starts at 256 LSB steps (the reset word lies 26 % under to 39 % over the
   DTC's), and once the walk has turned at a small step the step stays at most twice the base (a
-  noisy short window then reverses rather than walking off again).
+  noisy short window then reverses rather than walking off again). The DTC's mean delay, g / 32
+  codes, is held while the word walks (lms, "The mean delay held"): each step's LSBs go into an
+  offset added to every code, so the LO does not take the walk up, and the offset is released at
+  one LSB each 8 cycles (3.8 ps a 128-edge window at ss's smallest word, within 10 ppm); an
+  upward step the offset cannot give is capped at g / 64 a window. The range trim search waits
+  until the offset has been 0 for 255 cycles.
 - A near-integer channel (nint 15 with frac < 3277 or nint 14 with frac > 62259: 1794–1806 MHz,
   the only such region in 1750–1840 MHz) is not frozen while `learnt` is 0: once the gain tap
   runs (after the loop has closed and the offset tap has settled) accum runs period doublets
@@ -98,20 +103,23 @@ at PRESET, as in the section above).
   (at least one class of any fraction of denominator up to 16), since the code's centre is
   gain / 32 (below); a doublet ends on the next edge, so the split ends on a pair boundary when
   `conv` rises, the word becomes its running mean and the tap freezes as on any near-integer
-  channel. The modulus stays in 0..2 by construction (accum's header). The
+  channel. Here the gear starts at 64 LSB steps, the mean is held only until the range trim
+  search (a held offset would leave a short trim no codes for a doublet), and no step is capped.
+  The modulus stays in 0..2 by construction (accum's header). The
   first form, a half-period split of the accumulator's step, leaves fb T/2 off on every other
   edge and does not learn (note logic-split-half-period).
 - Lock is reported as before, on the reset word scaled to the channel: the word learns in lock.
   Until `learnt` the fractional spur is that of a word still walking (DR-20 measured −26 / −12 /
   −28 dBc at 1800.1 MHz for the former reset word; not rerun for this one); a host that needs the
-  spur row waits for `learnt`. Lock time is not lengthened: the logic bench's lock-time mode on
-  the tree of e572d4a, in runs of 20 000 cycles (long enough for `learnt`), gives 28.4–33.9 µs
-  at 1776, 1800.1 and 1800.6 MHz, start phases 0 and 180°, with the tt, ss and ff parameter
-  files. Two things keep it so (note logic-first-learn-trim7): the reset word is for the
-  DTC's longest range, so the doublets' error is at most about 23 % of a period, and the
-  accumulator's code is r · gain / 16 (its centre, the code of residue 1/2, at gain / 32, not
-  128), so the delay at residue r is r T at any range trim and the search's trim step in lock
-  does not move fb.
+  spur row waits for `learnt`. The walk does not carry the LO past 10 ppm after the lock
+  flag: the lock-time mode, on the LO's own phase, gives the model bench's lock_us MODELFIG, and
+  at most 38.61 µs over a scratch sweep at 13e53b9 (about 100 runs a corner, below). What keeps
+  it so: the mean delay held while the word walks (above; without it the LO came within 10 ppm
+  up to 43.5 µs after reset at ss and ff, note logic-first-learn-lo-move), the reset word for the
+  DTC's longest range, and the code r · gain / 16 (its centre, the code of residue 1/2, at
+  gain / 32, not 128), so the delay at residue r is r T at any range trim and the search's trim
+  step moves fb only by the law's error and the DTC's INL (the rtrim pin follows the restarted
+  word on its edge; note logic-first-learn-trim7).
 
 The host may still write the gain preset (register 5, the word at 1770 MHz) and the trim presets
 (register 6), and request a calibration (register 4 bit 7). A write of register 5 replaces the
@@ -209,10 +217,14 @@ files), so a slow first lock is not retried.
 
 `python3 bench/logic.py --lock-time --params FILE --channel-mhz F --phase-deg P --workdir D
 [--cycles N]` starts from the IP's reset values with only the channel written and prints
-`lock_us`, from reset release to the later of (a) the LO within 10 ppm for good (mean fb–ref
-phase over 128-edge windows moving by less than 10 ppm of the window) and (b) the lock flag,
-with the word, trims, learnt, retries and the search's pair steps at the run's end (the bench's
-docstring has the whole list); bias and DTC start-up (the models' times), band search with the
+`lock_us`, from reset release to the later of (a) the LO within 10 ppm for good and (b) the lock
+flag. The 10 ppm rule runs on the LO's own phase, the oscillator model's LO cycles at each divider
+edge against the channel's ideal: no divider edge after (a) at which the mean of the last 128
+edges differs from the mean of the 128 before by more than 10 ppm of 128 reference periods
+(10.7 ps), over every alignment of the windows. (fb's phase would not do: in lock fb follows ref
+while the DTC's mean delay moves, and the LO takes the move up; note logic-first-learn-lo-move.)
+It prints these with the word, trims, learnt, retries and the search's pair steps at the run's
+end (the bench's docstring has the whole list); bias and DTC start-up (the models' times), band search with the
 band's gain, the pump trim and the loop's settling are all inside it. The search is now 2848
 reference cycles (23.7 µs) plus 544 a pair step and the band gain's two waits for a slip of the
 count (up to 256 cycles each, about 75 on average): its first three decisions count 128, 128 and
@@ -223,36 +235,31 @@ which brings gdev within one count of its figure (−0.81..0.73 counts over 8 ch
 at each corner, against −1.17..1.53 at random phases; note logic-mid-fraction-gain-count) for
 1.2 µs on average.
 
-Over nine channels (the five between-bands cases' channels from each parameter file, where the
-search steps its pair at some start phases, and 1750, 1776, 1800.1, 1840 MHz) at start phases 0,
-90, 180, 270°, 8000 cycles, with the committed parameter files, at f744d66 (this logic with the
-gain word learnt from reset, issue13-A1 merged):
+A scratch sweep of the lock-time mode at 13e53b9 (16 000 cycles, long enough for `learnt`; the
+model bench's fifteen between-bands channels for each parameter file, the midpoints between
+neighbouring bands at 0.9 V plus 0.3 MHz, and 1758.72, 1762.0, 1783.40 MHz; start phases 0, 90,
+180, 270°; the committed parameter files):
 
-| parameters | lock_us, 36 runs | runs with a pair step (never two) | without |
-|---|---|---|---|
-| tt | 28.77–36.30 µs | 10: 34.08–36.30 µs | 28.77–31.86 µs |
-| ss | 29.25–38.17 µs | 4: 34.94–36.01 µs | 29.25–38.17 µs (38.17: 1801.29 MHz at 90°, flagged at 31.29, within 10 ppm at 38.17) |
-| ff | 29.06–34.73 µs | 2: 34.02–34.73 µs | 29.06–31.38 µs |
+| parameters | runs | lock_us | runs with a pair step (never two) | without | LO within 10 ppm after the flag |
+|---|---|---|---|---|---|
+| tt | 104 | 29.46–38.44 µs | 4: 34.40–38.44 µs | 29.46–34.62 µs | 35 runs, by at most 0.78 µs |
+| ss | 100 | 28.78–38.61 µs | 1: 38.61 µs (1752.621 MHz at 180°, flag 37.58) | 28.78–36.92 µs | 99 runs, by at most 3.23 µs |
+| ff | 112 | 27.62–38.21 µs | 4: 35.02–38.10 µs | 27.62–38.21 µs (1773.369 MHz at 90°, flag 31.19) | 87 runs, by at most 7.60 µs |
 
-The same sweep with 256-cycle decisions and the band gain at random phases, on the reset word
-(2b2d36d): 30.42–36.57, 30.56–36.17 and 30.11–35.67 µs over the runs that settled, the
-near-integer channels at ss and ff not within 10 ppm by the run's end; with the 128/128/256
-decisions alone (7c6ffe8): 28.29–34.43, 28.43–34.04, 27.92–33.36 µs. The aim of 20 µs is not
-reached: what is left is about 1.7 µs of start-up (the models' bias and DTC, before the tail's
-start is counted), 0.5 µs of preset, 24–25 µs of search with its gain and 2.7 µs of close and
-lock detection; a shorter search needs counts finer than whole fb edges over shorter windows.
-The model bench's lock_us is the official figure.
+The same sweep on the logic before the mean was held (4db089b) read 43.53 µs at ss (19 runs over
+40) and 43.68 at ff (5 over). The aim of 20 µs is not reached: what is left is about 1.7 µs of
+start-up (the models' bias and DTC, before the tail's start is counted), 0.5 µs of preset,
+24–25 µs of search with its gain and 2.7 µs of close and lock detection, and at ff up to 7.6 µs
+of the walk up (an upward step capped at g / 64 a window while the wrong word's spur fades); a
+shorter search needs counts finer than whole fb edges over shorter windows. The model bench's
+lock_us is the official figure.
 
 Since fd66f0e a SAR decision that reads dev = 0, the trial band within one count of the target,
 ends the SAR and measures the pair around that band at once: it was the one reading that could
 mislead the search (at 1786.421 MHz and 90° the first trial, band 8, read "fast or exact" at 128
-cycles, the SAR ran to 9/10 and stepped its pair twice: 41.46 µs against the specification's 40). The same lock-time mode over
-the model bench's fifteen between-bands channels (its tt run's curves) × 0/90/180/270°, 12 000
-cycles, with the committed parameter files (the models of issue 13, tail start counted in
-`ready`): tt 38.10 µs at worst (1754.271 MHz at 90°, one pair step), pair steps 5 of 60 runs
-against 12 before, mean 32.8 µs against 34.4; ss 36.25 µs; ff 36.88 µs. A return to 256-cycle
-first decisions read 40.43 µs at tt on the same set (more pair steps, not fewer). The 20 µs aim
-stays open (pending logic-lock-time-aim).
+cycles, the SAR ran to 9/10 and stepped its pair twice, 41.46 µs by the fb rule of then). The
+128-cycle first decisions against 64 and 256: note logic-search-windows. The 20 µs aim stays open
+(pending logic-lock-time-aim).
 
 ## The word the logic leaves on the spur channels
 

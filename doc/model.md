@@ -123,7 +123,8 @@ Rows, each an estimate of the model:
   leaves and is counted in `spur_runs_unlearnt`; a logic run that fails fails the bench.
   Each channel's word, its least-squares word and its spur are logged.
 - `lock_us`: the logic bench's run mode (`bench/logic.py --lock-time`, 20000 cycles) from reset
-  release to the later of the LO staying within 10 ppm and the lock flag, with this run's parameter
+  release to the later of the LO staying within 10 ppm (the rule on the LO's own phase, tanktune
+  logic, "Lock time"; the table below predates it and took fb's) and the lock flag, with this run's parameter
   file, from the IP's reset values with only the channel written: the models' bias, DTC and tail
   start (the logic waits for ready), the start-up calibration, the band search with its pair steps,
   the pump trim and the settling, each counted once, inside the run. Worst over the between-bands
