@@ -140,7 +140,7 @@
 // carry-save form (ms, mc: twelve rows of rm and the dither's reduced by rows
 // of 3:2 counters), from the word's next value that lms announces in that
 // cycle: the word held (the rows of gain), a tap's step (one more row, +-rm
-// 2^g_sh, joining at the last level since lms decides it late), a restart or
+// 2^g_sh or 2^g_shu, joining at the last level since lms decides it late), a restart or
 // limit constant (shifts and adds) or a mean or the trim search's word (a
 // second tree of rows, g_altv); since v = gain / 32 + floor((r - 1/2) gain /
 // 2^12) + e + u = floor((r gain + u 2^12) / 2^12) + e, the last cycle holds
@@ -177,7 +177,7 @@ module accum (
     input  logic [11:0] g_altv = 12'd0,
     input  logic        g_cst = 1'b0,
     input  logic [1:0]  g_ck = 2'd0,
-    input  logic        g_up = 1'b0,   // a tap acts upward: gain + 2^g_sh (unless g_alt or g_cst)
+    input  logic        g_up = 1'b0,   // a tap acts upward: gain + 2^g_shu (unless g_alt or g_cst)
     input  logic        g_dn = 1'b0,   // a tap acts downward: gain - 2^g_sh (likewise)
     input  logic [3:0]  g_sh = 4'd0,
     input  logic [3:0]  g_shu = 4'd0,  // an upward step's shift: gain + 2^g_shu

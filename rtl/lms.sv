@@ -73,42 +73,47 @@
 // most twice the base: a short window's noise then reverses the walk rather
 // than sending it off again.
 //
-// The mean delay held (`hold`: the first learn, and on a split only until
-// the range trim search).  The DTC's code is r g / 16, so its mean is g / 32
-// codes, and in lock the LO takes up any move of the mean (fb stays on ref):
-// a step of s LSB moves the LO by s T_LO / (2 g_DTC), g_DTC the DTC's own
-// word, 62 ps for a 256 LSB step at ss.  So a step's LSBs go into d_w (1/32
-// code), which is added to every code (g_off: d_w's whole codes with the
-// step's own edge, its fraction by a first-order sigma-delta's carry): a
-// downward step of 8 LSB or more adds its s, an upward one takes s back
-// where d_w holds it (a step under 8 LSB, a quarter code or less, moves the
-// mean as it is, so that d_w stays 0 while the tap dithers at its base),
-// and the mean stays where it was at the lock flag while the word walks
-// fast (a wrong word leaves a fractional spur that the LO carries, and on a
-// split each doublet's error; the word is right within a few windows).  An
-// upward step that d_w cannot give is capped at 2^cap(g) <= g / 64 (16 LSB
-// for a word of 1024-2047, 32 above): at one step a 64-cycle window the
-// mean then moves at most T_LO / 128 (4.4 ps) over 128 edges.  Not on a
-// split, whose windows wait for doublets (hundreds of cycles): there a
-// capped walk left each doublet's error (26 % of a period at ff) in the
-// loop for longer than the move it saved.  Once the walk
-// has turned at a small step (acc_sh <= 1), d_w is released one LSB each 8
-// cycles, 16 a 128-edge window: 3.8 ps at ss's smallest word (1147), within
-// 10 ppm of 128 reference periods (10.7 ps), so the LO moves to the mean's
-// final place within 10 ppm.  `conv` (and the range trim search) waits
+// The mean delay held (`hold`: the first learn until the range trim
+// search).  The DTC's code is r g / 16, so its mean is g / 32 codes, and in
+// lock the LO takes up any move of the mean (fb stays on ref): a step of s
+// LSB moves the LO by s T_LO / (2 g_DTC), g_DTC the DTC's own word, 62 ps
+// for a 256 LSB step at ss.  So a step's LSBs go into d_w (1/32 code), which
+// is added to every code (g_off: d_w's whole codes with the step's own edge,
+// its fraction by a first-order sigma-delta's carry): a downward step of 8
+// LSB or more adds its s, an upward one takes s back where d_w holds it (a
+// step under 8 LSB, a quarter code or less, moves the mean as it is, so that
+// d_w stays 0 while the tap dithers at its base), and the mean stays where
+// it was at the lock flag while the word walks fast (a wrong word leaves a
+// fractional spur that the LO carries, and on a split each doublet's error;
+// the word is right within a few windows).  Once the walk has turned at a
+// small step (acc_sh <= 1), d_w is released max(1, floor(g / 1024)) LSB each
+// 8 cycles: over 128 edges at most 8 T_LO / 1024 (4.4 ps; 3.8 ps at ss's
+// smallest word, 1147), within 10 ppm of 128 reference periods (10.7 ps), so
+// the LO moves to the mean's final place within 10 ppm.  The search waits
 // until d_w has been 0 for 255 cycles, so the codes are r g / 16 again when
 // the trim steps, and the release's last window lies apart from the trim
 // step's own move of the LO (the law's error and the DTC's INL over the
-// codes each trim uses, up to about 10 ps at ss).  d_w is at most 3999 (125
-// codes; a step past it moves the mean).  Not held: a split after the
-// search (a doublet needs the codes above r g / 16 + g / 16 free, which a
-// short trim leaves only for residues below about 0.07), and once `learnt`
-// (base steps).
+// codes each trim uses, up to about 10 ps at ss); conv's reversals count
+// only from the release's end (while d_w is released the code carries the
+// sigma-delta's pattern, which a fraction of small denominator can meet in
+// step: 1830 MHz, 1/4).  d_w is at most 3999 (125 codes; a step past it
+// moves the mean).
+//
+// The pace (a learning channel, `learn` and not `split`): a step that d_w
+// does not take, upward beyond what d_w holds before the search and either
+// way after it (the relearn from the predicted word, within about 3 %), is
+// capped at 2^cap(g) <= g / 64 (16 LSB for a word of 1024-2047, 32 above):
+// at one step a 64-cycle window the mean then moves at most T_LO / 128
+// (4.4 ps) over 128 edges.  A split's windows wait for doublets (hundreds of
+// cycles), and a capped walk there left each doublet's error (26 % of a
+// period at ff) in the loop for longer than the move it saved: not capped.
+// Neither rule once `learnt` (base steps).
 //
 // `conv`, the rule for `learnt`: four reversals of the gain step taken at
-// the base step or twice it, counted since the last restart of the word,
-// the word off both ends (0, 4095), no cal_fail, d_w 0 for 255 cycles, and,
-// in the first learn, the range trim search done.  It stays until reset.
+// the base step or twice it, counted since the last restart of the word and
+// the end of d_w's release, the word off both ends (0, 4095), no cal_fail,
+// d_w 0 for 255 cycles, and, in the first learn, the range trim search
+// done.  It stays until reset.
 //
 // Range trim search (first learn only, once): at the first `conv` condition,
 // the word g at channel N gives the DTC's LSB (16 T_LO / g).  The DTC's full
@@ -185,10 +190,10 @@ module lms (
     output logic [11:0] g_altv,
     output logic        g_cst,       // the next word is a restart or limit constant, g_ck:
     output logic [1:0]  g_ck,        //   0: 0, 1: 3072, 2: 3839, 3: 4095
-    output logic        g_up,        // a tap acts upward: gain + 2^g_sh, unless g_alt or g_cst
+    output logic        g_up,        // a tap acts upward: gain + 2^g_shu, unless g_alt or g_cst
     output logic        g_dn,        // a tap acts downward: gain - 2^g_sh, unless g_alt or g_cst
-    output logic [3:0]  g_sh,        // the step's shift, step + the gear's (a register)
-    output logic [3:0]  g_shu,       // an upward step's shift (g_sh, or less: "The first learn's pace")
+    output logic [3:0]  g_sh,        // a downward step's shift, step + the gear's (a register; or less: "The pace")
+    output logic [3:0]  g_shu,       // an upward step's shift (likewise)
     output logic [6:0]  g_off        // codes added to every code: the mean delay held (the same)
 );
 
@@ -202,7 +207,7 @@ module lms (
     logic        wend;
     logic [12:0] up_w, dn_w;         // word after a step up / down (13 bits)
     logic [12:0] up_lim;             // the word's top
-    logic [11:0] stepv;              // 2^(step + acc_sh), registered: see below
+    logic [11:0] stepv;              // a downward step, 2^g_sh, registered: see below
     logic [3:0]  acc_sh;             // step shift of the gain tap's run, 0..8
     logic [11:0] stepv_u;            // an upward step, 2^g_shu (registered with it)
     logic [11:0] d_w;                // the mean delay held, 1/32 code (word LSBs)
@@ -218,7 +223,10 @@ module lms (
     logic [3:0]  acc_b;              // the gear's step in force for this window's direction
     logic [11:0] d_add, d_sub;       // a downward / upward step moved into / out of d_w
     logic [12:0] d_sum;              // d_w's next value (below 0: the step d_w could not give)
-    logic        d_rel;              // release one LSB this edge
+    logic [1:0]  d_rel;              // LSBs released this edge
+    logic [1:0]  d_rk;               // LSBs released each 8 cycles, max(1, g / 1024)
+    logic        cap_up, cap_dn;     // a step this way would be capped now
+    logic        dn_cap;             // the downward step in force is capped (registered)
     logic [5:0]  d_sdn;              // the sigma-delta's next sum, its carry at bit 5
     logic        a_stop, a_conv, a_ts, t_act, t_neg, t_sat;   // the word's next value (below)
     logic [1:0]  run;                // windows in a row the same way, saturating at 3
@@ -279,22 +287,26 @@ module lms (
     assign g_new = 14'((tp + 30'd32768) >> 16);
     assign w_tap = 16'($signed({2'b0, w_avg}) + (w_d >>> 2));
 
-    // the first learn's pace (see the header): a step of 32 LSB or more moves its codes into or
-    // out of d_off, so the mean delay holds; an upward step d_off cannot give is capped at
-    // 2^capsh; d_off is released one code each 128 cycles
-    assign hold   = learn && !(split && ts_done);
+    // the mean delay held and the pace (see the header): a step of 8 LSB or more goes into or
+    // out of d_w before the range trim search; a learning channel's step that d_w does not
+    // take is capped at 2^capsh; d_w is released max(1, g / 1024) LSB each 8 cycles
+    assign hold   = learn && !ts_done;
     assign sh_n   = 5'(step) + 5'(acc_sh);
     assign absorb = sh_n >= 5'd3 && {1'b0, d_w} >= (13'd1 << sh_n);
     always_comb begin
         capsh = 4'd0;
         for (int i = 7; i < 12; i++) if (gain[i]) capsh = 4'(i - 6);
     end
-    assign acc_b  = (t_neg && up_cap) ? ((g_shu > 4'(step)) ? g_shu - 4'(step) : 4'd0) : acc_sh;
+    assign cap_dn = learn && !split && ts_done && sh_n > {1'b0, capsh};
+    assign cap_up = learn && !split && (ts_done || !absorb) && sh_n > {1'b0, capsh};
+    assign acc_b  = (t_neg && up_cap) ? ((g_shu > 4'(step)) ? g_shu - 4'(step) : 4'd0)
+                  : (!t_neg && dn_cap) ? ((g_sh > 4'(step)) ? g_sh - 4'(step) : 4'd0) : acc_sh;
     assign d_add  = (t_act && !t_sat && !t_neg && hold && g_sh >= 4'd3) ? stepv : 12'd0;
     assign d_sub  = (t_act && !t_sat && t_neg && up_abs) ? stepv_u : 12'd0;
     // released once the walk has turned at a small step (acc_sh <= 1), never during the walk
-    assign d_rel  = bl_cnt == 3'd7 && d_w != 12'd0 && acc_sh <= 4'd1;
-    assign d_sum  = {1'b0, d_w} + {1'b0, d_add} - {1'b0, d_sub} - {12'd0, d_rel};
+    assign d_rk   = (gain[11:10] == 2'd0) ? 2'd1 : gain[11:10];
+    assign d_rel  = (bl_cnt == 3'd7 && acc_sh <= 4'd1) ? ((d_w < {10'd0, d_rk}) ? d_w[1:0] : d_rk) : 2'd0;
+    assign d_sum  = {1'b0, d_w} + {1'b0, d_add} - {1'b0, d_sub} - {11'd0, d_rel};
     assign d_sdn  = {1'b0, d_sd} + {1'b0, d_w[4:0]};
 
     // The word's next value, in the order of the block below (a later assignment wins): the
@@ -322,12 +334,13 @@ module lms (
     // tap the registers hold the step of the acc_sh then in force (a shorter path to the
     // word and to accum's product than the sum and shift in the same cycle)
     always_ff @(posedge clk) begin
-        stepv   <= 12'(1) << (4'(step) + acc_sh);
-        g_sh    <= 4'(step) + acc_sh;
-        up_cap  <= hold && !split && !absorb && sh_n > {1'b0, capsh};
+        stepv   <= 12'(1) << (cap_dn ? capsh : 4'(sh_n));
+        g_sh    <= cap_dn ? capsh : 4'(sh_n);
+        dn_cap  <= cap_dn;
+        up_cap  <= cap_up;
         up_abs  <= hold && absorb;
-        stepv_u <= 12'(1) << ((hold && !split && !absorb && sh_n > {1'b0, capsh}) ? capsh : 4'(sh_n));
-        g_shu   <= (hold && !split && !absorb && sh_n > {1'b0, capsh}) ? capsh : 4'(sh_n);
+        stepv_u <= 12'(1) << (cap_up ? capsh : 4'(sh_n));
+        g_shu   <= cap_up ? capsh : 4'(sh_n);
     end
     always_comb case (rtrim_w)
         3'd0: begin tk = 31'd607368533; trc = 13'd1598; end
@@ -435,7 +448,7 @@ module lms (
                         // the step stays at most twice the base: noise, not distance; a
                         // capped upward step stays at its cap)
                         if (run == 2'd3) begin
-                            if (acc_b != 4'd8 && !(t_neg && up_cap) && !(learn && g_rev != 3'd0 && acc_b >= 4'd1))
+                            if (acc_b != 4'd8 && !(t_neg ? up_cap : dn_cap) && !(learn && g_rev != 3'd0 && acc_b >= 4'd1))
                                 acc_sh <= acc_b + 4'd1;
                             else acc_sh <= acc_b;
                         end else begin
