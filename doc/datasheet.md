@@ -125,17 +125,17 @@ never-locked watchdog"):
 2. On its release the sequencer raises `en` and waits for `ready` (both start-up bypasses open:
    3.7-4.0 µs after `en` in the models of the model bench at b0e7ea3), so no band search opens
    before the DTC and the oscillator's tail are up.
-3. Preset, band search with the band's gain, pump trim, close; lock (register 8 bit 0) within
-   the model bench's lock_us, 38.18 / 37.52 / 33.08 µs at tt / ss / ff from reset (b0e7ea3, the
-   worst of 60 runs a corner over the between-bands channels and four start phases; the same in
-   the CI-form run of 3080309). No lock within
+3. Preset, band search with the band's gain, pump trim, close; lock (register 8 bit 0), and the
+   LO within 10 ppm of the channel by its own phase, within the model bench's lock_us, 38.44 /
+   38.61 / 37.00 µs at tt / ss / ff from reset (`signoff sim` at 92328cc, the worst of 60 runs a
+   corner over the between-bands channels and four start phases). No lock within
    1024 reference cycles of closing sends the sequencer back to a full search, counted in
    register 8 bits 14:12 (retries).
 4. In lock the gain tap learns the DTC's gain word on the channel itself (near an integer, within
    0.05, by period doublets), then the range trim is searched once and the word relearnt; register
-   8 bit 11 (learnt) rises 45-127 µs after reset on the model bench's spur channels (b0e7ea3; one
-   lock run in 60 at tt had not learnt within 167 µs, pending logic-first-learn-time). The
-   fractional-spur row holds from then; lock is reported before it.
+   8 bit 11 (learnt) rises up to 69.8 / 105.7 / 82.0 µs after reset at tt / ss / ff over the
+   model bench's lock runs (92328cc; pending logic-first-learn-time). The fractional-spur row
+   holds from then; lock is reported before it.
 5. The word, trims and their N survive channel writes and relocks; only a reset starts over.
 
 A host may skip every other write: the gain preset (register 5; a write replaces the learnt base
@@ -383,9 +383,9 @@ loop model), not a transistor simulation of the loop's noise.
 
 - Quadrature error under mismatch misses its row after the recorded attempts
   (doc/notes/div-iq-mismatch-attempts.md).
-- Lock time from reset meets 40 µs with 1.8 µs of margin at tt, not the design review's 20 µs aim
-  (pending logic-lock-time-aim); the gain word is learnt some 45-170 µs after reset, after lock
-  (pending logic-first-learn-time).
+- Lock time from reset (the LO within 10 ppm by its own phase, and the lock flag) meets 40 µs with
+  1.4 µs of margin at ss, not the design review's 20 µs aim (pending logic-lock-time-aim); the
+  gain word is learnt up to 106 µs after reset, after lock (pending logic-first-learn-time).
 - While the loop pulls in after closing, vctrl leaves the oscillator's fitted range for up to
   0.6 µs in the models (pending model-acquisition-vctrl-range).
 - `ready` rises when the oscillator tail's start-up bypass opens; the tail then settles to 0.1 %

@@ -7,7 +7,7 @@ branch as landed (its commit message names the run) and from `python3 bench/logi
 | module | domain | rule |
 |---|---|---|
 | `accum` | fb | first-order, 16-bit fraction; carry → `mod` for the next reload; (r − ½) × gain → 8-bit DTC code, gain word in 1/16 code per LO period, plus lms's held offset (whole codes, in the first learn); first-order noise-shaped truncation of the code [DR-6]; a random sub-LSB inside the truncation wherever the gain tap learns (`dith`); `rhalf` = sign(r − ½) of the residue behind the code [DR-3] |
-| `lms` | fb | offset tap on 16-cycle windows from the start, `off_done` after four reversals, then tracking [DR-2]; gain tap on sign × sign(r − ½) of the same edge [DR-3] over 2^(4+win) cycles, on equal counts of each residue half (no step when the flop gives one sign), 12-bit word, base step 2^step LSB (0.026 %) [DR-6] with a gear shift (doubles after three windows one way, halves at a reversal); in the first learn the DTC's mean delay held while the word walks and released at 3.8 ps a 128-edge window (below); `rtrim` step on saturation (restart 3839 up, 3072 down), `cal_fail` when both saturate; held while `freeze` |
+| `lms` | fb | offset tap on 16-cycle windows from the start, `off_done` after four reversals, then tracking [DR-2]; gain tap on sign × sign(r − ½) of the same edge [DR-3] over 2^(4+win) cycles, on equal counts of each residue half (no step when the flop gives one sign), 12-bit word, base step 2^step LSB (0.026 %) [DR-6] with a gear shift (doubles after three windows one way, halves at a reversal); in the first learn the DTC's mean delay held while the word walks, until the range trim search, and released at most 4.4 ps a 128-edge window; a learning channel's steps that the hold does not take capped at g / 64 (below); `rtrim` step on saturation (restart 3839 up, 3072 down), `cal_fail` when both saturate; held while `freeze` |
 | `tt_fb` | fb | accum + lms + sign taken on fb's falling edge [DR-15] + Gray-coded fb-edge count; one input added, `dith` (default 0: the transistor loop's wrapper runs without it; the logic sets it wherever the gain tap learns) |
 | `band_search` | ref | four SAR decisions (128, 128, 256, 512 cycles), the neighbour across the target over 512, a pair step when both read one way (at most two), the nearer of the two bands with the tie to the larger code [DR-1, DR-22; second plan review, case 2]; then the chosen band's counts at preset levels 0.42 and 1.38 V (512 cycles each, each started on a slip of the fb count, the same fb phase: within one count of the true figure): `gdev` [DR-14] |
 | `pump_trim` | ref | pump code = round(dn / gdev) − 8, 0..15: Icp · K_VCO / N held at the design's value (dn 142 at reset: code 8 at 64.9 MHz/V, N = 15; chosen for bandwidth 1.31–2.64 MHz over the usable bands at tt, ss and ff with the detector gain measured into the drawn filter, note model-bw-low) [DR-5, DR-14] |
@@ -88,10 +88,11 @@ at PRESET, as in the section above).
   DTC's), and once the walk has turned at a small step the step stays at most twice the base (a
   noisy short window then reverses rather than walking off again). The DTC's mean delay, g / 32
   codes, is held while the word walks (lms, "The mean delay held"): each step's LSBs go into an
-  offset added to every code, so the LO does not take the walk up, and the offset is released at
-  one LSB each 8 cycles (3.8 ps a 128-edge window at ss's smallest word, within 10 ppm); an
-  upward step the offset cannot give is capped at g / 64 a window. The range trim search waits
-  until the offset has been 0 for 255 cycles.
+  offset added to every code, so the LO does not take the walk up, and once the walk has turned
+  the offset is released at max(1, g / 1024) LSB each 8 cycles (at most 4.4 ps a 128-edge
+  window, within 10 ppm). The range trim search waits until the offset has been 0 for 255
+  cycles; `conv` counts its reversals from then. A step the offset does not take (upward beyond
+  what it holds, or any step of the relearn after the search) is capped at g / 64 a window.
 - A near-integer channel (nint 15 with frac < 3277 or nint 14 with frac > 62259: 1794–1806 MHz,
   the only such region in 1750–1840 MHz) is not frozen while `learnt` is 0: once the gain tap
   runs (after the loop has closed and the offset tap has settled) accum runs period doublets
@@ -103,23 +104,24 @@ at PRESET, as in the section above).
   (at least one class of any fraction of denominator up to 16), since the code's centre is
   gain / 32 (below); a doublet ends on the next edge, so the split ends on a pair boundary when
   `conv` rises, the word becomes its running mean and the tap freezes as on any near-integer
-  channel. Here the gear starts at 64 LSB steps, the mean is held only until the range trim
-  search (a held offset would leave a short trim no codes for a doublet), and no step is capped.
+  channel. Here the gear starts at 64 LSB steps and no step is capped (a split's windows wait
+  for doublets, hundreds of cycles).
   The modulus stays in 0..2 by construction (accum's header). The
   first form, a half-period split of the accumulator's step, leaves fb T/2 off on every other
   edge and does not learn (note logic-split-half-period).
 - Lock is reported as before, on the reset word scaled to the channel: the word learns in lock.
   Until `learnt` the fractional spur is that of a word still walking (DR-20 measured −26 / −12 /
   −28 dBc at 1800.1 MHz for the former reset word; not rerun for this one); a host that needs the
-  spur row waits for `learnt`. The walk does not carry the LO past 10 ppm after the lock
-  flag: the lock-time mode, on the LO's own phase, gives the model bench's lock_us MODELFIG, and
-  at most 38.61 µs over a scratch sweep at 13e53b9 (about 100 runs a corner, below). What keeps
-  it so: the mean delay held while the word walks (above; without it the LO came within 10 ppm
-  up to 43.5 µs after reset at ss and ff, note logic-first-learn-lo-move), the reset word for the
-  DTC's longest range, and the code r · gain / 16 (its centre, the code of residue 1/2, at
-  gain / 32, not 128), so the delay at residue r is r T at any range trim and the search's trim
-  step moves fb only by the law's error and the DTC's INL (the rtrim pin follows the restarted
-  word on its edge; note logic-first-learn-trim7).
+  spur row waits for `learnt`. The walk does not carry the LO past 10 ppm after the lock flag:
+  the lock-time mode, on the LO's own phase, gives the model bench's lock_us 38.44 / 38.61 /
+  37.00 µs at tt / ss / ff (`signoff sim` at 92328cc), and at most 38.61 µs over a scratch sweep
+  at 92328cc (about 100 runs a corner, "Lock time" below). What keeps it so: the mean delay held
+  while the word walks (above; without it the LO came within 10 ppm up to 43.5 µs after reset at
+  ss and ff, note logic-first-learn-lo-move), the reset word for the DTC's longest range, and the
+  code r · gain / 16 (its centre, the code of residue 1/2, at gain / 32, not 128), so the delay
+  at residue r is r T at any range trim and the search's trim step moves fb only by the law's
+  error and the DTC's INL (the rtrim pin follows the restarted word on its edge; note
+  logic-first-learn-trim7).
 
 The host may still write the gain preset (register 5, the word at 1770 MHz) and the trim presets
 (register 6), and request a calibration (register 4 bit 7). A write of register 5 replaces the
@@ -131,25 +133,26 @@ trim 7 (the DTC's longest range, so that the first learn never starts on a range
 period; the models' words there are 1582 / 1192 / 2246 at tt / ss / ff, so 1656 lies 39 % over
 ss's and 26 % under ff's).
 
-From reset values, channel only (`make logic` on the tree of 7fea8f3 with the
-parameter files fitted from the model bench at 7fea8f3, cases reset_*; the word's error against
+From reset values, channel only (`make logic` on the logic of 92328cc with the committed
+parameter files, fitted from the model bench at 7fea8f3, cases reset_*; the word's error against
 the bench's least-squares word at the channel and at the range trim it ends on, and `learnt`'s
 rise, counted from the run's start):
 
 | channel | tt | ss | ff |
 |---|---|---|---|
-| 1776 MHz (fraction 0.8) | −0.10 %, 52 µs, trim 3 | −0.13 %, 59 µs, trim 0 | −0.04 %, 54 µs, trim 5 |
-| 1799.9 MHz (N 14.9992) | +0.09 %, 58 µs | −0.01 %, 80 µs | −0.02 %, 68 µs |
-| 1800.1 MHz (N 15.0008) | +0.01 %, 60 µs | −0.05 %, 90 µs | −0.10 %, 69 µs |
-| 1805 MHz (N 15 + 1/24) | −0.01 %, 54 µs | +0.09 %, 76 µs | +0.02 %, 59 µs |
+| 1776 MHz (fraction 0.8) | −0.04 %, 65 µs, trim 3 | −0.05 %, 85 µs, trim 0 | −0.04 %, 67 µs, trim 5 |
+| 1799.9 MHz (N 14.9992) | +0.09 %, 68 µs | +0.07 %, 110 µs | −0.05 %, 78 µs |
+| 1800.1 MHz (N 15.0008) | +0.07 %, 61 µs | +0.14 %, 100 µs | +0.04 %, 79 µs |
+| 1805 MHz (N 15 + 1/24) | +0.08 %, 57 µs | +0.01 %, 102 µs | −0.03 %, 69 µs |
 
 Every run ends on the range trim the rule picks from the DTC's measured table (3 / 0 / 5).
 
 The cases allow 0.35 % (model/spur.py reaches −42 dBc at 1800.1 MHz at 0.52 % at ss and 0.66 % at
-tt and ff). The aim of a few tens of microseconds for the first learn is not met (52–90 µs): the
-first learn and the relearn after the range trim search are two walks, and at a near-integer
-channel a doublet fits only near the ends of the residue's sweep, once a sweep (1200 edges at
-1800.1 MHz). The cost in logic: 5038 → 6715 sky130hd cells (Yosys with bench/power_logic.ys on
+tt and ff). The aim of a few tens of microseconds for the first learn is not met (57–110 µs): the
+first learn and the relearn after the range trim search are two walks, the held mean's release
+takes up to about 30 µs at ss before the search (one LSB each 8 cycles on a word some 460 LSB
+over the DTC's), and at a near-integer channel a doublet fits only near the ends of the
+residue's sweep, once a sweep (1200 edges at 1800.1 MHz). The cost in logic: 5038 → 6715 sky130hd cells (Yosys with bench/power_logic.ys on
 the RTL of 1d07973 and of e572d4a), most of it the search's shift-add registers and the
 doublet's adders.
 
@@ -235,7 +238,7 @@ which brings gdev within one count of its figure (−0.81..0.73 counts over 8 ch
 at each corner, against −1.17..1.53 at random phases; note logic-mid-fraction-gain-count) for
 1.2 µs on average.
 
-A scratch sweep of the lock-time mode at 13e53b9 (16 000 cycles, long enough for `learnt`; the
+A scratch sweep of the lock-time mode at 92328cc (16 000 cycles, long enough for `learnt`; the
 model bench's fifteen between-bands channels for each parameter file, the midpoints between
 neighbouring bands at 0.9 V plus 0.3 MHz, and 1758.72, 1762.0, 1783.40 MHz; start phases 0, 90,
 180, 270°; the committed parameter files):

@@ -27,16 +27,32 @@ trim's codes, up to about 8 ps).
 the reset word), so the mean moves at most T / 64 over 128 edges. ss worse: 48.66 µs (29 of 100
 over 40); the slow walk left the wrong word's spur in the LO for 15 µs. ff met (38.21).
 
+**Attempts 2 and 3 (kept, then mended).** The mean held on learning channels only: the split
+channel 1795.728 MHz at ss still read 40.79 µs (doublets with the wrong word, the split's gear
+at 256 LSB). Held on splits too, with the upward cap on them as well: the ff split channel
+1797.986 MHz read 42.28 µs (a capped walk kept the doublets' error longer); with d_w released and
+the trim search at once, the release's last window and the search's step added up (66 µs once at
+ss). Then in `make logic` write_while_locked (a channel write at 50 µs, inside the first learn)
+ended 7.3 LSB (tt) and 8.7 LSB (ff) off the word, against 7: conv had counted its reversals while
+d_w was released (the sigma-delta's pattern meets a fraction of 1/4 in step), and a second hold
+and release after the trim search took the run's last µs.
+
 **Fix.** Hold the mean instead of slowing the walk (lms, "The mean delay held"): each step's LSBs
 go into d_w (1/32 code), which accum adds to every code (whole codes in the error row's spare
 bits on the step's own edge, the fraction by a first-order sigma-delta), so the word walks fast
 (256 LSB steps from reset on a learning channel) and the spur goes within a few windows while
-the mean stays; d_w is then released at one LSB each 8 cycles (3.8 ps a window at ss's smallest
-word), and conv and the trim search wait for d_w 0 for 255 cycles. An upward step d_w cannot give
-keeps the cap of attempt 1 on a learning channel (ff's walk up). On a split the mean is held
-until the trim search (after it a held offset leaves no codes for a doublet on a short trim), and
-the cap does not apply there (with it the ff split channel 1797.986 MHz read 42.28 µs: the
-doublets' error stayed longer). The rtrim pin now follows rtrim_w one edge later, on the edge the
-restarted word reaches the code. The same sweep at 13e53b9: worst lock_us ss 38.61 (1752.621 MHz,
-180°, flag 37.58 after a pair step), ff 38.21, tt 38.44 (its flag), none over 40;
-learnt at most 122 µs at ss (a split channel), 80 at ff, 74 at tt.
+the mean stays; once the walk has turned, d_w is released at max(1, g / 1024) LSB each 8 cycles
+(at most 4.4 ps a window), and the trim search waits for d_w 0 for 255 cycles, conv's reversals
+counted from then. The hold ends at the search (on a split a held offset would leave a short trim
+no codes for a doublet); on a learning channel a step the hold does not take (upward beyond d_w,
+or any step of the relearn after the search) keeps attempt 1's cap, and a split is not capped.
+The rtrim pin follows rtrim_w one edge later, on the edge the restarted word reaches the code.
+The same sweep at 92328cc: worst lock_us ss 38.61 (1752.621 MHz, 180°, flag 37.58 after a pair
+step), ff 38.21 (1773.369 MHz, 90°, the walk up capped), tt 38.44 (its flag), none over 40;
+learnt at most 120 µs at ss (a split channel), 84 at ff, 70 at tt. `make logic` at 92328cc:
+failures 11: the ten listed misses as before (learn_eighth_1755 unchanged, 3716 against 3723.6)
+and drift_past_rail at ss. There lock is lost one 64-cycle lock window earlier as the oscillator
+drifts past the rail (cycle 20798 against 20862), the new search's pair then reads a tie, and the
+tie rule takes band 5, whose vctrl ends at 1.381 V against the case's 1.34 V; main's logic
+(4db089b) misses the same case at start phases 1000, 2000 and 3000 ps (band 5, 1.381-1.382 V)
+and passes it only at the case's 0 ps.
