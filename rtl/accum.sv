@@ -181,7 +181,7 @@ module accum (
     input  logic        g_dn = 1'b0,   // a tap acts downward: gain - 2^g_sh (likewise)
     input  logic [3:0]  g_sh = 4'd0,
     input  logic [3:0]  g_shu = 4'd0,  // an upward step's shift: gain + 2^g_shu
-    input  logic [6:0]  g_off = 7'd0   // whole codes added to every code (lms: the mean held)
+    input  logic [7:0]  g_off = 8'd0   // whole codes added to every code (lms: the mean held)
 );
 
     // Registers, as held between fb edge m - 1 and fb edge m (r_k the residue after k updates
@@ -306,7 +306,7 @@ module accum (
     assign kc = ({1'b0, ms[11:0]} + {1'b0, mc[11:0]}) >> 12;
     // (g_off, whole codes, rides in e's row above its eight bits: the row's width is unchanged)
     logic [17:0] erow;
-    assign erow = {3'd0, g_off, e};
+    assign erow = {2'd0, g_off, e};
     assign vs = ms[29:12] ^ mc[29:12] ^ erow;
     assign vc = 18'(((ms[29:12] & mc[29:12]) | (ms[29:12] & erow) | (mc[29:12] & erow)) << 1);
     assign ws = vs ^ vc ^ {2'b0, gain, 4'd0};

@@ -79,10 +79,11 @@
 // LSB moves the LO by s T_LO / (2 g_DTC), g_DTC the DTC's own word, 62 ps
 // for a 256 LSB step at ss.  So a step's LSBs go into d_w (1/32 code), which
 // is added to every code (g_off: d_w's whole codes with the step's own edge,
-// its fraction by a first-order sigma-delta's carry): a downward step of 8
-// LSB or more adds its s, an upward one takes s back where d_w holds it (a
-// step under 8 LSB, a quarter code or less, moves the mean as it is, so that
-// d_w stays 0 while the tap dithers at its base), and the mean stays where
+// its fraction by a first-order sigma-delta's carry): a downward step of 32
+// LSB or more (whole codes) adds its s, an upward one takes s back where d_w
+// holds it (a step under 32 LSB moves the mean as it is, half a code at
+// most, 3.8 ps at ss; so d_w stays 0 while the tap dithers at its base),
+// and the mean stays where
 // it was at the lock flag while the word walks fast (a wrong word leaves a
 // fractional spur that the LO carries, and on a split each doublet's error;
 // the word is right within a few windows).  Once the walk has turned at a
@@ -96,8 +97,8 @@
 // codes each trim uses, up to about 10 ps at ss); conv's reversals count
 // only from the release's end (while d_w is released the code carries the
 // sigma-delta's pattern, which a fraction of small denominator can meet in
-// step: 1830 MHz, 1/4).  d_w is at most 3999 (125 codes; a step past it
-// moves the mean).
+// step: 1830 MHz, 1/4).  d_w is at most 4095 (128 codes with the carry; a
+// step past it moves the mean).
 //
 // The pace (a learning channel, `learn` and not `split`): a step that d_w
 // does not take, upward beyond what d_w holds before the search and either
@@ -194,7 +195,7 @@ module lms (
     output logic        g_dn,        // a tap acts downward: gain - 2^g_sh, unless g_alt or g_cst
     output logic [3:0]  g_sh,        // a downward step's shift, step + the gear's (a register; or less: "The pace")
     output logic [3:0]  g_shu,       // an upward step's shift (likewise)
-    output logic [6:0]  g_off        // codes added to every code: the mean delay held (the same)
+    output logic [7:0]  g_off        // codes added to every code: the mean delay held (the same)
 );
 
     logic [10:0] cnt;                // cycle count in the window
@@ -221,8 +222,13 @@ module lms (
     logic [3:0]  capsh;              // 2^capsh <= gain / 64
     logic        absorb;             // d_off holds the upward step's codes
     logic [3:0]  acc_b;              // the gear's step in force for this window's direction
-    logic [11:0] d_add, d_sub;       // a downward / upward step moved into / out of d_w
-    logic [12:0] d_sum;              // d_w's next value (below 0: the step d_w could not give)
+    logic [11:0] d_b;                // d_w less this edge's release
+    logic [7:0]  j_dn, j_up;         // a held step in whole codes, 2^(g_sh - 5), 2^(g_shu - 5)
+    logic [8:0]  w_dn, w_up;         // d_w's whole codes with a downward step held, an upward one given
+    logic [7:0]  wi_dn, wi_up;       // the same, saturated (127, 0)
+    logic [12:0] d_dn, d_up;         // d_b with a downward step held, less an upward one given
+    logic [11:0] dw_0, dw_dn, dw_up; // d_w's next value: no tap, a downward tap, an upward tap
+    logic [7:0]  of_0, of_dn, of_up; // g_off's next value for each
     logic [1:0]  d_rel;              // LSBs released this edge
     logic [1:0]  d_rk;               // LSBs released each 8 cycles, max(1, g / 1024)
     logic        cap_up, cap_dn;     // a step this way would be capped now
@@ -292,7 +298,7 @@ module lms (
     // take is capped at 2^capsh; d_w is released max(1, g / 1024) LSB each 8 cycles
     assign hold   = learn && !ts_done;
     assign sh_n   = 5'(step) + 5'(acc_sh);
-    assign absorb = sh_n >= 5'd3 && {1'b0, d_w} >= (13'd1 << sh_n);
+    assign absorb = sh_n >= 5'd5 && {1'b0, d_w} >= (13'd1 << sh_n);
     always_comb begin
         capsh = 4'd0;
         for (int i = 7; i < 12; i++) if (gain[i]) capsh = 4'(i - 6);
@@ -301,13 +307,32 @@ module lms (
     assign cap_up = learn && !split && (ts_done || !absorb) && sh_n > {1'b0, capsh};
     assign acc_b  = (t_neg && up_cap) ? ((g_shu > 4'(step)) ? g_shu - 4'(step) : 4'd0)
                   : (!t_neg && dn_cap) ? ((g_sh > 4'(step)) ? g_sh - 4'(step) : 4'd0) : acc_sh;
-    assign d_add  = (t_act && !t_sat && !t_neg && hold && g_sh >= 4'd3) ? stepv : 12'd0;
-    assign d_sub  = (t_act && !t_sat && t_neg && up_abs) ? stepv_u : 12'd0;
     // released once the walk has turned at a small step (acc_sh <= 1), never during the walk
     assign d_rk   = (gain[11:10] == 2'd0) ? 2'd1 : gain[11:10];
     assign d_rel  = (bl_cnt == 3'd7 && acc_sh <= 4'd1) ? ((d_w < {10'd0, d_rk}) ? d_w[1:0] : d_rk) : 2'd0;
-    assign d_sum  = {1'b0, d_w} + {1'b0, d_add} - {1'b0, d_sub} - {11'd0, d_rel};
     assign d_sdn  = {1'b0, d_sd} + {1'b0, d_w[4:0]};
+    // d_w's and g_off's next values for each outcome of this window, from registers only, so
+    // that the tap's late decision (t_act, t_neg) only chooses among them (g_off's own edge is
+    // the word's: accum forms each code a cycle ahead with the announced word).  A step that
+    // saturates the word moves d_w all the same (from reset the held walk stays between about
+    // 1100 and 2300, far from both ends).
+    // Held steps are whole codes (32 LSB or more), so a tap changes only d_w's whole part;
+    // g_off's candidates leave out this edge's release (a few LSB, taken on the next edge).
+    assign d_b    = d_w - {10'd0, d_rel};
+    assign j_dn   = (hold && g_sh >= 4'd5) ? 8'd1 << (g_sh - 4'd5) : 8'd0;
+    assign j_up   = up_abs ? 8'd1 << (g_shu - 4'd5) : 8'd0;
+    assign w_dn   = {2'b0, d_w[11:5]} + {1'b0, j_dn};
+    assign w_up   = {2'b0, d_w[11:5]} - {1'b0, j_up};
+    assign wi_dn  = (w_dn > 9'd127) ? 8'd127 : w_dn[7:0];
+    assign wi_up  = w_up[8] ? 8'd0 : w_up[7:0];
+    assign d_dn   = {1'b0, d_b} + {1'b0, j_dn[6:0], 5'd0};
+    assign dw_0   = d_b;
+    assign dw_dn  = d_dn[12] ? 12'd4095 : d_dn[11:0];
+    assign d_up   = {1'b0, d_b} - {1'b0, j_up[6:0], 5'd0};
+    assign dw_up  = d_up[12] ? 12'd0 : d_up[11:0];
+    assign of_0   = {1'b0, d_w[11:5]} + {7'd0, d_sdn[5]};
+    assign of_dn  = wi_dn + {7'd0, d_sdn[5]};
+    assign of_up  = wi_up + {7'd0, d_sdn[5]};
 
     // The word's next value, in the order of the block below (a later assignment wins): the
     // tap stopping (its mean), a window's step or restart, a split's conv (its mean), the trim
@@ -405,10 +430,8 @@ module lms (
             rtrim  <= rtrim_w;                     // (one edge after the working register)
             d_q    <= (d_w != 12'd0) ? 8'd0 : (d_q != 8'd255) ? d_q + 8'd1 : d_q;
             d_sd   <= d_sdn[4:0];
-            if (d_sum[12])                d_w <= '0;          // (not reached: d_sub only where d_w holds it)
-            else if (d_sum > 13'd3999)    d_w <= 12'd3999;    // (a step past it moves the mean)
-            else                          d_w <= d_sum[11:0];
-            g_off  <= (d_sum[12] ? 7'd0 : (d_sum > 13'd3999) ? 7'd124 : d_sum[11:5]) + {6'd0, d_sdn[5]};
+            d_w    <= !t_act ? dw_0 : t_neg ? dw_up : dw_dn;
+            g_off  <= !t_act ? of_0 : t_neg ? of_up : of_dn;
             // offset tap: 16-cycle windows, from the start
             tcnt <= tcnt + 4'd1;
             if (tcnt == 4'd15) begin

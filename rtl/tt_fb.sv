@@ -96,7 +96,7 @@ module tt_fb (
     logic [11:0] g_altv;
     logic [1:0]  g_ck;
     logic [3:0]  g_sh, g_shu;
-    logic [6:0]  g_off;
+    logic [7:0]  g_off;
     logic [7:0] cnt;
 
     accum u_accum (
