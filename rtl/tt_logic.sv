@@ -160,11 +160,17 @@ module tt_logic (
         sync2 u_sync_rtrim (.clk(ref_clk), .rst_n, .d(rtrim_fb[i]), .q(rtrim_s[i]), .en(stat_en));
     end
     // Gray to binary: bit i is the XOR of the Gray bits i..7, formed in three levels (a
-    // suffix XOR by doubling) rather than a chain of seven
+    // suffix XOR by doubling) rather than a chain of seven, and registered: band_search and
+    // lockdet read the count one ref cycle later, which moves each window's two ends alike
+    // (a count over W cycles is still one over W cycles), and their one-cycle decisions
+    // (the count's difference, its sign and |dev| compared) no longer start behind the
+    // decode (the slow corner's worst path, 12.8 ns, ran through it)
     logic [7:0] gx1, gx2;
     assign gx1 = gray_s ^ (gray_s >> 1);
     assign gx2 = gx1 ^ (gx1 >> 2);
-    assign fbcnt = gx2 ^ (gx2 >> 4);
+    always_ff @(posedge ref_clk or negedge rst_n)
+        if (!rst_n) fbcnt <= '0;
+        else        fbcnt <= gx2 ^ (gx2 >> 4);
 
     seq u_seq (
         .clk(ref_clk), .rst_n, .ready(ready_s), .restart, .cal_req, .bs_done, .pt_done, .sc_done, .lock,
