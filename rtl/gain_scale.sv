@@ -27,6 +27,8 @@ module gain_scale (
     logic [3:0]  i;
     logic        mul, busy;
     logic [21:0] rsh;
+    logic [11:0] w_r;              // the inputs, taken at `start` (so that the paths through the
+    logic [20:0] nb_r, nn_r;       //   sequencer's choice of N end here, not in the adders)
 
     // Multiply: 12 steps of p = 2 p + word[bit] n_base, most significant bit
     // first (no 12 x 21 multiplier across one clock period).  Divide: the
@@ -34,22 +36,23 @@ module gain_scale (
     // pf >> 13 < n_new: the remainder starts from pf's top 20 bits and 13
     // restoring steps take pf's low 13 bits.  A quotient that would pass 2^13
     // (an N outside 14-16 from the host) saturates at 4095.
-    assign pf  = p + 33'(n_new >> 1);
+    assign pf  = p + 33'(nn_r >> 1);
     assign rsh = {rem[20:0], p[32]};
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             p <= '0; rem <= '0; q <= '0; i <= '0; mul <= 1'b0; busy <= 1'b0;
-            scaled <= 12'd0; done <= 1'b0;
+            scaled <= 12'd0; done <= 1'b0; w_r <= '0; nb_r <= '0; nn_r <= '0;
         end else if (start) begin
             p <= '0; i <= 4'd12; mul <= 1'b1; busy <= 1'b0; done <= 1'b0;
+            w_r <= word; nb_r <= n_base; nn_r <= n_new;
         end else if (mul) begin
             if (i != 4'd0) begin
-                p <= (p << 1) + (word[i - 4'd1] ? 33'(n_base) : 33'd0);
+                p <= (p << 1) + (w_r[i - 4'd1] ? 33'(nb_r) : 33'd0);
                 i <= i - 4'd1;
             end else begin
                 mul <= 1'b0;
-                if ({1'b0, pf[32:13]} >= n_new) begin
+                if ({1'b0, pf[32:13]} >= nn_r) begin
                     scaled <= 12'd4095; done <= 1'b1;
                 end else begin
                     rem <= {2'd0, pf[32:13]}; p <= {pf[12:0], 20'd0}; q <= '0;
@@ -59,7 +62,7 @@ module gain_scale (
         end else if (busy) begin
             if (i != 4'd0) begin
                 p <= p << 1;
-                if (rsh >= {1'b0, n_new}) begin rem <= rsh - {1'b0, n_new}; q <= {q[11:0], 1'b1}; end
+                if (rsh >= {1'b0, nn_r}) begin rem <= rsh - {1'b0, nn_r}; q <= {q[11:0], 1'b1}; end
                 else                       begin rem <= rsh;                 q <= {q[11:0], 1'b0}; end
                 i <= i - 4'd1;
             end else begin

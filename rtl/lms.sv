@@ -145,18 +145,21 @@
 // frozen channel.
 //
 // Trims to the pins: `trim` and `rtrim` are copies of the working registers
-// `trim_w` and `rtrim_w`, loaded at the same reset.  `trim` is stepped in
-// the same branches from its own value, so it equals trim_w on every edge
-// (stepping from its own value keeps synthesis from merging the two).
-// `rtrim` takes rtrim_w one edge later: a word that restarts with a trim
-// step (the search's apply, a saturation) reaches the code one edge after
-// the edge that loads it (accum forms each code a cycle ahead), so the pin
-// follows on that edge and no DTC edge runs the old word's code at the new
-// trim (at the search's step from 7 to 0 at ss, one edge about 380 ps off:
-// a spike that the LO's 10 ppm windows read as 6 ps).  The copies drive
-// only the pins; the logic here and the ref domain's status read the
-// working registers, so the fb-to-mod budget (settled 1.5 ns after fb at
-// the pin, clock tree included) carries no wire across the block.
+// `trim_w` and `rtrim_w`, taken one edge later.  A word that restarts with a
+// trim step (the search's apply, a saturation) reaches the code one edge
+// after the edge that loads it (accum forms each code a cycle ahead), so the
+// rtrim pin follows on that edge and no DTC edge runs the old word's code at
+// the new trim (at the search's step from 7 to 0 at ss, one edge about 380
+// ps off: a spike that the LO's 10 ppm windows read as 6 ps).  The copies
+// reset to the cold reset's presets (trim 8, range trim 7), not to the
+// presets' inputs: a flop with a constant reset gives its output sooner
+// than one loaded from an input (the fast corner's fb-to-pin budget, 1.5 ns
+// with the clock tree, was met by 2 ps and missed by 2 ps with the loaded
+// kind); while tt_fb is held in reset at PRESET the pins read 8 and 7 and
+// take the base trims on the first fb edge after it, before the band search.
+// The copies drive only the pins; the logic here and the ref domain's status
+// read the working registers, so the fb-to-mod budget (settled 1.5 ns after
+// fb at the pin, clock tree included) carries no wire across the block.
 `timescale 1ns/1ps
 
 module lms (
@@ -378,6 +381,11 @@ module lms (
         default: begin tk = 31'd192580267; trc = 13'd5041; end
     endcase
 
+    // the pins' copies of the trims, one edge after the working registers (see the header)
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin trim <= 4'd8; rtrim <= 3'd7; end
+        else        begin trim <= trim_w; rtrim <= rtrim_w; end
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             cnt        <= '0;
@@ -393,8 +401,6 @@ module lms (
             gain       <= gain_preset;
             trim_w     <= trim_preset;
             rtrim_w    <= rtrim_preset;
-            trim       <= trim_preset;
-            rtrim      <= rtrim_preset;
             // a first learn starts at 256 LSB steps on a learning channel (the mean held: an
             // upward step d_w cannot give within the pace's cap), at 64 on a split
             acc_sh     <= !fast ? 4'd0 : split ? 4'd6 : 4'd8;
@@ -427,7 +433,6 @@ module lms (
             // the mean held: d_w's whole codes with this edge's step (so that the code moves
             // with the word on the same edge), its fraction by the sigma-delta's carry
             bl_cnt <= bl_cnt + 3'd1;
-            rtrim  <= rtrim_w;                     // (one edge after the working register)
             d_q    <= (d_w != 12'd0) ? 8'd0 : (d_q != 8'd255) ? d_q + 8'd1 : d_q;
             d_sd   <= d_sdn[4:0];
             d_w    <= !t_act ? dw_0 : t_neg ? dw_up : dw_dn;
@@ -438,11 +443,11 @@ module lms (
                 s_trk <= '0;
                 if (off_en) begin
                     if (s_trk > 6'sd2 && trim_w != 4'd15) begin
-                        trim_w <= trim_w + 4'd1; trim <= trim + 4'd1;
+                        trim_w <= trim_w + 4'd1;
                         if (!off_done && last_valid && !last_up) rev <= rev + 3'd1;
                         last_up <= 1'b1; last_valid <= 1'b1;
                     end else if (s_trk < -6'sd2 && trim_w != 4'd0) begin
-                        trim_w <= trim_w - 4'd1; trim <= trim - 4'd1;
+                        trim_w <= trim_w - 4'd1;
                         if (!off_done && last_valid && last_up) rev <= rev + 3'd1;
                         last_up <= 1'b0; last_valid <= 1'b1;
                     end else if (!off_done) begin

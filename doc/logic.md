@@ -15,7 +15,7 @@ branch as landed (its commit message names the run) and from `python3 bench/logi
 | `seq` | ref | reset → ready → preset (pump off; capture of the word, trims and their N; tt_fb reset and reloaded with the scaled word) → band search and band gain → pump trim → close (lock detection on) → LMS after 128 cycles; a write to channel or band restarts from preset, and so does a lock lost and not raised again within 1024 cycles (8.5 µs: a slip relocks in place, an oscillator drifted past the control range searches again; case drift_past_rail) [DR-4], and a loop that never locks within 1024 cycles of closing (the never-locked watchdog: a full search again, `retries` counting the returns, saturating at 7, cleared by reset and by a channel or band write; cases ready_tied, wrong_first_band) [DR-23]; a calibration request runs the same at N_CAL = 14.75 (1770 MHz) with the gain tap on for 8192 cycles, the code dithered by a random LSB, and no lock reported (the watchdog off), then the channel |
 | `lockdet` | ref | lock after four 64-cycle windows with count error ≤ 1, `pe_ok` every cycle and both signs [DR-11]; loss at a failed window, at once on a cycle whose error passes the 1 ns window, or at a ref − fb difference of ±2 since lock [DR-4] |
 | `regs` | ref | channel, band and icp overrides, LMS steps and enables, calibration request (register 4 bit 7), gain preset at N_CAL, trim presets, pump-trim target dn; status: lock, cal_fail, band, state, cal_mode, gain word, trims, gdev and the pump code |
-| `sync2`, `tt_logic` | both | two-flop synchronisers, a Gray count, the pe_ok retiming and tt_fb's static configuration (taken on fb while tt_fb is held in reset, settled then) are the only crossings; idle flops carry load enables, which the power bench's synthesis turns into sky130hd clock gates (note power-logic-budget) |
+| `sync2`, `tt_logic` | both | two-flop synchronisers, a Gray count (decoded and registered in the ref domain: band_search and lockdet read it a ref cycle late, both ends of each window alike), the pe_ok retiming and tt_fb's static configuration (taken on fb while tt_fb is held in reset, settled then) are the only crossings; idle flops carry load enables, which the power bench's synthesis turns into sky130hd clock gates (note power-logic-budget) |
 
 ## pe_ok: every cycle's ref–fb error within 1 ns [DR-11]
 
