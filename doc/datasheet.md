@@ -126,15 +126,15 @@ never-locked watchdog"):
    3.7-4.0 µs after `en` in the models of the model bench at b0e7ea3), so no band search opens
    before the DTC and the oscillator's tail are up.
 3. Preset, band search with the band's gain, pump trim, close; lock (register 8 bit 0), and the
-   LO within 10 ppm of the channel by its own phase, within the model bench's lock_us, 38.44 /
-   38.61 / 37.00 µs at tt / ss / ff from reset (`signoff sim` at 92328cc, the worst of 60 runs a
+   LO within 10 ppm of the channel by its own phase, within the model bench's lock_us, 38.467 /
+   38.625 / 36.933 µs at tt / ss / ff from reset (`signoff sim` at 26c9bf8, the worst of 60 runs a
    corner over the between-bands channels and four start phases). No lock within
    1024 reference cycles of closing sends the sequencer back to a full search, counted in
    register 8 bits 14:12 (retries).
 4. In lock the gain tap learns the DTC's gain word on the channel itself (near an integer, within
    0.05, by period doublets), then the range trim is searched once and the word relearnt; register
-   8 bit 11 (learnt) rises up to 69.8 / 105.7 / 82.0 µs after reset at tt / ss / ff over the
-   model bench's lock runs (92328cc; pending logic-first-learn-time). The fractional-spur row
+   8 bit 11 (learnt) rises up to 69.8 / 102.7 / 82.6 µs after reset at tt / ss / ff over the
+   model bench's lock runs (26c9bf8; pending logic-first-learn-time). The fractional-spur row
    holds from then; lock is reported before it.
 5. The word, trims and their N survive channel writes and relocks; only a reset starts over.
 
@@ -385,7 +385,8 @@ loop model), not a transistor simulation of the loop's noise.
   (doc/notes/div-iq-mismatch-attempts.md).
 - Lock time from reset (the LO within 10 ppm by its own phase, and the lock flag) meets 40 µs with
   1.4 µs of margin at ss, not the design review's 20 µs aim (pending logic-lock-time-aim); the
-  gain word is learnt up to 106 µs after reset, after lock (pending logic-first-learn-time).
+  gain word is learnt up to 103 µs after reset over the model bench's lock runs (129 µs in a
+  logic bench reset case), after lock (pending logic-first-learn-time).
 - While the loop pulls in after closing, vctrl leaves the oscillator's fitted range for up to
   0.6 µs in the models (pending model-acquisition-vctrl-range).
 - `ready` rises when the oscillator tail's start-up bypass opens; the tail then settles to 0.1 %
@@ -405,9 +406,9 @@ loop model), not a transistor simulation of the loop's noise.
   (doc/notes/top-preset-levels.md).
 - Logic power is over its budget line: 13.7 mW against 1.5 on the routed block without clock
   gates (flow bench on make flow of 23f13ad's rtl; notes flow-logic-power, power-logic-budget).
-- The logic misses setup at the slow corner by 2.93 ns (flow bench on make flow of 6025320's rtl;
+- The logic misses setup at the slow corner by 2.50 ns (flow bench on make flow of 26c9bf8's rtl;
   note "flow: after the accumulator's pipeline, the slow corner misses by about 2 ns on many
-  paths"); routing, hold and the fast corner (+0.019 ns) are met.
+  paths"); routing, hold and the fast corner (+0.154 ns) are met.
 - Power by block was not measured at ff (the note "power: the by-block deck at ss and ff").
 - The loop bench's settling run at ss, on the logic's range trim 0, reads a step agreement of
   22.09 % against the row's 20 % (signoff sim loop at 0187532; the note "loop: step_agree_pct at

@@ -113,9 +113,9 @@ at PRESET, as in the section above).
   Until `learnt` the fractional spur is that of a word still walking (DR-20 measured −26 / −12 /
   −28 dBc at 1800.1 MHz for the former reset word; not rerun for this one); a host that needs the
   spur row waits for `learnt`. The walk does not carry the LO past 10 ppm after the lock flag:
-  the lock-time mode, on the LO's own phase, gives the model bench's lock_us 38.44 / 38.61 /
-  37.00 µs at tt / ss / ff (`signoff sim` at 92328cc), and at most 38.61 µs over a scratch sweep
-  at 92328cc (about 100 runs a corner, "Lock time" below). What keeps it so: the mean delay held
+  the lock-time mode, on the LO's own phase, gives the model bench's lock_us 38.467 / 38.625 /
+  36.933 µs at tt / ss / ff (`signoff sim` at 26c9bf8), and at most 38.62 µs over a scratch sweep
+  at 26c9bf8 (about 100 runs a corner, "Lock time" below). What keeps it so: the mean delay held
   while the word walks (above; without it the LO came within 10 ppm up to 43.5 µs after reset at
   ss and ff, note logic-first-learn-lo-move), the reset word for the DTC's longest range, and the
   code r · gain / 16 (its centre, the code of residue 1/2, at gain / 32, not 128), so the delay
@@ -133,22 +133,22 @@ trim 7 (the DTC's longest range, so that the first learn never starts on a range
 period; the models' words there are 1582 / 1192 / 2246 at tt / ss / ff, so 1656 lies 39 % over
 ss's and 26 % under ff's).
 
-From reset values, channel only (`make logic` on the logic of 92328cc with the committed
+From reset values, channel only (`make logic` on the logic of 26c9bf8 with the committed
 parameter files, fitted from the model bench at 7fea8f3, cases reset_*; the word's error against
 the bench's least-squares word at the channel and at the range trim it ends on, and `learnt`'s
 rise, counted from the run's start):
 
 | channel | tt | ss | ff |
 |---|---|---|---|
-| 1776 MHz (fraction 0.8) | −0.04 %, 65 µs, trim 3 | −0.05 %, 85 µs, trim 0 | −0.04 %, 67 µs, trim 5 |
-| 1799.9 MHz (N 14.9992) | +0.09 %, 68 µs | +0.07 %, 110 µs | −0.05 %, 78 µs |
-| 1800.1 MHz (N 15.0008) | +0.07 %, 61 µs | +0.14 %, 100 µs | +0.04 %, 79 µs |
-| 1805 MHz (N 15 + 1/24) | +0.08 %, 57 µs | +0.01 %, 102 µs | −0.03 %, 69 µs |
+| 1776 MHz (fraction 0.8) | −0.07 %, 59 µs, trim 3 | −0.10 %, 89 µs, trim 0 | −0.04 %, 71 µs, trim 5 |
+| 1799.9 MHz (N 14.9992) | +0.06 %, 68 µs | +0.10 %, 129 µs | +0.15 %, 68 µs |
+| 1800.1 MHz (N 15.0008) | −0.05 %, 70 µs | −0.05 %, 111 µs | −0.04 %, 60 µs |
+| 1805 MHz (N 15 + 1/24) | −0.07 %, 60 µs | −0.02 %, 105 µs | −0.03 %, 65 µs |
 
 Every run ends on the range trim the rule picks from the DTC's measured table (3 / 0 / 5).
 
 The cases allow 0.35 % (model/spur.py reaches −42 dBc at 1800.1 MHz at 0.52 % at ss and 0.66 % at
-tt and ff). The aim of a few tens of microseconds for the first learn is not met (57–110 µs): the
+tt and ff). The aim of a few tens of microseconds for the first learn is not met (59–129 µs): the
 first learn and the relearn after the range trim search are two walks, the held mean's release
 takes up to about 30 µs at ss before the search (one LSB each 8 cycles on a word some 460 LSB
 over the DTC's), and at a near-integer channel a doublet fits only near the ends of the
@@ -238,16 +238,16 @@ which brings gdev within one count of its figure (−0.81..0.73 counts over 8 ch
 at each corner, against −1.17..1.53 at random phases; note logic-mid-fraction-gain-count) for
 1.2 µs on average.
 
-A scratch sweep of the lock-time mode at 92328cc (16 000 cycles, long enough for `learnt`; the
+A scratch sweep of the lock-time mode at 26c9bf8 (16 000 cycles, long enough for `learnt`; the
 model bench's fifteen between-bands channels for each parameter file, the midpoints between
 neighbouring bands at 0.9 V plus 0.3 MHz, and 1758.72, 1762.0, 1783.40 MHz; start phases 0, 90,
 180, 270°; the committed parameter files):
 
 | parameters | runs | lock_us | runs with a pair step (never two) | without | LO within 10 ppm after the flag |
 |---|---|---|---|---|---|
-| tt | 104 | 29.46–38.44 µs | 4: 34.40–38.44 µs | 29.46–34.62 µs | 35 runs, by at most 0.78 µs |
-| ss | 100 | 28.78–38.61 µs | 1: 38.61 µs (1752.621 MHz at 180°, flag 37.58) | 28.78–36.92 µs | 99 runs, by at most 3.23 µs |
-| ff | 112 | 27.62–38.21 µs | 4: 35.02–38.10 µs | 27.62–38.21 µs (1773.369 MHz at 90°, flag 31.19) | 87 runs, by at most 7.60 µs |
+| tt | 104 | 29.48–38.47 µs | 5: 34.42–38.47 µs | 29.48–34.55 µs | 35 runs, by at most 1.72 µs |
+| ss | 100 | 28.80–38.62 µs | 1: 38.62 µs (1752.621 MHz at 180°, flag 37.59) | 28.80–36.93 µs | 100 runs, by at most 3.17 µs |
+| ff | 112 | 27.65–38.21 µs | 4: 35.06–38.11 µs | 27.65–38.21 µs (1773.369 MHz at 90°, flag 31.23) | 86 runs, by at most 7.58 µs |
 
 The same sweep on the logic before the mean was held (4db089b) read 43.53 µs at ss (19 runs over
 40) and 43.68 at ff (5 over). The aim of 20 µs is not reached: what is left is about 1.7 µs of

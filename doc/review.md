@@ -31,7 +31,7 @@ ngspice" is this machine's ngspice-45 under `signoff sim`; the CI-form run is th
 | DR-19 wall-clock limits fail the loop bench | no wall-clock bounds; the whole deck's operating point converges by gmin stepping with a 1 GΩ shunt (f3bf04a), no stall at any corner | done |
 | DR-20 from reset the gain word is never learnt near an integer | `rtl/lms.sv` (a first learn with short windows and the gear, `conv`, the range-trim search once from the learnt word), `rtl/accum.sv` (period doublets on near-integer channels while the word is not learnt: one LO period moved from the divider to the DTC and back, so the sign of the doublet's edge against its return is the gain error's), `rtl/tt_logic.sv` (sticky `learnt`, register 8 bit 11); logic bench cases reset_1776, reset_1799p9, reset_1800p1, reset_1805 from reset values with every parameter file (expect_learnt, word within 0.35 % of the least-squares word); model bench frac_spur on the word and trim the logic leaves from reset on each spur channel, 1799.9, 1800.1 and 1805 MHz among them: −49.19 / −54.23 / −50.99 dBc at tt / ss / ff (signoff sim model at b0e7ea3) | covered in the logic and the model; the word learns 45–170 µs after reset, after lock (pending logic-first-learn-time); the trim search can end one trim above its rule (pending logic-range-trim-law) |
 | DR-21 a failed calibration is erased and its word carried on | sticky cal_fail in the reference domain, cleared by reset or a write of 1 to register 8 bit 1; no capture of a failed or saturated word (`rtl/tt_logic.sv`, `rtl/regs.sv`); cases calfail_near_integer (dtc_scale 30 %, calibration, then 1800.1 MHz: cal_fail 1 at the end), calfail_w1c, calfail_from_reset, cal_cannot_succeed | covered (logic bench at b0d2633, all three parameter files) |
-| DR-22 lock time has no margin | band search: first decisions over 128/128/256 cycles, a SAR decision reading dev = 0 measures the pair at once (fd66f0e), the band gain's two windows aligned on a slip of the count; ready from the tail's timer counted; model bench lock_us from reset over 15 between-bands channels × 4 start phases with its own fresh parameters, the 10 ppm rule on the LO's own phase: 38.44 / 38.61 / 37.00 µs at tt / ss / ff (signoff sim at 92328cc) | the specification's 40 µs met; the 20 µs aim open (pending logic-lock-time-aim) |
+| DR-22 lock time has no margin | band search: first decisions over 128/128/256 cycles, a SAR decision reading dev = 0 measures the pair at once (fd66f0e), the band gain's two windows aligned on a slip of the count; ready from the tail's timer counted; model bench lock_us from reset over 15 between-bands channels × 4 start phases with its own fresh parameters, the 10 ppm rule on the LO's own phase: 38.47 / 38.63 / 36.93 µs at tt / ss / ff (signoff sim at 26c9bf8) | the specification's 40 µs met; the 20 µs aim open (pending logic-lock-time-aim) |
 | DR-23 `ready` has no source; a first lock never retried (logic side) | `rtl/seq.sv`: the search waits for the synchronised `ready`; no lock within 1024 cycles of closing returns to a full search, retries in register 8 bits 14:12; a calibration request written before ready is kept; the models' ready is bias start + the later of the DTC's and the tail's start (`model/rn/bias_rn.sv`, bench/model_tail.sp); cases ready_late, ready_tied (ready high with no edges before the models' start: a second search, relock), wrong_first_band (relock, retries ≥ 1) | covered in the logic and the models (logic bench at b0d2633) |
 | DR-24 the real-number models carry no assertions | every model in model/rn prints `ASSERT <block>.<check>` once an episode (vctrl in range, band known, DTC code stable through its ramp, up and down together, mod range, and more: the document "tanktune model"); the logic bench counts them a case and fails an unexpected or a missing one; the model bench counts them over its logic runs | covered; two firings that come with the sequence are counted apart, not failed (acquisition.vco.vctrl_range while the loop pulls in, preset.dtc.code_stable in PRESET: pending model-acquisition-vctrl-range, preset-dtc-code-step) |
 | DR-25 the logic bench judges only the typical parameters | every case with the tt, ss and ff parameter files, failures_tt / _ss / _ff and their sum: 0 / 1 / 2, 3 (b0d2633; cal_integer at ss 7.8 LSB against 7, between_bands_gap012 and _gap088 not decidable on the ff curves) | covered; the three misses listed (pending tanktune:spec:logic_bench) |
@@ -40,7 +40,7 @@ ngspice" is this machine's ngspice-45 under `signoff sim`; the CI-form run is th
 | smaller (built-loop review): fb-to-mod budget; the transistor loop's ideal 0.3 ns logic | the design flow's block contract, "The fb-to-mod budget": mod and code settled within 1.5 ns of fb (pscnt samples mod at least 3.5 ns after div, fb follows div by up to 1.93 ns at ss); bench/loop_tr.sp gives the logic that whole 1.5 ns; the loop bench at tt on three channels counts right and locks with it (the runs of the DR-26 row) | covered at tt (ss and ff not rerun with it) |
 | bias stuck at low current cold at 1.80 V or less (issue 20) | MSU3 a follower into nb (aee74cd); bias bench with `en` rising; signoff/crossings.toml bias_start, −40–125 °C, 1.71–1.89 V | start-up covered; 17.3–24.0 µA there (issue 21) |
 | bias 12.8–36.4 µA at the crossings; three rows missed (issue 21) | bias on n+ diffusion, not res_high_po; DTC trim 3:1; core's MP0, MP1, R0, MV0 resized; benches bias-fed | met at the crossings; reset trim 7 cold is pending |
-| LO moved after the lock flag at ss (issue 25) | lock time on the LO's own phase; first learn holds the DTC's mean, releases it within 10 ppm; cases lock_time_1758p72, lock_time_1783p4 | met: 38.44 / 38.61 / 37.00 µs (92328cc) |
+| LO moved after the lock flag at ss (issue 25) | lock time on the LO's own phase; first learn holds the DTC's mean, releases it within 10 ppm; cases lock_time_1758p72, lock_time_1783p4 | met: 38.47 / 38.63 / 36.93 µs (26c9bf8) |
 | case 1 gain calibration near the integer channel | the gain word carried between channels as T_LO (`rtl/gain_scale.sv`), learnt away from an integer (a calibration at 1770 MHz on request), frozen within 0.05 of one; cases `integer`, `near_integer`, `frac_freeze_edge`, `cal_integer`, `write_while_locked` | covered: the learning dither (c4fee54, 76d0c99) and the word's running mean when the tap stops (7d67c2f); cal_integer within 0.4 LSB at tt (76d0c99) |
 | case 2 band search's short first windows | 128/128/256-cycle windows for the first three decisions (issue 13), a decision reading within one count of the target ending the SAR at a 512-cycle pair measurement, 512 for the last, the stated tie rule, at most two pair steps; between-bands cases check the band chosen | covered |
 | case 3 | see DR-10 | |

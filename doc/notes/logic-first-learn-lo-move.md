@@ -46,13 +46,26 @@ the mean stays; once the walk has turned, d_w is released at max(1, g / 1024) LS
 counted from then. The hold ends at the search (on a split a held offset would leave a short trim
 no codes for a doublet); on a learning channel a step the hold does not take (upward beyond d_w,
 or any step of the relearn after the search) keeps attempt 1's cap, and a split is not capped.
-The rtrim pin follows rtrim_w one edge later, on the edge the restarted word reaches the code.
-The same sweep at 92328cc: worst lock_us ss 38.61 (1752.621 MHz, 180°, flag 37.58 after a pair
-step), ff 38.21 (1773.369 MHz, 90°, the walk up capped), tt 38.44 (its flag), none over 40;
-learnt at most 120 µs at ss (a split channel), 84 at ff, 70 at tt. `make logic` at 92328cc:
-failures 11: the ten listed misses as before (learn_eighth_1755 unchanged, 3716 against 3723.6)
-and drift_past_rail at ss. There lock is lost one 64-cycle lock window earlier as the oscillator
-drifts past the rail (cycle 20798 against 20862), the new search's pair then reads a tie, and the
-tie rule takes band 5, whose vctrl ends at 1.381 V against the case's 1.34 V; main's logic
-(4db089b) misses the same case at start phases 1000, 2000 and 3000 ps (band 5, 1.381-1.382 V)
-and passes it only at the case's 0 ps.
+The trim pins follow the working registers one edge later (rtrim on the edge the restarted
+word reaches the code), from flops reset to constants.
+
+**Timing (setup at the slow corner, a listed miss at -2.932 ns).** `make flow` and the flow bench
+on the changing RTL read -6.804 ns first (lms: the word's step through the saturation test and a
+three-way sum into g_off in one cycle; now g_off's candidates come from registers and the tap's
+late decision only picks one), then -4.184 (band_search's decision behind the count's Gray
+decode; the decoded count is now registered), then -3.719 (the sequencer's cal_mode through the
+choice of N into gain_scale's product; gain_scale now takes its inputs at start) with the fast
+corner's rtrim pin at -0.002 (a flop loaded from the presets at reset; now reset to constants).
+A post-CTS repair of 1000 moves in place of 300 read -3.928 at 4320154 (not kept). At 26c9bf8:
+-2.501 ns slow, +0.154 fast, hold 0.408 / 0.193, no routing violation.
+
+**Runs at 26c9bf8.** The lock-time sweep above: worst lock_us ss 38.62 (1752.621 MHz, 180°,
+flag 37.59 after a pair step), ff 38.21 (1773.369 MHz, 90°, the walk up capped), tt 38.47 (its
+flag), none over 40; learnt at most 121 µs at ss (a split channel), 94 at ff, 77 at tt. The model
+bench (`signoff sim`, three corners): lock_us 38.467 / 38.625 / 36.933 µs, frac_spur -64.45 /
+-55.91 / -56.83 dBc. `make logic`: failures 11, the ten listed misses (learn_eighth_1755 at 3713
+against 3723.6, 3716 before; 3713-3715 over ten start phases against 3716 at all ten on 4db089b's
+logic) and drift_past_rail at ss: after the drift the relock's search reads a tie between bands 4
+and 5, the tie rule takes band 5, whose vctrl ends at 1.382 V against the case's 1.34 V; 4db089b's
+logic reads the same tie at start phases 1000, 2000 and 3000 ps and passes only at the case's
+0 ps. It passed at e2b6ee7 and missed again once the count was registered (a cycle later).
