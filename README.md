@@ -54,21 +54,22 @@ failures met on the way are in `doc/notes/`.
 
 ## Results
 
-From the lead's CI-form run of cef6be8: `CI=true bash .ci/run` on a clean clone with the
+From the lead's CI-form run of 8aeaf65: `CI=true bash .ci/run` on a clean clone with the
 specification's shared folder beside it and an empty HOME, this machine's ngspice-45, 8 cores
-(2026-12-24). Every row at every corner, with its limit, margin and mark, is the datasheet's
+(2026-12-25). Every row at every corner, with its limit, margin and mark, is the datasheet's
 section "Rows" (generated from that run's report by `tools/rows_table.py`). In short:
 `tanktune` **SIGNOFF OPEN**: every row met at every corner except iq_error_mismatch (2.10–6.11°
 on the five seeds against 3°, issue 14), step_agreement (20.97 % at ss against 20), logic_bench
-(10 listed misses over the three parameter files) and setup_slow (−2.932 ns at the slow corner;
-the flow's other rows met: routing 0 violations, hold 0.471 / 0.168 ns, setup at fast
-+0.019 ns), each on `signoff/pending` with its reason; the stretch rows: jitter 0.512 / 0.657 /
-0.452 ps met against 2.0, power 28.62 mW missed against 20 (the row's 32 mW met: analog 14.90,
-logic 13.72 mW from the routed block without clock gates). Lock time from reset 38.44 / 37.72 /
-37.00 µs and the fractional spur on the word the logic leaves −61.16 / −55.91 / −58.51 dBc at tt /
-ss / ff (model). Faults: the bias start-up device and the pump's reference resistor caught; the
-LMS gain sign pending while the clean logic bench misses. `vco_core` **SIGNOFF PASS**. `make
-check`: 8 passed, 0 failed.
+(11 listed misses over the three parameter files) and setup_slow (−2.501 ns at the slow corner;
+the flow's other rows met: routing 0 violations, hold 0.408 / 0.193 ns, setup at fast
++0.154 ns), each on `signoff/pending` with its reason; the stretch rows: jitter 0.512 / 0.657 /
+0.452 ps met against 2.0, power 30.32 mW missed against 20 (the row's 32 mW met: analog 14.90,
+logic 15.42 mW from the routed block without clock gates). Lock time from reset, the LO within
+10 ppm by its own phase and the lock flag, 38.47 / 38.63 / 36.93 µs and the fractional spur on
+the word the logic leaves −64.45 / −55.91 / −56.83 dBc at tt / ss / ff (model). Faults: the bias
+start-up device and the pump's reference resistor caught; the LMS gain sign pending while the
+clean logic bench misses. `crossings` and `vco_core` **SIGNOFF PASS**. `make check`: 8 passed,
+0 failed.
 
 Crossings (`signoff/crossings.toml`: tt cold; ss and ff cold at 1.71 V, R and C high and low; ss hot with R and C low; ff cold at 1.89 V with them high; ff hot at 1.71 V with them low): the bias, DTC and oscillator benches meet every row there (bias bench at d016793, vco bench at d8738f9, dtc bench at e1c32fd and 75ec6b1).
 
