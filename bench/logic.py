@@ -389,14 +389,13 @@ def check(case, r, asserts, f, params):
     if 'vctrl_mv_min' in case and not (int(case['vctrl_mv_min']) <= r['vctrl_mv'] <= int(case['vctrl_mv_max'])):
         bad.append(f'vctrl {r["vctrl_mv"]} mV outside {case["vctrl_mv_min"]}-{case["vctrl_mv_max"]}')
     if 'expect_lock_us_max' in case:
-        # the lock-time mode's figure (lock_time below): the later of the LO within 10 ppm for
-        # good and the lock flag, from reset release; a run that never shows either misses
-        cyc, lim = int(case.get('cycles', 16000)), float(case['expect_lock_us_max'])
-        if r['first_lock'] < 0 or not r['lock_end'] or not 0 <= r['settle10'] <= cyc - 1000:
+        # the lock-time mode's figure (lock_figures below); a run that never shows it misses
+        lim = float(case['expect_lock_us_max'])
+        locked, f10, flag, lock_us = lock_figures(r, int(case.get('cycles', 16000)))
+        if lock_us is None:
             bad.append(f'no lock time: flag at cycle {r["first_lock"]}, LO off 10 ppm at {r["settle10"]}')
-        elif max(us(r['settle10']), us(r['first_lock'])) > lim:
-            bad.append(f'lock time {max(us(r["settle10"]), us(r["first_lock"])):.2f} us over {lim:g} '
-                       f'(LO within 10 ppm from {us(r["settle10"]):.2f}, flag {us(r["first_lock"]):.2f})')
+        elif lock_us > lim:
+            bad.append(f'lock time {lock_us:.2f} us over {lim:g} (LO within 10 ppm from {f10:.2f}, flag {flag:.2f})')
     if case.get('expect_lost_by'):
         if r['lost_at'] < 0 or r['lost_at'] > int(case['expect_lost_by']):
             bad.append(f'lock lost at {r["lost_at"]}, not by {case["expect_lost_by"]}')
@@ -435,6 +434,16 @@ def us(c):
     return (c - RESET_CYCLES) / FREF * 1e6
 
 
+def lock_figures(r, cyc):
+    """The lock-time mode's figures of one run of cyc cycles: locked (0/1), freq10_us and flag_us
+    (-1: not shown), and lock_us, the later of the two, or None unless locked and settled."""
+    locked = int(r['first_lock'] >= 0 and r['lock_end'] == 1)
+    settled = 0 <= r['settle10'] <= cyc - 1000
+    f10 = us(r['settle10']) if settled else -1.0
+    flag = us(r['first_lock']) if r['first_lock'] >= 0 else -1.0
+    return locked, f10, flag, (max(f10, flag) if locked and settled else None)
+
+
 def lock_time(a, wd, params):
     exe = build(params, wd)
     cyc = a.cycles
@@ -442,13 +451,10 @@ def lock_time(a, wd, params):
     if res is None:
         sys.exit('logic: the lock-time run failed or printed no RESULT line')
     r, asserts, _ = res
-    locked = int(r['first_lock'] >= 0 and r['lock_end'] == 1)
-    settled = 0 <= r['settle10'] <= cyc - 1000
-    f10 = us(r['settle10']) if settled else -1.0
-    flag = us(r['first_lock']) if r['first_lock'] >= 0 else -1.0
+    locked, f10, flag, lock_us = lock_figures(r, cyc)
     print(f'locked = {locked}')
-    if locked and settled:
-        print(f'lock_us = {max(f10, flag):.3f}')
+    if lock_us is not None:
+        print(f'lock_us = {lock_us:.3f}')
     print(f'freq10_us = {f10:.3f}')
     print(f'flag_us = {flag:.3f}')
     print(f'gain_word = {r["gain"]}')

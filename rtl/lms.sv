@@ -216,14 +216,14 @@ module lms (
     logic [11:0] stepv_u;            // an upward step, 2^g_shu (registered with it)
     logic [11:0] d_w;                // the mean delay held, 1/32 code (word LSBs)
     logic [4:0]  d_sd;               // its fraction's first-order sigma-delta (g_off's carry)
-    logic [2:0]  bl_cnt;             // its release: one word LSB each 8 cycles
+    logic [2:0]  bl_cnt;             // its release: max(1, g / 1024) word LSBs each 8 cycles
     logic [7:0]  d_q;                // cycles since d_w last held anything (to 255)
-    logic        hold;               // the first learn on a learning channel
+    logic        hold;               // the first learn until the range trim search: steps held
     logic        up_cap;             // the upward step in force is capped (registered)
-    logic        up_abs;             // the upward step in force is taken from d_off (registered)
+    logic        up_abs;             // the upward step in force is taken from d_w (registered)
     logic [4:0]  sh_n;               // step + acc_sh
     logic [3:0]  capsh;              // 2^capsh <= gain / 64
-    logic        absorb;             // d_off holds the upward step's codes
+    logic        absorb;             // d_w holds the upward step's codes
     logic [3:0]  acc_b;              // the gear's step in force for this window's direction
     logic [11:0] d_b;                // d_w less this edge's release
     logic [7:0]  j_dn, j_up;         // a held step in whole codes, 2^(g_sh - 5), 2^(g_shu - 5)
@@ -296,7 +296,7 @@ module lms (
     assign g_new = 14'((tp + 30'd32768) >> 16);
     assign w_tap = 16'($signed({2'b0, w_avg}) + (w_d >>> 2));
 
-    // the mean delay held and the pace (see the header): a step of 8 LSB or more goes into or
+    // the mean delay held and the pace (see the header): a step of 32 LSB or more goes into or
     // out of d_w before the range trim search; a learning channel's step that d_w does not
     // take is capped at 2^capsh; d_w is released max(1, g / 1024) LSB each 8 cycles
     assign hold   = learn && !ts_done;
@@ -474,7 +474,7 @@ module lms (
                     if (g_last_up == (s_gain < 0) && run != 2'd0) begin
                         // (in the first learn, once the walk has turned at a small step,
                         // the step stays at most twice the base: noise, not distance; a
-                        // capped upward step stays at its cap)
+                        // capped step stays at its cap)
                         if (run == 2'd3) begin
                             if (acc_b != 4'd8 && !(t_neg ? up_cap : dn_cap) && !(learn && g_rev != 3'd0 && acc_b >= 4'd1))
                                 acc_sh <= acc_b + 4'd1;
