@@ -99,7 +99,7 @@ read and write; W write only (reads 0); R read only; W1C write 1 to clear.
 | 3 | pump override | 4 icp_ovr; 3:0 icp | 0; 8 | RW | 1: this pump code in place of the one from the band's gain |
 | 4 | LMS control | 0 off_en; 1 gain_en; 4:2 win; 6:5 step | 1; 1; 4; 0 | RW | offset (sign-flop trim) tap on; gain tap on; gain window 2^(4+win) fb cycles; gain step 2^step LSB. Window and step reach the fb logic at the next pass through PRESET |
 | 4 | calibrate | 7 | – | W | 1: calibrate now (the gain tap at 1770 MHz, then back to the channel); a request written before `ready` is served on leaving READY |
-| 5 | gain preset | 11:0 | 2950 | RW | DTC gain word at 1770 MHz, 1/16 code per LO period, scaled to each channel; the reset word is for range trim 7. A write replaces the learnt base and sets `learnt` |
+| 5 | gain preset | 11:0 | 1656 | RW | DTC gain word at 1770 MHz, 1/16 code per LO period, scaled to each channel; the reset word is for range trim 7. A write replaces the learnt base and sets `learnt` |
 | 6 | trim presets | 3:0 trim; 6:4 rtrim | 8; 7 | RW | sign-flop trim and DTC range trim presets; a write replaces the base trims (`learnt` as it was) |
 | 7 | pump-trim target | 7:0 dn | 142 | RW | band gain count at pump code 8, 1/16 count (pump_trim) |
 | 8 | status | 0 lock; 1 cal_fail; 5:2 band; 6 off_done; 9:7 state; 10 cal_mode; 11 learnt; 14:12 retries; 15 ready | 0x0020 (band 8, the rest 0) | R | lock; sticky calibration failure; band in use; offset tap done; sequencer state (table above); calibrating; gain word learnt since the cold reset; never-locked returns to PRESET (saturating at 7; cleared by reset and by a write to register 0, 1 or 2); `ready` synchronised |
@@ -120,7 +120,7 @@ sections "The gain word from reset", "Range trim", "cal_fail" and "Start-up, `re
 never-locked watchdog"):
 
 1. Reset (rst_n low) loads every register's reset value: channel 1776 MHz (nint 14, frac 52429),
-   gain word 2950 at the calibration channel (1770 MHz) with sign-flop trim 8 and range trim 7,
+   gain word 1656 at the calibration channel (1770 MHz) with sign-flop trim 8 and range trim 7,
    learnt 0, cal_fail 0, retries 0.
 2. On its release the sequencer raises `en` and waits for `ready` (both start-up bypasses open:
    3.7-4.0 µs after `en` in the models of the model bench at b0e7ea3), so no band search opens
