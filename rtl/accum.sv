@@ -169,6 +169,7 @@ module accum (
     output logic [7:0]  code,     // DTC code for the next divider edge
     output logic        rhalf,    // 1: the residue behind `code` is >= 1/2 (split: a doublet's edge)
     output logic        rv,       // 1: `code`'s edge is a gain sample (split: a doublet's or its return)
+    output logic        rlow,     // 1: the residue two updates on (rb) is below 1/8 (lms: a split's trim step waits for it)
     input  logic        dith = 1'b0,  // 1: learning dither on (default off)
     input  logic        split = 1'b0, // 1: period doublets (default off)
     // gain's next value, announced by lms in the cycle before the edge that loads it (lms's
@@ -369,6 +370,8 @@ module accum (
             if (dith) lfsr <= lfsr8;
         end
     end
+
+    assign rlow  = (rb[15:13] == 3'd0);
 
     // split: the doublet's edge (rhalf 1) and its return (0) are the samples
     assign rhalf = sp_q ? sh : a15;

@@ -71,7 +71,13 @@
 // 39 % over the DTC's at tt, ss and ff, up to about 600 LSB), and once the
 // walk has turned at a small step (a counted reversal) the step stays at
 // most twice the base: a short window's noise then reverses the walk rather
-// than sending it off again.
+// than sending it off again.  A split's window (below) takes K / 4 of each
+// (8 edges with a doublet on every other one) while its step is held (16
+// LSB or more, below) and the walk has not yet turned (`trn`: no reversal
+// since this block's reset): with the word 10-40 % off, each doublet's sign
+// carries the whole error, and the walk from the reset word ends within
+// about a microsecond rather than 3-5 us (at ss the lock flag can come
+// first, and the LO takes the walk up after it).
 //
 // The mean delay held (`hold`: the first learn until the range trim
 // search).  The DTC's code is r g / 16, so its mean is g / 32 codes, and in
@@ -98,16 +104,31 @@
 // only from the release's end (while d_w is released the code carries the
 // sigma-delta's pattern, which a fraction of small denominator can meet in
 // step: 1830 MHz, 1/4).  d_w is at most 4095 (128 codes with the carry; a
-// step past it moves the mean).
+// step past it moves the mean).  On a split a doublet's code carries a
+// whole period more (g / 16 codes) on every other edge while doublets fit
+// (all residues at range trim 7), so the mean is (r + 1/2) g / 16 and a
+// step moves it by s / 16 codes, twice as much: there a step puts 2 s into
+// d_w (held from 16 LSB: whole codes), an upward step takes back what d_w
+// holds, all of it where that is less than the step (the rest moves the
+// mean), and the release, the same in codes, takes twice as long (up to
+// about 60 us at ss, from the walk of 1656 down to about 1170).
 //
-// The pace (a learning channel, `learn` and not `split`): a step that d_w
-// does not take, upward beyond what d_w holds before the search and either
-// way after it (the relearn from the predicted word, within about 3 %), is
-// capped at 2^cap(g) <= g / 64 (16 LSB for a word of 1024-2047, 32 above):
-// at one step a 64-cycle window the mean then moves at most T_LO / 128
-// (4.4 ps) over 128 edges.  A split's windows wait for doublets (hundreds of
-// cycles), and a capped walk there left each doublet's error (26 % of a
-// period at ff) in the loop for longer than the move it saved: not capped.
+// The pace (`learn`): on a learning channel a step that d_w does not take,
+// upward beyond what d_w holds before the search and either way after it
+// (the relearn from the predicted word, within about 3 %), is capped at
+// 2^cap(g) <= g / 64 (16 LSB for a word of 1024-2047, 32 above): at one
+// step a 64-cycle window the mean then moves at most T_LO / 128 (4.4 ps)
+// over 128 edges.  On a split the first walk is not capped until it has
+// turned (its windows wait for doublets, and a capped walk there left each
+// doublet's error, 26 % of a period at ff, in the loop for longer than the
+// move it saved); after that an upward step that d_w does not hold is
+// capped at g / 128 (half a code of the split's mean, as g / 64 is of a
+// learning channel's), and the relearn after the search at g / 64.  A
+// split's window also lasts at least 128 fb cycles (64 after the search)
+// unless its step is held: doublets fill K = 16 of each in 32 cycles, and
+// the steps the mean takes as they are then come at most twice in 128
+// edges (the relearn's 32 LSB steps at range trim 0, at residues below
+// 0.1 where doublets fit there, about 2.6 ps each at ss).
 // Neither rule once `learnt` (base steps).
 //
 // `conv`, the rule for `learnt`: four reversals of the gain step taken at
@@ -133,15 +154,21 @@
 // 4 r)) / 2^16 (13 shift-add cycles) and the gear relearns from 32 LSB
 // steps (a short walk); `conv` then follows from four more reversals.
 // Adders and shifts only, no divider; about 35 fb cycles, the tap held.
+// On a split the step waits, at most 4096 fb cycles, until the residue is
+// below 1/8 (accum's `rlow`): near an integer the residue crawls, so the
+// predicted word's error (1.5 % over the relearnt word at ss) acts on the
+// codes of one residue for microseconds; at residues near 1 it moved the LO
+// by 11-12.5 ps (1799.965 and 1800.05 MHz at ss), and at small residues
+// the doublets that fit at the new trim let the relearn start at once.
 //
 // Near-integer learning (`split` = 1: a channel within 0.05 of an integer
 // while `learnt` is 0).  accum moves whole LO periods between divider and
 // DTC on isolated edges (accum, "Period doublets"); only those edges are
 // samples (`rv`), `rh` telling a period added (1) from one taken (0), and a
-// window ends when both halves hold K samples (no cycle count: on a channel
-// whose residue never reaches the DTC's ends there is no decision, and the
-// word holds).  At `conv` the word becomes its running mean and the tap
-// freezes (`freeze` applies again): the channel is then served as any
+// window ends when both halves hold K samples, and not before the cycles
+// of "The pace" (no decision until both halves fill: on a channel whose
+// residue never reaches the DTC's ends the word holds).  At `conv` the word
+// becomes its running mean and the tap freezes (`freeze` applies again): the channel is then served as any
 // frozen channel.
 //
 // Trims to the pins: `trim` and `rtrim` are copies of the working registers
@@ -168,6 +195,7 @@ module lms (
     input  logic        sgn,         // sign of fb edge n (1: fb late)
     input  logic        rh,          // sign(r - 1/2) of the residue of edge n (split: period added)
     input  logic        rv,          // edge n is a sample (always 1 unless split)
+    input  logic        rlow = 1'b1, // the residue is below 1/8 (accum; a split's trim step waits for it)
     input  logic        off_en,      // offset tap enable
     input  logic        gain_en,     // gain tap enable (acts after off_done)
     input  logic        freeze,      // 1: gain tap held (near-integer channel)
@@ -204,7 +232,7 @@ module lms (
     logic [10:0] cnt;                // cycle count in the window
     logic signed [11:0] s_gain;      // sum of +-1 (sgn xnor rh), K samples of each rh
     logic [9:0]  k1, k0;             // samples taken with rh = 1 / rh = 0 in the window
-    logic [9:0]  kq;                 // K, a quarter of the window
+    logic [9:0]  kq;                 // K, a quarter of the window (kq_w registered)
     logic [2:0]  rev;                // reversals of the offset step
     logic        last_up;            // direction of the last offset step
     logic        last_valid;
@@ -220,6 +248,15 @@ module lms (
     logic [7:0]  d_q;                // cycles since d_w last held anything (to 255)
     logic        hold;               // the first learn until the range trim search: steps held
     logic        up_cap;             // the upward step in force is capped (registered)
+    logic        trn;                // the walk has turned (a reversal since reset)
+    logic [3:0]  capu;               // an upward step's cap, 2^capu: g / 128 on a split's held walk
+    logic [4:0]  hs_n, hs_dn, hs_up; // a step's amount in d_w, 2^hs: twice the step on a split
+    logic        held_w;             // a split's step in force is held (its short windows)
+    logic        held_q;             // held_w, registered (see stepv below)
+    logic [9:0]  kq_n;               // K of the window length in force
+    logic [9:0]  kq_w;               // K in force: a quarter of kq_n while a split's held walk
+                                     // has not turned; kq is it registered (see stepv below)
+    logic        ts_go_q;            // the trim step may apply (a split: at rlow; registered)
     logic        up_abs;             // the upward step in force is taken from d_w (registered)
     logic [4:0]  sh_n;               // step + acc_sh
     logic [3:0]  capsh;              // 2^capsh <= gain / 64
@@ -252,7 +289,7 @@ module lms (
     logic [3:0]  tcnt;               // tracking window, 16 cycles
     logic signed [5:0] s_trk;        // sum of +-1 sgn over the tracking window
     // range trim search
-    logic [2:0]  ts_st;              // 0 idle, 1 A = g N, 2 scan r', 3 word at r', 4 apply
+    logic [2:0]  ts_st;              // 0 idle, 1 A = g N, 2 scan r', 3 word at r', 4 apply (a split: at rlow)
     logic        ts_done;            // the search ran (once a cold start)
     logic [3:0]  ti;                 // bit index of the shift-adds
     logic [11:0] g_s;                // the word the search started from
@@ -280,9 +317,14 @@ module lms (
     assign learn = fast && !conv;
     // the first learn's window: a quarter (K = 2^win)
     assign win_e = !learn ? win : (win >= 3'd2) ? win - 3'd2 : 3'd0;
-    assign wend  = split && !conv ? (k1 == kq && k0 == kq)
+    // a split's window: both halves full, and at least 128 cycles (64 after the search) unless
+    // its step is held; K / 4 while the held walk has not turned (the header, "The pace")
+    assign wend  = split && !conv ? (k1 == kq && k0 == kq &&
+                                     (held_q || (hold ? cnt[10:7] != 4'd0 : cnt[10:6] != 5'd0)))
                                   : (cnt == 11'((1 << (4 + win_e)) - 1));
-    assign kq    = 10'((1 << (4 + win_e)) >> 2);
+    assign held_w = split && hold && hs_n >= 5'd5;
+    assign kq_n  = 10'((1 << (4 + win_e)) >> 2);
+    assign kq_w  = (held_w && !trn && kq_n >= 10'd4) ? kq_n >> 2 : kq_n;
     assign up_w  = {1'b0, gain} + {1'b0, stepv_u};
     // the word's top: 4095, or 3968 while a split learns (a doublet needs
     // codes to spare: gain / 16 codes of period and the residue's own)
@@ -296,18 +338,24 @@ module lms (
     assign g_new = 14'((tp + 30'd32768) >> 16);
     assign w_tap = 16'($signed({2'b0, w_avg}) + (w_d >>> 2));
 
-    // the mean delay held and the pace (see the header): a step of 32 LSB or more goes into or
-    // out of d_w before the range trim search; a learning channel's step that d_w does not
-    // take is capped at 2^capsh; d_w is released max(1, g / 1024) LSB each 8 cycles
+    // the mean delay held and the pace (see the header): a step of 32 LSB or more (16 on a
+    // split, twice its amount) goes into or out of d_w before the range trim search (a split's
+    // upward step takes what d_w holds, up to the step); a step that d_w does not take is capped
+    // at 2^capsh (a split's: 2^capu); d_w is released max(1, g / 1024) LSB each 8 cycles
     assign hold   = learn && !ts_done;
     assign sh_n   = 5'(step) + 5'(acc_sh);
-    assign absorb = sh_n >= 5'd5 && {1'b0, d_w} >= (13'd1 << sh_n);
+    assign hs_n   = sh_n + {4'd0, split};
+    assign hs_dn  = {1'b0, g_sh} + {4'd0, split};
+    assign hs_up  = {1'b0, g_shu} + {4'd0, split};
+    assign absorb = hs_n >= 5'd5 && (split ? d_w != 12'd0 : {1'b0, d_w} >= (13'd1 << hs_n));
     always_comb begin
         capsh = 4'd0;
         for (int i = 7; i < 12; i++) if (gain[i]) capsh = 4'(i - 6);
     end
-    assign cap_dn = learn && !split && ts_done && sh_n > {1'b0, capsh};
-    assign cap_up = learn && !split && (ts_done || !absorb) && sh_n > {1'b0, capsh};
+    assign cap_dn = learn && ts_done && sh_n > {1'b0, capsh};
+    assign capu   = (split && hold && capsh != 4'd0) ? capsh - 4'd1 : capsh;
+    assign cap_up = learn && (ts_done || (!split && !absorb) || (split && trn && !absorb))
+                    && sh_n > {1'b0, capu};
     assign acc_b  = (t_neg && up_cap) ? ((g_shu > 4'(step)) ? g_shu - 4'(step) : 4'd0)
                   : (!t_neg && dn_cap) ? ((g_sh > 4'(step)) ? g_sh - 4'(step) : 4'd0) : acc_sh;
     // released once the walk has turned at a small step (acc_sh <= 1), never during the walk
@@ -319,11 +367,11 @@ module lms (
     // the word's: accum forms each code a cycle ahead with the announced word).  A step that
     // saturates the word moves d_w all the same (from reset the held walk stays between about
     // 1100 and 2300, far from both ends).
-    // Held steps are whole codes (32 LSB or more), so a tap changes only d_w's whole part;
+    // Held steps are whole codes (32 LSB or more; 16 on a split, doubled), so a tap changes only d_w's whole part;
     // g_off's candidates leave out this edge's release (a few LSB, taken on the next edge).
     assign d_b    = d_w - {10'd0, d_rel};
-    assign j_dn   = (hold && g_sh >= 4'd5) ? 8'd1 << (g_sh - 4'd5) : 8'd0;
-    assign j_up   = up_abs ? 8'd1 << (g_shu - 4'd5) : 8'd0;
+    assign j_dn   = (hold && hs_dn >= 5'd5) ? 8'd1 << (hs_dn - 5'd5) : 8'd0;
+    assign j_up   = up_abs ? 8'd1 << (hs_up - 5'd5) : 8'd0;
     assign w_dn   = {2'b0, d_w[11:5]} + {1'b0, j_dn};
     assign w_up   = {2'b0, d_w[11:5]} - {1'b0, j_up};
     assign wi_dn  = (w_dn > 9'd127) ? 8'd127 : w_dn[7:0];
@@ -342,7 +390,7 @@ module lms (
     // search's apply (its word).  Nothing else moves the word outside reset.
     assign a_stop = gain_en_q && !gain_en && !frz && !cal_fail;
     assign a_conv = !conv && conv_ok && gain_en && ts_st == 3'd0 && !(fast && !ts_done) && split;
-    assign a_ts   = gain_en && ts_st == 3'd4 && tr != rtrim_w;
+    assign a_ts   = gain_en && ts_st == 3'd4 && tr != rtrim_w && ts_go_q;
     assign t_act  = !(gain_en_q && !gain_en) && wend && ts_st == 3'd0
                     && tap_on && s_gain != 0 && k1 == kq && k0 == kq;
     assign t_neg  = s_gain < 0;
@@ -360,15 +408,21 @@ module lms (
     // acc_sh changes only at a window's end or the trim search's apply, each of which restarts
     // the window, and a tap acts only at a window's end, 8 or more edges later, so at every
     // tap the registers hold the step of the acc_sh then in force (a shorter path to the
-    // word and to accum's product than the sum and shift in the same cycle)
+    // word and to accum's product than the sum and shift in the same cycle).  K and the held
+    // flag of a split's window likewise (they follow acc_sh, hold and trn, which change only
+    // where a window restarts, and a window needs K samples of each half, 2 edges at least);
+    // and the trim step's go (rlow or 4096 cycles waited, read in the search's last state)
     always_ff @(posedge clk) begin
+        kq      <= kq_w;
+        held_q  <= held_w;
+        ts_go_q <= !split || rlow || (ts_st == 3'd4 && tp[12]);
         stepv   <= 12'(1) << (cap_dn ? capsh : 4'(sh_n));
         g_sh    <= cap_dn ? capsh : 4'(sh_n);
         dn_cap  <= cap_dn;
         up_cap  <= cap_up;
         up_abs  <= hold && absorb;
-        stepv_u <= 12'(1) << (cap_up ? capsh : 4'(sh_n));
-        g_shu   <= cap_up ? capsh : 4'(sh_n);
+        stepv_u <= 12'(1) << (cap_up ? capu : 4'(sh_n));
+        g_shu   <= cap_up ? capu : 4'(sh_n);
     end
     always_comb case (rtrim_w)
         3'd0: begin tk = 31'd607368533; trc = 13'd1598; end
@@ -412,6 +466,7 @@ module lms (
             run        <= '0;
             g_last_up  <= 1'b0;
             g_rev      <= '0;
+            trn        <= 1'b0;
             w_avg      <= {gain_preset, 4'b0};
             w_rnd      <= gain_preset;
             g_nq       <= '0;
@@ -428,7 +483,7 @@ module lms (
             tp         <= '0;
             tr         <= '0;
         end else begin
-            cnt <= wend ? '0 : cnt + 11'd1;
+            cnt <= wend ? '0 : (cnt == 11'd2047) ? cnt : cnt + 11'd1;
             gain_en_q <= gain_en;
             // the mean held: d_w's whole codes with this edge's step (so that the code moves
             // with the word on the same edge), its fraction by the sigma-delta's carry
@@ -485,6 +540,7 @@ module lms (
                         end
                     end else begin
                         run <= 2'd1;
+                        if (run != 2'd0) trn <= 1'b1;
                         acc_sh <= (acc_b != 4'd0) ? acc_b - 4'd1 : 4'd0;
                         // a reversal at the base step or twice it counts for conv
                         if (run != 2'd0 && acc_b <= 4'd1 && g_rev != 3'd7) g_rev <= g_rev + 3'd1;
@@ -549,8 +605,8 @@ module lms (
                 3'd3: if (ti != 4'd0) begin  // g (41 - 4 r') x round(2^16 / (41 - 4 r))
                           tp <= (tp << 1) + (trc[ti - 4'd1] ? 30'(tg) : 30'd0);
                           ti <= ti - 4'd1;
-                      end else begin ts_st <= 3'd4; g_nq <= g_new; end
-                3'd4: begin
+                      end else begin ts_st <= 3'd4; g_nq <= g_new; tp <= '0; end
+                3'd4: if (!ts_go_q) tp <= tp + 30'd1; else begin
                           ts_st <= 3'd0; ts_done <= 1'b1;
                           if (tr != rtrim_w) begin
                               rtrim_w <= tr;

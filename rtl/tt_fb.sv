@@ -91,6 +91,7 @@ module tt_fb (
 );
 
     logic rhalf, rh_q, rv, rv_q, sgn_f;
+    logic rlow;                      // accum: the residue below 1/8 (lms: a split's range trim step)
     // the gain word's next value (lms to accum's product one edge ahead)
     logic g_alt, g_cst, g_up, g_dn;
     logic [11:0] g_altv;
@@ -101,7 +102,7 @@ module tt_fb (
 
     accum u_accum (
         .clk, .rst_n, .nint, .frac, .gain,
-        .mod, .code, .rhalf, .rv, .dith, .split(split && gain_en && off_done && !conv),
+        .mod, .code, .rhalf, .rv, .rlow, .dith, .split(split && gain_en && off_done && !conv),
         .g_alt, .g_altv, .g_cst, .g_ck, .g_up, .g_dn, .g_sh, .g_shu, .g_off
     );
 
@@ -116,7 +117,7 @@ module tt_fb (
         else        begin rh_q <= rhalf; rv_q <= rv; end
 
     lms u_lms (
-        .clk, .rst_n, .sgn(sgn_f), .rh(rh_q), .rv(rv_q),
+        .clk, .rst_n, .sgn(sgn_f), .rh(rh_q), .rv(rv_q), .rlow,
         .off_en, .gain_en, .freeze, .fast, .split, .n({nint, frac}), .win, .step,
         .gain_preset, .trim_preset, .rtrim_preset,
         .gain, .trim, .rtrim, .trim_w, .rtrim_w, .off_done, .cal_fail, .conv,
