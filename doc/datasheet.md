@@ -128,14 +128,17 @@ never-locked watchdog"):
 3. Preset, band search with the band's gain, pump trim, close; lock (register 8 bit 0), and the
    LO within 10 ppm of the channel by its own phase, within the model bench's lock_us, 38.467 /
    38.625 / 36.933 µs at tt / ss / ff from reset (`signoff sim` at 26c9bf8, the worst of 60 runs a
-   corner over the between-bands channels and four start phases). No lock within
+   corner over the between-bands channels and four start phases); on the near-integer channels
+   (1794-1806 MHz) within 36.75 / 39.55 / 39.06 µs (scratch sweeps of the logic bench's lock-time
+   mode at 5676910, 480 runs a corner; the document "tanktune logic", "Lock time"). No lock within
    1024 reference cycles of closing sends the sequencer back to a full search, counted in
    register 8 bits 14:12 (retries).
 4. In lock the gain tap learns the DTC's gain word on the channel itself (near an integer, within
    0.05, by period doublets), then the range trim is searched once and the word relearnt; register
    8 bit 11 (learnt) rises up to 69.8 / 102.7 / 82.6 µs after reset at tt / ss / ff over the
-   model bench's lock runs (26c9bf8; pending logic-first-learn-time). The fractional-spur row
-   holds from then; lock is reported before it.
+   model bench's lock runs (26c9bf8), and on the near-integer channels in a median of 77 / 145 /
+   90 µs; at ss 25 of 400 runs within 0.5 MHz of 1800 MHz are not learnt within 200 µs (the
+   sweeps above; pending logic-first-learn-time). The fractional-spur row holds from then; lock is reported before it.
 5. The word, trims and their N survive channel writes and relocks; only a reset starts over.
 
 A host may skip every other write: the gain preset (register 5; a write replaces the learnt base
@@ -384,9 +387,12 @@ loop model), not a transistor simulation of the loop's noise.
 - Quadrature error under mismatch misses its row after the recorded attempts
   (doc/notes/div-iq-mismatch-attempts.md).
 - Lock time from reset (the LO within 10 ppm by its own phase, and the lock flag) meets 40 µs with
-  1.4 µs of margin at ss, not the design review's 20 µs aim (pending logic-lock-time-aim); the
-  gain word is learnt up to 103 µs after reset over the model bench's lock runs (129 µs in a
-  logic bench reset case), after lock (pending logic-first-learn-time).
+  1.4 µs of margin at ss on the model bench's between-bands channels and 0.45 µs on the
+  near-integer channels (39.55 µs, 1803.85 MHz after a pair step in the band search), not the
+  design review's 20 µs aim (pending logic-lock-time-aim); the gain word is learnt up to 103 µs
+  after reset over the model bench's lock runs and up to 169 µs in the logic bench's reset
+  cases, after lock; on near-integer channels at ss not always within 200 µs (25 of 400 runs
+  within 0.5 MHz of 1800 MHz; pending logic-first-learn-time).
 - While the loop pulls in after closing, vctrl leaves the oscillator's fitted range for up to
   0.6 µs in the models (pending model-acquisition-vctrl-range).
 - `ready` rises when the oscillator tail's start-up bypass opens; the tail then settles to 0.1 %

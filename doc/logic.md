@@ -104,23 +104,35 @@ at PRESET, as in the section above).
   (at least one class of any fraction of denominator up to 16), since the code's centre is
   gain / 32 (below); a doublet ends on the next edge, so the split ends on a pair boundary when
   `conv` rises, the word becomes its running mean and the tap freezes as on any near-integer
-  channel. Here the gear starts at 64 LSB steps and no step is capped (a split's windows wait
-  for doublets, hundreds of cycles).
+  channel. Here the gear starts at 64 LSB steps. A doublet's code carries a whole period on every
+  other edge, so the codes' mean is (r + 1/2) g / 16 and a step of s moves it by s / 16 codes:
+  the held offset takes 2 s (steps of 16 LSB or more) and takes twice as long to release. While
+  the step is held and the walk has not yet turned, a window takes K / 4 of each (8 edges), so
+  the walk from the reset word ends about a microsecond after the offset tap settles; otherwise
+  a window lasts at least 128 cycles (64 after the search), an upward step that the offset does
+  not hold is capped at g / 128 once the walk has turned, and the relearn after the search at
+  g / 64. The range trim's step waits (at most 4096 cycles) until the residue is below 1/8
+  (accum's `rlow`), where the doublets fit at the new trim too and the relearn starts at once
+  (near an integer the residue crawls, and at residues near 1 the predicted word's error moved
+  the LO 11-12.5 ps; note logic-split-first-learn).
   The modulus stays in 0..2 by construction (accum's header). The
   first form, a half-period split of the accumulator's step, leaves fb T/2 off on every other
   edge and does not learn (note logic-split-half-period).
 - Lock is reported as before, on the reset word scaled to the channel: the word learns in lock.
   Until `learnt` the fractional spur is that of a word still walking (DR-20 measured −26 / −12 /
   −28 dBc at 1800.1 MHz for the former reset word; not rerun for this one); a host that needs the
-  spur row waits for `learnt`. The walk does not carry the LO past 10 ppm after the lock flag:
-  the lock-time mode, on the LO's own phase, gives the model bench's lock_us 38.467 / 38.625 /
-  36.933 µs at tt / ss / ff (`signoff sim` at 26c9bf8), and at most 38.62 µs over a scratch sweep
-  at 26c9bf8 (about 100 runs a corner, "Lock time" below). What keeps it so: the mean delay held
-  while the word walks (above; without it the LO came within 10 ppm up to 43.5 µs after reset at
-  ss and ff, note logic-first-learn-lo-move), the reset word for the DTC's longest range, and the
-  code r · gain / 16 (its centre, the code of residue 1/2, at gain / 32, not 128), so the delay
-  at residue r is r T at any range trim and the search's trim step moves fb only by the law's
-  error and the DTC's INL (the rtrim pin follows the restarted word on its edge; note
+  spur row waits for `learnt`. The walk does not carry the LO past 10 ppm after the lock flag
+  beyond 40 µs from reset: the lock-time mode, on the LO's own phase, gives the model bench's
+  lock_us 38.467 / 38.625 / 36.933 µs at tt / ss / ff (`signoff sim` at 26c9bf8, between-bands
+  channels, whose logic is unchanged since), at most 38.62 µs over a scratch sweep of those
+  channels at 26c9bf8, and on the near-integer channels at most 39.55 µs at ss, 36.75 at tt and
+  39.06 at ff over scratch sweeps at 5676910 ("Lock time" below). What keeps it so: the mean
+  delay held while the word walks (above; without it the LO came within 10 ppm up to 43.5 µs
+  after reset at ss and ff, note logic-first-learn-lo-move; held by half on splits, up to 93 µs,
+  note logic-split-first-learn), the reset word for the DTC's longest range, and the code
+  r · gain / 16 (its centre, the code of residue 1/2, at gain / 32, not 128), so the delay at
+  residue r is r T at any range trim and the search's trim step moves fb only by the law's error
+  and the DTC's INL (the rtrim pin follows the restarted word on its edge; note
   logic-first-learn-trim7).
 
 The host may still write the gain preset (register 5, the word at 1770 MHz) and the trim presets
@@ -133,7 +145,7 @@ trim 7 (the DTC's longest range, so that the first learn never starts on a range
 period; the models' words there are 1582 / 1192 / 2246 at tt / ss / ff, so 1656 lies 39 % over
 ss's and 26 % under ff's).
 
-From reset values, channel only (`make logic` on the logic of 26c9bf8 with the committed
+From reset values, channel only (`make logic` on the logic of 5676910 with the committed
 parameter files, fitted from the model bench at 7fea8f3, cases reset_*; the word's error against
 the bench's least-squares word at the channel and at the range trim it ends on, and `learnt`'s
 rise, counted from the run's start):
@@ -141,18 +153,21 @@ rise, counted from the run's start):
 | channel | tt | ss | ff |
 |---|---|---|---|
 | 1776 MHz (fraction 0.8) | −0.07 %, 59 µs, trim 3 | −0.10 %, 89 µs, trim 0 | −0.04 %, 71 µs, trim 5 |
-| 1799.9 MHz (N 14.9992) | +0.06 %, 68 µs | +0.10 %, 129 µs | +0.15 %, 68 µs |
-| 1800.1 MHz (N 15.0008) | −0.05 %, 70 µs | −0.05 %, 111 µs | −0.04 %, 60 µs |
-| 1805 MHz (N 15 + 1/24) | −0.07 %, 60 µs | −0.02 %, 105 µs | −0.03 %, 65 µs |
+| 1799.9 MHz (N 14.9992) | −0.03 %, 118 µs | +0.05 %, 169 µs | −0.02 %, 117 µs |
+| 1800.1 MHz (N 15.0008) | −0.11 %, 101 µs | +0.00 %, 151 µs | −0.02 %, 119 µs |
+| 1805 MHz (N 15 + 1/24) | +0.05 %, 67 µs | +0.01 %, 131 µs | −0.06 %, 97 µs |
 
 Every run ends on the range trim the rule picks from the DTC's measured table (3 / 0 / 5).
 
 The cases allow 0.35 % (model/spur.py reaches −42 dBc at 1800.1 MHz at 0.52 % at ss and 0.66 % at
-tt and ff). The aim of a few tens of microseconds for the first learn is not met (59–129 µs): the
-first learn and the relearn after the range trim search are two walks, the held mean's release
-takes up to about 30 µs at ss before the search (one LSB each 8 cycles on a word some 460 LSB
-over the DTC's), and at a near-integer channel a doublet fits only near the ends of the
-residue's sweep, once a sweep (1200 edges at 1800.1 MHz). The cost in logic: 5038 → 6715 sky130hd cells (Yosys with bench/power_logic.ys on
+tt and ff). The aim of a few tens of microseconds for the first learn is not met (59–169 µs; on
+the near-integer channels see "Lock time"): the first learn and the relearn after the range trim
+search are two walks, the held mean's release takes up to about 30 µs at ss before the search
+(one LSB each 8 cycles on a word some 460 LSB over the DTC's) and about 60 µs on a split (the
+offset held in full is twice as large; twice the rate read 10.8 ps in a window near 1800 MHz,
+note logic-split-first-learn), a split's trim step waits for a residue below 1/8, and at a
+near-integer channel a doublet fits only near the ends of the residue's sweep, once a sweep
+(1200 edges at 1800.1 MHz). The cost in logic: 5038 → 6715 sky130hd cells (Yosys with bench/power_logic.ys on
 the RTL of 1d07973 and of e572d4a), most of it the search's shift-add registers and the
 doublet's adders.
 
@@ -250,7 +265,26 @@ neighbouring bands at 0.9 V plus 0.3 MHz, and 1758.72, 1762.0, 1783.40 MHz; star
 | ff | 112 | 27.65–38.21 µs | 4: 35.06–38.11 µs | 27.65–38.21 µs (1773.369 MHz at 90°, flag 31.23) | 86 runs, by at most 7.58 µs |
 
 The same sweep on the logic before the mean was held (4db089b) read 43.53 µs at ss (19 runs over
-40) and 43.68 at ff (5 over). The aim of 20 µs is not reached: what is left is about 1.7 µs of
+40) and 43.68 at ff (5 over).
+
+On the near-integer channels (split, the gain learnt on period doublets) a scratch sweep of the
+lock-time mode at 5676910 (24 000 cycles, 200 µs; 1794.05–1805.95 MHz in 0.1 MHz steps and,
+at ss, 1799.505–1800.495 MHz in 0.01 MHz steps; start phases 0, 90, 180, 270°; the committed
+parameter files):
+
+| parameters | runs | lock_us | runs with a pair step (never two) | LO within 10 ppm after the flag | `learnt`: median, latest; runs without it in 200 µs |
+|---|---|---|---|---|---|
+| tt | 480 | 30.10–36.75 µs | 25: at most 36.75 µs | 463 runs, by at most 1.96 µs | 76.6, 119.8 µs; 7 (1796.25 and 1803.75 MHz) |
+| ss | 480 | 30.70–39.55 µs | 2: at most 39.55 µs (1803.85 MHz at 180°, flag 38.07) | 480 runs, by at most 3.85 µs | 145.4, 196.1 µs; 6 (1796.25 MHz at each phase, 1799.85, 1800.05) |
+| ff | 480 | 30.65–39.06 µs | 77: at most 39.06 µs (1796.45 MHz at 180°, flag 36.41) | 480 runs, by at most 4.73 µs | 90.4, 135.5 µs; 0 |
+| ss, 1799.505–1800.495 MHz | 400 | 31.28–36.97 µs | 0 | 399 runs, by at most 4.06 µs | 158.0, 199.1 µs; 25 |
+
+The same grids on the logic of 9ad003c (20 000 cycles; phases 0 and 180° only at tt and ff) read
+5 of 480 runs over 40 µs at ss (40.66–93.22 µs), 6 of 240 at ff (40.23–40.74 µs) and 4 of 400
+near 1800 MHz at ss (47.08–63.78 µs); the cases lock_time_split_1803p85 and
+lock_time_split_1798p15 keep two of them (note logic-split-first-learn). At 1796.25 and 1803.75
+MHz (1/32 from N = 15) the relearn after the range trim search can read zero sums window after
+window and `learnt` stays 0 (9ad003c the same at 1796.25 MHz at ss). The aim of 20 µs is not reached: what is left is about 1.7 µs of
 start-up (the models' bias and DTC, before the tail's start is counted), 0.5 µs of preset,
 24–25 µs of search with its gain and 2.7 µs of close and lock detection, and at ff up to 7.6 µs
 of the walk up (an upward step capped at g / 64 a window while the wrong word's spur fades); a

@@ -41,6 +41,7 @@ ngspice" is this machine's ngspice-45 under `signoff sim`; the CI-form run is th
 | bias stuck at low current cold at 1.80 V or less (issue 20) | MSU3 a follower into nb (aee74cd); bias bench with `en` rising; signoff/crossings.toml bias_start, −40–125 °C, 1.71–1.89 V | start-up covered; 17.3–24.0 µA there (issue 21) |
 | bias 12.8–36.4 µA at the crossings; three rows missed (issue 21) | bias on n+ diffusion, not res_high_po; DTC trim 3:1; core's MP0, MP1, R0, MV0 resized; benches bias-fed | met at the crossings; reset trim 7 cold is pending |
 | LO moved after the lock flag at ss (issue 25) | lock time on the LO's own phase; first learn holds the DTC's mean, releases it within 10 ppm; cases lock_time_1758p72, lock_time_1783p4 | met: 38.47 / 38.63 / 36.93 µs (26c9bf8) |
+| LO moved after the lock flag on near-integer channels at ss (issue 29) | split's mean held in full, short held windows, counted windows, trim step at a small residue; cases lock_time_split_1803p85, lock_time_split_1798p15 | met: at most 36.75 / 39.55 / 39.06 µs (5676910) |
 | case 1 gain calibration near the integer channel | the gain word carried between channels as T_LO (`rtl/gain_scale.sv`), learnt away from an integer (a calibration at 1770 MHz on request), frozen within 0.05 of one; cases `integer`, `near_integer`, `frac_freeze_edge`, `cal_integer`, `write_while_locked` | covered: the learning dither (c4fee54, 76d0c99) and the word's running mean when the tap stops (7d67c2f); cal_integer within 0.4 LSB at tt (76d0c99) |
 | case 2 band search's short first windows | 128/128/256-cycle windows for the first three decisions (issue 13), a decision reading within one count of the target ending the SAR at a 512-cycle pair measurement, 512 for the last, the stated tie rule, at most two pair steps; between-bands cases check the band chosen | covered |
 | case 3 | see DR-10 | |
