@@ -54,35 +54,39 @@ failures met on the way are in `doc/notes/`.
 
 ## Results
 
-From the lead's CI-form run of 8aeaf65: `CI=true bash .ci/run` on a clean clone with the
+From the lead's CI-form run of 5e6fd5c: `CI=true bash .ci/run` on a clean clone with the
 specification's shared folder beside it and an empty HOME, this machine's ngspice-45, 8 cores
 (2026-12-25). Every row at every corner, with its limit, margin and mark, is the datasheet's
 section "Rows" (generated from that run's report by `tools/rows_table.py`). In short:
 `tanktune` **SIGNOFF OPEN**: every row met at every corner except iq_error_mismatch (2.10–6.11°
-on the five seeds against 3°, issue 14), step_agreement (20.97 % at ss against 20), logic_bench
-(11 listed misses over the three parameter files) and setup_slow (−2.501 ns at the slow corner;
-the flow's other rows met: routing 0 violations, hold 0.408 / 0.193 ns, setup at fast
-+0.154 ns), each on `signoff/pending` with its reason; the stretch rows: jitter 0.512 / 0.657 /
-0.452 ps met against 2.0, power 30.32 mW missed against 20 (the row's 32 mW met: analog 14.90,
-logic 15.42 mW from the routed block without clock gates). Lock time from reset, the LO within
-10 ppm by its own phase and the lock flag, 38.47 / 38.63 / 36.93 µs and the fractional spur on
-the word the logic leaves −64.45 / −55.91 / −56.83 dBc at tt / ss / ff (model). Faults: the bias
-start-up device and the pump's reference resistor caught; the LMS gain sign pending while the
-clean logic bench misses. `crossings` and `vco_core` **SIGNOFF PASS**. `make check`: 8 passed,
-0 failed.
+on the five seeds against 3°, issue 14), step_agreement (21.14 % at ss against 20), logic_bench
+(11 listed misses over the three parameter files) and setup_slow (−2.645 ns at the slow corner;
+the flow's other rows met: routing 0 violations, hold 0.420 / 0.150 ns, setup at fast
++0.115 ns), each on `signoff/pending` with its reason; the stretch rows: jitter 0.512 / 0.657 /
+0.452 ps met against 2.0, power 30.57 mW missed against 20 (the row's 32 mW met: analog 14.90,
+logic 15.67 mW from the routed block without clock gates). Lock time from reset, the LO within
+10 ppm by its own phase and the lock flag, 38.47 / 38.63 / 36.93 µs (model, between-bands
+channels), at most 36.75 / 39.55 / 39.06 µs on the near-integer channels (logic bench sweeps at
+5676910), and the fractional spur on the word the logic leaves −58.71 / −57.43 / −64.09 dBc at
+tt / ss / ff (model). Faults: the bias start-up device and the pump's reference resistor caught;
+the LMS gain sign pending while the clean logic bench misses. `crossings` and `vco_core`
+**SIGNOFF PASS**. `make check`: 8 passed, 0 failed.
 
 Crossings (`signoff/crossings.toml`: tt cold; ss and ff cold at 1.71 V, R and C high and low; ss hot with R and C low; ff cold at 1.89 V with them high; ff hot at 1.71 V with them low): the bias, DTC and oscillator benches meet every row there (bias bench at d016793, vco bench at d8738f9, dtc bench at e1c32fd and 75ec6b1).
 
-The transistor loop in that run (`bench/loop.py`, 1776 MHz, extracted core, the DTC on the
+The transistor loop (CPU figures from the CI-form run of 8aeaf65; `bench/loop.py`, 1776 MHz, extracted core, the DTC on the
 logic's range trims 3 / 0 / 5): the ten reference cycles started in lock counted the channel's
 divide sequence exactly (511 / 470 / 690 CPU s at tt / ss / ff); the settling runs, judged over
 120 cycles before a step at 4.0 µs, locked with drift 0.94 / 0.80 / 1.00 ps against the lock
-rule's 2 ps (953 / 920 / 1030 CPU s); step agreement 16.72 / 20.97 / 12.36 %.
+rule's 2 ps (953 / 920 / 1030 CPU s); step agreement 16.72 / 20.97 / 12.36 % there, 16.28 / 21.14 /
+13.02 % in the run of 5e6fd5c (1776 MHz, a learning channel whose logic issue 29 did not change; not
+investigated).
 
-CI time: `make flow` 945 s wall and 2920 CPU s; the sign-off run of `tanktune` 2668 s and 10553
-CPU s (176 CPU-minutes against its 200); `crossings` 382 s and 2226 CPU s; `vco_core` 42 s and 93
-CPU s; the whole `.ci/run` 4056 s (68 minutes) on 8 cores, about 263 CPU-minutes in all, which a
-2-core machine would not finish inside CI's 120 minutes (pending ci-two-core-time; doc/ci-time.md).
+CI time (CI-form run of 5e6fd5c, on a machine slower than the last): `make flow` 1574 s wall and
+5119 CPU s; the sign-off run of `tanktune` 4405 s and 17608 CPU s (293 CPU-minutes against its
+200); `crossings` 673 s and 4466 CPU s; `vco_core` 61 s and 139 CPU s; the whole `.ci/run` 6744 s
+(112 minutes) on 8 cores, which a 2-core machine would not finish inside CI's 120 minutes
+(pending ci-two-core-time; doc/ci-time.md).
 
 The drawn oscillator core: `layout/vco_core.tcl` (Magic, the kit's device generators, placement
 and routes by hand), `make layout`, which also writes the extraction every bench simulates

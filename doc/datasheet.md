@@ -135,8 +135,8 @@ never-locked watchdog"):
    register 8 bits 14:12 (retries).
 4. In lock the gain tap learns the DTC's gain word on the channel itself (near an integer, within
    0.05, by period doublets), then the range trim is searched once and the word relearnt; register
-   8 bit 11 (learnt) rises up to 69.8 / 102.7 / 82.6 µs after reset at tt / ss / ff over the
-   model bench's lock runs (26c9bf8), and on the near-integer channels in a median of 77 / 145 /
+   8 bit 11 (learnt) rises up to 80.9 / 102.7 / 82.6 µs after reset at tt / ss / ff over the
+   model bench's lock runs (CI-form run of 5e6fd5c), and on the near-integer channels in a median of 77 / 145 /
    90 µs; at ss 25 of 400 runs within 0.5 MHz of 1800 MHz are not learnt within 200 µs (the
    sweeps above; pending logic-first-learn-time). The fractional-spur row holds from then; lock is reported before it.
 5. The word, trims and their N survive channel writes and relocks; only a reset starts over.
@@ -171,8 +171,8 @@ high, 629.6 ps at 75ec6b1).
 
 The two tables below are generated: `python3 tools/rows_table.py REPORT.json` (and, for the drawn
 core's configuration, `--limits signoff/vco_core.limits.toml --config signoff/vco_core.toml`),
-from the CI-form run of 8aeaf65 (`CI=true bash .ci/run` on a clean clone with an empty HOME, this
-machine's ngspice-45, 8 cores, 2026-12-25; build/signoff/tanktune/report.json and
+from the CI-form run of 5e6fd5c (`CI=true bash .ci/run` on a clean clone with an empty HOME, this
+machine's ngspice-45, 8 cores, 2026-12-25 (second session); build/signoff/tanktune/report.json and
 spec/values.csv). Do not edit them by hand; rerun the script on a later run's report.
 
 | Row | Limit | tt | ss | ff | Worst margin | Mark | Status |
@@ -192,32 +192,32 @@ spec/values.csv). Do not edit them by hand; rerun the script on a later run's re
 | sign_resolution (ps) | ≤ 2.3 | 0.234 | 0.312 | 0.234 | 1.988 | schematic | met |
 | jitter (ps) | ≤ 2.5 | 0.512 | 0.657 | 0.452 | 1.843 | model | met |
 | jitter_stretch (ps) | ≤ 2 | 0.512 | 0.657 | 0.452 | 1.343 | model | stretch: met, gates nothing |
-| frac_spur (dBc) | ≤ -42 | -64.45 | -55.91 | -56.83 | 13.91 | model | met |
+| frac_spur (dBc) | ≤ -42 | -58.71 | -57.43 | -64.09 | 15.43 | model | met |
 | bw_low (MHz) | ≥ 1.2 | 1.753 | 1.463 | 1.852 | 0.263 | model | met |
 | bw_high (MHz) | ≤ 3 | 2.343 | 2.367 | 2.620 | 0.381 | model | met |
 | phase_margin (deg) | ≥ 50 | 59.37 | 56.04 | 58.77 | 6.040 | model | met |
 | lock_time (us) | ≤ 40 | 38.47 | 38.63 | 36.93 | 1.375 | model | met |
 | loop_lock | ≥ 1 | 1 | 1 | 1 | 0 | extracted | met |
 | loop_lock_tt | ≥ 1 | 1 |  |  | 0 | extracted | met |
-| step_agreement (%) | ≤ 20 | 16.72 | 20.97 | 12.36 | -0.970 | extracted | missed (open [2]) |
-| power (mW) | ≤ 32 | 30.32 |  |  | 1.682 | extracted | met |
-| power_stretch (mW) | ≤ 20 | 30.32 |  |  | -10.32 | extracted | stretch: missed, gates nothing |
+| step_agreement (%) | ≤ 20 | 16.28 | 21.14 | 13.02 | -1.140 | extracted | missed (open [2]) |
+| power (mW) | ≤ 32 | 30.57 |  |  | 1.432 | extracted | met |
+| power_stretch (mW) | ≤ 20 | 30.57 |  |  | -10.57 | extracted | stretch: missed, gates nothing |
 | logic_bench | ≤ 0 | 11 |  |  | -11 | RTL | missed (open [3]) |
 | logic_reset | ≤ 0 | 0 |  |  | 0 | RTL | met |
 | flow_drc | ≤ 0 | 0 |  |  | 0 | flow | met |
-| setup_slow (ns) | ≥ 0 | -2.501 |  |  | -2.501 | flow | missed (open [4]) |
-| hold_slow (ns) | ≥ 0 | 0.408 |  |  | 0.408 | flow | met |
-| setup_fast (ns) | ≥ 0 | 0.154 |  |  | 0.154 | flow | met |
-| hold_fast (ns) | ≥ 0 | 0.193 |  |  | 0.193 | flow | met |
+| setup_slow (ns) | ≥ 0 | -2.645 |  |  | -2.645 | flow | missed (open [4]) |
+| hold_slow (ns) | ≥ 0 | 0.420 |  |  | 0.420 | flow | met |
+| setup_fast (ns) | ≥ 0 | 0.115 |  |  | 0.115 | flow | met |
+| hold_fast (ns) | ≥ 0 | 0.150 |  |  | 0.150 | flow | met |
 
 Open rows, with the pending reason the run carried:
 
 1. iq_error_mismatch: quadrature error under mismatch 2.10-6.11 deg on the five seeds against 3 deg (div bench at 8a3a561, tt); unmet after the recorded attempts (doc/notes/div-iq-mismatch.md and div-iq-mismatch-attempts.md: buffer inverters, a CML pre-amplifier, div2 loads at 4x and 16x area, a shorter chain); the nearest, A8, 1.41-3.64 deg at 1.017 mW a buffer (over its 1.0 mW); what is left is a change of budget or architecture (fewer, larger stages or a quadrature correction after the buffers); over 20 seeds 1.19-6.11 deg, 9 over 3 deg (make sweep-mismatch at 43389ea, doc/sweeps.md)
 2. step_agreement: step agreement 20.97 % at ss against at most 20 (16.72 / 12.36 % at tt / ff, CI-form run of cef6be8; 22.09 % at ss in signoff sim loop at 0187532 on the former core, the settling run on the word the LMS holds in the loop; 28.17 % on the DTC's own word in the CI-form run of 9a0f348; 20.97 % on the redrawn core of d8738f9 with track E's DTC, a scratch merge): since issue 21 the logic's rule puts ss on range trim 0 and the loop settles at -3 to -4 ps, beside a bump of the pump's charge slope at its zero (153 against 122-135 uA), so the model takes kpd Icp 1.05 Icp; with 120-125 uA offline 18-19 %; single-cycle excursions of 8-12 ps in the response not found; one recorded attempt, the in-loop word (note loop-step-agreement-ss-trim0)
-3. logic_bench: failures 11 over the tt, ss and ff parameter files (of 34 cases with each, a unit test and the reset test; listed misses, the cases kept; make logic at 26c9bf8 on the files fitted from the model bench at 7fea8f3, note model-params-issue21): with ss, cal_cannot_succeed, calfail_from_reset, calfail_near_integer and calfail_w1c read cal_fail 0 (the cases scale the DTC to 30 %, and ss's range trim 7 now spans 0.3 x 1933 = 580 ps, more than an LO period, since the 3:1 range trim of issue 21), ready_tied locks at its first close (retries 0), learn_eighth_1755 reads the word 3713 against 3723.6 (7 LSB allowed, range trim 0; 3716 at 4db089b, 3713-3715 over ten start phases at 26c9bf8 against 3716 at all ten at 4db089b), drift_past_rail ends at vctrl 1.382 V against 1.34 (after the drift the relock's search reads a tie between bands 4 and 5 and the tie rule takes 5; 4db089b's logic reads the same at start phases 1000, 2000, 3000 ps and passes only at the case's 0 ps: note logic-first-learn-lo-move); with ff, between_bands_gap012 and _gap088 are not decidable on the ff curves (the target lies within a count of one band); the cases lock_time_1758p72 and lock_time_1783p4 (issue 25) pass with all three files
-4. setup_slow: worst setup slack -2.501 ns at the slow corner (ss 100 C 1.60 V, 5 % derate; TNS -552 ns; flow bench on make flow of 26c9bf8's rtl: gain_scale's product -2.50, accum's product -2.43, the inputs' reset into tt_fb's configuration -0.35; fast corner +0.154 ns), -2.932 at 6025320, -2.747 at 23f13ad, was -15.782 ns at 9cdcbf6: with accum a fb edge ahead, lms announcing its next word and band_search's end count at the window's start the misses are spread over many paths of about 10 ns against 8.33 ns; which path is worst moves from one build to the next (issue 25's builds read -6.80 on lms's held offset, then -4.18 on band_search's decision and -3.72 on gain_scale from cal_mode, each mended at its start: note logic-first-learn-lo-move); the post-CTS repair is bounded at 300 moves (1000 read -3.93 at 4320154); a short clock branch for the outputs and clock gating are next (notes flow-accum-setup with the attempts, flow-setup-slow-spread, flow-fb-tree-code); two recorded attempts
+3. logic_bench: failures 11 over the tt, ss and ff parameter files (of 36 cases with each, a unit test and the reset test; listed misses, the cases kept; make logic at 5676910 on the files fitted from the model bench at 7fea8f3, note model-params-issue21): with ss, cal_cannot_succeed, calfail_from_reset, calfail_near_integer and calfail_w1c read cal_fail 0 (the cases scale the DTC to 30 %, and ss's range trim 7 now spans 0.3 x 1933 = 580 ps, more than an LO period, since the 3:1 range trim of issue 21), ready_tied locks at its first close (retries 0), learn_eighth_1755 reads the word 3713 against 3723.6 (7 LSB allowed, range trim 0; 3716 at 4db089b, 3713-3715 over ten start phases at 26c9bf8 against 3716 at all ten at 4db089b), drift_past_rail ends at vctrl 1.382 V against 1.34 (after the drift the relock's search reads a tie between bands 4 and 5 and the tie rule takes 5; 4db089b's logic reads the same at start phases 1000, 2000, 3000 ps and passes only at the case's 0 ps: note logic-first-learn-lo-move); with ff, between_bands_gap012 and _gap088 are not decidable on the ff curves (the target lies within a count of one band); the cases lock_time_1758p72 and lock_time_1783p4 (issue 25) and lock_time_split_1803p85 and lock_time_split_1798p15 (issue 29; 40.96 and 93.22 us at ss on 9ad003c's logic) pass with all three files
+4. setup_slow: worst setup slack -2.645 ns at the slow corner (ss 100 C 1.60 V, 5 % derate; TNS -657 ns; flow bench on make flow of 5676910's rtl: the inputs' reset into tt_fb's configuration -2.65 against its 4 ns, accum's mod to its port -2.45, the ref domain -2.09; fast corner +0.115 ns), -2.501 at 26c9bf8 (issue 29's first build read -4.09 on lms's window length from acc_sh, mended by registering it: note logic-split-first-learn), -2.932 at 6025320, -2.747 at 23f13ad, was -15.782 ns at 9cdcbf6: with accum a fb edge ahead, lms announcing its next word and band_search's end count at the window's start the misses are spread over many paths of about 10 ns against 8.33 ns; which path is worst moves from one build to the next (issue 25's builds read -6.80 on lms's held offset, then -4.18 on band_search's decision and -3.72 on gain_scale from cal_mode, each mended at its start: note logic-first-learn-lo-move); the post-CTS repair is bounded at 300 moves (1000 read -3.93 at 4320154); a short clock branch for the outputs and clock gating are next (notes flow-accum-setup with the attempts, flow-setup-slow-spread, flow-fb-tree-code); two recorded attempts
 
-Run: CI-form run of 8aeaf65.
+Run: CI-form run of 5e6fd5c.
 
 The drawn oscillator core's own configuration (`signoff/vco_core.toml`):
 
@@ -225,17 +225,16 @@ The drawn oscillator core's own configuration (`signoff/vco_core.toml`):
 |---|---|---|---|---|---|---|---|
 | core_range (MHz) | ≥ 0 | 71.12 | 89.79 | 58.85 | 58.85 | extracted | met |
 
-Run: CI-form run of 8aeaf65.
+Run: CI-form run of 5e6fd5c.
 
 What that run ended with: `tanktune` **SIGNOFF OPEN** (every failure on the pending list: the
 rows iq_error_mismatch, step_agreement, logic_bench and setup_slow, and the LMS gain-sign fault,
-which cannot be judged while the clean logic bench misses), the pump-resistor fault cp_rref_short
-caught by bw_high at every corner and the bias start-up fault by bias_start; `vco_core` **SIGNOFF
-PASS** (drc, lvs, pex, core_range, its layout fault); `crossings` **SIGNOFF OPEN** (dtc_range at
-ss, −40 °C, 1.71 V, R and C high had no value in that run; met at 75ec6b1, above); `make check`
-"8 passed, 0 failed". CI time: `make flow` 945 s wall, 2920 CPU s; `tanktune` 2668 s wall, 10553
-CPU s; `crossings` 382 s, 2226 CPU s; `vco_core` 42 s, 93 CPU s; the whole `.ci/run` 4056 s
-(doc/ci-time.md).
+which cannot be judged while the clean logic bench misses), the pump-resistor and bias start-up
+faults caught; `vco_core` **SIGNOFF PASS**; `crossings` **SIGNOFF PASS**; `make check` "8 passed,
+0 failed". CI time, on this session's machine (slower than the last: `crossings` took 4466 CPU s
+against 2280): `make flow` 1574 s wall, 5119 CPU s; `tanktune` 4405 s wall, 17608 CPU s (293
+CPU-minutes, over the 200 allowed: pending ci-two-core-time); `crossings` 673 s, 4466 CPU s;
+`vco_core` 61 s, 139 CPU s; the whole `.ci/run` 6744 s (doc/ci-time.md).
 
 ## Block figures (tt / ss / ff)
 

@@ -123,8 +123,8 @@ at PRESET, as in the section above).
   −28 dBc at 1800.1 MHz for the former reset word; not rerun for this one); a host that needs the
   spur row waits for `learnt`. The walk does not carry the LO past 10 ppm after the lock flag
   beyond 40 µs from reset: the lock-time mode, on the LO's own phase, gives the model bench's
-  lock_us 38.467 / 38.625 / 36.933 µs at tt / ss / ff (`signoff sim` at 26c9bf8, between-bands
-  channels, whose logic is unchanged since), at most 38.62 µs over a scratch sweep of those
+  lock_us 38.467 / 38.625 / 36.933 µs at tt / ss / ff (between-bands channels; `signoff sim` at
+  26c9bf8 and the same in the CI-form run of 5e6fd5c), at most 38.62 µs over a scratch sweep of those
   channels at 26c9bf8, and on the near-integer channels at most 39.55 µs at ss, 36.75 at tt and
   39.06 at ff over scratch sweeps at 5676910 ("Lock time" below). What keeps it so: the mean
   delay held while the word walks (above; without it the LO came within 10 ppm up to 43.5 µs
