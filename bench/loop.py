@@ -43,7 +43,8 @@ parameter includes, runs them and reads their results.
                  after release and the mean phase error of the last three cycles is smaller than
                  that of the first three by more than 5 ps and more than three times the drift
                  that the residual frequency error alone gives over the ten cycles.
-  5. The settling run (bench/loop_settle.py) with this bench's band, lock voltage and range trim,
+  5. The settling run (bench/loop_settle.py), beside 4. (it needs only 3.'s lock voltage, so
+     the two run side by side), with this bench's band, lock voltage and range trim,
      and the gain word the LMS would hold in lock: its open-loop run reads the word that cancels
      the DTC in the loop (--gain-in-loop), which the settling run then uses in place of 2.'s
      (at ss, trim 0, the DTC's step in the loop gives 3719 where its step alone gives 3683:
@@ -413,9 +414,11 @@ def lock_grid(w, band, f_band, rtrim, gain):
     return vc2, t_first, t_first + T_REF / 2
 
 
-def ten_cycles(w, band, f_band, rtrim, gain):
+def ten_cycles(w, band, rtrim, gain, grid):
+    """Section 4 of the header on the lock grid `grid` = (lock voltage, first reference edge,
+    release) from lock_grid."""
     f_ch = w["f_lo_exact"]
-    vc2, t_first, trel = lock_grid(w, band, f_band, rtrim, gain)
+    vc2, t_first, trel = grid
     # fb late by OFFSET_PS; the reference crosses vdd/2 10 ps after its pulse starts
     tref0 = t_first - OFFSET_PS * 1e-12 - 10e-12
     tstop = trel + (N_CYC + 0.5) * T_REF
@@ -529,13 +532,21 @@ def main():
             figs.update(full_run(w, band, f_mid[band], rtrim, gain))
             figs["tr_cpu_s"] = CPU["tr"]
         else:
-            tc = ten_cycles(w, band, f_mid[band], rtrim, gain)
+            grid = lock_grid(w, band, f_mid[band], rtrim, gain)
+            # the closed run (section 4) and the settling run (section 5, which needs only the
+            # lock voltage) side by side: one ngspice process each, so at most two at a time
+            # as in the band preset; the bench's wall time is the longer of the two
+            with cf.ThreadPoolExecutor(2) as ex:
+                f_st = ex.submit(settling_run, band, grid[0], rtrim, gain)
+                f_tc = ex.submit(ten_cycles, w, band, rtrim, gain, grid)
+                cf.wait((f_st, f_tc))
+            tc = f_tc.result()
             figs.update(tc)
             figs["tr_cpu_s"] = CPU["tr"]
             for k, v in figs.items():
                 print("%s = %.6g" % (k, v), flush=True)
             figs = {}
-            st = settling_run(band, tc["vctrl_lock_v"], rtrim, gain)
+            st = f_st.result()
             st["locked"] = int(st["locked"] == 1 and tc["count_ok"] == 1 and tc["sign_ok"] == 1)
             figs.update(st)
     except (RuntimeError, ValueError, OSError) as err:
