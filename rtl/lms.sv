@@ -396,8 +396,10 @@ module lms (
     assign t_neg  = s_gain < 0;
     assign t_sat  = t_neg ? (up_w > up_lim) : dn_w[12];
     assign g_alt  = a_stop || a_conv || a_ts;
-    // (the value chosen by the search's state alone, a register: g_alt says whether it is taken)
-    assign g_altv = (ts_st == 3'd4) ? ((g_nq > 14'd4095) ? 12'd4095 : g_nq[11:0]) : w_rnd;
+    // (the value chosen by registers alone, the search's state and gain_en from its
+    // synchroniser: g_alt says whether it is taken; the search's word only while the LMS runs,
+    // so that a stop in the search's last state takes the running mean, as a_stop loads it)
+    assign g_altv = (ts_st == 3'd4 && gain_en) ? ((g_nq > 14'd4095) ? 12'd4095 : g_nq[11:0]) : w_rnd;
     assign g_cst  = !g_alt && t_act && t_sat;
     assign g_ck   = t_neg ? ((rtrim_w != 3'd7) ? 2'd2 : 2'd3) : ((rtrim_w != 3'd0) ? 2'd1 : 2'd0);
     // g_up, g_dn: a tap acts upward or downward (the step's word, unless g_alt or g_cst says
