@@ -2,7 +2,8 @@
 #
 #   make                 simulate the loop at typical on the default channel (the main job)
 #   make loop CHANNEL_MHZ=1812.5    the same on another LO channel (1750 to 1840 MHz)
-#   make check           what CI runs: build everything, the project's tests, signoff run
+#   make check           what CI runs: build everything, the project's tests, make flow beside the
+#                        sign-off runs that need no routed block, then the others (tools/check.sh)
 #   make layout          the drawn oscillator core (layout/vco_core.tcl) to build/layout/vco_core.gds
 #   make flow            the logic through the stock OpenROAD flow (flow/) to the routed block under
 #                        build/flow/; make flow-png draws it (doc/img/logic_layout.png)
@@ -96,7 +97,7 @@ loop-full:
 bench: netlists rtl
 	signoff sim $(CONFIG) $(B) --corner $(CORNER)
 
-check: netlists rtl layout flow
+check: netlists rtl layout
 	bash tools/check.sh
 
 clean:

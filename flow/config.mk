@@ -50,5 +50,6 @@ export PRE_REPAIR_TIMING_POST_PLACE_TCL = $(TT_ROOT)/flow/pad.tcl
 export PRE_CTS_TCL     = $(TT_ROOT)/flow/pad.tcl
 export PRE_GLOBAL_ROUTE_TCL = $(TT_ROOT)/flow/pad.tcl
 
-# threads: the machine's cores (nproc), at most 4
-export NUM_CORES      := $(shell n=$$(nproc); echo $$(( n < 4 ? n : 4 )))
+# threads: the machine's cores (nproc), at most 8 (make flow of 5676910's logic on 2, 4 and 8 cores
+# gave the same routing iterations and flow bench figures; on 8, 1145 s wall against 1574 on 4)
+export NUM_CORES      := $(shell n=$$(nproc); echo $$(( n < 8 ? n : 8 )))

@@ -1,6 +1,7 @@
 #!/usr/bin/env bash
-# make check: the project's own tests, then `signoff run` on every configuration in signoff/.
-# Prints the time each takes, the pending list, and a closing 'N passed, N failed' line.
+# make check: the project's own tests, then `make flow` beside the sign-off runs that need no
+# routed block, then `signoff run` on every other configuration in signoff/. Prints the time each
+# takes, the pending list, and a closing 'N passed, N failed' line.
 set -uo pipefail
 cd "$(dirname "$0")/.."
 passed=0; failed=0
@@ -43,22 +44,49 @@ fi
 cpu_since "$own_c0"
 echo "CI time: own tests wall $(( $(date +%s) - own_t0 )) s, CPU (user+sys of children) $DCPU s"
 
-# --- sign-off, one configuration at a time --------------------------------------------
+# --- the logic's flow, and sign-off one configuration at a time --------------------------
+# `make flow` (the routed logic that tanktune's flow and power benches read) runs in the
+# background beside the configurations that read no routed block (crossings, vco_core): on 8
+# cores the two share the machine, and the whole run is shorter than one after the other.
+# Times come from /usr/bin/time on each command (wall, and user + system CPU of it and its
+# children), so the background flow's CPU is counted once, in its own line.
 mkdir -p build
-for cfg in signoff/*.toml; do
-    case "$cfg" in *.limits.toml) continue ;; esac
+timed() {  # timed FILE COMMAND...: run COMMAND, leaving "wall user sys" in FILE
+    local out=$1; shift
+    /usr/bin/time -f '%e %U %S' -o "$out" "$@"
+}
+time_line() {  # time_line NAME FILE: the CI time line of one command
+    read -r w u s < "$2"
+    echo "CI time: $1 wall ${w%.*} s, CPU (user+sys of it and its children) $(awk -v u="$u" -v s="$s" 'BEGIN { printf "%.1f", u + s }') s"
+}
+signoff_cfg() {  # signoff_cfg CONFIG: one sign-off run, its time and its verdict
+    local cfg=$1 name rc verdict
     name=$(basename "$cfg" .toml)
-    t0=$(date +%s); child_cpu; c0=$CPU
-    signoff run "$cfg" 2>&1 | tee "build/signoff-$name.log"
+    timed "build/.time-$name" signoff run "$cfg" 2>&1 | tee "build/signoff-$name.log"
     rc=${PIPESTATUS[0]}
-    t1=$(date +%s); cpu_since "$c0"
     verdict=$(tail -n 1 "build/signoff-$name.log")
-    echo "CI time: $name wall $((t1 - t0)) s, CPU (user+sys of children) $DCPU s, exit $rc, $verdict"
+    echo "$(time_line "$name" "build/.time-$name"), exit $rc, $verdict"
     case "$verdict" in
         "SIGNOFF PASS"*|"SIGNOFF OPEN"*) pass "signoff run $cfg ($verdict)" ;;
         *) fail "signoff run $cfg ($verdict)" ;;
     esac
+}
+
+timed build/.time-flow make -s flow > build/flow-check.log 2>&1 &
+flow_pid=$!
+later=()
+for cfg in signoff/*.toml; do
+    case "$cfg" in *.limits.toml) continue ;; esac
+    case "$(basename "$cfg" .toml)" in
+        crossings|vco_core) signoff_cfg "$cfg" ;;
+        *) later+=("$cfg") ;;
+    esac
 done
+wait "$flow_pid"; flow_rc=$?
+tail -n 25 build/flow-check.log
+echo "$(time_line flow build/.time-flow), exit $flow_rc (make flow; its whole log: build/flow.log)"
+if [ "$flow_rc" -eq 0 ]; then pass "make flow"; else fail "make flow (build/flow.log)"; fi
+for cfg in "${later[@]}"; do signoff_cfg "$cfg"; done
 
 echo "--- signoff/pending: what is not met or not built yet ---"
 cat signoff/pending

@@ -149,7 +149,7 @@ Settings (flow/config.mk):
 | SKIP_CTS_REPAIR_TIMING = 1, POST_CTS_TCL = flow/post_cts.tcl | the SDC read again with the tree built (`::clock_tree_built` 1, the path passed as TT_SDC since SDC_FILE is unset there), clocks propagated, setup repair bounded at 300 moves, hold repair, detailed placement |
 | SKIP_INCREMENTAL_REPAIR = 1 | no second repair after global routing: an unbounded setup repair there grinds on the accumulator's path (doc/notes/flow-accum-setup.md) |
 | flow/pad.tcl before each legalisation | conb_1 beside some cells breaks npc.2: one site of padding each side |
-| NUM_CORES = nproc, at most 4 | |
+| NUM_CORES = nproc, at most 8 | the routed block does not depend on it: make flow of 5676910's logic on 2, 4 and 8 cores gave the same routing iterations and flow bench figures (setup -2.645 / +0.115 ns, hold 0.420 / 0.150 ns, 15.67 mW); 8 took 1145 s of wall time and 5882 CPU s alone on this machine, 4 took 1574 s and 5119 CPU s in the CI-form run of 5e6fd5c |
 
 Constraints (flow/constraint.sdc; ports and clocks only, each line with its reason): `ref`
 (ref_clk) and `fb` at 8.333 ns, fb high 1.7 ns (its shortest high time on the transistors, so
