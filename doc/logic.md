@@ -65,7 +65,11 @@ on fb in lock on every learning channel, an estimate of about 0.23 ps rms of LO 
 quadrature (note logic-channel-dither); a near-integer (frozen) channel runs without it.
 When the tap stops (the sequencer leaving LMS) lms
 replaces the word by its running mean over about the last four windows, so the word carried to
-the next channel is not one sample of the walk. Case cal_integer: preset 1 % off, calibration,
+the next channel is not one sample of the walk. The DTC's product on that edge takes the same
+mean, also when the stop comes while the range trim search waits to apply its word (its word is
+announced to accum only while gain_en is high; 5efaecd, found in the review of issue 29's logic:
+before it, one edge's code at the entry to PRESET, with the pump off, came from the search's word;
+no bench case reaches that state). Case cal_integer: preset 1 % off, calibration,
 then 1800 MHz: word 3632 against the fitted 3633.4 (tt), held; case write_while_locked relearns at 1830 MHz after the
 write from 1776 MHz: 3568 against 3571.3 (tt); cases learn_eighth_1755 and learn_eighth_1815
 learn at fractions ⅝ and ⅛ from a preset 1 % off. The bench runs every case with each
