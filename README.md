@@ -62,7 +62,7 @@ section "Rows" (generated from that run's report by `tools/rows_table.py`). In s
 on the five seeds against 3°, issue 14), step_agreement (21.14 % at ss against 20), logic_bench
 (11 listed misses over the three parameter files) and setup_slow (−2.645 ns at the slow corner;
 the flow's other rows met: routing 0 violations, hold 0.420 / 0.150 ns, setup at fast
-+0.115 ns), each on `signoff/pending` with its reason; the stretch rows: jitter 0.512 / 0.657 /
++0.115 ns; −2.600 ns, hold 0.376 / 0.182, fast +0.101 on the logic of 5efaecd, CI-form run of ef7bb26), each on `signoff/pending` with its reason; the stretch rows: jitter 0.512 / 0.657 /
 0.452 ps met against 2.0, power 30.57 mW missed against 20 (the row's 32 mW met: analog 14.90,
 logic 15.67 mW from the routed block without clock gates). Lock time from reset, the LO within
 10 ppm by its own phase and the lock flag, 38.47 / 38.63 / 36.93 µs (model, between-bands
@@ -86,7 +86,11 @@ CI time (CI-form run of 5e6fd5c, on a machine slower than the last): `make flow`
 5119 CPU s; the sign-off run of `tanktune` 4405 s and 17608 CPU s (293 CPU-minutes against its
 200); `crossings` 673 s and 4466 CPU s; `vco_core` 61 s and 139 CPU s; the whole `.ci/run` 6744 s
 (112 minutes) on 8 cores, which a 2-core machine would not finish inside CI's 120 minutes
-(pending ci-two-core-time; doc/ci-time.md).
+(pending ci-two-core-time; doc/ci-time.md). CI of e074c23 failed on the loop bench's 50-minute
+clock at ff (note ci-loop-bench-bound): the loop bench now runs its closed cycles and settling
+run side by side with a 90-minute stall clock, `make flow` uses up to 8 threads, and `make check`
+runs it beside the crossings and vco_core sign-off runs (CI-form run of ef7bb26: flow 1471 s and
+crossings 898 s side by side; the loop bench 46-49 minutes a corner under load).
 
 The drawn oscillator core: `layout/vco_core.tcl` (Magic, the kit's device generators, placement
 and routes by hand), `make layout`, which also writes the extraction every bench simulates

@@ -13,6 +13,19 @@ About 263 CPU-minutes in all: a 2-core machine would take about 132 minutes, ove
 cycles 470-690 s, settling run with its open-loop reading of the in-loop gain word 920-1030 s),
 against 850-1030 in the CI-form run of d33498c (flow 2478 CPU s, `tanktune` 6640 CPU s then).
 
+**The loop bench's clock (2026-12-25).** CI of e074c23 failed: the loop bench at ff passed its
+50-minute clock (note ci-loop-bench-bound). The lead's CI-form run of 5e6fd5c had read 48.7
+minutes there; the run of ef7bb26, on this machine some 30 % slower than that day (the div bench
+493 s against 366 at tt, the settling run 1931 CPU s against 1525), read 48.3 / 46.4 minutes at
+tt / ss and stopped ff at 50: ERROR on loop_lock and step_agreement. Changes: the closed ten
+cycles and the settling run side by side in the loop bench (ff alone on a quiet machine 2215 s
+against 2923), the flow on up to 8 threads (1145 s against 1574, the same block), `make flow`
+beside the crossings and vco_core sign-off runs (in the run of ef7bb26: flow 1471 s and 5395 CPU s,
+crossings 898 s and 4676 CPU s, side by side, against 1574 + 673 s one after the other), and the
+loop bench's clock at 90 minutes, a stall guard [DR-19]. The loop bench's CPU is not cut: under the
+sign-off run's load a corner costs 3300-3450 CPU s (transistor runs 1080-1130, settling run
+2220-2320) and takes 46-49 minutes, well over DR-18's 15 (pending loop-two-run-form-cost).
+
 **Per bench, a corner** (session ngspice, each from the run named; user CPU):
 
 | bench | CPU s a corner | run |
