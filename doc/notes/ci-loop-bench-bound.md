@@ -28,3 +28,8 @@ nproc and cpu_count finds only flow/config.mk's thread count).
   routed block (a76c134; tools/check.sh).
 The CPU time is not cut: the flow takes more on 8 threads (5882 CPU s against 5119), and the
 whole run stays over the 200 CPU-minutes of the CI-time document (pending ci-two-core-time).
+
+**The other clocks, read from the same runs.** Against their `minutes`, the longest run of each
+bench in the CI-form run of ef7bb26: power 823 s of 20 minutes (69 %), model 576 s of 20, div 499
+of 20, logic 251 of 10, vco 360 of 20, dtc 443 of 50, pfdcp 166 of 20, saff 108 of 10. The power
+bench's clock is now 40 minutes; the others stay.
