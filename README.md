@@ -90,7 +90,9 @@ CI time (CI-form run of 5e6fd5c, on a machine slower than the last): `make flow`
 clock at ff (note ci-loop-bench-bound): the loop bench now runs its closed cycles and settling
 run side by side with a 90-minute stall clock, `make flow` uses up to 8 threads, and `make check`
 runs it beside the crossings and vco_core sign-off runs (CI-form run of ef7bb26: flow 1471 s and
-crossings 898 s side by side; the loop bench 46-49 minutes a corner under load).
+crossings 898 s side by side; the loop bench 46-49 minutes a corner under load; CI-form run of
+ce98538: flow 1642 s beside crossings 854 s, tanktune's spec check 3484 s and OPEN on the pending
+rows, the loop bench 40-45 minutes a corner).
 
 The drawn oscillator core: `layout/vco_core.tcl` (Magic, the kit's device generators, placement
 and routes by hand), `make layout`, which also writes the extraction every bench simulates

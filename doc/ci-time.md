@@ -25,6 +25,10 @@ crossings 898 s and 4676 CPU s, side by side, against 1574 + 673 s one after the
 loop bench's clock at 90 minutes, a stall guard [DR-19]. The loop bench's CPU is not cut: under the
 sign-off run's load a corner costs 3300-3450 CPU s (transistor runs 1080-1130, settling run
 2220-2320) and takes 46-49 minutes, well over DR-18's 15 (pending loop-two-run-form-cost).
+The CI-form run of ce98538 (the clock at 90): crossings 854 s and 4517 CPU s and vco_core 64 s
+beside make flow (1642 s, 6268 CPU s); tanktune's spec check 3484 s, OPEN with the four pending
+rows; the loop bench about 41 / 40 / 45 minutes at tt / ss / ff (transistor runs 1178-1223 CPU s,
+settling run 1727-1804 at tt and ss).
 
 **Per bench, a corner** (session ngspice, each from the run named; user CPU):
 
