@@ -28,7 +28,8 @@ sign-off run's load a corner costs 3300-3450 CPU s (transistor runs 1080-1130, s
 The CI-form run of ce98538 (the clock at 90): crossings 854 s and 4517 CPU s and vco_core 64 s
 beside make flow (1642 s, 6268 CPU s); tanktune's spec check 3484 s, OPEN with the four pending
 rows; the loop bench about 41 / 40 / 45 minutes at tt / ss / ff (transistor runs 1178-1223 CPU s,
-settling run 1727-1804 at tt and ss).
+settling run 1727-1804 at tt and ss). Whole: `.ci/run` rc 0 in 6053 s (101 minutes) and 31752 CPU s;
+tanktune SIGNOFF OPEN in 4380 s and 20828 CPU s; `make check` 9 passed, 0 failed.
 
 **Per bench, a corner** (session ngspice, each from the run named; user CPU):
 
