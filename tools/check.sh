@@ -55,8 +55,9 @@ timed() {  # timed FILE COMMAND...: run COMMAND, leaving "wall user sys" in FILE
     local out=$1; shift
     /usr/bin/time -f '%e %U %S' -o "$out" "$@"
 }
-time_line() {  # time_line NAME FILE: the CI time line of one command
-    read -r w u s < "$2"
+time_line() {  # time_line NAME FILE: the CI time line of one command (GNU time writes a line
+    # "Command exited with non-zero status N" before its format when the command fails: the last)
+    read -r w u s < <(tail -n 1 "$2")
     echo "CI time: $1 wall ${w%.*} s, CPU (user+sys of it and its children) $(awk -v u="$u" -v s="$s" 'BEGIN { printf "%.1f", u + s }') s"
 }
 signoff_cfg() {  # signoff_cfg CONFIG: one sign-off run, its time and its verdict
